@@ -1,0 +1,78 @@
+// Cell catalogue, corners and kits
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace ugli {
+
+// An error in an input that the user named; the message names the input
+class InputError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Corner {
+    std::string name;     // tt_025C_1v80
+    std::string section;  // tt
+    double vdd = 0;       // V
+    double temperature = 0;  // C
+};
+
+struct Kit {
+    std::string name;             // sky130A
+    std::filesystem::path root;   // $PDK_ROOT/sky130A
+    std::string library;          // sky130_fd_sc_hd
+    std::string prefix;           // sky130_fd_sc_hd__
+    std::filesystem::path models;   // libs.tech/combined/sky130.lib.spice
+    std::filesystem::path netlist;  // the plain view
+    std::filesystem::path lef;
+    std::filesystem::path liberty;  // the kit's shipped tt Liberty, source of the header
+};
+
+struct Cell {
+    std::string name;                 // nand3_1
+    std::vector<std::string> inputs;  // in the order of the when strings
+    std::string output;
+    std::string function;             // Liberty syntax, (!((A&B)&C))
+    std::string three_state;          // empty for a static cell, (!TE) style otherwise
+    std::vector<std::string> ports;   // subcircuit port order, read from the netlist
+
+    bool is_three_state() const { return !three_state.empty(); }
+};
+
+struct Catalogue {
+    Kit kit;
+    std::map<std::string, Corner> corners;
+    std::map<std::string, Cell> cells;
+
+    const Corner& corner(const std::string& name) const;
+    const Cell& cell(const std::string& name) const;
+};
+
+// Reads data/kits.toml, data/corners.toml and data/cells.toml for one kit.
+// Throws InputError naming the unknown kit or the missing file.
+Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::string& kit_name,
+                         const std::filesystem::path& pdk_root);
+
+// Evaluates a Liberty boolean expression (! ' & * | + ^ and parentheses) on the named inputs
+bool evaluate(const std::string& expression, const std::map<std::string, bool>& values);
+
+// Every input vector of a cell, bit 0 being the last input, in binary counting order
+std::vector<std::map<std::string, bool>> input_vectors(const Cell& cell);
+
+// Liberty when string over all inputs, for example "!A&B&!C"
+std::string when_string(const Cell& cell, const std::map<std::string, bool>& vector);
+
+std::filesystem::path default_pdk_root();
+std::filesystem::path source_dir();
+
+}  // namespace ugli
+
+namespace ugli {
+// Reads the cell's port order from the kit netlist; throws InputError for a missing subcircuit
+void resolve_ports(const Kit& kit, Cell& cell);
+}  // namespace ugli

@@ -1,0 +1,275 @@
+// Liberty writer
+#include "liberty/writer.h"
+
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace ugli {
+
+namespace {
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.10g", value);
+    return text;
+}
+
+std::string quoted(const std::string& text)
+{
+    return "\"" + text + "\"";
+}
+
+const CellResult* find_result(const CornerResults& results, const std::string& name, const std::string& full_name)
+{
+    for (const auto& result : results.cells)
+        if (result.cell == name || result.cell == full_name)
+            return &result;
+    return nullptr;
+}
+
+const PinCapacitance* find_pin(const CellResult& result, const std::string& pin)
+{
+    for (const auto& capacitance : result.pins)
+        if (capacitance.pin == pin)
+            return &capacitance;
+    return nullptr;
+}
+
+// Give the reason a result cannot be written, or an empty string
+std::string unusable(const Cell& cell, const CellResult* result)
+{
+    if (!result)
+        return "has no result";
+    if (!result->ok) {
+        std::string reason = "failed";
+        for (const auto& failure : result->failures)
+            reason += "; " + failure;
+        return reason;
+    }
+    if (result->leakage.empty())
+        return "has no leakage vectors";
+    for (const auto& vector : result->leakage)
+        if (!vector.ok)
+            return "has a failed leakage vector " + vector.when;
+
+    std::vector<std::string> pins = cell.inputs;
+    if (cell.is_three_state())
+        pins.push_back(cell.output);
+    for (const auto& pin : pins) {
+        const auto* capacitance = find_pin(*result, pin);
+        if (!capacitance)
+            return "has no capacitance of pin " + pin;
+        if (!capacitance->ok)
+            return "has a failed capacitance of pin " + pin;
+    }
+    return "";
+}
+
+// Write the generator note as a block comment
+void write_comment(std::ostream& out, const std::string& comment)
+{
+    out << "/*\n";
+    std::istringstream lines(comment);
+    std::string line;
+    while (std::getline(lines, line)) {
+        for (auto close = line.find("*/"); close != std::string::npos; close = line.find("*/", close))
+            line.replace(close, 2, "* /");
+        out << (line.empty() ? " *" : " * " + line) << "\n";
+    }
+    out << " */\n";
+}
+
+void write_pg_pins(std::ostream& out)
+{
+    out << "        pg_pin (\"VGND\") {\n"
+           "            pg_type : \"primary_ground\";\n"
+           "            voltage_name : \"VGND\";\n"
+           "            related_bias_pin : \"VNB\";\n"
+           "        }\n"
+           "        pg_pin (\"VNB\") {\n"
+           "            pg_type : \"pwell\";\n"
+           "            voltage_name : \"VNB\";\n"
+           "            physical_connection : \"device_layer\";\n"
+           "        }\n"
+           "        pg_pin (\"VPB\") {\n"
+           "            pg_type : \"nwell\";\n"
+           "            voltage_name : \"VPB\";\n"
+           "            physical_connection : \"device_layer\";\n"
+           "        }\n"
+           "        pg_pin (\"VPWR\") {\n"
+           "            pg_type : \"primary_power\";\n"
+           "            voltage_name : \"VPWR\";\n"
+           "            related_bias_pin : \"VPB\";\n"
+           "        }\n";
+}
+
+void write_capacitance(std::ostream& out, const PinCapacitance& capacitance, double capacitance_scale)
+{
+    out << "            capacitance : " << number(capacitance.capacitance_f() * capacitance_scale) << ";\n"
+        << "            rise_capacitance : " << number(capacitance.rise_f * capacitance_scale) << ";\n"
+        << "            fall_capacitance : " << number(capacitance.fall_f * capacitance_scale) << ";\n";
+}
+
+void write_related_rails(std::ostream& out)
+{
+    out << "            related_power_pin : \"VPWR\";\n"
+        << "            related_ground_pin : \"VGND\";\n";
+}
+
+}  // namespace
+
+std::string library_name(const Kit& kit, const Corner& corner)
+{
+    return "ugli_" + kit.library + "__" + corner.name;
+}
+
+WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::path& out)
+{
+    const auto& header = input.header;
+    const auto& corner = input.corner;
+    if (input.results.manifest.corner != corner.name)
+        throw std::runtime_error("results of corner '" + input.results.manifest.corner + "' cannot be written as " +
+                                 corner.name);
+
+    // Scale SI values to the kit's units
+    const double leakage_scale = 1.0 / input.header.leakage_unit_watts();
+    const double capacitance_scale = 1.0 / header.capacitance_unit_farads();
+
+    // Write the library header
+    std::ostringstream text;
+    write_comment(text, input.comment);
+    text << "library (" << quoted(library_name(input.kit, corner)) << ") {\n"
+         << "    technology (\"cmos\");\n"
+         << "    delay_model : \"table_lookup\";\n"
+         << "    time_unit : " << quoted(header.time_unit) << ";\n"
+         << "    voltage_unit : " << quoted(header.voltage_unit) << ";\n"
+         << "    current_unit : " << quoted(header.current_unit) << ";\n"
+         << "    pulling_resistance_unit : " << quoted(header.pulling_resistance_unit) << ";\n"
+         << "    leakage_power_unit : " << quoted(header.leakage_power_unit) << ";\n"
+         << "    capacitive_load_unit (" << number(header.capacitive_load_value) << ", "
+         << quoted(header.capacitive_load_unit) << ");\n"
+         << "    input_threshold_pct_rise : " << number(header.input_threshold_pct_rise) << ";\n"
+         << "    input_threshold_pct_fall : " << number(header.input_threshold_pct_fall) << ";\n"
+         << "    output_threshold_pct_rise : " << number(header.output_threshold_pct_rise) << ";\n"
+         << "    output_threshold_pct_fall : " << number(header.output_threshold_pct_fall) << ";\n"
+         << "    slew_lower_threshold_pct_rise : " << number(header.slew_lower_threshold_pct_rise) << ";\n"
+         << "    slew_lower_threshold_pct_fall : " << number(header.slew_lower_threshold_pct_fall) << ";\n"
+         << "    slew_upper_threshold_pct_rise : " << number(header.slew_upper_threshold_pct_rise) << ";\n"
+         << "    slew_upper_threshold_pct_fall : " << number(header.slew_upper_threshold_pct_fall) << ";\n"
+         << "    slew_derate_from_library : " << number(header.slew_derate_from_library) << ";\n"
+         << "    nom_process : 1;\n"
+         << "    nom_voltage : " << number(corner.vdd) << ";\n"
+         << "    nom_temperature : " << number(corner.temperature) << ";\n"
+         << "    operating_conditions (" << quoted(corner.name) << ") {\n"
+         << "        process : 1;\n"
+         << "        voltage : " << number(corner.vdd) << ";\n"
+         << "        temperature : " << number(corner.temperature) << ";\n"
+         << "    }\n"
+         << "    default_operating_conditions : " << quoted(corner.name) << ";\n"
+         << "    voltage_map (\"VPWR\", " << number(corner.vdd) << ");\n"
+         << "    voltage_map (\"VPB\", " << number(corner.vdd) << ");\n"
+         << "    voltage_map (\"VGND\", 0);\n"
+         << "    voltage_map (\"VNB\", 0);\n";
+
+    // Copy the kit's templates and driver waveform
+    for (const auto& group : header.groups)
+        text << "    " << group.text << "\n";
+
+    WriteOutcome outcome;
+    for (const auto& cell : input.cells) {
+        const std::string full_name = input.kit.prefix + cell.name;
+        const CellResult* result = find_result(input.results, cell.name, full_name);
+
+        // Leave out a failed cell only when it is pending
+        const std::string reason = unusable(cell, result);
+        if (!reason.empty()) {
+            if (!input.pending_cells.count(full_name))
+                throw std::runtime_error("cell " + full_name + " " + reason + " at " + corner.name +
+                                         " and is not pending");
+            outcome.left_out.push_back(full_name);
+            continue;
+        }
+        const auto area = input.areas_um2.find(cell.name);
+        if (area == input.areas_um2.end())
+            throw std::runtime_error("cell " + full_name + " has no area");
+
+        // Write area and leakage
+        text << "    cell (" << quoted(full_name) << ") {\n"
+             << "        area : " << number(area->second) << ";\n"
+             << "        cell_leakage_power : " << number(result->mean_leakage_w() * leakage_scale) << ";\n";
+        for (const auto& vector : result->leakage)
+            text << "        leakage_power () {\n"
+                 << "            value : " << number(vector.power_w * leakage_scale) << ";\n"
+                 << "            when : " << quoted(vector.when) << ";\n"
+                 << "            related_pg_pin : \"VPWR\";\n"
+                 << "        }\n";
+        write_pg_pins(text);
+
+        // Write input pins
+        for (const auto& pin : cell.inputs) {
+            text << "        pin (" << quoted(pin) << ") {\n"
+                 << "            direction : \"input\";\n";
+            write_capacitance(text, *find_pin(*result, pin), capacitance_scale);
+            write_related_rails(text);
+            text << "        }\n";
+        }
+
+        // Write the output pin
+        text << "        pin (" << quoted(cell.output) << ") {\n"
+             << "            direction : \"output\";\n"
+             << "            function : " << quoted(cell.function) << ";\n";
+        if (cell.is_three_state()) {
+            text << "            three_state : " << quoted(cell.three_state) << ";\n";
+            write_capacitance(text, *find_pin(*result, cell.output), capacitance_scale);
+        }
+        write_related_rails(text);
+        text << "        }\n"
+             << "    }\n";
+        outcome.written.push_back(full_name);
+    }
+    text << "}\n";
+
+    // Write through a temporary name so a failure keeps any earlier library
+    const std::filesystem::path temporary = out.string() + ".tmp";
+    {
+        std::ofstream file(temporary);
+        file << text.str();
+        file.close();
+        if (!file) {
+            std::filesystem::remove(temporary);
+            throw std::runtime_error("cannot write " + temporary.string());
+        }
+    }
+    std::filesystem::rename(temporary, out);
+    return outcome;
+}
+
+std::set<std::string> read_pending_cells(const std::filesystem::path& pending, const std::string& corner)
+{
+    std::ifstream in(pending);
+    if (!in)
+        throw InputError("cannot read pending list " + pending.string());
+
+    const std::string prefix = "ugli:liberty:";
+    const std::string suffix = "/" + corner + "/present";
+    std::set<std::string> cells;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string row;
+        if (!(words >> row) || row.front() == '#')
+            continue;
+        if (row.size() <= prefix.size() + suffix.size() || row.compare(0, prefix.size(), prefix) != 0 ||
+            row.compare(row.size() - suffix.size(), suffix.size(), suffix) != 0)
+            continue;
+        const std::string cell = row.substr(prefix.size(), row.size() - prefix.size() - suffix.size());
+        if (cell.find('/') == std::string::npos)
+            cells.insert(cell);
+    }
+    return cells;
+}
+
+}  // namespace ugli

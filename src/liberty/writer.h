@@ -1,0 +1,42 @@
+// Liberty writer
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "kit/catalogue.h"
+#include "liberty/header.h"
+#include "measure/results.h"
+
+namespace ugli {
+
+struct LibertyInput {
+    KitHeader header;
+    Kit kit;
+    Corner corner;
+    std::vector<Cell> cells;                  // the cells asked for, in order
+    CornerResults results;                    // SI units, W and F
+    std::map<std::string, double> areas_um2;  // by short cell name
+    std::set<std::string> pending_cells;      // full cell names with a pending present row at this corner
+    std::string comment;                      // generator note and manifest
+};
+
+struct WriteOutcome {
+    std::vector<std::string> written;   // full cell names
+    std::vector<std::string> left_out;
+};
+
+// Library name for a kit and corner, ugli_sky130_fd_sc_hd__tt_025C_1v80
+std::string library_name(const Kit& kit, const Corner& corner);
+
+// Writes the library to out through a temporary file. A cell whose result is missing
+// or failed is left out when it is pending and throws otherwise, and nothing is written.
+WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::path& out);
+
+// Full cell names of the rows ugli:liberty:<cell>/<corner>/present in signoff/pending
+std::set<std::string> read_pending_cells(const std::filesystem::path& pending, const std::string& corner);
+
+}  // namespace ugli

@@ -1,0 +1,281 @@
+// UGLI command line
+#include <algorithm>
+#include <chrono>
+#include <fstream>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+#include <CLI/CLI.hpp>
+
+#include "cache/digest.h"
+#include "cache/sha256.h"
+#include "cache/store.h"
+#include "kit/catalogue.h"
+#include "kit/lef.h"
+#include "kit/netlist.h"
+#include "liberty/header.h"
+#include "liberty/writer.h"
+#include "measure/bench.h"
+#include "measure/manifest.h"
+#include "measure/results.h"
+#include "ngspice/session.h"
+#include "report/report.h"
+
+namespace {
+
+using namespace ugli;
+
+std::vector<std::string> split_list(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::stringstream stream(text);
+    std::string item;
+    while (std::getline(stream, item, ','))
+        if (!item.empty())
+            items.push_back(item);
+    return items;
+}
+
+std::string command_line(int argc, char** argv)
+{
+    std::string line = "ugli";
+    for (int index = 1; index < argc; ++index)
+        line += std::string(" ") + argv[index];
+    return line;
+}
+
+// Characterise one cell at one corner in this process's own session
+int characterise(const std::string& kit_name, const std::string& corner_name, const std::string& cell_name,
+                 const std::filesystem::path& run_dir, const std::filesystem::path& cache_dir,
+                 const std::filesystem::path& out, const std::string& run)
+{
+    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    const Corner& corner = catalogue.corner(corner_name);
+    Cell cell = catalogue.cell(cell_name);
+    resolve_ports(catalogue.kit, cell);
+    const KitHeader header = read_kit_header(catalogue.kit.liberty);
+
+    std::filesystem::create_directories(run_dir);
+    BenchContext context;
+    context.kit = catalogue.kit;
+    context.corner = corner;
+    context.run_dir = run_dir;
+    context.input_slew_ns = header.smallest_slew_ns();
+    context.ramp_ratio = header.ramp_full_scale_ratio();
+
+    // Take the digests before the session loads any file
+    LeakageBench leakage(context, cell);
+    CapacitanceBench capacitance(context, cell);
+    const DigestSet before = DigestSet::take(leakage.fixture(), catalogue.kit.root);
+    Store store(cache_dir);
+    context.digests = &before;
+    context.store = &store;
+
+    Session session;
+    context.session = &session;
+    std::cout << "ugli: " << cell.name << " at " << corner.name << " with " << session.version() << std::endl;
+
+    CornerResults results;
+    results.manifest = make_manifest(catalogue, corner, header, before, session.version(), context.options, run);
+    CellResult result;
+    result.cell = cell.name;
+
+    // Leakage of every input vector
+    leakage.load();
+    for (const auto& inputs : input_vectors(cell)) {
+        auto vector = leakage.measure(inputs);
+        std::cout << "ugli: " << cell.name << " leakage " << vector.when << " "
+                  << (vector.ok ? spice_number(vector.power_w) + " W" : "failed: " + vector.failure) << std::endl;
+        if (!vector.ok)
+            result.failures.push_back("leakage " + vector.when + ": " + vector.failure);
+        result.leakage.push_back(vector);
+    }
+
+    // Capacitance of every input, and of a three-state output with its driver off
+    capacitance.load();
+    std::vector<std::string> pins = cell.inputs;
+    if (cell.is_three_state())
+        pins.push_back(cell.output);
+    for (const auto& pin : pins) {
+        auto measured = capacitance.measure(pin);
+        std::cout << "ugli: " << cell.name << " capacitance " << pin << " "
+                  << (measured.ok ? spice_number(measured.rise_f) + " F rise, " + spice_number(measured.fall_f) +
+                                        " F fall"
+                                  : "failed: " + measured.failure)
+                  << std::endl;
+        if (!measured.ok)
+            result.failures.push_back("capacitance " + pin + ": " + measured.failure);
+        result.pins.push_back(measured);
+    }
+
+    // Probe figures
+    result.op_count = leakage.operating_points();
+    result.tran_count = capacitance.transients();
+    result.cache_hits = leakage.cache_hits() + capacitance.cache_hits();
+    result.op_cpu_s = result.op_count ? leakage.cpu_seconds() / result.op_count : 0;
+    result.tran_cpu_s = result.tran_count ? capacitance.cpu_seconds() / result.tran_count : 0;
+    result.ok = result.failures.empty();
+    results.cells.push_back(result);
+
+    // Store only when no model file changed under the session
+    const DigestSet after = DigestSet::take(leakage.fixture(), catalogue.kit.root);
+    store.commit(before, after);
+
+    std::filesystem::create_directories(out.parent_path().empty() ? "." : out.parent_path());
+    write_results(results, out.string());
+    std::cout << "ugli: " << cell.name << " " << result.op_count << " operating points, " << result.tran_count
+              << " transients, " << result.cache_hits << " cache hits, "
+              << (result.ok ? "ok" : std::to_string(result.failures.size()) + " failures") << std::endl;
+    return 0;
+}
+
+// Merge shards of one corner; their manifests must agree
+int merge(const std::vector<std::string>& shards, const std::filesystem::path& out)
+{
+    CornerResults merged;
+    bool first = true;
+    for (const auto& path : shards) {
+        auto shard = read_results(path);
+        if (first) {
+            merged.manifest = shard.manifest;
+            first = false;
+        } else if (!same_inputs(merged.manifest, shard.manifest)) {
+            throw InputError("shard " + path + " was made from other inputs than " + shards.front());
+        }
+        for (auto& cell : shard.cells)
+            merged.cells.push_back(std::move(cell));
+    }
+    if (first)
+        throw InputError("no shard to merge");
+    std::filesystem::create_directories(out.parent_path().empty() ? "." : out.parent_path());
+    write_results(merged, out.string());
+    std::cout << "ugli: merged " << shards.size() << " shards into " << out.string() << std::endl;
+    return 0;
+}
+
+int liberty(const std::string& kit_name, const std::string& results_path, const std::vector<std::string>& cells,
+            const std::filesystem::path& pending, const std::filesystem::path& out, const std::string& run)
+{
+    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    auto results = read_results(results_path);
+    const Corner& corner = catalogue.corner(results.manifest.corner);
+
+    LibertyInput input;
+    input.header = read_kit_header(catalogue.kit.liberty);
+    input.kit = catalogue.kit;
+    input.corner = corner;
+    std::vector<std::string> full_names;
+    for (const auto& name : cells) {
+        input.cells.push_back(catalogue.cell(name));
+        full_names.push_back(catalogue.kit.prefix + name);
+    }
+    input.results = results;
+    const auto areas = read_lef_areas(catalogue.kit.lef, full_names);
+    for (const auto& name : cells)
+        input.areas_um2[name] = areas.at(catalogue.kit.prefix + name);
+    input.pending_cells = read_pending_cells(pending, corner.name);
+    input.comment = "Generated by " + run + "\nfrom the results of " + results.manifest.run +
+                    ". Do not edit; run the command again.\n" + manifest_text(results.manifest);
+
+    auto outcome = write_liberty(input, out);
+    for (const auto& name : outcome.left_out)
+        std::cout << "ugli: left out " << name << ", listed in " << pending.string() << std::endl;
+    std::cout << "ugli: wrote " << outcome.written.size() << " cells to " << out.string() << std::endl;
+    return 0;
+}
+
+int report(const std::string& results_path, const std::filesystem::path& out, const std::string& run)
+{
+    auto results = read_results(results_path);
+    const std::string temporary = out.string() + ".tmp";
+    std::filesystem::create_directories(out.parent_path().empty() ? "." : out.parent_path());
+    {
+        std::ofstream file(temporary);
+        file << corner_report(results, run);
+        if (!file)
+            throw std::runtime_error("cannot write " + temporary);
+    }
+    std::filesystem::rename(temporary, out);
+    std::cout << "ugli: wrote " << out.string() << std::endl;
+    return 0;
+}
+
+int jobs(const std::string& kit_name, const std::string& corner_name, const std::vector<std::string>& cells,
+         const std::filesystem::path& build)
+{
+    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    catalogue.corner(corner_name);
+    for (const auto& cell : cells) {
+        catalogue.cell(cell);
+        const auto shard = build / "results" / corner_name / (cell + ".json");
+        std::cout << "ugli characterise --kit " << kit_name << " --corner " << corner_name << " --cell " << cell
+                  << " --run-dir " << (build / "run" / corner_name / cell).string() << " --cache "
+                  << (build / "cache").string() << " --out " << shard.string() << "\n";
+    }
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"UGLI characterisation bench"};
+    app.require_subcommand(1);
+    const std::string run = command_line(argc, argv);
+
+    std::string kit = "sky130A", corner, cell, cells_text, results_path, pending = "signoff/pending";
+    std::string run_dir, cache_dir = "build/cache", out, build = "build";
+    std::vector<std::string> shards;
+
+    auto* characterise_command = app.add_subcommand("characterise", "one cell at one corner, in one session");
+    characterise_command->add_option("--kit", kit);
+    characterise_command->add_option("--corner", corner)->required();
+    characterise_command->add_option("--cell", cell)->required();
+    characterise_command->add_option("--run-dir", run_dir)->required();
+    characterise_command->add_option("--cache", cache_dir);
+    characterise_command->add_option("--out", out)->required();
+
+    auto* merge_command = app.add_subcommand("merge", "merge the shards of one corner");
+    merge_command->add_option("--out", out)->required();
+    merge_command->add_option("shards", shards)->required();
+
+    auto* liberty_command = app.add_subcommand("liberty", "write the corner's Liberty");
+    liberty_command->add_option("--kit", kit);
+    liberty_command->add_option("--results", results_path)->required();
+    liberty_command->add_option("--cells", cells_text)->required();
+    liberty_command->add_option("--pending", pending);
+    liberty_command->add_option("--out", out)->required();
+
+    auto* report_command = app.add_subcommand("report", "write the corner's Markdown report");
+    report_command->add_option("--results", results_path)->required();
+    report_command->add_option("--out", out)->required();
+
+    auto* jobs_command = app.add_subcommand("jobs", "print one worker command line per cell");
+    jobs_command->add_option("--kit", kit);
+    jobs_command->add_option("--corner", corner)->required();
+    jobs_command->add_option("--cells", cells_text)->required();
+    jobs_command->add_option("--build", build);
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (*characterise_command)
+            return characterise(kit, corner, cell, run_dir, cache_dir, out, run);
+        if (*merge_command)
+            return merge(shards, out);
+        if (*liberty_command)
+            return liberty(kit, results_path, split_list(cells_text), pending, out, run);
+        if (*report_command)
+            return report(results_path, out, run);
+        if (*jobs_command)
+            return jobs(kit, corner, split_list(cells_text), build);
+    } catch (const InputError& error) {
+        std::cerr << "ugli: " << error.what() << std::endl;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "ugli: " << error.what() << std::endl;
+        return 1;
+    }
+    return 1;
+}

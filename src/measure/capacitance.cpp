@@ -1,0 +1,334 @@
+// Pin capacitance by charge over swing
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+
+#include <nlohmann/json.hpp>
+
+#include "cache/digest.h"
+#include "cache/store.h"
+#include "measure/bench.h"
+#include "ngspice/session.h"
+
+namespace ugli {
+
+namespace {
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+std::string source_of(const std::string& pin, const Cell& cell)
+{
+    return pin == cell.output ? "vz" : "vin_" + lower(pin);
+}
+
+std::string side_label(const std::map<std::string, bool>& side)
+{
+    std::string label;
+    for (const auto& [pin, level] : side)
+        label += (label.empty() ? "" : "_") + pin + (level ? "1" : "0");
+    return label.empty() ? "alone" : label;
+}
+
+}  // namespace
+
+double integrate(const std::vector<double>& x, const std::vector<double>& y, double from, double to)
+{
+    if (x.size() != y.size() || x.size() < 2)
+        throw std::runtime_error("integrate needs two equal vectors of two or more points");
+    if (from < x.front() || to > x.back() || to <= from)
+        throw std::runtime_error("integration window lies outside the waveform");
+
+    auto value_at = [&](double at) {
+        auto upper = std::upper_bound(x.begin(), x.end(), at);
+        if (upper == x.begin())
+            return y.front();
+        if (upper == x.end())
+            return y.back();
+        const std::size_t high = static_cast<std::size_t>(upper - x.begin());
+        const std::size_t low = high - 1;
+        const double span = x[high] - x[low];
+        return span > 0 ? y[low] + (y[high] - y[low]) * (at - x[low]) / span : y[high];
+    };
+
+    // Sum the trapezoids inside the window, with interpolated ends
+    double sum = 0;
+    double previous_x = from;
+    double previous_y = value_at(from);
+    for (std::size_t index = 0; index < x.size(); ++index) {
+        if (x[index] <= from)
+            continue;
+        if (x[index] >= to)
+            break;
+        sum += 0.5 * (previous_y + y[index]) * (x[index] - previous_x);
+        previous_x = x[index];
+        previous_y = y[index];
+    }
+    sum += 0.5 * (previous_y + value_at(to)) * (to - previous_x);
+    return sum;
+}
+
+void pick_capacitance(PinCapacitance& pin)
+{
+    pin.ok = !pin.states.empty();
+    bool first = true;
+    for (const auto& state : pin.states) {
+        if (!state.ok) {
+            pin.ok = false;
+            if (pin.failure.empty())
+                pin.failure = "side state " + side_label(state.side) + ": " + state.failure;
+            continue;
+        }
+        if (first) {
+            pin.rise_f = pin.rise_min_f = state.rise_f;
+            pin.fall_f = pin.fall_min_f = state.fall_f;
+            first = false;
+            continue;
+        }
+        pin.rise_f = std::max(pin.rise_f, state.rise_f);
+        pin.fall_f = std::max(pin.fall_f, state.fall_f);
+        pin.rise_min_f = std::min(pin.rise_min_f, state.rise_f);
+        pin.fall_min_f = std::min(pin.fall_min_f, state.fall_f);
+    }
+    if (pin.states.empty())
+        pin.failure = "no side state";
+    if (!pin.ok)
+        pin.rise_f = pin.fall_f = pin.rise_min_f = pin.fall_min_f = 0;
+}
+
+CapacitanceBench::CapacitanceBench(BenchContext& context, const Cell& cell)
+    : context_(context), cell_(cell), template_(DeckTemplate::load(decks_dir() / "capacitance.sp"))
+{
+}
+
+CapacitanceBench::Timing CapacitanceBench::timing() const
+{
+    Timing timing{};
+    timing.ramp_s = context_.input_slew_ns * 1e-9 * context_.ramp_ratio;
+    timing.delay_s = 0.1e-9;
+    timing.width_s = 1.0e-9;
+    timing.stop_s = timing.delay_s + 2 * timing.ramp_s + 2 * timing.width_s;
+    timing.step_s = timing.ramp_s / 5;
+    return timing;
+}
+
+std::vector<std::map<std::string, bool>> CapacitanceBench::side_states(const std::string& pin) const
+{
+    std::vector<std::string> others;
+    for (const auto& input : cell_.inputs)
+        if (input != pin)
+            others.push_back(input);
+
+    std::vector<std::map<std::string, bool>> states;
+    for (std::size_t code = 0; code < (std::size_t{1} << others.size()); ++code) {
+        std::map<std::string, bool> side;
+        for (std::size_t bit = 0; bit < others.size(); ++bit)
+            side[others[bit]] = (code >> (others.size() - 1 - bit)) & 1;
+        if (pin == cell_.output && !evaluate(cell_.three_state, side))
+            continue;
+        states.push_back(side);
+    }
+    return states;
+}
+
+std::string CapacitanceBench::render_with(const CapacitanceSpec* spec) const
+{
+    const double vdd = context_.corner.vdd;
+    const Timing time = timing();
+    std::map<std::string, std::string> values;
+    values["cell"] = cell_.name;
+    values["corner"] = context_.corner.name;
+    values["models"] = context_.kit.models.string();
+    values["section"] = context_.corner.section;
+    values["netlist"] = context_.kit.netlist.string();
+    values["temperature"] = spice_number(context_.corner.temperature);
+    values["vdd"] = spice_number(vdd);
+    values["subckt"] = context_.kit.prefix + cell_.name;
+    values["options"] = context_.options.tran_options;
+
+    std::string ports;
+    for (const auto& port : cell_.ports)
+        ports += (ports.empty() ? "" : " ") + port;
+    values["ports"] = ports;
+
+    // Pulse of the driven pin, flat levels elsewhere
+    auto pulse = [&](const std::string& pin) {
+        double low = 0, high = 0;
+        if (spec && spec->pin == pin) {
+            high = vdd;
+        } else if (spec) {
+            auto found = spec->side.find(pin);
+            low = high = (found != spec->side.end() && found->second) ? vdd : 0.0;
+        }
+        return "PULSE(" + spice_number(low) + " " + spice_number(high) + " " + spice_number(time.delay_s) + " " +
+               spice_number(time.ramp_s) + " " + spice_number(time.ramp_s) + " " + spice_number(time.width_s) + " " +
+               spice_number(2 * time.stop_s) + ")";
+    };
+    std::string inputs;
+    for (const auto& pin : cell_.inputs)
+        inputs += "Vin_" + lower(pin) + " " + pin + " 0 " + pulse(pin) + "\n";
+    values["inputs"] = inputs;
+
+    // Output: a load when free, and for a three-state output a holder that drives it
+    const bool drives_output = spec && spec->pin == cell_.output;
+    std::string output = "Cload " + cell_.output + " 0 " + spice_number(drives_output ? 0.0 : context_.load_f) + "\n";
+    if (cell_.is_three_state())
+        output += "Rz " + cell_.output + " zs " + (drives_output ? "1" : "1e20") + "\nVz zs 0 " +
+                  pulse(cell_.output) + "\n";
+    values["output"] = output;
+
+    std::string control;
+    if (spec) {
+        const std::string source = source_of(spec->pin, cell_);
+        const double fall_start = time.delay_s + time.ramp_s + time.width_s;
+        control = ".control\noption " + context_.options.tran_options + " temp=" +
+                  spice_number(context_.corner.temperature) + "\ntran " + spice_number(time.step_s) + " " +
+                  spice_number(time.stop_s) + " 0 " + spice_number(time.step_s) + "\n" +
+                  "meas tran rise_charge integ " + source + "#branch from=0 to=" + spice_number(fall_start) + "\n" +
+                  "meas tran fall_charge integ " + source + "#branch from=" + spice_number(fall_start) +
+                  " to=" + spice_number(time.stop_s) + "\n" +
+                  "let rise_capacitance = -rise_charge/" + spice_number(vdd) + "\n" +
+                  "let fall_capacitance = fall_charge/" + spice_number(vdd) + "\n" +
+                  "print rise_capacitance fall_capacitance\n.endc\n";
+    }
+    values["control"] = control;
+    return template_.render(values);
+}
+
+std::string CapacitanceBench::fixture() const
+{
+    return render_with(nullptr);
+}
+
+std::string CapacitanceBench::render(const CapacitanceSpec& spec) const
+{
+    return render_with(&spec);
+}
+
+void CapacitanceBench::load()
+{
+    context_.session->load(fixture());
+}
+
+void CapacitanceBench::save_failed(const std::string& name, const std::string& deck) const
+{
+    const auto folder = context_.run_dir / "failed";
+    std::filesystem::create_directories(folder);
+    std::ofstream(folder / (name + ".sp")) << deck;
+}
+
+CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
+{
+    CapacitanceOutcome outcome;
+    const double vdd = context_.corner.vdd;
+    const Timing time = timing();
+    const std::string deck = render(spec);
+    const std::string source = source_of(spec.pin, cell_);
+    const std::string label = cell_.name + "_" + spec.pin + "_" + side_label(spec.side);
+
+    // Look the point up
+    std::string key;
+    if (context_.store && context_.digests) {
+        key = cache_key(deck, context_.kit.root, *context_.digests, context_.session->version(),
+                        context_.options.tran_options);
+        if (auto stored = context_.store->get(key)) {
+            auto json = nlohmann::json::parse(*stored);
+            outcome.rise_f = json.at("rise_f").get<double>();
+            outcome.fall_f = json.at("fall_f").get<double>();
+            outcome.ok = outcome.cached = true;
+            ++cache_hits_;
+            return outcome;
+        }
+    }
+
+    // Set every element that any point changes
+    Session& session = *context_.session;
+    const bool drives_output = spec.pin == cell_.output;
+    auto pulse_vector = [&](const std::string& pin) {
+        double low = 0, high = 0;
+        if (spec.pin == pin) {
+            high = vdd;
+        } else {
+            auto found = spec.side.find(pin);
+            low = high = (found != spec.side.end() && found->second) ? vdd : 0.0;
+        }
+        return "[ " + spice_number(low) + " " + spice_number(high) + " " + spice_number(time.delay_s) + " " +
+               spice_number(time.ramp_s) + " " + spice_number(time.ramp_s) + " " + spice_number(time.width_s) + " " +
+               spice_number(2 * time.stop_s) + " ]";
+    };
+    try {
+        for (const auto& pin : cell_.inputs)
+            session.command("alter @vin_" + lower(pin) + "[pulse] = " + pulse_vector(pin));
+        session.command("alter cload = " + spice_number(drives_output ? 0.0 : context_.load_f));
+        if (cell_.is_three_state()) {
+            session.command(std::string("alter rz = ") + (drives_output ? "1" : "1e20"));
+            session.command("alter @vz[pulse] = " + pulse_vector(cell_.output));
+        }
+        session.command("option " + context_.options.tran_options + " temp=" +
+                        spice_number(context_.corner.temperature));
+        session.command("delete all");
+        session.command("save " + source + "#branch");
+    } catch (const std::exception& error) {
+        outcome.failure = error.what();
+        save_failed(label, deck);
+        return outcome;
+    }
+
+    auto run = session.run("tran " + spice_number(time.step_s) + " " + spice_number(time.stop_s) + " 0 " +
+                           spice_number(time.step_s));
+    ++transients_;
+    outcome.cpu_seconds = run.cpu_seconds;
+    cpu_seconds_ += run.cpu_seconds;
+    if (!run.ok) {
+        outcome.failure = run.failure;
+    } else {
+        auto times = session.vector("time");
+        auto current = session.vector(source + "#branch");
+        if (!times || !current) {
+            outcome.failure = "missing measurement " + source + "#branch";
+        } else {
+            try {
+                const double fall_start = time.delay_s + time.ramp_s + time.width_s;
+                outcome.rise_f = -integrate(*times, *current, 0.0, fall_start) / vdd;
+                outcome.fall_f = integrate(*times, *current, fall_start, time.stop_s) / vdd;
+                if (!std::isfinite(outcome.rise_f) || !std::isfinite(outcome.fall_f) || outcome.rise_f <= 0 ||
+                    outcome.fall_f <= 0)
+                    outcome.failure = "charge over swing is not positive";
+            } catch (const std::exception& error) {
+                outcome.failure = error.what();
+            }
+        }
+    }
+    session.destroy_plots();
+
+    outcome.ok = outcome.failure.empty();
+    if (!outcome.ok)
+        save_failed(label, deck);
+    else if (context_.store && !key.empty())
+        context_.store->stage(key, nlohmann::json{{"rise_f", outcome.rise_f}, {"fall_f", outcome.fall_f}}.dump());
+    return outcome;
+}
+
+PinCapacitance CapacitanceBench::measure(const std::string& pin)
+{
+    PinCapacitance result;
+    result.pin = pin;
+    for (const auto& side : side_states(pin)) {
+        SideStateCapacitance state;
+        state.side = side;
+        auto outcome = solve(CapacitanceSpec{pin, side});
+        state.ok = outcome.ok;
+        state.failure = outcome.failure;
+        state.rise_f = outcome.rise_f;
+        state.fall_f = outcome.fall_f;
+        result.states.push_back(state);
+    }
+    pick_capacitance(result);
+    return result;
+}
+
+}  // namespace ugli

@@ -1,0 +1,59 @@
+// Results file
+#include "measure/results.h"
+
+#include <filesystem>
+#include <fstream>
+
+#include "kit/catalogue.h"
+
+namespace ugli {
+
+double CellResult::mean_leakage_w() const
+{
+    if (leakage.empty())
+        return 0;
+    double sum = 0;
+    for (const auto& vector : leakage)
+        sum += vector.power_w;
+    return sum / static_cast<double>(leakage.size());
+}
+
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(GminStep, gmin, power_w, imbalance_a, balance_limit_a, converged)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(LeakagePoint, hold, steps, source_current_a, power_w,
+                                                gmin_change_w, ok, failure)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(LeakageVector, inputs, when, disabled, points, power_w, ok, failure)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(SideStateCapacitance, side, rise_f, fall_f, ok, failure)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(PinCapacitance, pin, states, rise_f, fall_f, rise_min_f, fall_min_f,
+                                                ok, failure)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(CellResult, cell, leakage, pins, op_cpu_s, tran_cpu_s, op_count,
+                                                tran_count, cache_hits, ok, failures)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(Manifest, kit, corner, section, vdd, temperature, ngspice_version,
+                                                op_options, tran_options, model_digests, netlist_digests,
+                                                template_digests, kit_header_digest, bench_digest, run)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(CornerResults, manifest, cells)
+
+CornerResults read_results(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw InputError("cannot read results file " + path);
+    try {
+        return nlohmann::json::parse(in).get<CornerResults>();
+    } catch (const nlohmann::json::exception& error) {
+        throw InputError("garbled results file " + path + ": " + error.what());
+    }
+}
+
+void write_results(const CornerResults& results, const std::string& path)
+{
+    const std::string temporary = path + ".tmp";
+    {
+        std::ofstream out(temporary);
+        out << nlohmann::json(results).dump(1) << "\n";
+        if (!out)
+            throw std::runtime_error("cannot write " + temporary);
+    }
+    std::filesystem::rename(temporary, path);
+}
+
+}  // namespace ugli

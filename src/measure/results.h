@@ -1,0 +1,122 @@
+// Measured results of one corner
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+namespace ugli {
+
+// One gmin step of a leakage operating point
+struct GminStep {
+    double gmin = 0;
+    double power_w = 0;            // power delivered by all DC sources
+    double imbalance_a = 0;        // sum of all source currents
+    double balance_limit_a = 0;    // node count * gmin * VDD + 0.1% of the largest source current
+    bool converged = false;
+};
+
+// One operating point of a vector: Z free, or Z held at 0 or at VDD
+struct LeakagePoint {
+    std::string hold;               // "", "0" or "vdd"
+    std::vector<GminStep> steps;    // 1e-15, 1e-16, 1e-17, 1e-18
+    std::map<std::string, double> source_current_a;  // at 1e-17, ngspice sign (into the + terminal)
+    double power_w = 0;             // at 1e-17
+    double gmin_change_w = 0;       // |P(1e-18) - P(1e-17)|
+    bool ok = false;
+    std::string failure;
+};
+
+struct LeakageVector {
+    std::map<std::string, bool> inputs;
+    std::string when;
+    bool disabled = false;          // three-state output off
+    std::vector<LeakagePoint> points;  // one, or two for a disabled output (Z at 0, Z at VDD)
+    double power_w = 0;             // the Liberty value: the larger point
+    bool ok = false;
+    std::string failure;
+};
+
+// Charge over swing in one side state
+struct SideStateCapacitance {
+    std::map<std::string, bool> side;
+    double rise_f = 0;
+    double fall_f = 0;
+    bool ok = false;
+    std::string failure;
+};
+
+struct PinCapacitance {
+    std::string pin;
+    std::vector<SideStateCapacitance> states;
+    double rise_f = 0;   // largest over side states
+    double fall_f = 0;
+    double rise_min_f = 0;
+    double fall_min_f = 0;
+    bool ok = false;
+    std::string failure;
+
+    double capacitance_f() const { return 0.5 * (rise_f + fall_f); }
+};
+
+struct CellResult {
+    std::string cell;
+    std::vector<LeakageVector> leakage;
+    std::vector<PinCapacitance> pins;
+    double op_cpu_s = 0;      // CPU seconds per operating point
+    double tran_cpu_s = 0;    // CPU seconds per transient
+    int op_count = 0;
+    int tran_count = 0;
+    int cache_hits = 0;
+    bool ok = false;
+    std::vector<std::string> failures;
+
+    double mean_leakage_w() const;
+};
+
+// The manifest: every input that can change a result
+struct Manifest {
+    std::string kit;
+    std::string corner;
+    std::string section;
+    double vdd = 0;
+    double temperature = 0;
+    std::string ngspice_version;
+    std::string op_options;
+    std::string tran_options;
+    std::map<std::string, std::string> model_digests;    // path (section) -> SHA-256
+    std::map<std::string, std::string> netlist_digests;  // subcircuit -> SHA-256 of its text
+    std::map<std::string, std::string> template_digests; // deck template -> SHA-256
+    std::string kit_header_digest;   // the kit Liberty's header, before the first cell
+    std::string bench_digest;        // the bench's own sources
+    std::string run;                 // the command line that made the results
+};
+
+struct CornerResults {
+    Manifest manifest;
+    std::vector<CellResult> cells;
+};
+
+void to_json(nlohmann::json& j, const GminStep& v);
+void from_json(const nlohmann::json& j, GminStep& v);
+void to_json(nlohmann::json& j, const LeakagePoint& v);
+void from_json(const nlohmann::json& j, LeakagePoint& v);
+void to_json(nlohmann::json& j, const LeakageVector& v);
+void from_json(const nlohmann::json& j, LeakageVector& v);
+void to_json(nlohmann::json& j, const SideStateCapacitance& v);
+void from_json(const nlohmann::json& j, SideStateCapacitance& v);
+void to_json(nlohmann::json& j, const PinCapacitance& v);
+void from_json(const nlohmann::json& j, PinCapacitance& v);
+void to_json(nlohmann::json& j, const CellResult& v);
+void from_json(const nlohmann::json& j, CellResult& v);
+void to_json(nlohmann::json& j, const Manifest& v);
+void from_json(const nlohmann::json& j, Manifest& v);
+void to_json(nlohmann::json& j, const CornerResults& v);
+void from_json(const nlohmann::json& j, CornerResults& v);
+
+CornerResults read_results(const std::string& path);
+void write_results(const CornerResults& results, const std::string& path);
+
+}  // namespace ugli

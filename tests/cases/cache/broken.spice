@@ -1,0 +1,2 @@
+* Includes a file that does not exist
+.include absent.spice
