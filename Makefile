@@ -15,7 +15,7 @@ empty :=
 space := $(empty) $(empty)
 CELL_LIST := $(subst $(space),$(comma),$(strip $(CELLS)))
 
-.PHONY: all bench test corner liberty report rewrite clean
+.PHONY: all bench test corner liberty report rewrite sample clean
 .DELETE_ON_ERROR:
 
 all: corner
@@ -43,6 +43,12 @@ report: $(RESULTS)
 	$(UGLI) report --results $(RESULTS) --out $(BUILD)/reports/$(CORNER).md
 
 corner: liberty report
+
+# Copy the corner's library and report to the committed samples
+sample: corner
+	mkdir -p lib reports
+	cp $(LIBRARY) lib/
+	cp $(BUILD)/reports/$(CORNER).md reports/
 
 test: bench
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
