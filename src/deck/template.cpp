@@ -1,6 +1,8 @@
 // Deck templates with named placeholders
 #include "deck/template.h"
 
+#include <algorithm>
+#include <cctype>
 #include <cstdio>
 #include <fstream>
 #include <set>
@@ -67,6 +69,13 @@ std::string spice_number(double value)
 {
     char text[64];
     std::snprintf(text, sizeof text, "%.12g", value);
+    return text;
+}
+
+std::string lowercase(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
     return text;
 }
 

@@ -30,4 +30,7 @@ std::filesystem::path decks_dir();
 // Number formatting for decks: enough digits that a rendered deck reproduces the point
 std::string spice_number(double value);
 
+// ngspice names vectors in lower case
+std::string lowercase(std::string text);
+
 }  // namespace ugli

@@ -5,20 +5,10 @@
 #include <fstream>
 #include <sstream>
 
+#include "deck/template.h"
 #include "kit/catalogue.h"
 
 namespace ugli {
-
-namespace {
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
-}  // namespace
 
 std::vector<std::string> Subcircuit::internal_nets() const
 {
@@ -63,7 +53,7 @@ Subcircuit read_subcircuit(const std::filesystem::path& netlist, const std::stri
         std::istringstream words(line);
         std::string keyword;
         words >> keyword;
-        const std::string key = lower(keyword);
+        const std::string key = lowercase(keyword);
         if (!inside) {
             std::string found;
             words >> found;

@@ -46,6 +46,12 @@ struct BenchContext {
     SolverOptions options;
 };
 
+// Placeholders that every fixture of a cell shares
+std::map<std::string, std::string> fixture_values(const BenchContext& context, const Cell& cell);
+
+// Keep the rendered deck of a failed point in the run folder
+void keep_failed_deck(const BenchContext& context, const std::string& name, const std::string& deck);
+
 // One gmin step of one vector
 struct LeakageSpec {
     std::map<std::string, bool> inputs;
@@ -105,7 +111,6 @@ public:
 private:
     std::string render_with(const LeakageSpec* spec) const;
     std::vector<std::string> sources(const std::string& hold) const;
-    void save_failed(const std::string& name, const std::string& deck) const;
     bool disabled(const std::map<std::string, bool>& inputs) const;
 
     BenchContext& context_;
@@ -168,7 +173,6 @@ public:
 
 private:
     std::string render_with(const CapacitanceSpec* spec) const;
-    void save_failed(const std::string& name, const std::string& deck) const;
 
     BenchContext& context_;
     Cell cell_;

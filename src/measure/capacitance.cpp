@@ -14,16 +14,9 @@ namespace ugli {
 
 namespace {
 
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
 std::string source_of(const std::string& pin, const Cell& cell)
 {
-    return pin == cell.output ? "vz" : "vin_" + lower(pin);
+    return pin == cell.output ? "vz" : "vin_" + lowercase(pin);
 }
 
 std::string side_label(const std::map<std::string, bool>& side)
@@ -139,21 +132,9 @@ std::string CapacitanceBench::render_with(const CapacitanceSpec* spec) const
 {
     const double vdd = context_.corner.vdd;
     const Timing time = timing();
-    std::map<std::string, std::string> values;
-    values["cell"] = cell_.name;
-    values["corner"] = context_.corner.name;
-    values["models"] = context_.kit.models.string();
-    values["section"] = context_.corner.section;
-    values["netlist"] = context_.kit.netlist.string();
-    values["temperature"] = spice_number(context_.corner.temperature);
+    auto values = fixture_values(context_, cell_);
     values["vdd"] = spice_number(vdd);
-    values["subckt"] = context_.kit.prefix + cell_.name;
     values["options"] = context_.options.tran_options;
-
-    std::string ports;
-    for (const auto& port : cell_.ports)
-        ports += (ports.empty() ? "" : " ") + port;
-    values["ports"] = ports;
 
     // Pulse of the driven pin, flat levels elsewhere
     auto pulse = [&](const std::string& pin) {
@@ -170,7 +151,7 @@ std::string CapacitanceBench::render_with(const CapacitanceSpec* spec) const
     };
     std::string inputs;
     for (const auto& pin : cell_.inputs)
-        inputs += "Vin_" + lower(pin) + " " + pin + " 0 " + pulse(pin) + "\n";
+        inputs += "Vin_" + lowercase(pin) + " " + pin + " 0 " + pulse(pin) + "\n";
     values["inputs"] = inputs;
 
     // Output: a load when free, and for a three-state output a holder that drives it
@@ -214,13 +195,6 @@ void CapacitanceBench::load()
     context_.session->load(fixture());
 }
 
-void CapacitanceBench::save_failed(const std::string& name, const std::string& deck) const
-{
-    const auto folder = context_.run_dir / "failed";
-    std::filesystem::create_directories(folder);
-    std::ofstream(folder / (name + ".sp")) << deck;
-}
-
 CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
 {
     CapacitanceOutcome outcome;
@@ -262,7 +236,7 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
     };
     try {
         for (const auto& pin : cell_.inputs)
-            session.command("alter @vin_" + lower(pin) + "[pulse] = " + pulse_vector(pin));
+            session.command("alter @vin_" + lowercase(pin) + "[pulse] = " + pulse_vector(pin));
         session.command("alter cload = " + spice_number(drives_output ? 0.0 : context_.load_f));
         if (cell_.is_three_state()) {
             session.command(std::string("alter rz = ") + (drives_output ? "1" : "1e20"));
@@ -274,7 +248,7 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
         session.command("save " + source + "#branch");
     } catch (const std::exception& error) {
         outcome.failure = error.what();
-        save_failed(label, deck);
+        keep_failed_deck(context_, label, deck);
         return outcome;
     }
 
@@ -307,7 +281,7 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
 
     outcome.ok = outcome.failure.empty();
     if (!outcome.ok)
-        save_failed(label, deck);
+        keep_failed_deck(context_, label, deck);
     else if (context_.store && !key.empty())
         context_.store->stage(key, nlohmann::json{{"rise_f", outcome.rise_f}, {"fall_f", outcome.fall_f}}.dump());
     return outcome;

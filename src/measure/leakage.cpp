@@ -16,16 +16,9 @@ namespace ugli {
 
 namespace {
 
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
 std::string input_source(const std::string& pin)
 {
-    return "vin_" + lower(pin);
+    return "vin_" + lowercase(pin);
 }
 
 std::string parameter_name(std::size_t index)
@@ -35,7 +28,7 @@ std::string parameter_name(std::size_t index)
 
 std::string node_vector(const std::string& node, const std::string& output)
 {
-    return node == output ? lower(node) : "xdut." + lower(node);
+    return node == output ? lowercase(node) : "xdut." + lowercase(node);
 }
 
 std::string hold_label(const std::string& hold)
@@ -106,22 +99,9 @@ std::vector<std::string> LeakageBench::sources(const std::string& hold) const
 std::string LeakageBench::render_with(const LeakageSpec* spec) const
 {
     const double vdd = context_.corner.vdd;
-    std::map<std::string, std::string> values;
-    values["cell"] = cell_.name;
-    values["corner"] = context_.corner.name;
-    values["models"] = context_.kit.models.string();
-    values["section"] = context_.corner.section;
-    values["netlist"] = context_.kit.netlist.string();
-    values["temperature"] = spice_number(context_.corner.temperature);
-    values["subckt"] = context_.kit.prefix + cell_.name;
+    auto values = fixture_values(context_, cell_);
     const double gmin = spec ? spec->gmin : context_.options.written_gmin;
     values["options"] = context_.options.op_line(gmin);
-
-    // Ports in subcircuit order
-    std::string ports;
-    for (const auto& port : cell_.ports)
-        ports += (ports.empty() ? "" : " ") + port;
-    values["ports"] = ports;
 
     // Supply and input sources, all moved by the shift
     const double shift = spec ? spec->shift : 0.0;
@@ -201,13 +181,6 @@ void LeakageBench::load()
         throw std::runtime_error("leakage fixture of " + cell_.name + " reports too few nodes");
 }
 
-void LeakageBench::save_failed(const std::string& name, const std::string& deck) const
-{
-    const auto folder = context_.run_dir / "failed";
-    std::filesystem::create_directories(folder);
-    std::ofstream(folder / (name + ".sp")) << deck;
-}
-
 std::map<std::string, double> LeakageBench::source_levels(const std::map<std::string, bool>& inputs,
                                                          const std::string& hold) const
 {
@@ -267,7 +240,7 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
         session.command(save);
     } catch (const std::exception& error) {
         outcome.failure = error.what();
-        save_failed(label, deck);
+        keep_failed_deck(context_, label, deck);
         return outcome;
     }
 
@@ -303,7 +276,7 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
 
     outcome.ok = outcome.failure.empty();
     if (!outcome.ok)
-        save_failed(label, deck);
+        keep_failed_deck(context_, label, deck);
     else if (context_.store && !key.empty())
         context_.store->stage(key, nlohmann::json{{"currents", outcome.currents}, {"nodes", outcome.nodes}}.dump());
     return outcome;
@@ -366,7 +339,7 @@ StepResult LeakageBench::step(const std::map<std::string, bool>& inputs, const s
         const std::string label = cell_.name + "_" + when_string(cell_, inputs) + "_" + hold_label(hold) +
                                   "_gmin" + spice_number(gmin);
         for (const auto& failed : specs)
-            save_failed(label + "_reference" + spice_number(failed.shift), render(failed));
+            keep_failed_deck(context_, label + "_reference" + spice_number(failed.shift), render(failed));
     }
     result.step.converged = result.failure.empty();
     result.ok = result.step.converged;

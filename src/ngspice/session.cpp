@@ -11,6 +11,8 @@
 
 #include <ngspice/sharedspice.h>
 
+#include "deck/template.h"
+
 namespace ugli {
 
 namespace {
@@ -45,13 +47,6 @@ double process_cpu_seconds()
     timespec now{};
     clock_gettime(CLOCK_PROCESS_CPUTIME_ID, &now);
     return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
-}
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
 }
 
 bool contains(const std::string& text, const char* word)
@@ -125,7 +120,7 @@ std::vector<std::string> Session::take_output()
 std::string Session::first_error(const std::vector<std::string>& lines)
 {
     for (const auto& line : lines) {
-        const std::string text = lower(line);
+        const std::string text = lowercase(line);
         if (contains(text, "error") || contains(text, "aborted") || contains(text, "fatal") ||
             contains(text, "timestep too small") || contains(text, "singular matrix") ||
             contains(text, "could not find") || contains(text, "unknown") || contains(text, "no such"))
@@ -256,7 +251,7 @@ bool stepping_failed(const std::vector<std::string>& lines, std::string* reason)
     std::string last_failure;
     bool failed = false;
     for (const auto& line : lines) {
-        const std::string text = lower(line);
+        const std::string text = lowercase(line);
         if (contains(text, "iteration limit") || contains(text, "too many iterations")) {
             if (reason)
                 *reason = line;
