@@ -53,14 +53,20 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
     const Corner& corner = catalogue.corner(corner_name);
     Cell cell = catalogue.cell(cell_name);
+
+    // Work inside the run folder, because ngspice writes its model notes to the current folder
+    const auto out_path = std::filesystem::absolute(out);
+    const auto cache_path = std::filesystem::absolute(cache_dir);
+    const auto run_path = std::filesystem::absolute(run_dir);
+    std::filesystem::create_directories(run_path);
+    std::filesystem::current_path(run_path);
     resolve_ports(catalogue.kit, cell);
     const KitHeader header = read_kit_header(catalogue.kit.liberty);
 
-    std::filesystem::create_directories(run_dir);
     BenchContext context;
     context.kit = catalogue.kit;
     context.corner = corner;
-    context.run_dir = run_dir;
+    context.run_dir = run_path;
     context.input_slew_ns = header.smallest_slew_ns();
     context.ramp_ratio = header.ramp_full_scale_ratio();
 
@@ -68,7 +74,7 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     LeakageBench leakage(context, cell);
     CapacitanceBench capacitance(context, cell);
     const DigestSet before = DigestSet::take(leakage.fixture(), catalogue.kit.root);
-    Store store(cache_dir);
+    Store store(cache_path);
     context.digests = &before;
     context.store = &store;
 
@@ -122,8 +128,8 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     const DigestSet after = DigestSet::take(leakage.fixture(), catalogue.kit.root);
     store.commit(before, after);
 
-    std::filesystem::create_directories(out.parent_path().empty() ? "." : out.parent_path());
-    write_results(results, out.string());
+    std::filesystem::create_directories(out_path.parent_path());
+    write_results(results, out_path.string());
     std::cout << "ugli: " << cell.name << " " << result.op_count << " operating points, " << result.tran_count
               << " transients, " << result.cache_hits << " cache hits, "
               << (result.ok ? "ok" : std::to_string(result.failures.size()) + " failures") << std::endl;

@@ -133,6 +133,11 @@ double balance_limit(const std::map<std::string, double>& currents, int node_cou
 // Power delivered by the DC sources; volts and currents by source name
 double delivered_power(const std::map<std::string, double>& currents, const std::map<std::string, double>& volts);
 
+// Judges a gmin step by its source currents. Fills the step's sum, balance limit and power
+// at step.gmin, and returns why the step does not count, empty when it counts.
+std::string judge_step(GminStep& step, const std::map<std::string, double>& currents,
+                       const std::map<std::string, double>& volts, int node_count, double vdd);
+
 // Charge over swing of a pin
 struct CapacitanceSpec {
     std::string pin;                        // driven pin, an input or the three-state output

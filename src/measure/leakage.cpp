@@ -71,6 +71,23 @@ double delivered_power(const std::map<std::string, double>& currents, const std:
     return power;
 }
 
+std::string judge_step(GminStep& step, const std::map<std::string, double>& currents,
+                       const std::map<std::string, double>& volts, int node_count, double vdd)
+{
+    double sum = 0;
+    for (const auto& [name, current] : currents)
+        sum += current;
+    step.imbalance_a = sum;
+    step.balance_limit_a = balance_limit(currents, node_count, step.gmin, vdd);
+    step.power_w = delivered_power(currents, volts);
+    if (!(step.power_w > 0))
+        return "delivered power " + spice_number(step.power_w) + " W is not positive";
+    if (std::fabs(sum) > step.balance_limit_a)
+        return "source currents do not balance: sum " + spice_number(sum) + " A against " +
+               spice_number(step.balance_limit_a) + " A";
+    return {};
+}
+
 LeakageBench::LeakageBench(BenchContext& context, const Cell& cell)
     : context_(context), cell_(cell), template_(DeckTemplate::load(decks_dir() / "leakage.sp"))
 {
@@ -324,17 +341,7 @@ StepResult LeakageBench::step(const std::map<std::string, bool>& inputs, const s
     }
 
     // Judge the operating point
-    double sum = 0;
-    for (const auto& [name, current] : result.currents)
-        sum += current;
-    result.step.imbalance_a = sum;
-    result.step.balance_limit_a = balance_limit(result.currents, node_count_, gmin, vdd);
-    result.step.power_w = delivered_power(result.currents, levels);
-    if (!(result.step.power_w > 0))
-        result.failure = "delivered power " + spice_number(result.step.power_w) + " W is not positive";
-    else if (std::fabs(sum) > result.step.balance_limit_a)
-        result.failure = "source currents do not balance: sum " + spice_number(sum) + " A against " +
-                         spice_number(result.step.balance_limit_a) + " A";
+    result.failure = judge_step(result.step, result.currents, levels, node_count_, vdd);
     if (!result.failure.empty()) {
         const std::string label = cell_.name + "_" + when_string(cell_, inputs) + "_" + hold_label(hold) +
                                   "_gmin" + spice_number(gmin);

@@ -1,0 +1,245 @@
+// Bench test support
+#pragma once
+
+#include "kit/catalogue.h"
+#include "liberty/header.h"
+#include "measure/bench.h"
+
+#include <fcntl.h>
+#include <stdlib.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cctype>
+#include <cstdlib>
+#include <deque>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace bench_support {
+
+using namespace ugli;
+
+inline const std::string corner_name = "tt_025C_1v80";
+
+// A fresh temporary folder, removed afterwards
+class Scratch {
+public:
+    explicit Scratch(const std::string& name)
+    {
+        std::string pattern = (std::filesystem::temp_directory_path() / ("ugli_" + name + "_XXXXXX")).string();
+        if (!mkdtemp(pattern.data()))
+            throw std::runtime_error("cannot make a temporary folder " + pattern);
+        root_ = pattern;
+    }
+
+    ~Scratch() { std::filesystem::remove_all(root_); }
+
+    Scratch(const Scratch&) = delete;
+    Scratch& operator=(const Scratch&) = delete;
+
+    const std::filesystem::path& root() const { return root_; }
+    std::filesystem::path operator/(const std::string& name) const { return root_ / name; }
+
+private:
+    std::filesystem::path root_;
+};
+
+// Work in a folder for the guard's lifetime. ngspice writes its model check
+// report, bsim4v5.out, into the working folder, which is the source tree under ctest.
+class WorkingFolder {
+public:
+    explicit WorkingFolder(const std::filesystem::path& folder) : previous_(std::filesystem::current_path())
+    {
+        std::filesystem::current_path(folder);
+    }
+
+    ~WorkingFolder() { std::filesystem::current_path(previous_); }
+
+    WorkingFolder(const WorkingFolder&) = delete;
+    WorkingFolder& operator=(const WorkingFolder&) = delete;
+
+private:
+    std::filesystem::path previous_;
+};
+
+inline std::string read_text(const std::filesystem::path& path)
+{
+    std::ifstream stream(path, std::ios::binary);
+    if (!stream)
+        throw std::runtime_error("cannot read " + path.string());
+    std::ostringstream text;
+    text << stream.rdbuf();
+    return text.str();
+}
+
+inline void write_text(const std::filesystem::path& path, const std::string& text)
+{
+    std::ofstream stream(path, std::ios::binary | std::ios::trunc);
+    stream << text;
+    if (!stream)
+        throw std::runtime_error("cannot write " + path.string());
+}
+
+inline std::string lower(std::string text)
+{
+    for (auto& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// Catalogue, corner and context of one cell, at tt_025C_1v80 unless named, set up as the characterise command does
+struct BenchSetup {
+    Catalogue catalogue;
+    Cell cell;
+    BenchContext context;
+
+    BenchSetup(const std::string& cell_name, const std::filesystem::path& run_dir,
+               const std::string& corner = corner_name)
+    {
+        catalogue = load_catalogue(source_dir() / "data", "sky130A", default_pdk_root());
+        cell = catalogue.cell(cell_name);
+        resolve_ports(catalogue.kit, cell);
+        const KitHeader header = read_kit_header(catalogue.kit.liberty);
+        context.kit = catalogue.kit;
+        context.corner = catalogue.corner(corner);
+        context.run_dir = run_dir;
+        context.input_slew_ns = header.smallest_slew_ns();
+        context.ramp_ratio = header.ramp_full_scale_ratio();
+    }
+
+    double vdd() const { return context.corner.vdd; }
+};
+
+// Print every value of a standalone deck with full precision; ngspice prints 7 digits otherwise
+inline std::string with_full_digits(const std::string& deck)
+{
+    const std::string control = "\n.control\n";
+    const auto position = deck.find(control);
+    if (position == std::string::npos)
+        throw std::runtime_error("the rendered deck has no control block");
+    return deck.substr(0, position + control.size()) + "set numdgt=15\n" + deck.substr(position + control.size());
+}
+
+// Drop the control block, so the circuit can be loaded into a session
+inline std::string without_control(const std::string& deck)
+{
+    const auto begin = deck.find("\n.control\n");
+    const auto end = deck.find("\n.endc\n");
+    if (begin == std::string::npos || end == std::string::npos || end < begin)
+        throw std::runtime_error("the rendered deck has no control block");
+    return deck.substr(0, begin + 1) + deck.substr(end + 7);
+}
+
+// Runs each deck with ngspice -b in a folder of its own under parent, two at a time,
+// and returns each run's printed output. A run that does not exit with status 0 throws.
+inline std::vector<std::string> run_standalone(const std::vector<std::string>& decks,
+                                               const std::filesystem::path& parent)
+{
+    std::vector<std::filesystem::path> folders;
+    for (std::size_t index = 0; index < decks.size(); ++index) {
+        folders.push_back(parent / ("point_" + std::to_string(index)));
+        std::filesystem::create_directories(folders.back());
+        write_text(folders.back() / "deck.sp", decks[index]);
+    }
+
+    // Start a run; the child only changes folder, redirects and executes
+    auto start = [&](std::size_t index) {
+        const std::string folder = folders[index].string();
+        const pid_t pid = fork();
+        if (pid < 0)
+            throw std::runtime_error("cannot start ngspice");
+        if (pid == 0) {
+            if (chdir(folder.c_str()) != 0)
+                _exit(126);
+            const int output = open("output.txt", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+            if (output < 0)
+                _exit(126);
+            dup2(output, 1);
+            dup2(output, 2);
+            execlp("ngspice", "ngspice", "-b", "deck.sp", static_cast<char*>(nullptr));
+            _exit(127);
+        }
+        return pid;
+    };
+
+    // Keep two runs going until every deck has run
+    std::deque<std::pair<pid_t, std::size_t>> running;
+    std::vector<std::string> failures;
+    std::size_t next = 0;
+    while (next < decks.size() || !running.empty()) {
+        while (running.size() < 2 && next < decks.size()) {
+            running.emplace_back(start(next), next);
+            ++next;
+        }
+        const auto [pid, index] = running.front();
+        running.pop_front();
+        int status = 0;
+        if (waitpid(pid, &status, 0) != pid || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+            failures.push_back(folders[index].string() + " (status " + std::to_string(status) + ")");
+    }
+    if (!failures.empty())
+        throw std::runtime_error("ngspice -b failed in " + failures.front());
+
+    std::vector<std::string> outputs;
+    for (const auto& folder : folders)
+        outputs.push_back(read_text(folder / "output.txt"));
+    return outputs;
+}
+
+// Values that ngspice printed as "name = value", names lowered
+inline std::map<std::string, double> printed_values(const std::string& output)
+{
+    std::map<std::string, double> values;
+    std::istringstream lines(output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        const auto equals = line.find('=');
+        if (equals == std::string::npos)
+            continue;
+        std::string name = line.substr(0, equals);
+        while (!name.empty() && std::isspace(static_cast<unsigned char>(name.back())))
+            name.pop_back();
+        if (name.empty() || name.find_first_of(" \t") != std::string::npos)
+            continue;
+        const std::string text = line.substr(equals + 1);
+        char* end = nullptr;
+        const double value = std::strtod(text.c_str(), &end);
+        if (end == text.c_str())
+            continue;
+        values[lower(name)] = value;
+    }
+    return values;
+}
+
+inline double printed(const std::map<std::string, double>& values, const std::string& name)
+{
+    const auto found = values.find(lower(name));
+    if (found == values.end())
+        throw std::runtime_error("ngspice printed no value for " + name);
+    return found->second;
+}
+
+// Vector name of a free node, as the leakage bench saves and prints it
+inline std::string node_vector(const std::string& node, const Cell& cell)
+{
+    return node == cell.output ? lower(node) : "xdut." + lower(node);
+}
+
+// Resident memory of this process in bytes
+inline double resident_bytes()
+{
+    std::ifstream status("/proc/self/status");
+    std::string line;
+    while (std::getline(status, line))
+        if (line.rfind("VmRSS:", 0) == 0)
+            return 1024.0 * std::stod(line.substr(6));
+    throw std::runtime_error("no VmRSS in /proc/self/status");
+}
+
+}  // namespace bench_support

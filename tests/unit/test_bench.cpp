@@ -1,0 +1,526 @@
+// Leakage and capacitance bench tests
+#include "bench_support.h"
+
+#include "kit/netlist.h"
+#include "measure/bench.h"
+#include "ngspice/session.h"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cmath>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <regex>
+#include <sstream>
+
+using namespace ugli;
+using namespace bench_support;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+void print_steps(const std::string& label, const LeakagePoint& point)
+{
+    double previous = 0;
+    for (const auto& step : point.steps) {
+        std::cout << "bench: " << label << " gmin " << spice_number(step.gmin) << " power " << step.power_w
+                  << " W, sum " << step.imbalance_a << " A against " << step.balance_limit_a << " A";
+        if (previous > 0)
+            std::cout << ", move " << step.power_w - previous << " W (" << 100 * (step.power_w - previous) / previous
+                      << "%)";
+        std::cout << (step.converged ? "" : ", not converged") << std::endl;
+        previous = step.power_w;
+    }
+    std::cout << "bench: " << label << " written " << point.power_w << " W, gmin change " << point.gmin_change_w
+              << " W, " << (point.ok ? "accepted" : "failed: " + point.failure) << std::endl;
+}
+
+// Measure nand3_1 with every input low at a corner and require its written step
+void check_nand3_all_low(const std::string& corner)
+{
+    const Scratch scratch("bench_r1");
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup("nand3_1", scratch / "run", corner);
+    LeakageBench leakage(setup.context, setup.cell);
+    Session session;
+    setup.context.session = &session;
+    leakage.load();
+
+    const auto point = leakage.measure_point({{"A", false}, {"B", false}, {"C", false}}, "");
+    print_steps("nand3_1 !A&!B&!C at " + corner, point);
+    REQUIRE(point.ok);
+    REQUIRE(point.steps.size() == 4);
+    for (const auto& step : point.steps) {
+        CHECK(step.converged);
+        CHECK(std::fabs(step.imbalance_a) <= step.balance_limit_a);
+    }
+    CHECK(point.steps[2].gmin == 1e-17);
+    CHECK(point.power_w == point.steps[2].power_w);
+    CHECK(point.gmin_change_w == std::fabs(point.steps[3].power_w - point.steps[2].power_w));
+    CHECK(gmin_change_accepted(point.power_w, point.steps[3].power_w));
+}
+
+SideStateCapacitance side_state(bool enable, double rise_f, double fall_f)
+{
+    SideStateCapacitance state;
+    state.side = {{"TE", enable}};
+    state.rise_f = rise_f;
+    state.fall_f = fall_f;
+    state.ok = true;
+    return state;
+}
+
+SideStateCapacitance failed_state(bool enable)
+{
+    SideStateCapacitance state;
+    state.side = {{"TE", enable}};
+    state.failure = "charge over swing is not positive";
+    return state;
+}
+
+PinCapacitance pin_of(const std::vector<SideStateCapacitance>& states)
+{
+    PinCapacitance pin;
+    pin.pin = "A";
+    pin.states = states;
+    pick_capacitance(pin);
+    return pin;
+}
+
+// Exact integral over [from, to] of the straight-line interpolant of x*x between grid
+// points: the integral of x*x plus, on each interval [a, b], that of (x - a)(b - x)
+double interpolated_square_integral(const std::vector<double>& x, double from, double to)
+{
+    auto square = [](double at) { return at * at * at / 3; };
+    double sum = square(to) - square(from);
+    for (std::size_t index = 1; index < x.size(); ++index) {
+        const double a = x[index - 1], b = x[index];
+        const double low = std::max(a, from), high = std::min(b, to);
+        if (high <= low)
+            continue;
+        auto bow = [&](double at) { return -at * at * at / 3 + (a + b) * at * at / 2 - a * b * at; };
+        sum += bow(high) - bow(low);
+    }
+    return sum;
+}
+
+// A value of the binned model card of a device at the given length and width, in the
+// subcircuit of that name reached from the corner's section of the combined model library
+std::string model_card_value(const Kit& kit, const std::string& section, const std::string& device, double length_m,
+                             double width_m, const std::string& parameter)
+{
+    // List the files the section includes
+    const std::string library = read_text(kit.models);
+    const std::regex section_start("^\\.lib\\s+" + section + "\\s*$", std::regex::icase | std::regex::multiline);
+    std::smatch found;
+    if (!std::regex_search(library, found, section_start))
+        throw std::runtime_error(kit.models.string() + " has no section " + section);
+    const std::string rest = found.suffix().str();
+    const std::string body = rest.substr(0, rest.find(".endl"));
+    std::vector<std::filesystem::path> files;
+    const std::regex include("^\\.include\\s+(\\S+)", std::regex::icase | std::regex::multiline);
+    for (std::sregex_iterator match(body.begin(), body.end(), include), end; match != end; ++match)
+        files.push_back(kit.models.parent_path() / (*match)[1].str());
+
+    // Find the subcircuit and the bin that holds the device
+    const std::regex subcircuit("^\\.subckt\\s+" + device + "\\s", std::regex::icase | std::regex::multiline);
+    for (const auto& file : files) {
+        const std::string text = read_text(file);
+        std::smatch start;
+        if (!std::regex_search(text, start, subcircuit))
+            continue;
+        const std::string after = start.suffix().str();
+        const std::string block = after.substr(0, after.find("\n.ends"));
+        std::vector<std::map<std::string, std::string>> cards;
+        std::istringstream lines(block);
+        std::string line;
+        const std::regex pair("(\\w+)\\s*=\\s*(\\S+)");
+        while (std::getline(lines, line)) {
+            if (line.rfind(".model", 0) == 0) {
+                cards.emplace_back();
+                continue;
+            }
+            if (cards.empty() || line.rfind("+", 0) != 0)
+                continue;
+            for (std::sregex_iterator match(line.begin(), line.end(), pair), end; match != end; ++match)
+                cards.back().emplace(lower((*match)[1].str()), (*match)[2].str());
+        }
+        for (const auto& card : cards) {
+            auto number = [&](const std::string& key) { return std::stod(card.at(key)); };
+            const double slack = 1 + 1e-9;
+            if (number("lmin") <= length_m * slack && length_m < number("lmax") && number("wmin") <= width_m * slack &&
+                width_m < number("wmax"))
+                return card.at(parameter);
+        }
+        throw std::runtime_error(file.string() + ": no bin of " + device + " holds the device");
+    }
+    throw std::runtime_error("section " + section + " of " + kit.models.string() + " reaches no " + device);
+}
+
+double numeric_card_value(const std::string& text, const std::string& what)
+{
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0')
+        FAIL(what << " is the expression " << text << ", not a number");
+    return value;
+}
+
+}  // namespace
+
+TEST_CASE("nand3_1 with every input low is written at gmin 1e-17 at tt_025C_1v80", "[bench][ngspice][r1]")
+{
+    check_nand3_all_low("tt_025C_1v80");
+}
+
+TEST_CASE("nand3_1 with every input low is written at gmin 1e-17 at ff_n40C_1v95", "[bench][ngspice][r1]")
+{
+    check_nand3_all_low("ff_n40C_1v95");
+}
+
+TEST_CASE("gmin change accepts 1% or 1 fW whichever is larger", "[bench][r1]")
+{
+    SECTION("1% of a value well above 100 fW")
+    {
+        const double written = 5e-12;
+        CHECK_FALSE(gmin_change_accepted(written, written * 1.0101));
+        CHECK_FALSE(gmin_change_accepted(written, written * 0.9899));
+        CHECK(gmin_change_accepted(written, written * 1.0099));
+        CHECK(gmin_change_accepted(written, written * 0.9901));
+    }
+
+    SECTION("1 fW on a value below 100 fW")
+    {
+        const double written = 40e-15;
+        CHECK_FALSE(gmin_change_accepted(written, written + 1.01e-15));
+        CHECK_FALSE(gmin_change_accepted(written, written - 1.01e-15));
+        CHECK(gmin_change_accepted(written, written + 0.99e-15));
+        CHECK(gmin_change_accepted(written, written - 0.99e-15));
+    }
+}
+
+TEST_CASE("miss cold start of ebufn_8 disabled with Z at VDD is found not converged",
+          "[bench][ngspice][r10][!mayfail]")
+{
+    const Scratch scratch("bench_cold");
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup("ebufn_8", scratch / "run");
+    LeakageBench leakage(setup.context, setup.cell);
+    LeakageSpec cold;
+    cold.inputs = {{"A", true}, {"TE_B", true}};
+    cold.hold = "vdd";
+    cold.gmin = 1e-17;
+
+    // Solve the rendered point from VDD/2 with no continuation
+    Session session;
+    session.load(without_control(leakage.render(cold)));
+    const auto run = session.run("op");
+    std::string reason;
+    const bool stepping = stepping_failed(run.output, &reason);
+
+    // Judge it as the bench judges a step
+    const auto levels = leakage.source_levels(cold.inputs, cold.hold);
+    std::map<std::string, double> currents;
+    for (const auto& [source, level] : levels) {
+        const auto value = session.vector(source + "#branch");
+        REQUIRE(value);
+        REQUIRE(value->size() == 1);
+        currents[source] = value->front();
+    }
+    GminStep step;
+    step.gmin = cold.gmin;
+    const int node_count = session.voltage_count();
+    const std::string failure = judge_step(step, currents, levels, node_count, setup.vdd());
+
+    for (const auto& line : run.output)
+        std::cout << "bench: ebufn_8 cold start message: " << line << std::endl;
+    for (const auto& [source, current] : currents)
+        std::cout << "bench: ebufn_8 cold start " << source << " " << current << " A" << std::endl;
+    std::cout << "bench: ebufn_8 cold start " << node_count << " nodes, sum " << step.imbalance_a << " A against "
+              << step.balance_limit_a << " A, power " << step.power_w << " W, run "
+              << (run.ok ? "ok" : run.failure) << ", stepping " << (stepping ? "failed: " + reason : "converged")
+              << ", judged " << (failure.empty() ? "counted" : failure) << std::endl;
+    CHECK((!run.ok || stepping || !failure.empty()));
+}
+
+TEST_CASE("gmin continuation converges on ebufn_8 disabled with Z at VDD", "[bench][ngspice][r10]")
+{
+    const Scratch scratch("bench_continuation");
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup("ebufn_8", scratch / "run");
+    LeakageBench leakage(setup.context, setup.cell);
+    Session session;
+    setup.context.session = &session;
+    leakage.load();
+
+    const auto point = leakage.measure_point({{"A", true}, {"TE_B", true}}, "vdd");
+    print_steps("ebufn_8 A&TE_B Z at VDD", point);
+    REQUIRE(point.ok);
+    REQUIRE(point.steps.size() == 4);
+    for (const auto& step : point.steps) {
+        CHECK(step.converged);
+        CHECK(std::fabs(step.imbalance_a) <= step.balance_limit_a);
+    }
+    std::cout << "bench: ebufn_8 A&TE_B Z at VDD current in VPB " << point.source_current_a.at("vvpb") << " A"
+              << std::endl;
+}
+
+TEST_CASE("balance limit and step judgement", "[bench][r10]")
+{
+    // 40 nodes * 1e-17 S * 1.8 V = 7.2e-16 A, plus 0.1% of 1e-12 A
+    const double limit = 7.2e-16 + 1e-15;
+
+    SECTION("the largest current is taken by magnitude, in either place")
+    {
+        CHECK(balance_limit({{"vvgnd", 0.4e-12}, {"vvpwr", -1e-12}}, 40, 1e-17, 1.8) == Approx(limit).epsilon(1e-12));
+        CHECK(balance_limit({{"vvgnd", 1e-12}, {"vvpwr", -0.4e-12}}, 40, 1e-17, 1.8) == Approx(limit).epsilon(1e-12));
+    }
+
+    const std::map<std::string, double> volts = {{"vvpwr", 1.8}, {"vvpb", 1.8}, {"vvgnd", 0}, {"vvnb", 0}};
+    auto judge = [&](double unbalanced, GminStep& step) {
+        step.gmin = 1e-17;
+        return judge_step(step, {{"vvpwr", -1e-12}, {"vvpb", 0}, {"vvgnd", 1e-12 - unbalanced}, {"vvnb", 0}},
+                          volts, 40, 1.8);
+    };
+
+    SECTION("a sum just past the limit fails and one just under counts")
+    {
+        GminStep past, under;
+        CHECK_THAT(judge(1.73e-15, past), ContainsSubstring("do not balance"));
+        CHECK(past.balance_limit_a == Approx(limit).epsilon(1e-9));
+        CHECK(past.imbalance_a == Approx(-1.73e-15).epsilon(1e-6));
+        CHECK(judge(1.71e-15, under).empty());
+        CHECK(under.power_w == Approx(1.8e-12).epsilon(1e-9));
+    }
+
+    SECTION("power that is not delivered fails")
+    {
+        GminStep step;
+        step.gmin = 1e-17;
+        CHECK_THAT(judge_step(step, {{"vvpwr", 1e-12}, {"vvgnd", -1e-12}}, volts, 40, 1.8),
+                   ContainsSubstring("not positive"));
+    }
+
+    SECTION("a source without a voltage throws")
+    {
+        GminStep step;
+        step.gmin = 1e-17;
+        CHECK_THROWS_WITH(judge_step(step, {{"vvpwr", -1e-12}, {"vz", 1e-12}}, volts, 40, 1.8),
+                          ContainsSubstring("vz"));
+    }
+}
+
+TEST_CASE("pin capacitance is the largest over side states", "[bench][r3]")
+{
+    const auto enabled = side_state(true, 2.0e-15, 1.0e-15);
+    const auto disabled = side_state(false, 1.5e-15, 1.8e-15);
+
+    SECTION("unequal side states in both orders")
+    {
+        for (const auto& pin : {pin_of({enabled, disabled}), pin_of({disabled, enabled})}) {
+            CHECK(pin.ok);
+            CHECK(pin.rise_f == 2.0e-15);
+            CHECK(pin.fall_f == 1.8e-15);
+            CHECK(pin.rise_min_f == 1.5e-15);
+            CHECK(pin.fall_min_f == 1.0e-15);
+        }
+    }
+
+    SECTION("a failed side state fails the pin, in either place")
+    {
+        for (const auto& pin : {pin_of({enabled, failed_state(false)}), pin_of({failed_state(false), enabled})}) {
+            CHECK_FALSE(pin.ok);
+            CHECK_THAT(pin.failure, ContainsSubstring("TE0"));
+            CHECK(pin.rise_f == 0);
+            CHECK(pin.fall_f == 0);
+        }
+    }
+
+    SECTION("no side state fails the pin")
+    {
+        const auto pin = pin_of({});
+        CHECK_FALSE(pin.ok);
+        CHECK_THAT(pin.failure, ContainsSubstring("no side state"));
+    }
+}
+
+TEST_CASE("einvp_1 pin A is written at its enabled side state", "[bench][ngspice][r3]")
+{
+    const Scratch scratch("bench_einvp");
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup("einvp_1", scratch / "run");
+    CapacitanceBench capacitance(setup.context, setup.cell);
+    Session session;
+    setup.context.session = &session;
+    capacitance.load();
+
+    const auto pin = capacitance.measure("A");
+    REQUIRE(pin.ok);
+    REQUIRE(pin.states.size() == 2);
+    const SideStateCapacitance* enabled = nullptr;
+    const SideStateCapacitance* disabled = nullptr;
+    for (const auto& state : pin.states) {
+        std::cout << "bench: einvp_1 A with TE " << state.side.at("TE") << " rise " << state.rise_f << " F fall "
+                  << state.fall_f << " F" << std::endl;
+        (state.side.at("TE") ? enabled : disabled) = &state;
+    }
+    REQUIRE(enabled);
+    REQUIRE(disabled);
+    std::cout << "bench: einvp_1 A written rise " << pin.rise_f << " F fall " << pin.fall_f << " F" << std::endl;
+
+    // An enabled driver adds its channel charge, far beyond the transient's tolerance
+    CHECK(enabled->rise_f > 1.1 * disabled->rise_f);
+    CHECK(enabled->fall_f > 1.1 * disabled->fall_f);
+    CHECK(pin.rise_f == enabled->rise_f);
+    CHECK(pin.fall_f == enabled->fall_f);
+    CHECK(pin.rise_min_f == disabled->rise_f);
+    CHECK(pin.fall_min_f == disabled->fall_f);
+}
+
+TEST_CASE("charge integral on a non-uniform grid", "[bench]")
+{
+    const std::vector<double> x = {0.0, 0.1, 0.25, 0.45, 0.7, 1.0};
+    std::vector<double> y;
+    for (double at : x)
+        y.push_back(at * at);
+
+    SECTION("window ends off the grid, the last interval included")
+    {
+        CHECK(integrate(x, y, 0.05, 0.85) == Approx(interpolated_square_integral(x, 0.05, 0.85)).epsilon(1e-12));
+        CHECK(integrate(x, y, 0.3, 1.0) == Approx(interpolated_square_integral(x, 0.3, 1.0)).epsilon(1e-12));
+        CHECK(integrate(x, y, 0.72, 0.98) == Approx(interpolated_square_integral(x, 0.72, 0.98)).epsilon(1e-12));
+    }
+
+    SECTION("the whole waveform and grid-point ends")
+    {
+        CHECK(integrate(x, y, 0.0, 1.0) == Approx(interpolated_square_integral(x, 0.0, 1.0)).epsilon(1e-12));
+        CHECK(integrate(x, y, 0.1, 0.45) == Approx(interpolated_square_integral(x, 0.1, 0.45)).epsilon(1e-12));
+    }
+
+    SECTION("within the trapezoid error of the exact integral of x*x")
+    {
+        // Each interval of width h adds h^3 / 6 for a second derivative of 2
+        double error = 0;
+        for (std::size_t index = 1; index < x.size(); ++index)
+            error += std::pow(x[index] - x[index - 1], 3) / 6;
+        const double exact = 1.0 / 3;
+        CHECK(std::fabs(integrate(x, y, 0.0, 1.0) - exact) <= error * (1 + 1e-12));
+        CHECK(integrate(x, y, 0.0, 1.0) > exact);
+    }
+
+    SECTION("a window outside the waveform throws")
+    {
+        CHECK_THROWS_WITH(integrate(x, y, -0.1, 0.5), ContainsSubstring("outside"));
+        CHECK_THROWS_WITH(integrate(x, y, 0.5, 1.1), ContainsSubstring("outside"));
+        CHECK_THROWS(integrate(x, y, 0.5, 0.5));
+        CHECK_THROWS(integrate(x, y, 0.6, 0.5));
+    }
+
+    SECTION("unequal or short vectors throw")
+    {
+        CHECK_THROWS_WITH(integrate(x, std::vector<double>(y.begin(), y.end() - 1), 0.1, 0.5),
+                          ContainsSubstring("equal"));
+        CHECK_THROWS(integrate({0.0}, {0.0}, 0.0, 0.0));
+    }
+}
+
+TEST_CASE("nand3_1 leakage equals a hand sum of the printed source currents", "[bench][ngspice]")
+{
+    const Scratch scratch("bench_hand_leakage");
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup("nand3_1", scratch / "run");
+    LeakageBench leakage(setup.context, setup.cell);
+    Session session;
+    setup.context.session = &session;
+    leakage.load();
+
+    // Continue A&B&C down to the written gmin
+    const std::map<std::string, bool> inputs = {{"A", true}, {"B", true}, {"C", true}};
+    std::map<std::string, double> nodes, start;
+    StepResult written;
+    for (double gmin : {1e-15, 1e-16, 1e-17}) {
+        start = nodes;
+        written = leakage.step(inputs, "", gmin, start);
+        REQUIRE(written.ok);
+        nodes = written.nodes;
+    }
+
+    // Run the written step standalone from the same start
+    LeakageSpec spec;
+    spec.inputs = inputs;
+    spec.gmin = 1e-17;
+    spec.nodesets = start;
+    const auto output = run_standalone({with_full_digits(leakage.render(spec))}, scratch / "standalone").front();
+    const auto values = printed_values(output);
+
+    // Supplies at 1.8 V, grounds at 0 and every input high
+    const double vdd = 1.8;
+    const std::map<std::string, double> volts = {{"vvpwr", vdd}, {"vvpb", vdd}, {"vvgnd", 0}, {"vvnb", 0},
+                                                 {"vin_a", vdd}, {"vin_b", vdd}, {"vin_c", vdd}};
+    double hand = 0;
+    for (const auto& [source, level] : volts) {
+        const double current = printed(values, source + "#branch");
+        std::cout << "bench: nand3_1 A&B&C printed " << source << " " << current << " A at " << level << " V"
+                  << std::endl;
+        hand -= level * current;
+    }
+    std::cout << "bench: nand3_1 A&B&C hand sum " << hand << " W, bench step " << written.step.power_w << " W"
+              << std::endl;
+    CHECK(hand > 0);
+    CHECK(written.step.power_w == Approx(hand).epsilon(0.02));
+}
+
+TEST_CASE("inv_1 pin A capacitance is near its gate oxide capacitance", "[bench][ngspice]")
+{
+    const Scratch scratch("bench_hand_capacitance");
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup("inv_1", scratch / "run");
+
+    // Devices of inv_1 in the kit netlist, at the models' scale of 1 um
+    const auto subcircuit = read_subcircuit(setup.context.kit.netlist, setup.context.kit.prefix + "inv_1");
+    std::string devices;
+    for (const auto& line : subcircuit.lines)
+        devices += line + "\n";
+    REQUIRE_THAT(devices, ContainsSubstring("sky130_fd_pr__nfet_01v8 w=650000u l=150000u"));
+    REQUIRE_THAT(devices, ContainsSubstring("sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u"));
+    const double length = 0.15e-6, n_width = 0.65e-6, p_width = 1.0e-6;
+
+    // toxe and epsrox are plain numbers in the binned cards of continuous/models_fet.spice,
+    // which the tt section of sky130.lib.spice includes
+    const auto& kit = setup.context.kit;
+    const std::string section = setup.context.corner.section;
+    const double n_toxe = numeric_card_value(
+        model_card_value(kit, section, "sky130_fd_pr__nfet_01v8", length, n_width, "toxe"), "nfet_01v8 toxe");
+    const double p_toxe = numeric_card_value(
+        model_card_value(kit, section, "sky130_fd_pr__pfet_01v8_hvt", length, p_width, "toxe"), "pfet_01v8_hvt toxe");
+    const double n_epsrox = numeric_card_value(
+        model_card_value(kit, section, "sky130_fd_pr__nfet_01v8", length, n_width, "epsrox"), "nfet_01v8 epsrox");
+    const double p_epsrox = numeric_card_value(
+        model_card_value(kit, section, "sky130_fd_pr__pfet_01v8_hvt", length, p_width, "epsrox"),
+        "pfet_01v8_hvt epsrox");
+    const double epsilon_0 = 8.854e-12;
+    const double hand = n_epsrox * epsilon_0 / n_toxe * n_width * length + p_epsrox * epsilon_0 / p_toxe * p_width * length;
+
+    Session session;
+    setup.context.session = &session;
+    CapacitanceBench capacitance(setup.context, setup.cell);
+    capacitance.load();
+    const auto pin = capacitance.measure("A");
+    REQUIRE(pin.ok);
+
+    // Channel charge appears only above threshold while overlap and fringe add, so the
+    // ratio is near but not at 1; the bounds catch a factor of 2 either way
+    const double rise_ratio = pin.rise_f / hand;
+    const double fall_ratio = pin.fall_f / hand;
+    std::cout << "bench: inv_1 toxe " << n_toxe << " m (nfet_01v8), " << p_toxe << " m (pfet_01v8_hvt), Cox W L "
+              << hand << " F, measured rise " << pin.rise_f << " F fall " << pin.fall_f << " F, ratios "
+              << rise_ratio << " and " << fall_ratio << std::endl;
+    CHECK(rise_ratio > 0.6);
+    CHECK(rise_ratio < 1.4);
+    CHECK(fall_ratio > 0.6);
+    CHECK(fall_ratio < 1.4);
+}

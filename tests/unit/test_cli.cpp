@@ -1,0 +1,230 @@
+// Command line tests on bad input
+#include "bench_support.h"
+
+#include "measure/results.h"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <stdio.h>
+#include <sys/wait.h>
+
+#include <iostream>
+
+using namespace ugli;
+using namespace bench_support;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const std::filesystem::path kit_root = default_pdk_root() / "sky130A";
+const std::string netlist = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+const std::string kit_liberty = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+
+std::filesystem::path cases()
+{
+    return source_dir() / "tests" / "cases" / "bench";
+}
+
+std::string quoted(const std::filesystem::path& path)
+{
+    return "'" + path.string() + "'";
+}
+
+struct Outcome {
+    int status = -1;
+    std::string output;
+};
+
+// Run the built binary with its output and error streams joined
+Outcome run(const std::string& environment, const std::string& arguments)
+{
+    const std::string command = environment + " " + quoted(UGLI_BINARY) + " " + arguments + " 2>&1";
+    std::cout << "cli: " << command << std::endl;
+    Outcome outcome;
+    FILE* pipe = popen(command.c_str(), "r");
+    REQUIRE(pipe != nullptr);
+    char buffer[4096];
+    while (fgets(buffer, sizeof buffer, pipe))
+        outcome.output += buffer;
+    const int status = pclose(pipe);
+    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    std::cout << "cli: status " << outcome.status << ", " << outcome.output << std::flush;
+    return outcome;
+}
+
+// Every file under a folder with its content
+std::map<std::string, std::string> snapshot(const std::filesystem::path& folder)
+{
+    std::map<std::string, std::string> files;
+    for (const auto& entry : std::filesystem::recursive_directory_iterator(folder))
+        if (entry.is_regular_file())
+            files[std::filesystem::relative(entry.path(), folder).string()] = read_text(entry.path());
+    return files;
+}
+
+// A kit tree of symbolic links into the installed kit, with one file left out or replaced
+void link_kit(const std::filesystem::path& target, const std::string& changed,
+              const std::filesystem::path& replacement = {})
+{
+    const std::filesystem::path changed_path(changed);
+    std::filesystem::path source = kit_root;
+    std::filesystem::path copy = target;
+    std::filesystem::create_directories(copy);
+    for (auto part = changed_path.begin(); part != changed_path.end(); ++part) {
+        for (const auto& entry : std::filesystem::directory_iterator(source))
+            if (entry.path().filename() != *part)
+                std::filesystem::create_symlink(entry.path(), copy / entry.path().filename());
+        source /= *part;
+        copy /= *part;
+        if (std::next(part) != changed_path.end())
+            std::filesystem::create_directory(copy);
+    }
+    if (!replacement.empty())
+        std::filesystem::create_symlink(replacement, copy);
+}
+
+// A results file of inv_1 alone, with made-up values that only need to be usable
+void write_inv_results(const std::filesystem::path& path)
+{
+    CornerResults results;
+    results.manifest.kit = "sky130A";
+    results.manifest.corner = corner_name;
+    results.manifest.section = "tt";
+    results.manifest.vdd = 1.8;
+    results.manifest.temperature = 25;
+    results.manifest.run = "test_cli";
+    CellResult cell;
+    cell.cell = "inv_1";
+    for (bool level : {false, true}) {
+        LeakageVector vector;
+        vector.inputs = {{"A", level}};
+        vector.when = level ? "A" : "!A";
+        vector.power_w = level ? 2e-12 : 1e-12;
+        vector.ok = true;
+        cell.leakage.push_back(vector);
+    }
+    PinCapacitance pin;
+    pin.pin = "A";
+    pin.rise_f = pin.rise_min_f = 2e-15;
+    pin.fall_f = pin.fall_min_f = 2e-15;
+    pin.ok = true;
+    cell.pins.push_back(pin);
+    cell.ok = true;
+    results.cells.push_back(cell);
+    write_results(results, path.string());
+}
+
+// A cache with one entry, earlier results and an earlier library, which no failed run may touch
+class Workspace {
+public:
+    Workspace() : scratch_("cli")
+    {
+        std::filesystem::create_directories(kept() / "cache");
+        std::filesystem::create_directories(kept() / "results");
+        std::filesystem::create_directories(kept() / "lib");
+        write_text(kept() / "cache" / "entry", "{\"currents\": {}, \"nodes\": {}}\n");
+        write_text(earlier_results(), "earlier results\n");
+        write_text(earlier_library(), "library (\"earlier\") {\n}\n");
+        write_text(pending(), "# No pending rows\n");
+        write_inv_results(inv_results());
+        before_ = snapshot(kept());
+    }
+
+    std::filesystem::path kept() const { return scratch_ / "kept"; }
+    std::filesystem::path earlier_results() const { return kept() / "results" / "cell.json"; }
+    std::filesystem::path earlier_library() const { return kept() / "lib" / "earlier.lib"; }
+    std::filesystem::path pending() const { return scratch_ / "pending"; }
+    std::filesystem::path inv_results() const { return scratch_ / "inv_1.json"; }
+    std::filesystem::path pdk() const { return scratch_ / "pdk"; }
+    std::filesystem::path root() const { return scratch_.root(); }
+
+    std::string characterise(const std::string& kit, const std::string& cell) const
+    {
+        return "characterise --kit " + kit + " --corner " + corner_name + " --cell " + cell + " --run-dir " +
+               quoted(scratch_ / "run") + " --cache " + quoted(kept() / "cache") + " --out " +
+               quoted(earlier_results());
+    }
+
+    std::string liberty(const std::string& kit, const std::filesystem::path& results, const std::string& cells,
+                        const std::filesystem::path& out) const
+    {
+        return "liberty --kit " + kit + " --results " + quoted(results) + " --cells " + cells + " --pending " +
+               quoted(pending()) + " --out " + quoted(out);
+    }
+
+    std::string liberty(const std::string& kit, const std::filesystem::path& results, const std::string& cells) const
+    {
+        return liberty(kit, results, cells, earlier_library());
+    }
+
+    // Require a failure that names the input and leaves every kept file as it was
+    void require_refused(const std::string& environment, const std::string& arguments,
+                         const std::string& named) const
+    {
+        const auto outcome = run(environment, arguments);
+        CHECK(outcome.status != 0);
+        CHECK_THAT(outcome.output, ContainsSubstring(named));
+        CHECK(snapshot(kept()) == before_);
+    }
+
+private:
+    Scratch scratch_;
+    std::map<std::string, std::string> before_;
+};
+
+}  // namespace
+
+TEST_CASE("the kit name nokit is refused", "[cli]")
+{
+    const Workspace workspace;
+    workspace.require_refused("", workspace.characterise("nokit", "inv_1"), "nokit");
+    workspace.require_refused("", workspace.liberty("nokit", workspace.inv_results(), "inv_1"), "nokit");
+}
+
+TEST_CASE("an unknown cell is refused", "[cli]")
+{
+    const Workspace workspace;
+    workspace.require_refused("", workspace.characterise("sky130A", "nocell"), "nocell");
+    workspace.require_refused("", workspace.liberty("sky130A", workspace.inv_results(), "inv_1,nocell"), "nocell");
+}
+
+TEST_CASE("a missing kit netlist is refused", "[cli]")
+{
+    const Workspace workspace;
+    link_kit(workspace.pdk() / "sky130A", netlist);
+    REQUIRE(std::filesystem::exists(workspace.pdk() / "sky130A" / kit_liberty));
+    REQUIRE_FALSE(std::filesystem::exists(workspace.pdk() / "sky130A" / netlist));
+    const std::string environment = "PDK_ROOT=" + quoted(workspace.pdk());
+    workspace.require_refused(environment, workspace.characterise("sky130A", "inv_1"), "sky130_fd_sc_hd.spice");
+    workspace.require_refused(environment, workspace.liberty("sky130A", workspace.inv_results(), "inv_1"),
+                              "sky130_fd_sc_hd.spice");
+}
+
+TEST_CASE("a garbled kit Liberty header is refused", "[cli]")
+{
+    const Workspace workspace;
+    link_kit(workspace.pdk() / "sky130A", kit_liberty, cases() / "garbled_kit_header.lib");
+    REQUIRE(std::filesystem::exists(workspace.pdk() / "sky130A" / netlist));
+    const std::string environment = "PDK_ROOT=" + quoted(workspace.pdk());
+    workspace.require_refused(environment, workspace.characterise("sky130A", "inv_1"),
+                              "sky130_fd_sc_hd__tt_025C_1v80.lib");
+    workspace.require_refused(environment, workspace.liberty("sky130A", workspace.inv_results(), "inv_1"),
+                              "sky130_fd_sc_hd__tt_025C_1v80.lib");
+}
+
+TEST_CASE("liberty refuses results that lack a cell or are garbled", "[cli]")
+{
+    const Workspace workspace;
+
+    // The same results write a library of inv_1 alone
+    const auto fresh = workspace.root() / "fresh.lib";
+    const auto written = run("", workspace.liberty("sky130A", workspace.inv_results(), "inv_1", fresh));
+    REQUIRE(written.status == 0);
+    CHECK_THAT(read_text(fresh), ContainsSubstring("cell (\"sky130_fd_sc_hd__inv_1\")"));
+
+    workspace.require_refused("", workspace.liberty("sky130A", workspace.inv_results(), "inv_1,nand2_1"),
+                              "nand2_1");
+    workspace.require_refused("", workspace.liberty("sky130A", cases() / "garbled_results.json", "inv_1"),
+                              "garbled_results.json");
+}

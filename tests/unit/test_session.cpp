@@ -1,0 +1,446 @@
+// Session tests
+#include "bench_support.h"
+
+#include "measure/bench.h"
+#include "ngspice/session.h"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <future>
+#include <iostream>
+#include <random>
+#include <sstream>
+#include <stdexcept>
+
+using namespace ugli;
+using namespace bench_support;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const std::vector<std::string> sample_cells = {"nand3_1", "nor4_1", "a2111oi_0", "einvp_1", "ebufn_2",
+                                               "ebufn_8", "inv_1",   "buf_1",     "nand2_1"};
+const std::uint32_t sample_seed = 1800025;
+
+// ngspice's default vntol; the bench's option lines leave it unset
+const double node_tolerance_v = 1e-6;
+
+// A number from an option line such as "gmin=1e-15 reltol=1e-4"
+double option_value(const std::string& line, const std::string& name)
+{
+    std::istringstream words(line);
+    std::string word;
+    while (words >> word)
+        if (word.rfind(name + "=", 0) == 0)
+            return std::stod(word.substr(name.size() + 1));
+    throw std::runtime_error("option line '" + line + "' sets no " + name);
+}
+
+std::string describe(const Cell& cell, const LeakageSpec& spec)
+{
+    std::ostringstream text;
+    text << "leakage " << when_string(cell, spec.inputs) << (spec.hold.empty() ? "" : " Z at " + spec.hold)
+         << " gmin " << spice_number(spec.gmin) << " reference " << spice_number(spec.shift) << " V";
+    return text.str();
+}
+
+std::string describe(const CapacitanceSpec& spec)
+{
+    std::string text = "capacitance " + spec.pin;
+    for (const auto& [pin, level] : spec.side)
+        text += " " + pin + (level ? "=1" : "=0");
+    return text;
+}
+
+// Differences of one point between the session and the standalone run, each over its bound.
+// Each of two converged solves of the same circuit lies within one solver tolerance,
+// reltol * |x| + abstol, of the exact solution, so they differ by at most twice that.
+class Comparison {
+public:
+    void add(const std::string& name, double session, double standalone, double relative, double absolute)
+    {
+        const double bound = 2 * (relative * std::max(std::fabs(session), std::fabs(standalone)) + absolute);
+        const double difference = std::fabs(session - standalone);
+        ++count_;
+        if (difference / bound > worst_ratio_ || count_ == 1) {
+            worst_ratio_ = difference / bound;
+            std::ostringstream text;
+            text << name << " session " << session << " standalone " << standalone << " difference " << difference
+                 << " bound " << bound;
+            worst_ = text.str();
+        }
+        if (std::fabs(standalone) > absolute)
+            largest_relative_ = std::max(largest_relative_, difference / std::fabs(standalone));
+    }
+
+    bool agrees() const { return count_ > 0 && worst_ratio_ <= 1.0; }
+    int count() const { return count_; }
+    double worst_ratio() const { return worst_ratio_; }
+    const std::string& worst() const { return worst_; }
+    double largest_relative() const { return largest_relative_; }
+
+private:
+    int count_ = 0;
+    double worst_ratio_ = 0;
+    double largest_relative_ = 0;
+    std::string worst_;
+};
+
+Comparison compare_leakage(const BenchSetup& setup, const LeakageBench& bench, const LeakageSpec& spec,
+                           const StepOutcome& session, const std::string& output)
+{
+    const auto values = printed_values(output);
+    const auto& options = setup.context.options;
+    Comparison comparison;
+    for (const auto& [source, current] : session.currents)
+        comparison.add(source, current, printed(values, source + "#branch"), options.reltol, options.abstol);
+
+    // Session node voltages are given before the shift, printed ones after it
+    for (const auto& node : bench.free_nodes())
+        comparison.add("v(" + node + ")", session.nodes.at(node) + spec.shift,
+                       printed(values, "v(" + node_vector(node, setup.cell) + ")"), options.reltol,
+                       node_tolerance_v);
+    return comparison;
+}
+
+Comparison compare_capacitance(const BenchSetup& setup, const CapacitanceOutcome& session,
+                               const std::string& output)
+{
+    const auto values = printed_values(output);
+    const auto& options = setup.context.options.tran_options;
+
+    // Each charge is good to the transient's reltol and chgtol. The standalone run integrates
+    // with ngspice's meas, whose window ends differ from the bench's, and the source current
+    // rings from point to point under trapezoidal integration, so the two differ within that.
+    const double relative = option_value(options, "reltol");
+    const double absolute = option_value(options, "chgtol") / setup.vdd();
+    Comparison comparison;
+    comparison.add("rise", session.rise_f, printed(values, "rise_capacitance"), relative, absolute);
+    comparison.add("fall", session.fall_f, printed(values, "fall_capacitance"), relative, absolute);
+    return comparison;
+}
+
+// Fisher-Yates on the generator's own output, so the order does not depend on the standard library
+template <typename T>
+void shuffle_with(std::vector<T>& items, std::mt19937& random)
+{
+    for (std::size_t index = items.size(); index > 1; --index)
+        std::swap(items[index - 1], items[random() % index]);
+}
+
+// The fixed sample of one cell: two leakage solves, the second at the shifted reference,
+// from random start voltages, and one capacitance point
+struct Sample {
+    std::vector<LeakageSpec> leakage;
+    CapacitanceSpec capacitance;
+};
+
+Sample draw_sample(const BenchSetup& setup, const LeakageBench& leakage, const CapacitanceBench& capacitance)
+{
+    const Cell& cell = setup.cell;
+    const auto position = std::find(sample_cells.begin(), sample_cells.end(), cell.name) - sample_cells.begin();
+    std::mt19937 random(sample_seed + static_cast<std::uint32_t>(position));
+    Sample sample;
+
+    // Draw the leakage solves
+    const auto vectors = input_vectors(cell);
+    const auto& gmin_steps = setup.context.options.gmin_steps;
+    for (double reference : {0.0, -1.0}) {
+        LeakageSpec spec;
+        spec.inputs = vectors[random() % vectors.size()];
+        if (cell.is_three_state() && evaluate(cell.three_state, spec.inputs))
+            spec.hold = random() % 2 ? "vdd" : "0";
+        spec.gmin = gmin_steps[random() % gmin_steps.size()];
+        for (const auto& node : leakage.free_nodes())
+            spec.nodesets[node] = setup.vdd() * static_cast<double>(random()) / 4294967296.0;
+        spec.shift = reference * setup.vdd();
+        sample.leakage.push_back(spec);
+    }
+
+    // Draw the capacitance point
+    std::vector<std::string> pins = cell.inputs;
+    if (cell.is_three_state())
+        pins.push_back(cell.output);
+    sample.capacitance.pin = pins[random() % pins.size()];
+    const auto sides = capacitance.side_states(sample.capacitance.pin);
+    if (sides.empty())
+        throw std::runtime_error(cell.name + " pin " + sample.capacitance.pin + " has no side state");
+    sample.capacitance.side = sides[random() % sides.size()];
+
+    // Shuffle the session's order of the leakage solves
+    shuffle_with(sample.leakage, random);
+    return sample;
+}
+
+// Each kind of point has a test case of its own, because a session's second fixture
+// loads at about twice the cost of its first
+void check_leakage_equivalence(const std::string& cell_name)
+{
+    const Scratch scratch("session_" + cell_name);
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup(cell_name, scratch / "run");
+    LeakageBench leakage(setup.context, setup.cell);
+    CapacitanceBench capacitance(setup.context, setup.cell);
+    const Sample sample = draw_sample(setup, leakage, capacitance);
+
+    // Run the standalone decks beside the session
+    std::vector<std::string> decks;
+    for (const auto& spec : sample.leakage)
+        decks.push_back(with_full_digits(leakage.render(spec)));
+    auto standalone = std::async(std::launch::async, run_standalone, decks, scratch / "standalone");
+
+    Session session;
+    setup.context.session = &session;
+    leakage.load();
+    std::vector<StepOutcome> outcomes;
+    for (const auto& spec : sample.leakage)
+        outcomes.push_back(leakage.solve(spec));
+    const auto outputs = standalone.get();
+    REQUIRE(outputs.size() == sample.leakage.size());
+
+    // Compare point by point
+    for (std::size_t index = 0; index < sample.leakage.size(); ++index) {
+        const std::string label = setup.cell.name + " " + describe(setup.cell, sample.leakage[index]);
+        INFO(label);
+        REQUIRE(outcomes[index].ok);
+        const auto comparison = compare_leakage(setup, leakage, sample.leakage[index], outcomes[index], outputs[index]);
+        std::cout << "session: " << label << ": " << comparison.count() << " values, largest relative difference "
+                  << comparison.largest_relative() << ", worst " << comparison.worst() << std::endl;
+        CHECK(comparison.agrees());
+    }
+}
+
+void check_capacitance_equivalence(const std::string& cell_name)
+{
+    const Scratch scratch("session_" + cell_name);
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup(cell_name, scratch / "run");
+    LeakageBench leakage(setup.context, setup.cell);
+    CapacitanceBench capacitance(setup.context, setup.cell);
+    const Sample sample = draw_sample(setup, leakage, capacitance);
+
+    // Run the standalone deck beside the session
+    auto standalone = std::async(std::launch::async, run_standalone,
+                                 std::vector<std::string>{with_full_digits(capacitance.render(sample.capacitance))},
+                                 scratch / "standalone");
+
+    Session session;
+    setup.context.session = &session;
+    capacitance.load();
+    const auto outcome = capacitance.solve(sample.capacitance);
+    const auto outputs = standalone.get();
+    REQUIRE(outputs.size() == 1);
+
+    const std::string label = setup.cell.name + " " + describe(sample.capacitance);
+    INFO(label);
+    REQUIRE(outcome.ok);
+    const auto comparison = compare_capacitance(setup, outcome, outputs.front());
+    std::cout << "session: " << label << ": rise " << outcome.rise_f << " F fall " << outcome.fall_f
+              << " F, largest relative difference " << comparison.largest_relative() << ", worst "
+              << comparison.worst() << std::endl;
+    CHECK(comparison.agrees());
+}
+
+}  // namespace
+
+TEST_CASE("session and standalone leakage agree on nand3_1", "[session][ngspice]")
+{
+    check_leakage_equivalence("nand3_1");
+}
+
+TEST_CASE("session and standalone capacitance agree on nand3_1", "[session][ngspice]")
+{
+    check_capacitance_equivalence("nand3_1");
+}
+TEST_CASE("session and standalone leakage agree on nor4_1", "[session][ngspice]")
+{
+    check_leakage_equivalence("nor4_1");
+}
+
+TEST_CASE("session and standalone capacitance agree on nor4_1", "[session][ngspice]")
+{
+    check_capacitance_equivalence("nor4_1");
+}
+TEST_CASE("session and standalone leakage agree on a2111oi_0", "[session][ngspice]")
+{
+    check_leakage_equivalence("a2111oi_0");
+}
+
+TEST_CASE("session and standalone capacitance agree on a2111oi_0", "[session][ngspice]")
+{
+    check_capacitance_equivalence("a2111oi_0");
+}
+TEST_CASE("session and standalone leakage agree on einvp_1", "[session][ngspice]")
+{
+    check_leakage_equivalence("einvp_1");
+}
+
+TEST_CASE("session and standalone capacitance agree on einvp_1", "[session][ngspice]")
+{
+    check_capacitance_equivalence("einvp_1");
+}
+TEST_CASE("session and standalone leakage agree on ebufn_2", "[session][ngspice]")
+{
+    check_leakage_equivalence("ebufn_2");
+}
+
+TEST_CASE("session and standalone capacitance agree on ebufn_2", "[session][ngspice]")
+{
+    check_capacitance_equivalence("ebufn_2");
+}
+TEST_CASE("session and standalone leakage agree on ebufn_8", "[session][ngspice]")
+{
+    check_leakage_equivalence("ebufn_8");
+}
+
+TEST_CASE("session and standalone capacitance agree on ebufn_8", "[session][ngspice]")
+{
+    check_capacitance_equivalence("ebufn_8");
+}
+TEST_CASE("session and standalone leakage agree on inv_1", "[session][ngspice]")
+{
+    check_leakage_equivalence("inv_1");
+}
+
+TEST_CASE("session and standalone capacitance agree on inv_1", "[session][ngspice]")
+{
+    check_capacitance_equivalence("inv_1");
+}
+TEST_CASE("session and standalone leakage agree on buf_1", "[session][ngspice]")
+{
+    check_leakage_equivalence("buf_1");
+}
+
+TEST_CASE("session and standalone capacitance agree on buf_1", "[session][ngspice]")
+{
+    check_capacitance_equivalence("buf_1");
+}
+TEST_CASE("session and standalone leakage agree on nand2_1", "[session][ngspice]")
+{
+    check_leakage_equivalence("nand2_1");
+}
+
+TEST_CASE("session and standalone capacitance agree on nand2_1", "[session][ngspice]")
+{
+    check_capacitance_equivalence("nand2_1");
+}
+
+TEST_CASE("session and standalone runs of different vectors disagree", "[session][ngspice]")
+{
+    const Scratch scratch("session_different");
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup("nand2_1", scratch / "run");
+    LeakageBench leakage(setup.context, setup.cell);
+
+    // Solve !A&B in the session and compare it with standalone runs of !A&B and of A&!B
+    LeakageSpec same;
+    same.inputs = {{"A", false}, {"B", true}};
+    same.gmin = 1e-15;
+    LeakageSpec other = same;
+    other.inputs = {{"A", true}, {"B", false}};
+    auto standalone = std::async(std::launch::async, run_standalone,
+                                 std::vector<std::string>{with_full_digits(leakage.render(same)),
+                                                          with_full_digits(leakage.render(other))},
+                                 scratch / "standalone");
+
+    Session session;
+    setup.context.session = &session;
+    leakage.load();
+    const auto outcome = leakage.solve(same);
+    const auto outputs = standalone.get();
+    REQUIRE(outcome.ok);
+
+    const auto agreeing = compare_leakage(setup, leakage, same, outcome, outputs[0]);
+    const auto differing = compare_leakage(setup, leakage, same, outcome, outputs[1]);
+    std::cout << "session: nand2_1 !A&B against its own deck, worst " << agreeing.worst() << std::endl;
+    std::cout << "session: nand2_1 !A&B against the A&!B deck, worst " << differing.worst() << " ("
+              << differing.worst_ratio() << " times the bound)" << std::endl;
+    CHECK(agreeing.agrees());
+    CHECK_FALSE(differing.agrees());
+}
+
+TEST_CASE("stepping messages decide convergence", "[session]")
+{
+    std::string reason;
+
+    SECTION("dynamic gmin failed, then source stepping completed")
+    {
+        const std::vector<std::string> lines = {
+            "stderr Note: Starting dynamic gmin stepping", "stderr Warning: Dynamic gmin stepping failed",
+            "stderr Note: Starting source stepping", "stderr Note: Source stepping completed"};
+        CHECK_FALSE(stepping_failed(lines, &reason));
+    }
+
+    SECTION("gmin and source stepping failed, then the transient op finished")
+    {
+        const std::vector<std::string> lines = {"stderr Note: Starting dynamic gmin stepping",
+                                                "stderr Warning: Dynamic gmin stepping failed",
+                                                "stderr Note: Starting source stepping",
+                                                "stderr Warning: source stepping failed",
+                                                "stderr Note: Transient op started",
+                                                "stderr Note: Transient op finished successfully"};
+        CHECK(stepping_failed(lines, &reason));
+        CHECK_THAT(reason, ContainsSubstring("source stepping failed"));
+    }
+
+    SECTION("an iteration limit")
+    {
+        const std::vector<std::string> lines = {"stdout Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+                                                "stderr Warning: iteration limit reached"};
+        CHECK(stepping_failed(lines, &reason));
+        CHECK_THAT(reason, ContainsSubstring("iteration limit"));
+    }
+
+    SECTION("no stepping messages")
+    {
+        const std::vector<std::string> lines = {"stdout Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+                                                "stdout Using SPARSE 1.3 as Direct Linear Solver",
+                                                "stdout No. of Data Rows : 1"};
+        CHECK_FALSE(stepping_failed(lines, &reason));
+        CHECK_FALSE(stepping_failed({}, nullptr));
+    }
+}
+
+TEST_CASE("memory stays flat over 100 capacitance transients", "[session][ngspice][r9]")
+{
+    const Scratch scratch("session_memory");
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup("a2111oi_0", scratch / "run");
+    CapacitanceBench capacitance(setup.context, setup.cell);
+    Session session;
+    setup.context.session = &session;
+    capacitance.load();
+
+    // Cycle through every pin and side state of the heaviest cell
+    std::vector<CapacitanceSpec> points;
+    for (const auto& pin : setup.cell.inputs)
+        for (const auto& side : capacitance.side_states(pin))
+            points.push_back(CapacitanceSpec{pin, side});
+    std::size_t next = 0;
+    auto solve = [&](int count) {
+        for (int index = 0; index < count; ++index) {
+            const auto outcome = capacitance.solve(points[next++ % points.size()]);
+            REQUIRE(outcome.ok);
+        }
+    };
+
+    solve(10);
+    const double warm = resident_bytes();
+    solve(100);
+    const double after = resident_bytes();
+
+    // Bound the growth at half of the smallest leak: a plot kept per point that holds only
+    // the two saved vectors, time and the source current, over at least stop / step points
+    const auto timing = capacitance.timing();
+    const double kept_plot_bytes = 2 * sizeof(double) * timing.stop_s / timing.step_s;
+    const double bound = 0.5 * 100 * kept_plot_bytes;
+    std::cout << "session: a2111oi_0 resident memory " << warm / 1e6 << " MB after 10 transients, " << after / 1e6
+              << " MB after 100 more, growth " << (after - warm) / 1e6 << " MB against " << bound / 1e6
+              << " MB, half of 100 kept plots of " << kept_plot_bytes / 1e3 << " kB" << std::endl;
+    CHECK(capacitance.transients() == 110);
+    CHECK(after - warm < bound);
+}
