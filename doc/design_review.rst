@@ -66,13 +66,13 @@ The design review of the plan, held before the design work started, raised ten f
 R10 in this bench
 -----------------
 
-The balance check of R10 did not hold as planned at gmin 1e-18. Its limit is the current that gmin carries to ground plus 0.1% of the largest source current, and it falls below the arithmetic floor of a source's branch current when that source sits at 1.8 V. That floor is about 4e-16 A and comes from the kit's 50 ohm body resistors. a2111oi_0 with all inputs low, for example, read an imbalance of 3.7e-16 A against a limit of 2.2e-16 A. The bench therefore solves each gmin step twice, once with the ground rail at the reference and once with the supply rail at the reference, and takes each source's current from the solve in which that source sits at 0 V.
+The balance check of R10 did not hold as planned at gmin 1e-18. Its limit is the current that gmin carries to ground plus 0.1% of the largest source current, and it falls below the arithmetic floor of a source's branch current when that source sits at 1.8 V. That floor is about 4e-16 A and comes from the kit's 50 ohm body resistors. a2111oi_0 with all inputs low, for example, read an imbalance of 3.7e-16 A against a limit of 2.2e-16 A in a run of ``ugli characterise --corner tt_025C_1v80 --cell a2111oi_0`` on the bench as it stood before the second solve was added (a state that was not committed). The bench therefore solves each gmin step twice, once with the ground rail at the reference and once with the supply rail at the reference, and takes each source's current from the solve in which that source sits at 0 V.
 
 The solve with the supply rail at the reference did not converge for ebufn_8 until ``itl1`` was raised from 100 to 1000. This is an iteration count and loosens no tolerance.
 
-ngspice's transient operating point, which runs after gmin and source stepping have failed, reports success on a state that is not a DC solution. For ebufn_8 with A and TE_B high, its source currents were off by 1e-7 A. A success of that method is therefore not counted.
+ngspice's transient operating point, which runs after gmin and source stepping have failed, reports success on a state that is not a DC solution. For ebufn_8 with A and TE_B high, its source currents were off by 1e-7 A in the failed decks that the same kind of run kept in its run folder. A success of that method is therefore not counted.
 
-The review states that a cold start of the disabled ebufn_8 point at gmin 1e-17 fails every method. This is being measured on the bench, and if the case does not fail as stated, the result is recorded as a ``miss:`` row on ``signoff/pending``.
+The review states that a cold start of the disabled ebufn_8 point at gmin 1e-17 fails every method. On this machine it does not, in the ctest case of ``tests/unit/test_bench.cpp`` whose name begins with "miss cold start". ngspice converges at once without a stepping message, and the source currents sum to -1.50e-15 A against a limit of 6.87e-15 A. The test case stays in and is listed as ``miss:r10-cold-start`` on ``signoff/pending``. The continuation from gmin 1e-15 converges on the same point, with 8.680, 8.647, 8.644 and 8.643 pW over the four steps in the ctest case on the gmin continuation of the disabled ebufn_8.
 
 Second plan review
 ------------------

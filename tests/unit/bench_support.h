@@ -1,12 +1,14 @@
 // Bench test support
 #pragma once
 
+#include "support.h"
+
 #include "kit/catalogue.h"
 #include "liberty/header.h"
 #include "measure/bench.h"
+#include "ngspice/session.h"
 
 #include <fcntl.h>
-#include <stdlib.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -27,29 +29,6 @@ using namespace ugli;
 
 inline const std::string corner_name = "tt_025C_1v80";
 
-// A fresh temporary folder, removed afterwards
-class Scratch {
-public:
-    explicit Scratch(const std::string& name)
-    {
-        std::string pattern = (std::filesystem::temp_directory_path() / ("ugli_" + name + "_XXXXXX")).string();
-        if (!mkdtemp(pattern.data()))
-            throw std::runtime_error("cannot make a temporary folder " + pattern);
-        root_ = pattern;
-    }
-
-    ~Scratch() { std::filesystem::remove_all(root_); }
-
-    Scratch(const Scratch&) = delete;
-    Scratch& operator=(const Scratch&) = delete;
-
-    const std::filesystem::path& root() const { return root_; }
-    std::filesystem::path operator/(const std::string& name) const { return root_ / name; }
-
-private:
-    std::filesystem::path root_;
-};
-
 // Work in a folder for the guard's lifetime. ngspice writes its model check
 // report, bsim4v5.out, into the working folder, which is the source tree under ctest.
 class WorkingFolder {
@@ -67,24 +46,6 @@ public:
 private:
     std::filesystem::path previous_;
 };
-
-inline std::string read_text(const std::filesystem::path& path)
-{
-    std::ifstream stream(path, std::ios::binary);
-    if (!stream)
-        throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
-inline void write_text(const std::filesystem::path& path, const std::string& text)
-{
-    std::ofstream stream(path, std::ios::binary | std::ios::trunc);
-    stream << text;
-    if (!stream)
-        throw std::runtime_error("cannot write " + path.string());
-}
 
 inline std::string lower(std::string text)
 {
@@ -116,6 +77,24 @@ struct BenchSetup {
     double vdd() const { return context.corner.vdd; }
 };
 
+// A cell's bench loaded into a session of its own, working in a scratch folder
+template <typename Bench>
+struct LoadedBench {
+    test_support::Scratch scratch;
+    WorkingFolder working;
+    BenchSetup setup;
+    Bench bench;
+    Session session;
+
+    LoadedBench(const std::string& name, const std::string& cell_name, const std::string& corner = corner_name)
+        : scratch(name), working(scratch.root()), setup(cell_name, scratch / "run", corner),
+          bench(setup.context, setup.cell)
+    {
+        setup.context.session = &session;
+        bench.load();
+    }
+};
+
 // Print every value of a standalone deck with full precision; ngspice prints 7 digits otherwise
 inline std::string with_full_digits(const std::string& deck)
 {
@@ -145,7 +124,7 @@ inline std::vector<std::string> run_standalone(const std::vector<std::string>& d
     for (std::size_t index = 0; index < decks.size(); ++index) {
         folders.push_back(parent / ("point_" + std::to_string(index)));
         std::filesystem::create_directories(folders.back());
-        write_text(folders.back() / "deck.sp", decks[index]);
+        test_support::write_text(folders.back() / "deck.sp", decks[index]);
     }
 
     // Start a run; the child only changes folder, redirects and executes
@@ -188,7 +167,7 @@ inline std::vector<std::string> run_standalone(const std::vector<std::string>& d
 
     std::vector<std::string> outputs;
     for (const auto& folder : folders)
-        outputs.push_back(read_text(folder / "output.txt"));
+        outputs.push_back(test_support::read_text(folder / "output.txt"));
     return outputs;
 }
 

@@ -1,5 +1,6 @@
 // Leakage and capacitance bench tests
 #include "bench_support.h"
+#include "support.h"
 
 #include "kit/netlist.h"
 #include "measure/bench.h"
@@ -18,6 +19,7 @@
 
 using namespace ugli;
 using namespace bench_support;
+using namespace test_support;
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 
@@ -42,15 +44,9 @@ void print_steps(const std::string& label, const LeakagePoint& point)
 // Measure nand3_1 with every input low at a corner and require its written step
 void check_nand3_all_low(const std::string& corner)
 {
-    const Scratch scratch("bench_r1");
-    const WorkingFolder working(scratch.root());
-    BenchSetup setup("nand3_1", scratch / "run", corner);
-    LeakageBench leakage(setup.context, setup.cell);
-    Session session;
-    setup.context.session = &session;
-    leakage.load();
+    LoadedBench<LeakageBench> loaded("bench_r1", "nand3_1", corner);
 
-    const auto point = leakage.measure_point({{"A", false}, {"B", false}, {"C", false}}, "");
+    const auto point = loaded.bench.measure_point({{"A", false}, {"B", false}, {"C", false}}, "");
     print_steps("nand3_1 !A&!B&!C at " + corner, point);
     REQUIRE(point.ok);
     REQUIRE(point.steps.size() == 4);
@@ -249,15 +245,9 @@ TEST_CASE("miss cold start of ebufn_8 disabled with Z at VDD is found not conver
 
 TEST_CASE("gmin continuation converges on ebufn_8 disabled with Z at VDD", "[bench][ngspice][r10]")
 {
-    const Scratch scratch("bench_continuation");
-    const WorkingFolder working(scratch.root());
-    BenchSetup setup("ebufn_8", scratch / "run");
-    LeakageBench leakage(setup.context, setup.cell);
-    Session session;
-    setup.context.session = &session;
-    leakage.load();
+    LoadedBench<LeakageBench> loaded("bench_continuation", "ebufn_8");
 
-    const auto point = leakage.measure_point({{"A", true}, {"TE_B", true}}, "vdd");
+    const auto point = loaded.bench.measure_point({{"A", true}, {"TE_B", true}}, "vdd");
     print_steps("ebufn_8 A&TE_B Z at VDD", point);
     REQUIRE(point.ok);
     REQUIRE(point.steps.size() == 4);
@@ -350,15 +340,9 @@ TEST_CASE("pin capacitance is the largest over side states", "[bench][r3]")
 
 TEST_CASE("einvp_1 pin A is written at its enabled side state", "[bench][ngspice][r3]")
 {
-    const Scratch scratch("bench_einvp");
-    const WorkingFolder working(scratch.root());
-    BenchSetup setup("einvp_1", scratch / "run");
-    CapacitanceBench capacitance(setup.context, setup.cell);
-    Session session;
-    setup.context.session = &session;
-    capacitance.load();
+    LoadedBench<CapacitanceBench> loaded("bench_einvp", "einvp_1");
 
-    const auto pin = capacitance.measure("A");
+    const auto pin = loaded.bench.measure("A");
     REQUIRE(pin.ok);
     REQUIRE(pin.states.size() == 2);
     const SideStateCapacitance* enabled = nullptr;
@@ -430,13 +414,8 @@ TEST_CASE("charge integral on a non-uniform grid", "[bench]")
 
 TEST_CASE("nand3_1 leakage equals a hand sum of the printed source currents", "[bench][ngspice]")
 {
-    const Scratch scratch("bench_hand_leakage");
-    const WorkingFolder working(scratch.root());
-    BenchSetup setup("nand3_1", scratch / "run");
-    LeakageBench leakage(setup.context, setup.cell);
-    Session session;
-    setup.context.session = &session;
-    leakage.load();
+    LoadedBench<LeakageBench> loaded("bench_hand_leakage", "nand3_1");
+    auto& leakage = loaded.bench;
 
     // Continue A&B&C down to the written gmin
     const std::map<std::string, bool> inputs = {{"A", true}, {"B", true}, {"C", true}};
@@ -454,7 +433,7 @@ TEST_CASE("nand3_1 leakage equals a hand sum of the printed source currents", "[
     spec.inputs = inputs;
     spec.gmin = 1e-17;
     spec.nodesets = start;
-    const auto output = run_standalone({with_full_digits(leakage.render(spec))}, scratch / "standalone").front();
+    const auto output = run_standalone({with_full_digits(leakage.render(spec))}, loaded.scratch / "standalone").front();
     const auto values = printed_values(output);
 
     // Supplies at 1.8 V, grounds at 0 and every input high

@@ -1,4 +1,6 @@
 // Cache module tests
+#include "support.h"
+
 #include "cache/digest.h"
 #include "cache/sha256.h"
 #include "cache/store.h"
@@ -11,12 +13,11 @@
 
 #include <algorithm>
 #include <chrono>
-#include <fstream>
 #include <iostream>
-#include <sstream>
 #include <stdexcept>
 
 using namespace ugli;
+using namespace test_support;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
@@ -27,33 +28,6 @@ const std::string options = ".options reltol=1e-4 abstol=1e-15 gmin=1e-15";
 std::filesystem::path cases()
 {
     return std::filesystem::path(UGLI_SOURCE_DIR) / "tests" / "cases" / "cache";
-}
-
-std::string read_text(const std::filesystem::path& path)
-{
-    std::ifstream stream(path, std::ios::binary);
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
-void write_text(const std::filesystem::path& path, const std::string& text)
-{
-    std::ofstream stream(path, std::ios::binary | std::ios::trunc);
-    stream << text;
-}
-
-void append_text(const std::filesystem::path& path, const std::string& text)
-{
-    std::ofstream stream(path, std::ios::binary | std::ios::app);
-    stream << text;
-}
-
-std::string replace_once(std::string text, const std::string& from, const std::string& to)
-{
-    const auto position = text.find(from);
-    REQUIRE(position != std::string::npos);
-    return text.replace(position, from.size(), to);
 }
 
 std::size_t entries_in(const std::filesystem::path& directory)

@@ -1,5 +1,6 @@
 // Command line tests on bad input
 #include "bench_support.h"
+#include "support.h"
 
 #include "measure/results.h"
 
@@ -13,6 +14,7 @@
 
 using namespace ugli;
 using namespace bench_support;
+using namespace test_support;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {

@@ -1,4 +1,6 @@
 // LEF area tests
+#include "support.h"
+
 #include "kit/catalogue.h"
 #include "kit/lef.h"
 
@@ -6,12 +8,11 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include <stdlib.h>
-
-#include <fstream>
-#include <sstream>
+#include <string>
+#include <vector>
 
 using namespace ugli;
+using namespace test_support;
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 
@@ -27,37 +28,11 @@ std::filesystem::path kit_lef()
     return default_pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef";
 }
 
-// A fresh temporary folder, removed afterwards
-class Scratch {
-public:
-    Scratch()
-    {
-        std::string pattern = (std::filesystem::temp_directory_path() / "ugli_lef_XXXXXX").string();
-        REQUIRE(mkdtemp(pattern.data()) != nullptr);
-        root_ = pattern;
-    }
-
-    ~Scratch() { std::filesystem::remove_all(root_); }
-
-    std::filesystem::path operator/(const std::string& name) const { return root_ / name; }
-
-private:
-    std::filesystem::path root_;
-};
-
 // Write a variant of the small LEF and return its path
 std::filesystem::path lef_variant(const Scratch& scratch, const std::string& from, const std::string& to)
 {
-    std::ifstream in(cases() / "small.lef");
-    std::ostringstream text;
-    text << in.rdbuf();
-    std::string lef = text.str();
-    const auto position = lef.find(from);
-    REQUIRE(position != std::string::npos);
-    lef.replace(position, from.size(), to);
-
     const auto path = scratch / "variant.lef";
-    std::ofstream(path) << lef;
+    write_text(path, replace_once(read_text(cases() / "small.lef"), from, to));
     return path;
 }
 
@@ -106,7 +81,7 @@ TEST_CASE("lef absent macro, garbled SIZE and missing file", "[lef]")
     require_lef_fails(cases() / "missing.lef", {"case_wide"}, "cannot read");
 
     // Reject a zero width, a missing semicolon and a second SIZE
-    const Scratch scratch;
+    const Scratch scratch("lef");
     require_lef_fails(lef_variant(scratch, "SIZE 0.500 BY 2.000", "SIZE 0.000 BY 2.000"), {"case_narrow"},
                       "garbled SIZE");
     require_lef_fails(lef_variant(scratch, "SIZE 0.500 BY 2.000 ;", "SIZE 0.500 BY 2.000"), {"case_narrow"},

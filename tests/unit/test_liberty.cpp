@@ -1,4 +1,6 @@
 // Liberty header and writer tests
+#include "support.h"
+
 #include "kit/catalogue.h"
 #include "liberty/header.h"
 #include "liberty/writer.h"
@@ -7,15 +9,12 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include <stdlib.h>
-
 #include <cstdlib>
-#include <fstream>
 #include <iostream>
-#include <sstream>
 #include <stdexcept>
 
 using namespace ugli;
+using namespace test_support;
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 
@@ -32,49 +31,10 @@ std::filesystem::path kit_liberty()
            "sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 
-// A fresh temporary folder, removed afterwards
-class Scratch {
-public:
-    Scratch()
-    {
-        std::string pattern = (std::filesystem::temp_directory_path() / "ugli_liberty_XXXXXX").string();
-        REQUIRE(mkdtemp(pattern.data()) != nullptr);
-        root_ = pattern;
-    }
-
-    ~Scratch() { std::filesystem::remove_all(root_); }
-
-    std::filesystem::path operator/(const std::string& name) const { return root_ / name; }
-
-private:
-    std::filesystem::path root_;
-};
-
-std::string read_text(const std::filesystem::path& path)
-{
-    std::ifstream stream(path, std::ios::binary);
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
-void write_text(const std::filesystem::path& path, const std::string& text)
-{
-    std::ofstream stream(path, std::ios::binary | std::ios::trunc);
-    stream << text;
-}
-
-std::string replace_once(std::string text, const std::string& from, const std::string& to)
-{
-    const auto position = text.find(from);
-    REQUIRE(position != std::string::npos);
-    return text.replace(position, from.size(), to);
-}
-
 // Write a variant of the small header and read it
 KitHeader read_variant(const std::string& from, const std::string& to)
 {
-    const Scratch scratch;
+    const Scratch scratch("liberty");
     const auto path = scratch / "variant.lib";
     write_text(path, replace_once(read_text(cases() / "small_header.lib"), from, to));
     return read_kit_header(path);
@@ -329,7 +289,7 @@ TEST_CASE("liberty header with garbled or missing attributes", "[liberty]")
     }
     SECTION("missing file")
     {
-        const Scratch scratch;
+        const Scratch scratch("liberty");
         const auto missing = scratch / "missing.lib";
         try {
             read_kit_header(missing);
@@ -369,7 +329,7 @@ TEST_CASE("liberty header with garbled or missing attributes", "[liberty]")
 TEST_CASE("liberty written from hand-made results", "[liberty]")
 {
     const auto input = sample_input();
-    const Scratch scratch;
+    const Scratch scratch("liberty");
     const auto out = scratch / "sample.lib";
     const auto outcome = write_liberty(input, out);
 
@@ -435,7 +395,7 @@ TEST_CASE("liberty values keep ten significant digits", "[liberty]")
 {
     auto input = sample_input();
     input.results.cells[0].leakage[1].power_w = 1.234567891e-14;
-    const Scratch scratch;
+    const Scratch scratch("liberty");
     const auto out = scratch / "digits.lib";
     write_liberty(input, out);
 
@@ -445,7 +405,7 @@ TEST_CASE("liberty values keep ten significant digits", "[liberty]")
 
 TEST_CASE("liberty failed cells and the pending list", "[liberty]")
 {
-    const Scratch scratch;
+    const Scratch scratch("liberty");
     const auto out = scratch / "library.lib";
     write_liberty(sample_input(), out);
     REQUIRE(std::filesystem::exists(out));
@@ -527,7 +487,7 @@ TEST_CASE("liberty pending rows of one corner", "[liberty]")
     const auto ff = read_pending_cells(cases() / "pending", "ff_n40C_1v95");
     CHECK(ff == std::set<std::string>{"case_lib__inv_1"});
 
-    const Scratch scratch;
+    const Scratch scratch("liberty");
     const auto missing = scratch / "pending";
     try {
         read_pending_cells(missing, "tt_025C_1v80");
@@ -539,7 +499,7 @@ TEST_CASE("liberty pending rows of one corner", "[liberty]")
 
 TEST_CASE("liberty read by OpenSTA without a warning", "[liberty]")
 {
-    const Scratch scratch;
+    const Scratch scratch("liberty");
     const auto library = scratch / "sample.lib";
     write_liberty(sample_input(), library);
     write_text(scratch / "read.tcl", "read_liberty " + library.string() + "\n");

@@ -1,5 +1,6 @@
 // Session tests
 #include "bench_support.h"
+#include "support.h"
 
 #include "measure/bench.h"
 #include "ngspice/session.h"
@@ -18,6 +19,7 @@
 
 using namespace ugli;
 using namespace bench_support;
+using namespace test_support;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
@@ -407,17 +409,12 @@ TEST_CASE("stepping messages decide convergence", "[session]")
 
 TEST_CASE("memory stays flat over 100 capacitance transients", "[session][ngspice][r9]")
 {
-    const Scratch scratch("session_memory");
-    const WorkingFolder working(scratch.root());
-    BenchSetup setup("a2111oi_0", scratch / "run");
-    CapacitanceBench capacitance(setup.context, setup.cell);
-    Session session;
-    setup.context.session = &session;
-    capacitance.load();
+    LoadedBench<CapacitanceBench> loaded("session_memory", "a2111oi_0");
+    auto& capacitance = loaded.bench;
 
     // Cycle through every pin and side state of the heaviest cell
     std::vector<CapacitanceSpec> points;
-    for (const auto& pin : setup.cell.inputs)
+    for (const auto& pin : loaded.setup.cell.inputs)
         for (const auto& side : capacitance.side_states(pin))
             points.push_back(CapacitanceSpec{pin, side});
     std::size_t next = 0;

@@ -1,0 +1,73 @@
+// Unit test support
+#pragma once
+
+#include <catch2/catch_test_macros.hpp>
+
+#include <stdlib.h>
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+namespace test_support {
+
+// A fresh temporary folder, removed afterwards
+class Scratch {
+public:
+    explicit Scratch(const std::string& name)
+    {
+        std::string pattern = (std::filesystem::temp_directory_path() / ("ugli_" + name + "_XXXXXX")).string();
+        if (!mkdtemp(pattern.data()))
+            throw std::runtime_error("cannot make a temporary folder " + pattern);
+        root_ = pattern;
+    }
+
+    ~Scratch() { std::filesystem::remove_all(root_); }
+
+    Scratch(const Scratch&) = delete;
+    Scratch& operator=(const Scratch&) = delete;
+
+    const std::filesystem::path& root() const { return root_; }
+    std::filesystem::path operator/(const std::string& name) const { return root_ / name; }
+
+private:
+    std::filesystem::path root_;
+};
+
+inline std::string read_text(const std::filesystem::path& path)
+{
+    std::ifstream stream(path, std::ios::binary);
+    if (!stream)
+        throw std::runtime_error("cannot read " + path.string());
+    std::ostringstream text;
+    text << stream.rdbuf();
+    return text.str();
+}
+
+inline void write_text(const std::filesystem::path& path, const std::string& text)
+{
+    std::ofstream stream(path, std::ios::binary | std::ios::trunc);
+    stream << text;
+    if (!stream)
+        throw std::runtime_error("cannot write " + path.string());
+}
+
+inline void append_text(const std::filesystem::path& path, const std::string& text)
+{
+    std::ofstream stream(path, std::ios::binary | std::ios::app);
+    stream << text;
+    if (!stream)
+        throw std::runtime_error("cannot append to " + path.string());
+}
+
+// Replace the first occurrence, which must exist
+inline std::string replace_once(std::string text, const std::string& from, const std::string& to)
+{
+    const auto position = text.find(from);
+    REQUIRE(position != std::string::npos);
+    return text.replace(position, from.size(), to);
+}
+
+}  // namespace test_support
