@@ -103,7 +103,6 @@ void Session::on_exit(int status)
 void Session::on_background(bool running)
 {
     std::lock_guard<std::mutex> lock(mutex_);
-    background_running_ = running;
     if (!running)
         ++background_ends_;
     changed_.notify_all();
@@ -153,7 +152,6 @@ void Session::load(const std::string& deck_text)
     const std::string error = first_error(output);
     if (status != 0 || exited_ || !error.empty())
         throw std::runtime_error("ngspice refused the deck: " + (error.empty() ? "status " + std::to_string(status) : error));
-    ++circuits_loaded_;
 }
 
 void Session::command(const std::string& text)

@@ -1,6 +1,7 @@
 // ngspice session on the shared library
 #pragma once
 
+#include <atomic>
 #include <condition_variable>
 #include <mutex>
 #include <optional>
@@ -44,8 +45,6 @@ public:
     void destroy_plots();
 
     std::string version() const { return version_; }
-    bool dead() const { return exited_; }
-    int circuits_loaded() const { return circuits_loaded_; }
 
     // Callbacks from libngspice
     void on_output(const std::string& line);
@@ -59,12 +58,10 @@ private:
     mutable std::mutex mutex_;
     std::condition_variable changed_;
     std::vector<std::string> output_;
-    bool background_running_ = false;
     int background_ends_ = 0;
-    bool exited_ = false;
+    std::atomic<bool> exited_{false};
     int exit_status_ = 0;
     std::string version_;
-    int circuits_loaded_ = 0;
 };
 
 // True when the stepping messages of an operating point say it did not converge:
