@@ -2,6 +2,7 @@
 #include "cache/digest.h"
 
 #include "cache/sha256.h"
+#include "deck/template.h"
 #include "kit/catalogue.h"
 
 #include <algorithm>
@@ -22,14 +23,6 @@ struct Reference {
     std::size_t end = 0;
     IncludeRef include;
 };
-
-std::string lowercase(std::string_view text)
-{
-    std::string lower(text);
-    std::transform(lower.begin(), lower.end(), lower.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return lower;
-}
 
 bool is_space(char c)
 {
@@ -77,7 +70,7 @@ std::filesystem::path resolve(const std::filesystem::path& base_dir, std::string
 std::vector<Reference> scan(const std::string& text, const std::filesystem::path& base_dir,
                             const std::string& section, const std::string& source)
 {
-    const std::string wanted = lowercase(section);
+    const std::string wanted = lowercase(std::string(section));
     std::vector<Reference> references;
     bool inside = false;
     bool selected = false;
@@ -99,7 +92,7 @@ std::vector<Reference> scan(const std::string& text, const std::filesystem::path
         if (position == line.size() || line[position] != '.')
             continue;
 
-        const std::string keyword = lowercase(next_word(line, position));
+        const std::string keyword = lowercase(std::string(next_word(line, position)));
         const bool followed = wanted.empty() ? !inside : selected;
 
         if (is_include(keyword)) {
@@ -119,10 +112,10 @@ std::vector<Reference> scan(const std::string& text, const std::filesystem::path
                 if (inside)
                     throw InputError("section " + std::string(first) + " opens inside another section in " + source);
                 inside = true;
-                selected = !wanted.empty() && lowercase(first) == wanted;
+                selected = !wanted.empty() && lowercase(std::string(first)) == wanted;
                 found = found || selected;
             } else if (followed) {
-                references.push_back({line_begin, end, {resolve(base_dir, first), lowercase(second)}});
+                references.push_back({line_begin, end, {resolve(base_dir, first), lowercase(std::string(second))}});
             }
         } else if (keyword == ".endl") {
             inside = false;
@@ -264,7 +257,7 @@ std::vector<std::string> DigestSet::differences(const DigestSet& other) const
 
 std::string DigestSet::replacement(const std::string& path, const std::string& section) const
 {
-    const std::size_t start = index(std::filesystem::path(path).lexically_normal().string(), lowercase(section));
+    const std::size_t start = index(std::filesystem::path(path).lexically_normal().string(), lowercase(std::string(section)));
 
     // Walk the reached files depth first
     std::vector<bool> seen(files_.size(), false);
