@@ -54,7 +54,7 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
 
     // Cost of the timed probe
     out << "## Simulation cost\n\n";
-    out << "CPU seconds are process time of the worker around each `bg_run`; cached points are not counted.\n\n";
+    out << "CPU seconds are the worker's process time around each `bg_run`. Cached points are not counted.\n\n";
     out << "| cell | operating points | s per operating point | transients | s per transient | cache hits |\n";
     out << "|---|---|---|---|---|---|\n";
     for (const auto& cell : results.cells)
@@ -93,7 +93,7 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
     // Capacitance per pin
     out << "## Pin capacitance\n\n";
     out << "Charge over swing, driven by the library's ramp at the smallest index slew, in every side state. "
-           "The written rise and fall values are the largest over side states; the spread is largest less least.\n\n";
+           "The written rise and fall values are the largest over side states, and the spread is the largest less the least.\n\n";
     out << "| cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) | status |\n";
     out << "|---|---|---|---|---|---|---|---|\n";
     for (const auto& cell : results.cells)

@@ -8,19 +8,19 @@ No point failed.
 
 ## Simulation cost
 
-CPU seconds are process time of the worker around each `bg_run`; cached points are not counted.
+CPU seconds are the worker's process time around each `bg_run`. Cached points are not counted.
 
 | cell | operating points | s per operating point | transients | s per transient | cache hits |
 |---|---|---|---|---|---|
-| nand3_1 | 64 | 0.0015 | 12 | 0.0445 | 0 |
-| nor4_1 | 128 | 0.0032 | 32 | 0.0533 | 0 |
-| a2111oi_0 | 256 | 0.0021 | 80 | 0.0769 | 0 |
-| einvp_1 | 48 | 0.0007 | 6 | 0.0465 | 0 |
-| ebufn_2 | 48 | 0.0058 | 6 | 0.0739 | 0 |
-| ebufn_8 | 48 | 0.0192 | 6 | 0.2725 | 0 |
-| inv_1 | 16 | 0.0009 | 1 | 0.0261 | 0 |
-| buf_1 | 16 | 0.0010 | 1 | 0.0468 | 0 |
-| nand2_1 | 32 | 0.0006 | 4 | 0.0337 | 0 |
+| nand3_1 | 64 | 0.0018 | 12 | 0.0621 | 0 |
+| nor4_1 | 128 | 0.0039 | 32 | 0.0705 | 0 |
+| a2111oi_0 | 256 | 0.0026 | 80 | 0.0762 | 0 |
+| einvp_1 | 48 | 0.0009 | 6 | 0.0566 | 0 |
+| ebufn_2 | 48 | 0.0072 | 6 | 0.1009 | 0 |
+| ebufn_8 | 48 | 0.0245 | 6 | 0.2878 | 0 |
+| inv_1 | 16 | 0.0010 | 1 | 0.0275 | 0 |
+| buf_1 | 16 | 0.0014 | 1 | 0.0507 | 0 |
+| nand2_1 | 32 | 0.0008 | 4 | 0.0426 | 0 |
 
 ## Leakage
 
@@ -173,7 +173,7 @@ Mean leakage 1.485 pW over 4 vectors.
 
 ## Pin capacitance
 
-Charge over swing, driven by the library's ramp at the smallest index slew, in every side state. The written rise and fall values are the largest over side states; the spread is largest less least.
+Charge over swing, driven by the library's ramp at the smallest index slew, in every side state. The written rise and fall values are the largest over side states, and the spread is the largest less the least.
 
 | cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) | status |
 |---|---|---|---|---|---|---|---|
@@ -332,4 +332,4 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | /opt/pdk/sky130A/libs.tech/combined/sonos_p/begin_of_life/mm.spice | 051c18598854776f |
 | all model files | 19f7c28f31770653 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | ff42ffdb3cfededd |
+| bench sources | a962bce46419e99c |
