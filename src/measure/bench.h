@@ -110,13 +110,12 @@ public:
 
 private:
     std::string render_with(const LeakageSpec* spec) const;
-    std::vector<std::string> sources(const std::string& hold) const;
+    std::vector<std::string> sources() const;
     bool disabled(const std::map<std::string, bool>& inputs) const;
 
     BenchContext& context_;
     Cell cell_;
     DeckTemplate template_;
-    std::vector<std::string> internal_;
     std::vector<std::string> nodes_;
     int node_count_ = 0;
     int operating_points_ = 0;

@@ -92,8 +92,7 @@ LeakageBench::LeakageBench(BenchContext& context, const Cell& cell)
     : context_(context), cell_(cell), template_(DeckTemplate::load(decks_dir() / "leakage.sp"))
 {
     const auto subcircuit = read_subcircuit(context_.kit.netlist, context_.kit.prefix + cell_.name);
-    internal_ = subcircuit.internal_nets();
-    nodes_ = internal_;
+    nodes_ = subcircuit.internal_nets();
     nodes_.push_back(cell_.output);
 }
 
@@ -102,14 +101,13 @@ bool LeakageBench::disabled(const std::map<std::string, bool>& inputs) const
     return cell_.is_three_state() && evaluate(cell_.three_state, inputs);
 }
 
-std::vector<std::string> LeakageBench::sources(const std::string& hold) const
+std::vector<std::string> LeakageBench::sources() const
 {
     std::vector<std::string> names{"vvpwr", "vvpb", "vvgnd", "vvnb"};
     for (const auto& pin : cell_.inputs)
         names.push_back(input_source(pin));
     if (cell_.is_three_state())
         names.push_back("vz");
-    (void)hold;
     return names;
 }
 
@@ -127,7 +125,7 @@ std::string LeakageBench::render_with(const LeakageSpec* spec) const
     std::string inputs;
     for (const auto& pin : cell_.inputs) {
         const double level = spec && spec->inputs.at(pin) ? vdd : 0.0;
-        inputs += "V" + input_source(pin).substr(1) + " " + pin + " 0 " + spice_number(level + shift) + "\n";
+        inputs += input_source(pin) + " " + pin + " 0 " + spice_number(level + shift) + "\n";
     }
     values["inputs"] = inputs;
 
@@ -162,7 +160,7 @@ std::string LeakageBench::render_with(const LeakageSpec* spec) const
     if (spec) {
         control = ".control\noption " + context_.options.op_line(spec->gmin) + " temp=" +
                   spice_number(context_.corner.temperature) + "\nop\nprint";
-        for (const auto& source : sources(spec->hold))
+        for (const auto& source : sources())
             control += " " + source + "#branch";
         control += "\nprint";
         for (const auto& node : nodes_)
@@ -250,7 +248,7 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
         session.command("option " + options + " temp=" + spice_number(context_.corner.temperature));
         session.command("delete all");
         std::string save = "save";
-        for (const auto& source : sources(spec.hold))
+        for (const auto& source : sources())
             save += " " + source + "#branch";
         for (const auto& node : nodes_)
             save += " " + node_vector(node, cell_.output);
@@ -272,7 +270,7 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
     else if (stepping_failed(run.output, &reason))
         outcome.failure = "not converged: " + reason;
     if (outcome.failure.empty()) {
-        for (const auto& source : sources(spec.hold)) {
+        for (const auto& source : sources()) {
             auto value = session.vector(source + "#branch");
             if (!value || value->size() != 1 || !std::isfinite(value->front())) {
                 outcome.failure = "missing measurement " + source + "#branch";
