@@ -177,6 +177,8 @@ public:
 
 private:
     std::string render_with(const CapacitanceSpec* spec) const;
+    // PULSE values of one pin: the driven pin swings, every other pin stays at its side level
+    std::string pulse_values(const CapacitanceSpec* spec, const std::string& pin) const;
 
     BenchContext& context_;
     Cell cell_;

@@ -128,6 +128,22 @@ std::vector<std::map<std::string, bool>> CapacitanceBench::side_states(const std
     return states;
 }
 
+std::string CapacitanceBench::pulse_values(const CapacitanceSpec* spec, const std::string& pin) const
+{
+    const double vdd = context_.corner.vdd;
+    const Timing time = timing();
+    double low = 0, high = 0;
+    if (spec && spec->pin == pin) {
+        high = vdd;
+    } else if (spec) {
+        auto found = spec->side.find(pin);
+        low = high = (found != spec->side.end() && found->second) ? vdd : 0.0;
+    }
+    return spice_number(low) + " " + spice_number(high) + " " + spice_number(time.delay_s) + " " +
+           spice_number(time.ramp_s) + " " + spice_number(time.ramp_s) + " " + spice_number(time.width_s) + " " +
+           spice_number(2 * time.stop_s);
+}
+
 std::string CapacitanceBench::render_with(const CapacitanceSpec* spec) const
 {
     const double vdd = context_.corner.vdd;
@@ -137,21 +153,10 @@ std::string CapacitanceBench::render_with(const CapacitanceSpec* spec) const
     values["options"] = context_.options.tran_options;
 
     // Pulse of the driven pin, flat levels elsewhere
-    auto pulse = [&](const std::string& pin) {
-        double low = 0, high = 0;
-        if (spec && spec->pin == pin) {
-            high = vdd;
-        } else if (spec) {
-            auto found = spec->side.find(pin);
-            low = high = (found != spec->side.end() && found->second) ? vdd : 0.0;
-        }
-        return "PULSE(" + spice_number(low) + " " + spice_number(high) + " " + spice_number(time.delay_s) + " " +
-               spice_number(time.ramp_s) + " " + spice_number(time.ramp_s) + " " + spice_number(time.width_s) + " " +
-               spice_number(2 * time.stop_s) + ")";
-    };
+    auto pulse = [&](const std::string& pin) { return "PULSE(" + pulse_values(spec, pin) + ")"; };
     std::string inputs;
     for (const auto& pin : cell_.inputs)
-        inputs += "Vin_" + lowercase(pin) + " " + pin + " 0 " + pulse(pin) + "\n";
+        inputs += "vin_" + lowercase(pin) + " " + pin + " 0 " + pulse(pin) + "\n";
     values["inputs"] = inputs;
 
     // Output: a load when free, and for a three-state output a holder that drives it
@@ -222,18 +227,7 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
     // Set every element that any point changes
     Session& session = *context_.session;
     const bool drives_output = spec.pin == cell_.output;
-    auto pulse_vector = [&](const std::string& pin) {
-        double low = 0, high = 0;
-        if (spec.pin == pin) {
-            high = vdd;
-        } else {
-            auto found = spec.side.find(pin);
-            low = high = (found != spec.side.end() && found->second) ? vdd : 0.0;
-        }
-        return "[ " + spice_number(low) + " " + spice_number(high) + " " + spice_number(time.delay_s) + " " +
-               spice_number(time.ramp_s) + " " + spice_number(time.ramp_s) + " " + spice_number(time.width_s) + " " +
-               spice_number(2 * time.stop_s) + " ]";
-    };
+    auto pulse_vector = [&](const std::string& pin) { return "[ " + pulse_values(&spec, pin) + " ]"; };
     try {
         for (const auto& pin : cell_.inputs)
             session.command("alter @vin_" + lowercase(pin) + "[pulse] = " + pulse_vector(pin));
