@@ -12,15 +12,15 @@ CPU seconds are the worker's process time around each `bg_run`. Cached points ar
 
 | cell | operating points | s per operating point | transients | s per transient | cache hits |
 |---|---|---|---|---|---|
-| nand3_1 | 64 | 0.0018 | 12 | 0.0621 | 0 |
-| nor4_1 | 128 | 0.0039 | 32 | 0.0705 | 0 |
-| a2111oi_0 | 256 | 0.0026 | 80 | 0.0762 | 0 |
-| einvp_1 | 48 | 0.0009 | 6 | 0.0566 | 0 |
-| ebufn_2 | 48 | 0.0072 | 6 | 0.1009 | 0 |
-| ebufn_8 | 48 | 0.0245 | 6 | 0.2878 | 0 |
-| inv_1 | 16 | 0.0010 | 1 | 0.0275 | 0 |
-| buf_1 | 16 | 0.0014 | 1 | 0.0507 | 0 |
-| nand2_1 | 32 | 0.0008 | 4 | 0.0426 | 0 |
+| nand3_1 | 64 | 0.0016 | 12 | 0.0541 | 0 |
+| nor4_1 | 128 | 0.0034 | 32 | 0.0616 | 0 |
+| a2111oi_0 | 256 | 0.0022 | 80 | 0.0770 | 0 |
+| einvp_1 | 48 | 0.0007 | 6 | 0.0485 | 0 |
+| ebufn_2 | 48 | 0.0071 | 6 | 0.0969 | 0 |
+| ebufn_8 | 48 | 0.0210 | 6 | 0.3035 | 0 |
+| inv_1 | 16 | 0.0007 | 1 | 0.0219 | 0 |
+| buf_1 | 16 | 0.0014 | 1 | 0.0425 | 0 |
+| nand2_1 | 32 | 0.0007 | 4 | 0.0373 | 0 |
 
 ## Leakage
 
@@ -332,4 +332,4 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | /opt/pdk/sky130A/libs.tech/combined/sonos_p/begin_of_life/mm.spice | 051c18598854776f |
 | all model files | 19f7c28f31770653 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | a962bce46419e99c |
+| bench sources | 0ef524a853689a1b |
