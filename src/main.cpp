@@ -37,6 +37,13 @@ std::vector<std::string> split_list(const std::string& text)
     return items;
 }
 
+// Create the folder that an output file goes into
+void make_parent(const std::filesystem::path& file)
+{
+    if (!file.parent_path().empty())
+        std::filesystem::create_directories(file.parent_path());
+}
+
 std::string command_line(int argc, char** argv)
 {
     std::string line = "ugli";
@@ -128,7 +135,7 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     const DigestSet after = DigestSet::take(leakage.fixture(), catalogue.kit.root);
     store.commit(before, after);
 
-    std::filesystem::create_directories(out_path.parent_path());
+    make_parent(out_path);
     write_results(results, out_path.string());
     std::cout << "ugli: " << cell.name << " " << result.op_count << " operating points, " << result.tran_count
               << " transients, " << result.cache_hits << " cache hits, "
@@ -155,7 +162,7 @@ int merge(const std::vector<std::string>& shards, const std::filesystem::path& o
     if (first)
         throw InputError("no shard to merge");
     merged.manifest.run = run;
-    std::filesystem::create_directories(out.parent_path().empty() ? "." : out.parent_path());
+    make_parent(out);
     write_results(merged, out.string());
     std::cout << "ugli: merged " << shards.size() << " shards into " << out.string() << std::endl;
     return 0;
@@ -186,7 +193,7 @@ int liberty(const std::string& kit_name, const std::string& results_path, const 
                     "\nwhich `make corner` runs. Do not edit it. Run the command again.\n" +
                     manifest_text(results.manifest);
 
-    std::filesystem::create_directories(out.parent_path().empty() ? "." : out.parent_path());
+    make_parent(out);
     auto outcome = write_liberty(input, out);
     for (const auto& name : outcome.left_out)
         std::cout << "ugli: left out " << name << ", listed in " << pending.string() << std::endl;
@@ -198,7 +205,7 @@ int report(const std::string& results_path, const std::filesystem::path& out, co
 {
     auto results = read_results(results_path);
     const std::string temporary = out.string() + ".tmp";
-    std::filesystem::create_directories(out.parent_path().empty() ? "." : out.parent_path());
+    make_parent(out);
     {
         std::ofstream file(temporary);
         file << corner_report(results, run);
