@@ -5,17 +5,24 @@ CORNER ?= tt_025C_1v80
 CELLS ?= nand3_1 nor4_1 a2111oi_0 einvp_1 ebufn_2 ebufn_8 inv_1 buf_1 nand2_1
 BUILD ?= build
 JOBS ?= $(shell nproc)
+VIEW ?= extracted
+PREFIX := sky130_fd_sc_hd__
 
+# The plain view's outputs go to folders of their own, so they never pass for the released view's
+VIEW_DIR := $(if $(filter extracted,$(VIEW)),,/$(VIEW))
 UGLI := $(BUILD)/cmake/ugli
-LIBRARY := $(BUILD)/lib/ugli_sky130_fd_sc_hd__$(CORNER).lib
-RESULTS := $(BUILD)/results/$(CORNER).json
-SHARDS := $(foreach cell,$(CELLS),$(BUILD)/results/$(CORNER)/$(cell).json)
+LIBRARY := $(BUILD)/lib$(VIEW_DIR)/ugli_sky130_fd_sc_hd__$(CORNER).lib
+RESULTS := $(BUILD)/results$(VIEW_DIR)/$(CORNER).json
+REPORT := $(BUILD)/reports$(VIEW_DIR)/$(CORNER).md
+SHARDS := $(foreach cell,$(CELLS),$(BUILD)/results$(VIEW_DIR)/$(CORNER)/$(cell).json)
 comma := ,
 empty :=
 space := $(empty) $(empty)
 CELL_LIST := $(subst $(space),$(comma),$(strip $(CELLS)))
+EXTRACTED := $(BUILD)/extracted
+NETLISTS := $(if $(filter extracted,$(VIEW)),$(foreach cell,$(CELLS),$(EXTRACTED)/$(PREFIX)$(cell).spice))
 
-.PHONY: all bench test corner liberty report rewrite sample clean
+.PHONY: all bench test extract corner liberty report rewrite sample clean
 .DELETE_ON_ERROR:
 
 all: corner
@@ -27,10 +34,16 @@ bench:
 
 $(UGLI): bench
 
+# Extract the kit's layouts of the cells in one run, because each run empties its log folder
+extract: $(NETLISTS)
+
+$(NETLISTS) &:
+	signoff extract signoff/ugli.toml --out $(BUILD)/extract --to $(EXTRACTED) $(addprefix $(PREFIX),$(CELLS))
+
 # Characterise one cell in its own worker and session
-$(BUILD)/results/$(CORNER)/%.json: | bench
-	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* \
-	  --run-dir $(BUILD)/run/$(CORNER)/$* --cache $(BUILD)/cache --out $@
+$(BUILD)/results$(VIEW_DIR)/$(CORNER)/%.json: $(if $(NETLISTS),$(EXTRACTED)/$(PREFIX)%.spice) | bench
+	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(VIEW) --extracted $(EXTRACTED) \
+	  --run-dir $(BUILD)/run$(VIEW_DIR)/$(CORNER)/$* --cache $(BUILD)/cache --out $@
 
 $(RESULTS): $(SHARDS)
 	$(UGLI) merge --out $@ $^
@@ -40,15 +53,16 @@ liberty: $(RESULTS)
 	  --pending signoff/pending --out $(LIBRARY)
 
 report: $(RESULTS)
-	$(UGLI) report --results $(RESULTS) --out $(BUILD)/reports/$(CORNER).md
+	$(UGLI) report --results $(RESULTS) --out $(REPORT)
 
 corner: liberty report
 
 # Copy the corner's library and report to the committed samples
 sample: corner
+	$(if $(VIEW_DIR),$(error the committed samples are of the released view; run make sample with VIEW=extracted))
 	mkdir -p lib reports
 	cp $(LIBRARY) lib/
-	cp $(BUILD)/reports/$(CORNER).md reports/
+	cp $(REPORT) reports/
 
 test: bench
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)

@@ -54,12 +54,14 @@ std::string command_line(int argc, char** argv)
 
 // Characterise one cell at one corner in this process's own session
 int characterise(const std::string& kit_name, const std::string& corner_name, const std::string& cell_name,
+                 const std::string& view, const std::filesystem::path& extracted_dir,
                  const std::filesystem::path& run_dir, const std::filesystem::path& cache_dir,
                  const std::filesystem::path& out, const std::string& run)
 {
     auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
     const Corner& corner = catalogue.corner(corner_name);
     Cell cell = catalogue.cell(cell_name);
+    const auto netlist = std::filesystem::absolute(view_netlist(catalogue.kit, view, cell_name, extracted_dir));
 
     // Work inside the run folder, because ngspice writes its model notes to the current folder
     const auto out_path = std::filesystem::absolute(out);
@@ -67,35 +69,46 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     const auto run_path = std::filesystem::absolute(run_dir);
     std::filesystem::create_directories(run_path);
     std::filesystem::current_path(run_path);
-    resolve_ports(catalogue.kit, cell);
+    resolve_ports(catalogue.kit, netlist, cell);
     const KitHeader header = read_kit_header(catalogue.kit.liberty);
 
     BenchContext context;
     context.kit = catalogue.kit;
     context.corner = corner;
+    context.view = view;
+    context.netlist = netlist;
     context.run_dir = run_path;
     context.input_slew_ns = header.smallest_slew_ns();
     context.ramp_ratio = header.ramp_full_scale_ratio();
+    context.measurement_digest = measurement_digest();
 
     // Take the digests before the session loads any file
-    LeakageBench leakage(context, cell);
-    CapacitanceBench capacitance(context, cell);
-    const DigestSet before = DigestSet::take(leakage.fixture(), catalogue.kit.root);
+    Fixture fixture(context, cell);
+    LeakageBench leakage(context, cell, fixture);
+    CapacitanceBench capacitance(context, cell, fixture);
+    const DigestSet before = DigestSet::take(fixture.text(), catalogue.kit.root);
     Store store(cache_path);
     context.digests = &before;
     context.store = &store;
 
     Session session;
     context.session = &session;
-    std::cout << "ugli: " << cell.name << " at " << corner.name << " with " << session.version() << std::endl;
+    std::cout << "ugli: " << cell.name << " at " << corner.name << " in the " << view << " view with "
+              << session.version() << std::endl;
 
     CornerResults results;
-    results.manifest = make_manifest(catalogue, corner, header, before, session.version(), context.options, run);
+    results.manifest = make_manifest(catalogue, corner, header, before, session.version(), context.options,
+                                     ManifestView{view, cell.name, netlist}, run);
     CellResult result;
     result.cell = cell.name;
+    result.output = cell.output;
+
+    // One circuit serves every point of the cell
+    fixture.load(session);
+    leakage.prepare();
+    result.gate_current_modelled = leakage.gate_current_modelled();
 
     // Leakage of every input vector
-    leakage.load();
     for (const auto& inputs : input_vectors(cell)) {
         auto vector = leakage.measure(inputs);
         std::cout << "ugli: " << cell.name << " leakage " << vector.when << " "
@@ -106,7 +119,6 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     }
 
     // Capacitance of every input, and of a three-state output with its driver off
-    capacitance.load();
     std::vector<std::string> pins = cell.inputs;
     if (cell.is_three_state())
         pins.push_back(cell.output);
@@ -126,20 +138,22 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     result.op_count = leakage.operating_points();
     result.tran_count = capacitance.transients();
     result.cache_hits = leakage.cache_hits() + capacitance.cache_hits();
+    result.circuit_loads = session.circuit_loads();
     result.op_cpu_s = result.op_count ? leakage.cpu_seconds() / result.op_count : 0;
     result.tran_cpu_s = result.tran_count ? capacitance.cpu_seconds() / result.tran_count : 0;
     result.ok = result.failures.empty();
     results.cells.push_back(result);
 
     // Store only when no model file changed under the session
-    const DigestSet after = DigestSet::take(leakage.fixture(), catalogue.kit.root);
+    const DigestSet after = DigestSet::take(fixture.text(), catalogue.kit.root);
     store.commit(before, after);
 
     make_parent(out_path);
     write_results(results, out_path.string());
-    std::cout << "ugli: " << cell.name << " " << result.op_count << " operating points, " << result.tran_count
-              << " transients, " << result.cache_hits << " cache hits, "
-              << (result.ok ? "ok" : std::to_string(result.failures.size()) + " failures") << std::endl;
+    std::cout << "ugli: " << cell.name << " " << result.circuit_loads << " circuit loads, " << result.op_count
+              << " operating points, " << result.tran_count << " transients, " << result.cache_hits
+              << " cache hits, " << (result.ok ? "ok" : std::to_string(result.failures.size()) + " failures")
+              << std::endl;
     return 0;
 }
 
@@ -155,6 +169,8 @@ int merge(const std::vector<std::string>& shards, const std::filesystem::path& o
             first = false;
         } else if (!same_inputs(merged.manifest, shard.manifest)) {
             throw InputError("shard " + path + " was made from other inputs than " + shards.front());
+        } else {
+            merge_netlists(merged.manifest, shard.manifest);
         }
         for (auto& cell : shard.cells)
             merged.cells.push_back(std::move(cell));
@@ -218,7 +234,7 @@ int report(const std::string& results_path, const std::filesystem::path& out, co
 }
 
 int jobs(const std::string& kit_name, const std::string& corner_name, const std::vector<std::string>& cells,
-         const std::filesystem::path& build)
+         const std::string& view, const std::filesystem::path& build)
 {
     auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
     catalogue.corner(corner_name);
@@ -226,7 +242,7 @@ int jobs(const std::string& kit_name, const std::string& corner_name, const std:
         catalogue.cell(cell);
         const auto shard = build / "results" / corner_name / (cell + ".json");
         std::cout << "ugli characterise --kit " << kit_name << " --corner " << corner_name << " --cell " << cell
-                  << " --run-dir " << (build / "run" / corner_name / cell).string() << " --cache "
+                  << " --view " << view << " --extracted " << (build / "extracted").string() << " --run-dir " << (build / "run" / corner_name / cell).string() << " --cache "
                   << (build / "cache").string() << " --out " << shard.string() << "\n";
     }
     return 0;
@@ -241,6 +257,7 @@ int main(int argc, char** argv)
     const std::string run = command_line(argc, argv);
 
     std::string kit = "sky130A", corner, cell, cells_text, results_path, pending = "signoff/pending";
+    std::string view = "extracted", extracted_dir = "build/extracted";
     std::string run_dir, cache_dir = "build/cache", out, build = "build";
     std::vector<std::string> shards;
 
@@ -248,6 +265,8 @@ int main(int argc, char** argv)
     characterise_command->add_option("--kit", kit);
     characterise_command->add_option("--corner", corner)->required();
     characterise_command->add_option("--cell", cell)->required();
+    characterise_command->add_option("--view", view, "extracted (released) or plain");
+    characterise_command->add_option("--extracted", extracted_dir, "folder of signoff extract's CELL.spice");
     characterise_command->add_option("--run-dir", run_dir)->required();
     characterise_command->add_option("--cache", cache_dir);
     characterise_command->add_option("--out", out)->required();
@@ -272,12 +291,13 @@ int main(int argc, char** argv)
     jobs_command->add_option("--corner", corner)->required();
     jobs_command->add_option("--cells", cells_text)->required();
     jobs_command->add_option("--build", build);
+    jobs_command->add_option("--view", view, "extracted (released) or plain");
 
     CLI11_PARSE(app, argc, argv);
 
     try {
         if (*characterise_command)
-            return characterise(kit, corner, cell, run_dir, cache_dir, out, run);
+            return characterise(kit, corner, cell, view, extracted_dir, run_dir, cache_dir, out, run);
         if (*merge_command)
             return merge(shards, out, run);
         if (*liberty_command)
@@ -285,7 +305,7 @@ int main(int argc, char** argv)
         if (*report_command)
             return report(results_path, out, run);
         if (*jobs_command)
-            return jobs(kit, corner, split_list(cells_text), build);
+            return jobs(kit, corner, split_list(cells_text), view, build);
     } catch (const InputError& error) {
         std::cerr << "ugli: " << error.what() << std::endl;
         return 2;

@@ -277,7 +277,8 @@ std::string DigestSet::replacement(const std::string& path, const std::string& s
 }
 
 std::string cache_key(const std::string& rendered_deck, const std::filesystem::path& base_dir, const DigestSet& digests,
-                      const std::string& ngspice_version, const std::string& options_line)
+                      const std::string& ngspice_version, const std::string& options_line,
+                      const std::string& measurement_digest)
 {
     const std::filesystem::path base = std::filesystem::absolute(base_dir).lexically_normal();
 
@@ -292,7 +293,8 @@ std::string cache_key(const std::string& rendered_deck, const std::filesystem::p
     deck.append(rendered_deck, copied, std::string::npos);
 
     // Hash with the solver identity
-    return sha256_hex(field("deck", deck) + field("ngspice", ngspice_version) + field("options", options_line));
+    return sha256_hex(field("deck", deck) + field("ngspice", ngspice_version) + field("options", options_line) +
+                      field("measurement", measurement_digest));
 }
 
 }  // namespace ugli

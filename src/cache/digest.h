@@ -60,9 +60,11 @@ private:
 };
 
 // Cache key of a rendered deck. Every .lib and .include line is replaced by
-// DigestSet::replacement, and the ngspice version and option line are appended.
+// DigestSet::replacement, and the ngspice version, the option line and the digest of the
+// sources that turn ngspice output into a result are appended.
 // Throws std::invalid_argument when a referenced file is not in the digest set.
 std::string cache_key(const std::string& rendered_deck, const std::filesystem::path& base_dir, const DigestSet& digests,
-                      const std::string& ngspice_version, const std::string& options_line);
+                      const std::string& ngspice_version, const std::string& options_line,
+                      const std::string& measurement_digest);
 
 }  // namespace ugli

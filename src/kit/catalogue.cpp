@@ -284,10 +284,41 @@ Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::strin
     return catalogue;
 }
 
-// Resolve a cell's port order from the kit netlist
+// Resolve a cell's port order from a netlist of the kit
 void resolve_ports(const Kit& kit, Cell& cell)
 {
-    cell.ports = subcircuit_ports(kit.netlist, kit.prefix + cell.name);
+    resolve_ports(kit, kit.netlist, cell);
+}
+
+void resolve_ports(const Kit& kit, const std::filesystem::path& netlist, Cell& cell)
+{
+    cell.ports = subcircuit_ports(netlist, kit.prefix + cell.name);
+}
+
+std::filesystem::path view_netlist(const Kit& kit, const std::string& view, const std::string& cell,
+                                   const std::filesystem::path& extracted_dir)
+{
+    if (view == "plain")
+        return kit.netlist;
+    if (view != "extracted")
+        throw InputError("unknown netlist view " + view + " (extracted or plain)");
+    const auto path = extracted_dir / (kit.prefix + cell + ".spice");
+    if (!std::filesystem::is_regular_file(path))
+        throw InputError("missing extracted netlist " + path.string() + " (signoff extract writes it)");
+    return path;
+}
+
+std::string portable_path(const std::filesystem::path& path, const std::filesystem::path& pdk_root)
+{
+    const auto normal = std::filesystem::absolute(path).lexically_normal();
+    for (const auto& [base, name] : {std::pair{pdk_root, std::string("$PDK_ROOT")},
+                                     std::pair{source_dir(), std::string()}}) {
+        const auto root = std::filesystem::absolute(base).lexically_normal();
+        const auto relative = normal.lexically_relative(root);
+        if (!relative.empty() && *relative.begin() != "..")
+            return name.empty() ? relative.string() : name + "/" + relative.string();
+    }
+    throw InputError("path " + path.string() + " lies neither under $PDK_ROOT nor in the project");
 }
 
 bool evaluate(const std::string& expression, const std::map<std::string, bool>& values)

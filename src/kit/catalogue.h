@@ -73,6 +73,17 @@ std::filesystem::path source_dir();
 }  // namespace ugli
 
 namespace ugli {
-// Reads the cell's port order from the kit netlist; throws InputError for a missing subcircuit
+// Reads the cell's port order from the kit netlist, or from the named netlist of the kit's cells;
+// throws InputError for a missing file or subcircuit
 void resolve_ports(const Kit& kit, Cell& cell);
+void resolve_ports(const Kit& kit, const std::filesystem::path& netlist, Cell& cell);
+
+// The netlist that holds a cell in a view: the kit's SPICE file (plain) or the cell's file
+// from signoff extract (extracted). Throws InputError naming a missing file or an unknown view.
+std::filesystem::path view_netlist(const Kit& kit, const std::string& view, const std::string& cell,
+                                   const std::filesystem::path& extracted_dir);
+
+// A path as $PDK_ROOT/... or relative to the project, never this machine's absolute path;
+// throws InputError for a path outside both
+std::string portable_path(const std::filesystem::path& path, const std::filesystem::path& pdk_root);
 }  // namespace ugli

@@ -18,27 +18,42 @@ class Session;
 class Store;
 class DigestSet;
 
+// One rung of the leakage solver ladder
+struct SolverSetting {
+    double reltol = 1e-5;
+    double abstol = 1e-18;
+};
+
 // Solver options by kind of analysis
 struct SolverOptions {
-    double abstol = 1e-18;
-    double reltol = 1e-6;
+    // Tightest first; a rung counts only for a point of at least least_current_over_abstol times its abstol
+    std::vector<SolverSetting> ladder{{1e-5, 1e-18}, {1e-4, 1e-17}, {1e-3, 1e-16}, {1e-3, 1e-15}};
+    double least_current_over_abstol = 100;
+    // Where the cards model no gate current, an input source may carry this many times gmin * VDD
+    double input_current_over_gmin = 10;
     std::vector<double> gmin_steps{1e-15, 1e-16, 1e-17, 1e-18};
     double written_gmin = 1e-17;
     int iteration_limit = 1000;    // itl1; ebufn_8 with the supply rail at the reference needs more than 100
     // Ground node of each leakage solve, as a share of VDD below the ground rail
     std::vector<double> references{0.0, -1.0};
-    std::string tran_options = "gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18";
+    // Every option line sets the same options, so that no value is left over from another kind of point
+    std::string tran_options = "gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 itl1=100";
 
-    std::string op_line(double gmin) const;
+    std::string op_line(double gmin, const SolverSetting& setting) const;
+    // The ladder and the gmin steps, for the manifest
+    std::string op_text() const;
 };
 
 // Everything a bench needs beside its cell
 struct BenchContext {
     Kit kit;
     Corner corner;
+    std::string view = "extracted";    // extracted or plain
+    std::filesystem::path netlist;     // the file that holds the cell's subcircuit in this view
     Session* session = nullptr;        // null: standalone rendering only
     Store* store = nullptr;            // null: no cache
     const DigestSet* digests = nullptr;
+    std::string measurement_digest;    // bench sources that turn ngspice output into a result, for the cache key
     std::filesystem::path run_dir;     // failed decks land in run_dir/failed
     double input_slew_ns = 0.01;       // smallest index slew of the library
     double ramp_ratio = 1.0 / 0.6;     // 0-100% ramp time over the index slew
@@ -46,17 +61,67 @@ struct BenchContext {
     SolverOptions options;
 };
 
-// Placeholders that every fixture of a cell shares
-std::map<std::string, std::string> fixture_values(const BenchContext& context, const Cell& cell);
-
 // Keep the rendered deck of a failed point in the run folder
 void keep_failed_deck(const BenchContext& context, const std::string& name, const std::string& deck);
+
+// A DC level and a PULSE of one source; the DC value serves operating points and the pulse transients
+struct SourceState {
+    double dc = 0;
+    std::vector<double> pulse;    // v1 v2 td tr tf pw per
+};
+
+// Values of every element that any point of a cell may change
+struct FixtureState {
+    double vdd = 0;                              // VPWR and VPB
+    double vss = 0;                              // VGND and VNB
+    std::map<std::string, SourceState> inputs;   // by pin
+    SourceState z;                               // holder of a three-state output
+    double rz = 1e20;                            // 1 ohm holds the output, 1e20 ohm leaves it free
+    double cload = 0;
+    std::vector<double> nodesets;                // one per free node
+    std::string options;                         // option line of the point's analysis
+};
+
+// The one circuit of a worker: the cell with every source, load, holder and node set that
+// its points need. A point renders the fixture with its own values and analysis as a
+// standalone deck, and reaches the same state in the session through apply.
+class Fixture {
+public:
+    Fixture(const BenchContext& context, const Cell& cell);
+
+    // Internal nets of the subcircuit, then the output
+    const std::vector<std::string>& free_nodes() const { return nodes_; }
+    // Vector name of a free node, as saved and printed
+    std::string node_vector(const std::string& node) const;
+    static std::string input_source(const std::string& pin);
+    // Every DC source of the testbench, in a fixed order
+    std::vector<std::string> sources() const;
+    // ngspice paths of the cell's MOS instances
+    std::vector<std::string> transistors() const;
+
+    FixtureState rest() const;
+    std::string render(const FixtureState& state, const std::string& control) const;
+    // The circuit the session loads: the rest state with no control block
+    std::string text() const;
+
+    void load(Session& session) const;
+    // Set every parameter, reset, then set every element and the options
+    void apply(Session& session, const FixtureState& state) const;
+
+private:
+    const BenchContext& context_;
+    Cell cell_;
+    DeckTemplate template_;
+    std::vector<std::string> nodes_;
+    std::vector<std::string> transistors_;
+};
 
 // One gmin step of one vector
 struct LeakageSpec {
     std::map<std::string, bool> inputs;
     std::string hold;                           // "", "0" or "vdd"
     double gmin = 1e-17;
+    SolverSetting setting;
     std::map<std::string, double> nodesets;     // node -> volts, before the shift
     double shift = 0;                           // volts added to every source and node set
 };
@@ -83,41 +148,46 @@ struct StepResult {
 
 class LeakageBench {
 public:
-    LeakageBench(BenchContext& context, const Cell& cell);
+    LeakageBench(BenchContext& context, const Cell& cell, const Fixture& fixture);
 
-    // Free nodes: internal nets of the subcircuit and, unless held, the output
-    const std::vector<std::string>& free_nodes() const { return nodes_; }
+    const std::vector<std::string>& free_nodes() const { return fixture_.free_nodes(); }
 
-    // Session fixture: every point reaches it by alter and alterparam
-    std::string fixture() const;
+    FixtureState state(const LeakageSpec& spec) const;
     // Standalone deck of one point
     std::string render(const LeakageSpec& spec) const;
 
-    void load();
+    // Count the nodes and read the gate current switches of the loaded fixture's cards
+    void prepare();
     StepOutcome solve(const LeakageSpec& spec);
     StepResult step(const std::map<std::string, bool>& inputs, const std::string& hold, double gmin,
-                    const std::map<std::string, double>& previous_nodes);
+                    const SolverSetting& setting, const std::map<std::string, double>& previous_nodes);
     // Source levels of a vector, before any shift
     std::map<std::string, double> source_levels(const std::map<std::string, bool>& inputs,
                                                 const std::string& hold) const;
+    // The gmin continuation of one point on one rung of the ladder
+    LeakagePoint continue_point(const std::map<std::string, bool>& inputs, const std::string& hold,
+                                const SolverSetting& setting);
+    // The first rung whose continuation passes every rule
     LeakagePoint measure_point(const std::map<std::string, bool>& inputs, const std::string& hold);
     LeakageVector measure(const std::map<std::string, bool>& inputs);
 
     int node_count() const { return node_count_; }
+    bool gate_current_modelled() const { return gate_current_modelled_; }
     int operating_points() const { return operating_points_; }
     int cache_hits() const { return cache_hits_; }
     double cpu_seconds() const { return cpu_seconds_; }
 
 private:
-    std::string render_with(const LeakageSpec* spec) const;
-    std::vector<std::string> sources() const;
+    std::vector<std::string> input_sources() const;
     bool disabled(const std::map<std::string, bool>& inputs) const;
+    std::string control(const LeakageSpec& spec) const;
 
     BenchContext& context_;
     Cell cell_;
-    DeckTemplate template_;
-    std::vector<std::string> nodes_;
+    const Fixture& fixture_;
     int node_count_ = 0;
+    bool prepared_ = false;
+    bool gate_current_modelled_ = true;
     int operating_points_ = 0;
     int cache_hits_ = 0;
     double cpu_seconds_ = 0;
@@ -132,10 +202,26 @@ double balance_limit(const std::map<std::string, double>& currents, int node_cou
 // Power delivered by the DC sources; volts and currents by source name
 double delivered_power(const std::map<std::string, double>& currents, const std::map<std::string, double>& volts);
 
+// What the rules of an operating point need beside its currents
+struct StepRules {
+    int node_count = 0;
+    double vdd = 0;
+    std::vector<std::string> input_sources;   // sources that drive only gates
+    bool gate_current_modelled = true;        // false: an input source may carry input_limit_over_gmin * gmin * VDD
+    double input_limit_over_gmin = 10;
+};
+
 // Judges a gmin step by its source currents. Fills the step's sum, balance limit and power
 // at step.gmin, and returns why the step does not count, empty when it counts.
 std::string judge_step(GminStep& step, const std::map<std::string, double>& currents,
-                       const std::map<std::string, double>& volts, int node_count, double vdd);
+                       const std::map<std::string, double>& volts, const StepRules& rules);
+
+// A rung counts only for a point whose delivered current is at least least_over_abstol times its abstol;
+// returns why it does not count, empty when it does
+std::string judge_setting(double power_w, double vdd, const SolverSetting& setting, double least_over_abstol);
+
+// Reads igcmod and igbmod from the lines of ngspice's showmod; a missing value throws
+bool gate_current_in_card(const std::vector<std::string>& showmod_lines, const std::string& instance);
 
 // Charge over swing of a pin
 struct CapacitanceSpec {
@@ -154,11 +240,10 @@ struct CapacitanceOutcome {
 
 class CapacitanceBench {
 public:
-    CapacitanceBench(BenchContext& context, const Cell& cell);
+    CapacitanceBench(BenchContext& context, const Cell& cell, const Fixture& fixture);
 
-    std::string fixture() const;
+    FixtureState state(const CapacitanceSpec& spec) const;
     std::string render(const CapacitanceSpec& spec) const;
-    void load();
     CapacitanceOutcome solve(const CapacitanceSpec& spec);
     PinCapacitance measure(const std::string& pin);
 
@@ -176,13 +261,13 @@ public:
     Timing timing() const;
 
 private:
-    std::string render_with(const CapacitanceSpec* spec) const;
-    // PULSE values of one pin: the driven pin swings, every other pin stays at its side level
-    std::string pulse_values(const CapacitanceSpec* spec, const std::string& pin) const;
+    // PULSE of one source: the driven pin swings, every other pin stays at its side level
+    SourceState pulse(const CapacitanceSpec& spec, const std::string& pin) const;
+    std::string control(const CapacitanceSpec& spec) const;
 
     BenchContext& context_;
     Cell cell_;
-    DeckTemplate template_;
+    const Fixture& fixture_;
     int transients_ = 0;
     int cache_hits_ = 0;
     double cpu_seconds_ = 0;

@@ -93,8 +93,8 @@ void pick_capacitance(PinCapacitance& pin)
         pin.rise_f = pin.fall_f = pin.rise_min_f = pin.fall_min_f = 0;
 }
 
-CapacitanceBench::CapacitanceBench(BenchContext& context, const Cell& cell)
-    : context_(context), cell_(cell), template_(DeckTemplate::load(decks_dir() / "capacitance.sp"))
+CapacitanceBench::CapacitanceBench(BenchContext& context, const Cell& cell, const Fixture& fixture)
+    : context_(context), cell_(cell), fixture_(fixture)
 {
 }
 
@@ -128,76 +128,59 @@ std::vector<std::map<std::string, bool>> CapacitanceBench::side_states(const std
     return states;
 }
 
-std::string CapacitanceBench::pulse_values(const CapacitanceSpec* spec, const std::string& pin) const
+SourceState CapacitanceBench::pulse(const CapacitanceSpec& spec, const std::string& pin) const
 {
     const double vdd = context_.corner.vdd;
     const Timing time = timing();
     double low = 0, high = 0;
-    if (spec && spec->pin == pin) {
+    if (spec.pin == pin) {
         high = vdd;
-    } else if (spec) {
-        auto found = spec->side.find(pin);
-        low = high = (found != spec->side.end() && found->second) ? vdd : 0.0;
+    } else {
+        auto found = spec.side.find(pin);
+        low = high = (found != spec.side.end() && found->second) ? vdd : 0.0;
     }
-    return spice_number(low) + " " + spice_number(high) + " " + spice_number(time.delay_s) + " " +
-           spice_number(time.ramp_s) + " " + spice_number(time.ramp_s) + " " + spice_number(time.width_s) + " " +
-           spice_number(2 * time.stop_s);
+    return SourceState{low, {low, high, time.delay_s, time.ramp_s, time.ramp_s, time.width_s, 2 * time.stop_s}};
 }
 
-std::string CapacitanceBench::render_with(const CapacitanceSpec* spec) const
+FixtureState CapacitanceBench::state(const CapacitanceSpec& spec) const
+{
+    FixtureState state = fixture_.rest();
+
+    // Pulse of the driven pin, flat levels elsewhere
+    for (const auto& pin : cell_.inputs)
+        state.inputs[pin] = pulse(spec, pin);
+
+    // Output: a load when free, and for a three-state output a holder that drives it
+    const bool drives_output = spec.pin == cell_.output;
+    state.cload = drives_output ? 0.0 : context_.load_f;
+    if (cell_.is_three_state()) {
+        state.rz = drives_output ? 1 : 1e20;
+        state.z = pulse(spec, cell_.output);
+    }
+    state.options = context_.options.tran_options;
+    return state;
+}
+
+std::string CapacitanceBench::control(const CapacitanceSpec& spec) const
 {
     const double vdd = context_.corner.vdd;
     const Timing time = timing();
-    auto values = fixture_values(context_, cell_);
-    values["vdd"] = spice_number(vdd);
-    values["options"] = context_.options.tran_options;
-
-    // Pulse of the driven pin, flat levels elsewhere
-    auto pulse = [&](const std::string& pin) { return "PULSE(" + pulse_values(spec, pin) + ")"; };
-    std::string inputs;
-    for (const auto& pin : cell_.inputs)
-        inputs += "vin_" + lowercase(pin) + " " + pin + " 0 " + pulse(pin) + "\n";
-    values["inputs"] = inputs;
-
-    // Output: a load when free, and for a three-state output a holder that drives it
-    const bool drives_output = spec && spec->pin == cell_.output;
-    std::string output = "Cload " + cell_.output + " 0 " + spice_number(drives_output ? 0.0 : context_.load_f) + "\n";
-    if (cell_.is_three_state())
-        output += "Rz " + cell_.output + " zs " + (drives_output ? "1" : "1e20") + "\nVz zs 0 " +
-                  pulse(cell_.output) + "\n";
-    values["output"] = output;
-
-    std::string control;
-    if (spec) {
-        const std::string source = source_of(spec->pin, cell_);
-        const double fall_start = time.delay_s + time.ramp_s + time.width_s;
-        control = ".control\noption " + context_.options.tran_options + " temp=" +
-                  spice_number(context_.corner.temperature) + "\ntran " + spice_number(time.step_s) + " " +
-                  spice_number(time.stop_s) + " 0 " + spice_number(time.step_s) + "\n" +
-                  "meas tran rise_charge integ " + source + "#branch from=0 to=" + spice_number(fall_start) + "\n" +
-                  "meas tran fall_charge integ " + source + "#branch from=" + spice_number(fall_start) +
-                  " to=" + spice_number(time.stop_s) + "\n" +
-                  "let rise_capacitance = -rise_charge/" + spice_number(vdd) + "\n" +
-                  "let fall_capacitance = fall_charge/" + spice_number(vdd) + "\n" +
-                  "print rise_capacitance fall_capacitance\n.endc\n";
-    }
-    values["control"] = control;
-    return template_.render(values);
-}
-
-std::string CapacitanceBench::fixture() const
-{
-    return render_with(nullptr);
+    const std::string source = source_of(spec.pin, cell_);
+    const double fall_start = time.delay_s + time.ramp_s + time.width_s;
+    return ".control\noption " + context_.options.tran_options + " temp=" +
+           spice_number(context_.corner.temperature) + "\ntran " + spice_number(time.step_s) + " " +
+           spice_number(time.stop_s) + " 0 " + spice_number(time.step_s) + "\n" +
+           "meas tran rise_charge integ " + source + "#branch from=0 to=" + spice_number(fall_start) + "\n" +
+           "meas tran fall_charge integ " + source + "#branch from=" + spice_number(fall_start) +
+           " to=" + spice_number(time.stop_s) + "\n" +
+           "let rise_capacitance = -rise_charge/" + spice_number(vdd) + "\n" +
+           "let fall_capacitance = fall_charge/" + spice_number(vdd) + "\n" +
+           "print rise_capacitance fall_capacitance\n.endc\n";
 }
 
 std::string CapacitanceBench::render(const CapacitanceSpec& spec) const
 {
-    return render_with(&spec);
-}
-
-void CapacitanceBench::load()
-{
-    context_.session->load(fixture());
+    return fixture_.render(state(spec), control(spec));
 }
 
 CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
@@ -213,7 +196,7 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
     std::string key;
     if (context_.store && context_.digests) {
         key = cache_key(deck, context_.kit.root, *context_.digests, context_.session->version(),
-                        context_.options.tran_options);
+                        context_.options.tran_options, context_.measurement_digest);
         if (auto stored = context_.store->get(key)) {
             auto json = nlohmann::json::parse(*stored);
             outcome.rise_f = json.at("rise_f").get<double>();
@@ -226,18 +209,8 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
 
     // Set every element that any point changes
     Session& session = *context_.session;
-    const bool drives_output = spec.pin == cell_.output;
-    auto pulse_vector = [&](const std::string& pin) { return "[ " + pulse_values(&spec, pin) + " ]"; };
     try {
-        for (const auto& pin : cell_.inputs)
-            session.command("alter @vin_" + lowercase(pin) + "[pulse] = " + pulse_vector(pin));
-        session.command("alter cload = " + spice_number(drives_output ? 0.0 : context_.load_f));
-        if (cell_.is_three_state()) {
-            session.command(std::string("alter rz = ") + (drives_output ? "1" : "1e20"));
-            session.command("alter @vz[pulse] = " + pulse_vector(cell_.output));
-        }
-        session.command("option " + context_.options.tran_options + " temp=" +
-                        spice_number(context_.corner.temperature));
+        fixture_.apply(session, state(spec));
         session.command("delete all");
         session.command("save " + source + "#branch");
     } catch (const std::exception& error) {

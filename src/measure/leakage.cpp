@@ -16,32 +16,37 @@ namespace ugli {
 
 namespace {
 
-std::string input_source(const std::string& pin)
-{
-    return "vin_" + lowercase(pin);
-}
-
-std::string parameter_name(std::size_t index)
-{
-    return "ns_" + std::to_string(index);
-}
-
-std::string node_vector(const std::string& node, const std::string& output)
-{
-    return node == output ? lowercase(node) : "xdut." + lowercase(node);
-}
-
 std::string hold_label(const std::string& hold)
 {
     return hold.empty() ? "free" : "z" + hold;
 }
 
+std::string setting_text(const SolverSetting& setting)
+{
+    return "reltol " + spice_number(setting.reltol) + " abstol " + spice_number(setting.abstol);
+}
+
 }  // namespace
 
-std::string SolverOptions::op_line(double gmin) const
+std::string SolverOptions::op_line(double gmin, const SolverSetting& setting) const
 {
-    return "gmin=" + spice_number(gmin) + " abstol=" + spice_number(abstol) + " reltol=" + spice_number(reltol) +
-           " itl1=" + std::to_string(iteration_limit);
+    return "gmin=" + spice_number(gmin) + " abstol=" + spice_number(setting.abstol) +
+           " reltol=" + spice_number(setting.reltol) + " itl1=" + std::to_string(iteration_limit) +
+           " vntol=1e-6 chgtol=1e-14";
+}
+
+std::string SolverOptions::op_text() const
+{
+    std::string text = "rungs";
+    for (const auto& setting : ladder)
+        text += (&setting == &ladder.front() ? " " : ", ") + spice_number(setting.reltol) + "/" +
+                spice_number(setting.abstol);
+    text += " (reltol/abstol), gmin steps";
+    for (double gmin : gmin_steps)
+        text += " " + spice_number(gmin);
+    text += ", written at " + spice_number(written_gmin) + ", itl1=" + std::to_string(iteration_limit) +
+            " vntol=1e-6 chgtol=1e-14";
+    return text;
 }
 
 bool gmin_change_accepted(double written_w, double next_w)
@@ -72,28 +77,77 @@ double delivered_power(const std::map<std::string, double>& currents, const std:
 }
 
 std::string judge_step(GminStep& step, const std::map<std::string, double>& currents,
-                       const std::map<std::string, double>& volts, int node_count, double vdd)
+                       const std::map<std::string, double>& volts, const StepRules& rules)
 {
     double sum = 0;
     for (const auto& [name, current] : currents)
         sum += current;
     step.imbalance_a = sum;
-    step.balance_limit_a = balance_limit(currents, node_count, step.gmin, vdd);
+    step.balance_limit_a = balance_limit(currents, rules.node_count, step.gmin, rules.vdd);
     step.power_w = delivered_power(currents, volts);
     if (!(step.power_w > 0))
         return "delivered power " + spice_number(step.power_w) + " W is not positive";
     if (std::fabs(sum) > step.balance_limit_a)
         return "source currents do not balance: sum " + spice_number(sum) + " A against " +
                spice_number(step.balance_limit_a) + " A";
+
+    // A converged input draws no DC current where the cards model no gate current
+    if (!rules.gate_current_modelled) {
+        const double limit = rules.input_limit_over_gmin * step.gmin * rules.vdd;
+        for (const auto& source : rules.input_sources) {
+            auto found = currents.find(source);
+            if (found == currents.end())
+                throw std::runtime_error("no current for input source " + source);
+            if (std::fabs(found->second) > limit)
+                return "input source " + source + " carries " + spice_number(found->second) + " A, over " +
+                       spice_number(rules.input_limit_over_gmin) + " gmin VDD (" + spice_number(limit) +
+                       " A) with no gate current modelled";
+        }
+    }
     return {};
 }
 
-LeakageBench::LeakageBench(BenchContext& context, const Cell& cell)
-    : context_(context), cell_(cell), template_(DeckTemplate::load(decks_dir() / "leakage.sp"))
+std::string judge_setting(double power_w, double vdd, const SolverSetting& setting, double least_over_abstol)
 {
-    const auto subcircuit = read_subcircuit(context_.kit.netlist, context_.kit.prefix + cell_.name);
-    nodes_ = subcircuit.internal_nets();
-    nodes_.push_back(cell_.output);
+    const double current = power_w / vdd;
+    const double least = least_over_abstol * setting.abstol;
+    if (current < least)
+        return "delivered current " + spice_number(current) + " A is under " + spice_number(least_over_abstol) +
+               " times abstol " + spice_number(setting.abstol) + " A";
+    return {};
+}
+
+bool gate_current_in_card(const std::vector<std::string>& showmod_lines, const std::string& instance)
+{
+    std::map<std::string, double> values;
+    for (const auto& line : showmod_lines) {
+        // libngspice prefixes every line with its stream
+        std::istringstream words(line);
+        std::string name, value;
+        if (!(words >> name))
+            continue;
+        if (name == "stdout" || name == "stderr")
+            words >> name;
+        if (!(words >> value))
+            continue;
+        name = lowercase(name);
+        if (name != "igcmod" && name != "igbmod")
+            continue;
+        char* end = nullptr;
+        const double number = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0')
+            throw std::runtime_error("showmod of " + instance + " gives " + name + " as '" + value + "'");
+        values[name] = number;
+    }
+    for (const char* name : {"igcmod", "igbmod"})
+        if (!values.count(name))
+            throw std::runtime_error("showmod of " + instance + " gives no " + name);
+    return values["igcmod"] != 0 || values["igbmod"] != 0;
+}
+
+LeakageBench::LeakageBench(BenchContext& context, const Cell& cell, const Fixture& fixture)
+    : context_(context), cell_(cell), fixture_(fixture)
+{
 }
 
 bool LeakageBench::disabled(const std::map<std::string, bool>& inputs) const
@@ -101,99 +155,85 @@ bool LeakageBench::disabled(const std::map<std::string, bool>& inputs) const
     return cell_.is_three_state() && evaluate(cell_.three_state, inputs);
 }
 
-std::vector<std::string> LeakageBench::sources() const
+std::vector<std::string> LeakageBench::input_sources() const
 {
-    std::vector<std::string> names{"vvpwr", "vvpb", "vvgnd", "vvnb"};
+    std::vector<std::string> names;
     for (const auto& pin : cell_.inputs)
-        names.push_back(input_source(pin));
-    if (cell_.is_three_state())
-        names.push_back("vz");
+        names.push_back(Fixture::input_source(pin));
     return names;
 }
 
-std::string LeakageBench::render_with(const LeakageSpec* spec) const
+FixtureState LeakageBench::state(const LeakageSpec& spec) const
 {
     const double vdd = context_.corner.vdd;
-    auto values = fixture_values(context_, cell_);
-    const double gmin = spec ? spec->gmin : context_.options.written_gmin;
-    values["options"] = context_.options.op_line(gmin);
+    FixtureState state = fixture_.rest();
 
     // Supply and input sources, all moved by the shift
-    const double shift = spec ? spec->shift : 0.0;
-    values["vdd"] = spice_number(vdd + shift);
-    values["vss"] = spice_number(shift);
-    std::string inputs;
+    state.vdd = vdd + spec.shift;
+    state.vss = spec.shift;
     for (const auto& pin : cell_.inputs) {
-        const double level = spec && spec->inputs.at(pin) ? vdd : 0.0;
-        inputs += input_source(pin) + " " + pin + " 0 " + spice_number(level + shift) + "\n";
+        const double level = (spec.inputs.at(pin) ? vdd : 0.0) + spec.shift;
+        state.inputs[pin].dc = level;
+        state.inputs[pin].pulse[0] = state.inputs[pin].pulse[1] = level;
     }
-    values["inputs"] = inputs;
 
     // Z holder: 1 ohm holds the pin, 1e20 ohm leaves it free (1.8e-20 A at most)
-    std::string output;
-    if (cell_.is_three_state()) {
-        const bool held = spec && !spec->hold.empty();
-        const double level = spec && spec->hold == "vdd" ? vdd : 0.0;
-        output = "Rz " + cell_.output + " zs " + (held ? "1" : "1e20") + "\nVz zs 0 " + spice_number(level + shift) +
-                 "\n";
-    }
-    values["output"] = output;
+    const double z_level = (spec.hold == "vdd" ? vdd : 0.0) + spec.shift;
+    state.z.dc = state.z.pulse[0] = state.z.pulse[1] = z_level;
+    state.rz = spec.hold.empty() ? 1e20 : 1;
 
     // Node sets carry the previous step's solution
-    std::string parameters;
-    std::string nodesets;
-    for (std::size_t index = 0; index < nodes_.size(); ++index) {
-        double volts = 0.5 * vdd;
-        if (spec) {
-            auto found = spec->nodesets.find(nodes_[index]);
-            if (found != spec->nodesets.end())
-                volts = found->second;
-        }
-        parameters += ".param " + parameter_name(index) + "=" + spice_number(volts + shift) + "\n";
-        nodesets += ".nodeset v(" + node_vector(nodes_[index], cell_.output) + ")={" + parameter_name(index) + "}\n";
+    const auto& nodes = fixture_.free_nodes();
+    for (std::size_t index = 0; index < nodes.size(); ++index) {
+        auto found = spec.nodesets.find(nodes[index]);
+        state.nodesets[index] = (found == spec.nodesets.end() ? 0.5 * vdd : found->second) + spec.shift;
     }
-    values["parameters"] = parameters;
-    values["nodesets"] = nodesets;
-
-    // Control block of a standalone point
-    std::string control;
-    if (spec) {
-        control = ".control\noption " + context_.options.op_line(spec->gmin) + " temp=" +
-                  spice_number(context_.corner.temperature) + "\nop\nprint";
-        for (const auto& source : sources())
-            control += " " + source + "#branch";
-        control += "\nprint";
-        for (const auto& node : nodes_)
-            control += " v(" + node_vector(node, cell_.output) + ")";
-        control += "\n.endc\n";
-    }
-    values["control"] = control;
-    return template_.render(values);
+    state.options = context_.options.op_line(spec.gmin, spec.setting);
+    return state;
 }
 
-std::string LeakageBench::fixture() const
+std::string LeakageBench::control(const LeakageSpec& spec) const
 {
-    return render_with(nullptr);
+    std::string text = ".control\noption " + context_.options.op_line(spec.gmin, spec.setting) + " temp=" +
+                       spice_number(context_.corner.temperature) + "\nop\nprint";
+    for (const auto& source : fixture_.sources())
+        text += " " + source + "#branch";
+    text += "\nprint";
+    for (const auto& node : fixture_.free_nodes())
+        text += " v(" + fixture_.node_vector(node) + ")";
+    return text + "\n.endc\n";
 }
 
 std::string LeakageBench::render(const LeakageSpec& spec) const
 {
-    return render_with(&spec);
+    return fixture_.render(state(spec), control(spec));
 }
 
-void LeakageBench::load()
+void LeakageBench::prepare()
 {
-    context_.session->load(fixture());
+    Session& session = *context_.session;
 
     // Count the circuit's nodes, internal body nodes included, for the balance limit
-    context_.session->command("option " + context_.options.op_line(1e-15));
-    auto outcome = context_.session->run("op");
+    LeakageSpec rest;
+    rest.inputs = input_vectors(cell_).front();
+    rest.gmin = context_.options.gmin_steps.front();
+    rest.setting = context_.options.ladder.front();
+    fixture_.apply(session, state(rest));
+    session.command("delete all");
+    auto outcome = session.run("op");
     if (!outcome.ok)
-        throw std::runtime_error("leakage fixture of " + cell_.name + " does not solve: " + outcome.failure);
-    node_count_ = context_.session->voltage_count();
-    context_.session->destroy_plots();
-    if (node_count_ <= static_cast<int>(nodes_.size()))
-        throw std::runtime_error("leakage fixture of " + cell_.name + " reports too few nodes");
+        throw std::runtime_error("fixture of " + cell_.name + " does not solve: " + outcome.failure);
+    node_count_ = session.voltage_count();
+    session.destroy_plots();
+    if (node_count_ <= static_cast<int>(fixture_.free_nodes().size()))
+        throw std::runtime_error("fixture of " + cell_.name + " reports too few nodes");
+
+    // Gate current is modelled when any card sets igcmod or igbmod
+    gate_current_modelled_ = false;
+    for (const auto& instance : fixture_.transistors())
+        if (gate_current_in_card(session.query("showmod " + instance + " : igcmod igbmod"), instance))
+            gate_current_modelled_ = true;
+    prepared_ = true;
 }
 
 std::map<std::string, double> LeakageBench::source_levels(const std::map<std::string, bool>& inputs,
@@ -202,7 +242,7 @@ std::map<std::string, double> LeakageBench::source_levels(const std::map<std::st
     const double vdd = context_.corner.vdd;
     std::map<std::string, double> levels{{"vvpwr", vdd}, {"vvpb", vdd}, {"vvgnd", 0.0}, {"vvnb", 0.0}};
     for (const auto& pin : cell_.inputs)
-        levels[input_source(pin)] = inputs.at(pin) ? vdd : 0.0;
+        levels[Fixture::input_source(pin)] = inputs.at(pin) ? vdd : 0.0;
     if (cell_.is_three_state())
         levels["vz"] = hold == "vdd" ? vdd : 0.0;
     return levels;
@@ -211,17 +251,18 @@ std::map<std::string, double> LeakageBench::source_levels(const std::map<std::st
 StepOutcome LeakageBench::solve(const LeakageSpec& spec)
 {
     StepOutcome outcome;
-    const double vdd = context_.corner.vdd;
     const std::string deck = render(spec);
-    const std::string options = context_.options.op_line(spec.gmin);
-    const auto levels = source_levels(spec.inputs, spec.hold);
+    const std::string options = context_.options.op_line(spec.gmin, spec.setting);
     const std::string label = cell_.name + "_" + when_string(cell_, spec.inputs) + "_" + hold_label(spec.hold) +
-                              "_gmin" + spice_number(spec.gmin) + "_reference" + spice_number(spec.shift);
+                              "_gmin" + spice_number(spec.gmin) + "_reltol" + spice_number(spec.setting.reltol) +
+                              "_abstol" + spice_number(spec.setting.abstol) +
+                              "_reference" + spice_number(spec.shift);
 
     // Look the point up
     std::string key;
     if (context_.store && context_.digests) {
-        key = cache_key(deck, context_.kit.root, *context_.digests, context_.session->version(), options);
+        key = cache_key(deck, context_.kit.root, *context_.digests, context_.session->version(), options,
+                        context_.measurement_digest);
         if (auto stored = context_.store->get(key)) {
             auto json = nlohmann::json::parse(*stored);
             outcome.currents = json.at("currents").get<std::map<std::string, double>>();
@@ -235,23 +276,13 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
     // Set every element that any point changes
     Session& session = *context_.session;
     try {
-        for (std::size_t index = 0; index < nodes_.size(); ++index) {
-            auto found = spec.nodesets.find(nodes_[index]);
-            const double value = found == spec.nodesets.end() ? 0.5 * vdd : found->second;
-            session.command("alterparam " + parameter_name(index) + "=" + spice_number(value + spec.shift));
-        }
-        session.command("reset");
-        for (const auto& [source, level] : levels)
-            session.command("alter " + source + " dc = " + spice_number(level + spec.shift));
-        if (cell_.is_three_state())
-            session.command(std::string("alter rz = ") + (spec.hold.empty() ? "1e20" : "1"));
-        session.command("option " + options + " temp=" + spice_number(context_.corner.temperature));
+        fixture_.apply(session, state(spec));
         session.command("delete all");
         std::string save = "save";
-        for (const auto& source : sources())
+        for (const auto& source : fixture_.sources())
             save += " " + source + "#branch";
-        for (const auto& node : nodes_)
-            save += " " + node_vector(node, cell_.output);
+        for (const auto& node : fixture_.free_nodes())
+            save += " " + fixture_.node_vector(node);
         session.command(save);
     } catch (const std::exception& error) {
         outcome.failure = error.what();
@@ -270,7 +301,7 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
     else if (stepping_failed(run.output, &reason))
         outcome.failure = "not converged: " + reason;
     if (outcome.failure.empty()) {
-        for (const auto& source : sources()) {
+        for (const auto& source : fixture_.sources()) {
             auto value = session.vector(source + "#branch");
             if (!value || value->size() != 1 || !std::isfinite(value->front())) {
                 outcome.failure = "missing measurement " + source + "#branch";
@@ -278,8 +309,8 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
             }
             outcome.currents[source] = value->front();
         }
-        for (const auto& node : nodes_) {
-            auto value = session.vector(node_vector(node, cell_.output));
+        for (const auto& node : fixture_.free_nodes()) {
+            auto value = session.vector(fixture_.node_vector(node));
             if (!value || value->size() != 1 || !std::isfinite(value->front())) {
                 outcome.failure = "missing measurement v(" + node + ")";
                 break;
@@ -298,8 +329,10 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
 }
 
 StepResult LeakageBench::step(const std::map<std::string, bool>& inputs, const std::string& hold, double gmin,
-                              const std::map<std::string, double>& previous_nodes)
+                              const SolverSetting& setting, const std::map<std::string, double>& previous_nodes)
 {
+    if (!prepared_)
+        throw std::logic_error("leakage bench of " + cell_.name + " is used before prepare");
     StepResult result;
     result.step.gmin = gmin;
     const double vdd = context_.corner.vdd;
@@ -311,6 +344,7 @@ StepResult LeakageBench::step(const std::map<std::string, bool>& inputs, const s
     spec.inputs = inputs;
     spec.hold = hold;
     spec.gmin = gmin;
+    spec.setting = setting;
     spec.nodesets = previous_nodes;
     std::vector<StepOutcome> solves;
     std::vector<LeakageSpec> specs;
@@ -339,10 +373,17 @@ StepResult LeakageBench::step(const std::map<std::string, bool>& inputs, const s
     }
 
     // Judge the operating point
-    result.failure = judge_step(result.step, result.currents, levels, node_count_, vdd);
+    StepRules rules;
+    rules.node_count = node_count_;
+    rules.vdd = vdd;
+    rules.input_sources = input_sources();
+    rules.gate_current_modelled = gate_current_modelled_;
+    rules.input_limit_over_gmin = context_.options.input_current_over_gmin;
+    result.failure = judge_step(result.step, result.currents, levels, rules);
     if (!result.failure.empty()) {
-        const std::string label = cell_.name + "_" + when_string(cell_, inputs) + "_" + hold_label(hold) +
-                                  "_gmin" + spice_number(gmin);
+        const std::string label = cell_.name + "_" + when_string(cell_, inputs) + "_" + hold_label(hold) + "_gmin" +
+                                  spice_number(gmin) + "_reltol" + spice_number(setting.reltol) + "_abstol" +
+                                  spice_number(setting.abstol);
         for (const auto& failed : specs)
             keep_failed_deck(context_, label + "_reference" + spice_number(failed.shift), render(failed));
     }
@@ -351,10 +392,13 @@ StepResult LeakageBench::step(const std::map<std::string, bool>& inputs, const s
     return result;
 }
 
-LeakagePoint LeakageBench::measure_point(const std::map<std::string, bool>& inputs, const std::string& hold)
+LeakagePoint LeakageBench::continue_point(const std::map<std::string, bool>& inputs, const std::string& hold,
+                                          const SolverSetting& setting)
 {
     LeakagePoint point;
     point.hold = hold;
+    point.reltol = setting.reltol;
+    point.abstol = setting.abstol;
 
     // Continue from gmin 1e-15 down, each step from the previous solution
     std::map<std::string, double> nodes;
@@ -362,7 +406,7 @@ LeakagePoint LeakageBench::measure_point(const std::map<std::string, bool>& inpu
     double written_power = 0, next_power = 0;
     bool written_found = false, next_found = false;
     for (double gmin : context_.options.gmin_steps) {
-        auto result = step(inputs, hold, gmin, nodes);
+        auto result = step(inputs, hold, gmin, setting, nodes);
         point.steps.push_back(result.step);
         if (!result.ok) {
             point.failure = "gmin " + spice_number(gmin) + ": " + result.failure;
@@ -383,7 +427,7 @@ LeakagePoint LeakageBench::measure_point(const std::map<std::string, bool>& inpu
         return point;
     }
 
-    // Accept the written value against the next step
+    // Accept the written value against the next step and the rung's abstol
     point.source_current_a = written_currents;
     point.power_w = written_power;
     point.gmin_change_w = std::fabs(next_power - written_power);
@@ -392,7 +436,26 @@ LeakagePoint LeakageBench::measure_point(const std::map<std::string, bool>& inpu
                         spice_number(written_power) + " W and 1 fW";
         return point;
     }
-    point.ok = true;
+    point.failure = judge_setting(written_power, context_.corner.vdd, setting,
+                                  context_.options.least_current_over_abstol);
+    point.ok = point.failure.empty();
+    return point;
+}
+
+LeakagePoint LeakageBench::measure_point(const std::map<std::string, bool>& inputs, const std::string& hold)
+{
+    // Climb the ladder until a rung's point passes every rule; each solve resets and sets every element
+    std::vector<std::string> attempts;
+    LeakagePoint point;
+    for (const auto& setting : context_.options.ladder) {
+        point = continue_point(inputs, hold, setting);
+        if (point.ok)
+            break;
+        attempts.push_back(setting_text(setting) + ": " + point.failure);
+    }
+    point.attempts = attempts;
+    if (!point.ok)
+        point.failure = "no rung of the ladder passes; last " + point.failure;
     return point;
 }
 

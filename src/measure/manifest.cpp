@@ -14,11 +14,13 @@
 
 namespace ugli {
 
-std::string bench_digest()
+namespace {
+
+// Hash every file of the named project folders in a fixed order
+std::string folders_digest(const std::vector<std::string>& folders)
 {
-    // Hash every source, template and catalogue file in a fixed order
     std::vector<std::filesystem::path> files;
-    for (const char* folder : {"src", "decks", "data"}) {
+    for (const auto& folder : folders) {
         const auto root = source_dir() / folder;
         if (!std::filesystem::is_directory(root))
             throw InputError("missing bench folder " + root.string());
@@ -33,47 +35,84 @@ std::string bench_digest()
     return sha256_hex(listing);
 }
 
-Manifest make_manifest(const Catalogue& catalogue, const Corner& corner, const KitHeader& header,
-                       const DigestSet& models, const std::string& ngspice_version, const SolverOptions& options,
-                       const std::string& run)
+}  // namespace
+
+std::string bench_digest()
 {
+    return folders_digest({"src", "decks", "data"});
+}
+
+std::string measurement_digest()
+{
+    return folders_digest({"src/measure", "src/ngspice", "src/deck"});
+}
+
+Manifest make_manifest(const Catalogue& catalogue, const Corner& corner, const KitHeader& header,
+                       const DigestSet& digests, const std::string& ngspice_version, const SolverOptions& options,
+                       const ManifestView& view, const std::string& run)
+{
+    const auto pdk_root = catalogue.kit.root.parent_path();
+    const auto netlist = std::filesystem::absolute(view.netlist).lexically_normal().string();
+
     Manifest manifest;
     manifest.kit = catalogue.kit.name;
+    manifest.view = view.name;
     manifest.corner = corner.name;
     manifest.section = corner.section;
     manifest.vdd = corner.vdd;
     manifest.temperature = corner.temperature;
     manifest.ngspice_version = ngspice_version;
-    manifest.op_options = options.op_line(options.written_gmin) + " (gmin steps 1e-15 to 1e-18)";
+    manifest.op_options = options.op_text();
     manifest.tran_options = options.tran_options;
-    for (const auto& file : models.files())
-        manifest.model_digests[file.path + (file.section.empty() ? "" : " " + file.section)] = file.sha256;
-    manifest.model_digests["all model files"] = models.combined();
-    for (const auto& [name, cell] : catalogue.cells)
-        manifest.netlist_digests[name] = sha256_hex(read_subcircuit(catalogue.kit.netlist, catalogue.kit.prefix + name).text);
-    for (const char* name : {"leakage.sp", "capacitance.sp"})
-        manifest.template_digests[name] = sha256_file(decks_dir() / name);
+
+    // Model files apart from the cell's netlist, which differs from worker to worker in the extracted view
+    std::string listing;
+    for (const auto& file : digests.files()) {
+        if (std::filesystem::path(file.path).lexically_normal().string() == netlist)
+            continue;
+        const std::string name = portable_path(file.path, pdk_root) + (file.section.empty() ? "" : " " + file.section);
+        manifest.model_digests[name] = file.sha256;
+        listing += name + " " + file.sha256 + "\n";
+    }
+    manifest.model_digests["all model files"] = sha256_hex(listing);
+
+    manifest.netlist_files[view.cell] = portable_path(view.netlist, pdk_root);
+    manifest.netlist_digests[view.cell] = sha256_file(view.netlist);
+    manifest.template_digests["fixture.sp"] = sha256_file(decks_dir() / "fixture.sp");
     manifest.kit_header_digest = sha256_hex(header.digest_text);
     manifest.bench_digest = bench_digest();
+    manifest.measurement_digest = measurement_digest();
     manifest.run = run;
     return manifest;
 }
 
 bool same_inputs(const Manifest& left, const Manifest& right)
 {
-    return left.kit == right.kit && left.corner == right.corner && left.section == right.section &&
-           left.vdd == right.vdd && left.temperature == right.temperature &&
+    return left.kit == right.kit && left.view == right.view && left.corner == right.corner &&
+           left.section == right.section && left.vdd == right.vdd && left.temperature == right.temperature &&
            left.ngspice_version == right.ngspice_version && left.op_options == right.op_options &&
            left.tran_options == right.tran_options && left.model_digests == right.model_digests &&
-           left.netlist_digests == right.netlist_digests && left.template_digests == right.template_digests &&
-           left.kit_header_digest == right.kit_header_digest && left.bench_digest == right.bench_digest;
+           left.template_digests == right.template_digests && left.kit_header_digest == right.kit_header_digest &&
+           left.bench_digest == right.bench_digest && left.measurement_digest == right.measurement_digest;
+}
+
+void merge_netlists(Manifest& into, const Manifest& from)
+{
+    for (const auto& [cell, digest] : from.netlist_digests) {
+        auto found = into.netlist_digests.find(cell);
+        if (found != into.netlist_digests.end() && found->second != digest)
+            throw InputError("two shards characterised " + cell + " from different netlists");
+        into.netlist_digests[cell] = digest;
+    }
+    for (const auto& [cell, path] : from.netlist_files)
+        into.netlist_files[cell] = path;
 }
 
 std::string manifest_text(const Manifest& manifest)
 {
     std::ostringstream out;
     out << "Manifest\n";
-    out << "  kit " << manifest.kit << ", corner " << manifest.corner << ", section " << manifest.section
+    out << "  kit " << manifest.kit << ", " << manifest.view << " view, corner " << manifest.corner << ", section " << manifest.section
         << ", VDD " << manifest.vdd << " V, temperature " << manifest.temperature << " C\n";
     out << "  ngspice " << manifest.ngspice_version << "\n";
     out << "  operating point options " << manifest.op_options << "\n";
@@ -81,14 +120,18 @@ std::string manifest_text(const Manifest& manifest)
     out << "  model files (SHA-256)\n";
     for (const auto& [path, digest] : manifest.model_digests)
         out << "    " << digest << " " << path << "\n";
-    out << "  cell netlists (SHA-256 of each subcircuit)\n";
-    for (const auto& [name, digest] : manifest.netlist_digests)
-        out << "    " << digest << " " << name << "\n";
+    out << "  cell netlists (SHA-256)\n";
+    for (const auto& [name, digest] : manifest.netlist_digests) {
+        auto file = manifest.netlist_files.find(name);
+        out << "    " << digest << " " << name
+            << (file == manifest.netlist_files.end() ? "" : " " + file->second) << "\n";
+    }
     out << "  deck templates (SHA-256)\n";
     for (const auto& [name, digest] : manifest.template_digests)
         out << "    " << digest << " " << name << "\n";
     out << "  kit Liberty header " << manifest.kit_header_digest << "\n";
     out << "  bench sources " << manifest.bench_digest << "\n";
+    out << "  measurement sources " << manifest.measurement_digest << "\n";
     return out.str();
 }
 

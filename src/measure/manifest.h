@@ -1,6 +1,7 @@
 // Run manifest
 #pragma once
 
+#include <filesystem>
 #include <string>
 
 #include "kit/catalogue.h"
@@ -12,17 +13,30 @@ struct KitHeader;
 struct SolverOptions;
 class DigestSet;
 
-Manifest make_manifest(const Catalogue& catalogue, const Corner& corner, const KitHeader& header,
-                       const DigestSet& models, const std::string& ngspice_version, const SolverOptions& options,
-                       const std::string& run);
+// The netlist view of one worker
+struct ManifestView {
+    std::string name;                 // extracted or plain
+    std::string cell;
+    std::filesystem::path netlist;    // the file that holds the cell
+};
 
-// Two manifests describe the same inputs; the command line may differ
+Manifest make_manifest(const Catalogue& catalogue, const Corner& corner, const KitHeader& header,
+                       const DigestSet& digests, const std::string& ngspice_version, const SolverOptions& options,
+                       const ManifestView& view, const std::string& run);
+
+// Two manifests describe the same inputs; the command line and the cell netlists may differ
 bool same_inputs(const Manifest& left, const Manifest& right);
+
+// Adds the other manifest's cell netlists; throws InputError when a cell has two digests
+void merge_netlists(Manifest& into, const Manifest& from);
 
 // Manifest as comment lines, for the Liberty header and the report
 std::string manifest_text(const Manifest& manifest);
 
 // SHA-256 over the bench's own sources, deck templates and catalogue
 std::string bench_digest();
+
+// SHA-256 over the sources that turn ngspice output into a result, a part of every cache key
+std::string measurement_digest();
 
 }  // namespace ugli

@@ -25,6 +25,9 @@ struct LeakagePoint {
     std::map<std::string, double> source_current_a;  // at 1e-17, ngspice sign (into the + terminal)
     double power_w = 0;             // at 1e-17
     double gmin_change_w = 0;       // |P(1e-18) - P(1e-17)|
+    double reltol = 0;              // the ladder's rung that the point was solved on
+    double abstol = 0;
+    std::vector<std::string> attempts;   // each rung that failed before it, with its reason
     bool ok = false;
     std::string failure;
 };
@@ -63,6 +66,7 @@ struct PinCapacitance {
 
 struct CellResult {
     std::string cell;
+    std::string output;       // the output pin
     std::vector<LeakageVector> leakage;
     std::vector<PinCapacitance> pins;
     double op_cpu_s = 0;      // CPU seconds per operating point
@@ -70,6 +74,8 @@ struct CellResult {
     int op_count = 0;
     int tran_count = 0;
     int cache_hits = 0;
+    int circuit_loads = 0;    // circuits the worker's session loaded
+    bool gate_current_modelled = false;   // a card sets igcmod or igbmod
     bool ok = false;
     std::vector<std::string> failures;
 
@@ -79,6 +85,7 @@ struct CellResult {
 // The manifest: every input that can change a result
 struct Manifest {
     std::string kit;
+    std::string view;             // extracted or plain
     std::string corner;
     std::string section;
     double vdd = 0;
@@ -87,10 +94,12 @@ struct Manifest {
     std::string op_options;
     std::string tran_options;
     std::map<std::string, std::string> model_digests;    // path (section) -> SHA-256
-    std::map<std::string, std::string> netlist_digests;  // subcircuit -> SHA-256 of its text
+    std::map<std::string, std::string> netlist_files;    // cell -> netlist file, under $PDK_ROOT or the project
+    std::map<std::string, std::string> netlist_digests;  // cell -> SHA-256 of that file
     std::map<std::string, std::string> template_digests; // deck template -> SHA-256
     std::string kit_header_digest;   // the kit Liberty's header, before the first cell
     std::string bench_digest;        // the bench's own sources
+    std::string measurement_digest;  // the sources that turn ngspice output into a result
     std::string run;                 // the command line that made the results
 };
 

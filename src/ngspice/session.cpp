@@ -147,6 +147,7 @@ void Session::load(const std::string& deck_text)
     pointers.push_back(nullptr);
 
     take_output();
+    ++circuit_loads_;
     int status = ngSpice_Circ(pointers.data());
     auto output = take_output();
     const std::string error = first_error(output);
@@ -168,6 +169,12 @@ void Session::command(const std::string& text)
     // Keep the output for callers that read it, such as the version query
     std::lock_guard<std::mutex> lock(mutex_);
     output_ = std::move(output);
+}
+
+std::vector<std::string> Session::query(const std::string& text)
+{
+    command(text);
+    return take_output();
 }
 
 AnalysisOutcome Session::run(const std::string& analysis)

@@ -32,6 +32,9 @@ public:
     // Run a control command in the foreground; an error line throws
     void command(const std::string& text);
 
+    // Run a control command and return the lines it printed
+    std::vector<std::string> query(const std::string& text);
+
     // Run an analysis in the background thread and wait for its end
     AnalysisOutcome run(const std::string& analysis);
 
@@ -45,6 +48,9 @@ public:
     void destroy_plots();
 
     std::string version() const { return version_; }
+
+    // Circuits loaded into this session so far
+    int circuit_loads() const { return circuit_loads_; }
 
     // Callbacks from libngspice
     void on_output(const std::string& line);
@@ -62,6 +68,7 @@ private:
     std::atomic<bool> exited_{false};
     int exit_status_ = 0;
     std::string version_;
+    int circuit_loads_ = 0;
 };
 
 // True when the stepping messages of an operating point say it did not converge:

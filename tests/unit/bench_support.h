@@ -54,18 +54,27 @@ inline std::string lower(std::string text)
     return text;
 }
 
-// Catalogue, corner and context of one cell, at tt_025C_1v80 unless named, set up as the characterise command does
+// Extracted netlists that the bench tests characterise
+inline std::filesystem::path extracted_fixtures()
+{
+    return source_dir() / "tests" / "fixtures" / "extracted";
+}
+
+// Catalogue, corner and context of one cell, at tt_025C_1v80 in the extracted view unless named,
+// set up as the characterise command does
 struct BenchSetup {
     Catalogue catalogue;
     Cell cell;
     BenchContext context;
 
     BenchSetup(const std::string& cell_name, const std::filesystem::path& run_dir,
-               const std::string& corner = corner_name)
+               const std::string& corner = corner_name, const std::string& view = "extracted")
     {
         catalogue = load_catalogue(source_dir() / "data", "sky130A", default_pdk_root());
         cell = catalogue.cell(cell_name);
-        resolve_ports(catalogue.kit, cell);
+        context.view = view;
+        context.netlist = view_netlist(catalogue.kit, view, cell_name, extracted_fixtures());
+        resolve_ports(catalogue.kit, context.netlist, cell);
         const KitHeader header = read_kit_header(catalogue.kit.liberty);
         context.kit = catalogue.kit;
         context.corner = catalogue.corner(corner);
@@ -74,24 +83,32 @@ struct BenchSetup {
         context.ramp_ratio = header.ramp_full_scale_ratio();
     }
 
+    BenchSetup(const BenchSetup&) = delete;
+    BenchSetup& operator=(const BenchSetup&) = delete;
+
     double vdd() const { return context.corner.vdd; }
 };
 
-// A cell's bench loaded into a session of its own, working in a scratch folder
-template <typename Bench>
-struct LoadedBench {
+// A cell's fixture and both benches, with the fixture loaded into a session of its own,
+// working in a scratch folder
+struct LoadedCell {
     test_support::Scratch scratch;
     WorkingFolder working;
     BenchSetup setup;
-    Bench bench;
+    Fixture fixture;
+    LeakageBench leakage;
+    CapacitanceBench capacitance;
     Session session;
 
-    LoadedBench(const std::string& name, const std::string& cell_name, const std::string& corner = corner_name)
-        : scratch(name), working(scratch.root()), setup(cell_name, scratch / "run", corner),
-          bench(setup.context, setup.cell)
+    LoadedCell(const std::string& name, const std::string& cell_name, const std::string& corner = corner_name,
+               const std::string& view = "extracted")
+        : scratch(name), working(scratch.root()), setup(cell_name, scratch / "run", corner, view),
+          fixture(setup.context, setup.cell), leakage(setup.context, setup.cell, fixture),
+          capacitance(setup.context, setup.cell, fixture)
     {
         setup.context.session = &session;
-        bench.load();
+        fixture.load(session);
+        leakage.prepare();
     }
 };
 

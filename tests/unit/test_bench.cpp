@@ -44,9 +44,9 @@ void print_steps(const std::string& label, const LeakagePoint& point)
 // Measure nand3_1 with every input low at a corner and require its written step
 void check_nand3_all_low(const std::string& corner)
 {
-    LoadedBench<LeakageBench> loaded("bench_r1", "nand3_1", corner);
+    LoadedCell loaded("bench_r1", "nand3_1", corner);
 
-    const auto point = loaded.bench.measure_point({{"A", false}, {"B", false}, {"C", false}}, "");
+    const auto point = loaded.leakage.measure_point({{"A", false}, {"B", false}, {"C", false}}, "");
     print_steps("nand3_1 !A&!B&!C at " + corner, point);
     REQUIRE(point.ok);
     REQUIRE(point.steps.size() == 4);
@@ -173,9 +173,33 @@ TEST_CASE("nand3_1 with every input low is written at gmin 1e-17 at tt_025C_1v80
     check_nand3_all_low("tt_025C_1v80");
 }
 
-TEST_CASE("nand3_1 with every input low is written at gmin 1e-17 at ff_n40C_1v95", "[bench][ngspice][r1]")
+TEST_CASE("miss nand3_1 with every input low is written at gmin 1e-17 at ff_n40C_1v95",
+          "[bench][ngspice][r1][!mayfail]")
 {
     check_nand3_all_low("ff_n40C_1v95");
+}
+
+TEST_CASE("nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule and falls under the abstol floor",
+          "[bench][ngspice][r1]")
+{
+    LoadedCell loaded("bench_r1_floor", "nand3_1", "ff_n40C_1v95");
+    const auto& options = loaded.setup.context.options;
+
+    // Continue on the tightest rung, whose floor is 100 times its abstol
+    const auto point = loaded.leakage.continue_point({{"A", false}, {"B", false}, {"C", false}}, "",
+                                                     options.ladder.front());
+    print_steps("nand3_1 !A&!B&!C at ff_n40C_1v95 on the first rung", point);
+    REQUIRE(point.steps.size() == 4);
+    for (const auto& step : point.steps) {
+        CHECK(step.converged);
+        CHECK(std::fabs(step.imbalance_a) <= step.balance_limit_a);
+    }
+    CHECK(gmin_change_accepted(point.steps[2].power_w, point.steps[3].power_w));
+    const double current = point.steps[2].power_w / loaded.setup.vdd();
+    std::cout << "bench: nand3_1 !A&!B&!C at ff_n40C_1v95 delivers " << current << " A against a floor of "
+              << options.least_current_over_abstol * options.ladder.front().abstol << " A" << std::endl;
+    CHECK_FALSE(point.ok);
+    CHECK_THAT(point.failure, ContainsSubstring("under 100 times abstol"));
 }
 
 TEST_CASE("gmin change accepts 1% or 1 fW whichever is larger", "[bench][r1]")
@@ -205,7 +229,8 @@ TEST_CASE("miss cold start of ebufn_8 disabled with Z at VDD is found not conver
     const Scratch scratch("bench_cold");
     const WorkingFolder working(scratch.root());
     BenchSetup setup("ebufn_8", scratch / "run");
-    LeakageBench leakage(setup.context, setup.cell);
+    Fixture fixture(setup.context, setup.cell);
+    LeakageBench leakage(setup.context, setup.cell, fixture);
     LeakageSpec cold;
     cold.inputs = {{"A", true}, {"TE_B", true}};
     cold.hold = "vdd";
@@ -229,8 +254,13 @@ TEST_CASE("miss cold start of ebufn_8 disabled with Z at VDD is found not conver
     }
     GminStep step;
     step.gmin = cold.gmin;
-    const int node_count = session.voltage_count();
-    const std::string failure = judge_step(step, currents, levels, node_count, setup.vdd());
+    StepRules rules;
+    rules.node_count = session.voltage_count();
+    rules.vdd = setup.vdd();
+    rules.input_sources = {"vin_a", "vin_te_b"};
+    rules.gate_current_modelled = false;
+    const int node_count = rules.node_count;
+    const std::string failure = judge_step(step, currents, levels, rules);
 
     for (const auto& line : run.output)
         std::cout << "bench: ebufn_8 cold start message: " << line << std::endl;
@@ -245,9 +275,9 @@ TEST_CASE("miss cold start of ebufn_8 disabled with Z at VDD is found not conver
 
 TEST_CASE("gmin continuation converges on ebufn_8 disabled with Z at VDD", "[bench][ngspice][r10]")
 {
-    LoadedBench<LeakageBench> loaded("bench_continuation", "ebufn_8");
+    LoadedCell loaded("bench_continuation", "ebufn_8");
 
-    const auto point = loaded.bench.measure_point({{"A", true}, {"TE_B", true}}, "vdd");
+    const auto point = loaded.leakage.measure_point({{"A", true}, {"TE_B", true}}, "vdd");
     print_steps("ebufn_8 A&TE_B Z at VDD", point);
     REQUIRE(point.ok);
     REQUIRE(point.steps.size() == 4);
@@ -271,10 +301,13 @@ TEST_CASE("balance limit and step judgement", "[bench][r10]")
     }
 
     const std::map<std::string, double> volts = {{"vvpwr", 1.8}, {"vvpb", 1.8}, {"vvgnd", 0}, {"vvnb", 0}};
+    StepRules rules;
+    rules.node_count = 40;
+    rules.vdd = 1.8;
     auto judge = [&](double unbalanced, GminStep& step) {
         step.gmin = 1e-17;
         return judge_step(step, {{"vvpwr", -1e-12}, {"vvpb", 0}, {"vvgnd", 1e-12 - unbalanced}, {"vvnb", 0}},
-                          volts, 40, 1.8);
+                          volts, rules);
     };
 
     SECTION("a sum just past the limit fails and one just under counts")
@@ -291,7 +324,7 @@ TEST_CASE("balance limit and step judgement", "[bench][r10]")
     {
         GminStep step;
         step.gmin = 1e-17;
-        CHECK_THAT(judge_step(step, {{"vvpwr", 1e-12}, {"vvgnd", -1e-12}}, volts, 40, 1.8),
+        CHECK_THAT(judge_step(step, {{"vvpwr", 1e-12}, {"vvgnd", -1e-12}}, volts, rules),
                    ContainsSubstring("not positive"));
     }
 
@@ -299,7 +332,7 @@ TEST_CASE("balance limit and step judgement", "[bench][r10]")
     {
         GminStep step;
         step.gmin = 1e-17;
-        CHECK_THROWS_WITH(judge_step(step, {{"vvpwr", -1e-12}, {"vz", 1e-12}}, volts, 40, 1.8),
+        CHECK_THROWS_WITH(judge_step(step, {{"vvpwr", -1e-12}, {"vz", 1e-12}}, volts, rules),
                           ContainsSubstring("vz"));
     }
 }
@@ -340,9 +373,9 @@ TEST_CASE("pin capacitance is the largest over side states", "[bench][r3]")
 
 TEST_CASE("einvp_1 pin A is written at its enabled side state", "[bench][ngspice][r3]")
 {
-    LoadedBench<CapacitanceBench> loaded("bench_einvp", "einvp_1");
+    LoadedCell loaded("bench_einvp", "einvp_1");
 
-    const auto pin = loaded.bench.measure("A");
+    const auto pin = loaded.capacitance.measure("A");
     REQUIRE(pin.ok);
     REQUIRE(pin.states.size() == 2);
     const SideStateCapacitance* enabled = nullptr;
@@ -414,8 +447,9 @@ TEST_CASE("charge integral on a non-uniform grid", "[bench]")
 
 TEST_CASE("nand3_1 leakage equals a hand sum of the printed source currents", "[bench][ngspice]")
 {
-    LoadedBench<LeakageBench> loaded("bench_hand_leakage", "nand3_1");
-    auto& leakage = loaded.bench;
+    LoadedCell loaded("bench_hand_leakage", "nand3_1");
+    auto& leakage = loaded.leakage;
+    const SolverSetting setting = loaded.setup.context.options.ladder.front();
 
     // Continue A&B&C down to the written gmin
     const std::map<std::string, bool> inputs = {{"A", true}, {"B", true}, {"C", true}};
@@ -423,7 +457,7 @@ TEST_CASE("nand3_1 leakage equals a hand sum of the printed source currents", "[
     StepResult written;
     for (double gmin : {1e-15, 1e-16, 1e-17}) {
         start = nodes;
-        written = leakage.step(inputs, "", gmin, start);
+        written = leakage.step(inputs, "", gmin, setting, start);
         REQUIRE(written.ok);
         nodes = written.nodes;
     }
@@ -432,6 +466,7 @@ TEST_CASE("nand3_1 leakage equals a hand sum of the printed source currents", "[
     LeakageSpec spec;
     spec.inputs = inputs;
     spec.gmin = 1e-17;
+    spec.setting = setting;
     spec.nodesets = start;
     const auto output = run_standalone({with_full_digits(leakage.render(spec))}, loaded.scratch / "standalone").front();
     const auto values = printed_values(output);
@@ -453,19 +488,26 @@ TEST_CASE("nand3_1 leakage equals a hand sum of the printed source currents", "[
     CHECK(written.step.power_w == Approx(hand).epsilon(0.02));
 }
 
-TEST_CASE("inv_1 pin A capacitance is near its gate oxide capacitance", "[bench][ngspice]")
+TEST_CASE("inv_1 pin A capacitance is near its gate oxide and wiring capacitance", "[bench][ngspice]")
 {
-    const Scratch scratch("bench_hand_capacitance");
-    const WorkingFolder working(scratch.root());
-    BenchSetup setup("inv_1", scratch / "run");
+    LoadedCell loaded("bench_hand_capacitance", "inv_1");
+    const auto& setup = loaded.setup;
 
-    // Devices of inv_1 in the kit netlist, at the models' scale of 1 um
-    const auto subcircuit = read_subcircuit(setup.context.kit.netlist, setup.context.kit.prefix + "inv_1");
+    // Devices of the extracted inv_1, at the models' scale of 1 um, and its wiring capacitors on A
+    const auto subcircuit = read_subcircuit(setup.context.netlist, setup.context.kit.prefix + "inv_1");
     std::string devices;
-    for (const auto& line : subcircuit.lines)
+    double wiring = 0;
+    for (const auto& line : subcircuit.lines) {
         devices += line + "\n";
-    REQUIRE_THAT(devices, ContainsSubstring("sky130_fd_pr__nfet_01v8 w=650000u l=150000u"));
-    REQUIRE_THAT(devices, ContainsSubstring("sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u"));
+        std::istringstream words(line);
+        std::string name, first, second;
+        double value = 0;
+        if (line[0] == 'C' && words >> name >> first >> second >> value && (first == "A" || second == "A"))
+            wiring += value;
+    }
+    REQUIRE_THAT(devices, ContainsSubstring("sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15"));
+    REQUIRE_THAT(devices, ContainsSubstring("sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15"));
+    REQUIRE(wiring > 0);
     const double length = 0.15e-6, n_width = 0.65e-6, p_width = 1.0e-6;
 
     // toxe and epsrox are plain numbers in the binned cards of continuous/models_fet.spice,
@@ -482,13 +524,11 @@ TEST_CASE("inv_1 pin A capacitance is near its gate oxide capacitance", "[bench]
         model_card_value(kit, section, "sky130_fd_pr__pfet_01v8_hvt", length, p_width, "epsrox"),
         "pfet_01v8_hvt epsrox");
     const double epsilon_0 = 8.854e-12;
-    const double hand = n_epsrox * epsilon_0 / n_toxe * n_width * length + p_epsrox * epsilon_0 / p_toxe * p_width * length;
+    const double oxide =
+        n_epsrox * epsilon_0 / n_toxe * n_width * length + p_epsrox * epsilon_0 / p_toxe * p_width * length;
+    const double hand = oxide + wiring;
 
-    Session session;
-    setup.context.session = &session;
-    CapacitanceBench capacitance(setup.context, setup.cell);
-    capacitance.load();
-    const auto pin = capacitance.measure("A");
+    const auto pin = loaded.capacitance.measure("A");
     REQUIRE(pin.ok);
 
     // Channel charge appears only above threshold while overlap and fringe add, so the
@@ -496,7 +536,7 @@ TEST_CASE("inv_1 pin A capacitance is near its gate oxide capacitance", "[bench]
     const double rise_ratio = pin.rise_f / hand;
     const double fall_ratio = pin.fall_f / hand;
     std::cout << "bench: inv_1 toxe " << n_toxe << " m (nfet_01v8), " << p_toxe << " m (pfet_01v8_hvt), Cox W L "
-              << hand << " F, measured rise " << pin.rise_f << " F fall " << pin.fall_f << " F, ratios "
+              << oxide << " F, wiring on A " << wiring << " F, hand sum " << hand << " F, measured rise " << pin.rise_f << " F fall " << pin.fall_f << " F, ratios "
               << rise_ratio << " and " << fall_ratio << std::endl;
     CHECK(rise_ratio > 0.6);
     CHECK(rise_ratio < 1.4);

@@ -24,6 +24,7 @@ namespace {
 
 const std::string version = "ngspice-45";
 const std::string options = ".options reltol=1e-4 abstol=1e-15 gmin=1e-15";
+const std::string measurement = std::string(64, 'a');
 
 std::filesystem::path cases()
 {
@@ -203,12 +204,12 @@ TEST_CASE("cache key follows every input", "[cache]")
     const auto models = workspace.models();
     const std::string deck = workspace.deck();
     const DigestSet digests = DigestSet::take(deck, models);
-    const std::string key = cache_key(deck, models, digests, version, options);
+    const std::string key = cache_key(deck, models, digests, version, options, measurement);
 
     SECTION("the same inputs give the same key")
     {
         CHECK(key.size() == 64);
-        CHECK(cache_key(deck, models, DigestSet::take(deck, models), version, options) == key);
+        CHECK(cache_key(deck, models, DigestSet::take(deck, models), version, options, measurement) == key);
     }
 
     SECTION("a model file changed under the same name")
@@ -217,43 +218,50 @@ TEST_CASE("cache key follows every input", "[cache]")
         write_text(mobility, replace_once(read_text(mobility), "kp_n=110u", "kp_n=112u"));
         const DigestSet changed = DigestSet::take(deck, models);
         CHECK(changed != digests);
-        CHECK(cache_key(deck, models, changed, version, options) != key);
+        CHECK(cache_key(deck, models, changed, version, options, measurement) != key);
     }
 
     SECTION("the library file itself changed")
     {
         append_text(models / "models.lib", "* new drop\n");
-        CHECK(cache_key(deck, models, DigestSet::take(deck, models), version, options) != key);
+        CHECK(cache_key(deck, models, DigestSet::take(deck, models), version, options, measurement) != key);
     }
 
     SECTION("a file outside the selected section changed")
     {
         append_text(models / "ff" / "params.spice", ".param extra=1\n");
-        CHECK(cache_key(deck, models, DigestSet::take(deck, models), version, options) == key);
+        CHECK(cache_key(deck, models, DigestSet::take(deck, models), version, options, measurement) == key);
     }
 
     SECTION("a comment in the deck changed")
     {
         const std::string edited = replace_once(deck, "* supply and input", "* supply and inputs");
-        CHECK(cache_key(edited, models, DigestSet::take(edited, models), version, options) != key);
+        CHECK(cache_key(edited, models, DigestSet::take(edited, models), version, options, measurement) != key);
     }
 
     SECTION("another ngspice version or option line")
     {
-        CHECK(cache_key(deck, models, digests, "ngspice-44", options) != key);
-        CHECK(cache_key(deck, models, digests, version, ".options reltol=1e-3 abstol=1e-15 gmin=1e-15") != key);
+        CHECK(cache_key(deck, models, digests, "ngspice-44", options, measurement) != key);
+        CHECK(cache_key(deck, models, digests, version, ".options reltol=1e-3 abstol=1e-15 gmin=1e-15", measurement) != key);
+    }
+
+    SECTION("the measurement sources changed and nothing else")
+    {
+        const std::string other = std::string(63, '0') + "1";
+        CHECK(cache_key(deck, models, digests, version, options, other) != key);
+        CHECK(cache_key(deck, models, digests, version, options, measurement) == key);
     }
 
     SECTION("another section")
     {
         const std::string fast = replace_once(deck, " tt\n", " ff\n");
-        CHECK(cache_key(fast, models, DigestSet::take(fast, models), version, options) != key);
+        CHECK(cache_key(fast, models, DigestSet::take(fast, models), version, options, measurement) != key);
     }
 
     SECTION("digests of another deck")
     {
         const std::string fast = replace_once(deck, " tt\n", " ff\n");
-        CHECK_THROWS_AS(cache_key(fast, models, digests, version, options), std::invalid_argument);
+        CHECK_THROWS_AS(cache_key(fast, models, digests, version, options, measurement), std::invalid_argument);
         CHECK_THROWS_AS(digests.replacement((models / "ff" / "params.spice").string(), ""), std::invalid_argument);
     }
 
@@ -305,8 +313,8 @@ TEST_CASE("store commits only when the model files did not change", "[cache]")
     REQUIRE(std::filesystem::is_directory(directory));
 
     const DigestSet before = DigestSet::take(workspace.deck(), models);
-    const std::string first = cache_key(workspace.deck(), models, before, version, options);
-    const std::string second = cache_key(workspace.deck(), models, before, version, options + " itl1=200");
+    const std::string first = cache_key(workspace.deck(), models, before, version, options, measurement);
+    const std::string second = cache_key(workspace.deck(), models, before, version, options + " itl1=200", measurement);
     store.stage(first, "{\"leakage\": 1.25e-12}\n");
     store.stage(second, "{\"leakage\": 1.5e-12}\n");
     REQUIRE(store.staged() == 2);
@@ -407,5 +415,5 @@ TEST_CASE("sky130 tt digests reach the model and cell files", "[cache]")
     CHECK_FALSE(holds(set, library.parent_path() / "corners" / "ff.spice"));
 
     CHECK(DigestSet::take(deck, kit) == set);
-    CHECK(cache_key(deck, kit, set, version, options).size() == 64);
+    CHECK(cache_key(deck, kit, set, version, options, measurement).size() == 64);
 }

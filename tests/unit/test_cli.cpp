@@ -141,11 +141,13 @@ public:
     std::filesystem::path pdk() const { return scratch_ / "pdk"; }
     std::filesystem::path root() const { return scratch_.root(); }
 
-    std::string characterise(const std::string& kit, const std::string& cell) const
+    std::string characterise(const std::string& kit, const std::string& cell,
+                             const std::filesystem::path& extracted = ugli::source_dir() / "tests" / "fixtures" /
+                                                                      "extracted") const
     {
-        return "characterise --kit " + kit + " --corner " + corner_name + " --cell " + cell + " --run-dir " +
-               quoted(scratch_ / "run") + " --cache " + quoted(kept() / "cache") + " --out " +
-               quoted(earlier_results());
+        return "characterise --kit " + kit + " --corner " + corner_name + " --cell " + cell + " --extracted " +
+               quoted(extracted) + " --run-dir " + quoted(scratch_ / "run") + " --cache " + quoted(kept() / "cache") +
+               " --out " + quoted(earlier_results());
     }
 
     std::string liberty(const std::string& kit, const std::filesystem::path& results, const std::string& cells,
@@ -201,6 +203,33 @@ TEST_CASE("a missing kit netlist is refused", "[cli]")
     workspace.require_refused(environment, workspace.characterise("sky130A", "inv_1"), "sky130_fd_sc_hd.spice");
     workspace.require_refused(environment, workspace.liberty("sky130A", workspace.inv_results(), "inv_1"),
                               "sky130_fd_sc_hd.spice");
+}
+
+TEST_CASE("a missing extracted netlist is refused", "[cli]")
+{
+    const Workspace workspace;
+    const auto empty = workspace.root() / "extracted";
+    std::filesystem::create_directories(empty);
+    workspace.require_refused("", workspace.characterise("sky130A", "inv_1", empty),
+                              (empty / "sky130_fd_sc_hd__inv_1.spice").string());
+}
+
+TEST_CASE("an extracted netlist without the cell's subcircuit is refused", "[cli]")
+{
+    const Workspace workspace;
+    const auto folder = workspace.root() / "extracted";
+    std::filesystem::create_directories(folder);
+    const auto fixtures = ugli::source_dir() / "tests" / "fixtures" / "extracted";
+    const auto wrong = folder / "sky130_fd_sc_hd__inv_1.spice";
+    write_text(wrong, read_text(fixtures / "sky130_fd_sc_hd__buf_1.spice"));
+    workspace.require_refused("", workspace.characterise("sky130A", "inv_1", folder), wrong.string());
+    workspace.require_refused("", workspace.characterise("sky130A", "inv_1", folder), "no subcircuit sky130_fd_sc_hd__inv_1");
+}
+
+TEST_CASE("an unknown netlist view is refused", "[cli]")
+{
+    const Workspace workspace;
+    workspace.require_refused("", workspace.characterise("sky130A", "inv_1") + " --view layout", "layout");
 }
 
 TEST_CASE("a garbled kit Liberty header is refused", "[cli]")

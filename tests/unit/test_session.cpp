@@ -96,33 +96,58 @@ Comparison compare_leakage(const BenchSetup& setup, const LeakageBench& bench, c
                            const StepOutcome& session, const std::string& output)
 {
     const auto values = printed_values(output);
-    const auto& options = setup.context.options;
     Comparison comparison;
     for (const auto& [source, current] : session.currents)
-        comparison.add(source, current, printed(values, source + "#branch"), options.reltol, options.abstol);
+        comparison.add(source, current, printed(values, source + "#branch"), spec.setting.reltol,
+                       spec.setting.abstol);
 
     // Session node voltages are given before the shift, printed ones after it
     for (const auto& node : bench.free_nodes())
         comparison.add("v(" + node + ")", session.nodes.at(node) + spec.shift,
-                       printed(values, "v(" + node_vector(node, setup.cell) + ")"), options.reltol,
+                       printed(values, "v(" + node_vector(node, setup.cell) + ")"), spec.setting.reltol,
                        node_tolerance_v);
     return comparison;
 }
 
-Comparison compare_capacitance(const BenchSetup& setup, const CapacitanceOutcome& session,
-                               const std::string& output)
+// The standalone capacitance deck also writes the driven source's current, so that both
+// runs are integrated by the bench's own integral and only the simulations are compared
+std::string with_waveform(const std::string& deck, const CapacitanceSpec& spec, const Cell& cell)
 {
-    const auto values = printed_values(output);
-    const auto& options = setup.context.options.tran_options;
+    const std::string source = spec.pin == cell.output ? "vz" : "vin_" + lower(spec.pin);
+    return replace_once(deck, "\n.endc\n", "\nwrdata waveform.txt " + source + "#branch\n.endc\n");
+}
 
-    // Each charge is good to the transient's reltol and chgtol. The standalone run integrates
-    // with ngspice's meas, whose window ends differ from the bench's, and the source current
-    // rings from point to point under trapezoidal integration, so the two differ within that.
+// Columns of wrdata: time, then the vector
+std::pair<std::vector<double>, std::vector<double>> read_waveform(const std::filesystem::path& path)
+{
+    std::istringstream lines(read_text(path));
+    std::vector<double> times, values;
+    double time = 0, value = 0;
+    while (lines >> time >> value) {
+        times.push_back(time);
+        values.push_back(value);
+    }
+    if (times.size() < 2 || !lines.eof())
+        throw std::runtime_error("garbled waveform " + path.string());
+    return {times, values};
+}
+
+Comparison compare_capacitance(const BenchSetup& setup, const CapacitanceBench& bench,
+                               const CapacitanceOutcome& session, const std::filesystem::path& waveform)
+{
+    const auto options = setup.context.options.tran_options;
+    const auto time = bench.timing();
+    const double fall_start = time.delay_s + time.ramp_s + time.width_s;
+    const auto [times, current] = read_waveform(waveform);
+    const double rise = -integrate(times, current, 0.0, fall_start) / setup.vdd();
+    const double fall = integrate(times, current, fall_start, time.stop_s) / setup.vdd();
+
+    // Each charge is good to the transient's reltol and chgtol
     const double relative = option_value(options, "reltol");
     const double absolute = option_value(options, "chgtol") / setup.vdd();
     Comparison comparison;
-    comparison.add("rise", session.rise_f, printed(values, "rise_capacitance"), relative, absolute);
-    comparison.add("fall", session.fall_f, printed(values, "fall_capacitance"), relative, absolute);
+    comparison.add("rise", session.rise_f, rise, relative, absolute);
+    comparison.add("fall", session.fall_f, fall, relative, absolute);
     return comparison;
 }
 
@@ -178,31 +203,36 @@ Sample draw_sample(const BenchSetup& setup, const LeakageBench& leakage, const C
     return sample;
 }
 
-// Each kind of point has a test case of its own, because a session's second fixture
-// loads at about twice the cost of its first
-void check_leakage_equivalence(const std::string& cell_name)
+// Both kinds of point run in one session with one fixture, leakage first, as a worker runs them
+void check_equivalence(const std::string& cell_name)
 {
     const Scratch scratch("session_" + cell_name);
     const WorkingFolder working(scratch.root());
     BenchSetup setup(cell_name, scratch / "run");
-    LeakageBench leakage(setup.context, setup.cell);
-    CapacitanceBench capacitance(setup.context, setup.cell);
+    Fixture fixture(setup.context, setup.cell);
+    LeakageBench leakage(setup.context, setup.cell, fixture);
+    CapacitanceBench capacitance(setup.context, setup.cell, fixture);
     const Sample sample = draw_sample(setup, leakage, capacitance);
 
     // Run the standalone decks beside the session
     std::vector<std::string> decks;
     for (const auto& spec : sample.leakage)
         decks.push_back(with_full_digits(leakage.render(spec)));
+    decks.push_back(with_waveform(with_full_digits(capacitance.render(sample.capacitance)), sample.capacitance,
+                                  setup.cell));
     auto standalone = std::async(std::launch::async, run_standalone, decks, scratch / "standalone");
 
     Session session;
     setup.context.session = &session;
-    leakage.load();
+    fixture.load(session);
+    leakage.prepare();
     std::vector<StepOutcome> outcomes;
     for (const auto& spec : sample.leakage)
         outcomes.push_back(leakage.solve(spec));
+    const auto capacitance_outcome = capacitance.solve(sample.capacitance);
     const auto outputs = standalone.get();
-    REQUIRE(outputs.size() == sample.leakage.size());
+    REQUIRE(outputs.size() == sample.leakage.size() + 1);
+    CHECK(session.circuit_loads() == 1);
 
     // Compare point by point
     for (std::size_t index = 0; index < sample.leakage.size(); ++index) {
@@ -214,121 +244,66 @@ void check_leakage_equivalence(const std::string& cell_name)
                   << comparison.largest_relative() << ", worst " << comparison.worst() << std::endl;
         CHECK(comparison.agrees());
     }
-}
-
-void check_capacitance_equivalence(const std::string& cell_name)
-{
-    const Scratch scratch("session_" + cell_name);
-    const WorkingFolder working(scratch.root());
-    BenchSetup setup(cell_name, scratch / "run");
-    LeakageBench leakage(setup.context, setup.cell);
-    CapacitanceBench capacitance(setup.context, setup.cell);
-    const Sample sample = draw_sample(setup, leakage, capacitance);
-
-    // Run the standalone deck beside the session
-    auto standalone = std::async(std::launch::async, run_standalone,
-                                 std::vector<std::string>{with_full_digits(capacitance.render(sample.capacitance))},
-                                 scratch / "standalone");
-
-    Session session;
-    setup.context.session = &session;
-    capacitance.load();
-    const auto outcome = capacitance.solve(sample.capacitance);
-    const auto outputs = standalone.get();
-    REQUIRE(outputs.size() == 1);
 
     const std::string label = setup.cell.name + " " + describe(sample.capacitance);
     INFO(label);
-    REQUIRE(outcome.ok);
-    const auto comparison = compare_capacitance(setup, outcome, outputs.front());
-    std::cout << "session: " << label << ": rise " << outcome.rise_f << " F fall " << outcome.fall_f
-              << " F, largest relative difference " << comparison.largest_relative() << ", worst "
-              << comparison.worst() << std::endl;
+    REQUIRE(capacitance_outcome.ok);
+    const auto waveform = scratch / "standalone" / ("point_" + std::to_string(sample.leakage.size())) / "waveform.txt";
+    const auto comparison = compare_capacitance(setup, capacitance, capacitance_outcome, waveform);
+    const auto printed_by_meas = printed_values(outputs.back());
+    std::cout << "session: " << label << ": rise " << capacitance_outcome.rise_f << " F fall "
+              << capacitance_outcome.fall_f << " F, largest relative difference " << comparison.largest_relative()
+              << ", worst " << comparison.worst() << "; the deck's own meas gives rise "
+              << printed(printed_by_meas, "rise_capacitance") << " F fall "
+              << printed(printed_by_meas, "fall_capacitance") << " F" << std::endl;
     CHECK(comparison.agrees());
 }
 
 }  // namespace
 
-TEST_CASE("session and standalone leakage agree on nand3_1", "[session][ngspice]")
+TEST_CASE("session and standalone points agree on nand3_1", "[session][ngspice]")
 {
-    check_leakage_equivalence("nand3_1");
+    check_equivalence("nand3_1");
 }
 
-TEST_CASE("session and standalone capacitance agree on nand3_1", "[session][ngspice]")
+TEST_CASE("session and standalone points agree on nor4_1", "[session][ngspice]")
 {
-    check_capacitance_equivalence("nand3_1");
-}
-TEST_CASE("session and standalone leakage agree on nor4_1", "[session][ngspice]")
-{
-    check_leakage_equivalence("nor4_1");
+    check_equivalence("nor4_1");
 }
 
-TEST_CASE("session and standalone capacitance agree on nor4_1", "[session][ngspice]")
+TEST_CASE("session and standalone points agree on a2111oi_0", "[session][ngspice]")
 {
-    check_capacitance_equivalence("nor4_1");
-}
-TEST_CASE("session and standalone leakage agree on a2111oi_0", "[session][ngspice]")
-{
-    check_leakage_equivalence("a2111oi_0");
+    check_equivalence("a2111oi_0");
 }
 
-TEST_CASE("session and standalone capacitance agree on a2111oi_0", "[session][ngspice]")
+TEST_CASE("session and standalone points agree on einvp_1", "[session][ngspice]")
 {
-    check_capacitance_equivalence("a2111oi_0");
-}
-TEST_CASE("session and standalone leakage agree on einvp_1", "[session][ngspice]")
-{
-    check_leakage_equivalence("einvp_1");
+    check_equivalence("einvp_1");
 }
 
-TEST_CASE("session and standalone capacitance agree on einvp_1", "[session][ngspice]")
+TEST_CASE("session and standalone points agree on ebufn_2", "[session][ngspice]")
 {
-    check_capacitance_equivalence("einvp_1");
-}
-TEST_CASE("session and standalone leakage agree on ebufn_2", "[session][ngspice]")
-{
-    check_leakage_equivalence("ebufn_2");
+    check_equivalence("ebufn_2");
 }
 
-TEST_CASE("session and standalone capacitance agree on ebufn_2", "[session][ngspice]")
+TEST_CASE("session and standalone points agree on ebufn_8", "[session][ngspice]")
 {
-    check_capacitance_equivalence("ebufn_2");
-}
-TEST_CASE("session and standalone leakage agree on ebufn_8", "[session][ngspice]")
-{
-    check_leakage_equivalence("ebufn_8");
+    check_equivalence("ebufn_8");
 }
 
-TEST_CASE("session and standalone capacitance agree on ebufn_8", "[session][ngspice]")
+TEST_CASE("session and standalone points agree on inv_1", "[session][ngspice]")
 {
-    check_capacitance_equivalence("ebufn_8");
-}
-TEST_CASE("session and standalone leakage agree on inv_1", "[session][ngspice]")
-{
-    check_leakage_equivalence("inv_1");
+    check_equivalence("inv_1");
 }
 
-TEST_CASE("session and standalone capacitance agree on inv_1", "[session][ngspice]")
+TEST_CASE("session and standalone points agree on buf_1", "[session][ngspice]")
 {
-    check_capacitance_equivalence("inv_1");
-}
-TEST_CASE("session and standalone leakage agree on buf_1", "[session][ngspice]")
-{
-    check_leakage_equivalence("buf_1");
+    check_equivalence("buf_1");
 }
 
-TEST_CASE("session and standalone capacitance agree on buf_1", "[session][ngspice]")
+TEST_CASE("session and standalone points agree on nand2_1", "[session][ngspice]")
 {
-    check_capacitance_equivalence("buf_1");
-}
-TEST_CASE("session and standalone leakage agree on nand2_1", "[session][ngspice]")
-{
-    check_leakage_equivalence("nand2_1");
-}
-
-TEST_CASE("session and standalone capacitance agree on nand2_1", "[session][ngspice]")
-{
-    check_capacitance_equivalence("nand2_1");
+    check_equivalence("nand2_1");
 }
 
 TEST_CASE("session and standalone runs of different vectors disagree", "[session][ngspice]")
@@ -336,7 +311,8 @@ TEST_CASE("session and standalone runs of different vectors disagree", "[session
     const Scratch scratch("session_different");
     const WorkingFolder working(scratch.root());
     BenchSetup setup("nand2_1", scratch / "run");
-    LeakageBench leakage(setup.context, setup.cell);
+    Fixture fixture(setup.context, setup.cell);
+    LeakageBench leakage(setup.context, setup.cell, fixture);
 
     // Solve !A&B in the session and compare it with standalone runs of !A&B and of A&!B
     LeakageSpec same;
@@ -351,7 +327,8 @@ TEST_CASE("session and standalone runs of different vectors disagree", "[session
 
     Session session;
     setup.context.session = &session;
-    leakage.load();
+    fixture.load(session);
+    leakage.prepare();
     const auto outcome = leakage.solve(same);
     const auto outputs = standalone.get();
     REQUIRE(outcome.ok);
@@ -409,8 +386,8 @@ TEST_CASE("stepping messages decide convergence", "[session]")
 
 TEST_CASE("memory stays flat over 100 capacitance transients", "[session][ngspice][r9]")
 {
-    LoadedBench<CapacitanceBench> loaded("session_memory", "a2111oi_0");
-    auto& capacitance = loaded.bench;
+    LoadedCell loaded("session_memory", "a2111oi_0");
+    auto& capacitance = loaded.capacitance;
 
     // Cycle through every pin and side state of the heaviest cell
     std::vector<CapacitanceSpec> points;

@@ -1,4 +1,4 @@
-* UGLI leakage {{cell}} at {{corner}}
+* UGLI fixture {{cell}} at {{corner}}
 .lib {{models}} {{section}}
 .include {{netlist}}
 .temp {{temperature}}
