@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The design review of the plan, held before the design work started, raised ten findings (R1 to R10). This table gives, for each one, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``.
+The design review of the plan had two rounds. The first, held before the design work started, raised ten findings (R1 to R10). The second followed the first landing, when the released view, the session layout and the leakage solve changed, and raised nine more (R11 to R19). R11 to R15 came from measurements taken while the landing was checked, and R16 to R19 from a reading of the requirements and the changed plan. The table gives, for each finding, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``. Test names are those of the ctest cases, and each is run by ``make test``.
 
-.. list-table:: Findings of the plan review
+.. list-table:: Findings of both rounds of the plan review
    :header-rows: 1
    :widths: 5 30 8 32 25
 
@@ -16,7 +16,7 @@ The design review of the plan, held before the design work started, raised ten f
      - A 1% acceptance of the change with gmin throws out ordinary vectors. nand3_1 with all inputs low moves 5.4% between gmin 1e-15 and 1e-16 at tt_025C_1v80, so the cell, and without inv_1 also Yosys mapping, would be lost.
      - serious
      - Fixed. The value at gmin 1e-17 is written, and it is accepted when the step to 1e-18 moves it by less than 1% or 1 fW, whichever is larger. The report gives each vector's change.
-     - unit cases in ``tests/unit/test_bench.cpp``
+     - unit cases in ``tests/unit/test_bench.cpp``. In the extracted view the ff_n40C_1v95 case fails, because nand3_1 with every input low delivers less than 100 times the first rung's abstol (R18), so no rung counts and the vector is not written. It stays in as "miss nand3_1 with every input low is written at gmin 1e-17 at ff_n40C_1v95" and is listed as ``miss:r1-ff-extracted`` on ``signoff/pending``. The case "nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule only under the abstol floor" shows that the last rung converges and passes the gmin rule, at 6.77e-17 A.
    * - R2
      - If the shipped-leakage gate removes a class's leakage groups, the static class at tt_025C_1v80 and every 100 C corner loses them, and a leakage unit fault has nothing left to break.
      - serious
@@ -56,12 +56,57 @@ The design review of the plan, held before the design work started, raised ten f
      - Vectors kept after each analysis grow memory by about 1.6 MB per a2111oi_0 point.
      - moderate
      - Fixed. A session saves only the vectors that are measured and runs ``destroy all`` after each point.
-     - ``tests/unit/test_bench.cpp``
+     - "memory stays flat over 100 capacitance transients" in ``tests/unit/test_session.cpp``
    * - R10
      - ngspice prints an operating point after its stepping has failed. ebufn_8 disabled with A high and Z held at VDD gave nanoamperes of noise at gmin 1e-17.
      - serious
      - Fixed and extended. A point counts only when the last stepping method did not fail, no iteration limit was hit and the source currents balance. Each vector is continued from gmin 1e-15 down to 1e-18. The extensions are described below.
      - ``tests/unit/test_bench.cpp``
+   * - R11
+     - The kit's SPICE netlist has no AD, AS, PD or PS, so BSIM4 gives every junction its default saturation current of 1e-14 A. A plain nfet_01v8 carries 1.0002e-14 A at 1.8 V of reverse bias, against 6.5e-16 A with the extracted geometry of nand3_1's top NMOS. In nand3_1 with every input low the default junctions carry about 29 of the cell's 31 fA, so a plain-view split that printed this part as "not modelled" would be false.
+     - serious
+     - The extracted view is released, and this part is built. ``make extract`` runs ``signoff extract``, which writes ``build/extracted/sky130_fd_sc_hd__<cell>.spice``, and ``make corner`` characterises those netlists unless ``VIEW=plain`` is given. ``signoff/ugli.toml`` sets ``parasitics = "c"``, so ``signoff run`` simulates the netlist that the bench characterised. The manifest names the view, and the merge refuses shards of two views. The junction part of the split, with BSIM4's default named beside it in the plain view, is a later issue (``brief:leakage-split``).
+     - The tt_025C_1v80 library that CI's characterisation stage writes from the extracted view. In ``tests/unit/test_manifest.cpp``: "view netlists of the plain and extracted views" and "same inputs ignore the run and the cell netlists". In ``tests/unit/test_cli.cpp``: "a missing extracted netlist is refused", "an extracted netlist without the cell's subcircuit is refused" and "an unknown netlist view is refused". The junction-default test and the split tests are not built yet.
+   * - R12
+     - reltol 1e-6 does not converge on the extracted netlists. Extracted nor4_1 with every input high at tt_025C_1v80 fails every stepping method at gmin 1e-15 and below, even when continued from a solution at 1e-14. At reltol 1e-5 it converges at once to 1.5001 pA, within 5e-5 of the value at 1e-4.
+     - serious
+     - Fixed. Leakage is solved on a fixed ladder of four settings of reltol and abstol, tightest first: 1e-5 and 1e-18, 1e-4 and 1e-17, 1e-3 and 1e-16, 1e-3 and 1e-15. The first rung on which the point passes every rule is used. The report gives each point's rung and lists every point solved past the first rung, with the reason each tighter rung was not used.
+     - In ``tests/unit/test_ladder.cpp``: "nor4_1 with every input high is accepted on a rung at tt_025C_1v80" and "a point under 100 times the rung's abstol is not accepted on that rung". The report's rung column and its table of points past the first rung in "corner report names points by the cell's output" of ``tests/unit/test_manifest.cpp``.
+   * - R13
+     - Each view misses the kit-median gate at one corner. ``signoff run`` on the kit's own tables of the nine cells gives medians of 10.9%, 28.4% and 13.4% on the plain view (bar 25%) and 8.7%, 8.6% and 19.6% on the extracted view (bar 10%) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
+     - serious
+     - None yet, because no timing table is written (``brief:nldm``). The rule stands: the extracted view is released, since it is the physical one and the kit's tables follow it at two of three corners, and ff_n40C_1v95 timing is expected to be left out and listed with its measured median.
+     - not built yet. The ``signoff run`` reference at every corner that writes timing.
+   * - R14
+     - Each worker loaded one circuit for leakage and one for capacitance, and parsing the model library costs about 7 s per circuit. 18 loads took about 126 s of CPU against 14.2 s of analysis at tt_025C_1v80. One circuit for a whole corner is slower still, because a transient of inv_1 took 0.089 s alone and 2.68 s beside the other eight cells at rest.
+     - moderate
+     - Fixed. ``decks/fixture.sp`` replaces the leakage and capacitance decks. Each worker loads its cell's fixture, and with it the model library, once, and reaches every point of both kinds with ``alterparam``, ``reset`` and ``alter``. The report gives each worker's number of circuit loads.
+     - "inv_1 is characterised with one circuit load" in ``tests/unit/test_ladder.cpp``. The nine cases "session and standalone points agree on <cell>" of ``tests/unit/test_session.cpp``, each of which runs leakage and capacitance points in one session and requires one circuit load. The circuit-load column in "corner report names points by the cell's output" of ``tests/unit/test_manifest.cpp``, and the count in each report. CI's characterisation stage fails when a worker loaded other than one circuit.
+   * - R15
+     - The shipped leakage misses the 50% gate for both classes at tt_025C_1v80. The class medians on the extracted view are 89% (static) and 68% (three-state), mostly PMOS GIDL from VPB that the shipped values lack. nor4_1 with every input high gives 2.72 pW against 0.038 pW shipped.
+     - serious
+     - None yet (``brief:shipped-leakage``). The rule stands: the gate, a class median of at most 50%, is never pending. A class that misses it has its leakage groups left out of that corner's library and listed with the measured median, and the report publishes every vector's value with its split.
+     - not built yet. The shipped-leakage gate's tests and the ``leak:`` rows of ``signoff/pending``.
+   * - R16
+     - The extracted Z capacitance with the driver off is 2.80 fF (einvp_1), 5.02 fF (ebufn_2) and 17.99 fF (ebufn_8), above six of the kit's 21 smallest three-state indexes, so subtracting it leaves negative loads. Simulating the index as external load instead, as the decks of ``signoff run`` do, was checked and rejected: OpenSTA times einvp_1 driving inv_1 at 4.32 fF, Z's 1.93 fF plus the inverter's 2.39 fF, so such a table would count Z twice on every STA path. On the kit's own einvp_1 tables that command finds ngspice 15 to 54% slower than the kit on every item.
+     - serious
+     - None yet, because no NLDM table is written. The rule stands: R4's fix is kept, and each three-state index becomes the kit's grid less the kit's Z capacitance plus the written Z capacitance. The arcs items of ``signoff run`` on three-state tables stand as 'tool:' rows with their figures, and the checker's re-simulation at the index less Z stands in for them.
+     - not built yet. A case in which the written Z exceeds the kit's first index, a hand check of one entry, and the ring run.
+   * - R17
+     - No CI library keeps leakage, so the leakage faults lose their catchers. On the extracted view ff_n40C_1v95 gives class medians of 51% and 83%, so both CI corners leave every leakage group out. A unit fault in the Liberty writer then changes nothing that a check reads, and tt cards at ff move pin capacitance by only 2%.
+     - serious
+     - None yet (``brief:direct-check``). The rule stands: the checker simulates again every leakage value of the report as well as of the library. The unit fault is planted in the bench's power unit and caught by the checker through a ``[[fault]]`` command, and the ff-for-tt fault is caught by ``[[rebuilt]]`` on the ff_n40C_1v95 library, where pin capacitance moves by 2% against a 1% bound. The unit fault built today, ``tests/faults/leakage_unit.patch``, still patches the Liberty writer.
+     - not built yet. Each ``[[fault]]`` of ``signoff run``.
+   * - R18
+     - The continuation accepts a non-physical point at ff. Extracted nor4_1 at ff_n40C_1v95 with A low and B, C and D high converges at gmin 1e-15 without a failure message to 205 nW, with about 37 nA into each high input, and passes every earlier acceptance rule. Later points of the same session then carry about 3e-14 A of residual current. At reltol 1e-3 and abstol 1e-15 the same point converges to 5.07 pA with no input current.
+     - serious
+     - Built, with the ladder of R12 and two rules. A rung counts only for a point whose delivered current (power over VDD) is at least 100 times the rung's abstol. Where the cards model no gate current (``igcmod`` and ``igbmod`` both 0, as in every sky130 card), a step fails when an input source carries more than 10 times gmin times VDD, and the report states for each cell whether gate current is modelled. Every point, not only the one after a rejected step, runs ``reset`` and sets every element again. A point that delivers less than 100 times the first rung's abstol of 1e-18 A counts on no rung and is not written (see R1).
+     - In ``tests/unit/test_ladder.cpp``: "nor4_1 !A&B&C&D is accepted past the first rung at ff_n40C_1v95", "an input source over 10 gmin VDD fails a step where no card models gate current", "a garbled power or supply is not accepted on a rung", "gate current switches are read from showmod lines" and "after a rejected step the next vector solves as it did before it", in which the vector after a rejected step gives the same 12 values, bit for bit, as in a session without that step. Two cases there fail and stay in as misses. In "miss the rung-1 point of nor4_1 !A&B&C&D at ff_n40C_1v95 is set aside for its input current" the bench rejects that rung because source stepping fails at gmin 1e-15, and the currents that ngspice prints fail the balance rule before the input-current rule is reached (``miss:ladder-input-rule-ff``). In "miss after a rejected step the next vector equals its standalone deck" the VPB current of the solve with the ground rail at the reference, where VPB sits at 1.95 V, differs from the standalone deck by 9.7e-17 A, because re-setting VPB to its own value with ``alter`` moves that branch current (``miss:ladder-standalone-vpb``). The bench takes the VPB current from the solve that puts VPB at 0 V, where the two runs agree within 2e-19 A.
+   * - R19
+     - In a PMOS stack the lowest OFF device carries well current. In the extracted nor4_1 with every input high the channel current is 0.89e-16 A next to VPWR and 4.43e-16 A next to Y, because the n-well injects 0.36e-16, 1.23e-16 and 1.94e-16 A into the three intermediate nodes.
+     - moderate
+     - None yet, because the stack studies are a later issue (``brief:lecture-stack``). The rule stands: the stack current is the channel current of the OFF device nearest the network's own rail (VGND for an NMOS stack, VPWR for a PMOS stack), and the junction currents of the intermediate nodes are printed beside it.
+     - not built yet. The device-pick test of the stack studies.
 
 R10 in this bench
 -----------------
@@ -72,14 +117,14 @@ The solve with the supply rail at the reference did not converge for ebufn_8 unt
 
 ngspice's transient operating point, which runs after gmin and source stepping have failed, reports success on a state that is not a DC solution. For ebufn_8 with A and TE_B high, its source currents were off by 1e-7 A in the failed decks that the same kind of run kept in its run folder. A success of that method is therefore not counted.
 
-The review states that a cold start of the disabled ebufn_8 point at gmin 1e-17 fails every method. On this machine it does not, in the ctest case of ``tests/unit/test_bench.cpp`` whose name begins with "miss cold start". ngspice converges at once without a stepping message, and the source currents sum to -1.50e-15 A against a limit of 6.87e-15 A. The test case stays in and is listed as ``miss:r10-cold-start`` on ``signoff/pending``. The continuation from gmin 1e-15 converges on the same point, with 8.680, 8.647, 8.644 and 8.643 pW over the four steps in the ctest case on the gmin continuation of the disabled ebufn_8.
+The review states that a cold start of the disabled ebufn_8 point at gmin 1e-17 fails every method. On this machine it does not, in the ctest case of ``tests/unit/test_bench.cpp`` whose name begins with "miss cold start". In the plain view, before the extracted view was released, ngspice converged at once without a stepping message, and the source currents summed to -1.50e-15 A against a limit of 6.87e-15 A. In the extracted view the same case converges at once without a stepping message, with a sum of -5.46e-16 A against a limit of 6.85e-15 A and 8.259 pW delivered. The test case stays in and is listed as ``miss:r10-cold-start`` on ``signoff/pending``. In the plain view the continuation from gmin 1e-15 converged on the same point, with 8.680, 8.647, 8.644 and 8.643 pW over the four steps in the ctest case on the gmin continuation of the disabled ebufn_8.
 
-Second plan review
-------------------
+Second reading of the plan
+--------------------------
 
-The second review of the plan (issue 5) raised four cases.
+A second reading of the plan (issue 5), apart from the two rounds above, raised four cases.
 
-.. list-table:: Cases of the second plan review
+.. list-table:: Cases of the second reading of the plan
    :header-rows: 1
    :widths: 5 55 40
 
@@ -97,4 +142,4 @@ The second review of the plan (issue 5) raised four cases.
      - Not built yet, because no timing table is written. The rule is recorded under ``brief:unseen-points``.
    * - 4
      - The manifest leaves out inputs that change results.
-     - Partly fixed. The manifest records the digest of the kit Liberty header and a digest of the bench's own sources, templates and catalogue. Index lists are not read yet, and attribution is not built (``brief:attribution``).
+     - Partly fixed. The manifest records the digest of the kit Liberty header, a digest of the bench's own sources, templates and catalogue, the netlist view, each cell's netlist file and digest, and a digest of the measurement sources, which is also part of every cache key. The merge refuses shards whose manifests differ in anything but the command line and the cell netlists, and a cell whose netlist has two digests. Tests are in ``tests/unit/test_manifest.cpp`` and in the section "the measurement sources changed and nothing else" of ``tests/unit/test_cache.cpp``. Index lists are not read yet, and attribution is not built (``brief:attribution``).

@@ -172,8 +172,12 @@ int merge(const std::vector<std::string>& shards, const std::filesystem::path& o
         } else {
             merge_netlists(merged.manifest, shard.manifest);
         }
-        for (auto& cell : shard.cells)
+        for (auto& cell : shard.cells) {
+            for (const auto& earlier : merged.cells)
+                if (earlier.cell == cell.cell)
+                    throw InputError("shard " + path + " holds " + cell.cell + " a second time");
             merged.cells.push_back(std::move(cell));
+        }
     }
     if (first)
         throw InputError("no shard to merge");

@@ -23,7 +23,7 @@ std::string hold_label(const std::string& hold)
 
 std::string setting_text(const SolverSetting& setting)
 {
-    return "reltol " + spice_number(setting.reltol) + " abstol " + spice_number(setting.abstol);
+    return "reltol " + spice_number(setting.reltol) + ", abstol " + spice_number(setting.abstol);
 }
 
 }  // namespace
@@ -109,9 +109,11 @@ std::string judge_step(GminStep& step, const std::map<std::string, double>& curr
 
 std::string judge_setting(double power_w, double vdd, const SolverSetting& setting, double least_over_abstol)
 {
+    if (!(vdd > 0) || !std::isfinite(power_w))
+        return "power " + spice_number(power_w) + " W at " + spice_number(vdd) + " V gives no delivered current";
     const double current = power_w / vdd;
     const double least = least_over_abstol * setting.abstol;
-    if (current < least)
+    if (!(current >= least))
         return "delivered current " + spice_number(current) + " A is under " + spice_number(least_over_abstol) +
                " times abstol " + spice_number(setting.abstol) + " A";
     return {};

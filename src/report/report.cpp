@@ -30,7 +30,7 @@ std::string setting_name(const LeakagePoint& point)
 {
     if (!point.ok)
         return "none";
-    return format("%.0e", point.reltol) + " / " + format("%.0e", point.abstol);
+    return "reltol " + format("%g", point.reltol) + ", abstol " + format("%g", point.abstol);
 }
 
 }  // namespace

@@ -179,16 +179,22 @@ TEST_CASE("miss nand3_1 with every input low is written at gmin 1e-17 at ff_n40C
     check_nand3_all_low("ff_n40C_1v95");
 }
 
-TEST_CASE("nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule and falls under the abstol floor",
+TEST_CASE("nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule only under the abstol floor",
           "[bench][ngspice][r1]")
 {
     LoadedCell loaded("bench_r1_floor", "nand3_1", "ff_n40C_1v95");
     const auto& options = loaded.setup.context.options;
 
-    // Continue on the tightest rung, whose floor is 100 times its abstol
-    const auto point = loaded.leakage.continue_point({{"A", false}, {"B", false}, {"C", false}}, "",
-                                                     options.ladder.front());
-    print_steps("nand3_1 !A&!B&!C at ff_n40C_1v95 on the first rung", point);
+    // Climb the whole ladder; the point left is the last rung's
+    const auto point = loaded.leakage.measure_point({{"A", false}, {"B", false}, {"C", false}}, "");
+    for (const auto& attempt : point.attempts)
+        std::cout << "bench: nand3_1 !A&!B&!C at ff_n40C_1v95 rung not used: " << attempt << std::endl;
+    print_steps("nand3_1 !A&!B&!C at ff_n40C_1v95 on the last rung", point);
+    CHECK_FALSE(point.ok);
+    REQUIRE(point.attempts.size() == options.ladder.size());
+    CHECK(point.abstol == options.ladder.back().abstol);
+
+    // The last rung converges and meets the gmin rule, and only its floor refuses the point
     REQUIRE(point.steps.size() == 4);
     for (const auto& step : point.steps) {
         CHECK(step.converged);
@@ -196,10 +202,11 @@ TEST_CASE("nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule and 
     }
     CHECK(gmin_change_accepted(point.steps[2].power_w, point.steps[3].power_w));
     const double current = point.steps[2].power_w / loaded.setup.vdd();
-    std::cout << "bench: nand3_1 !A&!B&!C at ff_n40C_1v95 delivers " << current << " A against a floor of "
-              << options.least_current_over_abstol * options.ladder.front().abstol << " A" << std::endl;
-    CHECK_FALSE(point.ok);
-    CHECK_THAT(point.failure, ContainsSubstring("under 100 times abstol"));
+    std::cout << "bench: nand3_1 !A&!B&!C at ff_n40C_1v95 delivers " << current << " A at gmin 1e-17 against the "
+              << "first rung's floor of " << options.least_current_over_abstol * options.ladder.front().abstol
+              << " A" << std::endl;
+    CHECK(current < options.least_current_over_abstol * options.ladder.front().abstol);
+    CHECK_THAT(point.attempts.back(), ContainsSubstring("under 100 times abstol"));
 }
 
 TEST_CASE("gmin change accepts 1% or 1 fW whichever is larger", "[bench][r1]")

@@ -1,6 +1,6 @@
 # UGLI
 
-UGLI is a regression bench for standard-cell models. It drives ngspice through the libngspice shared API, measures the state-dependent leakage and the pin capacitance of sky130_fd_sc_hd cells, and writes a Liberty library per corner that OpenSTA and Yosys read. Each run records a manifest of its inputs beside its results: the digests of the model files, netlists, deck templates and bench sources, the section, temperature and supply, the solver options and the ngspice version.
+UGLI is a regression bench for standard-cell models. It drives ngspice through the libngspice shared API, measures the state-dependent leakage and the pin capacitance of sky130_fd_sc_hd cells, and writes a Liberty library per corner that OpenSTA and Yosys read. Each run records a manifest of its inputs beside its results: the netlist view, the digests of the model files, each cell's netlist, the deck template and the bench sources, the section, temperature and supply, the solver options and the ngspice version. Model files and netlists are named under `$PDK_ROOT` or relative to the project, never by this machine's absolute path.
 
 The library holds six cells (nand3_1, nor4_1, a2111oi_0, einvp_1, ebufn_2 and ebufn_8) and three support cells (inv_1, buf_1 and nand2_1), which Yosys needs to map a design. Every worker process owns one ngspice session and characterises one cell at one corner. The default corner is tt_025C_1v80, and the corner table is `data/corners.toml`.
 
@@ -12,7 +12,7 @@ You need the Debian packages below, the sky130A PDK under `$PDK_ROOT`, ngspice w
 apt-get install cmake g++ make pkg-config nlohmann-json3-dev libcli11-dev catch2 libtomlplusplus-dev libssl-dev
 ```
 
-Two commands then do the rest. The first builds the bench, characterises the default corner and writes its Liberty and report. The second builds the bench and runs the unit tests with ctest.
+Two commands then do the rest. The first builds the bench, extracts the cells, characterises the default corner and writes its Liberty and report. The second builds the bench and runs the unit tests with ctest.
 
 ```sh
 make -j$(nproc) corner
@@ -22,6 +22,22 @@ make test
 Another corner is chosen with `CORNER`, for example `make -j$(nproc) corner CORNER=ff_n40C_1v95`.
 
 `bash .ci/run` is what CI runs. It installs the packages with apt-get (so it must run as root), runs both commands, reads every written library with OpenSTA, runs the sign-off and prints the list of unmet figures. It prints the time of each stage and the number of simulations, and it exits non-zero when any stage fails.
+
+## Netlist views
+
+The released view is the extracted one. `signoff extract` extracts the kit's layout of each cell, with the diffusion area and perimeter of every transistor and the wiring capacitance, and writes `build/extracted/sky130_fd_sc_hd__<cell>.spice`. `make extract` runs it for all nine cells, and `make corner` runs it first when a netlist is missing. The plain view is the kit's SPICE file, whose transistors carry no diffusion geometry, so BSIM4 gives every junction its default saturation current. You choose the view with `VIEW`, which is `extracted` by default. Keep `BUILD` inside the project, because the manifest names each netlist relative to the project or to `$PDK_ROOT` and the bench refuses a netlist anywhere else.
+
+```sh
+make -j$(nproc) corner VIEW=plain
+```
+
+`signoff/ugli.toml` sets `parasitics = "c"`, so `signoff run` simulates the same extracted netlists that the bench characterised. The unit tests characterise the copies in `tests/fixtures/extracted`, so `make test` needs no extraction.
+
+## Simulation
+
+Each worker loads one circuit, its cell's fixture (`decks/fixture.sp`), and with it the model library, exactly once. Every leakage and capacitance point is then set up in that circuit with `alterparam`, `reset` and `alter`, and every point sets every element, so nothing is left over from the point before. The report gives each worker's number of circuit loads, which is 1 when every point ran in that one circuit.
+
+Leakage is solved on a fixed ladder of four solver settings, from reltol 1e-5 and abstol 1e-18 to reltol 1e-3 and abstol 1e-15, and the first setting on which the point passes every acceptance rule is used. The report gives each point's setting and lists the points that needed a looser one.
 
 ## libngspice
 
@@ -35,7 +51,7 @@ The project is judged by the machine's `signoff` command (`/usr/local/bin/signof
 signoff run signoff/ugli.toml
 ```
 
-The configuration judges the tt_025C_1v80 library. The command simulates the written library again and applies the planted fault `tests/faults/leakage_unit.patch` to a copy of the project, which `make rewrite` rebuilds. A whole run takes about two minutes. Its last line is the verdict.
+The configuration judges the tt_025C_1v80 library. The command simulates the written library again on the extracted netlists and applies the planted fault `tests/faults/leakage_unit.patch` to a copy of the project, which `make rewrite` rebuilds. Its `[spice]` table sets gmin to 1e-17, the gmin at which the library's leakage is written, because at ngspice's default the gmin current alone is several picowatts. A whole run takes about five minutes, most of it in the planted fault's rebuild. Its last line is the verdict.
 
 | last line | meaning |
 |---|---|
@@ -49,14 +65,15 @@ The configuration judges the tt_025C_1v80 library. The command simulates the wri
 
 | output | path |
 |---|---|
+| extracted netlists | `build/extracted/sky130_fd_sc_hd__<cell>.spice`, with the extraction logs in `build/extract/cells/<cell>/` |
 | results of a corner | `build/results/<corner>.json`, merged from `build/results/<corner>/<cell>.json` |
 | Liberty | `build/lib/ugli_sky130_fd_sc_hd__<corner>.lib` |
-| report (leakage, capacitance, failed points, CPU time per simulation) | `build/reports/<corner>.md` |
+| report (leakage, capacitance, failed points, circuit loads and CPU time per simulation) | `build/reports/<corner>.md` |
 | run folders, with the rendered deck of every failed point | `build/run/<corner>/<cell>/failed/` |
 | simulation cache, one file per deck hash | `build/cache/` |
 | sign-off report | `build/signoff/ugli/report.json` |
 
-The cache is keyed on the rendered deck and the digests of every model file it includes, so you can keep it between runs.
+The cache is keyed on the rendered deck, the digests of every model file it includes and a digest of the measurement sources (`src/measure`, `src/ngspice` and `src/deck`), so you can keep it between runs. A change to those sources misses every stored result.
 
 ## Committed samples
 
