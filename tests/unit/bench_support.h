@@ -12,7 +12,9 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <deque>
 #include <filesystem>
@@ -28,6 +30,10 @@ namespace bench_support {
 using namespace ugli;
 
 inline const std::string corner_name = "tt_025C_1v80";
+
+// The cells of the catalogue, in a fixed order
+inline const std::vector<std::string> catalogue_cells = {"nand3_1", "nor4_1", "a2111oi_0", "einvp_1", "ebufn_2",
+                                                         "ebufn_8", "inv_1",   "buf_1",     "nand2_1"};
 
 // Work in a folder for the guard's lifetime. ngspice writes its model check
 // report, bsim4v5.out, into the working folder, which is the source tree under ctest.
@@ -226,6 +232,40 @@ inline std::string node_vector(const std::string& node, const Cell& cell)
 {
     return node == cell.output ? lower(node) : "xdut." + lower(node);
 }
+
+// Differences of one point between two runs, each over its bound.
+// Each of two converged solves of the same circuit lies within one solver tolerance,
+// reltol * |x| + abstol, of the exact solution, so they differ by at most twice that.
+class Comparison {
+public:
+    void add(const std::string& name, double value, double reference, double relative, double absolute)
+    {
+        const double bound = 2 * (relative * std::max(std::fabs(value), std::fabs(reference)) + absolute);
+        const double difference = std::fabs(value - reference);
+        ++count_;
+        if (difference / bound > worst_ratio_ || count_ == 1) {
+            worst_ratio_ = difference / bound;
+            std::ostringstream text;
+            text << name << " " << value << " against " << reference << ", difference " << difference
+                 << " bound " << bound;
+            worst_ = text.str();
+        }
+        if (std::fabs(reference) > absolute)
+            largest_relative_ = std::max(largest_relative_, difference / std::fabs(reference));
+    }
+
+    bool agrees() const { return count_ > 0 && worst_ratio_ <= 1.0; }
+    int count() const { return count_; }
+    double worst_ratio() const { return worst_ratio_; }
+    const std::string& worst() const { return worst_; }
+    double largest_relative() const { return largest_relative_; }
+
+private:
+    int count_ = 0;
+    double worst_ratio_ = 0;
+    double largest_relative_ = 0;
+    std::string worst_;
+};
 
 // Resident memory of this process in bytes
 inline double resident_bytes()

@@ -188,36 +188,6 @@ void print_stepping(const std::string& label, const std::string& output)
     }
 }
 
-// Differences of one point between two solves, each over its bound.
-// Each of two converged solves of the same circuit lies within one solver tolerance,
-// reltol * |x| + abstol, of the exact solution, so they differ by at most twice that.
-class Comparison {
-public:
-    void add(const std::string& name, double value, double reference, double relative, double absolute)
-    {
-        const double bound = 2 * (relative * std::max(std::fabs(value), std::fabs(reference)) + absolute);
-        const double difference = std::fabs(value - reference);
-        ++count_;
-        if (difference / bound > worst_ratio_ || count_ == 1) {
-            worst_ratio_ = difference / bound;
-            std::ostringstream text;
-            text << name << " " << value << " against " << reference << ", difference " << difference << " bound "
-                 << bound;
-            worst_ = text.str();
-        }
-    }
-
-    bool agrees() const { return count_ > 0 && worst_ratio_ <= 1.0; }
-    int count() const { return count_; }
-    double worst_ratio() const { return worst_ratio_; }
-    const std::string& worst() const { return worst_; }
-
-private:
-    int count_ = 0;
-    double worst_ratio_ = 0;
-    std::string worst_;
-};
-
 // Currents and node voltages of a session solve against another solve of the same spec
 Comparison compare_solves(const LeakageBench& bench, const LeakageSpec& spec, const StepOutcome& session,
                           const StepOutcome& reference)

@@ -1,4 +1,5 @@
 // Manifest, view and report tests
+#include "bench_support.h"
 #include "support.h"
 
 #include "cache/digest.h"
@@ -24,13 +25,7 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-const std::vector<std::string> nine_cells = {"nand3_1", "nor4_1", "a2111oi_0", "einvp_1", "ebufn_2",
-                                             "ebufn_8", "inv_1",   "buf_1",     "nand2_1"};
 
-std::filesystem::path extracted_fixtures()
-{
-    return source_dir() / "tests" / "fixtures" / "extracted";
-}
 
 Catalogue sky130()
 {
@@ -202,7 +197,7 @@ TEST_CASE("portable paths name the PDK root or the project", "[manifest]")
 
     SECTION("a file in the project")
     {
-        CHECK(portable_path(extracted_fixtures() / "sky130_fd_sc_hd__nand3_1.spice", pdk) ==
+        CHECK(portable_path(bench_support::extracted_fixtures() / "sky130_fd_sc_hd__nand3_1.spice", pdk) ==
               "tests/fixtures/extracted/sky130_fd_sc_hd__nand3_1.spice");
         CHECK(portable_path(source_dir() / "decks" / "fixture.sp", default_pdk_root()) == "decks/fixture.sp");
     }
@@ -230,16 +225,16 @@ TEST_CASE("view netlists of the plain and extracted views", "[manifest]")
 
     SECTION("plain gives the kit netlist")
     {
-        CHECK(view_netlist(catalogue.kit, "plain", "nand3_1", extracted_fixtures()) == catalogue.kit.netlist);
+        CHECK(view_netlist(catalogue.kit, "plain", "nand3_1", bench_support::extracted_fixtures()) == catalogue.kit.netlist);
         CHECK(view_netlist(catalogue.kit, "plain", "einvp_1", scratch / "absent") == catalogue.kit.netlist);
     }
 
     SECTION("extracted gives the cell's file in the folder")
     {
-        for (const auto& cell : nine_cells) {
-            const auto netlist = view_netlist(catalogue.kit, "extracted", cell, extracted_fixtures());
+        for (const auto& cell : bench_support::catalogue_cells) {
+            const auto netlist = view_netlist(catalogue.kit, "extracted", cell, bench_support::extracted_fixtures());
             std::cout << "extracted " << cell << ": " << netlist.string() << "\n";
-            CHECK(netlist == extracted_fixtures() / ("sky130_fd_sc_hd__" + cell + ".spice"));
+            CHECK(netlist == bench_support::extracted_fixtures() / ("sky130_fd_sc_hd__" + cell + ".spice"));
             CHECK(std::filesystem::is_regular_file(netlist));
         }
     }
@@ -264,8 +259,8 @@ TEST_CASE("view netlists of the plain and extracted views", "[manifest]")
     SECTION("an unknown view is refused by its name")
     {
         for (const std::string view : {"layout", "Extracted", "plain "})
-            require_input_error([&] { view_netlist(catalogue.kit, view, "nand3_1", extracted_fixtures()); }, view);
-        require_input_error([&] { view_netlist(catalogue.kit, "", "nand3_1", extracted_fixtures()); },
+            require_input_error([&] { view_netlist(catalogue.kit, view, "nand3_1", bench_support::extracted_fixtures()); }, view);
+        require_input_error([&] { view_netlist(catalogue.kit, "", "nand3_1", bench_support::extracted_fixtures()); },
                             "unknown netlist view");
     }
 }
@@ -373,7 +368,7 @@ TEST_CASE("manifests of two extracted cells differ only in their netlists", "[ma
     // Take each cell's digests as a worker does, naming nor4_1's folder through a detour
     std::map<std::string, Manifest> manifests;
     for (const std::string cell : {"nand3_1", "nor4_1"}) {
-        const auto folder = cell == "nor4_1" ? extracted_fixtures() / ".." / "extracted" : extracted_fixtures();
+        const auto folder = cell == "nor4_1" ? bench_support::extracted_fixtures() / ".." / "extracted" : bench_support::extracted_fixtures();
         const auto netlist = view_netlist(catalogue.kit, "extracted", cell, folder);
         const std::string deck = "* fixture\n.lib " + catalogue.kit.models.string() + " tt\n.include " +
                                  netlist.string() + "\n.end\n";

@@ -24,8 +24,6 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-const std::vector<std::string> sample_cells = {"nand3_1", "nor4_1", "a2111oi_0", "einvp_1", "ebufn_2",
-                                               "ebufn_8", "inv_1",   "buf_1",     "nand2_1"};
 const std::uint32_t sample_seed = 1800025;
 
 // ngspice's default vntol; the bench's option lines leave it unset
@@ -57,40 +55,6 @@ std::string describe(const CapacitanceSpec& spec)
         text += " " + pin + (level ? "=1" : "=0");
     return text;
 }
-
-// Differences of one point between the session and the standalone run, each over its bound.
-// Each of two converged solves of the same circuit lies within one solver tolerance,
-// reltol * |x| + abstol, of the exact solution, so they differ by at most twice that.
-class Comparison {
-public:
-    void add(const std::string& name, double session, double standalone, double relative, double absolute)
-    {
-        const double bound = 2 * (relative * std::max(std::fabs(session), std::fabs(standalone)) + absolute);
-        const double difference = std::fabs(session - standalone);
-        ++count_;
-        if (difference / bound > worst_ratio_ || count_ == 1) {
-            worst_ratio_ = difference / bound;
-            std::ostringstream text;
-            text << name << " session " << session << " standalone " << standalone << " difference " << difference
-                 << " bound " << bound;
-            worst_ = text.str();
-        }
-        if (std::fabs(standalone) > absolute)
-            largest_relative_ = std::max(largest_relative_, difference / std::fabs(standalone));
-    }
-
-    bool agrees() const { return count_ > 0 && worst_ratio_ <= 1.0; }
-    int count() const { return count_; }
-    double worst_ratio() const { return worst_ratio_; }
-    const std::string& worst() const { return worst_; }
-    double largest_relative() const { return largest_relative_; }
-
-private:
-    int count_ = 0;
-    double worst_ratio_ = 0;
-    double largest_relative_ = 0;
-    std::string worst_;
-};
 
 Comparison compare_leakage(const BenchSetup& setup, const LeakageBench& bench, const LeakageSpec& spec,
                            const StepOutcome& session, const std::string& output)
@@ -169,7 +133,7 @@ struct Sample {
 Sample draw_sample(const BenchSetup& setup, const LeakageBench& leakage, const CapacitanceBench& capacitance)
 {
     const Cell& cell = setup.cell;
-    const auto position = std::find(sample_cells.begin(), sample_cells.end(), cell.name) - sample_cells.begin();
+    const auto position = std::find(catalogue_cells.begin(), catalogue_cells.end(), cell.name) - catalogue_cells.begin();
     std::mt19937 random(sample_seed + static_cast<std::uint32_t>(position));
     Sample sample;
 
