@@ -242,11 +242,17 @@ int jobs(const std::string& kit_name, const std::string& corner_name, const std:
 {
     auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
     catalogue.corner(corner_name);
+
+    // The plain view's shards go to a folder of their own, as in the Makefile
+    if (view != "extracted" && view != "plain")
+        throw InputError("unknown netlist view " + view + " (extracted or plain)");
+    const std::string view_folder = view == "extracted" ? "" : view;
     for (const auto& cell : cells) {
         catalogue.cell(cell);
-        const auto shard = build / "results" / corner_name / (cell + ".json");
+        const auto shard = build / "results" / view_folder / corner_name / (cell + ".json");
         std::cout << "ugli characterise --kit " << kit_name << " --corner " << corner_name << " --cell " << cell
-                  << " --view " << view << " --extracted " << (build / "extracted").string() << " --run-dir " << (build / "run" / corner_name / cell).string() << " --cache "
+                  << " --view " << view << " --extracted " << (build / "extracted").string() << " --run-dir "
+                  << (build / "run" / view_folder / corner_name / cell).string() << " --cache "
                   << (build / "cache").string() << " --out " << shard.string() << "\n";
     }
     return 0;

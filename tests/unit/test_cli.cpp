@@ -10,6 +10,7 @@
 #include <stdio.h>
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <iostream>
 
 using namespace ugli;
@@ -230,6 +231,24 @@ TEST_CASE("an unknown netlist view is refused", "[cli]")
 {
     const Workspace workspace;
     workspace.require_refused("", workspace.characterise("sky130A", "inv_1") + " --view layout", "layout");
+}
+
+TEST_CASE("jobs prints one worker line per cell in the view's own folders", "[cli]")
+{
+    const Workspace workspace;
+    const auto released = run("", "jobs --corner tt_025C_1v80 --cells inv_1,nand2_1");
+    REQUIRE(released.status == 0);
+    CHECK_THAT(released.output, ContainsSubstring("--cell inv_1 --view extracted --extracted build/extracted "
+                                                  "--run-dir build/run/tt_025C_1v80/inv_1 "));
+    CHECK_THAT(released.output, ContainsSubstring("--out build/results/tt_025C_1v80/nand2_1.json"));
+    CHECK(std::count(released.output.begin(), released.output.end(), '\n') == 2);
+
+    const auto plain = run("", "jobs --corner tt_025C_1v80 --cells inv_1 --view plain");
+    REQUIRE(plain.status == 0);
+    CHECK_THAT(plain.output, ContainsSubstring("--run-dir build/run/plain/tt_025C_1v80/inv_1 "));
+    CHECK_THAT(plain.output, ContainsSubstring("--out build/results/plain/tt_025C_1v80/inv_1.json"));
+
+    workspace.require_refused("", "jobs --corner tt_025C_1v80 --cells inv_1 --view layout", "layout");
 }
 
 TEST_CASE("a garbled kit Liberty header is refused", "[cli]")
