@@ -94,6 +94,8 @@ public:
     // Vector name of a free node, as saved and printed
     std::string node_vector(const std::string& node) const;
     static std::string input_source(const std::string& pin);
+    // Source that drives a pin: an input's own, or the holder of a three-state output
+    std::string pin_source(const std::string& pin) const;
     // Every DC source of the testbench, in a fixed order
     std::vector<std::string> sources() const;
     // ngspice paths of the cell's MOS instances
@@ -257,6 +259,8 @@ public:
 
     struct Timing {
         double delay_s, ramp_s, width_s, stop_s, step_s;
+
+        double fall_start_s() const { return delay_s + ramp_s + width_s; }
     };
     Timing timing() const;
 

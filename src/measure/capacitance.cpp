@@ -14,11 +14,6 @@ namespace ugli {
 
 namespace {
 
-std::string source_of(const std::string& pin, const Cell& cell)
-{
-    return pin == cell.output ? "vz" : "vin_" + lowercase(pin);
-}
-
 std::string side_label(const std::map<std::string, bool>& side)
 {
     std::string label;
@@ -165,8 +160,8 @@ std::string CapacitanceBench::control(const CapacitanceSpec& spec) const
 {
     const double vdd = context_.corner.vdd;
     const Timing time = timing();
-    const std::string source = source_of(spec.pin, cell_);
-    const double fall_start = time.delay_s + time.ramp_s + time.width_s;
+    const std::string source = fixture_.pin_source(spec.pin);
+    const double fall_start = time.fall_start_s();
     return ".control\noption " + context_.options.tran_options + " temp=" +
            spice_number(context_.corner.temperature) + "\ntran " + spice_number(time.step_s) + " " +
            spice_number(time.stop_s) + " 0 " + spice_number(time.step_s) + "\n" +
@@ -189,7 +184,7 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
     const double vdd = context_.corner.vdd;
     const Timing time = timing();
     const std::string deck = render(spec);
-    const std::string source = source_of(spec.pin, cell_);
+    const std::string source = fixture_.pin_source(spec.pin);
     const std::string label = cell_.name + "_" + spec.pin + "_" + side_label(spec.side);
 
     // Look the point up
@@ -233,7 +228,7 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
             outcome.failure = "missing measurement " + source + "#branch";
         } else {
             try {
-                const double fall_start = time.delay_s + time.ramp_s + time.width_s;
+                const double fall_start = time.fall_start_s();
                 outcome.rise_f = -integrate(*times, *current, 0.0, fall_start) / vdd;
                 outcome.fall_f = integrate(*times, *current, fall_start, time.stop_s) / vdd;
                 if (!std::isfinite(outcome.rise_f) || !std::isfinite(outcome.fall_f) || outcome.rise_f <= 0 ||

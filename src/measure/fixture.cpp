@@ -81,6 +81,11 @@ std::string Fixture::input_source(const std::string& pin)
     return "vin_" + lowercase(pin);
 }
 
+std::string Fixture::pin_source(const std::string& pin) const
+{
+    return pin == cell_.output ? "vz" : input_source(pin);
+}
+
 std::vector<std::string> Fixture::sources() const
 {
     std::vector<std::string> names{"vvpwr", "vvpb", "vvgnd", "vvnb"};

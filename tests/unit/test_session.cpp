@@ -75,9 +75,9 @@ Comparison compare_leakage(const BenchSetup& setup, const LeakageBench& bench, c
 
 // The standalone capacitance deck also writes the driven source's current, so that both
 // runs are integrated by the bench's own integral and only the simulations are compared
-std::string with_waveform(const std::string& deck, const CapacitanceSpec& spec, const Cell& cell)
+std::string with_waveform(const std::string& deck, const CapacitanceSpec& spec, const Fixture& fixture)
 {
-    const std::string source = spec.pin == cell.output ? "vz" : "vin_" + lower(spec.pin);
+    const std::string source = fixture.pin_source(spec.pin);
     return replace_once(deck, "\n.endc\n", "\nwrdata waveform.txt " + source + "#branch\n.endc\n");
 }
 
@@ -101,7 +101,7 @@ Comparison compare_capacitance(const BenchSetup& setup, const CapacitanceBench& 
 {
     const auto options = setup.context.options.tran_options;
     const auto time = bench.timing();
-    const double fall_start = time.delay_s + time.ramp_s + time.width_s;
+    const double fall_start = time.fall_start_s();
     const auto [times, current] = read_waveform(waveform);
     const double rise = -integrate(times, current, 0.0, fall_start) / setup.vdd();
     const double fall = integrate(times, current, fall_start, time.stop_s) / setup.vdd();
@@ -183,7 +183,7 @@ void check_equivalence(const std::string& cell_name)
     for (const auto& spec : sample.leakage)
         decks.push_back(with_full_digits(leakage.render(spec)));
     decks.push_back(with_waveform(with_full_digits(capacitance.render(sample.capacitance)), sample.capacitance,
-                                  setup.cell));
+                                  fixture));
     auto standalone = std::async(std::launch::async, run_standalone, decks, scratch / "standalone");
 
     Session session;
