@@ -12,15 +12,15 @@ Each worker loads one circuit, the cell's fixture, into its own session. CPU sec
 
 | cell | circuit loads | operating points | s per operating point | transients | s per transient | cache hits |
 |---|---|---|---|---|---|---|
-| nand3_1 | 1 | 64 | 0.0011 | 12 | 0.0656 | 0 |
-| nor4_1 | 1 | 136 | 0.0050 | 32 | 0.0841 | 0 |
-| a2111oi_0 | 1 | 256 | 0.0031 | 80 | 0.1024 | 0 |
-| einvp_1 | 1 | 48 | 0.0010 | 6 | 0.0659 | 0 |
-| ebufn_2 | 1 | 48 | 0.0024 | 6 | 0.1072 | 0 |
-| ebufn_8 | 1 | 48 | 0.0046 | 6 | 0.3184 | 0 |
-| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0292 | 0 |
-| buf_1 | 1 | 16 | 0.0017 | 1 | 0.0594 | 0 |
-| nand2_1 | 1 | 32 | 0.0008 | 4 | 0.0573 | 0 |
+| nand3_1 | 1 | 64 | 0.0011 | 12 | 0.0576 | 0 |
+| nor4_1 | 1 | 136 | 0.0045 | 32 | 0.0803 | 0 |
+| a2111oi_0 | 1 | 256 | 0.0030 | 80 | 0.1037 | 0 |
+| einvp_1 | 1 | 48 | 0.0010 | 6 | 0.0581 | 0 |
+| ebufn_2 | 1 | 48 | 0.0022 | 6 | 0.1084 | 0 |
+| ebufn_8 | 1 | 48 | 0.0046 | 6 | 0.3263 | 0 |
+| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0297 | 0 |
+| buf_1 | 1 | 16 | 0.0016 | 1 | 0.0508 | 0 |
+| nand2_1 | 1 | 32 | 0.0008 | 4 | 0.0473 | 0 |
 
 ## Leakage
 
@@ -365,5 +365,5 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 4143ced08f3429d9 |
-| measurement sources | d9c4e673dda81282 |
+| bench sources | d04389c2e06fa941 |
+| measurement sources | 700dd0769f697f71 |
