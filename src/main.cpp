@@ -107,6 +107,8 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     fixture.load(session);
     leakage.prepare();
     result.gate_current_modelled = leakage.gate_current_modelled();
+    result.junction_geometry = junction_geometry_name(leakage.junction_geometry());
+    result.model_families = leakage.model_families();
 
     // Leakage of every input vector
     for (const auto& inputs : input_vectors(cell)) {

@@ -11,6 +11,7 @@
 #include "deck/template.h"
 #include "kit/catalogue.h"
 #include "measure/results.h"
+#include "measure/split.h"
 
 namespace ugli {
 
@@ -126,6 +127,7 @@ struct LeakageSpec {
     SolverSetting setting;
     std::map<std::string, double> nodesets;     // node -> volts, before the shift
     double shift = 0;                           // volts added to every source and node set
+    bool read_transistors = false;              // also read every transistor's BSIM4 quantities
 };
 
 // One solve of one gmin step at one reference
@@ -136,6 +138,7 @@ struct StepOutcome {
     double cpu_seconds = 0;
     std::map<std::string, double> currents;     // source -> A, ngspice sign
     std::map<std::string, double> nodes;        // free node -> V, before the shift
+    std::map<std::string, TransistorReading> transistors;   // by ngspice path, when asked for
 };
 
 // A gmin step from its two solves: each source's current is taken from the solve
@@ -146,6 +149,7 @@ struct StepResult {
     GminStep step;
     std::map<std::string, double> currents;
     std::map<std::string, double> nodes;        // solution with the ground rail at the reference
+    std::map<std::string, TransistorReading> transistors;   // from the same solve, at the written gmin
 };
 
 class LeakageBench {
@@ -175,6 +179,8 @@ public:
 
     int node_count() const { return node_count_; }
     bool gate_current_modelled() const { return gate_current_modelled_; }
+    JunctionGeometry junction_geometry() const { return junction_geometry_; }
+    const std::vector<std::string>& model_families() const { return model_families_; }
     int operating_points() const { return operating_points_; }
     int cache_hits() const { return cache_hits_; }
     double cpu_seconds() const { return cpu_seconds_; }
@@ -190,6 +196,9 @@ private:
     int node_count_ = 0;
     bool prepared_ = false;
     bool gate_current_modelled_ = true;
+    JunctionGeometry junction_geometry_ = JunctionGeometry::Mixed;
+    std::vector<std::string> model_families_;
+    std::string split_refusal_;    // why the split cannot read these cards, empty when it can
     int operating_points_ = 0;
     int cache_hits_ = 0;
     double cpu_seconds_ = 0;
@@ -221,6 +230,15 @@ std::string judge_step(GminStep& step, const std::map<std::string, double>& curr
 // A rung counts only for a point whose delivered current is at least least_over_abstol times its abstol;
 // returns why it does not count, empty when it does
 std::string judge_setting(double power_w, double vdd, const SolverSetting& setting, double least_over_abstol);
+
+// Vector name of one BSIM4 quantity of a transistor, as saved and printed
+std::string transistor_vector(const std::string& path, const std::string& parameter);
+
+// Every quantity of a reading from the session's current plot; a missing vector throws
+TransistorReading read_transistor(const Session& session, const std::string& path);
+
+// The split reads BSIM4 cards only; returns why a family is refused, empty when it is read
+std::string split_refuses_family(const std::string& family);
 
 // Reads igcmod and igbmod from the lines of ngspice's showmod; a missing value throws
 bool gate_current_in_card(const std::vector<std::string>& showmod_lines, const std::string& instance);

@@ -119,6 +119,30 @@ std::string judge_setting(double power_w, double vdd, const SolverSetting& setti
     return {};
 }
 
+std::string transistor_vector(const std::string& path, const std::string& parameter)
+{
+    return "@" + path + "[" + parameter + "]";
+}
+
+TransistorReading read_transistor(const Session& session, const std::string& path)
+{
+    std::map<std::string, double> values;
+    for (const auto& parameter : reading_parameters()) {
+        auto value = session.vector(transistor_vector(path, parameter));
+        if (!value || value->size() != 1)
+            throw std::runtime_error("missing measurement " + transistor_vector(path, parameter));
+        values[parameter] = value->front();
+    }
+    return make_reading(values, path);
+}
+
+std::string split_refuses_family(const std::string& family)
+{
+    if (family.rfind("BSIM4", 0) == 0)
+        return {};
+    return "the split reads BSIM4 cards, and a transistor's card is " + family;
+}
+
 bool gate_current_in_card(const std::vector<std::string>& showmod_lines, const std::string& instance)
 {
     std::map<std::string, double> values;
@@ -203,6 +227,12 @@ std::string LeakageBench::control(const LeakageSpec& spec) const
     text += "\nprint";
     for (const auto& node : fixture_.free_nodes())
         text += " v(" + fixture_.node_vector(node) + ")";
+    if (spec.read_transistors)
+        for (const auto& path : fixture_.transistors()) {
+            text += "\nprint";
+            for (const auto& parameter : reading_parameters())
+                text += " " + transistor_vector(path, parameter);
+        }
     return text + "\n.endc\n";
 }
 
@@ -235,6 +265,21 @@ void LeakageBench::prepare()
     for (const auto& instance : fixture_.transistors())
         if (gate_current_in_card(session.query("showmod " + instance + " : igcmod igbmod"), instance))
             gate_current_modelled_ = true;
+
+    // Model family and diffusion geometry of every transistor
+    const std::vector<std::string> geometry{"ad", "as", "pd", "ps"};
+    std::vector<InstanceShow> shows;
+    model_families_.clear();
+    split_refusal_.clear();
+    for (const auto& instance : fixture_.transistors()) {
+        shows.push_back(parse_show(session.query("show " + instance + " : ad as pd ps"), instance, geometry));
+        const std::string& family = shows.back().family;
+        if (std::find(model_families_.begin(), model_families_.end(), family) == model_families_.end())
+            model_families_.push_back(family);
+        if (split_refusal_.empty())
+            split_refusal_ = split_refuses_family(family);
+    }
+    junction_geometry_ = ugli::junction_geometry(shows);
     prepared_ = true;
 }
 
@@ -269,6 +314,8 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
             auto json = nlohmann::json::parse(*stored);
             outcome.currents = json.at("currents").get<std::map<std::string, double>>();
             outcome.nodes = json.at("nodes").get<std::map<std::string, double>>();
+            if (spec.read_transistors)
+                outcome.transistors = json.at("transistors").get<std::map<std::string, TransistorReading>>();
             outcome.ok = outcome.cached = true;
             ++cache_hits_;
             return outcome;
@@ -285,6 +332,10 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
             save += " " + source + "#branch";
         for (const auto& node : fixture_.free_nodes())
             save += " " + fixture_.node_vector(node);
+        if (spec.read_transistors)
+            for (const auto& path : fixture_.transistors())
+                for (const auto& parameter : reading_parameters())
+                    save += " " + transistor_vector(path, parameter);
         session.command(save);
     } catch (const std::exception& error) {
         outcome.failure = error.what();
@@ -320,13 +371,26 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
             outcome.nodes[node] = value->front() - spec.shift;
         }
     }
+    if (outcome.failure.empty() && spec.read_transistors) {
+        try {
+            for (const auto& path : fixture_.transistors())
+                outcome.transistors[path] = read_transistor(session, path);
+        } catch (const std::exception& error) {
+            outcome.failure = error.what();
+        }
+    }
     session.destroy_plots();
 
     outcome.ok = outcome.failure.empty();
     if (!outcome.ok)
         keep_failed_deck(context_, label, deck);
     else if (context_.store && !key.empty())
-        context_.store->stage(key, nlohmann::json{{"currents", outcome.currents}, {"nodes", outcome.nodes}}.dump());
+    {
+        nlohmann::json stored{{"currents", outcome.currents}, {"nodes", outcome.nodes}};
+        if (spec.read_transistors)
+            stored["transistors"] = outcome.transistors;
+        context_.store->stage(key, stored.dump());
+    }
     return outcome;
 }
 
@@ -350,8 +414,10 @@ StepResult LeakageBench::step(const std::map<std::string, bool>& inputs, const s
     spec.nodesets = previous_nodes;
     std::vector<StepOutcome> solves;
     std::vector<LeakageSpec> specs;
+    // The transistors are read at the written gmin, from the first solve only
     for (double reference : context_.options.references) {
         spec.shift = reference * vdd;
+        spec.read_transistors = solves.empty() && gmin == context_.options.written_gmin;
         auto outcome = solve(spec);
         specs.push_back(spec);
         if (!outcome.ok) {
@@ -363,6 +429,7 @@ StepResult LeakageBench::step(const std::map<std::string, bool>& inputs, const s
         solves.push_back(outcome);
     }
     result.nodes = solves.front().nodes;
+    result.transistors = solves.front().transistors;
 
     // Take each current from the solve that puts its source nearest 0 V,
     // because a rail's potential sets the arithmetic floor of its branch current
@@ -417,6 +484,7 @@ LeakagePoint LeakageBench::continue_point(const std::map<std::string, bool>& inp
         nodes = result.nodes;
         if (gmin == context_.options.written_gmin) {
             written_currents = result.currents;
+            point.transistors = result.transistors;
             written_power = result.step.power_w;
             written_found = true;
         } else if (written_found && !next_found) {
@@ -441,6 +509,15 @@ LeakagePoint LeakageBench::continue_point(const std::map<std::string, bool>& inp
     point.failure = judge_setting(written_power, context_.corner.vdd, setting,
                                   context_.options.least_current_over_abstol);
     point.ok = point.failure.empty();
+
+    // Split the written power by mechanism; a split that misses is reported, never a failed point
+    if (point.ok) {
+        point.split = split_leakage(point.transistors, written_power, gate_current_modelled_);
+        if (!split_refusal_.empty()) {
+            point.split.ok = false;
+            point.split.failure = split_refusal_;
+        }
+    }
     return point;
 }
 

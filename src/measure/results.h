@@ -7,6 +7,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include "measure/split.h"
+
 namespace ugli {
 
 // One gmin step of a leakage operating point
@@ -28,6 +30,8 @@ struct LeakagePoint {
     double reltol = 0;              // the ladder's rung that the point was solved on
     double abstol = 0;
     std::vector<std::string> attempts;   // each rung that failed before it, with its reason
+    std::map<std::string, TransistorReading> transistors;  // at 1e-17, with the ground rail at 0 V
+    LeakageSplit split;
     bool ok = false;
     std::string failure;
 };
@@ -76,6 +80,8 @@ struct CellResult {
     int cache_hits = 0;
     int circuit_loads = 0;    // circuits the worker's session loaded
     bool gate_current_modelled = false;   // a card sets igcmod or igbmod
+    std::string junction_geometry;        // drawn, default (BSIM4's 1e-14 A per junction) or mixed
+    std::vector<std::string> model_families;   // of the transistors' cards, as ngspice names them
     bool ok = false;
     std::vector<std::string> failures;
 
@@ -108,6 +114,10 @@ struct CornerResults {
     std::vector<CellResult> cells;
 };
 
+void to_json(nlohmann::json& j, const TransistorReading& v);
+void from_json(const nlohmann::json& j, TransistorReading& v);
+void to_json(nlohmann::json& j, const LeakageSplit& v);
+void from_json(const nlohmann::json& j, LeakageSplit& v);
 void to_json(nlohmann::json& j, const GminStep& v);
 void from_json(const nlohmann::json& j, GminStep& v);
 void to_json(nlohmann::json& j, const LeakagePoint& v);

@@ -1,0 +1,79 @@
+// Leakage split by mechanism
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ugli {
+
+// BSIM4 operating-point quantities of one transistor. ngspice gives them in the NMOS sense,
+// so a PMOS reads with both voltages and currents negated and its products are unchanged.
+// id and isub are in the conducting frame (drain and source swapped when vds < 0); igcs and
+// igcd are too, while the junction, GIDL, igs and igd currents stay with their terminals.
+struct TransistorReading {
+    double vds = 0, vgs = 0, vbs = 0;
+    double id = 0, isub = 0;
+    double ibd = 0, ibs = 0;
+    double igidl = 0, igisl = 0;
+    double igs = 0, igd = 0, igb = 0, igcs = 0, igcd = 0;
+};
+
+// The ngspice instance parameters that make a reading, in the order of TransistorReading
+const std::vector<std::string>& reading_parameters();
+
+// Builds a reading from values by parameter name; a missing or non-finite value throws
+TransistorReading make_reading(const std::map<std::string, double>& values, const std::string& instance);
+
+// Power of each mechanism in one transistor
+struct TransistorParts {
+    double channel_w = 0;    // channel current across vds, impact ionisation included
+    double junction_w = 0;   // both drain and source junctions, gmin included
+    double gidl_w = 0;       // GIDL at the drain and GISL at the source
+    double gate_w = 0;       // gate to source, drain, channel and bulk
+    double channel_a = 0;    // channel current, drain to source in the conducting frame
+
+    double sum_w() const { return channel_w + junction_w + gidl_w + gate_w; }
+};
+
+TransistorParts transistor_parts(const TransistorReading& reading);
+
+// Tellegen split of one operating point, summed over the cell's transistors
+struct LeakageSplit {
+    double channel_w = 0;
+    double junction_w = 0;
+    double gidl_w = 0;
+    double gate_w = 0;
+    double total_w = 0;           // power delivered by all DC sources
+    bool gate_modelled = false;   // false: the gate part is "not modelled", never zero
+    bool ok = false;              // parts sum to the total within the limit
+    std::string failure;
+
+    double sum_w() const { return channel_w + junction_w + gidl_w + gate_w; }
+    // Share by which the parts miss the total
+    double closure() const;
+};
+
+// Splits the delivered power over the transistors; the parts must sum to it within limit
+LeakageSplit split_leakage(const std::map<std::string, TransistorReading>& transistors, double total_w,
+                           bool gate_modelled, double limit = 0.01);
+
+// What ngspice's show says of one instance: the model family and each parameter asked for
+struct InstanceShow {
+    std::string family;                      // for example BSIM4v5
+    std::map<std::string, double> values;
+};
+
+// Reads the lines of `show INSTANCE : p1 p2 ...`; a missing family or parameter throws
+InstanceShow parse_show(const std::vector<std::string>& lines, const std::string& instance,
+                        const std::vector<std::string>& parameters);
+
+// How the junctions of a cell's transistors are sized
+enum class JunctionGeometry { Drawn, Default, Mixed };
+
+// Drawn when every transistor has diffusion area and perimeter, Default when none has;
+// BSIM4 then takes 1e-14 A as each junction's saturation current
+JunctionGeometry junction_geometry(const std::vector<InstanceShow>& shows);
+std::string junction_geometry_name(JunctionGeometry geometry);
+
+}  // namespace ugli
