@@ -20,7 +20,13 @@ empty :=
 space := $(empty) $(empty)
 CELL_LIST := $(subst $(space),$(comma),$(strip $(CELLS)))
 EXTRACTED := $(BUILD)/extracted
-NETLISTS := $(if $(filter extracted,$(VIEW)),$(foreach cell,$(CELLS),$(EXTRACTED)/$(PREFIX)$(cell).spice))
+EXTRACTED_NETLISTS := $(foreach cell,$(CELLS),$(EXTRACTED)/$(PREFIX)$(cell).spice)
+NETLISTS := $(if $(filter extracted,$(VIEW)),$(EXTRACTED_NETLISTS))
+
+# nand3_1 in the other view, printed beside this view's for the lecture's vectors
+OTHER_VIEW := $(if $(filter extracted,$(VIEW)),plain,extracted)
+OTHER_DIR := $(if $(filter extracted,$(OTHER_VIEW)),,/$(OTHER_VIEW))
+LECTURE_SHARD := $(BUILD)/results$(OTHER_DIR)/$(CORNER)/nand3_1.json
 
 .PHONY: all bench test extract corner liberty report rewrite sample clean
 .DELETE_ON_ERROR:
@@ -37,13 +43,17 @@ $(UGLI): bench
 # Extract the kit's layouts of the cells in one run, because each run empties its log folder
 extract: $(NETLISTS)
 
-$(NETLISTS) &:
+$(EXTRACTED_NETLISTS) &:
 	signoff extract signoff/ugli.toml --out $(BUILD)/extract --to $(EXTRACTED) $(addprefix $(PREFIX),$(CELLS))
 
 # Characterise one cell in its own worker and session
 $(BUILD)/results$(VIEW_DIR)/$(CORNER)/%.json: $(if $(NETLISTS),$(EXTRACTED)/$(PREFIX)%.spice) | bench
 	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(VIEW) --extracted $(EXTRACTED) \
 	  --run-dir $(BUILD)/run$(VIEW_DIR)/$(CORNER)/$* --cache $(BUILD)/cache --out $@
+
+$(LECTURE_SHARD): $(if $(filter extracted,$(OTHER_VIEW)),$(EXTRACTED)/$(PREFIX)nand3_1.spice) | bench
+	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell nand3_1 --view $(OTHER_VIEW) --extracted $(EXTRACTED) \
+	  --run-dir $(BUILD)/run$(OTHER_DIR)/$(CORNER)/nand3_1 --cache $(BUILD)/cache --out $@
 
 $(RESULTS): $(SHARDS)
 	$(UGLI) merge --out $@ $^
@@ -52,8 +62,8 @@ liberty: $(RESULTS)
 	$(UGLI) liberty --kit $(KIT) --results $(RESULTS) --cells $(CELL_LIST) \
 	  --pending signoff/pending --out $(LIBRARY)
 
-report: $(RESULTS)
-	$(UGLI) report --results $(RESULTS) --out $(REPORT)
+report: $(RESULTS) $(LECTURE_SHARD)
+	$(UGLI) report --results $(RESULTS) --compare $(LECTURE_SHARD) --pending signoff/pending --out $(REPORT)
 
 corner: liberty report
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan had two rounds. The first, held before the design work started, raised ten findings (R1 to R10). The second followed the first landing, when the released view, the session layout and the leakage solve changed, and raised nine more (R11 to R19). R11 to R15 came from measurements taken while the landing was checked, and R16 to R19 from a reading of the requirements and the changed plan. The table gives, for each finding, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``. Test names are those of the ctest cases, and each is run by ``make test``.
+The design review of the plan had two rounds. The first, held before the design work started, raised ten findings (R1 to R10). The second followed the first landing, when the released view, the session layout and the leakage solve changed, and raised nine more (R11 to R19). R11 to R15 came from measurements taken while the landing was checked, and R16 to R19 from a reading of the requirements and the changed plan. The table gives, for each finding, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``. Test names are those of the ctest cases, and each is run by ``make test``. The leakage split answers R11 and the part of R15 that publishes every vector's split in the report.
 
 .. list-table:: Findings of both rounds of the plan review
    :header-rows: 1
@@ -65,8 +65,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R11
      - The kit's SPICE netlist has no AD, AS, PD or PS, so BSIM4 gives every junction its default saturation current of 1e-14 A. A plain nfet_01v8 carries 1.0002e-14 A at 1.8 V of reverse bias, against 6.5e-16 A with the extracted geometry of nand3_1's top NMOS. In nand3_1 with every input low the default junctions carry about 29 of the cell's 31 fA, so a plain-view split that printed this part as "not modelled" would be false.
      - serious
-     - The extracted view is released, and this part is built. ``make extract`` runs ``signoff extract``, which writes ``build/extracted/sky130_fd_sc_hd__<cell>.spice``, and ``make corner`` characterises those netlists unless ``VIEW=plain`` is given. ``signoff/ugli.toml`` sets ``parasitics = "c"``, so ``signoff run`` simulates the netlist that the bench characterised. The manifest names the view, and the merge refuses shards of two views. The junction part of the split, with BSIM4's default named beside it in the plain view, is a later issue (``brief:leakage-split``).
-     - The tt_025C_1v80 library that CI's characterisation stage writes from the extracted view. In ``tests/unit/test_manifest.cpp``: "view netlists of the plain and extracted views" and "same inputs ignore the run and the cell netlists". In ``tests/unit/test_cli.cpp``: "a missing extracted netlist is refused", "an extracted netlist without the cell's subcircuit is refused" and "an unknown netlist view is refused". The junction-default test and the split tests are not built yet.
+     - The extracted view is released, and this part is built. ``make extract`` runs ``signoff extract``, which writes ``build/extracted/sky130_fd_sc_hd__<cell>.spice``, and ``make corner`` characterises those netlists unless ``VIEW=plain`` is given. ``signoff/ugli.toml`` sets ``parasitics = "c"``, so ``signoff run`` simulates the netlist that the bench characterised. The manifest names the view, and the merge refuses shards of two views. The leakage split is built. Its junction part is always a number, and where a cell's transistors have no diffusion geometry the report's junction heading names BSIM4's default of 1e-14 A per junction. The bench decides this from the ad, as, pd and ps that ngspice's ``show`` gives for every transistor, not from the view's name. The split is of power, so in the plain nand3_1 with every input low the junction part is 10.46 fA of 31.05 fA, although about 29 fA leave through junctions, because most of them sit at the stack's intermediate nodes a few tens of millivolts above the well.
+     - The tt_025C_1v80 library that CI's characterisation stage writes from the extracted view. In ``tests/unit/test_manifest.cpp``: "view netlists of the plain and extracted views" and "same inputs ignore the run and the cell netlists". In ``tests/unit/test_cli.cpp``: "a missing extracted netlist is refused", "an extracted netlist without the cell's subcircuit is refused" and "an unknown netlist view is refused". In ``tests/unit/test_junction.cpp``: "an nfet without diffusion geometry leaks 1e-14 A at its drain junction" (1.0018e-14 A at gmin 1e-17, which is 1e-14 A and the gmin current of 1.8e-17 A, against 6.46e-16 A with the extracted geometry of nand3_1's top NMOS), "nand3_1 in the plain view has default junction geometry" and "nand3_1 in the extracted view has drawn junction geometry". In ``tests/unit/test_split.cpp``: "split closes within 1% and fails just past it on both sides", "inv_1 on the sky130 cards splits with the gate part not modelled", "inv_1 on gate tunnelling cards splits with a gate part" and "report prints the gate part in fA or not modelled".
    * - R12
      - reltol 1e-6 does not converge on the extracted netlists. Extracted nor4_1 with every input high at tt_025C_1v80 fails every stepping method at gmin 1e-15 and below, even when continued from a solution at 1e-14. At reltol 1e-5 it converges at once to 1.5001 pA, within 5e-5 of the value at 1e-4.
      - serious
@@ -85,8 +85,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R15
      - The shipped leakage misses the 50% gate for both classes at tt_025C_1v80. The class medians on the extracted view are 89% (static) and 68% (three-state), mostly PMOS GIDL from VPB that the shipped values lack. nor4_1 with every input high gives 2.72 pW against 0.038 pW shipped.
      - serious
-     - None yet (``brief:shipped-leakage``). The rule stands: the gate, a class median of at most 50%, is never pending. A class that misses it has its leakage groups left out of that corner's library and listed with the measured median, and the report publishes every vector's value with its split.
-     - not built yet. The shipped-leakage gate's tests and the ``leak:`` rows of ``signoff/pending``.
+     - The gate is not built yet (``brief:shipped-leakage``). The rule stands: the gate, a class median of at most 50%, is never pending. A class that misses it has its leakage groups left out of that corner's library and listed with the measured median. The report already publishes every vector's value with its split, whose GIDL column shows the PMOS GIDL (1499 fA of nor4_1's 1500 fA with every input high in the committed tt_025C_1v80 sample).
+     - The split's tests, listed under R11, and the committed tt_025C_1v80 report. The shipped-leakage gate's tests and the ``leak:`` rows of ``signoff/pending`` are not built yet.
    * - R16
      - The extracted Z capacitance with the driver off is 2.80 fF (einvp_1), 5.02 fF (ebufn_2) and 17.99 fF (ebufn_8), above six of the kit's 21 smallest three-state indexes, so subtracting it leaves negative loads. Simulating the index as external load instead, as the decks of ``signoff run`` do, was checked and rejected: OpenSTA times einvp_1 driving inv_1 at 4.32 fF, Z's 1.93 fF plus the inverter's 2.39 fF, so such a table would count Z twice on every STA path. On the kit's own einvp_1 tables that command finds ngspice 15 to 54% slower than the kit on every item.
      - serious

@@ -3,6 +3,7 @@
 #include <chrono>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -109,6 +110,7 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     result.gate_current_modelled = leakage.gate_current_modelled();
     result.junction_geometry = junction_geometry_name(leakage.junction_geometry());
     result.model_families = leakage.model_families();
+    result.transistors = fixture.terminals();
 
     // Leakage of every input vector
     for (const auto& inputs : input_vectors(cell)) {
@@ -223,14 +225,26 @@ int liberty(const std::string& kit_name, const std::string& results_path, const 
     return 0;
 }
 
-int report(const std::string& results_path, const std::filesystem::path& out, const std::string& run)
+int report(const std::string& results_path, const std::string& compare_path, const std::string& pending,
+           const std::filesystem::path& out, const std::string& run)
 {
     auto results = read_results(results_path);
+
+    // Every point whose split misses must stand on the pending list, and no row may outlive its miss
+    const auto errors = split_pending_errors(results, read_pending_rows(pending));
+    for (const auto& error : errors)
+        std::cerr << "ugli: " << error << std::endl;
+    if (!errors.empty())
+        throw std::runtime_error(std::to_string(errors.size()) + " leakage split rows of " + pending +
+                                 " disagree with the results");
+    std::optional<CornerResults> other;
+    if (!compare_path.empty())
+        other = read_results(compare_path);
     const std::string temporary = out.string() + ".tmp";
     make_parent(out);
     {
         std::ofstream file(temporary);
-        file << corner_report(results, run);
+        file << corner_report(results, run, other ? &*other : nullptr);
         if (!file)
             throw std::runtime_error("cannot write " + temporary);
     }
@@ -268,7 +282,7 @@ int main(int argc, char** argv)
     app.require_subcommand(1);
     const std::string run = command_line(argc, argv);
 
-    std::string kit = "sky130A", corner, cell, cells_text, results_path, pending = "signoff/pending";
+    std::string kit = "sky130A", corner, cell, cells_text, results_path, compare_path, pending = "signoff/pending";
     std::string view = "extracted", extracted_dir = "build/extracted";
     std::string run_dir, cache_dir = "build/cache", out, build = "build";
     std::vector<std::string> shards;
@@ -296,6 +310,8 @@ int main(int argc, char** argv)
 
     auto* report_command = app.add_subcommand("report", "write the corner's Markdown report");
     report_command->add_option("--results", results_path)->required();
+    report_command->add_option("--compare", compare_path, "nand3_1 in the other netlist view, for the lecture's vectors");
+    report_command->add_option("--pending", pending);
     report_command->add_option("--out", out)->required();
 
     auto* jobs_command = app.add_subcommand("jobs", "print one worker command line per cell");
@@ -315,7 +331,7 @@ int main(int argc, char** argv)
         if (*liberty_command)
             return liberty(kit, results_path, split_list(cells_text), pending, out, run);
         if (*report_command)
-            return report(results_path, out, run);
+            return report(results_path, compare_path, pending, out, run);
         if (*jobs_command)
             return jobs(kit, corner, split_list(cells_text), view, build);
     } catch (const InputError& error) {

@@ -101,6 +101,8 @@ public:
     std::vector<std::string> sources() const;
     // ngspice paths of the cell's MOS instances
     std::vector<std::string> transistors() const;
+    // Nets of each MOS instance, in the same order
+    const std::vector<TransistorTerminals>& terminals() const { return terminals_; }
 
     FixtureState rest() const;
     std::string render(const FixtureState& state, const std::string& control) const;
@@ -117,6 +119,7 @@ private:
     DeckTemplate template_;
     std::vector<std::string> nodes_;
     std::vector<std::string> transistors_;
+    std::vector<TransistorTerminals> terminals_;
 };
 
 // One gmin step of one vector
@@ -230,6 +233,11 @@ std::string judge_step(GminStep& step, const std::map<std::string, double>& curr
 // A rung counts only for a point whose delivered current is at least least_over_abstol times its abstol;
 // returns why it does not count, empty when it does
 std::string judge_setting(double power_w, double vdd, const SolverSetting& setting, double least_over_abstol);
+
+// One command over many arguments, as lines of at most longest characters where each argument fits.
+// libngspice has read a save line of about 3800 characters as garbage now and then, so long lists are split.
+std::vector<std::string> command_lines(const std::string& command, const std::vector<std::string>& arguments,
+                                       std::size_t longest = 400);
 
 // Vector name of one BSIM4 quantity of a transistor, as saved and printed
 std::string transistor_vector(const std::string& path, const std::string& parameter);

@@ -64,8 +64,10 @@ Fixture::Fixture(const BenchContext& context, const Cell& cell)
         while (words >> word && word.find('=') == std::string::npos)
             tokens.push_back(word);
         if (tokens.size() == 6 && (tokens[0][0] == 'X' || tokens[0][0] == 'x') &&
-            tokens[5].find("fet") != std::string::npos)
+            lowercase(tokens[5]).find("fet") != std::string::npos) {
             transistors_.push_back("m.xdut." + lowercase(tokens[0]) + ".m" + lowercase(tokens[5]));
+            terminals_.push_back({transistors_.back(), tokens[1], tokens[2], tokens[3], tokens[4], tokens[5]});
+        }
     }
     if (transistors_.empty())
         throw InputError("netlist " + context_.netlist.string() + " holds no transistor of " + cell_.name);

@@ -119,6 +119,25 @@ std::string judge_setting(double power_w, double vdd, const SolverSetting& setti
     return {};
 }
 
+std::vector<std::string> command_lines(const std::string& command, const std::vector<std::string>& arguments,
+                                       std::size_t longest)
+{
+    std::vector<std::string> lines;
+    std::string line;
+    for (const auto& argument : arguments) {
+        if (!line.empty() && line.size() + 1 + argument.size() > longest) {
+            lines.push_back(line);
+            line.clear();
+        }
+        if (line.empty())
+            line = command;
+        line += " " + argument;
+    }
+    if (!line.empty())
+        lines.push_back(line);
+    return lines;
+}
+
 std::string transistor_vector(const std::string& path, const std::string& parameter)
 {
     return "@" + path + "[" + parameter + "]";
@@ -227,12 +246,14 @@ std::string LeakageBench::control(const LeakageSpec& spec) const
     text += "\nprint";
     for (const auto& node : fixture_.free_nodes())
         text += " v(" + fixture_.node_vector(node) + ")";
-    if (spec.read_transistors)
-        for (const auto& path : fixture_.transistors()) {
-            text += "\nprint";
+    if (spec.read_transistors) {
+        std::vector<std::string> names;
+        for (const auto& path : fixture_.transistors())
             for (const auto& parameter : reading_parameters())
-                text += " " + transistor_vector(path, parameter);
-        }
+                names.push_back(transistor_vector(path, parameter));
+        for (const auto& line : command_lines("print", names))
+            text += "\n" + line;
+    }
     return text + "\n.endc\n";
 }
 
@@ -327,16 +348,17 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
     try {
         fixture_.apply(session, state(spec));
         session.command("delete all");
-        std::string save = "save";
+        std::vector<std::string> names;
         for (const auto& source : fixture_.sources())
-            save += " " + source + "#branch";
+            names.push_back(source + "#branch");
         for (const auto& node : fixture_.free_nodes())
-            save += " " + fixture_.node_vector(node);
+            names.push_back(fixture_.node_vector(node));
         if (spec.read_transistors)
             for (const auto& path : fixture_.transistors())
                 for (const auto& parameter : reading_parameters())
-                    save += " " + transistor_vector(path, parameter);
-        session.command(save);
+                    names.push_back(transistor_vector(path, parameter));
+        for (const auto& line : command_lines("save", names))
+            session.command(line);
     } catch (const std::exception& error) {
         outcome.failure = error.what();
         keep_failed_deck(context_, label, deck);

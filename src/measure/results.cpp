@@ -21,7 +21,8 @@ double CellResult::mean_leakage_w() const
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(TransistorReading, vds, vgs, vbs, id, isub, ibd, ibs, igidl, igisl,
                                                 igs, igd, igb, igcs, igcd)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(LeakageSplit, channel_w, junction_w, gidl_w, gate_w, total_w,
-                                                gate_modelled, ok, failure)
+                                                gate_modelled, summed, ok, failure)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(TransistorTerminals, path, drain, gate, source, bulk, model)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(GminStep, gmin, power_w, imbalance_a, balance_limit_a, converged)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(LeakagePoint, hold, steps, source_current_a, power_w,
                                                 gmin_change_w, reltol, abstol, attempts, transistors, split, ok,
@@ -32,7 +33,8 @@ NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(PinCapacitance, pin, states, ris
                                                 ok, failure)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(CellResult, cell, output, leakage, pins, op_cpu_s, tran_cpu_s,
                                                 op_count, tran_count, cache_hits, circuit_loads,
-                                                gate_current_modelled, junction_geometry, model_families, ok,
+                                                gate_current_modelled, junction_geometry, model_families,
+                                                transistors, ok,
                                                 failures)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(Manifest, kit, view, corner, section, vdd, temperature,
                                                 ngspice_version, op_options, tran_options, model_digests,

@@ -82,6 +82,7 @@ struct CellResult {
     bool gate_current_modelled = false;   // a card sets igcmod or igbmod
     std::string junction_geometry;        // drawn, default (BSIM4's 1e-14 A per junction) or mixed
     std::vector<std::string> model_families;   // of the transistors' cards, as ngspice names them
+    std::vector<TransistorTerminals> transistors;   // as the cell's netlist connects them
     bool ok = false;
     std::vector<std::string> failures;
 
@@ -117,6 +118,8 @@ struct CornerResults {
 void to_json(nlohmann::json& j, const TransistorReading& v);
 void from_json(const nlohmann::json& j, TransistorReading& v);
 void to_json(nlohmann::json& j, const LeakageSplit& v);
+void to_json(nlohmann::json& j, const TransistorTerminals& v);
+void from_json(const nlohmann::json& j, TransistorTerminals& v);
 void from_json(const nlohmann::json& j, LeakageSplit& v);
 void to_json(nlohmann::json& j, const GminStep& v);
 void from_json(const nlohmann::json& j, GminStep& v);

@@ -85,7 +85,7 @@ LeakageSplit split_leakage(const std::map<std::string, TransistorReading>& trans
         return split;
     }
     if (!(total_w > 0) || !std::isfinite(total_w)) {
-        split.failure = "delivered power " + spice_number(total_w) + " W is not positive";
+        split.failure = "delivered power " + spice_number(total_w) + " W is not a positive number";
         return split;
     }
 
@@ -106,6 +106,7 @@ LeakageSplit split_leakage(const std::map<std::string, TransistorReading>& trans
         split.failure = "transistor " + stray_gate + " reads gate current although no card models it";
         return split;
     }
+    split.summed = true;
     if (!std::isfinite(split.sum_w())) {
         split.failure = "the parts do not sum to a number";
         return split;
@@ -120,6 +121,49 @@ LeakageSplit split_leakage(const std::map<std::string, TransistorReading>& trans
     }
     split.ok = true;
     return split;
+}
+
+bool n_channel(const TransistorTerminals& transistor)
+{
+    const std::string model = lowercase(transistor.model);
+    if (model.find("nfet") != std::string::npos)
+        return true;
+    if (model.find("pfet") != std::string::npos)
+        return false;
+    throw std::runtime_error("transistor " + transistor.path + " of model " + transistor.model +
+                             " is neither an nfet nor a pfet");
+}
+
+std::vector<std::string> series_stack(const std::vector<TransistorTerminals>& transistors, const std::string& from,
+                                      const std::string& rail, bool n_type)
+{
+    std::vector<std::string> gates;
+    std::vector<bool> used(transistors.size(), false);
+    std::string net = from;
+    while (net != rail) {
+        // The one unused device of this type with a diffusion on the net
+        int next = -1;
+        for (std::size_t index = 0; index < transistors.size(); ++index) {
+            const auto& transistor = transistors[index];
+            if (used[index] || n_channel(transistor) != n_type)
+                continue;
+            if (transistor.drain != net && transistor.source != net)
+                continue;
+            if (next >= 0)
+                throw std::runtime_error("net " + net + " branches to two devices, so the stack from " + from +
+                                         " to " + rail + " is not one chain");
+            next = static_cast<int>(index);
+        }
+        if (next < 0)
+            throw std::runtime_error("no device continues the stack from " + from + " at net " + net);
+        used[next] = true;
+        const auto& transistor = transistors[next];
+        gates.push_back(transistor.gate);
+        net = transistor.drain == net ? transistor.source : transistor.drain;
+        if (net == from)
+            throw std::runtime_error("the stack from " + from + " returns to it");
+    }
+    return gates;
 }
 
 InstanceShow parse_show(const std::vector<std::string>& lines, const std::string& instance,

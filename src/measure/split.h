@@ -46,17 +46,34 @@ struct LeakageSplit {
     double gate_w = 0;
     double total_w = 0;           // power delivered by all DC sources
     bool gate_modelled = false;   // false: the gate part is "not modelled", never zero
+    bool summed = false;          // the parts were summed, whether or not they close
     bool ok = false;              // parts sum to the total within the limit
     std::string failure;
 
     double sum_w() const { return channel_w + junction_w + gidl_w + gate_w; }
     // Share by which the parts miss the total
     double closure() const;
+
 };
 
 // Splits the delivered power over the transistors; the parts must sum to it within limit
 LeakageSplit split_leakage(const std::map<std::string, TransistorReading>& transistors, double total_w,
                            bool gate_modelled, double limit = 0.01);
+
+// Nets of one transistor as the cell's netlist connects it
+struct TransistorTerminals {
+    std::string path;     // ngspice path of the inner device
+    std::string drain, gate, source, bulk;
+    std::string model;    // the kit's device, for example sky130_fd_pr__nfet_01v8
+};
+
+// True for an n-channel device of the kit, by its model name
+bool n_channel(const TransistorTerminals& transistor);
+
+// Gate nets of the series stack of one channel type from one net down to a rail, in that order.
+// Throws when the devices between them do not form one chain.
+std::vector<std::string> series_stack(const std::vector<TransistorTerminals>& transistors, const std::string& from,
+                                      const std::string& rail, bool n_type);
 
 // What ngspice's show says of one instance: the model family and each parameter asked for
 struct InstanceShow {

@@ -1,9 +1,15 @@
 // Markdown report of one corner
 #include "report/report.h"
 
+#include "kit/catalogue.h"
+
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
+#include <set>
 #include <sstream>
+#include <stdexcept>
 
 namespace ugli {
 
@@ -26,6 +32,73 @@ std::string hold_name(const std::string& hold, const std::string& output)
     return output + (hold == "vdd" ? " at VDD" : hold == "0" ? " at 0" : " free");
 }
 
+// Part power as an equivalent supply current in fA
+std::string part_current(double watts, double vdd)
+{
+    return format("%.4g", watts / vdd * 1e15);
+}
+
+std::string gate_part(const LeakageSplit& split, double vdd)
+{
+    return split.gate_modelled ? part_current(split.gate_w, vdd) : std::string("not modelled");
+}
+
+std::string closure_text(const LeakagePoint& point)
+{
+    if (!point.ok)
+        return "no operating point";
+    // Print a closure under half the last digit as zero, never as -0.0000%
+    const double percent = 100 * point.split.closure();
+    if (point.split.ok)
+        return std::fabs(percent) < 5e-5 ? std::string("0.0000%") : format("%+.4f%%", percent);
+    if (point.split.summed)
+        return "miss, " + format("%+.3f%%", percent);
+    return "miss";
+}
+
+std::string junction_header(const std::string& geometry)
+{
+    if (geometry == "default")
+        return "junction (fA, BSIM4's default of 1e-14 A per junction, because the netlist has no diffusion geometry)";
+    if (geometry == "mixed")
+        return "junction (fA, BSIM4's default of 1e-14 A per junction where a transistor has no diffusion geometry)";
+    return "junction (fA)";
+}
+
+const CellResult* find_cell(const CornerResults& results, const std::string& name)
+{
+    for (const auto& cell : results.cells)
+        if (cell.cell == name)
+            return &cell;
+    return nullptr;
+}
+
+const LeakageVector* find_vector(const CellResult& cell, const std::map<std::string, bool>& inputs)
+{
+    for (const auto& vector : cell.leakage)
+        if (vector.inputs == inputs)
+            return &vector;
+    return nullptr;
+}
+
+// A vector written as the bench writes its when, inputs in the given order
+std::string when_of(const std::map<std::string, bool>& inputs, const std::vector<std::string>& order)
+{
+    std::string when;
+    for (const auto& pin : order)
+        when += (when.empty() ? "" : "&") + std::string(inputs.at(pin) ? "" : "!") + pin;
+    return when;
+}
+
+// NMOS stack of nand3_1 from its output to VGND
+std::vector<std::string> nand3_stack(const CellResult& cell, const std::string& view)
+{
+    if (cell.transistors.empty())
+        throw std::runtime_error("the " + view + " results of " + cell.cell +
+                                 " hold no transistor nets; characterise the cell again");
+    return series_stack(cell.transistors, cell.output, "VGND", true);
+}
+
 std::string setting_name(const LeakagePoint& point)
 {
     if (!point.ok)
@@ -35,7 +108,182 @@ std::string setting_name(const LeakagePoint& point)
 
 }  // namespace
 
-std::string corner_report(const CornerResults& results, const std::string& run_name)
+std::string split_miss_row(const Manifest& manifest, const CellResult& cell, const LeakageVector& vector,
+                           const LeakagePoint& point)
+{
+    std::string row = "miss:split/" + manifest.view + "/" + manifest.corner + "/" + cell.cell + "/" + vector.when;
+    if (!point.hold.empty())
+        row += "/" + cell.output + "=" + (point.hold == "vdd" ? "VDD" : "0");
+    return row;
+}
+
+std::vector<std::string> split_pending_errors(const CornerResults& results, const std::vector<std::string>& rows)
+{
+    std::vector<std::string> errors;
+    std::set<std::string> missed;
+    for (const auto& cell : results.cells)
+        for (const auto& vector : cell.leakage)
+            for (const auto& point : vector.points) {
+                const std::string row = split_miss_row(results.manifest, cell, vector, point);
+                if (!point.ok || point.split.ok)
+                    continue;
+                missed.insert(row);
+                if (std::find(rows.begin(), rows.end(), row) == rows.end())
+                    errors.push_back(row + " is not listed: " + point.split.failure);
+            }
+
+    // A row of this view and corner must still name a miss
+    const std::string prefix = "miss:split/" + results.manifest.view + "/" + results.manifest.corner + "/";
+    for (const auto& row : rows)
+        if (row.compare(0, prefix.size(), prefix) == 0 && !missed.count(row))
+            errors.push_back(row + " is listed, but no such point misses");
+    return errors;
+}
+
+std::vector<std::string> read_pending_rows(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw InputError("cannot read pending list " + path);
+    std::vector<std::string> rows;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string row;
+        if ((words >> row) && row.front() != '#')
+            rows.push_back(row);
+    }
+    return rows;
+}
+
+const std::vector<std::string>& lecture_vectors()
+{
+    static const std::vector<std::string> vectors{"001", "010", "000", "011", "100", "101"};
+    return vectors;
+}
+
+std::map<std::string, bool> lecture_inputs(const std::string& bits, const std::vector<std::string>& stack)
+{
+    if (bits.size() != stack.size())
+        throw std::runtime_error("lecture vector " + bits + " has " + std::to_string(bits.size()) +
+                                 " bits for a stack of " + std::to_string(stack.size()));
+    std::map<std::string, bool> inputs;
+    for (std::size_t index = 0; index < bits.size(); ++index) {
+        if (bits[index] != '0' && bits[index] != '1')
+            throw std::runtime_error("lecture vector " + bits + " is not a bit string");
+        inputs[stack[index]] = bits[index] == '1';
+    }
+    return inputs;
+}
+
+namespace {
+
+// The lecture's vectors of nand3_1 in this view and, when given, the other view beside it
+std::vector<std::string> lecture_section(std::ostringstream& out, const CornerResults& results,
+                                         const CornerResults* other_view)
+{
+    const double vdd = results.manifest.vdd;
+    const std::string view = results.manifest.view;
+    out << "### nand3_1 in the lecture's order\n\n";
+    const CellResult* cell = find_cell(results, "nand3_1");
+    if (!cell) {
+        out << "nand3_1 is not in these results, so the lecture's vectors are not given.\n\n";
+        return {};
+    }
+    const auto stack = nand3_stack(*cell, view);
+
+    // The other view's nand3_1 must share the corner and the stack
+    const CellResult* other = nullptr;
+    std::string other_name;
+    if (other_view) {
+        other = find_cell(*other_view, "nand3_1");
+        other_name = other_view->manifest.view;
+        if (!other)
+            throw std::runtime_error("the " + other_name + " results hold no nand3_1");
+        if (other_name == view)
+            throw std::runtime_error("the results to compare are of the same view, " + view);
+        if (other_view->manifest.corner != results.manifest.corner)
+            throw std::runtime_error("the " + other_name + " results are of corner " + other_view->manifest.corner +
+                                     ", not " + results.manifest.corner);
+        if (nand3_stack(*other, other_name) != stack)
+            throw std::runtime_error("nand3_1's NMOS stack differs between the " + view + " and " + other_name +
+                                     " netlists");
+    }
+
+    std::string order;
+    for (const auto& gate : stack)
+        order += (order.empty() ? "" : ", ") + gate;
+    out << "The lecture on subthreshold and gate leakage current works the 3-input NAND gate for the vectors 001, "
+           "010, 000, 011, 100 and 101. It writes each vector's bits from the top of the NMOS stack, the device at "
+           "the output, down to the device at ground. In nand3_1's netlist the NMOS stack runs from "
+        << cell->output << " through the devices driven by " << order
+        << " to VGND, so the lecture's bits are the inputs " << order << " in that order, and its 001 is "
+        << when_of(lecture_inputs("001", stack), stack) << ".";
+    if (other)
+        out << " The " << view << " and " << other_name << " views are given side by side. The " << other_name
+            << " figures come from `" << other_view->manifest.run << "`.";
+    else
+        out << " No other view was given to this report, so only the " << view << " view is shown.";
+    out << "\n\n";
+
+    // Header, each part of both views side by side
+    std::vector<std::string> views{view};
+    if (other)
+        views.push_back(other_name);
+    const std::vector<const CellResult*> cells{cell, other};
+    out << "| lecture | when |";
+    for (const char* part : {"total", "channel", "junction", "GIDL", "gate"})
+        for (std::size_t index = 0; index < views.size(); ++index) {
+            out << " " << part << ", " << views[index] << " (fA";
+            if (std::string(part) == "junction" && cells[index]->junction_geometry != "drawn")
+                out << ", BSIM4's default of 1e-14 A per junction";
+            out << ") |";
+        }
+    for (const auto& name : views)
+        out << " parts against total, " << name << " |";
+    out << "\n|---|---|";
+    for (std::size_t column = 0; column < 6 * views.size(); ++column)
+        out << "---|";
+    out << "\n";
+
+    std::vector<std::string> shown;
+    for (const auto& bits : lecture_vectors()) {
+        const auto inputs = lecture_inputs(bits, stack);
+        std::vector<const LeakagePoint*> points;
+        for (std::size_t index = 0; index < views.size(); ++index) {
+            const LeakageVector* vector = find_vector(*cells[index], inputs);
+            if (!vector || vector->points.size() != 1)
+                throw std::runtime_error("the " + views[index] + " results of nand3_1 hold no single point for " +
+                                         when_of(inputs, stack));
+            points.push_back(&vector->points.front());
+        }
+        shown.push_back(when_of(inputs, stack));
+        out << "| " << bits << " | " << shown.back() << " |";
+        auto cell_text = [&](const LeakagePoint* point, double watts) {
+            return point->ok ? part_current(watts, vdd) : std::string("failed");
+        };
+        for (const auto* point : points)
+            out << " " << cell_text(point, point->power_w) << " |";
+        for (const auto* point : points)
+            out << " " << cell_text(point, point->split.channel_w) << " |";
+        for (const auto* point : points)
+            out << " " << cell_text(point, point->split.junction_w) << " |";
+        for (const auto* point : points)
+            out << " " << cell_text(point, point->split.gidl_w) << " |";
+        for (const auto* point : points)
+            out << " " << (point->ok ? gate_part(point->split, vdd) : std::string("failed")) << " |";
+        for (const auto* point : points)
+            out << " " << closure_text(*point) << " |";
+        out << "\n";
+    }
+    out << "\n";
+    return shown;
+}
+
+}  // namespace
+
+std::string corner_report(const CornerResults& results, const std::string& run_name,
+                          const CornerResults* other_view)
 {
     const Manifest& manifest = results.manifest;
     std::ostringstream out;
@@ -110,6 +358,61 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
         out << "\n";
     }
 
+    // Split of every vector by mechanism
+    out << "## Leakage split\n\n";
+    out << "Each vector's delivered power is split over the cell's transistors by Tellegen's theorem. At gmin 1e-17, "
+           "in the solve with the ground rail at 0 V, the bench reads every transistor's BSIM4 operating point and "
+           "forms four parts: the channel part (the channel current across vds, which is the subthreshold current "
+           "of an OFF device, with the impact-ionisation current), the junction part (both diffusion junctions, "
+           "each with its gmin conductance), the GIDL part (GIDL at the drain and GISL at the source) and the "
+           "gate-tunnelling part. Each part is given as an equivalent supply current, its power over VDD. The parts "
+           "must sum to the delivered power within 1%. A vector whose parts do not is listed below with its sum, "
+           "and its total is still written. The gate part reads \"not modelled\" where no card sets igcmod or "
+           "igbmod. Because the split is of power, a junction that sinks much current at a small bias, such as one "
+           "at a stack's intermediate node, holds a small part, and the channel current that feeds it is counted in "
+           "the channel part of the device above.\n\n";
+    bool missed = false;
+    for (const auto& cell : results.cells)
+        for (const auto& vector : cell.leakage)
+            for (const auto& point : vector.points)
+                if (point.ok && !point.split.ok) {
+                    if (!missed)
+                        out << "| cell | when | point | parts sum (fA) | total (fA) | reason |\n|---|---|---|---|---|---|\n";
+                    missed = true;
+                    out << "| " << cell.cell << " | " << vector.when << " | " << hold_name(point.hold, cell.output)
+                        << " | " << part_current(point.split.sum_w(), manifest.vdd) << " | "
+                        << part_current(point.power_w, manifest.vdd) << " | " << point.split.failure << " |\n";
+                }
+    out << (missed ? "\n" : "The parts of every vector sum to its delivered power within 1%.\n\n");
+
+    const auto lecture_shown = lecture_section(out, results, other_view);
+    out << "### Every other vector\n\n";
+    out << "These vectors are given in the " << manifest.view << " view.\n\n";
+    for (const auto& cell : results.cells) {
+        out << "#### " << cell.cell << "\n\n";
+        out << "| when | point | total (fA) | channel (fA) | " << junction_header(cell.junction_geometry)
+            << " | GIDL (fA) | gate (fA) | parts against total |\n";
+        out << "|---|---|---|---|---|---|---|---|\n";
+        for (const auto& vector : cell.leakage) {
+            if (cell.cell == "nand3_1" &&
+                std::find(lecture_shown.begin(), lecture_shown.end(), vector.when) != lecture_shown.end())
+                continue;
+            for (const auto& point : vector.points) {
+                out << "| " << vector.when << " | " << hold_name(point.hold, cell.output) << " | ";
+                if (!point.ok) {
+                    out << "failed | | | | | " << closure_text(point) << " |\n";
+                    continue;
+                }
+                out << part_current(point.power_w, manifest.vdd) << " | "
+                    << part_current(point.split.channel_w, manifest.vdd) << " | "
+                    << part_current(point.split.junction_w, manifest.vdd) << " | "
+                    << part_current(point.split.gidl_w, manifest.vdd) << " | " << gate_part(point.split, manifest.vdd)
+                    << " | " << closure_text(point) << " |\n";
+            }
+        }
+        out << "\n";
+    }
+
     // Points that needed a looser rung
     out << "## Points past the first rung\n\n";
     bool climbed = false;
@@ -154,6 +457,15 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
     }
     out << "| kit Liberty header | " << manifest.kit_header_digest.substr(0, 16) << " |\n";
     out << "| bench sources | " << manifest.bench_digest.substr(0, 16) << " |\n";
+    if (other_view) {
+        const Manifest& other = other_view->manifest;
+        out << "| " << other.view << " view of the lecture's vectors | `" << other.run << "` |\n";
+        for (const auto& [cell, digest] : other.netlist_digests) {
+            auto file = other.netlist_files.find(cell);
+            out << "| " << (file == other.netlist_files.end() ? cell : file->second) << " (" << other.view
+                << ") | " << digest.substr(0, 16) << " |\n";
+        }
+    }
     out << "| measurement sources | " << manifest.measurement_digest.substr(0, 16) << " |\n";
     return out.str();
 }

@@ -1,13 +1,35 @@
 // Markdown report of one corner
 #pragma once
 
+#include <map>
 #include <string>
+#include <vector>
 
 #include "measure/results.h"
 
 namespace ugli {
 
-// The report names the run that made it
-std::string corner_report(const CornerResults& results, const std::string& run_name);
+// The report names the run that made it. other_view, when given, holds nand3_1 of the same
+// corner in the other netlist view, whose split is printed beside this one's for the lecture's vectors.
+std::string corner_report(const CornerResults& results, const std::string& run_name,
+                          const CornerResults* other_view = nullptr);
+
+// Row of signoff/pending that lists a point whose split misses, for example
+// miss:split/extracted/tt_025C_1v80/einvp_1/!A&!TE/Z=VDD
+std::string split_miss_row(const Manifest& manifest, const CellResult& cell, const LeakageVector& vector,
+                           const LeakagePoint& point);
+
+// Points whose split misses without a row, and rows of these results' view and corner whose
+// point is absent or now closes; empty when the pending list and the results agree
+std::vector<std::string> split_pending_errors(const CornerResults& results, const std::vector<std::string>& rows);
+
+// First word of every row of a pending list; a missing file throws
+std::vector<std::string> read_pending_rows(const std::string& path);
+
+// The lecture's 3-input NAND vectors, each a bit string from the top of the NMOS stack to the rail
+const std::vector<std::string>& lecture_vectors();
+
+// Inputs of a lecture vector, given the gate nets of the NMOS stack from the output to the rail
+std::map<std::string, bool> lecture_inputs(const std::string& bits, const std::vector<std::string>& stack);
 
 }  // namespace ugli

@@ -148,7 +148,8 @@ ReportRow report_row(const BenchSetup& setup, const LeakagePoint& point, const s
     std::string line;
     const std::string start = "| " + vector.when + " | " + setup.cell.output + " free |";
     std::vector<std::string> header;
-    while (std::getline(lines, line)) {
+    // Read the leakage table only; the split's tables follow with rows of the same start
+    while (std::getline(lines, line) && line != "## Leakage split") {
         if (line.rfind("| when | point |", 0) == 0)
             header = table_cells(line);
         if (line.rfind(start, 0) == 0)

@@ -39,6 +39,14 @@ Each worker loads one circuit, its cell's fixture (`decks/fixture.sp`), and with
 
 Leakage is solved on a fixed ladder of four solver settings, from reltol 1e-5 and abstol 1e-18 to reltol 1e-3 and abstol 1e-15, and the first setting on which the point passes every acceptance rule is used. The report gives each point's setting and lists the points that needed a looser one.
 
+## Leakage split
+
+The report splits every vector's leakage into four parts by mechanism: channel (the subthreshold current of an OFF device), junction, GIDL and gate tunnelling. At the written gmin, and in the solve with the ground rail at 0 V, the bench reads each transistor's BSIM4 operating point (`@m...[id]`, `[ibd]`, `[ibs]`, `[igidl]`, `[igisl]`, the five gate currents and the terminal voltages), and by Tellegen's theorem the power of each mechanism summed over the transistors must equal the power delivered by the sources within 1%. Each part is printed as an equivalent supply current, its power over VDD. A vector whose parts miss is listed in the report with its sum and goes on `signoff/pending` as a `miss:` row, and its total is still written. ngspice gives id, isub and the gate-to-channel currents in the device's conducting frame, so a device with vds below zero counts its channel power as |vds| times id.
+
+The gate part reads "not modelled" where no card sets `igcmod` or `igbmod`, which is every sky130 card. The junction part is always a number. In the plain view it is BSIM4's default saturation current of 1e-14 A per junction, because the kit's SPICE file has no diffusion geometry, and the report says so in the column's heading. The split is of power, so a junction that sinks much current at a small bias holds a small part. In the plain nand3_1 with every input low, about 29 of the cell's 31 fA leave through junctions, most of them at the stack's intermediate nodes a few tens of millivolts above the well, yet the junction part is 10.46 fA and the channel part 20.59 fA.
+
+The report gives the nand3_1 vectors of the lecture on subthreshold and gate leakage current first (001, 010, 000, 011, 100 and 101), with the extracted and plain views side by side, and then every other vector of every cell in the extracted view. The lecture writes each vector from the top of the NMOS stack down, and the report reads the stack from the netlist (A at Y, then B, then C at VGND), so the lecture's 001 is !A&!B&C. `make corner` therefore also characterises nand3_1 in the other view, into `build/results/plain/<corner>/nand3_1.json`. In the committed tt_025C_1v80 sample every vector's parts sum to its total within 0.02%, nand3_1 with every input low is 5.553 fA (4.879 fA channel and 0.674 fA junction), and nor4_1 with every input high is 1500 fA, of which 1499 fA is PMOS GIDL from VPB into Y.
+
 ## libngspice
 
 The bench links the machine's own build of ngspice in `/usr/local` (header `/usr/local/include/ngspice/sharedspice.h`). Only where that build is missing is Debian's `libngspice0-dev` used, and `.ci/run` installs it in that case alone.
