@@ -85,4 +85,4 @@ The cache is keyed on the rendered deck, the digests of every model file it incl
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty and the report of a committed run, so a clean clone has a baseline. The tt_025C_1v80 sample comes from `make -j4 sample` in the extracted view with an empty cache (664 operating points and 148 transients, one circuit load per worker). They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample`, which runs `make corner` and copies the library into `lib/` and the report into `reports/`. The sign-off compares the committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
+`lib/` and `reports/` hold the Liberty and the report of a committed run, so a clean clone has a baseline. The tt_025C_1v80 sample comes from `make -j4 sample` in the extracted view with an empty cache (664 operating points and 148 transients, one circuit load per worker). The same run characterised nand3_1 in the plain view for the report's lecture vectors (64 operating points and 12 transients). They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample`, which runs `make corner` and copies the library into `lib/` and the report into `reports/`. The sign-off compares the committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.

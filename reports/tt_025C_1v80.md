@@ -1,6 +1,6 @@
 # Leakage and pin capacitance at tt_025C_1v80
 
-This report was written by `ugli report --results build/results/tt_025C_1v80.json --out build/reports/tt_025C_1v80.md` from the results of `ugli merge --out build/results/tt_025C_1v80.json build/results/tt_025C_1v80/nand3_1.json build/results/tt_025C_1v80/nor4_1.json build/results/tt_025C_1v80/a2111oi_0.json build/results/tt_025C_1v80/einvp_1.json build/results/tt_025C_1v80/ebufn_2.json build/results/tt_025C_1v80/ebufn_8.json build/results/tt_025C_1v80/inv_1.json build/results/tt_025C_1v80/buf_1.json build/results/tt_025C_1v80/nand2_1.json`. The corner is section tt at 1.80 V and 25 C, simulated with ngspice-45 on the extracted netlists of kit sky130A.
+This report was written by `ugli report --results build/results/tt_025C_1v80.json --compare build/results/plain/tt_025C_1v80/nand3_1.json --pending signoff/pending --out build/reports/tt_025C_1v80.md` from the results of `ugli merge --out build/results/tt_025C_1v80.json build/results/tt_025C_1v80/nand3_1.json build/results/tt_025C_1v80/nor4_1.json build/results/tt_025C_1v80/a2111oi_0.json build/results/tt_025C_1v80/einvp_1.json build/results/tt_025C_1v80/ebufn_2.json build/results/tt_025C_1v80/ebufn_8.json build/results/tt_025C_1v80/inv_1.json build/results/tt_025C_1v80/buf_1.json build/results/tt_025C_1v80/nand2_1.json`. The corner is section tt at 1.80 V and 25 C, simulated with ngspice-45 on the extracted netlists of kit sky130A.
 
 ## Failed points
 
@@ -12,15 +12,15 @@ Each worker loads one circuit, the cell's fixture, into its own session. CPU sec
 
 | cell | circuit loads | operating points | s per operating point | transients | s per transient | cache hits |
 |---|---|---|---|---|---|---|
-| nand3_1 | 1 | 64 | 0.0011 | 12 | 0.0576 | 0 |
-| nor4_1 | 1 | 136 | 0.0045 | 32 | 0.0803 | 0 |
-| a2111oi_0 | 1 | 256 | 0.0030 | 80 | 0.1037 | 0 |
-| einvp_1 | 1 | 48 | 0.0010 | 6 | 0.0581 | 0 |
-| ebufn_2 | 1 | 48 | 0.0022 | 6 | 0.1084 | 0 |
-| ebufn_8 | 1 | 48 | 0.0046 | 6 | 0.3263 | 0 |
-| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0297 | 0 |
-| buf_1 | 1 | 16 | 0.0016 | 1 | 0.0508 | 0 |
-| nand2_1 | 1 | 32 | 0.0008 | 4 | 0.0473 | 0 |
+| nand3_1 | 1 | 64 | 0.0011 | 12 | 0.0600 | 0 |
+| nor4_1 | 1 | 136 | 0.0049 | 32 | 0.0805 | 0 |
+| a2111oi_0 | 1 | 256 | 0.0029 | 80 | 0.1012 | 0 |
+| einvp_1 | 1 | 48 | 0.0010 | 6 | 0.0533 | 0 |
+| ebufn_2 | 1 | 48 | 0.0023 | 6 | 0.0985 | 0 |
+| ebufn_8 | 1 | 48 | 0.0052 | 6 | 0.3451 | 0 |
+| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0298 | 0 |
+| buf_1 | 1 | 16 | 0.0017 | 1 | 0.0541 | 0 |
+| nand2_1 | 1 | 32 | 0.0008 | 4 | 0.0504 | 0 |
 
 ## Leakage
 
@@ -188,6 +188,150 @@ Gate current is not modelled by any card (igcmod = igbmod = 0).
 | !A&B | Y free | 0.2049 | 0.0292 | reltol 1e-05, abstol 1e-18 | ok |
 | A&!B | Y free | 0.15715 | 0.0764 | reltol 1e-05, abstol 1e-18 | ok |
 | A&B | Y free | 5.4136 | 0.0583 | reltol 1e-05, abstol 1e-18 | ok |
+
+## Leakage split
+
+Each vector's delivered power is split over the cell's transistors by Tellegen's theorem. At gmin 1e-17, in the solve with the ground rail at 0 V, the bench reads every transistor's BSIM4 operating point and forms four parts: the channel part (the channel current across vds, which is the subthreshold current of an OFF device, with the impact-ionisation current), the junction part (both diffusion junctions, each with its gmin conductance), the GIDL part (GIDL at the drain and GISL at the source) and the gate-tunnelling part. Each part is given as an equivalent supply current, its power over VDD. The parts must sum to the delivered power within 1%. A vector whose parts do not is listed below with its sum, and its total is still written. The gate part reads "not modelled" where no card sets igcmod or igbmod. Because the split is of power, a junction that sinks much current at a small bias, such as one at a stack's intermediate node, holds a small part, and the channel current that feeds it is counted in the channel part of the device above.
+
+The parts of every vector sum to its delivered power within 1%.
+
+### nand3_1 in the lecture's order
+
+The lecture on subthreshold and gate leakage current works the 3-input NAND gate for the vectors 001, 010, 000, 011, 100 and 101. It writes each vector's bits from the top of the NMOS stack, the device at the output, down to the device at ground. In nand3_1's netlist the NMOS stack runs from Y through the devices driven by A, B, C to VGND, so the lecture's bits are the inputs A, B, C in that order, and its 001 is !A&!B&C. The extracted and plain views are given side by side. The plain figures come from `ugli characterise --kit sky130A --corner tt_025C_1v80 --cell nand3_1 --view plain --extracted build/extracted --run-dir build/run/plain/tt_025C_1v80/nand3_1 --cache build/cache --out build/results/plain/tt_025C_1v80/nand3_1.json`.
+
+| lecture | when | total, extracted (fA) | total, plain (fA) | channel, extracted (fA) | channel, plain (fA) | junction, extracted (fA) | junction, plain (fA, BSIM4's default of 1e-14 A per junction) | GIDL, extracted (fA) | GIDL, plain (fA) | gate, extracted (fA) | gate, plain (fA) | parts against total, extracted | parts against total, plain |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 001 | !A&!B&C | 9.859 | 32.62 | 9.193 | 22.2 | 0.6656 | 10.42 | 0 | 0 | not modelled | not modelled | -0.0088% | +0.0034% |
+| 010 | !A&B&!C | 10.2 | 43.11 | 9.518 | 32.55 | 0.681 | 10.56 | 0 | 0 | not modelled | not modelled | -0.0164% | -0.0013% |
+| 000 | !A&!B&!C | 5.553 | 31.05 | 4.879 | 20.59 | 0.6738 | 10.46 | 0 | 0 | not modelled | not modelled | +0.0004% | -0.0008% |
+| 011 | !A&B&C | 113.8 | 123.2 | 113.2 | 113.2 | 0.6461 | 10.02 | 0 | 0 | not modelled | not modelled | 0.0000% | 0.0000% |
+| 100 | A&!B&!C | 10.06 | 51.22 | 8.909 | 23.86 | 1.15 | 27.36 | 0 | 0 | not modelled | not modelled | -0.0037% | +0.0018% |
+| 101 | A&!B&C | 87.4 | 115.8 | 86.29 | 89.04 | 1.116 | 26.74 | 0 | 0 | not modelled | not modelled | -0.0001% | +0.0005% |
+
+### Every other vector
+
+These vectors are given in the extracted view.
+
+#### nand3_1
+
+| when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
+|---|---|---|---|---|---|---|---|
+| A&B&!C | Y free | 84.84 | 83.34 | 1.495 | 0 | not modelled | +0.0008% |
+| A&B&C | Y free | 4512 | 13.71 | 0.9528 | 4497 | not modelled | 0.0000% |
+
+#### nor4_1
+
+| when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
+|---|---|---|---|---|---|---|---|
+| !A&!B&!C&!D | Y free | 453.8 | 452.8 | 1.093 | 0 | not modelled | 0.0000% |
+| !A&!B&!C&D | Y free | 1504 | 4.571 | 0.6797 | 1499 | not modelled | 0.0000% |
+| !A&!B&C&!D | Y free | 69.77 | 17.23 | 0.8818 | 51.65 | not modelled | +0.0004% |
+| !A&!B&C&D | Y free | 1500 | 0.636 | 0.6848 | 1499 | not modelled | 0.0000% |
+| !A&B&!C&!D | Y free | 55.53 | 14.84 | 1.163 | 39.53 | not modelled | -0.0003% |
+| !A&B&!C&D | Y free | 1501 | 0.8383 | 0.6898 | 1499 | not modelled | -0.0001% |
+| !A&B&C&!D | Y free | 67.71 | 14.73 | 0.8874 | 52.09 | not modelled | +0.0006% |
+| !A&B&C&D | Y free | 1500 | 0.47 | 0.6866 | 1499 | not modelled | 0.0000% |
+| A&!B&!C&!D | Y free | 49.9 | 13.83 | 1.367 | 34.7 | not modelled | +0.0001% |
+| A&!B&!C&D | Y free | 1501 | 0.971 | 0.6922 | 1499 | not modelled | 0.0000% |
+| A&!B&C&!D | Y free | 67.81 | 14.85 | 0.8898 | 52.07 | not modelled | +0.0002% |
+| A&!B&C&D | Y free | 1500 | 0.4902 | 0.6866 | 1499 | not modelled | -0.0001% |
+| A&B&!C&!D | Y free | 53.51 | 12.37 | 1.167 | 39.98 | not modelled | +0.0004% |
+| A&B&!C&D | Y free | 1500 | 0.6835 | 0.692 | 1499 | not modelled | 0.0000% |
+| A&B&C&!D | Y free | 67.59 | 14.59 | 0.8892 | 52.12 | not modelled | +0.0002% |
+| A&B&C&D | Y free | 1500 | 0.4347 | 0.6873 | 1499 | not modelled | -0.0001% |
+
+#### a2111oi_0
+
+| when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
+|---|---|---|---|---|---|---|---|
+| !A1&!A2&!B1&!C1&!D1 | Y free | 93.81 | 93.02 | 0.7912 | 0 | not modelled | +0.0001% |
+| !A1&!A2&!B1&!C1&D1 | Y free | 1435 | 5.926 | 0.5532 | 1428 | not modelled | 0.0000% |
+| !A1&!A2&!B1&C1&!D1 | Y free | 76.14 | 19.01 | 0.7218 | 56.41 | not modelled | -0.0001% |
+| !A1&!A2&!B1&C1&D1 | Y free | 1430 | 0.9517 | 0.5569 | 1428 | not modelled | 0.0000% |
+| !A1&!A2&B1&!C1&!D1 | Y free | 62.11 | 16.76 | 0.8881 | 44.46 | not modelled | 0.0000% |
+| !A1&!A2&B1&!C1&D1 | Y free | 1430 | 1.063 | 0.56 | 1428 | not modelled | 0.0000% |
+| !A1&!A2&B1&C1&!D1 | Y free | 73.36 | 15.64 | 0.7249 | 57 | not modelled | +0.0004% |
+| !A1&!A2&B1&C1&D1 | Y free | 1429 | 0.6102 | 0.5588 | 1428 | not modelled | 0.0000% |
+| !A1&A2&!B1&!C1&!D1 | Y free | 121.6 | 120.8 | 0.7819 | 0 | not modelled | 0.0000% |
+| !A1&A2&!B1&!C1&D1 | Y free | 1435 | 5.926 | 0.5532 | 1428 | not modelled | 0.0000% |
+| !A1&A2&!B1&C1&!D1 | Y free | 76.14 | 19.01 | 0.7218 | 56.41 | not modelled | -0.0001% |
+| !A1&A2&!B1&C1&D1 | Y free | 1430 | 0.9518 | 0.5569 | 1428 | not modelled | 0.0000% |
+| !A1&A2&B1&!C1&!D1 | Y free | 62.11 | 16.76 | 0.8881 | 44.46 | not modelled | 0.0000% |
+| !A1&A2&B1&!C1&D1 | Y free | 1430 | 1.063 | 0.56 | 1428 | not modelled | 0.0000% |
+| !A1&A2&B1&C1&!D1 | Y free | 73.36 | 15.64 | 0.7249 | 57 | not modelled | +0.0007% |
+| !A1&A2&B1&C1&D1 | Y free | 1429 | 0.6102 | 0.5588 | 1428 | not modelled | 0.0000% |
+| A1&!A2&!B1&!C1&!D1 | Y free | 114.3 | 113.3 | 1.029 | 0 | not modelled | +0.0007% |
+| A1&!A2&!B1&!C1&D1 | Y free | 1435 | 5.926 | 0.5532 | 1428 | not modelled | 0.0000% |
+| A1&!A2&!B1&C1&!D1 | Y free | 76.14 | 19.01 | 0.7218 | 56.41 | not modelled | +0.0001% |
+| A1&!A2&!B1&C1&D1 | Y free | 1430 | 0.9515 | 0.5569 | 1428 | not modelled | 0.0000% |
+| A1&!A2&B1&!C1&!D1 | Y free | 62.11 | 16.76 | 0.8881 | 44.46 | not modelled | -0.0001% |
+| A1&!A2&B1&!C1&D1 | Y free | 1430 | 1.062 | 0.56 | 1428 | not modelled | -0.0001% |
+| A1&!A2&B1&C1&!D1 | Y free | 73.36 | 15.63 | 0.7249 | 57 | not modelled | -0.0009% |
+| A1&!A2&B1&C1&D1 | Y free | 1429 | 0.6102 | 0.5588 | 1428 | not modelled | 0.0000% |
+| A1&A2&!B1&!C1&!D1 | Y free | 96.72 | 28.77 | 1.522 | 66.43 | not modelled | +0.0001% |
+| A1&A2&!B1&!C1&D1 | Y free | 1431 | 1.955 | 0.564 | 1428 | not modelled | 0.0000% |
+| A1&A2&!B1&C1&!D1 | Y free | 73.99 | 16.4 | 0.729 | 56.87 | not modelled | -0.0014% |
+| A1&A2&!B1&C1&D1 | Y free | 1430 | 0.7604 | 0.5583 | 1428 | not modelled | 0.0000% |
+| A1&A2&B1&!C1&!D1 | Y free | 59.99 | 14.17 | 0.8944 | 44.93 | not modelled | +0.0015% |
+| A1&A2&B1&!C1&D1 | Y free | 1430 | 0.8738 | 0.5618 | 1428 | not modelled | 0.0000% |
+| A1&A2&B1&C1&!D1 | Y free | 73.22 | 15.46 | 0.7262 | 57.04 | not modelled | +0.0001% |
+| A1&A2&B1&C1&D1 | Y free | 1429 | 0.5565 | 0.5595 | 1428 | not modelled | 0.0000% |
+
+#### einvp_1
+
+| when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
+|---|---|---|---|---|---|---|---|
+| !A&!TE | Z at 0 | 100.5 | 47.46 | 1.446 | 51.63 | not modelled | 0.0000% |
+| !A&!TE | Z at VDD | 41.07 | 39.88 | 1.187 | 0 | not modelled | -0.0027% |
+| !A&TE | Z free | 2365 | 115.5 | 1.089 | 2249 | not modelled | 0.0000% |
+| A&!TE | Z at 0 | 1531 | 30.91 | 1.178 | 1499 | not modelled | 0.0000% |
+| A&!TE | Z at VDD | 118.7 | 116.6 | 2.147 | 0 | not modelled | +0.0001% |
+| A&TE | Z free | 3756 | 6.931 | 1.115 | 3748 | not modelled | 0.0000% |
+
+#### ebufn_2
+
+| when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
+|---|---|---|---|---|---|---|---|
+| !A&!TE_B | Z free | 3069 | 69.57 | 1.24 | 2998 | not modelled | 0.0000% |
+| !A&TE_B | Z at 0 | 4466 | 38.33 | 1.306 | 4426 | not modelled | +0.0001% |
+| !A&TE_B | Z at VDD | 1640 | 208.8 | 3.098 | 1428 | not modelled | -0.0001% |
+| A&!TE_B | Z free | 1692 | 262.5 | 1.476 | 1428 | not modelled | 0.0000% |
+| A&TE_B | Z at 0 | 3008 | 46.73 | 2.92 | 2959 | not modelled | 0.0000% |
+| A&TE_B | Z at VDD | 2889 | 30.84 | 1.583 | 2856 | not modelled | +0.0001% |
+
+#### ebufn_8
+
+| when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
+|---|---|---|---|---|---|---|---|
+| !A&!TE_B | Z free | 1.237e+04 | 376.1 | 2.209 | 1.199e+04 | not modelled | 0.0000% |
+| !A&TE_B | Z at 0 | 1.373e+04 | 237.3 | 2.307 | 1.349e+04 | not modelled | +0.0001% |
+| !A&TE_B | Z at VDD | 2428 | 921.3 | 7.209 | 1499 | not modelled | -0.0002% |
+| A&!TE_B | Z free | 4029 | 1028 | 2.8 | 2998 | not modelled | 0.0000% |
+| A&TE_B | Z at 0 | 5065 | 152.4 | 4.932 | 4907 | not modelled | 0.0000% |
+| A&TE_B | Z at VDD | 4588 | 87.63 | 3.008 | 4497 | not modelled | 0.0000% |
+
+#### inv_1
+
+| when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
+|---|---|---|---|---|---|---|---|
+| !A | Y free | 113.8 | 113.2 | 0.6461 | 0 | not modelled | 0.0000% |
+| A | Y free | 1504 | 4.571 | 0.6797 | 1499 | not modelled | 0.0000% |
+
+#### buf_1
+
+| when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
+|---|---|---|---|---|---|---|---|
+| !A | X free | 1528 | 70.68 | 1.142 | 1456 | not modelled | 0.0000% |
+| A | X free | 1528 | 70.68 | 1.142 | 1456 | not modelled | 0.0000% |
+
+#### nand2_1
+
+| when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
+|---|---|---|---|---|---|---|---|
+| !A&!B | Y free | 9.783 | 9.12 | 0.6622 | 0 | not modelled | -0.0085% |
+| !A&B | Y free | 113.8 | 113.2 | 0.6461 | 0 | not modelled | 0.0000% |
+| A&!B | Y free | 87.31 | 86.27 | 1.035 | 0 | not modelled | +0.0003% |
+| A&B | Y free | 3008 | 9.142 | 0.2731 | 2998 | not modelled | 0.0000% |
 
 ## Points past the first rung
 
@@ -365,5 +509,7 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | d04389c2e06fa941 |
-| measurement sources | 700dd0769f697f71 |
+| bench sources | 41c992a17d714903 |
+| plain view of the lecture's vectors | `ugli characterise --kit sky130A --corner tt_025C_1v80 --cell nand3_1 --view plain --extracted build/extracted --run-dir build/run/plain/tt_025C_1v80/nand3_1 --cache build/cache --out build/results/plain/tt_025C_1v80/nand3_1.json` |
+| $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
+| measurement sources | 2e6efb8d38b4e87f |
