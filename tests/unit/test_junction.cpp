@@ -53,11 +53,12 @@ TEST_CASE("an nfet without diffusion geometry leaks 1e-14 A at its drain junctio
     // Save every quantity of both devices and solve
     const std::string plain_path = "m.x1.msky130_fd_pr__nfet_01v8";
     const std::string drawn_path = "m.x2.msky130_fd_pr__nfet_01v8";
-    std::string save = "save";
+    std::vector<std::string> names;
     for (const auto& path : {plain_path, drawn_path})
         for (const auto& parameter : reading_parameters())
-            save += " " + transistor_vector(path, parameter);
-    session.command(save);
+            names.push_back(transistor_vector(path, parameter));
+    for (const auto& line : command_lines("save", names))
+        session.command(line);
     const auto outcome = session.run("op");
     REQUIRE(outcome.ok);
 

@@ -41,7 +41,7 @@ Leakage is solved on a fixed ladder of four solver settings, from reltol 1e-5 an
 
 ## Leakage split
 
-The report splits every vector's leakage into four parts by mechanism: channel (the subthreshold current of an OFF device), junction, GIDL and gate tunnelling. At the written gmin, and in the solve with the ground rail at 0 V, the bench reads each transistor's BSIM4 operating point (`@m...[id]`, `[ibd]`, `[ibs]`, `[igidl]`, `[igisl]`, the five gate currents and the terminal voltages), and by Tellegen's theorem the power of each mechanism summed over the transistors must equal the power delivered by the sources within 1%. Each part is printed as an equivalent supply current, its power over VDD. A vector whose parts miss is listed in the report with its sum and goes on `signoff/pending` as a `miss:` row, and its total is still written. ngspice gives id, isub and the gate-to-channel currents in the device's conducting frame, so a device with vds below zero counts its channel power as |vds| times id.
+The report splits every vector's leakage into four parts by mechanism: channel (the subthreshold current of an OFF device), junction, GIDL and gate tunnelling. At the written gmin, and in the solve with the ground rail at 0 V, the bench reads each transistor's BSIM4 operating point (`@m...[id]`, `[ibd]`, `[ibs]`, `[igidl]`, `[igisl]`, the five gate currents and the terminal voltages), and by Tellegen's theorem the power of each mechanism summed over the transistors must equal the power delivered by the sources within 1%. Each part is printed as an equivalent supply current, its power over VDD. A vector whose parts miss is listed in the report with its sum, and its total is still written. It must also stand on `signoff/pending` as a row such as `miss:split/extracted/tt_025C_1v80/einvp_1/!A&!TE/Z=VDD`, and `ugli report` stops with an error when a miss has no row or a row of its view and corner names no miss. ngspice gives id, isub and the gate-to-channel currents in the device's conducting frame, so a device with vds below zero counts its channel power as |vds| times id.
 
 The gate part reads "not modelled" where no card sets `igcmod` or `igbmod`, which is every sky130 card. The junction part is always a number. In the plain view it is BSIM4's default saturation current of 1e-14 A per junction, because the kit's SPICE file has no diffusion geometry, and the report says so in the column's heading. The split is of power, so a junction that sinks much current at a small bias holds a small part. In the plain nand3_1 with every input low, about 29 of the cell's 31 fA leave through junctions, most of them at the stack's intermediate nodes a few tens of millivolts above the well, yet the junction part is 10.46 fA and the channel part 20.59 fA.
 
