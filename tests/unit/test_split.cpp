@@ -564,3 +564,42 @@ TEST_CASE("long save and print lists are split into short lines", "[split]")
           std::vector<std::string>{"print a", "print " + long_name, "print b"});
     CHECK(command_lines("save", {}).empty());
 }
+
+TEST_CASE("a reverse-mode device's gate current pairs igcs with its drain terminal", "[split][ngspice]")
+{
+    Scratch scratch("split_reverse");
+    WorkingFolder working(scratch.root());
+    Session session;
+    session.load(read_text(tunnelling_cases() / "reverse_mode.sp"));
+
+    // Solve with every quantity of the device and every source current saved
+    const std::string path = "m1";
+    std::vector<std::string> names{"vd#branch", "vg#branch", "vs#branch", "vb#branch"};
+    for (const auto& parameter : reading_parameters())
+        names.push_back(transistor_vector(path, parameter));
+    for (const auto& line : command_lines("save", names))
+        session.command(line);
+    REQUIRE(session.run("op").ok);
+    const auto reading = read_transistor(session, path);
+    const std::map<std::string, double> volts{{"vd", 0.05}, {"vg", 1.8}, {"vs", 0.75}, {"vb", 0}};
+    double delivered = 0;
+    for (const auto& [source, level] : volts) {
+        const auto current = session.vector(source + "#branch");
+        REQUIRE(current);
+        delivered -= level * current->front();
+    }
+
+    // The pairing that the split uses, and the one with igcs and igcd exchanged
+    auto swapped = reading;
+    std::swap(swapped.igcs, swapped.igcd);
+    const double paired = transistor_parts(reading).sum_w();
+    const double exchanged = transistor_parts(swapped).sum_w();
+    std::cout << "split: reverse mode vds " << reading.vds << " V, igcs " << reading.igcs << " A, igcd "
+              << reading.igcd << " A, delivered " << delivered << " W, parts " << paired << " W ("
+              << (paired - delivered) / delivered << "), exchanged " << exchanged << " W ("
+              << (exchanged - delivered) / delivered << ")" << std::endl;
+    REQUIRE(reading.vds < 0);
+    REQUIRE(std::fabs(reading.igcs - reading.igcd) > 0.2 * reading.igcs);
+    CHECK(std::fabs(paired - delivered) < 1e-5 * delivered);
+    CHECK(std::fabs(exchanged - delivered) > 1e-4 * delivered);
+}
