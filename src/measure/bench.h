@@ -242,6 +242,9 @@ std::vector<std::string> command_lines(const std::string& command, const std::ve
 // Vector name of one BSIM4 quantity of a transistor, as saved and printed
 std::string transistor_vector(const std::string& path, const std::string& parameter);
 
+// Vector names of every quantity of a reading, for each transistor in turn
+std::vector<std::string> transistor_vectors(const std::vector<std::string>& paths);
+
 // Every quantity of a reading from the session's current plot; a missing vector throws
 TransistorReading read_transistor(const Session& session, const std::string& path);
 

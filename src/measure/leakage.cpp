@@ -143,6 +143,15 @@ std::string transistor_vector(const std::string& path, const std::string& parame
     return "@" + path + "[" + parameter + "]";
 }
 
+std::vector<std::string> transistor_vectors(const std::vector<std::string>& paths)
+{
+    std::vector<std::string> names;
+    for (const auto& path : paths)
+        for (const auto& parameter : reading_parameters())
+            names.push_back(transistor_vector(path, parameter));
+    return names;
+}
+
 TransistorReading read_transistor(const Session& session, const std::string& path)
 {
     std::map<std::string, double> values;
@@ -164,29 +173,7 @@ std::string split_refuses_family(const std::string& family)
 
 bool gate_current_in_card(const std::vector<std::string>& showmod_lines, const std::string& instance)
 {
-    std::map<std::string, double> values;
-    for (const auto& line : showmod_lines) {
-        // libngspice prefixes every line with its stream
-        std::istringstream words(line);
-        std::string name, value;
-        if (!(words >> name))
-            continue;
-        if (name == "stdout" || name == "stderr")
-            words >> name;
-        if (!(words >> value))
-            continue;
-        name = lowercase(name);
-        if (name != "igcmod" && name != "igbmod")
-            continue;
-        char* end = nullptr;
-        const double number = std::strtod(value.c_str(), &end);
-        if (end == value.c_str() || *end != '\0')
-            throw std::runtime_error("showmod of " + instance + " gives " + name + " as '" + value + "'");
-        values[name] = number;
-    }
-    for (const char* name : {"igcmod", "igbmod"})
-        if (!values.count(name))
-            throw std::runtime_error("showmod of " + instance + " gives no " + name);
+    auto values = listed_values(showmod_lines, "showmod of " + instance, {"igcmod", "igbmod"});
     return values["igcmod"] != 0 || values["igbmod"] != 0;
 }
 
@@ -246,14 +233,9 @@ std::string LeakageBench::control(const LeakageSpec& spec) const
     text += "\nprint";
     for (const auto& node : fixture_.free_nodes())
         text += " v(" + fixture_.node_vector(node) + ")";
-    if (spec.read_transistors) {
-        std::vector<std::string> names;
-        for (const auto& path : fixture_.transistors())
-            for (const auto& parameter : reading_parameters())
-                names.push_back(transistor_vector(path, parameter));
-        for (const auto& line : command_lines("print", names))
+    if (spec.read_transistors)
+        for (const auto& line : command_lines("print", transistor_vectors(fixture_.transistors())))
             text += "\n" + line;
-    }
     return text + "\n.endc\n";
 }
 
@@ -353,10 +335,10 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
             names.push_back(source + "#branch");
         for (const auto& node : fixture_.free_nodes())
             names.push_back(fixture_.node_vector(node));
-        if (spec.read_transistors)
-            for (const auto& path : fixture_.transistors())
-                for (const auto& parameter : reading_parameters())
-                    names.push_back(transistor_vector(path, parameter));
+        if (spec.read_transistors) {
+            const auto transistors = transistor_vectors(fixture_.transistors());
+            names.insert(names.end(), transistors.begin(), transistors.end());
+        }
         for (const auto& line : command_lines("save", names))
             session.command(line);
     } catch (const std::exception& error) {
@@ -406,8 +388,7 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
     outcome.ok = outcome.failure.empty();
     if (!outcome.ok)
         keep_failed_deck(context_, label, deck);
-    else if (context_.store && !key.empty())
-    {
+    else if (context_.store && !key.empty()) {
         nlohmann::json stored{{"currents", outcome.currents}, {"nodes", outcome.nodes}};
         if (spec.read_transistors)
             stored["transistors"] = outcome.transistors;

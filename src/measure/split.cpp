@@ -1,6 +1,7 @@
 // Tellegen split of leakage power
 #include "measure/split.h"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 #include <stdexcept>
@@ -166,43 +167,60 @@ std::vector<std::string> series_stack(const std::vector<TransistorTerminals>& tr
     return gates;
 }
 
-InstanceShow parse_show(const std::vector<std::string>& lines, const std::string& instance,
-                        const std::vector<std::string>& parameters)
-{
-    InstanceShow show;
-    for (const auto& line : lines) {
-        // libngspice prefixes every line with its stream
-        std::istringstream words(line);
-        std::string first;
-        if (!(words >> first))
-            continue;
-        if (first == "stdout" || first == "stderr")
-            if (!(words >> first))
-                continue;
+namespace {
 
-        // The family heads the listing, as in "BSIM4v5: Berkeley Short Channel IGFET Model-4"
-        if (show.family.empty() && first.size() > 1 && first.back() == ':') {
-            show.family = first.substr(0, first.size() - 1);
+// First word of a listing line, past the stream name that libngspice puts before every line
+bool first_word(std::istringstream& words, std::string& word)
+{
+    if (!(words >> word))
+        return false;
+    if (word == "stdout" || word == "stderr")
+        return static_cast<bool>(words >> word);
+    return true;
+}
+
+}  // namespace
+
+std::map<std::string, double> listed_values(const std::vector<std::string>& lines, const std::string& listing,
+                                            const std::vector<std::string>& parameters)
+{
+    std::map<std::string, double> values;
+    for (const auto& line : lines) {
+        std::istringstream words(line);
+        std::string name, value;
+        if (!first_word(words, name))
             continue;
-        }
-        const std::string name = lowercase(first);
-        bool asked = false;
-        for (const auto& parameter : parameters)
-            asked = asked || parameter == name;
-        std::string value;
-        if (!asked || !(words >> value))
+        name = lowercase(name);
+        if (std::find(parameters.begin(), parameters.end(), name) == parameters.end() || !(words >> value))
             continue;
         char* end = nullptr;
         const double number = std::strtod(value.c_str(), &end);
         if (end == value.c_str() || *end != '\0')
-            throw std::runtime_error("show of " + instance + " gives " + name + " as '" + value + "'");
-        show.values[name] = number;
+            throw std::runtime_error(listing + " gives " + name + " as '" + value + "'");
+        values[name] = number;
+    }
+    for (const auto& parameter : parameters)
+        if (!values.count(parameter))
+            throw std::runtime_error(listing + " gives no " + parameter);
+    return values;
+}
+
+InstanceShow parse_show(const std::vector<std::string>& lines, const std::string& instance,
+                        const std::vector<std::string>& parameters)
+{
+    // The family heads the listing, as in "BSIM4v5: Berkeley Short Channel IGFET Model-4"
+    InstanceShow show;
+    for (const auto& line : lines) {
+        std::istringstream words(line);
+        std::string first;
+        if (first_word(words, first) && first.size() > 1 && first.back() == ':') {
+            show.family = first.substr(0, first.size() - 1);
+            break;
+        }
     }
     if (show.family.empty())
         throw std::runtime_error("show of " + instance + " names no model family");
-    for (const auto& parameter : parameters)
-        if (!show.values.count(parameter))
-            throw std::runtime_error("show of " + instance + " gives no " + parameter);
+    show.values = listed_values(lines, "show of " + instance, parameters);
     return show;
 }
 

@@ -81,6 +81,11 @@ struct InstanceShow {
     std::map<std::string, double> values;
 };
 
+// Values of the asked parameters in the lines of a show or showmod listing, which names
+// the listing in its errors; a missing or garbled value throws
+std::map<std::string, double> listed_values(const std::vector<std::string>& lines, const std::string& listing,
+                                            const std::vector<std::string>& parameters);
+
 // Reads the lines of `show INSTANCE : p1 p2 ...`; a missing family or parameter throws
 InstanceShow parse_show(const std::vector<std::string>& lines, const std::string& instance,
                         const std::vector<std::string>& parameters);

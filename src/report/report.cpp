@@ -35,7 +35,7 @@ std::string hold_name(const std::string& hold, const std::string& output)
 // Part power as an equivalent supply current in fA
 std::string part_current(double watts, double vdd)
 {
-    return format("%.4g", watts / vdd * 1e15);
+    return femto(watts / vdd);
 }
 
 std::string gate_part(const LeakageSplit& split, double vdd)
@@ -79,15 +79,6 @@ const LeakageVector* find_vector(const CellResult& cell, const std::map<std::str
         if (vector.inputs == inputs)
             return &vector;
     return nullptr;
-}
-
-// A vector written as the bench writes its when, inputs in the given order
-std::string when_of(const std::map<std::string, bool>& inputs, const std::vector<std::string>& order)
-{
-    std::string when;
-    for (const auto& pin : order)
-        when += (when.empty() ? "" : "&") + std::string(inputs.at(pin) ? "" : "!") + pin;
-    return when;
 }
 
 // NMOS stack of nand3_1 from its output to VGND
@@ -210,6 +201,28 @@ std::vector<std::string> lecture_section(std::ostringstream& out, const CornerRe
                                      " netlists");
     }
 
+    // The lecture's vectors in each view, named by the results' own when
+    std::vector<std::string> views{view};
+    if (other)
+        views.push_back(other_name);
+    const std::vector<const CellResult*> cells{cell, other};
+    std::vector<std::vector<const LeakageVector*>> rows;
+    for (const auto& bits : lecture_vectors()) {
+        const auto inputs = lecture_inputs(bits, stack);
+        rows.emplace_back();
+        std::string when;
+        for (std::size_t index = 0; index < views.size(); ++index) {
+            rows.back().push_back(find_vector(*cells[index], inputs));
+            if (rows.back().back() && when.empty())
+                when = rows.back().back()->when;
+        }
+        const std::string name = (when.empty() ? "" : when + ", ") + "the lecture's " + bits;
+        for (std::size_t index = 0; index < views.size(); ++index)
+            if (!rows.back()[index] || rows.back()[index]->points.size() != 1)
+                throw std::runtime_error("the " + views[index] + " results of nand3_1 hold no single point for " +
+                                         name);
+    }
+
     std::string order;
     for (const auto& gate : stack)
         order += (order.empty() ? "" : ", ") + gate;
@@ -218,7 +231,7 @@ std::vector<std::string> lecture_section(std::ostringstream& out, const CornerRe
            "the output, down to the device at ground. In nand3_1's netlist the NMOS stack runs from "
         << cell->output << " through the devices driven by " << order
         << " to VGND, so the lecture's bits are the inputs " << order << " in that order, and its 001 is "
-        << when_of(lecture_inputs("001", stack), stack) << ".";
+        << rows.front().front()->when << ".";
     if (other)
         out << " The " << view << " and " << other_name << " views are given side by side. The " << other_name
             << " figures come from `" << other_view->manifest.run << "`.";
@@ -227,10 +240,6 @@ std::vector<std::string> lecture_section(std::ostringstream& out, const CornerRe
     out << "\n\n";
 
     // Header, each part of both views side by side
-    std::vector<std::string> views{view};
-    if (other)
-        views.push_back(other_name);
-    const std::vector<const CellResult*> cells{cell, other};
     out << "| lecture | when |";
     for (const char* part : {"total", "channel", "junction", "GIDL", "gate"})
         for (std::size_t index = 0; index < views.size(); ++index) {
@@ -247,18 +256,12 @@ std::vector<std::string> lecture_section(std::ostringstream& out, const CornerRe
     out << "\n";
 
     std::vector<std::string> shown;
-    for (const auto& bits : lecture_vectors()) {
-        const auto inputs = lecture_inputs(bits, stack);
+    for (std::size_t row = 0; row < rows.size(); ++row) {
         std::vector<const LeakagePoint*> points;
-        for (std::size_t index = 0; index < views.size(); ++index) {
-            const LeakageVector* vector = find_vector(*cells[index], inputs);
-            if (!vector || vector->points.size() != 1)
-                throw std::runtime_error("the " + views[index] + " results of nand3_1 hold no single point for " +
-                                         when_of(inputs, stack));
+        for (const auto* vector : rows[row])
             points.push_back(&vector->points.front());
-        }
-        shown.push_back(when_of(inputs, stack));
-        out << "| " << bits << " | " << shown.back() << " |";
+        shown.push_back(rows[row].front()->when);
+        out << "| " << lecture_vectors()[row] << " | " << shown.back() << " |";
         auto cell_text = [&](const LeakagePoint* point, double watts) {
             return point->ok ? part_current(watts, vdd) : std::string("failed");
         };

@@ -53,11 +53,7 @@ TEST_CASE("an nfet without diffusion geometry leaks 1e-14 A at its drain junctio
     // Save every quantity of both devices and solve
     const std::string plain_path = "m.x1.msky130_fd_pr__nfet_01v8";
     const std::string drawn_path = "m.x2.msky130_fd_pr__nfet_01v8";
-    std::vector<std::string> names;
-    for (const auto& path : {plain_path, drawn_path})
-        for (const auto& parameter : reading_parameters())
-            names.push_back(transistor_vector(path, parameter));
-    for (const auto& line : command_lines("save", names))
+    for (const auto& line : command_lines("save", transistor_vectors({plain_path, drawn_path})))
         session.command(line);
     const auto outcome = session.run("op");
     REQUIRE(outcome.ok);

@@ -575,8 +575,8 @@ TEST_CASE("a reverse-mode device's gate current pairs igcs with its drain termin
     // Solve with every quantity of the device and every source current saved
     const std::string path = "m1";
     std::vector<std::string> names{"vd#branch", "vg#branch", "vs#branch", "vb#branch"};
-    for (const auto& parameter : reading_parameters())
-        names.push_back(transistor_vector(path, parameter));
+    const auto quantities = transistor_vectors({path});
+    names.insert(names.end(), quantities.begin(), quantities.end());
     for (const auto& line : command_lines("save", names))
         session.command(line);
     REQUIRE(session.run("op").ok);
