@@ -12,15 +12,15 @@ Each worker loads one circuit, the cell's fixture, into its own session. CPU sec
 
 | cell | circuit loads | operating points | s per operating point | transients | s per transient | cache hits |
 |---|---|---|---|---|---|---|
-| nand3_1 | 1 | 64 | 0.0011 | 12 | 0.0600 | 0 |
-| nor4_1 | 1 | 136 | 0.0049 | 32 | 0.0805 | 0 |
-| a2111oi_0 | 1 | 256 | 0.0029 | 80 | 0.1012 | 0 |
-| einvp_1 | 1 | 48 | 0.0010 | 6 | 0.0533 | 0 |
-| ebufn_2 | 1 | 48 | 0.0023 | 6 | 0.0985 | 0 |
-| ebufn_8 | 1 | 48 | 0.0052 | 6 | 0.3451 | 0 |
-| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0298 | 0 |
-| buf_1 | 1 | 16 | 0.0017 | 1 | 0.0541 | 0 |
-| nand2_1 | 1 | 32 | 0.0008 | 4 | 0.0504 | 0 |
+| nand3_1 | 1 | 64 | 0.0011 | 12 | 0.0578 | 0 |
+| nor4_1 | 1 | 136 | 0.0048 | 32 | 0.0781 | 0 |
+| a2111oi_0 | 1 | 256 | 0.0028 | 80 | 0.0957 | 0 |
+| einvp_1 | 1 | 48 | 0.0010 | 6 | 0.0580 | 0 |
+| ebufn_2 | 1 | 48 | 0.0022 | 6 | 0.1087 | 0 |
+| ebufn_8 | 1 | 48 | 0.0048 | 6 | 0.2848 | 0 |
+| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0309 | 0 |
+| buf_1 | 1 | 16 | 0.0016 | 1 | 0.0337 | 0 |
+| nand2_1 | 1 | 32 | 0.0008 | 4 | 0.0456 | 0 |
 
 ## Leakage
 
@@ -509,7 +509,7 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 41c992a17d714903 |
+| bench sources | 5c625e3b5ab3b824 |
 | plain view of the lecture's vectors | `ugli characterise --kit sky130A --corner tt_025C_1v80 --cell nand3_1 --view plain --extracted build/extracted --run-dir build/run/plain/tt_025C_1v80/nand3_1 --cache build/cache --out build/results/plain/tt_025C_1v80/nand3_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 2e6efb8d38b4e87f |
+| measurement sources | 69f7a360973b32d9 |
