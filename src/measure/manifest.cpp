@@ -47,6 +47,23 @@ std::string measurement_digest()
     return folders_digest({"src/measure", "src/ngspice", "src/deck"});
 }
 
+std::map<std::string, std::string> model_digests(const DigestSet& digests, const std::filesystem::path& pdk_root,
+                                                 const std::filesystem::path& skip)
+{
+    const std::string skipped = skip.empty() ? "" : std::filesystem::absolute(skip).lexically_normal().string();
+    std::map<std::string, std::string> named;
+    std::string listing;
+    for (const auto& file : digests.files()) {
+        if (!skipped.empty() && std::filesystem::path(file.path).lexically_normal().string() == skipped)
+            continue;
+        const std::string name = portable_path(file.path, pdk_root) + (file.section.empty() ? "" : " " + file.section);
+        named[name] = file.sha256;
+        listing += name + " " + file.sha256 + "\n";
+    }
+    named["all model files"] = sha256_hex(listing);
+    return named;
+}
+
 Manifest make_manifest(const Catalogue& catalogue, const Corner& corner, const KitHeader& header,
                        const DigestSet& digests, const std::string& ngspice_version, const SolverOptions& options,
                        const ManifestView& view, const std::string& run)
@@ -66,15 +83,7 @@ Manifest make_manifest(const Catalogue& catalogue, const Corner& corner, const K
     manifest.tran_options = options.tran_options;
 
     // Model files apart from the cell's netlist, which differs from worker to worker in the extracted view
-    std::string listing;
-    for (const auto& file : digests.files()) {
-        if (std::filesystem::path(file.path).lexically_normal().string() == netlist)
-            continue;
-        const std::string name = portable_path(file.path, pdk_root) + (file.section.empty() ? "" : " " + file.section);
-        manifest.model_digests[name] = file.sha256;
-        listing += name + " " + file.sha256 + "\n";
-    }
-    manifest.model_digests["all model files"] = sha256_hex(listing);
+    manifest.model_digests = model_digests(digests, pdk_root, netlist);
 
     manifest.netlist_files[view.cell] = portable_path(view.netlist, pdk_root);
     manifest.netlist_digests[view.cell] = sha256_file(view.netlist);

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 
 #include "kit/catalogue.h"
@@ -19,6 +20,10 @@ struct ManifestView {
     std::string cell;
     std::filesystem::path netlist;    // the file that holds the cell
 };
+
+// Digest of each model file by its portable name, and of them all, leaving out the file skip names
+std::map<std::string, std::string> model_digests(const DigestSet& digests, const std::filesystem::path& pdk_root,
+                                                 const std::filesystem::path& skip = {});
 
 Manifest make_manifest(const Catalogue& catalogue, const Corner& corner, const KitHeader& header,
                        const DigestSet& digests, const std::string& ngspice_version, const SolverOptions& options,

@@ -7,6 +7,7 @@
 #include <stdexcept>
 
 #include "deck/template.h"
+#include "measure/stack.h"
 
 namespace ugli {
 
@@ -139,31 +140,8 @@ std::vector<std::string> series_stack(const std::vector<TransistorTerminals>& tr
                                       const std::string& rail, bool n_type)
 {
     std::vector<std::string> gates;
-    std::vector<bool> used(transistors.size(), false);
-    std::string net = from;
-    while (net != rail) {
-        // The one unused device of this type with a diffusion on the net
-        int next = -1;
-        for (std::size_t index = 0; index < transistors.size(); ++index) {
-            const auto& transistor = transistors[index];
-            if (used[index] || n_channel(transistor) != n_type)
-                continue;
-            if (transistor.drain != net && transistor.source != net)
-                continue;
-            if (next >= 0)
-                throw std::runtime_error("net " + net + " branches to two devices, so the stack from " + from +
-                                         " to " + rail + " is not one chain");
-            next = static_cast<int>(index);
-        }
-        if (next < 0)
-            throw std::runtime_error("no device continues the stack from " + from + " at net " + net);
-        used[next] = true;
-        const auto& transistor = transistors[next];
+    for (const auto& transistor : stack_chain(transistors, from, rail, n_type))
         gates.push_back(transistor.gate);
-        net = transistor.drain == net ? transistor.source : transistor.drain;
-        if (net == from)
-            throw std::runtime_error("the stack from " + from + " returns to it");
-    }
     return gates;
 }
 
