@@ -23,10 +23,15 @@ EXTRACTED := $(BUILD)/extracted
 EXTRACTED_NETLISTS := $(foreach cell,$(CELLS),$(EXTRACTED)/$(PREFIX)$(cell).spice)
 NETLISTS := $(if $(filter extracted,$(VIEW)),$(EXTRACTED_NETLISTS))
 
-# nand3_1 in the other view, printed beside this view's for the lecture's vectors
+# The stack cells in the other view, printed beside this view's in the leakage split and the stack studies
+STACK_CELLS := inv_1 nand2_1 nand3_1 nor4_1
 OTHER_VIEW := $(if $(filter extracted,$(VIEW)),plain,extracted)
 OTHER_DIR := $(if $(filter extracted,$(OTHER_VIEW)),,/$(OTHER_VIEW))
-LECTURE_SHARD := $(BUILD)/results$(OTHER_DIR)/$(CORNER)/nand3_1.json
+OTHER_SHARDS := $(foreach cell,$(STACK_CELLS),$(BUILD)/results$(OTHER_DIR)/$(CORNER)/$(cell).json)
+OTHER_RESULTS := $(BUILD)/results$(OTHER_DIR)/$(CORNER)-stack.json
+
+# Sweeps of the stacks' devices alone, for the stack studies
+DEVICES := $(BUILD)/results/devices/$(CORNER).json
 
 .PHONY: all bench test extract corner liberty report rewrite sample clean
 .DELETE_ON_ERROR:
@@ -51,9 +56,15 @@ $(BUILD)/results$(VIEW_DIR)/$(CORNER)/%.json: $(if $(NETLISTS),$(EXTRACTED)/$(PR
 	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(VIEW) --extracted $(EXTRACTED) \
 	  --run-dir $(BUILD)/run$(VIEW_DIR)/$(CORNER)/$* --cache $(BUILD)/cache --out $@
 
-$(LECTURE_SHARD): $(if $(filter extracted,$(OTHER_VIEW)),$(EXTRACTED)/$(PREFIX)nand3_1.spice) | bench
-	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell nand3_1 --view $(OTHER_VIEW) --extracted $(EXTRACTED) \
-	  --run-dir $(BUILD)/run$(OTHER_DIR)/$(CORNER)/nand3_1 --cache $(BUILD)/cache --out $@
+$(BUILD)/results$(OTHER_DIR)/$(CORNER)/%.json: $(if $(filter extracted,$(OTHER_VIEW)),$(EXTRACTED)/$(PREFIX)%.spice) | bench
+	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(OTHER_VIEW) --extracted $(EXTRACTED) \
+	  --run-dir $(BUILD)/run$(OTHER_DIR)/$(CORNER)/$* --cache $(BUILD)/cache --out $@
+
+$(OTHER_RESULTS): $(OTHER_SHARDS)
+	$(UGLI) merge --out $@ $^
+
+$(DEVICES): | bench
+	$(UGLI) devices --kit $(KIT) --corner $(CORNER) --run-dir $(BUILD)/run/devices/$(CORNER) --cache $(BUILD)/cache --out $@
 
 $(RESULTS): $(SHARDS)
 	$(UGLI) merge --out $@ $^
@@ -62,8 +73,9 @@ liberty: $(RESULTS)
 	$(UGLI) liberty --kit $(KIT) --results $(RESULTS) --cells $(CELL_LIST) \
 	  --pending signoff/pending --out $(LIBRARY)
 
-report: $(RESULTS) $(LECTURE_SHARD)
-	$(UGLI) report --results $(RESULTS) --compare $(LECTURE_SHARD) --pending signoff/pending --out $(REPORT)
+report: $(RESULTS) $(OTHER_RESULTS) $(DEVICES)
+	$(UGLI) report --results $(RESULTS) --compare $(OTHER_RESULTS) --devices $(DEVICES) --pending signoff/pending \
+	  --out $(REPORT)
 
 corner: liberty report
 

@@ -18,6 +18,7 @@
 #include "liberty/header.h"
 #include "liberty/writer.h"
 #include "measure/bench.h"
+#include "measure/devices.h"
 #include "measure/manifest.h"
 #include "measure/results.h"
 #include "ngspice/session.h"
@@ -161,6 +162,79 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     return 0;
 }
 
+// Sweep the stack studies' devices at one corner in this process's own session
+int devices(const std::string& kit_name, const std::string& corner_name, const std::filesystem::path& run_dir,
+            const std::filesystem::path& cache_dir, const std::filesystem::path& out, const std::string& run)
+{
+    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    const Corner& corner = catalogue.corner(corner_name);
+    const auto sizes = stack_device_sizes(catalogue.kit);
+
+    // Work inside the run folder, because ngspice writes its model notes to the current folder
+    const auto out_path = std::filesystem::absolute(out);
+    const auto cache_path = std::filesystem::absolute(cache_dir);
+    const auto run_path = std::filesystem::absolute(run_dir);
+    std::filesystem::create_directories(run_path);
+    std::filesystem::current_path(run_path);
+
+    DeviceContext context;
+    context.corner = corner;
+    context.models_line = ".lib " + catalogue.kit.models.string() + " " + corner.section;
+    context.base_dir = catalogue.kit.root;
+    context.measurement_digest = measurement_digest();
+    context.run_dir = run_path;
+    DeviceBench bench(context, sizes);
+
+    // Take the digests before the session loads any file
+    const DigestSet before = DigestSet::take(bench.text(), catalogue.kit.root);
+    Store store(cache_path);
+    context.digests = &before;
+    context.store = &store;
+    Session session;
+    context.session = &session;
+    std::cout << "ugli: stack devices at " << corner.name << " with " << session.version() << std::endl;
+
+    DeviceStudy study;
+    study.kit = catalogue.kit.name;
+    study.corner = corner.name;
+    study.section = corner.section;
+    study.vdd = corner.vdd;
+    study.temperature = corner.temperature;
+    study.ngspice_version = session.version();
+    study.run = run;
+    study.options = context.plan.options;
+    study.model_digests = model_digests(before, catalogue.kit.root.parent_path());
+
+    // Three sweeps of each device
+    study.ok = true;
+    for (std::size_t index = 0; index < sizes.size(); ++index) {
+        auto parameters = bench.measure(index);
+        std::cout << "ugli: " << parameters.device.model << " W " << spice_number(parameters.device.w_um) << " L "
+                  << spice_number(parameters.device.l_um) << " "
+                  << (parameters.ok ? "S " + spice_number(parameters.swing.value) + " V/decade, eta " +
+                                          spice_number(parameters.eta.value) + ", k_gamma " +
+                                          spice_number(parameters.k_gamma.value) + ", Ioff " +
+                                          spice_number(parameters.ioff_a) + " A"
+                                    : "failed: " + parameters.failure)
+                  << std::endl;
+        study.ok = study.ok && parameters.ok;
+        study.devices.push_back(parameters);
+    }
+    study.circuit_loads = session.circuit_loads();
+    study.sweeps = bench.sweeps();
+    study.cache_hits = bench.cache_hits();
+
+    // Store only when no model file changed under the session
+    const DigestSet after = DigestSet::take(bench.text(), catalogue.kit.root);
+    store.commit(before, after);
+
+    make_parent(out_path);
+    write_device_study(study, out_path.string());
+    std::cout << "ugli: stack devices " << study.circuit_loads << " circuit loads, " << study.sweeps << " sweeps, "
+              << study.cache_hits << " cache hits, " << (study.ok ? "ok" : "failed") << std::endl;
+    return 0;
+}
+
 // Merge shards of one corner; their manifests must agree
 int merge(const std::vector<std::string>& shards, const std::filesystem::path& out, const std::string& run)
 {
@@ -225,8 +299,8 @@ int liberty(const std::string& kit_name, const std::string& results_path, const 
     return 0;
 }
 
-int report(const std::string& results_path, const std::string& compare_path, const std::string& pending,
-           const std::filesystem::path& out, const std::string& run)
+int report(const std::string& results_path, const std::string& compare_path, const std::string& devices_path,
+           const std::string& pending, const std::filesystem::path& out, const std::string& run)
 {
     auto results = read_results(results_path);
 
@@ -240,11 +314,15 @@ int report(const std::string& results_path, const std::string& compare_path, con
     std::optional<CornerResults> other;
     if (!compare_path.empty())
         other = read_results(compare_path);
+    std::optional<DeviceStudy> study;
+    if (!devices_path.empty())
+        study = read_device_study(devices_path);
+    const auto references = load_stack_references((source_dir() / "data" / "stack_studies.toml").string());
     const std::string temporary = out.string() + ".tmp";
     make_parent(out);
     {
         std::ofstream file(temporary);
-        file << corner_report(results, run, other ? &*other : nullptr);
+        file << corner_report(results, run, other ? &*other : nullptr, study ? &*study : nullptr, &references);
         if (!file)
             throw std::runtime_error("cannot write " + temporary);
     }
@@ -282,7 +360,8 @@ int main(int argc, char** argv)
     app.require_subcommand(1);
     const std::string run = command_line(argc, argv);
 
-    std::string kit = "sky130A", corner, cell, cells_text, results_path, compare_path, pending = "signoff/pending";
+    std::string kit = "sky130A", corner, cell, cells_text, results_path, compare_path, devices_path,
+                pending = "signoff/pending";
     std::string view = "extracted", extracted_dir = "build/extracted";
     std::string run_dir, cache_dir = "build/cache", out, build = "build";
     std::vector<std::string> shards;
@@ -297,6 +376,13 @@ int main(int argc, char** argv)
     characterise_command->add_option("--cache", cache_dir);
     characterise_command->add_option("--out", out)->required();
 
+    auto* devices_command = app.add_subcommand("devices", "sweep the stack studies' devices at one corner");
+    devices_command->add_option("--kit", kit);
+    devices_command->add_option("--corner", corner)->required();
+    devices_command->add_option("--run-dir", run_dir)->required();
+    devices_command->add_option("--cache", cache_dir);
+    devices_command->add_option("--out", out)->required();
+
     auto* merge_command = app.add_subcommand("merge", "merge the shards of one corner");
     merge_command->add_option("--out", out)->required();
     merge_command->add_option("shards", shards)->required();
@@ -310,7 +396,9 @@ int main(int argc, char** argv)
 
     auto* report_command = app.add_subcommand("report", "write the corner's Markdown report");
     report_command->add_option("--results", results_path)->required();
-    report_command->add_option("--compare", compare_path, "nand3_1 in the other netlist view, for the lecture's vectors");
+    report_command->add_option("--compare", compare_path,
+                               "the stack cells in the other netlist view, for the leakage split and the stack studies");
+    report_command->add_option("--devices", devices_path, "the stack devices' sweeps of `ugli devices`");
     report_command->add_option("--pending", pending);
     report_command->add_option("--out", out)->required();
 
@@ -326,12 +414,14 @@ int main(int argc, char** argv)
     try {
         if (*characterise_command)
             return characterise(kit, corner, cell, view, extracted_dir, run_dir, cache_dir, out, run);
+        if (*devices_command)
+            return devices(kit, corner, run_dir, cache_dir, out, run);
         if (*merge_command)
             return merge(shards, out, run);
         if (*liberty_command)
             return liberty(kit, results_path, split_list(cells_text), pending, out, run);
         if (*report_command)
-            return report(results_path, compare_path, pending, out, run);
+            return report(results_path, compare_path, devices_path, pending, out, run);
         if (*jobs_command)
             return jobs(kit, corner, split_list(cells_text), view, build);
     } catch (const InputError& error) {

@@ -286,7 +286,8 @@ std::vector<std::string> lecture_section(std::ostringstream& out, const CornerRe
 }  // namespace
 
 std::string corner_report(const CornerResults& results, const std::string& run_name,
-                          const CornerResults* other_view)
+                          const CornerResults* other_view, const DeviceStudy* devices,
+                          const StackReferences* references)
 {
     const Manifest& manifest = results.manifest;
     std::ostringstream out;
@@ -416,6 +417,13 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
         out << "\n";
     }
 
+    // Stack studies of the reference documents
+    if (references)
+        out << stack_studies(results, other_view, devices, references);
+    else
+        out << "## Stack studies\n\nThe references of the stack studies were not given to this report, so the "
+               "studies are not given.\n\n";
+
     // Points that needed a looser rung
     out << "## Points past the first rung\n\n";
     bool climbed = false;
@@ -462,7 +470,7 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
     out << "| bench sources | " << manifest.bench_digest.substr(0, 16) << " |\n";
     if (other_view) {
         const Manifest& other = other_view->manifest;
-        out << "| " << other.view << " view of the lecture's vectors | `" << other.run << "` |\n";
+        out << "| " << other.view << " view of the stack cells | `" << other.run << "` |\n";
         for (const auto& [cell, digest] : other.netlist_digests) {
             auto file = other.netlist_files.find(cell);
             out << "| " << (file == other.netlist_files.end() ? cell : file->second) << " (" << other.view

@@ -5,14 +5,25 @@
 #include <string>
 #include <vector>
 
+#include "measure/devices.h"
 #include "measure/results.h"
+#include "measure/stack.h"
 
 namespace ugli {
 
-// The report names the run that made it. other_view, when given, holds nand3_1 of the same
-// corner in the other netlist view, whose split is printed beside this one's for the lecture's vectors.
+// The report names the run that made it. other_view, when given, holds the stack cells of the same
+// corner in the other netlist view, printed beside this view's in the leakage split and the stack
+// studies. devices and references feed the stack studies, which say what was not given.
 std::string corner_report(const CornerResults& results, const std::string& run_name,
-                          const CornerResults* other_view = nullptr);
+                          const CornerResults* other_view = nullptr, const DeviceStudy* devices = nullptr,
+                          const StackReferences* references = nullptr);
+
+// The stack studies' section of the corner report
+std::string stack_studies(const CornerResults& results, const CornerResults* other_view, const DeviceStudy* devices,
+                          const StackReferences* references);
+
+// The figure the lecture prints, compared with the solved one: equal within one unit of its last digit or not
+std::string against_printed(double solved, const std::string& printed);
 
 // Row of signoff/pending that lists a point whose split misses, for example
 // miss:split/extracted/tt_025C_1v80/einvp_1/!A&!TE/Z=VDD
