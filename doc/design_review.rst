@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan had two rounds. The first, held before the design work started, raised ten findings (R1 to R10). The second followed the first landing, when the released view, the session layout and the leakage solve changed, and raised nine more (R11 to R19). R11 to R15 came from measurements taken while the landing was checked, and R16 to R19 from a reading of the requirements and the changed plan. The table gives, for each finding, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``. Test names are those of the ctest cases, and each is run by ``make test``. The leakage split answers R11 and the part of R15 that publishes every vector's split in the report.
+The design review of the plan had two rounds. The first, held before the design work started, raised ten findings (R1 to R10). The second followed the first landing, when the released view, the session layout and the leakage solve changed, and raised nine more (R11 to R19). R11 to R15 came from measurements taken while the landing was checked, and R16 to R19 from a reading of the requirements and the changed plan. The table gives, for each finding, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``. Test names are those of the ctest cases, and each is run by ``make test``. The leakage split answers R11 and the part of R15 that publishes every vector's split in the report, and the stack studies answer R19.
 
 .. list-table:: Findings of both rounds of the plan review
    :header-rows: 1
@@ -105,8 +105,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R19
      - In a PMOS stack the lowest OFF device carries well current. In the extracted nor4_1 with every input high the channel current is 0.89e-16 A next to VPWR and 4.43e-16 A next to Y, because the n-well injects 0.36e-16, 1.23e-16 and 1.94e-16 A into the three intermediate nodes.
      - moderate
-     - None yet, because the stack studies are a later issue (``brief:lecture-stack``). The rule stands: the stack current is the channel current of the OFF device nearest the network's own rail (VGND for an NMOS stack, VPWR for a PMOS stack), and the junction currents of the intermediate nodes are printed beside it.
-     - not built yet. The device-pick test of the stack studies.
+     - Built in the stack studies. The stack current is the channel current of the OFF device nearest the network's own rail (VGND for an NMOS stack, VPWR for a PMOS stack), and the report prints the junction currents of the intermediate nodes beside it.
+     - In ``tests/unit/test_stack.cpp``: "the OFF device nearest the rail is picked in NMOS and PMOS stacks" (an ON device at the rail end, in the middle and at the far end of nand3_1's NMOS stack and nor4_1's PMOS stack), "a measured stack takes the picked device's current and each node's junctions" and "nor4_1's PMOS stack gains the well's current at every node". In the last, the extracted nor4_1 with every input high reads 0.898e-16 A next to VPWR and 4.42e-16 A next to Y, with 0.36e-16, 1.24e-16 and 1.94e-16 A from the well into the three nodes, and each node's currents balance within 1%.
 
 R10 in this bench
 -----------------

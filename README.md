@@ -45,7 +45,40 @@ The report splits every vector's leakage into four parts by mechanism: channel (
 
 The gate part reads "not modelled" where no card sets `igcmod` or `igbmod`, which is every sky130 card. The junction part is always a number. In the plain view it is BSIM4's default saturation current of 1e-14 A per junction, because the kit's SPICE file has no diffusion geometry, and the report says so in the column's heading. The split is of power, so a junction that sinks much current at a small bias holds a small part. In the plain nand3_1 with every input low, about 29 of the cell's 31 fA leave through junctions, most of them at the stack's intermediate nodes a few tens of millivolts above the well, yet the junction part is 10.46 fA and the channel part 20.59 fA.
 
-The report gives the nand3_1 vectors of the lecture on subthreshold and gate leakage current first (001, 010, 000, 011, 100 and 101), with the extracted and plain views side by side, and then every other vector of every cell in the extracted view. The lecture writes each vector from the top of the NMOS stack down, and the report reads the stack from the netlist (A at Y, then B, then C at VGND), so the lecture's 001 is !A&!B&C. `make corner` therefore also characterises nand3_1 in the other view, into `build/results/plain/<corner>/nand3_1.json`. In the committed tt_025C_1v80 sample every vector's parts sum to its total within 0.02%, nand3_1 with every input low is 5.553 fA (4.879 fA channel and 0.674 fA junction), and nor4_1 with every input high is 1500 fA, of which 1499 fA is PMOS GIDL from VPB into Y.
+The report gives the nand3_1 vectors of the lecture on subthreshold and gate leakage current first (001, 010, 000, 011, 100 and 101), with the extracted and plain views side by side, and then every other vector of every cell in the extracted view. The lecture writes each vector from the top of the NMOS stack down, and the report reads the stack from the netlist (A at Y, then B, then C at VGND), so the lecture's 001 is !A&!B&C. `make corner` therefore also characterises the stack cells (inv_1, nand2_1, nand3_1 and nor4_1) in the other view, into `build/results/plain/<corner>/`, and merges them into `build/results/plain/<corner>-stack.json` for the report. In the committed tt_025C_1v80 sample every vector's parts sum to its total within 0.02%, nand3_1 with every input low is 5.553 fA (4.879 fA channel and 0.674 fA junction), and nor4_1 with every input high is 1500 fA, of which 1499 fA is PMOS GIDL from VPB into Y.
+
+## Stack studies
+
+The report's Stack studies section repeats the stack analyses of the two reference documents on the cells. Its figures are reported and compared, never used as pass marks, and every corner report carries the section.
+
+The lecture on subthreshold and gate leakage current models a stacked OFF device's subthreshold current as Ioff 10^((Vgs + eta (Vds - VDD) - k_gamma Vsb) / S). `data/stack_studies.toml` holds the lecture's parameters and the figures it prints, each with the slide it is printed on, because the transcript garbles some slides. The lecture states S = 0.1 V per decade, eta = 0.1, Vt = 0.3 V and VDD = 1 V. It never states k_gamma, which follows as 0.066 from the 1.266 (that is, 1 + 2 eta + k_gamma) on the slide at 00:43. The report solves the model exactly for the lecture's six 3-input NAND vectors and prints each node voltage and factor beside the lecture's figure. Every solved factor agrees with the printed one to its printed digits, and the report lists the slides whose working is garbled.
+
+`ugli devices` sweeps the two devices of the stacks alone in one circuit, sized as the kit's netlist sizes nand3_1's NMOS stack (sky130_fd_pr__nfet_01v8, W 0.65 um, L 0.15 um) and nor4_1's PMOS stack (sky130_fd_pr__pfet_01v8_hvt, W 1 um, L 0.15 um). It fits a least-squares line to the base-10 logarithm of BSIM4's channel current (`@m...[id]`) over each of these ranges, in the NMOS sense:
+
+| parameter | swept | range | held at |
+|---|---|---|---|
+| S | vgs | -0.1 V to 0.2 V | vds = VDD, vsb = 0 |
+| eta | vds | 0.1 V to VDD | vgs = 0, vsb = 0 |
+| k_gamma | vsb | 0 to 0.2 V | vgs = 0, vds = VDD |
+
+A fit stops with an error when its range holds fewer than three points, when a current is not a positive number, when the current changes by less than 0.05 decades across the range or when it moves the wrong way. BSIM4's vth at vgs = 0, vds = VDD and vsb = 0 stands for the lecture's Vt. The report gives each fit's range, point count, change and worst residual. The results go to `build/results/devices/<corner>.json`, and the sweeps are cached like every other point.
+
+For nand3_1's vectors in the lecture's order, the stack current is the channel current of the OFF device nearest VGND, divided by the channel current of the one OFF device of 011, which the lecture takes as Ioff. The report prints each ratio in both views beside the lecture's factor and beside the same model solved with sky130's parameters, with the intermediate node voltages and the junction currents into those nodes. Where the two views' ratios lie more than 20% apart, a sentence gives the junction current that the plain view's default junctions take out of the nodes.
+
+The stack-depth table follows the paper on gate oxide leakage and subthreshold current analysis (section 4, Table 3). Its rows are NMOS depth 1 to 3 (inv_1 with A low, nand2_1 and nand3_1 with every input low) and PMOS depth 1 to 4 (inv_1 with A high, and nor4_1 with the one to four devices nearest VPWR high and the rest low). A row whose vector leaves a number of OFF devices other than its depth is refused. The subthreshold column is the channel current of the stack's OFF device nearest its own rail (VGND or VPWR), because the n-well injects current into every intermediate node of a PMOS stack. The gate, junction, GIDL and total columns are the cell's leakage split as equivalent supply currents. The sky130 cards model no gate current, so the paper's rise of gate current with depth has no counterpart here.
+
+Figures of the committed tt_025C_1v80 sample (`make -j4 sample` with an empty cache) are listed below.
+
+| figure | extracted view | plain view |
+|---|---|---|
+| nfet_01v8 S, eta, k_gamma | 88.6 mV per decade, 0.0519, 0.235 | the same sweeps |
+| pfet_01v8_hvt S, eta, k_gamma | 77.6 mV per decade, 0.0399, 0.256 | the same sweeps |
+| nand3_1 000 over 011 (lecture 0.1016, its model with sky130's parameters 0.0888) | 0.0373 | 0.0155 |
+| nand3_1 101 over 011 (lecture 0.5012, its model with sky130's parameters 0.356) | 0.762 | 0.758 |
+| NMOS subthreshold current, depth 1, 2 and 3 (fA) | 113.1, 8.743, 4.214 | 113.1, 7.348, 1.757 |
+| PMOS subthreshold current in nor4_1, depth 1 to 4 (fA) | 3.133, 0.4293, 0.1819, 0.08984 | 3.095, 0.07599, 0.002159, 7.37e-05 |
+
+The lecture's model carries the trend but not the figures. Its linear DIBL term fits sky130's vds sweep with a worst residual of 0.14 decades for the nfet, and in 100 and 101 the ON device at Y passes 1.57 V and 1.51 V rather than VDD - Vt (1.03 V), because it carries only the stack's femtoamperes.
 
 ## libngspice
 
@@ -75,8 +108,10 @@ The configuration judges the tt_025C_1v80 library. The command simulates the wri
 |---|---|
 | extracted netlists | `build/extracted/sky130_fd_sc_hd__<cell>.spice`, with the extraction logs in `build/extract/cells/<cell>/` |
 | results of a corner | `build/results/<corner>.json`, merged from `build/results/<corner>/<cell>.json` |
+| stack cells in the plain view | `build/results/plain/<corner>-stack.json`, merged from `build/results/plain/<corner>/<cell>.json` |
+| stack device sweeps | `build/results/devices/<corner>.json` |
 | Liberty | `build/lib/ugli_sky130_fd_sc_hd__<corner>.lib` |
-| report (leakage, capacitance, failed points, circuit loads and CPU time per simulation) | `build/reports/<corner>.md` |
+| report (leakage, its split, the stack studies, capacitance, failed points, circuit loads and CPU time per simulation) | `build/reports/<corner>.md` |
 | run folders, with the rendered deck of every failed point | `build/run/<corner>/<cell>/failed/` |
 | simulation cache, one file per deck hash | `build/cache/` |
 | sign-off report | `build/signoff/ugli/report.json` |
@@ -85,4 +120,4 @@ The cache is keyed on the rendered deck, the digests of every model file it incl
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty and the report of a committed run, so a clean clone has a baseline. The tt_025C_1v80 sample comes from `make -j4 sample` in the extracted view with an empty cache (664 operating points and 148 transients, one circuit load per worker). The same run characterised nand3_1 in the plain view for the report's lecture vectors (64 operating points and 12 transients). They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample`, which runs `make corner` and copies the library into `lib/` and the report into `reports/`. The sign-off compares the committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
+`lib/` and `reports/` hold the Liberty and the report of a committed run, so a clean clone has a baseline. The tt_025C_1v80 sample comes from `make -j4 sample` in the extracted view with an empty cache (664 operating points and 148 transients, one circuit load per worker). The same run characterised inv_1, nand2_1, nand3_1 and nor4_1 in the plain view for the leakage split and the stack studies (240 operating points and 49 transients), and swept the stack devices (6 DC sweeps in one circuit load). They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample`, which runs `make corner` and copies the library into `lib/` and the report into `reports/`. The sign-off compares the committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.

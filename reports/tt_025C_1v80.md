@@ -1,6 +1,6 @@
 # Leakage and pin capacitance at tt_025C_1v80
 
-This report was written by `ugli report --results build/results/tt_025C_1v80.json --compare build/results/plain/tt_025C_1v80/nand3_1.json --pending signoff/pending --out build/reports/tt_025C_1v80.md` from the results of `ugli merge --out build/results/tt_025C_1v80.json build/results/tt_025C_1v80/nand3_1.json build/results/tt_025C_1v80/nor4_1.json build/results/tt_025C_1v80/a2111oi_0.json build/results/tt_025C_1v80/einvp_1.json build/results/tt_025C_1v80/ebufn_2.json build/results/tt_025C_1v80/ebufn_8.json build/results/tt_025C_1v80/inv_1.json build/results/tt_025C_1v80/buf_1.json build/results/tt_025C_1v80/nand2_1.json`. The corner is section tt at 1.80 V and 25 C, simulated with ngspice-45 on the extracted netlists of kit sky130A.
+This report was written by `ugli report --results build/results/tt_025C_1v80.json --compare build/results/plain/tt_025C_1v80-stack.json --devices build/results/devices/tt_025C_1v80.json --pending signoff/pending --out build/reports/tt_025C_1v80.md` from the results of `ugli merge --out build/results/tt_025C_1v80.json build/results/tt_025C_1v80/nand3_1.json build/results/tt_025C_1v80/nor4_1.json build/results/tt_025C_1v80/a2111oi_0.json build/results/tt_025C_1v80/einvp_1.json build/results/tt_025C_1v80/ebufn_2.json build/results/tt_025C_1v80/ebufn_8.json build/results/tt_025C_1v80/inv_1.json build/results/tt_025C_1v80/buf_1.json build/results/tt_025C_1v80/nand2_1.json`. The corner is section tt at 1.80 V and 25 C, simulated with ngspice-45 on the extracted netlists of kit sky130A.
 
 ## Failed points
 
@@ -12,15 +12,15 @@ Each worker loads one circuit, the cell's fixture, into its own session. CPU sec
 
 | cell | circuit loads | operating points | s per operating point | transients | s per transient | cache hits |
 |---|---|---|---|---|---|---|
-| nand3_1 | 1 | 64 | 0.0011 | 12 | 0.0578 | 0 |
-| nor4_1 | 1 | 136 | 0.0048 | 32 | 0.0781 | 0 |
-| a2111oi_0 | 1 | 256 | 0.0028 | 80 | 0.0957 | 0 |
-| einvp_1 | 1 | 48 | 0.0010 | 6 | 0.0580 | 0 |
-| ebufn_2 | 1 | 48 | 0.0022 | 6 | 0.1087 | 0 |
-| ebufn_8 | 1 | 48 | 0.0048 | 6 | 0.2848 | 0 |
-| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0309 | 0 |
-| buf_1 | 1 | 16 | 0.0016 | 1 | 0.0337 | 0 |
-| nand2_1 | 1 | 32 | 0.0008 | 4 | 0.0456 | 0 |
+| nand3_1 | 1 | 64 | 0.0011 | 12 | 0.0621 | 0 |
+| nor4_1 | 1 | 136 | 0.0050 | 32 | 0.0819 | 0 |
+| a2111oi_0 | 1 | 256 | 0.0032 | 80 | 0.1001 | 0 |
+| einvp_1 | 1 | 48 | 0.0011 | 6 | 0.0560 | 0 |
+| ebufn_2 | 1 | 48 | 0.0022 | 6 | 0.1135 | 0 |
+| ebufn_8 | 1 | 48 | 0.0055 | 6 | 0.3560 | 0 |
+| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0421 | 0 |
+| buf_1 | 1 | 16 | 0.0017 | 1 | 0.0591 | 0 |
+| nand2_1 | 1 | 32 | 0.0008 | 4 | 0.0436 | 0 |
 
 ## Leakage
 
@@ -197,7 +197,7 @@ The parts of every vector sum to its delivered power within 1%.
 
 ### nand3_1 in the lecture's order
 
-The lecture on subthreshold and gate leakage current works the 3-input NAND gate for the vectors 001, 010, 000, 011, 100 and 101. It writes each vector's bits from the top of the NMOS stack, the device at the output, down to the device at ground. In nand3_1's netlist the NMOS stack runs from Y through the devices driven by A, B, C to VGND, so the lecture's bits are the inputs A, B, C in that order, and its 001 is !A&!B&C. The extracted and plain views are given side by side. The plain figures come from `ugli characterise --kit sky130A --corner tt_025C_1v80 --cell nand3_1 --view plain --extracted build/extracted --run-dir build/run/plain/tt_025C_1v80/nand3_1 --cache build/cache --out build/results/plain/tt_025C_1v80/nand3_1.json`.
+The lecture on subthreshold and gate leakage current works the 3-input NAND gate for the vectors 001, 010, 000, 011, 100 and 101. It writes each vector's bits from the top of the NMOS stack, the device at the output, down to the device at ground. In nand3_1's netlist the NMOS stack runs from Y through the devices driven by A, B, C to VGND, so the lecture's bits are the inputs A, B, C in that order, and its 001 is !A&!B&C. The extracted and plain views are given side by side. The plain figures come from `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json`.
 
 | lecture | when | total, extracted (fA) | total, plain (fA) | channel, extracted (fA) | channel, plain (fA) | junction, extracted (fA) | junction, plain (fA, BSIM4's default of 1e-14 A per junction) | GIDL, extracted (fA) | GIDL, plain (fA) | gate, extracted (fA) | gate, plain (fA) | parts against total, extracted | parts against total, plain |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -332,6 +332,131 @@ These vectors are given in the extracted view.
 | !A&B | Y free | 113.8 | 113.2 | 0.6461 | 0 | not modelled | 0.0000% |
 | A&!B | Y free | 87.31 | 86.27 | 1.035 | 0 | not modelled | +0.0003% |
 | A&B | Y free | 3008 | 9.142 | 0.2731 | 2998 | not modelled | 0.0000% |
+
+## Stack studies
+
+These studies repeat the stack analyses of the two reference documents on the cells. They are reports, and no figure here is a pass mark. The extracted figures come from `ugli merge --out build/results/tt_025C_1v80.json build/results/tt_025C_1v80/nand3_1.json build/results/tt_025C_1v80/nor4_1.json build/results/tt_025C_1v80/a2111oi_0.json build/results/tt_025C_1v80/einvp_1.json build/results/tt_025C_1v80/ebufn_2.json build/results/tt_025C_1v80/ebufn_8.json build/results/tt_025C_1v80/inv_1.json build/results/tt_025C_1v80/buf_1.json build/results/tt_025C_1v80/nand2_1.json`, the plain figures from `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json`. All are at tt_025C_1v80 with ngspice-45.
+
+### The lecture's model with its own parameters
+
+The lecture on subthreshold and gate leakage current models a stacked OFF device's subthreshold current as Ioff 10^((Vgs + eta (Vds - VDD) - k_gamma Vsb) / S), with the body at the rail. The parameters below are the lecture's, as `data/stack_studies.toml` reads them and says where they are printed.
+
+| parameter | value | where the lecture gives it |
+|---|---|---|
+| S (V per decade) | 0.1 | the 101 working after the slide at 25:09 ("The S is 0.1 and eta is 0.1") |
+| eta | 0.1 | the same working |
+| k_gamma | 0.066 | not stated; the slide at 00:43 writes 1.266 Vx = 0.07 V, and its 1.266 is 1 + 2 eta + k_gamma |
+| Vt (V) | 0.3 | the text after the slide at 06:48 ("0.3 volts or the Vt value"), and the 101 working's 10^-0.3, which is 10^(-eta Vt / S) |
+| VDD (V) | 1 | the slide at 14:31, whose static power is the current times 1, and its text ("configured to the V_{dd} value of 1 volts") |
+
+Each stack is reduced as the lecture reduces it. ON devices at the output's end pass VDD - Vt, ON devices at the rail pass 0 V, and an ON device between two OFF devices joins their nodes. Every OFF device then carries the same current, which fixes the node voltages. Every exponent is linear in the node voltages, so the solve is exact. Nodes are given from the output's end down, in volts above the rail.
+
+| lecture | OFF devices | upper node (V) | lower node (V) | node the lecture prints (V) | factor (I / Ioff) | factor the lecture prints | solved against printed |
+|---|---|---|---|---|---|---|---|
+| 001 | 2 | 0.07899 | 0 | none | 0.1199 | 0.1199 (the slide at 14:31) | agrees to the printed digits |
+| 010 | 2 | 0.07899 | 0.07899 | none | 0.1199 | 0.1199 (the slide at 20:05) | agrees to the printed digits |
+| 000 | 3 | 0.08519 | 0.006729 | none | 0.1016 | 0.101 (the slide at 23:07) | agrees to the printed digits |
+| 011 | 1 | 0 | 0 | none | 1 | 1 (the slide at 23:59, as Isub = Ioff) | agrees to the printed digits |
+| 100 | 2 | 0.7 | 0.05529 | 0.05529 (lower node, the slide at 00:43, agrees to the printed digits) | 0.1136 | 0.1135 (the slide at 25:09) | agrees to the printed digits |
+| 101 | 1 | 0.7 | 0 | none | 0.5012 | 0.5011 (the slide at 27:40) | agrees to the printed digits |
+
+- 000: The slide at 23:07 gives 0.543 nA for 0.101 Ioff and the transcript 0.568 nA, while 0.101 times the lecture's Ioff of 5.63 nA is 0.569 nA.
+- 100: The slide at 00:43 works this case but ends with 0.1199 Ioff, although its own exponent, 10^-0.9447, is 0.1136 Ioff. The transcript gives 0.1135 Ioff for it and 0.1199 Ioff for the 2-stack. The slide also writes 10^(-eta (Vx - 1) / S) for the lower device, where the working needs 10^(eta (Vx - 1) / S).
+- 101: The slide at 27:40 writes gamma (-Vt) where the working has eta (-Vt).
+
+### sky130's own parameters
+
+Each device was swept alone by `ugli devices --kit sky130A --corner tt_025C_1v80 --run-dir build/run/devices/tt_025C_1v80 --cache build/cache --out build/results/devices/tt_025C_1v80.json` (1 circuit loads, 6 DC sweeps, 0 from the cache) at the size of the stacks' devices, and the base-10 logarithm of BSIM4's channel current (`@m...[id]`) was fitted with a least-squares line over each range below. S is the inverse slope against vgs, eta is S times the slope against vds, and k_gamma is minus S times the slope against vsb, all in the NMOS sense. Ioff and BSIM4's vth are read at vgs = 0, vds = VDD and vsb = 0, and vth stands for the lecture's Vt.
+
+| device | W / L (um) | stands for | Ioff (fA) | vth (V) | S (mV per decade) | eta | k_gamma |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | 0.65 / 0.15 | nand3_1's NMOS stack | 113.1 | 0.7657 | 88.62 | 0.05185 | 0.2352 |
+| sky130_fd_pr__pfet_01v8_hvt | 1 / 0.15 | nor4_1's PMOS stack | 4.571 | 0.8354 | 77.6 | 0.03992 | 0.2559 |
+
+| device | parameter | swept | range (V) | held at | points | change across the range (decades) | worst residual (decades) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | swing | vgs | -0.1 to 0.2 | vds = 1.8 V, vsb = 0 | 16 | 3.39 | 0.00035 |
+| sky130_fd_pr__nfet_01v8 | eta | vds | 0.1 to 1.8 | vgs = 0, vsb = 0 | 86 | 0.995 | 0.14 |
+| sky130_fd_pr__nfet_01v8 | k_gamma | vsb | 0 to 0.2 | vgs = 0, vds = 1.8 V | 11 | -0.531 | 0.0093 |
+| sky130_fd_pr__pfet_01v8_hvt | swing | vgs | -0.1 to 0.2 | vds = 1.8 V, vsb = 0 | 16 | 3.87 | 0.0018 |
+| sky130_fd_pr__pfet_01v8_hvt | eta | vds | 0.1 to 1.8 | vgs = 0, vsb = 0 | 86 | 0.875 | 0.091 |
+| sky130_fd_pr__pfet_01v8_hvt | k_gamma | vsb | 0 to 0.2 | vgs = 0, vds = 1.8 V | 11 | -0.66 | 0.0071 |
+
+### nand3_1 against the lecture
+
+The stack current of each vector is the channel current of its OFF device nearest VGND, read from BSIM4 at gmin 1e-17, and the ratio divides it by the channel current of the one OFF device of 011, which the lecture takes as Ioff (113.1 fA extracted, 113.1 fA plain). The lecture's factor uses its own parameters, and the sky130 column solves the same model with the parameters of sky130_fd_pr__nfet_01v8 above and VDD = 1.8 V.
+
+| lecture | when | gate of the OFF device nearest VGND | ratio, extracted | ratio, plain | lecture's factor | lecture's model with sky130's parameters |
+|---|---|---|---|---|---|---|
+| 001 | !A&!B&C | B | 0.07721 | 0.06497 | 0.1199 | 0.09719 |
+| 010 | !A&B&!C | C | 0.0768 | 0.05691 | 0.1199 | 0.09719 |
+| 000 | !A&!B&!C | C | 0.03726 | 0.01554 | 0.1016 | 0.08881 |
+| 011 | !A&B&C | A | 1 | 1 | 1 | 1 |
+| 100 | A&!B&!C | C | 0.07489 | 0.06092 | 0.1136 | 0.09338 |
+| 101 | A&!B&C | B | 0.762 | 0.7579 | 0.5012 | 0.3564 |
+
+The nodes are the stack's intermediate nodes from Y down, in millivolts above VGND, and each junction current is what the diffusions at that node carry into it from the well (negative: out of the node).
+
+| lecture | view | channel current (fA) | upper node (mV) | lower node (mV) | junctions into the upper node (fA) | junctions into the lower node (fA) |
+|---|---|---|---|---|---|---|
+| 001 | extracted | 8.732 | 74.19 | 1.114e-08 | -0.4753 | -1.602e-10 |
+| 001 | plain | 7.348 | 47.69 | 9.376e-09 | -15.24 | -6.185e-09 |
+| 001 | lecture's model, sky130's parameters | 10.99 | 69.71 | 0 | | |
+| 010 | extracted | 8.687 | 73.12 | 73.12 | -0.4734 | -0.3876 |
+| 010 | plain | 6.437 | 36.41 | 36.41 | -13.32 | -13.32 |
+| 010 | lecture's model, sky130's parameters | 10.99 | 69.71 | 69.71 | | |
+| 000 | extracted | 4.214 | 92.77 | 19.11 | -0.5001 | -0.1903 |
+| 000 | plain | 1.757 | 49.81 | 6.847 | -15.54 | -3.726 |
+| 000 | lecture's model, sky130's parameters | 10.05 | 72.4 | 2.804 | | |
+| 011 | extracted | 113.1 | 3.028e-07 | 1.443e-07 | -5.07e-09 | -2.075e-09 |
+| 011 | plain | 113.1 | 3.028e-07 | 1.443e-07 | -1.908e-07 | -9.542e-08 |
+| 011 | lecture's model, sky130's parameters | 113.1 | 0 | 0 | | |
+| 100 | extracted | 8.471 | 1569 | 68.2 | -0.5621 | -0.3799 |
+| 100 | plain | 6.89 | 1529 | 41.55 | -20.03 | -14.28 |
+| 100 | lecture's model, sky130's parameters | 10.56 | 1034 | 40.05 | | |
+| 101 | extracted | 86.18 | 1508 | 1.1e-07 | -0.5609 | -1.581e-09 |
+| 101 | plain | 85.72 | 1503 | 1.094e-07 | -20.03 | -7.23e-08 |
+| 101 | lecture's model, sky130's parameters | 40.32 | 1034 | 0 | | |
+
+With A ON, the node below it sits at 1569 mV in 100 and 1508 mV in 101 in the extracted view, against VDD - Vt = 1034 mV in the model. The ON device has only the stack's current to pass, which it carries at a vgs of 231 mV and 292 mV, under its vth of 765.7 mV, so the lecture's VDD - Vt understates the node.
+
+For 010 (!A&B&!C) the plain view's ratio is 0.05691 against 0.0768 in the extracted view, 26% apart. The junctions take 26.64 fA out of the intermediate nodes in the plain view against 0.8611 fA in the extracted view (the plain view's transistors have no diffusion geometry, so BSIM4 gives each junction 1e-14 A), and the nodes sit at 36.41 and 36.41 mV against 73.12 and 73.12 mV.
+
+For 000 (!A&!B&!C) the plain view's ratio is 0.01554 against 0.03726 in the extracted view, 58% apart. The junctions take 19.26 fA out of the intermediate nodes in the plain view against 0.6904 fA in the extracted view (the plain view's transistors have no diffusion geometry, so BSIM4 gives each junction 1e-14 A), and the nodes sit at 49.81 and 6.847 mV against 92.77 and 19.11 mV.
+
+### The paper's stack-depth table
+
+The paper on gate oxide leakage and subthreshold current analysis (section 4, Table 3) counts gate and subthreshold current against the number of stacked OFF devices. The table repeats it up to the deepest stack of these cells: NMOS depth 1 to 3 (inv_1 with A low, nand2_1 and nand3_1 with every input low) and PMOS depth 1 to 4 (inv_1 with A high, and nor4_1 with the devices nearest VPWR high and the rest low). The subthreshold current is the channel current of the stack's OFF device nearest its own rail (VGND for NMOS, VPWR for PMOS), read from BSIM4, because the n-well injects current into every intermediate node of a PMOS stack. Gate, junction, GIDL and total are the cell's leakage split and delivered power at that vector, each as an equivalent supply current (power over VDD), as in the leakage split above. The document's own figures are for other processes and are not compared number by number.
+
+In the document's Table 3 the NMOS stack's subthreshold current falls with each added OFF device, by 17.7, 1.38, 1.14 and 1.08 times in its first process and 31.9, 1.53, 1.18 and 1.09 times in its second process, while its gate current grows with every device. In the extracted view the NMOS stack's current falls by 12.9 and 2.07 times from depth 1 to 3, and nor4_1's PMOS stack's falls by 7.3, 2.36 and 2.02 times from depth 1 to 4. The NMOS trend is the document's, falling at every added device and most at the first. The PMOS current falls at every added device too, in a stack the document's table does not hold. In the plain view the NMOS stack's current falls by 15.4 and 4.18 times from depth 1 to 3, and nor4_1's PMOS stack's falls by 40.7, 35.2 and 29.3 times from depth 1 to 4. The NMOS trend is the document's, falling at every added device and most at the first. The PMOS current falls at every added device too, in a stack the document's table does not hold.
+
+#### extracted view
+
+| stack | depth | cell and vector | subthreshold (fA) | gate (fA) | junction (fA) | GIDL (fA) | total (fA) |
+|---|---|---|---|---|---|---|---|
+| NMOS | 1 | inv_1 !A | 113.1 | not modelled | 0.6461 | 0 | 113.8 |
+| NMOS | 2 | nand2_1 !A&!B | 8.743 | not modelled | 0.6622 | 0 | 9.783 |
+| NMOS | 3 | nand3_1 !A&!B&!C | 4.214 | not modelled | 0.6738 | 0 | 5.553 |
+| PMOS | 1 | inv_1 A | 4.571 | not modelled | 0.6797 | 1499 | 1504 |
+| PMOS | 1 | nor4_1 A&!B&!C&!D | 3.133 | not modelled | 1.367 | 34.7 | 49.9 |
+| PMOS | 2 | nor4_1 A&B&!C&!D | 0.4293 | not modelled | 1.167 | 39.98 | 53.51 |
+| PMOS | 3 | nor4_1 A&B&C&!D | 0.1819 | not modelled | 0.8892 | 52.12 | 67.59 |
+| PMOS | 4 | nor4_1 A&B&C&D | 0.08984 | not modelled | 0.6873 | 1499 | 1500 |
+
+#### plain view
+
+| stack | depth | cell and vector | subthreshold (fA) | gate (fA) | junction (fA) | GIDL (fA) | total (fA) |
+|---|---|---|---|---|---|---|---|
+| NMOS | 1 | inv_1 !A | 113.1 | not modelled | 10.02 | 0 | 123.2 |
+| NMOS | 2 | nand2_1 !A&!B | 7.348 | not modelled | 10.42 | 0 | 32.62 |
+| NMOS | 3 | nand3_1 !A&!B&!C | 1.757 | not modelled | 10.46 | 0 | 31.05 |
+| PMOS | 1 | inv_1 A | 4.571 | not modelled | 10.02 | 1499 | 1514 |
+| PMOS | 1 | nor4_1 A&!B&!C&!D | 3.095 | not modelled | 56.26 | 29.95 | 112.6 |
+| PMOS | 2 | nor4_1 A&B&!C&!D | 0.07599 | not modelled | 41.13 | 35.78 | 99.24 |
+| PMOS | 3 | nor4_1 A&B&C&!D | 0.002159 | not modelled | 25.74 | 48.72 | 94.85 |
+| PMOS | 4 | nor4_1 A&B&C&D | 7.37e-05 | not modelled | 10.03 | 1499 | 1513 |
+
+No card of these cells models gate current (igcmod = igbmod = 0), so the document's rise of gate current with depth cannot be repeated here.
 
 ## Points past the first rung
 
@@ -509,7 +634,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 5c625e3b5ab3b824 |
-| plain view of the lecture's vectors | `ugli characterise --kit sky130A --corner tt_025C_1v80 --cell nand3_1 --view plain --extracted build/extracted --run-dir build/run/plain/tt_025C_1v80/nand3_1 --cache build/cache --out build/results/plain/tt_025C_1v80/nand3_1.json` |
+| bench sources | a39c57408ce23ebe |
+| plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 69f7a360973b32d9 |
+| $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
+| $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
+| $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
+| measurement sources | c6975ede7d9a7e44 |
