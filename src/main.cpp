@@ -54,6 +54,21 @@ std::string command_line(int argc, char** argv)
     return line;
 }
 
+// A worker's output, cache and run folder as absolute paths, after it has moved into the run folder
+struct WorkerPaths {
+    std::filesystem::path out, cache, run;
+};
+
+WorkerPaths enter_run_folder(const std::filesystem::path& run_dir, const std::filesystem::path& cache_dir,
+                             const std::filesystem::path& out)
+{
+    WorkerPaths paths{std::filesystem::absolute(out), std::filesystem::absolute(cache_dir),
+                      std::filesystem::absolute(run_dir)};
+    std::filesystem::create_directories(paths.run);
+    std::filesystem::current_path(paths.run);
+    return paths;
+}
+
 // Characterise one cell at one corner in this process's own session
 int characterise(const std::string& kit_name, const std::string& corner_name, const std::string& cell_name,
                  const std::string& view, const std::filesystem::path& extracted_dir,
@@ -66,11 +81,7 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     const auto netlist = std::filesystem::absolute(view_netlist(catalogue.kit, view, cell_name, extracted_dir));
 
     // Work inside the run folder, because ngspice writes its model notes to the current folder
-    const auto out_path = std::filesystem::absolute(out);
-    const auto cache_path = std::filesystem::absolute(cache_dir);
-    const auto run_path = std::filesystem::absolute(run_dir);
-    std::filesystem::create_directories(run_path);
-    std::filesystem::current_path(run_path);
+    const auto [out_path, cache_path, run_path] = enter_run_folder(run_dir, cache_dir, out);
     resolve_ports(catalogue.kit, netlist, cell);
     const KitHeader header = read_kit_header(catalogue.kit.liberty);
 
@@ -171,11 +182,7 @@ int devices(const std::string& kit_name, const std::string& corner_name, const s
     const auto sizes = stack_device_sizes(catalogue.kit);
 
     // Work inside the run folder, because ngspice writes its model notes to the current folder
-    const auto out_path = std::filesystem::absolute(out);
-    const auto cache_path = std::filesystem::absolute(cache_dir);
-    const auto run_path = std::filesystem::absolute(run_dir);
-    std::filesystem::create_directories(run_path);
-    std::filesystem::current_path(run_path);
+    const auto [out_path, cache_path, run_path] = enter_run_folder(run_dir, cache_dir, out);
 
     DeviceContext context;
     context.corner = corner;

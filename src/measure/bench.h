@@ -63,6 +63,7 @@ struct BenchContext {
 };
 
 // Keep the rendered deck of a failed point in the run folder
+void keep_failed_deck(const std::filesystem::path& run_dir, const std::string& name, const std::string& deck);
 void keep_failed_deck(const BenchContext& context, const std::string& name, const std::string& deck);
 
 // A DC level and a PULSE of one source; the DC value serves operating points and the pulse transients

@@ -162,22 +162,24 @@ std::string DeviceBench::circuit(const std::map<std::string, double>& levels) co
     return text;
 }
 
-std::string DeviceBench::text() const
+std::map<std::string, double> DeviceBench::rest_levels() const
 {
     std::map<std::string, double> rest;
     for (std::size_t device = 0; device < devices_.size(); ++device)
         for (const auto& [source, level] : levels(device, Bias{}))
             rest[source] = level;
-    return circuit(rest) + ".end\n";
+    return rest;
+}
+
+std::string DeviceBench::text() const
+{
+    return circuit(rest_levels()) + ".end\n";
 }
 
 std::map<std::string, double> DeviceBench::sweep_levels(std::size_t device, const std::string& swept) const
 {
     // Every other device rests, and this one holds the sweep's fixed bias
-    std::map<std::string, double> all;
-    for (std::size_t other = 0; other < devices_.size(); ++other)
-        for (const auto& [source, level] : levels(other, Bias{}))
-            all[source] = level;
+    auto all = rest_levels();
     Bias bias;
     if (swept != "vds")
         bias.vds = context_.corner.vdd;
@@ -265,9 +267,7 @@ DeviceSweep DeviceBench::sweep(std::size_t device, const std::string& swept)
     Session& session = *context_.session;
 
     auto fail = [&](const std::string& why) {
-        const auto folder = context_.run_dir / "failed";
-        std::filesystem::create_directories(folder);
-        std::ofstream(folder / (label + ".sp")) << deck;
+        keep_failed_deck(context_.run_dir, label, deck);
         throw std::runtime_error("the " + label + " sweep failed: " + why);
     };
     try {

@@ -117,6 +117,8 @@ private:
     };
     // Source levels of a device at a bias in the NMOS sense
     std::map<std::string, double> levels(std::size_t device, const Bias& bias) const;
+    // Every device at zero bias
+    std::map<std::string, double> rest_levels() const;
     std::string circuit(const std::map<std::string, double>& levels) const;
     std::string analysis(std::size_t device, const std::string& swept) const;
     std::vector<std::string> saved(std::size_t device) const;

@@ -42,11 +42,16 @@ void require_pulse(const std::string& name, const SourceState& source)
 
 }  // namespace
 
-void keep_failed_deck(const BenchContext& context, const std::string& name, const std::string& deck)
+void keep_failed_deck(const std::filesystem::path& run_dir, const std::string& name, const std::string& deck)
 {
-    const auto folder = context.run_dir / "failed";
+    const auto folder = run_dir / "failed";
     std::filesystem::create_directories(folder);
     std::ofstream(folder / (name + ".sp")) << deck;
+}
+
+void keep_failed_deck(const BenchContext& context, const std::string& name, const std::string& deck)
+{
+    keep_failed_deck(context.run_dir, name, deck);
 }
 
 Fixture::Fixture(const BenchContext& context, const Cell& cell)

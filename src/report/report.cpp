@@ -2,6 +2,7 @@
 #include "report/report.h"
 
 #include "kit/catalogue.h"
+#include "report/text.h"
 
 #include <algorithm>
 #include <cmath>
@@ -14,18 +15,6 @@
 namespace ugli {
 
 namespace {
-
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
-std::string femto(double value)
-{
-    return format("%.4g", value * 1e15);
-}
 
 std::string hold_name(const std::string& hold, const std::string& output)
 {

@@ -1,5 +1,6 @@
 // Stack studies section of the corner report
 #include "report/report.h"
+#include "report/text.h"
 
 #include <algorithm>
 #include <cmath>
@@ -13,16 +14,13 @@ namespace ugli {
 
 namespace {
 
-std::string format(const char* pattern, double value)
+// A lecture vector's devices from the top of the stack, true for ON
+std::vector<bool> device_states(const std::string& bits)
 {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
-std::string femto(double amperes)
-{
-    return format("%.4g", amperes * 1e15);
+    std::vector<bool> on;
+    for (char bit : bits)
+        on.push_back(bit == '1');
+    return on;
 }
 
 std::string milli(double volts)
@@ -127,10 +125,7 @@ void lecture_model_part(std::ostringstream& out, const StackReferences& referenc
            "| factor the lecture prints | solved against printed |\n";
     out << "|---|---|---|---|---|---|---|---|\n";
     for (const auto& bits : lecture_vectors()) {
-        std::vector<bool> on;
-        for (char bit : bits)
-            on.push_back(bit == '1');
-        const auto solution = solve_stack(model, on);
+        const auto solution = solve_stack(model, device_states(bits));
         auto node = references.printed_nodes.find(bits);
         auto factor = references.printed_factors.find(bits);
         out << "| " << bits << " | " << solution.off_devices << " | " << format("%.4g", solution.nodes_v[0]) << " | "
@@ -320,9 +315,7 @@ void ratio_part(std::ostringstream& out, const std::vector<View>& views, const D
             ratios.push_back(stacks.back() && ioff[index] > 0 ? stacks.back()->channel_a / ioff[index] : 0.0);
         }
         all.push_back(stacks);
-        std::vector<bool> on;
-        for (char bit : bits)
-            on.push_back(bit == '1');
+        const auto on = device_states(bits);
         out << "| " << bits << " | " << when << " | "
             << (stacks[0] ? gates[stacks[0]->picked] : std::string("failed")) << " |";
         for (double ratio : ratios)
@@ -353,10 +346,7 @@ void ratio_part(std::ostringstream& out, const std::vector<View>& views, const D
                 << " | " << femto(stack->junction_a[0]) << " | " << femto(stack->junction_a[1]) << " |\n";
         }
         if (sky130) {
-            std::vector<bool> on;
-            for (char bit : bits)
-                on.push_back(bit == '1');
-            const auto solution = solve_stack(*sky130, on);
+            const auto solution = solve_stack(*sky130, device_states(bits));
             out << "| " << bits << " | lecture's model, sky130's parameters | " << femto(solution.factor * nfet->ioff_a)
                 << " | " << milli(solution.nodes_v[0]) << " | " << milli(solution.nodes_v[1]) << " | | |\n";
         }
