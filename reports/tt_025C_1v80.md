@@ -12,15 +12,15 @@ Each worker loads one circuit, the cell's fixture, into its own session. CPU sec
 
 | cell | circuit loads | operating points | s per operating point | transients | s per transient | cache hits |
 |---|---|---|---|---|---|---|
-| nand3_1 | 1 | 64 | 0.0011 | 12 | 0.0621 | 0 |
-| nor4_1 | 1 | 136 | 0.0050 | 32 | 0.0819 | 0 |
-| a2111oi_0 | 1 | 256 | 0.0032 | 80 | 0.1001 | 0 |
-| einvp_1 | 1 | 48 | 0.0011 | 6 | 0.0560 | 0 |
-| ebufn_2 | 1 | 48 | 0.0022 | 6 | 0.1135 | 0 |
-| ebufn_8 | 1 | 48 | 0.0055 | 6 | 0.3560 | 0 |
-| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0421 | 0 |
-| buf_1 | 1 | 16 | 0.0017 | 1 | 0.0591 | 0 |
-| nand2_1 | 1 | 32 | 0.0008 | 4 | 0.0436 | 0 |
+| nand3_1 | 1 | 64 | 0.0012 | 12 | 0.0661 | 0 |
+| nor4_1 | 1 | 136 | 0.0053 | 32 | 0.0797 | 0 |
+| a2111oi_0 | 1 | 256 | 0.0034 | 80 | 0.1003 | 0 |
+| einvp_1 | 1 | 48 | 0.0011 | 6 | 0.0621 | 0 |
+| ebufn_2 | 1 | 48 | 0.0022 | 6 | 0.1169 | 0 |
+| ebufn_8 | 1 | 48 | 0.0051 | 6 | 0.2681 | 0 |
+| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0213 | 0 |
+| buf_1 | 1 | 16 | 0.0016 | 1 | 0.0504 | 0 |
+| nand2_1 | 1 | 32 | 0.0009 | 4 | 0.0533 | 0 |
 
 ## Leakage
 
@@ -634,10 +634,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | a39c57408ce23ebe |
+| bench sources | 30ff116e09ecfbaf |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | c6975ede7d9a7e44 |
+| measurement sources | e3bf8065d8333444 |
