@@ -8,9 +8,19 @@ JOBS ?= $(shell nproc)
 VIEW ?= extracted
 PREFIX := sky130_fd_sc_hd__
 
+# The bench reads data and deck templates of this copy of the project, also from a binary built elsewhere
+export UGLI_ROOT := $(CURDIR)
+
+# Compiled objects are cached in the build folder, so a copy of the project rebuilds only what its patch changed
+export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := true
+LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
+
 # The plain view's outputs go to folders of their own, so they never pass for the released view's
 VIEW_DIR := $(if $(filter extracted,$(VIEW)),,/$(VIEW))
-UGLI := $(BUILD)/cmake/ugli
+CMAKE_DIR := $(BUILD)/cmake
+UGLI := $(CMAKE_DIR)/ugli
 LIBRARY := $(BUILD)/lib$(VIEW_DIR)/ugli_sky130_fd_sc_hd__$(CORNER).lib
 RESULTS := $(BUILD)/results$(VIEW_DIR)/$(CORNER).json
 REPORT := $(BUILD)/reports$(VIEW_DIR)/$(CORNER).md
@@ -33,17 +43,27 @@ OTHER_RESULTS := $(BUILD)/results$(OTHER_DIR)/$(CORNER)-stack.json
 # Sweeps of the stacks' devices alone, for the stack studies
 DEVICES := $(BUILD)/results/devices/$(CORNER).json
 
-.PHONY: all bench test extract corner liberty report rewrite sample clean
+.PHONY: all configure bench tool test extract corner liberty report sample clean
 .DELETE_ON_ERROR:
 
 all: corner
 
-# Build the bench
-bench:
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo
-	cmake --build $(BUILD)/cmake -j $(JOBS)
+# Configure the build folder, again from scratch when it was made for another copy of the project
+configure:
+	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
+	  ! grep -qxF 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(CMAKE_DIR)/CMakeCache.txt; then \
+	  echo "$(CMAKE_DIR) was configured for another source folder; configuring it again"; \
+	  rm -rf $(CMAKE_DIR); \
+	fi
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo $(LAUNCHER)
 
-$(UGLI): bench
+# Build the bench and its tests
+bench: configure
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+
+# Build the bench alone, for the flow
+tool: configure
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target ugli
 
 # Extract the kit's layouts of the cells in one run, because each run empties its log folder
 extract: $(NETLISTS)
@@ -52,18 +72,18 @@ $(EXTRACTED_NETLISTS) &:
 	signoff extract signoff/ugli.toml --out $(BUILD)/extract --to $(EXTRACTED) $(addprefix $(PREFIX),$(CELLS))
 
 # Characterise one cell in its own worker and session
-$(BUILD)/results$(VIEW_DIR)/$(CORNER)/%.json: $(if $(NETLISTS),$(EXTRACTED)/$(PREFIX)%.spice) | bench
+$(BUILD)/results$(VIEW_DIR)/$(CORNER)/%.json: $(if $(NETLISTS),$(EXTRACTED)/$(PREFIX)%.spice) | tool
 	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(VIEW) --extracted $(EXTRACTED) \
 	  --run-dir $(BUILD)/run$(VIEW_DIR)/$(CORNER)/$* --cache $(BUILD)/cache --out $@
 
-$(BUILD)/results$(OTHER_DIR)/$(CORNER)/%.json: $(if $(filter extracted,$(OTHER_VIEW)),$(EXTRACTED)/$(PREFIX)%.spice) | bench
+$(BUILD)/results$(OTHER_DIR)/$(CORNER)/%.json: $(if $(filter extracted,$(OTHER_VIEW)),$(EXTRACTED)/$(PREFIX)%.spice) | tool
 	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(OTHER_VIEW) --extracted $(EXTRACTED) \
 	  --run-dir $(BUILD)/run$(OTHER_DIR)/$(CORNER)/$* --cache $(BUILD)/cache --out $@
 
 $(OTHER_RESULTS): $(OTHER_SHARDS)
 	$(UGLI) merge --out $@ $^
 
-$(DEVICES): | bench
+$(DEVICES): | tool
 	$(UGLI) devices --kit $(KIT) --corner $(CORNER) --run-dir $(BUILD)/run/devices/$(CORNER) --cache $(BUILD)/cache --out $@
 
 $(RESULTS): $(SHARDS)
@@ -91,10 +111,3 @@ test: bench
 
 clean:
 	rm -rf $(BUILD)/results $(BUILD)/lib $(BUILD)/reports $(BUILD)/run
-
-# Rebuild the bench and write the library again from the stored results, with no simulation
-rewrite:
-	cmake -S . -B $(BUILD)/rewrite -DCMAKE_BUILD_TYPE=RelWithDebInfo
-	cmake --build $(BUILD)/rewrite -j $(JOBS) --target ugli
-	$(BUILD)/rewrite/ugli liberty --kit $(KIT) --results $(RESULTS) --cells $(CELL_LIST) \
-	  --pending signoff/pending --out $(LIBRARY)

@@ -294,14 +294,22 @@ int liberty(const std::string& kit_name, const std::string& results_path, const 
     for (const auto& name : cells)
         input.areas_um2[name] = areas.at(catalogue.kit.prefix + name);
     input.pending_cells = read_pending_cells(pending, corner.name);
+    input.left_out_leakage = read_pending_leakage_classes(pending, corner.name);
+    std::string left_out;
+    for (const auto& name : input.left_out_leakage)
+        left_out += "The leakage groups of the " + name + " cells are left out, as the row leak:" + name + "/" +
+                    corner.name + " of " + pending.string() + " says.\n";
     input.comment = "Generated file, written by " + run + "\nfrom the results of " + results.manifest.run +
-                    "\nwhich `make corner` runs. Do not edit it. Run the command again.\n" +
+                    "\nwhich `make corner` runs. Do not edit it. Run the command again.\n" + left_out +
                     manifest_text(results.manifest);
 
     make_parent(out);
     auto outcome = write_liberty(input, out);
     for (const auto& name : outcome.left_out)
         std::cout << "ugli: left out " << name << ", listed in " << pending.string() << std::endl;
+    for (const auto& name : outcome.without_leakage)
+        std::cout << "ugli: left out the leakage groups of " << name << ", listed in " << pending.string()
+                  << std::endl;
     std::cout << "ugli: wrote " << outcome.written.size() << " cells to " << out.string() << std::endl;
     return 0;
 }

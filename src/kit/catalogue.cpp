@@ -211,7 +211,9 @@ std::filesystem::path default_pdk_root()
 
 std::filesystem::path source_dir()
 {
-    return std::filesystem::path(UGLI_SOURCE_DIR);
+    // A copy of the project, such as a planted fault's, runs the binary with its own root
+    const char* root = std::getenv("UGLI_ROOT");
+    return root && *root ? std::filesystem::path(root) : std::filesystem::path(UGLI_SOURCE_DIR);
 }
 
 Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::string& kit_name,

@@ -39,21 +39,23 @@ const PinCapacitance* find_pin(const CellResult& result, const std::string& pin)
 }
 
 // Give the reason a result cannot be written, or an empty string
-std::string unusable(const Cell& cell, const CellResult* result)
+std::string unusable(const Cell& cell, const CellResult* result, bool with_leakage)
 {
     if (!result)
         return "has no result";
-    if (!result->ok) {
-        std::string reason = "failed";
-        for (const auto& failure : result->failures)
-            reason += "; " + failure;
-        return reason;
+    if (with_leakage) {
+        if (!result->ok) {
+            std::string reason = "failed";
+            for (const auto& failure : result->failures)
+                reason += "; " + failure;
+            return reason;
+        }
+        if (result->leakage.empty())
+            return "has no leakage vectors";
+        for (const auto& vector : result->leakage)
+            if (!vector.ok)
+                return "has a failed leakage vector " + vector.when;
     }
-    if (result->leakage.empty())
-        return "has no leakage vectors";
-    for (const auto& vector : result->leakage)
-        if (!vector.ok)
-            return "has a failed leakage vector " + vector.when;
 
     std::vector<std::string> pins = cell.inputs;
     if (cell.is_three_state())
@@ -119,7 +121,37 @@ void write_related_rails(std::ostream& out)
         << "            related_ground_pin : \"VGND\";\n";
 }
 
+// Read the rows of one prefix and corner, rows like <prefix><name>/<corner>
+std::set<std::string> read_rows(const std::filesystem::path& pending, const std::string& prefix,
+                                const std::string& suffix)
+{
+    std::ifstream in(pending);
+    if (!in)
+        throw InputError("cannot read pending list " + pending.string());
+
+    std::set<std::string> names;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string row;
+        if (!(words >> row) || row.front() == '#')
+            continue;
+        if (row.size() <= prefix.size() + suffix.size() || row.compare(0, prefix.size(), prefix) != 0 ||
+            row.compare(row.size() - suffix.size(), suffix.size(), suffix) != 0)
+            continue;
+        const std::string name = row.substr(prefix.size(), row.size() - prefix.size() - suffix.size());
+        if (name.find('/') == std::string::npos)
+            names.insert(name);
+    }
+    return names;
+}
+
 }  // namespace
+
+std::string leakage_class(const Cell& cell)
+{
+    return cell.is_three_state() ? "three-state" : "static";
+}
 
 std::string library_name(const Kit& kit, const Corner& corner)
 {
@@ -184,7 +216,8 @@ WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::pat
         const CellResult* result = find_result(input.results, cell.name, full_name);
 
         // Leave out a failed cell only when it is pending
-        const std::string reason = unusable(cell, result);
+        const bool with_leakage = !input.left_out_leakage.count(leakage_class(cell));
+        const std::string reason = unusable(cell, result, with_leakage);
         if (!reason.empty()) {
             if (!input.pending_cells.count(full_name))
                 throw std::runtime_error("cell " + full_name + " " + reason + " at " + corner.name +
@@ -196,16 +229,20 @@ WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::pat
         if (area == input.areas_um2.end())
             throw std::runtime_error("cell " + full_name + " has no area");
 
-        // Write area and leakage
+        // Write area, and leakage unless its class is left out
         text << "    cell (" << quoted(full_name) << ") {\n"
-             << "        area : " << number(area->second) << ";\n"
-             << "        cell_leakage_power : " << number(result->mean_leakage_w() * leakage_scale) << ";\n";
-        for (const auto& vector : result->leakage)
-            text << "        leakage_power () {\n"
-                 << "            value : " << number(vector.power_w * leakage_scale) << ";\n"
-                 << "            when : " << quoted(vector.when) << ";\n"
-                 << "            related_pg_pin : \"VPWR\";\n"
-                 << "        }\n";
+             << "        area : " << number(area->second) << ";\n";
+        if (with_leakage) {
+            text << "        cell_leakage_power : " << number(result->mean_leakage_w() * leakage_scale) << ";\n";
+            for (const auto& vector : result->leakage)
+                text << "        leakage_power () {\n"
+                     << "            value : " << number(vector.power_w * leakage_scale) << ";\n"
+                     << "            when : " << quoted(vector.when) << ";\n"
+                     << "            related_pg_pin : \"VPWR\";\n"
+                     << "        }\n";
+        } else {
+            outcome.without_leakage.push_back(full_name);
+        }
         write_pg_pins(text);
 
         // Write input pins
@@ -249,27 +286,17 @@ WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::pat
 
 std::set<std::string> read_pending_cells(const std::filesystem::path& pending, const std::string& corner)
 {
-    std::ifstream in(pending);
-    if (!in)
-        throw InputError("cannot read pending list " + pending.string());
+    return read_rows(pending, "ugli:liberty:", "/" + corner + "/present");
+}
 
-    const std::string prefix = "ugli:liberty:";
-    const std::string suffix = "/" + corner + "/present";
-    std::set<std::string> cells;
-    std::string line;
-    while (std::getline(in, line)) {
-        std::istringstream words(line);
-        std::string row;
-        if (!(words >> row) || row.front() == '#')
-            continue;
-        if (row.size() <= prefix.size() + suffix.size() || row.compare(0, prefix.size(), prefix) != 0 ||
-            row.compare(row.size() - suffix.size(), suffix.size(), suffix) != 0)
-            continue;
-        const std::string cell = row.substr(prefix.size(), row.size() - prefix.size() - suffix.size());
-        if (cell.find('/') == std::string::npos)
-            cells.insert(cell);
-    }
-    return cells;
+std::set<std::string> read_pending_leakage_classes(const std::filesystem::path& pending, const std::string& corner)
+{
+    const auto classes = read_rows(pending, "leak:", "/" + corner);
+    for (const auto& name : classes)
+        if (name != "static" && name != "three-state")
+            throw InputError("pending list " + pending.string() + " names an unknown leakage class leak:" + name +
+                             "/" + corner + " (static or three-state)");
+    return classes;
 }
 
 }  // namespace ugli

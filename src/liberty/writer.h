@@ -21,13 +21,18 @@ struct LibertyInput {
     CornerResults results;                    // SI units, W and F
     std::map<std::string, double> areas_um2;  // by short cell name
     std::set<std::string> pending_cells;      // full cell names with a pending present row at this corner
+    std::set<std::string> left_out_leakage;   // classes whose leakage groups a leak: row leaves out at this corner
     std::string comment;                      // generator note and manifest
 };
 
 struct WriteOutcome {
     std::vector<std::string> written;   // full cell names
     std::vector<std::string> left_out;
+    std::vector<std::string> without_leakage;   // written cells whose leakage groups are left out
 };
+
+// Class of a cell for the shipped-leakage gate: "static" or "three-state"
+std::string leakage_class(const Cell& cell);
 
 // Library name for a kit and corner, ugli_sky130_fd_sc_hd__tt_025C_1v80
 std::string library_name(const Kit& kit, const Corner& corner);
@@ -38,5 +43,8 @@ WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::pat
 
 // Full cell names of the rows ugli:liberty:<cell>/<corner>/present in signoff/pending
 std::set<std::string> read_pending_cells(const std::filesystem::path& pending, const std::string& corner);
+
+// Classes of the rows leak:<class>/<corner> in signoff/pending; an unknown class throws
+std::set<std::string> read_pending_leakage_classes(const std::filesystem::path& pending, const std::string& corner);
 
 }  // namespace ugli

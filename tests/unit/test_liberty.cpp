@@ -497,6 +497,72 @@ TEST_CASE("liberty pending rows of one corner", "[liberty]")
     }
 }
 
+TEST_CASE("liberty leakage classes left out by leak rows", "[liberty]")
+{
+    const Scratch scratch("liberty");
+    const auto out = scratch / "classes.lib";
+    write_liberty(sample_input(), out);
+
+    SECTION("rows of one corner")
+    {
+        CHECK(read_pending_leakage_classes(cases() / "pending", "tt_025C_1v80") == std::set<std::string>{"static"});
+        CHECK(read_pending_leakage_classes(cases() / "pending", "ff_n40C_1v95") ==
+              std::set<std::string>{"three-state"});
+        CHECK(read_pending_leakage_classes(cases() / "pending", "ss_100C_1v60").empty());
+    }
+    SECTION("unknown class")
+    {
+        try {
+            read_pending_leakage_classes(cases() / "pending_unknown_class", "tt_025C_1v80");
+            FAIL("unknown leakage class read without error");
+        } catch (const InputError& error) {
+            CHECK_THAT(error.what(), ContainsSubstring("leak:dynamic/tt_025C_1v80"));
+        }
+    }
+    SECTION("missing pending list")
+    {
+        CHECK_THROWS_AS(read_pending_leakage_classes(scratch / "pending", "tt_025C_1v80"), InputError);
+    }
+    SECTION("static class left out")
+    {
+        auto input = sample_input();
+        input.left_out_leakage = {"static"};
+        const auto outcome = write_liberty(input, out);
+        CHECK(outcome.written.size() == 2);
+        CHECK(outcome.without_leakage == std::vector<std::string>{"sky130_fd_sc_hd__nand2_1"});
+        const std::string text = read_text(out);
+        const std::string nand = group_text(text, "cell (\"sky130_fd_sc_hd__nand2_1\")", "    ");
+        const std::string einvp = group_text(text, "cell (\"sky130_fd_sc_hd__einvp_1\")", "    ");
+        CHECK(nand.find("leakage") == std::string::npos);
+        CHECK_THAT(nand, ContainsSubstring("pin (\"A\")"));
+        CHECK_THAT(einvp, ContainsSubstring("cell_leakage_power"));
+        CHECK(leakage_value(einvp, "A&TE") == Approx(4.5e-12 / 1e-9).epsilon(1e-9));
+    }
+    SECTION("three-state class left out")
+    {
+        auto input = sample_input();
+        input.left_out_leakage = {"three-state"};
+        const auto outcome = write_liberty(input, out);
+        CHECK(outcome.without_leakage == std::vector<std::string>{"sky130_fd_sc_hd__einvp_1"});
+        const std::string text = read_text(out);
+        const std::string nand = group_text(text, "cell (\"sky130_fd_sc_hd__nand2_1\")", "    ");
+        const std::string einvp = group_text(text, "cell (\"sky130_fd_sc_hd__einvp_1\")", "    ");
+        CHECK(einvp.find("leakage") == std::string::npos);
+        CHECK_THAT(einvp, ContainsSubstring("three_state : \"(!TE)\";"));
+        CHECK_THAT(nand, ContainsSubstring("cell_leakage_power"));
+    }
+    SECTION("failed vector of a class left out")
+    {
+        auto input = sample_input();
+        input.results.cells[0].leakage[2].ok = false;
+        input.left_out_leakage = {"three-state"};
+        require_write_fails(input, out, "sky130_fd_sc_hd__nand2_1");
+        input.left_out_leakage = {"static"};
+        const auto outcome = write_liberty(input, out);
+        CHECK(outcome.written.size() == 2);
+    }
+}
+
 TEST_CASE("liberty read by OpenSTA without a warning", "[liberty]")
 {
     const Scratch scratch("liberty");

@@ -1,0 +1,157 @@
+#!/usr/bin/env bash
+# Yosys mapping of Liberty files
+set -uo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+script="$root/synth/map.tcl"
+top=ugli_map
+designs=()
+time_limit=${UGLI_MAP_TIME_LIMIT:-120}
+
+# ABC prints this line for every design without flip-flops, whatever the library holds. It is the only
+# message let through, and it must match the whole line.
+combinational='ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
+
+usage() {
+  echo "usage: synth/map.sh [--design FILE]... [--top MODULE] LIBERTY..."
+}
+
+# Read the options
+while [ "$#" -gt 0 ]; do
+  case $1 in
+    --design)
+      [ "$#" -ge 2 ] || { usage; exit 2; }
+      designs+=("$2")
+      shift 2
+      ;;
+    --top)
+      [ "$#" -ge 2 ] || { usage; exit 2; }
+      top=$2
+      shift 2
+      ;;
+    --help | -h)
+      usage
+      exit 0
+      ;;
+    --)
+      shift
+      break
+      ;;
+    -*)
+      echo "map: unknown option $1"
+      usage
+      exit 2
+      ;;
+    *)
+      break
+      ;;
+  esac
+done
+if [ "${#designs[@]}" -eq 0 ]; then
+  designs=("$root/tests/cases/synth/map_design.v")
+fi
+if [ "$#" -eq 0 ]; then
+  echo "map: no Liberty file given"
+  usage
+  exit 2
+fi
+
+# Check the tools and the design
+for tool in yosys timeout; do
+  if ! command -v "$tool" >/dev/null; then
+    echo "map: $tool is not on PATH"
+    exit 1
+  fi
+done
+for design in "${designs[@]}"; do
+  if [ ! -f "$design" ]; then
+    echo "map: design $design does not exist"
+    exit 1
+  fi
+done
+echo "map: $(yosys -V)"
+echo "map: design ${designs[*]}, top $top"
+
+# Map the design with one library in a scratch folder of its own
+map_one() {
+  local liberty=$1 work log status=0 start counts names flagged allowed reasons=()
+  echo
+  echo "== $liberty"
+  if [ ! -f "$liberty" ]; then
+    echo "FAIL $liberty: no such file"
+    return 1
+  fi
+
+  # Keep TMPDIR short, because abc can hang on a long one, and private, because Yosys reuses a
+  # converted library from TMPDIR when its name and time stamp match, even if the file changed
+  work=$(mktemp -d /tmp/ugli-map.XXXXXX)
+  log="$work/yosys.log"
+  echo "run: yosys -c $script -- $liberty $top ${designs[*]}"
+  start=$(date +%s.%N)
+  TMPDIR=$work timeout "$time_limit" yosys -c "$script" -- "$liberty" "$top" "${designs[@]}" \
+    >"$log" 2>&1 </dev/null || status=$?
+  local seconds
+  seconds=$(awk -v start="$start" -v end="$(date +%s.%N)" 'BEGIN { printf "%.1f", end - start }')
+
+  # Print the cell counts
+  counts=$(sed -n 's/^map\.tcl: mapped \([^ ]*\) \([0-9]*\)$/  \1 \2/p' "$log")
+  echo "mapped cells:${counts:+$'\n'}${counts:- none}"
+
+  # Collect every warning and error, with the file names taken out first so that a folder called
+  # warnings cannot raise a false alarm
+  names=$(printf '%s\n' "$work" "$liberty" "$script" "${designs[@]}")
+  flagged=$(awk -v skip="$combinational" -v names="$names" '
+    BEGIN { count = split(names, name, "\n") }
+    $0 == skip { next }
+    {
+      line = $0
+      for (i = 1; i <= count; i++) {
+        while ((at = index(line, name[i])) > 0)
+          line = substr(line, 1, at - 1) "<file>" substr(line, at + length(name[i]))
+      }
+      if (tolower(line) ~ /warning|error/) print $0
+    }' "$log")
+  allowed=$(grep -c -x -F "$combinational" "$log")
+  echo "allowed: $allowed line(s) '$combinational'"
+  if [ -n "$flagged" ]; then
+    echo "warnings and errors:"
+    printf '%s\n' "$flagged" | sed 's/^/  /'
+    reasons+=("$(printf '%s\n' "$flagged" | wc -l) warning or error line(s)")
+  else
+    echo "warnings and errors: none"
+  fi
+
+  # Judge the run
+  if [ "$status" -eq 124 ]; then
+    reasons+=("yosys timed out after $time_limit s")
+  elif [ "$status" -ne 0 ]; then
+    reasons+=("yosys exited with status $status")
+  fi
+  if ! grep -q -x 'map\.tcl: every check passed' "$log"; then
+    reasons+=("map.tcl did not finish its checks")
+  fi
+  if [ "${#reasons[@]}" -gt 0 ]; then
+    echo "last lines of the Yosys log:"
+    tail -n 15 "$log" | sed 's/^/  /'
+    rm -rf "$work"
+    local joined
+    joined=$(printf '%s, ' "${reasons[@]}")
+    echo "FAIL $liberty in $seconds s: ${joined%, }"
+    return 1
+  fi
+  rm -rf "$work"
+  echo "PASS $liberty in $seconds s"
+}
+
+passed=0
+failed=0
+for liberty in "$@"; do
+  if map_one "$liberty"; then
+    passed=$((passed + 1))
+  else
+    failed=$((failed + 1))
+  fi
+done
+echo
+echo "map: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
