@@ -7,6 +7,8 @@ script="$root/synth/map.tcl"
 top=ugli_map
 designs=()
 time_limit=${UGLI_MAP_TIME_LIMIT:-120}
+work=
+trap 'rm -rf "$work"' EXIT
 
 # ABC prints this line for every design without flip-flops, whatever the library holds. It is the only
 # message let through, and it must match the whole line.
@@ -74,7 +76,7 @@ echo "map: design ${designs[*]}, top $top"
 
 # Map the design with one library in a scratch folder of its own
 map_one() {
-  local liberty=$1 work log status=0 start counts names flagged allowed reasons=()
+  local liberty=$1 log console status=0 start counts names flagged allowed reasons=()
   echo
   echo "== $liberty"
   if [ ! -f "$liberty" ]; then
@@ -82,14 +84,17 @@ map_one() {
     return 1
   fi
 
-  # Keep TMPDIR short, because abc can hang on a long one, and private, because Yosys reuses a
-  # converted library from TMPDIR when its name and time stamp match, even if the file changed
+  # Keep TMPDIR short, because abc can hang on a long one, and private, because Yosys reuses its
+  # converted copy of a library from TMPDIR while the copy is not older than the file, to the second
+  rm -rf "$work"
   work=$(mktemp -d /tmp/ugli-map.XXXXXX)
   log="$work/yosys.log"
-  echo "run: yosys -c $script -- $liberty $top ${designs[*]}"
+  console="$work/console.log"
+  echo "run: TMPDIR=$work timeout $time_limit yosys -l $log -c $script -- $liberty $top ${designs[*]}"
   start=$(date +%s.%N)
-  TMPDIR=$work timeout "$time_limit" yosys -c "$script" -- "$liberty" "$top" "${designs[@]}" \
-    >"$log" 2>&1 </dev/null || status=$?
+  TMPDIR=$work timeout -k 10 "$time_limit" yosys -l "$log" -c "$script" -- "$liberty" "$top" "${designs[@]}" \
+    >"$console" 2>&1 </dev/null || status=$?
+  touch "$log"
   local seconds
   seconds=$(awk -v start="$start" -v end="$(date +%s.%N)" 'BEGIN { printf "%.1f", end - start }')
 
@@ -97,8 +102,8 @@ map_one() {
   counts=$(sed -n 's/^map\.tcl: mapped \([^ ]*\) \([0-9]*\)$/  \1 \2/p' "$log")
   echo "mapped cells:${counts:+$'\n'}${counts:- none}"
 
-  # Collect every warning and error, with the file names taken out first so that a folder called
-  # warnings cannot raise a false alarm
+  # Collect every warning and error from the log and from the console, which also has what other
+  # programs printed. File names are taken out first, so that a folder called warnings raises no alarm.
   names=$(printf '%s\n' "$work" "$liberty" "$script" "${designs[@]}")
   flagged=$(awk -v skip="$combinational" -v names="$names" '
     BEGIN { count = split(names, name, "\n") }
@@ -109,8 +114,8 @@ map_one() {
         while ((at = index(line, name[i])) > 0)
           line = substr(line, 1, at - 1) "<file>" substr(line, at + length(name[i]))
       }
-      if (tolower(line) ~ /warning|error/) print $0
-    }' "$log")
+      if (tolower(line) ~ /warning|error/ && !seen[$0]++) print $0
+    }' "$log" "$console")
   allowed=$(grep -c -x -F "$combinational" "$log")
   echo "allowed: $allowed line(s) '$combinational'"
   if [ -n "$flagged" ]; then
@@ -132,14 +137,12 @@ map_one() {
   fi
   if [ "${#reasons[@]}" -gt 0 ]; then
     echo "last lines of the Yosys log:"
-    tail -n 15 "$log" | sed 's/^/  /'
-    rm -rf "$work"
+    grep -v '^$' "$log" | tail -n 15 | sed 's/^/  /'
     local joined
     joined=$(printf '%s, ' "${reasons[@]}")
     echo "FAIL $liberty in $seconds s: ${joined%, }"
     return 1
   fi
-  rm -rf "$work"
   echo "PASS $liberty in $seconds s"
 }
 

@@ -21,60 +21,60 @@ set design_cells {
 }
 set buffer {sky130_fd_sc_hd__buf_1 A X}
 
-# List the cell groups of the library
+# Read every function of the library
+# abc never reads the three-state cells, so a full read is the only place where their function and
+# three_state expressions are parsed. The cell models are dropped again before mapping.
+yosys read_liberty $liberty
+yosys design -reset
+
+# Read the library as black boxes
+yosys read_liberty -lib $liberty
+
+# List its cell groups and compare them with the cells Yosys read
 set channel [open $liberty]
 set text [read $channel]
 close $channel
 set library_cells {}
 foreach {group name} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{} $text] {
-  if {$name in $library_cells} {
-    error "$liberty defines cell $name twice"
-  }
   lappend library_cells $name
 }
 if {[llength $library_cells] == 0} {
   error "$liberty has no cell group"
+}
+yosys select -assert-mod-count [llength $library_cells] =A:blackbox
+foreach cell $library_cells {
+  yosys select -assert-mod-count 1 =$cell
 }
 foreach cell $design_cells {
   if {$cell ni $library_cells} {
     error "$liberty has no cell $cell, which the design needs"
   }
 }
-yosys log "map.tcl: [llength $library_cells] cells in $liberty\n"
-
-# Read the library and compare its cells
-yosys read_liberty -lib $liberty
-yosys select -assert-mod-count [llength $library_cells] =A:blackbox
-foreach cell $library_cells {
-  yosys select -assert-mod-count 1 =$cell
-}
+yosys log "map.tcl: [llength $library_cells] cells in $liberty"
 
 # Map the design
 yosys read_verilog {*}$designs
-yosys synth -top $top
+yosys synth -flatten -top $top
 yosys abc -liberty $liberty
-yosys opt_clean -purge
 
 # Buffer the feed-throughs
+# abc leaves internal nets joined to the ports, and insbuf would buffer each of them, so they are purged first.
+yosys opt_clean -purge
 yosys insbuf -buf {*}$buffer
 yosys hierarchy -check -top $top
 yosys check -assert
 
 # Check the mapped cells
-yosys log "map.tcl: checking for internal gates\n"
+yosys log "map.tcl: checking for internal gates"
 yosys select -assert-none {t:$*}
-yosys log "map.tcl: checking for cells from outside $liberty\n"
+yosys log "map.tcl: checking for cells from outside $liberty"
 set outside {t:*}
 foreach cell $library_cells {
   lappend outside t:$cell %d
 }
 yosys select -assert-none {*}$outside
-foreach cell $design_cells {
-  yosys log "map.tcl: checking that the design uses $cell\n"
-  yosys select -assert-min 1 t:$cell
-}
 
-# Report the cell counts
+# Count the cells of each type
 close [file tempfile stat_file]
 yosys tee -q -o $stat_file stat -json
 set channel [open $stat_file]
@@ -82,8 +82,21 @@ set stat [read $channel]
 close $channel
 file delete $stat_file
 foreach cell $library_cells {
-  set count 0
-  regexp "\"$cell\": +(\[0-9\]+)" $stat group count
-  yosys log "map.tcl: mapped $cell $count\n"
+  set count($cell) 0
+  regexp "\"[regsub -all {\W} $cell {\\&}]\": +(\[0-9\]+)" $stat group count($cell)
+  yosys log "map.tcl: mapped $cell $count($cell)"
 }
-yosys log "map.tcl: every check passed\n"
+
+# Check that every design cell is used
+# abc skips a cell whose function it cannot read or does not need and maps the logic to other cells,
+# so a wrong function shows up here and not as a message.
+set unused {}
+foreach cell $design_cells {
+  if {$count($cell) == 0} {
+    lappend unused $cell
+  }
+}
+if {[llength $unused]} {
+  error "the mapped design does not use [join $unused {, }]"
+}
+yosys log "map.tcl: every check passed"

@@ -31,8 +31,9 @@ module ugli_map (
   assign buf_x = e;
 
   // Three-state drivers
-  // abc maps two-state logic only and would leave a 1'bz description as an unmapped $_TBUF_ cell, so the
-  // three-state cells are instantiated by name. Their pins are still checked against the library.
+  // synth turns a 1'bz description into a plain connection and drops the enable with only a warning, and
+  // abc has no three-state mapping, so the three-state cells are instantiated by name. Their pins are
+  // still checked against the library.
   sky130_fd_sc_hd__einvp_1 einvp (.A(a), .TE(enable), .Z(einvp_z));
   sky130_fd_sc_hd__ebufn_2 ebufn2 (.A(b), .TE_B(enable_n), .Z(ebufn2_z));
   sky130_fd_sc_hd__ebufn_8 ebufn8 (.A(c), .TE_B(enable_n), .Z(ebufn8_z));
