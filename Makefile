@@ -1,5 +1,8 @@
 # UGLI flow: one worker per corner and cell, run with make -j
 
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+
 KIT ?= sky130A
 CORNER ?= tt_025C_1v80
 CELLS ?= nand3_1 nor4_1 a2111oi_0 einvp_1 ebufn_2 ebufn_8 inv_1 buf_1 nand2_1
@@ -43,7 +46,14 @@ OTHER_RESULTS := $(BUILD)/results$(OTHER_DIR)/$(CORNER)-stack.json
 # Sweeps of the stacks' devices alone, for the stack studies
 DEVICES := $(BUILD)/results/devices/$(CORNER).json
 
-.PHONY: all configure bench tool test extract corner liberty report sample clean
+# The independent checker and the tests run in a virtual environment of their own
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+KIT_LIBERTY := $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
+CHECK_REPORT := $(BUILD)/check/$(CORNER).md
+
+.PHONY: all configure bench tool venv test extract corner recharacterise liberty report check check-leakage map \
+  sample clean
 .DELETE_ON_ERROR:
 
 all: corner
@@ -99,15 +109,48 @@ report: $(RESULTS) $(OTHER_RESULTS) $(DEVICES)
 
 corner: liberty report
 
-# Copy the corner's library and report to the committed samples
+# Characterise the released view of a corner again, keeping the cache, and write its library
+recharacterise:
+	rm -rf $(BUILD)/results/$(CORNER) $(RESULTS)
+	$(MAKE) -j$(JOBS) liberty
+
+# Check the corner's library and report with fresh ngspice runs, and its leakage against the kit's
+check: | venv
+	mkdir -p $(dir $(CHECK_REPORT))
+	$(PYTHON) check/ugli-check corner --lib $(LIBRARY) --report $(REPORT) --extracted $(EXTRACTED) \
+	  --kit-lib $(KIT_LIBERTY) --pending signoff/pending --jobs $(JOBS) --out $(CHECK_REPORT) \
+	  2>&1 | tee $(CHECK_REPORT:.md=.log); exit $${PIPESTATUS[0]}
+
+# Check the leakage of the corner's report and library alone
+check-leakage: | venv
+	$(PYTHON) check/ugli-check corner --lib $(LIBRARY) --report $(REPORT) --extracted $(EXTRACTED) \
+	  --kit-lib $(KIT_LIBERTY) --pending signoff/pending --jobs $(JOBS) --only leakage
+
+# Map the test design with every written and committed library
+map:
+	mkdir -p $(BUILD)/synth
+	synth/map.sh $(wildcard $(BUILD)/lib/*.lib) $(wildcard lib/*.lib) 2>&1 | tee $(BUILD)/synth/map.log; \
+	  exit $${PIPESTATUS[0]}
+
+# Copy the corner's library, report and check report to the committed samples
 sample: corner
 	$(if $(VIEW_DIR),$(error the committed samples are of the released view; run make sample with VIEW=extracted))
+	$(MAKE) check
 	mkdir -p lib reports
 	cp $(LIBRARY) lib/
 	cp $(REPORT) reports/
+	cp $(CHECK_REPORT) reports/check_$(CORNER).md
 
-test: bench
-	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+$(VENV)/ready: check/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r check/requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
+
+test: bench venv
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+	$(PYTHON) -m pytest -v check/tests tests/synth
 
 clean:
 	rm -rf $(BUILD)/results $(BUILD)/lib $(BUILD)/reports $(BUILD)/run

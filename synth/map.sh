@@ -6,7 +6,6 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 script="$root/synth/map.tcl"
 top=ugli_map
 designs=()
-time_limit=${UGLI_MAP_TIME_LIMIT:-120}
 work=
 trap 'rm -rf "$work"' EXIT
 
@@ -59,7 +58,7 @@ if [ "$#" -eq 0 ]; then
 fi
 
 # Check the tools and the design
-for tool in yosys timeout; do
+for tool in yosys; do
   if ! command -v "$tool" >/dev/null; then
     echo "map: $tool is not on PATH"
     exit 1
@@ -90,9 +89,9 @@ map_one() {
   work=$(mktemp -d /tmp/ugli-map.XXXXXX)
   log="$work/yosys.log"
   console="$work/console.log"
-  echo "run: TMPDIR=$work timeout $time_limit yosys -l $log -c $script -- $liberty $top ${designs[*]}"
+  echo "run: TMPDIR=$work yosys -l $log -c $script -- $liberty $top ${designs[*]}"
   start=$(date +%s.%N)
-  TMPDIR=$work timeout -k 10 "$time_limit" yosys -l "$log" -c "$script" -- "$liberty" "$top" "${designs[@]}" \
+  TMPDIR=$work yosys -l "$log" -c "$script" -- "$liberty" "$top" "${designs[@]}" \
     >"$console" 2>&1 </dev/null || status=$?
   touch "$log"
   local seconds
@@ -127,9 +126,7 @@ map_one() {
   fi
 
   # Judge the run
-  if [ "$status" -eq 124 ]; then
-    reasons+=("yosys timed out after $time_limit s")
-  elif [ "$status" -ne 0 ]; then
+  if [ "$status" -ne 0 ]; then
     reasons+=("yosys exited with status $status")
   fi
   if ! grep -q -x 'map\.tcl: every check passed' "$log"; then

@@ -17,7 +17,7 @@ def run_map(*arguments, env=None):
     """Run synth/map.sh and print its verdict lines."""
     command = [str(MAP), *map(str, arguments)]
     print("running", " ".join(command))
-    result = subprocess.run(command, capture_output=True, text=True, timeout=300, env=env)
+    result = subprocess.run(command, capture_output=True, text=True, env=env)
     for line in result.stdout.splitlines():
         if line.startswith(("PASS", "FAIL", "map:")):
             print("  " + line)

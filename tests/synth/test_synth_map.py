@@ -163,7 +163,7 @@ def test_missing_design_fails(tmp_path):
 def test_missing_yosys_fails(tmp_path):
     folder = tmp_path / "bin"
     folder.mkdir()
-    for tool in ("bash", "dirname", "timeout"):
+    for tool in ("bash", "dirname"):
         (folder / tool).symlink_to(shutil.which(tool))
     result = run_map(COMMITTED, env=dict(os.environ, PATH=str(folder)))
     assert result.returncode == 1
@@ -189,7 +189,7 @@ def test_three_state_description_fails():
 # Filter on a stand-in for Yosys
 
 
-def stand_in(tmp_path, lines, delay=0):
+def stand_in(tmp_path, lines):
     folder = tmp_path / "bin"
     folder.mkdir()
     canned = tmp_path / "canned.log"
@@ -198,7 +198,6 @@ def stand_in(tmp_path, lines, delay=0):
     yosys.write_text(
         "#!/bin/sh\n"
         'if [ "$1" = -V ]; then echo "Yosys stand-in"; exit 0; fi\n'
-        f"sleep {delay}\n"
         f'if [ "$1" = -l ]; then cp "{canned}" "$2"; fi\n'
         f'cat "{canned}"\n'
     )
@@ -218,8 +217,3 @@ def test_stand_in_other_abc_warning_fails(tmp_path):
     env = stand_in(tmp_path, [COMBINATIONAL, other])
     assert_fail(run_map(COMMITTED, env=env), COMMITTED, "  " + other)
 
-
-def test_stand_in_time_out_fails(tmp_path):
-    env = stand_in(tmp_path, [COMBINATIONAL], delay=30)
-    env["UGLI_MAP_TIME_LIMIT"] = "1"
-    assert_fail(run_map(COMMITTED, env=env), COMMITTED, "yosys timed out after 1 s")

@@ -1,0 +1,89 @@
+# Operating point rules
+
+from ugli_check import corner as corners
+from ugli_check import leakage
+from ugli_check import library
+from ugli_check import spice
+
+CORNER = corners.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+
+
+def inverter_low(cases):
+    cell = library.load(cases / "inv_1.lib").cells["inv_1"]
+    return next(point for point in leakage.points(cell) if point.when == "!A")
+
+
+def results(point, ground, supply, messages=()):
+    """Fake ngspice results of every rung: the same currents in each, by source name."""
+    found = {}
+    for rung in range(len(leakage.RUNGS)):
+        for reference, currents in (("ground", ground), ("supply", supply)):
+            data = {f"i({name})": value for name, value in currents.items()}
+            found[f"L0.{rung}.{reference}"] = spice.Result(f"L0.{rung}.{reference}", list(messages), data, True)
+    return found
+
+
+def currents(vpwr, vpb, vgnd, vnb, a):
+    return {"v_vpwr": vpwr, "v_vpb": vpb, "v_vgnd": vgnd, "v_vnb": vnb, "v_a": a}
+
+
+def test_balanced_point_is_accepted(cases):
+    print("inv_1 !A with 113.8 fA from VPWR to VGND is accepted on the first rung")
+    point = inverter_low(cases)
+    found = results(point, currents(0, 0, 113.8e-15, 0, 0), currents(-113.8e-15, 0, 0, 0, 0))
+    outcome = leakage.evaluate(point, found, CORNER, "L", 0, 5, False)
+    assert outcome.power == 113.8e-15 * 1.8
+    assert outcome.rung == "reltol 1e-05, abstol 1e-18"
+
+
+def test_unbalanced_point_is_rejected(cases):
+    print("currents that miss the balance by more than nodes x gmin x VDD plus 0.1% are rejected")
+    point = inverter_low(cases)
+    found = results(point, currents(0, 0, 113.8e-15, 0, 0), currents(-120e-15, 0, 0, 0, 0))
+    outcome = leakage.evaluate(point, found, CORNER, "L", 0, 5, False)
+    assert outcome.power is None
+    assert all("do not balance" in reason for _, reason in outcome.rejected)
+
+
+def test_input_current_is_rejected(cases):
+    print("an input carrying more than 10 x gmin x VDD is rejected where no card models gate current")
+    point = inverter_low(cases)
+    found = results(point, currents(0, 0, 113.8e-15, 0, 0.2e-15), currents(-114.0e-15, 0, 0, 0, 0))
+    rejected = leakage.evaluate(point, found, CORNER, "L", 0, 5, False)
+    modelled = leakage.evaluate(point, found, CORNER, "L", 0, 5, True)
+    assert rejected.power is None and any("input A carries" in reason for _, reason in rejected.rejected)
+    assert modelled.power is not None
+
+
+def test_transient_op_is_rejected(cases):
+    print("a solve that fell into ngspice's transient operating point is rejected on every rung")
+    point = inverter_low(cases)
+    messages = ["Warning: source stepping failed", "Note: Transient op started", "Note: Transient op finished successfully"]
+    found = results(point, currents(0, 0, 113.8e-15, 0, 0), currents(-113.8e-15, 0, 0, 0, 0), messages)
+    outcome = leakage.evaluate(point, found, CORNER, "L", 0, 5, False)
+    assert outcome.power is None and len(outcome.rejected) == len(leakage.RUNGS)
+
+
+def test_gmin_stepping_that_recovers_is_accepted(cases):
+    print("a failed dynamic gmin stepping followed by a completed method is accepted")
+    point = inverter_low(cases)
+    messages = ["Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+    found = results(point, currents(0, 0, 113.8e-15, 0, 0), currents(-113.8e-15, 0, 0, 0, 0), messages)
+    assert leakage.evaluate(point, found, CORNER, "L", 0, 5, False).power is not None
+
+
+def test_missing_solve_output_is_rejected(cases):
+    print("a solve that printed no data is rejected, never given a value")
+    point = inverter_low(cases)
+    outcome = leakage.evaluate(point, {}, CORNER, "L", 0, 5, False)
+    assert outcome.power is None and "no output" in outcome.rejected[0][1]
+
+
+def test_small_point_needs_a_tight_rung(cases):
+    print("a 0.5 fA point counts on abstol 1e-18 only, so a failure there leaves it without value")
+    point = inverter_low(cases)
+    found = results(point, currents(0, 0, 0.5e-15, 0, 0), currents(-0.5e-15, 0, 0, 0, 0))
+    found["L0.0.ground"].messages.append("Warning: source stepping failed")
+    outcome = leakage.evaluate(point, found, CORNER, "L", 0, 5, False)
+    assert outcome.power is None
+    assert any("under 100 times abstol" in reason for _, reason in outcome.rejected)

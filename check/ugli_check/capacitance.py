@@ -1,0 +1,123 @@
+# Pin capacitance transients
+
+import dataclasses
+
+from . import logic
+from . import spice
+
+LOAD = 0.5e-15
+EDGE_START = 0.1e-9
+SETTLE = 1.0e-9
+STEPS_PER_RAMP = 8
+OPTIONS = {"gmin": 1e-15, "reltol": 1e-4, "abstol": 1e-14, "vntol": 1e-7, "chgtol": 1e-18, "itl4": 50}
+
+
+@dataclasses.dataclass
+class State:
+    cell: str
+    pin: str
+    assignment: dict
+
+    @property
+    def label(self):
+        return logic.when_text(self.assignment, list(self.assignment)) if self.assignment else "no side input"
+
+
+@dataclasses.dataclass
+class Charge:
+    state: State
+    rise: float = None
+    fall: float = None
+    failure: str = None
+
+
+def states(cell):
+    found = []
+    inputs = cell.inputs
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        for assignment in logic.assignments(others):
+            found.append(State(cell.short, pin, assignment))
+    for output in cell.outputs:
+        if not output.three_state:
+            continue
+        condition = logic.parse(output.three_state)
+        for assignment in logic.assignments(inputs):
+            if logic.evaluate(condition, assignment):
+                found.append(State(cell.short, output.name, assignment))
+    return found
+
+
+def timing(ramp):
+    width = ramp + SETTLE
+    fall_start = EDGE_START + width
+    stop = fall_start + width
+    step = ramp / STEPS_PER_RAMP
+    return width, fall_start, stop, step
+
+
+def solves(cell, state_list, corner, ramp, prefix):
+    out = []
+    vdd = corner.vdd
+    width, fall_start, stop, step = timing(ramp)
+    edge = (0.0, vdd, EDGE_START, ramp, ramp, width - ramp, 4 * width)
+    holdable = [pin.name for pin in cell.outputs if pin.three_state]
+    for index, state in enumerate(state_list):
+        sources = {}
+        for rail in spice.RAILS:
+            sources[spice.source_name(rail)] = spice.Source(vdd if rail in spice.SUPPLIES else 0.0)
+        for pin in cell.inputs:
+            if pin == state.pin:
+                sources[spice.source_name(pin)] = spice.Source(0.0, edge)
+            else:
+                sources[spice.source_name(pin)] = spice.Source(vdd if state.assignment[pin] else 0.0)
+        holds = {}
+        loads = {}
+        driven = None
+        for pin in holdable:
+            resistor, source = spice.hold_names(pin)
+            if pin == state.pin:
+                sources[source] = spice.Source(0.0, edge)
+                holds[resistor] = spice.SHORT_OHMS
+                driven = source
+            else:
+                sources[source] = spice.Source(0.0)
+                holds[resistor] = spice.OPEN_OHMS
+        for output in cell.outputs:
+            # A driven Z carries no external load, so the source sees Z alone.
+            loads[spice.load_name(output.name)] = 0.0 if output.name == state.pin else LOAD
+        driven = driven or spice.source_name(state.pin)
+        identifier = f"{prefix}{index}"
+        out.append(spice.Solve(
+            identifier=identifier,
+            analysis=f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}",
+            options=dict(OPTIONS),
+            sources=sources, holds=holds, loads=loads,
+            vectors=["q_rise", "q_fall"],
+            measures=[
+                f"meas tran q_rise integ i({driven}) from=0 to={spice.number(fall_start)}",
+                f"meas tran q_fall integ i({driven}) from={spice.number(fall_start)} to={spice.number(stop)}",
+            ],
+        ))
+    return out
+
+
+def evaluate(state, result, vdd):
+    charge = Charge(state)
+    if result is None:
+        charge.failure = "no output for this transient"
+        return charge
+    problems = [line for line in result.messages if line.lower().startswith("error") or "too small" in line.lower() or "aborted" in line.lower()]
+    if problems:
+        charge.failure = "ngspice: " + problems[0]
+        return charge
+    if not result.complete or "q_rise" not in result.data or "q_fall" not in result.data:
+        charge.failure = "the transient printed no charge"
+        return charge
+
+    # the source delivers the rising edge's charge, so its branch current is negative there
+    charge.rise = -result.data["q_rise"] / vdd
+    charge.fall = result.data["q_fall"] / vdd
+    if charge.rise <= 0 or charge.fall <= 0:
+        charge.failure = f"charge of the wrong sign ({charge.rise:.3e} F rise, {charge.fall:.3e} F fall)"
+    return charge

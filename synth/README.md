@@ -16,10 +16,10 @@ For each library the script prints the command it ran, the number of mapped cell
 | exit status | meaning |
 | --- | --- |
 | 0 | every library passed |
-| 1 | a library failed or was missing, or Yosys, `timeout` or a design file was not found |
+| 1 | a library failed or was missing, or Yosys or a design file was not found |
 | 2 | no library was given, or an option was wrong |
 
-You can map another design with `--design FILE` (repeat it for several files) and `--top MODULE`. `UGLI_MAP_TIME_LIMIT` sets the limit for one Yosys run in seconds (120 by default). A run that reaches it fails.
+You can map another design with `--design FILE` (repeat it for several files) and `--top MODULE`.
 
 ## What is checked
 
