@@ -33,7 +33,7 @@ def test_balanced_point_is_accepted(cases):
     found = results(point, currents(0, 0, 113.8e-15, 0, 0), currents(-113.8e-15, 0, 0, 0, 0))
     outcome = leakage.evaluate(point, found, CORNER, "L", 0, 5, False)
     assert outcome.power == 113.8e-15 * 1.8
-    assert outcome.rung == "reltol 1e-05, abstol 1e-18"
+    assert outcome.rung == "reltol 1e-05, abstol 1e-19"
 
 
 def test_unbalanced_point_is_rejected(cases):
@@ -80,10 +80,23 @@ def test_missing_solve_output_is_rejected(cases):
 
 
 def test_small_point_needs_a_tight_rung(cases):
-    print("a 0.5 fA point counts on abstol 1e-18 only, so a failure there leaves it without value")
+    print("a 0.05 fA point counts on abstol 1e-19 only, so a failure there leaves it without value")
     point = inverter_low(cases)
-    found = results(point, currents(0, 0, 0.5e-15, 0, 0), currents(-0.5e-15, 0, 0, 0, 0))
+    found = results(point, currents(0, 0, 0.05e-15, 0, 0), currents(-0.05e-15, 0, 0, 0, 0))
+    assert leakage.evaluate(point, found, CORNER, "L", 0, 5, False).rung == "reltol 1e-05, abstol 1e-19"
     found["L0.0.ground"].messages.append("Warning: source stepping failed")
     outcome = leakage.evaluate(point, found, CORNER, "L", 0, 5, False)
     assert outcome.power is None
     assert any("under 100 times abstol" in reason for _, reason in outcome.rejected)
+
+
+def test_point_just_past_a_rung_floor(cases):
+    print("a point just under 100 times a rung's abstol falls to the next rung, one just over stays")
+    point = inverter_low(cases)
+    over = results(point, currents(0, 0, 1.001e-16, 0, 0), currents(-1.001e-16, 0, 0, 0, 0))
+    over["L0.0.ground"].messages.append("Warning: source stepping failed")
+    assert leakage.evaluate(point, over, CORNER, "L", 0, 5, False).rung == "reltol 1e-05, abstol 1e-18"
+    under = results(point, currents(0, 0, 0.999e-16, 0, 0), currents(-0.999e-16, 0, 0, 0, 0))
+    under["L0.0.ground"].messages.append("Warning: source stepping failed")
+    outcome = leakage.evaluate(point, under, CORNER, "L", 0, 5, False)
+    assert outcome.power is None

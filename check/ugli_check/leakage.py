@@ -8,7 +8,8 @@ from . import spice
 from .errors import InputError
 
 GMIN = 1e-17
-RUNGS = ((1e-5, 1e-18), (1e-4, 1e-17), (1e-3, 1e-15))
+RUNGS = ((1e-5, 1e-19), (1e-5, 1e-18), (1e-4, 1e-17), (1e-3, 1e-15))
+ITERATIONS = 5000
 ABSTOL_MARGIN = 100.0
 INPUT_LIMIT = 10.0
 BALANCE_FRACTION = 1e-3
@@ -91,7 +92,7 @@ def solves(cell, point_list, corner, prefix):
                 out.append(spice.Solve(
                     identifier=f"{prefix}{index}.{rung_index}.{reference}",
                     analysis="op",
-                    options={"gmin": GMIN, "reltol": reltol, "abstol": abstol, "itl1": 500},
+                    options={"gmin": GMIN, "reltol": reltol, "abstol": abstol, "itl1": ITERATIONS},
                     sources=sources, holds=holds, loads=loads, vectors=vectors, reset=True,
                 ))
     return out

@@ -183,7 +183,8 @@ def read_leakage(lines, start, end, path, points, means):
             when = row[when_column]
             literals = logic.literals(when)
             point = point_label(row[point_column], line_number)
-            value = None if row[value_column] == "" else quantity(row[value_column], line_number) * scale
+            # The bench prints "failed" for a point it could not solve; such a point has no value
+            value = None if row[value_column] in ("", "failed") else quantity(row[value_column], line_number) * scale
             hold_current = None
             if current_column is not None and row[current_column] != "":
                 hold_current = quantity(row[current_column], line_number) * current_scale
@@ -218,6 +219,7 @@ def read_totals(lines, start, end, cells, totals, skipped, section):
         if not checked:
             continue
         vector_column = column(table.header, "cell and vector", table.line, required=False)
+        cell_column = column(table.header, "cell", table.line, required=False)
         when_column = column(table.header, "when", table.line, required=False)
         point_column = column(table.header, "point", table.line, required=False)
         heading_cell = None
@@ -232,6 +234,10 @@ def read_totals(lines, start, end, cells, totals, skipped, section):
                 if len(words) != 2 or words[0] not in cells:
                     raise InputError(f"report line {line_number}: {row[vector_column]!r} is not '<cell> <when>'")
                 cell, when = words
+            elif cell_column is not None and when_column is not None:
+                cell, when = row[cell_column], row[when_column]
+                if cell not in cells:
+                    raise InputError(f"report line {line_number}: {cell!r} is not a cell of the library")
             elif when_column is not None and heading_cell:
                 cell, when = heading_cell, row[when_column]
             else:
@@ -245,7 +251,7 @@ def read_totals(lines, start, end, cells, totals, skipped, section):
                 point = f"{cells[cell].outputs[0].name} free"
             for index, scale in checked:
                 text = row[index]
-                value = None if text == "" else quantity(text, line_number) * scale
+                value = None if text in ("", "failed") else quantity(text, line_number) * scale
                 totals.append(Value(cell, when, literals, point, "current", value, f"report line {line_number} ({section}, {table.header[index]})"))
 
 

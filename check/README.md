@@ -42,7 +42,7 @@ A tt run of the nine cells takes about a minute with `--jobs 3`. Each process sp
 
 The corner is the name of the library's `operating_conditions` group (for example tt_025C_1v80). Its first two letters give the model section of `$PDK_ROOT/<kit>/libs.tech/combined/sky130.lib.spice`, the rest give the temperature and VDD. The library is refused when `nom_voltage`, `nom_temperature`, the operating conditions or the manifest in the header comment disagree with the name, when the manifest names a kit without a model library, or when the library was written from a view other than the extracted one. Each netlist's SHA-256 must equal its `cell netlists (SHA-256)` line of the manifest, and a cell whose netlist differs is not simulated.
 
-Every failure is printed on a line of its own, which starts with `FAIL leakage`, `FAIL capacitance`, `FAIL shipped` or `FAIL input` (a missing or garbled input). A missing tool, file or report section, an unparsed line, an ngspice crash or a process past the watchdog is a failure, never a pass, a zero or a skipped entry. The run exits with status 1 on any failure.
+Every failure is printed on a line of its own, which starts with `FAIL leakage`, `FAIL capacitance`, `FAIL shipped` or `FAIL input` (a missing or garbled input). A missing tool, file or report section, an unparsed line, or an ngspice crash is a failure, never a pass, a zero or a skipped entry. The run exits with status 1 on any failure.
 
 ## Leakage
 
@@ -50,13 +50,14 @@ Leakage is the power delivered by the DC sources of the testbench at the operati
 
 Each point is solved twice. In the ground-reference solve the sources sit at their own levels, and in the supply-reference solve every source is shifted by -VDD. A branch current whose source sits at VDD has an arithmetic floor near 1e-16 A, while one at 0 V reads cleanly, so every source's current is taken from the solve that puts it at 0 V. Because every source sits at 0 or VDD, the delivered power is VDD times the current returned through the sources at 0 V in the ground-reference solve. The report's fA totals are compared as that returned current (power over VDD), and the current into a held output is the current of its holding source.
 
-Each point is tried on three solver settings in turn, and the first whose two solves pass every rule below gives the value.
+Each point is tried on four solver settings in turn, and the first whose two solves pass every rule below gives the value. Every solve allows 5000 iterations (itl1), because at -40 C the supply-reference solve of nand3_1 with every input low needs more than 1000 to converge from a cold start.
 
 | setting | reltol | abstol | counts for a point of at least |
 |---|---|---|---|
-| 1 | 1e-5 | 1e-18 | 1e-16 A |
-| 2 | 1e-4 | 1e-17 | 1e-15 A |
-| 3 | 1e-3 | 1e-15 | 1e-13 A |
+| 1 | 1e-5 | 1e-19 | 1e-17 A |
+| 2 | 1e-5 | 1e-18 | 1e-16 A |
+| 3 | 1e-4 | 1e-17 | 1e-15 A |
+| 4 | 1e-3 | 1e-15 | 1e-13 A |
 
 A solve counts only when all of these hold:
 

@@ -11,7 +11,7 @@ Mean leakage 1.456 pW over 2 vectors.
 | when | point | leakage (pW) | gmin change (fW) | reltol / abstol | status |
 |---|---|---|---|---|---|
 | !A | Y free | 0.2049 | 0.0292 | reltol 1e-05, abstol 1e-18 | ok |
-| A | Y free |  |  |  | failed |
+| A | Y free | failed |  | none | no rung of the ladder passes; last delivered current 6.77e-17 A is under 100 times abstol 1e-15 A |
 
 ## Leakage split
 
