@@ -28,19 +28,23 @@ struct SolverSetting {
 // Solver options by kind of analysis
 struct SolverOptions {
     // Tightest first; a rung counts only for a point of at least least_current_over_abstol times its abstol
-    std::vector<SolverSetting> ladder{{1e-5, 1e-18}, {1e-4, 1e-17}, {1e-3, 1e-16}, {1e-3, 1e-15}};
+    std::vector<SolverSetting> ladder{{1e-5, 1e-19}, {1e-5, 1e-18}, {1e-4, 1e-17}, {1e-3, 1e-16}, {1e-3, 1e-15}};
     double least_current_over_abstol = 100;
     // Where the cards model no gate current, an input source may carry this many times gmin * VDD
     double input_current_over_gmin = 10;
     std::vector<double> gmin_steps{1e-15, 1e-16, 1e-17, 1e-18};
     double written_gmin = 1e-17;
-    int iteration_limit = 1000;    // itl1; ebufn_8 with the supply rail at the reference needs more than 100
+    // itl1, raised from 1000 because nor4_1 with every input high at ff_n40C_1v95 needs it at gmin 1e-17
+    int iteration_limit = 2000;
+    // Linear solvers in the order they are tried on each solve. Sparse is ngspice's default here, and
+    // KLU converges on ebufn_8 points at ff_n40C_1v95 where Sparse fails every stepping method.
+    std::vector<std::string> matrices{"sparse", "klu"};
     // Ground node of each leakage solve, as a share of VDD below the ground rail
     std::vector<double> references{0.0, -1.0};
     // Every option line sets the same options, so that no value is left over from another kind of point
-    std::string tran_options = "gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 itl1=100";
+    std::string tran_options = "gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 itl1=100 sparse";
 
-    std::string op_line(double gmin, const SolverSetting& setting) const;
+    std::string op_line(double gmin, const SolverSetting& setting, const std::string& matrix) const;
     // The ladder and the gmin steps, for the manifest
     std::string op_text() const;
 };
@@ -129,6 +133,7 @@ struct LeakageSpec {
     std::string hold;                           // "", "0" or "vdd"
     double gmin = 1e-17;
     SolverSetting setting;
+    std::string matrix = "sparse";              // linear solver option of ngspice
     std::map<std::string, double> nodesets;     // node -> volts, before the shift
     double shift = 0;                           // volts added to every source and node set
     bool read_transistors = false;              // also read every transistor's BSIM4 quantities
@@ -210,6 +215,19 @@ private:
 
 // Acceptance of the written gmin step against the next one: 1% or 1 fW, whichever is larger
 bool gmin_change_accepted(double written_w, double next_w);
+
+// Check of the written step against its neighbour. The next lower gmin is used, or the next higher one
+// where the lower has no accepted solve. The gmin current grows in proportion to gmin, so the move from
+// the higher step is about ten times the move to the lower one (7.7 to 11.8 times on every point of the
+// nine cells at tt_025C_1v80 and ff_n40C_1v95 where both were solved), and the same limit on it is the
+// stricter test.
+struct GminCheck {
+    double written_w = 0;
+    double compared_gmin = 0;    // 0 when no step could be compared
+    double change_w = 0;
+    std::string failure;         // empty when the written value is accepted
+};
+GminCheck check_gmin_change(const std::vector<GminStep>& steps, double written_gmin);
 
 // Balance of source currents: node count * gmin * VDD plus 0.1% of the largest
 double balance_limit(const std::map<std::string, double>& currents, int node_count, double gmin, double vdd);

@@ -28,11 +28,11 @@ std::string setting_text(const SolverSetting& setting)
 
 }  // namespace
 
-std::string SolverOptions::op_line(double gmin, const SolverSetting& setting) const
+std::string SolverOptions::op_line(double gmin, const SolverSetting& setting, const std::string& matrix) const
 {
     return "gmin=" + spice_number(gmin) + " abstol=" + spice_number(setting.abstol) +
            " reltol=" + spice_number(setting.reltol) + " itl1=" + std::to_string(iteration_limit) +
-           " vntol=1e-6 chgtol=1e-14";
+           " vntol=1e-6 chgtol=1e-14 " + matrix;
 }
 
 std::string SolverOptions::op_text() const
@@ -45,7 +45,9 @@ std::string SolverOptions::op_text() const
     for (double gmin : gmin_steps)
         text += " " + spice_number(gmin);
     text += ", written at " + spice_number(written_gmin) + ", itl1=" + std::to_string(iteration_limit) +
-            " vntol=1e-6 chgtol=1e-14";
+            " vntol=1e-6 chgtol=1e-14, linear solver";
+    for (const auto& matrix : matrices)
+        text += (&matrix == &matrices.front() ? " " : " then ") + matrix;
     return text;
 }
 
@@ -54,6 +56,40 @@ bool gmin_change_accepted(double written_w, double next_w)
     const double change = std::fabs(next_w - written_w);
     const double limit = std::max(0.01 * std::fabs(written_w), 1e-15);
     return change < limit;
+}
+
+GminCheck check_gmin_change(const std::vector<GminStep>& steps, double written_gmin)
+{
+    GminCheck check;
+    auto written = std::find_if(steps.begin(), steps.end(),
+                                [&](const GminStep& step) { return step.gmin == written_gmin; });
+    if (written == steps.end() || !written->converged || !std::isfinite(written->power_w)) {
+        check.failure = "no solved step at the written gmin " + spice_number(written_gmin);
+        return check;
+    }
+    check.written_w = written->power_w;
+
+    // Compare with the next lower gmin, or with the next higher one where the lower has no accepted solve
+    const GminStep* compared = nullptr;
+    if (written + 1 == steps.end()) {
+        check.failure = "the gmin steps do not reach past the written gmin";
+        return check;
+    }
+    if ((written + 1)->converged)
+        compared = &*(written + 1);
+    else if (written != steps.begin() && (written - 1)->converged)
+        compared = &*(written - 1);
+    if (!compared || !std::isfinite(compared->power_w)) {
+        check.failure = "no solved step beside the written gmin " + spice_number(written_gmin);
+        return check;
+    }
+    check.compared_gmin = compared->gmin;
+    check.change_w = std::fabs(compared->power_w - check.written_w);
+    if (!gmin_change_accepted(check.written_w, compared->power_w))
+        check.failure = "gmin change " + spice_number(check.change_w) + " W from gmin " +
+                        spice_number(compared->gmin) + " exceeds 1% of " + spice_number(check.written_w) +
+                        " W and 1 fW";
+    return check;
 }
 
 double balance_limit(const std::map<std::string, double>& currents, int node_count, double gmin, double vdd)
@@ -220,14 +256,14 @@ FixtureState LeakageBench::state(const LeakageSpec& spec) const
         auto found = spec.nodesets.find(nodes[index]);
         state.nodesets[index] = (found == spec.nodesets.end() ? 0.5 * vdd : found->second) + spec.shift;
     }
-    state.options = context_.options.op_line(spec.gmin, spec.setting);
+    state.options = context_.options.op_line(spec.gmin, spec.setting, spec.matrix);
     return state;
 }
 
 std::string LeakageBench::control(const LeakageSpec& spec) const
 {
-    std::string text = ".control\noption " + context_.options.op_line(spec.gmin, spec.setting) + " temp=" +
-                       spice_number(context_.corner.temperature) + "\nop\nprint";
+    std::string text = ".control\noption " + context_.options.op_line(spec.gmin, spec.setting, spec.matrix) +
+                       " temp=" + spice_number(context_.corner.temperature) + "\nop\nprint";
     for (const auto& source : fixture_.sources())
         text += " " + source + "#branch";
     text += "\nprint";
@@ -253,6 +289,7 @@ void LeakageBench::prepare()
     rest.inputs = input_vectors(cell_).front();
     rest.gmin = context_.options.gmin_steps.front();
     rest.setting = context_.options.ladder.front();
+    rest.matrix = context_.options.matrices.front();
     fixture_.apply(session, state(rest));
     session.command("delete all");
     auto outcome = session.run("op");
@@ -302,11 +339,11 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
 {
     StepOutcome outcome;
     const std::string deck = render(spec);
-    const std::string options = context_.options.op_line(spec.gmin, spec.setting);
+    const std::string options = context_.options.op_line(spec.gmin, spec.setting, spec.matrix);
     const std::string label = cell_.name + "_" + when_string(cell_, spec.inputs) + "_" + hold_label(spec.hold) +
                               "_gmin" + spice_number(spec.gmin) + "_reltol" + spice_number(spec.setting.reltol) +
                               "_abstol" + spice_number(spec.setting.abstol) +
-                              "_reference" + spice_number(spec.shift);
+                              "_reference" + spice_number(spec.shift) + "_" + spec.matrix;
 
     // Look the point up
     std::string key;
@@ -421,10 +458,20 @@ StepResult LeakageBench::step(const std::map<std::string, bool>& inputs, const s
     for (double reference : context_.options.references) {
         spec.shift = reference * vdd;
         spec.read_transistors = solves.empty() && gmin == context_.options.written_gmin;
-        auto outcome = solve(spec);
+
+        // Try each linear solver until one converges
+        StepOutcome outcome;
+        std::string failures;
+        for (const auto& matrix : context_.options.matrices) {
+            spec.matrix = matrix;
+            outcome = solve(spec);
+            if (outcome.ok)
+                break;
+            failures += (failures.empty() ? "" : "; ") + matrix + ": " + outcome.failure;
+        }
         specs.push_back(spec);
         if (!outcome.ok) {
-            result.failure = "reference " + spice_number(spec.shift) + " V: " + outcome.failure;
+            result.failure = "reference " + spice_number(spec.shift) + " V: " + failures;
             return result;
         }
         if (solves.empty())
@@ -473,14 +520,20 @@ LeakagePoint LeakageBench::continue_point(const std::map<std::string, bool>& inp
     point.abstol = setting.abstol;
 
     // Continue from gmin 1e-15 down, each step from the previous solution
+    const auto& gmins = context_.options.gmin_steps;
+    const auto written = std::find(gmins.begin(), gmins.end(), context_.options.written_gmin);
     std::map<std::string, double> nodes;
     std::map<std::string, double> written_currents;
-    double written_power = 0, next_power = 0;
-    bool written_found = false, next_found = false;
-    for (double gmin : context_.options.gmin_steps) {
+    std::string check_failure;
+    for (double gmin : gmins) {
         auto result = step(inputs, hold, gmin, setting, nodes);
         point.steps.push_back(result.step);
         if (!result.ok) {
+            // Stop at a failed step past the written gmin, which the check replaces with the step before it
+            if (written != gmins.end() && written + 1 != gmins.end() && gmin == *(written + 1)) {
+                check_failure = "gmin " + spice_number(gmin) + ": " + result.failure;
+                break;
+            }
             point.failure = "gmin " + spice_number(gmin) + ": " + result.failure;
             return point;
         }
@@ -488,27 +541,20 @@ LeakagePoint LeakageBench::continue_point(const std::map<std::string, bool>& inp
         if (gmin == context_.options.written_gmin) {
             written_currents = result.currents;
             point.transistors = result.transistors;
-            written_power = result.step.power_w;
-            written_found = true;
-        } else if (written_found && !next_found) {
-            next_power = result.step.power_w;
-            next_found = true;
         }
     }
-    if (!written_found || !next_found) {
-        point.failure = "the gmin steps do not reach past the written gmin";
-        return point;
-    }
 
-    // Accept the written value against the next step and the rung's abstol
+    // Accept the written value against its neighbouring step and the rung's abstol
+    const auto check = check_gmin_change(point.steps, context_.options.written_gmin);
     point.source_current_a = written_currents;
-    point.power_w = written_power;
-    point.gmin_change_w = std::fabs(next_power - written_power);
-    if (!gmin_change_accepted(written_power, next_power)) {
-        point.failure = "gmin change " + spice_number(point.gmin_change_w) + " W exceeds 1% of " +
-                        spice_number(written_power) + " W and 1 fW";
+    point.power_w = check.written_w;
+    point.gmin_change_w = check.change_w;
+    point.compared_gmin = check.compared_gmin;
+    if (!check.failure.empty()) {
+        point.failure = check_failure.empty() ? check.failure : check_failure + "; " + check.failure;
         return point;
     }
+    const double written_power = check.written_w;
     point.failure = judge_setting(written_power, context_.corner.vdd, setting,
                                   context_.options.least_current_over_abstol);
     point.ok = point.failure.empty();

@@ -25,7 +25,8 @@ NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(LeakageSplit, channel_w, junctio
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(TransistorTerminals, path, drain, gate, source, bulk, model)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(GminStep, gmin, power_w, imbalance_a, balance_limit_a, converged)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(LeakagePoint, hold, steps, source_current_a, power_w,
-                                                gmin_change_w, reltol, abstol, attempts, transistors, split, ok,
+                                                gmin_change_w, compared_gmin, reltol, abstol, attempts,
+                                                transistors, split, ok,
                                                 failure)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(LeakageVector, inputs, when, disabled, points, power_w, ok, failure)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(SideStateCapacitance, side, rise_f, fall_f, ok, failure)

@@ -26,7 +26,8 @@ struct LeakagePoint {
     std::vector<GminStep> steps;    // 1e-15, 1e-16, 1e-17, 1e-18
     std::map<std::string, double> source_current_a;  // at 1e-17, ngspice sign (into the + terminal)
     double power_w = 0;             // at 1e-17
-    double gmin_change_w = 0;       // |P(1e-18) - P(1e-17)|
+    double gmin_change_w = 0;       // |P(1e-18) - P(1e-17)|, or from 1e-16 where 1e-18 has no accepted solve
+    double compared_gmin = 0;       // the step that gmin_change_w is taken from
     double reltol = 0;              // the ladder's rung that the point was solved on
     double abstol = 0;
     std::vector<std::string> attempts;   // each rung that failed before it, with its reason

@@ -86,6 +86,14 @@ std::string setting_name(const LeakagePoint& point)
     return "reltol " + format("%g", point.reltol) + ", abstol " + format("%g", point.abstol);
 }
 
+// The step a point's gmin change is taken from, where it is not the next lower gmin
+std::string compared_text(const LeakagePoint& point)
+{
+    if (point.compared_gmin <= 1e-17)
+        return {};
+    return " from gmin " + format("%g", point.compared_gmin);
+}
+
 }  // namespace
 
 std::string split_miss_row(const Manifest& manifest, const CellResult& cell, const LeakageVector& vector,
@@ -316,7 +324,9 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
     // Leakage per vector
     out << "## Leakage\n\n";
     out << "Each value is the power delivered by all DC sources at gmin 1e-17. The change is the move to gmin 1e-18, "
-           "accepted below 1% or 1 fW. A disabled three-state output is held at 0 and at VDD, the Liberty value is "
+           "accepted below 1% or 1 fW. Where the step to 1e-18 has no accepted solve, the change is the move from "
+           "gmin 1e-16 under the same limit, and the table names that step. A disabled three-state output is held "
+           "at 0 and at VDD, the Liberty value is "
            "the larger, and the current into the output is given for both. Each point is solved on the first rung "
            "of the solver ladder whose point passes every rule, and the rung's reltol and abstol are given. A rung "
            "counts only for a point whose delivered current is at least 100 times its abstol. The ladder is listed "
@@ -343,7 +353,8 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
                     into_output = format("%.4g", -found->second * 1e12);
                 out << "| " << vector.when << " | " << hold_name(point.hold, cell.output) << " | "
                     << (point.ok ? format("%.5g", point.power_w * 1e12) : std::string("failed")) << " | "
-                    << (point.ok ? format("%.3g", point.gmin_change_w * 1e15) : std::string("")) << " | "
+                    << (point.ok ? format("%.3g", point.gmin_change_w * 1e15) + compared_text(point) : std::string(""))
+                    << " | "
                     << (held ? into_output + " | " : std::string()) << setting_name(point) << " | "
                     << (point.ok ? "ok" : point.failure) << " |\n";
             }

@@ -13,6 +13,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <iostream>
+#include <limits>
 #include <map>
 #include <regex>
 #include <sstream>
@@ -179,11 +180,15 @@ TEST_CASE("miss nand3_1 with every input low is written at gmin 1e-17 at ff_n40C
     check_nand3_all_low("ff_n40C_1v95");
 }
 
-TEST_CASE("nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule only under the abstol floor",
+TEST_CASE("nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule only under the floors from abstol 1e-18",
           "[bench][ngspice][r1]")
 {
     LoadedCell loaded("bench_r1_floor", "nand3_1", "ff_n40C_1v95");
-    const auto& options = loaded.setup.context.options;
+    auto& options = loaded.setup.context.options;
+
+    // Leave out the first rung, whose floor the point clears
+    REQUIRE(options.ladder.front().abstol == 1e-19);
+    options.ladder.erase(options.ladder.begin());
 
     // Climb the whole ladder; the point left is the last rung's
     const auto point = loaded.leakage.measure_point({{"A", false}, {"B", false}, {"C", false}}, "");
@@ -203,10 +208,46 @@ TEST_CASE("nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule only
     CHECK(gmin_change_accepted(point.steps[2].power_w, point.steps[3].power_w));
     const double current = point.steps[2].power_w / loaded.setup.vdd();
     std::cout << "bench: nand3_1 !A&!B&!C at ff_n40C_1v95 delivers " << current << " A at gmin 1e-17 against the "
-              << "first rung's floor of " << options.least_current_over_abstol * options.ladder.front().abstol
-              << " A" << std::endl;
+              << "floor of " << options.least_current_over_abstol * options.ladder.front().abstol
+              << " A of the rung of abstol " << options.ladder.front().abstol << std::endl;
     CHECK(current < options.least_current_over_abstol * options.ladder.front().abstol);
     CHECK_THAT(point.attempts.back(), ContainsSubstring("under 100 times abstol"));
+}
+
+TEST_CASE("nand3_1 with every input low at ff_n40C_1v95 is written on the first rung from the gmin 1e-16 check",
+          "[bench][ngspice][r1]")
+{
+    LoadedCell loaded("bench_r1_first_rung", "nand3_1", "ff_n40C_1v95");
+    const auto& options = loaded.setup.context.options;
+
+    const auto point = loaded.leakage.measure_point({{"A", false}, {"B", false}, {"C", false}}, "");
+    for (const auto& attempt : point.attempts)
+        std::cout << "bench: nand3_1 !A&!B&!C at ff_n40C_1v95 rung not used: " << attempt << std::endl;
+    print_steps("nand3_1 !A&!B&!C at ff_n40C_1v95 on the first rung", point);
+    REQUIRE(point.ok);
+    CHECK(point.attempts.empty());
+    CHECK(point.reltol == options.ladder.front().reltol);
+    CHECK(point.abstol == options.ladder.front().abstol);
+
+    // Steps down to the written gmin converge and balance, and the step to 1e-18 has no accepted solve
+    REQUIRE(point.steps.size() == 4);
+    for (std::size_t index = 0; index < 3; ++index) {
+        CHECK(point.steps[index].converged);
+        CHECK(std::fabs(point.steps[index].imbalance_a) <= point.steps[index].balance_limit_a);
+    }
+    CHECK_FALSE(point.steps[3].converged);
+    CHECK(point.compared_gmin == 1e-16);
+    CHECK(point.gmin_change_w == std::fabs(point.steps[1].power_w - point.steps[2].power_w));
+    CHECK(gmin_change_accepted(point.power_w, point.steps[1].power_w));
+
+    // Measured here before at 0.1275 fW, 6.54e-17 A against the first rung's floor of 1e-17 A
+    const double expected = 1.2751e-16;
+    const double current = point.power_w / loaded.setup.vdd();
+    std::cout << "bench: nand3_1 !A&!B&!C at ff_n40C_1v95 " << point.power_w << " W against " << expected << " W, "
+              << current << " A against the floor of "
+              << options.least_current_over_abstol * options.ladder.front().abstol << " A" << std::endl;
+    CHECK(current >= options.least_current_over_abstol * options.ladder.front().abstol);
+    CHECK(std::fabs(point.power_w - expected) <= 0.02 * expected);
 }
 
 TEST_CASE("gmin change accepts 1% or 1 fW whichever is larger", "[bench][r1]")
@@ -227,6 +268,105 @@ TEST_CASE("gmin change accepts 1% or 1 fW whichever is larger", "[bench][r1]")
         CHECK_FALSE(gmin_change_accepted(written, written - 1.01e-15));
         CHECK(gmin_change_accepted(written, written + 0.99e-15));
         CHECK(gmin_change_accepted(written, written - 0.99e-15));
+    }
+}
+
+TEST_CASE("gmin change is taken from 1e-16 only where the 1e-18 step has no accepted solve", "[bench][r1]")
+{
+    auto steps = [](double p15, double p16, double p17, double p18, bool solved18) {
+        std::vector<GminStep> made;
+        for (const auto& [gmin, power] : {std::pair{1e-15, p15}, {1e-16, p16}, {1e-17, p17}, {1e-18, p18}}) {
+            GminStep step;
+            step.gmin = gmin;
+            step.power_w = power;
+            step.converged = true;
+            made.push_back(step);
+        }
+        made[3].converged = solved18;
+        if (!solved18)
+            made[3].power_w = 0;
+        return made;
+    };
+    auto judge = [](const std::vector<GminStep>& made, const std::string& label) {
+        const auto check = check_gmin_change(made, 1e-17);
+        std::cout << "bench: gmin check " << label << ": compared gmin " << check.compared_gmin << ", change "
+                  << check.change_w << " W, " << (check.failure.empty() ? "accepted" : check.failure) << std::endl;
+        return check;
+    };
+    const double written = 5e-12;
+    const double small = 40e-15;
+
+    SECTION("the 1e-18 step decides when it is solved, in both directions")
+    {
+        for (double sign : {1.0, -1.0}) {
+            const auto under =
+                judge(steps(6e-12, 5.2e-12, written, written * (1 - sign * 0.0099), true), "1e-18 under 1%");
+            CHECK(under.failure.empty());
+            CHECK(under.compared_gmin == 1e-18);
+            CHECK(under.written_w == written);
+            const auto past =
+                judge(steps(6e-12, written, written, written * (1 - sign * 0.0101), true), "1e-18 past 1%");
+            CHECK_THAT(past.failure, ContainsSubstring("from gmin 1e-18"));
+        }
+    }
+
+    SECTION("a solved 1e-18 step past the limit is not rescued by the 1e-16 step")
+    {
+        const auto check = judge(steps(written, written, written, written * 1.02, true), "1e-18 past, 1e-16 equal");
+        CHECK_THAT(check.failure, ContainsSubstring("from gmin 1e-18"));
+        CHECK(check.compared_gmin == 1e-18);
+    }
+
+    SECTION("without a 1e-18 solve the 1e-16 step decides, just past and under 1% in both directions")
+    {
+        for (double sign : {1.0, -1.0}) {
+            const auto under = judge(steps(6e-12, written * (1 + sign * 0.0099), written, 0, false), "1e-16 under 1%");
+            CHECK(under.failure.empty());
+            CHECK(under.compared_gmin == 1e-16);
+            CHECK(under.change_w == Approx(0.0099 * written).epsilon(1e-9));
+            const auto past = judge(steps(6e-12, written * (1 + sign * 0.0101), written, 0, false), "1e-16 past 1%");
+            CHECK_THAT(past.failure, ContainsSubstring("from gmin 1e-16"));
+        }
+    }
+
+    SECTION("without a 1e-18 solve the 1e-16 step decides, just past and under 1 fW in both directions")
+    {
+        for (double sign : {1.0, -1.0}) {
+            CHECK(judge(steps(1e-13, small + sign * 0.99e-15, small, 0, false), "1e-16 under 1 fW").failure.empty());
+            const auto past = judge(steps(1e-13, small + sign * 1.01e-15, small, 0, false), "1e-16 past 1 fW");
+            CHECK_FALSE(past.failure.empty());
+        }
+    }
+
+    SECTION("missing or garbled steps fail")
+    {
+        auto no_written = steps(1e-13, 5e-14, small, small, true);
+        no_written.erase(no_written.begin() + 2);
+        CHECK_THAT(judge(no_written, "no written step").failure, ContainsSubstring("no solved step at the written"));
+
+        auto unsolved_written = steps(1e-13, 5e-14, small, small, true);
+        unsolved_written[2].converged = false;
+        CHECK_FALSE(judge(unsolved_written, "written step not solved").failure.empty());
+
+        auto ends_at_written = steps(1e-13, 5e-14, small, small, true);
+        ends_at_written.pop_back();
+        CHECK_THAT(judge(ends_at_written, "no step past the written").failure, ContainsSubstring("do not reach"));
+
+        auto neither = steps(1e-13, 5e-14, small, 0, false);
+        neither[1].converged = false;
+        CHECK_THAT(judge(neither, "no neighbour solved").failure, ContainsSubstring("no solved step beside"));
+
+        const double not_a_number = std::numeric_limits<double>::quiet_NaN();
+        CHECK_FALSE(judge(steps(1e-13, 5e-14, not_a_number, small, true), "written NaN").failure.empty());
+        CHECK_FALSE(judge(steps(1e-13, not_a_number, small, 0, false), "1e-16 NaN").failure.empty());
+        CHECK_FALSE(judge(steps(1e-13, 5e-14, small, not_a_number, true), "1e-18 NaN").failure.empty());
+    }
+
+    SECTION("a written step first in the list has no step above it")
+    {
+        auto first = steps(1e-13, 5e-14, small, 0, false);
+        first.erase(first.begin(), first.begin() + 2);
+        CHECK_THAT(judge(first, "written first, 1e-18 not solved").failure, ContainsSubstring("no solved step beside"));
     }
 }
 

@@ -96,19 +96,53 @@ void print_point(const std::string& label, const LeakagePoint& point)
               << " W, " << (point.ok ? "accepted" : "failed: " + point.failure) << std::endl;
 }
 
-// Every step converged and balanced, and the written value holds against the next step
+// Every solved step balanced, every step down to the written one solved, and the written value holds
+// against the next step, or against the one before it where the next has no accepted solve
 void require_continued(const LeakagePoint& point, const SolverOptions& options)
 {
     REQUIRE(point.steps.size() == options.gmin_steps.size());
-    for (const auto& step : point.steps) {
-        CHECK(step.converged);
-        CHECK(std::fabs(step.imbalance_a) <= step.balance_limit_a);
-    }
     const auto written = std::find(options.gmin_steps.begin(), options.gmin_steps.end(), options.written_gmin);
     REQUIRE(written + 1 < options.gmin_steps.end());
     const auto index = static_cast<std::size_t>(written - options.gmin_steps.begin());
+    for (std::size_t step = 0; step < point.steps.size(); ++step) {
+        if (step <= index)
+            CHECK(point.steps[step].converged);
+        if (point.steps[step].converged)
+            CHECK(std::fabs(point.steps[step].imbalance_a) <= point.steps[step].balance_limit_a);
+    }
     CHECK(point.power_w == point.steps[index].power_w);
-    CHECK(gmin_change_accepted(point.power_w, point.steps[index + 1].power_w));
+    const auto& compared = point.steps[index + 1].converged ? point.steps[index + 1] : point.steps[index - 1];
+    CHECK(point.compared_gmin == compared.gmin);
+    CHECK(gmin_change_accepted(point.power_w, compared.power_w));
+}
+
+// A point measured at ff_n40C_1v95, with the value that make corner gave for it
+struct ExpectedPoint {
+    std::map<std::string, bool> inputs;
+    std::string hold;
+    double power_w = 0;
+};
+
+// Measure each point on the ladder and require it written near its value
+std::vector<LeakagePoint> require_written(LoadedCell& loaded, const std::vector<ExpectedPoint>& expected)
+{
+    const auto& options = loaded.setup.context.options;
+    std::vector<LeakagePoint> points;
+    for (const auto& wanted : expected) {
+        const std::string label = loaded.setup.cell.name + " " + when_string(loaded.setup.cell, wanted.inputs) +
+                                  (wanted.hold.empty() ? "" : " Z at " + wanted.hold) + " at " + fast_corner;
+        const auto point = loaded.leakage.measure_point(wanted.inputs, wanted.hold);
+        print_point(label, point);
+        std::cout << "ladder: " << label << " on rung " << rung_of(options, point) + 1 << " of "
+                  << options.ladder.size() << ", change taken from gmin " << point.compared_gmin << ", "
+                  << point.power_w << " W against " << wanted.power_w << " W" << std::endl;
+        INFO(label);
+        REQUIRE(point.ok);
+        require_continued(point, options);
+        CHECK(std::fabs(point.power_w - wanted.power_w) <= 0.02 * wanted.power_w);
+        points.push_back(point);
+    }
+    return points;
 }
 
 // A corner report of one point, and the leakage row of its vector
@@ -394,6 +428,70 @@ TEST_CASE("nor4_1 !A&B&C&D is accepted past the first rung at ff_n40C_1v95", "[l
     CHECK(judged.largest_input_a > judged.input_limit_a);
 }
 
+TEST_CASE("nor4_1 vectors with A, B and D high are written at ff_n40C_1v95", "[ladder][ngspice]")
+{
+    LoadedCell loaded("ladder_ff_nor4", "nor4_1", fast_corner);
+    const std::map<std::string, bool> c_low = {{"A", true}, {"B", true}, {"C", false}, {"D", true}};
+    const std::map<std::string, bool> d_low = {{"A", true}, {"B", true}, {"C", true}, {"D", false}};
+
+    const auto points =
+        require_written(loaded, {{c_low, "", 9.8763e-12}, {d_low, "", 2.3795e-13}, {all_high, "", 9.8763e-12}});
+
+    // No rung solves the step to gmin 1e-18 with every input high, so the check from 1e-16 decides
+    REQUIRE(points.size() == 3);
+    CHECK_FALSE(points[2].steps.back().converged);
+    CHECK(points[2].compared_gmin == 1e-16);
+}
+
+TEST_CASE("nand3_1 A&!B&!C is written on the first rung at ff_n40C_1v95", "[ladder][ngspice]")
+{
+    LoadedCell loaded("ladder_ff_nand3", "nand3_1", fast_corner);
+    const auto points = require_written(loaded, {{{{"A", true}, {"B", false}, {"C", false}}, "", 3.1014e-16}});
+    REQUIRE(points.size() == 1);
+    CHECK(rung_of(loaded.setup.context.options, points.front()) == 0);
+}
+
+TEST_CASE("ebufn_8 !A&TE_B is written with Z at both rails at ff_n40C_1v95", "[ladder][ngspice]")
+{
+    LoadedCell loaded("ladder_ff_ebufn8", "ebufn_8", fast_corner);
+    const std::map<std::string, bool> disabled = {{"A", false}, {"TE_B", true}};
+    require_written(loaded, {{disabled, "0", 8.8899e-11}, {disabled, "vdd", 9.9254e-12}});
+
+    // Some solve failed on Sparse and converged on KLU
+    const auto failed = loaded.scratch / "run" / "failed";
+    REQUIRE(std::filesystem::is_directory(failed));
+    int taken_over = 0;
+    for (const auto& entry : std::filesystem::directory_iterator(failed)) {
+        const std::string name = entry.path().filename().string();
+        const std::string tail = "_sparse.sp";
+        if (name.size() <= tail.size() || name.compare(name.size() - tail.size(), tail.size(), tail) != 0)
+            continue;
+        const std::string klu = name.substr(0, name.size() - tail.size()) + "_klu.sp";
+        if (!std::filesystem::exists(failed / klu)) {
+            std::cout << "ladder: ebufn_8 solved on KLU after Sparse failed: " << name << std::endl;
+            ++taken_over;
+        }
+    }
+    CHECK(taken_over > 0);
+}
+
+TEST_CASE("every option line names its linear solver", "[ladder]")
+{
+    const SolverOptions options;
+    REQUIRE(options.matrices.size() == 2);
+    CHECK(options.matrices[0] == "sparse");
+    CHECK(options.matrices[1] == "klu");
+    for (const auto& matrix : options.matrices) {
+        const std::string line = options.op_line(1e-17, options.ladder.front(), matrix);
+        std::cout << "ladder: operating point options " << line << std::endl;
+        CHECK_THAT(line, ContainsSubstring(" " + matrix));
+        CHECK_THAT(line, ContainsSubstring("itl1=2000"));
+    }
+    std::cout << "ladder: transient options " << options.tran_options << std::endl;
+    CHECK_THAT(options.tran_options, ContainsSubstring(" sparse"));
+    CHECK_THAT(options.op_text(), ContainsSubstring("linear solver sparse then klu"));
+}
+
 TEST_CASE("miss the rung-1 point of nor4_1 !A&B&C&D at ff_n40C_1v95 is set aside for its input current",
           "[ladder][ngspice][!mayfail]")
 {
@@ -422,17 +520,19 @@ TEST_CASE("a point under 100 times the rung's abstol is not accepted on that run
     const double factor = options.least_current_over_abstol;
     const double vdd = 1.8;
 
-    SECTION("the ladder holds the four rungs, tightest first")
+    SECTION("the ladder holds the five rungs, tightest first")
     {
-        REQUIRE(options.ladder.size() == 4);
+        REQUIRE(options.ladder.size() == 5);
         CHECK(options.ladder[0].reltol == 1e-5);
-        CHECK(options.ladder[0].abstol == 1e-18);
-        CHECK(options.ladder[1].reltol == 1e-4);
-        CHECK(options.ladder[1].abstol == 1e-17);
-        CHECK(options.ladder[2].reltol == 1e-3);
-        CHECK(options.ladder[2].abstol == 1e-16);
+        CHECK(options.ladder[0].abstol == 1e-19);
+        CHECK(options.ladder[1].reltol == 1e-5);
+        CHECK(options.ladder[1].abstol == 1e-18);
+        CHECK(options.ladder[2].reltol == 1e-4);
+        CHECK(options.ladder[2].abstol == 1e-17);
         CHECK(options.ladder[3].reltol == 1e-3);
-        CHECK(options.ladder[3].abstol == 1e-15);
+        CHECK(options.ladder[3].abstol == 1e-16);
+        CHECK(options.ladder[4].reltol == 1e-3);
+        CHECK(options.ladder[4].abstol == 1e-15);
         CHECK(factor == 100);
     }
 
