@@ -15,8 +15,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R1
      - A 1% acceptance of the change with gmin throws out ordinary vectors. nand3_1 with all inputs low moves 5.4% between gmin 1e-15 and 1e-16 at tt_025C_1v80, so the cell, and without inv_1 also Yosys mapping, would be lost.
      - serious
-     - Fixed. The value at gmin 1e-17 is written, and it is accepted when the step to 1e-18 moves it by less than 1% or 1 fW, whichever is larger. The report gives each vector's change.
-     - unit cases in ``tests/unit/test_bench.cpp``. In the extracted view the ff_n40C_1v95 case fails, because nand3_1 with every input low delivers less than 100 times the first rung's abstol (R18), so no rung counts and the vector is not written. It stays in as "miss nand3_1 with every input low is written at gmin 1e-17 at ff_n40C_1v95" and is listed as ``miss:r1-ff-extracted`` on ``signoff/pending``. The case "nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule only under the abstol floor" shows that the last rung converges and passes the gmin rule, at 6.77e-17 A.
+     - Fixed. The value at gmin 1e-17 is written, and it is accepted when the step to 1e-18 moves it by less than 1% or 1 fW, whichever is larger. Where the step to 1e-18 has no accepted solve on the rung, the step from 1e-16 to 1e-17 must meet the same limit. The gmin current is proportional to gmin, so that move is about ten times the move to 1e-18 (7.7 to 11.8 times on every point where both were solved in ``make -j3 corner`` at tt_025C_1v80 and ff_n40C_1v95), and the check is the stricter one. The report gives each vector's change and names the step when it is 1e-16.
+     - unit cases in ``tests/unit/test_bench.cpp``, among them "gmin change is taken from 1e-16 only where the 1e-18 step has no accepted solve", with cases just past 1% and 1 fW in both directions and a solved 1e-18 step that the 1e-16 step may not overrule. In the extracted view at ff_n40C_1v95, nand3_1 with every input low is written on the first rung (reltol 1e-5, abstol 1e-19) at 1.275e-16 W. Its step to 1e-18 fails source stepping in the solve with the supply rail at 0 V, on Sparse and on KLU, so the check from 1e-16 accepts it with a change of 0.376 fW ("nand3_1 with every input low at ff_n40C_1v95 is written on the first rung from the gmin 1e-16 check"). The original case requires a solved step to 1e-18 and still fails. It stays in as "miss nand3_1 with every input low is written at gmin 1e-17 at ff_n40C_1v95" and is listed as ``miss:r1-ff-extracted`` on ``signoff/pending``. The case "nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule only under the floors from abstol 1e-18" runs the four rungs from abstol 1e-18 up, which converge on the vector and pass the gmin rule but refuse it by their floors (6.54e-17 A to 6.77e-17 A against 1e-16 A and more).
    * - R2
      - If the shipped-leakage gate removes a class's leakage groups, the static class at tt_025C_1v80 and every 100 C corner loses them, and a leakage unit fault has nothing left to break.
      - serious
@@ -70,8 +70,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R12
      - reltol 1e-6 does not converge on the extracted netlists. Extracted nor4_1 with every input high at tt_025C_1v80 fails every stepping method at gmin 1e-15 and below, even when continued from a solution at 1e-14. At reltol 1e-5 it converges at once to 1.5001 pA, within 5e-5 of the value at 1e-4.
      - serious
-     - Fixed. Leakage is solved on a fixed ladder of four settings of reltol and abstol, tightest first: 1e-5 and 1e-18, 1e-4 and 1e-17, 1e-3 and 1e-16, 1e-3 and 1e-15. The first rung on which the point passes every rule is used. The report gives each point's rung and lists every point solved past the first rung, with the reason each tighter rung was not used.
-     - In ``tests/unit/test_ladder.cpp``: "nor4_1 with every input high is accepted on a rung at tt_025C_1v80" and "a point under 100 times the rung's abstol is not accepted on that rung". The report's rung column and its table of points past the first rung in "corner report names points by the cell's output" of ``tests/unit/test_manifest.cpp``.
+     - Fixed. Leakage is solved on a fixed ladder of five settings of reltol and abstol, tightest first: 1e-5 and 1e-19, 1e-5 and 1e-18, 1e-4 and 1e-17, 1e-3 and 1e-16, 1e-3 and 1e-15. The first rung on which the point passes every rule is used. Each solve runs on ngspice's Sparse solver and, when that does not converge, once more on KLU, with ``itl1`` at 2000. The report gives each point's rung and lists every point solved past the first rung, with the reason each tighter rung was not used. In ``make -j3 corner`` at tt_025C_1v80 every point is solved on the first rung, and no leakage value moved by more than 0.07% against the four-rung ladder that started at abstol 1e-18 (nand3_1 with every input low, 9.995 fW before and 9.988 fW after). No pin capacitance moved.
+     - In ``tests/unit/test_ladder.cpp``: "nor4_1 with every input high is accepted on a rung at tt_025C_1v80", "a point under 100 times the rung's abstol is not accepted on that rung", whose first section checks the five rungs, and "every option line names its linear solver". The report's rung column and its table of points past the first rung in "corner report names points by the cell's output" of ``tests/unit/test_manifest.cpp``.
    * - R13
      - Each view misses the kit-median gate at one corner. ``signoff run`` on the kit's own tables of the nine cells gives medians of 10.9%, 28.4% and 13.4% on the plain view (bar 25%) and 8.7%, 8.6% and 19.6% on the extracted view (bar 10%) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
      - serious
@@ -100,8 +100,20 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R18
      - The continuation accepts a non-physical point at ff. Extracted nor4_1 at ff_n40C_1v95 with A low and B, C and D high converges at gmin 1e-15 without a failure message to 205 nW, with about 37 nA into each high input, and passes every earlier acceptance rule. Later points of the same session then carry about 3e-14 A of residual current. At reltol 1e-3 and abstol 1e-15 the same point converges to 5.07 pA with no input current.
      - serious
-     - Built, with the ladder of R12 and two rules. A rung counts only for a point whose delivered current (power over VDD) is at least 100 times the rung's abstol. Where the cards model no gate current (``igcmod`` and ``igbmod`` both 0, as in every sky130 card), a step fails when an input source carries more than 10 times gmin times VDD, and the report states for each cell whether gate current is modelled. Every point, not only the one after a rejected step, runs ``reset`` and sets every element again. A point that delivers less than 100 times the first rung's abstol of 1e-18 A counts on no rung and is not written (see R1).
-     - In ``tests/unit/test_ladder.cpp``: "nor4_1 !A&B&C&D is accepted past the first rung at ff_n40C_1v95", "an input source over 10 gmin VDD fails a step where no card models gate current", "a garbled power or supply is not accepted on a rung", "gate current switches are read from showmod lines" and "after a rejected step the next vector solves as it did before it", in which the vector after a rejected step gives the same 12 values, bit for bit, as in a session without that step. Two cases there fail and stay in as misses. In "miss the rung-1 point of nor4_1 !A&B&C&D at ff_n40C_1v95 is set aside for its input current" the bench rejects that rung because source stepping fails at gmin 1e-15, and the currents that ngspice prints fail the balance rule before the input-current rule is reached (``miss:ladder-input-rule-ff``). In "miss after a rejected step the next vector equals its standalone deck" the VPB current of the solve with the ground rail at the reference, where VPB sits at 1.95 V, differs from the standalone deck by 9.7e-17 A, because re-setting VPB to its own value with ``alter`` moves that branch current (``miss:ladder-standalone-vpb``). The bench takes the VPB current from the solve that puts VPB at 0 V, where the two runs agree within 2e-19 A.
+     - Built, with the ladder of R12 and two rules. A rung counts only for a point whose delivered current (power over VDD) is at least 100 times the rung's abstol. Where the cards model no gate current (``igcmod`` and ``igbmod`` both 0, as in every sky130 card), a step fails when an input source carries more than 10 times gmin times VDD, and the report states for each cell whether gate current is modelled. Every point, not only the one after a rejected step, runs ``reset`` and sets every element again. A point that delivers less than 100 times the first rung's abstol of 1e-19 A counts on no rung and is not written. With the five rungs, the KLU retry and ``itl1`` of R12 and the check from gmin 1e-16 of R1, ``make -j3 corner CORNER=ff_n40C_1v95`` writes every vector of the nine cells. The points that found no rung before are written as follows.
+
+       ======= ======== ==== =========== ============== ===================
+       cell    when     Z    leakage (W) reltol, abstol gmin change
+       ======= ======== ==== =========== ============== ===================
+       nand3_1 !A&!B&!C free 1.2751e-16  1e-5, 1e-19    0.376 fW from 1e-16
+       nand3_1 A&!B&!C  free 3.1014e-16  1e-5, 1e-19    0.103 fW
+       nor4_1  A&B&!C&D free 9.8763e-12  1e-4, 1e-17    0.359 fW from 1e-16
+       nor4_1  A&B&C&!D free 2.3795e-13  1e-3, 1e-16    0.078 fW
+       nor4_1  A&B&C&D  free 9.8763e-12  1e-3, 1e-16    0.354 fW from 1e-16
+       ebufn_8 !A&TE_B  0    8.8899e-11  1e-4, 1e-17    0.395 fW
+       ebufn_8 !A&TE_B  VDD  9.9254e-12  1e-4, 1e-17    0.815 fW
+       ======= ======== ==== =========== ============== ===================
+     - In ``tests/unit/test_ladder.cpp``: "nor4_1 !A&B&C&D is accepted past the first rung at ff_n40C_1v95", "an input source over 10 gmin VDD fails a step where no card models gate current", "a garbled power or supply is not accepted on a rung", "gate current switches are read from showmod lines" and "after a rejected step the next vector solves as it did before it", in which the vector after a rejected step gives the same 12 values, bit for bit, as in a session without that step. Two cases there fail and stay in as misses. In "miss the rung-1 point of nor4_1 !A&B&C&D at ff_n40C_1v95 is set aside for its input current" the bench rejects the first rung (reltol 1e-5, abstol 1e-19) because source stepping fails at gmin 1e-15 on Sparse and on KLU, and the currents that ngspice prints (37.9 nA on vin_a) fail the balance rule before the input-current rule is reached (``miss:ladder-input-rule-ff``). In "miss after a rejected step the next vector equals its standalone deck" the VPB current of the solve with the ground rail at the reference, where VPB sits at 1.95 V, differs from the standalone deck by 9.7e-17 A, 52 times the first rung's bound, because re-setting VPB to its own value with ``alter`` moves that branch current (``miss:ladder-standalone-vpb``). The bench takes the VPB current from the solve that puts VPB at 0 V, where a one-off program that ran the same two solves in a session and with ``ngspice -b`` gave -8.27468e-14 A and -8.27470e-14 A. The vectors of the table above are measured again in "nand3_1 with every input low at ff_n40C_1v95 is written on the first rung from the gmin 1e-16 check" of ``tests/unit/test_bench.cpp`` and in "nand3_1 A&!B&!C is written on the first rung at ff_n40C_1v95", "nor4_1 vectors with A, B and D high are written at ff_n40C_1v95" and "ebufn_8 !A&TE_B is written with Z at both rails at ff_n40C_1v95" of ``tests/unit/test_ladder.cpp``, each within 2% of its value in the table. The ebufn_8 case also requires a solve that failed on Sparse and converged on KLU.
    * - R19
      - In a PMOS stack the lowest OFF device carries well current. In the extracted nor4_1 with every input high the channel current is 0.89e-16 A next to VPWR and 4.43e-16 A next to Y, because the n-well injects 0.36e-16, 1.23e-16 and 1.94e-16 A into the three intermediate nodes.
      - moderate
@@ -113,7 +125,7 @@ R10 in this bench
 
 The balance check of R10 did not hold as planned at gmin 1e-18. Its limit is the current that gmin carries to ground plus 0.1% of the largest source current, and it falls below the arithmetic floor of a source's branch current when that source sits at 1.8 V. That floor is about 4e-16 A and comes from the kit's 50 ohm body resistors. a2111oi_0 with all inputs low, for example, read an imbalance of 3.7e-16 A against a limit of 2.2e-16 A in a run of ``ugli characterise --corner tt_025C_1v80 --cell a2111oi_0`` on the bench as it stood before the second solve was added (a state that was not committed). The bench therefore solves each gmin step twice, once with the ground rail at the reference and once with the supply rail at the reference, and takes each source's current from the solve in which that source sits at 0 V.
 
-The solve with the supply rail at the reference did not converge for ebufn_8 until ``itl1`` was raised from 100 to 1000. This is an iteration count and loosens no tolerance.
+The solve with the supply rail at the reference did not converge for ebufn_8 until ``itl1`` was raised from 100 to 1000. This is an iteration count and loosens no tolerance. It is now 2000 (R12).
 
 ngspice's transient operating point, which runs after gmin and source stepping have failed, reports success on a state that is not a DC solution. For ebufn_8 with A and TE_B high, its source currents were off by 1e-7 A in the failed decks that the same kind of run kept in its run folder. A success of that method is therefore not counted.
 

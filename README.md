@@ -37,7 +37,13 @@ make -j$(nproc) corner VIEW=plain
 
 Each worker loads one circuit, its cell's fixture (`decks/fixture.sp`), and with it the model library, exactly once. Every leakage and capacitance point is then set up in that circuit with `alterparam`, `reset` and `alter`, and every point sets every element, so nothing is left over from the point before. The report gives each worker's number of circuit loads, which is 1 when every point ran in that one circuit.
 
-Leakage is solved on a fixed ladder of four solver settings, from reltol 1e-5 and abstol 1e-18 to reltol 1e-3 and abstol 1e-15, and the first setting on which the point passes every acceptance rule is used. The report gives each point's setting and lists the points that needed a looser one.
+Leakage is solved on a fixed ladder of five solver settings, from reltol 1e-5 and abstol 1e-19 to reltol 1e-3 and abstol 1e-15, and the first setting on which the point passes every acceptance rule is used. A setting counts only for a point that delivers at least 100 times its abstol, so the first rung takes points down to 1e-17 A, such as nand3_1 with every input low at ff_n40C_1v95 (6.54e-17 A). The report gives each point's setting and lists the points that needed a looser one.
+
+Each solve runs on ngspice's Sparse solver first and, if it does not converge, once more on KLU, with `itl1` at 2000. Neither change loosens a tolerance, and a solve that ends in ngspice's transient operating point still fails. At ff_n40C_1v95 ebufn_8 with A low, TE_B high and Z held at 0 finds no rung without the KLU retry, and nor4_1 with every input high finds none at an `itl1` of 1000, because its solve at gmin 1e-17 does not converge.
+
+The value at gmin 1e-17 is accepted when the step to 1e-18 moves it by less than 1% or 1 fW. Where the step to 1e-18 has no accepted solve on the rung, the step from 1e-16 to 1e-17 must meet the same limit instead. The gmin current is proportional to gmin, so that move is about ten times the move to 1e-18, and the check is the stricter one. In the `make corner` runs below it was 7.7 to 11.8 times the move to 1e-18 on every point where both steps were solved (82 at tt_025C_1v80 and 75 at ff_n40C_1v95). The report marks such a change "from gmin 1e-16".
+
+In `make -j3 corner` every point of the nine cells is written at tt_025C_1v80 and at ff_n40C_1v95. At tt_025C_1v80 every point is solved on the first rung and checked against gmin 1e-18. At ff_n40C_1v95 seven points are checked from gmin 1e-16, which are nand3_1 with every input low, a2111oi_0 !A1&!A2&B1&C1&!D1 and five vectors of nor4_1.
 
 ## Leakage split
 
