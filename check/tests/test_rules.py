@@ -18,9 +18,16 @@ def results(point, ground, supply, messages=()):
     found = {}
     for rung in range(len(leakage.RUNGS)):
         for reference, currents in (("ground", ground), ("supply", supply)):
-            data = {f"i({name})": value for name, value in currents.items()}
-            found[f"L0.{rung}.{reference}"] = spice.Result(f"L0.{rung}.{reference}", list(messages), data, True)
+            for matrix in leakage.MATRICES:
+                identifier = f"L0.{rung}.{reference}.{matrix}"
+                data = {f"i({name})": value for name, value in currents.items()}
+                found[identifier] = spice.Result(identifier, list(messages), data, True)
     return found
+
+
+def fail_solve(found, rung, reference, matrices=leakage.MATRICES):
+    for matrix in matrices:
+        found[f"L0.{rung}.{reference}.{matrix}"].messages.append("Warning: source stepping failed")
 
 
 def currents(vpwr, vpb, vgnd, vnb, a):
@@ -84,7 +91,7 @@ def test_small_point_needs_a_tight_rung(cases):
     point = inverter_low(cases)
     found = results(point, currents(0, 0, 0.05e-15, 0, 0), currents(-0.05e-15, 0, 0, 0, 0))
     assert leakage.evaluate(point, found, CORNER, "L", 0, 5, False).rung == "reltol 1e-05, abstol 1e-19"
-    found["L0.0.ground"].messages.append("Warning: source stepping failed")
+    fail_solve(found, 0, "ground")
     outcome = leakage.evaluate(point, found, CORNER, "L", 0, 5, False)
     assert outcome.power is None
     assert any("under 100 times abstol" in reason for _, reason in outcome.rejected)
@@ -94,9 +101,21 @@ def test_point_just_past_a_rung_floor(cases):
     print("a point just under 100 times a rung's abstol falls to the next rung, one just over stays")
     point = inverter_low(cases)
     over = results(point, currents(0, 0, 1.001e-16, 0, 0), currents(-1.001e-16, 0, 0, 0, 0))
-    over["L0.0.ground"].messages.append("Warning: source stepping failed")
+    fail_solve(over, 0, "ground")
     assert leakage.evaluate(point, over, CORNER, "L", 0, 5, False).rung == "reltol 1e-05, abstol 1e-18"
     under = results(point, currents(0, 0, 0.999e-16, 0, 0), currents(-0.999e-16, 0, 0, 0, 0))
-    under["L0.0.ground"].messages.append("Warning: source stepping failed")
+    fail_solve(under, 0, "ground")
     outcome = leakage.evaluate(point, under, CORNER, "L", 0, 5, False)
     assert outcome.power is None
+
+
+def test_klu_solve_stands_in_for_a_failed_sparse_solve(cases):
+    print("a reference whose Sparse solve fails counts on its KLU solve, and fails when both fail")
+    point = inverter_low(cases)
+    found = results(point, currents(0, 0, 113.8e-15, 0, 0), currents(-113.8e-15, 0, 0, 0, 0))
+    fail_solve(found, 0, "supply", ["sparse"])
+    assert leakage.evaluate(point, found, CORNER, "L", 0, 5, False).rung == "reltol 1e-05, abstol 1e-19"
+    fail_solve(found, 0, "supply", ["klu"])
+    outcome = leakage.evaluate(point, found, CORNER, "L", 0, 5, False)
+    assert outcome.rung == "reltol 1e-05, abstol 1e-18"
+    assert "supply reference" in outcome.rejected[0][1]

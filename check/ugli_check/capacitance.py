@@ -9,7 +9,8 @@ LOAD = 0.5e-15
 EDGE_START = 0.1e-9
 SETTLE = 1.0e-9
 STEPS_PER_RAMP = 8
-OPTIONS = {"gmin": 1e-15, "reltol": 1e-4, "abstol": 1e-14, "vntol": 1e-7, "chgtol": 1e-18, "itl4": 50}
+# Name the linear solver, because a leakage solve before may have left KLU set
+OPTIONS = {"gmin": 1e-15, "reltol": 1e-4, "abstol": 1e-14, "vntol": 1e-7, "chgtol": 1e-18, "itl4": 50, "sparse": True}
 
 
 @dataclasses.dataclass

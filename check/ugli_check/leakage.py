@@ -10,6 +10,7 @@ from .errors import InputError
 GMIN = 1e-17
 RUNGS = ((1e-5, 1e-19), (1e-5, 1e-18), (1e-4, 1e-17), (1e-3, 1e-15))
 ITERATIONS = 5000
+MATRICES = ("sparse", "klu")
 ABSTOL_MARGIN = 100.0
 INPUT_LIMIT = 10.0
 BALANCE_FRACTION = 1e-3
@@ -89,12 +90,13 @@ def solves(cell, point_list, corner, prefix):
                     holds[resistor] = spice.SHORT_OHMS if held else spice.OPEN_OHMS
                 loads = {spice.load_name(pin.name): 0.5e-15 for pin in cell.outputs}
                 vectors = [f"i({name})" for name in sources]
-                out.append(spice.Solve(
-                    identifier=f"{prefix}{index}.{rung_index}.{reference}",
-                    analysis="op",
-                    options={"gmin": GMIN, "reltol": reltol, "abstol": abstol, "itl1": ITERATIONS},
-                    sources=sources, holds=holds, loads=loads, vectors=vectors, reset=True,
-                ))
+                for matrix in MATRICES:
+                    options = {"gmin": GMIN, "reltol": reltol, "abstol": abstol, "itl1": ITERATIONS, matrix: True}
+                    out.append(spice.Solve(
+                        identifier=f"{prefix}{index}.{rung_index}.{reference}.{matrix}",
+                        analysis="op", options=options,
+                        sources=sources, holds=holds, loads=loads, vectors=vectors, reset=True,
+                    ))
     return out
 
 
@@ -130,10 +132,15 @@ def evaluate(point, results, corner, prefix, index, node_count, gate_current):
         rung = f"reltol {reltol:g}, abstol {abstol:g}"
         reasons = []
         solved = {}
+        # Each reference counts on the first linear solver whose solve converges
         for reference in REFERENCES:
-            result = results.get(f"{prefix}{index}.{rung_index}.{reference}")
-            found = convergence(result)
-            reasons.extend(f"{reference} reference: {reason}" for reason in found)
+            found = []
+            for matrix in MATRICES:
+                result = results.get(f"{prefix}{index}.{rung_index}.{reference}.{matrix}")
+                found = convergence(result)
+                if not found:
+                    break
+            reasons.extend(f"{reference} reference ({', '.join(MATRICES)}): {reason}" for reason in found)
             solved[reference] = result
         if reasons:
             outcome.rejected.append((rung, "; ".join(reasons)))

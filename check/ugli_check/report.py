@@ -152,14 +152,17 @@ def read_leakage(lines, start, end, path, points, means):
             continue
         cell = title.split()[0]
         block = lines[start + cell_start:start + cell_end]
-        mean_lines = [line for line in block if line.startswith("Mean leakage")]
+        mean_lines = [line for line in block if line.startswith(("Mean leakage", "No mean leakage"))]
         if len(mean_lines) != 1:
             raise InputError(f"{path}: cell {cell} has {len(mean_lines)} 'Mean leakage' lines")
+        # The bench gives no mean over a failed vector, whose point fails the check on its own
+        failed = re.fullmatch(r"No mean leakage is given, because (\d+) of (\d+) vectors failed\.", mean_lines[0].strip())
         match = re.fullmatch(r"Mean leakage (\S+) (\w+) over (\d+) vectors\.", mean_lines[0].strip())
-        if not match or match.group(2) not in POWER_UNITS:
+        if not failed and (not match or match.group(2) not in POWER_UNITS):
             raise InputError(f"{path}: cell {cell}: garbled line {mean_lines[0].strip()!r}")
         line_number = start + cell_start + block.index(mean_lines[0]) + 1
-        means[cell] = Mean(cell, quantity(match.group(1), line_number) * POWER_UNITS[match.group(2)], int(match.group(3)), f"report line {line_number}")
+        if match:
+            means[cell] = Mean(cell, quantity(match.group(1), line_number) * POWER_UNITS[match.group(2)], int(match.group(3)), f"report line {line_number}")
 
         found = tables(lines, start + cell_start, start + cell_end)
         if len(found) != 1:

@@ -114,11 +114,17 @@ def render(cell, netlist, corner, models, inputs, outputs, three_state_outputs, 
     return "\n".join(lines) + "\n"
 
 
+def option_text(key, value):
+    if value is True:
+        return key
+    return f"{key}={number(value) if isinstance(value, float) else value}"
+
+
 def control(solve):
     lines = [f"echo @@solve {solve.identifier}", "destroy all"]
     if solve.reset:
         lines.append("reset")
-    lines.append("option " + " ".join(f"{key}={number(value) if isinstance(value, float) else value}" for key, value in solve.options.items()))
+    lines.append("option " + " ".join(option_text(key, value) for key, value in solve.options.items()))
 
     # every element, every solve
     for name, source in solve.sources.items():

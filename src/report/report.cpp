@@ -333,8 +333,15 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
            "under Manifest.\n\n";
     for (const auto& cell : results.cells) {
         out << "### " << cell.cell << "\n\n";
-        out << "Mean leakage " << format("%.4g", cell.mean_leakage_w() * 1e12) << " pW over "
-            << cell.leakage.size() << " vectors.\n\n";
+        // A failed vector has no value, so no mean is given over it
+        const auto failed = std::count_if(cell.leakage.begin(), cell.leakage.end(),
+                                          [](const LeakageVector& vector) { return !vector.ok; });
+        if (failed)
+            out << "No mean leakage is given, because " << failed << " of " << cell.leakage.size()
+                << " vectors failed.\n\n";
+        else
+            out << "Mean leakage " << format("%.4g", cell.mean_leakage_w() * 1e12) << " pW over "
+                << cell.leakage.size() << " vectors.\n\n";
         out << "Gate current is " << (cell.gate_current_modelled ? "modelled by a card (igcmod or igbmod set)" :
                                          "not modelled by any card (igcmod = igbmod = 0)")
             << ".\n\n";

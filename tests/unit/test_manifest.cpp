@@ -475,6 +475,7 @@ TEST_CASE("corner report with every point on the first rung and a failed point",
     const std::string with_failure = [&] {
         CornerResults copy = results;
         copy.cells.back().leakage.at(1).points.at(1) = failed;
+        copy.cells.back().leakage.at(1).ok = false;
         copy.cells.back().failures = {"!A&!TE Z at VDD: every rung failed"};
         return corner_report(copy, "ugli report");
     }();
@@ -489,4 +490,9 @@ TEST_CASE("corner report with every point on the first rung and a failed point",
     const auto climbed = section_of(with_failure, "Points past the first rung");
     CHECK_THAT(climbed, ContainsSubstring("| einvp_1 | !A&!TE | Z at VDD | reltol 1e-03 abstol 1e-15: iteration limit |"));
     CHECK_THAT(section_of(with_failure, "Failed points"), ContainsSubstring("- einvp_1: !A&!TE Z at VDD: every rung failed"));
+
+    // A failed vector leaves its cell without a mean
+    CHECK_THAT(einvp, ContainsSubstring("No mean leakage is given, because 1 of "));
+    CHECK_THAT(einvp, !ContainsSubstring("Mean leakage "));
+    CHECK_THAT(leakage_of(clean, "einvp_1"), ContainsSubstring("Mean leakage "));
 }

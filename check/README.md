@@ -50,7 +50,7 @@ Leakage is the power delivered by the DC sources of the testbench at the operati
 
 Each point is solved twice. In the ground-reference solve the sources sit at their own levels, and in the supply-reference solve every source is shifted by -VDD. A branch current whose source sits at VDD has an arithmetic floor near 1e-16 A, while one at 0 V reads cleanly, so every source's current is taken from the solve that puts it at 0 V. Because every source sits at 0 or VDD, the delivered power is VDD times the current returned through the sources at 0 V in the ground-reference solve. The report's fA totals are compared as that returned current (power over VDD), and the current into a held output is the current of its holding source.
 
-Each point is tried on four solver settings in turn, and the first whose two solves pass every rule below gives the value. Every solve allows 5000 iterations (itl1), because at -40 C the supply-reference solve of nand3_1 with every input low needs more than 1000 to converge from a cold start.
+Each point is tried on four solver settings in turn, and the first whose two solves pass every rule below gives the value. Every solve allows 5000 iterations (itl1), because at -40 C the supply-reference solve of nand3_1 with every input low needs more than 1000 to converge from a cold start. Each solve runs on ngspice's default Sparse solver and again on KLU, and a reference counts on the first of the two that converges. At ff_n40C_1v95 the ground-reference solve of ebufn_8 with A low and Z held at 0 falls into ngspice's transient operating point on Sparse at every setting, and converges on KLU from reltol 1e-4 and abstol 1e-17. The capacitance transients name Sparse, so KLU never carries over into them.
 
 | setting | reltol | abstol | counts for a point of at least |
 |---|---|---|---|

@@ -6,7 +6,7 @@ Test report of ugli-check with a failed point that has no value.
 
 ### inv_1
 
-Mean leakage 1.456 pW over 2 vectors.
+No mean leakage is given, because 1 of 2 vectors failed.
 
 | when | point | leakage (pW) | gmin change (fW) | reltol / abstol | status |
 |---|---|---|---|---|---|
