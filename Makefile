@@ -1,13 +1,14 @@
 # UGLI flow: one worker per corner and cell, run with make -j
 
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 
 KIT ?= sky130A
 CORNER ?= tt_025C_1v80
 CELLS ?= nand3_1 nor4_1 a2111oi_0 einvp_1 ebufn_2 ebufn_8 inv_1 buf_1 nand2_1
 BUILD ?= build
-JOBS ?= $(shell nproc)
+# nproc follows OMP_NUM_THREADS, which a caller may set to 1 for its own simulator
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 VIEW ?= extracted
 PREFIX := sky130_fd_sc_hd__
 
@@ -123,8 +124,10 @@ check: | venv
 
 # Check the leakage of the corner's report and library alone
 check-leakage: | venv
+	mkdir -p $(dir $(CHECK_REPORT))
 	$(PYTHON) check/ugli-check corner --lib $(LIBRARY) --report $(REPORT) --extracted $(EXTRACTED) \
-	  --kit-lib $(KIT_LIBERTY) --pending signoff/pending --jobs $(JOBS) --only leakage
+	  --kit-lib $(KIT_LIBERTY) --pending signoff/pending --jobs $(JOBS) --only leakage \
+	  --out $(CHECK_REPORT:.md=-leakage.md)
 
 # Map the test design with every written and committed library
 map:

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan had two rounds. The first, held before the design work started, raised ten findings (R1 to R10). The second followed the first landing, when the released view, the session layout and the leakage solve changed, and raised nine more (R11 to R19). R11 to R15 came from measurements taken while the landing was checked, and R16 to R19 from a reading of the requirements and the changed plan. The table gives, for each finding, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``. Test names are those of the ctest cases, and each is run by ``make test``. The leakage split answers R11 and the part of R15 that publishes every vector's split in the report, and the stack studies answer R19.
+The design review of the plan had two rounds. The first, held before the design work started, raised ten findings (R1 to R10). The second followed the first landing, when the released view, the session layout and the leakage solve changed, and raised nine more (R11 to R19). R11 to R15 came from measurements taken while the landing was checked, and R16 to R19 from a reading of the requirements and the changed plan. The table gives, for each finding, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``. Test names are those of the ctest cases and of the pytest tests in ``check/tests``, and each is run by ``make test``. The leakage split answers R11 and the part of R15 that publishes every vector's split in the report, and the stack studies answer R19.
 
 .. list-table:: Findings of both rounds of the plan review
    :header-rows: 1
@@ -20,8 +20,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R2
      - If the shipped-leakage gate removes a class's leakage groups, the static class at tt_025C_1v80 and every 100 C corner loses them, and a leakage unit fault has nothing left to break.
      - serious
-     - None yet, because the shipped-leakage gate is a later issue. The rule stands: the gate is never pending, a missing class is left out and listed with its median, and each leakage fault is caught at a corner where the class is written.
-     - not built yet
+     - Fixed. The gate is in the checker and is never pending. Both classes miss it at both CI corners (89.0% and 75.8% at tt_025C_1v80, 51.8% and 82.7% at ff_n40C_1v95), so their leakage groups are left out and each class stands on ``signoff/pending`` as a ``leak:`` row with its median. The report still publishes every vector, and the checker simulates every report value again, so the unit fault keeps a catcher (R17).
+     - the shipped-leakage tests of ``check/tests/test_shipped.py`` (a class at 50.1% and at 49.9%, unequal classes in both orders, a vector without a shipped or a written value, a row for a passing class, a missing class without a row, groups that disagree with the rows) and ``make check`` at both CI corners
    * - R3
      - A mean over side states makes einvp_1's A 1.58 fF where the enabled state gives 2.06 fF, which leaves a ring of einvp_1 about 10% fast in OpenSTA.
      - serious
@@ -35,8 +35,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R5
      - Two planted faults had no catcher able to fail. A leakage unit 1000 times low stays under the checker's 10 pA floor, and tt cards in place of ff move delays by only 4 to 6%.
      - serious
-     - The leakage unit fault is built as ``tests/faults/leakage_unit.patch``. The ff-for-tt fault and the shipped-leakage catcher are not built yet.
-     - ``signoff run`` in CI, where the arcs check (leakage within a factor of 1.35) at tt_025C_1v80 must fail on the patched copy
+     - Fixed. ``tests/faults/leakage_unit.patch`` makes the leakage bench record every point's power 1000 times too large, so the report's values exceed the checker's floor by far (nor4_1 with every input high reads 2.7 nW), and the checker catches it on the report. ``tests/faults/ff_for_tt.patch`` gives ff_n40C_1v95 the tt section, and ``[[rebuilt]]`` catches it on the pin capacitance of the ff library.
+     - the two ``[[fault]]`` entries of ``signoff/ugli.toml``, which ``signoff run`` plants in CI
    * - R6
      - A model drop installed under the same file names while a worker runs would store old results under new keys.
      - moderate
@@ -85,8 +85,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R15
      - The shipped leakage misses the 50% gate for both classes at tt_025C_1v80. The class medians on the extracted view are 89% (static) and 68% (three-state), mostly PMOS GIDL from VPB that the shipped values lack. nor4_1 with every input high gives 2.72 pW against 0.038 pW shipped.
      - serious
-     - The gate is not built yet (``brief:shipped-leakage``). The rule stands: the gate, a class median of at most 50%, is never pending. A class that misses it has its leakage groups left out of that corner's library and listed with the measured median. The report already publishes every vector's value with its split, whose GIDL column shows the PMOS GIDL (1499 fA of nor4_1's 1500 fA with every input high in the committed tt_025C_1v80 sample).
-     - The split's tests, listed under R11, and the committed tt_025C_1v80 report. The shipped-leakage gate's tests and the ``leak:`` rows of ``signoff/pending`` are not built yet.
+     - Fixed. The checker measures 89.0% (static, 64 vectors) and 75.8% (three-state, 12 vectors) at tt_025C_1v80, where the three-state figure takes the larger Z hold of each disabled vector as the library does. Both classes are left out there and listed as ``leak:`` rows. nor4_1 with every input high delivers 2.700 pW against 0.0382 pW shipped, and 1499 fA of its 1500 fA equivalent supply current is GIDL in the report's split.
+     - the shipped-leakage tests under R2, ``make check`` at tt_025C_1v80 and the committed ``reports/check_tt_025C_1v80.md``
    * - R16
      - The extracted Z capacitance with the driver off is 2.80 fF (einvp_1), 5.02 fF (ebufn_2) and 17.99 fF (ebufn_8), above six of the kit's 21 smallest three-state indexes, so subtracting it leaves negative loads. Simulating the index as external load instead, as the decks of ``signoff run`` do, was checked and rejected: OpenSTA times einvp_1 driving inv_1 at 4.32 fF, Z's 1.93 fF plus the inverter's 2.39 fF, so such a table would count Z twice on every STA path. On the kit's own einvp_1 tables that command finds ngspice 15 to 54% slower than the kit on every item.
      - serious
@@ -95,8 +95,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R17
      - No CI library keeps leakage, so the leakage faults lose their catchers. On the extracted view ff_n40C_1v95 gives class medians of 51% and 83%, so both CI corners leave every leakage group out. A unit fault in the Liberty writer then changes nothing that a check reads, and tt cards at ff move pin capacitance by only 2%.
      - serious
-     - None yet (``brief:direct-check``). The rule stands: the checker simulates again every leakage value of the report as well as of the library. The unit fault is planted in the bench's power unit and caught by the checker through a ``[[fault]]`` command, and the ff-for-tt fault is caught by ``[[rebuilt]]`` on the ff_n40C_1v95 library, where pin capacitance moves by 2% against a 1% bound. The unit fault built today, ``tests/faults/leakage_unit.patch``, still patches the Liberty writer.
-     - not built yet. Each ``[[fault]]`` of ``signoff run``.
+     - Fixed. The checker simulates every leakage value of the report as well as of the library, within 5% or 10 pA times VDD, and prints every relative error. The unit fault sits in the bench's record of each point's power and is caught through a ``[[fault]]`` command (``make check-leakage``, which prints ``FAIL leakage``). The ff-for-tt fault is caught by ``[[rebuilt]]`` on the ff_n40C_1v95 library. The medians measured at ff_n40C_1v95 are 51.8% and 82.7%.
+     - the checker's bound tests in ``check/tests/test_bounds.py`` (an entry just past 5% and one just past the floor, ones just inside, a capacitance just past 5%, a report point without a value), its input tests in ``check/tests/test_inputs.py``, the hand checks in ``check/tests/test_simulation.py`` (inv_1 A against gate area times oxide capacitance, inv_1 !A against a one-transistor deck) and each ``[[fault]]`` of ``signoff run``
    * - R18
      - The continuation accepts a non-physical point at ff. Extracted nor4_1 at ff_n40C_1v95 with A low and B, C and D high converges at gmin 1e-15 without a failure message to 205 nW, with about 37 nA into each high input, and passes every earlier acceptance rule. Later points of the same session then carry about 3e-14 A of residual current. At reltol 1e-3 and abstol 1e-15 the same point converges to 5.07 pA with no input current.
      - serious

@@ -2,11 +2,13 @@
  * Generated file, written by ugli liberty --kit sky130A --results build/results/tt_025C_1v80.json --cells nand3_1,nor4_1,a2111oi_0,einvp_1,ebufn_2,ebufn_8,inv_1,buf_1,nand2_1 --pending signoff/pending --out build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib
  * from the results of ugli merge --out build/results/tt_025C_1v80.json build/results/tt_025C_1v80/nand3_1.json build/results/tt_025C_1v80/nor4_1.json build/results/tt_025C_1v80/a2111oi_0.json build/results/tt_025C_1v80/einvp_1.json build/results/tt_025C_1v80/ebufn_2.json build/results/tt_025C_1v80/ebufn_8.json build/results/tt_025C_1v80/inv_1.json build/results/tt_025C_1v80/buf_1.json build/results/tt_025C_1v80/nand2_1.json
  * which `make corner` runs. Do not edit it. Run the command again.
+ * The leakage groups of the static cells are left out, as the row leak:static/tt_025C_1v80 of signoff/pending says.
+ * The leakage groups of the three-state cells are left out, as the row leak:three-state/tt_025C_1v80 of signoff/pending says.
  * Manifest
  *   kit sky130A, extracted view, corner tt_025C_1v80, section tt, VDD 1.8 V, temperature 25 C
  *   ngspice ngspice-45
- *   operating point options rungs 1e-05/1e-18, 0.0001/1e-17, 0.001/1e-16, 0.001/1e-15 (reltol/abstol), gmin steps 1e-15 1e-16 1e-17 1e-18, written at 1e-17, itl1=1000 vntol=1e-6 chgtol=1e-14
- *   transient options gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 itl1=100
+ *   operating point options rungs 1e-05/1e-19, 1e-05/1e-18, 0.0001/1e-17, 0.001/1e-16, 0.001/1e-15 (reltol/abstol), gmin steps 1e-15 1e-16 1e-17 1e-18, written at 1e-17, itl1=2000 vntol=1e-6 chgtol=1e-14, linear solver sparse then klu
+ *   transient options gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 itl1=100 sparse
  *   model files (SHA-256)
  *     450b49b213811b230d3f3b2e066fd37291f8d76588ecfb9d0d181e016e6e5132 $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_var_hvt.model.spice
  *     ef07259bd556443e004118ffbfab8f8844f225ecfffb29252e3d1550afeee0d1 $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_var_lvt.model.spice
@@ -141,8 +143,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 30ff116e09ecfbafdd222c915b08f01278f52630d7524b0282a6369ce3cf6b33
- *   measurement sources e3bf8065d8333444fd05d8b6cc83e0a9dada225685379cba5122acbd57849f09
+ *   bench sources 7d01344db60dc55c43c6601d6a13acdb8b6f897bda4a7a2954b1b0b406562a4e
+ *   measurement sources 2e335797613b4839a6f7bd6aaca61060830522a22101695f4f8e8d4ab56170a3
  */
 library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     technology ("cmos");
@@ -222,47 +224,6 @@ library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__nand3_1") {
         area : 5.0048;
-        cell_leakage_power : 0.001087569939;
-        leakage_power () {
-            value : 9.995018934e-06;
-            when : "!A&!B&!C";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 1.77464661e-05;
-            when : "!A&!B&C";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 1.836089098e-05;
-            when : "!A&B&!C";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.000204901129;
-            when : "!A&B&C";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 1.810814928e-05;
-            when : "A&!B&!C";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001573238674;
-            when : "A&!B&C";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001527044152;
-            when : "A&B&!C";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.008121419571;
-            when : "A&B&C";
-            related_pg_pin : "VPWR";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -316,87 +277,6 @@ library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__nor4_1") {
         area : 6.256;
-        cell_leakage_power : 0.001450450691;
-        leakage_power () {
-            value : 0.0008169206728;
-            when : "!A&!B&!C&!D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002707791941;
-            when : "!A&!B&!C&D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001255787641;
-            when : "!A&!B&C&!D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002700717134;
-            when : "!A&!B&C&D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 9.996075291e-05;
-            when : "!A&B&!C&!D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002701094143;
-            when : "!A&B&!C&D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001218824793;
-            when : "!A&B&C&!D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002700421833;
-            when : "!A&B&C&D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 8.981347627e-05;
-            when : "A&!B&!C&!D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002701334952;
-            when : "A&!B&!C&D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001220618029;
-            when : "A&!B&C&!D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002700460797;
-            when : "A&!B&C&D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 9.632514504e-05;
-            when : "A&B&!C&!D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002700816199;
-            when : "A&B&!C&D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001216685595;
-            when : "A&B&C&!D";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002700362402;
-            when : "A&B&C&D";
-            related_pg_pin : "VPWR";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -458,167 +338,6 @@ library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__a2111oi_0") {
         area : 8.7584;
-        cell_leakage_power : 0.00135893639;
-        leakage_power () {
-            value : 0.0001688556667;
-            when : "!A1&!A2&!B1&!C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002582466686;
-            when : "!A1&!A2&!B1&!C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001370499863;
-            when : "!A1&!A2&!B1&C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002573520289;
-            when : "!A1&!A2&!B1&C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.00011179621;
-            when : "!A1&!A2&B1&!C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002573727003;
-            when : "!A1&!A2&B1&!C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.000132055223;
-            when : "!A1&!A2&B1&C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002572908102;
-            when : "!A1&!A2&B1&C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0002189339707;
-            when : "!A1&A2&!B1&!C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002582466686;
-            when : "!A1&A2&!B1&!C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001370499774;
-            when : "!A1&A2&!B1&C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002573520287;
-            when : "!A1&A2&!B1&C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001117961807;
-            when : "!A1&A2&B1&!C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002573727;
-            when : "!A1&A2&B1&!C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001320553239;
-            when : "!A1&A2&B1&C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002572908102;
-            when : "!A1&A2&B1&C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0002058250206;
-            when : "A1&!A2&!B1&!C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002582466686;
-            when : "A1&!A2&!B1&!C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001370498148;
-            when : "A1&!A2&!B1&C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002573520283;
-            when : "A1&!A2&!B1&C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001117963166;
-            when : "A1&!A2&B1&!C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002573727014;
-            when : "A1&!A2&B1&!C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001320553892;
-            when : "A1&!A2&B1&C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002572908099;
-            when : "A1&!A2&B1&C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001740968628;
-            when : "A1&A2&!B1&!C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002575338915;
-            when : "A1&A2&!B1&!C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001331860021;
-            when : "A1&A2&!B1&C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002573178691;
-            when : "A1&A2&!B1&C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001079787514;
-            when : "A1&A2&B1&!C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002573388235;
-            when : "A1&A2&B1&!C1&D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001317985856;
-            when : "A1&A2&B1&C1&!D1";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002572813115;
-            when : "A1&A2&B1&C1&D1";
-            related_pg_pin : "VPWR";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -688,27 +407,6 @@ library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__einvp_1") {
         area : 6.256;
-        cell_leakage_power : 0.003488716599;
-        leakage_power () {
-            value : 0.0001809790965;
-            when : "!A&!TE";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.004257458231;
-            when : "!A&TE";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002756093235;
-            when : "A&!TE";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.006760335833;
-            when : "A&TE";
-            related_pg_pin : "VPWR";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -758,27 +456,6 @@ library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__ebufn_2") {
         area : 11.2608;
-        cell_leakage_power : 0.005506016353;
-        leakage_power () {
-            value : 0.005524131417;
-            when : "!A&!TE_B";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.008038820789;
-            when : "!A&TE_B";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.003045985994;
-            when : "A&!TE_B";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.005415127211;
-            when : "A&TE_B";
-            related_pg_pin : "VPWR";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -828,27 +505,6 @@ library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__ebufn_8") {
         area : 26.2752;
-        cell_leakage_power : 0.01583801937;
-        leakage_power () {
-            value : 0.02226773774;
-            when : "!A&!TE_B";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.02471633061;
-            when : "!A&TE_B";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.00725182109;
-            when : "A&!TE_B";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.009116188024;
-            when : "A&TE_B";
-            related_pg_pin : "VPWR";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -898,17 +554,6 @@ library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.001456346536;
-        leakage_power () {
-            value : 0.0002049011312;
-            when : "!A";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002707791941;
-            when : "A";
-            related_pg_pin : "VPWR";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -946,17 +591,6 @@ library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__buf_1") {
         area : 3.7536;
-        cell_leakage_power : 0.002750418012;
-        leakage_power () {
-            value : 0.002750418005;
-            when : "!A";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.002750418018;
-            when : "A";
-            related_pg_pin : "VPWR";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
@@ -994,27 +628,6 @@ library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     }
     cell ("sky130_fd_sc_hd__nand2_1") {
         area : 3.7536;
-        cell_leakage_power : 0.001448323428;
-        leakage_power () {
-            value : 1.761002262e-05;
-            when : "!A&!B";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0002049011301;
-            when : "!A&B";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.0001571542528;
-            when : "A&!B";
-            related_pg_pin : "VPWR";
-        }
-        leakage_power () {
-            value : 0.005413628307;
-            when : "A&B";
-            related_pg_pin : "VPWR";
-        }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";

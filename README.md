@@ -9,10 +9,10 @@ The library holds six cells (nand3_1, nor4_1, a2111oi_0, einvp_1, ebufn_2 and eb
 You need the Debian packages below, the sky130A PDK under `$PDK_ROOT`, ngspice with libngspice, OpenSTA (`sta`) and the machine's `signoff` command.
 
 ```sh
-apt-get install cmake g++ make pkg-config nlohmann-json3-dev libcli11-dev catch2 libtomlplusplus-dev libssl-dev
+apt-get install cmake g++ make pkg-config ccache python3-venv nlohmann-json3-dev libcli11-dev catch2 libtomlplusplus-dev libssl-dev
 ```
 
-Two commands then do the rest. The first builds the bench, extracts the cells, characterises the default corner and writes its Liberty and report. The second builds the bench and runs the unit tests with ctest.
+Two commands then do the rest. The first builds the bench, extracts the cells, characterises the default corner and writes its Liberty and report. The second builds the bench, makes a Python virtual environment in `build/venv` with the packages pinned in `check/requirements.txt` (`liberty-parser` and `pytest`, from PyPI), and runs the unit tests with ctest and the checker's and the mapping's tests with pytest.
 
 ```sh
 make -j$(nproc) corner
@@ -21,7 +21,9 @@ make test
 
 Another corner is chosen with `CORNER`, for example `make -j$(nproc) corner CORNER=ff_n40C_1v95`.
 
-`bash .ci/run` is what CI runs. It installs the packages with apt-get (so it must run as root), runs both commands, reads every written library with OpenSTA, runs the sign-off and prints the list of unmet figures. It prints the time of each stage and the number of simulations, and it exits non-zero when any stage fails.
+`bash .ci/run` is what CI runs. It installs the packages with apt-get (so it must run as root), builds the bench, runs the tests, characterises tt_025C_1v80 and ff_n40C_1v95, checks both corners with the independent checker, reads every written and committed library with OpenSTA, maps the test design with each of them in Yosys, runs the sign-off and prints the list of unmet figures. It prints the time of each stage, their sum and the number of simulations, and it exits non-zero when any stage fails.
+
+The bench is compiled through ccache, whose store is `build/ccache`. A copy of the project, such as the one `signoff run` makes for a planted fault, carries that folder and recompiles only the files its patch touches. The bench reads its data and deck templates from the folder named by `UGLI_ROOT`, which the Makefile sets to the project it runs in.
 
 ## Netlist views
 
@@ -86,6 +88,48 @@ Figures of the committed tt_025C_1v80 sample (`make -j4 sample` with an empty ca
 
 The lecture's model carries the trend but not the figures. Its linear DIBL term fits sky130's vds sweep with a worst residual of 0.14 decades for the nfet, and in 100 and 101 the ON device at Y passes 1.57 V and 1.51 V rather than VDD - Vt (1.03 V), because it carries only the stack's femtoamperes.
 
+## Corners
+
+CI characterises two corners, every cell's leakage, split and capacitance at each.
+
+| corner | section | VDD (V) | temperature (C) |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 | 25 |
+| ff_n40C_1v95 | ff | 1.95 | -40 |
+
+At -40 C many vectors deliver less than 1 fA, and the sub-femtoampere states sit close to the arithmetic floor of the solve. nand3_1 with every input low delivers 0.1275 fW at ff_n40C_1v95, of which about a third is gmin current at gmin 1e-17, and its leakage split misses the 1% closure (5.4%). Such misses stand on `signoff/pending` as `miss:split/...` rows with their figures. `signoff run` simulates leakage with abstol 1e-9, which is far coarser than these states. Because both leakage classes are left out of both CI libraries (see below), the command compares no leakage group, and the checker is what judges every published leakage value.
+
+## Checking
+
+The independent checker (`check/`, Python) reads only the written files: the corner's Liberty, its report and the extracted netlists, whose SHA-256 it compares with the library's manifest. It parses the Liberty with the `liberty-parser` package, shares no code with the bench, renders its own decks and runs one `ngspice -b` process per cell and corner, which loops over all the cell's points in its `.control` block. `check/README.md` gives its definitions.
+
+```sh
+make check CORNER=tt_025C_1v80
+```
+
+| figure | checked against a fresh run | bound |
+|---|---|---|
+| every written `leakage_power` and `cell_leakage_power` | leakage by the checker's definition | 5% or 10 pA times VDD, whichever is larger |
+| every leakage value of the report: each point, the current into a held output, each cell's mean and the extracted-view totals of the split and the stack studies | the same | the same |
+| every pin capacitance, rise and fall, Z with its driver off included | charge over swing | 5% |
+
+The 10 pA floor lies above nearly every value at 25 C and below, so the checker prints the relative error of every entry and the worst per cell and per corner. Its report goes to `build/check/<corner>.md`, and every failure to a line that starts with `FAIL`. The plain-view columns of the report are figures of another netlist view from which no library is written, and the checker lists them as not checked.
+
+### Shipped leakage
+
+The checker also compares the leakage with the kit's own Liberty of the same corner. For each class, the static cells and the three-state cells (einvp_1, ebufn_2 and ebufn_8), the median over all vectors of |written - shipped| / shipped must be at most 50%, where written is the vector's Liberty value as the report publishes it. A vector without a shipped or a written value fails. A class that misses the bound must stand on `signoff/pending` as `leak:<class>/<corner>` with its measured median, and the Liberty writer then leaves that class's `leakage_power` groups and `cell_leakage_power` out of the corner's library. A miss without such a row, a row whose class passes, and a library whose groups disagree with the rows each fail the check. The measured values stay in the report with their split.
+
+| corner | static cells (64 vectors) | three-state cells (12 vectors) |
+|---|---|---|
+| tt_025C_1v80 | 89.0% | 75.8% |
+| ff_n40C_1v95 | 51.8% | 82.7% |
+
+Both classes miss at both CI corners (figures from `make check` on the committed samples), mostly through PMOS GIDL from VPB into the output, which the shipped values lack. nor4_1 with every input high delivers 2.700 pW at tt_025C_1v80 against 0.0382 pW shipped, and 1499 fA of its 1500 fA equivalent supply current is GIDL. Neither CI library therefore carries leakage groups, and the report is where the leakage of every vector is published.
+
+## Mapping with Yosys
+
+`make map` maps the test design `tests/cases/synth/map_design.v` with every library in `build/lib/` and `lib/` (`synth/map.sh`, `synth/map.tcl`). The design needs every written function, and it places the three-state cells by name, because abc maps no three-state logic. Every mapped cell must come from the library, and every cell of the library must be used. Any Yosys warning or error fails the library, except the line ABC prints for every combinational design ("The network is combinational"), which says nothing about the library. A library without leakage groups maps in the same way. `synth/README.md` gives the details.
+
 ## libngspice
 
 The bench links the machine's own build of ngspice in `/usr/local` (header `/usr/local/include/ngspice/sharedspice.h`). Only where that build is missing is Debian's `libngspice0-dev` used, and `.ci/run` installs it in that case alone.
@@ -98,7 +142,14 @@ The project is judged by the machine's `signoff` command (`/usr/local/bin/signof
 signoff run signoff/ugli.toml
 ```
 
-The configuration judges the tt_025C_1v80 library. The command simulates the written library again on the extracted netlists and applies the planted fault `tests/faults/leakage_unit.patch` to a copy of the project, which `make rewrite` rebuilds. Its `[spice]` table sets gmin to 1e-17, the gmin at which the library's leakage is written, because at ngspice's default the gmin current alone is several picowatts. The run that signed off the committed sample took about three minutes on an 8-core machine, 150 s of it in the planted fault's rebuild. Its last line is the verdict.
+The configuration judges the tt_025C_1v80 and ff_n40C_1v95 libraries. The command simulates the written libraries again on the extracted netlists, compares each committed library in `lib/` with the one just built (`[[rebuilt]]`, 1%), and plants two faults, each in a copy of the project. Its `[spice]` table sets gmin to 1e-17, the gmin at which the leakage is written, because at ngspice's default the gmin current alone is several picowatts. Its last line is the verdict.
+
+| fault | patch | build in the copy | caught by |
+|---|---|---|---|
+| leakage unit off by 1000 | `tests/faults/leakage_unit.patch`: the leakage bench records each point's power in mW where the results hold W | `make recharacterise report CORNER=tt_025C_1v80` | the checker on the report's values, through `make check-leakage`, which must print `FAIL leakage` |
+| ff section replaced by tt | `tests/faults/ff_for_tt.patch`: the corner table gives ff_n40C_1v95 the tt section | `make recharacterise CORNER=ff_n40C_1v95` | `rebuilt`, on the ff_n40C_1v95 library, whose pin capacitances move past 1% |
+
+`make recharacterise` characterises the released view of one corner again and writes its library, with the cache kept. The leakage fault changes the measurement sources, so every point of the corner misses the cache and is simulated again.
 
 | last line | meaning |
 |---|---|
@@ -120,10 +171,12 @@ The configuration judges the tt_025C_1v80 library. The command simulates the wri
 | report (leakage, its split, the stack studies, capacitance, failed points, circuit loads and CPU time per simulation) | `build/reports/<corner>.md` |
 | run folders, with the rendered deck of every failed point | `build/run/<corner>/<cell>/failed/` |
 | simulation cache, one file per deck hash | `build/cache/` |
+| checker report and log, with each cell's deck and ngspice log in `run/` | `build/check/<corner>.md`, `build/check/<corner>.log` |
+| Yosys mapping log | `build/synth/map.log` |
 | sign-off report | `build/signoff/ugli/report.json` |
 
 The cache is keyed on the rendered deck, the digests of every model file it includes and a digest of the measurement sources (`src/measure`, `src/ngspice` and `src/deck`), so you can keep it between runs. A change to those sources misses every stored result.
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty and the report of a committed run, so a clean clone has a baseline. The tt_025C_1v80 sample comes from `make -j4 sample` in the extracted view with an empty cache (664 operating points and 148 transients, one circuit load per worker). The same run characterised inv_1, nand2_1, nand3_1 and nor4_1 in the plain view for the leakage split and the stack studies (240 operating points and 49 transients), and swept the stack devices (6 DC sweeps in one circuit load). They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample`, which runs `make corner` and copies the library into `lib/` and the report into `reports/`. The sign-off compares the committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j8 sample CORNER=tt_025C_1v80` and `make -j8 sample CORNER=ff_n40C_1v95`, run one after the other in the extracted view with an empty cache. SAMPLE_FIGURES They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner` and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.

@@ -12,19 +12,19 @@ Each worker loads one circuit, the cell's fixture, into its own session. CPU sec
 
 | cell | circuit loads | operating points | s per operating point | transients | s per transient | cache hits |
 |---|---|---|---|---|---|---|
-| nand3_1 | 1 | 64 | 0.0012 | 12 | 0.0661 | 0 |
-| nor4_1 | 1 | 136 | 0.0053 | 32 | 0.0797 | 0 |
-| a2111oi_0 | 1 | 256 | 0.0034 | 80 | 0.1003 | 0 |
-| einvp_1 | 1 | 48 | 0.0011 | 6 | 0.0621 | 0 |
-| ebufn_2 | 1 | 48 | 0.0022 | 6 | 0.1169 | 0 |
-| ebufn_8 | 1 | 48 | 0.0051 | 6 | 0.2681 | 0 |
-| inv_1 | 1 | 16 | 0.0006 | 1 | 0.0213 | 0 |
-| buf_1 | 1 | 16 | 0.0016 | 1 | 0.0504 | 0 |
-| nand2_1 | 1 | 32 | 0.0009 | 4 | 0.0533 | 0 |
+| nand3_1 | 1 | 64 | 0.0063 | 12 | 0.0676 | 0 |
+| nor4_1 | 1 | 129 | 0.0107 | 32 | 0.0927 | 0 |
+| a2111oi_0 | 1 | 256 | 0.0055 | 80 | 0.1066 | 0 |
+| einvp_1 | 1 | 48 | 0.0032 | 6 | 0.0738 | 0 |
+| ebufn_2 | 1 | 48 | 0.0032 | 6 | 0.1196 | 0 |
+| ebufn_8 | 1 | 48 | 0.0056 | 6 | 0.3594 | 0 |
+| inv_1 | 1 | 16 | 0.0005 | 1 | 0.0299 | 0 |
+| buf_1 | 1 | 16 | 0.0027 | 1 | 0.0592 | 0 |
+| nand2_1 | 1 | 32 | 0.0021 | 4 | 0.0493 | 0 |
 
 ## Leakage
 
-Each value is the power delivered by all DC sources at gmin 1e-17. The change is the move to gmin 1e-18, accepted below 1% or 1 fW. A disabled three-state output is held at 0 and at VDD, the Liberty value is the larger, and the current into the output is given for both. Each point is solved on the first rung of the solver ladder whose point passes every rule, and the rung's reltol and abstol are given. A rung counts only for a point whose delivered current is at least 100 times its abstol. The ladder is listed under Manifest.
+Each value is the power delivered by all DC sources at gmin 1e-17. The change is the move to gmin 1e-18, accepted below 1% or 1 fW. Where the step to 1e-18 has no accepted solve, the change is the move from gmin 1e-16 under the same limit, and the table names that step. A disabled three-state output is held at 0 and at VDD, the Liberty value is the larger, and the current into the output is given for both. Each point is solved on the first rung of the solver ladder whose point passes every rule, and the rung's reltol and abstol are given. A rung counts only for a point whose delivered current is at least 100 times its abstol. The ladder is listed under Manifest.
 
 ### nand3_1
 
@@ -34,14 +34,14 @@ Gate current is not modelled by any card (igcmod = igbmod = 0).
 
 | when | point | leakage (pW) | gmin change (fW) | reltol / abstol | status |
 |---|---|---|---|---|---|
-| !A&!B&!C | Y free | 0.009995 | 0.0308 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&!B&C | Y free | 0.017746 | 0.0333 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&B&!C | Y free | 0.018361 | 0.0388 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&B&C | Y free | 0.2049 | 0.0292 | reltol 1e-05, abstol 1e-18 | ok |
-| A&!B&!C | Y free | 0.018108 | 0.0831 | reltol 1e-05, abstol 1e-18 | ok |
-| A&!B&C | Y free | 0.15732 | 0.0773 | reltol 1e-05, abstol 1e-18 | ok |
-| A&B&!C | Y free | 0.1527 | 0.123 | reltol 1e-05, abstol 1e-18 | ok |
-| A&B&C | Y free | 8.1214 | 0.0875 | reltol 1e-05, abstol 1e-18 | ok |
+| !A&!B&!C | Y free | 0.0099881 | 0.0279 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&!B&C | Y free | 0.017743 | 0.032 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&B&!C | Y free | 0.018356 | 0.0334 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&B&C | Y free | 0.2049 | 0.0292 | reltol 1e-05, abstol 1e-19 | ok |
+| A&!B&!C | Y free | 0.018107 | 0.0835 | reltol 1e-05, abstol 1e-19 | ok |
+| A&!B&C | Y free | 0.15732 | 0.078 | reltol 1e-05, abstol 1e-19 | ok |
+| A&B&!C | Y free | 0.1527 | 0.125 | reltol 1e-05, abstol 1e-19 | ok |
+| A&B&C | Y free | 8.1214 | 0.0875 | reltol 1e-05, abstol 1e-19 | ok |
 
 ### nor4_1
 
@@ -51,22 +51,22 @@ Gate current is not modelled by any card (igcmod = igbmod = 0).
 
 | when | point | leakage (pW) | gmin change (fW) | reltol / abstol | status |
 |---|---|---|---|---|---|
-| !A&!B&!C&!D | Y free | 0.81692 | 0.117 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&!B&!C&D | Y free | 2.7078 | 0.0292 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&!B&C&!D | Y free | 0.12558 | 0.0658 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&!B&C&D | Y free | 2.7007 | 0.0305 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&B&!C&!D | Y free | 0.099961 | 0.108 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&B&!C&D | Y free | 2.7011 | 0.0314 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&B&C&!D | Y free | 0.12188 | 0.0659 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&B&C&D | Y free | 2.7004 | 0.031 | reltol 1e-05, abstol 1e-18 | ok |
-| A&!B&!C&!D | Y free | 0.089813 | 0.148 | reltol 1e-05, abstol 1e-18 | ok |
-| A&!B&!C&D | Y free | 2.7013 | 0.0321 | reltol 1e-05, abstol 1e-18 | ok |
-| A&!B&C&!D | Y free | 0.12206 | 0.0667 | reltol 1e-05, abstol 1e-18 | ok |
-| A&!B&C&D | Y free | 2.7005 | 0.031 | reltol 1e-05, abstol 1e-18 | ok |
-| A&B&!C&!D | Y free | 0.096325 | 0.108 | reltol 1e-05, abstol 1e-18 | ok |
-| A&B&!C&D | Y free | 2.7008 | 0.0319 | reltol 1e-05, abstol 1e-18 | ok |
-| A&B&C&!D | Y free | 0.12167 | 0.0667 | reltol 0.0001, abstol 1e-17 | ok |
-| A&B&C&D | Y free | 2.7004 | 0.0311 | reltol 1e-05, abstol 1e-18 | ok |
+| !A&!B&!C&!D | Y free | 0.81692 | 0.117 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&!B&!C&D | Y free | 2.7078 | 0.0292 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&!B&C&!D | Y free | 0.12558 | 0.0654 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&!B&C&D | Y free | 2.7007 | 0.0305 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&B&!C&!D | Y free | 0.099961 | 0.108 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&B&!C&D | Y free | 2.7011 | 0.0314 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&B&C&!D | Y free | 0.12188 | 0.0665 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&B&C&D | Y free | 2.7004 | 0.0309 | reltol 1e-05, abstol 1e-19 | ok |
+| A&!B&!C&!D | Y free | 0.089813 | 0.148 | reltol 1e-05, abstol 1e-19 | ok |
+| A&!B&!C&D | Y free | 2.7013 | 0.0321 | reltol 1e-05, abstol 1e-19 | ok |
+| A&!B&C&!D | Y free | 0.12206 | 0.0666 | reltol 1e-05, abstol 1e-19 | ok |
+| A&!B&C&D | Y free | 2.7005 | 0.031 | reltol 1e-05, abstol 1e-19 | ok |
+| A&B&!C&!D | Y free | 0.096326 | 0.108 | reltol 1e-05, abstol 1e-19 | ok |
+| A&B&!C&D | Y free | 2.7008 | 0.0319 | reltol 1e-05, abstol 1e-19 | ok |
+| A&B&C&!D | Y free | 0.12167 | 0.0661 | reltol 1e-05, abstol 1e-19 | ok |
+| A&B&C&D | Y free | 2.7004 | 0.0311 | reltol 1e-05, abstol 1e-19 | ok |
 
 ### a2111oi_0
 
@@ -76,38 +76,38 @@ Gate current is not modelled by any card (igcmod = igbmod = 0).
 
 | when | point | leakage (pW) | gmin change (fW) | reltol / abstol | status |
 |---|---|---|---|---|---|
-| !A1&!A2&!B1&!C1&!D1 | Y free | 0.16886 | 0.121 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&!A2&!B1&!C1&D1 | Y free | 2.5825 | 0.0292 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&!A2&!B1&C1&!D1 | Y free | 0.13705 | 0.0662 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&!A2&!B1&C1&D1 | Y free | 2.5735 | 0.0304 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&!A2&B1&!C1&!D1 | Y free | 0.1118 | 0.108 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&!A2&B1&!C1&D1 | Y free | 2.5737 | 0.0315 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&!A2&B1&C1&!D1 | Y free | 0.13206 | 0.0664 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&!A2&B1&C1&D1 | Y free | 2.5729 | 0.031 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&A2&!B1&!C1&!D1 | Y free | 0.21893 | 0.117 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&A2&!B1&!C1&D1 | Y free | 2.5825 | 0.0292 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&A2&!B1&C1&!D1 | Y free | 0.13705 | 0.0663 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&A2&!B1&C1&D1 | Y free | 2.5735 | 0.0304 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&A2&B1&!C1&!D1 | Y free | 0.1118 | 0.108 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&A2&B1&!C1&D1 | Y free | 2.5737 | 0.0315 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&A2&B1&C1&!D1 | Y free | 0.13206 | 0.0664 | reltol 1e-05, abstol 1e-18 | ok |
-| !A1&A2&B1&C1&D1 | Y free | 2.5729 | 0.031 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&!A2&!B1&!C1&!D1 | Y free | 0.20583 | 0.164 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&!A2&!B1&!C1&D1 | Y free | 2.5825 | 0.0292 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&!A2&!B1&C1&!D1 | Y free | 0.13705 | 0.0662 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&!A2&!B1&C1&D1 | Y free | 2.5735 | 0.0304 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&!A2&B1&!C1&!D1 | Y free | 0.1118 | 0.108 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&!A2&B1&!C1&D1 | Y free | 2.5737 | 0.0315 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&!A2&B1&C1&!D1 | Y free | 0.13206 | 0.0668 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&!A2&B1&C1&D1 | Y free | 2.5729 | 0.031 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&A2&!B1&!C1&!D1 | Y free | 0.1741 | 0.166 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&A2&!B1&!C1&D1 | Y free | 2.5753 | 0.0313 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&A2&!B1&C1&!D1 | Y free | 0.13319 | 0.067 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&A2&!B1&C1&D1 | Y free | 2.5732 | 0.0308 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&A2&B1&!C1&!D1 | Y free | 0.10798 | 0.108 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&A2&B1&!C1&D1 | Y free | 2.5734 | 0.0319 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&A2&B1&C1&!D1 | Y free | 0.1318 | 0.0669 | reltol 1e-05, abstol 1e-18 | ok |
-| A1&A2&B1&C1&D1 | Y free | 2.5728 | 0.0312 | reltol 1e-05, abstol 1e-18 | ok |
+| !A1&!A2&!B1&!C1&!D1 | Y free | 0.16886 | 0.121 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&!A2&!B1&!C1&D1 | Y free | 2.5825 | 0.0292 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&!A2&!B1&C1&!D1 | Y free | 0.13705 | 0.0663 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&!A2&!B1&C1&D1 | Y free | 2.5735 | 0.0304 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&!A2&B1&!C1&!D1 | Y free | 0.1118 | 0.108 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&!A2&B1&!C1&D1 | Y free | 2.5737 | 0.0315 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&!A2&B1&C1&!D1 | Y free | 0.13206 | 0.0666 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&!A2&B1&C1&D1 | Y free | 2.5729 | 0.031 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&A2&!B1&!C1&!D1 | Y free | 0.21893 | 0.117 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&A2&!B1&!C1&D1 | Y free | 2.5825 | 0.0292 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&A2&!B1&C1&!D1 | Y free | 0.13705 | 0.066 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&A2&!B1&C1&D1 | Y free | 2.5735 | 0.0304 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&A2&B1&!C1&!D1 | Y free | 0.1118 | 0.108 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&A2&B1&!C1&D1 | Y free | 2.5737 | 0.0315 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&A2&B1&C1&!D1 | Y free | 0.13206 | 0.0667 | reltol 1e-05, abstol 1e-19 | ok |
+| !A1&A2&B1&C1&D1 | Y free | 2.5729 | 0.031 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&!A2&!B1&!C1&!D1 | Y free | 0.20582 | 0.163 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&!A2&!B1&!C1&D1 | Y free | 2.5825 | 0.0292 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&!A2&!B1&C1&!D1 | Y free | 0.13705 | 0.0658 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&!A2&!B1&C1&D1 | Y free | 2.5735 | 0.0304 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&!A2&B1&!C1&!D1 | Y free | 0.1118 | 0.108 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&!A2&B1&!C1&D1 | Y free | 2.5737 | 0.0315 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&!A2&B1&C1&!D1 | Y free | 0.13206 | 0.0668 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&!A2&B1&C1&D1 | Y free | 2.5729 | 0.031 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&A2&!B1&!C1&!D1 | Y free | 0.1741 | 0.166 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&A2&!B1&!C1&D1 | Y free | 2.5753 | 0.0313 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&A2&!B1&C1&!D1 | Y free | 0.13319 | 0.0666 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&A2&!B1&C1&D1 | Y free | 2.5732 | 0.0308 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&A2&B1&!C1&!D1 | Y free | 0.10798 | 0.108 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&A2&B1&!C1&D1 | Y free | 2.5734 | 0.0319 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&A2&B1&C1&!D1 | Y free | 0.1318 | 0.0672 | reltol 1e-05, abstol 1e-19 | ok |
+| A1&A2&B1&C1&D1 | Y free | 2.5728 | 0.0312 | reltol 1e-05, abstol 1e-19 | ok |
 
 ### einvp_1
 
@@ -117,12 +117,12 @@ Gate current is not modelled by any card (igcmod = igbmod = 0).
 
 | when | point | leakage (pW) | gmin change (fW) | current into Z (pA) | reltol / abstol | status |
 |---|---|---|---|---|---|---|
-| !A&!TE | Z at 0 | 0.18098 | 0.0952 | -0.06985 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&!TE | Z at VDD | 0.073919 | 0.0642 | 0.01037 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&TE | Z free | 4.2575 | 0.0583 |  | reltol 1e-05, abstol 1e-18 | ok |
-| A&!TE | Z at 0 | 2.7561 | 0.0596 | -1.5 | reltol 1e-05, abstol 1e-18 | ok |
-| A&!TE | Z at VDD | 0.21372 | 0.106 | 0.08804 | reltol 1e-05, abstol 1e-18 | ok |
-| A&TE | Z free | 6.7603 | 0.0583 |  | reltol 1e-05, abstol 1e-18 | ok |
+| !A&!TE | Z at 0 | 0.18098 | 0.0947 | -0.06985 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&!TE | Z at VDD | 0.073915 | 0.0572 | 0.01037 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&TE | Z free | 4.2575 | 0.0583 |  | reltol 1e-05, abstol 1e-19 | ok |
+| A&!TE | Z at 0 | 2.7561 | 0.0596 | -1.5 | reltol 1e-05, abstol 1e-19 | ok |
+| A&!TE | Z at VDD | 0.21372 | 0.106 | 0.08804 | reltol 1e-05, abstol 1e-19 | ok |
+| A&TE | Z free | 6.7603 | 0.0583 |  | reltol 1e-05, abstol 1e-19 | ok |
 
 ### ebufn_2
 
@@ -132,12 +132,12 @@ Gate current is not modelled by any card (igcmod = igbmod = 0).
 
 | when | point | leakage (pW) | gmin change (fW) | current into Z (pA) | reltol / abstol | status |
 |---|---|---|---|---|---|---|
-| !A&!TE_B | Z free | 5.5241 | 0.117 |  | reltol 1e-05, abstol 1e-18 | ok |
-| !A&TE_B | Z at 0 | 8.0388 | 0.118 | -3.001 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&TE_B | Z at VDD | 2.9523 | 0.213 | 0.1748 | reltol 1e-05, abstol 1e-18 | ok |
-| A&!TE_B | Z free | 3.046 | 0.117 |  | reltol 1e-05, abstol 1e-18 | ok |
-| A&TE_B | Z at 0 | 5.4151 | 0.191 | -0.1391 | reltol 1e-05, abstol 1e-18 | ok |
-| A&TE_B | Z at VDD | 5.2 | 0.12 | 0.01953 | reltol 1e-05, abstol 1e-18 | ok |
+| !A&!TE_B | Z free | 5.5241 | 0.117 |  | reltol 1e-05, abstol 1e-19 | ok |
+| !A&TE_B | Z at 0 | 8.0388 | 0.118 | -3.001 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&TE_B | Z at VDD | 2.9523 | 0.214 | 0.1748 | reltol 1e-05, abstol 1e-19 | ok |
+| A&!TE_B | Z free | 3.046 | 0.117 |  | reltol 1e-05, abstol 1e-19 | ok |
+| A&TE_B | Z at 0 | 5.4151 | 0.191 | -0.1391 | reltol 1e-05, abstol 1e-19 | ok |
+| A&TE_B | Z at VDD | 5.2 | 0.119 | 0.01953 | reltol 1e-05, abstol 1e-19 | ok |
 
 ### ebufn_8
 
@@ -147,12 +147,12 @@ Gate current is not modelled by any card (igcmod = igbmod = 0).
 
 | when | point | leakage (pW) | gmin change (fW) | current into Z (pA) | reltol / abstol | status |
 |---|---|---|---|---|---|---|
-| !A&!TE_B | Z free | 22.268 | 0.321 |  | reltol 1e-05, abstol 1e-18 | ok |
-| !A&TE_B | Z at 0 | 24.716 | 0.33 | -12 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&TE_B | Z at VDD | 4.3697 | 0.7 | 0.6964 | reltol 1e-05, abstol 1e-18 | ok |
-| A&!TE_B | Z free | 7.2518 | 0.321 |  | reltol 1e-05, abstol 1e-18 | ok |
-| A&TE_B | Z at 0 | 9.1162 | 0.611 | -0.5527 | reltol 1e-05, abstol 1e-18 | ok |
-| A&TE_B | Z at VDD | 8.2582 | 0.3 | 0.07597 | reltol 1e-05, abstol 1e-18 | ok |
+| !A&!TE_B | Z free | 22.268 | 0.321 |  | reltol 1e-05, abstol 1e-19 | ok |
+| !A&TE_B | Z at 0 | 24.716 | 0.33 | -12 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&TE_B | Z at VDD | 4.3697 | 0.7 | 0.6964 | reltol 1e-05, abstol 1e-19 | ok |
+| A&!TE_B | Z free | 7.2518 | 0.321 |  | reltol 1e-05, abstol 1e-19 | ok |
+| A&TE_B | Z at 0 | 9.1162 | 0.611 | -0.5527 | reltol 1e-05, abstol 1e-19 | ok |
+| A&TE_B | Z at VDD | 8.2582 | 0.3 | 0.07597 | reltol 1e-05, abstol 1e-19 | ok |
 
 ### inv_1
 
@@ -162,8 +162,8 @@ Gate current is not modelled by any card (igcmod = igbmod = 0).
 
 | when | point | leakage (pW) | gmin change (fW) | reltol / abstol | status |
 |---|---|---|---|---|---|
-| !A | Y free | 0.2049 | 0.0292 | reltol 1e-05, abstol 1e-18 | ok |
-| A | Y free | 2.7078 | 0.0292 | reltol 1e-05, abstol 1e-18 | ok |
+| !A | Y free | 0.2049 | 0.0292 | reltol 1e-05, abstol 1e-19 | ok |
+| A | Y free | 2.7078 | 0.0292 | reltol 1e-05, abstol 1e-19 | ok |
 
 ### buf_1
 
@@ -173,8 +173,8 @@ Gate current is not modelled by any card (igcmod = igbmod = 0).
 
 | when | point | leakage (pW) | gmin change (fW) | reltol / abstol | status |
 |---|---|---|---|---|---|
-| !A | X free | 2.7504 | 0.0583 | reltol 1e-05, abstol 1e-18 | ok |
-| A | X free | 2.7504 | 0.0583 | reltol 1e-05, abstol 1e-18 | ok |
+| !A | X free | 2.7504 | 0.0583 | reltol 1e-05, abstol 1e-19 | ok |
+| A | X free | 2.7504 | 0.0583 | reltol 1e-05, abstol 1e-19 | ok |
 
 ### nand2_1
 
@@ -184,10 +184,10 @@ Gate current is not modelled by any card (igcmod = igbmod = 0).
 
 | when | point | leakage (pW) | gmin change (fW) | reltol / abstol | status |
 |---|---|---|---|---|---|
-| !A&!B | Y free | 0.01761 | 0.0283 | reltol 1e-05, abstol 1e-18 | ok |
-| !A&B | Y free | 0.2049 | 0.0292 | reltol 1e-05, abstol 1e-18 | ok |
-| A&!B | Y free | 0.15715 | 0.0764 | reltol 1e-05, abstol 1e-18 | ok |
-| A&B | Y free | 5.4136 | 0.0583 | reltol 1e-05, abstol 1e-18 | ok |
+| !A&!B | Y free | 0.017609 | 0.0267 | reltol 1e-05, abstol 1e-19 | ok |
+| !A&B | Y free | 0.2049 | 0.0292 | reltol 1e-05, abstol 1e-19 | ok |
+| A&!B | Y free | 0.15715 | 0.0768 | reltol 1e-05, abstol 1e-19 | ok |
+| A&B | Y free | 5.4136 | 0.0583 | reltol 1e-05, abstol 1e-19 | ok |
 
 ## Leakage split
 
@@ -201,12 +201,12 @@ The lecture on subthreshold and gate leakage current works the 3-input NAND gate
 
 | lecture | when | total, extracted (fA) | total, plain (fA) | channel, extracted (fA) | channel, plain (fA) | junction, extracted (fA) | junction, plain (fA, BSIM4's default of 1e-14 A per junction) | GIDL, extracted (fA) | GIDL, plain (fA) | gate, extracted (fA) | gate, plain (fA) | parts against total, extracted | parts against total, plain |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 001 | !A&!B&C | 9.859 | 32.62 | 9.193 | 22.2 | 0.6656 | 10.42 | 0 | 0 | not modelled | not modelled | -0.0088% | +0.0034% |
-| 010 | !A&B&!C | 10.2 | 43.11 | 9.518 | 32.55 | 0.681 | 10.56 | 0 | 0 | not modelled | not modelled | -0.0164% | -0.0013% |
-| 000 | !A&!B&!C | 5.553 | 31.05 | 4.879 | 20.59 | 0.6738 | 10.46 | 0 | 0 | not modelled | not modelled | +0.0004% | -0.0008% |
+| 001 | !A&!B&C | 9.857 | 32.62 | 9.193 | 22.2 | 0.6656 | 10.42 | 0 | 0 | not modelled | not modelled | +0.0097% | -0.0107% |
+| 010 | !A&B&!C | 10.2 | 43.11 | 9.518 | 32.55 | 0.681 | 10.56 | 0 | 0 | not modelled | not modelled | +0.0132% | -0.0008% |
+| 000 | !A&!B&!C | 5.549 | 31.05 | 4.879 | 20.59 | 0.6738 | 10.46 | 0 | 0 | not modelled | not modelled | +0.0661% | +0.0057% |
 | 011 | !A&B&C | 113.8 | 123.2 | 113.2 | 113.2 | 0.6461 | 10.02 | 0 | 0 | not modelled | not modelled | 0.0000% | 0.0000% |
-| 100 | A&!B&!C | 10.06 | 51.22 | 8.909 | 23.86 | 1.15 | 27.36 | 0 | 0 | not modelled | not modelled | -0.0037% | +0.0018% |
-| 101 | A&!B&C | 87.4 | 115.8 | 86.29 | 89.04 | 1.116 | 26.74 | 0 | 0 | not modelled | not modelled | -0.0001% | +0.0005% |
+| 100 | A&!B&!C | 10.06 | 51.22 | 8.91 | 23.86 | 1.15 | 27.36 | 0 | 0 | not modelled | not modelled | +0.0058% | +0.0005% |
+| 101 | A&!B&C | 87.4 | 115.8 | 86.29 | 89.04 | 1.116 | 26.74 | 0 | 0 | not modelled | not modelled | -0.0003% | +0.0010% |
 
 ### Every other vector
 
@@ -216,7 +216,7 @@ These vectors are given in the extracted view.
 
 | when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
 |---|---|---|---|---|---|---|---|
-| A&B&!C | Y free | 84.84 | 83.34 | 1.495 | 0 | not modelled | +0.0008% |
+| A&B&!C | Y free | 84.84 | 83.34 | 1.495 | 0 | not modelled | +0.0017% |
 | A&B&C | Y free | 4512 | 13.71 | 0.9528 | 4497 | not modelled | 0.0000% |
 
 #### nor4_1
@@ -225,67 +225,67 @@ These vectors are given in the extracted view.
 |---|---|---|---|---|---|---|---|
 | !A&!B&!C&!D | Y free | 453.8 | 452.8 | 1.093 | 0 | not modelled | 0.0000% |
 | !A&!B&!C&D | Y free | 1504 | 4.571 | 0.6797 | 1499 | not modelled | 0.0000% |
-| !A&!B&C&!D | Y free | 69.77 | 17.23 | 0.8818 | 51.65 | not modelled | +0.0004% |
-| !A&!B&C&D | Y free | 1500 | 0.636 | 0.6848 | 1499 | not modelled | 0.0000% |
-| !A&B&!C&!D | Y free | 55.53 | 14.84 | 1.163 | 39.53 | not modelled | -0.0003% |
-| !A&B&!C&D | Y free | 1501 | 0.8383 | 0.6898 | 1499 | not modelled | -0.0001% |
-| !A&B&C&!D | Y free | 67.71 | 14.73 | 0.8874 | 52.09 | not modelled | +0.0006% |
-| !A&B&C&D | Y free | 1500 | 0.47 | 0.6866 | 1499 | not modelled | 0.0000% |
+| !A&!B&C&!D | Y free | 69.77 | 17.23 | 0.8818 | 51.65 | not modelled | +0.0003% |
+| !A&!B&C&D | Y free | 1500 | 0.6342 | 0.6848 | 1499 | not modelled | -0.0001% |
+| !A&B&!C&!D | Y free | 55.53 | 14.84 | 1.163 | 39.53 | not modelled | -0.0002% |
+| !A&B&!C&D | Y free | 1501 | 0.8399 | 0.6898 | 1499 | not modelled | 0.0000% |
+| !A&B&C&!D | Y free | 67.71 | 14.73 | 0.8874 | 52.09 | not modelled | -0.0007% |
+| !A&B&C&D | Y free | 1500 | 0.4695 | 0.6866 | 1499 | not modelled | 0.0000% |
 | A&!B&!C&!D | Y free | 49.9 | 13.83 | 1.367 | 34.7 | not modelled | +0.0001% |
-| A&!B&!C&D | Y free | 1501 | 0.971 | 0.6922 | 1499 | not modelled | 0.0000% |
-| A&!B&C&!D | Y free | 67.81 | 14.85 | 0.8898 | 52.07 | not modelled | +0.0002% |
+| A&!B&!C&D | Y free | 1501 | 0.9718 | 0.6922 | 1499 | not modelled | 0.0000% |
+| A&!B&C&!D | Y free | 67.81 | 14.85 | 0.8898 | 52.07 | not modelled | -0.0011% |
 | A&!B&C&D | Y free | 1500 | 0.4902 | 0.6866 | 1499 | not modelled | -0.0001% |
-| A&B&!C&!D | Y free | 53.51 | 12.37 | 1.167 | 39.98 | not modelled | +0.0004% |
-| A&B&!C&D | Y free | 1500 | 0.6835 | 0.692 | 1499 | not modelled | 0.0000% |
-| A&B&C&!D | Y free | 67.59 | 14.59 | 0.8892 | 52.12 | not modelled | +0.0002% |
-| A&B&C&D | Y free | 1500 | 0.4347 | 0.6873 | 1499 | not modelled | -0.0001% |
+| A&B&!C&!D | Y free | 53.51 | 12.37 | 1.167 | 39.98 | not modelled | +0.0003% |
+| A&B&!C&D | Y free | 1500 | 0.683 | 0.692 | 1499 | not modelled | 0.0000% |
+| A&B&C&!D | Y free | 67.59 | 14.59 | 0.8892 | 52.12 | not modelled | +0.0009% |
+| A&B&C&D | Y free | 1500 | 0.4349 | 0.6873 | 1499 | not modelled | -0.0001% |
 
 #### a2111oi_0
 
 | when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
 |---|---|---|---|---|---|---|---|
-| !A1&!A2&!B1&!C1&!D1 | Y free | 93.81 | 93.02 | 0.7912 | 0 | not modelled | +0.0001% |
+| !A1&!A2&!B1&!C1&!D1 | Y free | 93.81 | 93.02 | 0.7912 | 0 | not modelled | -0.0002% |
 | !A1&!A2&!B1&!C1&D1 | Y free | 1435 | 5.926 | 0.5532 | 1428 | not modelled | 0.0000% |
 | !A1&!A2&!B1&C1&!D1 | Y free | 76.14 | 19.01 | 0.7218 | 56.41 | not modelled | -0.0001% |
-| !A1&!A2&!B1&C1&D1 | Y free | 1430 | 0.9517 | 0.5569 | 1428 | not modelled | 0.0000% |
+| !A1&!A2&!B1&C1&D1 | Y free | 1430 | 0.9518 | 0.5569 | 1428 | not modelled | 0.0000% |
 | !A1&!A2&B1&!C1&!D1 | Y free | 62.11 | 16.76 | 0.8881 | 44.46 | not modelled | 0.0000% |
 | !A1&!A2&B1&!C1&D1 | Y free | 1430 | 1.063 | 0.56 | 1428 | not modelled | 0.0000% |
 | !A1&!A2&B1&C1&!D1 | Y free | 73.36 | 15.64 | 0.7249 | 57 | not modelled | +0.0004% |
-| !A1&!A2&B1&C1&D1 | Y free | 1429 | 0.6102 | 0.5588 | 1428 | not modelled | 0.0000% |
+| !A1&!A2&B1&C1&D1 | Y free | 1429 | 0.6101 | 0.5588 | 1428 | not modelled | 0.0000% |
 | !A1&A2&!B1&!C1&!D1 | Y free | 121.6 | 120.8 | 0.7819 | 0 | not modelled | 0.0000% |
 | !A1&A2&!B1&!C1&D1 | Y free | 1435 | 5.926 | 0.5532 | 1428 | not modelled | 0.0000% |
-| !A1&A2&!B1&C1&!D1 | Y free | 76.14 | 19.01 | 0.7218 | 56.41 | not modelled | -0.0001% |
+| !A1&A2&!B1&C1&!D1 | Y free | 76.14 | 19.01 | 0.7218 | 56.41 | not modelled | 0.0000% |
 | !A1&A2&!B1&C1&D1 | Y free | 1430 | 0.9518 | 0.5569 | 1428 | not modelled | 0.0000% |
 | !A1&A2&B1&!C1&!D1 | Y free | 62.11 | 16.76 | 0.8881 | 44.46 | not modelled | 0.0000% |
 | !A1&A2&B1&!C1&D1 | Y free | 1430 | 1.063 | 0.56 | 1428 | not modelled | 0.0000% |
-| !A1&A2&B1&C1&!D1 | Y free | 73.36 | 15.64 | 0.7249 | 57 | not modelled | +0.0007% |
-| !A1&A2&B1&C1&D1 | Y free | 1429 | 0.6102 | 0.5588 | 1428 | not modelled | 0.0000% |
-| A1&!A2&!B1&!C1&!D1 | Y free | 114.3 | 113.3 | 1.029 | 0 | not modelled | +0.0007% |
+| !A1&A2&B1&C1&!D1 | Y free | 73.36 | 15.63 | 0.7249 | 57 | not modelled | -0.0005% |
+| !A1&A2&B1&C1&D1 | Y free | 1429 | 0.6094 | 0.5588 | 1428 | not modelled | 0.0000% |
+| A1&!A2&!B1&!C1&!D1 | Y free | 114.3 | 113.3 | 1.029 | 0 | not modelled | +0.0006% |
 | A1&!A2&!B1&!C1&D1 | Y free | 1435 | 5.926 | 0.5532 | 1428 | not modelled | 0.0000% |
-| A1&!A2&!B1&C1&!D1 | Y free | 76.14 | 19.01 | 0.7218 | 56.41 | not modelled | +0.0001% |
-| A1&!A2&!B1&C1&D1 | Y free | 1430 | 0.9515 | 0.5569 | 1428 | not modelled | 0.0000% |
-| A1&!A2&B1&!C1&!D1 | Y free | 62.11 | 16.76 | 0.8881 | 44.46 | not modelled | -0.0001% |
-| A1&!A2&B1&!C1&D1 | Y free | 1430 | 1.062 | 0.56 | 1428 | not modelled | -0.0001% |
-| A1&!A2&B1&C1&!D1 | Y free | 73.36 | 15.63 | 0.7249 | 57 | not modelled | -0.0009% |
-| A1&!A2&B1&C1&D1 | Y free | 1429 | 0.6102 | 0.5588 | 1428 | not modelled | 0.0000% |
+| A1&!A2&!B1&C1&!D1 | Y free | 76.14 | 19.01 | 0.7218 | 56.41 | not modelled | +0.0002% |
+| A1&!A2&!B1&C1&D1 | Y free | 1430 | 0.9523 | 0.5569 | 1428 | not modelled | +0.0001% |
+| A1&!A2&B1&!C1&!D1 | Y free | 62.11 | 16.76 | 0.8881 | 44.46 | not modelled | 0.0000% |
+| A1&!A2&B1&!C1&D1 | Y free | 1430 | 1.063 | 0.56 | 1428 | not modelled | 0.0000% |
+| A1&!A2&B1&C1&!D1 | Y free | 73.36 | 15.64 | 0.7249 | 57 | not modelled | +0.0001% |
+| A1&!A2&B1&C1&D1 | Y free | 1429 | 0.6094 | 0.5588 | 1428 | not modelled | 0.0000% |
 | A1&A2&!B1&!C1&!D1 | Y free | 96.72 | 28.77 | 1.522 | 66.43 | not modelled | +0.0001% |
-| A1&A2&!B1&!C1&D1 | Y free | 1431 | 1.955 | 0.564 | 1428 | not modelled | 0.0000% |
-| A1&A2&!B1&C1&!D1 | Y free | 73.99 | 16.4 | 0.729 | 56.87 | not modelled | -0.0014% |
-| A1&A2&!B1&C1&D1 | Y free | 1430 | 0.7604 | 0.5583 | 1428 | not modelled | 0.0000% |
-| A1&A2&B1&!C1&!D1 | Y free | 59.99 | 14.17 | 0.8944 | 44.93 | not modelled | +0.0015% |
-| A1&A2&B1&!C1&D1 | Y free | 1430 | 0.8738 | 0.5618 | 1428 | not modelled | 0.0000% |
-| A1&A2&B1&C1&!D1 | Y free | 73.22 | 15.46 | 0.7262 | 57.04 | not modelled | +0.0001% |
-| A1&A2&B1&C1&D1 | Y free | 1429 | 0.5565 | 0.5595 | 1428 | not modelled | 0.0000% |
+| A1&A2&!B1&!C1&D1 | Y free | 1431 | 1.954 | 0.5641 | 1428 | not modelled | 0.0000% |
+| A1&A2&!B1&C1&!D1 | Y free | 73.99 | 16.4 | 0.729 | 56.87 | not modelled | -0.0002% |
+| A1&A2&!B1&C1&D1 | Y free | 1430 | 0.7606 | 0.5584 | 1428 | not modelled | 0.0000% |
+| A1&A2&B1&!C1&!D1 | Y free | 59.99 | 14.16 | 0.8944 | 44.93 | not modelled | -0.0005% |
+| A1&A2&B1&!C1&D1 | Y free | 1430 | 0.8748 | 0.5618 | 1428 | not modelled | +0.0001% |
+| A1&A2&B1&C1&!D1 | Y free | 73.22 | 15.46 | 0.7262 | 57.04 | not modelled | -0.0004% |
+| A1&A2&B1&C1&D1 | Y free | 1429 | 0.5561 | 0.5595 | 1428 | not modelled | 0.0000% |
 
 #### einvp_1
 
 | when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
 |---|---|---|---|---|---|---|---|
 | !A&!TE | Z at 0 | 100.5 | 47.46 | 1.446 | 51.63 | not modelled | 0.0000% |
-| !A&!TE | Z at VDD | 41.07 | 39.88 | 1.187 | 0 | not modelled | -0.0027% |
+| !A&!TE | Z at VDD | 41.06 | 39.88 | 1.187 | 0 | not modelled | +0.0034% |
 | !A&TE | Z free | 2365 | 115.5 | 1.089 | 2249 | not modelled | 0.0000% |
 | A&!TE | Z at 0 | 1531 | 30.91 | 1.178 | 1499 | not modelled | 0.0000% |
-| A&!TE | Z at VDD | 118.7 | 116.6 | 2.147 | 0 | not modelled | +0.0001% |
+| A&!TE | Z at VDD | 118.7 | 116.6 | 2.147 | 0 | not modelled | +0.0005% |
 | A&TE | Z free | 3756 | 6.931 | 1.115 | 3748 | not modelled | 0.0000% |
 
 #### ebufn_2
@@ -293,7 +293,7 @@ These vectors are given in the extracted view.
 | when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
 |---|---|---|---|---|---|---|---|
 | !A&!TE_B | Z free | 3069 | 69.57 | 1.24 | 2998 | not modelled | 0.0000% |
-| !A&TE_B | Z at 0 | 4466 | 38.33 | 1.306 | 4426 | not modelled | +0.0001% |
+| !A&TE_B | Z at 0 | 4466 | 38.33 | 1.306 | 4426 | not modelled | 0.0000% |
 | !A&TE_B | Z at VDD | 1640 | 208.8 | 3.098 | 1428 | not modelled | -0.0001% |
 | A&!TE_B | Z free | 1692 | 262.5 | 1.476 | 1428 | not modelled | 0.0000% |
 | A&TE_B | Z at 0 | 3008 | 46.73 | 2.92 | 2959 | not modelled | 0.0000% |
@@ -328,7 +328,7 @@ These vectors are given in the extracted view.
 
 | when | point | total (fA) | channel (fA) | junction (fA) | GIDL (fA) | gate (fA) | parts against total |
 |---|---|---|---|---|---|---|---|
-| !A&!B | Y free | 9.783 | 9.12 | 0.6622 | 0 | not modelled | -0.0085% |
+| !A&!B | Y free | 9.783 | 9.12 | 0.6622 | 0 | not modelled | -0.0005% |
 | !A&B | Y free | 113.8 | 113.2 | 0.6461 | 0 | not modelled | 0.0000% |
 | A&!B | Y free | 87.31 | 86.27 | 1.035 | 0 | not modelled | +0.0003% |
 | A&B | Y free | 3008 | 9.142 | 0.2731 | 2998 | not modelled | 0.0000% |
@@ -399,13 +399,13 @@ The nodes are the stack's intermediate nodes from Y down, in millivolts above VG
 
 | lecture | view | channel current (fA) | upper node (mV) | lower node (mV) | junctions into the upper node (fA) | junctions into the lower node (fA) |
 |---|---|---|---|---|---|---|
-| 001 | extracted | 8.732 | 74.19 | 1.114e-08 | -0.4753 | -1.602e-10 |
+| 001 | extracted | 8.732 | 74.2 | 1.114e-08 | -0.4753 | -1.602e-10 |
 | 001 | plain | 7.348 | 47.69 | 9.376e-09 | -15.24 | -6.185e-09 |
 | 001 | lecture's model, sky130's parameters | 10.99 | 69.71 | 0 | | |
 | 010 | extracted | 8.687 | 73.12 | 73.12 | -0.4734 | -0.3876 |
 | 010 | plain | 6.437 | 36.41 | 36.41 | -13.32 | -13.32 |
 | 010 | lecture's model, sky130's parameters | 10.99 | 69.71 | 69.71 | | |
-| 000 | extracted | 4.214 | 92.77 | 19.11 | -0.5001 | -0.1903 |
+| 000 | extracted | 4.214 | 92.78 | 19.11 | -0.5001 | -0.1903 |
 | 000 | plain | 1.757 | 49.81 | 6.847 | -15.54 | -3.726 |
 | 000 | lecture's model, sky130's parameters | 10.05 | 72.4 | 2.804 | | |
 | 011 | extracted | 113.1 | 3.028e-07 | 1.443e-07 | -5.07e-09 | -2.075e-09 |
@@ -422,13 +422,13 @@ With A ON, the node below it sits at 1569 mV in 100 and 1508 mV in 101 in the ex
 
 For 010 (!A&B&!C) the plain view's ratio is 0.05691 against 0.0768 in the extracted view, 26% apart. The junctions take 26.64 fA out of the intermediate nodes in the plain view against 0.8611 fA in the extracted view (the plain view's transistors have no diffusion geometry, so BSIM4 gives each junction 1e-14 A), and the nodes sit at 36.41 and 36.41 mV against 73.12 and 73.12 mV.
 
-For 000 (!A&!B&!C) the plain view's ratio is 0.01554 against 0.03726 in the extracted view, 58% apart. The junctions take 19.26 fA out of the intermediate nodes in the plain view against 0.6904 fA in the extracted view (the plain view's transistors have no diffusion geometry, so BSIM4 gives each junction 1e-14 A), and the nodes sit at 49.81 and 6.847 mV against 92.77 and 19.11 mV.
+For 000 (!A&!B&!C) the plain view's ratio is 0.01554 against 0.03726 in the extracted view, 58% apart. The junctions take 19.26 fA out of the intermediate nodes in the plain view against 0.6904 fA in the extracted view (the plain view's transistors have no diffusion geometry, so BSIM4 gives each junction 1e-14 A), and the nodes sit at 49.81 and 6.847 mV against 92.78 and 19.11 mV.
 
 ### The paper's stack-depth table
 
 The paper on gate oxide leakage and subthreshold current analysis (section 4, Table 3) counts gate and subthreshold current against the number of stacked OFF devices. The table repeats it up to the deepest stack of these cells: NMOS depth 1 to 3 (inv_1 with A low, nand2_1 and nand3_1 with every input low) and PMOS depth 1 to 4 (inv_1 with A high, and nor4_1 with the devices nearest VPWR high and the rest low). The subthreshold current is the channel current of the stack's OFF device nearest its own rail (VGND for NMOS, VPWR for PMOS), read from BSIM4, because the n-well injects current into every intermediate node of a PMOS stack. Gate, junction, GIDL and total are the cell's leakage split and delivered power at that vector, each as an equivalent supply current (power over VDD), as in the leakage split above. The document's own figures are for other processes and are not compared number by number.
 
-In the document's Table 3 the NMOS stack's subthreshold current falls with each added OFF device, by 17.7, 1.38, 1.14 and 1.08 times in its first process and 31.9, 1.53, 1.18 and 1.09 times in its second process, while its gate current grows with every device. In the extracted view the NMOS stack's current falls by 12.9 and 2.07 times from depth 1 to 3, and nor4_1's PMOS stack's falls by 7.3, 2.36 and 2.02 times from depth 1 to 4. The NMOS trend is the document's, falling at every added device and most at the first. The PMOS current falls at every added device too, in a stack the document's table does not hold. In the plain view the NMOS stack's current falls by 15.4 and 4.18 times from depth 1 to 3, and nor4_1's PMOS stack's falls by 40.7, 35.2 and 29.3 times from depth 1 to 4. The NMOS trend is the document's, falling at every added device and most at the first. The PMOS current falls at every added device too, in a stack the document's table does not hold.
+In the document's Table 3 the NMOS stack's subthreshold current falls with each added OFF device, by 17.7, 1.38, 1.14 and 1.08 times in its first process and 31.9, 1.53, 1.18 and 1.09 times in its second process, while its gate current grows with every device. In the extracted view the NMOS stack's current falls by 12.9 and 2.07 times from depth 1 to 3, and nor4_1's PMOS stack's falls by 7.3, 2.35 and 2.03 times from depth 1 to 4. The NMOS trend is the document's, falling at every added device and most at the first. The PMOS current falls at every added device too, in a stack the document's table does not hold. In the plain view the NMOS stack's current falls by 15.4 and 4.18 times from depth 1 to 3, and nor4_1's PMOS stack's falls by 40.7, 35.4 and 21.4 times from depth 1 to 4. The NMOS trend is the document's, falling at every added device and most at the first. The PMOS current falls at every added device too, in a stack the document's table does not hold.
 
 #### extracted view
 
@@ -436,12 +436,12 @@ In the document's Table 3 the NMOS stack's subthreshold current falls with each 
 |---|---|---|---|---|---|---|---|
 | NMOS | 1 | inv_1 !A | 113.1 | not modelled | 0.6461 | 0 | 113.8 |
 | NMOS | 2 | nand2_1 !A&!B | 8.743 | not modelled | 0.6622 | 0 | 9.783 |
-| NMOS | 3 | nand3_1 !A&!B&!C | 4.214 | not modelled | 0.6738 | 0 | 5.553 |
+| NMOS | 3 | nand3_1 !A&!B&!C | 4.214 | not modelled | 0.6738 | 0 | 5.549 |
 | PMOS | 1 | inv_1 A | 4.571 | not modelled | 0.6797 | 1499 | 1504 |
 | PMOS | 1 | nor4_1 A&!B&!C&!D | 3.133 | not modelled | 1.367 | 34.7 | 49.9 |
-| PMOS | 2 | nor4_1 A&B&!C&!D | 0.4293 | not modelled | 1.167 | 39.98 | 53.51 |
-| PMOS | 3 | nor4_1 A&B&C&!D | 0.1819 | not modelled | 0.8892 | 52.12 | 67.59 |
-| PMOS | 4 | nor4_1 A&B&C&D | 0.08984 | not modelled | 0.6873 | 1499 | 1500 |
+| PMOS | 2 | nor4_1 A&B&!C&!D | 0.4292 | not modelled | 1.167 | 39.98 | 53.51 |
+| PMOS | 3 | nor4_1 A&B&C&!D | 0.1823 | not modelled | 0.8892 | 52.12 | 67.59 |
+| PMOS | 4 | nor4_1 A&B&C&D | 0.08989 | not modelled | 0.6873 | 1499 | 1500 |
 
 #### plain view
 
@@ -452,17 +452,15 @@ In the document's Table 3 the NMOS stack's subthreshold current falls with each 
 | NMOS | 3 | nand3_1 !A&!B&!C | 1.757 | not modelled | 10.46 | 0 | 31.05 |
 | PMOS | 1 | inv_1 A | 4.571 | not modelled | 10.02 | 1499 | 1514 |
 | PMOS | 1 | nor4_1 A&!B&!C&!D | 3.095 | not modelled | 56.26 | 29.95 | 112.6 |
-| PMOS | 2 | nor4_1 A&B&!C&!D | 0.07599 | not modelled | 41.13 | 35.78 | 99.24 |
-| PMOS | 3 | nor4_1 A&B&C&!D | 0.002159 | not modelled | 25.74 | 48.72 | 94.85 |
-| PMOS | 4 | nor4_1 A&B&C&D | 7.37e-05 | not modelled | 10.03 | 1499 | 1513 |
+| PMOS | 2 | nor4_1 A&B&!C&!D | 0.076 | not modelled | 41.13 | 35.78 | 99.24 |
+| PMOS | 3 | nor4_1 A&B&C&!D | 0.002146 | not modelled | 25.74 | 48.72 | 94.85 |
+| PMOS | 4 | nor4_1 A&B&C&D | 0.0001002 | not modelled | 10.03 | 1499 | 1513 |
 
 No card of these cells models gate current (igcmod = igbmod = 0), so the document's rise of gate current with depth cannot be repeated here.
 
 ## Points past the first rung
 
-| cell | when | point | rung not used |
-|---|---|---|---|
-| nor4_1 | A&B&C&!D | Y free | reltol 1e-05, abstol 1e-18: gmin 1e-18: reference -1.8 V: not converged: stderr Warning: source stepping failed |
+Every point was solved on the first rung.
 
 ## Pin capacitance
 
@@ -502,8 +500,8 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 |---|---|
 | netlist view | extracted |
 | ngspice | ngspice-45 |
-| operating point options (solver ladder) | rungs 1e-05/1e-18, 0.0001/1e-17, 0.001/1e-16, 0.001/1e-15 (reltol/abstol), gmin steps 1e-15 1e-16 1e-17 1e-18, written at 1e-17, itl1=1000 vntol=1e-6 chgtol=1e-14 |
-| transient options | gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 itl1=100 |
+| operating point options (solver ladder) | rungs 1e-05/1e-19, 1e-05/1e-18, 0.0001/1e-17, 0.001/1e-16, 0.001/1e-15 (reltol/abstol), gmin steps 1e-15 1e-16 1e-17 1e-18, written at 1e-17, itl1=2000 vntol=1e-6 chgtol=1e-14, linear solver sparse then klu |
+| transient options | gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 itl1=100 sparse |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_var_hvt.model.spice | 450b49b213811b23 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_var_lvt.model.spice | ef07259bd556443e |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield.model.spice | 5ada599ddd709e0b |
@@ -634,10 +632,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 30ff116e09ecfbaf |
+| bench sources | 7d01344db60dc55c |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | e3bf8065d8333444 |
+| measurement sources | 2e335797613b4839 |
