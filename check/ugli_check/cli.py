@@ -102,6 +102,17 @@ def failure_text(outcome):
     return " | ".join(f"{rung}: {reason}" for rung, reason in outcome.rejected) or "no value"
 
 
+def missing_note(published, outcome, field, unpublished):
+    """Why an entry cannot be compared, or an empty string when both sides have a value."""
+    if published is None:
+        return unpublished
+    if outcome is None:
+        return "fails: the checker has no such point"
+    if getattr(outcome, field) is None:
+        return "fails: " + failure_text(outcome)
+    return ""
+
+
 def leakage_entries(session, lib, report, cell, outcomes):
     vdd = lib.corner.vdd
     by_point = {(outcome.point.literals, outcome.point.label): outcome for outcome in outcomes}
@@ -129,14 +140,8 @@ def leakage_entries(session, lib, report, cell, outcomes):
         key = (value.literals, value.point)
         published.add(key)
         outcome = by_point.get(key)
-        note = ""
-        if value.value is None:
-            note = "fails: the report gives no value (a failed point)"
-        elif outcome is None:
-            note = "fails: the checker has no such point"
-        elif outcome.power is None:
-            note = "fails: " + failure_text(outcome)
-        else:
+        note = missing_note(value.value, outcome, "power", "fails: the report gives no value (a failed point)")
+        if not note:
             note = f"checker {outcome.rung}"
         checker = outcome.power if outcome else None
         session.entries.append(compare.power_entry(cell.short, value.when, value.point, value.value, checker, vdd, value.source, note))
@@ -152,7 +157,7 @@ def leakage_entries(session, lib, report, cell, outcomes):
 
     mean = report.means.get(cell.short)
     if mean is None:
-        session.entries.append(compare.power_entry(cell.short, "mean leakage", "report", None, None, vdd, "report Leakage section", "fails: no 'Mean leakage' line"))
+        session.entries.append(compare.power_entry(cell.short, "mean leakage", "report", None, None, vdd, "report Leakage section", "fails: the report gives no mean leakage"))
     else:
         values = list(vectors.values())
         checker = None if any(value is None for value in values) else sum(values) / len(values)
@@ -164,13 +169,7 @@ def leakage_entries(session, lib, report, cell, outcomes):
     # split and stack totals
     for total in (item for item in report.totals if item.cell == cell.short):
         outcome = by_point.get((total.literals, total.point))
-        note = ""
-        if total.value is None:
-            note = "fails: the report gives no value"
-        elif outcome is None:
-            note = "fails: the checker has no such point"
-        elif outcome.current is None:
-            note = "fails: " + failure_text(outcome)
+        note = missing_note(total.value, outcome, "current", "fails: the report gives no value")
         checker = outcome.current if outcome else None
         session.entries.append(compare.current_entry(cell.short, total.when, total.point, total.value, checker, total.source, note=note))
 
