@@ -53,7 +53,7 @@ The report splits every vector's leakage into four parts by mechanism: channel (
 
 The gate part reads "not modelled" where no card sets `igcmod` or `igbmod`, which is every sky130 card. The junction part is always a number. In the plain view it is BSIM4's default saturation current of 1e-14 A per junction, because the kit's SPICE file has no diffusion geometry, and the report says so in the column's heading. The split is of power, so a junction that sinks much current at a small bias holds a small part. In the plain nand3_1 with every input low, about 29 of the cell's 31 fA leave through junctions, most of them at the stack's intermediate nodes a few tens of millivolts above the well, yet the junction part is 10.46 fA and the channel part 20.59 fA.
 
-The report gives the nand3_1 vectors of the lecture on subthreshold and gate leakage current first (001, 010, 000, 011, 100 and 101), with the extracted and plain views side by side, and then every other vector of every cell in the extracted view. The lecture writes each vector from the top of the NMOS stack down, and the report reads the stack from the netlist (A at Y, then B, then C at VGND), so the lecture's 001 is !A&!B&C. `make corner` therefore also characterises the stack cells (inv_1, nand2_1, nand3_1 and nor4_1) in the other view, into `build/results/plain/<corner>/`, and merges them into `build/results/plain/<corner>-stack.json` for the report. In the committed tt_025C_1v80 sample every vector's parts sum to its total within 0.02%, nand3_1 with every input low is 5.553 fA (4.879 fA channel and 0.674 fA junction), and nor4_1 with every input high is 1500 fA, of which 1499 fA is PMOS GIDL from VPB into Y.
+The report gives the nand3_1 vectors of the lecture on subthreshold and gate leakage current first (001, 010, 000, 011, 100 and 101), with the extracted and plain views side by side, and then every other vector of every cell in the extracted view. The lecture writes each vector from the top of the NMOS stack down, and the report reads the stack from the netlist (A at Y, then B, then C at VGND), so the lecture's 001 is !A&!B&C. `make corner` therefore also characterises the stack cells (inv_1, nand2_1, nand3_1 and nor4_1) in the other view, into `build/results/plain/<corner>/`, and merges them into `build/results/plain/<corner>-stack.json` for the report. In the committed tt_025C_1v80 sample every vector's parts sum to its total within 0.07%, nand3_1 with every input low is 5.549 fA (4.879 fA channel and 0.674 fA junction), and nor4_1 with every input high is 1500 fA, of which 1499 fA is PMOS GIDL from VPB into Y.
 
 ## Stack studies
 
@@ -75,7 +75,7 @@ For nand3_1's vectors in the lecture's order, the stack current is the channel c
 
 The stack-depth table follows the paper on gate oxide leakage and subthreshold current analysis (section 4, Table 3). Its rows are NMOS depth 1 to 3 (inv_1 with A low, nand2_1 and nand3_1 with every input low) and PMOS depth 1 to 4 (inv_1 with A high, and nor4_1 with the one to four devices nearest VPWR high and the rest low). A row whose vector leaves a number of OFF devices other than its depth is refused. The subthreshold column is the channel current of the stack's OFF device nearest its own rail (VGND or VPWR), because the n-well injects current into every intermediate node of a PMOS stack. The gate, junction, GIDL and total columns are the cell's leakage split as equivalent supply currents. The sky130 cards model no gate current, so the paper's rise of gate current with depth has no counterpart here.
 
-Figures of the committed tt_025C_1v80 sample (`make -j4 sample` with an empty cache) are listed below.
+Figures of the committed tt_025C_1v80 sample (`make -j8 sample` with an empty cache) are listed below.
 
 | figure | extracted view | plain view |
 |---|---|---|
@@ -84,7 +84,7 @@ Figures of the committed tt_025C_1v80 sample (`make -j4 sample` with an empty ca
 | nand3_1 000 over 011 (lecture 0.1016, its model with sky130's parameters 0.0888) | 0.0373 | 0.0155 |
 | nand3_1 101 over 011 (lecture 0.5012, its model with sky130's parameters 0.356) | 0.762 | 0.758 |
 | NMOS subthreshold current, depth 1, 2 and 3 (fA) | 113.1, 8.743, 4.214 | 113.1, 7.348, 1.757 |
-| PMOS subthreshold current in nor4_1, depth 1 to 4 (fA) | 3.133, 0.4293, 0.1819, 0.08984 | 3.095, 0.07599, 0.002159, 7.37e-05 |
+| PMOS subthreshold current in nor4_1, depth 1 to 4 (fA) | 3.133, 0.4292, 0.1823, 0.08989 | 3.095, 0.076, 0.002146, 0.0001002 |
 
 The lecture's model carries the trend but not the figures. Its linear DIBL term fits sky130's vds sweep with a worst residual of 0.14 decades for the nfet, and in 100 and 101 the ON device at Y passes 1.57 V and 1.51 V rather than VDD - Vt (1.03 V), because it carries only the stack's femtoamperes.
 
@@ -179,4 +179,4 @@ The cache is keyed on the rendered deck, the digests of every model file it incl
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j8 sample CORNER=tt_025C_1v80` and `make -j8 sample CORNER=ff_n40C_1v95`, run one after the other in the extracted view with an empty cache. SAMPLE_FIGURES They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner` and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j8 sample CORNER=tt_025C_1v80` and `make -j8 sample CORNER=ff_n40C_1v95`, run one after the other in the extracted view with an empty cache. The two runs took 5 min 20 s together on an 8-core machine, the checks included. At tt_025C_1v80 the extracted view took 657 operating points and 148 transients, the four stack cells in the plain view 240 and 49, and the stack devices 6 DC sweeps. At ff_n40C_1v95 the figures are 870 and 148, 244 and 49, and 6. Every worker loaded one circuit. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner` and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
