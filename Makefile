@@ -116,18 +116,17 @@ recharacterise:
 	$(MAKE) -j$(JOBS) liberty
 
 # Check the corner's library and report with fresh ngspice runs, and its leakage against the kit's
+CHECKER = $(PYTHON) check/ugli-check corner --lib $(LIBRARY) --report $(REPORT) --extracted $(EXTRACTED) \
+  --kit-lib $(KIT_LIBERTY) --pending signoff/pending --jobs $(JOBS)
+
 check: | venv
 	mkdir -p $(dir $(CHECK_REPORT))
-	$(PYTHON) check/ugli-check corner --lib $(LIBRARY) --report $(REPORT) --extracted $(EXTRACTED) \
-	  --kit-lib $(KIT_LIBERTY) --pending signoff/pending --jobs $(JOBS) --out $(CHECK_REPORT) \
-	  2>&1 | tee $(CHECK_REPORT:.md=.log); exit $${PIPESTATUS[0]}
+	$(CHECKER) --out $(CHECK_REPORT) 2>&1 | tee $(CHECK_REPORT:.md=.log); exit $${PIPESTATUS[0]}
 
 # Check the leakage of the corner's report and library alone
 check-leakage: | venv
 	mkdir -p $(dir $(CHECK_REPORT))
-	$(PYTHON) check/ugli-check corner --lib $(LIBRARY) --report $(REPORT) --extracted $(EXTRACTED) \
-	  --kit-lib $(KIT_LIBERTY) --pending signoff/pending --jobs $(JOBS) --only leakage \
-	  --out $(CHECK_REPORT:.md=-leakage.md)
+	$(CHECKER) --only leakage --out $(CHECK_REPORT:.md=-leakage.md)
 
 # Map the test design with every written and committed library
 map:
