@@ -7,6 +7,7 @@ KIT ?= sky130A
 CORNER ?= tt_025C_1v80
 CELLS ?= nand3_1 nor4_1 a2111oi_0 einvp_1 ebufn_2 ebufn_8 inv_1 buf_1 nand2_1
 BUILD ?= build
+CACHE ?= $(BUILD)/cache
 # nproc follows OMP_NUM_THREADS, which a caller may set to 1 for its own simulator
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 VIEW ?= extracted
@@ -54,19 +55,22 @@ KIT_LIBERTY := $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 CHECK_REPORT := $(BUILD)/check/$(CORNER).md
 
 .PHONY: all configure bench tool venv test extract corner recharacterise liberty report check check-leakage map \
-  sample clean
+  sample cache-benchmark clean
 .DELETE_ON_ERROR:
 
 all: corner
 
-# Configure the build folder, again from scratch when it was made for another copy of the project
+# Configure the build folder once, and again from scratch when it was made for another copy of the project.
+# cmake --build configures again by itself when a CMakeLists.txt changes.
 configure:
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
 	  ! grep -qxF 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(CMAKE_DIR)/CMakeCache.txt; then \
 	  echo "$(CMAKE_DIR) was configured for another source folder; configuring it again"; \
 	  rm -rf $(CMAKE_DIR); \
 	fi
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo $(LAUNCHER)
+	@if [ ! -f $(CMAKE_DIR)/CMakeCache.txt ]; then \
+	  cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo $(LAUNCHER); \
+	fi
 
 # Build the bench and its tests
 bench: configure
@@ -85,17 +89,17 @@ $(EXTRACTED_NETLISTS) &:
 # Characterise one cell in its own worker and session
 $(BUILD)/results$(VIEW_DIR)/$(CORNER)/%.json: $(if $(NETLISTS),$(EXTRACTED)/$(PREFIX)%.spice) | tool
 	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(VIEW) --extracted $(EXTRACTED) \
-	  --run-dir $(BUILD)/run$(VIEW_DIR)/$(CORNER)/$* --cache $(BUILD)/cache --out $@
+	  --run-dir $(BUILD)/run$(VIEW_DIR)/$(CORNER)/$* --cache $(CACHE) --out $@
 
 $(BUILD)/results$(OTHER_DIR)/$(CORNER)/%.json: $(if $(filter extracted,$(OTHER_VIEW)),$(EXTRACTED)/$(PREFIX)%.spice) | tool
 	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(OTHER_VIEW) --extracted $(EXTRACTED) \
-	  --run-dir $(BUILD)/run$(OTHER_DIR)/$(CORNER)/$* --cache $(BUILD)/cache --out $@
+	  --run-dir $(BUILD)/run$(OTHER_DIR)/$(CORNER)/$* --cache $(CACHE) --out $@
 
 $(OTHER_RESULTS): $(OTHER_SHARDS)
 	$(UGLI) merge --out $@ $^
 
 $(DEVICES): | tool
-	$(UGLI) devices --kit $(KIT) --corner $(CORNER) --run-dir $(BUILD)/run/devices/$(CORNER) --cache $(BUILD)/cache --out $@
+	$(UGLI) devices --kit $(KIT) --corner $(CORNER) --run-dir $(BUILD)/run/devices/$(CORNER) --cache $(CACHE) --out $@
 
 $(RESULTS): $(SHARDS)
 	$(UGLI) merge --out $@ $^
@@ -142,6 +146,10 @@ sample: corner
 	cp $(LIBRARY) lib/
 	cp $(REPORT) reports/
 	cp $(CHECK_REPORT) reports/check_$(CORNER).md
+
+# Time cold and warm runs of the CI sample, each against a cache of the benchmark's own
+cache-benchmark:
+	CORNERS="$(CORNERS)" RUNS="$(RUNS)" JOBS=$(JOBS) BUILD=$(BUILD) tools/cache_benchmark.sh
 
 $(VENV)/ready: check/requirements.txt
 	python3 -m venv $(VENV)

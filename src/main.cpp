@@ -116,8 +116,7 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     result.cell = cell.name;
     result.output = cell.output;
 
-    // One circuit serves every point of the cell
-    fixture.load(session);
+    // One circuit serves every point of the cell, loaded at the first point that the cache does not hold
     leakage.prepare();
     result.gate_current_modelled = leakage.gate_current_modelled();
     result.junction_geometry = junction_geometry_name(leakage.junction_geometry());
@@ -154,6 +153,7 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     result.op_count = leakage.operating_points();
     result.tran_count = capacitance.transients();
     result.cache_hits = leakage.cache_hits() + capacitance.cache_hits();
+    result.cache_rejected = static_cast<int>(context.rejected.size());
     result.circuit_loads = session.circuit_loads();
     result.op_cpu_s = result.op_count ? leakage.cpu_seconds() / result.op_count : 0;
     result.tran_cpu_s = result.tran_count ? capacitance.cpu_seconds() / result.tran_count : 0;
@@ -166,10 +166,13 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
 
     make_parent(out_path);
     write_results(results, out_path.string());
-    std::cout << "ugli: " << cell.name << " " << result.circuit_loads << " circuit loads, " << result.op_count
-              << " operating points, " << result.tran_count << " transients, " << result.cache_hits
-              << " cache hits, " << (result.ok ? "ok" : std::to_string(result.failures.size()) + " failures")
-              << std::endl;
+    for (const auto& entry : context.rejected)
+        std::cout << "ugli: " << cell.name << " refused cache entry " << entry << "; simulated again" << std::endl;
+    std::cout << "ugli: " << cell.name << " " << result.circuit_loads << " circuit loads, "
+              << result.op_count + result.tran_count << " analyses run (" << result.op_count
+              << " operating points, " << result.tran_count << " transients), " << result.cache_hits
+              << " cache hits, " << result.cache_rejected << " cache entries refused, "
+              << (result.ok ? "ok" : std::to_string(result.failures.size()) + " failures") << std::endl;
     return 0;
 }
 
@@ -230,6 +233,7 @@ int devices(const std::string& kit_name, const std::string& corner_name, const s
     study.circuit_loads = session.circuit_loads();
     study.sweeps = bench.sweeps();
     study.cache_hits = bench.cache_hits();
+    study.cache_rejected = static_cast<int>(context.rejected.size());
 
     // Store only when no model file changed under the session
     const DigestSet after = DigestSet::take(bench.text(), catalogue.kit.root);
@@ -237,8 +241,11 @@ int devices(const std::string& kit_name, const std::string& corner_name, const s
 
     make_parent(out_path);
     write_device_study(study, out_path.string());
-    std::cout << "ugli: stack devices " << study.circuit_loads << " circuit loads, " << study.sweeps << " sweeps, "
-              << study.cache_hits << " cache hits, " << (study.ok ? "ok" : "failed") << std::endl;
+    for (const auto& entry : context.rejected)
+        std::cout << "ugli: stack devices refused cache entry " << entry << "; simulated again" << std::endl;
+    std::cout << "ugli: stack devices " << study.circuit_loads << " circuit loads, " << study.sweeps
+              << " analyses run (DC sweeps), " << study.cache_hits << " cache hits, " << study.cache_rejected
+              << " cache entries refused, " << (study.ok ? "ok" : "failed") << std::endl;
     return 0;
 }
 

@@ -3,6 +3,7 @@
 
 #include <unistd.h>
 
+#include <algorithm>
 #include <atomic>
 #include <fstream>
 #include <sstream>
@@ -35,24 +36,55 @@ std::filesystem::path Store::entry(const std::string& key) const
     return directory_ / key;
 }
 
-std::optional<std::string> Store::get(const std::string& key) const
+std::string Store::key_line(const std::string& key)
+{
+    return "ugli cache entry " + key + "\n";
+}
+
+Lookup Store::find(const std::string& key) const
 {
     const std::filesystem::path path = entry(key);
+    Lookup lookup;
 
     std::error_code error;
     const auto status = std::filesystem::status(path, error);
     if (status.type() == std::filesystem::file_type::not_found)
-        return std::nullopt;
+        return lookup;
     if (error || status.type() != std::filesystem::file_type::regular)
         throw std::runtime_error("cannot read cache entry " + path.string());
 
     std::ifstream stream(path, std::ios::binary);
-    std::ostringstream value;
+    std::ostringstream content;
     if (stream)
-        value << stream.rdbuf();
+        content << stream.rdbuf();
     if (!stream || stream.bad())
         throw std::runtime_error("cannot read cache entry " + path.string());
-    return value.str();
+
+    // The first line must name this very key
+    const std::string text = content.str();
+    const std::string expected = key_line(key);
+    if (text.compare(0, expected.size(), expected) != 0) {
+        lookup.status = Lookup::Status::rejected;
+        const auto end = text.find('\n');
+        const std::string first = text.substr(0, std::min<std::size_t>(end, 120));
+        lookup.reason = first.rfind("ugli cache entry ", 0) == 0
+                            ? "its key line names " + first.substr(17)
+                            : "it has no key line";
+        return lookup;
+    }
+    lookup.status = Lookup::Status::hit;
+    lookup.value = text.substr(expected.size());
+    return lookup;
+}
+
+std::optional<std::string> Store::get(const std::string& key) const
+{
+    const Lookup lookup = find(key);
+    if (lookup.status == Lookup::Status::rejected)
+        throw std::runtime_error("cache entry " + key + " is refused: " + lookup.reason);
+    if (!lookup.hit())
+        return std::nullopt;
+    return lookup.value;
 }
 
 void Store::stage(const std::string& key, const std::string& value)
@@ -82,6 +114,8 @@ void Store::commit(const DigestSet& before, const DigestSet& after)
         const std::filesystem::path temporary = directory_ / temporary_name(key);
         {
             std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
+            const std::string line = key_line(key);
+            stream.write(line.data(), static_cast<std::streamsize>(line.size()));
             stream.write(value.data(), static_cast<std::streamsize>(value.size()));
             stream.close();
             if (!stream) {
@@ -101,6 +135,25 @@ void Store::commit(const DigestSet& before, const DigestSet& after)
         }
     }
     staged_.clear();
+}
+
+bool read_entry(const Store& store, const std::string& key, const std::function<void(const std::string&)>& read,
+                std::vector<std::string>& rejected)
+{
+    const Lookup lookup = store.find(key);
+    if (lookup.status == Lookup::Status::rejected) {
+        rejected.push_back(key + ": " + lookup.reason);
+        return false;
+    }
+    if (!lookup.hit())
+        return false;
+    try {
+        read(lookup.value);
+    } catch (const std::exception& error) {
+        rejected.push_back(key + ": its content does not parse (" + std::string(error.what()) + ")");
+        return false;
+    }
+    return true;
 }
 
 }  // namespace ugli

@@ -64,6 +64,7 @@ struct BenchContext {
     double ramp_ratio = 1.0 / 0.6;     // 0-100% ramp time over the index slew
     double load_f = 0.5e-15;           // output load while a pin's charge is measured
     SolverOptions options;
+    std::vector<std::string> rejected; // cache entries refused and simulated again, with their reasons
 };
 
 // Keep the rendered deck of a failed point in the run folder
@@ -90,7 +91,9 @@ struct FixtureState {
 
 // The one circuit of a worker: the cell with every source, load, holder and node set that
 // its points need. A point renders the fixture with its own values and analysis as a
-// standalone deck, and reaches the same state in the session through apply.
+// standalone deck, and reaches the same state in the session through apply. The circuit
+// is loaded at the first point that needs the session, so a worker whose points are all
+// stored loads nothing.
 class Fixture {
 public:
     Fixture(const BenchContext& context, const Cell& cell);
@@ -115,7 +118,8 @@ public:
     std::string text() const;
 
     void load(Session& session) const;
-    // Set every parameter, reset, then set every element and the options
+    bool loaded() const { return loaded_; }
+    // Load the circuit unless it is loaded, set every parameter, reset, then set every element and the options
     void apply(Session& session, const FixtureState& state) const;
 
 private:
@@ -125,6 +129,7 @@ private:
     std::vector<std::string> nodes_;
     std::vector<std::string> transistors_;
     std::vector<TransistorTerminals> terminals_;
+    mutable bool loaded_ = false;
 };
 
 // One gmin step of one vector
@@ -171,7 +176,8 @@ public:
     // Standalone deck of one point
     std::string render(const LeakageSpec& spec) const;
 
-    // Count the nodes and read the gate current switches of the loaded fixture's cards
+    // Count the nodes and read the gate current switches, families and diffusion geometry of the
+    // fixture's cards, from the cache where it holds them and otherwise from the loaded circuit
     void prepare();
     StepOutcome solve(const LeakageSpec& spec);
     StepResult step(const std::map<std::string, bool>& inputs, const std::string& hold, double gmin,
@@ -198,6 +204,8 @@ private:
     std::vector<std::string> input_sources() const;
     bool disabled(const std::map<std::string, bool>& inputs) const;
     std::string control(const LeakageSpec& spec) const;
+    void read_facts(const std::string& text);
+    std::string facts_text() const;
 
     BenchContext& context_;
     Cell cell_;

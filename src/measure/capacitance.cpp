@@ -192,18 +192,36 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
     if (context_.store && context_.digests) {
         key = cache_key(deck, context_.kit.root, *context_.digests, context_.session->version(),
                         context_.options.tran_options, context_.measurement_digest);
-        if (auto stored = context_.store->get(key)) {
-            auto json = nlohmann::json::parse(*stored);
-            outcome.rise_f = json.at("rise_f").get<double>();
-            outcome.fall_f = json.at("fall_f").get<double>();
-            outcome.ok = outcome.cached = true;
+        CapacitanceOutcome stored;
+        auto read = [&](const std::string& text) {
+            const auto json = nlohmann::json::parse(text);
+            if (json.contains("failure")) {
+                stored.failure = json.at("failure").get<std::string>();
+                if (stored.failure.empty())
+                    throw std::runtime_error("a failure without its reason");
+                return;
+            }
+            stored.rise_f = json.at("rise_f").get<double>();
+            stored.fall_f = json.at("fall_f").get<double>();
+            if (!(stored.rise_f > 0) || !(stored.fall_f > 0))
+                throw std::runtime_error("a capacitance that is not positive");
+            stored.ok = true;
+        };
+        if (read_entry(*context_.store, key, read, context_.rejected)) {
+            stored.cached = true;
             ++cache_hits_;
-            return outcome;
+            if (!stored.ok)
+                keep_failed_deck(context_, label, deck);
+            return stored;
         }
     }
 
-    // Set every element that any point changes
+    // Load the circuit at the first miss; a circuit that does not load fails the worker
     Session& session = *context_.session;
+    if (!fixture_.loaded())
+        fixture_.load(session);
+
+    // Set every element that any point changes
     try {
         fixture_.apply(session, state(spec));
         session.command("delete all");
@@ -241,11 +259,13 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
     }
     session.destroy_plots();
 
+    // Store a failed transient too, so that a rerun does not repeat it
     outcome.ok = outcome.failure.empty();
     if (!outcome.ok)
         keep_failed_deck(context_, label, deck);
-    else if (context_.store && !key.empty())
-        context_.store->stage(key, nlohmann::json{{"rise_f", outcome.rise_f}, {"fall_f", outcome.fall_f}}.dump());
+    if (context_.store && !key.empty())
+        context_.store->stage(key, outcome.ok ? nlohmann::json{{"rise_f", outcome.rise_f}, {"fall_f", outcome.fall_f}}.dump()
+                                              : nlohmann::json{{"failure", outcome.failure}}.dump());
     return outcome;
 }
 

@@ -253,11 +253,18 @@ DeviceSweep DeviceBench::sweep(std::size_t device, const std::string& swept)
     if (context_.store && context_.digests && context_.session) {
         key = cache_key(deck, context_.base_dir, *context_.digests, context_.session->version(),
                         context_.plan.options, context_.measurement_digest);
-        if (auto stored = context_.store->get(key)) {
-            auto json = nlohmann::json::parse(*stored);
-            result.bias_v = json.at("bias_v").get<std::vector<double>>();
-            result.id_a = json.at("id_a").get<std::vector<double>>();
-            result.vth_v = json.at("vth_v").get<std::vector<double>>();
+        auto read = [&](const std::string& text) {
+            const auto json = nlohmann::json::parse(text);
+            auto bias = json.at("bias_v").get<std::vector<double>>();
+            auto current = json.at("id_a").get<std::vector<double>>();
+            auto threshold = json.at("vth_v").get<std::vector<double>>();
+            if (bias.empty() || current.size() != bias.size() || threshold.size() != bias.size())
+                throw std::runtime_error("the stored vectors are empty or differ in length");
+            result.bias_v = std::move(bias);
+            result.id_a = std::move(current);
+            result.vth_v = std::move(threshold);
+        };
+        if (read_entry(*context_.store, key, read, context_.rejected)) {
             ++cache_hits_;
             return result;
         }
@@ -365,7 +372,7 @@ NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(DeviceParameters, device, ioff_a
                                                 failure)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(DeviceStudy, kit, corner, section, vdd, temperature,
                                                 ngspice_version, run, options, model_digests, circuit_loads, sweeps,
-                                                cache_hits, devices, ok)
+                                                cache_hits, cache_rejected, devices, ok)
 
 DeviceStudy read_device_study(const std::string& path)
 {

@@ -74,6 +74,7 @@ struct DeviceStudy {
     int circuit_loads = 0;
     int sweeps = 0;
     int cache_hits = 0;
+    int cache_rejected = 0;
     std::vector<DeviceParameters> devices;
     bool ok = false;
 };
@@ -89,6 +90,7 @@ struct DeviceContext {
     std::string measurement_digest;
     std::filesystem::path run_dir;
     SweepPlan plan;
+    std::vector<std::string> rejected;   // cache entries refused and simulated again, with their reasons
 };
 
 // Every device in one circuit, each with its own four sources. A sweep sets every source and

@@ -182,12 +182,15 @@ std::string Fixture::text() const
 void Fixture::load(Session& session) const
 {
     session.load(text());
+    loaded_ = true;
 }
 
 void Fixture::apply(Session& session, const FixtureState& state) const
 {
     if (state.nodesets.size() != nodes_.size())
         throw std::logic_error("fixture state of " + cell_.name + " has the wrong number of node sets");
+    if (!loaded_)
+        load(session);
 
     // Parameters take effect only through reset, which rebuilds the circuit from the parsed deck
     for (std::size_t index = 0; index < nodes_.size(); ++index)

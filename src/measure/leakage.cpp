@@ -280,8 +280,43 @@ std::string LeakageBench::render(const LeakageSpec& spec) const
     return fixture_.render(state(spec), control(spec));
 }
 
+std::string LeakageBench::facts_text() const
+{
+    return fixture_.text() + ".control\n* facts: voltage count of an op, showmod igcmod igbmod, show ad as pd ps\n.endc\n";
+}
+
+void LeakageBench::read_facts(const std::string& text)
+{
+    const auto json = nlohmann::json::parse(text);
+    const int nodes = json.at("node_count").get<int>();
+    const int geometry = json.at("junction_geometry").get<int>();
+    auto families = json.at("model_families").get<std::vector<std::string>>();
+    if (nodes <= static_cast<int>(fixture_.free_nodes().size()))
+        throw std::runtime_error("node count " + std::to_string(nodes) + " is too small");
+    if (geometry < static_cast<int>(JunctionGeometry::Drawn) || geometry > static_cast<int>(JunctionGeometry::Mixed))
+        throw std::runtime_error("junction geometry " + std::to_string(geometry) + " is unknown");
+    if (families.empty())
+        throw std::runtime_error("no model family");
+    node_count_ = nodes;
+    gate_current_modelled_ = json.at("gate_current_modelled").get<bool>();
+    junction_geometry_ = static_cast<JunctionGeometry>(geometry);
+    model_families_ = std::move(families);
+    split_refusal_ = json.at("split_refusal").get<std::string>();
+}
+
 void LeakageBench::prepare()
 {
+    // Look the facts up before the circuit is needed
+    std::string key;
+    if (context_.store && context_.digests) {
+        key = cache_key(facts_text(), context_.kit.root, *context_.digests, context_.session->version(), "facts",
+                        context_.measurement_digest);
+        if (read_entry(*context_.store, key, [&](const std::string& text) { read_facts(text); }, context_.rejected)) {
+            ++cache_hits_;
+            prepared_ = true;
+            return;
+        }
+    }
     Session& session = *context_.session;
 
     // Count the circuit's nodes, internal body nodes included, for the balance limit
@@ -293,6 +328,8 @@ void LeakageBench::prepare()
     fixture_.apply(session, state(rest));
     session.command("delete all");
     auto outcome = session.run("op");
+    ++operating_points_;
+    cpu_seconds_ += outcome.cpu_seconds;
     if (!outcome.ok)
         throw std::runtime_error("fixture of " + cell_.name + " does not solve: " + outcome.failure);
     node_count_ = session.voltage_count();
@@ -321,6 +358,14 @@ void LeakageBench::prepare()
     }
     junction_geometry_ = ugli::junction_geometry(shows);
     prepared_ = true;
+
+    if (!key.empty())
+        context_.store->stage(key, nlohmann::json{{"node_count", node_count_},
+                                                  {"gate_current_modelled", gate_current_modelled_},
+                                                  {"junction_geometry", static_cast<int>(junction_geometry_)},
+                                                  {"model_families", model_families_},
+                                                  {"split_refusal", split_refusal_}}
+                                       .dump());
 }
 
 std::map<std::string, double> LeakageBench::source_levels(const std::map<std::string, bool>& inputs,
@@ -350,20 +395,46 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
     if (context_.store && context_.digests) {
         key = cache_key(deck, context_.kit.root, *context_.digests, context_.session->version(), options,
                         context_.measurement_digest);
-        if (auto stored = context_.store->get(key)) {
-            auto json = nlohmann::json::parse(*stored);
-            outcome.currents = json.at("currents").get<std::map<std::string, double>>();
-            outcome.nodes = json.at("nodes").get<std::map<std::string, double>>();
-            if (spec.read_transistors)
-                outcome.transistors = json.at("transistors").get<std::map<std::string, TransistorReading>>();
-            outcome.ok = outcome.cached = true;
+        StepOutcome stored;
+        auto read = [&](const std::string& text) {
+            const auto json = nlohmann::json::parse(text);
+            if (json.contains("failure")) {
+                stored.failure = json.at("failure").get<std::string>();
+                if (stored.failure.empty())
+                    throw std::runtime_error("a failure without its reason");
+                return;
+            }
+            stored.currents = json.at("currents").get<std::map<std::string, double>>();
+            stored.nodes = json.at("nodes").get<std::map<std::string, double>>();
+            for (const auto& source : fixture_.sources())
+                if (!stored.currents.count(source))
+                    throw std::runtime_error("no current of " + source);
+            for (const auto& node : fixture_.free_nodes())
+                if (!stored.nodes.count(node))
+                    throw std::runtime_error("no voltage of " + node);
+            if (spec.read_transistors) {
+                stored.transistors = json.at("transistors").get<std::map<std::string, TransistorReading>>();
+                for (const auto& path : fixture_.transistors())
+                    if (!stored.transistors.count(path))
+                        throw std::runtime_error("no reading of " + path);
+            }
+            stored.ok = true;
+        };
+        if (read_entry(*context_.store, key, read, context_.rejected)) {
+            stored.cached = true;
             ++cache_hits_;
-            return outcome;
+            if (!stored.ok)
+                keep_failed_deck(context_, label, deck);
+            return stored;
         }
     }
 
-    // Set every element that any point changes
+    // Load the circuit at the first miss; a circuit that does not load fails the worker
     Session& session = *context_.session;
+    if (!fixture_.loaded())
+        fixture_.load(session);
+
+    // Set every element that any point changes
     try {
         fixture_.apply(session, state(spec));
         session.command("delete all");
@@ -422,13 +493,17 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
     }
     session.destroy_plots();
 
+    // Store a failed solve too, so that a rerun repeats no failed solve
     outcome.ok = outcome.failure.empty();
     if (!outcome.ok)
         keep_failed_deck(context_, label, deck);
-    else if (context_.store && !key.empty()) {
-        nlohmann::json stored{{"currents", outcome.currents}, {"nodes", outcome.nodes}};
-        if (spec.read_transistors)
-            stored["transistors"] = outcome.transistors;
+    if (context_.store && !key.empty()) {
+        nlohmann::json stored{{"failure", outcome.failure}};
+        if (outcome.ok) {
+            stored = nlohmann::json{{"currents", outcome.currents}, {"nodes", outcome.nodes}};
+            if (spec.read_transistors)
+                stored["transistors"] = outcome.transistors;
+        }
         context_.store->stage(key, stored.dump());
     }
     return outcome;

@@ -33,7 +33,7 @@ NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(SideStateCapacitance, side, rise
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(PinCapacitance, pin, states, rise_f, fall_f, rise_min_f, fall_min_f,
                                                 ok, failure)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(CellResult, cell, output, leakage, pins, op_cpu_s, tran_cpu_s,
-                                                op_count, tran_count, cache_hits, circuit_loads,
+                                                op_count, tran_count, cache_hits, cache_rejected, circuit_loads,
                                                 gate_current_modelled, junction_geometry, model_families,
                                                 transistors, ok,
                                                 failures)

@@ -79,6 +79,7 @@ struct CellResult {
     int op_count = 0;
     int tran_count = 0;
     int cache_hits = 0;
+    int cache_rejected = 0;   // stored entries refused and simulated again
     int circuit_loads = 0;    // circuits the worker's session loaded
     bool gate_current_modelled = false;   // a card sets igcmod or igbmod
     std::string junction_geometry;        // drawn, default (BSIM4's 1e-14 A per junction) or mixed

@@ -310,15 +310,28 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
 
     // Cost of the timed probe
     out << "## Simulation cost\n\n";
-    out << "Each worker loads one circuit, the cell's fixture, into its own session. CPU seconds are the worker's "
-           "process time around each `bg_run`. Cached points are not counted.\n\n";
-    out << "| cell | circuit loads | operating points | s per operating point | transients | s per transient | cache hits |\n";
-    out << "|---|---|---|---|---|---|---|\n";
-    for (const auto& cell : results.cells)
-        out << "| " << cell.cell << " | " << cell.circuit_loads << " | " << cell.op_count << " | "
-            << (cell.op_count ? format("%.4f", cell.op_cpu_s) : std::string("none run")) << " | " << cell.tran_count
-            << " | " << (cell.tran_count ? format("%.4f", cell.tran_cpu_s) : std::string("none run")) << " | "
-            << cell.cache_hits << " |\n";
+    out << "Each worker looks every point up in the cache before it simulates, and loads its one circuit, the "
+           "cell's fixture, into its own session at the first point that the cache does not hold. A worker whose "
+           "points were all stored loads no circuit and runs no analysis. The analyses run are the operating points "
+           "and transients simulated, and the cache hits are the points read back instead. A refused entry did not "
+           "parse or named another key, and its point was simulated again. CPU seconds are the worker's process "
+           "time around each `bg_run`.\n\n";
+    out << "| cell | circuit loads | analyses run | operating points | s per operating point | transients | "
+           "s per transient | cache hits | entries refused |\n";
+    out << "|---|---|---|---|---|---|---|---|---|\n";
+    int loads = 0, analyses = 0, hits = 0, refused = 0;
+    for (const auto& cell : results.cells) {
+        out << "| " << cell.cell << " | " << cell.circuit_loads << " | " << cell.op_count + cell.tran_count << " | "
+            << cell.op_count << " | " << (cell.op_count ? format("%.4f", cell.op_cpu_s) : std::string("none run"))
+            << " | " << cell.tran_count << " | "
+            << (cell.tran_count ? format("%.4f", cell.tran_cpu_s) : std::string("none run")) << " | "
+            << cell.cache_hits << " | " << cell.cache_rejected << " |\n";
+        loads += cell.circuit_loads;
+        analyses += cell.op_count + cell.tran_count;
+        hits += cell.cache_hits;
+        refused += cell.cache_rejected;
+    }
+    out << "| all cells | " << loads << " | " << analyses << " | | | | | " << hits << " | " << refused << " |\n";
     out << "\n";
 
     // Leakage per vector

@@ -168,7 +168,8 @@ void device_part(std::ostringstream& out, const DeviceStudy* study, const Corner
         throw std::runtime_error("the device sweeps were made from other model files than the results");
 
     out << "Each device was swept alone by `" << study->run << "` (" << study->circuit_loads << " circuit loads, "
-        << study->sweeps << " DC sweeps, " << study->cache_hits << " from the cache) at the size of the stacks' "
+        << study->sweeps << " DC sweeps run, " << study->cache_hits << " from the cache, " << study->cache_rejected
+        << " cache entries refused) at the size of the stacks' "
         << "devices, and the base-10 logarithm of BSIM4's channel current (`@m...[id]`) was fitted with a "
         << "least-squares line over each range below. S is the inverse slope against vgs, eta is S times the "
         << "slope against vds, and k_gamma is minus S times the slope against vsb, all in the NMOS sense. Ioff "

@@ -13,6 +13,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <cstdio>
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
@@ -117,6 +118,31 @@ struct LoadedCell {
         leakage.prepare();
     }
 };
+
+struct CommandOutcome {
+    int status = -1;
+    std::string output;
+};
+
+// Run a command line with its streams joined; no assertion here, because it may run off the test thread
+inline CommandOutcome run_command(const std::string& command)
+{
+    CommandOutcome outcome;
+    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
+    if (!pipe)
+        return outcome;
+    char buffer[4096];
+    while (fgets(buffer, sizeof buffer, pipe))
+        outcome.output += buffer;
+    const int status = pclose(pipe);
+    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return outcome;
+}
+
+inline std::string quoted(const std::filesystem::path& path)
+{
+    return "'" + path.string() + "'";
+}
 
 // Print every value of a standalone deck with full precision; ngspice prints 7 digits otherwise
 inline std::string with_full_digits(const std::string& deck)

@@ -374,6 +374,53 @@ TEST_CASE("store get", "[cache]")
         CHECK(Store(directory).get(key) == std::optional<std::string>("value"));
     }
 
+    SECTION("an entry that names another key is refused")
+    {
+        const std::string other = sha256_hex("another point");
+        store.stage(other, "value");
+        store.commit(digests, digests);
+        std::filesystem::copy_file(directory / other, directory / key);
+        const Lookup lookup = store.find(key);
+        CHECK(lookup.status == Lookup::Status::rejected);
+        CHECK(lookup.reason == "its key line names " + other);
+        CHECK(store.find(other).hit());
+        CHECK_THROWS_WITH(store.get(key), ContainsSubstring("is refused"));
+    }
+
+    SECTION("an entry without its key line is refused")
+    {
+        write_text(directory / key, "value");
+        CHECK(store.find(key).status == Lookup::Status::rejected);
+        CHECK(store.find(key).reason == "it has no key line");
+        write_text(directory / key, "");
+        CHECK(store.find(key).status == Lookup::Status::rejected);
+    }
+
+    SECTION("read_entry counts a hit, a miss and a refused entry")
+    {
+        std::vector<std::string> rejected;
+        std::string read;
+        auto number = [&](const std::string& text) {
+            if (text.empty() || text.find_first_not_of("0123456789") != std::string::npos)
+                throw std::runtime_error("not a number");
+            read = text;
+        };
+        CHECK_FALSE(read_entry(store, key, number, rejected));
+        CHECK(rejected.empty());
+
+        store.stage(key, "125");
+        store.commit(digests, digests);
+        CHECK(read_entry(store, key, number, rejected));
+        CHECK(read == "125");
+        CHECK(rejected.empty());
+
+        store.stage(key, "12x");
+        store.commit(digests, digests);
+        CHECK_FALSE(read_entry(store, key, number, rejected));
+        REQUIRE(rejected.size() == 1);
+        CHECK(rejected.front() == key + ": its content does not parse (not a number)");
+    }
+
     SECTION("an unreadable entry throws")
     {
         std::filesystem::create_directory(directory / key);

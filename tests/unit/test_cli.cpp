@@ -29,11 +29,6 @@ std::filesystem::path cases()
     return source_dir() / "tests" / "cases" / "bench";
 }
 
-std::string quoted(const std::filesystem::path& path)
-{
-    return "'" + path.string() + "'";
-}
-
 struct Outcome {
     int status = -1;
     std::string output;

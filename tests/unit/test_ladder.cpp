@@ -293,31 +293,6 @@ LeakageSpec first_rung_step(const SolverOptions& options)
     return spec;
 }
 
-struct CommandOutcome {
-    int status = -1;
-    std::string output;
-};
-
-// Run a command line with its streams joined; no assertion here, because it runs off the test thread
-CommandOutcome run_command(const std::string& command)
-{
-    CommandOutcome outcome;
-    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
-    if (!pipe)
-        return outcome;
-    char buffer[4096];
-    while (fgets(buffer, sizeof buffer, pipe))
-        outcome.output += buffer;
-    const int status = pclose(pipe);
-    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return outcome;
-}
-
-std::string quoted(const std::filesystem::path& path)
-{
-    return "'" + path.string() + "'";
-}
-
 // Four balanced supplies carrying 1 pA, with two high inputs that deliver current_a and current_b
 struct InputCase {
     std::map<std::string, double> currents;
