@@ -50,7 +50,7 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R8
      - Grid refinement, the checker and the faults together would take CI over 100 minutes on 2 cores.
      - serious
-     - CI runs a fixed sample, and its log gives each stage's wall time and the number of operating points and transients simulated.
+     - CI runs a fixed sample, and its log gives each stage's wall time and the number of operating points and transients simulated. Every point is looked up before the worker loads its circuit, so a rerun on a kept cache loads no circuit and runs no analysis, and CI characterises each of its corners a second time to show that count.
      - the CI log of ``.ci/run``
    * - R9
      - Vectors kept after each analysis grow memory by about 1.6 MB per a2111oi_0 point.

@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include <nlohmann/json_fwd.hpp>
+
 #include "deck/template.h"
 #include "kit/catalogue.h"
 #include "measure/results.h"
@@ -70,6 +72,9 @@ struct BenchContext {
 // Keep the rendered deck of a failed point in the run folder
 void keep_failed_deck(const std::filesystem::path& run_dir, const std::string& name, const std::string& deck);
 void keep_failed_deck(const BenchContext& context, const std::string& name, const std::string& deck);
+
+// The reason of a stored failed point, or nothing for a stored result; a failure without its reason throws
+std::optional<std::string> stored_failure(const nlohmann::json& entry);
 
 // A DC level and a PULSE of one source; the DC value serves operating points and the pulse transients
 struct SourceState {

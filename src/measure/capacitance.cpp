@@ -195,10 +195,8 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
         CapacitanceOutcome stored;
         auto read = [&](const std::string& text) {
             const auto json = nlohmann::json::parse(text);
-            if (json.contains("failure")) {
-                stored.failure = json.at("failure").get<std::string>();
-                if (stored.failure.empty())
-                    throw std::runtime_error("a failure without its reason");
+            if (auto failure = stored_failure(json)) {
+                stored.failure = *failure;
                 return;
             }
             stored.rise_f = json.at("rise_f").get<double>();

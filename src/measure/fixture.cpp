@@ -1,6 +1,8 @@
-// Cell fixture and failed decks
+// Cell fixture, failed decks and stored failures
 #include <fstream>
 #include <sstream>
+
+#include <nlohmann/json.hpp>
 
 #include "kit/netlist.h"
 #include "measure/bench.h"
@@ -52,6 +54,16 @@ void keep_failed_deck(const std::filesystem::path& run_dir, const std::string& n
 void keep_failed_deck(const BenchContext& context, const std::string& name, const std::string& deck)
 {
     keep_failed_deck(context.run_dir, name, deck);
+}
+
+std::optional<std::string> stored_failure(const nlohmann::json& entry)
+{
+    if (!entry.contains("failure"))
+        return std::nullopt;
+    auto failure = entry.at("failure").get<std::string>();
+    if (failure.empty())
+        throw std::runtime_error("a failure without its reason");
+    return failure;
 }
 
 Fixture::Fixture(const BenchContext& context, const Cell& cell)

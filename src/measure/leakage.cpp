@@ -398,10 +398,8 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
         StepOutcome stored;
         auto read = [&](const std::string& text) {
             const auto json = nlohmann::json::parse(text);
-            if (json.contains("failure")) {
-                stored.failure = json.at("failure").get<std::string>();
-                if (stored.failure.empty())
-                    throw std::runtime_error("a failure without its reason");
+            if (auto failure = stored_failure(json)) {
+                stored.failure = *failure;
                 return;
             }
             stored.currents = json.at("currents").get<std::map<std::string, double>>();

@@ -21,7 +21,7 @@ make test
 
 Another corner is chosen with `CORNER`, for example `make -j$(nproc) corner CORNER=ff_n40C_1v95`.
 
-`bash .ci/run` is what CI runs. It installs the packages with apt-get (so it must run as root), builds the bench, runs the tests, characterises tt_025C_1v80 and ff_n40C_1v95, checks both corners with the independent checker, reads every written and committed library with OpenSTA, maps the test design with each of them in Yosys, runs the sign-off and prints the list of unmet figures. It prints the time of each stage, their sum and the number of simulations, and it exits non-zero when any stage fails.
+`bash .ci/run` is what CI runs. It installs the packages with apt-get (so it must run as root), builds the bench, runs the tests, characterises tt_025C_1v80 and ff_n40C_1v95, characterises both again from the kept cache, checks both corners with the independent checker, reads every written and committed library with OpenSTA, maps the test design with each of them in Yosys, runs the sign-off and prints the list of unmet figures. It prints the time of each stage, their sum, the number of simulations and the wall time of both characterisations of each corner, and it exits non-zero when any stage fails. The second characterisation fails unless every worker loads no circuit, runs no analysis and refuses no cache entry, and unless it writes the same library byte for byte.
 
 The bench is compiled through ccache, whose store is `build/ccache`. A copy of the project, such as the one `signoff run` makes for a planted fault, carries that folder and recompiles only the files its patch touches. The bench reads its data and deck templates from the folder named by `UGLI_ROOT`, which the Makefile sets to the project it runs in.
 
@@ -37,7 +37,7 @@ make -j$(nproc) corner VIEW=plain
 
 ## Simulation
 
-Each worker loads one circuit, its cell's fixture (`decks/fixture.sp`), and with it the model library, exactly once. Every leakage and capacitance point is then set up in that circuit with `alterparam`, `reset` and `alter`, and every point sets every element, so nothing is left over from the point before. The report gives each worker's number of circuit loads, which is 1 when every point ran in that one circuit.
+Each worker renders the deck of every point and looks it up in the cache before it simulates anything. It loads one circuit, its cell's fixture (`decks/fixture.sp`), and with it the model library, at the first point that the cache does not hold, and never loads another. Every leakage and capacitance point is then set up in that circuit with `alterparam`, `reset` and `alter`, and every point sets every element, so nothing is left over from the point before. The report and the worker's last line give its circuit loads, analyses run and cache hits. A worker whose points were all stored loads no circuit, and one that simulated any point loads exactly one.
 
 Leakage is solved on a fixed ladder of five solver settings, from reltol 1e-5 and abstol 1e-19 to reltol 1e-3 and abstol 1e-15, and the first setting on which the point passes every acceptance rule is used. A setting counts only for a point that delivers at least 100 times its abstol, so the first rung takes points down to 1e-17 A, such as nand3_1 with every input low at ff_n40C_1v95 (6.54e-17 A). The report gives each point's setting and lists the points that needed a looser one.
 
@@ -168,14 +168,18 @@ The configuration judges the tt_025C_1v80 and ff_n40C_1v95 libraries. The comman
 | stack cells in the plain view | `build/results/plain/<corner>-stack.json`, merged from `build/results/plain/<corner>/<cell>.json` |
 | stack device sweeps | `build/results/devices/<corner>.json` |
 | Liberty | `build/lib/ugli_sky130_fd_sc_hd__<corner>.lib` |
-| report (leakage, its split, the stack studies, capacitance, failed points, circuit loads and CPU time per simulation) | `build/reports/<corner>.md` |
+| report (leakage, its split, the stack studies, capacitance, failed points, circuit loads, analyses run, cache hits and CPU time per simulation) | `build/reports/<corner>.md` |
 | run folders, with the rendered deck of every failed point | `build/run/<corner>/<cell>/failed/` |
 | simulation cache, one file per deck hash | `build/cache/` |
 | checker report and log, with each cell's deck and ngspice log in `run/` | `build/check/<corner>.md`, `build/check/<corner>.log` |
 | Yosys mapping log | `build/synth/map.log` |
 | sign-off report | `build/signoff/ugli/report.json` |
 
-The cache is keyed on the rendered deck, the digests of every model file it includes and a digest of the measurement sources (`src/measure`, `src/ngspice` and `src/deck`), so you can keep it between runs. A change to those sources misses every stored result.
+The cache is keyed on the rendered deck, the digests of every model file it includes and a digest of the measurement sources (`src/measure`, `src/ngspice` and `src/deck`), so you can keep it between runs. A change to those sources misses every stored result. `CACHE` names another cache folder, for example `make -j$(nproc) corner CACHE=/tmp/cache`.
+
+Every solve is stored, a failed one with its failure, so a rerun repeats no failed solve. A leakage step's entry holds its node voltages, which the next gmin step of the continuation renders as its node sets, so a chain of stored steps needs no simulation and gives the same values bit for bit. The facts that the leakage bench reads from the loaded circuit (its node count, the cards' gate-current switches, model families and diffusion geometry) are stored too. Each entry begins with a line that names its own key. An entry whose key line is missing or names another key, or whose content does not parse, is refused, simulated again and replaced. The worker prints each refused entry, and the report counts them.
+
+`make cache-benchmark` times three cold runs of the CI sample (`make corner` at tt_025C_1v80 and then at ff_n40C_1v95), each from an empty cache of its own in `build/benchmark/cache`, and three warm runs from the cache the last cold run left. It prints each run, the medians and their ratio. It replaces the results, libraries and reports of both corners in `build/`, and CI does not run it. At commit 15752b8 on an 8-core machine (`make cache-benchmark`, `make -j8`) the cold runs took 136.2, 130.4 and 134.0 s and the warm runs 1.6, 1.5 and 1.4 s. The medians are 134.0 s and 1.5 s, so a warm run took 1.10% of a cold one. Each cold run simulated 1,113 points at tt_025C_1v80 and 1,330 at ff_n40C_1v95, and each warm run loaded no circuit and read every point back. Much of a warm run is make finding the bench up to date, because `make tool` alone took 0.38 s on the same machine with nothing to build.
 
 ## Committed samples
 
