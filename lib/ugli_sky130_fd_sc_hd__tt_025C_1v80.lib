@@ -143,8 +143,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 7d01344db60dc55c43c6601d6a13acdb8b6f897bda4a7a2954b1b0b406562a4e
- *   measurement sources 2e335797613b4839a6f7bd6aaca61060830522a22101695f4f8e8d4ab56170a3
+ *   bench sources 8a6f3fb25f0ab8f78e6dc81717a4bfa4d7d2e73f182b24a6bdfec981bc1431c5
+ *   measurement sources 7d093ecd83638850a6c83bb9a80c6a99673960c657a5b285cb731516f6bb708c
  */
 library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
     technology ("cmos");

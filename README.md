@@ -183,4 +183,4 @@ Every solve is stored, a failed one with its failure, so a rerun repeats no fail
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j8 sample CORNER=tt_025C_1v80` and `make -j8 sample CORNER=ff_n40C_1v95`, run one after the other in the extracted view with an empty cache. The two runs took 5 min 20 s together on an 8-core machine, the checks included. At tt_025C_1v80 the extracted view took 657 operating points and 148 transients, the four stack cells in the plain view 240 and 49, and the stack devices 6 DC sweeps. At ff_n40C_1v95 the figures are 870 and 148, 244 and 49, and 6. Every worker loaded one circuit. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner` and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j8 sample CORNER=tt_025C_1v80` and `make -j8 sample CORNER=ff_n40C_1v95`, run one after the other in the extracted view with an empty cache. The two runs took 5 min 45 s together on an 8-core machine, the checks included. At tt_025C_1v80 the extracted view took 666 operating points and 148 transients, the four stack cells in the plain view 244 and 49, and the stack devices 6 DC sweeps. At ff_n40C_1v95 the figures are 879 and 148, 248 and 49, and 6. The operating points include the one in each worker that counts the circuit's nodes. Every worker loaded one circuit. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner` and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.

@@ -8,19 +8,20 @@ No point failed.
 
 ## Simulation cost
 
-Each worker loads one circuit, the cell's fixture, into its own session. CPU seconds are the worker's process time around each `bg_run`. Cached points are not counted.
+Each worker looks every point up in the cache before it simulates, and loads its one circuit, the cell's fixture, into its own session at the first point that the cache does not hold. A worker whose points were all stored loads no circuit and runs no analysis. The analyses run are the operating points and transients simulated, and the cache hits are the points read back instead. A refused entry did not parse or named another key, and its point was simulated again. CPU seconds are the worker's process time around each `bg_run`.
 
-| cell | circuit loads | operating points | s per operating point | transients | s per transient | cache hits |
-|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 67 | 0.0275 | 12 | 0.0825 | 0 |
-| nor4_1 | 1 | 195 | 0.0858 | 32 | 0.0824 | 0 |
-| a2111oi_0 | 1 | 355 | 0.0675 | 80 | 0.0976 | 0 |
-| einvp_1 | 1 | 60 | 0.0215 | 6 | 0.0597 | 0 |
-| ebufn_2 | 1 | 56 | 0.0515 | 6 | 0.1478 | 0 |
-| ebufn_8 | 1 | 73 | 0.2525 | 6 | 0.2517 | 0 |
-| inv_1 | 1 | 16 | 0.0016 | 1 | 0.0234 | 0 |
-| buf_1 | 1 | 16 | 0.0058 | 1 | 0.0488 | 0 |
-| nand2_1 | 1 | 32 | 0.0059 | 4 | 0.0514 | 0 |
+| cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
+|---|---|---|---|---|---|---|---|---|
+| nand3_1 | 1 | 80 | 68 | 0.0370 | 12 | 0.0704 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0947 | 32 | 0.0973 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0805 | 80 | 0.1209 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0228 | 6 | 0.0729 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0726 | 6 | 0.1209 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.2563 | 6 | 0.3387 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0038 | 1 | 0.0341 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0084 | 1 | 0.0595 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0086 | 4 | 0.0552 | 0 | 0 |
+| all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
 
@@ -369,7 +370,7 @@ Each stack is reduced as the lecture reduces it. ON devices at the output's end 
 
 ### sky130's own parameters
 
-Each device was swept alone by `ugli devices --kit sky130A --corner ff_n40C_1v95 --run-dir build/run/devices/ff_n40C_1v95 --cache build/cache --out build/results/devices/ff_n40C_1v95.json` (1 circuit loads, 6 DC sweeps, 0 from the cache) at the size of the stacks' devices, and the base-10 logarithm of BSIM4's channel current (`@m...[id]`) was fitted with a least-squares line over each range below. S is the inverse slope against vgs, eta is S times the slope against vds, and k_gamma is minus S times the slope against vsb, all in the NMOS sense. Ioff and BSIM4's vth are read at vgs = 0, vds = VDD and vsb = 0, and vth stands for the lecture's Vt.
+Each device was swept alone by `ugli devices --kit sky130A --corner ff_n40C_1v95 --run-dir build/run/devices/ff_n40C_1v95 --cache build/cache --out build/results/devices/ff_n40C_1v95.json` (1 circuit loads, 6 DC sweeps run, 0 from the cache, 0 cache entries refused) at the size of the stacks' devices, and the base-10 logarithm of BSIM4's channel current (`@m...[id]`) was fitted with a least-squares line over each range below. S is the inverse slope against vgs, eta is S times the slope against vds, and k_gamma is minus S times the slope against vsb, all in the NMOS sense. Ioff and BSIM4's vth are read at vgs = 0, vds = VDD and vsb = 0, and vth stands for the lecture's Vt.
 
 | device | W / L (um) | stands for | Ioff (fA) | vth (V) | S (mV per decade) | eta | k_gamma |
 |---|---|---|---|---|---|---|---|
@@ -682,10 +683,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 7d01344db60dc55c |
+| bench sources | 8a6f3fb25f0ab8f7 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 2e335797613b4839 |
+| measurement sources | 7d093ecd83638850 |

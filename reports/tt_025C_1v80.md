@@ -8,19 +8,20 @@ No point failed.
 
 ## Simulation cost
 
-Each worker loads one circuit, the cell's fixture, into its own session. CPU seconds are the worker's process time around each `bg_run`. Cached points are not counted.
+Each worker looks every point up in the cache before it simulates, and loads its one circuit, the cell's fixture, into its own session at the first point that the cache does not hold. A worker whose points were all stored loads no circuit and runs no analysis. The analyses run are the operating points and transients simulated, and the cache hits are the points read back instead. A refused entry did not parse or named another key, and its point was simulated again. CPU seconds are the worker's process time around each `bg_run`.
 
-| cell | circuit loads | operating points | s per operating point | transients | s per transient | cache hits |
-|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 64 | 0.0067 | 12 | 0.0680 | 0 |
-| nor4_1 | 1 | 129 | 0.0113 | 32 | 0.0978 | 0 |
-| a2111oi_0 | 1 | 256 | 0.0061 | 80 | 0.1123 | 0 |
-| einvp_1 | 1 | 48 | 0.0027 | 6 | 0.0475 | 0 |
-| ebufn_2 | 1 | 48 | 0.0032 | 6 | 0.1313 | 0 |
-| ebufn_8 | 1 | 48 | 0.0063 | 6 | 0.3531 | 0 |
-| inv_1 | 1 | 16 | 0.0005 | 1 | 0.0221 | 0 |
-| buf_1 | 1 | 16 | 0.0029 | 1 | 0.0663 | 0 |
-| nand2_1 | 1 | 32 | 0.0016 | 4 | 0.0372 | 0 |
+| cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
+|---|---|---|---|---|---|---|---|---|
+| nand3_1 | 1 | 77 | 65 | 0.0059 | 12 | 0.0742 | 0 | 0 |
+| nor4_1 | 1 | 162 | 130 | 0.0122 | 32 | 0.0917 | 0 | 0 |
+| a2111oi_0 | 1 | 337 | 257 | 0.0062 | 80 | 0.1144 | 0 | 0 |
+| einvp_1 | 1 | 55 | 49 | 0.0030 | 6 | 0.0629 | 0 | 0 |
+| ebufn_2 | 1 | 55 | 49 | 0.0048 | 6 | 0.1170 | 0 | 0 |
+| ebufn_8 | 1 | 55 | 49 | 0.0062 | 6 | 0.3481 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0006 | 1 | 0.0366 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0019 | 1 | 0.0756 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0020 | 4 | 0.0545 | 0 | 0 |
+| all cells | 9 | 814 | | | | | 0 | 0 |
 
 ## Leakage
 
@@ -366,7 +367,7 @@ Each stack is reduced as the lecture reduces it. ON devices at the output's end 
 
 ### sky130's own parameters
 
-Each device was swept alone by `ugli devices --kit sky130A --corner tt_025C_1v80 --run-dir build/run/devices/tt_025C_1v80 --cache build/cache --out build/results/devices/tt_025C_1v80.json` (1 circuit loads, 6 DC sweeps, 0 from the cache) at the size of the stacks' devices, and the base-10 logarithm of BSIM4's channel current (`@m...[id]`) was fitted with a least-squares line over each range below. S is the inverse slope against vgs, eta is S times the slope against vds, and k_gamma is minus S times the slope against vsb, all in the NMOS sense. Ioff and BSIM4's vth are read at vgs = 0, vds = VDD and vsb = 0, and vth stands for the lecture's Vt.
+Each device was swept alone by `ugli devices --kit sky130A --corner tt_025C_1v80 --run-dir build/run/devices/tt_025C_1v80 --cache build/cache --out build/results/devices/tt_025C_1v80.json` (1 circuit loads, 6 DC sweeps run, 0 from the cache, 0 cache entries refused) at the size of the stacks' devices, and the base-10 logarithm of BSIM4's channel current (`@m...[id]`) was fitted with a least-squares line over each range below. S is the inverse slope against vgs, eta is S times the slope against vds, and k_gamma is minus S times the slope against vsb, all in the NMOS sense. Ioff and BSIM4's vth are read at vgs = 0, vds = VDD and vsb = 0, and vth stands for the lecture's Vt.
 
 | device | W / L (um) | stands for | Ioff (fA) | vth (V) | S (mV per decade) | eta | k_gamma |
 |---|---|---|---|---|---|---|---|
@@ -632,10 +633,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 7d01344db60dc55c |
+| bench sources | 8a6f3fb25f0ab8f7 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 2e335797613b4839 |
+| measurement sources | 7d093ecd83638850 |
