@@ -36,9 +36,15 @@ std::filesystem::path Store::entry(const std::string& key) const
     return directory_ / key;
 }
 
+namespace {
+
+const std::string key_prefix = "ugli cache entry ";
+
+}  // namespace
+
 std::string Store::key_line(const std::string& key)
 {
-    return "ugli cache entry " + key + "\n";
+    return key_prefix + key + "\n";
 }
 
 Lookup Store::find(const std::string& key) const
@@ -67,24 +73,13 @@ Lookup Store::find(const std::string& key) const
         lookup.status = Lookup::Status::rejected;
         const auto end = text.find('\n');
         const std::string first = text.substr(0, std::min<std::size_t>(end, 120));
-        lookup.reason = first.rfind("ugli cache entry ", 0) == 0
-                            ? "its key line names " + first.substr(17)
-                            : "it has no key line";
+        lookup.reason = first.rfind(key_prefix, 0) == 0 ? "its key line names " + first.substr(key_prefix.size())
+                                                         : "it has no key line";
         return lookup;
     }
     lookup.status = Lookup::Status::hit;
     lookup.value = text.substr(expected.size());
     return lookup;
-}
-
-std::optional<std::string> Store::get(const std::string& key) const
-{
-    const Lookup lookup = find(key);
-    if (lookup.status == Lookup::Status::rejected)
-        throw std::runtime_error("cache entry " + key + " is refused: " + lookup.reason);
-    if (!lookup.hit())
-        return std::nullopt;
-    return lookup.value;
 }
 
 void Store::stage(const std::string& key, const std::string& value)

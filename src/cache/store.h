@@ -7,7 +7,6 @@
 #include <filesystem>
 #include <map>
 #include <functional>
-#include <optional>
 #include <string>
 #include <vector>
 
@@ -36,9 +35,6 @@ public:
     // The stored value of a key. An entry without its key line, or whose key line names
     // another key, is rejected. A file that cannot be read throws.
     Lookup find(const std::string& key) const;
-
-    // The stored value, or nothing for an unknown key; a rejected entry throws
-    std::optional<std::string> get(const std::string& key) const;
 
     // Holds an entry in memory until commit
     void stage(const std::string& key, const std::string& value);

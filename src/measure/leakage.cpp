@@ -291,6 +291,8 @@ void LeakageBench::read_facts(const std::string& text)
     const int nodes = json.at("node_count").get<int>();
     const int geometry = json.at("junction_geometry").get<int>();
     auto families = json.at("model_families").get<std::vector<std::string>>();
+    const bool gate_current = json.at("gate_current_modelled").get<bool>();
+    auto refusal = json.at("split_refusal").get<std::string>();
     if (nodes <= static_cast<int>(fixture_.free_nodes().size()))
         throw std::runtime_error("node count " + std::to_string(nodes) + " is too small");
     if (geometry < static_cast<int>(JunctionGeometry::Drawn) || geometry > static_cast<int>(JunctionGeometry::Mixed))
@@ -298,10 +300,10 @@ void LeakageBench::read_facts(const std::string& text)
     if (families.empty())
         throw std::runtime_error("no model family");
     node_count_ = nodes;
-    gate_current_modelled_ = json.at("gate_current_modelled").get<bool>();
+    gate_current_modelled_ = gate_current;
     junction_geometry_ = static_cast<JunctionGeometry>(geometry);
     model_families_ = std::move(families);
-    split_refusal_ = json.at("split_refusal").get<std::string>();
+    split_refusal_ = std::move(refusal);
 }
 
 void LeakageBench::prepare()

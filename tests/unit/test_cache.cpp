@@ -14,6 +14,7 @@
 #include <algorithm>
 #include <chrono>
 #include <iostream>
+#include <optional>
 #include <stdexcept>
 
 using namespace ugli;
@@ -29,6 +30,17 @@ const std::string measurement = std::string(64, 'a');
 std::filesystem::path cases()
 {
     return std::filesystem::path(UGLI_SOURCE_DIR) / "tests" / "cases" / "cache";
+}
+
+// The value of a usable entry, nothing for a miss; a refused entry throws
+std::optional<std::string> stored_value(const Store& store, const std::string& key)
+{
+    const Lookup lookup = store.find(key);
+    if (lookup.status == Lookup::Status::rejected)
+        throw std::runtime_error("cache entry " + key + " is refused: " + lookup.reason);
+    if (!lookup.hit())
+        return std::nullopt;
+    return lookup.value;
 }
 
 std::size_t entries_in(const std::filesystem::path& directory)
@@ -328,7 +340,7 @@ TEST_CASE("store commits only when the model files did not change", "[cache]")
         CHECK_THROWS_WITH(store.commit(before, after), ContainsSubstring("nested/mobility.spice"));
         CHECK(entries_in(directory) == 0);
         CHECK(store.staged() == 0);
-        CHECK_FALSE(store.get(first));
+        CHECK_FALSE(stored_value(store, first));
     }
 
     SECTION("unchanged digests store every entry")
@@ -338,8 +350,8 @@ TEST_CASE("store commits only when the model files did not change", "[cache]")
 
         CHECK(store.staged() == 0);
         CHECK(entries_in(directory) == 2);
-        CHECK(store.get(first) == std::optional<std::string>("{\"leakage\": 1.25e-12}\n"));
-        CHECK(store.get(second) == std::optional<std::string>("{\"leakage\": 1.5e-12}\n"));
+        CHECK(stored_value(store, first) == std::optional<std::string>("{\"leakage\": 1.25e-12}\n"));
+        CHECK(stored_value(store, second) == std::optional<std::string>("{\"leakage\": 1.5e-12}\n"));
 
         // Look for temporary files left behind
         for (const auto& item : std::filesystem::directory_iterator(directory))
@@ -351,12 +363,12 @@ TEST_CASE("store commits only when the model files did not change", "[cache]")
         store.commit(before, before);
         store.stage(first, "{}\n");
         store.commit(before, before);
-        CHECK(store.get(first) == std::optional<std::string>("{}\n"));
+        CHECK(stored_value(store, first) == std::optional<std::string>("{}\n"));
         CHECK(entries_in(directory) == 2);
     }
 }
 
-TEST_CASE("store get", "[cache]")
+TEST_CASE("store look-up", "[cache]")
 {
     const Workspace workspace("get");
     const auto directory = workspace.root() / "store";
@@ -366,12 +378,12 @@ TEST_CASE("store get", "[cache]")
 
     SECTION("an unknown key gives nothing, a committed one its value")
     {
-        CHECK_FALSE(store.get(key));
+        CHECK_FALSE(stored_value(store, key));
         store.stage(key, "value");
-        CHECK_FALSE(store.get(key));
+        CHECK_FALSE(stored_value(store, key));
         store.commit(digests, digests);
-        CHECK(store.get(key) == std::optional<std::string>("value"));
-        CHECK(Store(directory).get(key) == std::optional<std::string>("value"));
+        CHECK(stored_value(store, key) == std::optional<std::string>("value"));
+        CHECK(stored_value(Store(directory), key) == std::optional<std::string>("value"));
     }
 
     SECTION("an entry that names another key is refused")
@@ -384,7 +396,7 @@ TEST_CASE("store get", "[cache]")
         CHECK(lookup.status == Lookup::Status::rejected);
         CHECK(lookup.reason == "its key line names " + other);
         CHECK(store.find(other).hit());
-        CHECK_THROWS_WITH(store.get(key), ContainsSubstring("is refused"));
+        CHECK_THROWS_WITH(stored_value(store, key), ContainsSubstring("is refused"));
     }
 
     SECTION("an entry without its key line is refused")
@@ -424,14 +436,14 @@ TEST_CASE("store get", "[cache]")
     SECTION("an unreadable entry throws")
     {
         std::filesystem::create_directory(directory / key);
-        CHECK_THROWS_AS(store.get(key), std::runtime_error);
+        CHECK_THROWS_AS(store.find(key), std::runtime_error);
     }
 
     SECTION("a key that is not a plain file name is refused")
     {
         CHECK_THROWS_AS(store.stage("../escape", "value"), std::invalid_argument);
         CHECK_THROWS_AS(store.stage("", "value"), std::invalid_argument);
-        CHECK_THROWS_AS(store.get(".hidden"), std::invalid_argument);
+        CHECK_THROWS_AS(store.find(".hidden"), std::invalid_argument);
     }
 }
 

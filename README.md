@@ -175,7 +175,7 @@ The configuration judges the tt_025C_1v80 and ff_n40C_1v95 libraries. The comman
 | Yosys mapping log | `build/synth/map.log` |
 | sign-off report | `build/signoff/ugli/report.json` |
 
-The cache is keyed on the rendered deck, the digests of every model file it includes and a digest of the measurement sources (`src/measure`, `src/ngspice` and `src/deck`), so you can keep it between runs. A change to those sources misses every stored result. `CACHE` names another cache folder, for example `make -j$(nproc) corner CACHE=/tmp/cache`.
+The cache is keyed on the rendered deck, the digests of every model file it includes and a digest of the measurement sources (`src/measure`, `src/ngspice` and `src/deck`), so you can keep it between runs. A change to those sources misses every stored result. `CACHE` names another cache folder, for example `make -j$(nproc) corner CACHE=build/cache-other`.
 
 Every solve is stored, a failed one with its failure, so a rerun repeats no failed solve. A leakage step's entry holds its node voltages, which the next gmin step of the continuation renders as its node sets, so a chain of stored steps needs no simulation and gives the same values bit for bit. The facts that the leakage bench reads from the loaded circuit (its node count, the cards' gate-current switches, model families and diffusion geometry) are stored too. Each entry begins with a line that names its own key. An entry whose key line is missing or names another key, or whose content does not parse, is refused, simulated again and replaced. The worker prints each refused entry, and the report counts them.
 
