@@ -143,8 +143,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 8a6f3fb25f0ab8f78e6dc81717a4bfa4d7d2e73f182b24a6bdfec981bc1431c5
- *   measurement sources 7d093ecd83638850a6c83bb9a80c6a99673960c657a5b285cb731516f6bb708c
+ *   bench sources 3528f827bae3eb968800f05abf2922599069eb6a55985f29d659a4bd20044edf
+ *   measurement sources 79a2a40007355125b3bdbfd1b50060c153ba44abee558d3b41886fa2fa355248
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
     technology ("cmos");

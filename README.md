@@ -75,7 +75,7 @@ For nand3_1's vectors in the lecture's order, the stack current is the channel c
 
 The stack-depth table follows the paper on gate oxide leakage and subthreshold current analysis (section 4, Table 3). Its rows are NMOS depth 1 to 3 (inv_1 with A low, nand2_1 and nand3_1 with every input low) and PMOS depth 1 to 4 (inv_1 with A high, and nor4_1 with the one to four devices nearest VPWR high and the rest low). A row whose vector leaves a number of OFF devices other than its depth is refused. The subthreshold column is the channel current of the stack's OFF device nearest its own rail (VGND or VPWR), because the n-well injects current into every intermediate node of a PMOS stack. The gate, junction, GIDL and total columns are the cell's leakage split as equivalent supply currents. The sky130 cards model no gate current, so the paper's rise of gate current with depth has no counterpart here.
 
-Figures of the committed tt_025C_1v80 sample (`make -j8 sample` with an empty cache) are listed below.
+Figures of the committed tt_025C_1v80 sample (`make -j6 sample` with an empty cache) are listed below.
 
 | figure | extracted view | plain view |
 |---|---|---|
@@ -183,4 +183,4 @@ Every solve is stored, a failed one with its failure, so a rerun repeats no fail
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j8 sample CORNER=tt_025C_1v80` and `make -j8 sample CORNER=ff_n40C_1v95`, run one after the other in the extracted view with an empty cache. The two runs took 5 min 45 s together on an 8-core machine, the checks included. At tt_025C_1v80 the extracted view took 666 operating points and 148 transients, the four stack cells in the plain view 244 and 49, and the stack devices 6 DC sweeps. At ff_n40C_1v95 the figures are 879 and 148, 248 and 49, and 6. The operating points include the one in each worker that counts the circuit's nodes. Every worker loaded one circuit. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner` and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j6 sample CORNER=tt_025C_1v80` and `make -j6 sample CORNER=ff_n40C_1v95`, run one after the other in the extracted view with an empty cache and held to six cores of an 8-core machine with `taskset`. The two runs took 6 min 22 s together, the checks included. At tt_025C_1v80 the extracted view took 666 operating points and 148 transients, the four stack cells in the plain view 244 and 49, and the stack devices 6 DC sweeps. At ff_n40C_1v95 the figures are 879 and 148, 248 and 49, and 6. The operating points include the one in each worker that counts the circuit's nodes. Every worker loaded one circuit. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner` and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.

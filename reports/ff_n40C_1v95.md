@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 80 | 68 | 0.0370 | 12 | 0.0704 | 0 | 0 |
-| nor4_1 | 1 | 228 | 196 | 0.0947 | 32 | 0.0973 | 0 | 0 |
-| a2111oi_0 | 1 | 436 | 356 | 0.0805 | 80 | 0.1209 | 0 | 0 |
-| einvp_1 | 1 | 67 | 61 | 0.0228 | 6 | 0.0729 | 0 | 0 |
-| ebufn_2 | 1 | 63 | 57 | 0.0726 | 6 | 0.1209 | 0 | 0 |
-| ebufn_8 | 1 | 80 | 74 | 0.2563 | 6 | 0.3387 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0038 | 1 | 0.0341 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0084 | 1 | 0.0595 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0086 | 4 | 0.0552 | 0 | 0 |
+| nand3_1 | 1 | 80 | 68 | 0.0304 | 12 | 0.0691 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0899 | 32 | 0.1003 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0838 | 80 | 0.1179 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0200 | 6 | 0.0922 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0626 | 6 | 0.1242 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.2677 | 6 | 0.3565 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0035 | 1 | 0.0457 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0074 | 1 | 0.0570 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0088 | 4 | 0.0700 | 0 | 0 |
 | all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
@@ -683,10 +683,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 8a6f3fb25f0ab8f7 |
+| bench sources | 3528f827bae3eb96 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 7d093ecd83638850 |
+| measurement sources | 79a2a40007355125 |

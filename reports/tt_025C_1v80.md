@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 77 | 65 | 0.0059 | 12 | 0.0742 | 0 | 0 |
-| nor4_1 | 1 | 162 | 130 | 0.0122 | 32 | 0.0917 | 0 | 0 |
-| a2111oi_0 | 1 | 337 | 257 | 0.0062 | 80 | 0.1144 | 0 | 0 |
-| einvp_1 | 1 | 55 | 49 | 0.0030 | 6 | 0.0629 | 0 | 0 |
-| ebufn_2 | 1 | 55 | 49 | 0.0048 | 6 | 0.1170 | 0 | 0 |
-| ebufn_8 | 1 | 55 | 49 | 0.0062 | 6 | 0.3481 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0006 | 1 | 0.0366 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0019 | 1 | 0.0756 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0020 | 4 | 0.0545 | 0 | 0 |
+| nand3_1 | 1 | 77 | 65 | 0.0065 | 12 | 0.0860 | 0 | 0 |
+| nor4_1 | 1 | 162 | 130 | 0.0125 | 32 | 0.0948 | 0 | 0 |
+| a2111oi_0 | 1 | 337 | 257 | 0.0064 | 80 | 0.1196 | 0 | 0 |
+| einvp_1 | 1 | 55 | 49 | 0.0030 | 6 | 0.0749 | 0 | 0 |
+| ebufn_2 | 1 | 55 | 49 | 0.0043 | 6 | 0.1336 | 0 | 0 |
+| ebufn_8 | 1 | 55 | 49 | 0.0063 | 6 | 0.4113 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0008 | 1 | 0.0426 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0030 | 1 | 0.0590 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0024 | 4 | 0.0553 | 0 | 0 |
 | all cells | 9 | 814 | | | | | 0 | 0 |
 
 ## Leakage
@@ -633,10 +633,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 8a6f3fb25f0ab8f7 |
+| bench sources | 3528f827bae3eb96 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 7d093ecd83638850 |
+| measurement sources | 79a2a40007355125 |
