@@ -13,6 +13,11 @@ JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 VIEW ?= extracted
 PREFIX := sky130_fd_sc_hd__
 
+# Corners whose data arcs are timed, on the committed index lists; CI's sample times tt_025C_1v80 alone
+TIMED_CORNERS ?= tt_025C_1v80
+INDEX_LISTS ?= data/index_lists.toml
+TIMED := $(and $(filter extracted,$(VIEW)),$(filter $(CORNER),$(TIMED_CORNERS)))
+
 # The bench reads data and deck templates of this copy of the project, also from a binary built elsewhere
 export UGLI_ROOT := $(CURDIR)
 
@@ -54,8 +59,8 @@ PYTHON := $(VENV)/bin/python
 KIT_LIBERTY := $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
 CHECK_REPORT := $(BUILD)/check/$(CORNER).md
 
-.PHONY: all configure bench tool venv test extract corner recharacterise liberty report check check-leakage map \
-  sample cache-benchmark clean
+.PHONY: all configure bench tool venv test extract corner recharacterise liberty report kit-median check \
+  check-leakage map sample cache-benchmark clean
 .DELETE_ON_ERROR:
 
 all: corner
@@ -87,9 +92,10 @@ $(EXTRACTED_NETLISTS) &:
 	signoff extract signoff/ugli.toml --out $(BUILD)/extract --to $(EXTRACTED) $(addprefix $(PREFIX),$(CELLS))
 
 # Characterise one cell in its own worker and session
-$(BUILD)/results$(VIEW_DIR)/$(CORNER)/%.json: $(if $(NETLISTS),$(EXTRACTED)/$(PREFIX)%.spice) | tool
+$(BUILD)/results$(VIEW_DIR)/$(CORNER)/%.json: $(if $(NETLISTS),$(EXTRACTED)/$(PREFIX)%.spice) $(if $(TIMED),$(INDEX_LISTS)) | tool
 	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(VIEW) --extracted $(EXTRACTED) \
-	  --run-dir $(BUILD)/run$(VIEW_DIR)/$(CORNER)/$* --cache $(CACHE) --out $@
+	  --run-dir $(BUILD)/run$(VIEW_DIR)/$(CORNER)/$* --cache $(CACHE) --out $@ \
+	  $(if $(TIMED),--timing --index-lists $(INDEX_LISTS))
 
 $(BUILD)/results$(OTHER_DIR)/$(CORNER)/%.json: $(if $(filter extracted,$(OTHER_VIEW)),$(EXTRACTED)/$(PREFIX)%.spice) | tool
 	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(OTHER_VIEW) --extracted $(EXTRACTED) \
@@ -113,6 +119,15 @@ report: $(RESULTS) $(OTHER_RESULTS) $(DEVICES)
 	  --out $(REPORT)
 
 corner: liberty report
+
+# Compare the corner's tables with the kit's through the sign-off's reference check, and write the report
+# with its median. The command reads every corner of signoff/ugli.toml, so each one's library must exist.
+SIGNOFF_DIR := $(BUILD)/signoff/ugli
+kit-median: liberty report
+	$(if $(TIMED),,$(error $(CORNER) is not timed, so it has no tables to compare))
+	signoff run signoff/ugli.toml --only reference
+	$(UGLI) report --results $(RESULTS) --compare $(OTHER_RESULTS) --devices $(DEVICES) --signoff $(SIGNOFF_DIR) \
+	  --pending signoff/pending --out $(REPORT)
 
 # Characterise the released view of a corner again, keeping the cache, and write its library
 recharacterise:
@@ -138,9 +153,11 @@ map:
 	synth/map.sh $(wildcard $(BUILD)/lib/*.lib) $(wildcard lib/*.lib) 2>&1 | tee $(BUILD)/synth/map.log; \
 	  exit $${PIPESTATUS[0]}
 
-# Copy the corner's library, report and check report to the committed samples
+# Copy the corner's library, report and check report to the committed samples; a timed corner's report
+# carries the median against the kit's tables
 sample: corner
 	$(if $(VIEW_DIR),$(error the committed samples are of the released view; run make sample with VIEW=extracted))
+	$(if $(TIMED),$(MAKE) kit-median)
 	$(MAKE) check
 	mkdir -p lib reports
 	cp $(LIBRARY) lib/

@@ -13,6 +13,7 @@
 #include "cache/sha256.h"
 #include "cache/store.h"
 #include "kit/catalogue.h"
+#include "kit/index_lists.h"
 #include "kit/lef.h"
 #include "kit/netlist.h"
 #include "liberty/header.h"
@@ -21,6 +22,7 @@
 #include "measure/devices.h"
 #include "measure/manifest.h"
 #include "measure/results.h"
+#include "measure/timing.h"
 #include "ngspice/session.h"
 #include "report/report.h"
 
@@ -73,17 +75,23 @@ WorkerPaths enter_run_folder(const std::filesystem::path& run_dir, const std::fi
 int characterise(const std::string& kit_name, const std::string& corner_name, const std::string& cell_name,
                  const std::string& view, const std::filesystem::path& extracted_dir,
                  const std::filesystem::path& run_dir, const std::filesystem::path& cache_dir,
-                 const std::filesystem::path& out, const std::string& run)
+                 const std::filesystem::path& out, const std::filesystem::path& index_lists_path, bool timed,
+                 const std::string& run)
 {
     auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
     const Corner& corner = catalogue.corner(corner_name);
     Cell cell = catalogue.cell(cell_name);
     const auto netlist = std::filesystem::absolute(view_netlist(catalogue.kit, view, cell_name, extracted_dir));
 
+    const auto index_lists_file = std::filesystem::absolute(index_lists_path);
+
     // Work inside the run folder, because ngspice writes its model notes to the current folder
     const auto [out_path, cache_path, run_path] = enter_run_folder(run_dir, cache_dir, out);
     resolve_ports(catalogue.kit, netlist, cell);
     const KitHeader header = read_kit_header(catalogue.kit.liberty);
+    std::optional<IndexLists> index_lists;
+    if (timed)
+        index_lists = read_index_lists(index_lists_file);
 
     BenchContext context;
     context.kit = catalogue.kit;
@@ -93,12 +101,26 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     context.run_dir = run_path;
     context.input_slew_ns = header.smallest_slew_ns();
     context.ramp_ratio = header.ramp_full_scale_ratio();
-    context.measurement_digest = measurement_digest();
+    context.thresholds.input = 0.5 * (header.input_threshold_pct_rise + header.input_threshold_pct_fall) / 100;
+    context.thresholds.output = 0.5 * (header.output_threshold_pct_rise + header.output_threshold_pct_fall) / 100;
+    context.thresholds.slew_lower = header.slew_lower_threshold_pct_rise / 100;
+    context.thresholds.slew_upper = header.slew_upper_threshold_pct_rise / 100;
+    context.thresholds.derate = header.slew_derate_from_library;
+    if (header.input_threshold_pct_rise != header.input_threshold_pct_fall ||
+        header.output_threshold_pct_rise != header.output_threshold_pct_fall ||
+        header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall ||
+        header.slew_upper_threshold_pct_rise != header.slew_upper_threshold_pct_fall)
+        throw InputError("kit Liberty " + catalogue.kit.liberty.string() +
+                         " has other thresholds for rising and falling edges, which the timing bench does not take");
+    context.measurement_digest = measurement_digest("leakage");
+    context.capacitance_digest = measurement_digest("capacitance");
+    context.timing_digest = measurement_digest("timing");
 
     // Take the digests before the session loads any file
     Fixture fixture(context, cell);
     LeakageBench leakage(context, cell, fixture);
     CapacitanceBench capacitance(context, cell, fixture);
+    TimingBench timing(context, cell, fixture);
     const DigestSet before = DigestSet::take(fixture.text(), catalogue.kit.root);
     Store store(cache_path);
     context.digests = &before;
@@ -112,6 +134,8 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     CornerResults results;
     results.manifest = make_manifest(catalogue, corner, header, before, session.version(), context.options,
                                      ManifestView{view, cell.name, netlist}, run);
+    if (timed)
+        results.manifest.index_lists_digest = sha256_file(index_lists_file);
     CellResult result;
     result.cell = cell.name;
     result.output = cell.output;
@@ -122,16 +146,6 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     result.junction_geometry = junction_geometry_name(leakage.junction_geometry());
     result.model_families = leakage.model_families();
     result.transistors = fixture.terminals();
-
-    // Leakage of every input vector
-    for (const auto& inputs : input_vectors(cell)) {
-        auto vector = leakage.measure(inputs);
-        std::cout << "ugli: " << cell.name << " leakage " << vector.when << " "
-                  << (vector.ok ? spice_number(vector.power_w) + " W" : "failed: " + vector.failure) << std::endl;
-        if (!vector.ok)
-            result.failures.push_back("leakage " + vector.when + ": " + vector.failure);
-        result.leakage.push_back(vector);
-    }
 
     // Capacitance of every input, and of a three-state output with its driver off
     std::vector<std::string> pins = cell.inputs;
@@ -149,14 +163,78 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
         result.pins.push_back(measured);
     }
 
+    // Timing of every data arc on its committed index lists
+    if (index_lists) {
+        double written_z_pf = 0;
+        if (cell.is_three_state()) {
+            const PinCapacitance* z = nullptr;
+            for (const auto& pin : result.pins)
+                if (pin.pin == cell.output)
+                    z = &pin;
+            if (!z || !z->ok)
+                throw std::runtime_error("the timing of " + cell.name + " needs the capacitance of " + cell.output);
+            written_z_pf = z->capacitance_f() * 1e12;
+        }
+        int arcs = 0;
+        for (const auto& arc : index_lists->arcs) {
+            if (arc.cell != cell.name)
+                continue;
+            if (arc.output != cell.output)
+                throw InputError("index lists " + index_lists_file.string() + " give " + cell.name + " the output " +
+                                 arc.output);
+            ++arcs;
+            std::vector<double> slews_s, external_f, loads_f, added_slews_s, added_loads_f;
+            for (double slew : arc.slews_ns)
+                slews_s.push_back(slew * 1e-9);
+            for (double load : arc.external_loads_pf())
+                external_f.push_back(load * 1e-12);
+            for (double load : arc.three_state() ? arc.written_loads_pf(written_z_pf) : arc.loads_pf)
+                loads_f.push_back(load * 1e-12);
+            for (double slew : arc.added_slews_ns)
+                added_slews_s.push_back(slew * 1e-9);
+            for (double load : arc.added_loads_pf)
+                added_loads_f.push_back(load * 1e-12);
+
+            auto measured = timing.measure(arc.pin, slews_s, external_f);
+            measured.loads_f = loads_f;
+            measured.added_slews_s = added_slews_s;
+            measured.added_loads_f = added_loads_f;
+            std::cout << "ugli: " << cell.name << " timing " << arc.pin << " to " << cell.output << ", "
+                      << measured.states.size() << " side states, " << slews_s.size() << " by " << external_f.size()
+                      << " points, " << (measured.ok ? measured.sense : "failed: " + measured.failure) << std::endl;
+            if (!measured.ok)
+                result.failures.push_back("timing " + arc.pin + ": " + measured.failure);
+            result.timing.push_back(measured);
+        }
+        if (arcs == 0)
+            throw InputError("index lists " + index_lists_file.string() + " hold no arc of " + cell.name);
+    }
+
+    // Leakage of every input vector
+    for (const auto& inputs : input_vectors(cell)) {
+        auto vector = leakage.measure(inputs);
+        std::cout << "ugli: " << cell.name << " leakage " << vector.when << " "
+                  << (vector.ok ? spice_number(vector.power_w) + " W" : "failed: " + vector.failure) << std::endl;
+        if (!vector.ok)
+            result.failures.push_back("leakage " + vector.when + ": " + vector.failure);
+        result.leakage.push_back(vector);
+    }
+
     // Probe figures
     result.op_count = leakage.operating_points();
-    result.tran_count = capacitance.transients();
-    result.cache_hits = leakage.cache_hits() + capacitance.cache_hits();
+    result.tran_count = capacitance.transients() + timing.transients();
+    result.timing_transients = timing.transients();
+    result.cache_hits = leakage.cache_hits() + capacitance.cache_hits() + timing.cache_hits();
     result.cache_rejected = static_cast<int>(context.rejected.size());
     result.circuit_loads = session.circuit_loads();
+    result.timing_resets = timing.resets();
+    result.capacitance_resets = capacitance.resets();
+    result.leakage_resets = fixture.resets() - timing.resets() - capacitance.resets();
+    result.window_doublings = timing.doublings();
     result.op_cpu_s = result.op_count ? leakage.cpu_seconds() / result.op_count : 0;
-    result.tran_cpu_s = result.tran_count ? capacitance.cpu_seconds() / result.tran_count : 0;
+    result.tran_cpu_s =
+        result.tran_count ? (capacitance.cpu_seconds() + timing.cpu_seconds()) / result.tran_count : 0;
+    result.timing_cpu_s = result.timing_transients ? timing.cpu_seconds() / result.timing_transients : 0;
     result.ok = result.failures.empty();
     results.cells.push_back(result);
 
@@ -170,8 +248,9 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
         std::cout << "ugli: " << cell.name << " refused cache entry " << entry << "; simulated again" << std::endl;
     std::cout << "ugli: " << cell.name << " " << result.circuit_loads << " circuit loads, "
               << result.op_count + result.tran_count << " analyses run (" << result.op_count
-              << " operating points, " << result.tran_count << " transients), " << result.cache_hits
-              << " cache hits, " << result.cache_rejected << " cache entries refused, "
+              << " operating points, " << result.tran_count << " transients, " << result.timing_transients
+              << " of them timing), " << result.cache_hits << " cache hits, " << result.cache_rejected
+              << " cache entries refused, " << result.timing_resets << " resets before timing points, "
               << (result.ok ? "ok" : std::to_string(result.failures.size()) + " failures") << std::endl;
     return 0;
 }
@@ -322,7 +401,8 @@ int liberty(const std::string& kit_name, const std::string& results_path, const 
 }
 
 int report(const std::string& results_path, const std::string& compare_path, const std::string& devices_path,
-           const std::string& pending, const std::filesystem::path& out, const std::string& run)
+           const std::string& signoff_dir, const std::string& pending, const std::filesystem::path& out,
+           const std::string& run)
 {
     auto results = read_results(results_path);
 
@@ -340,11 +420,15 @@ int report(const std::string& results_path, const std::string& compare_path, con
     if (!devices_path.empty())
         study = read_device_study(devices_path);
     const auto references = load_stack_references((source_dir() / "data" / "stack_studies.toml").string());
+    std::optional<KitComparison> kit;
+    if (!signoff_dir.empty())
+        kit = read_kit_comparison(signoff_dir, results.manifest.corner);
     const std::string temporary = out.string() + ".tmp";
     make_parent(out);
     {
         std::ofstream file(temporary);
-        file << corner_report(results, run, other ? &*other : nullptr, study ? &*study : nullptr, &references);
+        file << corner_report(results, run, other ? &*other : nullptr, study ? &*study : nullptr, &references,
+                              kit ? &*kit : nullptr);
         if (!file)
             throw std::runtime_error("cannot write " + temporary);
     }
@@ -382,11 +466,13 @@ int main(int argc, char** argv)
     app.require_subcommand(1);
     const std::string run = command_line(argc, argv);
 
-    std::string kit = "sky130A", corner, cell, cells_text, results_path, compare_path, devices_path,
+    std::string kit = "sky130A", corner, cell, cells_text, results_path, compare_path, devices_path, signoff_dir,
                 pending = "signoff/pending";
     std::string view = "extracted", extracted_dir = "build/extracted";
     std::string run_dir, cache_dir = "build/cache", out, build = "build";
     std::vector<std::string> shards;
+    std::string index_lists_path = (source_dir() / "data" / "index_lists.toml").string();
+    bool timed = false;
 
     auto* characterise_command = app.add_subcommand("characterise", "one cell at one corner, in one session");
     characterise_command->add_option("--kit", kit);
@@ -397,6 +483,8 @@ int main(int argc, char** argv)
     characterise_command->add_option("--run-dir", run_dir)->required();
     characterise_command->add_option("--cache", cache_dir);
     characterise_command->add_option("--out", out)->required();
+    characterise_command->add_option("--index-lists", index_lists_path, "the committed index lists of the data arcs");
+    characterise_command->add_flag("--timing", timed, "also characterise the data arcs' tables");
 
     auto* devices_command = app.add_subcommand("devices", "sweep the stack studies' devices at one corner");
     devices_command->add_option("--kit", kit);
@@ -421,6 +509,8 @@ int main(int argc, char** argv)
     report_command->add_option("--compare", compare_path,
                                "the stack cells in the other netlist view, for the leakage split and the stack studies");
     report_command->add_option("--devices", devices_path, "the stack devices' sweeps of `ugli devices`");
+    report_command->add_option("--signoff", signoff_dir,
+                               "the output folder of `signoff run`, for the median against the kit's tables");
     report_command->add_option("--pending", pending);
     report_command->add_option("--out", out)->required();
 
@@ -435,7 +525,8 @@ int main(int argc, char** argv)
 
     try {
         if (*characterise_command)
-            return characterise(kit, corner, cell, view, extracted_dir, run_dir, cache_dir, out, run);
+            return characterise(kit, corner, cell, view, extracted_dir, run_dir, cache_dir, out, index_lists_path,
+                                timed, run);
         if (*devices_command)
             return devices(kit, corner, run_dir, cache_dir, out, run);
         if (*merge_command)
@@ -443,7 +534,7 @@ int main(int argc, char** argv)
         if (*liberty_command)
             return liberty(kit, results_path, split_list(cells_text), pending, out, run);
         if (*report_command)
-            return report(results_path, compare_path, devices_path, pending, out, run);
+            return report(results_path, compare_path, devices_path, signoff_dir, pending, out, run);
         if (*jobs_command)
             return jobs(kit, corner, split_list(cells_text), view, build);
     } catch (const InputError& error) {

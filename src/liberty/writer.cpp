@@ -67,7 +67,57 @@ std::string unusable(const Cell& cell, const CellResult* result, bool with_leaka
         if (!capacitance->ok)
             return "has a failed capacitance of pin " + pin;
     }
+    for (const auto& arc : result->timing)
+        if (!arc.ok)
+            return "has a failed timing arc " + arc.pin + ": " + arc.failure;
     return "";
+}
+
+// Name of the delay template of a table size; the kit's own is del_1_7_7
+std::string delay_template(std::size_t rows, std::size_t columns)
+{
+    return "del_1_" + std::to_string(rows) + "_" + std::to_string(columns);
+}
+
+std::string index_text(const std::vector<double>& values, double scale)
+{
+    std::string text;
+    for (double value : values)
+        text += (text.empty() ? "" : ", ") + number(value * scale);
+    return text;
+}
+
+void write_table(std::ostream& out, const std::string& name, const TimingArcResult& arc,
+                 const std::vector<double>& values, double time_scale, double capacitance_scale)
+{
+    const std::size_t rows = arc.slews_s.size();
+    const std::size_t columns = arc.loads_f.size();
+    if (values.size() != rows * columns)
+        throw std::runtime_error("table " + name + " of arc " + arc.pin + " does not fill its index");
+    out << "                " << name << " (" << quoted(delay_template(rows, columns)) << ") {\n"
+        << "                    index_1(" << quoted(index_text(arc.slews_s, time_scale)) << ");\n"
+        << "                    index_2(" << quoted(index_text(arc.loads_f, capacitance_scale)) << ");\n"
+        << "                    values(";
+    for (std::size_t row = 0; row < rows; ++row) {
+        const std::vector<double> line(values.begin() + static_cast<std::ptrdiff_t>(row * columns),
+                                       values.begin() + static_cast<std::ptrdiff_t>((row + 1) * columns));
+        out << (row ? ", \\\n                           " : "") << quoted(index_text(line, time_scale));
+    }
+    out << ");\n"
+        << "                }\n";
+}
+
+void write_timing(std::ostream& out, const TimingArcResult& arc, double time_scale, double capacitance_scale)
+{
+    out << "            timing () {\n"
+        << "                related_pin : " << quoted(arc.pin) << ";\n"
+        << "                timing_sense : " << quoted(arc.sense) << ";\n"
+        << "                timing_type : \"combinational\";\n";
+    write_table(out, "cell_rise", arc, arc.cell_rise_s, time_scale, capacitance_scale);
+    write_table(out, "cell_fall", arc, arc.cell_fall_s, time_scale, capacitance_scale);
+    write_table(out, "rise_transition", arc, arc.rise_transition_s, time_scale, capacitance_scale);
+    write_table(out, "fall_transition", arc, arc.fall_transition_s, time_scale, capacitance_scale);
+    out << "            }\n";
 }
 
 // Write the generator note as a block comment
@@ -169,6 +219,7 @@ WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::pat
     // Scale SI values to the kit's units
     const double leakage_scale = 1.0 / input.header.leakage_unit_watts();
     const double capacitance_scale = 1.0 / header.capacitance_unit_farads();
+    const double time_scale = 1.0 / header.time_unit_seconds();
 
     // Write the library header
     std::ostringstream text;
@@ -206,9 +257,31 @@ WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::pat
          << "    voltage_map (\"VGND\", 0);\n"
          << "    voltage_map (\"VNB\", 0);\n";
 
-    // Copy the kit's templates and driver waveform
-    for (const auto& group : header.groups)
+    // Copy the kit's templates and driver waveform, and add a delay template for each other table size
+    std::set<std::string> templates;
+    for (const auto& group : header.groups) {
         text << "    " << group.text << "\n";
+        if (group.kind == "lu_table_template")
+            templates.insert(group.name);
+    }
+    for (const auto& result : input.results.cells)
+        for (const auto& arc : result.timing) {
+            const std::string name = delay_template(arc.slews_s.size(), arc.loads_f.size());
+            if (!arc.ok || !templates.insert(name).second)
+                continue;
+            auto placeholders = [](std::size_t count) {
+                std::string list;
+                for (std::size_t index = 1; index <= count; ++index)
+                    list += (list.empty() ? "" : ", ") + std::to_string(index);
+                return list;
+            };
+            text << "    lu_table_template (" << quoted(name) << ") {\n"
+                 << "        variable_1 : \"input_net_transition\";\n"
+                 << "        variable_2 : \"total_output_net_capacitance\";\n"
+                 << "        index_1(" << quoted(placeholders(arc.slews_s.size())) << ");\n"
+                 << "        index_2(" << quoted(placeholders(arc.loads_f.size())) << ");\n"
+                 << "    }\n";
+        }
 
     WriteOutcome outcome;
     for (const auto& cell : input.cells) {
@@ -263,6 +336,8 @@ WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::pat
             write_capacitance(text, *find_pin(*result, cell.output), capacitance_scale);
         }
         write_related_rails(text);
+        for (const auto& arc : result->timing)
+            write_timing(text, arc, time_scale, capacitance_scale);
         text << "        }\n"
              << "    }\n";
         outcome.written.push_back(full_name);

@@ -51,6 +51,15 @@ struct SolverOptions {
     std::string op_text() const;
 };
 
+// Thresholds of the library header as fractions of VDD
+struct EdgeThresholds {
+    double input = 0.5;
+    double output = 0.5;
+    double slew_lower = 0.2;
+    double slew_upper = 0.8;
+    double derate = 1.0;
+};
+
 // Everything a bench needs beside its cell
 struct BenchContext {
     Kit kit;
@@ -60,11 +69,14 @@ struct BenchContext {
     Session* session = nullptr;        // null: standalone rendering only
     Store* store = nullptr;            // null: no cache
     const DigestSet* digests = nullptr;
-    std::string measurement_digest;    // bench sources that turn ngspice output into a result, for the cache key
+    std::string measurement_digest;    // bench sources that turn ngspice output into a leakage result, for the cache key
+    std::string capacitance_digest;    // the same for pin capacitance
+    std::string timing_digest;         // the same for timing
     std::filesystem::path run_dir;     // failed decks land in run_dir/failed
     double input_slew_ns = 0.01;       // smallest index slew of the library
     double ramp_ratio = 1.0 / 0.6;     // 0-100% ramp time over the index slew
     double load_f = 0.5e-15;           // output load while a pin's charge is measured
+    EdgeThresholds thresholds;
     SolverOptions options;
     std::vector<std::string> rejected; // cache entries refused and simulated again, with their reasons
 };
@@ -124,8 +136,13 @@ public:
 
     void load(Session& session) const;
     bool loaded() const { return loaded_; }
-    // Load the circuit unless it is loaded, set every parameter, reset, then set every element and the options
-    void apply(Session& session, const FixtureState& state) const;
+    // Load the circuit unless it is loaded, then set every element and the options. The parameters are set
+    // and the circuit reset first when always_reset is set, when the state's node sets differ from the
+    // circuit's, or when the analysis before failed. Returns whether it reset.
+    bool apply(Session& session, const FixtureState& state, bool always_reset = true) const;
+    // The analysis after a failed one starts from a reset circuit
+    void mark_failed() const { failed_ = true; }
+    int resets() const { return resets_; }
 
 private:
     const BenchContext& context_;
@@ -135,6 +152,9 @@ private:
     std::vector<std::string> transistors_;
     std::vector<TransistorTerminals> terminals_;
     mutable bool loaded_ = false;
+    mutable bool failed_ = false;
+    mutable std::vector<double> circuit_nodesets_;
+    mutable int resets_ = 0;
 };
 
 // One gmin step of one vector
@@ -315,6 +335,7 @@ public:
     std::vector<std::map<std::string, bool>> side_states(const std::string& pin) const;
 
     int transients() const { return transients_; }
+    int resets() const { return resets_; }
     int cache_hits() const { return cache_hits_; }
     double cpu_seconds() const { return cpu_seconds_; }
 
@@ -334,6 +355,7 @@ private:
     Cell cell_;
     const Fixture& fixture_;
     int transients_ = 0;
+    int resets_ = 0;
     int cache_hits_ = 0;
     double cpu_seconds_ = 0;
 };

@@ -191,7 +191,7 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
     std::string key;
     if (context_.store && context_.digests) {
         key = cache_key(deck, context_.kit.root, *context_.digests, context_.session->version(),
-                        context_.options.tran_options, context_.measurement_digest);
+                        context_.options.tran_options, context_.capacitance_digest);
         CapacitanceOutcome stored;
         auto read = [&](const std::string& text) {
             const auto json = nlohmann::json::parse(text);
@@ -221,11 +221,13 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
 
     // Set every element that any point changes
     try {
-        fixture_.apply(session, state(spec));
+        if (fixture_.apply(session, state(spec), false))
+            ++resets_;
         session.command("delete all");
         session.command("save " + source + "#branch");
     } catch (const std::exception& error) {
         outcome.failure = error.what();
+        fixture_.mark_failed();
         keep_failed_deck(context_, label, deck);
         return outcome;
     }
@@ -259,6 +261,8 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
 
     // Store a failed transient too, so that a rerun does not repeat it
     outcome.ok = outcome.failure.empty();
+    if (!run.ok)
+        fixture_.mark_failed();
     if (!outcome.ok)
         keep_failed_deck(context_, label, deck);
     if (context_.store && !key.empty())

@@ -195,19 +195,28 @@ void Fixture::load(Session& session) const
 {
     session.load(text());
     loaded_ = true;
+    failed_ = false;
+    circuit_nodesets_ = rest().nodesets;
 }
 
-void Fixture::apply(Session& session, const FixtureState& state) const
+bool Fixture::apply(Session& session, const FixtureState& state, bool always_reset) const
 {
     if (state.nodesets.size() != nodes_.size())
         throw std::logic_error("fixture state of " + cell_.name + " has the wrong number of node sets");
     if (!loaded_)
         load(session);
 
-    // Parameters take effect only through reset, which rebuilds the circuit from the parsed deck
-    for (std::size_t index = 0; index < nodes_.size(); ++index)
-        session.command("alterparam " + parameter_name(index) + "=" + spice_number(state.nodesets[index]));
-    session.command("reset");
+    // Parameters take effect only through reset, which rebuilds the circuit from the parsed deck. A reset
+    // costs more than a short transient, so a point whose node sets the circuit already holds skips it.
+    const bool reset = always_reset || failed_ || state.nodesets != circuit_nodesets_;
+    if (reset) {
+        for (std::size_t index = 0; index < nodes_.size(); ++index)
+            session.command("alterparam " + parameter_name(index) + "=" + spice_number(state.nodesets[index]));
+        session.command("reset");
+        circuit_nodesets_ = state.nodesets;
+        failed_ = false;
+        ++resets_;
+    }
 
     // Every element, whatever the last point set
     auto set_source = [&](const std::string& name, const SourceState& source) {
@@ -227,6 +236,7 @@ void Fixture::apply(Session& session, const FixtureState& state) const
         set_source("vz", state.z);
     }
     session.command("option " + state.options + " temp=" + spice_number(context_.corner.temperature));
+    return reset;
 }
 
 }  // namespace ugli

@@ -16,17 +16,19 @@ namespace ugli {
 
 namespace {
 
-// Hash every file of the named project folders in a fixed order
-std::string folders_digest(const std::vector<std::string>& folders)
+// Hash every file of the named project folders in a fixed order, less the files named in skipped
+std::string folders_digest(const std::vector<std::string>& folders, const std::vector<std::string>& skipped = {})
 {
     std::vector<std::filesystem::path> files;
     for (const auto& folder : folders) {
         const auto root = source_dir() / folder;
         if (!std::filesystem::is_directory(root))
             throw InputError("missing bench folder " + root.string());
-        for (const auto& entry : std::filesystem::recursive_directory_iterator(root))
-            if (entry.is_regular_file())
+        for (const auto& entry : std::filesystem::recursive_directory_iterator(root)) {
+            const std::string name = std::filesystem::relative(entry.path(), source_dir()).generic_string();
+            if (entry.is_regular_file() && std::find(skipped.begin(), skipped.end(), name) == skipped.end())
                 files.push_back(entry.path());
+        }
     }
     std::sort(files.begin(), files.end());
     std::string listing;
@@ -45,6 +47,26 @@ std::string bench_digest()
 std::string measurement_digest()
 {
     return folders_digest({"src/measure", "src/ngspice", "src/deck"});
+}
+
+std::string measurement_digest(const std::string& kind)
+{
+    // Each kind's own sources, which no other kind's result depends on
+    const std::map<std::string, std::vector<std::string>> own{
+        {"leakage", {"src/measure/leakage.cpp", "src/measure/split.cpp", "src/measure/split.h"}},
+        {"capacitance", {"src/measure/capacitance.cpp"}},
+        {"timing", {"src/measure/timing.cpp", "src/measure/timing.h"}},
+    };
+    if (!own.count(kind))
+        throw std::logic_error("no measurement kind " + kind);
+    std::vector<std::string> skipped;
+    for (const auto& [other, files] : own)
+        if (other != kind)
+            skipped.insert(skipped.end(), files.begin(), files.end());
+    for (const auto& file : own.at(kind))
+        if (!std::filesystem::is_regular_file(source_dir() / file))
+            throw InputError("missing bench source " + (source_dir() / file).string());
+    return folders_digest({"src/measure", "src/ngspice", "src/deck"}, skipped);
 }
 
 std::map<std::string, std::string> model_digests(const DigestSet& digests, const std::filesystem::path& pdk_root,
@@ -102,7 +124,7 @@ bool same_inputs(const Manifest& left, const Manifest& right)
            left.ngspice_version == right.ngspice_version && left.op_options == right.op_options &&
            left.tran_options == right.tran_options && left.model_digests == right.model_digests &&
            left.template_digests == right.template_digests && left.kit_header_digest == right.kit_header_digest &&
-           left.bench_digest == right.bench_digest && left.measurement_digest == right.measurement_digest;
+           left.index_lists_digest == right.index_lists_digest && left.bench_digest == right.bench_digest && left.measurement_digest == right.measurement_digest;
 }
 
 void merge_netlists(Manifest& into, const Manifest& from)
@@ -139,6 +161,8 @@ std::string manifest_text(const Manifest& manifest)
     for (const auto& [name, digest] : manifest.template_digests)
         out << "    " << digest << " " << name << "\n";
     out << "  kit Liberty header " << manifest.kit_header_digest << "\n";
+    if (!manifest.index_lists_digest.empty())
+        out << "  index lists " << manifest.index_lists_digest << "\n";
     out << "  bench sources " << manifest.bench_digest << "\n";
     out << "  measurement sources " << manifest.measurement_digest << "\n";
     return out.str();

@@ -41,7 +41,11 @@ std::string manifest_text(const Manifest& manifest);
 // SHA-256 over the bench's own sources, deck templates and catalogue
 std::string bench_digest();
 
-// SHA-256 over the sources that turn ngspice output into a result, a part of every cache key
+// SHA-256 over the sources that turn ngspice output into a result, for the manifest
 std::string measurement_digest();
+
+// The same for one kind of point (leakage, capacitance or timing), without the other kinds' own sources,
+// a part of each cache key of that kind
+std::string measurement_digest(const std::string& kind);
 
 }  // namespace ugli

@@ -32,15 +32,22 @@ NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(LeakageVector, inputs, when, dis
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(SideStateCapacitance, side, rise_f, fall_f, ok, failure)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(PinCapacitance, pin, states, rise_f, fall_f, rise_min_f, fall_min_f,
                                                 ok, failure)
-NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(CellResult, cell, output, leakage, pins, op_cpu_s, tran_cpu_s,
-                                                op_count, tran_count, cache_hits, cache_rejected, circuit_loads,
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(TimingStateResult, side, output_follows, rise_delay_s,
+                                                rise_transition_s, fall_delay_s, fall_transition_s, ok, failure)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(TimingArcResult, pin, sense, slews_s, loads_f, external_loads_f,
+                                                added_slews_s, added_loads_f, states, cell_rise_s, cell_fall_s,
+                                                rise_transition_s, fall_transition_s, rise_state, fall_state, ok,
+                                                failure)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(CellResult, cell, output, leakage, pins, timing, op_cpu_s,
+                                                tran_cpu_s, op_count, tran_count, cache_hits, cache_rejected,
+                                                circuit_loads, timing_transients, timing_resets,
+                                                capacitance_resets, leakage_resets, window_doublings, timing_cpu_s,
                                                 gate_current_modelled, junction_geometry, model_families,
-                                                transistors, ok,
-                                                failures)
+                                                transistors, ok, failures)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(Manifest, kit, view, corner, section, vdd, temperature,
                                                 ngspice_version, op_options, tran_options, model_digests,
                                                 netlist_files, netlist_digests, template_digests, kit_header_digest,
-                                                bench_digest, measurement_digest, run)
+                                                index_lists_digest, bench_digest, measurement_digest, run)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(CornerResults, manifest, cells)
 
 CornerResults read_results(const std::string& path)

@@ -69,11 +69,44 @@ struct PinCapacitance {
     double capacitance_f() const { return 0.5 * (rise_f + fall_f); }
 };
 
+// One side state of a data arc over its table, row-major by slew then load
+struct TimingStateResult {
+    std::map<std::string, bool> side;
+    bool output_follows = false;               // the output rises with the pin
+    std::vector<double> rise_delay_s;          // the output's rising edge
+    std::vector<double> rise_transition_s;
+    std::vector<double> fall_delay_s;
+    std::vector<double> fall_transition_s;
+    bool ok = false;
+    std::string failure;
+};
+
+// One data arc: its index, every sensitising state, and the slowest state's entries
+struct TimingArcResult {
+    std::string pin;                           // related pin
+    std::string sense;                         // positive_unate, negative_unate or non_unate
+    std::vector<double> slews_s;               // index_1
+    std::vector<double> loads_f;               // index_2, the total net capacitance as written
+    std::vector<double> external_loads_f;      // simulated load outside the output pin
+    std::vector<double> added_slews_s;         // points added to the kit's lists
+    std::vector<double> added_loads_f;
+    std::vector<TimingStateResult> states;
+    std::vector<double> cell_rise_s;
+    std::vector<double> cell_fall_s;
+    std::vector<double> rise_transition_s;
+    std::vector<double> fall_transition_s;
+    std::vector<int> rise_state;               // slowest state of each entry
+    std::vector<int> fall_state;
+    bool ok = false;
+    std::string failure;
+};
+
 struct CellResult {
     std::string cell;
     std::string output;       // the output pin
     std::vector<LeakageVector> leakage;
     std::vector<PinCapacitance> pins;
+    std::vector<TimingArcResult> timing;
     double op_cpu_s = 0;      // CPU seconds per operating point
     double tran_cpu_s = 0;    // CPU seconds per transient
     int op_count = 0;
@@ -81,6 +114,12 @@ struct CellResult {
     int cache_hits = 0;
     int cache_rejected = 0;   // stored entries refused and simulated again
     int circuit_loads = 0;    // circuits the worker's session loaded
+    int timing_transients = 0;   // of tran_count
+    int timing_resets = 0;       // resets before timing points
+    int capacitance_resets = 0;
+    int leakage_resets = 0;
+    int window_doublings = 0;
+    double timing_cpu_s = 0;     // CPU seconds per timing transient
     bool gate_current_modelled = false;   // a card sets igcmod or igbmod
     std::string junction_geometry;        // drawn, default (BSIM4's 1e-14 A per junction) or mixed
     std::vector<std::string> model_families;   // of the transistors' cards, as ngspice names them
@@ -107,6 +146,7 @@ struct Manifest {
     std::map<std::string, std::string> netlist_digests;  // cell -> SHA-256 of that file
     std::map<std::string, std::string> template_digests; // deck template -> SHA-256
     std::string kit_header_digest;   // the kit Liberty's header, before the first cell
+    std::string index_lists_digest;  // the committed index lists, empty when no arc was timed
     std::string bench_digest;        // the bench's own sources
     std::string measurement_digest;  // the sources that turn ngspice output into a result
     std::string run;                 // the command line that made the results
@@ -133,6 +173,10 @@ void to_json(nlohmann::json& j, const SideStateCapacitance& v);
 void from_json(const nlohmann::json& j, SideStateCapacitance& v);
 void to_json(nlohmann::json& j, const PinCapacitance& v);
 void from_json(const nlohmann::json& j, PinCapacitance& v);
+void to_json(nlohmann::json& j, const TimingStateResult& v);
+void from_json(const nlohmann::json& j, TimingStateResult& v);
+void to_json(nlohmann::json& j, const TimingArcResult& v);
+void from_json(const nlohmann::json& j, TimingArcResult& v);
 void to_json(nlohmann::json& j, const CellResult& v);
 void from_json(const nlohmann::json& j, CellResult& v);
 void to_json(nlohmann::json& j, const Manifest& v);

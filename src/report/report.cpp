@@ -4,6 +4,8 @@
 #include "kit/catalogue.h"
 #include "report/text.h"
 
+#include <nlohmann/json.hpp>
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -15,6 +17,67 @@
 namespace ugli {
 
 namespace {
+
+std::string state_label(const std::map<std::string, bool>& side)
+{
+    std::string label;
+    for (const auto& [pin, level] : side)
+        label += (label.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+    return label.empty() ? "none" : label;
+}
+
+std::string picoseconds(double seconds)
+{
+    return format("%.2f", seconds * 1e12);
+}
+
+// The four corners of a table as indices: first and last slew by first and last load
+std::vector<std::size_t> table_corners(const TimingArcResult& arc)
+{
+    const std::size_t columns = arc.external_loads_f.size();
+    const std::size_t last_row = arc.slews_s.size() - 1;
+    return {0, columns - 1, last_row * columns, last_row * columns + columns - 1};
+}
+
+std::string corner_values(const std::vector<double>& values, const std::vector<std::size_t>& corners)
+{
+    std::string text;
+    for (std::size_t index : corners)
+        text += (text.empty() ? "" : ", ") + picoseconds(values.at(index));
+    return text;
+}
+
+// Largest difference between side states at one entry and edge, with its entry
+struct Spread {
+    double seconds = 0;
+    double share = 0;
+    std::size_t entry = 0;
+    std::string edge;
+};
+
+Spread largest_spread(const TimingArcResult& arc)
+{
+    Spread spread;
+    const std::size_t entries = arc.cell_rise_s.size();
+    for (std::size_t entry = 0; entry < entries; ++entry)
+        for (const bool rise : {true, false}) {
+            double least = 0, most = 0;
+            bool first = true;
+            for (const auto& state : arc.states) {
+                const double delay = rise ? state.rise_delay_s.at(entry) : state.fall_delay_s.at(entry);
+                least = first ? delay : std::min(least, delay);
+                most = first ? delay : std::max(most, delay);
+                first = false;
+            }
+            if (most - least > spread.seconds) {
+                spread.seconds = most - least;
+                spread.share = most != 0 ? (most - least) / std::fabs(most) : 0;
+                spread.entry = entry;
+                spread.edge = rise ? "rise" : "fall";
+            }
+        }
+    return spread;
+}
 
 std::string hold_name(const std::string& hold, const std::string& output)
 {
@@ -282,13 +345,93 @@ std::vector<std::string> lecture_section(std::ostringstream& out, const CornerRe
 
 }  // namespace
 
+KitComparison read_kit_comparison(const std::string& signoff_dir, const std::string& corner)
+{
+    KitComparison kit;
+    kit.source = signoff_dir;
+
+    // The figure and the item from report.json
+    const std::string report_path = signoff_dir + "/report.json";
+    std::ifstream report_file(report_path);
+    if (!report_file)
+        throw InputError("cannot read the sign-off report " + report_path);
+    try {
+        const auto report = nlohmann::json::parse(report_file);
+        const std::string figure = "kit_median_error_" + corner + "_extracted_pct";
+        kit.median_pct = report.at("figures").at(figure).get<double>();
+        bool found = false;
+        for (const auto& item : report.at("checks").at("reference").at("items"))
+            if (item.at("name").get<std::string>() == corner + "/extracted") {
+                kit.status = item.at("status").get<std::string>();
+                kit.text = item.at("text").get<std::string>();
+                found = true;
+            }
+        if (!found)
+            throw InputError("no reference item " + corner + "/extracted");
+    } catch (const nlohmann::json::exception& error) {
+        throw InputError("sign-off report " + report_path + " lacks the kit median of " + corner + ": " + error.what());
+    }
+
+    // Every compared entry from the CSV
+    const std::string csv_path = signoff_dir + "/models/reference." + corner + ".csv";
+    std::ifstream csv(csv_path);
+    if (!csv)
+        throw InputError("cannot read " + csv_path);
+    std::string line;
+    if (!std::getline(csv, line) || line != "cell,arc,timing_type,table,index,own_ps,kit_ps")
+        throw InputError(csv_path + " does not begin with the expected heading");
+    int number = 1;
+    while (std::getline(csv, line)) {
+        ++number;
+        std::vector<std::string> fields;
+        std::stringstream stream(line);
+        std::string field;
+        while (std::getline(stream, field, ','))
+            fields.push_back(field);
+        KitComparison::Entry entry;
+        try {
+            if (fields.size() != 7)
+                throw std::invalid_argument("fields");
+            std::size_t used = 0;
+            entry.own_ps = std::stod(fields[5], &used);
+            if (used != fields[5].size())
+                throw std::invalid_argument("own");
+            entry.kit_ps = std::stod(fields[6], &used);
+            if (used != fields[6].size() || !(entry.kit_ps != 0))
+                throw std::invalid_argument("kit");
+        } catch (const std::exception&) {
+            throw InputError(csv_path + " line " + std::to_string(number) + " is garbled: " + line);
+        }
+        entry.cell = fields[0];
+        entry.arc = fields[1];
+        entry.table = fields[3];
+        kit.entries.push_back(entry);
+    }
+    if (kit.entries.empty())
+        throw InputError(csv_path + " holds no entry");
+    return kit;
+}
+
+double median_error_pct(const std::vector<KitComparison::Entry>& entries)
+{
+    if (entries.empty())
+        throw std::runtime_error("a median of no entries");
+    std::vector<double> errors;
+    for (const auto& entry : entries)
+        errors.push_back(std::fabs(entry.own_ps - entry.kit_ps) / std::fabs(entry.kit_ps));
+    std::sort(errors.begin(), errors.end());
+    const std::size_t middle = errors.size() / 2;
+    const double median = errors.size() % 2 ? errors[middle] : 0.5 * (errors[middle - 1] + errors[middle]);
+    return 100 * median;
+}
+
 std::string corner_report(const CornerResults& results, const std::string& run_name,
                           const CornerResults* other_view, const DeviceStudy* devices,
-                          const StackReferences* references)
+                          const StackReferences* references, const KitComparison* kit)
 {
     const Manifest& manifest = results.manifest;
     std::ostringstream out;
-    out << "# Leakage and pin capacitance at " << manifest.corner << "\n\n";
+    out << "# Leakage, pin capacitance and timing at " << manifest.corner << "\n\n";
     out << "This report was written by `" << run_name << "` from the results of `" << manifest.run << "`. "
         << "The corner is section " << manifest.section << " at " << format("%.2f", manifest.vdd) << " V and "
         << format("%.0f", manifest.temperature) << " C, simulated with " << manifest.ngspice_version
@@ -459,6 +602,147 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
                 }
     out << (climbed ? "\n" : "Every point was solved on the first rung.\n\n");
 
+    // Timing of the data arcs
+    bool timed = false;
+    for (const auto& cell : results.cells)
+        timed = timed || !cell.timing.empty();
+    out << "## Timing\n\n";
+    if (!timed) {
+        out << "No data arc was timed at this corner.\n\n";
+    } else {
+        out << "Each data arc is simulated on its committed index lists (index lists "
+            << manifest.index_lists_digest.substr(0, 16) << "), in every side state in which the output follows "
+               "the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is "
+               "the index slew over 0.6, rising and then falling in one transient. Delays run from the input's 50% "
+               "point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with "
+               "that state's own transition. A three-state output is loaded with the index less its written Z "
+               "capacitance. The corners below are the first and last slew by the first and last load, in that "
+               "order.\n\n";
+        out << "| cell | arc | sense | side states | index | added points | cell_rise at the corners (ps) | "
+               "cell_fall at the corners (ps) | largest spread between states | status |\n";
+        out << "|---|---|---|---|---|---|---|---|---|---|\n";
+        for (const auto& cell : results.cells)
+            for (const auto& arc : cell.timing) {
+                const std::string name = arc.pin + " to " + cell.output;
+                std::string added;
+                for (double slew : arc.added_slews_s)
+                    added += (added.empty() ? "" : ", ") + std::string("slew ") + format("%.6g", slew * 1e9) + " ns";
+                for (double load : arc.added_loads_f)
+                    added += (added.empty() ? "" : ", ") + std::string("load ") + format("%.6g", load * 1e12) + " pF";
+                out << "| " << cell.cell << " | " << name << " | " << arc.sense << " | " << arc.states.size()
+                    << " | " << arc.slews_s.size() << " by " << arc.external_loads_f.size() << " | "
+                    << (added.empty() ? "none" : added) << " | ";
+                if (!arc.ok) {
+                    out << " | | | " << arc.failure << " |\n";
+                    continue;
+                }
+                const auto corners = table_corners(arc);
+                out << corner_values(arc.cell_rise_s, corners) << " | " << corner_values(arc.cell_fall_s, corners)
+                    << " | ";
+                if (arc.states.size() < 2) {
+                    out << "one state";
+                } else {
+                    const Spread spread = largest_spread(arc);
+                    const std::size_t columns = arc.external_loads_f.size();
+                    out << picoseconds(spread.seconds) << " ps (" << format("%.1f", 100 * spread.share) << "%), "
+                        << spread.edge << " at " << format("%.4g", arc.slews_s[spread.entry / columns] * 1e9)
+                        << " ns and " << format("%.4g", arc.loads_f[spread.entry % columns] * 1e12) << " pF";
+                }
+                out << " | ok |\n";
+            }
+        out << "\n";
+
+        // Slowest states of the arcs with more than one
+        bool several = false;
+        for (const auto& cell : results.cells)
+            for (const auto& arc : cell.timing)
+                several = several || (arc.ok && arc.states.size() > 1);
+        if (several) {
+            out << "The slowest side state at each corner of the arcs with more than one state:\n\n";
+            out << "| cell | arc | slew (ns) | load (pF) | slowest for the output's rise | slowest for its fall |\n";
+            out << "|---|---|---|---|---|---|\n";
+            for (const auto& cell : results.cells)
+                for (const auto& arc : cell.timing) {
+                    if (!arc.ok || arc.states.size() < 2)
+                        continue;
+                    const std::size_t columns = arc.external_loads_f.size();
+                    for (std::size_t entry : table_corners(arc))
+                        out << "| " << cell.cell << " | " << arc.pin << " to " << cell.output << " | "
+                            << format("%.4g", arc.slews_s[entry / columns] * 1e9) << " | "
+                            << format("%.4g", arc.loads_f[entry % columns] * 1e12) << " | "
+                            << state_label(arc.states[arc.rise_state[entry]].side) << " | "
+                            << state_label(arc.states[arc.fall_state[entry]].side) << " |\n";
+                }
+            out << "\n";
+        }
+
+        // Three-state loads
+        bool three_state = false;
+        for (const auto& cell : results.cells)
+            for (const auto& arc : cell.timing)
+                if (arc.ok && !arc.loads_f.empty() && arc.loads_f.front() != arc.external_loads_f.front())
+                    three_state = true;
+        if (three_state) {
+            out << "A three-state output's index is the kit's grid less the kit's Z capacitance plus the written "
+                   "Z capacitance, so that the external load is the kit's:\n\n";
+            out << "| cell | arc | written Z (fF) | first index (fF) | first external load (fF) |\n";
+            out << "|---|---|---|---|---|\n";
+            for (const auto& cell : results.cells)
+                for (const auto& arc : cell.timing)
+                    if (arc.ok && !arc.loads_f.empty() && arc.loads_f.front() != arc.external_loads_f.front())
+                        out << "| " << cell.cell << " | " << arc.pin << " to " << cell.output << " | "
+                            << femto(arc.loads_f.front() - arc.external_loads_f.front()) << " | "
+                            << femto(arc.loads_f.front()) << " | " << femto(arc.external_loads_f.front()) << " |\n";
+            out << "\n";
+        }
+
+        // Median against the kit's tables
+        out << "### Against the kit's tables\n\n";
+        if (!kit) {
+            out << "This report was written without the sign-off's reference comparison, so it gives no median "
+                   "against the kit's tables. `make kit-median` runs the comparison and writes the report with it.\n\n";
+        } else {
+            out << "`signoff run` compares every delay and transition entry with the kit's table of the same arc at "
+                   "the same position, and its reference check bounds the median error at 10% on extracted "
+                   "netlists. Its report in `" << kit->source << "` gives " << format("%.3f", kit->median_pct)
+                << "% over " << kit->entries.size() << " entries (" << kit->status << ": " << kit->text
+                << "). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, "
+                   "and over all entries they give " << format("%.3f", median_error_pct(kit->entries)) << "%.\n\n";
+            out << "| cell | arc | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |\n";
+            out << "|---|---|---|---|---|---|---|---|\n";
+            std::map<std::pair<std::string, std::string>, std::vector<KitComparison::Entry>> arcs;
+            for (const auto& entry : kit->entries)
+                arcs[{entry.cell, entry.arc}].push_back(entry);
+            for (const auto& [name, entries] : arcs) {
+                out << "| " << name.first << " | " << name.second << " | " << entries.size() << " | "
+                    << format("%.1f", median_error_pct(entries)) << "%";
+                for (const std::string table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+                    std::vector<KitComparison::Entry> chosen;
+                    for (const auto& entry : entries)
+                        if (entry.table == table)
+                            chosen.push_back(entry);
+                    out << " | " << (chosen.empty() ? std::string("none") : format("%.1f", median_error_pct(chosen)) + "%");
+                }
+                out << " |\n";
+            }
+            out << "\n";
+        }
+
+        // Timing cost and resets
+        out << "A timing point sets its elements with `alter` alone. Only a point that changes a parameter (the "
+               "leakage node sets) or follows a failed analysis resets the circuit. A window doubling is a "
+               "transient run again with twice the window, because the output had not settled within 1% of VDD.\n\n";
+        out << "| cell | timing transients | s per timing transient | window doublings | resets before timing "
+               "points | before capacitance points | before leakage points |\n";
+        out << "|---|---|---|---|---|---|---|\n";
+        for (const auto& cell : results.cells)
+            out << "| " << cell.cell << " | " << cell.timing_transients << " | "
+                << (cell.timing_transients ? format("%.4f", cell.timing_cpu_s) : std::string("none run")) << " | "
+                << cell.window_doublings << " | " << cell.timing_resets << " | " << cell.capacitance_resets << " | "
+                << cell.leakage_resets << " |\n";
+        out << "\n";
+    }
+
     // Capacitance per pin
     out << "## Pin capacitance\n\n";
     out << "Charge over swing, driven by the library's ramp at the smallest index slew, in every side state. "
@@ -487,6 +771,8 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
             << " |\n";
     }
     out << "| kit Liberty header | " << manifest.kit_header_digest.substr(0, 16) << " |\n";
+    if (!manifest.index_lists_digest.empty())
+        out << "| index lists | " << manifest.index_lists_digest.substr(0, 16) << " |\n";
     out << "| bench sources | " << manifest.bench_digest.substr(0, 16) << " |\n";
     if (other_view) {
         const Manifest& other = other_view->manifest;

@@ -11,12 +11,32 @@
 
 namespace ugli {
 
+// The kit-median comparison of `signoff run`: its figure and item from report.json, and the entries of
+// its models/reference.<corner>.csv, each error |own - kit| / kit
+struct KitComparison {
+    std::string source;              // the command's output folder
+    double median_pct = 0;           // kit_median_error_<corner>_extracted_pct
+    std::string status;              // of the reference item
+    std::string text;                // the item's text
+    struct Entry {
+        std::string cell, arc, table;
+        double own_ps = 0, kit_ps = 0;
+    };
+    std::vector<Entry> entries;
+};
+
+// Reads the command's comparison of one corner; a missing file, figure, item or garbled line throws
+KitComparison read_kit_comparison(const std::string& signoff_dir, const std::string& corner);
+
+// Median of |own - kit| / kit over entries, in percent
+double median_error_pct(const std::vector<KitComparison::Entry>& entries);
+
 // The report names the run that made it. other_view, when given, holds the stack cells of the same
 // corner in the other netlist view, printed beside this view's in the leakage split and the stack
 // studies. devices and references feed the stack studies, which say what was not given.
 std::string corner_report(const CornerResults& results, const std::string& run_name,
                           const CornerResults* other_view = nullptr, const DeviceStudy* devices = nullptr,
-                          const StackReferences* references = nullptr);
+                          const StackReferences* references = nullptr, const KitComparison* kit = nullptr);
 
 // The stack studies' section of the corner report
 std::string stack_studies(const CornerResults& results, const CornerResults* other_view, const DeviceStudy* devices,
