@@ -30,6 +30,13 @@ std::string required_string(const toml::table& table, const std::string& key, co
     return *value;
 }
 
+std::string number_text(double value)
+{
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
 double required_number(const toml::table& table, const std::string& key, const std::string& where)
 {
     auto value = table[key].value<double>();
@@ -221,6 +228,12 @@ Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::strin
 {
     Catalogue catalogue;
 
+    // Refuse a missing root before the kit, so that the message names the root that was used
+    if (!std::filesystem::exists(pdk_root))
+        throw InputError("PDK root " + pdk_root.string() + " does not exist (set PDK_ROOT)");
+    if (!std::filesystem::is_directory(pdk_root))
+        throw InputError("PDK root " + pdk_root.string() + " is not a folder (set PDK_ROOT)");
+
     // Kit
     const auto kits_path = data_dir / "kits.toml";
     auto kits = parse_toml(kits_path);
@@ -256,7 +269,8 @@ Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::strin
         corner.vdd = required_number(*table, "vdd", corner_where);
         corner.temperature = required_number(*table, "temperature", corner_where);
         if (corner.temperature < -40 || corner.temperature > 125)
-            throw InputError(corner_where + " lies outside -40 C to 125 C");
+            throw InputError(corner_where + " at " + number_text(corner.temperature) +
+                             " C lies outside -40 C to 125 C");
         catalogue.corners[corner.name] = corner;
     }
 

@@ -54,7 +54,7 @@ struct Catalogue {
 };
 
 // Reads data/kits.toml, data/corners.toml and data/cells.toml for one kit.
-// Throws InputError naming the unknown kit or the missing file.
+// Throws InputError naming a missing PDK root, the unknown kit or the missing file.
 Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::string& kit_name,
                          const std::filesystem::path& pdk_root);
 

@@ -189,6 +189,16 @@ TEST_CASE("an unknown cell is refused", "[cli]")
     workspace.require_refused("", workspace.liberty("sky130A", workspace.inv_results(), "inv_1,nocell"), "nocell");
 }
 
+TEST_CASE("a missing PDK root stops a worker and the Liberty writer with its name", "[cli]")
+{
+    const Workspace workspace;
+    const auto missing = workspace.root() / "nonexistent";
+    const std::string environment = "PDK_ROOT=" + quoted(missing);
+    const std::string named = "PDK root " + missing.string() + " does not exist";
+    workspace.require_refused(environment, workspace.characterise("sky130A", "inv_1"), named);
+    workspace.require_refused(environment, workspace.liberty("sky130A", workspace.inv_results(), "inv_1"), named);
+}
+
 TEST_CASE("a missing kit netlist is refused", "[cli]")
 {
     const Workspace workspace;

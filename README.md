@@ -6,7 +6,7 @@ The library holds six cells (nand3_1, nor4_1, a2111oi_0, einvp_1, ebufn_2 and eb
 
 ## Getting started
 
-You need the Debian packages below, the sky130A PDK under `$PDK_ROOT`, ngspice with libngspice, OpenSTA (`sta`) and the machine's `signoff` command.
+You need the Debian packages below, the sky130A PDK under `$PDK_ROOT`, ngspice with libngspice, OpenSTA (`sta`) and the machine's `signoff` command. When `PDK_ROOT` is unset or empty, the bench uses `/opt/pdk`, which is also the Makefile's default. A run whose PDK root does not exist stops with an error that names the root, for example `PDK root /nonexistent does not exist (set PDK_ROOT)`.
 
 ```sh
 apt-get install cmake g++ make pkg-config ccache python3-venv nlohmann-json3-dev libcli11-dev catch2 libtomlplusplus-dev libssl-dev
