@@ -13,6 +13,10 @@ JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 VIEW ?= extracted
 PREFIX := sky130_fd_sc_hd__
 
+# Points added to the kit's index lists, each CELL:PIN:slew:VALUE or CELL:PIN:load:VALUE (a load on the kit's index)
+INDEX_POINTS :=
+INDEX_LISTS := data/index_lists.toml
+
 # The bench reads data and deck templates of this copy of the project, also from a binary built elsewhere
 export UGLI_ROOT := $(CURDIR)
 
@@ -55,7 +59,7 @@ KIT_LIBERTY := $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 CHECK_REPORT := $(BUILD)/check/$(CORNER).md
 
 .PHONY: all configure bench tool venv test extract corner recharacterise liberty report check check-leakage map \
-  sample cache-benchmark clean
+  sample cache-benchmark index-lists clean
 .DELETE_ON_ERROR:
 
 all: corner
@@ -79,6 +83,10 @@ bench: configure
 # Build the bench alone, for the flow
 tool: configure
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target ugli
+
+# Write the index lists of the data arcs from the kit's tt Liberty
+index-lists: tool
+	$(UGLI) index-lists --kit $(KIT) --out $(INDEX_LISTS) $(addprefix --add ,$(INDEX_POINTS))
 
 # Extract the kit's layouts of the cells in one run, because each run empties its log folder
 extract: $(NETLISTS)

@@ -13,6 +13,7 @@
 #include "cache/sha256.h"
 #include "cache/store.h"
 #include "kit/catalogue.h"
+#include "kit/index_lists.h"
 #include "kit/lef.h"
 #include "kit/netlist.h"
 #include "liberty/header.h"
@@ -374,6 +375,25 @@ int jobs(const std::string& kit_name, const std::string& corner_name, const std:
     return 0;
 }
 
+// Write the index lists of every data arc from the kit's Liberty, with the added points
+int index_lists(const std::string& kit_name, const std::vector<std::string>& points, const std::filesystem::path& out,
+                const std::string& run)
+{
+    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    std::vector<Cell> cells;
+    for (const auto& name : catalogue.cell_order)
+        cells.push_back(catalogue.cell(name));
+    const auto lists =
+        add_points(read_kit_index_lists(catalogue.kit.liberty, catalogue.kit.prefix, cells), points);
+
+    make_parent(out);
+    write_index_lists(lists, out, run);
+    std::cout << "ugli: wrote the index lists of " << lists.arcs.size() << " arcs of " << cells.size()
+              << " cells from " << lists.kit_liberty << " with " << points.size() << " added points to "
+              << out.string() << std::endl;
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -386,7 +406,7 @@ int main(int argc, char** argv)
                 pending = "signoff/pending";
     std::string view = "extracted", extracted_dir = "build/extracted";
     std::string run_dir, cache_dir = "build/cache", out, build = "build";
-    std::vector<std::string> shards;
+    std::vector<std::string> shards, points;
 
     auto* characterise_command = app.add_subcommand("characterise", "one cell at one corner, in one session");
     characterise_command->add_option("--kit", kit);
@@ -431,6 +451,11 @@ int main(int argc, char** argv)
     jobs_command->add_option("--build", build);
     jobs_command->add_option("--view", view, "extracted (released) or plain");
 
+    auto* index_command = app.add_subcommand("index-lists", "write the index lists of the data arcs from the kit");
+    index_command->add_option("--kit", kit);
+    index_command->add_option("--add", points, "a point to add, CELL:PIN:slew:VALUE or CELL:PIN:load:VALUE");
+    index_command->add_option("--out", out)->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -446,6 +471,8 @@ int main(int argc, char** argv)
             return report(results_path, compare_path, devices_path, pending, out, run);
         if (*jobs_command)
             return jobs(kit, corner, split_list(cells_text), view, build);
+        if (*index_command)
+            return index_lists(kit, points, out, run);
     } catch (const InputError& error) {
         std::cerr << "ugli: " << error.what() << std::endl;
         return 2;

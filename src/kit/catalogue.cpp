@@ -1,6 +1,7 @@
 // Cell catalogue, corners and kits
 #include "kit/catalogue.h"
 
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -276,6 +277,7 @@ Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::strin
 
     // Cells
     auto cells = parse_toml(data_dir / "cells.toml");
+    std::vector<std::pair<toml::source_position, std::string>> positions;
     for (const auto& [key, node] : cells) {
         auto* table = node.as_table();
         if (!table)
@@ -296,7 +298,13 @@ Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::strin
         cell.function = required_string(*table, "function", cell_where);
         cell.three_state = (*table)["three_state"].value_or(std::string());
         catalogue.cells[cell.name] = cell;
+        positions.emplace_back(table->source().begin, cell.name);
     }
+
+    // Keep the file's order, because the table sorts its keys
+    std::sort(positions.begin(), positions.end());
+    for (const auto& [position, name] : positions)
+        catalogue.cell_order.push_back(name);
     return catalogue;
 }
 

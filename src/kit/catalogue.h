@@ -48,6 +48,7 @@ struct Catalogue {
     Kit kit;
     std::map<std::string, Corner> corners;
     std::map<std::string, Cell> cells;
+    std::vector<std::string> cell_order;  // as data/cells.toml lists them
 
     const Corner& corner(const std::string& name) const;
     const Cell& cell(const std::string& name) const;

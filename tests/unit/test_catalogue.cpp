@@ -129,3 +129,20 @@ TEST_CASE("PDK_ROOT unset or empty falls back to /opt/pdk", "[catalogue]")
         CHECK(default_pdk_root() == "/srv/pdk");
     }
 }
+
+TEST_CASE("cells keep the order of data/cells.toml", "[catalogue]")
+{
+    const auto catalogue = load_catalogue(source_dir() / "data", "sky130A", default_pdk_root());
+
+    // Read the table names in file order
+    std::vector<std::string> listed;
+    std::istringstream lines(read_text(source_dir() / "data" / "cells.toml"));
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.size() > 2 && line.front() == '[' && line.back() == ']')
+            listed.push_back(line.substr(1, line.size() - 2));
+
+    CHECK(listed.size() == 9);
+    CHECK(catalogue.cell_order == listed);
+    CHECK(catalogue.cell_order.size() == catalogue.cells.size());
+}

@@ -88,6 +88,20 @@ Figures of the committed tt_025C_1v80 sample (`make -j6 sample` with an empty ca
 
 The lecture's model carries the trend but not the figures. Its linear DIBL term fits sky130's vds sweep with a worst residual of 0.14 decades for the nfet, and in 100 and 101 the ON device at Y passes 1.57 V and 1.51 V rather than VDD - Vt (1.03 V), because it carries only the stack's femtoamperes.
 
+## Index lists
+
+The timing tables of every data arc (cell_rise, cell_fall, rise_transition and fall_transition) are written on the kit's own index lists, which `data/index_lists.toml` holds. A data arc runs from an input of a cell to its output. The enable pin of a three-state cell, which is the pin its `three_state` expression names in `data/cells.toml`, has no data arc, so the nine cells have 19 arcs. Each arc's slews (index_1, in ns) and loads (index_2, total output net capacitance in pF) are those of its combinational timing group in the kit's tt Liberty (`liberty` in `data/kits.toml`), 7 of each.
+
+The file is generated, and you must not edit it by hand. `make index-lists` writes it again, and its first lines name the command line and the kit Liberty. The command reads the index lists of each arc's four tables and never their values. It stops with an error that names the file, the cell and the arc when an arc, a table or a list is missing, when a list is garbled or not ascending, and when the four tables of an arc disagree. The numbers are written with the fewest digits that read back to the kit's values bit for bit, so `0.0230506000` in the kit is `0.0230506` in the file.
+
+To refine a list, add points to `INDEX_POINTS` in the Makefile and run `make index-lists`. Each point is written as `CELL:PIN:slew:VALUE` or `CELL:PIN:load:VALUE`, and a load is given on the kit's index, that is, as a total net capacitance. A point must lie strictly inside its list and must not be on an existing point. The command line in the file then lists every point, and each arc records its own points in `added_slews_ns` and `added_loads_pf`.
+
+```make
+INDEX_POINTS := einvp_1:A:slew:1.07537 nand3_1:B:load:0.0123
+```
+
+The load index of a three-state output already includes the output's own capacitance, so the file keeps the kit's Z capacitance (`kit_z_pf`) beside each three-state arc. The rule of R16 in the design review is that such an arc is simulated with the index less `kit_z_pf` as its external load and written with the index less `kit_z_pf` plus the written Z capacitance. The external load of every entry is then the kit's, even where the written Z (2.80 fF for einvp_1, 5.02 fF for ebufn_2 and 17.99 fF for ebufn_8) exceeds the kit's first index. The kit's Z capacitance differs slightly from the one built into its index (0.001926 pF against 0.0019256 pF for einvp_1), so the smallest external load is 0.4996 fF for einvp_1 and ebufn_8 and 0.4997 fF for ebufn_2, where the static cells have 0.5 fF.
+
 ## Corners
 
 CI characterises two corners, every cell's leakage, split and capacitance at each.
