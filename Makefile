@@ -15,8 +15,11 @@ PREFIX := sky130_fd_sc_hd__
 
 # Corners whose data arcs are timed, on the committed index lists; CI's sample times tt_025C_1v80 alone
 TIMED_CORNERS ?= tt_025C_1v80
-INDEX_LISTS ?= data/index_lists.toml
+INDEX_LISTS := data/index_lists.toml
 TIMED := $(and $(filter extracted,$(VIEW)),$(filter $(CORNER),$(TIMED_CORNERS)))
+
+# Points added to the kit's index lists, each CELL:PIN:slew:VALUE or CELL:PIN:load:VALUE (a load on the kit's index)
+INDEX_POINTS :=
 
 # The bench reads data and deck templates of this copy of the project, also from a binary built elsewhere
 export UGLI_ROOT := $(CURDIR)
@@ -60,7 +63,7 @@ KIT_LIBERTY := $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 CHECK_REPORT := $(BUILD)/check/$(CORNER).md
 
 .PHONY: all configure bench tool venv test extract corner recharacterise liberty report kit-median check \
-  check-leakage map sample cache-benchmark clean
+  check-leakage map sample cache-benchmark index-lists clean
 .DELETE_ON_ERROR:
 
 all: corner
@@ -84,6 +87,10 @@ bench: configure
 # Build the bench alone, for the flow
 tool: configure
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target ugli
+
+# Write the index lists of the data arcs from the kit's tt Liberty
+index-lists: tool
+	$(UGLI) index-lists --kit $(KIT) --out $(INDEX_LISTS) $(addprefix --add ,$(INDEX_POINTS))
 
 # Extract the kit's layouts of the cells in one run, because each run empties its log folder
 extract: $(NETLISTS)

@@ -175,14 +175,11 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
                 throw std::runtime_error("the timing of " + cell.name + " needs the capacitance of " + cell.output);
             written_z_pf = z->capacitance_f() * 1e12;
         }
-        int arcs = 0;
-        for (const auto& arc : index_lists->arcs) {
-            if (arc.cell != cell.name)
-                continue;
+        for (const auto& pin : data_pins(cell)) {
+            const ArcIndex& arc = index_lists->arc(cell.name, pin);
             if (arc.output != cell.output)
                 throw InputError("index lists " + index_lists_file.string() + " give " + cell.name + " the output " +
                                  arc.output);
-            ++arcs;
             std::vector<double> slews_s, external_f, loads_f, added_slews_s, added_loads_f;
             for (double slew : arc.slews_ns)
                 slews_s.push_back(slew * 1e-9);
@@ -206,8 +203,6 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
                 result.failures.push_back("timing " + arc.pin + ": " + measured.failure);
             result.timing.push_back(measured);
         }
-        if (arcs == 0)
-            throw InputError("index lists " + index_lists_file.string() + " hold no arc of " + cell.name);
     }
 
     // Leakage of every input vector
@@ -458,6 +453,25 @@ int jobs(const std::string& kit_name, const std::string& corner_name, const std:
     return 0;
 }
 
+// Write the index lists of every data arc from the kit's Liberty, with the added points
+int index_lists(const std::string& kit_name, const std::vector<std::string>& points, const std::filesystem::path& out,
+                const std::string& run)
+{
+    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    std::vector<Cell> cells;
+    for (const auto& name : catalogue.cell_order)
+        cells.push_back(catalogue.cell(name));
+    const auto lists =
+        add_points(read_kit_index_lists(catalogue.kit.liberty, catalogue.kit.prefix, cells), points);
+
+    make_parent(out);
+    write_index_lists(lists, out, run);
+    std::cout << "ugli: wrote the index lists of " << lists.arcs.size() << " arcs of " << cells.size()
+              << " cells from " << lists.kit_liberty << " with " << points.size() << " added points to "
+              << out.string() << std::endl;
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -470,7 +484,7 @@ int main(int argc, char** argv)
                 pending = "signoff/pending";
     std::string view = "extracted", extracted_dir = "build/extracted";
     std::string run_dir, cache_dir = "build/cache", out, build = "build";
-    std::vector<std::string> shards;
+    std::vector<std::string> shards, points;
     std::string index_lists_path = (source_dir() / "data" / "index_lists.toml").string();
     bool timed = false;
 
@@ -521,6 +535,11 @@ int main(int argc, char** argv)
     jobs_command->add_option("--build", build);
     jobs_command->add_option("--view", view, "extracted (released) or plain");
 
+    auto* index_command = app.add_subcommand("index-lists", "write the index lists of the data arcs from the kit");
+    index_command->add_option("--kit", kit);
+    index_command->add_option("--add", points, "a point to add, CELL:PIN:slew:VALUE or CELL:PIN:load:VALUE");
+    index_command->add_option("--out", out)->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -537,6 +556,8 @@ int main(int argc, char** argv)
             return report(results_path, compare_path, devices_path, signoff_dir, pending, out, run);
         if (*jobs_command)
             return jobs(kit, corner, split_list(cells_text), view, build);
+        if (*index_command)
+            return index_lists(kit, points, out, run);
     } catch (const InputError& error) {
         std::cerr << "ugli: " << error.what() << std::endl;
         return 2;

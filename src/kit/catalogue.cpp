@@ -1,6 +1,7 @@
 // Cell catalogue, corners and kits
 #include "kit/catalogue.h"
 
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -28,6 +29,13 @@ std::string required_string(const toml::table& table, const std::string& key, co
     if (!value)
         throw InputError(where + " has no " + key);
     return *value;
+}
+
+std::string number_text(double value)
+{
+    std::ostringstream text;
+    text << value;
+    return text.str();
 }
 
 double required_number(const toml::table& table, const std::string& key, const std::string& where)
@@ -221,6 +229,12 @@ Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::strin
 {
     Catalogue catalogue;
 
+    // Refuse a missing root before the kit, so that the message names the root that was used
+    if (!std::filesystem::exists(pdk_root))
+        throw InputError("PDK root " + pdk_root.string() + " does not exist (set PDK_ROOT)");
+    if (!std::filesystem::is_directory(pdk_root))
+        throw InputError("PDK root " + pdk_root.string() + " is not a folder (set PDK_ROOT)");
+
     // Kit
     const auto kits_path = data_dir / "kits.toml";
     auto kits = parse_toml(kits_path);
@@ -256,12 +270,14 @@ Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::strin
         corner.vdd = required_number(*table, "vdd", corner_where);
         corner.temperature = required_number(*table, "temperature", corner_where);
         if (corner.temperature < -40 || corner.temperature > 125)
-            throw InputError(corner_where + " lies outside -40 C to 125 C");
+            throw InputError(corner_where + " at " + number_text(corner.temperature) +
+                             " C lies outside -40 C to 125 C");
         catalogue.corners[corner.name] = corner;
     }
 
     // Cells
     auto cells = parse_toml(data_dir / "cells.toml");
+    std::vector<std::pair<toml::source_position, std::string>> positions;
     for (const auto& [key, node] : cells) {
         auto* table = node.as_table();
         if (!table)
@@ -282,7 +298,13 @@ Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::strin
         cell.function = required_string(*table, "function", cell_where);
         cell.three_state = (*table)["three_state"].value_or(std::string());
         catalogue.cells[cell.name] = cell;
+        positions.emplace_back(table->source().begin, cell.name);
     }
+
+    // Keep the file's order, because the table sorts its keys
+    std::sort(positions.begin(), positions.end());
+    for (const auto& [position, name] : positions)
+        catalogue.cell_order.push_back(name);
     return catalogue;
 }
 

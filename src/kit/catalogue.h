@@ -48,13 +48,14 @@ struct Catalogue {
     Kit kit;
     std::map<std::string, Corner> corners;
     std::map<std::string, Cell> cells;
+    std::vector<std::string> cell_order;  // as data/cells.toml lists them
 
     const Corner& corner(const std::string& name) const;
     const Cell& cell(const std::string& name) const;
 };
 
 // Reads data/kits.toml, data/corners.toml and data/cells.toml for one kit.
-// Throws InputError naming the unknown kit or the missing file.
+// Throws InputError naming a missing PDK root, the unknown kit or the missing file.
 Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::string& kit_name,
                          const std::filesystem::path& pdk_root);
 
