@@ -28,7 +28,7 @@ def inverter(tmp_path_factory):
     net = netlist.read(CASES / "extracted" / "sky130_fd_sc_hd__inv_1.spice", cell.name)
     models = corners.model_library("sky130A")
     print("run the checker's own deck of inv_1", flush=True)
-    _, run, outcomes, charges = cli.cell_job(cell, net, lib, models, False, ["leakage", "capacitance"], tmp_path_factory.mktemp("inv_1"))
+    _, run, outcomes, charges, _ = cli.cell_job(cell, net, lib, models, False, ["leakage", "capacitance"], tmp_path_factory.mktemp("inv_1"))
     assert run.failure is None, run.failure
     return lib, net, models, outcomes, charges
 

@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import shlex
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -15,11 +16,14 @@ from . import logic
 from . import library as liberty
 from . import netlist as netlists
 from . import output
+from . import pending
 from . import report as reports
 from . import spice
+from . import timing
+from . import tool_rows
 from .errors import InputError, SimulationError
 
-CHECKS = ("leakage", "capacitance", "shipped")
+CHECKS = ("leakage", "capacitance", "shipped", "timing")
 
 
 def arguments(argv):
@@ -36,6 +40,27 @@ def arguments(argv):
     corner.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (default 1)")
     corner.add_argument("--only", default=",".join(CHECKS), help="comma list of checks to run: " + ", ".join(CHECKS))
     corner.add_argument("--cells", default=None, help="comma list of cells to simulate (default: every cell of the library)")
+
+    point = commands.add_parser("timing-point", help="simulate one delay and transition point in every sensitising side state")
+    point.add_argument("--lib", required=True, help="written Liberty (corner, thresholds and the output's capacitance)")
+    point.add_argument("--extracted", required=True, help="folder of the extracted cell netlists")
+    point.add_argument("--cell", required=True, help="cell name without the kit prefix, for example einvp_1")
+    point.add_argument("--pin", required=True, help="the related input pin")
+    point.add_argument("--edge", required=True, choices=("rise", "fall"), help="the output's edge (rise for cell_rise and rise_transition)")
+    point.add_argument("--slew-ps", required=True, type=float, help="index slew in ps (input_net_transition)")
+    point.add_argument("--load-ff", required=True, type=float, help="load in fF: the external load, or with --index-is-total the total net capacitance")
+    point.add_argument("--index-is-total", action="store_true", help="the load is the total net capacitance, so the output's written capacitance is taken off")
+    point.add_argument("--work", default=None, help="folder for the deck and log (default: a new temporary folder)")
+
+    rows = commands.add_parser("tool-rows", help="pending rows for the signoff command's failing three-state data arc items")
+    rows.add_argument("--signoff-report", required=True, help="JSON report of signoff, for example build/signoff/ugli/report.json")
+    rows.add_argument("--lib", required=True, action="append", help="written Liberty; give it once per corner of the items")
+    rows.add_argument("--extracted", required=True, help="folder of the extracted cell netlists")
+    rows.add_argument("--work", default=None, help="folder for the decks and logs (default: a new temporary folder)")
+
+    rule = commands.add_parser("pending", help="check the pending rows of accuracy items and their tool: reasons")
+    rule.add_argument("--pending", required=True, help="signoff/pending")
+
     args = parser.parse_args(argv)
     args.argv = list(argv)
     return args
@@ -56,16 +81,19 @@ class Session:
         print(line, flush=True)
 
 
-def cell_job(cell, net, lib, models, gate_current, checks, work):
+def cell_job(cell, net, lib, models, gate_current, checks, work, plans=()):
     """Render and run one cell's deck, then evaluate its points and transients."""
     corner = lib.corner
     holdable = [pin.name for pin in cell.outputs if pin.three_state]
     leakage_points = leakage.points(cell) if "leakage" in checks else []
     states = capacitance.states(cell) if "capacitance" in checks else []
-    solves = leakage.solves(cell, leakage_points, corner, "L") + capacitance.solves(cell, states, corner, lib.ramp, "C")
+    timing_solves, grouped = timing.prepare(cell, [(plan.arc, plan.points) for plan in plans], lib) if "timing" in checks else ([], [])
+    solves = leakage.solves(cell, leakage_points, corner, "L") + capacitance.solves(cell, states, corner, lib.ramp, "C") + timing_solves
     deck = spice.render(cell.short, net, corner, models, cell.inputs, [pin.name for pin in cell.outputs], holdable, solves)
-    print(f"run {cell.short}: {len(leakage_points)} leakage points ({sum(1 for solve in solves if solve.analysis == 'op')} operating points), {len(states)} capacitance transients", flush=True)
-    run = spice.run(deck, Path(work) / cell.short, cell.short)
+    print(f"run {cell.short}: {len(leakage_points)} leakage points ({sum(1 for solve in solves if solve.analysis == 'op')} operating points),"
+          f" {len(states)} capacitance transients, {len(timing_solves)} timing transients", flush=True)
+    folder = Path(work) / cell.short
+    run = spice.run(deck, folder, cell.short)
 
     node_count = len(net.nodes) + len(holdable)
     outcomes = []
@@ -80,8 +108,9 @@ def cell_job(cell, net, lib, models, gate_current, checks, work):
         if run.failure and charge.failure:
             charge.failure += f" ({run.failure})"
         charges.append(charge)
+    arcs = timing.collect(grouped, run, folder, lib)
     print(f"done {cell.short}: {run.seconds:.1f} s, log {run.log}", flush=True)
-    return cell.short, run, outcomes, charges
+    return cell.short, run, outcomes, charges, arcs
 
 
 def vector_power(outcomes):
@@ -209,6 +238,66 @@ def capacitance_entries(session, lib, report, cell, charges):
             session.entries.append(compare.capacitance_entry(cell.short, f"{pin_name} {edge}", states, written, checker, found[0].source if found else "report", entry_note))
 
 
+def timing_entries(session, plan, outcomes):
+    """Every entry of an arc's tables against the slowest side state at its point."""
+    arc = plan.arc
+    index_of = {(point.slew, point.total): index for index, point in enumerate(plan.points)}
+    grouped = timing.by_point(outcomes)
+    for name, table in plan.tables.items():
+        edge, quantity = timing.TABLE_EDGES[name]
+        for row, slew in enumerate(table.slews):
+            for column, load in enumerate(table.loads):
+                index = index_of[(slew, load)]
+                point = plan.points[index]
+                written = table.values[row][column]
+                label = point.label()
+                checker, note = None, ""
+                if point.external < 0:
+                    note = (f"fails: the index {load * 1e15:.4g} fF is less than {arc.output}'s written capacitance {arc.z_capacitance * 1e15:.4g} fF,"
+                            f" so the external load would be {point.external * 1e15:.4g} fF")
+                else:
+                    chosen, failure = timing.slowest(grouped.get(index, []), edge)
+                    if chosen is None:
+                        note = "fails: " + failure
+                    else:
+                        checker = getattr(chosen.edges[edge], quantity)
+                        label += f", from {chosen.trial.state.label}"
+                session.entries.append(compare.timing_entry(arc.cell, f"{arc.name} {name}", label, written, checker, "library", note))
+
+
+def pending_rule(session, path):
+    print(f"read pending list {path}", flush=True)
+    try:
+        judged = pending.check(path)
+    except InputError as error:
+        session.fail("pending", str(error))
+        return
+    for row, problem in judged:
+        if problem:
+            session.fail("pending", f"{path} line {row.line}: {row.key}: {problem}")
+    accuracy = sum(1 for row, _ in judged if pending.accuracy(row.key))
+    print(f"pending rule: {len(judged)} rows, {accuracy} of them accuracy items, {sum(1 for _, problem in judged if problem)} break the rule", flush=True)
+
+
+def cell_netlist(lib, name, extracted):
+    """The cell's netlist after its digest matches the manifest."""
+    cell = lib.cells[name]
+    path = Path(extracted) / f"{lib.name.split('__')[0].removeprefix('ugli_')}__{name}.spice"
+    if name not in lib.netlists:
+        raise InputError(f"the manifest has no netlist digest for {name}")
+    expected, _ = lib.netlists[name]
+    if not path.is_file():
+        raise InputError(f"netlist {path} is missing")
+    found = netlists.digest(path)
+    if found != expected:
+        raise InputError(f"netlist {path} has SHA-256 {found}, the library's manifest gives {expected}")
+    net = netlists.read(path, cell.name)
+    missing = [pin for pin in cell.pins if pin not in net.ports]
+    if missing:
+        raise InputError(f"netlist {path} lacks the pins {', '.join(missing)}")
+    return net
+
+
 def shipped_entries(session, lib, report, kit_values, rows):
     corner = lib.corner.name
     for name in compare.CLASSES:
@@ -262,14 +351,18 @@ def check_corner(args):
         return finish(session, args, None, command, started, checks)
     print(f"corner {lib.corner.name}: section {lib.corner.section}, VDD {lib.corner.vdd:g} V, {lib.corner.temperature:g} C, models {models}", flush=True)
 
-    # report
+    # report, which only the leakage, capacitance and shipped checks compare
     report = None
-    print(f"read report {args.report}", flush=True)
-    try:
-        report = reports.load(args.report, lib.cells)
-        session.not_checked.extend(report.skipped)
-    except InputError as error:
-        session.fail("input", str(error))
+    if any(check in checks for check in ("leakage", "capacitance", "shipped")):
+        print(f"read report {args.report}", flush=True)
+        try:
+            report = reports.load(args.report, lib.cells)
+            session.not_checked.extend(report.skipped)
+        except InputError as error:
+            session.fail("input", str(error))
+    else:
+        print(f"not read: report {args.report} (no check selected by --only compares it)", flush=True)
+        session.not_checked.append((f"the corner report {args.report}", "no check selected by --only compares it"))
 
     # kit Liberty and pending list
     kit_values, rows = {}, {}
@@ -283,6 +376,8 @@ def check_corner(args):
             session.fail("input", str(error))
             kit_values = None
 
+    pending_rule(session, args.pending)
+
     # netlists against the manifest
     wanted = [item.strip() for item in args.cells.split(",")] if args.cells else list(lib.cells)
     jobs = []
@@ -291,55 +386,60 @@ def check_corner(args):
             session.fail("input", f"cell {name} is not in the library")
             continue
         cell = lib.cells[name]
-        path = Path(args.extracted) / f"{lib.name.split('__')[0].removeprefix('ugli_')}__{name}.spice"
         try:
-            if name not in lib.netlists:
-                raise InputError(f"the manifest has no netlist digest for {name}")
-            expected, _ = lib.netlists[name]
-            if not path.is_file():
-                raise InputError(f"netlist {path} is missing")
-            found = netlists.digest(path)
-            if found != expected:
-                raise InputError(f"netlist {path} has SHA-256 {found}, the library's manifest gives {expected}")
-            net = netlists.read(path, cell.name)
-            missing = [pin for pin in cell.pins if pin not in net.ports]
-            if missing:
-                raise InputError(f"netlist {path} lacks the pins {', '.join(missing)}")
+            net = cell_netlist(lib, name, args.extracted)
         except InputError as error:
             session.fail("input", str(error))
             continue
         jobs.append((cell, net))
 
+    # timing arcs
+    plans = {}
+    if "timing" in checks:
+        for cell, _ in jobs:
+            found, failures, skipped = timing.plan(lib, cell)
+            plans[cell.short] = found
+            for failure in failures:
+                session.fail("timing", failure)
+            for what in skipped:
+                session.not_checked.append((f"timing of {what}", "not re-simulated by the checker yet; the command `signoff run` samples it"))
+            if found:
+                print(f"timing {cell.short}: " + ", ".join(f"{plan.arc.name} {len(plan.points)} points in {len(plan.arc.states)} side states" for plan in found), flush=True)
+
     # simulate
-    simulate = [check for check in checks if check in ("leakage", "capacitance")]
+    simulate = [check for check in checks if check in ("leakage", "capacitance", "timing")]
     work = Path(args.work) if args.work else Path(args.out).with_suffix("") / "run"
     results = {}
-    if simulate and jobs:
+    runnable = [(cell, net) for cell, net in jobs if "leakage" in simulate or "capacitance" in simulate or plans.get(cell.short)]
+    if simulate and runnable:
         try:
             spice.tool()
         except SimulationError as error:
             session.fail("input", str(error))
             return finish(session, args, lib, command, started, checks)
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = [pool.submit(cell_job, cell, net, lib, models, gate_current, simulate, work) for cell, net in jobs]
+            futures = [pool.submit(cell_job, cell, net, lib, models, gate_current, simulate, work, plans.get(cell.short, [])) for cell, net in runnable]
             for future in concurrent.futures.as_completed(futures):
                 try:
-                    name, run, outcomes, charges = future.result()
+                    name, run, outcomes, charges, arcs = future.result()
                 except (InputError, SimulationError) as error:
                     session.fail("input", str(error))
                     continue
-                results[name] = (outcomes, charges)
+                results[name] = (outcomes, charges, arcs)
                 session.runs.append((name, run))
 
     # compare
     for cell, _ in jobs:
         if cell.short not in results:
             continue
-        outcomes, charges = results[cell.short]
+        outcomes, charges, arcs = results[cell.short]
         if "leakage" in checks:
             leakage_entries(session, lib, report, cell, outcomes)
         if "capacitance" in checks:
             capacitance_entries(session, lib, report, cell, charges)
+        if "timing" in checks:
+            for plan, arc_outcomes in zip(plans.get(cell.short, []), arcs):
+                timing_entries(session, plan, arc_outcomes)
     if "shipped" in checks and kit_values is not None:
         shipped_entries(session, lib, report, kit_values, rows)
     return finish(session, args, lib, command, started, checks, gate_current)
@@ -350,8 +450,155 @@ def finish(session, args, lib, command, started, checks, gate_current=None):
     return output.emit(session, args, lib, command, seconds, checks, gate_current)
 
 
+def work_folder(args, name):
+    if args.work:
+        return Path(args.work)
+    folder = Path(tempfile.mkdtemp(prefix=f"ugli-check-{name}-"))
+    print(f"work folder {folder}", flush=True)
+    return folder
+
+
+def point_setup(lib_path, extracted, cell_name):
+    """Library, models and netlist of one cell for the point modes."""
+    lib = liberty.load(lib_path)
+    if lib.thresholds is None:
+        raise InputError(f"the library's thresholds cannot be used ({lib.threshold_problem})")
+    models = corners.model_library(lib.manifest["kit"])
+    corners.check_section(models, lib.corner.section)
+    if cell_name not in lib.cells:
+        raise InputError(f"cell {cell_name} is not in {lib_path}")
+    return lib, models, cell_netlist(lib, cell_name, extracted)
+
+
+def timing_point(args):
+    def fail(message):
+        print(f"FAIL timing-point: {message}", flush=True)
+        return 1
+
+    try:
+        lib, models, net = point_setup(args.lib, args.extracted, args.cell)
+        spice.tool()
+        cell = lib.cells[args.cell]
+        arc = timing.point_arc(lib, cell, args.pin)
+    except (InputError, SimulationError, timing.MeasureError) as error:
+        return fail(str(error))
+    load = args.load_ff * 1e-15
+    point = timing.Point(args.slew_ps * 1e-12, load)
+    if args.index_is_total:
+        if arc.z_capacitance is None:
+            return fail(f"the library writes no capacitance on {arc.output}, so the index cannot be taken as the total net capacitance")
+        point = timing.Point(args.slew_ps * 1e-12, load - arc.z_capacitance, load)
+        if point.external < 0:
+            return fail(f"the index {args.load_ff:g} fF is less than {arc.output}'s written capacitance {arc.z_capacitance * 1e15:.4g} fF")
+    print(f"simulate {cell.short} {arc.name} {args.edge} at {point.label()} in {len(arc.states)} side states", flush=True)
+    run, found = timing.simulate(lib, cell, net, models, [(arc, [point])], work_folder(args, cell.short))
+    outcomes = found[0]
+    for outcome in outcomes:
+        edge = outcome.edges[args.edge]
+        if edge.failure:
+            print(f"  {outcome.trial.state.label}: {edge.failure}")
+        else:
+            print(f"  {outcome.trial.state.label}: delay {edge.delay * 1e12:.4f} ps, transition {edge.transition * 1e12:.4f} ps")
+    chosen, failure = timing.slowest(outcomes, args.edge)
+    if chosen is None:
+        return fail(failure)
+    edge = chosen.edges[args.edge]
+    print(f"{cell.short} {arc.name} {args.edge} at {point.label()}: delay {edge.delay * 1e12:.4f} ps, transition {edge.transition * 1e12:.4f} ps,"
+          f" from {chosen.trial.state.label} (the slowest of {len(outcomes)} side states); ngspice {run.seconds:.1f} s, log {run.log}", flush=True)
+    return 0
+
+
+def rows_from_report(args):
+    failures = []
+
+    def fail(message):
+        failures.append(message)
+        print(f"FAIL tool-rows: {message}", flush=True)
+
+    try:
+        items = tool_rows.load_report(args.signoff_report)
+        libraries = {}
+        for path in args.lib:
+            lib = liberty.load(path)
+            if lib.corner.name in libraries:
+                raise InputError(f"two libraries of corner {lib.corner.name}")
+            libraries[lib.corner.name] = lib
+    except InputError as error:
+        fail(str(error))
+        return 1
+    prefix = next(iter(libraries.values())).name.split("__")[0].removeprefix("ugli_") + "__"
+    chosen, skipped, problems = tool_rows.select(items, libraries, prefix)
+    for line in skipped:
+        print(line, flush=True)
+    for problem in problems:
+        fail(problem)
+    print(f"read {len(items)} arcs items: {len(chosen)} failing items on three-state data arcs", flush=True)
+
+    # one ngspice process per cell and corner
+    groups = {}
+    for item in chosen:
+        groups.setdefault((item.corner, item.cell), []).append(item)
+    work = work_folder(args, "rows") if groups else None
+    printed = 0
+    for (corner, cell_name), group in groups.items():
+        lib = libraries[corner]
+        try:
+            if lib.thresholds is None:
+                raise InputError(f"{lib.path}: the library's thresholds cannot be used ({lib.threshold_problem})")
+            models = corners.model_library(lib.manifest["kit"])
+            corners.check_section(models, lib.corner.section)
+            net = cell_netlist(lib, cell_name, args.extracted)
+            spice.tool()
+            cell = lib.cells[cell_name]
+            jobs = []
+            for item in group:
+                arc = timing.point_arc(lib, cell, item.related, item.output)
+                if arc.z_capacitance is None:
+                    raise InputError(f"{cell_name}: the library writes no capacitance on {item.output}")
+                jobs.append((arc, [timing.Point(item.slew, item.load - arc.z_capacitance, item.load)]))
+        except (InputError, SimulationError, timing.MeasureError) as error:
+            fail(str(error))
+            continue
+        print(f"simulate {cell_name} at {corner}: {len(group)} points", flush=True)
+        run, found = timing.simulate(lib, cell, net, models, jobs, work / f"{corner}-{cell_name}")
+        for item, (arc, points), outcomes in zip(group, jobs, found):
+            point = points[0]
+            if point.external < 0:
+                fail(f"item {item.name}: the index {item.load * 1e15:.4g} fF is less than {item.output}'s written capacitance {arc.z_capacitance * 1e15:.4g} fF")
+                continue
+            chosen_state, failure = timing.slowest(outcomes, item.edge)
+            if chosen_state is None:
+                fail(f"item {item.name}: {failure}")
+                continue
+            edge = chosen_state.edges[item.edge]
+            checker = edge.delay if item.quantity == "delay" else edge.transition
+            line = tool_rows.row(item, point.external, checker)
+            print(line, flush=True)
+            printed += 1
+            problem = pending.judge(pending.Row(0, *line.split("  ", 1)))
+            if problem:
+                fail(f"item {item.name}: the row breaks the pending rule: {problem}")
+            if abs(item.table - checker) > compare.timing_limit(checker):
+                fail(f"item {item.name}: the table's {item.table * 1e12:.4g} ps is outside 5% or 2 ps of the checker's {checker * 1e12:.4g} ps too, so the miss is not the command's alone")
+    print(f"tool-rows: {printed} rows, {len(failures)} failures; {'PASS' if not failures else 'FAIL'}", flush=True)
+    return 1 if failures else 0
+
+
+def pending_only(args):
+    session = Session()
+    pending_rule(session, args.pending)
+    print(f"pending: {'PASS' if not session.failures else 'FAIL'}", flush=True)
+    return 1 if session.failures else 0
+
+
 def main(argv=None):
     args = arguments(sys.argv[1:] if argv is None else argv)
     if args.command == "corner":
         return check_corner(args)
+    if args.command == "timing-point":
+        return timing_point(args)
+    if args.command == "tool-rows":
+        return rows_from_report(args)
+    if args.command == "pending":
+        return pending_only(args)
     return 2

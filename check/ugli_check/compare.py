@@ -10,6 +10,8 @@ from .errors import InputError
 RELATIVE_BOUND = 0.05
 CURRENT_FLOOR = 10e-12
 CAPACITANCE_BOUND = 0.05
+TIMING_BOUND = 0.05
+TIMING_FLOOR = 2e-12
 SHIPPED_BOUND = 0.50
 CLASSES = ("static", "three-state")
 
@@ -75,6 +77,17 @@ def capacitance_entry(cell, item, point, written, checker, source, note=""):
     entry = Entry("capacitance", cell, item, point, written, checker, "fF", 1e-15, source=source, note=note)
     if checker is not None:
         entry.limit = CAPACITANCE_BOUND * abs(checker)
+    return entry
+
+
+def timing_limit(checker):
+    return max(TIMING_BOUND * abs(checker), TIMING_FLOOR)
+
+
+def timing_entry(cell, item, point, written, checker, source, note=""):
+    entry = Entry("timing", cell, item, point, written, checker, "ps", 1e-12, source=source, note=note)
+    if checker is not None:
+        entry.limit = timing_limit(checker)
     return entry
 
 

@@ -15,6 +15,15 @@ POWER_UNITS = {"fw": 1e-15, "pw": 1e-12, "nw": 1e-9, "uw": 1e-6, "mw": 1e-3, "w"
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
 TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 CAPACITANCE_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SLEW_AXIS = "input_net_transition"
+LOAD_AXIS = "total_output_net_capacitance"
+THRESHOLDS = {
+    "input": ("input_threshold_pct_rise", "input_threshold_pct_fall"),
+    "output": ("output_threshold_pct_rise", "output_threshold_pct_fall"),
+    "lower": ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
+    "upper": ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"),
+}
 
 
 @dataclasses.dataclass
@@ -25,12 +34,33 @@ class Leakage:
 
 
 @dataclasses.dataclass
+class Table:
+    """One NLDM table with its axes in seconds and farads, rows by slew."""
+    name: str
+    template: str
+    slews: list = None
+    loads: list = None
+    values: list = None
+    problem: str = None
+
+
+@dataclasses.dataclass
+class Timing:
+    related: str
+    sense: str
+    kind: str
+    tables: dict
+    problems: list = dataclasses.field(default_factory=list)
+
+
+@dataclasses.dataclass
 class Pin:
     name: str
     direction: str
     function: str = None
     three_state: str = None
     capacitance: dict = dataclasses.field(default_factory=dict)
+    timing: list = dataclasses.field(default_factory=list)
 
 
 @dataclasses.dataclass
@@ -55,6 +85,20 @@ class Cell:
 
 
 @dataclasses.dataclass
+class Thresholds:
+    """Fractions of VDD by edge ("rise", "fall"), and the slew derate."""
+    input: dict
+    output: dict
+    lower: dict
+    upper: dict
+    derate: float
+
+    def ramp(self, slew, edge):
+        """0 to 100% time of a straight input ramp whose table slew is slew."""
+        return slew * self.derate / (self.upper[edge] - self.lower[edge])
+
+
+@dataclasses.dataclass
 class Library:
     path: Path
     name: str
@@ -66,6 +110,9 @@ class Library:
     cells: dict
     manifest: dict
     netlists: dict
+    time_unit: float = 1e-9
+    thresholds: Thresholds = None
+    threshold_problem: str = None
 
 
 def text(value):
@@ -146,7 +193,61 @@ def parse_manifest(raw, path):
     return manifest, netlists
 
 
-def read_pin(group, cell_name):
+def read_table(group, templates, time_unit, capacitance_unit):
+    """A table's own axes and values; a problem is kept on the table instead of raised."""
+    table = Table(group.group_name, text(group.args[0]) if group.args else "")
+    try:
+        variables = templates.get(table.template)
+        if variables is None:
+            raise InputError(f"template {table.template!r} is not defined")
+        if sorted(variables) != sorted((SLEW_AXIS, LOAD_AXIS)):
+            raise InputError(f"template {table.template} has variables {', '.join(variables)}, not {SLEW_AXIS} and {LOAD_AXIS}")
+        first = numbers(single(group, "index_1", "table"), "index_1")
+        second = numbers(single(group, "index_2", "table"), "index_2")
+        rows = single(group, "values", "table")
+        rows = rows if isinstance(rows, list) else [rows]
+        if len(rows) != len(first):
+            raise InputError(f"values has {len(rows)} rows, index_1 has {len(first)} entries")
+        values = []
+        for number_of_row, row in enumerate(rows, 1):
+            entries = numbers(row, f"values row {number_of_row}")
+            if len(entries) != len(second):
+                raise InputError(f"values row {number_of_row} has {len(entries)} entries, index_2 has {len(second)}")
+            values.append(entries)
+        if variables[0] == LOAD_AXIS:
+            first, second = second, first
+            values = [list(column) for column in zip(*values)]
+        table.slews = [item * time_unit for item in first]
+        table.loads = [item * capacitance_unit for item in second]
+        table.values = [[item * time_unit for item in row] for row in values]
+        if any(slew <= 0 for slew in table.slews):
+            raise InputError("an index slew is not positive")
+    except InputError as error:
+        table.problem = str(error)
+    return table
+
+
+def read_timing(group, templates, time_unit, capacitance_unit, what):
+    """One timing group per related pin, with the four delay and transition tables."""
+    related = single(group, "related_pin", what, required=False)
+    sense = single(group, "timing_sense", what, required=False)
+    kind = single(group, "timing_type", what, required=False)
+    tables = {}
+    problems = []
+    for name in TABLES:
+        found = group.get_groups(name)
+        if len(found) > 1:
+            problems.append(f"{name} is written {len(found)} times")
+        elif found:
+            tables[name] = read_table(found[0], templates, time_unit, capacitance_unit)
+    out = []
+    names = text(related).split() if related is not None else [None]
+    for name in names:
+        out.append(Timing(name, None if sense is None else text(sense), "combinational" if kind is None else text(kind), dict(tables), list(problems)))
+    return out
+
+
+def read_pin(group, cell_name, templates=None, time_unit=1e-9, capacitance_unit=1e-12):
     name = text(group.args[0]) if group.args else None
     if not name:
         raise InputError(f"cell {cell_name}: a pin has no name")
@@ -165,17 +266,19 @@ def read_pin(group, cell_name):
         found = single(group, attribute, what, required=False)
         if found is not None:
             pin.capacitance[attribute] = number(found, f"{what} {attribute}")
+    for timing_group in group.get_groups("timing"):
+        pin.timing.extend(read_timing(timing_group, templates or {}, time_unit, capacitance_unit, f"{what} timing group"))
     return pin
 
 
-def read_cell(group, prefix):
+def read_cell(group, prefix, templates=None, time_unit=1e-9, capacitance_unit=1e-12):
     name = text(group.args[0]) if group.args else None
     if not name:
         raise InputError("a cell has no name")
     short = name[len(prefix):] if prefix and name.startswith(prefix) else name
     pins = {}
     for pin_group in group.get_groups("pin"):
-        pin = read_pin(pin_group, short)
+        pin = read_pin(pin_group, short, templates, time_unit, capacitance_unit)
         if pin.name in pins:
             raise InputError(f"cell {short} has pin {pin.name} twice")
         pins[pin.name] = pin
@@ -220,6 +323,53 @@ def ramp_time(library_group, path):
     return smallest, row[-1] - row[0]
 
 
+def read_thresholds(group):
+    """The header's thresholds as fractions, or None and the reason when one is missing."""
+    try:
+        found = {}
+        for key, names in THRESHOLDS.items():
+            found[key] = {edge: number(single(group, name, "library"), name) / 100 for edge, name in zip(("rise", "fall"), names)}
+        derate = number(single(group, "slew_derate_from_library", "library"), "slew_derate_from_library")
+    except InputError as error:
+        return None, str(error)
+    for edge in ("rise", "fall"):
+        if not 0 <= found["lower"][edge] < found["upper"][edge] <= 1:
+            return None, f"slew thresholds {found['lower'][edge]:.0%} and {found['upper'][edge]:.0%} ({edge}) are not in order"
+    if derate <= 0:
+        return None, f"slew_derate_from_library {derate:g} is not positive"
+    return Thresholds(found["input"], found["output"], found["lower"], found["upper"], derate), None
+
+
+def straight_ramp(library_group, thresholds, time_unit):
+    """Refuse a driver waveform that is not the straight ramp the thresholds give at each of its slews."""
+    waveform = library_group.get_groups("normalized_driver_waveform")[0]
+    slews = numbers(single(waveform, "index_1", "driver waveform"), "driver waveform index_1")
+    levels = numbers(single(waveform, "index_2", "driver waveform"), "driver waveform index_2")
+    rows = single(waveform, "values", "driver waveform")
+    for slew, row in zip(slews, rows):
+        times = numbers(row, "driver waveform values")
+        for edge in ("rise", "fall"):
+            expected = thresholds.ramp(slew, edge)
+            for level, time in zip(levels, times):
+                if abs(time - times[0] - level * expected) > 1e-3 * expected:
+                    return (f"the driver waveform at slew {slew * time_unit * 1e12:.4g} ps reaches {level:g} of VDD after {(time - times[0]) * time_unit * 1e12:.4g} ps,"
+                            f" not on the straight {edge} ramp of {expected * time_unit * 1e12:.4g} ps that the thresholds and derate give")
+    return None
+
+
+def templates_of(library_group):
+    found = {}
+    for template in library_group.get_groups("lu_table_template"):
+        name = text(template.args[0]) if template.args else ""
+        variables = []
+        for key in ("variable_1", "variable_2", "variable_3"):
+            value = single(template, key, f"lu_table_template {name}", required=False)
+            if value is not None:
+                variables.append(text(value))
+        found[name] = tuple(variables)
+    return found
+
+
 def load(path):
     path = Path(path)
     if not path.is_file():
@@ -262,17 +412,24 @@ def load(path):
         raise InputError(f"{path}: manifest section {manifest['section']} differs from the corner's process letters {corner.section}")
     corners.agree(corner, manifest["vdd"], manifest["temperature"], "manifest")
 
+    thresholds, threshold_problem = read_thresholds(group)
+    if thresholds is not None:
+        threshold_problem = straight_ramp(group, thresholds, time_unit)
+        if threshold_problem:
+            thresholds = None
+    templates = templates_of(group)
+
     prefix = name.split("__")[0]
     prefix = prefix[len("ugli_"):] + "__" if prefix.startswith("ugli_") else ""
     cells = {}
     for cell_group in group.get_groups("cell"):
-        cell = read_cell(cell_group, prefix)
+        cell = read_cell(cell_group, prefix, templates, time_unit, capacitance_unit)
         if cell.short in cells:
             raise InputError(f"{path}: cell {cell.short} is written twice")
         cells[cell.short] = cell
     if not cells:
         raise InputError(f"{path}: no cells")
-    return Library(path, name, corner, power_unit, capacitance_unit, ramp, smallest_slew, cells, manifest, netlists)
+    return Library(path, name, corner, power_unit, capacitance_unit, ramp, smallest_slew, cells, manifest, netlists, time_unit, thresholds, threshold_problem)
 
 
 def kit_leakage(path, cell_names, prefix):

@@ -10,8 +10,9 @@ NOT_SIMULATED = [
     ("Leakage split: channel, junction, GIDL and gate parts, and parts against total", "the checker re-simulates source totals only, and no library value follows from the parts"),
     ("Stack studies: the lecture's model, the device fits, the nand3_1 ratios, node voltages and junction currents, and the subthreshold column", "these are per-device quantities, not source totals, and no library value follows from them"),
     ("Failed points, Simulation cost, Points past the first rung, Manifest and the capacitance spread", "they describe the bench's own run"),
-    ("timing, three-state arcs and the ring", "the bench writes none yet"),
+    ("the ring", "the bench writes none yet"),
 ]
+CHECKS = ("leakage", "capacitance", "shipped", "timing")
 
 
 def scaled(value, scale, digits=5):
@@ -55,6 +56,7 @@ def describe(entry):
 
 
 def worst_table(entries, checks):
+    """Worst entries by cell and corner, and for timing by table as well."""
     rows = []
     for check in checks:
         chosen = [entry for entry in entries if entry.check == check]
@@ -64,6 +66,14 @@ def worst_table(entries, checks):
                 cells.append(entry.cell)
         for cell in cells + [None]:
             group = [entry for entry in chosen if cell is None or entry.cell == cell]
+            if check == "timing" and cell is not None:
+                tables = []
+                for entry in group:
+                    if entry.item not in tables:
+                        tables.append(entry.item)
+                for table in tables:
+                    part = [entry for entry in group if entry.item == table]
+                    rows.append((check, f"{cell} {table}", compare.worst_usage(part), compare.worst_relative(part), len(part)))
             rows.append((check, cell or "corner", compare.worst_usage(group), compare.worst_relative(group), len(group)))
     return rows
 
@@ -80,7 +90,7 @@ def emit(session, args, lib, command, seconds, checks, gate_current):
     # worst entries
     print()
     print(f"worst entries at {corner}")
-    worst = worst_table(entries, [check for check in ("leakage", "capacitance") if check in checks])
+    worst = worst_table(entries, [check for check in ("leakage", "capacitance", "timing") if check in checks])
     for check, cell, by_limit, by_relative, count in worst:
         print(f"  {check} {cell} ({count} entries): worst against its limit {describe(by_limit)}; worst relative error {describe(by_relative)}")
 
@@ -97,7 +107,7 @@ def emit(session, args, lib, command, seconds, checks, gate_current):
     # not checked
     for what, why in session.not_checked + NOT_SIMULATED:
         print(f"not checked: {what} ({why})")
-    for check in ("leakage", "capacitance", "shipped"):
+    for check in CHECKS:
         if check not in checks:
             print(f"not run: the {check} check (--only)")
 
@@ -112,9 +122,11 @@ def emit(session, args, lib, command, seconds, checks, gate_current):
     medians = ", ".join(f"{gate.name} {'none' if gate.median is None else f'{gate.median:.1%}'}" for gate in session.gates) or "not run"
     leak_worst = compare.worst_relative([entry for entry in entries if entry.check == "leakage"])
     cap_worst = compare.worst_relative([entry for entry in entries if entry.check == "capacitance"])
+    timing_worst = compare.worst_relative([entry for entry in entries if entry.check == "timing"])
     summary = (f"ugli-check {corner}: {len(entries)} entries, {len(entries) - len(entry_failures)} passed, {len(entry_failures)} failed, {len(other)} other failures;"
                f" worst leakage relative error {percent(leak_worst.relative) if leak_worst else 'none'},"
-               f" worst capacitance error {percent(cap_worst.relative) if cap_worst else 'none'};"
+               f" worst capacitance error {percent(cap_worst.relative) if cap_worst else 'none'},"
+               f" worst timing error {percent(timing_worst.relative) if timing_worst else 'none'};"
                f" shipped medians {medians};"
                f" {len(session.runs)} ngspice processes, {total_seconds:.0f} s of ngspice, {seconds:.0f} s wall;"
                f" {'PASS' if failed == 0 else 'FAIL'}")
@@ -194,7 +206,7 @@ def markdown(session, args, lib, command, seconds, checks, worst, summary, gate_
     out.append("")
     for what, why in session.not_checked + NOT_SIMULATED:
         out.append(f"- {what}: {why}.")
-    for check in ("leakage", "capacitance", "shipped"):
+    for check in CHECKS:
         if check not in checks:
             out.append(f"- The {check} check was not run (--only).")
     out.append("")

@@ -138,7 +138,8 @@ def control(solve):
     lines.append(solve.analysis)
     lines.extend(solve.measures)
     lines.append(f"echo @@data {solve.identifier}")
-    lines.append("print " + " ".join(solve.vectors))
+    if solve.vectors:
+        lines.append("print " + " ".join(solve.vectors))
     lines.append(f"echo @@end {solve.identifier}")
     return lines
 

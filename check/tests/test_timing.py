@@ -1,0 +1,338 @@
+# Timing bounds, side states, library arcs and crossings
+
+import json
+
+import pytest
+
+from ugli_check import cli
+from ugli_check import compare
+from ugli_check import library
+from ugli_check import timing
+from ugli_check import tool_rows
+from ugli_check.errors import InputError
+
+VDD = 1.8
+PS = 1e-12
+THRESHOLDS = library.Thresholds({"rise": 0.5, "fall": 0.5}, {"rise": 0.5, "fall": 0.5}, {"rise": 0.2, "fall": 0.2}, {"rise": 0.8, "fall": 0.8}, 1.0)
+
+
+def variant(cases, tmp_path, old, new, count=None):
+    """The three_state test library with one text replaced, written beside the test."""
+    text = (cases / "three_state.lib").read_text()
+    assert old in text, old
+    if count is not None:
+        assert text.count(old) == count, (old, text.count(old))
+    path = tmp_path / "variant.lib"
+    path.write_text(text.replace(old, new))
+    return library.load(path)
+
+
+def einvp_plan(lib):
+    plans, failures, skipped = timing.plan(lib, lib.cells["einvp_1"])
+    return plans, failures
+
+
+def fake_outcomes(plan, figures):
+    """Outcomes of every trial from figures[state label](point) -> {edge: (delay, transition)}."""
+    outcomes = []
+    for trial in timing.trials(plan.arc, plan.points, THRESHOLDS, "T"):
+        values = figures[trial.state.label](plan.points[trial.point])
+        outcomes.append(timing.Outcome(trial, {edge: timing.Edge(*values[edge]) for edge in timing.EDGES}))
+    return outcomes
+
+
+def entries_for(plan, figures):
+    session = cli.Session()
+    cli.timing_entries(session, plan, fake_outcomes(plan, figures))
+    return session.entries
+
+
+# Bounds
+
+def test_relative_bound_above_the_floor():
+    print("a 100 ps checker value: the limit is 5% (5 ps), above the 2 ps floor")
+    checker = 100 * PS
+    assert not compare.timing_entry("c", "A-Z cell_rise", "p", checker * 1.051, checker, "test").passed
+    assert compare.timing_entry("c", "A-Z cell_rise", "p", checker * 1.049, checker, "test").passed
+    assert not compare.timing_entry("c", "A-Z cell_rise", "p", checker * 0.949, checker, "test").passed
+    assert compare.timing_entry("c", "A-Z cell_rise", "p", checker * 0.951, checker, "test").passed
+
+
+def test_floor_bound():
+    print("a 30 ps checker value: 5% is 1.5 ps, so the 2 ps floor decides")
+    checker = 30 * PS
+    assert not compare.timing_entry("c", "A-Z cell_fall", "p", checker + 2.1 * PS, checker, "test").passed
+    assert compare.timing_entry("c", "A-Z cell_fall", "p", checker + 1.9 * PS, checker, "test").passed
+    assert not compare.timing_entry("c", "A-Z cell_fall", "p", checker - 2.1 * PS, checker, "test").passed
+    assert compare.timing_entry("c", "A-Z cell_fall", "p", checker - 1.9 * PS, checker, "test").passed
+
+
+def test_bounds_through_the_library_entries(cases):
+    print("the einvp_1 test tables against checker figures moved just past and just inside each limit")
+    lib = library.load(cases / "three_state.lib")
+    (plan,), failures = einvp_plan(lib)
+    assert failures == []
+    written = {}
+    for name, table in plan.tables.items():
+        edge, quantity = timing.TABLE_EDGES[name]
+        for row, slew in enumerate(table.slews):
+            for column, load in enumerate(table.loads):
+                written[(name, slew, load)] = table.values[row][column]
+
+    def figures_scaled(factor, shift):
+        def figures(point):
+            out = {}
+            for edge in timing.EDGES:
+                delay = written[(f"cell_{edge}", point.slew, point.total)]
+                transition = written[(f"{edge}_transition", point.slew, point.total)]
+                out[edge] = ((delay - shift) / factor, (transition - shift) / factor)
+            return out
+        return {"TE=1": figures}
+
+    # written 5.1% and 4.9% above the checker; every entry here is above 2 ps * 20
+    assert all(value * 0.05 / 1.05 > 2 * PS for key, value in written.items() if key[0] == "cell_rise")
+    assert not any(entry.passed for entry in entries_for(plan, figures_scaled(1.051, 0.0)) if entry.item == "A-Z cell_rise")
+    assert all(entry.passed for entry in entries_for(plan, figures_scaled(1.049, 0.0)))
+
+    # written 2.1 ps and 1.9 ps above the checker: the floor decides where 5% is under 2 ps
+    small = [entry for entry in entries_for(plan, figures_scaled(1.0, 2.1 * PS)) if entry.checker * 0.05 < 2 * PS]
+    assert small and not any(entry.passed for entry in small)
+    small = [entry for entry in entries_for(plan, figures_scaled(1.0, 1.9 * PS)) if entry.checker * 0.05 < 2 * PS]
+    assert small and all(entry.passed for entry in small)
+
+
+# Side states
+
+def two_state_plan(cases):
+    lib = library.load(cases / "three_state.lib")
+    (plan,), _ = einvp_plan(lib)
+    plan.arc.states = [timing.State({"TE": True}, False), timing.State({"TE": True, "X": False}, False)]
+    return plan
+
+
+@pytest.mark.parametrize("order", ["slow first", "slow second"])
+def test_slowest_state_and_its_own_transition(cases, order):
+    print(f"two side states, {order}: the slower state gives the delay and its own smaller transition")
+    plan = two_state_plan(cases)
+    slow = {"rise": (60 * PS, 40 * PS), "fall": (30 * PS, 20 * PS)}
+    fast = {"rise": (50 * PS, 70 * PS), "fall": (25 * PS, 35 * PS)}
+    labels = [state.label for state in plan.arc.states]
+    chosen = dict(zip(labels, (slow, fast) if order == "slow first" else (fast, slow)))
+    figures = {label: (lambda point, values=values: values) for label, values in chosen.items()}
+    entries = entries_for(plan, figures)
+    slow_label = labels[0] if order == "slow first" else labels[1]
+    for entry in entries:
+        edge, quantity = timing.TABLE_EDGES[entry.item.split()[1]]
+        expected = slow[edge][0 if quantity == "delay" else 1]
+        assert entry.checker == pytest.approx(expected), entry
+        assert entry.point.endswith(f"from {slow_label}")
+
+
+def test_a_failed_state_fails_the_entry(cases):
+    plan = two_state_plan(cases)
+    labels = [state.label for state in plan.arc.states]
+    outcomes = []
+    for trial in timing.trials(plan.arc, plan.points, THRESHOLDS, "T"):
+        if trial.state.label == labels[1]:
+            edges = {edge: timing.Edge(failure=f"{labels[1]}: the output never crosses") for edge in timing.EDGES}
+        else:
+            edges = {edge: timing.Edge(90 * PS, 50 * PS) for edge in timing.EDGES}
+        outcomes.append(timing.Outcome(trial, edges))
+    session = cli.Session()
+    cli.timing_entries(session, plan, outcomes)
+    assert session.entries and not any(entry.passed for entry in session.entries)
+    assert all("never crosses" in entry.note for entry in session.entries)
+
+
+def test_einvp_states_and_sense(cases):
+    lib = library.load(cases / "three_state.lib")
+    states = timing.states(lib.cells["einvp_1"], "Z", "A")
+    assert [(state.assignment, state.follows) for state in states] == [({"TE": True}, False)]
+    assert timing.sense_of(states) == "negative_unate"
+
+
+# Library arcs
+
+def test_negative_external_load_fails(cases, tmp_path):
+    print("an index below Z's written 2.805 fF fails its entries instead of being clamped")
+    lib = variant(cases, tmp_path, 'index_2("0.0035000000, 0.0120000000")', 'index_2("0.0020000000, 0.0120000000")', 4)
+    (plan,), failures = einvp_plan(lib)
+    assert failures == []
+    negative = [point for point in plan.points if point.external < 0]
+    assert len(negative) == 2
+    assert all(trial.point not in [plan.points.index(point) for point in negative] for trial in timing.trials(plan.arc, plan.points, lib.thresholds, "T"))
+    entries = entries_for(plan, {"TE=1": lambda point: {edge: (50 * PS, 40 * PS) for edge in timing.EDGES}})
+    failed = [entry for entry in entries if not entry.passed and "less than Z's written capacitance 2.805 fF" in entry.note]
+    assert len(failed) == 8
+    print(failed[0].note)
+
+
+def test_missing_z_capacitance_fails(cases, tmp_path):
+    lib = variant(cases, tmp_path, "            capacitance : 0.002805311353;\n", "")
+    plans, failures = einvp_plan(lib)
+    print(failures)
+    assert plans == []
+    assert any("writes no capacitance on Z" in failure for failure in failures)
+
+
+def test_garbled_values_row_fails(cases, tmp_path):
+    lib = variant(cases, tmp_path, 'values("0.054807, 0.18871"', 'values("0.054807, 0.18B71"')
+    (plan,), failures = einvp_plan(lib)
+    print(failures)
+    assert failures == ["einvp_1 A-Z cell_rise: values row 1 is not a number: '0.18B71'"]
+    assert sorted(plan.tables) == ["cell_fall", "fall_transition", "rise_transition"]
+
+
+def test_short_values_row_fails(cases, tmp_path):
+    lib = variant(cases, tmp_path, '"0.036770, 0.085045");', '"0.036770");')
+    _, failures = einvp_plan(lib)
+    assert failures == ["einvp_1 A-Z cell_fall: values row 2 has 1 entries, index_2 has 2"]
+
+
+def test_missing_table_fails(cases, tmp_path):
+    text = (cases / "three_state.lib").read_text()
+    start = text.index('                fall_transition ("del_1_2_2")')
+    end = text.index("}", start) + 2
+    lib = variant(cases, tmp_path, text[start:end], "")
+    (plan,), failures = einvp_plan(lib)
+    assert failures == ["einvp_1 A-Z: the timing group has no fall_transition table"]
+    assert "fall_transition" not in plan.tables
+
+
+def test_flipped_sense_fails(cases, tmp_path):
+    lib = variant(cases, tmp_path, 'timing_sense : "negative_unate";', 'timing_sense : "positive_unate";', 2)
+    _, failures = einvp_plan(lib)
+    assert failures == ["einvp_1 A-Z: timing_sense is positive_unate, but Z = (!A) makes the arc negative_unate"]
+
+
+def test_no_timing_group_fails(cases, tmp_path, capsys):
+    print("a three-state cell without a timing group on Z is a failure, not a pass of zero entries")
+    text = (cases / "three_state.lib").read_text()
+    start = text.index("            timing () {")
+    end = text.index("\n            }\n", text.index('fall_transition ("del_1_2_2")')) + len("\n            }\n")
+    lib = variant(cases, tmp_path, text[start:end], "")
+    plans, failures = einvp_plan(lib)
+    assert plans == [] and failures == ["einvp_1 Z: the library writes no timing group on this three-state output, so no data arc can be checked"]
+    argv = ["corner", "--lib", str(tmp_path / "variant.lib"), "--report", str(cases / "inv_1.md"),
+            "--extracted", str(cases / "extracted"), "--kit-lib", str(cases / "kit.lib"),
+            "--pending", str(cases / "pending_empty"), "--out", str(tmp_path / "check.md"), "--only", "timing"]
+    code = cli.main(argv)
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 1
+    assert "FAIL timing: einvp_1 Z: the library writes no timing group on this three-state output, so no data arc can be checked" in lines
+    assert any(line.startswith("not checked: timing of inv_1 Y (related A)") for line in lines)
+    assert not any(line.startswith("run ") for line in lines)
+    markdown = (tmp_path / "check.md").read_text()
+    assert "- timing of inv_1 Y (related A): not re-simulated by the checker yet" in markdown
+
+
+def test_static_cell_is_not_simulated(cases):
+    lib = library.load(cases / "three_state.lib")
+    plans, failures, skipped = timing.plan(lib, lib.cells["inv_1"])
+    assert plans == [] and failures == [] and skipped == ["inv_1 Y (related A)"]
+
+
+def test_thresholds_from_the_header(cases, tmp_path):
+    print("the ramp follows the header's thresholds and derate, and a waveform off that ramp is refused")
+    lib = library.load(cases / "three_state.lib")
+    assert lib.thresholds.ramp(10 * PS, "rise") == pytest.approx(10 * PS / 0.6)
+    lib = variant(cases, tmp_path, "slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 90;")
+    assert lib.thresholds is None and "not on the straight rise ramp" in lib.threshold_problem
+    _, failures = einvp_plan(lib)
+    assert failures and "thresholds cannot be used" in failures[0]
+
+
+# Crossings
+
+def ramp(times, start, stop, low, high):
+    out = []
+    for time in times:
+        if time <= start:
+            out.append(low)
+        elif time >= stop:
+            out.append(high)
+        else:
+            out.append(low + (high - low) * (time - start) / (stop - start))
+    return out
+
+
+TIMES = [index * 0.1e-9 for index in range(41)]
+
+
+def test_known_crossing():
+    print("input 1 to 2 ns rising, output 1.5 to 2.5 ns falling: delay 0.5 ns, 20 to 80% transition 0.6 ns")
+    inputs = ramp(TIMES, 1e-9, 2e-9, 0.0, VDD)
+    outputs = ramp(TIMES, 1.5e-9, 2.5e-9, VDD, 0.0)
+    delay, transition = timing.edge_figures(TIMES, inputs, outputs, VDD, THRESHOLDS, 0.0, 4e-9, "rise", "fall")
+    assert delay == pytest.approx(0.5e-9)
+    assert transition == pytest.approx(0.6e-9)
+    assert timing.crossing([0.0, 1.0], [0.0, 1.0], 0.25, True, 0.0, 1.0) == pytest.approx(0.25)
+    assert timing.crossing([0.0, 1.0], [0.0, 1.0], 0.25, False, 0.0, 1.0) is None
+
+
+def test_output_that_never_crosses():
+    inputs = ramp(TIMES, 1e-9, 2e-9, 0.0, VDD)
+    outputs = [VDD] * len(TIMES)
+    with pytest.raises(timing.MeasureError, match="the output never crosses 0.9 V falling"):
+        timing.edge_figures(TIMES, inputs, outputs, VDD, THRESHOLDS, 0.0, 4e-9, "rise", "fall")
+
+
+def test_input_edge_of_the_wrong_sense():
+    inputs = ramp(TIMES, 1e-9, 2e-9, VDD, 0.0)
+    outputs = ramp(TIMES, 1.5e-9, 2.5e-9, 0.0, VDD)
+    with pytest.raises(timing.MeasureError, match="the input edge is falling .* where a rising edge was driven"):
+        timing.edge_figures(TIMES, inputs, outputs, VDD, THRESHOLDS, 0.0, 4e-9, "rise", "rise")
+
+
+def test_output_not_settled():
+    inputs = ramp(TIMES, 1e-9, 2e-9, 0.0, VDD)
+    outputs = ramp(TIMES, 1.5e-9, 4.5e-9, VDD, 0.0)
+    with pytest.raises(timing.MeasureError, match="the window is too short"):
+        timing.edge_figures(TIMES, inputs, outputs, VDD, THRESHOLDS, 0.0, 4e-9, "rise", "fall")
+
+
+def test_missing_waveform(tmp_path):
+    with pytest.raises(timing.MeasureError, match="ngspice wrote no waveform"):
+        timing.read_waveform(tmp_path / "T0.txt")
+    (tmp_path / "T1.txt").write_text(" time v(a) v(z)\n 0 0 1.8\n 1e-12 0 nan?\n")
+    with pytest.raises(timing.MeasureError, match="unparsed line"):
+        timing.read_waveform(tmp_path / "T1.txt")
+
+
+# Rows for the signoff command
+
+def test_items_of_the_report(cases):
+    print("of four items, only the failing three-state data arc is taken; the static cell is skipped")
+    lib = library.load(cases / "three_state.lib")
+    items = tool_rows.load_report(cases / "signoff_report.json")
+    chosen, skipped, problems = tool_rows.select(items, {lib.corner.name: lib}, "sky130_fd_sc_hd__")
+    assert problems == []
+    assert skipped == ["skip sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/fall: not a data arc of a three-state cell"]
+    (item,) = chosen
+    assert (item.cell, item.related, item.output, item.edge, item.quantity) == ("einvp_1", "A", "Z", "fall", "delay")
+    assert item.slew == pytest.approx(23.05 * PS) and item.load == pytest.approx(4.605e-15)
+    assert item.table == pytest.approx(34.1 * PS) and item.command == pytest.approx(49.74 * PS)
+
+
+def test_unparsed_item_text_fails(cases, tmp_path):
+    report = json.loads((cases / "signoff_report.json").read_text())
+    report["checks"]["arcs"]["items"][1]["text"] = "the table gives 34.1 ps at a slew of 23 ps; ngspice 49.74 ps"
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    lib = library.load(cases / "three_state.lib")
+    chosen, _, problems = tool_rows.select(tool_rows.load_report(path), {lib.corner.name: lib}, "sky130_fd_sc_hd__")
+    assert chosen == []
+    assert len(problems) == 1 and "gives no slew" in problems[0]
+
+
+def test_report_without_arcs_fails(cases, tmp_path, capsys):
+    report = json.loads((cases / "signoff_report.json").read_text())
+    del report["checks"]["arcs"]
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    with pytest.raises(InputError, match="has no arcs check"):
+        tool_rows.load_report(path)
+    code = cli.main(["tool-rows", "--signoff-report", str(path), "--lib", str(cases / "three_state.lib"), "--extracted", str(cases / "extracted")])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 1
+    assert any(line.startswith("FAIL tool-rows") and "has no arcs check" in line for line in lines)

@@ -1,0 +1,158 @@
+# Timing runs of ngspice against a hand deck, a halved step and the command lines
+
+import concurrent.futures
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from ugli_check import corner as corners
+from ugli_check import library
+from ugli_check import pending
+from ugli_check import timing
+from ugli_check.cli import cell_netlist
+
+pytestmark = pytest.mark.ngspice
+PS = 1e-12
+HAND_SLEW = 0.0531329e-9
+HAND_LOAD = 0.012e-12
+
+
+def checker(cases, *arguments):
+    from conftest import CHECK
+    return subprocess.run([sys.executable, str(CHECK / "ugli-check"), *map(str, arguments)], capture_output=True, text=True)
+
+
+def hand_deck(cases, folder):
+    (folder / ".spiceinit").write_text("set num_threads=1\nset rndseed=1\n")
+    finished = subprocess.run(["ngspice", "-b", str(cases / "einvp_1_hand.sp")], cwd=folder, capture_output=True, text=True)
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", finished.stdout, re.MULTILINE):
+        figures[name] = float(value)
+    return finished, figures
+
+
+def halved(cases, folder):
+    """The four points of the einvp_1 test tables at the checker's largest step and at half of it, in one process."""
+    lib = library.load(cases / "three_state.lib")
+    cell = lib.cells["einvp_1"]
+    (plan,), _, _ = timing.plan(lib, cell)
+    net = cell_netlist(lib, "einvp_1", cases / "extracted")
+    run, found = timing.simulate(lib, cell, net, corners.model_library("sky130A"), [(plan.arc, plan.points, 1.0), (plan.arc, plan.points, 0.5)], folder)
+    return plan, run, found
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every ngspice run of this file at once, so the two cores stay busy."""
+    from conftest import CASES
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("timing")
+    (folder / "hand").mkdir()
+    print("start the corner check, the hand deck, the halved step, tool-rows and timing-point", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+        jobs = {
+            "corner": pool.submit(checker, CASES, "corner", "--only", "timing", "--lib", CASES / "three_state.lib", "--report", CASES / "inv_1.md",
+                                  "--extracted", CASES / "extracted", "--kit-lib", CASES / "kit.lib", "--pending", CASES / "pending_empty",
+                                  "--out", folder / "corner.md"),
+            "hand": pool.submit(hand_deck, CASES, folder / "hand"),
+            "halved": pool.submit(halved, CASES, folder / "halved"),
+            "rows": pool.submit(checker, CASES, "tool-rows", "--signoff-report", CASES / "signoff_report.json", "--lib", CASES / "three_state.lib",
+                                "--extracted", CASES / "extracted", "--work", folder / "rows"),
+            "point": pool.submit(checker, CASES, "timing-point", "--lib", CASES / "three_state.lib", "--extracted", CASES / "extracted",
+                                 "--cell", "einvp_1", "--pin", "A", "--edge", "fall", "--slew-ps", "10", "--load-ff", "3.5", "--index-is-total",
+                                 "--work", folder / "point"),
+        }
+        return {name: job.result() for name, job in jobs.items()}, folder
+
+
+def corner_entries(runs):
+    (results, folder) = runs
+    finished = results["corner"]
+    entries = {}
+    for line in finished.stdout.splitlines():
+        match = re.match(r"^(pass|FAIL) timing einvp_1 A-Z (\w+) \[slew ([\d.]+) ps, load ([\d.]+) fF .*\] written \S+ ps checker (\S+) ps", line)
+        if match:
+            status, table, slew, load, value = match.groups()
+            entries[(table, float(slew), float(load))] = (status, float(value) * PS)
+    return finished, entries
+
+
+def test_corner_passes_on_its_own_figures(runs):
+    print("the einvp_1 test tables hold the checker's figures, so every entry passes")
+    finished, entries = corner_entries(runs)
+    print("\n".join(finished.stdout.splitlines()[-2:]))
+    assert finished.returncode == 0, finished.stdout
+    assert len(entries) == 16 and all(status == "pass" for status, _ in entries.values())
+    text = (runs[1] / "corner.md").read_text()
+    assert "| timing | einvp_1 A-Z cell_rise | 4 |" in text
+    assert "- timing of inv_1 Y (related A): not re-simulated by the checker yet" in text
+
+
+def test_entry_against_the_hand_deck(runs):
+    # The hand deck drives A with its own PWL ramp, loads Z with 12 fF less Z's written 2.805 fF, and measures
+    # with ngspice's own meas at a 0.5 ps largest step and reltol 1e-5.
+    results, _ = runs
+    finished, hand = results["hand"]
+    assert finished.returncode == 0, finished.stdout + finished.stderr
+    assert hand["z_mid"] > 0.99 * 1.8 or hand["z_mid"] < 0.01 * 1.8
+    _, entries = corner_entries(runs)
+    key = (round(HAND_SLEW / PS, 2), round(HAND_LOAD * 1e15, 4))
+    pairs = {"cell_rise": "rise_delay", "cell_fall": "fall_delay", "rise_transition": "rise_transition", "fall_transition": "fall_transition"}
+    for table, name in pairs.items():
+        value = entries[(table, key[0], key[1])][1]
+        print(f"{table}: checker {value / PS:.3f} ps, hand deck {hand[name] / PS:.3f} ps ({value / hand[name] - 1:+.3%})")
+        assert value == pytest.approx(hand[name], rel=0.01)
+
+    # a swapped rise and fall, or Z counted twice, would be far outside 1%
+    assert abs(entries[("cell_rise", key[0], key[1])][1] / hand["fall_delay"] - 1) > 0.5
+    for table, name in (("cell_rise", "twice_rise_delay"), ("cell_fall", "twice_fall_delay")):
+        value = entries[(table, key[0], key[1])][1]
+        print(f"{table}: checker {value / PS:.3f} ps, Z counted twice {hand[name] / PS:.3f} ps")
+        assert abs(value / hand[name] - 1) > 0.1
+
+
+def test_halved_step(runs):
+    print("halving the largest step moves every figure by well under 0.5%")
+    results, _ = runs
+    plan, run, (whole, half) = results["halved"]
+    assert run.failure is None, run.failure
+    worst = 0.0
+    for first, second in zip(whole, half):
+        for edge in timing.EDGES:
+            assert first.edges[edge].failure is None and second.edges[edge].failure is None
+            for quantity in ("delay", "transition"):
+                before, after = getattr(first.edges[edge], quantity), getattr(second.edges[edge], quantity)
+                worst = max(worst, abs(after / before - 1))
+    print(f"largest change {worst:.4%} over {len(whole)} transients")
+    assert worst < 0.001
+
+
+def test_tool_rows(runs):
+    print("one failing three-state item gives exactly one row, and the row keeps the pending rule")
+    results, _ = runs
+    finished = results["rows"]
+    print(finished.stdout)
+    assert finished.returncode == 0, finished.stdout
+    rows = [line for line in finished.stdout.splitlines() if line.startswith("ugli:arcs:")]
+    assert len(rows) == 1
+    key, reason = rows[0].split("  ", 1)
+    assert key == "ugli:arcs:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/A-Z/fall"
+    assert pending.judge(pending.Row(1, key, reason)) is None
+    assert "at slew 23.05 ps and index 4.605 fF the table gives 34.1 ps and the command's ngspice 49.74 ps;" in reason
+    assert "the checker at the index less Z (1.8 fF external) gives 34.1" in reason
+
+
+def test_timing_point(runs):
+    print("timing-point at the table's first point gives the table's cell_fall and fall_transition")
+    results, _ = runs
+    finished = results["point"]
+    print(finished.stdout)
+    assert finished.returncode == 0, finished.stdout
+    match = re.search(r"einvp_1 A-Z fall at slew 10 ps, load 3.5 fF \(0.6947 fF external\): delay (\S+) ps, transition (\S+) ps, from TE=1", finished.stdout)
+    assert match
+    assert float(match.group(1)) == pytest.approx(23.576, abs=0.001)
+    assert float(match.group(2)) == pytest.approx(17.729, abs=0.001)
