@@ -411,6 +411,15 @@ def check_corner(args):
     work = Path(args.work) if args.work else Path(args.out).with_suffix("") / "run"
     results = {}
     runnable = [(cell, net) for cell, net in jobs if "leakage" in simulate or "capacitance" in simulate or plans.get(cell.short)]
+
+    # start the costliest decks first, so the last process to finish is a short one
+    def cost(job):
+        cell, net = job
+        transients = sum(len(plan.points) * len(plan.arc.states) for plan in plans.get(cell.short, []))
+        transients += len(capacitance.states(cell)) if "capacitance" in simulate else 0
+        transients += len(leakage.points(cell)) if "leakage" in simulate else 0
+        return len(net.transistors) * transients
+    runnable.sort(key=cost, reverse=True)
     if simulate and runnable:
         try:
             spice.tool()
