@@ -183,7 +183,7 @@ def arc_plan(lib, cell, pin, timing, failures):
     if not tables:
         return None
 
-    # one point per distinct slew and load of the four tables
+    # take one point per distinct slew and load of the four tables
     z_capacitance = pin.capacitance["capacitance"] * lib.capacitance_unit
     keys = []
     for table in tables.values():
@@ -318,7 +318,7 @@ def edge_figures(times, inputs, outputs, vdd, thresholds, start, stop, input_edg
     output_rising = output_edge == "rise"
     window = f"between {start * 1e9:.4g} and {stop * 1e9:.4g} ns"
 
-    # input edge
+    # find the input edge
     input_level = thresholds.input[input_edge] * vdd
     input_time = crossing(times, inputs, input_level, input_rising, start, stop)
     if input_time is None:
@@ -330,7 +330,7 @@ def edge_figures(times, inputs, outputs, vdd, thresholds, start, stop, input_edg
     if abs(level - rail) > STARTED * vdd:
         raise MeasureError(f"the input stands at {level:.3g} V at {start * 1e9:.4g} ns, not at {rail:g} V before its {sense_word(input_rising)} edge")
 
-    # output edge
+    # find the output edge and its transition
     output_level = thresholds.output[output_edge] * vdd
     output_time = crossing(times, outputs, output_level, output_rising, start, stop)
     if output_time is None:
@@ -347,7 +347,7 @@ def edge_figures(times, inputs, outputs, vdd, thresholds, start, stop, input_edg
     if second_time is None:
         raise MeasureError(f"the output does not pass {lower:.3g} V and {upper:.3g} V {sense_word(output_rising)} {window}")
 
-    # settled before the window ends
+    # require the output to settle before the window ends
     final = vdd if output_rising else 0.0
     level = value_at(times, outputs, stop)
     if abs(level - final) > SETTLED * vdd:
@@ -411,8 +411,10 @@ def point_arc(lib, cell, related, output=None):
     candidates = [pin for pin in cell.outputs if pin.function and related in logic.variables(logic.parse(pin.function))]
     if output is not None:
         candidates = [pin for pin in candidates if pin.name == output]
-    if len(candidates) != 1:
-        raise MeasureError(f"{cell.short}: {len(candidates)} outputs depend on {related}, so the arc is not one")
+    if not candidates:
+        raise MeasureError(f"{cell.short}: no output's function depends on {related}")
+    if len(candidates) > 1:
+        raise MeasureError(f"{cell.short}: the functions of {', '.join(pin.name for pin in candidates)} depend on {related}, so name one output")
     pin = candidates[0]
     state_list = states(cell, pin.name, related)
     if not state_list:
