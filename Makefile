@@ -19,7 +19,7 @@ INDEX_LISTS := data/index_lists.toml
 TIMED := $(and $(filter extracted,$(VIEW)),$(filter $(CORNER),$(TIMED_CORNERS)))
 
 # Points added to the kit's index lists, each CELL:PIN:slew:VALUE or CELL:PIN:load:VALUE (a load on the kit's index)
-INDEX_POINTS :=
+INDEX_POINTS := nor4_1:C:slew:1.0753715 einvp_1:A:slew:1.0753715
 
 # The bench reads data and deck templates of this copy of the project, also from a binary built elsewhere
 export UGLI_ROOT := $(CURDIR)
@@ -142,12 +142,14 @@ recharacterise:
 	$(MAKE) -j$(JOBS) liberty
 
 # Check the corner's library and report with fresh ngspice runs, and its leakage against the kit's
+# A corner that is not timed has no tables for the checker to simulate
+CHECKS := leakage,capacitance,shipped$(if $(TIMED),$(comma)timing)
 CHECKER = $(PYTHON) check/ugli-check corner --lib $(LIBRARY) --report $(REPORT) --extracted $(EXTRACTED) \
   --kit-lib $(KIT_LIBERTY) --pending signoff/pending --jobs $(JOBS)
 
 check: | venv
 	mkdir -p $(dir $(CHECK_REPORT))
-	$(CHECKER) --out $(CHECK_REPORT) 2>&1 | tee $(CHECK_REPORT:.md=.log); exit $${PIPESTATUS[0]}
+	$(CHECKER) --only $(CHECKS) --out $(CHECK_REPORT) 2>&1 | tee $(CHECK_REPORT:.md=.log); exit $${PIPESTATUS[0]}
 
 # Check the leakage of the corner's report and library alone
 check-leakage: | venv
