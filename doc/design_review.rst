@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan had two rounds. The first, held before the design work started, raised ten findings (R1 to R10). The second followed the first landing, when the released view, the session layout and the leakage solve changed, and raised nine more (R11 to R19). R11 to R15 came from measurements taken while the landing was checked, and R16 to R19 from a reading of the requirements and the changed plan. The table gives, for each finding, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``. Test names are those of the ctest cases and of the pytest tests in ``check/tests``, and each is run by ``make test``. The leakage split answers R11 and the part of R15 that publishes every vector's split in the report, and the stack studies answer R19.
+The design review of the plan had three rounds. The first, held before the design work started, raised ten findings (R1 to R10). The second followed the first landing, when the released view, the session layout and the leakage solve changed, and raised nine more (R11 to R19). R11 to R15 came from measurements taken while the landing was checked, and R16 to R19 from a reading of the requirements and the changed plan. The third came before the timing work and raised R20 to R22. The table gives, for each finding, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``. Test names are those of the ctest cases and of the pytest tests in ``check/tests``, and each is run by ``make test``. The leakage split answers R11 and the part of R15 that publishes every vector's split in the report, and the stack studies answer R19.
 
 .. list-table:: Findings of both rounds of the plan review
    :header-rows: 1
@@ -30,8 +30,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R4
      - The kit's three-state load index already holds Z's own capacitance, so simulating it as external load counts Z twice and makes the ring period about 28% long.
      - serious
-     - None yet, because no NLDM table is written. The rule stands: a three-state output is simulated with the index less the written Z capacitance.
-     - not built yet
+     - Fixed. A three-state output is simulated with the index less the written Z capacitance, and the index follows R16. ``signoff run`` differs, so its items on these tables are 'tool:' rows (R20).
+     - "ebufn_8 A to Z at the first index agrees with a hand-built deck at the index less Z" in ``tests/unit``, and the checker's re-simulation of every three-state entry, which agreed within 0.46% on all 588 entries of the three tables in a run of ``ugli-check corner --only timing``. The ring run is not built yet.
    * - R5
      - Two planted faults had no catcher able to fail. A leakage unit 1000 times low stays under the checker's 10 pA floor, and tt cards in place of ff move delays by only 4 to 6%.
      - serious
@@ -45,12 +45,12 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R7
      - Transient cost grows with transistor count and window, and seven ebufn_8 copies with a 1 ps step took 16.7 s for one point.
      - serious
-     - The timed probe is built. Each report gives the CPU seconds per operating point and per transient of every cell.
-     - the probe's table in each report. The step-halving test is not built yet, because there are no NLDM tables.
+     - The timed probe is built. Each report gives the CPU seconds per operating point, per transient and per timing transient of every cell. A timing point's window follows from its ramp and the neighbouring point already measured and is doubled, at most three times, while the output has not settled. Its largest step is a tenth of the shorter of the ramp and the neighbour's output transition.
+     - the probe's tables in each report, "halving the step and the tolerances moves no sample point by 0.5%" (largest move 0.26%), "the step-halving limit" (0.49% passes, 0.51% fails) and "a point whose output never finishes its edge fails after three doublings" in ``tests/unit/test_timing_session.cpp``
    * - R8
      - Grid refinement, the checker and the faults together would take CI over 100 minutes on 2 cores.
      - serious
-     - CI runs a fixed sample, and its log gives each stage's wall time and the number of operating points and transients simulated. Every point is looked up before the worker loads its circuit, so a rerun on a kept cache loads no circuit and runs no analysis, and CI characterises each of its corners a second time to show that count.
+     - CI runs a fixed sample, and its log gives each stage's wall time, their sum and the number of operating points, transients and timing transients simulated. Every point is looked up before the worker loads its circuit, so a rerun on a kept cache loads no circuit and runs no analysis, and CI characterises each of its corners a second time to show that count. Grids are refined by adding points to the committed index lists, and CI simulates the committed lists. Fault builds reuse compiled objects through ccache, and each kind of point is keyed on its own bench sources with portable file names, so the leakage fault's copy reads its capacitance and timing points back.
      - the CI log of ``.ci/run``
    * - R9
      - Vectors kept after each analysis grow memory by about 1.6 MB per a2111oi_0 point.
@@ -90,8 +90,8 @@ The design review of the plan had two rounds. The first, held before the design 
    * - R16
      - The extracted Z capacitance with the driver off is 2.80 fF (einvp_1), 5.02 fF (ebufn_2) and 17.99 fF (ebufn_8), above six of the kit's 21 smallest three-state indexes, so subtracting it leaves negative loads. Simulating the index as external load instead, as the decks of ``signoff run`` do, was checked and rejected: OpenSTA times einvp_1 driving inv_1 at 4.32 fF, Z's 1.93 fF plus the inverter's 2.39 fF, so such a table would count Z twice on every STA path. On the kit's own einvp_1 tables that command finds ngspice 15 to 54% slower than the kit on every item.
      - serious
-     - None yet, because no NLDM table is written. The rule stands: R4's fix is kept, and each three-state index becomes the kit's grid less the kit's Z capacitance plus the written Z capacitance. The arcs items of ``signoff run`` on three-state tables stand as 'tool:' rows with their figures, and the checker's re-simulation at the index less Z stands in for them.
-     - not built yet. A case in which the written Z exceeds the kit's first index, a hand check of one entry, and the ring run.
+     - Fixed. R4's fix is kept, and each three-state index is the kit's grid less the kit's Z capacitance plus the written Z capacitance, so every external load is the kit's (0.4996 fF first for einvp_1, whose written Z is about 2.8 fF). The arcs items of ``signoff run`` on three-state tables stand as 'tool:' rows with their figures, and the checker's re-simulation at the index less Z stands in for them (R20).
+     - "a written Z above the kit's first index keeps the kit's external load" in ``tests/unit/test_index_lists.cpp``, the ebufn_8 hand check under R4, and the checker's three-state re-simulation. The ring run is not built yet.
    * - R17
      - No CI library keeps leakage, so the leakage faults lose their catchers. On the extracted view ff_n40C_1v95 gives class medians of 51% and 83%, so both CI corners leave every leakage group out. A unit fault in the Liberty writer then changes nothing that a check reads, and tt cards at ff move pin capacitance by only 2%.
      - serious
@@ -119,6 +119,36 @@ The design review of the plan had two rounds. The first, held before the design 
      - moderate
      - Built in the stack studies. The stack current is the channel current of the OFF device nearest the network's own rail (VGND for an NMOS stack, VPWR for a PMOS stack), and the report prints the junction currents of the intermediate nodes beside it.
      - In ``tests/unit/test_stack.cpp``: "the OFF device nearest the rail is picked in NMOS and PMOS stacks" (an ON device at the rail end, in the middle and at the far end of nand3_1's NMOS stack and nor4_1's PMOS stack), "a measured stack takes the picked device's current and each node's junctions" and "nor4_1's PMOS stack gains the well's current at every node". In the last, the extracted nor4_1 with every input high reads 0.898e-16 A next to VPWR and 4.42e-16 A next to Y, with 0.36e-16, 1.24e-16 and 1.94e-16 A from the well into the three nodes, and each node's currents balance within 1%.
+
+Third round
+-----------
+
+The plan was reviewed again before the timing work, by a reader who checked its figures with ngspice, OpenSTA and ``signoff run``.
+
+.. list-table:: Findings of the third round
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R20
+     - ``signoff run`` times a three-state table with the whole index outside Z, so its items fail on any table that OpenSTA reads correctly. On the kit's own einvp_1 tables it failed all 16 delay and slew items.
+     - serious
+     - Each failing item stands on ``signoff/pending`` as its own 'tool:' row with the table's figure, the command's ngspice figure and the checker's figure at the index less Z at the same point (23 rows at tt_025C_1v80). The checker simulates every entry of the three tables at the index less Z in CI, within 5% or 2 ps. ``ugli-check pending`` fails an arcs, reference, unseen-point or timed-path row without 'tool:' and a 'tool:' row without the command's figure or the checker's.
+     - ``make check`` at tt_025C_1v80 in CI, and the pending-rule tests of ``check/tests`` (an arcs row without 'tool:', a reference row without it, a 'tool:' row without a checker figure and one without a command figure each fail)
+   * - R21
+     - The ring's OpenSTA figure depends on the slew of EN, because OpenSTA takes the worst slew at Z over every arc into it.
+     - serious
+     - Not built yet. EN is to be held at 1 by ``set_case_analysis`` in the ring's Tcl.
+     - not built yet (``brief:ring``)
+   * - R22
+     - The CI timing budget counted the kit's grids only.
+     - moderate
+     - CI prints each stage's time and their sum. The timing of the nine cells at tt_025C_1v80 is about 1,250 two-edge transients on the committed lists, each worker prints its timing transients and CPU seconds per transient, and the report gives them per cell.
+     - the CI log of ``.ci/run`` and the report's Timing section
 
 R10 in this bench
 -----------------
@@ -151,7 +181,7 @@ A second reading of the plan (issue 5), apart from the two rounds above, raised 
      - Fixed in the Liberty writer, which stops the write when a failed cell is not named on ``signoff/pending``. Tests are in ``tests/unit/test_liberty.cpp``.
    * - 3
      - CI must simulate again the timing tables of every committed library, in every state that sensitises each arc.
-     - Not built yet, because no timing table is written. The rule is recorded under ``brief:unseen-points``.
+     - Partly built. The checker simulates every entry of the three-state data arcs' tables of the tt_025C_1v80 library in every sensitising state. The other tables are sampled by ``signoff run`` alone, and the rest of the rule is recorded under ``brief:unseen-points``.
    * - 4
      - The manifest leaves out inputs that change results.
-     - Partly fixed. The manifest records the digest of the kit Liberty header, a digest of the bench's own sources, templates and catalogue, the netlist view, each cell's netlist file and digest, and a digest of the measurement sources, which is also part of every cache key. The merge refuses shards whose manifests differ in anything but the command line and the cell netlists, and a cell whose netlist has two digests. Tests are in ``tests/unit/test_manifest.cpp`` and in the section "the measurement sources changed and nothing else" of ``tests/unit/test_cache.cpp``. Index lists are not read yet, and attribution is not built (``brief:attribution``).
+     - Partly fixed. The manifest records the digest of the kit Liberty header, the digest of the committed index lists where the corner is timed, a digest of the bench's own sources, templates and catalogue, the netlist view, each cell's netlist file and digest, and a digest of the measurement sources. Each kind of point's cache key holds the digest of its own measurement sources. The merge refuses shards whose manifests differ in anything but the command line and the cell netlists, and a cell whose netlist has two digests. Tests are in ``tests/unit/test_manifest.cpp`` and in the section "the measurement sources changed and nothing else" of ``tests/unit/test_cache.cpp``. Attribution is not built (``brief:attribution``).

@@ -433,7 +433,7 @@ int report(const std::string& results_path, const std::string& compare_path, con
 }
 
 int jobs(const std::string& kit_name, const std::string& corner_name, const std::vector<std::string>& cells,
-         const std::string& view, const std::filesystem::path& build)
+         const std::string& view, const std::filesystem::path& build, bool timed, const std::string& index_lists_path)
 {
     auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
     catalogue.corner(corner_name);
@@ -448,7 +448,8 @@ int jobs(const std::string& kit_name, const std::string& corner_name, const std:
         std::cout << "ugli characterise --kit " << kit_name << " --corner " << corner_name << " --cell " << cell
                   << " --view " << view << " --extracted " << (build / "extracted").string() << " --run-dir "
                   << (build / "run" / view_folder / corner_name / cell).string() << " --cache "
-                  << (build / "cache").string() << " --out " << shard.string() << "\n";
+                  << (build / "cache").string() << " --out " << shard.string()
+                  << (timed ? " --timing --index-lists " + index_lists_path : std::string()) << "\n";
     }
     return 0;
 }
@@ -534,6 +535,8 @@ int main(int argc, char** argv)
     jobs_command->add_option("--cells", cells_text)->required();
     jobs_command->add_option("--build", build);
     jobs_command->add_option("--view", view, "extracted (released) or plain");
+    jobs_command->add_flag("--timing", timed, "the workers also characterise the data arcs' tables");
+    jobs_command->add_option("--index-lists", index_lists_path, "the committed index lists of the data arcs");
 
     auto* index_command = app.add_subcommand("index-lists", "write the index lists of the data arcs from the kit");
     index_command->add_option("--kit", kit);
@@ -555,7 +558,7 @@ int main(int argc, char** argv)
         if (*report_command)
             return report(results_path, compare_path, devices_path, signoff_dir, pending, out, run);
         if (*jobs_command)
-            return jobs(kit, corner, split_list(cells_text), view, build);
+            return jobs(kit, corner, split_list(cells_text), view, build, timed, index_lists_path);
         if (*index_command)
             return index_lists(kit, points, out, run);
     } catch (const InputError& error) {

@@ -276,18 +276,35 @@ std::string DigestSet::replacement(const std::string& path, const std::string& s
     return text;
 }
 
+std::string portable_names(std::string text, const std::filesystem::path& pdk_root,
+                           const std::filesystem::path& project_root)
+{
+    // Name the PDK root first, because a test's stand-in kit may lie inside the project
+    for (const auto& [root, name] : {std::pair{pdk_root, std::string("$PDK_ROOT/")},
+                                     std::pair{project_root, std::string("$UGLI_ROOT/")}}) {
+        const std::string prefix = std::filesystem::absolute(root).lexically_normal().string() + "/";
+        if (prefix.size() < 2)
+            continue;
+        for (auto at = text.find(prefix); at != std::string::npos; at = text.find(prefix, at + name.size()))
+            text.replace(at, prefix.size(), name);
+    }
+    return text;
+}
+
 std::string cache_key(const std::string& rendered_deck, const std::filesystem::path& base_dir, const DigestSet& digests,
                       const std::string& ngspice_version, const std::string& options_line,
                       const std::string& measurement_digest)
 {
     const std::filesystem::path base = std::filesystem::absolute(base_dir).lexically_normal();
 
-    // Replace every reference line
+    // Replace every reference line, naming its files below the PDK root or the project, so that a copy
+    // of the project, such as a planted fault's, finds the results of the same files
     std::string deck;
     std::size_t copied = 0;
     for (const Reference& reference : scan(rendered_deck, base, "", "the deck")) {
         deck.append(rendered_deck, copied, reference.begin - copied);
-        deck += digests.replacement(reference.include.path.string(), reference.include.section);
+        deck += portable_names(digests.replacement(reference.include.path.string(), reference.include.section),
+                               base.parent_path(), source_dir());
         copied = reference.end;
     }
     deck.append(rendered_deck, copied, std::string::npos);

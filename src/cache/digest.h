@@ -59,9 +59,14 @@ private:
     std::map<std::pair<std::string, std::string>, std::size_t> positions_;
 };
 
+// Text with every path below the PDK root or the project named $PDK_ROOT/... or $UGLI_ROOT/...
+std::string portable_names(std::string text, const std::filesystem::path& pdk_root,
+                           const std::filesystem::path& project_root);
+
 // Cache key of a rendered deck. Every .lib and .include line is replaced by
-// DigestSet::replacement, and the ngspice version, the option line and the digest of the
-// sources that turn ngspice output into a result are appended.
+// DigestSet::replacement with portable names (base_dir's parent is the PDK root), and the ngspice
+// version, the option line and the digest of the sources that turn ngspice output into a result
+// are appended.
 // Throws std::invalid_argument when a referenced file is not in the digest set.
 std::string cache_key(const std::string& rendered_deck, const std::filesystem::path& base_dir, const DigestSet& digests,
                       const std::string& ngspice_version, const std::string& options_line,

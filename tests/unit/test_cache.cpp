@@ -277,6 +277,24 @@ TEST_CASE("cache key follows every input", "[cache]")
         CHECK_THROWS_AS(digests.replacement((models / "ff" / "params.spice").string(), ""), std::invalid_argument);
     }
 
+    SECTION("a copy of the same files in another folder gives the same key")
+    {
+        const Workspace copy("key_copy");
+        const std::string copied_deck = copy.deck();
+        CHECK(cache_key(copied_deck, copy.models(), DigestSet::take(copied_deck, copy.models()), version, options,
+                        measurement) == key);
+        append_text(copy.models() / "models.lib", "* new drop\n");
+        CHECK(cache_key(copied_deck, copy.models(), DigestSet::take(copied_deck, copy.models()), version, options,
+                        measurement) != key);
+    }
+
+    SECTION("paths below the PDK root and the project get portable names")
+    {
+        CHECK(portable_names("/pdk/sky130A/x.lib\t/project/build/a.spice\t/elsewhere/b", "/pdk", "/project") ==
+              "$PDK_ROOT/sky130A/x.lib\t$UGLI_ROOT/build/a.spice\t/elsewhere/b");
+        CHECK(portable_names("/pdkother/x", "/pdk", "/project") == "/pdkother/x");
+    }
+
     SECTION("a reference stands for its path, section and the files it reaches")
     {
         const std::string text = digests.replacement((models / "models.lib").string(), "TT");

@@ -1,6 +1,6 @@
 # UGLI
 
-UGLI is a regression bench for standard-cell models. It drives ngspice through the libngspice shared API, measures the state-dependent leakage and the pin capacitance of sky130_fd_sc_hd cells, and writes a Liberty library per corner that OpenSTA and Yosys read. Each run records a manifest of its inputs beside its results: the netlist view, the digests of the model files, each cell's netlist, the deck template and the bench sources, the section, temperature and supply, the solver options and the ngspice version. Model files and netlists are named under `$PDK_ROOT` or relative to the project, never by this machine's absolute path.
+UGLI is a regression bench for standard-cell models. It drives ngspice through the libngspice shared API, measures the state-dependent leakage, the pin capacitance and the NLDM delay and transition tables of sky130_fd_sc_hd cells, and writes a Liberty library per corner that OpenSTA and Yosys read. Each run records a manifest of its inputs beside its results: the netlist view, the digests of the model files, each cell's netlist, the deck template and the bench sources, the section, temperature and supply, the solver options and the ngspice version. Model files and netlists are named under `$PDK_ROOT` or relative to the project, never by this machine's absolute path.
 
 The library holds six cells (nand3_1, nor4_1, a2111oi_0, einvp_1, ebufn_2 and ebufn_8) and three support cells (inv_1, buf_1 and nand2_1), which Yosys needs to map a design. Every worker process owns one ngspice session and characterises one cell at one corner. The default corner is tt_025C_1v80, and the corner table is `data/corners.toml`.
 
@@ -37,7 +37,7 @@ make -j$(nproc) corner VIEW=plain
 
 ## Simulation
 
-Each worker renders the deck of every point and looks it up in the cache before it simulates anything. It loads one circuit, its cell's fixture (`decks/fixture.sp`), and with it the model library, at the first point that the cache does not hold, and never loads another. Every leakage and capacitance point is then set up in that circuit with `alterparam`, `reset` and `alter`, and every point sets every element, so nothing is left over from the point before. The report and the worker's last line give its circuit loads, analyses run and cache hits. A worker whose points were all stored loads no circuit, and one that simulated any point loads exactly one.
+Each worker renders the deck of every point and looks it up in the cache before it simulates anything. It loads one circuit, its cell's fixture (`decks/fixture.sp`), and with it the model library, at the first point that the cache does not hold, and never loads another. Every point sets every element of that circuit, so nothing is left over from the point before. A leakage point sets its node sets with `alterparam` and rebuilds the circuit with `reset` before it sets the sources with `alter`. A capacitance or timing point sets its elements with `alter` alone, because a reset costs more than a short transient, and the circuit is reset before such a point only when the node sets differ from the circuit's or the analysis before it failed. The report and the worker's last line give its circuit loads, analyses run and cache hits. A worker whose points were all stored loads no circuit, and one that simulated any point loads exactly one.
 
 Leakage is solved on a fixed ladder of five solver settings, from reltol 1e-5 and abstol 1e-19 to reltol 1e-3 and abstol 1e-15, and the first setting on which the point passes every acceptance rule is used. A setting counts only for a point that delivers at least 100 times its abstol, so the first rung takes points down to 1e-17 A, such as nand3_1 with every input low at ff_n40C_1v95 (6.54e-17 A). The report gives each point's setting and lists the points that needed a looser one.
 
@@ -87,6 +87,31 @@ Figures of the committed tt_025C_1v80 sample (`make -j6 sample` with an empty ca
 | PMOS subthreshold current in nor4_1, depth 1 to 4 (fA) | 3.133, 0.4292, 0.1823, 0.08989 | 3.095, 0.076, 0.002146, 0.0001002 |
 
 The lecture's model carries the trend but not the figures. Its linear DIBL term fits sky130's vds sweep with a worst residual of 0.14 decades for the nfet, and in 100 and 101 the ON device at Y passes 1.57 V and 1.51 V rather than VDD - Vt (1.03 V), because it carries only the stack's femtoamperes.
+
+## Timing
+
+At the timed corners the bench writes cell_rise, cell_fall, rise_transition and fall_transition for every data arc of the nine cells, 19 arcs in all, on the committed index lists (see below). `TIMED_CORNERS` in the Makefile names these corners. It is tt_025C_1v80 alone, which is also what CI times. A data arc's tables carry no `when`, like the kit's, and each arc is written with `timing_type : combinational` and the `timing_sense` that the function gives.
+
+A table point is one transient in the worker's circuit. The related pin is driven by the library's ramp, whose 0 to 100% time is the index slew divided by 0.6 (the header's 20% and 80% slew thresholds and a derate of 1), first rising and then falling, so one transient gives both output edges. Delays run from the input's 50% point to the output's, and transitions from 20% to 80% of VDD, as the header states. Every other input sits at a rail.
+
+| rule | what the bench does |
+|---|---|
+| side states | every state of the other inputs in which the output follows the pin, with a three-state driver enabled (a2111oi_0's B1, C1 and D1 have three A1 and A2 states each, every other arc one) |
+| written entry | for each output edge, the delay of the slowest state with that state's own transition |
+| window | each output edge gets a window from the start of its input edge. The first point of a state is given 0.5 ns plus its ramp, and every later point is planned from the neighbour already measured (its delay, half its ramp and three transitions, scaled by the load ratio). The window is doubled, at most three times, while the output has not settled within 1% of VDD before the next input edge or at the end. A point that never settles fails, with no value. |
+| largest step | a tenth of the shorter of the input ramp and the neighbour's output transition |
+| three-state load | the external load is the index less the written Z capacitance |
+| resets | a timing point sets its sources, load and options with `alter` alone. The worker runs its capacitance and timing points before the leakage points, whose node sets need `alterparam` and `reset`, so a reset before a timing point only follows a failed analysis. The report counts resets per worker and per kind of point, and CI fails when a timing point reset. |
+
+Halving the largest step and every transient tolerance moved no delay or transition by more than 0.5% at two points of each cell's first arc (the table's first corner and a point inside it). In the test "halving the step and the tolerances moves no sample point by 0.5%" the largest move was 0.26% (inv_1's fall transition at 0.01 ns and 0.5 fF).
+
+The corner report's Timing section gives, for every arc, its sense, side states, index size and added points, the written delays at the table's four corners, the largest spread between side states and, for the arcs with several states, the slowest state at each corner. It also gives each three-state arc's written Z, first index and first external load, the timing transients, window doublings and resets of each worker, and the median error against the kit's tables.
+
+The reference check of `signoff run` compares every written entry with the kit's table of the same arc and bounds the median error at 10% on extracted netlists. It is an accuracy gate and fails CI when missed. `make kit-median` runs the check on the corner's tables and writes the report again with the command's median and each arc's median. At tt_025C_1v80 the committed report gives MEDIAN_FIGURE.
+
+### Three-state data arcs
+
+einvp_1, ebufn_2 and ebufn_8 A to Z are timed with the enable asserted. OpenSTA adds a three-state pin's own capacitance to the net it drives, so the load index of these tables is the total net capacitance, and the bench simulates the index less the written Z capacitance as external load. `signoff run` puts the whole index outside Z as external load, which times Z's capacitance twice, and its arcs items on these tables fail by that load's delay (R20 of the design review). Each such item stands on `signoff/pending` as its own row whose reason starts with `tool:`, with the command's figures and the checker's figure at the same point, and `signoff run` then ends with SIGNOFF OPEN, which is not signed off. The checker stands in for those items. It simulates every entry of these tables at the index less Z, within 5% or 2 ps, and CI fails on a miss. `check/ugli-check tool-rows` writes the rows from the command's `report.json`, and `check/ugli-check pending` fails when a row names an arcs, reference, unseen-point or timed-path item without `tool:`, or a `tool:` row lacks the command's figure or the checker's.
 
 ## Index lists
 
@@ -156,14 +181,17 @@ The project is judged by the machine's `signoff` command (`/usr/local/bin/signof
 signoff run signoff/ugli.toml
 ```
 
-The configuration judges the tt_025C_1v80 and ff_n40C_1v95 libraries. The command simulates the written libraries again on the extracted netlists, compares each committed library in `lib/` with the one just built (`[[rebuilt]]`, 1%), and plants two faults, each in a copy of the project. Its `[spice]` table sets gmin to 1e-17, the gmin at which the leakage is written, because at ngspice's default the gmin current alone is several picowatts. Its last line is the verdict.
+The configuration judges the tt_025C_1v80 and ff_n40C_1v95 libraries. The command simulates the written libraries again on the extracted netlists, compares the tt tables with the kit's (reference), compares each committed library in `lib/` with the one just built (`[[rebuilt]]`, 1% or 0.5 ps), and plants three faults, each in a copy of the project. Its `[spice]` table sets gmin to 1e-17, the gmin at which the leakage is written, because at ngspice's default the gmin current alone is several picowatts. Its last line is the verdict.
 
 | fault | patch | build in the copy | caught by |
 |---|---|---|---|
 | leakage unit off by 1000 | `tests/faults/leakage_unit.patch`: the leakage bench records each point's power in mW where the results hold W | `make recharacterise report CORNER=tt_025C_1v80` | the checker on the report's values, through `make check-leakage`, which must print `FAIL leakage` |
 | ff section replaced by tt | `tests/faults/ff_for_tt.patch`: the corner table gives ff_n40C_1v95 the tt section | `make recharacterise CORNER=ff_n40C_1v95` | `rebuilt`, on the ff_n40C_1v95 library, whose pin capacitances move past 1% |
+| nand3_1's bottom NMOS at twice its length | none | `bash tests/faults/nand3_length.sh`: doubles `l` of the NMOS at VGND in `build/extracted/sky130_fd_sc_hd__nand3_1.spice` and runs `make liberty`, which characterises nand3_1 again | `arcs` on nand3_1, because the command extracts the layout itself |
 
-`make recharacterise` characterises the released view of one corner again and writes its library, with the cache kept. The leakage fault changes the measurement sources, so every point of the corner misses the cache and is simulated again.
+`make recharacterise` characterises the released view of one corner again and writes its library, with the cache kept. The leakage fault changes the leakage bench's sources, so every leakage point of the corner misses the cache and is simulated again, while the capacitance and timing points are read back. Each kind of point is keyed on the sources that turn its own output into a result, and files are named in the key below `$PDK_ROOT` or the project, so a copy of the project finds its results.
+
+In the run named under Committed samples the clean copy of nand3_1 passes every arcs item, and the damaged copy fails 12 of them, all on the output's falling edge. At slew 650.7 ps and 8.558 fF, A to Y cell_fall reads 246.9 ps in the clean library against the command's 246.6 ps, and 267.9 ps in the damaged one (+8.6%, allowed 12.3 ps). C to Y cell_fall at 202.4 ps and 101.7 fF, between grid points, reads 864.8 ps clean and 1025 ps damaged against 865.5 ps (+18.4%).
 
 | last line | meaning |
 |---|---|
