@@ -1,0 +1,199 @@
+// ebufn_8 A to Z against a hand deck at the index less Z
+#include "bench_support.h"
+#include "standalone_support.h"
+#include "support.h"
+
+#include "kit/index_lists.h"
+#include "measure/bench.h"
+#include "measure/timing.h"
+#include "ngspice/session.h"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include <cmath>
+#include <cstdlib>
+#include <iostream>
+#include <sstream>
+#include <tuple>
+#include <vector>
+
+using namespace ugli;
+using namespace bench_support;
+using namespace standalone_support;
+using namespace test_support;
+using Catch::Approx;
+
+namespace {
+
+// A SPICE number with an optional n, p or f scale
+double spice_value(const std::string& text)
+{
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str())
+        throw std::runtime_error("'" + text + "' is no number");
+    const std::string scale = lower(end);
+    if (scale.empty())
+        return value;
+    if (scale == "n")
+        return value * 1e-9;
+    if (scale == "p")
+        return value * 1e-12;
+    if (scale == "f")
+        return value * 1e-15;
+    throw std::runtime_error("'" + text + "' has a scale this test does not read");
+}
+
+// The first line of the deck that begins with a prefix, which must exist
+std::string line_starting(const std::string& deck, const std::string& prefix)
+{
+    std::istringstream lines(deck);
+    std::string line;
+    while (std::getline(lines, line))
+        if (lower(line).rfind(prefix, 0) == 0)
+            return line;
+    throw std::runtime_error("the hand deck has no line beginning '" + prefix + "'");
+}
+
+// The load of "cload z 0 0.4996f"
+double deck_load_f(const std::string& deck)
+{
+    std::istringstream words(line_starting(deck, "cload z 0 "));
+    std::string name, node, ground, value;
+    words >> name >> node >> ground >> value;
+    return spice_value(value);
+}
+
+// The rising ramp of "va a 0 pwl(0 0 100p 0 116.66667p 1.8 ...)", from its second to its third corner
+double deck_ramp_s(const std::string& deck)
+{
+    std::string line = line_starting(deck, "va a 0 pwl(");
+    line = line.substr(line.find('(') + 1);
+    std::istringstream words(line);
+    std::vector<std::string> values;
+    std::string word;
+    while (words >> word)
+        values.push_back(word);
+    if (values.size() < 6)
+        throw std::runtime_error("the hand deck's pwl has fewer than three corners");
+    return spice_value(values[4]) - spice_value(values[2]);
+}
+
+// The hand deck with another load, its netlist named by its full path so it can run elsewhere
+std::string with_load(const std::string& deck, double load_f)
+{
+    const std::string load_line = line_starting(deck, "cload z 0 ");
+    std::string copy = replace_once(deck, load_line, "cload z 0 " + spice_number(load_f));
+    return replace_once(copy, "'../../fixtures/extracted/", "'" + extracted_fixtures().string() + "/");
+}
+
+struct Figures {
+    Edge rise;
+    Edge fall;
+};
+
+// The hand deck's printed figures, with Z at its rails before each A edge and at the end
+Figures hand_figures(const std::string& output, double vdd)
+{
+    const auto values = printed_values(output);
+    const double settled = 0.01 * vdd;
+    REQUIRE(std::fabs(printed(values, "z_start")) < settled);
+    REQUIRE(std::fabs(printed(values, "z_high") - vdd) < settled);
+    REQUIRE(std::fabs(printed(values, "z_end")) < settled);
+    Figures figures;
+    figures.rise = {printed(values, "rise_delay"), printed(values, "rise_transition")};
+    figures.fall = {printed(values, "fall_delay"), printed(values, "fall_transition")};
+    return figures;
+}
+
+double relative(double value, double reference)
+{
+    return std::fabs(value - reference) / std::fabs(reference);
+}
+
+void print_figures(const std::string& name, const Figures& figures)
+{
+    std::cout << "timing hand: " << name << ": rise delay " << figures.rise.delay_s * 1e12 << " ps, fall delay "
+              << figures.fall.delay_s * 1e12 << " ps, rise transition " << figures.rise.transition_s * 1e12
+              << " ps, fall transition " << figures.fall.transition_s * 1e12 << " ps" << std::endl;
+}
+
+}  // namespace
+
+TEST_CASE("ebufn_8 A to Z at the first index entry equals a hand deck at the index less Z", "[timing][ngspice][r4]")
+{
+    const Scratch scratch("timing_hand");
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup("ebufn_8", scratch / "run");
+    Fixture fixture(setup.context, setup.cell);
+    TimingBench timing(setup.context, setup.cell, fixture);
+    CapacitanceBench capacitance(setup.context, setup.cell, fixture);
+
+    // The committed first entry
+    const auto lists = read_index_lists(source_dir() / "data" / "index_lists.toml");
+    const ArcIndex& arc = lists.arc("ebufn_8", "A");
+    REQUIRE(arc.three_state());
+    const double slew_s = arc.slews_ns.front() * 1e-9;
+    const double external_f = arc.external_loads_pf().front() * 1e-12;
+    std::cout << "timing hand: ebufn_8 A to Z first entry: slew " << slew_s * 1e12 << " ps, kit index "
+              << arc.loads_pf.front() * 1e3 << " fF less the kit's Z " << arc.kit_z_pf * 1e3 << " fF leaves "
+              << external_f * 1e15 << " fF outside the cell" << std::endl;
+
+    // Hold the hand deck to the same entry
+    const auto hand_path = source_dir() / "tests" / "cases" / "timing" / "ebufn_8_hand.sp";
+    const std::string hand = read_text(hand_path);
+    CHECK(deck_load_f(hand) == Approx(external_f).epsilon(1e-9));
+    CHECK(deck_ramp_s(hand) == Approx(timing.ramp_s(slew_s)).epsilon(1e-6));
+
+    // Measure Z with the driver off and the point at the external load
+    Session session;
+    setup.context.session = &session;
+    fixture.load(session);
+    const auto z = capacitance.measure("Z");
+    INFO(z.failure);
+    REQUIRE(z.ok);
+    const double written_z_pf = z.capacitance_f() * 1e12;
+    const double written_index_f = arc.written_loads_pf(written_z_pf).front() * 1e-12;
+    const auto point = timing.measure_point(timing.plan("A", {{"TE_B", false}}, slew_s, external_f, std::nullopt));
+    INFO(point.failure);
+    REQUIRE(point.ok);
+    std::cout << "timing hand: written Z " << written_z_pf * 1e3 << " fF, so the written index is "
+              << external_f * 1e15 << " + " << written_z_pf * 1e3 << " = " << arc.loads_pf.front() * 1e3 << " + ("
+              << written_z_pf * 1e3 << " - " << arc.kit_z_pf * 1e3 << ") = " << written_index_f * 1e15 << " fF, "
+              << timing.transients() << " timing transients, " << timing.resets() << " resets" << std::endl;
+    CHECK(written_index_f == Approx(external_f + written_z_pf * 1e-12).epsilon(1e-12));
+    const Figures bench{point.rise, point.fall};
+    print_figures("bench at " + spice_number(external_f) + " F outside the cell", bench);
+
+    // Run the hand deck and a copy that loads Z with the whole written index
+    const auto twice_folder = scratch / "whole_index";
+    std::filesystem::create_directories(twice_folder);
+    write_text(twice_folder / "deck.sp", with_load(hand, written_index_f));
+    const auto outputs =
+        run_single_threaded({{hand_path, scratch / "hand"}, {twice_folder / "deck.sp", twice_folder}});
+    const Figures by_hand = hand_figures(outputs[0], setup.vdd());
+    const Figures twice = hand_figures(outputs[1], setup.vdd());
+    print_figures("hand deck at 0.4996 fF", by_hand);
+    print_figures("hand deck at the whole index of " + spice_number(written_index_f) + " F", twice);
+
+    // Compare each figure with the hand deck
+    const std::vector<std::tuple<std::string, double, double, double>> figures = {
+        {"rise delay", bench.rise.delay_s, by_hand.rise.delay_s, twice.rise.delay_s},
+        {"fall delay", bench.fall.delay_s, by_hand.fall.delay_s, twice.fall.delay_s},
+        {"rise transition", bench.rise.transition_s, by_hand.rise.transition_s, twice.rise.transition_s},
+        {"fall transition", bench.fall.transition_s, by_hand.fall.transition_s, twice.fall.transition_s},
+    };
+    for (const auto& [name, measured, reference, counted_twice] : figures) {
+        std::cout << "timing hand: " << name << " bench " << measured * 1e12 << " ps, hand " << reference * 1e12
+                  << " ps (" << 100 * relative(measured, reference) << "%), Z counted twice "
+                  << counted_twice * 1e12 << " ps (" << 100 * relative(counted_twice, reference) << "%)"
+                  << std::endl;
+        INFO(name);
+        CHECK(relative(measured, reference) < 0.01);
+    }
+
+    // Require Z counted twice to move both delays by more than 5%
+    CHECK(relative(twice.rise.delay_s, by_hand.rise.delay_s) > 0.05);
+    CHECK(relative(twice.fall.delay_s, by_hand.fall.delay_s) > 0.05);
+}
