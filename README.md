@@ -21,7 +21,7 @@ make test
 
 Another corner is chosen with `CORNER`, for example `make -j$(nproc) corner CORNER=ff_n40C_1v95`.
 
-`bash .ci/run` is what CI runs. It installs the packages with apt-get (so it must run as root), builds the bench, runs the tests, characterises tt_025C_1v80 and ff_n40C_1v95, characterises both again from the kept cache, checks both corners with the independent checker, reads every written and committed library with OpenSTA, maps the test design with each of them in Yosys, runs the sign-off and prints the list of unmet figures. It prints the time of each stage, their sum, the number of simulations and the wall time of both characterisations of each corner, and it exits non-zero when any stage fails. The second characterisation fails unless every worker loads no circuit, runs no analysis and refuses no cache entry, and unless it writes the same library byte for byte.
+`bash .ci/run` is what CI runs. It installs the packages with apt-get (so it must run as root), builds the bench, runs the tests, characterises tt_025C_1v80 with its timing and ff_n40C_1v95 without, characterises both again from the kept cache, checks both corners with the independent checker, reads every written and committed library with OpenSTA, maps the test design with each of them in Yosys, runs the sign-off and prints the list of unmet figures. It prints the time of each stage, their sum, the number of simulations and the wall time of both characterisations of each corner, and it exits non-zero when any stage fails. The second characterisation fails unless every worker loads no circuit, runs no analysis and refuses no cache entry, and unless it writes the same library byte for byte. Either characterisation fails when a worker reset its circuit before a timing point.
 
 The bench is compiled through ccache, whose store is `build/ccache`. A copy of the project, such as the one `signoff run` makes for a planted fault, carries that folder and recompiles only the files its patch touches. The bench reads its data and deck templates from the folder named by `UGLI_ROOT`, which the Makefile sets to the project it runs in.
 
@@ -125,6 +125,8 @@ To refine a list, add points to `INDEX_POINTS` in the Makefile and run `make ind
 INDEX_POINTS := einvp_1:A:slew:1.07537 nand3_1:B:load:0.0123
 ```
 
+Two tables have gained a point, the midpoint 1.0753715 ns of the last slew interval. On the kit's lists, the arcs check of `signoff run` found nor4_1 C to Y cell_fall between grid points at 1075 ps and 1.557 fF 5.4% fast (93.75 ps in the table, 99.15 ps in ngspice), and the checker's `timing-point` found einvp_1 A to Z cell_fall at 1075 ps and 0.4996 fF external 10.3% fast (29.64 ps interpolated, 33.05 ps simulated), the interval that the design review names. The other three-state tables agreed within 3.1% at the same slew and their first load. Both runs read the library that `make corner` wrote at tt_025C_1v80 before the points were added. With the points added, every arcs item of the static cells passes.
+
 The load index of a three-state output already includes the output's own capacitance, so the file keeps the kit's Z capacitance (`kit_z_pf`) beside each three-state arc. The rule of R16 in the design review is that such an arc is simulated with the index less `kit_z_pf` as its external load and written with the index less `kit_z_pf` plus the written Z capacitance. The external load of every entry is then the kit's, even where the written Z (2.80 fF for einvp_1, 5.02 fF for ebufn_2 and 17.99 fF for ebufn_8) exceeds the kit's first index. The kit's Z capacitance differs slightly from the one built into its index (0.001926 pF against 0.0019256 pF for einvp_1), so the smallest external load is 0.4996 fF for einvp_1 and ebufn_8 and 0.4997 fF for ebufn_2, where the static cells have 0.5 fF.
 
 ## Corners
@@ -151,6 +153,10 @@ make check CORNER=tt_025C_1v80
 | every written `leakage_power` and `cell_leakage_power` | leakage by the checker's definition | 5% or 10 pA times VDD, whichever is larger |
 | every leakage value of the report: each point, the current into a held output, each cell's mean and the extracted-view totals of the split and the stack studies | the same | the same |
 | every pin capacitance, rise and fall, Z with its driver off included | charge over swing | 5% |
+| every entry of the three-state data arcs' tables (einvp_1, ebufn_2 and ebufn_8 A to Z), at a timed corner | the slowest sensitising state's delay and its own transition, at the index less the written Z | 5% or 2 ps, whichever is larger |
+| every row of `signoff/pending` | an arcs, reference, unseen-point or timed-path row must start its reason with `tool:` and give the command's figure and the checker's | exact |
+
+At a corner that is not timed, `make check` leaves the timing check out with `--only` and the checker says so. The other cells' timing tables are not simulated by the checker yet, and `signoff run` samples a grid point and a point between grid points of each.
 
 The 10 pA floor lies above nearly every value at 25 C and below, so the checker prints the relative error of every entry and the worst per cell and per corner. Its report goes to `build/check/<corner>.md`, and every failure to a line that starts with `FAIL`. The plain-view columns of the report are figures of another netlist view from which no library is written, and the checker lists them as not checked.
 
