@@ -143,8 +143,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 3528f827bae3eb968800f05abf2922599069eb6a55985f29d659a4bd20044edf
- *   measurement sources 79a2a40007355125b3bdbfd1b50060c153ba44abee558d3b41886fa2fa355248
+ *   bench sources 8c5b342b8f2a25787fa7d0630ea9289f1f8406a9de22b918cb1f38749e3fdc52
+ *   measurement sources 7a491b2e6f2bf2b9c89b86afba37bab4932193f45afe85cae2f50551bd23e4ca
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
     technology ("cmos");

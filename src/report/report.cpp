@@ -377,11 +377,19 @@ KitComparison read_kit_comparison(const std::string& signoff_dir, const std::str
     std::ifstream csv(csv_path);
     if (!csv)
         throw InputError("cannot read " + csv_path);
+    // Read lines with either ending, since the command writes CRLF
     std::string line;
-    if (!std::getline(csv, line) || line != "cell,arc,timing_type,table,index,own_ps,kit_ps")
+    auto next_line = [&]() {
+        if (!std::getline(csv, line))
+            return false;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        return true;
+    };
+    if (!next_line() || line != "cell,arc,timing_type,table,index,own_ps,kit_ps")
         throw InputError(csv_path + " does not begin with the expected heading");
     int number = 1;
-    while (std::getline(csv, line)) {
+    while (next_line()) {
         ++number;
         std::vector<std::string> fields;
         std::stringstream stream(line);
@@ -702,8 +710,8 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
             out << "This report was written without the sign-off's reference comparison, so it gives no median "
                    "against the kit's tables. `make kit-median` runs the comparison and writes the report with it.\n\n";
         } else {
-            out << "`signoff run` compares every delay and transition entry with the kit's table of the same arc at "
-                   "the same position, and its reference check bounds the median error at 10% on extracted "
+            out << "`signoff run` compares the delay and transition entries with the kit's tables of the same arcs, "
+                   "and its reference check bounds the median error at 10% on extracted "
                    "netlists. Its report in `" << kit->source << "` gives " << format("%.3f", kit->median_pct)
                 << "% over " << kit->entries.size() << " entries (" << kit->status << ": " << kit->text
                 << "). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, "

@@ -1,4 +1,4 @@
-# Leakage and pin capacitance at ff_n40C_1v95
+# Leakage, pin capacitance and timing at ff_n40C_1v95
 
 This report was written by `ugli report --results build/results/ff_n40C_1v95.json --compare build/results/plain/ff_n40C_1v95-stack.json --devices build/results/devices/ff_n40C_1v95.json --pending signoff/pending --out build/reports/ff_n40C_1v95.md` from the results of `ugli merge --out build/results/ff_n40C_1v95.json build/results/ff_n40C_1v95/nand3_1.json build/results/ff_n40C_1v95/nor4_1.json build/results/ff_n40C_1v95/a2111oi_0.json build/results/ff_n40C_1v95/einvp_1.json build/results/ff_n40C_1v95/ebufn_2.json build/results/ff_n40C_1v95/ebufn_8.json build/results/ff_n40C_1v95/inv_1.json build/results/ff_n40C_1v95/buf_1.json build/results/ff_n40C_1v95/nand2_1.json`. The corner is section ff at 1.95 V and -40 C, simulated with ngspice-45 on the extracted netlists of kit sky130A.
 
@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 80 | 68 | 0.0304 | 12 | 0.0691 | 0 | 0 |
-| nor4_1 | 1 | 228 | 196 | 0.0899 | 32 | 0.1003 | 0 | 0 |
-| a2111oi_0 | 1 | 436 | 356 | 0.0838 | 80 | 0.1179 | 0 | 0 |
-| einvp_1 | 1 | 67 | 61 | 0.0200 | 6 | 0.0922 | 0 | 0 |
-| ebufn_2 | 1 | 63 | 57 | 0.0626 | 6 | 0.1242 | 0 | 0 |
-| ebufn_8 | 1 | 80 | 74 | 0.2677 | 6 | 0.3565 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0035 | 1 | 0.0457 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0074 | 1 | 0.0570 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0088 | 4 | 0.0700 | 0 | 0 |
+| nand3_1 | 1 | 80 | 68 | 0.0335 | 12 | 0.0534 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0806 | 32 | 0.0808 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0716 | 80 | 0.1017 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0231 | 6 | 0.0458 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0595 | 6 | 0.1566 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.2522 | 6 | 0.3290 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0034 | 1 | 0.0225 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0055 | 1 | 0.0380 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0097 | 4 | 0.0578 | 0 | 0 |
 | all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
@@ -513,6 +513,10 @@ No card of these cells models gate current (igcmod = igbmod = 0), so the documen
 | ebufn_8 | !A&TE_B | Z at VDD | reltol 1e-05, abstol 1e-19: gmin 1e-15: reference 0 V: sparse: not converged: stderr Warning: source stepping failed; klu: not converged: stderr Warning: source stepping failed |
 | ebufn_8 | !A&TE_B | Z at VDD | reltol 1e-05, abstol 1e-18: gmin 1e-15: reference 0 V: sparse: not converged: stderr Warning: source stepping failed; klu: not converged: stderr Warning: source stepping failed |
 
+## Timing
+
+No data arc was timed at this corner.
+
 ## Pin capacitance
 
 Charge over swing, driven by the library's ramp at the smallest index slew, in every side state. The written rise and fall values are the largest over side states, and the spread is the largest less the least.
@@ -683,10 +687,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 3528f827bae3eb96 |
+| bench sources | 8c5b342b8f2a2578 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 79a2a40007355125 |
+| measurement sources | 7a491b2e6f2bf2b9 |
