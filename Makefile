@@ -151,10 +151,10 @@ check: | venv
 	mkdir -p $(dir $(CHECK_REPORT))
 	$(CHECKER) --only $(CHECKS) --out $(CHECK_REPORT) 2>&1 | tee $(CHECK_REPORT:.md=.log); exit $${PIPESTATUS[0]}
 
-# Check the leakage of the corner's report and library alone
+# Check the leakage of the corner's report and library alone, of the cells in CHECK_CELLS where it is given
 check-leakage: | venv
 	mkdir -p $(dir $(CHECK_REPORT))
-	$(CHECKER) --only leakage --out $(CHECK_REPORT:.md=-leakage.md)
+	$(CHECKER) --only leakage $(if $(CHECK_CELLS),--cells $(CHECK_CELLS)) --out $(CHECK_REPORT:.md=-leakage.md)
 
 # Map the test design with every written and committed library
 map:

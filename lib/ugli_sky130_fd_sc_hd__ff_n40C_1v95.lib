@@ -143,7 +143,7 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 8c5b342b8f2a25787fa7d0630ea9289f1f8406a9de22b918cb1f38749e3fdc52
+ *   bench sources 63ab9264d03139801536dcda38e6c5858d99c66553a9cf4cbf514d72b64f5c15
  *   measurement sources 7a491b2e6f2bf2b9c89b86afba37bab4932193f45afe85cae2f50551bd23e4ca
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {

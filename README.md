@@ -107,7 +107,7 @@ Halving the largest step and every transient tolerance moved no delay or transit
 
 The corner report's Timing section gives, for every arc, its sense, side states, index size and added points, the written delays at the table's four corners, the largest spread between side states and, for the arcs with several states, the slowest state at each corner. It also gives each three-state arc's written Z, first index and first external load, the timing transients, window doublings and resets of each worker, and the median error against the kit's tables.
 
-The reference check of `signoff run` compares every written entry with the kit's table of the same arc and bounds the median error at 10% on extracted netlists. It is an accuracy gate and fails CI when missed. `make kit-median` runs the check on the corner's tables and writes the report again with the command's median and each arc's median. At tt_025C_1v80 the committed report gives MEDIAN_FIGURE.
+The reference check of `signoff run` compares every written entry with the kit's table of the same arc and bounds the median error at 10% on extracted netlists. It is an accuracy gate and fails CI when missed. `make kit-median` runs the check on the corner's tables and writes the report again with the command's median and each arc's median. In the committed tt_025C_1v80 report the command gives 7.800% over 3,692 entries, ebufn_8 A to Z being furthest at a median of 30.1%, and every other arc lies within 12.8%.
 
 ### Three-state data arcs
 
@@ -127,7 +127,7 @@ INDEX_POINTS := einvp_1:A:slew:1.07537 nand3_1:B:load:0.0123
 
 Two tables have gained a point, the midpoint 1.0753715 ns of the last slew interval. On the kit's lists, the arcs check of `signoff run` found nor4_1 C to Y cell_fall between grid points at 1075 ps and 1.557 fF 5.4% fast (93.75 ps in the table, 99.15 ps in ngspice), and the checker's `timing-point` found einvp_1 A to Z cell_fall at 1075 ps and 0.4996 fF external 10.3% fast (29.64 ps interpolated, 33.05 ps simulated), the interval that the design review names. The other three-state tables agreed within 3.1% at the same slew and their first load. Both runs read the library that `make corner` wrote at tt_025C_1v80 before the points were added. With the points added, every arcs item of the static cells passes.
 
-The load index of a three-state output already includes the output's own capacitance, so the file keeps the kit's Z capacitance (`kit_z_pf`) beside each three-state arc. The rule of R16 in the design review is that such an arc is simulated with the index less `kit_z_pf` as its external load and written with the index less `kit_z_pf` plus the written Z capacitance. The external load of every entry is then the kit's, even where the written Z (2.80 fF for einvp_1, 5.02 fF for ebufn_2 and 17.99 fF for ebufn_8) exceeds the kit's first index. The kit's Z capacitance differs slightly from the one built into its index (0.001926 pF against 0.0019256 pF for einvp_1), so the smallest external load is 0.4996 fF for einvp_1 and ebufn_8 and 0.4997 fF for ebufn_2, where the static cells have 0.5 fF.
+The load index of a three-state output already includes the output's own capacitance, so the file keeps the kit's Z capacitance (`kit_z_pf`) beside each three-state arc. The rule of R16 in the design review is that such an arc is simulated with the index less `kit_z_pf` as its external load and written with the index less `kit_z_pf` plus the written Z capacitance. The external load of every entry is then the kit's, even where the written Z (2.805 fF for einvp_1, 5.050 fF for ebufn_2 and 18.08 fF for ebufn_8 in the committed tt_025C_1v80 library) exceeds the kit's first index. The kit's Z capacitance differs slightly from the one built into its index (0.001926 pF against 0.0019256 pF for einvp_1), so the smallest external load is 0.4996 fF for einvp_1 and ebufn_8 and 0.4997 fF for ebufn_2, where the static cells have 0.5 fF.
 
 ## Corners
 
@@ -191,7 +191,7 @@ The configuration judges the tt_025C_1v80 and ff_n40C_1v95 libraries. The comman
 
 | fault | patch | build in the copy | caught by |
 |---|---|---|---|
-| leakage unit off by 1000 | `tests/faults/leakage_unit.patch`: the leakage bench records each point's power in mW where the results hold W | `make recharacterise report CORNER=tt_025C_1v80` | the checker on the report's values, through `make check-leakage`, which must print `FAIL leakage` |
+| leakage unit off by 1000 | `tests/faults/leakage_unit.patch`: the leakage bench records each point's power in mW where the results hold W | `make recharacterise report CORNER=tt_025C_1v80` | the checker on the report's values of nor4_1 and inv_1, through `make check-leakage CHECK_CELLS=nor4_1,inv_1`, which must print `FAIL leakage` |
 | ff section replaced by tt | `tests/faults/ff_for_tt.patch`: the corner table gives ff_n40C_1v95 the tt section | `make recharacterise CORNER=ff_n40C_1v95` | `rebuilt`, on the ff_n40C_1v95 library, whose pin capacitances move past 1% |
 | nand3_1's bottom NMOS at twice its length | none | `bash tests/faults/nand3_length.sh`: doubles `l` of the NMOS at VGND in `build/extracted/sky130_fd_sc_hd__nand3_1.spice` and runs `make liberty`, which characterises nand3_1 again | `arcs` on nand3_1, because the command extracts the layout itself |
 
@@ -231,4 +231,4 @@ Every solve is stored, a failed one with its failure, so a rerun repeats no fail
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j6 sample CORNER=tt_025C_1v80` and `make -j6 sample CORNER=ff_n40C_1v95`, run one after the other in the extracted view with an empty cache and held to six cores of an 8-core machine with `taskset`. The two runs took 6 min 22 s together, the checks included. At tt_025C_1v80 the extracted view took 666 operating points and 148 transients, the four stack cells in the plain view 244 and 49, and the stack devices 6 DC sweeps. At ff_n40C_1v95 the figures are 879 and 148, 248 and 49, and 6. The operating points include the one in each worker that counts the circuit's nodes. Every worker loaded one circuit. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner` and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j8 sample CORNER=ff_n40C_1v95` and then `make -j8 sample CORNER=tt_025C_1v80`, run in the extracted view with an empty cache on all eight cores of an 8-core machine. The two runs took 6 min 28 s together, the checks and the tt corner's kit median included. At tt_025C_1v80 the extracted view took 666 operating points and 1,398 transients, 1,250 of them timing transients (11 of those were window doublings), the four stack cells in the plain view 244 and 49, and the stack devices 6 DC sweeps. At ff_n40C_1v95, which is not timed, the figures are 879 and 148, 248 and 49, and 6. The operating points include the one in each worker that counts the circuit's nodes. Every worker loaded one circuit, and no worker reset its circuit before a timing point. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner`, `make kit-median` at a timed corner and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.

@@ -1,6 +1,6 @@
-# Leakage and pin capacitance at tt_025C_1v80
+# Leakage, pin capacitance and timing at tt_025C_1v80
 
-This report was written by `ugli report --results build/results/tt_025C_1v80.json --compare build/results/plain/tt_025C_1v80-stack.json --devices build/results/devices/tt_025C_1v80.json --pending signoff/pending --out build/reports/tt_025C_1v80.md` from the results of `ugli merge --out build/results/tt_025C_1v80.json build/results/tt_025C_1v80/nand3_1.json build/results/tt_025C_1v80/nor4_1.json build/results/tt_025C_1v80/a2111oi_0.json build/results/tt_025C_1v80/einvp_1.json build/results/tt_025C_1v80/ebufn_2.json build/results/tt_025C_1v80/ebufn_8.json build/results/tt_025C_1v80/inv_1.json build/results/tt_025C_1v80/buf_1.json build/results/tt_025C_1v80/nand2_1.json`. The corner is section tt at 1.80 V and 25 C, simulated with ngspice-45 on the extracted netlists of kit sky130A.
+This report was written by `ugli report --results build/results/tt_025C_1v80.json --compare build/results/plain/tt_025C_1v80-stack.json --devices build/results/devices/tt_025C_1v80.json --signoff build/signoff/ugli --pending signoff/pending --out build/reports/tt_025C_1v80.md` from the results of `ugli merge --out build/results/tt_025C_1v80.json build/results/tt_025C_1v80/nand3_1.json build/results/tt_025C_1v80/nor4_1.json build/results/tt_025C_1v80/a2111oi_0.json build/results/tt_025C_1v80/einvp_1.json build/results/tt_025C_1v80/ebufn_2.json build/results/tt_025C_1v80/ebufn_8.json build/results/tt_025C_1v80/inv_1.json build/results/tt_025C_1v80/buf_1.json build/results/tt_025C_1v80/nand2_1.json`. The corner is section tt at 1.80 V and 25 C, simulated with ngspice-45 on the extracted netlists of kit sky130A.
 
 ## Failed points
 
@@ -12,16 +12,16 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 77 | 65 | 0.0065 | 12 | 0.0860 | 0 | 0 |
-| nor4_1 | 1 | 162 | 130 | 0.0125 | 32 | 0.0948 | 0 | 0 |
-| a2111oi_0 | 1 | 337 | 257 | 0.0064 | 80 | 0.1196 | 0 | 0 |
-| einvp_1 | 1 | 55 | 49 | 0.0030 | 6 | 0.0749 | 0 | 0 |
-| ebufn_2 | 1 | 55 | 49 | 0.0043 | 6 | 0.1336 | 0 | 0 |
-| ebufn_8 | 1 | 55 | 49 | 0.0063 | 6 | 0.4113 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0008 | 1 | 0.0426 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0030 | 1 | 0.0590 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0024 | 4 | 0.0553 | 0 | 0 |
-| all cells | 9 | 814 | | | | | 0 | 0 |
+| nand3_1 | 1 | 224 | 65 | 0.0046 | 159 | 0.0693 | 0 | 0 |
+| nor4_1 | 1 | 365 | 130 | 0.0129 | 235 | 0.1636 | 0 | 0 |
+| a2111oi_0 | 1 | 887 | 257 | 0.0058 | 630 | 0.2033 | 0 | 0 |
+| einvp_1 | 1 | 111 | 49 | 0.0024 | 62 | 0.0725 | 0 | 0 |
+| ebufn_2 | 1 | 104 | 49 | 0.0031 | 55 | 0.1970 | 0 | 0 |
+| ebufn_8 | 1 | 104 | 49 | 0.0062 | 55 | 0.5535 | 0 | 0 |
+| inv_1 | 1 | 67 | 17 | 0.0006 | 50 | 0.0403 | 0 | 0 |
+| buf_1 | 1 | 67 | 17 | 0.0018 | 50 | 0.0683 | 0 | 0 |
+| nand2_1 | 1 | 135 | 33 | 0.0027 | 102 | 0.0536 | 0 | 0 |
+| all cells | 9 | 2064 | | | | | 0 | 0 |
 
 ## Leakage
 
@@ -463,6 +463,97 @@ No card of these cells models gate current (igcmod = igbmod = 0), so the documen
 
 Every point was solved on the first rung.
 
+## Timing
+
+Each data arc is simulated on its committed index lists (index lists 25615195924bc148), in every side state in which the output follows the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is the index slew over 0.6, rising and then falling in one transient. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with that state's own transition. A three-state output is loaded with the index less its written Z capacitance. The corners below are the first and last slew by the first and last load, in that order.
+
+| cell | arc | sense | side states | index | added points | cell_rise at the corners (ps) | cell_fall at the corners (ps) | largest spread between states | status |
+|---|---|---|---|---|---|---|---|---|---|
+| nand3_1 | A to Y | negative_unate | 1 | 7 by 7 | none | 36.00, 1112.54, 343.34, 1809.30 | 35.96, 1143.61, 81.96, 1644.66 | one state | ok |
+| nand3_1 | B to Y | negative_unate | 1 | 7 by 7 | none | 46.85, 1123.13, 397.98, 1820.08 | 45.59, 1153.10, 103.84, 1603.13 | one state | ok |
+| nand3_1 | C to Y | negative_unate | 1 | 7 by 7 | none | 52.53, 1131.15, 437.63, 1828.81 | 48.60, 1156.00, 100.42, 1501.34 | one state | ok |
+| nor4_1 | A to Y | negative_unate | 1 | 7 by 7 | none | 180.77, 1326.34, 524.26, 1755.72 | 19.96, 145.87, 111.21, 517.67 | one state | ok |
+| nor4_1 | B to Y | negative_unate | 1 | 7 by 7 | none | 176.82, 1318.36, 534.47, 1797.28 | 21.09, 144.05, 92.23, 509.50 | one state | ok |
+| nor4_1 | C to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 156.44, 1294.21, 534.40, 1831.75 | 22.08, 140.29, 61.57, 498.98 | one state | ok |
+| nor4_1 | D to Y | negative_unate | 1 | 7 by 7 | none | 108.26, 1243.89, 506.75, 1803.24 | 18.27, 134.81, 12.73, 485.46 | one state | ok |
+| a2111oi_0 | A1 to Y | negative_unate | 1 | 7 by 7 | none | 227.46, 1247.86, 566.81, 1665.43 | 42.34, 237.79, 207.80, 651.96 | one state | ok |
+| a2111oi_0 | A2 to Y | negative_unate | 1 | 7 by 7 | none | 262.77, 1280.64, 625.87, 1707.25 | 46.08, 241.09, 205.60, 594.90 | one state | ok |
+| a2111oi_0 | B1 to Y | negative_unate | 3 | 7 by 7 | none | 254.46, 1270.88, 624.67, 1724.78 | 25.69, 137.26, 123.08, 493.48 | 208.67 ps (16.4%), rise at 0.01 ns and 0.02107 pF | ok |
+| a2111oi_0 | C1 to Y | negative_unate | 3 | 7 by 7 | none | 238.97, 1253.79, 647.25, 1766.80 | 26.92, 134.37, 96.58, 483.56 | 200.91 ps (16.0%), rise at 0.01 ns and 0.02107 pF | ok |
+| a2111oi_0 | D1 to Y | negative_unate | 3 | 7 by 7 | none | 187.33, 1200.49, 635.53, 1751.92 | 22.40, 128.49, 52.88, 468.99 | 190.15 ps (15.8%), rise at 0.01 ns and 0.02107 pF | ok |
+| einvp_1 | A to Z | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 51.35, 1214.22, 353.93, 1843.43 | 22.41, 432.57, 8.23, 932.98 | one state | ok |
+| ebufn_2 | A to Z | positive_unate | 1 | 7 by 7 | none | 84.00, 1075.03, 257.01, 1254.11 | 115.89, 474.16, 567.80, 967.65 | one state | ok |
+| ebufn_8 | A to Z | positive_unate | 1 | 7 by 7 | none | 80.32, 838.79, 253.89, 1019.86 | 118.03, 399.12, 592.07, 915.35 | one state | ok |
+| inv_1 | A to Y | negative_unate | 1 | 7 by 7 | none | 24.91, 1358.00, 293.57, 2054.47 | 13.71, 594.96, -22.41, 1165.87 | one state | ok |
+| buf_1 | A to X | positive_unate | 1 | 7 by 7 | none | 53.67, 1256.70, 133.63, 1349.63 | 68.36, 614.40, 419.22, 1003.50 | one state | ok |
+| nand2_1 | A to Y | negative_unate | 1 | 7 by 7 | none | 28.79, 1254.28, 307.88, 1950.37 | 22.36, 912.18, 18.74, 1444.77 | one state | ok |
+| nand2_1 | B to Y | negative_unate | 1 | 7 by 7 | none | 37.75, 1262.33, 366.61, 1959.81 | 26.50, 916.00, 36.79, 1365.42 | one state | ok |
+
+The slowest side state at each corner of the arcs with more than one state:
+
+| cell | arc | slew (ns) | load (pF) | slowest for the output's rise | slowest for its fall |
+|---|---|---|---|---|---|
+| a2111oi_0 | B1 to Y | 0.01 | 0.0005 | A1=1 A2=0 C1=0 D1=0 | A1=1 A2=0 C1=0 D1=0 |
+| a2111oi_0 | B1 to Y | 0.01 | 0.02107 | A1=1 A2=0 C1=0 D1=0 | A1=1 A2=0 C1=0 D1=0 |
+| a2111oi_0 | B1 to Y | 1.5 | 0.0005 | A1=1 A2=0 C1=0 D1=0 | A1=1 A2=0 C1=0 D1=0 |
+| a2111oi_0 | B1 to Y | 1.5 | 0.02107 | A1=1 A2=0 C1=0 D1=0 | A1=1 A2=0 C1=0 D1=0 |
+| a2111oi_0 | C1 to Y | 0.01 | 0.0005 | A1=1 A2=0 B1=0 D1=0 | A1=1 A2=0 B1=0 D1=0 |
+| a2111oi_0 | C1 to Y | 0.01 | 0.02107 | A1=1 A2=0 B1=0 D1=0 | A1=1 A2=0 B1=0 D1=0 |
+| a2111oi_0 | C1 to Y | 1.5 | 0.0005 | A1=1 A2=0 B1=0 D1=0 | A1=1 A2=0 B1=0 D1=0 |
+| a2111oi_0 | C1 to Y | 1.5 | 0.02107 | A1=1 A2=0 B1=0 D1=0 | A1=1 A2=0 B1=0 D1=0 |
+| a2111oi_0 | D1 to Y | 0.01 | 0.0005 | A1=1 A2=0 B1=0 C1=0 | A1=1 A2=0 B1=0 C1=0 |
+| a2111oi_0 | D1 to Y | 0.01 | 0.02107 | A1=1 A2=0 B1=0 C1=0 | A1=1 A2=0 B1=0 C1=0 |
+| a2111oi_0 | D1 to Y | 1.5 | 0.0005 | A1=1 A2=0 B1=0 C1=0 | A1=1 A2=0 B1=0 C1=0 |
+| a2111oi_0 | D1 to Y | 1.5 | 0.02107 | A1=1 A2=0 B1=0 C1=0 | A1=1 A2=0 B1=0 C1=0 |
+
+A three-state output's index is the kit's grid less the kit's Z capacitance plus the written Z capacitance, so that the external load is the kit's:
+
+| cell | arc | written Z (fF) | first index (fF) | first external load (fF) |
+|---|---|---|---|---|
+| einvp_1 | A to Z | 2.805 | 3.305 | 0.4996 |
+| ebufn_2 | A to Z | 5.05 | 5.55 | 0.4997 |
+| ebufn_8 | A to Z | 18.08 | 18.58 | 0.4996 |
+
+### Against the kit's tables
+
+`signoff run` compares the delay and transition entries with the kit's tables of the same arcs, and its reference check bounds the median error at 10% on extracted netlists. Its report in `build/signoff/ugli` gives 7.800% over 3692 entries (pass: 7.8002 % (at most 10), the median of 3692 entries; sky130_fd_sc_hd__ebufn_8 is furthest, at 30.1%). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, and over all entries they give 7.800%.
+
+| cell | arc | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a2111oi_0 | A1-Y | 196 | 2.7% | 3.3% | 1.0% | 12.3% | 2.6% |
+| sky130_fd_sc_hd__a2111oi_0 | A2-Y | 196 | 3.0% | 3.1% | 2.0% | 11.3% | 2.5% |
+| sky130_fd_sc_hd__a2111oi_0 | B1-Y | 196 | 2.0% | 4.3% | 0.7% | 11.1% | 0.6% |
+| sky130_fd_sc_hd__a2111oi_0 | C1-Y | 196 | 3.0% | 7.6% | 0.9% | 10.7% | 0.7% |
+| sky130_fd_sc_hd__a2111oi_0 | D1-Y | 196 | 6.9% | 10.6% | 2.9% | 10.8% | 1.3% |
+| sky130_fd_sc_hd__buf_1 | A-X | 196 | 10.1% | 11.7% | 9.6% | 15.9% | 1.6% |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 168 | 12.8% | 15.1% | 3.4% | 24.1% | 12.7% |
+| sky130_fd_sc_hd__ebufn_8 | A-Z | 168 | 30.1% | 24.6% | 10.1% | 44.7% | 34.7% |
+| sky130_fd_sc_hd__einvp_1 | A-Z | 192 | 6.2% | 6.2% | 6.9% | 6.7% | 4.7% |
+| sky130_fd_sc_hd__inv_1 | A-Y | 196 | 8.7% | 25.7% | 3.9% | 29.6% | 3.2% |
+| sky130_fd_sc_hd__nand2_1 | A-Y | 196 | 9.2% | 18.0% | 5.8% | 19.4% | 7.1% |
+| sky130_fd_sc_hd__nand2_1 | B-Y | 196 | 8.8% | 17.6% | 4.1% | 20.8% | 6.6% |
+| sky130_fd_sc_hd__nand3_1 | A-Y | 196 | 10.2% | 11.6% | 8.9% | 11.9% | 10.3% |
+| sky130_fd_sc_hd__nand3_1 | B-Y | 196 | 7.3% | 5.4% | 9.7% | 6.4% | 10.6% |
+| sky130_fd_sc_hd__nand3_1 | C-Y | 196 | 10.4% | 14.2% | 7.0% | 17.2% | 10.4% |
+| sky130_fd_sc_hd__nor4_1 | A-Y | 196 | 4.5% | 7.0% | 3.0% | 15.0% | 2.7% |
+| sky130_fd_sc_hd__nor4_1 | B-Y | 196 | 3.7% | 6.3% | 2.2% | 15.0% | 0.9% |
+| sky130_fd_sc_hd__nor4_1 | C-Y | 224 | 7.3% | 9.4% | 2.4% | 14.7% | 0.6% |
+| sky130_fd_sc_hd__nor4_1 | D-Y | 196 | 8.5% | 14.9% | 1.2% | 14.9% | 1.5% |
+
+A timing point sets its elements with `alter` alone. Only a point that changes a parameter (the leakage node sets) or follows a failed analysis resets the circuit. A window doubling is a transient run again with twice the window, because the output had not settled within 1% of VDD.
+
+| cell | timing transients | s per timing transient | window doublings | resets before timing points | before capacitance points | before leakage points |
+|---|---|---|---|---|---|---|
+| nand3_1 | 147 | 0.0705 | 0 | 0 | 0 | 65 |
+| nor4_1 | 203 | 0.1778 | 0 | 0 | 0 | 130 |
+| a2111oi_0 | 550 | 0.2188 | 11 | 0 | 0 | 257 |
+| einvp_1 | 56 | 0.0738 | 0 | 0 | 0 | 49 |
+| ebufn_2 | 49 | 0.2105 | 0 | 0 | 0 | 49 |
+| ebufn_8 | 49 | 0.5940 | 0 | 0 | 0 | 49 |
+| inv_1 | 49 | 0.0407 | 0 | 0 | 0 | 17 |
+| buf_1 | 49 | 0.0685 | 0 | 0 | 0 | 17 |
+| nand2_1 | 98 | 0.0539 | 0 | 0 | 0 | 33 |
+
 ## Pin capacitance
 
 Charge over swing, driven by the library's ramp at the smallest index slew, in every side state. The written rise and fall values are the largest over side states, and the spread is the largest less the least.
@@ -633,10 +724,11 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 3528f827bae3eb96 |
+| index lists | 25615195924bc148 |
+| bench sources | 63ab9264d0313980 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 79a2a40007355125 |
+| measurement sources | 7a491b2e6f2bf2b9 |
