@@ -174,6 +174,9 @@ inline std::vector<std::string> run_standalone(const std::vector<std::string>& d
         folders.push_back(parent / ("point_" + std::to_string(index)));
         std::filesystem::create_directories(folders.back());
         test_support::write_text(folders.back() / "deck.sp", decks[index]);
+
+        // Hold each run to one thread, since ngspice is an OpenMP build
+        test_support::write_text(folders.back() / ".spiceinit", "set num_threads=1\n");
     }
 
     // Start a run; the child only changes folder, redirects and executes
@@ -190,6 +193,7 @@ inline std::vector<std::string> run_standalone(const std::vector<std::string>& d
                 _exit(126);
             dup2(output, 1);
             dup2(output, 2);
+            setenv("OMP_NUM_THREADS", "1", 1);
             execlp("ngspice", "ngspice", "-b", "deck.sp", static_cast<char*>(nullptr));
             _exit(127);
         }
