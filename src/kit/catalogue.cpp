@@ -363,6 +363,13 @@ std::vector<std::map<std::string, bool>> input_vectors(const Cell& cell)
     return vectors;
 }
 
+std::vector<std::map<std::string, bool>> other_input_states(const Cell& cell, const std::string& pin)
+{
+    Cell others = cell;
+    others.inputs.erase(std::remove(others.inputs.begin(), others.inputs.end(), pin), others.inputs.end());
+    return input_vectors(others);
+}
+
 std::string when_string(const Cell& cell, const std::map<std::string, bool>& vector)
 {
     std::string when;

@@ -65,6 +65,9 @@ bool evaluate(const std::string& expression, const std::map<std::string, bool>& 
 // Every input vector of a cell, bit 0 being the last input, in binary counting order
 std::vector<std::map<std::string, bool>> input_vectors(const Cell& cell);
 
+// Every state of the inputs other than pin, in the order of input_vectors
+std::vector<std::map<std::string, bool>> other_input_states(const Cell& cell, const std::string& pin);
+
 // Liberty when string over all inputs, for example "!A&B&!C"
 std::string when_string(const Cell& cell, const std::map<std::string, bool>& vector);
 

@@ -106,20 +106,10 @@ CapacitanceBench::Timing CapacitanceBench::timing() const
 
 std::vector<std::map<std::string, bool>> CapacitanceBench::side_states(const std::string& pin) const
 {
-    std::vector<std::string> others;
-    for (const auto& input : cell_.inputs)
-        if (input != pin)
-            others.push_back(input);
-
     std::vector<std::map<std::string, bool>> states;
-    for (std::size_t code = 0; code < (std::size_t{1} << others.size()); ++code) {
-        std::map<std::string, bool> side;
-        for (std::size_t bit = 0; bit < others.size(); ++bit)
-            side[others[bit]] = (code >> (others.size() - 1 - bit)) & 1;
-        if (pin == cell_.output && !evaluate(cell_.three_state, side))
-            continue;
-        states.push_back(side);
-    }
+    for (const auto& side : other_input_states(cell_, pin))
+        if (pin != cell_.output || evaluate(cell_.three_state, side))
+            states.push_back(side);
     return states;
 }
 

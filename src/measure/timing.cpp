@@ -128,17 +128,10 @@ std::vector<std::map<std::string, bool>> sensitising_states(const Cell& cell, co
 {
     if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
         throw InputError("cell " + cell.name + " has no input " + pin);
-    std::vector<std::string> others;
-    for (const auto& input : cell.inputs)
-        if (input != pin)
-            others.push_back(input);
 
     // Keep the states in which the output follows the pin, with the driver enabled
     std::vector<std::map<std::string, bool>> states;
-    for (std::size_t code = 0; code < (std::size_t{1} << others.size()); ++code) {
-        std::map<std::string, bool> side;
-        for (std::size_t bit = 0; bit < others.size(); ++bit)
-            side[others[bit]] = (code >> (others.size() - 1 - bit)) & 1;
+    for (const auto& side : other_input_states(cell, pin)) {
         auto high = side, low = side;
         high[pin] = true;
         low[pin] = false;

@@ -164,24 +164,31 @@ inline std::string without_control(const std::string& deck)
     return deck.substr(0, begin + 1) + deck.substr(end + 7);
 }
 
-// Runs each deck with ngspice -b in a folder of its own under parent, two at a time,
-// and returns each run's printed output. A run that does not exit with status 0 throws.
-inline std::vector<std::string> run_standalone(const std::vector<std::string>& decks,
-                                               const std::filesystem::path& parent)
-{
-    std::vector<std::filesystem::path> folders;
-    for (std::size_t index = 0; index < decks.size(); ++index) {
-        folders.push_back(parent / ("point_" + std::to_string(index)));
-        std::filesystem::create_directories(folders.back());
-        test_support::write_text(folders.back() / "deck.sp", decks[index]);
+// One deck file and the folder it runs in
+struct StandaloneJob {
+    std::filesystem::path deck;
+    std::filesystem::path folder;
+};
 
-        // Hold each run to one thread, since ngspice is an OpenMP build
-        test_support::write_text(folders.back() / ".spiceinit", "set num_threads=1\n");
+// Runs each deck with ngspice -b in its folder, two at a time, and returns each run's printed output.
+// Each run is held to one thread by a .spiceinit in its folder, since ngspice is an OpenMP build. A
+// missing deck or a run that does not exit with status 0 throws.
+inline std::vector<std::string> run_decks(const std::vector<StandaloneJob>& jobs)
+{
+    // Prepare each folder and the child's environment before forking
+    const std::string pdk_root = default_pdk_root().string();
+    std::vector<std::string> decks;
+    for (const auto& job : jobs) {
+        if (!std::filesystem::is_regular_file(job.deck))
+            throw std::runtime_error("missing deck " + job.deck.string());
+        std::filesystem::create_directories(job.folder);
+        test_support::write_text(job.folder / ".spiceinit", "set num_threads=1\n");
+        decks.push_back(std::filesystem::absolute(job.deck).string());
     }
 
     // Start a run; the child only changes folder, redirects and executes
     auto start = [&](std::size_t index) {
-        const std::string folder = folders[index].string();
+        const std::string folder = jobs[index].folder.string();
         const pid_t pid = fork();
         if (pid < 0)
             throw std::runtime_error("cannot start ngspice");
@@ -194,7 +201,8 @@ inline std::vector<std::string> run_standalone(const std::vector<std::string>& d
             dup2(output, 1);
             dup2(output, 2);
             setenv("OMP_NUM_THREADS", "1", 1);
-            execlp("ngspice", "ngspice", "-b", "deck.sp", static_cast<char*>(nullptr));
+            setenv("PDK_ROOT", pdk_root.c_str(), 1);
+            execlp("ngspice", "ngspice", "-b", decks[index].c_str(), static_cast<char*>(nullptr));
             _exit(127);
         }
         return pid;
@@ -204,8 +212,8 @@ inline std::vector<std::string> run_standalone(const std::vector<std::string>& d
     std::deque<std::pair<pid_t, std::size_t>> running;
     std::vector<std::string> failures;
     std::size_t next = 0;
-    while (next < decks.size() || !running.empty()) {
-        while (running.size() < 2 && next < decks.size()) {
+    while (next < jobs.size() || !running.empty()) {
+        while (running.size() < 2 && next < jobs.size()) {
             running.emplace_back(start(next), next);
             ++next;
         }
@@ -213,15 +221,29 @@ inline std::vector<std::string> run_standalone(const std::vector<std::string>& d
         running.pop_front();
         int status = 0;
         if (waitpid(pid, &status, 0) != pid || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-            failures.push_back(folders[index].string() + " (status " + std::to_string(status) + ")");
+            failures.push_back(jobs[index].folder.string() + " (status " + std::to_string(status) + ")");
     }
     if (!failures.empty())
         throw std::runtime_error("ngspice -b failed in " + failures.front());
 
     std::vector<std::string> outputs;
-    for (const auto& folder : folders)
-        outputs.push_back(test_support::read_text(folder / "output.txt"));
+    for (const auto& job : jobs)
+        outputs.push_back(test_support::read_text(job.folder / "output.txt"));
     return outputs;
+}
+
+// Runs each deck's text in a folder of its own under parent, as run_decks does
+inline std::vector<std::string> run_standalone(const std::vector<std::string>& decks,
+                                               const std::filesystem::path& parent)
+{
+    std::vector<StandaloneJob> jobs;
+    for (std::size_t index = 0; index < decks.size(); ++index) {
+        const auto folder = parent / ("point_" + std::to_string(index));
+        std::filesystem::create_directories(folder);
+        test_support::write_text(folder / "deck.sp", decks[index]);
+        jobs.push_back({folder / "deck.sp", folder});
+    }
+    return run_decks(jobs);
 }
 
 // Values that ngspice printed as "name = value", names lowered

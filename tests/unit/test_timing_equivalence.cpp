@@ -1,6 +1,5 @@
 // Timing points in one session against their standalone decks
 #include "bench_support.h"
-#include "standalone_support.h"
 #include "support.h"
 
 #include "kit/index_lists.h"
@@ -20,7 +19,6 @@
 
 using namespace ugli;
 using namespace bench_support;
-using namespace standalone_support;
 using namespace test_support;
 
 namespace {
@@ -194,7 +192,7 @@ void check_cell(const std::string& cell_name, const std::vector<ArcDraw>& draws,
     }
     std::cout << "timing equivalence: " << cell_name << " running " << jobs.size() << " standalone decks"
               << std::endl;
-    const auto outputs = run_single_threaded(jobs);
+    const auto outputs = run_decks(jobs);
 
     // Compare point by point
     Agreement agreement;

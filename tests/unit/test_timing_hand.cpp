@@ -1,6 +1,5 @@
 // ebufn_8 A to Z against a hand deck at the index less Z
 #include "bench_support.h"
-#include "standalone_support.h"
 #include "support.h"
 
 #include "kit/index_lists.h"
@@ -20,7 +19,6 @@
 
 using namespace ugli;
 using namespace bench_support;
-using namespace standalone_support;
 using namespace test_support;
 using Catch::Approx;
 
@@ -171,7 +169,7 @@ TEST_CASE("ebufn_8 A to Z at the first index entry equals a hand deck at the ind
     std::filesystem::create_directories(twice_folder);
     write_text(twice_folder / "deck.sp", with_load(hand, written_index_f));
     const auto outputs =
-        run_single_threaded({{hand_path, scratch / "hand"}, {twice_folder / "deck.sp", twice_folder}});
+        run_decks({{hand_path, scratch / "hand"}, {twice_folder / "deck.sp", twice_folder}});
     const Figures by_hand = hand_figures(outputs[0], setup.vdd());
     const Figures twice = hand_figures(outputs[1], setup.vdd());
     print_figures("hand deck at 0.4996 fF", by_hand);
