@@ -111,6 +111,12 @@ Edge measure_edge(const std::vector<double>& time, const std::vector<double>& in
     return edge;
 }
 
+std::string TimingBench::point_label(const TimingSpec& spec) const
+{
+    return cell_.name + "_" + spec.pin + "_" + side_label(spec.side) + "_" + spice_number(spec.slew_s) + "_" +
+           spice_number(spec.load_f) + "_" + spice_number(spec.segment_s);
+}
+
 TimingBench::TimingBench(BenchContext& context, const Cell& cell, const Fixture& fixture)
     : context_(context), cell_(cell), fixture_(fixture)
 {
@@ -265,9 +271,7 @@ TimingOutcome TimingBench::solve(const TimingSpec& spec)
     outcome.segment_s = spec.segment_s;
     const double vdd = context_.corner.vdd;
     const std::string deck = render(spec);
-    const std::string label = cell_.name + "_" + spec.pin + "_" + side_label(spec.side) + "_" +
-                              spice_number(spec.slew_s) + "_" + spice_number(spec.load_f) + "_" +
-                              spice_number(spec.segment_s);
+    const std::string label = point_label(spec);
 
     // Look the point up
     std::string key;
@@ -403,6 +407,7 @@ TimingOutcome TimingBench::measure_point(TimingSpec spec)
         if (doubling == window_doublings) {
             outcome.failure = "the output never finished its edge: " + outcome.failure + ", after " +
                               std::to_string(window_doublings) + " doublings";
+            keep_failed_deck(context_, point_label(spec), render(spec));
             return outcome;
         }
         spec.segment_s *= 2;

@@ -106,6 +106,8 @@ public:
 
 private:
     std::string control(const TimingSpec& spec) const;
+    // Name of a point's deck in the run folder
+    std::string point_label(const TimingSpec& spec) const;
     EdgeThresholds thresholds() const;
 
     BenchContext& context_;

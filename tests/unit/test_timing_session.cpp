@@ -115,6 +115,11 @@ TEST_CASE("a point whose output never finishes its edge fails after three doubli
     CHECK(cell.timing.transients() == 4);
     std::cout << "inv_1 at 1 nF: " << outcome.failure << std::endl;
 
+    // The run folder keeps the last window's deck of the failed point
+    const auto failed = cell.scratch / "run" / "failed";
+    REQUIRE(std::filesystem::is_directory(failed));
+    CHECK(std::distance(std::filesystem::directory_iterator(failed), std::filesystem::directory_iterator()) == 1);
+
     // A point after the failed one still needs no reset, since a window that was too short is no failed analysis
     const auto next = cell.timing.measure_point(cell.timing.plan("A", alone, 10e-12, 1e-15, std::nullopt));
     CHECK(next.ok);
