@@ -3,10 +3,8 @@
 
 #include <algorithm>
 #include <cctype>
-#include <cerrno>
 #include <charconv>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <set>
@@ -14,44 +12,20 @@
 
 #include <toml++/toml.hpp>
 
+#include "liberty/statements.h"
+
 namespace ugli {
 
 namespace {
 
+using liberty::lower;
+using liberty::parse_number;
+using liberty::parse_number_list;
+using liberty::Statement;
+using liberty::trim;
+using liberty::unquote;
+
 const std::vector<std::string> table_names = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos)
-        return "";
-    const auto last = text.find_last_not_of(" \t\r\n");
-    return text.substr(first, last - first + 1);
-}
-
-std::string unquote(const std::string& text)
-{
-    if (text.size() >= 2 && text.front() == '"' && text.back() == '"')
-        return text.substr(1, text.size() - 2);
-    return text;
-}
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
-bool parse_number(const std::string& text, double& number)
-{
-    if (text.empty() || std::isspace(static_cast<unsigned char>(text.front())))
-        return false;
-    errno = 0;
-    char* end = nullptr;
-    number = std::strtod(text.c_str(), &end);
-    return errno == 0 && end == text.c_str() + text.size() && std::isfinite(number);
-}
 
 // Shortest fixed-point text that reads back to the same double
 std::string number_text(double value)
@@ -105,98 +79,58 @@ std::vector<std::string> expression_pins(const std::string& expression)
     return pins;
 }
 
-// One Liberty statement with its children
-struct Statement {
-    std::string name;
-    std::string value;      // simple attribute
-    std::string arguments;  // complex attribute or group
-    bool group = false;
-    std::size_t begin = 0;  // offset in the file
-    std::vector<Statement> children;
-
-    std::vector<const Statement*> all(const std::string& wanted) const
-    {
-        std::vector<const Statement*> found;
-        for (const auto& child : children)
-            if (child.name == wanted)
-                found.push_back(&child);
-        return found;
-    }
-};
-
 // The kit's Liberty held in memory, parsed one group at a time
 class LibertyFile {
 public:
-    explicit LibertyFile(const std::filesystem::path& path) : path_(path)
-    {
-        std::ifstream in(path, std::ios::binary);
-        if (!in)
-            throw InputError("cannot read kit Liberty " + path.string());
-        std::ostringstream text;
-        text << in.rdbuf();
-        text_ = text.str();
-        limit_ = text_.size();
-    }
+    explicit LibertyFile(const std::filesystem::path& path) : parser_(read(path), path) {}
 
-    const std::filesystem::path& path() const { return path_; }
-
-    std::size_t line(std::size_t position) const
-    {
-        return 1 + std::count(text_.begin(), text_.begin() + std::min(position, text_.size()), '\n');
-    }
-
-    [[noreturn]] void fail(std::size_t position, const std::string& what) const
-    {
-        throw InputError("kit Liberty " + path_.string() + " line " + std::to_string(line(position)) + ": " + what);
-    }
+    [[noreturn]] void fail(std::size_t position, const std::string& what) const { parser_.fail(position, what); }
 
     // The library group up to its first cell, left open
-    Statement header()
-    {
-        const auto first_cell = find_statement("cell", 0);
-        limit_ = first_cell == std::string::npos ? text_.size() : first_cell;
-        position_ = 0;
-        skip_space();
-        Statement library = parse_statement(true);
-        if (library.name != "library" || !library.group)
-            fail(0, "the file does not open with a library group");
-        limit_ = text_.size();
-        return library;
-    }
+    Statement header() { return parser_.library(find_statement("cell", 0)); }
 
     // The whole group of a named cell; throws when it is missing or appears twice
     Statement cell(const std::string& name)
     {
+        const std::string& text = parser_.text();
         const auto found = find_cell(name, 0);
         if (found == std::string::npos)
-            throw InputError("kit Liberty " + path_.string() + " has no cell " + name);
-        const auto again = find_cell(name, text_.find(name, found) + name.size());
+            throw InputError("kit Liberty " + parser_.file().string() + " has no cell " + name);
+        const auto again = find_cell(name, text.find(name, found) + name.size());
         if (again != std::string::npos)
             fail(again, "cell " + name + " appears a second time");
-        position_ = found;
-        Statement cell = parse_statement();
+        Statement cell = parser_.statement_at(found);
         if (!cell.group)
             fail(found, "cell " + name + " is not a group");
         return cell;
     }
 
 private:
-    bool at_end() const { return position_ >= limit_; }
+    static std::string read(const std::filesystem::path& path)
+    {
+        std::ifstream in(path, std::ios::binary);
+        if (!in)
+            throw InputError("cannot read kit Liberty " + path.string());
+        std::ostringstream text;
+        text << in.rdbuf();
+        return text.str();
+    }
 
     // Offset of the next statement with the given name, such as "cell (", at the start of a line
     std::size_t find_statement(const std::string& name, std::size_t from) const
     {
-        for (auto position = text_.find(name, from); position != std::string::npos;
-             position = text_.find(name, position + 1)) {
+        const std::string& text = parser_.text();
+        for (auto position = text.find(name, from); position != std::string::npos;
+             position = text.find(name, position + 1)) {
             auto before = position;
-            while (before > 0 && (text_[before - 1] == ' ' || text_[before - 1] == '\t'))
+            while (before > 0 && (text[before - 1] == ' ' || text[before - 1] == '\t'))
                 --before;
-            if (before > 0 && text_[before - 1] != '\n')
+            if (before > 0 && text[before - 1] != '\n')
                 continue;
             auto after = position + name.size();
-            while (after < text_.size() && std::isspace(static_cast<unsigned char>(text_[after])))
+            while (after < text.size() && std::isspace(static_cast<unsigned char>(text[after])))
                 ++after;
-            if (after < text_.size() && text_[after] == '(')
+            if (after < text.size() && text[after] == '(')
                 return position;
         }
         return std::string::npos;
@@ -205,133 +139,33 @@ private:
     // Offset of "cell" in cell ("name") or cell (name)
     std::size_t find_cell(const std::string& name, std::size_t from) const
     {
-        for (auto position = text_.find(name, from); position != std::string::npos;
-             position = text_.find(name, position + 1)) {
+        const std::string& text = parser_.text();
+        for (auto position = text.find(name, from); position != std::string::npos;
+             position = text.find(name, position + 1)) {
             const auto end = position + name.size();
-            if (end >= text_.size() || (text_[end] != '"' && text_[end] != ')' && !std::isspace(static_cast<unsigned char>(text_[end]))))
+            if (end >= text.size() || (text[end] != '"' && text[end] != ')' && !std::isspace(static_cast<unsigned char>(text[end]))))
                 continue;
             auto before = position;
-            if (before > 0 && text_[before - 1] == '"')
+            if (before > 0 && text[before - 1] == '"')
                 --before;
-            while (before > 0 && std::isspace(static_cast<unsigned char>(text_[before - 1])))
+            while (before > 0 && std::isspace(static_cast<unsigned char>(text[before - 1])))
                 --before;
-            if (before == 0 || text_[before - 1] != '(')
+            if (before == 0 || text[before - 1] != '(')
                 continue;
             --before;
-            while (before > 0 && std::isspace(static_cast<unsigned char>(text_[before - 1])))
+            while (before > 0 && std::isspace(static_cast<unsigned char>(text[before - 1])))
                 --before;
-            if (before < 4 || text_.compare(before - 4, 4, "cell") != 0)
+            if (before < 4 || text.compare(before - 4, 4, "cell") != 0)
                 continue;
             const auto start = before - 4;
-            if (start > 0 && (std::isalnum(static_cast<unsigned char>(text_[start - 1])) || text_[start - 1] == '_'))
+            if (start > 0 && (std::isalnum(static_cast<unsigned char>(text[start - 1])) || text[start - 1] == '_'))
                 continue;
             return start;
         }
         return std::string::npos;
     }
 
-    // Skip blanks, backslash line continuations and comments
-    void skip_space()
-    {
-        while (!at_end()) {
-            const char c = text_[position_];
-            if (std::isspace(static_cast<unsigned char>(c)) || c == '\\') {
-                ++position_;
-            } else if (text_.compare(position_, 2, "/*") == 0) {
-                const auto close = text_.find("*/", position_ + 2);
-                if (close == std::string::npos)
-                    fail(position_, "unterminated comment");
-                position_ = close + 2;
-            } else {
-                break;
-            }
-        }
-    }
-
-    std::string read_until(char stop)
-    {
-        const auto start = position_;
-        bool in_string = false;
-        int depth = 0;
-        while (!at_end()) {
-            const char c = text_[position_];
-            if (in_string) {
-                if (c == '"')
-                    in_string = false;
-            } else if (c == '"') {
-                in_string = true;
-            } else if (stop == ')' && c == '(') {
-                ++depth;
-            } else if (c == stop && depth == 0) {
-                return text_.substr(start, position_ - start);
-            } else if (stop == ')' && c == ')') {
-                --depth;
-            } else if (stop == ';' && (c == '\n' || c == '}')) {
-                return text_.substr(start, position_ - start);
-            }
-            ++position_;
-        }
-        fail(start, std::string("missing '") + stop + "'");
-    }
-
-    Statement parse_statement(bool outermost = false)
-    {
-        Statement statement;
-        statement.begin = position_;
-        while (!at_end() && (std::isalnum(static_cast<unsigned char>(text_[position_])) ||
-                             text_[position_] == '_' || text_[position_] == '.'))
-            statement.name += text_[position_++];
-        if (statement.name.empty())
-            fail(position_, "expected an attribute or group name");
-        skip_space();
-        if (at_end())
-            fail(position_, "statement " + statement.name + " is cut short");
-
-        // Read a simple attribute
-        if (text_[position_] == ':') {
-            ++position_;
-            statement.value = unquote(trim(read_until(';')));
-            if (!at_end() && text_[position_] == ';')
-                ++position_;
-            return statement;
-        }
-
-        if (text_[position_] != '(')
-            fail(position_, "statement " + statement.name + " has neither ':' nor '('");
-        ++position_;
-        statement.arguments = trim(read_until(')'));
-        ++position_;
-        skip_space();
-
-        // Read a group body; only the library group may stay open at the end of the header
-        if (!at_end() && text_[position_] == '{') {
-            ++position_;
-            statement.group = true;
-            while (true) {
-                skip_space();
-                if (at_end()) {
-                    if (!outermost)
-                        fail(statement.begin, "group " + statement.name + " is not closed");
-                    break;
-                }
-                if (text_[position_] == '}') {
-                    ++position_;
-                    break;
-                }
-                statement.children.push_back(parse_statement());
-            }
-            return statement;
-        }
-
-        if (!at_end() && text_[position_] == ';')
-            ++position_;
-        return statement;
-    }
-
-    std::filesystem::path path_;
-    std::string text_;
-    std::size_t position_ = 0;
-    std::size_t limit_ = 0;
+    liberty::StatementParser parser_;
 };
 
 // Reads the lists of one arc with messages that name the file, cell and arc
@@ -367,18 +201,9 @@ public:
             fail(statement, owner + " is not one quoted list: (" + text + ")");
         const std::string list = text.substr(1, text.size() - 2);
         std::vector<double> values;
-        std::size_t start = 0;
-        while (start <= list.size()) {
-            auto comma = list.find(',', start);
-            if (comma == std::string::npos)
-                comma = list.size();
-            const auto item = trim(list.substr(start, comma - start));
-            double number = 0;
-            if (!parse_number(item, number))
-                fail(statement, owner + " holds a value that is not a number: \"" + item + "\"");
-            values.push_back(number);
-            start = comma + 1;
-        }
+        std::string item;
+        if (!parse_number_list(list, values, item))
+            fail(statement, owner + " holds a value that is not a number: \"" + item + "\"");
         for (std::size_t i = 1; i < values.size(); ++i)
             if (!(values[i] > values[i - 1]))
                 fail(statement, owner + " is not ascending: \"" + list + "\"");

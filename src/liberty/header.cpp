@@ -2,58 +2,27 @@
 #include "liberty/header.h"
 
 #include <algorithm>
-#include <cctype>
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <regex>
 
 #include "kit/catalogue.h"
+#include "liberty/statements.h"
 
 namespace ugli {
 
 namespace {
 
+using liberty::lower;
+using liberty::parse_number;
+using liberty::parse_number_list;
+using liberty::Statement;
+using liberty::trim;
+using liberty::unquote;
+
 // Largest relative spread of the ramp ratio over the waveform rows
 constexpr double ramp_ratio_tolerance = 1e-5;
-
-struct Statement {
-    std::string name;
-    std::string value;      // simple attribute
-    std::string arguments;  // complex attribute or group, between the parentheses
-    bool group = false;
-    std::size_t begin = 0;
-    std::size_t end = 0;
-    std::vector<Statement> children;
-};
-
-bool parse_number(const std::string& text, double& number)
-{
-    if (text.empty() || std::isspace(static_cast<unsigned char>(text.front())))
-        return false;
-    errno = 0;
-    char* end = nullptr;
-    number = std::strtod(text.c_str(), &end);
-    return errno == 0 && end == text.c_str() + text.size() && std::isfinite(number);
-}
-
-std::string trim(const std::string& text)
-{
-    const auto first = text.find_first_not_of(" \t\r\n");
-    if (first == std::string::npos)
-        return "";
-    const auto last = text.find_last_not_of(" \t\r\n");
-    return text.substr(first, last - first + 1);
-}
-
-std::string unquote(const std::string& text)
-{
-    if (text.size() >= 2 && text.front() == '"' && text.back() == '"')
-        return text.substr(1, text.size() - 2);
-    return text;
-}
 
 // Split a number and a unit symbol, for example "1nW" into 1 and "nW"
 double unit_scale(const std::string& text, const std::map<std::string, double>& symbols, bool& valid)
@@ -79,164 +48,6 @@ const std::map<std::string, double> resistance_symbols = {{"ohm", 1}, {"kohm", 1
 const std::map<std::string, double> power_symbols = {
     {"pW", 1e-12}, {"nW", 1e-9}, {"uW", 1e-6}, {"mW", 1e-3}, {"W", 1}};
 const std::map<std::string, double> capacitance_symbols = {{"ff", 1e-15}, {"pf", 1e-12}};
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
-// Statement parser over the header text, with comments blanked
-class HeaderParser {
-public:
-    HeaderParser(const std::string& text, const std::filesystem::path& file) : text_(text), file_(file)
-    {
-        blank_comments();
-    }
-
-    Statement parse_library()
-    {
-        skip_space();
-        Statement library = parse_statement(true);
-        if (library.name != "library" || !library.group)
-            fail(0, "the file does not open with a library group");
-        return library;
-    }
-
-private:
-    void blank_comments()
-    {
-        bool in_string = false;
-        for (std::size_t i = 0; i < text_.size(); ++i) {
-            if (in_string) {
-                if (text_[i] == '"')
-                    in_string = false;
-                continue;
-            }
-            if (text_[i] == '"') {
-                in_string = true;
-                continue;
-            }
-            if (text_.compare(i, 2, "/*") != 0)
-                continue;
-            const auto close = text_.find("*/", i + 2);
-            if (close == std::string::npos)
-                fail(i, "unterminated comment");
-            for (std::size_t j = i; j < close + 2; ++j)
-                if (text_[j] != '\n')
-                    text_[j] = ' ';
-            i = close + 1;
-        }
-    }
-
-    [[noreturn]] void fail(std::size_t position, const std::string& what) const
-    {
-        const auto line = 1 + std::count(text_.begin(), text_.begin() + std::min(position, text_.size()), '\n');
-        throw InputError("kit Liberty " + file_.string() + " line " + std::to_string(line) + ": " + what);
-    }
-
-    bool at_end() const { return position_ >= text_.size(); }
-
-    // Skip blanks and backslash line continuations
-    void skip_space()
-    {
-        while (!at_end()) {
-            const char c = text_[position_];
-            if (std::isspace(static_cast<unsigned char>(c)) || c == '\\')
-                ++position_;
-            else
-                break;
-        }
-    }
-
-    std::string read_until(char stop)
-    {
-        const auto start = position_;
-        bool in_string = false;
-        int depth = 0;
-        while (!at_end()) {
-            const char c = text_[position_];
-            if (in_string) {
-                if (c == '"')
-                    in_string = false;
-            } else if (c == '"') {
-                in_string = true;
-            } else if (stop == ')' && c == '(') {
-                ++depth;
-            } else if (c == stop && depth == 0) {
-                return text_.substr(start, position_ - start);
-            } else if (stop == ')' && c == ')') {
-                --depth;
-            } else if (stop == ';' && c == '\n') {
-                return text_.substr(start, position_ - start);
-            }
-            ++position_;
-        }
-        fail(start, std::string("missing '") + stop + "'");
-    }
-
-    Statement parse_statement(bool outermost = false)
-    {
-        Statement statement;
-        statement.begin = position_;
-        while (!at_end() && (std::isalnum(static_cast<unsigned char>(text_[position_])) ||
-                             text_[position_] == '_' || text_[position_] == '.'))
-            statement.name += text_[position_++];
-        if (statement.name.empty())
-            fail(position_, "expected an attribute or group name");
-        skip_space();
-        if (at_end())
-            fail(position_, "statement " + statement.name + " is cut short");
-
-        // Read a simple attribute
-        if (text_[position_] == ':') {
-            ++position_;
-            statement.value = unquote(trim(read_until(';')));
-            if (!at_end() && text_[position_] == ';')
-                ++position_;
-            statement.end = position_;
-            return statement;
-        }
-
-        if (text_[position_] != '(')
-            fail(position_, "statement " + statement.name + " has neither ':' nor '('");
-        ++position_;
-        statement.arguments = trim(read_until(')'));
-        ++position_;
-        skip_space();
-
-        // Read a group body; only the outermost group may stay open at the end of the header
-        if (!at_end() && text_[position_] == '{') {
-            ++position_;
-            statement.group = true;
-            while (true) {
-                skip_space();
-                if (at_end()) {
-                    if (!outermost)
-                        fail(statement.begin, "group " + statement.name + " is not closed");
-                    break;
-                }
-                if (text_[position_] == '}') {
-                    ++position_;
-                    break;
-                }
-                statement.children.push_back(parse_statement());
-            }
-            statement.end = position_;
-            return statement;
-        }
-
-        if (!at_end() && text_[position_] == ';')
-            ++position_;
-        statement.end = position_;
-        return statement;
-    }
-
-    std::string text_;
-    std::filesystem::path file_;
-    std::size_t position_ = 0;
-};
 
 // Attribute lookup and conversion with messages that name the file
 class Attributes {
@@ -310,18 +121,9 @@ std::vector<std::vector<double>> number_rows(const Statement& statement, const A
             attributes.fail(statement.name, "has an unterminated string");
         const std::string list = statement.arguments.substr(position + 1, close - position - 1);
         std::vector<double> row;
-        std::size_t start = 0;
-        while (start <= list.size()) {
-            auto comma = list.find(',', start);
-            if (comma == std::string::npos)
-                comma = list.size();
-            const auto item = trim(list.substr(start, comma - start));
-            double number = 0;
-            if (!parse_number(item, number))
-                attributes.fail(statement.name, "holds a value that is not a number: \"" + item + "\"");
-            row.push_back(number);
-            start = comma + 1;
-        }
+        std::string item;
+        if (!parse_number_list(list, row, item))
+            attributes.fail(statement.name, "holds a value that is not a number: \"" + item + "\"");
         rows.push_back(row);
         position = close + 1;
     }
@@ -447,8 +249,10 @@ KitHeader read_kit_header(const std::filesystem::path& kit_liberty)
         header.digest_text += '\n';
     }
 
-    HeaderParser parser(header.digest_text, kit_liberty);
-    const Statement library = parser.parse_library();
+    // Parse a copy with its comments blanked, so that offsets still point into the digest text
+    liberty::StatementParser parser(header.digest_text, kit_liberty);
+    parser.blank_comments();
+    const Statement library = parser.library();
     const Attributes attributes(library, kit_liberty);
 
     // Read units
