@@ -197,7 +197,7 @@ The configuration judges the tt_025C_1v80 and ff_n40C_1v95 libraries. The comman
 
 `make recharacterise` characterises the released view of one corner again and writes its library, with the cache kept. The leakage fault changes the leakage bench's sources, so every leakage point of the corner misses the cache and is simulated again, while the capacitance and timing points are read back. Each kind of point is keyed on the sources that turn its own output into a result, and files are named in the key below `$PDK_ROOT` or the project, so a copy of the project finds its results.
 
-In the run named under Committed samples the clean copy of nand3_1 passes every arcs item, and the damaged copy fails 12 of them, all on the output's falling edge. At slew 650.7 ps and 8.558 fF, A to Y cell_fall reads 246.9 ps in the clean library against the command's 246.6 ps, and 267.9 ps in the damaged one (+8.6%, allowed 12.3 ps). C to Y cell_fall at 202.4 ps and 101.7 fF, between grid points, reads 864.8 ps clean and 1025 ps damaged against 865.5 ps (+18.4%).
+In `signoff run signoff/ugli.toml` on libraries equal to the committed samples, the clean copy of nand3_1 passes every arcs item, and the damaged copy fails 12 of them, all on the output's falling edge. At slew 650.7 ps and 8.558 fF, A to Y cell_fall reads 246.9 ps in the clean library against the command's 246.6 ps, and 267.9 ps in the damaged one (+8.6%, allowed 12.3 ps). C to Y cell_fall at 202.4 ps and 101.7 fF, between grid points, reads 864.8 ps clean and 1025 ps damaged against 865.5 ps (+18.4%).
 
 | last line | meaning |
 |---|---|
