@@ -246,6 +246,17 @@ inline std::vector<std::string> run_standalone(const std::vector<std::string>& d
     return run_decks(jobs);
 }
 
+// A number from an option line such as "gmin=1e-15 reltol=1e-4"
+inline double option_value(const std::string& line, const std::string& name)
+{
+    std::istringstream words(line);
+    std::string word;
+    while (words >> word)
+        if (word.rfind(name + "=", 0) == 0)
+            return std::stod(word.substr(name.size() + 1));
+    throw std::runtime_error("option line '" + line + "' sets no " + name);
+}
+
 // Values that ngspice printed as "name = value", names lowered
 inline std::map<std::string, double> printed_values(const std::string& output)
 {

@@ -29,17 +29,6 @@ const std::uint32_t sample_seed = 1800025;
 // ngspice's default vntol; the bench's option lines leave it unset
 const double node_tolerance_v = 1e-6;
 
-// A number from an option line such as "gmin=1e-15 reltol=1e-4"
-double option_value(const std::string& line, const std::string& name)
-{
-    std::istringstream words(line);
-    std::string word;
-    while (words >> word)
-        if (word.rfind(name + "=", 0) == 0)
-            return std::stod(word.substr(name.size() + 1));
-    throw std::runtime_error("option line '" + line + "' sets no " + name);
-}
-
 std::string describe(const Cell& cell, const LeakageSpec& spec)
 {
     std::ostringstream text;

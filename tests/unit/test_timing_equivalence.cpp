@@ -70,17 +70,6 @@ void shuffle_with(std::vector<T>& items, std::mt19937& random)
         std::swap(items[index - 1], items[random() % index]);
 }
 
-// A number from an option line such as "gmin=1e-15 reltol=1e-4"
-double option_value(const std::string& line, const std::string& name)
-{
-    std::istringstream words(line);
-    std::string word;
-    while (words >> word)
-        if (word.rfind(name + "=", 0) == 0)
-            return std::stod(word.substr(name.size() + 1));
-    throw std::runtime_error("option line '" + line + "' sets no " + name);
-}
-
 // Worst figure of a cell against its bound
 struct Agreement {
     double reltol = 0;
