@@ -12,18 +12,6 @@
 
 namespace ugli {
 
-namespace {
-
-std::string side_label(const std::map<std::string, bool>& side)
-{
-    std::string label;
-    for (const auto& [pin, level] : side)
-        label += (label.empty() ? "" : "_") + pin + (level ? "1" : "0");
-    return label.empty() ? "alone" : label;
-}
-
-}  // namespace
-
 double integrate(const std::vector<double>& x, const std::vector<double>& y, double from, double to)
 {
     if (x.size() != y.size() || x.size() < 2)

@@ -15,14 +15,6 @@ namespace ugli {
 
 namespace {
 
-std::string side_label(const std::map<std::string, bool>& side)
-{
-    std::string label;
-    for (const auto& [pin, level] : side)
-        label += (label.empty() ? "" : "_") + pin + (level ? "1" : "0");
-    return label.empty() ? "alone" : label;
-}
-
 std::string edge_name(bool rising)
 {
     return rising ? "rise" : "fall";
@@ -162,11 +154,6 @@ std::string arc_sense(const Cell& cell, const std::string& pin)
     return positive ? "positive_unate" : "negative_unate";
 }
 
-EdgeThresholds TimingBench::thresholds() const
-{
-    return context_.thresholds;
-}
-
 double TimingBench::ramp_s(double slew_s) const
 {
     return slew_s * context_.ramp_ratio;
@@ -237,7 +224,7 @@ FixtureState TimingBench::state(const TimingSpec& spec) const
 std::string TimingBench::control(const TimingSpec& spec) const
 {
     const double vdd = context_.corner.vdd;
-    const auto levels = thresholds();
+    const auto& levels = context_.thresholds;
     const bool follows = output_follows(cell_, spec.pin, spec.side);
     const std::string input = "v(" + lowercase(spec.pin) + ")";
     const std::string output = "v(" + lowercase(cell_.output) + ")";
@@ -365,9 +352,9 @@ TimingOutcome TimingBench::solve(const TimingSpec& spec)
                                       "% of VDD in a window of " + spice_number(spec.segment_s) + " s per edge";
                 } else {
                     const Edge first = measure_edge(*times, *input_wave, *output_wave, vdd, true, follows,
-                                                    lead_s(), second, thresholds());
+                                                    lead_s(), second, context_.thresholds);
                     const Edge last = measure_edge(*times, *input_wave, *output_wave, vdd, false, !follows, second,
-                                                   stop, thresholds());
+                                                   stop, context_.thresholds);
                     outcome.rise = follows ? first : last;
                     outcome.fall = follows ? last : first;
                 }

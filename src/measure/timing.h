@@ -108,7 +108,6 @@ private:
     std::string control(const TimingSpec& spec) const;
     // Name of a point's deck in the run folder
     std::string point_label(const TimingSpec& spec) const;
-    EdgeThresholds thresholds() const;
 
     BenchContext& context_;
     Cell cell_;
