@@ -143,8 +143,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 1f3e3595c1f17bbf92355927ad978688b646731cf6d606f868334be865a3716f
- *   measurement sources b33ffaa152ca9c2f223d05b520602a102b60988dbd53a82c6575733efa0cd819
+ *   bench sources 0a4251009f962d5d1299e8deda3fdc36e44b7d70c90f6f4dfd7f4c13dcb7403e
+ *   measurement sources efedb7ff60d2fa6a9cba6974ac56e4d0eb516778d4832e509109b99ad1e13b97
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
     technology ("cmos");

@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 80 | 68 | 0.0319 | 12 | 0.0751 | 0 | 0 |
-| nor4_1 | 1 | 228 | 196 | 0.0851 | 32 | 0.0903 | 0 | 0 |
-| a2111oi_0 | 1 | 436 | 356 | 0.0755 | 80 | 0.1164 | 0 | 0 |
-| einvp_1 | 1 | 67 | 61 | 0.0218 | 6 | 0.0769 | 0 | 0 |
-| ebufn_2 | 1 | 63 | 57 | 0.0691 | 6 | 0.1225 | 0 | 0 |
-| ebufn_8 | 1 | 80 | 74 | 0.2488 | 6 | 0.4151 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0032 | 1 | 0.0349 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0085 | 1 | 0.0642 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0084 | 4 | 0.0577 | 0 | 0 |
+| nand3_1 | 1 | 80 | 68 | 0.0333 | 12 | 0.0687 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0873 | 32 | 0.0989 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0753 | 80 | 0.1187 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0188 | 6 | 0.0666 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0731 | 6 | 0.1507 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.2812 | 6 | 0.4036 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0029 | 1 | 0.0322 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0065 | 1 | 0.0478 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0096 | 4 | 0.0558 | 0 | 0 |
 | all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
@@ -687,10 +687,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 1f3e3595c1f17bbf |
+| bench sources | 0a4251009f962d5d |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | b33ffaa152ca9c2f |
+| measurement sources | efedb7ff60d2fa6a |

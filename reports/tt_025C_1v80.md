@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 224 | 65 | 0.0056 | 159 | 0.0826 | 0 | 0 |
-| nor4_1 | 1 | 365 | 130 | 0.0114 | 235 | 0.1725 | 0 | 0 |
-| a2111oi_0 | 1 | 887 | 257 | 0.0057 | 630 | 0.2099 | 0 | 0 |
-| einvp_1 | 1 | 111 | 49 | 0.0029 | 62 | 0.0906 | 0 | 0 |
-| ebufn_2 | 1 | 104 | 49 | 0.0030 | 55 | 0.1962 | 0 | 0 |
-| ebufn_8 | 1 | 104 | 49 | 0.0059 | 55 | 0.6106 | 0 | 0 |
-| inv_1 | 1 | 67 | 17 | 0.0006 | 50 | 0.0437 | 0 | 0 |
-| buf_1 | 1 | 67 | 17 | 0.0028 | 50 | 0.0866 | 0 | 0 |
-| nand2_1 | 1 | 135 | 33 | 0.0023 | 102 | 0.0684 | 0 | 0 |
+| nand3_1 | 1 | 224 | 65 | 0.0053 | 159 | 0.0728 | 0 | 0 |
+| nor4_1 | 1 | 365 | 130 | 0.0115 | 235 | 0.1612 | 0 | 0 |
+| a2111oi_0 | 1 | 887 | 257 | 0.0054 | 630 | 0.1911 | 0 | 0 |
+| einvp_1 | 1 | 111 | 49 | 0.0023 | 62 | 0.0814 | 0 | 0 |
+| ebufn_2 | 1 | 104 | 49 | 0.0038 | 55 | 0.1798 | 0 | 0 |
+| ebufn_8 | 1 | 104 | 49 | 0.0057 | 55 | 0.5275 | 0 | 0 |
+| inv_1 | 1 | 67 | 17 | 0.0006 | 50 | 0.0424 | 0 | 0 |
+| buf_1 | 1 | 67 | 17 | 0.0026 | 50 | 0.0792 | 0 | 0 |
+| nand2_1 | 1 | 135 | 33 | 0.0022 | 102 | 0.0606 | 0 | 0 |
 | all cells | 9 | 2064 | | | | | 0 | 0 |
 
 ## Leakage
@@ -544,15 +544,15 @@ A timing point sets its elements with `alter` alone. Only a point that changes a
 
 | cell | timing transients | s per timing transient | window doublings | resets before timing points | before capacitance points | before leakage points |
 |---|---|---|---|---|---|---|
-| nand3_1 | 147 | 0.0839 | 0 | 0 | 0 | 65 |
-| nor4_1 | 203 | 0.1851 | 0 | 0 | 0 | 130 |
-| a2111oi_0 | 550 | 0.2235 | 11 | 0 | 0 | 257 |
-| einvp_1 | 56 | 0.0926 | 0 | 0 | 0 | 49 |
-| ebufn_2 | 49 | 0.2067 | 0 | 0 | 0 | 49 |
-| ebufn_8 | 49 | 0.6388 | 0 | 0 | 0 | 49 |
-| inv_1 | 49 | 0.0439 | 0 | 0 | 0 | 17 |
-| buf_1 | 49 | 0.0873 | 0 | 0 | 0 | 17 |
-| nand2_1 | 98 | 0.0690 | 0 | 0 | 0 | 33 |
+| nand3_1 | 147 | 0.0738 | 0 | 0 | 0 | 65 |
+| nor4_1 | 203 | 0.1749 | 0 | 0 | 0 | 130 |
+| a2111oi_0 | 550 | 0.2044 | 11 | 0 | 0 | 257 |
+| einvp_1 | 56 | 0.0833 | 0 | 0 | 0 | 49 |
+| ebufn_2 | 49 | 0.1896 | 0 | 0 | 0 | 49 |
+| ebufn_8 | 49 | 0.5518 | 0 | 0 | 0 | 49 |
+| inv_1 | 49 | 0.0425 | 0 | 0 | 0 | 17 |
+| buf_1 | 49 | 0.0798 | 0 | 0 | 0 | 17 |
+| nand2_1 | 98 | 0.0610 | 0 | 0 | 0 | 33 |
 
 ## Pin capacitance
 
@@ -725,10 +725,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
 | index lists | 25615195924bc148 |
-| bench sources | 1f3e3595c1f17bbf |
+| bench sources | 0a4251009f962d5d |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | b33ffaa152ca9c2f |
+| measurement sources | efedb7ff60d2fa6a |
