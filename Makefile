@@ -5,7 +5,8 @@ export PDK_ROOT ?= /opt/pdk
 
 KIT ?= sky130A
 CORNER ?= tt_025C_1v80
-CELLS ?= nand3_1 nor4_1 a2111oi_0 einvp_1 ebufn_2 ebufn_8 inv_1 buf_1 nand2_1
+CATALOGUE := $(shell sed -n 's/^\[\([a-z0-9_]*\)\]$$/\1/p' data/cells.toml)
+CELLS ?= $(CATALOGUE)
 BUILD ?= build
 CACHE ?= $(BUILD)/cache
 # nproc follows OMP_NUM_THREADS, which a caller may set to 1 for its own simulator
@@ -30,17 +31,26 @@ export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := true
 LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
 
-# The plain view's outputs go to folders of their own, so they never pass for the released view's
-VIEW_DIR := $(if $(filter extracted,$(VIEW)),,/$(VIEW))
-CMAKE_DIR := $(BUILD)/cmake
-UGLI := $(CMAKE_DIR)/ugli
-LIBRARY := $(BUILD)/lib$(VIEW_DIR)/ugli_sky130_fd_sc_hd__$(CORNER).lib
-RESULTS := $(BUILD)/results$(VIEW_DIR)/$(CORNER).json
-REPORT := $(BUILD)/reports$(VIEW_DIR)/$(CORNER).md
-SHARDS := $(foreach cell,$(CELLS),$(BUILD)/results$(VIEW_DIR)/$(CORNER)/$(cell).json)
 comma := ,
 empty :=
 space := $(empty) $(empty)
+
+# A run over fewer cells than the catalogue writes its merged results, library and report under the subset's
+# name, the cells in the catalogue's order joined by '-', so it never replaces the whole library
+ORDERED_CELLS := $(filter $(CELLS),$(CATALOGUE)) $(filter-out $(CATALOGUE),$(CELLS))
+SUBSET := $(if $(filter-out $(CELLS),$(CATALOGUE))$(filter-out $(CATALOGUE),$(CELLS)),$(subst $(space),-,$(strip $(ORDERED_CELLS))))
+SCOPE := $(if $(SUBSET),__subset_$(SUBSET))
+SUBSET_DIR := $(if $(SUBSET),/subset)
+
+# The plain view's outputs go to folders of their own, so they never pass for the released view's
+VIEW_DIR := $(if $(filter extracted,$(VIEW)),,/$(VIEW))
+CMAKE_DIR := $(BUILD)/cmake
+BUILT_UGLI := $(CMAKE_DIR)/ugli
+UGLI ?= $(BUILT_UGLI)
+LIBRARY := $(BUILD)/lib$(VIEW_DIR)$(SUBSET_DIR)/ugli_sky130_fd_sc_hd__$(CORNER)$(SCOPE).lib
+RESULTS := $(BUILD)/results$(VIEW_DIR)/$(CORNER)$(SCOPE).json
+REPORT := $(BUILD)/reports$(VIEW_DIR)/$(CORNER)$(SCOPE).md
+SHARDS := $(foreach cell,$(CELLS),$(BUILD)/results$(VIEW_DIR)/$(CORNER)/$(cell).json)
 CELL_LIST := $(subst $(space),$(comma),$(strip $(CELLS)))
 EXTRACTED := $(BUILD)/extracted
 EXTRACTED_NETLISTS := $(foreach cell,$(CELLS),$(EXTRACTED)/$(PREFIX)$(cell).spice)
@@ -56,14 +66,22 @@ OTHER_RESULTS := $(BUILD)/results$(OTHER_DIR)/$(CORNER)-stack.json
 # Sweeps of the stacks' devices alone, for the stack studies
 DEVICES := $(BUILD)/results/devices/$(CORNER).json
 
+# What a worker's results depend on besides its netlist: the bench, the sources that turn ngspice output
+# into a result, the deck templates, the catalogue, and a record of the corner's entry, model files, kit
+# Liberty header and index lists that `ugli inputs` touches only when they change
+MEASUREMENT_SOURCES := $(wildcard src/measure/* src/ngspice/* src/deck/* decks/*) data/cells.toml data/kits.toml
+INPUTS := $(BUILD)/inputs$(VIEW_DIR)/$(CORNER).txt
+OTHER_INPUTS := $(BUILD)/inputs$(OTHER_DIR)/$(CORNER).txt
+DEVICE_INPUTS := $(BUILD)/inputs/devices/$(CORNER).txt
+
 # The independent checker and the tests run in a virtual environment of their own
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 KIT_LIBERTY := $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
-CHECK_REPORT := $(BUILD)/check/$(CORNER).md
+CHECK_REPORT := $(BUILD)/check/$(CORNER)$(SCOPE).md
 
 .PHONY: all configure bench tool venv test extract corner recharacterise liberty report kit-median check \
-  check-leakage map sample cache-benchmark index-lists clean
+  check-leakage map sample cache-benchmark index-lists jobs clean FORCE
 .DELETE_ON_ERROR:
 
 all: corner
@@ -84,61 +102,92 @@ configure:
 bench: configure
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
-# Build the bench alone, for the flow
-tool: configure
+# Build the bench alone, for the flow. make reads the binary's time again after the build, so the workers
+# run again only when it was relinked.
+# A bench built elsewhere (UGLI=...) is taken as it is.
+tool: $(UGLI)
+
+ifeq ($(UGLI),$(BUILT_UGLI))
+$(UGLI): configure FORCE
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target ugli
+endif
 
 # Write the index lists of the data arcs from the kit's tt Liberty
 index-lists: tool
 	$(UGLI) index-lists --kit $(KIT) --out $(INDEX_LISTS) $(addprefix --add ,$(INDEX_POINTS))
 
-# Extract the kit's layouts of the cells in one run, because each run empties its log folder
+# Extract each cell's layout in a run of its own with its own log folder, so that a bad cell fails alone
 extract: $(NETLISTS)
 
-$(EXTRACTED_NETLISTS) &:
-	signoff extract signoff/ugli.toml --out $(BUILD)/extract --to $(EXTRACTED) $(addprefix $(PREFIX),$(CELLS))
+$(EXTRACTED)/$(PREFIX)%.spice:
+	signoff extract signoff/ugli.toml --out $(BUILD)/extract/$* --to $(EXTRACTED) $(PREFIX)$*
+
+# Record the inputs of each kind of worker at the corner
+$(INPUTS): $(UGLI) FORCE
+	$(UGLI) inputs --kit $(KIT) --corner $(CORNER) --view $(VIEW) $(if $(TIMED),--timing --index-lists $(INDEX_LISTS)) \
+	  --out $@
+
+$(OTHER_INPUTS): $(UGLI) FORCE
+	$(UGLI) inputs --kit $(KIT) --corner $(CORNER) --view $(OTHER_VIEW) --out $@
+
+$(DEVICE_INPUTS): $(UGLI) FORCE
+	$(UGLI) inputs --kit $(KIT) --corner $(CORNER) --out $@
 
 # Characterise one cell in its own worker and session
-$(BUILD)/results$(VIEW_DIR)/$(CORNER)/%.json: $(if $(NETLISTS),$(EXTRACTED)/$(PREFIX)%.spice) $(if $(TIMED),$(INDEX_LISTS)) | tool
+$(BUILD)/results$(VIEW_DIR)/$(CORNER)/%.json: $(if $(NETLISTS),$(EXTRACTED)/$(PREFIX)%.spice) \
+  $(if $(TIMED),$(INDEX_LISTS)) $(INPUTS) $(MEASUREMENT_SOURCES) $(UGLI)
 	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(VIEW) --extracted $(EXTRACTED) \
 	  --run-dir $(BUILD)/run$(VIEW_DIR)/$(CORNER)/$* --cache $(CACHE) --out $@ \
 	  $(if $(TIMED),--timing --index-lists $(INDEX_LISTS))
 
-$(BUILD)/results$(OTHER_DIR)/$(CORNER)/%.json: $(if $(filter extracted,$(OTHER_VIEW)),$(EXTRACTED)/$(PREFIX)%.spice) | tool
+$(BUILD)/results$(OTHER_DIR)/$(CORNER)/%.json: $(if $(filter extracted,$(OTHER_VIEW)),$(EXTRACTED)/$(PREFIX)%.spice) \
+  $(OTHER_INPUTS) $(MEASUREMENT_SOURCES) $(UGLI)
 	$(UGLI) characterise --kit $(KIT) --corner $(CORNER) --cell $* --view $(OTHER_VIEW) --extracted $(EXTRACTED) \
 	  --run-dir $(BUILD)/run$(OTHER_DIR)/$(CORNER)/$* --cache $(CACHE) --out $@
 
-$(OTHER_RESULTS): $(OTHER_SHARDS)
-	$(UGLI) merge --out $@ $^
+$(OTHER_RESULTS): $(OTHER_SHARDS) $(UGLI)
+	$(UGLI) merge --out $@ $(OTHER_SHARDS)
 
-$(DEVICES): | tool
+$(DEVICES): $(DEVICE_INPUTS) $(MEASUREMENT_SOURCES) $(UGLI)
 	$(UGLI) devices --kit $(KIT) --corner $(CORNER) --run-dir $(BUILD)/run/devices/$(CORNER) --cache $(CACHE) --out $@
 
-$(RESULTS): $(SHARDS)
-	$(UGLI) merge --out $@ $^
+$(RESULTS): $(SHARDS) $(UGLI)
+	$(UGLI) merge --out $@ $(SHARDS)
 
-liberty: $(RESULTS)
-	$(UGLI) liberty --kit $(KIT) --results $(RESULTS) --cells $(CELL_LIST) \
-	  --pending signoff/pending --out $(LIBRARY)
+# Write the library, and the report only after it, so that a failed library leaves the report as it was
+SCOPE_OPTIONS := --kit $(KIT) --corner $(CORNER) --view $(VIEW) --cells $(CELL_LIST) $(if $(SUBSET),--subset $(SUBSET))
 
-report: $(RESULTS) $(OTHER_RESULTS) $(DEVICES)
-	$(UGLI) report --results $(RESULTS) --compare $(OTHER_RESULTS) --devices $(DEVICES) --pending signoff/pending \
-	  --out $(REPORT)
+$(LIBRARY): $(RESULTS) $(INPUTS) signoff/pending $(UGLI)
+	$(UGLI) liberty $(SCOPE_OPTIONS) --results $(RESULTS) --pending signoff/pending --out $@
+
+$(REPORT): $(LIBRARY) $(RESULTS) $(OTHER_RESULTS) $(DEVICES) signoff/pending $(UGLI)
+	$(UGLI) report $(SCOPE_OPTIONS) --library $(LIBRARY) --results $(RESULTS) --compare $(OTHER_RESULTS) \
+	  --devices $(DEVICES) --pending signoff/pending --out $@
+
+liberty: $(LIBRARY)
+
+report: $(REPORT)
 
 corner: liberty report
+
+# Print the worker command lines of the corner, for a cluster
+jobs: tool
+	$(UGLI) jobs --kit $(KIT) --corner $(CORNER) --cells $(CELL_LIST) --view $(VIEW) --build $(BUILD) --cache $(CACHE) \
+	  $(if $(TIMED),--timing --index-lists $(INDEX_LISTS))
 
 # Compare the corner's tables with the kit's through the sign-off's reference check, and write the report
 # with its median. The command reads every corner of signoff/ugli.toml, so each one's library must exist.
 SIGNOFF_DIR := $(BUILD)/signoff/ugli
 kit-median: liberty report
 	$(if $(TIMED),,$(error $(CORNER) is not timed, so it has no tables to compare))
+	$(if $(SUBSET),$(error signoff reads the whole library of each corner; run kit-median without CELLS))
 	signoff run signoff/ugli.toml --only reference
-	$(UGLI) report --results $(RESULTS) --compare $(OTHER_RESULTS) --devices $(DEVICES) --signoff $(SIGNOFF_DIR) \
-	  --pending signoff/pending --out $(REPORT)
+	$(UGLI) report $(SCOPE_OPTIONS) --library $(LIBRARY) --results $(RESULTS) --compare $(OTHER_RESULTS) \
+	  --devices $(DEVICES) --signoff $(SIGNOFF_DIR) --pending signoff/pending --out $(REPORT)
 
 # Characterise the released view of a corner again, keeping the cache, and write its library
 recharacterise:
-	rm -rf $(BUILD)/results/$(CORNER) $(RESULTS)
+	rm -rf $(BUILD)/results/$(CORNER) $(RESULTS) $(LIBRARY)
 	$(MAKE) -j$(JOBS) liberty
 
 # Check the corner's library and report with fresh ngspice runs, and its leakage against the kit's
@@ -166,6 +215,7 @@ map:
 # carries the median against the kit's tables
 sample: corner
 	$(if $(VIEW_DIR),$(error the committed samples are of the released view; run make sample with VIEW=extracted))
+	$(if $(SUBSET),$(error the committed samples hold the whole catalogue; run make sample without CELLS))
 	$(if $(TIMED),$(MAKE) kit-median)
 	$(MAKE) check
 	mkdir -p lib reports
@@ -186,7 +236,7 @@ venv: $(VENV)/ready
 
 test: bench venv
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
-	$(PYTHON) -m pytest -v check/tests tests/synth
+	$(PYTHON) -m pytest -v check/tests tests/synth tests/flow
 
 clean:
 	rm -rf $(BUILD)/results $(BUILD)/lib $(BUILD)/reports $(BUILD)/run

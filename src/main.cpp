@@ -12,6 +12,7 @@
 #include "cache/digest.h"
 #include "cache/sha256.h"
 #include "cache/store.h"
+#include "io/output.h"
 #include "kit/catalogue.h"
 #include "kit/index_lists.h"
 #include "kit/lef.h"
@@ -41,11 +42,78 @@ std::vector<std::string> split_list(const std::string& text)
     return items;
 }
 
-// Create the folder that an output file goes into
-void make_parent(const std::filesystem::path& file)
+std::string joined(const std::vector<std::string>& items, const std::string& separator)
 {
-    if (!file.parent_path().empty())
-        std::filesystem::create_directories(file.parent_path());
+    std::string text;
+    for (const auto& item : items)
+        text += (text.empty() ? "" : separator) + item;
+    return text;
+}
+
+// The cells of a run in the catalogue's order, and the subset name that a run over fewer cells carries
+struct Scope {
+    std::vector<std::string> cells;
+    std::string subset;   // empty for the whole catalogue
+
+    bool whole() const { return subset.empty(); }
+};
+
+Scope run_scope(const Catalogue& catalogue, const std::vector<std::string>& cells, const std::string& subset)
+{
+    Scope scope;
+    for (const auto& name : cells) {
+        catalogue.cell(name);
+        if (std::count(cells.begin(), cells.end(), name) > 1)
+            throw InputError("cell " + name + " is listed twice");
+    }
+    for (const auto& name : catalogue.cell_order)
+        if (std::find(cells.begin(), cells.end(), name) != cells.end())
+            scope.cells.push_back(name);
+    if (scope.cells.size() == catalogue.cell_order.size()) {
+        if (!subset.empty())
+            throw InputError("--subset " + subset + " names a subset, but the cells are the whole catalogue");
+        return scope;
+    }
+
+    // Refuse a subset that would pass for the whole library
+    scope.subset = joined(scope.cells, "-");
+    if (subset.empty())
+        throw InputError("the cells " + joined(scope.cells, ", ") + " are " + std::to_string(scope.cells.size()) +
+                         " of the catalogue's " + std::to_string(catalogue.cell_order.size()) +
+                         ", so their files must carry the subset's name: give --subset " + scope.subset);
+    if (subset != scope.subset)
+        throw InputError("--subset " + subset + " does not name the cells " + joined(scope.cells, ", ") +
+                         " (their subset is " + scope.subset + ")");
+    return scope;
+}
+
+// A sentence for the report and the library's comment on which cells they hold
+std::string scope_sentence(const Catalogue& catalogue, const Scope& scope)
+{
+    const std::string total = std::to_string(catalogue.cell_order.size());
+    if (scope.whole())
+        return "It holds every one of the catalogue's " + total + " cells.";
+    return "It holds " + std::to_string(scope.cells.size()) + " of the catalogue's " + total + " cells (" +
+           joined(scope.cells, ", ") + "), the subset " + scope.subset + ", and never stands for the whole library.";
+}
+
+// Refuse results of another kit, view or corner, or of other cells than the scope's
+void require_scope(const CornerResults& results, const std::string& path, const std::string& kit,
+                   const Corner& corner, const std::string& view, const Scope& scope)
+{
+    const auto disagreements = manifest_disagreements(results.manifest, kit, corner, view);
+    if (!disagreements.empty())
+        throw InputError("results " + path + " disagree with the corner table's " + corner.name + " in the " +
+                         view + " view of kit " + kit + ": " + joined(disagreements, "; "));
+    std::vector<std::string> held;
+    for (const auto& cell : results.cells)
+        held.push_back(cell.cell);
+    std::vector<std::string> wanted = scope.cells;
+    std::sort(held.begin(), held.end());
+    std::sort(wanted.begin(), wanted.end());
+    if (held != wanted)
+        throw InputError("results " + path + " hold the cells " + joined(held, ", ") + ", not " +
+                         joined(wanted, ", "));
 }
 
 std::string command_line(int argc, char** argv)
@@ -237,7 +305,11 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     const DigestSet after = DigestSet::take(fixture.text(), catalogue.kit.root);
     store.commit(before, after);
 
-    make_parent(out_path);
+    // Write no results that hold a value which is not a number
+    const auto not_finite = non_finite_values(results);
+    if (!not_finite.empty())
+        throw std::runtime_error("no results were written, because of values that are not finite (" +
+                                 std::to_string(not_finite.size()) + "):" + listing_text(not_finite));
     write_results(results, out_path.string());
     for (const auto& entry : context.rejected)
         std::cout << "ugli: " << cell.name << " refused cache entry " << entry << "; simulated again" << std::endl;
@@ -313,7 +385,6 @@ int devices(const std::string& kit_name, const std::string& corner_name, const s
     const DigestSet after = DigestSet::take(bench.text(), catalogue.kit.root);
     store.commit(before, after);
 
-    make_parent(out_path);
     write_device_study(study, out_path.string());
     for (const auto& entry : context.rejected)
         std::cout << "ugli: stack devices refused cache entry " << entry << "; simulated again" << std::endl;
@@ -347,32 +418,46 @@ int merge(const std::vector<std::string>& shards, const std::filesystem::path& o
     }
     if (first)
         throw InputError("no shard to merge");
+    const auto impossible = impossible_values(merged);
+    if (!impossible.empty())
+        throw InputError("nothing was merged, because of impossible values (" + std::to_string(impossible.size()) +
+                         "):" + listing_text(impossible));
     merged.manifest.run = run;
-    make_parent(out);
     write_results(merged, out.string());
     std::cout << "ugli: merged " << shards.size() << " shards into " << out.string() << std::endl;
     return 0;
 }
 
-int liberty(const std::string& kit_name, const std::string& results_path, const std::vector<std::string>& cells,
+int liberty(const std::string& kit_name, const std::string& corner_name, const std::string& view,
+            const std::string& results_path, const std::vector<std::string>& cells, const std::string& subset,
             const std::filesystem::path& pending, const std::filesystem::path& out, const std::string& run)
 {
     auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    const Corner& corner = catalogue.corner(corner_name);
+    const Scope scope = run_scope(catalogue, cells, subset);
     auto results = read_results(results_path);
-    const Corner& corner = catalogue.corner(results.manifest.corner);
+    require_scope(results, results_path, kit_name, corner, view, scope);
 
     LibertyInput input;
     input.header = read_kit_header(catalogue.kit.liberty);
     input.kit = catalogue.kit;
     input.corner = corner;
+    input.view = view;
+    input.subset = scope.subset;
+
+    // A subset's file carries the subset's name too
+    const std::string library = library_name(input.kit, corner, scope.subset);
+    if (!scope.whole() && out.stem().string() != library)
+        throw InputError("the library of the subset " + scope.subset + " must be written as " + library +
+                         ".lib, not " + out.filename().string());
     std::vector<std::string> full_names;
-    for (const auto& name : cells) {
+    for (const auto& name : scope.cells) {
         input.cells.push_back(catalogue.cell(name));
         full_names.push_back(catalogue.kit.prefix + name);
     }
     input.results = results;
     const auto areas = read_lef_areas(catalogue.kit.lef, full_names);
-    for (const auto& name : cells)
+    for (const auto& name : scope.cells)
         input.areas_um2[name] = areas.at(catalogue.kit.prefix + name);
     input.pending_cells = read_pending_cells(pending, corner.name);
     input.left_out_leakage = read_pending_leakage_classes(pending, corner.name);
@@ -381,10 +466,9 @@ int liberty(const std::string& kit_name, const std::string& results_path, const 
         left_out += "The leakage groups of the " + name + " cells are left out, as the row leak:" + name + "/" +
                     corner.name + " of " + pending.string() + " says.\n";
     input.comment = "Generated file, written by " + run + "\nfrom the results of " + results.manifest.run +
-                    "\nwhich `make corner` runs. Do not edit it. Run the command again.\n" + left_out +
-                    manifest_text(results.manifest);
+                    "\nwhich `make corner` runs. Do not edit it. Run the command again.\n" +
+                    scope_sentence(catalogue, scope) + "\n" + left_out + manifest_text(results.manifest);
 
-    make_parent(out);
     auto outcome = write_liberty(input, out);
     for (const auto& name : outcome.left_out)
         std::cout << "ugli: left out " << name << ", listed in " << pending.string() << std::endl;
@@ -395,11 +479,17 @@ int liberty(const std::string& kit_name, const std::string& results_path, const 
     return 0;
 }
 
-int report(const std::string& results_path, const std::string& compare_path, const std::string& devices_path,
+int report(const std::string& kit_name, const std::string& corner_name, const std::string& view,
+           const std::vector<std::string>& cells, const std::string& subset, const std::string& library,
+           const std::string& results_path, const std::string& compare_path, const std::string& devices_path,
            const std::string& signoff_dir, const std::string& pending, const std::filesystem::path& out,
            const std::string& run)
 {
+    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    const Corner& corner = catalogue.corner(corner_name);
+    const Scope scope = run_scope(catalogue, cells, subset);
     auto results = read_results(results_path);
+    require_scope(results, results_path, kit_name, corner, view, scope);
 
     // Every point whose split misses must stand on the pending list, and no row may outlive its miss
     const auto errors = split_pending_errors(results, read_pending_rows(pending));
@@ -418,22 +508,17 @@ int report(const std::string& results_path, const std::string& compare_path, con
     std::optional<KitComparison> kit;
     if (!signoff_dir.empty())
         kit = read_kit_comparison(signoff_dir, results.manifest.corner);
-    const std::string temporary = out.string() + ".tmp";
-    make_parent(out);
-    {
-        std::ofstream file(temporary);
-        file << corner_report(results, run, other ? &*other : nullptr, study ? &*study : nullptr, &references,
-                              kit ? &*kit : nullptr);
-        if (!file)
-            throw std::runtime_error("cannot write " + temporary);
-    }
-    std::filesystem::rename(temporary, out);
+    const std::string described = "It describes the library `" + library + "`, written from the same results. " +
+                                  scope_sentence(catalogue, scope);
+    write_atomically(out, corner_report(results, run, other ? &*other : nullptr, study ? &*study : nullptr,
+                                       &references, kit ? &*kit : nullptr, described));
     std::cout << "ugli: wrote " << out.string() << std::endl;
     return 0;
 }
 
 int jobs(const std::string& kit_name, const std::string& corner_name, const std::vector<std::string>& cells,
-         const std::string& view, const std::filesystem::path& build, bool timed, const std::string& index_lists_path)
+         const std::string& view, const std::filesystem::path& build, const std::filesystem::path& cache, bool timed,
+         const std::string& index_lists_path)
 {
     auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
     catalogue.corner(corner_name);
@@ -448,9 +533,61 @@ int jobs(const std::string& kit_name, const std::string& corner_name, const std:
         std::cout << "ugli characterise --kit " << kit_name << " --corner " << corner_name << " --cell " << cell
                   << " --view " << view << " --extracted " << (build / "extracted").string() << " --run-dir "
                   << (build / "run" / view_folder / corner_name / cell).string() << " --cache "
-                  << (build / "cache").string() << " --out " << shard.string()
+                  << (cache.empty() ? build / "cache" : cache).string() << " --out " << shard.string()
                   << (timed ? " --timing --index-lists " + index_lists_path : std::string()) << "\n";
     }
+    return 0;
+}
+
+// Write what the workers of a corner and view read besides their netlists, sources and templates, and
+// touch the file only when that changed, so that make runs a worker again exactly when one of them moved
+int inputs(const std::string& kit_name, const std::string& corner_name, const std::string& view, bool timed,
+           const std::filesystem::path& index_lists_path, const std::filesystem::path& out)
+{
+    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    const Corner& corner = catalogue.corner(corner_name);
+    const Kit& kit = catalogue.kit;
+    const auto pdk_root = kit.root.parent_path();
+    if (!view.empty() && view != "extracted" && view != "plain")
+        throw InputError("unknown netlist view " + view + " (extracted or plain)");
+
+    // Digest the corner's model section and the kit's Liberty header
+    const DigestSet models = DigestSet::take(".lib " + kit.models.string() + " " + corner.section + "\n", kit.root);
+    const KitHeader header = read_kit_header(kit.liberty);
+
+    std::ostringstream text;
+    text << "kit " << kit.name << ", library " << kit.library << "\n"
+         << "models " << portable_path(kit.models, pdk_root) << " section " << corner.section << ", SHA-256 "
+         << models.combined() << "\n"
+         << "cell netlist " << portable_path(kit.netlist, pdk_root) << "\n"
+         << "LEF " << portable_path(kit.lef, pdk_root) << "\n"
+         << "kit Liberty " << portable_path(kit.liberty, pdk_root) << ", header SHA-256 "
+         << sha256_hex(header.digest_text) << "\n"
+         << "corner " << corner.name << ", section " << corner.section << ", VDD " << spice_number(corner.vdd)
+         << " V, temperature " << spice_number(corner.temperature) << " C\n";
+    if (!view.empty())
+        text << "view " << view << "\n";
+    if (timed)
+        text << "timing on the index lists " << portable_path(std::filesystem::absolute(index_lists_path), pdk_root)
+             << ", SHA-256 " << sha256_file(index_lists_path) << "\n";
+    else if (!view.empty())
+        text << "timing not characterised\n";
+
+    // Keep the file's time when nothing moved
+    std::string earlier;
+    if (std::ifstream stream{out, std::ios::binary}) {
+        std::ostringstream content;
+        content << stream.rdbuf();
+        earlier = content.str();
+    }
+    if (earlier == text.str()) {
+        std::cout << "ugli: the inputs of " << corner.name << (view.empty() ? "" : " in the " + view + " view")
+                  << " are unchanged" << std::endl;
+        return 0;
+    }
+    write_atomically(out, text.str());
+    std::cout << "ugli: the inputs of " << corner.name << (view.empty() ? "" : " in the " + view + " view")
+              << (earlier.empty() ? " are recorded in " : " changed; recorded in ") << out.string() << std::endl;
     return 0;
 }
 
@@ -465,7 +602,6 @@ int index_lists(const std::string& kit_name, const std::vector<std::string>& poi
     const auto lists =
         add_points(read_kit_index_lists(catalogue.kit.liberty, catalogue.kit.prefix, cells), points);
 
-    make_parent(out);
     write_index_lists(lists, out, run);
     std::cout << "ugli: wrote the index lists of " << lists.arcs.size() << " arcs of " << cells.size()
               << " cells from " << lists.kit_liberty << " with " << points.size() << " added points to "
@@ -482,9 +618,9 @@ int main(int argc, char** argv)
     const std::string run = command_line(argc, argv);
 
     std::string kit = "sky130A", corner, cell, cells_text, results_path, compare_path, devices_path, signoff_dir,
-                pending = "signoff/pending";
-    std::string view = "extracted", extracted_dir = "build/extracted";
-    std::string run_dir, cache_dir = "build/cache", out, build = "build";
+                pending = "signoff/pending", subset, library;
+    std::string view = "extracted", extracted_dir = "build/extracted", inputs_view;
+    std::string run_dir, cache_dir = "build/cache", out, build = "build", jobs_cache;
     std::vector<std::string> shards, points;
     std::string index_lists_path = (source_dir() / "data" / "index_lists.toml").string();
     bool timed = false;
@@ -514,12 +650,23 @@ int main(int argc, char** argv)
 
     auto* liberty_command = app.add_subcommand("liberty", "write the corner's Liberty");
     liberty_command->add_option("--kit", kit);
+    liberty_command->add_option("--corner", corner, "the corner to write, whose entry the results must match")
+        ->required();
+    liberty_command->add_option("--view", view, "the netlist view that the results must come from");
     liberty_command->add_option("--results", results_path)->required();
     liberty_command->add_option("--cells", cells_text)->required();
+    liberty_command->add_option("--subset", subset, "the cells joined by '-', for fewer cells than the catalogue's");
     liberty_command->add_option("--pending", pending);
     liberty_command->add_option("--out", out)->required();
 
     auto* report_command = app.add_subcommand("report", "write the corner's Markdown report");
+    report_command->add_option("--kit", kit);
+    report_command->add_option("--corner", corner, "the corner to report, whose entry the results must match")
+        ->required();
+    report_command->add_option("--view", view, "the netlist view that the results must come from");
+    report_command->add_option("--cells", cells_text)->required();
+    report_command->add_option("--subset", subset, "the cells joined by '-', for fewer cells than the catalogue's");
+    report_command->add_option("--library", library, "the library written from the same results")->required();
     report_command->add_option("--results", results_path)->required();
     report_command->add_option("--compare", compare_path,
                                "the stack cells in the other netlist view, for the leakage split and the stack studies");
@@ -534,9 +681,19 @@ int main(int argc, char** argv)
     jobs_command->add_option("--corner", corner)->required();
     jobs_command->add_option("--cells", cells_text)->required();
     jobs_command->add_option("--build", build);
+    jobs_command->add_option("--cache", jobs_cache, "the cache folder (default BUILD/cache)");
     jobs_command->add_option("--view", view, "extracted (released) or plain");
     jobs_command->add_flag("--timing", timed, "the workers also characterise the data arcs' tables");
     jobs_command->add_option("--index-lists", index_lists_path, "the committed index lists of the data arcs");
+
+    auto* inputs_command =
+        app.add_subcommand("inputs", "record a corner's inputs for make, touching the file only when they change");
+    inputs_command->add_option("--kit", kit);
+    inputs_command->add_option("--corner", corner)->required();
+    inputs_command->add_option("--view", inputs_view, "the workers' netlist view; none for the stack devices");
+    inputs_command->add_flag("--timing", timed, "the workers also characterise the data arcs' tables");
+    inputs_command->add_option("--index-lists", index_lists_path, "the committed index lists of the data arcs");
+    inputs_command->add_option("--out", out)->required();
 
     auto* index_command = app.add_subcommand("index-lists", "write the index lists of the data arcs from the kit");
     index_command->add_option("--kit", kit);
@@ -554,11 +711,14 @@ int main(int argc, char** argv)
         if (*merge_command)
             return merge(shards, out, run);
         if (*liberty_command)
-            return liberty(kit, results_path, split_list(cells_text), pending, out, run);
+            return liberty(kit, corner, view, results_path, split_list(cells_text), subset, pending, out, run);
         if (*report_command)
-            return report(results_path, compare_path, devices_path, signoff_dir, pending, out, run);
+            return report(kit, corner, view, split_list(cells_text), subset, library, results_path, compare_path,
+                          devices_path, signoff_dir, pending, out, run);
         if (*jobs_command)
-            return jobs(kit, corner, split_list(cells_text), view, build, timed, index_lists_path);
+            return jobs(kit, corner, split_list(cells_text), view, build, jobs_cache, timed, index_lists_path);
+        if (*inputs_command)
+            return inputs(kit, corner, inputs_view, timed, index_lists_path, out);
         if (*index_command)
             return index_lists(kit, points, out, run);
     } catch (const InputError& error) {

@@ -5,10 +5,13 @@
 #include "deck/template.h"
 #include "kit/catalogue.h"
 
+#include <sys/stat.h>
+
 #include <algorithm>
 #include <cctype>
 #include <fstream>
 #include <functional>
+#include <optional>
 #include <set>
 #include <stdexcept>
 #include <string_view>
@@ -150,6 +153,18 @@ std::string read_model_file(const std::filesystem::path& path, const std::string
     return content;
 }
 
+std::optional<FileIdentity> identity_of(const std::string& path)
+{
+    struct stat status {};
+    if (::stat(path.c_str(), &status) != 0)
+        return std::nullopt;
+    FileIdentity identity;
+    identity.size = static_cast<std::uintmax_t>(status.st_size);
+    identity.modified_ns = static_cast<std::int64_t>(status.st_mtim.tv_sec) * 1000000000 + status.st_mtim.tv_nsec;
+    identity.inode = static_cast<std::uintmax_t>(status.st_ino);
+    return identity;
+}
+
 std::string entry_line(const FileDigest& file)
 {
     return file.path + '\t' + file.section + '\t' + file.sha256;
@@ -187,10 +202,16 @@ std::size_t DigestSet::visit(const IncludeRef& reference, const std::string& inc
     if (const auto known = positions_.find(key); known != positions_.end())
         return known->second;
 
-    // Record the file before its includes, so a cycle ends here
+    // Note the identity before reading, so that a rewrite during the read shows as a change
+    const std::optional<FileIdentity> identity = identity_of(path);
     const std::string content = read_model_file(reference.path, includer);
+    if (!identity)
+        throw InputError("cannot read " + path + ", included from " + includer);
+
+    // Record the file before its includes, so a cycle ends here
     const std::size_t position = files_.size();
     files_.push_back({path, reference.section, sha256_hex(content)});
+    identities_.push_back(*identity);
     reaches_.emplace_back();
     positions_.emplace(key, position);
 
@@ -251,6 +272,19 @@ std::vector<std::string> DigestSet::differences(const DigestSet& other) const
     for (const FileDigest& file : other.files_) {
         if (mine.count(file.path) == 0 && listed.insert(file.path).second)
             paths.push_back(file.path);
+    }
+    return paths;
+}
+
+std::vector<std::string> DigestSet::changed_since_taken() const
+{
+    std::vector<std::string> paths;
+    std::set<std::string> listed;
+    for (std::size_t position = 0; position < files_.size(); ++position) {
+        const std::string& path = files_[position].path;
+        const std::optional<FileIdentity> now = identity_of(path);
+        if ((!now || *now != identities_[position]) && listed.insert(path).second)
+            paths.push_back(path);
     }
     return paths;
 }

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstddef>
+#include <cstdint>
 #include <filesystem>
 #include <map>
 #include <string>
@@ -20,6 +21,19 @@ struct FileDigest {
     std::string path;
     std::string section;
     std::string sha256;
+};
+
+// What the file system reports for a file, which changes whenever the file is rewritten or replaced
+struct FileIdentity {
+    std::uintmax_t size = 0;
+    std::int64_t modified_ns = 0;
+    std::uintmax_t inode = 0;
+
+    bool operator==(const FileIdentity& other) const
+    {
+        return size == other.size && modified_ns == other.modified_ns && inode == other.inode;
+    }
+    bool operator!=(const FileIdentity& other) const { return !(*this == other); }
 };
 
 // The references a deck or a library file makes. With a section, only the lines between
@@ -46,6 +60,12 @@ public:
     // Paths whose digest changed, appeared or vanished from this set to the other
     std::vector<std::string> differences(const DigestSet& other) const;
 
+    // Paths whose size, modification time or inode now differ from those recorded before each file
+    // was read, or that can no longer be found. Costs one stat per file and reads no content. A
+    // rewrite of the same size within the file system's timestamp granularity can pass unseen, so
+    // the digests must still be taken again at the end of a run.
+    std::vector<std::string> changed_since_taken() const;
+
     // Text that stands for one reference line in a cache key: its path, section and digest,
     // then those of every file it reaches. Throws std::invalid_argument for a file not in the set.
     std::string replacement(const std::string& path, const std::string& section) const;
@@ -55,6 +75,7 @@ private:
     std::size_t index(const std::string& path, const std::string& section) const;
 
     std::vector<FileDigest> files_;
+    std::vector<FileIdentity> identities_;
     std::vector<std::vector<std::size_t>> reaches_;
     std::map<std::pair<std::string, std::string>, std::size_t> positions_;
 };

@@ -1,26 +1,16 @@
 // Point result store
 #include "cache/store.h"
 
-#include <unistd.h>
+#include "cache/sha256.h"
+#include "io/output.h"
 
 #include <algorithm>
-#include <atomic>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <system_error>
 
 namespace ugli {
-
-namespace {
-
-std::string temporary_name(const std::string& key)
-{
-    static std::atomic<unsigned long> counter{0};
-    return "." + key + ".tmp." + std::to_string(::getpid()) + "." + std::to_string(counter++);
-}
-
-}  // namespace
 
 Store::Store(std::filesystem::path directory) : directory_(std::move(directory))
 {
@@ -39,12 +29,18 @@ std::filesystem::path Store::entry(const std::string& key) const
 namespace {
 
 const std::string key_prefix = "ugli cache entry ";
+const std::string content_prefix = "content sha256 ";
 
 }  // namespace
 
 std::string Store::key_line(const std::string& key)
 {
     return key_prefix + key + "\n";
+}
+
+std::string Store::content_line(const std::string& value)
+{
+    return content_prefix + sha256_hex(value) + "\n";
 }
 
 Lookup Store::find(const std::string& key) const
@@ -77,59 +73,84 @@ Lookup Store::find(const std::string& key) const
                                                          : "it has no key line";
         return lookup;
     }
+
+    // The second line must hold the digest of the value below it
+    const std::size_t content_begin = expected.size();
+    const std::size_t content_end = text.find('\n', content_begin);
+    if (content_end == std::string::npos || text.compare(content_begin, content_prefix.size(), content_prefix) != 0) {
+        lookup.status = Lookup::Status::rejected;
+        lookup.reason = "it has no content line";
+        return lookup;
+    }
+    const std::size_t digest_begin = content_begin + content_prefix.size();
+    const std::string recorded = text.substr(digest_begin, content_end - digest_begin);
+    std::string value = text.substr(content_end + 1);
+    if (recorded != sha256_hex(value)) {
+        lookup.status = Lookup::Status::rejected;
+        lookup.reason = "its value does not match the digest on its content line";
+        return lookup;
+    }
+
     lookup.status = Lookup::Status::hit;
-    lookup.value = text.substr(expected.size());
+    lookup.value = std::move(value);
     return lookup;
 }
 
-void Store::stage(const std::string& key, const std::string& value)
-{
-    // Reject a key that is not a plain file name
-    entry(key);
+namespace {
 
-    staged_[key] = value;
+std::string changed_message(const std::string& opening, const std::vector<std::string>& changed)
+{
+    std::string message = opening;
+    if (changed.empty())
+        message += " the two digest sets come from different decks";
+    for (const std::string& path : changed)
+        message += " " + path;
+    return message;
+}
+
+}  // namespace
+
+std::string Store::remove_written()
+{
+    std::string kept;
+    for (const std::string& key : written_) {
+        std::error_code error;
+        std::filesystem::remove(entry(key), error);
+        if (error)
+            kept += " " + entry(key).string() + " (" + error.message() + ")";
+    }
+    written_.clear();
+    return kept.empty() ? kept : "; cannot remove" + kept;
+}
+
+void Store::put(const std::string& key, const std::string& value, const DigestSet& digests)
+{
+    const std::filesystem::path path = entry(key);
+
+    // Refuse results once a model file has changed under the session, and drop the earlier ones
+    const std::vector<std::string> changed = digests.changed_since_taken();
+    if (!changed.empty()) {
+        const std::string kept = remove_written();
+        throw StoreError(changed_message("model files changed during the run, nothing stored:", changed) + kept);
+    }
+
+    try {
+        write_atomically(path, key_line(key) + content_line(value) + value);
+    } catch (const std::runtime_error& error) {
+        throw StoreError(error.what());
+    }
+    written_.insert(key);
 }
 
 void Store::commit(const DigestSet& before, const DigestSet& after)
 {
-    // Refuse results made with other model files
+    // Remove results made with other model files
     if (before != after) {
-        staged_.clear();
-        std::string message = "model files changed during the run, nothing stored:";
-        const std::vector<std::string> changed = before.differences(after);
-        if (changed.empty())
-            message += " the two digest sets come from different decks";
-        for (const std::string& path : changed)
-            message += " " + path;
-        throw std::runtime_error(message);
+        const std::string kept = remove_written();
+        throw std::runtime_error(
+            changed_message("model files changed during the run, nothing stored:", before.differences(after)) + kept);
     }
-
-    // Write each entry and rename it into place
-    for (const auto& [key, value] : staged_) {
-        const std::filesystem::path temporary = directory_ / temporary_name(key);
-        {
-            std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
-            const std::string line = key_line(key);
-            stream.write(line.data(), static_cast<std::streamsize>(line.size()));
-            stream.write(value.data(), static_cast<std::streamsize>(value.size()));
-            stream.close();
-            if (!stream) {
-                std::error_code ignored;
-                std::filesystem::remove(temporary, ignored);
-                throw std::runtime_error("cannot write cache entry " + temporary.string());
-            }
-        }
-
-        std::error_code error;
-        std::filesystem::rename(temporary, entry(key), error);
-        if (error) {
-            std::error_code ignored;
-            std::filesystem::remove(temporary, ignored);
-            throw std::runtime_error("cannot rename " + temporary.string() + " to " + entry(key).string() + ": " +
-                                     error.message());
-        }
-    }
-    staged_.clear();
+    written_.clear();
 }
 
 bool read_entry(const Store& store, const std::string& key, const std::function<void(const std::string&)>& read,

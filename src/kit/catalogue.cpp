@@ -2,15 +2,35 @@
 #include "kit/catalogue.h"
 
 #include <algorithm>
+#include <cctype>
+#include <charconv>
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <mutex>
 #include <sstream>
+#include <utility>
 
 #include <toml++/toml.hpp>
+
+#include "liberty/header.h"
 
 namespace ugli {
 
 namespace {
+
+// A file below the working folder relative to it, any other as given
+std::string shown_path(const std::filesystem::path& file)
+{
+    std::error_code error;
+    const auto here = std::filesystem::current_path(error);
+    if (!file.is_absolute() || error)
+        return file.string();
+    const auto relative = file.lexically_normal().lexically_relative(here);
+    if (relative.empty() || *relative.begin() == "..")
+        return file.string();
+    return relative.string();
+}
 
 toml::table parse_toml(const std::filesystem::path& path)
 {
@@ -19,31 +39,83 @@ toml::table parse_toml(const std::filesystem::path& path)
     try {
         return toml::parse_file(path.string());
     } catch (const toml::parse_error& error) {
-        throw InputError("garbled catalogue file " + path.string() + ": " + std::string(error.description()));
+        const auto& begin = error.source().begin;
+        throw InputError(toml_parse_message(path, begin.line, begin.column, error.description()));
     }
 }
 
-std::string required_string(const toml::table& table, const std::string& key, const std::string& where)
-{
-    auto value = table[key].value<std::string>();
-    if (!value)
-        throw InputError(where + " has no " + key);
-    return *value;
-}
-
+// Shortest text that reads back to the same number
 std::string number_text(double value)
 {
-    std::ostringstream text;
-    text << value;
-    return text.str();
+    char buffer[64];
+    const auto [end, error] = std::to_chars(buffer, buffer + sizeof buffer, value);
+    return error == std::errc() ? std::string(buffer, end) : std::to_string(value);
 }
 
-double required_number(const toml::table& table, const std::string& key, const std::string& where)
+// One table of a catalogue file, with messages that give its file and line
+class Entry {
+public:
+    Entry(const toml::node& node, std::filesystem::path file, std::string name)
+        : node_(node), file_(std::move(file)), name_(std::move(name))
+    {
+        if (!node.as_table())
+            fail(node, "is not a table");
+    }
+
+    const toml::table& table() const { return *node_.as_table(); }
+
+    [[noreturn]] void fail(const toml::node& node, const std::string& what) const
+    {
+        throw InputError(input_place(file_, node.source().begin.line) + ": " + name_ + " " + what);
+    }
+
+    // Fail at the key's line, or at the table's when the key is missing
+    [[noreturn]] void fail_at(const std::string& key, const std::string& what) const
+    {
+        const auto* found = table().get(key);
+        fail(found ? *found : node_, what);
+    }
+
+    std::string text(const std::string& key) const
+    {
+        const auto value = table()[key].value<std::string>();
+        if (!value)
+            fail_at(key, "has no " + key);
+        return *value;
+    }
+
+    double number(const std::string& key) const
+    {
+        const auto value = table()[key].value<double>();
+        if (!value)
+            fail_at(key, "has no numeric " + key);
+        return *value;
+    }
+
+private:
+    const toml::node& node_;
+    std::filesystem::path file_;
+    std::string name_;
+};
+
+Corner read_corner(const Entry& entry, const std::string& name, const SupplyLimit& limit)
 {
-    auto value = table[key].value<double>();
-    if (!value)
-        throw InputError(where + " has no numeric " + key);
-    return *value;
+    Corner corner;
+    corner.name = name;
+    corner.section = entry.text("section");
+
+    // Refuse a supply the kit's own libraries do not reach, so that no worker simulates it
+    corner.vdd = entry.number("vdd");
+    if (!(corner.vdd > 0) || !std::isfinite(corner.vdd))
+        entry.fail_at("vdd", "has vdd " + number_text(corner.vdd) + " V, which is not a positive finite supply");
+    if (corner.vdd > limit.vdd)
+        entry.fail_at("vdd", "has vdd " + number_text(corner.vdd) + " V, above the kit's largest supply " +
+                                 number_text(limit.vdd) + " V, the nom_voltage of " + limit.file.string());
+
+    corner.temperature = entry.number("temperature");
+    if (!(corner.temperature >= -40 && corner.temperature <= 125))
+        entry.fail_at("temperature", "at " + number_text(corner.temperature) + " C lies outside -40 C to 125 C");
+    return corner;
 }
 
 // Read the port list of a subcircuit from the kit netlist
@@ -197,6 +269,9 @@ private:
 
 const Corner& Catalogue::corner(const std::string& name) const
 {
+    const auto refused = refused_corners.find(name);
+    if (refused != refused_corners.end())
+        throw InputError(refused->second);
     auto found = corners.find(name);
     if (found == corners.end())
         throw InputError("unknown corner " + name);
@@ -224,6 +299,59 @@ std::filesystem::path source_dir()
     return root && *root ? std::filesystem::path(root) : std::filesystem::path(UGLI_SOURCE_DIR);
 }
 
+SupplyLimit kit_supply_limit(const std::filesystem::path& liberty_folder)
+{
+    // Keep each folder's limit, or the reason it has none, for the rest of the process
+    static std::mutex mutex;
+    static std::map<std::filesystem::path, std::pair<SupplyLimit, std::string>> known;
+    const std::lock_guard<std::mutex> lock(mutex);
+    const auto folder = liberty_folder.lexically_normal();
+    auto found = known.find(folder);
+    if (found == known.end()) {
+        std::pair<SupplyLimit, std::string> outcome;
+        try {
+            // Read the files in name order, so that a tie keeps the first name
+            std::vector<std::filesystem::path> files;
+            for (const auto& item : std::filesystem::directory_iterator(folder))
+                if (item.path().extension() == ".lib")
+                    files.push_back(item.path());
+            std::sort(files.begin(), files.end());
+            if (files.empty())
+                throw InputError("kit Liberty folder " + folder.string() + " holds no *.lib file");
+            for (const auto& file : files) {
+                const double vdd = read_nom_voltage(file);
+                if (vdd > outcome.first.vdd)
+                    outcome.first = {vdd, file};
+            }
+        } catch (const InputError& error) {
+            outcome.second = error.what();
+        } catch (const std::filesystem::filesystem_error& error) {
+            outcome.second = "cannot list the kit Liberty folder " + folder.string() + ": " + error.code().message();
+        }
+        found = known.emplace(folder, outcome).first;
+    }
+    if (!found->second.second.empty())
+        throw InputError(found->second.second);
+    return found->second.first;
+}
+
+std::string input_place(const std::filesystem::path& file, std::size_t line, std::size_t column)
+{
+    std::string shown = shown_path(file) + ":" + std::to_string(line);
+    if (column > 0)
+        shown += ":" + std::to_string(column);
+    return shown;
+}
+
+std::string toml_parse_message(const std::filesystem::path& file, std::size_t line, std::size_t column,
+                               std::string_view description)
+{
+    std::string text(description);
+    if (!text.empty())
+        text.front() = static_cast<char>(std::tolower(static_cast<unsigned char>(text.front())));
+    return input_place(file, line, column) + ": garbled TOML, " + text;
+}
+
 Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::string& kit_name,
                          const std::filesystem::path& pdk_root)
 {
@@ -237,68 +365,62 @@ Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::strin
 
     // Kit
     const auto kits_path = data_dir / "kits.toml";
-    auto kits = parse_toml(kits_path);
-    auto* kit_table = kits[kit_name].as_table();
-    if (!kit_table)
-        throw InputError("unknown kit " + kit_name + " (not in " + kits_path.string() + ")");
+    const auto kits = parse_toml(kits_path);
+    const auto* kit_node = kits.get(kit_name);
+    if (!kit_node)
+        throw InputError("unknown kit " + kit_name + " (not in " + shown_path(kits_path) + ")");
+    const Entry kit_entry(*kit_node, kits_path, "kit " + kit_name);
     Kit& kit = catalogue.kit;
     kit.name = kit_name;
     kit.root = pdk_root / kit_name;
-    const std::string where = "kit " + kit_name;
-    kit.library = required_string(*kit_table, "library", where);
+    kit.library = kit_entry.text("library");
     kit.prefix = kit.library + "__";
-    kit.models = kit.root / required_string(*kit_table, "models", where);
-    kit.netlist = kit.root / required_string(*kit_table, "netlist", where);
-    kit.lef = kit.root / required_string(*kit_table, "lef", where);
-    kit.liberty = kit.root / required_string(*kit_table, "liberty", where);
+    kit.models = kit.root / kit_entry.text("models");
+    kit.netlist = kit.root / kit_entry.text("netlist");
+    kit.lef = kit.root / kit_entry.text("lef");
+    kit.liberty = kit.root / kit_entry.text("liberty");
     if (!std::filesystem::is_directory(kit.root))
         throw InputError("kit " + kit_name + " is not installed at " + kit.root.string());
     for (const auto& path : {kit.models, kit.netlist, kit.lef, kit.liberty})
         if (!std::filesystem::exists(path))
             throw InputError("missing PDK file " + path.string());
 
-    // Corners
-    auto corners = parse_toml(data_dir / "corners.toml");
+    // Corners, each refused on its own so that a bad entry stops only its corner
+    const auto corners_path = data_dir / "corners.toml";
+    const auto corners = parse_toml(corners_path);
+    const SupplyLimit limit = kit_supply_limit(kit.liberty.parent_path());
     for (const auto& [key, node] : corners) {
-        auto* table = node.as_table();
-        if (!table)
-            throw InputError("corner " + std::string(key.str()) + " is not a table");
-        Corner corner;
-        corner.name = std::string(key.str());
-        const std::string corner_where = "corner " + corner.name;
-        corner.section = required_string(*table, "section", corner_where);
-        corner.vdd = required_number(*table, "vdd", corner_where);
-        corner.temperature = required_number(*table, "temperature", corner_where);
-        if (corner.temperature < -40 || corner.temperature > 125)
-            throw InputError(corner_where + " at " + number_text(corner.temperature) +
-                             " C lies outside -40 C to 125 C");
-        catalogue.corners[corner.name] = corner;
+        const std::string name(key.str());
+        try {
+            catalogue.corners[name] = read_corner(Entry(node, corners_path, "corner " + name), name, limit);
+        } catch (const InputError& error) {
+            catalogue.refused_corners[name] = error.what();
+        }
     }
 
     // Cells
-    auto cells = parse_toml(data_dir / "cells.toml");
+    const auto cells_path = data_dir / "cells.toml";
+    const auto cells = parse_toml(cells_path);
     std::vector<std::pair<toml::source_position, std::string>> positions;
     for (const auto& [key, node] : cells) {
-        auto* table = node.as_table();
-        if (!table)
-            throw InputError("cell " + std::string(key.str()) + " is not a table");
         Cell cell;
         cell.name = std::string(key.str());
-        const std::string cell_where = "cell " + cell.name;
-        auto* inputs = (*table)["inputs"].as_array();
+        const Entry entry(node, cells_path, "cell " + cell.name);
+        const auto* inputs = entry.table()["inputs"].as_array();
         if (!inputs || inputs->empty())
-            throw InputError(cell_where + " has no inputs");
+            entry.fail_at("inputs", "has no inputs");
         for (const auto& input : *inputs) {
             auto name = input.value<std::string>();
             if (!name)
-                throw InputError(cell_where + " has a garbled input list");
+                entry.fail(input, "has a garbled input list");
             cell.inputs.push_back(*name);
         }
-        cell.output = required_string(*table, "output", cell_where);
-        cell.function = required_string(*table, "function", cell_where);
-        cell.three_state = (*table)["three_state"].value_or(std::string());
+        cell.output = entry.text("output");
+        cell.function = entry.text("function");
+        if (entry.table().contains("three_state"))
+            cell.three_state = entry.text("three_state");
         catalogue.cells[cell.name] = cell;
-        positions.emplace_back(table->source().begin, cell.name);
+        positions.emplace_back(node.source().begin, cell.name);
     }
 
     // Keep the file's order, because the table sorts its keys

@@ -1,10 +1,12 @@
 // Cell catalogue, corners and kits
 #pragma once
 
+#include <cstddef>
 #include <filesystem>
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <string_view>
 #include <vector>
 
 namespace ugli {
@@ -46,18 +48,41 @@ struct Cell {
 
 struct Catalogue {
     Kit kit;
-    std::map<std::string, Corner> corners;
+    std::map<std::string, Corner> corners;               // the corners that loaded
+    std::map<std::string, std::string> refused_corners;  // the message of each corner that did not
     std::map<std::string, Cell> cells;
     std::vector<std::string> cell_order;  // as data/cells.toml lists them
 
+    // Throws the corner's own InputError when its entry was refused
     const Corner& corner(const std::string& name) const;
     const Cell& cell(const std::string& name) const;
 };
 
-// Reads data/kits.toml, data/corners.toml and data/cells.toml for one kit.
-// Throws InputError naming a missing PDK root, the unknown kit or the missing file.
+// The largest supply of the kit's Liberty files and the file that gives it
+struct SupplyLimit {
+    double vdd = 0;  // V, the largest nom_voltage
+    std::filesystem::path file;
+};
+
+// Reads nom_voltage from the header of every *.lib in a folder, once per folder and process. Of equal
+// supplies the first file name is kept. Throws InputError for a folder without Liberty files or a
+// header without a usable nom_voltage.
+SupplyLimit kit_supply_limit(const std::filesystem::path& liberty_folder);
+
+// Reads data/kits.toml, data/corners.toml and data/cells.toml for one kit. Throws InputError naming a
+// missing PDK root, the unknown kit, a missing or garbled file, or an entry of the kit or cell tables,
+// with the file and line. A refused corner entry is kept in refused_corners and stops no other corner.
+// A corner's vdd must be positive, finite and no larger than the kit's kit_supply_limit.
 Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::string& kit_name,
                          const std::filesystem::path& pdk_root);
+
+// Where a message places a line of an input file, as FILE:LINE or FILE:LINE:COLUMN. A file below the
+// working folder is shown relative to it, so that data/corners.toml reads as the user types it.
+std::string input_place(const std::filesystem::path& file, std::size_t line, std::size_t column = 0);
+
+// The message of a TOML parse error: its place, "garbled TOML" and the parser's description
+std::string toml_parse_message(const std::filesystem::path& file, std::size_t line, std::size_t column,
+                               std::string_view description);
 
 // Evaluates a Liberty boolean expression (! ' & * | + ^ and parentheses) on the named inputs
 bool evaluate(const std::string& expression, const std::map<std::string, bool>& values);

@@ -7,11 +7,13 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 
 #include <toml++/toml.hpp>
 
+#include "io/output.h"
 #include "liberty/statements.h"
 
 namespace ugli {
@@ -82,7 +84,10 @@ std::vector<std::string> expression_pins(const std::string& expression)
 // The kit's Liberty held in memory, parsed one group at a time
 class LibertyFile {
 public:
-    explicit LibertyFile(const std::filesystem::path& path) : parser_(read(path), path) {}
+    explicit LibertyFile(const std::filesystem::path& path) : parser_(read(path), path)
+    {
+        liberty::check_groups_close(parser_.text(), path);
+    }
 
     [[noreturn]] void fail(std::size_t position, const std::string& what) const { parser_.fail(position, what); }
 
@@ -235,43 +240,41 @@ private:
     std::string where_;
 };
 
-[[noreturn]] void fail_committed(const std::filesystem::path& file, const std::string& what)
+[[noreturn]] void fail_committed(const std::filesystem::path& file, const toml::node& node, const std::string& what)
 {
-    throw InputError("index lists " + file.string() + ": " + what);
-}
-
-void check_ascending(const std::vector<double>& values, const std::filesystem::path& file, const std::string& where)
-{
-    for (std::size_t i = 1; i < values.size(); ++i)
-        if (!(values[i] > values[i - 1]))
-            fail_committed(file, where + " is not ascending");
+    throw InputError(input_place(file, node.source().begin.line) + ": " + what);
 }
 
 std::vector<double> committed_list(const toml::table& table, const std::string& key,
                                    const std::filesystem::path& file, const std::string& where, bool may_be_empty)
 {
-    const auto* array = table[key].as_array();
+    const auto* node = table.get(key);
+    if (!node)
+        fail_committed(file, table, where + " has no list " + key);
+    const auto* array = node->as_array();
     if (!array)
-        fail_committed(file, where + " has no list " + key);
+        fail_committed(file, *node, where + " has no list " + key);
     if (array->empty() && !may_be_empty)
-        fail_committed(file, where + " has an empty list " + key);
+        fail_committed(file, *node, where + " has an empty list " + key);
     std::vector<double> values;
-    for (const auto& node : *array) {
-        const auto value = node.value<double>();
+    for (const auto& item : *array) {
+        const auto value = item.value<double>();
         if (!value || !std::isfinite(*value))
-            fail_committed(file, where + " holds a value in " + key + " that is not a number");
+            fail_committed(file, item, where + " holds a value in " + key + " that is not a number");
+        if (!values.empty() && !(*value > values.back()))
+            fail_committed(file, item, where + " " + key + " is not ascending");
         values.push_back(*value);
     }
-    check_ascending(values, file, where + " " + key);
     return values;
 }
 
-void check_added(const std::vector<double>& added, const std::vector<double>& list, const std::filesystem::path& file,
-                 const std::string& where)
+void check_added(const toml::table& table, const std::string& key, const std::vector<double>& added,
+                 const std::vector<double>& list, const std::filesystem::path& file, const std::string& where)
 {
     for (const double value : added)
         if (!std::binary_search(list.begin(), list.end(), value))
-            fail_committed(file, where + " records the added point " + number_text(value) + ", which its list lacks");
+            fail_committed(file, *table.get(key),
+                           where + " records the added point " + number_text(value) + ", which its list lacks");
 }
 
 }  // namespace
@@ -439,23 +442,28 @@ IndexLists read_index_lists(const std::filesystem::path& committed)
     try {
         document = toml::parse_file(committed.string());
     } catch (const toml::parse_error& error) {
-        fail_committed(committed, "garbled TOML: " + std::string(error.description()));
+        const auto& begin = error.source().begin;
+        throw InputError(toml_parse_message(committed, begin.line, begin.column, error.description()));
     }
 
     IndexLists lists;
     lists.source = committed;
     const auto kit_liberty = document["kit_liberty"].value<std::string>();
-    if (!kit_liberty)
-        fail_committed(committed, "no kit_liberty");
+    if (!kit_liberty) {
+        const auto* node = document.get("kit_liberty");
+        fail_committed(committed, node ? *node : document, "the index lists name no kit_liberty");
+    }
     lists.kit_liberty = *kit_liberty;
-    const auto* arcs = document["arc"].as_array();
+    const auto* arcs_node = document.get("arc");
+    const auto* arcs = arcs_node ? arcs_node->as_array() : nullptr;
     if (!arcs || arcs->empty())
-        fail_committed(committed, "no [[arc]] table");
+        fail_committed(committed, arcs_node ? *arcs_node : document, "the index lists hold no [[arc]] table");
 
     for (std::size_t number = 0; number < arcs->size(); ++number) {
-        const auto* table = (*arcs)[number].as_table();
+        const auto& node = (*arcs)[number];
+        const auto* table = node.as_table();
         if (!table)
-            fail_committed(committed, "arc " + std::to_string(number + 1) + " is not a table");
+            fail_committed(committed, node, "arc " + std::to_string(number + 1) + " is not a table");
 
         // Name the arc first, so that every later message can
         ArcIndex arc;
@@ -463,15 +471,16 @@ IndexLists read_index_lists(const std::filesystem::path& committed)
         for (const auto& [key, field] : {std::pair{std::string("cell"), &arc.cell},
                                          std::pair{std::string("pin"), &arc.pin},
                                          std::pair{std::string("output"), &arc.output}}) {
-            const auto value = (*table)[key].value<std::string>();
+            const auto* found = table->get(key);
+            const auto value = found ? found->value<std::string>() : std::nullopt;
             if (!value || value->empty())
-                fail_committed(committed, where + " has no " + key);
+                fail_committed(committed, found ? *found : *table, where + " has no " + key);
             *field = *value;
         }
         where = "arc " + arc.name();
         for (const auto& earlier : lists.arcs)
             if (earlier.cell == arc.cell && earlier.pin == arc.pin)
-                fail_committed(committed, where + " appears twice");
+                fail_committed(committed, *table, where + " appears twice");
 
         // Read the lists and the kit's Z
         arc.slews_ns = committed_list(*table, "slews_ns", committed, where, false);
@@ -479,19 +488,19 @@ IndexLists read_index_lists(const std::filesystem::path& committed)
         arc.added_slews_ns = committed_list(*table, "added_slews_ns", committed, where, true);
         arc.added_loads_pf = committed_list(*table, "added_loads_pf", committed, where, true);
         if (!(arc.slews_ns.front() > 0))
-            fail_committed(committed, where + " slews_ns does not start above 0");
-        if (table->contains("kit_z_pf")) {
-            const auto kit_z = (*table)["kit_z_pf"].value<double>();
+            fail_committed(committed, *table->get("slews_ns"), where + " slews_ns does not start above 0");
+        if (const auto* kit_z_node = table->get("kit_z_pf")) {
+            const auto kit_z = kit_z_node->value<double>();
             if (!kit_z || !(*kit_z > 0) || !std::isfinite(*kit_z))
-                fail_committed(committed, where + " has a kit_z_pf that is not a positive number");
+                fail_committed(committed, *kit_z_node, where + " has a kit_z_pf that is not a positive number");
             arc.kit_z_pf = *kit_z;
         }
-        check_added(arc.added_slews_ns, arc.slews_ns, committed, where + " slews_ns");
-        check_added(arc.added_loads_pf, arc.loads_pf, committed, where + " loads_pf");
+        check_added(*table, "added_slews_ns", arc.added_slews_ns, arc.slews_ns, committed, where + " slews_ns");
+        check_added(*table, "added_loads_pf", arc.added_loads_pf, arc.loads_pf, committed, where + " loads_pf");
         try {
             arc.external_loads_pf();
         } catch (const InputError& error) {
-            fail_committed(committed, error.what());
+            fail_committed(committed, *table, error.what());
         }
         lists.arcs.push_back(arc);
     }
@@ -522,14 +531,7 @@ void write_index_lists(const IndexLists& lists, const std::filesystem::path& out
     }
 
     // Replace the file in one step, so that a failed write leaves the old lists
-    const std::filesystem::path temporary = out.string() + ".tmp";
-    {
-        std::ofstream file(temporary, std::ios::binary | std::ios::trunc);
-        file << text.str();
-        if (!file)
-            throw std::runtime_error("cannot write " + temporary.string());
-    }
-    std::filesystem::rename(temporary, out);
+    write_atomically(out, text.str());
 }
 
 IndexLists add_points(IndexLists lists, const std::vector<std::string>& refinements)

@@ -184,6 +184,52 @@ void read_driver_waveform(const Statement& group, const std::filesystem::path& f
     }
 }
 
+// Read lines up to the first cell group, keeping the cell's own line in first_cell
+std::string header_lines(std::istream& in, std::string& first_cell)
+{
+    static const std::regex cell_line(R"(^\s*cell\s*\()");
+    std::string text;
+    std::string line;
+    first_cell.clear();
+    while (std::getline(in, line)) {
+        if (std::regex_search(line, cell_line)) {
+            first_cell = line;
+            break;
+        }
+        text += line;
+        text += '\n';
+    }
+    return text;
+}
+
+Statement parse_header(const std::string& text, const std::filesystem::path& file)
+{
+    // Parse a copy with its comments blanked, so that offsets still point into the text
+    liberty::StatementParser parser(text, file);
+    parser.blank_comments();
+    return parser.library();
+}
+
+// Scan the rest of the file in pieces, so that a 12 MB kit Liberty is never held whole
+void check_whole_file(const std::string& header_text, const std::string& first_cell, std::istream& in,
+                      const std::filesystem::path& file)
+{
+    liberty::GroupBalance balance(file);
+    balance.read(header_text);
+    if (!first_cell.empty()) {
+        balance.read(first_cell);
+        balance.read("\n");
+    }
+    std::string piece(1 << 20, '\0');
+    while (in) {
+        in.read(piece.data(), static_cast<std::streamsize>(piece.size()));
+        balance.read(std::string_view(piece.data(), static_cast<std::size_t>(in.gcount())));
+    }
+    if (in.bad())
+        throw InputError("cannot read kit Liberty " + file.string());
+    balance.finish();
+}
+
 }  // namespace
 
 double KitHeader::leakage_unit_watts() const
@@ -231,6 +277,21 @@ double KitHeader::ramp_full_scale_ratio() const
     return (row.back() - row.front()) / *smallest;
 }
 
+double read_nom_voltage(const std::filesystem::path& liberty)
+{
+    std::ifstream in(liberty);
+    if (!in)
+        throw InputError("cannot read Liberty " + liberty.string());
+    std::string first_cell;
+    const std::string text = header_lines(in, first_cell);
+    const Statement library = parse_header(text, liberty);
+    const Attributes attributes(library, liberty);
+    const double voltage = attributes.number("nom_voltage");
+    if (!(voltage > 0))
+        attributes.fail("nom_voltage", "is not a positive supply: " + attributes.text("nom_voltage"));
+    return voltage;
+}
+
 KitHeader read_kit_header(const std::filesystem::path& kit_liberty)
 {
     std::ifstream in(kit_liberty);
@@ -240,19 +301,9 @@ KitHeader read_kit_header(const std::filesystem::path& kit_liberty)
     // Read lines up to the first cell group
     KitHeader header;
     header.source = kit_liberty;
-    const std::regex cell_line(R"(^\s*cell\s*\()");
-    std::string line;
-    while (std::getline(in, line)) {
-        if (std::regex_search(line, cell_line))
-            break;
-        header.digest_text += line;
-        header.digest_text += '\n';
-    }
-
-    // Parse a copy with its comments blanked, so that offsets still point into the digest text
-    liberty::StatementParser parser(header.digest_text, kit_liberty);
-    parser.blank_comments();
-    const Statement library = parser.library();
+    std::string first_cell;
+    header.digest_text = header_lines(in, first_cell);
+    const Statement library = parse_header(header.digest_text, kit_liberty);
     const Attributes attributes(library, kit_liberty);
 
     // Read units
@@ -310,6 +361,8 @@ KitHeader read_kit_header(const std::filesystem::path& kit_liberty)
         attributes.fail("normalized_driver_waveform", "is missing");
     read_driver_waveform(*waveform, kit_liberty, header);
 
+    // Refuse a file that ends inside a group, although only its header is used
+    check_whole_file(header.digest_text, first_cell, in, kit_liberty);
     return header;
 }
 

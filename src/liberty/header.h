@@ -57,8 +57,13 @@ struct KitHeader {
     double ramp_full_scale_ratio() const;
 };
 
-// Reads the kit Liberty up to its first cell group. Throws InputError naming the
-// file and the attribute that is missing or garbled.
+// Reads the kit Liberty up to its first cell group and checks that the groups of the whole file
+// close. Throws InputError naming the file and the attribute that is missing or garbled, or the line
+// of a group that is left open.
 KitHeader read_kit_header(const std::filesystem::path& kit_liberty);
+
+// Reads nom_voltage from the header of a Liberty file, up to its first cell group. Throws InputError
+// naming the file when the header is garbled or the supply is not a positive number.
+double read_nom_voltage(const std::filesystem::path& liberty);
 
 }  // namespace ugli

@@ -238,4 +238,105 @@ Statement StatementParser::parse_statement(bool outermost)
     return statement;
 }
 
+GroupBalance::GroupBalance(std::filesystem::path file) : file_(std::move(file)) {}
+
+void GroupBalance::fail(std::size_t line, const std::string& what) const
+{
+    throw InputError("kit Liberty " + file_.string() + " line " + std::to_string(line) + ": " + what);
+}
+
+void GroupBalance::read(std::string_view piece)
+{
+    const auto lines_in = [&](std::size_t from, std::size_t to) {
+        return static_cast<std::size_t>(std::count(piece.begin() + from, piece.begin() + to, '\n'));
+    };
+    std::size_t position = 0;
+    while (position < piece.size()) {
+        // Skip to the end of a string or comment in one step; the end may fall in a later piece
+        if (in_string_) {
+            const auto close = piece.find('"', position);
+            const auto stop = close == std::string_view::npos ? piece.size() : close + 1;
+            line_ += lines_in(position, stop);
+            in_string_ = close == std::string_view::npos;
+            previous_ = '"';
+            position = stop;
+            continue;
+        }
+        if (in_comment_) {
+            if (previous_ == '*' && piece[position] == '/') {
+                in_comment_ = false;
+                previous_ = 0;
+                ++position;
+                continue;
+            }
+            const auto close = piece.find("*/", position);
+            const auto stop = close == std::string_view::npos ? piece.size() : close + 2;
+            line_ += lines_in(position, stop);
+            in_comment_ = close == std::string_view::npos;
+            previous_ = in_comment_ ? piece.back() : 0;
+            position = stop;
+            continue;
+        }
+
+        const char c = piece[position++];
+        if (c == '\n')
+            ++line_;
+        if (previous_ == '/' && c == '*') {
+            in_comment_ = true;
+            opened_line_ = line_;
+            previous_ = 0;
+            continue;
+        }
+        previous_ = c;
+        if (c == '"') {
+            in_string_ = true;
+            opened_line_ = line_;
+            continue;
+        }
+
+        // Keep the name before a '(' to name the group that follows it
+        if (std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '.') {
+            word_ += c;
+            continue;
+        }
+        if (!word_.empty()) {
+            last_word_.swap(word_);
+            word_.clear();
+        }
+        if (c == '(') {
+            group_name_ = last_word_;
+        } else if (c == '{') {
+            open_.push_back({group_name_, line_});
+            group_name_.clear();
+        } else if (c == '}') {
+            if (open_.empty())
+                fail(line_, "'}' closes no group");
+            open_.pop_back();
+            group_name_.clear();
+        } else if (c == ';') {
+            group_name_.clear();
+        }
+    }
+}
+
+void GroupBalance::finish() const
+{
+    if (in_comment_)
+        fail(opened_line_, "the comment is not closed by the end of the file");
+    if (in_string_)
+        fail(opened_line_, "the string is not closed by the end of the file");
+    if (!open_.empty()) {
+        const auto& group = open_.back();
+        fail(group.line, (group.name.empty() ? "a group" : "group " + group.name) +
+                             " is not closed by the end of the file");
+    }
+}
+
+void check_groups_close(std::string_view text, const std::filesystem::path& file)
+{
+    GroupBalance balance(file);
+    balance.read(text);
+    balance.finish();
+}
+
 }  // namespace ugli::liberty

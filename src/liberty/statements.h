@@ -4,6 +4,7 @@
 #include <cstddef>
 #include <filesystem>
 #include <string>
+#include <string_view>
 #include <vector>
 
 namespace ugli::liberty {
@@ -63,5 +64,38 @@ private:
     std::size_t position_ = 0;
     std::size_t limit_ = 0;
 };
+
+// Checks that every group of a Liberty file closes by its end, reading the text in pieces so that a
+// large file need not be held. Braces in strings and comments do not count. Errors throw InputError
+// with the file and the line where the unclosed group, string or comment opens.
+class GroupBalance {
+public:
+    explicit GroupBalance(std::filesystem::path file);
+
+    void read(std::string_view piece);
+    void finish() const;
+
+private:
+    struct OpenGroup {
+        std::string name;
+        std::size_t line = 0;
+    };
+
+    [[noreturn]] void fail(std::size_t line, const std::string& what) const;
+
+    std::filesystem::path file_;
+    std::vector<OpenGroup> open_;
+    std::size_t line_ = 1;
+    std::size_t opened_line_ = 0;  // line of the string or comment being read
+    bool in_string_ = false;
+    bool in_comment_ = false;
+    char previous_ = 0;
+    std::string word_;
+    std::string last_word_;
+    std::string group_name_;
+};
+
+// The whole text at once, for a file already held in memory
+void check_groups_close(std::string_view text, const std::filesystem::path& file);
 
 }  // namespace ugli::liberty

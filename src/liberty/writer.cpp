@@ -1,10 +1,14 @@
 // Liberty writer
 #include "liberty/writer.h"
 
+#include <cctype>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+
+#include "io/output.h"
+#include "measure/manifest.h"
 
 namespace ugli {
 
@@ -27,6 +31,15 @@ const CellResult* find_result(const CornerResults& results, const std::string& n
     for (const auto& result : results.cells)
         if (result.cell == name || result.cell == full_name)
             return &result;
+    return nullptr;
+}
+
+// The cell asked for that a result names by its short or full name, or nullptr
+const Cell* asked_cell(const LibertyInput& input, const std::string& name)
+{
+    for (const auto& cell : input.cells)
+        if (name == cell.name || name == input.kit.prefix + cell.name)
+            return &cell;
     return nullptr;
 }
 
@@ -203,18 +216,46 @@ std::string leakage_class(const Cell& cell)
     return cell.is_three_state() ? "three-state" : "static";
 }
 
-std::string library_name(const Kit& kit, const Corner& corner)
+std::string library_name(const Kit& kit, const Corner& corner, const std::string& subset)
 {
-    return "ugli_" + kit.library + "__" + corner.name;
+    const std::string name = "ugli_" + kit.library + "__" + corner.name;
+    if (subset.empty())
+        return name;
+    for (const char letter : subset)
+        if (!std::isalnum(static_cast<unsigned char>(letter)) && letter != '_' && letter != '-')
+            throw InputError("subset '" + subset + "' may hold only letters, digits, '_' and '-'");
+    return name + "__subset_" + subset;
 }
 
 WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::path& out)
 {
     const auto& header = input.header;
     const auto& corner = input.corner;
-    if (input.results.manifest.corner != corner.name)
-        throw std::runtime_error("results of corner '" + input.results.manifest.corner + "' cannot be written as " +
-                                 corner.name);
+    const std::string library = library_name(input.kit, corner, input.subset);
+
+    // Refuse results of other inputs
+    const auto disagreements = manifest_disagreements(input.results.manifest, input.kit.name, corner, input.view);
+    if (!disagreements.empty())
+        throw std::runtime_error("results of " + input.results.manifest.corner + " cannot be written as " + library +
+                                 ":" + listing_text(disagreements));
+
+    // Refuse other cells, because the library and the report beside it must list the same cells
+    std::set<std::string> seen;
+    for (const auto& result : input.results.cells) {
+        const Cell* cell = asked_cell(input, result.cell);
+        if (!cell)
+            throw std::runtime_error("results hold cell " + result.cell + ", which " + library +
+                                     " was not asked to hold");
+        if (!seen.insert(cell->name).second)
+            throw std::runtime_error("results hold cell " + result.cell + " twice");
+    }
+
+    // Refuse values that no cell can have
+    const auto impossible = impossible_values(input.results);
+    if (!impossible.empty())
+        throw std::runtime_error("results hold values that no cell can have (a negative or non-finite capacitance,"
+                                 " transition or leakage power, or a non-finite delay), so they cannot be written"
+                                 " as " + library + ":" + listing_text(impossible));
 
     // Scale SI values to the kit's units
     const double leakage_scale = 1.0 / input.header.leakage_unit_watts();
@@ -224,7 +265,7 @@ WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::pat
     // Write the library header
     std::ostringstream text;
     write_comment(text, input.comment);
-    text << "library (" << quoted(library_name(input.kit, corner)) << ") {\n"
+    text << "library (" << quoted(library) << ") {\n"
          << "    technology (\"cmos\");\n"
          << "    delay_model : \"table_lookup\";\n"
          << "    time_unit : " << quoted(header.time_unit) << ";\n"
@@ -345,17 +386,7 @@ WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::pat
     text << "}\n";
 
     // Write through a temporary name so a failure keeps any earlier library
-    const std::filesystem::path temporary = out.string() + ".tmp";
-    {
-        std::ofstream file(temporary);
-        file << text.str();
-        file.close();
-        if (!file) {
-            std::filesystem::remove(temporary);
-            throw std::runtime_error("cannot write " + temporary.string());
-        }
-    }
-    std::filesystem::rename(temporary, out);
+    write_atomically(out, text.str());
     return outcome;
 }
 

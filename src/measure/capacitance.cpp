@@ -244,8 +244,10 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
     if (!outcome.ok)
         keep_failed_deck(context_, label, deck);
     if (context_.store && !key.empty())
-        context_.store->stage(key, outcome.ok ? nlohmann::json{{"rise_f", outcome.rise_f}, {"fall_f", outcome.fall_f}}.dump()
-                                              : nlohmann::json{{"failure", outcome.failure}}.dump());
+        context_.store->put(key,
+                            outcome.ok ? nlohmann::json{{"rise_f", outcome.rise_f}, {"fall_f", outcome.fall_f}}.dump()
+                                       : nlohmann::json{{"failure", outcome.failure}}.dump(),
+                            *context_.digests);
     return outcome;
 }
 

@@ -11,6 +11,7 @@
 #include "cache/digest.h"
 #include "cache/store.h"
 #include "deck/template.h"
+#include "io/output.h"
 #include "kit/netlist.h"
 #include "measure/bench.h"
 #include "ngspice/session.h"
@@ -325,9 +326,10 @@ DeviceSweep DeviceBench::sweep(std::size_t device, const std::string& swept)
     session.destroy_plots();
 
     if (!key.empty())
-        context_.store->stage(key, nlohmann::json{{"bias_v", result.bias_v}, {"id_a", result.id_a},
-                                                  {"vth_v", result.vth_v}}
-                                       .dump());
+        context_.store->put(key,
+                            nlohmann::json{{"bias_v", result.bias_v}, {"id_a", result.id_a}, {"vth_v", result.vth_v}}
+                                .dump(),
+                            *context_.digests);
     return result;
 }
 
@@ -359,6 +361,8 @@ DeviceParameters DeviceBench::measure(std::size_t device)
         parameters.eta = fit_sweep("eta", drain.bias_v, drain.id_a, plan.eta_from_v, vdd, parameters.swing.value);
         parameters.k_gamma = fit_sweep("k_gamma", body.bias_v, body.id_a, 0, plan.k_gamma_to_v, parameters.swing.value);
         parameters.ok = true;
+    } catch (const StoreError&) {
+        throw;
     } catch (const std::exception& error) {
         parameters.failure = error.what();
     }
@@ -388,14 +392,7 @@ DeviceStudy read_device_study(const std::string& path)
 
 void write_device_study(const DeviceStudy& study, const std::string& path)
 {
-    const std::string temporary = path + ".tmp";
-    {
-        std::ofstream out(temporary);
-        out << nlohmann::json(study).dump(1) << "\n";
-        if (!out)
-            throw std::runtime_error("cannot write " + temporary);
-    }
-    std::filesystem::rename(temporary, path);
+    write_atomically(path, nlohmann::json(study).dump(1) + "\n");
 }
 
 }  // namespace ugli

@@ -1,9 +1,9 @@
 // Cell fixture, failed decks and stored failures
-#include <fstream>
 #include <sstream>
 
 #include <nlohmann/json.hpp>
 
+#include "io/output.h"
 #include "kit/netlist.h"
 #include "measure/bench.h"
 #include "ngspice/session.h"
@@ -46,9 +46,7 @@ void require_pulse(const std::string& name, const SourceState& source)
 
 void keep_failed_deck(const std::filesystem::path& run_dir, const std::string& name, const std::string& deck)
 {
-    const auto folder = run_dir / "failed";
-    std::filesystem::create_directories(folder);
-    std::ofstream(folder / (name + ".sp")) << deck;
+    write_atomically(run_dir / "failed" / (name + ".sp"), deck);
 }
 
 void keep_failed_deck(const BenchContext& context, const std::string& name, const std::string& deck)

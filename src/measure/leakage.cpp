@@ -362,12 +362,14 @@ void LeakageBench::prepare()
     prepared_ = true;
 
     if (!key.empty())
-        context_.store->stage(key, nlohmann::json{{"node_count", node_count_},
-                                                  {"gate_current_modelled", gate_current_modelled_},
-                                                  {"junction_geometry", static_cast<int>(junction_geometry_)},
-                                                  {"model_families", model_families_},
-                                                  {"split_refusal", split_refusal_}}
-                                       .dump());
+        context_.store->put(key,
+                            nlohmann::json{{"node_count", node_count_},
+                                           {"gate_current_modelled", gate_current_modelled_},
+                                           {"junction_geometry", static_cast<int>(junction_geometry_)},
+                                           {"model_families", model_families_},
+                                           {"split_refusal", split_refusal_}}
+                                .dump(),
+                            *context_.digests);
 }
 
 std::map<std::string, double> LeakageBench::source_levels(const std::map<std::string, bool>& inputs,
@@ -504,7 +506,7 @@ StepOutcome LeakageBench::solve(const LeakageSpec& spec)
             if (spec.read_transistors)
                 stored["transistors"] = outcome.transistors;
         }
-        context_.store->stage(key, stored.dump());
+        context_.store->put(key, stored.dump(), *context_.digests);
     }
     return outcome;
 }

@@ -2,6 +2,8 @@
 #include "measure/manifest.h"
 
 #include <algorithm>
+#include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
@@ -35,6 +37,18 @@ std::string folders_digest(const std::vector<std::string>& folders, const std::v
     for (const auto& file : files)
         listing += std::filesystem::relative(file, source_dir()).string() + " " + sha256_file(file) + "\n";
     return sha256_hex(listing);
+}
+
+// The shortest text that reads back as exactly the value, so two values that differ never print alike
+std::string exact_number(double value)
+{
+    char text[32];
+    for (int digits = 1; digits <= 17; ++digits) {
+        std::snprintf(text, sizeof text, "%.*g", digits, value);
+        if (std::strtod(text, nullptr) == value)
+            break;
+    }
+    return text;
 }
 
 }  // namespace
@@ -124,7 +138,28 @@ bool same_inputs(const Manifest& left, const Manifest& right)
            left.ngspice_version == right.ngspice_version && left.op_options == right.op_options &&
            left.tran_options == right.tran_options && left.model_digests == right.model_digests &&
            left.template_digests == right.template_digests && left.kit_header_digest == right.kit_header_digest &&
-           left.index_lists_digest == right.index_lists_digest && left.bench_digest == right.bench_digest && left.measurement_digest == right.measurement_digest;
+           left.index_lists_digest == right.index_lists_digest && left.bench_digest == right.bench_digest &&
+           left.measurement_digest == right.measurement_digest;
+}
+
+std::vector<std::string> manifest_disagreements(const Manifest& manifest, const std::string& kit,
+                                                const Corner& corner, const std::string& view)
+{
+    std::vector<std::string> found;
+    auto compare = [&found](const std::string& field, const std::string& results, const std::string& asked) {
+        if (results != asked)
+            found.push_back("the results have " + field + " " + (results.empty() ? "(empty)" : results) + ", not " +
+                            (asked.empty() ? "(empty)" : asked));
+    };
+    compare("kit", manifest.kit, kit);
+    compare("view", manifest.view, view);
+    compare("corner", manifest.corner, corner.name);
+    compare("section", manifest.section, corner.section);
+    if (manifest.vdd != corner.vdd)
+        compare("supply", exact_number(manifest.vdd) + " V", exact_number(corner.vdd) + " V");
+    if (manifest.temperature != corner.temperature)
+        compare("temperature", exact_number(manifest.temperature) + " C", exact_number(corner.temperature) + " C");
+    return found;
 }
 
 void merge_netlists(Manifest& into, const Manifest& from)

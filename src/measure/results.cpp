@@ -1,12 +1,194 @@
 // Results file
 #include "measure/results.h"
 
+#include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <optional>
+#include <set>
 
+#include "io/output.h"
 #include "kit/catalogue.h"
+#include "measure/bench.h"
 
 namespace ugli {
+
+namespace {
+
+std::string number_text(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.10g", value);
+    return text;
+}
+
+std::string indexed(const std::string& key, std::size_t index)
+{
+    return key + "[" + std::to_string(index) + "]";
+}
+
+// Label of a part by its name, or by its position when the name is empty
+std::string named(const std::string& label, const std::string& name, const std::string& key, std::size_t index)
+{
+    return name.empty() ? indexed(key, index) : label + " " + name;
+}
+
+std::string point_label(const std::string& output, const std::string& hold)
+{
+    return "point " + (output.empty() ? std::string("output") : output) + (hold.empty() ? " free" : " at " + hold);
+}
+
+// Name a table entry by its slew in ns and load in pF, or by its position when the index does not fill the table
+std::string entry_label(const std::string& table, const std::vector<double>& slews, const std::vector<double>& loads,
+                        std::size_t index, std::size_t size)
+{
+    if (loads.empty() || size != slews.size() * loads.size())
+        return indexed(table, index);
+    return table + " slew " + number_text(slews[index / loads.size()] * 1e9) + " ns load " +
+           number_text(loads[index % loads.size()] * 1e12) + " pF";
+}
+
+const std::set<std::string> table_keys{"cell_rise_s",       "cell_fall_s",  "rise_transition_s",
+                                       "fall_transition_s", "rise_delay_s", "fall_delay_s"};
+
+// Where the walk through a results document stands
+struct Place {
+    std::string text;
+    std::string key;                      // the field that holds the value walked
+    std::string output;                   // the output pin of the cell walked
+    const nlohmann::json* arc = nullptr;  // the timing arc walked
+};
+
+std::string joined(const std::string& place, const std::string& label)
+{
+    return place.empty() ? label : place + " " + label;
+}
+
+std::string text_field(const nlohmann::json& object, const char* field)
+{
+    if (!object.is_object() || !object.contains(field) || !object.at(field).is_string())
+        return "";
+    return object.at(field).get<std::string>();
+}
+
+// Numbers of an array, or nothing when an element is not a number
+std::optional<std::vector<double>> number_field(const nlohmann::json& object, const char* field)
+{
+    if (!object.is_object() || !object.contains(field) || !object.at(field).is_array())
+        return std::nullopt;
+    std::vector<double> numbers;
+    for (const auto& element : object.at(field)) {
+        if (!element.is_number())
+            return std::nullopt;
+        numbers.push_back(element.get<double>());
+    }
+    return numbers;
+}
+
+// Label an element of the array under key by the field that names it
+std::string element_label(const std::string& key, const nlohmann::json& element, std::size_t index,
+                          std::size_t size, const Place& place)
+{
+    if (key == "cells") {
+        const std::string cell = text_field(element, "cell");
+        return cell.empty() ? indexed(key, index) : cell;
+    }
+    if (key == "leakage")
+        return named("leakage", text_field(element, "when"), key, index);
+    if (key == "pins")
+        return named("pin", text_field(element, "pin"), key, index);
+    if (key == "timing")
+        return named("arc", text_field(element, "pin"), key, index);
+    if (key == "points" && element.is_object() && element.contains("hold") && element.at("hold").is_string())
+        return point_label(place.output, element.at("hold").get<std::string>());
+    if (key == "steps" && element.is_object() && element.contains("gmin") && element.at("gmin").is_number())
+        return "gmin step " + number_text(element.at("gmin").get<double>());
+    if (key == "states" && element.is_object() && element.contains("side") && element.at("side").is_object()) {
+        std::map<std::string, bool> side;
+        for (auto level = element.at("side").begin(); level != element.at("side").end(); ++level) {
+            if (!level.value().is_boolean())
+                return indexed(key, index);
+            side[level.key()] = level.value().get<bool>();
+        }
+        return "side state " + side_label(side);
+    }
+    if (table_keys.count(key) && place.arc) {
+        const auto slews = number_field(*place.arc, "slews_s");
+        const auto loads = number_field(*place.arc, "loads_f");
+        if (slews && loads)
+            return entry_label(key, *slews, *loads, index, size);
+    }
+    return indexed(key, index);
+}
+
+// List every null and every number that is not finite under place
+void list_values(const nlohmann::json& value, const Place& place, std::vector<std::string>& found)
+{
+    if (value.is_null()) {
+        found.push_back(place.text + ": null");
+        return;
+    }
+    if (value.is_number_float()) {
+        const double number = value.get<double>();
+        if (!std::isfinite(number))
+            found.push_back(place.text + ": " + number_text(number));
+        return;
+    }
+
+    // Name an array's elements by their own fields rather than by the array
+    if (value.is_array()) {
+        for (std::size_t index = 0; index < value.size(); ++index) {
+            const auto& element = value[index];
+            Place inner = place;
+            inner.text = joined(place.text, element_label(place.key, element, index, value.size(), place));
+            inner.key.clear();
+            if (place.key == "cells")
+                inner.output = text_field(element, "output");
+            if (place.key == "timing")
+                inner.arc = &element;
+            list_values(element, inner, found);
+        }
+        return;
+    }
+
+    if (value.is_object())
+        for (auto item = value.begin(); item != value.end(); ++item) {
+            Place inner = place;
+            inner.key = item.key();
+            if (!item.value().is_array())
+                inner.text = joined(place.text, item.key());
+            list_values(item.value(), inner, found);
+        }
+}
+
+void require_finite(std::vector<std::string>& found, const std::string& place, double value)
+{
+    if (!std::isfinite(value))
+        found.push_back(place + ": " + number_text(value));
+}
+
+void require_not_negative(std::vector<std::string>& found, const std::string& place, double value)
+{
+    if (!std::isfinite(value) || value < 0)
+        found.push_back(place + ": " + number_text(value));
+}
+
+void check_table(std::vector<std::string>& found, const std::string& place, const std::string& table,
+                 const TimingArcResult& arc, const std::vector<double>& values, bool delay)
+{
+    for (std::size_t index = 0; index < values.size(); ++index) {
+        const std::string entry = place + " " + entry_label(table, arc.slews_s, arc.loads_f, index, values.size());
+        // A negative delay is physical and is written: a slow input ramp into a fast, lightly loaded cell
+        // takes the output through its 50% point before the input reaches its own
+        if (delay)
+            require_finite(found, entry, values[index]);
+        else
+            require_not_negative(found, entry, values[index]);
+    }
+}
+
+}  // namespace
 
 double CellResult::mean_leakage_w() const
 {
@@ -55,8 +237,22 @@ CornerResults read_results(const std::string& path)
     std::ifstream in(path);
     if (!in)
         throw InputError("cannot read results file " + path);
+    nlohmann::json document;
     try {
-        return nlohmann::json::parse(in).get<CornerResults>();
+        document = nlohmann::json::parse(in);
+    } catch (const nlohmann::json::exception& error) {
+        throw InputError("garbled results file " + path + ": " + error.what());
+    }
+
+    // Name each null here, because the conversion below reports only a type error without its place
+    std::vector<std::string> nulls;
+    list_values(document, {}, nulls);
+    if (!nulls.empty())
+        throw InputError("results file " + path + " holds null, which is how NaN is written to JSON, at:" +
+                         listing_text(nulls));
+
+    try {
+        return document.get<CornerResults>();
     } catch (const nlohmann::json::exception& error) {
         throw InputError("garbled results file " + path + ": " + error.what());
     }
@@ -64,14 +260,82 @@ CornerResults read_results(const std::string& path)
 
 void write_results(const CornerResults& results, const std::string& path)
 {
-    const std::string temporary = path + ".tmp";
-    {
-        std::ofstream out(temporary);
-        out << nlohmann::json(results).dump(1) << "\n";
-        if (!out)
-            throw std::runtime_error("cannot write " + temporary);
+    write_atomically(path, nlohmann::json(results).dump(1) + "\n");
+}
+
+std::vector<std::string> non_finite_values(const CornerResults& results)
+{
+    std::vector<std::string> found;
+    list_values(nlohmann::json(results), {}, found);
+    return found;
+}
+
+std::vector<std::string> impossible_values(const CornerResults& results)
+{
+    std::vector<std::string> found;
+    for (const auto& cell : results.cells) {
+        // Check leakage of each vector and its points
+        for (std::size_t index = 0; index < cell.leakage.size(); ++index) {
+            const auto& vector = cell.leakage[index];
+            if (!vector.ok)
+                continue;
+            const std::string place = cell.cell + " " + named("leakage", vector.when, "leakage", index);
+            require_not_negative(found, place + " power_w", vector.power_w);
+            for (const auto& point : vector.points)
+                if (point.ok)
+                    require_not_negative(found, place + " " + point_label(cell.output, point.hold) + " power_w",
+                                         point.power_w);
+        }
+
+        // Check capacitance of each pin and side state
+        for (std::size_t index = 0; index < cell.pins.size(); ++index) {
+            const auto& pin = cell.pins[index];
+            if (!pin.ok)
+                continue;
+            const std::string place = cell.cell + " " + named("pin", pin.pin, "pins", index);
+            require_not_negative(found, place + " rise_f", pin.rise_f);
+            require_not_negative(found, place + " fall_f", pin.fall_f);
+            for (const auto& state : pin.states) {
+                if (!state.ok)
+                    continue;
+                const std::string side = place + " side state " + side_label(state.side);
+                require_not_negative(found, side + " rise_f", state.rise_f);
+                require_not_negative(found, side + " fall_f", state.fall_f);
+            }
+        }
+
+        // Check each arc's tables and its states' tables
+        for (std::size_t index = 0; index < cell.timing.size(); ++index) {
+            const auto& arc = cell.timing[index];
+            if (!arc.ok)
+                continue;
+            const std::string place = cell.cell + " " + named("arc", arc.pin, "timing", index);
+            check_table(found, place, "cell_rise_s", arc, arc.cell_rise_s, true);
+            check_table(found, place, "cell_fall_s", arc, arc.cell_fall_s, true);
+            check_table(found, place, "rise_transition_s", arc, arc.rise_transition_s, false);
+            check_table(found, place, "fall_transition_s", arc, arc.fall_transition_s, false);
+            for (const auto& state : arc.states) {
+                if (!state.ok)
+                    continue;
+                const std::string side = place + " side state " + side_label(state.side);
+                check_table(found, side, "rise_delay_s", arc, state.rise_delay_s, true);
+                check_table(found, side, "fall_delay_s", arc, state.fall_delay_s, true);
+                check_table(found, side, "rise_transition_s", arc, state.rise_transition_s, false);
+                check_table(found, side, "fall_transition_s", arc, state.fall_transition_s, false);
+            }
+        }
     }
-    std::filesystem::rename(temporary, path);
+    return found;
+}
+
+std::string listing_text(const std::vector<std::string>& entries, std::size_t shown)
+{
+    std::string text;
+    for (std::size_t index = 0; index < entries.size() && index < shown; ++index)
+        text += "\n  " + entries[index];
+    if (entries.size() > shown)
+        text += "\n  and " + std::to_string(entries.size() - shown) + " more";
+    return text;
 }
 
 }  // namespace ugli

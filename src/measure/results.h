@@ -184,7 +184,21 @@ void from_json(const nlohmann::json& j, Manifest& v);
 void to_json(nlohmann::json& j, const CornerResults& v);
 void from_json(const nlohmann::json& j, CornerResults& v);
 
+// Reads a results file; throws InputError for a missing or garbled file, and names every null where a
+// value belongs, because NaN is written to JSON as null
 CornerResults read_results(const std::string& path);
 void write_results(const CornerResults& results, const std::string& path);
+
+// Every number of the results that is not finite, by cell and place,
+// for example "inv_1 leakage !A point Y free gmin step 1e-17 power_w: nan"
+std::vector<std::string> non_finite_values(const CornerResults& results);
+
+// Every capacitance, transition or leakage power that is negative or not finite, and every delay that is
+// not finite, in the parts that are not failed; a table entry is named by its arc, table, slew and load
+std::vector<std::string> impossible_values(const CornerResults& results);
+
+// The first entries of a listing, each on an indented line of its own after a line break, and a line
+// that counts the rest
+std::string listing_text(const std::vector<std::string>& entries, std::size_t shown = 50);
 
 }  // namespace ugli

@@ -72,33 +72,66 @@ StackSolution solve_stack(const SubthresholdModel& model, const std::vector<bool
 
 namespace {
 
-double model_number(const toml::table& table, const std::string& key, const std::string& source)
+// FILE:LINE of a node, for messages about the references
+std::string place(const std::string& source, const toml::node& node)
 {
-    const auto* node = table.get(key);
+    return input_place(source, node.source().begin.line);
+}
+
+double model_number(const toml::table& model, const std::string& key, const std::string& source)
+{
+    const auto* node = model.get(key);
     if (!node)
-        throw std::runtime_error(source + " gives no " + key);
+        throw InputError(place(source, model) + ": [lecture.model] gives no " + key);
     auto value = node->value<double>();
     if (!value || !std::isfinite(*value))
-        throw std::runtime_error(source + " gives " + key + " as something other than a number");
+        throw InputError(place(source, *node) + ": [lecture.model] gives " + key +
+                         " as something other than a number");
     return *value;
 }
 
-std::map<std::string, PrintedFigure> printed_figures(const toml::table* table, const std::string& source)
+// The string entries of an optional table; an entry that is not a string is refused
+std::map<std::string, std::string> string_entries(const toml::node* node, const std::string& label,
+                                                  const std::string& source)
+{
+    std::map<std::string, std::string> entries;
+    if (!node)
+        return entries;
+    const auto* table = node->as_table();
+    if (!table)
+        throw InputError(place(source, *node) + ": " + label + " is not a table");
+    for (const auto& [key, node] : *table) {
+        auto value = node.value<std::string>();
+        if (!value)
+            throw InputError(place(source, node) + ": " + label + " gives " + std::string(key.str()) +
+                             " as something other than a string");
+        entries[std::string(key.str())] = *value;
+    }
+    return entries;
+}
+
+std::map<std::string, PrintedFigure> printed_figures(const toml::node* node, const std::string& label,
+                                                     const std::string& source)
 {
     std::map<std::string, PrintedFigure> figures;
-    if (!table)
+    if (!node)
         return figures;
+    const auto* table = node->as_table();
+    if (!table)
+        throw InputError(place(source, *node) + ": " + label + " is not a table");
     for (const auto& [key, node] : *table) {
         const std::string name(key.str());
         const auto* entry = node.as_table();
         auto text = entry ? (*entry)["printed"].value<std::string>() : std::nullopt;
         auto where = entry ? (*entry)["where"].value<std::string>() : std::nullopt;
         if (!text || !where)
-            throw std::runtime_error(source + " gives the figure of " + name + " without printed and where");
+            throw InputError(place(source, node) + ": " + label + " gives the figure of " + name +
+                             " without printed and where");
         char* end = nullptr;
         std::strtod(text->c_str(), &end);
         if (text->empty() || *end != '\0')
-            throw std::runtime_error(source + " gives the figure of " + name + " as '" + *text + "'");
+            throw InputError(place(source, node) + ": " + label + " gives the figure of " + name + " as '" + *text +
+                             "'");
         figures[name] = {*text, *where};
     }
     return figures;
@@ -107,20 +140,23 @@ std::map<std::string, PrintedFigure> printed_figures(const toml::table* table, c
 std::map<std::string, std::vector<double>> paper_columns(const toml::table& paper, const std::string& key,
                                                          const std::string& source)
 {
-    const auto* lists = paper[key].as_array();
+    const auto* node = paper.get(key);
+    const auto* lists = node ? node->as_array() : nullptr;
     if (!lists || lists->empty())
-        throw std::runtime_error(source + " gives no paper." + key);
+        throw InputError(place(source, node ? *node : paper) + ": [paper] gives no paper." + key);
     std::map<std::string, std::vector<double>> columns;
     int index = 0;
     for (const auto& list : *lists) {
         const auto* values = list.as_array();
         if (!values || values->size() < 3)
-            throw std::runtime_error(source + " gives paper." + key + " with a list of fewer than three depths");
+            throw InputError(place(source, list) + ": [paper] gives paper." + key +
+                             " with a list of fewer than three depths");
         std::vector<double> column;
         for (const auto& value : *values) {
             auto number = value.value<double>();
-            if (!number || !(*number > 0))
-                throw std::runtime_error(source + " gives paper." + key + " with a value that is not a positive number");
+            if (!number || !(*number > 0) || !std::isfinite(*number))
+                throw InputError(place(source, value) + ": [paper] gives paper." + key +
+                                 " with a value that is not a positive number");
             column.push_back(*number);
         }
         columns["process " + std::to_string(++index)] = column;
@@ -136,41 +172,42 @@ StackReferences read_stack_references(const std::string& text, const std::string
     try {
         root = toml::parse(text, source);
     } catch (const toml::parse_error& error) {
-        throw std::runtime_error(source + " is garbled: " + std::string(error.description()));
+        const auto& begin = error.source().begin;
+        throw InputError(toml_parse_message(source, begin.line, begin.column, error.description()));
     }
 
     // The lecture's model and where each parameter comes from
     StackReferences references;
     const auto* model = root["lecture"]["model"].as_table();
-    if (!model)
-        throw std::runtime_error(source + " has no [lecture.model]");
-    const std::string where = source + " [lecture.model]";
-    references.lecture.swing_v = model_number(*model, "swing", where);
-    references.lecture.eta = model_number(*model, "eta", where);
-    references.lecture.k_gamma = model_number(*model, "k_gamma", where);
-    references.lecture.vt_v = model_number(*model, "vt", where);
-    references.lecture.vdd_v = model_number(*model, "vdd", where);
-    check_model(references.lecture, where);
-    if (const auto* sources = root["lecture"]["sources"].as_table())
-        for (const auto& [key, node] : *sources)
-            if (auto value = node.value<std::string>())
-                references.lecture_sources[std::string(key.str())] = *value;
+    if (!model) {
+        const auto* node = root["lecture"]["model"].node();
+        throw InputError(place(source, node ? *node : root) + ": no [lecture.model] table");
+    }
+    references.lecture.swing_v = model_number(*model, "swing", source);
+    references.lecture.eta = model_number(*model, "eta", source);
+    references.lecture.k_gamma = model_number(*model, "k_gamma", source);
+    references.lecture.vt_v = model_number(*model, "vt", source);
+    references.lecture.vdd_v = model_number(*model, "vdd", source);
+    check_model(references.lecture, place(source, *model) + ": [lecture.model]");
+    references.lecture_sources = string_entries(root["lecture"]["sources"].node(), "[lecture.sources]", source);
     for (const char* parameter : {"swing", "eta", "k_gamma", "vt", "vdd"})
-        if (!references.lecture_sources.count(parameter))
-            throw std::runtime_error(source + " does not say where the lecture gives " + parameter);
+        if (!references.lecture_sources.count(parameter)) {
+            const auto* node = root["lecture"]["sources"].node();
+            throw InputError(place(source, node ? *node : root) +
+                             ": [lecture.sources] does not say where the lecture gives " + parameter);
+        }
 
     // The lecture's printed figures and notes
-    references.printed_factors = printed_figures(root["lecture"]["factors"].as_table(), source);
-    references.printed_nodes = printed_figures(root["lecture"]["nodes"].as_table(), source);
-    if (const auto* notes = root["lecture"]["notes"].as_table())
-        for (const auto& [key, node] : *notes)
-            if (auto value = node.value<std::string>())
-                references.notes[std::string(key.str())] = *value;
+    references.printed_factors = printed_figures(root["lecture"]["factors"].node(), "[lecture.factors]", source);
+    references.printed_nodes = printed_figures(root["lecture"]["nodes"].node(), "[lecture.nodes]", source);
+    references.notes = string_entries(root["lecture"]["notes"].node(), "[lecture.notes]", source);
 
     // The paper's Table 3
     const auto* paper = root["paper"].as_table();
-    if (!paper)
-        throw std::runtime_error(source + " has no [paper]");
+    if (!paper) {
+        const auto* node = root["paper"].node();
+        throw InputError(place(source, node ? *node : root) + ": no [paper] table");
+    }
     references.paper_subthreshold_na = paper_columns(*paper, "subthreshold_na", source);
     references.paper_gate_na = paper_columns(*paper, "gate_na", source);
     return references;

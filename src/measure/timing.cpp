@@ -380,7 +380,7 @@ TimingOutcome TimingBench::solve(const TimingSpec& spec)
             entry = {{"unfinished", outcome.failure}};
         else
             entry = {{"failure", outcome.failure}};
-        context_.store->stage(key, entry.dump());
+        context_.store->put(key, entry.dump(), *context_.digests);
     }
     return outcome;
 }

@@ -435,7 +435,8 @@ double median_error_pct(const std::vector<KitComparison::Entry>& entries)
 
 std::string corner_report(const CornerResults& results, const std::string& run_name,
                           const CornerResults* other_view, const DeviceStudy* devices,
-                          const StackReferences* references, const KitComparison* kit)
+                          const StackReferences* references, const KitComparison* kit,
+                          const std::string& described)
 {
     const Manifest& manifest = results.manifest;
     std::ostringstream out;
@@ -443,7 +444,8 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
     out << "This report was written by `" << run_name << "` from the results of `" << manifest.run << "`. "
         << "The corner is section " << manifest.section << " at " << format("%.2f", manifest.vdd) << " V and "
         << format("%.0f", manifest.temperature) << " C, simulated with " << manifest.ngspice_version
-        << " on the " << manifest.view << " netlists of kit " << manifest.kit << ".\n\n";
+        << " on the " << manifest.view << " netlists of kit " << manifest.kit << "."
+        << (described.empty() ? "" : " " + described) << "\n\n";
 
     // Failed points first, so that nothing is missed
     int failed = 0;

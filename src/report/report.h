@@ -31,12 +31,14 @@ KitComparison read_kit_comparison(const std::string& signoff_dir, const std::str
 // Median of |own - kit| / kit over entries, in percent
 double median_error_pct(const std::vector<KitComparison::Entry>& entries);
 
-// The report names the run that made it. other_view, when given, holds the stack cells of the same
-// corner in the other netlist view, printed beside this view's in the leakage split and the stack
-// studies. devices and references feed the stack studies, which say what was not given.
+// The report names the run that made it, and described, when given, says which library it sits beside.
+// other_view, when given, holds the stack cells of the same corner in the other netlist view, printed
+// beside this view's in the leakage split and the stack studies. devices and references feed the stack
+// studies, which say what was not given.
 std::string corner_report(const CornerResults& results, const std::string& run_name,
                           const CornerResults* other_view = nullptr, const DeviceStudy* devices = nullptr,
-                          const StackReferences* references = nullptr, const KitComparison* kit = nullptr);
+                          const StackReferences* references = nullptr, const KitComparison* kit = nullptr,
+                          const std::string& described = "");
 
 // The stack studies' section of the corner report
 std::string stack_studies(const CornerResults& results, const CornerResults* other_view, const DeviceStudy* devices,

@@ -5,6 +5,7 @@
 
 #include <stdlib.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -35,6 +36,27 @@ public:
 private:
     std::filesystem::path root_;
 };
+
+// Number of the line that holds the first needle at or after the text after
+inline std::size_t line_number(const std::string& text, const std::string& needle, const std::string& after = "")
+{
+    const auto from = text.find(after);
+    REQUIRE(from != std::string::npos);
+    const auto position = text.find(needle, from);
+    REQUIRE(position != std::string::npos);
+    const auto before = text.begin() + static_cast<std::ptrdiff_t>(position);
+    return 1 + static_cast<std::size_t>(std::count(text.begin(), before, '\n'));
+}
+
+// The whole line that holds needle
+inline std::string line_holding(const std::string& text, const std::string& needle)
+{
+    const auto position = text.find(needle);
+    REQUIRE(position != std::string::npos);
+    const auto start = text.rfind('\n', position);
+    const auto begin = start == std::string::npos ? 0 : start + 1;
+    return text.substr(begin, text.find('\n', position) - begin);
+}
 
 inline std::string read_text(const std::filesystem::path& path)
 {

@@ -49,6 +49,16 @@ std::size_t entries_in(const std::filesystem::path& directory)
                                                   std::filesystem::directory_iterator()));
 }
 
+// Names that start with a dot, as a temporary of an entry does
+std::size_t temporaries_in(const std::filesystem::path& directory)
+{
+    std::size_t count = 0;
+    for (const auto& item : std::filesystem::directory_iterator(directory))
+        if (item.path().filename().string().front() == '.')
+            ++count;
+    return count;
+}
+
 bool holds(const DigestSet& set, const std::filesystem::path& path, const std::string& section = "")
 {
     const auto& files = set.files();
@@ -334,7 +344,7 @@ TEST_CASE("differences name changed, appeared and vanished files", "[cache]")
     }
 }
 
-TEST_CASE("store commits only when the model files did not change", "[cache]")
+TEST_CASE("store writes each entry at once and keeps it at commit", "[cache]")
 {
     const Workspace workspace("store");
     const auto models = workspace.models();
@@ -345,9 +355,142 @@ TEST_CASE("store commits only when the model files did not change", "[cache]")
     const DigestSet before = DigestSet::take(workspace.deck(), models);
     const std::string first = cache_key(workspace.deck(), models, before, version, options, measurement);
     const std::string second = cache_key(workspace.deck(), models, before, version, options + " itl1=200", measurement);
-    store.stage(first, "{\"leakage\": 1.25e-12}\n");
-    store.stage(second, "{\"leakage\": 1.5e-12}\n");
-    REQUIRE(store.staged() == 2);
+    store.put(first, "{\"leakage\": 1.25e-12}\n", before);
+    store.put(second, "{\"leakage\": 1.5e-12}\n", before);
+    std::cout << "cache: entries on disk after two puts and no commit: " << entries_in(directory) << std::endl;
+
+    // Every put is on disk before any commit
+    CHECK(store.written() == 2);
+    CHECK(entries_in(directory) == 2);
+    CHECK(temporaries_in(directory) == 0);
+    CHECK(stored_value(Store(directory), first) == std::optional<std::string>("{\"leakage\": 1.25e-12}\n"));
+    CHECK(stored_value(Store(directory), second) == std::optional<std::string>("{\"leakage\": 1.5e-12}\n"));
+
+    SECTION("the entry holds its key line, its content line and its value")
+    {
+        CHECK(read_text(directory / first) == "ugli cache entry " + first + "\ncontent sha256 " +
+                                                  sha256_hex("{\"leakage\": 1.25e-12}\n") +
+                                                  "\n{\"leakage\": 1.25e-12}\n");
+    }
+
+    SECTION("unchanged digests keep every entry")
+    {
+        store.commit(before, DigestSet::take(workspace.deck(), models));
+        CHECK(store.written() == 0);
+        CHECK(entries_in(directory) == 2);
+        CHECK(temporaries_in(directory) == 0);
+        CHECK(stored_value(store, first) == std::optional<std::string>("{\"leakage\": 1.25e-12}\n"));
+    }
+
+    SECTION("a second put replaces an entry whole")
+    {
+        store.put(first, "{}\n", before);
+        CHECK(stored_value(store, first) == std::optional<std::string>("{}\n"));
+        CHECK(entries_in(directory) == 2);
+        CHECK(temporaries_in(directory) == 0);
+    }
+
+    SECTION("an empty value is a hit")
+    {
+        store.put(first, "", before);
+        CHECK(stored_value(store, first) == std::optional<std::string>(""));
+    }
+
+    SECTION("a store whose folder became a file cannot put")
+    {
+        std::filesystem::remove_all(directory);
+        write_text(directory, "not a folder\n");
+        CHECK_THROWS_AS(store.put(first, "value", before), std::runtime_error);
+        CHECK(store.written() == 2);
+    }
+}
+
+TEST_CASE("a model file changed before a put makes it throw and store nothing", "[cache]")
+{
+    const Workspace workspace("put_changed");
+    const auto models = workspace.models();
+    const auto directory = workspace.root() / "store";
+    const auto mobility = models / "nested" / "mobility.spice";
+    Store store(directory);
+    const DigestSet digests = DigestSet::take(workspace.deck(), models);
+    const std::string first = sha256_hex("first point");
+    const std::string second = sha256_hex("second point");
+
+    // An earlier run's entry, which no failure of this store may remove
+    const std::string earlier = sha256_hex("earlier point");
+    {
+        Store previous(directory);
+        previous.put(earlier, "kept", digests);
+        previous.commit(digests, digests);
+    }
+
+    CHECK(digests.changed_since_taken().empty());
+    store.put(first, "before the change", digests);
+    REQUIRE(entries_in(directory) == 2);
+
+    SECTION("rewritten in place with another size")
+    {
+        write_text(mobility, replace_once(read_text(mobility), "kp_p=45u", "kp_p=45.5u"));
+    }
+
+    SECTION("rewritten in place with the same size and a later modification time")
+    {
+        const auto modified = std::filesystem::last_write_time(mobility);
+        write_text(mobility, replace_once(read_text(mobility), "kp_p=45u", "kp_p=47u"));
+        std::filesystem::last_write_time(mobility, modified + std::chrono::nanoseconds(1));
+    }
+
+    SECTION("replaced by another file of the same size and time")
+    {
+        const auto modified = std::filesystem::last_write_time(mobility);
+        const auto replacement = models / "nested" / "mobility.new";
+        write_text(replacement, replace_once(read_text(mobility), "kp_p=45u", "kp_p=47u"));
+        std::filesystem::last_write_time(replacement, modified);
+        std::filesystem::rename(replacement, mobility);
+    }
+
+    SECTION("removed")
+    {
+        std::filesystem::remove(mobility);
+    }
+
+    const std::vector<std::string> expected = {mobility.string()};
+    CHECK(digests.changed_since_taken() == expected);
+    CHECK_THROWS_WITH(store.put(second, "after the change", digests),
+                      ContainsSubstring("nothing stored") && ContainsSubstring("nested/mobility.spice"));
+    std::cout << "cache: put refused after a change to " << mobility.filename().string()
+              << ", entries left: " << entries_in(directory) << std::endl;
+
+    // Neither this store's entries nor a temporary is left, and the earlier entry stays
+    CHECK_FALSE(stored_value(store, second));
+    CHECK_FALSE(stored_value(store, first));
+    CHECK(stored_value(store, earlier) == std::optional<std::string>("kept"));
+    CHECK(entries_in(directory) == 1);
+    CHECK(temporaries_in(directory) == 0);
+    CHECK(store.written() == 0);
+}
+
+TEST_CASE("commit with changed digests removes the entries written and names the file", "[cache]")
+{
+    const Workspace workspace("commit_changed");
+    const auto models = workspace.models();
+    const auto directory = workspace.root() / "store";
+    const DigestSet before = DigestSet::take(workspace.deck(), models);
+
+    // An earlier run's entry, which this store's commit must leave
+    const std::string earlier = sha256_hex("earlier point");
+    {
+        Store previous(directory);
+        previous.put(earlier, "kept", before);
+        previous.commit(before, before);
+    }
+
+    Store store(directory);
+    const std::string first = sha256_hex("first point");
+    const std::string second = sha256_hex("second point");
+    store.put(first, "one", before);
+    store.put(second, "two", before);
+    REQUIRE(entries_in(directory) == 3);
 
     SECTION("an included file changed between the two digests")
     {
@@ -355,35 +498,25 @@ TEST_CASE("store commits only when the model files did not change", "[cache]")
         write_text(mobility, replace_once(read_text(mobility), "kp_p=45u", "kp_p=47u"));
         const DigestSet after = DigestSet::take(workspace.deck(), models);
 
-        CHECK_THROWS_WITH(store.commit(before, after), ContainsSubstring("nested/mobility.spice"));
-        CHECK(entries_in(directory) == 0);
-        CHECK(store.staged() == 0);
-        CHECK_FALSE(stored_value(store, first));
+        CHECK_THROWS_WITH(store.commit(before, after),
+                          ContainsSubstring("nothing stored") && ContainsSubstring("nested/mobility.spice"));
+        std::cout << "cache: commit refused after a change to mobility.spice, entries left: "
+                  << entries_in(directory) << std::endl;
     }
 
-    SECTION("unchanged digests store every entry")
+    SECTION("digests of another deck")
     {
-        const DigestSet after = DigestSet::take(workspace.deck(), models);
-        store.commit(before, after);
-
-        CHECK(store.staged() == 0);
-        CHECK(entries_in(directory) == 2);
-        CHECK(stored_value(store, first) == std::optional<std::string>("{\"leakage\": 1.25e-12}\n"));
-        CHECK(stored_value(store, second) == std::optional<std::string>("{\"leakage\": 1.5e-12}\n"));
-
-        // Look for temporary files left behind
-        for (const auto& item : std::filesystem::directory_iterator(directory))
-            CHECK(item.path().filename().string().front() != '.');
+        const DigestSet other = DigestSet::take(replace_once(workspace.deck(), " tt\n", " ff\n"), models);
+        CHECK_THROWS_WITH(store.commit(before, other), ContainsSubstring("nested/mobility.spice") &&
+                                                           ContainsSubstring("ff/params.spice"));
     }
 
-    SECTION("a second commit replaces an entry whole")
-    {
-        store.commit(before, before);
-        store.stage(first, "{}\n");
-        store.commit(before, before);
-        CHECK(stored_value(store, first) == std::optional<std::string>("{}\n"));
-        CHECK(entries_in(directory) == 2);
-    }
+    CHECK_FALSE(stored_value(store, first));
+    CHECK_FALSE(stored_value(store, second));
+    CHECK(stored_value(store, earlier) == std::optional<std::string>("kept"));
+    CHECK(entries_in(directory) == 1);
+    CHECK(temporaries_in(directory) == 0);
+    CHECK(store.written() == 0);
 }
 
 TEST_CASE("store look-up", "[cache]")
@@ -394,12 +527,10 @@ TEST_CASE("store look-up", "[cache]")
     const DigestSet digests = DigestSet::take(workspace.deck(), workspace.models());
     const std::string key = sha256_hex("a point");
 
-    SECTION("an unknown key gives nothing, a committed one its value")
+    SECTION("an unknown key gives nothing, a stored one its value")
     {
         CHECK_FALSE(stored_value(store, key));
-        store.stage(key, "value");
-        CHECK_FALSE(stored_value(store, key));
-        store.commit(digests, digests);
+        store.put(key, "value", digests);
         CHECK(stored_value(store, key) == std::optional<std::string>("value"));
         CHECK(stored_value(Store(directory), key) == std::optional<std::string>("value"));
     }
@@ -407,8 +538,7 @@ TEST_CASE("store look-up", "[cache]")
     SECTION("an entry that names another key is refused")
     {
         const std::string other = sha256_hex("another point");
-        store.stage(other, "value");
-        store.commit(digests, digests);
+        store.put(other, "value", digests);
         std::filesystem::copy_file(directory / other, directory / key);
         const Lookup lookup = store.find(key);
         CHECK(lookup.status == Lookup::Status::rejected);
@@ -426,6 +556,52 @@ TEST_CASE("store look-up", "[cache]")
         CHECK(store.find(key).status == Lookup::Status::rejected);
     }
 
+    SECTION("an entry with one digit of its value changed is refused, an untouched one is a hit")
+    {
+        const std::string untouched = sha256_hex("an untouched point");
+        const std::string value = "{\"rise_delay_s\":9.519e-10,\"fall_delay_s\":8.25e-11}";
+        store.put(key, value, digests);
+        store.put(untouched, value, digests);
+        write_text(directory / key, replace_once(read_text(directory / key), "e-10", "e-09"));
+
+        const Lookup lookup = store.find(key);
+        std::cout << "cache: an edited digit gives " << (lookup.hit() ? "a hit" : "a refusal: " + lookup.reason)
+                  << std::endl;
+        CHECK(lookup.status == Lookup::Status::rejected);
+        CHECK(lookup.reason == "its value does not match the digest on its content line");
+        CHECK(lookup.value.empty());
+        CHECK(stored_value(store, untouched) == std::optional<std::string>(value));
+
+        std::vector<std::string> rejected;
+        CHECK_FALSE(read_entry(store, key, [](const std::string&) {}, rejected));
+        REQUIRE(rejected.size() == 1);
+        CHECK(rejected.front() == key + ": its value does not match the digest on its content line");
+    }
+
+    SECTION("an entry without its content line is refused")
+    {
+        write_text(directory / key, Store::key_line(key) + "value");
+        CHECK(store.find(key).status == Lookup::Status::rejected);
+        CHECK(store.find(key).reason == "it has no content line");
+
+        // The key line alone, and a content line without its end
+        write_text(directory / key, Store::key_line(key));
+        CHECK(store.find(key).reason == "it has no content line");
+        write_text(directory / key, Store::key_line(key) + "content sha256 " + sha256_hex(""));
+        CHECK(store.find(key).reason == "it has no content line");
+    }
+
+    SECTION("a content line one character past its digest is refused")
+    {
+        const std::string line = Store::content_line("value");
+        write_text(directory / key, Store::key_line(key) + line.substr(0, line.size() - 1) + "0\nvalue");
+        CHECK(store.find(key).reason == "its value does not match the digest on its content line");
+        write_text(directory / key, Store::key_line(key) + line.substr(0, line.size() - 2) + "\nvalue");
+        CHECK(store.find(key).reason == "its value does not match the digest on its content line");
+        write_text(directory / key, Store::key_line(key) + line + "value");
+        CHECK(store.find(key).hit());
+    }
+
     SECTION("read_entry counts a hit, a miss and a refused entry")
     {
         std::vector<std::string> rejected;
@@ -438,14 +614,12 @@ TEST_CASE("store look-up", "[cache]")
         CHECK_FALSE(read_entry(store, key, number, rejected));
         CHECK(rejected.empty());
 
-        store.stage(key, "125");
-        store.commit(digests, digests);
+        store.put(key, "125", digests);
         CHECK(read_entry(store, key, number, rejected));
         CHECK(read == "125");
         CHECK(rejected.empty());
 
-        store.stage(key, "12x");
-        store.commit(digests, digests);
+        store.put(key, "12x", digests);
         CHECK_FALSE(read_entry(store, key, number, rejected));
         REQUIRE(rejected.size() == 1);
         CHECK(rejected.front() == key + ": its content does not parse (not a number)");
@@ -459,9 +633,11 @@ TEST_CASE("store look-up", "[cache]")
 
     SECTION("a key that is not a plain file name is refused")
     {
-        CHECK_THROWS_AS(store.stage("../escape", "value"), std::invalid_argument);
-        CHECK_THROWS_AS(store.stage("", "value"), std::invalid_argument);
+        CHECK_THROWS_AS(store.put("../escape", "value", digests), std::invalid_argument);
+        CHECK_THROWS_AS(store.put("", "value", digests), std::invalid_argument);
         CHECK_THROWS_AS(store.find(".hidden"), std::invalid_argument);
+        CHECK(entries_in(directory) == 0);
+        CHECK(store.written() == 0);
     }
 }
 

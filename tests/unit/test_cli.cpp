@@ -1,5 +1,6 @@
 // Command line tests on bad input
 #include "bench_support.h"
+#include "results_support.h"
 #include "support.h"
 
 #include "measure/results.h"
@@ -11,6 +12,8 @@
 #include <sys/wait.h>
 
 #include <algorithm>
+#include <cmath>
+#include <functional>
 #include <iostream>
 
 using namespace ugli;
@@ -87,6 +90,7 @@ void write_inv_results(const std::filesystem::path& path)
 {
     CornerResults results;
     results.manifest.kit = "sky130A";
+    results.manifest.view = "extracted";
     results.manifest.corner = corner_name;
     results.manifest.section = "tt";
     results.manifest.vdd = 1.8;
@@ -146,16 +150,25 @@ public:
                " --out " + quoted(earlier_results());
     }
 
+    // A library of a subset of the catalogue, in the folder given, under the subset's own name
     std::string liberty(const std::string& kit, const std::filesystem::path& results, const std::string& cells,
-                        const std::filesystem::path& out) const
+                        const std::filesystem::path& folder) const
     {
-        return "liberty --kit " + kit + " --results " + quoted(results) + " --cells " + cells + " --pending " +
-               quoted(pending()) + " --out " + quoted(out);
+        std::string subset = cells;
+        std::replace(subset.begin(), subset.end(), ',', '-');
+        return "liberty --kit " + kit + " --corner " + corner_name + " --results " + quoted(results) + " --cells " +
+               cells + " --subset " + subset + " --pending " + quoted(pending()) + " --out " +
+               quoted(folder / subset_library(subset));
     }
 
     std::string liberty(const std::string& kit, const std::filesystem::path& results, const std::string& cells) const
     {
-        return liberty(kit, results, cells, earlier_library());
+        return liberty(kit, results, cells, earlier_library().parent_path());
+    }
+
+    static std::string subset_library(const std::string& subset)
+    {
+        return "ugli_sky130_fd_sc_hd__" + corner_name + "__subset_" + subset + ".lib";
     }
 
     // Require a failure that names the input and leaves every kept file as it was
@@ -273,8 +286,8 @@ TEST_CASE("liberty refuses results that lack a cell or are garbled", "[cli]")
     const Workspace workspace;
 
     // The same results write a library of inv_1 alone
-    const auto fresh = workspace.root() / "fresh.lib";
-    const auto written = run("", workspace.liberty("sky130A", workspace.inv_results(), "inv_1", fresh));
+    const auto fresh = workspace.root() / Workspace::subset_library("inv_1");
+    const auto written = run("", workspace.liberty("sky130A", workspace.inv_results(), "inv_1", workspace.root()));
     REQUIRE(written.status == 0);
     CHECK_THAT(read_text(fresh), ContainsSubstring("cell (\"sky130_fd_sc_hd__inv_1\")"));
 
@@ -282,4 +295,54 @@ TEST_CASE("liberty refuses results that lack a cell or are garbled", "[cli]")
                               "nand2_1");
     workspace.require_refused("", workspace.liberty("sky130A", cases() / "garbled_results.json", "inv_1"),
                               "garbled_results.json");
+}
+
+TEST_CASE("merge refuses a negative capacitance, a negative transition and a NaN delay", "[cli]")
+{
+    const Workspace workspace;
+    CornerResults clean = read_results(workspace.inv_results().string());
+    clean.cells.front().timing.push_back(results_support::hand_timing_arc());
+
+    // Each shard holds one impossible value, and the clean one merges
+    struct Case {
+        std::string name;
+        std::function<void(CellResult&)> damage;
+        std::string named;
+    };
+    const std::vector<Case> cases{
+        {"negative capacitance", [](CellResult& cell) { cell.pins.front().rise_f = -2.423e-15; },
+         "-2.423e-15"},
+        {"negative transition", [](CellResult& cell) { cell.timing.front().fall_transition_s[3] = -4e-11; },
+         "fall_transition_s slew 0.5 ns load 0.01 pF"},
+        {"NaN delay", [](CellResult& cell) { cell.timing.front().cell_rise_s[1] = std::nan(""); },
+         "cell_rise_s slew 0.01 ns load 0.01 pF"},
+    };
+    const auto merged = workspace.root() / "merged.json";
+    const auto clean_shard = workspace.root() / "clean.json";
+    write_results(clean, clean_shard.string());
+    const auto accepted = run("", "merge --out " + quoted(merged) + " " + quoted(clean_shard));
+    REQUIRE(accepted.status == 0);
+    std::filesystem::remove(merged);
+
+    for (const auto& item : cases) {
+        std::cout << "cli: merge with a " << item.name << std::endl;
+        CornerResults damaged = clean;
+        item.damage(damaged.cells.front());
+        const auto shard = workspace.root() / (item.name + ".json");
+        write_results(damaged, shard.string());
+        workspace.require_refused("", "merge --out " + quoted(merged) + " " + quoted(shard), item.named);
+        const auto outcome = run("", "merge --out " + quoted(merged) + " " + quoted(shard));
+        CHECK_THAT(outcome.output, ContainsSubstring("inv_1"));
+        CHECK_FALSE(std::filesystem::exists(merged));
+    }
+}
+
+TEST_CASE("a library that cannot be written gives the operating system's reason", "[cli]")
+{
+    const Workspace workspace;
+    const auto file = workspace.root() / "lib";
+    write_text(file, "a file where the library's folder belongs\n");
+    workspace.require_refused("", workspace.liberty("sky130A", workspace.inv_results(), "inv_1", file),
+                              "Not a directory");
+    CHECK(read_text(file) == "a file where the library's folder belongs\n");
 }

@@ -1,4 +1,5 @@
 // Liberty header and writer tests
+#include "results_support.h"
 #include "support.h"
 
 #include "kit/catalogue.h"
@@ -9,9 +10,12 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cstdlib>
 #include <iostream>
+#include <limits>
 #include <stdexcept>
+#include <vector>
 
 using namespace ugli;
 using namespace test_support;
@@ -144,10 +148,66 @@ LibertyInput sample_input()
                          capacitance("Z", 1.875e-15, 2.125e-15)};
     einvp_result.ok = true;
 
+    input.results.manifest.kit = "sky130A";
+    input.results.manifest.view = "extracted";
     input.results.manifest.corner = "tt_025C_1v80";
+    input.results.manifest.section = "tt";
+    input.results.manifest.vdd = 1.80;
+    input.results.manifest.temperature = 25.0;
     input.results.cells = {nand_result, einvp_result};
     input.areas_um2 = {{"nand2_1", 3.7536}, {"einvp_1", 6.256}};
     return input;
+}
+
+// Names of the files in a folder, so that a temporary left behind is seen
+std::vector<std::string> folder_files(const std::filesystem::path& folder)
+{
+    std::vector<std::string> names;
+    for (const auto& entry : std::filesystem::directory_iterator(folder))
+        names.push_back(entry.path().filename().string());
+    std::sort(names.begin(), names.end());
+    return names;
+}
+
+// Read a library with OpenSTA and require no warning or error; a missing sta fails through its exit status
+void require_read_by_sta(const Scratch& scratch, const std::filesystem::path& library)
+{
+    write_text(scratch / "read.tcl", "read_liberty " + library.string() + "\n");
+    const auto log = scratch / "sta.log";
+    const std::string command =
+        "sta -no_init -no_splash -exit " + (scratch / "read.tcl").string() + " > " + log.string() + " 2>&1";
+    std::cout << "running " << command << std::endl;
+    const int status = std::system(command.c_str());
+    const std::string output = read_text(log);
+    INFO(output);
+    CHECK(status == 0);
+    CHECK(output.find("Warning") == std::string::npos);
+    CHECK(output.find("Error") == std::string::npos);
+}
+
+// The sample with the arc on nand2_1
+LibertyInput timed_input()
+{
+    auto input = sample_input();
+    input.results.cells[0].timing = {results_support::hand_timing_arc()};
+    return input;
+}
+
+// Require write_liberty to fail naming each part, and to leave the earlier library as it was
+void require_write_refused(const LibertyInput& input, const std::filesystem::path& out,
+                           const std::vector<std::string>& parts)
+{
+    const std::string before = read_text(out);
+    try {
+        write_liberty(input, out);
+        FAIL("write_liberty did not fail");
+    } catch (const std::runtime_error& error) {
+        std::cout << "write_liberty refused: " << error.what() << std::endl;
+        for (const auto& part : parts)
+            CHECK_THAT(error.what(), ContainsSubstring(part));
+    }
+    CHECK(read_text(out) == before);
+    CHECK(folder_files(out.parent_path()) == std::vector<std::string>{out.filename().string()});
 }
 
 void require_write_fails(const LibertyInput& input, const std::filesystem::path& out, const std::string& cell)
@@ -160,7 +220,7 @@ void require_write_fails(const LibertyInput& input, const std::filesystem::path&
         CHECK_THAT(error.what(), ContainsSubstring(cell));
     }
     CHECK(read_text(out) == before);
-    CHECK_FALSE(std::filesystem::exists(out.string() + ".tmp"));
+    CHECK(folder_files(out.parent_path()) == std::vector<std::string>{out.filename().string()});
 }
 
 }  // namespace
@@ -568,17 +628,187 @@ TEST_CASE("liberty read by OpenSTA without a warning", "[liberty]")
     const Scratch scratch("liberty");
     const auto library = scratch / "sample.lib";
     write_liberty(sample_input(), library);
-    write_text(scratch / "read.tcl", "read_liberty " + library.string() + "\n");
+    require_read_by_sta(scratch, library);
+}
 
-    // Run sta; a missing sta fails the test through its exit status
-    const auto log = scratch / "sta.log";
-    const std::string command =
-        "sta -no_init -no_splash -exit " + (scratch / "read.tcl").string() + " > " + log.string() + " 2>&1";
-    std::cout << "running " << command << std::endl;
-    const int status = std::system(command.c_str());
-    const std::string output = read_text(log);
-    INFO(output);
-    CHECK(status == 0);
-    CHECK(output.find("Warning") == std::string::npos);
-    CHECK(output.find("Error") == std::string::npos);
+TEST_CASE("liberty refuses impossible values", "[liberty]")
+{
+    const Scratch scratch("liberty");
+    const auto out = scratch / "values.lib";
+    write_liberty(timed_input(), out);
+    REQUIRE(std::filesystem::exists(out));
+
+    SECTION("negative capacitance")
+    {
+        auto input = timed_input();
+        input.results.cells[0].pins[0].rise_f = -2.423022342e-18;
+        require_write_refused(input, out, {"no cell can have", "nand2_1 pin A rise_f: -2.423022342e-18"});
+    }
+    SECTION("negative transition")
+    {
+        auto input = timed_input();
+        input.results.cells[0].timing[0].fall_transition_s[3] = -1e-12;
+        require_write_refused(input, out, {"nand2_1 arc A fall_transition_s slew 0.5 ns load 0.01 pF: -1e-12"});
+    }
+    SECTION("NaN delay")
+    {
+        auto input = timed_input();
+        input.results.cells[0].timing[0].cell_rise_s[1] = std::numeric_limits<double>::quiet_NaN();
+        require_write_refused(input, out, {"nand2_1 arc A cell_rise_s slew 0.01 ns load 0.01 pF: nan"});
+    }
+    SECTION("negative leakage")
+    {
+        auto input = timed_input();
+        input.results.cells[1].leakage[3].power_w = -4.5e-12;
+        require_write_refused(input, out, {"einvp_1 leakage A&TE power_w: -4.5e-12"});
+    }
+    SECTION("negative capacitance of a pending cell")
+    {
+        auto input = timed_input();
+        input.results.cells[1].pins[2].fall_f = -1e-16;
+        input.pending_cells = {"sky130_fd_sc_hd__einvp_1"};
+        require_write_refused(input, out, {"einvp_1 pin Z fall_f: -1e-16"});
+    }
+}
+
+TEST_CASE("liberty capacitance of exactly zero and just below", "[liberty]")
+{
+    const Scratch scratch("liberty");
+    const auto out = scratch / "zero.lib";
+    auto input = sample_input();
+    input.results.cells[0].pins[1].rise_f = 0;
+    write_liberty(input, out);
+    const std::string pin_b = group_text(group_text(read_text(out), "cell (\"sky130_fd_sc_hd__nand2_1\")", "    "),
+                                         "pin (\"B\")", "        ");
+    CHECK_THAT(pin_b, ContainsSubstring("rise_capacitance : 0;"));
+
+    input.results.cells[0].pins[1].rise_f = -1e-30;
+    require_write_refused(input, out, {"nand2_1 pin B rise_f: -1e-30"});
+}
+
+TEST_CASE("liberty negative delay is written", "[liberty]")
+{
+    const Scratch scratch("liberty");
+    const auto out = scratch / "negative.lib";
+    auto input = timed_input();
+    input.results.cells[0].timing[0].cell_fall_s[2] = -2.241042701e-11;
+    const auto outcome = write_liberty(input, out);
+    CHECK(outcome.written.size() == 2);
+    const std::string nand = group_text(read_text(out), "cell (\"sky130_fd_sc_hd__nand2_1\")", "    ");
+    CHECK_THAT(nand, ContainsSubstring("\"-0.02241042701, 0.09\""));
+}
+
+TEST_CASE("liberty refuses results of other inputs", "[liberty]")
+{
+    const Scratch scratch("liberty");
+    const auto out = scratch / "inputs.lib";
+    write_liberty(sample_input(), out);
+    REQUIRE(std::filesystem::exists(out));
+
+    auto input = sample_input();
+    CHECK(input.view == "extracted");
+    SECTION("supply")
+    {
+        input.results.manifest.vdd = 1.7;
+        require_write_refused(input, out, {"supply 1.7 V, not 1.8 V"});
+    }
+    SECTION("temperature")
+    {
+        input.results.manifest.temperature = 27;
+        require_write_refused(input, out, {"temperature 27 C, not 25 C"});
+    }
+    SECTION("section")
+    {
+        input.results.manifest.section = "ff";
+        require_write_refused(input, out, {"section ff, not tt"});
+    }
+    SECTION("kit")
+    {
+        input.results.manifest.kit = "nokit";
+        require_write_refused(input, out, {"kit nokit, not sky130A"});
+    }
+    SECTION("view of the results")
+    {
+        input.results.manifest.view = "plain";
+        require_write_refused(input, out, {"view plain, not extracted"});
+    }
+    SECTION("view asked for")
+    {
+        input.view = "plain";
+        require_write_refused(input, out, {"view extracted, not plain"});
+    }
+    SECTION("corner name")
+    {
+        input.results.manifest.corner = "ff_n40C_1v95";
+        require_write_refused(input, out, {"corner ff_n40C_1v95, not tt_025C_1v80"});
+    }
+    SECTION("plain view asked for and given")
+    {
+        input.view = "plain";
+        input.results.manifest.view = "plain";
+        CHECK(write_liberty(input, out).written.size() == 2);
+    }
+}
+
+TEST_CASE("liberty refuses a cell it was not asked to write", "[liberty]")
+{
+    const Scratch scratch("liberty");
+    const auto out = scratch / "cells.lib";
+    write_liberty(sample_input(), out);
+    REQUIRE(std::filesystem::exists(out));
+
+    SECTION("extra cell")
+    {
+        auto input = sample_input();
+        CellResult inverter = input.results.cells[0];
+        inverter.cell = "inv_1";
+        input.results.cells.push_back(inverter);
+        require_write_refused(input, out, {"cell inv_1", "not asked"});
+    }
+    SECTION("cell given twice")
+    {
+        auto input = sample_input();
+        CellResult copy = input.results.cells[0];
+        copy.cell = "sky130_fd_sc_hd__nand2_1";
+        input.results.cells.push_back(copy);
+        require_write_refused(input, out, {"sky130_fd_sc_hd__nand2_1 twice"});
+    }
+    SECTION("cell under its full name")
+    {
+        auto input = sample_input();
+        input.results.cells[0].cell = "sky130_fd_sc_hd__nand2_1";
+        CHECK(write_liberty(input, out).written.size() == 2);
+    }
+}
+
+TEST_CASE("liberty subset name", "[liberty]")
+{
+    const auto input = sample_input();
+    CHECK(library_name(input.kit, input.corner) == "ugli_sky130_fd_sc_hd__tt_025C_1v80");
+    CHECK(library_name(input.kit, input.corner, "inv_1-nand2_1") ==
+          "ugli_sky130_fd_sc_hd__tt_025C_1v80__subset_inv_1-nand2_1");
+    CHECK_THROWS_AS(library_name(input.kit, input.corner, "inv_1 nand2_1"), InputError);
+    CHECK_THROWS_AS(library_name(input.kit, input.corner, "inv_1\""), InputError);
+
+    const Scratch scratch("liberty");
+    const auto out = scratch / "subset.lib";
+    auto subset = input;
+    subset.subset = "nand2_1-einvp_1";
+    write_liberty(subset, out);
+    CHECK_THAT(read_text(out),
+               ContainsSubstring("library (\"ugli_sky130_fd_sc_hd__tt_025C_1v80__subset_nand2_1-einvp_1\") {"));
+
+    subset.subset = "nand2_1;einvp_1";
+    require_write_refused(subset, out, {"nand2_1;einvp_1"});
+}
+
+TEST_CASE("liberty subset with a negative delay read by OpenSTA without a warning", "[liberty]")
+{
+    const Scratch scratch("liberty");
+    const auto library = scratch / "subset.lib";
+    auto input = timed_input();
+    input.subset = "nand2_1-einvp_1";
+    input.results.cells[0].timing[0].cell_fall_s[2] = -2.241042701e-11;
+    write_liberty(input, library);
+    require_read_by_sta(scratch, library);
 }

@@ -1,5 +1,6 @@
 // Warm reruns of timing points from the cache
 #include "bench_support.h"
+#include "cache/store.h"
 #include "support.h"
 
 #include "measure/results.h"
@@ -54,13 +55,13 @@ TimedRun run_timed_worker(const Scratch& scratch, const std::string& cell, const
 int unfinished_entries(const std::filesystem::path& cache)
 {
     int count = 0;
+    const Store store(cache);
     for (const auto& item : std::filesystem::directory_iterator(cache)) {
         if (!item.is_regular_file() || item.path().filename().string().front() == '.')
             continue;
-        const std::string text = read_text(item.path());
-        const auto body = text.find('\n');
-        REQUIRE(body != std::string::npos);
-        const auto entry = nlohmann::json::parse(text.substr(body + 1));
+        const Lookup lookup = store.find(item.path().filename().string());
+        REQUIRE(lookup.hit());
+        const auto entry = nlohmann::json::parse(lookup.value);
         if (entry.contains("unfinished")) {
             std::cout << "timing warm: unfinished entry " << item.path().filename().string() << ": "
                       << entry.at("unfinished").get<std::string>() << std::endl;

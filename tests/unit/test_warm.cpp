@@ -147,25 +147,36 @@ TEST_CASE("a refused cache entry is simulated again and reported", "[cache][ngsp
     const auto cache = scratch / "cache";
     const auto cold = run_worker(scratch, "inv_1", "cold", cache);
     const auto files = entries(cache);
-    REQUIRE(files.size() >= 4);
+    REQUIRE(files.size() >= 5);
 
-    // Garble one entry, copy another onto a third key, and strip the key line of a fourth
+    // Garble one entry under a true content line, copy another onto a third key, strip the key line of
+    // a fourth, and change one digit in the value of a fifth
     const std::string garbled_key = files[0].filename().string();
-    write_text(files[0], "ugli cache entry " + garbled_key + "\n{\"currents\": ");
+    const std::string garbled = "{\"currents\": ";
+    write_text(files[0], Store::key_line(garbled_key) + Store::content_line(garbled) + garbled);
     std::filesystem::copy_file(files[1], files[2], std::filesystem::copy_options::overwrite_existing);
     const std::string stripped = read_text(files[3]);
     write_text(files[3], stripped.substr(stripped.find('\n') + 1));
+    const auto edited = std::find_if(files.begin() + 4, files.end(), [](const std::filesystem::path& file) {
+        return read_text(file).find("e-1") != std::string::npos;
+    });
+    REQUIRE(edited != files.end());
+    const std::string edited_key = edited->filename().string();
+    write_text(*edited, replace_once(read_text(*edited), "e-1", "e-0"));
+    std::cout << "warm: changed one exponent digit of " << edited_key << std::endl;
 
     const auto warm = run_worker(scratch, "inv_1", "refused", cache);
-    CHECK(warm.cell.cache_rejected == 3);
+    CHECK(warm.cell.cache_rejected == 4);
     CHECK(warm.cell.circuit_loads == 1);
-    CHECK(warm.analyses() == 3);
-    CHECK(warm.cell.cache_hits == cold.analyses() - 3);
-    CHECK(count_of(warm.outcome.output, "refused cache entry") == 3);
+    CHECK(warm.analyses() == 4);
+    CHECK(warm.cell.cache_hits == cold.analyses() - 4);
+    CHECK(count_of(warm.outcome.output, "refused cache entry") == 4);
     CHECK_THAT(warm.outcome.output, ContainsSubstring(garbled_key + ": its content does not parse"));
     CHECK_THAT(warm.outcome.output, ContainsSubstring(files[2].filename().string() + ": its key line names " +
                                                       files[1].filename().string()));
     CHECK_THAT(warm.outcome.output, ContainsSubstring(files[3].filename().string() + ": it has no key line"));
+    CHECK_THAT(warm.outcome.output,
+               ContainsSubstring(edited_key + ": its value does not match the digest on its content line"));
     require_same_values(warm.cell, cold.cell);
 
     // The simulated points replace the refused entries

@@ -42,3 +42,6 @@ library ("ugli_case_header") {
     }
     cell ("not_read") {
         this group is never parsed {
+        }
+    }
+}

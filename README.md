@@ -27,7 +27,7 @@ The bench is compiled through ccache, whose store is `build/ccache`. A copy of t
 
 ## Netlist views
 
-The released view is the extracted one. `signoff extract` extracts the kit's layout of each cell, with the diffusion area and perimeter of every transistor and the wiring capacitance, and writes `build/extracted/sky130_fd_sc_hd__<cell>.spice`. `make extract` runs it for all nine cells, and `make corner` runs it first when a netlist is missing. The plain view is the kit's SPICE file, whose transistors carry no diffusion geometry, so BSIM4 gives every junction its default saturation current. You choose the view with `VIEW`, which is `extracted` by default. Keep `BUILD` inside the project, because the manifest names each netlist relative to the project or to `$PDK_ROOT` and the bench refuses a netlist anywhere else.
+The released view is the extracted one. `signoff extract` extracts the kit's layout of each cell, with the diffusion area and perimeter of every transistor and the wiring capacitance, and writes `build/extracted/sky130_fd_sc_hd__<cell>.spice`. `make extract` runs it once per cell, each run with its own log folder, and `make corner` runs it first when a netlist is missing. The plain view is the kit's SPICE file, whose transistors carry no diffusion geometry, so BSIM4 gives every junction its default saturation current. You choose the view with `VIEW`, which is `extracted` by default. Keep `BUILD` inside the project, because the manifest names each netlist relative to the project or to `$PDK_ROOT` and the bench refuses a netlist anywhere else.
 
 ```sh
 make -j$(nproc) corner VIEW=plain
@@ -213,9 +213,11 @@ In `signoff run signoff/ugli.toml` on libraries equal to the committed samples, 
 |---|---|
 | extracted netlists | `build/extracted/sky130_fd_sc_hd__<cell>.spice`, with the extraction logs in `build/extract/cells/<cell>/` |
 | results of a corner | `build/results/<corner>.json`, merged from `build/results/<corner>/<cell>.json` |
+| record of each kind of worker's inputs (kit, corner entry, model files, kit Liberty header, view, index lists) | `build/inputs/<corner>.txt`, `build/inputs/plain/<corner>.txt`, `build/inputs/devices/<corner>.txt` |
 | stack cells in the plain view | `build/results/plain/<corner>-stack.json`, merged from `build/results/plain/<corner>/<cell>.json` |
 | stack device sweeps | `build/results/devices/<corner>.json` |
 | Liberty | `build/lib/ugli_sky130_fd_sc_hd__<corner>.lib` |
+| results, Liberty and report of a run over fewer cells than the catalogue | `build/results/<corner>__subset_<cells>.json`, `build/lib/subset/ugli_sky130_fd_sc_hd__<corner>__subset_<cells>.lib`, `build/reports/<corner>__subset_<cells>.md` |
 | report (leakage, its split, the stack studies, capacitance, failed points, circuit loads, analyses run, cache hits and CPU time per simulation) | `build/reports/<corner>.md` |
 | run folders, with the rendered deck of every failed point | `build/run/<corner>/<cell>/failed/` |
 | simulation cache, one file per deck hash | `build/cache/` |
@@ -225,9 +227,34 @@ In `signoff run signoff/ugli.toml` on libraries equal to the committed samples, 
 
 The cache is keyed on the rendered deck, the digests of every model file it includes and a digest of the measurement sources (`src/measure`, `src/ngspice` and `src/deck`), so you can keep it between runs. A change to those sources misses every stored result. `CACHE` names another cache folder, for example `make -j$(nproc) corner CACHE=build/cache-other`.
 
-Every solve is stored, a failed one with its failure, so a rerun repeats no failed solve. A leakage step's entry holds its node voltages, which the next gmin step of the continuation renders as its node sets, so a chain of stored steps needs no simulation and gives the same values bit for bit. The facts that the leakage bench reads from the loaded circuit (its node count, the cards' gate-current switches, model families and diffusion geometry) are stored too. Each entry begins with a line that names its own key. An entry whose key line is missing or names another key, or whose content does not parse, is refused, simulated again and replaced. The worker prints each refused entry, and the report counts them.
+Every solve is stored as soon as it is read back, a failed one with its failure, so a rerun repeats no failed solve, and a worker that is killed keeps every point it finished. A leakage step's entry holds its node voltages, which the next gmin step of the continuation renders as its node sets, so a chain of stored steps needs no simulation and gives the same values bit for bit. The facts that the leakage bench reads from the loaded circuit (its node count, the cards' gate-current switches, model families and diffusion geometry) are stored too. Each entry begins with a line that names its own key and a line with the SHA-256 of its value. An entry whose key line is missing or names another key, whose value does not match its digest, or whose content does not parse, is refused, simulated again and replaced. The worker prints each refused entry, and the report counts them.
 
 `make cache-benchmark` times three cold runs of the CI sample (`make corner` at tt_025C_1v80 and then at ff_n40C_1v95), each from an empty cache of its own in `build/benchmark/cache`, and three warm runs from the cache the last cold run left. It prints each run, the medians and their ratio. It replaces the results, libraries and reports of both corners in `build/`, and CI does not run it. At commit 15752b8 on an 8-core machine (`make cache-benchmark`, `make -j8`) the cold runs took 136.2, 130.4 and 134.0 s and the warm runs 1.6, 1.5 and 1.4 s. The medians are 134.0 s and 1.5 s, so a warm run took 1.10% of a cold one. Each cold run simulated 1,113 points at tt_025C_1v80 and 1,330 at ff_n40C_1v95, and each warm run loaded no circuit and read every point back. Much of a warm run is make finding the bench up to date, because `make tool` alone took 0.38 s on the same machine with nothing to build.
+
+## Reruns and bad input
+
+`make corner` runs a worker again exactly when something its results depend on has changed, and an unchanged tree runs no worker, merge, writer or report. Each shard depends on the bench binary, the sources under `src/measure`, `src/ngspice` and `src/deck`, the deck templates, `data/cells.toml`, `data/kits.toml`, the cell's netlist and a record of the corner's inputs in `build/inputs/`. `ugli inputs` writes that record, which holds the kit's entry, the corner's section, supply and temperature, the SHA-256 of the model files that the section reaches, that of the kit Liberty header, the view and, at a timed corner, the index lists with their digest. It touches the file only when its text changes, so an edit of another corner's entry runs nothing at this one. The cache then decides which points are simulated, because each kind of point is keyed on its own measurement sources. The library is written only after its merged results, and the report only after the library, so a failed library leaves the report as it was.
+
+The Liberty writer and the report refuse results whose manifest disagrees with the kit, view, corner, section, supply or temperature they are asked to write, and results that hold other cells than the run's. A run over fewer cells than the catalogue writes files of its own name (see Outputs), and `ugli liberty` refuses such cells without `--subset` or under the whole library's name. Every file that the bench writes goes to a temporary name of its own (`.<name>.tmp.<process>.<count>`) and is renamed into place, so a reader sees the old file or the new one and two runs never share a temporary.
+
+Each case below was found on a clean clone with `make -j4 corner CELLS="inv_1 nand2_1"`, and `tests/flow/test_flow.py` or a ctest case runs it again.
+
+| case | what happens now |
+|---|---|
+| the supply and temperature of tt_025C_1v80 edited in `data/corners.toml`, then `make corner` | The record in `build/inputs/` changes, so every worker of the corner runs again, and the library's header and its manifest give the new figures. Results of the old entry given to `ugli liberty` are refused: `results ... disagree with the corner table's tt_025C_1v80 in the extracted view of kit sky130A: the results have supply 1.8 V, not 1.75 V; the results have temperature 25 C, not 27 C`. |
+| a comment added to `src/measure/leakage.cpp`, then `make corner` | Every worker runs again. The leakage points miss the cache and are simulated, while the capacitance and timing points are read back. |
+| `CELLS="nand3_1 inv_1 nor4_1 xor9_1"` | Each cell is extracted in a run of its own, so xor9_1 fails alone with `FAIL sky130_fd_sc_hd__xor9_1: the schematic of sky130_fd_sc_hd__xor9_1 has no .subckt sky130_fd_sc_hd__xor9_1`, and no other netlist is removed. With `make -k` the other cells are extracted too. |
+| a corner with vdd = 0.0 | Refused before any worker runs: `data/corners.toml:5: corner tt_025C_1v80 has vdd 0 V, which is not a positive finite supply`. A supply above the largest `nom_voltage` of the kit's own Liberty files (1.95 V for sky130_fd_sc_hd) is refused the same way, and 1.95 V is accepted. A worker whose results hold a value that is not finite fails and writes no results file, so nothing of a failed run is read as a result once the entry is mended. A bad entry of one corner does not stop another corner. |
+| one digit of a stored timing value changed (e-10 to e-09) | The entry's value no longer matches the SHA-256 on its second line, so it is refused (`its value does not match the digest on its content line`), simulated again and replaced. The worker prints it, and the report counts it. |
+| a pin capacitance made negative in a results file | `ugli merge` and `ugli liberty` refuse a negative or non-finite capacitance, transition or leakage power, and a delay that is not finite, with the cell, the point and the value, for example `nothing was merged, because of impossible values (1): inv_1 pin A rise_f: -2.423e-15`, or for a table entry `inv_1 arc A fall_transition_s slew 0.5 ns load 0.01 pF: -4e-11`. A NaN reaches the JSON file as `null`, which is named the same way. A negative delay is allowed, because a slow input ramp into a fast, lightly loaded cell crosses the output's 50% point before the input's. |
+| two `make corner` runs of one corner at once | Both finish, and every results file is whole, because no two writers share a temporary. |
+| `make corner CELLS="inv_1 nand2_1"` after a nine-cell run | The run writes `build/lib/subset/ugli_sky130_fd_sc_hd__tt_025C_1v80__subset_inv_1-nand2_1.lib`, whose library carries the same name, with its own merged results and report. The nine-cell library, its results and its report are not touched. The report names the library beside it and the cells it holds. |
+| a worker killed with SIGKILL during a cold run | Every point is stored as soon as it is read back, so the rerun simulates only the points that were not stored and writes the same library as a clean cold run. |
+| a broken TOML line | The message gives the file, line and column, for example `data/corners.toml:5:7: garbled TOML, error while parsing value: could not determine value type`, and an entry error gives the file and line of its table. |
+| a library that cannot be written | The message gives the operating system's reason, for example `cannot make folder build/lib for build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib: Not a directory` where `build/lib` is a file. |
+| a kit Liberty that ends inside a group | Refused even where only its header is read, with the line where the open group starts: `kit Liberty F line N: group NAME is not closed by the end of the file`. |
+
+`make jobs` prints the worker command lines of a corner with the cache folder that `CACHE` names, for a cluster that runs them as an array.
 
 ## Committed samples
 
