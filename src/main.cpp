@@ -559,8 +559,8 @@ int inputs(const std::string& kit_name, const std::string& corner_name, const st
     text << "kit " << kit.name << ", library " << kit.library << "\n"
          << "models " << portable_path(kit.models, pdk_root) << " section " << corner.section << ", SHA-256 "
          << models.combined() << "\n"
-         << "cell netlist " << portable_path(kit.netlist, pdk_root) << "\n"
-         << "LEF " << portable_path(kit.lef, pdk_root) << "\n"
+         << "cell netlist " << portable_path(kit.netlist, pdk_root) << ", SHA-256 " << sha256_file(kit.netlist) << "\n"
+         << "LEF " << portable_path(kit.lef, pdk_root) << ", SHA-256 " << sha256_file(kit.lef) << "\n"
          << "kit Liberty " << portable_path(kit.liberty, pdk_root) << ", header SHA-256 "
          << sha256_hex(header.digest_text) << "\n"
          << "corner " << corner.name << ", section " << corner.section << ", VDD " << spice_number(corner.vdd)

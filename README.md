@@ -233,7 +233,7 @@ Every solve is stored as soon as it is read back, a failed one with its failure,
 
 ## Reruns and bad input
 
-`make corner` runs a worker again exactly when something its results depend on has changed, and an unchanged tree runs no worker, merge, writer or report. Each shard depends on the bench binary, the sources under `src/measure`, `src/ngspice` and `src/deck`, the deck templates, `data/cells.toml`, `data/kits.toml`, the cell's netlist and a record of the corner's inputs in `build/inputs/`. `ugli inputs` writes that record, which holds the kit's entry, the corner's section, supply and temperature, the SHA-256 of the model files that the section reaches, that of the kit Liberty header, the view and, at a timed corner, the index lists with their digest. It touches the file only when its text changes, so an edit of another corner's entry runs nothing at this one. The cache then decides which points are simulated, because each kind of point is keyed on its own measurement sources. The library is written only after its merged results, and the report only after the library, so a failed library leaves the report as it was.
+`make corner` runs a worker again exactly when something its results depend on has changed, and an unchanged tree runs no worker, merge, writer or report. Each shard depends on the bench binary, the sources under `src/measure`, `src/ngspice` and `src/deck`, the deck templates, `data/cells.toml`, `data/kits.toml`, the cell's netlist and a record of the corner's inputs in `build/inputs/`. `ugli inputs` writes that record, which holds the kit's entry with the SHA-256 of its SPICE netlist and LEF, the corner's section, supply and temperature, the SHA-256 of the model files that the section reaches, that of the kit Liberty header, the view and, at a timed corner, the index lists with their digest. It touches the file only when its text changes, so an edit of another corner's entry runs nothing at this one. The cache then decides which points are simulated, because each kind of point is keyed on its own measurement sources. The library is written only after its merged results, and the report only after the library, so a failed library leaves the report as it was.
 
 The Liberty writer and the report refuse results whose manifest disagrees with the kit, view, corner, section, supply or temperature they are asked to write, and results that hold other cells than the run's. A run over fewer cells than the catalogue writes files of its own name (see Outputs), and `ugli liberty` refuses such cells without `--subset` or under the whole library's name. Every file that the bench writes goes to a temporary name of its own (`.<name>.tmp.<process>.<count>`) and is renamed into place, so a reader sees the old file or the new one and two runs never share a temporary.
 
