@@ -1,7 +1,8 @@
 /*
- * Generated file, written by ugli liberty --kit sky130A --results build/results/ff_n40C_1v95.json --cells nand3_1,nor4_1,a2111oi_0,einvp_1,ebufn_2,ebufn_8,inv_1,buf_1,nand2_1 --pending signoff/pending --out build/lib/ugli_sky130_fd_sc_hd__ff_n40C_1v95.lib
+ * Generated file, written by ugli liberty --kit sky130A --corner ff_n40C_1v95 --view extracted --cells nand3_1,nor4_1,a2111oi_0,einvp_1,ebufn_2,ebufn_8,inv_1,buf_1,nand2_1 --results build/results/ff_n40C_1v95.json --pending signoff/pending --out build/lib/ugli_sky130_fd_sc_hd__ff_n40C_1v95.lib
  * from the results of ugli merge --out build/results/ff_n40C_1v95.json build/results/ff_n40C_1v95/nand3_1.json build/results/ff_n40C_1v95/nor4_1.json build/results/ff_n40C_1v95/a2111oi_0.json build/results/ff_n40C_1v95/einvp_1.json build/results/ff_n40C_1v95/ebufn_2.json build/results/ff_n40C_1v95/ebufn_8.json build/results/ff_n40C_1v95/inv_1.json build/results/ff_n40C_1v95/buf_1.json build/results/ff_n40C_1v95/nand2_1.json
  * which `make corner` runs. Do not edit it. Run the command again.
+ * It holds every one of the catalogue's 9 cells.
  * The leakage groups of the static cells are left out, as the row leak:static/ff_n40C_1v95 of signoff/pending says.
  * The leakage groups of the three-state cells are left out, as the row leak:three-state/ff_n40C_1v95 of signoff/pending says.
  * Manifest
@@ -143,8 +144,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 0a4251009f962d5d1299e8deda3fdc36e44b7d70c90f6f4dfd7f4c13dcb7403e
- *   measurement sources efedb7ff60d2fa6a9cba6974ac56e4d0eb516778d4832e509109b99ad1e13b97
+ *   bench sources fa028d2d9c0b6824ba1b57a5c8226da7cc560f009061e7e25490a21e6308fe96
+ *   measurement sources 921ea28269d350198764c19a1c418c75c0c431952587fc2d298618fdb7145551
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
     technology ("cmos");

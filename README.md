@@ -258,4 +258,4 @@ Each case below was found on a clean clone with `make -j4 corner CELLS="inv_1 na
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j8 sample CORNER=ff_n40C_1v95` and then `make -j8 sample CORNER=tt_025C_1v80`, run in the extracted view with an empty cache on all eight cores of an 8-core machine. The two runs took 6 min 50 s together, the checks and the tt corner's kit median included. At tt_025C_1v80 the extracted view took 666 operating points and 1,398 transients, 1,250 of them timing transients (11 of those were window doublings), the four stack cells in the plain view 244 and 49, and the stack devices 6 DC sweeps. At ff_n40C_1v95, which is not timed, the figures are 879 and 148, 248 and 49, and 6. The operating points include the one in each worker that counts the circuit's nodes. Every worker loaded one circuit, and no worker reset its circuit before a timing point. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner`, `make kit-median` at a timed corner and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner from a committed run, so a clean clone has a baseline. They come from `make -j8 sample CORNER=ff_n40C_1v95` and then `make -j8 sample CORNER=tt_025C_1v80`, run at commit a8609b6 in the extracted view with an empty cache on all eight cores of an 8-core machine. The two runs took 5 min 26 s together, the checks and the tt corner's kit median included. At tt_025C_1v80 the extracted view took 666 operating points and 1,398 transients, 1,250 of them timing transients (11 of those were window doublings), the four stack cells in the plain view 244 and 49, and the stack devices 6 DC sweeps. At ff_n40C_1v95, which is not timed, the figures are 879 and 148, 248 and 49, and 6. The operating points include the one in each worker that counts the circuit's nodes. Every worker loaded one circuit, and no worker reset its circuit before a timing point. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`, which runs `make corner`, `make kit-median` at a timed corner and `make check`, and copies the library into `lib/`, the report into `reports/` and the checker's report into `reports/check_<corner>.md`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.

@@ -1,6 +1,6 @@
 # Leakage, pin capacitance and timing at ff_n40C_1v95
 
-This report was written by `ugli report --results build/results/ff_n40C_1v95.json --compare build/results/plain/ff_n40C_1v95-stack.json --devices build/results/devices/ff_n40C_1v95.json --pending signoff/pending --out build/reports/ff_n40C_1v95.md` from the results of `ugli merge --out build/results/ff_n40C_1v95.json build/results/ff_n40C_1v95/nand3_1.json build/results/ff_n40C_1v95/nor4_1.json build/results/ff_n40C_1v95/a2111oi_0.json build/results/ff_n40C_1v95/einvp_1.json build/results/ff_n40C_1v95/ebufn_2.json build/results/ff_n40C_1v95/ebufn_8.json build/results/ff_n40C_1v95/inv_1.json build/results/ff_n40C_1v95/buf_1.json build/results/ff_n40C_1v95/nand2_1.json`. The corner is section ff at 1.95 V and -40 C, simulated with ngspice-45 on the extracted netlists of kit sky130A.
+This report was written by `ugli report --kit sky130A --corner ff_n40C_1v95 --view extracted --cells nand3_1,nor4_1,a2111oi_0,einvp_1,ebufn_2,ebufn_8,inv_1,buf_1,nand2_1 --library build/lib/ugli_sky130_fd_sc_hd__ff_n40C_1v95.lib --results build/results/ff_n40C_1v95.json --compare build/results/plain/ff_n40C_1v95-stack.json --devices build/results/devices/ff_n40C_1v95.json --pending signoff/pending --out build/reports/ff_n40C_1v95.md` from the results of `ugli merge --out build/results/ff_n40C_1v95.json build/results/ff_n40C_1v95/nand3_1.json build/results/ff_n40C_1v95/nor4_1.json build/results/ff_n40C_1v95/a2111oi_0.json build/results/ff_n40C_1v95/einvp_1.json build/results/ff_n40C_1v95/ebufn_2.json build/results/ff_n40C_1v95/ebufn_8.json build/results/ff_n40C_1v95/inv_1.json build/results/ff_n40C_1v95/buf_1.json build/results/ff_n40C_1v95/nand2_1.json`. The corner is section ff at 1.95 V and -40 C, simulated with ngspice-45 on the extracted netlists of kit sky130A. It describes the library `build/lib/ugli_sky130_fd_sc_hd__ff_n40C_1v95.lib`, written from the same results. It holds every one of the catalogue's 9 cells.
 
 ## Failed points
 
@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 80 | 68 | 0.0333 | 12 | 0.0687 | 0 | 0 |
-| nor4_1 | 1 | 228 | 196 | 0.0873 | 32 | 0.0989 | 0 | 0 |
-| a2111oi_0 | 1 | 436 | 356 | 0.0753 | 80 | 0.1187 | 0 | 0 |
-| einvp_1 | 1 | 67 | 61 | 0.0188 | 6 | 0.0666 | 0 | 0 |
-| ebufn_2 | 1 | 63 | 57 | 0.0731 | 6 | 0.1507 | 0 | 0 |
-| ebufn_8 | 1 | 80 | 74 | 0.2812 | 6 | 0.4036 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0029 | 1 | 0.0322 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0065 | 1 | 0.0478 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0096 | 4 | 0.0558 | 0 | 0 |
+| nand3_1 | 1 | 80 | 68 | 0.0242 | 12 | 0.0537 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0611 | 32 | 0.0633 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0533 | 80 | 0.0729 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0147 | 6 | 0.0343 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0434 | 6 | 0.0666 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.2057 | 6 | 0.2620 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0017 | 1 | 0.0160 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0045 | 1 | 0.0293 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0058 | 4 | 0.0298 | 0 | 0 |
 | all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
@@ -687,10 +687,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 0a4251009f962d5d |
+| bench sources | fa028d2d9c0b6824 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | efedb7ff60d2fa6a |
+| measurement sources | 921ea28269d35019 |

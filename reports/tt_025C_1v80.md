@@ -1,6 +1,6 @@
 # Leakage, pin capacitance and timing at tt_025C_1v80
 
-This report was written by `ugli report --results build/results/tt_025C_1v80.json --compare build/results/plain/tt_025C_1v80-stack.json --devices build/results/devices/tt_025C_1v80.json --signoff build/signoff/ugli --pending signoff/pending --out build/reports/tt_025C_1v80.md` from the results of `ugli merge --out build/results/tt_025C_1v80.json build/results/tt_025C_1v80/nand3_1.json build/results/tt_025C_1v80/nor4_1.json build/results/tt_025C_1v80/a2111oi_0.json build/results/tt_025C_1v80/einvp_1.json build/results/tt_025C_1v80/ebufn_2.json build/results/tt_025C_1v80/ebufn_8.json build/results/tt_025C_1v80/inv_1.json build/results/tt_025C_1v80/buf_1.json build/results/tt_025C_1v80/nand2_1.json`. The corner is section tt at 1.80 V and 25 C, simulated with ngspice-45 on the extracted netlists of kit sky130A.
+This report was written by `ugli report --kit sky130A --corner tt_025C_1v80 --view extracted --cells nand3_1,nor4_1,a2111oi_0,einvp_1,ebufn_2,ebufn_8,inv_1,buf_1,nand2_1 --library build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib --results build/results/tt_025C_1v80.json --compare build/results/plain/tt_025C_1v80-stack.json --devices build/results/devices/tt_025C_1v80.json --signoff build/signoff/ugli --pending signoff/pending --out build/reports/tt_025C_1v80.md` from the results of `ugli merge --out build/results/tt_025C_1v80.json build/results/tt_025C_1v80/nand3_1.json build/results/tt_025C_1v80/nor4_1.json build/results/tt_025C_1v80/a2111oi_0.json build/results/tt_025C_1v80/einvp_1.json build/results/tt_025C_1v80/ebufn_2.json build/results/tt_025C_1v80/ebufn_8.json build/results/tt_025C_1v80/inv_1.json build/results/tt_025C_1v80/buf_1.json build/results/tt_025C_1v80/nand2_1.json`. The corner is section tt at 1.80 V and 25 C, simulated with ngspice-45 on the extracted netlists of kit sky130A. It describes the library `build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib`, written from the same results. It holds every one of the catalogue's 9 cells.
 
 ## Failed points
 
@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 224 | 65 | 0.0053 | 159 | 0.0728 | 0 | 0 |
-| nor4_1 | 1 | 365 | 130 | 0.0115 | 235 | 0.1612 | 0 | 0 |
-| a2111oi_0 | 1 | 887 | 257 | 0.0054 | 630 | 0.1911 | 0 | 0 |
-| einvp_1 | 1 | 111 | 49 | 0.0023 | 62 | 0.0814 | 0 | 0 |
-| ebufn_2 | 1 | 104 | 49 | 0.0038 | 55 | 0.1798 | 0 | 0 |
-| ebufn_8 | 1 | 104 | 49 | 0.0057 | 55 | 0.5275 | 0 | 0 |
-| inv_1 | 1 | 67 | 17 | 0.0006 | 50 | 0.0424 | 0 | 0 |
-| buf_1 | 1 | 67 | 17 | 0.0026 | 50 | 0.0792 | 0 | 0 |
-| nand2_1 | 1 | 135 | 33 | 0.0022 | 102 | 0.0606 | 0 | 0 |
+| nand3_1 | 1 | 224 | 65 | 0.0036 | 159 | 0.0563 | 0 | 0 |
+| nor4_1 | 1 | 365 | 130 | 0.0087 | 235 | 0.1213 | 0 | 0 |
+| a2111oi_0 | 1 | 887 | 257 | 0.0046 | 630 | 0.1467 | 0 | 0 |
+| einvp_1 | 1 | 111 | 49 | 0.0024 | 62 | 0.0652 | 0 | 0 |
+| ebufn_2 | 1 | 104 | 49 | 0.0033 | 55 | 0.1399 | 0 | 0 |
+| ebufn_8 | 1 | 104 | 49 | 0.0044 | 55 | 0.4353 | 0 | 0 |
+| inv_1 | 1 | 67 | 17 | 0.0006 | 50 | 0.0321 | 0 | 0 |
+| buf_1 | 1 | 67 | 17 | 0.0022 | 50 | 0.0653 | 0 | 0 |
+| nand2_1 | 1 | 135 | 33 | 0.0015 | 102 | 0.0476 | 0 | 0 |
 | all cells | 9 | 2064 | | | | | 0 | 0 |
 
 ## Leakage
@@ -544,15 +544,15 @@ A timing point sets its elements with `alter` alone. Only a point that changes a
 
 | cell | timing transients | s per timing transient | window doublings | resets before timing points | before capacitance points | before leakage points |
 |---|---|---|---|---|---|---|
-| nand3_1 | 147 | 0.0738 | 0 | 0 | 0 | 65 |
-| nor4_1 | 203 | 0.1749 | 0 | 0 | 0 | 130 |
-| a2111oi_0 | 550 | 0.2044 | 11 | 0 | 0 | 257 |
-| einvp_1 | 56 | 0.0833 | 0 | 0 | 0 | 49 |
-| ebufn_2 | 49 | 0.1896 | 0 | 0 | 0 | 49 |
-| ebufn_8 | 49 | 0.5518 | 0 | 0 | 0 | 49 |
-| inv_1 | 49 | 0.0425 | 0 | 0 | 0 | 17 |
-| buf_1 | 49 | 0.0798 | 0 | 0 | 0 | 17 |
-| nand2_1 | 98 | 0.0610 | 0 | 0 | 0 | 33 |
+| nand3_1 | 147 | 0.0569 | 0 | 0 | 0 | 65 |
+| nor4_1 | 203 | 0.1301 | 0 | 0 | 0 | 130 |
+| a2111oi_0 | 550 | 0.1570 | 11 | 0 | 0 | 257 |
+| einvp_1 | 56 | 0.0681 | 0 | 0 | 0 | 49 |
+| ebufn_2 | 49 | 0.1476 | 0 | 0 | 0 | 49 |
+| ebufn_8 | 49 | 0.4549 | 0 | 0 | 0 | 49 |
+| inv_1 | 49 | 0.0323 | 0 | 0 | 0 | 17 |
+| buf_1 | 49 | 0.0658 | 0 | 0 | 0 | 17 |
+| nand2_1 | 98 | 0.0480 | 0 | 0 | 0 | 33 |
 
 ## Pin capacitance
 
@@ -725,10 +725,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
 | index lists | 25615195924bc148 |
-| bench sources | 0a4251009f962d5d |
+| bench sources | fa028d2d9c0b6824 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | efedb7ff60d2fa6a |
+| measurement sources | 921ea28269d35019 |
