@@ -26,6 +26,7 @@
 #include "measure/timing.h"
 #include "ngspice/session.h"
 #include "report/report.h"
+#include "report/text.h"
 
 namespace {
 
@@ -40,14 +41,6 @@ std::vector<std::string> split_list(const std::string& text)
         if (!item.empty())
             items.push_back(item);
     return items;
-}
-
-std::string joined(const std::vector<std::string>& items, const std::string& separator)
-{
-    std::string text;
-    for (const auto& item : items)
-        text += (text.empty() ? "" : separator) + item;
-    return text;
 }
 
 // The cells of a run in the catalogue's order, and the subset name that a run over fewer cells carries
@@ -76,13 +69,13 @@ Scope run_scope(const Catalogue& catalogue, const std::vector<std::string>& cell
     }
 
     // Refuse a subset that would pass for the whole library
-    scope.subset = joined(scope.cells, "-");
+    scope.subset = join(scope.cells, "-");
     if (subset.empty())
-        throw InputError("the cells " + joined(scope.cells, ", ") + " are " + std::to_string(scope.cells.size()) +
+        throw InputError("the cells " + join(scope.cells, ", ") + " are " + std::to_string(scope.cells.size()) +
                          " of the catalogue's " + std::to_string(catalogue.cell_order.size()) +
                          ", so their files must carry the subset's name: give --subset " + scope.subset);
     if (subset != scope.subset)
-        throw InputError("--subset " + subset + " does not name the cells " + joined(scope.cells, ", ") +
+        throw InputError("--subset " + subset + " does not name the cells " + join(scope.cells, ", ") +
                          " (their subset is " + scope.subset + ")");
     return scope;
 }
@@ -94,7 +87,7 @@ std::string scope_sentence(const Catalogue& catalogue, const Scope& scope)
     if (scope.whole())
         return "It holds every one of the catalogue's " + total + " cells.";
     return "It holds " + std::to_string(scope.cells.size()) + " of the catalogue's " + total + " cells (" +
-           joined(scope.cells, ", ") + "), the subset " + scope.subset + ", and never stands for the whole library.";
+           join(scope.cells, ", ") + "), the subset " + scope.subset + ", and never stands for the whole library.";
 }
 
 // Refuse results of another kit, view or corner, or of other cells than the scope's
@@ -104,7 +97,7 @@ void require_scope(const CornerResults& results, const std::string& path, const 
     const auto disagreements = manifest_disagreements(results.manifest, kit, corner, view);
     if (!disagreements.empty())
         throw InputError("results " + path + " disagree with the corner table's " + corner.name + " in the " +
-                         view + " view of kit " + kit + ": " + joined(disagreements, "; "));
+                         view + " view of kit " + kit + ": " + join(disagreements, "; "));
     std::vector<std::string> held;
     for (const auto& cell : results.cells)
         held.push_back(cell.cell);
@@ -112,8 +105,8 @@ void require_scope(const CornerResults& results, const std::string& path, const 
     std::sort(held.begin(), held.end());
     std::sort(wanted.begin(), wanted.end());
     if (held != wanted)
-        throw InputError("results " + path + " hold the cells " + joined(held, ", ") + ", not " +
-                         joined(wanted, ", "));
+        throw InputError("results " + path + " hold the cells " + join(held, ", ") + ", not " +
+                         join(wanted, ", "));
 }
 
 std::string command_line(int argc, char** argv)
@@ -580,14 +573,14 @@ int inputs(const std::string& kit_name, const std::string& corner_name, const st
         content << stream.rdbuf();
         earlier = content.str();
     }
+    const std::string what = "ugli: the inputs of " + corner.name + (view.empty() ? "" : " in the " + view + " view");
     if (earlier == text.str()) {
-        std::cout << "ugli: the inputs of " << corner.name << (view.empty() ? "" : " in the " + view + " view")
-                  << " are unchanged" << std::endl;
+        std::cout << what << " are unchanged" << std::endl;
         return 0;
     }
     write_atomically(out, text.str());
-    std::cout << "ugli: the inputs of " << corner.name << (view.empty() ? "" : " in the " + view + " view")
-              << (earlier.empty() ? " are recorded in " : " changed; recorded in ") << out.string() << std::endl;
+    std::cout << what << (earlier.empty() ? " are recorded in " : " changed; recorded in ") << out.string()
+              << std::endl;
     return 0;
 }
 

@@ -72,14 +72,6 @@ std::optional<MeasuredStack> stack_at(const CellResult* cell, bool n_type, const
     return measure_stack(chain_of(*cell, n_type), n_type, inputs, point->transistors);
 }
 
-std::string join(const std::vector<std::string>& items, const std::string& separator)
-{
-    std::string text;
-    for (const auto& item : items)
-        text += (text.empty() ? "" : separator) + item;
-    return text;
-}
-
 std::string ratio_text(double ratio)
 {
     return format("%.4g", ratio);

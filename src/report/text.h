@@ -1,8 +1,9 @@
-// Number text of the reports
+// Text of the reports
 #pragma once
 
 #include <cstdio>
 #include <string>
+#include <vector>
 
 namespace ugli {
 
@@ -17,6 +18,15 @@ inline std::string format(const char* pattern, double value)
 inline std::string femto(double value)
 {
     return format("%.4g", value * 1e15);
+}
+
+// Items with a separator between each two
+inline std::string join(const std::vector<std::string>& items, const std::string& separator)
+{
+    std::string text;
+    for (const auto& item : items)
+        text += (text.empty() ? "" : separator) + item;
+    return text;
 }
 
 }  // namespace ugli
