@@ -1,6 +1,7 @@
 // Bench test support
 #pragma once
 
+#include "reduced_section.h"
 #include "support.h"
 
 #include "kit/catalogue.h"
@@ -67,15 +68,21 @@ inline std::filesystem::path extracted_fixtures()
     return source_dir() / "tests" / "fixtures" / "extracted";
 }
 
-// Catalogue, corner and context of one cell, at tt_025C_1v80 in the extracted view unless named,
-// set up as the characterise command does
+// The model library a test loads. A test whose subject is the session, the solver or a measurement
+// loads the reduced section, because the full section's legacy discrete models take most of a load
+// and no standard cell uses them
+enum class Models { reduced, full };
+
+// Catalogue, corner and context of one cell, at tt_025C_1v80 in the extracted view on the reduced
+// section unless named, set up as the characterise command does
 struct BenchSetup {
     Catalogue catalogue;
     Cell cell;
     BenchContext context;
 
     BenchSetup(const std::string& cell_name, const std::filesystem::path& run_dir,
-               const std::string& corner = corner_name, const std::string& view = "extracted")
+               const std::string& corner = corner_name, const std::string& view = "extracted",
+               Models models = Models::reduced)
     {
         catalogue = load_catalogue(source_dir() / "data", "sky130A", default_pdk_root());
         cell = catalogue.cell(cell_name);
@@ -85,6 +92,8 @@ struct BenchSetup {
         const KitHeader header = read_kit_header(catalogue.kit.liberty);
         context.kit = catalogue.kit;
         context.corner = catalogue.corner(corner);
+        if (models == Models::reduced)
+            context.kit.models = reduced_section::shared(catalogue.kit.models, context.corner.section);
         context.run_dir = run_dir;
         context.input_slew_ns = header.smallest_slew_ns();
         context.ramp_ratio = header.ramp_full_scale_ratio();
@@ -95,6 +104,28 @@ struct BenchSetup {
 
     double vdd() const { return context.corner.vdd; }
 };
+
+// A standalone deck with its line `.lib <kit's combined library> SECTION` replaced by the reduced
+// section of the same name; a deck without that line throws
+inline std::string on_reduced_section(const std::string& deck, const Kit& kit)
+{
+    std::istringstream lines(deck);
+    std::ostringstream copy;
+    bool replaced = false;
+    for (std::string line; std::getline(lines, line);) {
+        const auto words = reduced_section::words_of(line);
+        if (!replaced && words.size() == 3 && lower(words[0]) == ".lib" &&
+            words[1].find("libs.tech/combined/sky130.lib.spice") != std::string::npos) {
+            copy << ".lib " << reduced_section::shared(kit.models, words[2]).string() << " " << words[2] << "\n";
+            replaced = true;
+            continue;
+        }
+        copy << line << "\n";
+    }
+    if (!replaced)
+        throw std::runtime_error("the deck loads no section of the kit's combined model library");
+    return copy.str();
+}
 
 // A cell's fixture and both benches, with the fixture loaded into a session of its own,
 // working in a scratch folder
@@ -108,8 +139,8 @@ struct LoadedCell {
     Session session;
 
     LoadedCell(const std::string& name, const std::string& cell_name, const std::string& corner = corner_name,
-               const std::string& view = "extracted")
-        : scratch(name), working(scratch.root()), setup(cell_name, scratch / "run", corner, view),
+               const std::string& view = "extracted", Models models = Models::reduced)
+        : scratch(name), working(scratch.root()), setup(cell_name, scratch / "run", corner, view, models),
           fixture(setup.context, setup.cell), leakage(setup.context, setup.cell, fixture),
           capacitance(setup.context, setup.cell, fixture)
     {

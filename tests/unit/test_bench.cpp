@@ -659,7 +659,7 @@ TEST_CASE("inv_1 pin A capacitance is near its gate oxide and wiring capacitance
 
     // toxe and epsrox are plain numbers in the binned cards of continuous/models_fet.spice,
     // which the tt section of sky130.lib.spice includes
-    const auto& kit = setup.context.kit;
+    const auto& kit = setup.catalogue.kit;
     const std::string section = setup.context.corner.section;
     const double n_toxe = numeric_card_value(
         model_card_value(kit, section, "sky130_fd_pr__nfet_01v8", length, n_width, "toxe"), "nfet_01v8 toxe");

@@ -48,7 +48,9 @@ TEST_CASE("an nfet without diffusion geometry leaks 1e-14 A at its drain junctio
     Scratch scratch("junction_default");
     WorkingFolder working(scratch.root());
     Session session;
-    session.load(read_text(junction_cases() / "nfet_junctions.sp"));
+    // The model defaults are the subject, so the deck loads the kit's full section
+    session.load(replace_once(read_text(junction_cases() / "nfet_junctions.sp"), "$PDK_ROOT",
+                              default_pdk_root().string()));
 
     // Save every quantity of both devices and solve
     const std::string plain_path = "m.x1.msky130_fd_pr__nfet_01v8";
@@ -132,7 +134,7 @@ TEST_CASE("nand3_1 top NMOS with only A low carries the channel current of the d
     CHECK(vdd - pull_up.vds == Approx(drain_v).margin(node_tolerance_v));
 
     // Run X3 alone at the same terminal voltages
-    std::string deck = read_text(junction_cases() / "nfet_off.sp");
+    std::string deck = on_reduced_section(read_text(junction_cases() / "nfet_off.sp"), loaded.setup.catalogue.kit);
     deck = replace_once(deck, "DRAIN_VOLTS", full_digits(drain_v));
     deck = replace_once(deck, "SOURCE_VOLTS", full_digits(source_v));
     const auto output = run_standalone({with_full_digits(deck)}, loaded.scratch / "alone").front();

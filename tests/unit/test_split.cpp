@@ -398,7 +398,8 @@ TEST_CASE("split reads BSIM4 families and refuses PSP", "[split]")
 
 TEST_CASE("inv_1 on the sky130 cards splits with the gate part not modelled", "[split][ngspice]")
 {
-    LoadedCell loaded("split_sky130", "inv_1");
+    // The cards are the subject, so the cell loads the kit's full section
+    LoadedCell loaded("split_sky130", "inv_1", corner_name, "extracted", Models::full);
     CHECK_FALSE(loaded.leakage.gate_current_modelled());
 
     for (bool high : {true, false}) {

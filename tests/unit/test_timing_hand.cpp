@@ -79,11 +79,17 @@ double deck_ramp_s(const std::string& deck)
 }
 
 // The hand deck with another load, its netlist named by its full path so it can run elsewhere
+// The hand deck on the reduced section, runnable in any folder
+std::string runnable_copy(const std::string& deck, const Kit& kit)
+{
+    return on_reduced_section(replace_once(deck, "'../../fixtures/extracted/", "'" + extracted_fixtures().string() + "/"),
+                              kit);
+}
+
 std::string with_load(const std::string& deck, double load_f)
 {
     const std::string load_line = line_starting(deck, "cload z 0 ");
-    std::string copy = replace_once(deck, load_line, "cload z 0 " + spice_number(load_f));
-    return replace_once(copy, "'../../fixtures/extracted/", "'" + extracted_fixtures().string() + "/");
+    return replace_once(deck, load_line, "cload z 0 " + spice_number(load_f));
 }
 
 struct Figures {
@@ -165,11 +171,8 @@ TEST_CASE("ebufn_8 A to Z at the first index entry equals a hand deck at the ind
     print_figures("bench at " + spice_number(external_f) + " F outside the cell", bench);
 
     // Run the hand deck and a copy that loads Z with the whole written index
-    const auto twice_folder = scratch / "whole_index";
-    std::filesystem::create_directories(twice_folder);
-    write_text(twice_folder / "deck.sp", with_load(hand, written_index_f));
-    const auto outputs =
-        run_decks({{hand_path, scratch / "hand"}, {twice_folder / "deck.sp", twice_folder}});
+    const std::string runnable = runnable_copy(hand, setup.catalogue.kit);
+    const auto outputs = run_standalone({runnable, with_load(runnable, written_index_f)}, scratch / "hand");
     const Figures by_hand = hand_figures(outputs[0], setup.vdd());
     const Figures twice = hand_figures(outputs[1], setup.vdd());
     print_figures("hand deck at 0.4996 fF", by_hand);

@@ -1,5 +1,5 @@
 * sky130 nfet drain junction, default and drawn diffusion
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib '$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice' tt
 .options gmin=1e-17 abstol=1e-18 reltol=1e-5
 .temp 25
 

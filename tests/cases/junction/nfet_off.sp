@@ -1,5 +1,5 @@
 * sky130 nfet alone at the bias of nand3_1's top NMOS with A low
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib '$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice' tt
 
 * Drain and source at the node voltages the bench solved
 vdrain drain 0 DRAIN_VOLTS

@@ -1,6 +1,6 @@
 * ebufn_8 A to Z by hand at the first index entry: TE_B low, index slew 10 ps, external load 0.4996 fF
-* Run by "ebufn_8 A to Z at the first index entry equals a hand deck at the index less Z" in
-* tests/unit/test_timing_hand.cpp, which also runs a copy with the whole written index as the load.
+* Run on the reduced tt section by "ebufn_8 A to Z at the first index entry equals a hand deck at the
+* index less Z" in tests/unit/test_timing_hand.cpp, which also runs a copy with the whole written index as the load.
 * The ramp's 0 to 100% time is the slew over the 20 to 80% span, 10 ps / 0.6 = 16.66667 ps.
 * The kit's first index is 10.2496 fF and its Z 9.75 fF, so the external load is 10.2496 - 9.75 = 0.4996 fF.
 .lib '$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice' tt
