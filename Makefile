@@ -69,7 +69,7 @@ DEVICES := $(BUILD)/results/devices/$(CORNER).json
 # What a worker's results depend on besides its netlist: the bench, the sources that turn ngspice output
 # into a result, the deck templates, the catalogue, and a record of the corner's entry, model files, kit
 # Liberty header and index lists that `ugli inputs` touches only when they change
-MEASUREMENT_SOURCES := $(wildcard src/measure/* src/ngspice/* src/deck/* decks/*) data/cells.toml data/kits.toml
+MEASUREMENT_SOURCES := $(wildcard src/measure/* src/results/* src/ngspice/* src/deck/* decks/*) data/cells.toml data/kits.toml
 INPUTS := $(BUILD)/inputs$(VIEW_DIR)/$(CORNER).txt
 OTHER_INPUTS := $(BUILD)/inputs$(OTHER_DIR)/$(CORNER).txt
 DEVICE_INPUTS := $(BUILD)/inputs/devices/$(CORNER).txt
@@ -236,7 +236,7 @@ venv: $(VENV)/ready
 
 test: bench venv
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
-	$(PYTHON) -m pytest -v check/tests tests/synth tests/flow
+	UGLI_CMAKE_DIR=$(abspath $(CMAKE_DIR)) $(PYTHON) -m pytest -v check/tests tests/synth tests/flow tests/tools
 
 clean:
 	rm -rf $(BUILD)/results $(BUILD)/lib $(BUILD)/reports $(BUILD)/run

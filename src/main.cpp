@@ -16,17 +16,17 @@
 #include "kit/catalogue.h"
 #include "kit/index_lists.h"
 #include "kit/lef.h"
+#include "kit/liberty_header.h"
 #include "kit/netlist.h"
-#include "liberty/header.h"
 #include "liberty/writer.h"
 #include "measure/bench.h"
 #include "measure/devices.h"
 #include "measure/manifest.h"
-#include "measure/results.h"
 #include "measure/timing.h"
 #include "ngspice/session.h"
 #include "report/report.h"
 #include "report/text.h"
+#include "results/results.h"
 
 namespace {
 

@@ -1,9 +1,10 @@
 // Model file digests and cache keys
 #include "cache/digest.h"
 
+#include "base/error.h"
+#include "base/paths.h"
 #include "cache/sha256.h"
 #include "deck/template.h"
-#include "kit/catalogue.h"
 
 #include <sys/stat.h>
 

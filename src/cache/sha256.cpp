@@ -1,7 +1,7 @@
 // SHA-256 digests
 #include "cache/sha256.h"
 
-#include "kit/catalogue.h"
+#include "base/error.h"
 
 #include <openssl/evp.h>
 

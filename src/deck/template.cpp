@@ -9,7 +9,8 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "kit/catalogue.h"
+#include "base/error.h"
+#include "base/paths.h"
 
 namespace ugli {
 

@@ -2,10 +2,8 @@
 #include "kit/catalogue.h"
 
 #include <algorithm>
-#include <cctype>
 #include <charconv>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <mutex>
 #include <sstream>
@@ -13,24 +11,11 @@
 
 #include <toml++/toml.hpp>
 
-#include "liberty/header.h"
+#include "kit/liberty_header.h"
 
 namespace ugli {
 
 namespace {
-
-// A file below the working folder relative to it, any other as given
-std::string shown_path(const std::filesystem::path& file)
-{
-    std::error_code error;
-    const auto here = std::filesystem::current_path(error);
-    if (!file.is_absolute() || error)
-        return file.string();
-    const auto relative = file.lexically_normal().lexically_relative(here);
-    if (relative.empty() || *relative.begin() == "..")
-        return file.string();
-    return relative.string();
-}
 
 toml::table parse_toml(const std::filesystem::path& path)
 {
@@ -140,131 +125,6 @@ std::vector<std::string> subcircuit_ports(const std::filesystem::path& netlist, 
     throw InputError("netlist " + netlist.string() + " has no subcircuit " + name);
 }
 
-// Recursive descent over a Liberty boolean expression
-class ExpressionParser {
-public:
-    ExpressionParser(const std::string& text, const std::map<std::string, bool>& values)
-        : text_(text), values_(values) {}
-
-    bool parse()
-    {
-        bool result = parse_or();
-        skip_space();
-        if (position_ != text_.size())
-            fail("unexpected character");
-        return result;
-    }
-
-private:
-    bool parse_or()
-    {
-        bool result = parse_xor();
-        while (true) {
-            skip_space();
-            if (peek('|') || peek('+')) {
-                ++position_;
-                bool right = parse_xor();
-                result = result || right;
-            } else {
-                return result;
-            }
-        }
-    }
-
-    bool parse_xor()
-    {
-        bool result = parse_and();
-        while (true) {
-            skip_space();
-            if (peek('^')) {
-                ++position_;
-                bool right = parse_and();
-                result = result != right;
-            } else {
-                return result;
-            }
-        }
-    }
-
-    bool parse_and()
-    {
-        bool result = parse_unary();
-        while (true) {
-            skip_space();
-            if (peek('&') || peek('*')) {
-                ++position_;
-                bool right = parse_unary();
-                result = result && right;
-            } else if (position_ < text_.size() && (std::isalpha(static_cast<unsigned char>(text_[position_])) ||
-                                                    text_[position_] == '(' || text_[position_] == '!')) {
-                bool right = parse_unary();
-                result = result && right;
-            } else {
-                return result;
-            }
-        }
-    }
-
-    bool parse_unary()
-    {
-        skip_space();
-        bool result;
-        if (peek('!')) {
-            ++position_;
-            result = !parse_unary();
-        } else if (peek('(')) {
-            ++position_;
-            result = parse_or();
-            skip_space();
-            if (!peek(')'))
-                fail("missing )");
-            ++position_;
-        } else {
-            std::size_t start = position_;
-            while (position_ < text_.size() &&
-                   (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_'))
-                ++position_;
-            if (start == position_)
-                fail("expected a pin name");
-            std::string name = text_.substr(start, position_ - start);
-            if (name == "1")
-                result = true;
-            else if (name == "0")
-                result = false;
-            else {
-                auto found = values_.find(name);
-                if (found == values_.end())
-                    fail("unknown pin " + name);
-                result = found->second;
-            }
-        }
-        skip_space();
-        while (peek('\'')) {
-            ++position_;
-            result = !result;
-            skip_space();
-        }
-        return result;
-    }
-
-    bool peek(char c) const { return position_ < text_.size() && text_[position_] == c; }
-
-    void skip_space()
-    {
-        while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_])))
-            ++position_;
-    }
-
-    [[noreturn]] void fail(const std::string& what) const
-    {
-        throw InputError("expression \"" + text_ + "\": " + what);
-    }
-
-    const std::string& text_;
-    const std::map<std::string, bool>& values_;
-    std::size_t position_ = 0;
-};
-
 }  // namespace
 
 const Corner& Catalogue::corner(const std::string& name) const
@@ -284,19 +144,6 @@ const Cell& Catalogue::cell(const std::string& name) const
     if (found == cells.end())
         throw InputError("unknown cell " + name);
     return found->second;
-}
-
-std::filesystem::path default_pdk_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    return root && *root ? std::filesystem::path(root) : std::filesystem::path("/opt/pdk");
-}
-
-std::filesystem::path source_dir()
-{
-    // A copy of the project, such as a planted fault's, runs the binary with its own root
-    const char* root = std::getenv("UGLI_ROOT");
-    return root && *root ? std::filesystem::path(root) : std::filesystem::path(UGLI_SOURCE_DIR);
 }
 
 SupplyLimit kit_supply_limit(const std::filesystem::path& liberty_folder)
@@ -333,23 +180,6 @@ SupplyLimit kit_supply_limit(const std::filesystem::path& liberty_folder)
     if (!found->second.second.empty())
         throw InputError(found->second.second);
     return found->second.first;
-}
-
-std::string input_place(const std::filesystem::path& file, std::size_t line, std::size_t column)
-{
-    std::string shown = shown_path(file) + ":" + std::to_string(line);
-    if (column > 0)
-        shown += ":" + std::to_string(column);
-    return shown;
-}
-
-std::string toml_parse_message(const std::filesystem::path& file, std::size_t line, std::size_t column,
-                               std::string_view description)
-{
-    std::string text(description);
-    if (!text.empty())
-        text.front() = static_cast<char>(std::tolower(static_cast<unsigned char>(text.front())));
-    return input_place(file, line, column) + ": garbled TOML, " + text;
 }
 
 Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::string& kit_name,
@@ -452,55 +282,6 @@ std::filesystem::path view_netlist(const Kit& kit, const std::string& view, cons
     if (!std::filesystem::is_regular_file(path))
         throw InputError("missing extracted netlist " + path.string() + " (signoff extract writes it)");
     return path;
-}
-
-std::string portable_path(const std::filesystem::path& path, const std::filesystem::path& pdk_root)
-{
-    const auto normal = std::filesystem::absolute(path).lexically_normal();
-    for (const auto& [base, name] : {std::pair{pdk_root, std::string("$PDK_ROOT")},
-                                     std::pair{source_dir(), std::string()}}) {
-        const auto root = std::filesystem::absolute(base).lexically_normal();
-        const auto relative = normal.lexically_relative(root);
-        if (!relative.empty() && *relative.begin() != "..")
-            return name.empty() ? relative.string() : name + "/" + relative.string();
-    }
-    throw InputError("path " + path.string() + " lies neither under $PDK_ROOT nor in the project");
-}
-
-bool evaluate(const std::string& expression, const std::map<std::string, bool>& values)
-{
-    return ExpressionParser(expression, values).parse();
-}
-
-std::vector<std::map<std::string, bool>> input_vectors(const Cell& cell)
-{
-    std::vector<std::map<std::string, bool>> vectors;
-    const std::size_t count = cell.inputs.size();
-    for (std::size_t code = 0; code < (std::size_t{1} << count); ++code) {
-        std::map<std::string, bool> vector;
-        for (std::size_t bit = 0; bit < count; ++bit)
-            vector[cell.inputs[bit]] = (code >> (count - 1 - bit)) & 1;
-        vectors.push_back(vector);
-    }
-    return vectors;
-}
-
-std::vector<std::map<std::string, bool>> other_input_states(const Cell& cell, const std::string& pin)
-{
-    Cell others = cell;
-    others.inputs.erase(std::remove(others.inputs.begin(), others.inputs.end(), pin), others.inputs.end());
-    return input_vectors(others);
-}
-
-std::string when_string(const Cell& cell, const std::map<std::string, bool>& vector)
-{
-    std::string when;
-    for (const auto& input : cell.inputs) {
-        if (!when.empty())
-            when += "&";
-        when += (vector.at(input) ? "" : "!") + input;
-    }
-    return when;
 }
 
 }  // namespace ugli

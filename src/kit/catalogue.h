@@ -1,21 +1,16 @@
 // Cell catalogue, corners and kits
 #pragma once
 
-#include <cstddef>
 #include <filesystem>
 #include <map>
-#include <stdexcept>
 #include <string>
-#include <string_view>
 #include <vector>
 
-namespace ugli {
+#include "base/error.h"
+#include "base/paths.h"
+#include "logic/cell.h"
 
-// An error in an input that the user named; the message names the input
-class InputError : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
+namespace ugli {
 
 struct Corner {
     std::string name;     // tt_025C_1v80
@@ -33,17 +28,6 @@ struct Kit {
     std::filesystem::path netlist;  // the plain view
     std::filesystem::path lef;
     std::filesystem::path liberty;  // the kit's shipped tt Liberty, source of the header
-};
-
-struct Cell {
-    std::string name;                 // nand3_1
-    std::vector<std::string> inputs;  // in the order of the when strings
-    std::string output;
-    std::string function;             // Liberty syntax, (!((A&B)&C))
-    std::string three_state;          // empty for a static cell, (!TE) style otherwise
-    std::vector<std::string> ports;   // subcircuit port order, read from the netlist
-
-    bool is_three_state() const { return !three_state.empty(); }
 };
 
 struct Catalogue {
@@ -76,29 +60,6 @@ SupplyLimit kit_supply_limit(const std::filesystem::path& liberty_folder);
 Catalogue load_catalogue(const std::filesystem::path& data_dir, const std::string& kit_name,
                          const std::filesystem::path& pdk_root);
 
-// Where a message places a line of an input file, as FILE:LINE or FILE:LINE:COLUMN. A file below the
-// working folder is shown relative to it, so that data/corners.toml reads as the user types it.
-std::string input_place(const std::filesystem::path& file, std::size_t line, std::size_t column = 0);
-
-// The message of a TOML parse error: its place, "garbled TOML" and the parser's description
-std::string toml_parse_message(const std::filesystem::path& file, std::size_t line, std::size_t column,
-                               std::string_view description);
-
-// Evaluates a Liberty boolean expression (! ' & * | + ^ and parentheses) on the named inputs
-bool evaluate(const std::string& expression, const std::map<std::string, bool>& values);
-
-// Every input vector of a cell, bit 0 being the last input, in binary counting order
-std::vector<std::map<std::string, bool>> input_vectors(const Cell& cell);
-
-// Every state of the inputs other than pin, in the order of input_vectors
-std::vector<std::map<std::string, bool>> other_input_states(const Cell& cell, const std::string& pin);
-
-// Liberty when string over all inputs, for example "!A&B&!C"
-std::string when_string(const Cell& cell, const std::map<std::string, bool>& vector);
-
-std::filesystem::path default_pdk_root();
-std::filesystem::path source_dir();
-
 }  // namespace ugli
 
 namespace ugli {
@@ -111,8 +72,4 @@ void resolve_ports(const Kit& kit, const std::filesystem::path& netlist, Cell& c
 // from signoff extract (extracted). Throws InputError naming a missing file or an unknown view.
 std::filesystem::path view_netlist(const Kit& kit, const std::string& view, const std::string& cell,
                                    const std::filesystem::path& extracted_dir);
-
-// A path as $PDK_ROOT/... or relative to the project, never this machine's absolute path;
-// throws InputError for a path outside both
-std::string portable_path(const std::filesystem::path& path, const std::filesystem::path& pdk_root);
 }  // namespace ugli

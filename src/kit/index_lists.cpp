@@ -14,7 +14,7 @@
 #include <toml++/toml.hpp>
 
 #include "io/output.h"
-#include "liberty/statements.h"
+#include "kit/liberty_statements.h"
 
 namespace ugli {
 

@@ -8,7 +8,6 @@
 #include <stdexcept>
 
 #include "io/output.h"
-#include "measure/manifest.h"
 
 namespace ugli {
 

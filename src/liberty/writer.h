@@ -8,8 +8,8 @@
 #include <vector>
 
 #include "kit/catalogue.h"
-#include "liberty/header.h"
-#include "measure/results.h"
+#include "kit/liberty_header.h"
+#include "results/results.h"
 
 namespace ugli {
 

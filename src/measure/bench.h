@@ -12,8 +12,8 @@
 
 #include "deck/template.h"
 #include "kit/catalogue.h"
-#include "measure/results.h"
 #include "measure/split.h"
+#include "results/results.h"
 
 namespace ugli {
 
@@ -84,9 +84,6 @@ struct BenchContext {
 // Keep the rendered deck of a failed point in the run folder
 void keep_failed_deck(const std::filesystem::path& run_dir, const std::string& name, const std::string& deck);
 void keep_failed_deck(const BenchContext& context, const std::string& name, const std::string& deck);
-
-// Label of a side state in deck names and messages, for example A1_B0, or alone without other inputs
-std::string side_label(const std::map<std::string, bool>& side);
 
 // The reason of a stored failed point, or nothing for a stored result; a failure without its reason throws
 std::optional<std::string> stored_failure(const nlohmann::json& entry);

@@ -54,14 +54,6 @@ void keep_failed_deck(const BenchContext& context, const std::string& name, cons
     keep_failed_deck(context.run_dir, name, deck);
 }
 
-std::string side_label(const std::map<std::string, bool>& side)
-{
-    std::string label;
-    for (const auto& [pin, level] : side)
-        label += (label.empty() ? "" : "_") + pin + (level ? "1" : "0");
-    return label.empty() ? "alone" : label;
-}
-
 std::optional<std::string> stored_failure(const nlohmann::json& entry)
 {
     if (!entry.contains("failure"))

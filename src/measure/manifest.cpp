@@ -2,16 +2,14 @@
 #include "measure/manifest.h"
 
 #include <algorithm>
-#include <cstdio>
-#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
 #include "cache/digest.h"
 #include "cache/sha256.h"
 #include "deck/template.h"
+#include "kit/liberty_header.h"
 #include "kit/netlist.h"
-#include "liberty/header.h"
 #include "measure/bench.h"
 
 namespace ugli {
@@ -39,18 +37,6 @@ std::string folders_digest(const std::vector<std::string>& folders, const std::v
     return sha256_hex(listing);
 }
 
-// The shortest text that reads back as exactly the value, so two values that differ never print alike
-std::string exact_number(double value)
-{
-    char text[32];
-    for (int digits = 1; digits <= 17; ++digits) {
-        std::snprintf(text, sizeof text, "%.*g", digits, value);
-        if (std::strtod(text, nullptr) == value)
-            break;
-    }
-    return text;
-}
-
 }  // namespace
 
 std::string bench_digest()
@@ -60,14 +46,15 @@ std::string bench_digest()
 
 std::string measurement_digest()
 {
-    return folders_digest({"src/measure", "src/ngspice", "src/deck"});
+    return folders_digest({"src/measure", "src/results", "src/ngspice", "src/deck"});
 }
 
 std::string measurement_digest(const std::string& kind)
 {
     // Each kind's own sources, which no other kind's result depends on
     const std::map<std::string, std::vector<std::string>> own{
-        {"leakage", {"src/measure/leakage.cpp", "src/measure/split.cpp", "src/measure/split.h"}},
+        {"leakage", {"src/measure/leakage.cpp", "src/measure/split.cpp", "src/measure/split.h", "src/results/split.cpp",
+                     "src/results/split.h"}},
         {"capacitance", {"src/measure/capacitance.cpp"}},
         {"timing", {"src/measure/timing.cpp", "src/measure/timing.h"}},
     };
@@ -80,7 +67,7 @@ std::string measurement_digest(const std::string& kind)
     for (const auto& file : own.at(kind))
         if (!std::filesystem::is_regular_file(source_dir() / file))
             throw InputError("missing bench source " + (source_dir() / file).string());
-    return folders_digest({"src/measure", "src/ngspice", "src/deck"}, skipped);
+    return folders_digest({"src/measure", "src/results", "src/ngspice", "src/deck"}, skipped);
 }
 
 std::map<std::string, std::string> model_digests(const DigestSet& digests, const std::filesystem::path& pdk_root,
@@ -140,26 +127,6 @@ bool same_inputs(const Manifest& left, const Manifest& right)
            left.template_digests == right.template_digests && left.kit_header_digest == right.kit_header_digest &&
            left.index_lists_digest == right.index_lists_digest && left.bench_digest == right.bench_digest &&
            left.measurement_digest == right.measurement_digest;
-}
-
-std::vector<std::string> manifest_disagreements(const Manifest& manifest, const std::string& kit,
-                                                const Corner& corner, const std::string& view)
-{
-    std::vector<std::string> found;
-    auto compare = [&found](const std::string& field, const std::string& results, const std::string& asked) {
-        if (results != asked)
-            found.push_back("the results have " + field + " " + (results.empty() ? "(empty)" : results) + ", not " +
-                            (asked.empty() ? "(empty)" : asked));
-    };
-    compare("kit", manifest.kit, kit);
-    compare("view", manifest.view, view);
-    compare("corner", manifest.corner, corner.name);
-    compare("section", manifest.section, corner.section);
-    if (manifest.vdd != corner.vdd)
-        compare("supply", exact_number(manifest.vdd) + " V", exact_number(corner.vdd) + " V");
-    if (manifest.temperature != corner.temperature)
-        compare("temperature", exact_number(manifest.temperature) + " C", exact_number(corner.temperature) + " C");
-    return found;
 }
 
 void merge_netlists(Manifest& into, const Manifest& from)

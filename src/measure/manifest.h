@@ -7,7 +7,7 @@
 #include <vector>
 
 #include "kit/catalogue.h"
-#include "measure/results.h"
+#include "results/results.h"
 
 namespace ugli {
 
@@ -32,11 +32,6 @@ Manifest make_manifest(const Catalogue& catalogue, const Corner& corner, const K
 
 // Two manifests describe the same inputs; the command line and the cell netlists may differ
 bool same_inputs(const Manifest& left, const Manifest& right);
-
-// Each field of the manifest that differs from the kit, corner and view asked for, naming both values;
-// empty when the results are of those inputs
-std::vector<std::string> manifest_disagreements(const Manifest& manifest, const std::string& kit,
-                                                const Corner& corner, const std::string& view);
 
 // Adds the other manifest's cell netlists; throws InputError when a cell has two digests
 void merge_netlists(Manifest& into, const Manifest& from);

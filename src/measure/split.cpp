@@ -71,11 +71,6 @@ TransistorParts transistor_parts(const TransistorReading& r)
     return parts;
 }
 
-double LeakageSplit::closure() const
-{
-    return total_w != 0 ? (sum_w() - total_w) / total_w : 0;
-}
-
 LeakageSplit split_leakage(const std::map<std::string, TransistorReading>& transistors, double total_w,
                            bool gate_modelled, double limit)
 {

@@ -5,19 +5,9 @@
 #include <string>
 #include <vector>
 
-namespace ugli {
+#include "results/split.h"
 
-// BSIM4 operating-point quantities of one transistor. ngspice gives them in the NMOS sense,
-// so a PMOS reads with both voltages and currents negated and its products are unchanged.
-// id and isub are in the conducting frame (drain and source swapped when vds < 0); igcs and
-// igcd are too, while the junction, GIDL, igs and igd currents stay with their terminals.
-struct TransistorReading {
-    double vds = 0, vgs = 0, vbs = 0;
-    double id = 0, isub = 0;
-    double ibd = 0, ibs = 0;
-    double igidl = 0, igisl = 0;
-    double igs = 0, igd = 0, igb = 0, igcs = 0, igcd = 0;
-};
+namespace ugli {
 
 // The ngspice instance parameters that make a reading, in the order of TransistorReading
 const std::vector<std::string>& reading_parameters();
@@ -38,34 +28,9 @@ struct TransistorParts {
 
 TransistorParts transistor_parts(const TransistorReading& reading);
 
-// Tellegen split of one operating point, summed over the cell's transistors
-struct LeakageSplit {
-    double channel_w = 0;
-    double junction_w = 0;
-    double gidl_w = 0;
-    double gate_w = 0;
-    double total_w = 0;           // power delivered by all DC sources
-    bool gate_modelled = false;   // false: the gate part is "not modelled", never zero
-    bool summed = false;          // the parts were summed, whether or not they close
-    bool ok = false;              // parts sum to the total within the limit
-    std::string failure;
-
-    double sum_w() const { return channel_w + junction_w + gidl_w + gate_w; }
-    // Share by which the parts miss the total
-    double closure() const;
-
-};
-
 // Splits the delivered power over the transistors; the parts must sum to it within limit
 LeakageSplit split_leakage(const std::map<std::string, TransistorReading>& transistors, double total_w,
                            bool gate_modelled, double limit = 0.01);
-
-// Nets of one transistor as the cell's netlist connects it
-struct TransistorTerminals {
-    std::string path;     // ngspice path of the inner device
-    std::string drain, gate, source, bulk;
-    std::string model;    // the kit's device, for example sky130_fd_pr__nfet_01v8
-};
 
 // True for an n-channel device of the kit, by its model name
 bool n_channel(const TransistorTerminals& transistor);

@@ -6,8 +6,8 @@
 #include <vector>
 
 #include "measure/devices.h"
-#include "measure/results.h"
 #include "measure/stack.h"
+#include "results/results.h"
 
 namespace ugli {
 

@@ -5,7 +5,7 @@
 #include "support.h"
 
 #include "kit/catalogue.h"
-#include "liberty/header.h"
+#include "kit/liberty_header.h"
 #include "measure/bench.h"
 #include "ngspice/session.h"
 

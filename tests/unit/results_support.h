@@ -1,7 +1,7 @@
 // Hand-made results for tests
 #pragma once
 
-#include "measure/results.h"
+#include "results/results.h"
 
 namespace results_support {
 

@@ -4,8 +4,8 @@
 #include "io/output.h"
 #include "kit/catalogue.h"
 #include "kit/index_lists.h"
-#include "liberty/header.h"
-#include "liberty/statements.h"
+#include "kit/liberty_header.h"
+#include "kit/liberty_statements.h"
 #include "measure/bench.h"
 #include "measure/stack.h"
 

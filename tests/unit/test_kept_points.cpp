@@ -4,7 +4,7 @@
 
 #include "liberty/writer.h"
 #include "measure/manifest.h"
-#include "measure/results.h"
+#include "results/results.h"
 
 #include <catch2/catch_test_macros.hpp>
 
@@ -185,7 +185,7 @@ TEST_CASE("a killed worker keeps its points", "[cache][ngspice]")
     // Name an edit of the bench sources during the runs as the cause of missed hits
     const bool sources_kept = measurement_digest() == sources;
     if (!sources_kept)
-        std::cout << "kept: the bench sources under src/measure, src/ngspice or src/deck changed during the runs"
+        std::cout << "kept: the bench sources under src/measure, src/results, src/ngspice or src/deck changed during the runs"
                   << std::endl;
     CHECK(sources_kept);
 

@@ -3,7 +3,7 @@
 #include "support.h"
 
 #include "measure/bench.h"
-#include "measure/results.h"
+#include "results/results.h"
 #include "ngspice/session.h"
 #include "report/report.h"
 

@@ -8,7 +8,7 @@
 #include <string>
 #include <vector>
 
-#include "measure/results.h"
+#include "results/results.h"
 #include "measure/split.h"
 #include "report/report.h"
 

@@ -3,7 +3,7 @@
 #include "support.h"
 
 #include "kit/catalogue.h"
-#include "liberty/header.h"
+#include "kit/liberty_header.h"
 #include "liberty/writer.h"
 
 #include <catch2/catch_approx.hpp>

@@ -5,10 +5,10 @@
 #include "cache/digest.h"
 #include "cache/sha256.h"
 #include "kit/catalogue.h"
-#include "liberty/header.h"
+#include "kit/liberty_header.h"
 #include "measure/bench.h"
 #include "measure/manifest.h"
-#include "measure/results.h"
+#include "results/results.h"
 #include "report/report.h"
 
 #include <catch2/catch_test_macros.hpp>

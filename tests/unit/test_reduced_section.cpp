@@ -8,7 +8,7 @@
 
 #include "bench_support.h"
 #include "kit/index_lists.h"
-#include "liberty/header.h"
+#include "kit/liberty_header.h"
 #include "measure/timing.h"
 
 using namespace ugli;

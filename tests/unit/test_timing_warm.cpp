@@ -3,7 +3,7 @@
 #include "cache/store.h"
 #include "support.h"
 
-#include "measure/results.h"
+#include "results/results.h"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>

@@ -4,7 +4,7 @@
 
 #include "kit/catalogue.h"
 #include "measure/manifest.h"
-#include "measure/results.h"
+#include "results/results.h"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>

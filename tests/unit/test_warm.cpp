@@ -6,7 +6,7 @@
 #include "cache/store.h"
 #include "measure/bench.h"
 #include "measure/manifest.h"
-#include "measure/results.h"
+#include "results/results.h"
 #include "ngspice/session.h"
 
 #include <catch2/catch_test_macros.hpp>

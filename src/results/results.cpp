@@ -1,16 +1,17 @@
 // Results file
-#include "measure/results.h"
+#include "results/results.h"
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <optional>
 #include <set>
 
+#include "base/error.h"
 #include "io/output.h"
 #include "kit/catalogue.h"
-#include "measure/bench.h"
 
 namespace ugli {
 
@@ -20,6 +21,18 @@ std::string number_text(double value)
 {
     char text[32];
     std::snprintf(text, sizeof text, "%.10g", value);
+    return text;
+}
+
+// The shortest text that reads back as exactly the value, so two values that differ never print alike
+std::string exact_number(double value)
+{
+    char text[32];
+    for (int digits = 1; digits <= 17; ++digits) {
+        std::snprintf(text, sizeof text, "%.*g", digits, value);
+        if (std::strtod(text, nullptr) == value)
+            break;
+    }
     return text;
 }
 
@@ -263,6 +276,26 @@ void write_results(const CornerResults& results, const std::string& path)
     write_atomically(path, nlohmann::json(results).dump(1) + "\n");
 }
 
+std::vector<std::string> manifest_disagreements(const Manifest& manifest, const std::string& kit,
+                                                const Corner& corner, const std::string& view)
+{
+    std::vector<std::string> found;
+    auto compare = [&found](const std::string& field, const std::string& results, const std::string& asked) {
+        if (results != asked)
+            found.push_back("the results have " + field + " " + (results.empty() ? "(empty)" : results) + ", not " +
+                            (asked.empty() ? "(empty)" : asked));
+    };
+    compare("kit", manifest.kit, kit);
+    compare("view", manifest.view, view);
+    compare("corner", manifest.corner, corner.name);
+    compare("section", manifest.section, corner.section);
+    if (manifest.vdd != corner.vdd)
+        compare("supply", exact_number(manifest.vdd) + " V", exact_number(corner.vdd) + " V");
+    if (manifest.temperature != corner.temperature)
+        compare("temperature", exact_number(manifest.temperature) + " C", exact_number(corner.temperature) + " C");
+    return found;
+}
+
 std::vector<std::string> non_finite_values(const CornerResults& results)
 {
     std::vector<std::string> found;
@@ -336,6 +369,14 @@ std::string listing_text(const std::vector<std::string>& entries, std::size_t sh
     if (entries.size() > shown)
         text += "\n  and " + std::to_string(entries.size() - shown) + " more";
     return text;
+}
+
+std::string side_label(const std::map<std::string, bool>& side)
+{
+    std::string label;
+    for (const auto& [pin, level] : side)
+        label += (label.empty() ? "" : "_") + pin + (level ? "1" : "0");
+    return label.empty() ? "alone" : label;
 }
 
 }  // namespace ugli

@@ -1,5 +1,5 @@
 // Liberty statement parser
-#include "liberty/statements.h"
+#include "kit/liberty_statements.h"
 
 #include <algorithm>
 #include <cctype>
@@ -8,7 +8,7 @@
 #include <cstdlib>
 #include <utility>
 
-#include "kit/catalogue.h"
+#include "base/error.h"
 
 namespace ugli::liberty {
 

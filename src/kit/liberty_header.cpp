@@ -1,5 +1,5 @@
 // Kit Liberty header
-#include "liberty/header.h"
+#include "kit/liberty_header.h"
 
 #include <algorithm>
 #include <cmath>
@@ -7,8 +7,8 @@
 #include <map>
 #include <regex>
 
-#include "kit/catalogue.h"
-#include "liberty/statements.h"
+#include "base/error.h"
+#include "kit/liberty_statements.h"
 
 namespace ugli {
 

@@ -7,9 +7,11 @@
 
 #include <nlohmann/json.hpp>
 
-#include "measure/split.h"
+#include "results/split.h"
 
 namespace ugli {
+
+struct Corner;
 
 // One gmin step of a leakage operating point
 struct GminStep {
@@ -189,6 +191,11 @@ void from_json(const nlohmann::json& j, CornerResults& v);
 CornerResults read_results(const std::string& path);
 void write_results(const CornerResults& results, const std::string& path);
 
+// Each field of the manifest that differs from the kit, corner and view asked for, naming both values;
+// empty when the results are of those inputs
+std::vector<std::string> manifest_disagreements(const Manifest& manifest, const std::string& kit,
+                                                const Corner& corner, const std::string& view);
+
 // Every number of the results that is not finite, by cell and place,
 // for example "inv_1 leakage !A point Y free gmin step 1e-17 power_w: nan"
 std::vector<std::string> non_finite_values(const CornerResults& results);
@@ -200,5 +207,8 @@ std::vector<std::string> impossible_values(const CornerResults& results);
 // The first entries of a listing, each on an indented line of its own after a line break, and a line
 // that counts the rest
 std::string listing_text(const std::vector<std::string>& entries, std::size_t shown = 50);
+
+// Label of a side state in deck names and messages, for example A1_B0, or alone without other inputs
+std::string side_label(const std::map<std::string, bool>& side);
 
 }  // namespace ugli
