@@ -144,8 +144,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources fa028d2d9c0b6824ba1b57a5c8226da7cc560f009061e7e25490a21e6308fe96
- *   measurement sources 921ea28269d350198764c19a1c418c75c0c431952587fc2d298618fdb7145551
+ *   bench sources cba27b32eb162c7d7f863aed1d99b51dfe7cf46e69b431d7dc1266704fc64c81
+ *   measurement sources c499b054c774d584f81d1b579ebcdf755e9e39566d8b9e765070a4cd34107804
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
     technology ("cmos");

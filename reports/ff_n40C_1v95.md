@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 80 | 68 | 0.0242 | 12 | 0.0537 | 0 | 0 |
-| nor4_1 | 1 | 228 | 196 | 0.0611 | 32 | 0.0633 | 0 | 0 |
-| a2111oi_0 | 1 | 436 | 356 | 0.0533 | 80 | 0.0729 | 0 | 0 |
-| einvp_1 | 1 | 67 | 61 | 0.0147 | 6 | 0.0343 | 0 | 0 |
-| ebufn_2 | 1 | 63 | 57 | 0.0434 | 6 | 0.0666 | 0 | 0 |
-| ebufn_8 | 1 | 80 | 74 | 0.2057 | 6 | 0.2620 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0017 | 1 | 0.0160 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0045 | 1 | 0.0293 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0058 | 4 | 0.0298 | 0 | 0 |
+| nand3_1 | 1 | 80 | 68 | 0.0137 | 12 | 0.0307 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0403 | 32 | 0.0413 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0357 | 80 | 0.0534 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0093 | 6 | 0.0316 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0312 | 6 | 0.0607 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.1280 | 6 | 0.1841 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0016 | 1 | 0.0150 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0037 | 1 | 0.0251 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0043 | 4 | 0.0248 | 0 | 0 |
 | all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
@@ -687,10 +687,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | fa028d2d9c0b6824 |
+| bench sources | cba27b32eb162c7d |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 921ea28269d35019 |
+| measurement sources | c499b054c774d584 |

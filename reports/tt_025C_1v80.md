@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 224 | 65 | 0.0036 | 159 | 0.0563 | 0 | 0 |
-| nor4_1 | 1 | 365 | 130 | 0.0087 | 235 | 0.1213 | 0 | 0 |
-| a2111oi_0 | 1 | 887 | 257 | 0.0046 | 630 | 0.1467 | 0 | 0 |
-| einvp_1 | 1 | 111 | 49 | 0.0024 | 62 | 0.0652 | 0 | 0 |
-| ebufn_2 | 1 | 104 | 49 | 0.0033 | 55 | 0.1399 | 0 | 0 |
-| ebufn_8 | 1 | 104 | 49 | 0.0044 | 55 | 0.4353 | 0 | 0 |
-| inv_1 | 1 | 67 | 17 | 0.0006 | 50 | 0.0321 | 0 | 0 |
-| buf_1 | 1 | 67 | 17 | 0.0022 | 50 | 0.0653 | 0 | 0 |
-| nand2_1 | 1 | 135 | 33 | 0.0015 | 102 | 0.0476 | 0 | 0 |
+| nand3_1 | 1 | 224 | 65 | 0.0027 | 159 | 0.0397 | 0 | 0 |
+| nor4_1 | 1 | 365 | 130 | 0.0058 | 235 | 0.0796 | 0 | 0 |
+| a2111oi_0 | 1 | 887 | 257 | 0.0037 | 630 | 0.0970 | 0 | 0 |
+| einvp_1 | 1 | 111 | 49 | 0.0015 | 62 | 0.0419 | 0 | 0 |
+| ebufn_2 | 1 | 104 | 49 | 0.0019 | 55 | 0.0938 | 0 | 0 |
+| ebufn_8 | 1 | 104 | 49 | 0.0033 | 55 | 0.2905 | 0 | 0 |
+| inv_1 | 1 | 67 | 17 | 0.0004 | 50 | 0.0186 | 0 | 0 |
+| buf_1 | 1 | 67 | 17 | 0.0012 | 50 | 0.0376 | 0 | 0 |
+| nand2_1 | 1 | 135 | 33 | 0.0011 | 102 | 0.0295 | 0 | 0 |
 | all cells | 9 | 2064 | | | | | 0 | 0 |
 
 ## Leakage
@@ -544,15 +544,15 @@ A timing point sets its elements with `alter` alone. Only a point that changes a
 
 | cell | timing transients | s per timing transient | window doublings | resets before timing points | before capacitance points | before leakage points |
 |---|---|---|---|---|---|---|
-| nand3_1 | 147 | 0.0569 | 0 | 0 | 0 | 65 |
-| nor4_1 | 203 | 0.1301 | 0 | 0 | 0 | 130 |
-| a2111oi_0 | 550 | 0.1570 | 11 | 0 | 0 | 257 |
-| einvp_1 | 56 | 0.0681 | 0 | 0 | 0 | 49 |
-| ebufn_2 | 49 | 0.1476 | 0 | 0 | 0 | 49 |
-| ebufn_8 | 49 | 0.4549 | 0 | 0 | 0 | 49 |
-| inv_1 | 49 | 0.0323 | 0 | 0 | 0 | 17 |
-| buf_1 | 49 | 0.0658 | 0 | 0 | 0 | 17 |
-| nand2_1 | 98 | 0.0480 | 0 | 0 | 0 | 33 |
+| nand3_1 | 147 | 0.0404 | 0 | 0 | 0 | 65 |
+| nor4_1 | 203 | 0.0858 | 0 | 0 | 0 | 130 |
+| a2111oi_0 | 550 | 0.1037 | 11 | 0 | 0 | 257 |
+| einvp_1 | 56 | 0.0432 | 0 | 0 | 0 | 49 |
+| ebufn_2 | 49 | 0.0984 | 0 | 0 | 0 | 49 |
+| ebufn_8 | 49 | 0.3054 | 0 | 0 | 0 | 49 |
+| inv_1 | 49 | 0.0187 | 0 | 0 | 0 | 17 |
+| buf_1 | 49 | 0.0379 | 0 | 0 | 0 | 17 |
+| nand2_1 | 98 | 0.0297 | 0 | 0 | 0 | 33 |
 
 ## Pin capacitance
 
@@ -725,10 +725,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
 | index lists | 25615195924bc148 |
-| bench sources | fa028d2d9c0b6824 |
+| bench sources | cba27b32eb162c7d |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 921ea28269d35019 |
+| measurement sources | c499b054c774d584 |
