@@ -1,11 +1,13 @@
 Design review findings
 ======================
 
-The design review of the plan had three rounds. The first, held before the design work started, raised ten findings (R1 to R10). The second followed the first landing, when the released view, the session layout and the leakage solve changed, and raised nine more (R11 to R19). R11 to R15 came from measurements taken while the landing was checked, and R16 to R19 from a reading of the requirements and the changed plan. The third came before the timing work and raised R20 to R22. The table gives, for each finding, the case that fails without the fix, how serious it is, what the bench does about it and what shows that it works. A finding whose test or run is marked "not built yet" keeps its rule in the plan, and its part is listed on ``signoff/pending``. Test names are those of the ctest cases and of the pytest tests in ``check/tests``, and each is run by ``make test``. The leakage split answers R11 and the part of R15 that publishes every vector's split in the report, and the stack studies answer R19.
+UGLI characterises nine sky130_fd_sc_hd cells with ngspice and writes a Liberty library and a report per corner. The table gives you each finding of the design review (R1 to R30) with the case that fails without its fix, its severity, the fix and the test or run that shows it.
 
-.. list-table:: Findings of both rounds of the plan review
+Figures come from the committed samples in ``reports/`` (``make sample``) unless a row names another run. A part that is not built yet stands on ``signoff/pending`` under the row named beside it. ctest cases are quoted, pytest tests are given as ``file::test``, and ``tools/design_review_names.py`` checks that each is a test.
+
+.. list-table:: Findings of the design review
    :header-rows: 1
-   :widths: 5 30 8 32 25
+   :widths: 5 25 8 35 27
 
    * - Id
      - Failing case
@@ -13,175 +15,182 @@ The design review of the plan had three rounds. The first, held before the desig
      - Fix, or reason for none
      - Test or run
    * - R1
-     - A 1% acceptance of the change with gmin throws out ordinary vectors. nand3_1 with all inputs low moves 5.4% between gmin 1e-15 and 1e-16 at tt_025C_1v80, so the cell, and without inv_1 also Yosys mapping, would be lost.
+     - A 1% limit on the gmin change throws out ordinary vectors such as nand3_1 with every input low, and without inv_1 Yosys cannot map.
      - serious
-     - Fixed. The value at gmin 1e-17 is written, and it is accepted when the step to 1e-18 moves it by less than 1% or 1 fW, whichever is larger. Where the step to 1e-18 has no accepted solve on the rung, the step from 1e-16 to 1e-17 must meet the same limit. The gmin current is proportional to gmin, so that move is about ten times the move to 1e-18 (7.7 to 11.8 times on every point where both were solved in ``make -j3 corner`` at tt_025C_1v80 and ff_n40C_1v95), and the check is the stricter one. The report gives each vector's change and names the step when it is 1e-16.
-     - unit cases in ``tests/unit/test_bench.cpp``, among them "gmin change is taken from 1e-16 only where the 1e-18 step has no accepted solve", with cases just past 1% and 1 fW in both directions and a solved 1e-18 step that the 1e-16 step may not overrule. In the extracted view at ff_n40C_1v95, nand3_1 with every input low is written on the first rung (reltol 1e-5, abstol 1e-19) at 1.275e-16 W. Its step to 1e-18 fails source stepping in the solve with the supply rail at 0 V, on Sparse and on KLU, so the check from 1e-16 accepts it with a change of 0.376 fW ("nand3_1 with every input low at ff_n40C_1v95 is written on the first rung from the gmin 1e-16 check"). The original case requires a solved step to 1e-18 and still fails. It stays in as "miss nand3_1 with every input low is written at gmin 1e-17 at ff_n40C_1v95" and is listed as ``miss:r1-ff-extracted`` on ``signoff/pending``. The case "nand3_1 with every input low at ff_n40C_1v95 meets the gmin rule only under the floors from abstol 1e-18" runs the four rungs from abstol 1e-18 up, which converge on the vector and pass the gmin rule but refuse it by their floors (6.54e-17 A to 6.77e-17 A against 1e-16 A and more).
+     - Fixed. The value at gmin 1e-17 is written when the step to 1e-18 moves it by less than 1% or 1 fW, whichever is larger. Without an accepted 1e-18 solve, the step from 1e-16 must meet that limit, which is stricter (7.7 to 11.8 times the 1e-18 move wherever both were solved in the runs that made the committed samples).
+     - "gmin change accepts 1% or 1 fW whichever is larger", "gmin change is taken from 1e-16 only where the 1e-18 step has no accepted solve" and "nand3_1 with every input low at ff_n40C_1v95 is written on the first rung from the gmin 1e-16 check", and the listed "miss nand3_1 with every input low is written at gmin 1e-17 at ff_n40C_1v95" (``miss:r1-ff-extracted``)
    * - R2
-     - If the shipped-leakage gate removes a class's leakage groups, the static class at tt_025C_1v80 and every 100 C corner loses them, and a leakage unit fault has nothing left to break.
+     - A shipped-leakage gate that removes a class's leakage groups leaves a leakage unit fault nothing to break.
      - serious
-     - Fixed. The gate is in the checker and is never pending. Both classes miss it at both CI corners (89.0% and 75.8% at tt_025C_1v80, 51.8% and 82.7% at ff_n40C_1v95), so their leakage groups are left out and each class stands on ``signoff/pending`` as a ``leak:`` row with its median. The report still publishes every vector, and the checker simulates every report value again, so the unit fault keeps a catcher (R17).
-     - the shipped-leakage tests of ``check/tests/test_shipped.py`` (a class at 50.1% and at 49.9%, unequal classes in both orders, a vector without a shipped or a written value, a row for a passing class, a missing class without a row, groups that disagree with the rows) and ``make check`` at both CI corners
+     - Fixed. The gate is an accuracy gate and is never pending. A class that misses loses its groups and stands as a ``leak:`` row with its median, and the report keeps every vector. Both classes miss at both CI corners (static 89.0% and 51.8%, three-state 75.8% and 82.7%, at tt_025C_1v80 and ff_n40C_1v95), and R17 gives the fault its catcher.
+     - ``check/tests/test_shipped.py::test_just_past_and_just_under``, ``check/tests/test_shipped.py::test_unequal_classes_in_both_orders``, ``check/tests/test_shipped.py::test_groups_must_follow_the_row`` and "liberty leakage classes left out by leak rows"
    * - R3
-     - A mean over side states makes einvp_1's A 1.58 fF where the enabled state gives 2.06 fF, which leaves a ring of einvp_1 about 10% fast in OpenSTA.
+     - A mean over side states understates einvp_1's A capacitance, so a ring of einvp_1 times fast in OpenSTA.
      - serious
-     - Fixed. rise_capacitance and fall_capacitance take the largest value over the side states, and the report prints the spread.
-     - unit case in ``tests/unit/test_bench.cpp``. The ring hand check is not built yet.
+     - Fixed. Pin capacitance is the largest over the side states, and the report gives the spread (einvp_1 A 2.649 fF, spread 1.271 fF). The ring hand check is not built yet (``brief:ring``).
+     - "pin capacitance is the largest over side states" and "einvp_1 pin A is written at its enabled side state"
    * - R4
-     - The kit's three-state load index already holds Z's own capacitance, so simulating it as external load counts Z twice and makes the ring period about 28% long.
+     - The kit's three-state load index holds Z's own capacitance, so simulating the index as external load counts Z twice.
      - serious
-     - Fixed. A three-state output is simulated with the index less the written Z capacitance, and the index follows R16. ``signoff run`` differs, so its items on these tables are 'tool:' rows (R20).
-     - "ebufn_8 A to Z at the first index agrees with a hand-built deck at the index less Z" in ``tests/unit``, and the checker's re-simulation of every three-state entry, which agreed within 0.46% on all 588 entries of the three tables in a run of ``ugli-check corner --only timing``. The ring run is not built yet.
+     - Fixed. A three-state output is simulated with the index less the written Z (einvp_1 first index 3.305 fF, 0.4996 fF external). ``signoff run`` puts the whole index outside Z, so its items are 'tool:' rows (R20). The ring run is not built yet (``brief:ring``).
+     - "ebufn_8 A to Z at the first index entry equals a hand deck at the index less Z", ``check/tests/test_timing_simulation.py::test_entry_against_the_hand_deck``, and ``make check CORNER=tt_025C_1v80`` on all 616 three-state entries (worst -0.55%)
    * - R5
-     - Two planted faults had no catcher able to fail. A leakage unit 1000 times low stays under the checker's 10 pA floor, and tt cards in place of ff move delays by only 4 to 6%.
+     - A leakage unit 1000 times low stays under the checker's 10 pA floor, and tt cards at ff move delays too little for the 5% bound.
      - serious
-     - Fixed. ``tests/faults/leakage_unit.patch`` makes the leakage bench record every point's power 1000 times too large, so the report's values exceed the checker's floor by far (nor4_1 with every input high reads 2.7 nW), and the checker catches it on the report. ``tests/faults/ff_for_tt.patch`` gives ff_n40C_1v95 the tt section, and ``[[rebuilt]]`` catches it on the pin capacitance of the ff library.
-     - the two ``[[fault]]`` entries of ``signoff/ugli.toml``, which ``signoff run`` plants in CI
+     - Fixed. ``tests/faults/leakage_unit.patch`` records every point's power 1000 times too large, far past the floor, and the checker fails on the report's values. ``tests/faults/ff_for_tt.patch`` moves the ff library's pin capacitances past the 1% of ``[[rebuilt]]``.
+     - the ``[[fault]]`` entries of ``signoff run signoff/ugli.toml`` in CI, the first through ``make check-leakage CORNER=tt_025C_1v80 CHECK_CELLS=nor4_1,inv_1``
    * - R6
-     - A model drop installed under the same file names while a worker runs would store old results under new keys.
+     - A model drop installed under the same names while a worker runs stores old results under new keys.
      - moderate
-     - Fixed. The digests are taken before the session loads the files and again at the end, and ``Store::commit`` stores nothing when they differ.
-     - ``tests/unit/test_cache.cpp``
+     - Fixed. Digests are taken before the session loads the files. A store after a file changed, or a commit whose digests differ, fails and leaves none of the worker's entries.
+     - "a model file changed before a put makes it throw and store nothing" and "commit with changed digests removes the entries written and names the file"
    * - R7
-     - Transient cost grows with transistor count and window, and seven ebufn_8 copies with a 1 ps step took 16.7 s for one point.
+     - Transient cost grows with the transistor count and the window, so a fixed fine step does not fit the budget.
      - serious
-     - The timed probe is built. Each report gives the CPU seconds per operating point, per transient and per timing transient of every cell. A timing point's window follows from its ramp and the neighbouring point already measured and is doubled, at most three times, while the output has not settled. Its largest step is a tenth of the shorter of the ramp and the neighbour's output transition.
-     - the probe's tables in each report, "halving the step and the tolerances moves no sample point by 0.5%" (largest move 0.26%), "the step-halving limit" (0.49% passes, 0.51% fails) and "a point whose output never finishes its edge fails after three doublings" in ``tests/unit/test_timing_session.cpp``
+     - Built. A timing point's window and largest step follow from its ramp and its measured neighbour, and the window is doubled, at most three times, until the output settles. Each report gives every cell's CPU seconds per simulation.
+     - "halving the step and the tolerances moves no sample point by 0.5%" (largest move 0.26% in the CI run at commit e36b3c8), "the step-halving limit" and "a point whose output never finishes its edge fails after three doublings"
    * - R8
-     - Grid refinement, the checker and the faults together would take CI over 100 minutes on 2 cores.
+     - Grid refinement, the checker and the faults together would take CI past its time on 2 cores.
      - serious
-     - CI runs a fixed sample, and its log gives each stage's wall time, their sum and the number of operating points, transients and timing transients simulated. Every point is looked up before the worker loads its circuit, so a rerun on a kept cache loads no circuit and runs no analysis, and CI characterises each of its corners a second time to show that count. Grids are refined by adding points to the committed index lists, and CI simulates the committed lists. Fault builds reuse compiled objects through ccache, and each kind of point is keyed on its own bench sources with portable file names, so the leakage fault's copy reads its capacitance and timing points back.
-     - the CI log of ``.ci/run``
+     - Built. CI runs a fixed sample, prints each stage's time and the simulations run, and characterises each corner again from the kept cache, where no worker may load a circuit. Grids are refined in the committed index lists. A warm run took 1.10% of a cold one (``make cache-benchmark`` at commit 15752b8).
+     - the CI log of .ci/run, "a warm worker loads no circuit, and one missing point costs one load" and ``tests/tools/test_count_simulations.py::test_warm_worker_with_one_load_fails``
    * - R9
-     - Vectors kept after each analysis grow memory by about 1.6 MB per a2111oi_0 point.
+     - Vectors kept after each analysis grow a session's memory with every point.
      - moderate
-     - Fixed. A session saves only the vectors that are measured and runs ``destroy all`` after each point.
-     - "memory stays flat over 100 capacitance transients" in ``tests/unit/test_session.cpp``
+     - Fixed. A session saves only the measured vectors and runs destroy all after each point.
+     - "memory stays flat over 100 capacitance transients"
    * - R10
-     - ngspice prints an operating point after its stepping has failed. ebufn_8 disabled with A high and Z held at VDD gave nanoamperes of noise at gmin 1e-17.
+     - ngspice prints an operating point after its stepping failed, so a point that never converged (ebufn_8 disabled, Z at VDD, gmin 1e-17) would be written.
      - serious
-     - Fixed and extended. A point counts only when the last stepping method did not fail, no iteration limit was hit and the source currents balance. Each vector is continued from gmin 1e-15 down to 1e-18. The extensions are described below.
-     - ``tests/unit/test_bench.cpp``
+     - Fixed. A step counts only when its last stepping method did not fail, no iteration limit was hit, it did not end in ngspice's transient operating point, and the source currents balance within the gmin current to ground plus 0.1% of the largest. Each vector is continued from gmin 1e-15 to 1e-18, and each source's current is taken from a solve in which it sits at 0 V.
+     - "stepping messages decide convergence", "balance limit and step judgement", "gmin continuation converges on ebufn_8 disabled with Z at VDD" and "miss cold start of ebufn_8 disabled with Z at VDD is found not converged", which fails on this machine (``miss:r10-cold-start``)
    * - R11
-     - The kit's SPICE netlist has no AD, AS, PD or PS, so BSIM4 gives every junction its default saturation current of 1e-14 A. A plain nfet_01v8 carries 1.0002e-14 A at 1.8 V of reverse bias, against 6.5e-16 A with the extracted geometry of nand3_1's top NMOS. In nand3_1 with every input low the default junctions carry about 29 of the cell's 31 fA, so a plain-view split that printed this part as "not modelled" would be false.
+     - The kit's netlist has no diffusion geometry, so BSIM4 gives every junction its default current, and a junction part printed as not modelled would be false.
      - serious
-     - The extracted view is released, and this part is built. ``make extract`` runs ``signoff extract``, which writes ``build/extracted/sky130_fd_sc_hd__<cell>.spice``, and ``make corner`` characterises those netlists unless ``VIEW=plain`` is given. ``signoff/ugli.toml`` sets ``parasitics = "c"``, so ``signoff run`` simulates the netlist that the bench characterised. The manifest names the view, and the merge refuses shards of two views. The leakage split is built. Its junction part is always a number, and where a cell's transistors have no diffusion geometry the report's junction heading names BSIM4's default of 1e-14 A per junction. The bench decides this from the ad, as, pd and ps that ngspice's ``show`` gives for every transistor, not from the view's name. The split is of power, so in the plain nand3_1 with every input low the junction part is 10.46 fA of 31.05 fA, although about 29 fA leave through junctions, because most of them sit at the stack's intermediate nodes a few tens of millivolts above the well.
-     - The tt_025C_1v80 library that CI's characterisation stage writes from the extracted view. In ``tests/unit/test_manifest.cpp``: "view netlists of the plain and extracted views" and "same inputs ignore the run and the cell netlists". In ``tests/unit/test_cli.cpp``: "a missing extracted netlist is refused", "an extracted netlist without the cell's subcircuit is refused" and "an unknown netlist view is refused". In ``tests/unit/test_junction.cpp``: "an nfet without diffusion geometry leaks 1e-14 A at its drain junction" (1.0018e-14 A at gmin 1e-17, which is 1e-14 A and the gmin current of 1.8e-17 A, against 6.46e-16 A with the extracted geometry of nand3_1's top NMOS), "nand3_1 in the plain view has default junction geometry" and "nand3_1 in the extracted view has drawn junction geometry". In ``tests/unit/test_split.cpp``: "split closes within 1% and fails just past it on both sides", "inv_1 on the sky130 cards splits with the gate part not modelled", "inv_1 on gate tunnelling cards splits with a gate part" and "report prints the gate part in fA or not modelled".
+     - Fixed. The extracted view is released, and ``make extract``, ``make corner`` and ``signoff run`` all use it. The junction part is always a number, and without geometry the report names BSIM4's default of 1e-14 A per junction (plain nand3_1 with every input low, 10.46 fA of 31.05 fA).
+     - "an nfet without diffusion geometry leaks 1e-14 A at its drain junction", "nand3_1 in the extracted view has drawn junction geometry" and "a missing extracted netlist is refused"
    * - R12
-     - reltol 1e-6 does not converge on the extracted netlists. Extracted nor4_1 with every input high at tt_025C_1v80 fails every stepping method at gmin 1e-15 and below, even when continued from a solution at 1e-14. At reltol 1e-5 it converges at once to 1.5001 pA, within 5e-5 of the value at 1e-4.
+     - reltol 1e-6 does not converge on extracted nor4_1 with every input high at tt_025C_1v80.
      - serious
-     - Fixed. Leakage is solved on a fixed ladder of five settings of reltol and abstol, tightest first: 1e-5 and 1e-19, 1e-5 and 1e-18, 1e-4 and 1e-17, 1e-3 and 1e-16, 1e-3 and 1e-15. The first rung on which the point passes every rule is used. Each solve runs on ngspice's Sparse solver and, when that does not converge, once more on KLU, with ``itl1`` at 2000. The report gives each point's rung and lists every point solved past the first rung, with the reason each tighter rung was not used. In ``make -j3 corner`` at tt_025C_1v80 every point is solved on the first rung, and no leakage value moved by more than 0.07% against the four-rung ladder that started at abstol 1e-18 (nand3_1 with every input low, 9.995 fW before and 9.988 fW after). No pin capacitance moved.
-     - In ``tests/unit/test_ladder.cpp``: "nor4_1 with every input high is accepted on a rung at tt_025C_1v80", "a point under 100 times the rung's abstol is not accepted on that rung", whose first section checks the five rungs, and "every option line names its linear solver". The report's rung column and its table of points past the first rung in "corner report names points by the cell's output" of ``tests/unit/test_manifest.cpp``.
+     - Fixed. Leakage is solved on five settings, from reltol 1e-5 and abstol 1e-19 to reltol 1e-3 and abstol 1e-15, and the first that passes every rule is used. A solve that fails on Sparse runs again on KLU. Every point at tt_025C_1v80 and 62 of 82 at ff_n40C_1v95 are solved on the first rung.
+     - "nor4_1 with every input high is accepted on a rung at tt_025C_1v80", "a point under 100 times the rung's abstol is not accepted on that rung" and "ebufn_8 !A&TE_B is written with Z at both rails at ff_n40C_1v95"
    * - R13
-     - Each view misses the kit-median gate at one corner. ``signoff run`` on the kit's own tables of the nine cells gives medians of 10.9%, 28.4% and 13.4% on the plain view (bar 25%) and 8.7%, 8.6% and 19.6% on the extracted view (bar 10%) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
+     - Each netlist view misses the kit-median timing gate (10% on extracted netlists) at one corner.
      - serious
-     - None yet, because no timing table is written (``brief:nldm``). The rule stands: the extracted view is released, since it is the physical one and the kit's tables follow it at two of three corners, and ff_n40C_1v95 timing is expected to be left out and listed with its measured median.
-     - not built yet. The ``signoff run`` reference at every corner that writes timing.
+     - Built at tt_025C_1v80, whose tables meet the gate at 7.80% over 3,692 entries (``make kit-median``). ff_n40C_1v95 timing is left out at 19.64% (``arc:timing/ff_n40C_1v95``, which names its run). ss_100C_1v60 is not built yet (``brief:corner-ss_100C_1v60``).
+     - the reference check of ``signoff run signoff/ugli.toml`` in CI
    * - R14
-     - Each worker loaded one circuit for leakage and one for capacitance, and parsing the model library costs about 7 s per circuit. 18 loads took about 126 s of CPU against 14.2 s of analysis at tt_025C_1v80. One circuit for a whole corner is slower still, because a transient of inv_1 took 0.089 s alone and 2.68 s beside the other eight cells at rest.
+     - Each worker parsed the model library twice, and one circuit for a whole corner is slower still.
      - moderate
-     - Fixed. ``decks/fixture.sp`` replaces the leakage and capacitance decks. Each worker loads its cell's fixture, and with it the model library, once, and reaches every point of both kinds with ``alterparam``, ``reset`` and ``alter``. The report gives each worker's number of circuit loads.
-     - "inv_1 is characterised with one circuit load" in ``tests/unit/test_ladder.cpp``. The nine cases "session and standalone points agree on <cell>" of ``tests/unit/test_session.cpp``, each of which runs leakage and capacitance points in one session and requires one circuit load. The circuit-load column in "corner report names points by the cell's output" of ``tests/unit/test_manifest.cpp``, and the count in each report. CI's characterisation stage fails when a worker loaded other than one circuit.
+     - Fixed. Each worker loads its cell's fixture (``decks/fixture.sp``) once and reaches every point with alterparam, reset and alter. Every worker of both reports loaded one circuit.
+     - "inv_1 is characterised with one circuit load", "session and standalone points agree on ebufn_8" and ``tests/tools/test_count_simulations.py::test_cold_worker_with_two_loads_fails``
    * - R15
-     - The shipped leakage misses the 50% gate for both classes at tt_025C_1v80. The class medians on the extracted view are 89% (static) and 68% (three-state), mostly PMOS GIDL from VPB that the shipped values lack. nor4_1 with every input high gives 2.72 pW against 0.038 pW shipped.
+     - Both classes miss the 50% shipped-leakage gate at tt_025C_1v80, mostly through PMOS GIDL that the shipped values lack.
      - serious
-     - Fixed. The checker measures 89.0% (static, 64 vectors) and 75.8% (three-state, 12 vectors) at tt_025C_1v80, where the three-state figure takes the larger Z hold of each disabled vector as the library does. Both classes are left out there and listed as ``leak:`` rows. nor4_1 with every input high delivers 2.700 pW against 0.0382 pW shipped, and 1499 fA of its 1500 fA equivalent supply current is GIDL in the report's split.
-     - the shipped-leakage tests under R2, ``make check`` at tt_025C_1v80 and the committed ``reports/check_tt_025C_1v80.md``
+     - Fixed under R2. The medians are 89.0% (static, 64 vectors) and 75.8% (three-state, 12 vectors), and both classes are listed as ``leak:`` rows. nor4_1 with every input high delivers 2.700 pW against 0.0382 pW shipped, 1499 of its 1500 fA as GIDL.
+     - the tests under R2 and ``make check CORNER=tt_025C_1v80``
    * - R16
-     - The extracted Z capacitance with the driver off is 2.80 fF (einvp_1), 5.02 fF (ebufn_2) and 17.99 fF (ebufn_8), above six of the kit's 21 smallest three-state indexes, so subtracting it leaves negative loads. Simulating the index as external load instead, as the decks of ``signoff run`` do, was checked and rejected: OpenSTA times einvp_1 driving inv_1 at 4.32 fF, Z's 1.93 fF plus the inverter's 2.39 fF, so such a table would count Z twice on every STA path. On the kit's own einvp_1 tables that command finds ngspice 15 to 54% slower than the kit on every item.
+     - The extracted Z exceeds the kit's smallest three-state indexes, so the index less Z goes negative.
      - serious
-     - Fixed. R4's fix is kept, and each three-state index is the kit's grid less the kit's Z capacitance plus the written Z capacitance, so every external load is the kit's (0.4996 fF first for einvp_1, whose written Z is about 2.8 fF). The arcs items of ``signoff run`` on three-state tables stand as 'tool:' rows with their figures, and the checker's re-simulation at the index less Z stands in for them (R20).
-     - "a written Z above the kit's first index keeps the kit's external load" in ``tests/unit/test_index_lists.cpp``, the ebufn_8 hand check under R4, and the checker's three-state re-simulation. The ring run is not built yet.
+     - Fixed. Each three-state index is the kit's grid less the kit's Z plus the written Z, so every external load is the kit's (0.4996 fF first for einvp_1, whose written Z is 2.805 fF). The checker fails a negative external load rather than clamping it.
+     - "a written Z above the kit's first index keeps the kit's external load" and ``check/tests/test_timing.py::test_negative_external_load_fails``
    * - R17
-     - No CI library keeps leakage, so the leakage faults lose their catchers. On the extracted view ff_n40C_1v95 gives class medians of 51% and 83%, so both CI corners leave every leakage group out. A unit fault in the Liberty writer then changes nothing that a check reads, and tt cards at ff move pin capacitance by only 2%.
+     - No CI library keeps leakage groups, so a leakage unit fault in the writer changes nothing that a check reads.
      - serious
-     - Fixed. The checker simulates every leakage value of the report as well as of the library, within 5% or 10 pA times VDD, and prints every relative error. The unit fault sits in the bench's record of each point's power and is caught through a ``[[fault]]`` command (``make check-leakage``, which prints ``FAIL leakage``). The ff-for-tt fault is caught by ``[[rebuilt]]`` on the ff_n40C_1v95 library. The medians measured at ff_n40C_1v95 are 51.8% and 82.7%.
-     - the checker's bound tests in ``check/tests/test_bounds.py`` (an entry just past 5% and one just past the floor, ones just inside, a capacitance just past 5%, a report point without a value), its input tests in ``check/tests/test_inputs.py``, the hand checks in ``check/tests/test_simulation.py`` (inv_1 A against gate area times oxide capacitance, inv_1 !A against a one-transistor deck) and each ``[[fault]]`` of ``signoff run``
+     - Fixed. The checker simulates every leakage value of the report and the library, within 5% or 10 pA times VDD (worst -0.07% of 193 at tt_025C_1v80). The unit fault sits in the bench's power record, where ``make check-leakage`` catches it.
+     - ``check/tests/test_bounds.py::test_floor_bound``, ``check/tests/test_bounds.py::test_report_entries_follow_the_checker``, ``check/tests/test_simulation.py::test_inverter_leakage_against_one_transistor`` and the ``[[fault]]`` entries of ``signoff run signoff/ugli.toml``
    * - R18
-     - The continuation accepts a non-physical point at ff. Extracted nor4_1 at ff_n40C_1v95 with A low and B, C and D high converges at gmin 1e-15 without a failure message to 205 nW, with about 37 nA into each high input, and passes every earlier acceptance rule. Later points of the same session then carry about 3e-14 A of residual current. At reltol 1e-3 and abstol 1e-15 the same point converges to 5.07 pA with no input current.
+     - At ff_n40C_1v95 the continuation accepts a non-physical point of nor4_1 (A low, B, C and D high) with nanoamperes in its input sources, and the residue reaches later points.
      - serious
-     - Built, with the ladder of R12 and two rules. A rung counts only for a point whose delivered current (power over VDD) is at least 100 times the rung's abstol. Where the cards model no gate current (``igcmod`` and ``igbmod`` both 0, as in every sky130 card), a step fails when an input source carries more than 10 times gmin times VDD, and the report states for each cell whether gate current is modelled. Every point, not only the one after a rejected step, runs ``reset`` and sets every element again. A point that delivers less than 100 times the first rung's abstol of 1e-19 A counts on no rung and is not written. With the five rungs, the KLU retry and ``itl1`` of R12 and the check from gmin 1e-16 of R1, ``make -j3 corner CORNER=ff_n40C_1v95`` writes every vector of the nine cells. The points that found no rung before are written as follows.
-
-       ======= ======== ==== =========== ============== ===================
-       cell    when     Z    leakage (W) reltol, abstol gmin change
-       ======= ======== ==== =========== ============== ===================
-       nand3_1 !A&!B&!C free 1.2751e-16  1e-5, 1e-19    0.376 fW from 1e-16
-       nand3_1 A&!B&!C  free 3.1014e-16  1e-5, 1e-19    0.103 fW
-       nor4_1  A&B&!C&D free 9.8763e-12  1e-4, 1e-17    0.359 fW from 1e-16
-       nor4_1  A&B&C&!D free 2.3795e-13  1e-3, 1e-16    0.078 fW
-       nor4_1  A&B&C&D  free 9.8763e-12  1e-3, 1e-16    0.354 fW from 1e-16
-       ebufn_8 !A&TE_B  0    8.8899e-11  1e-4, 1e-17    0.395 fW
-       ebufn_8 !A&TE_B  VDD  9.9254e-12  1e-4, 1e-17    0.815 fW
-       ======= ======== ==== =========== ============== ===================
-     - In ``tests/unit/test_ladder.cpp``: "nor4_1 !A&B&C&D is accepted past the first rung at ff_n40C_1v95", "an input source over 10 gmin VDD fails a step where no card models gate current", "a garbled power or supply is not accepted on a rung", "gate current switches are read from showmod lines" and "after a rejected step the next vector solves as it did before it", in which the vector after a rejected step gives the same 12 values, bit for bit, as in a session without that step. Two cases there fail and stay in as misses. In "miss the rung-1 point of nor4_1 !A&B&C&D at ff_n40C_1v95 is set aside for its input current" the bench rejects the first rung (reltol 1e-5, abstol 1e-19) because source stepping fails at gmin 1e-15 on Sparse and on KLU, and the currents that ngspice prints (37.9 nA on vin_a) fail the balance rule before the input-current rule is reached (``miss:ladder-input-rule-ff``). In "miss after a rejected step the next vector equals its standalone deck" the VPB current of the solve with the ground rail at the reference, where VPB sits at 1.95 V, differs from the standalone deck by 9.7e-17 A, 52 times the first rung's bound, because re-setting VPB to its own value with ``alter`` moves that branch current (``miss:ladder-standalone-vpb``). The bench takes the VPB current from the solve that puts VPB at 0 V, where a one-off program that ran the same two solves in a session and with ``ngspice -b`` gave -8.27468e-14 A and -8.27470e-14 A. The vectors of the table above are measured again in "nand3_1 with every input low at ff_n40C_1v95 is written on the first rung from the gmin 1e-16 check" of ``tests/unit/test_bench.cpp`` and in "nand3_1 A&!B&!C is written on the first rung at ff_n40C_1v95", "nor4_1 vectors with A, B and D high are written at ff_n40C_1v95" and "ebufn_8 !A&TE_B is written with Z at both rails at ff_n40C_1v95" of ``tests/unit/test_ladder.cpp``, each within 2% of its value in the table. The ebufn_8 case also requires a solve that failed on Sparse and converged on KLU.
+     - Fixed. A rung counts only for a point of at least 100 times its abstol. Where no card models gate current, a step fails when an input carries more than 10 times gmin times VDD. Every leakage point resets and sets every element. The point is written at 9.876 pW on the third rung. Two cases are listed (``miss:ladder-input-rule-ff``, ``miss:ladder-standalone-vpb``).
+     - "nor4_1 !A&B&C&D is accepted past the first rung at ff_n40C_1v95", "an input source over 10 gmin VDD fails a step where no card models gate current" and "after a rejected step the next vector solves as it did before it"
    * - R19
-     - In a PMOS stack the lowest OFF device carries well current. In the extracted nor4_1 with every input high the channel current is 0.89e-16 A next to VPWR and 4.43e-16 A next to Y, because the n-well injects 0.36e-16, 1.23e-16 and 1.94e-16 A into the three intermediate nodes.
+     - The lowest OFF device of a PMOS stack carries well current, so its channel current is not the stack current.
      - moderate
-     - Built in the stack studies. The stack current is the channel current of the OFF device nearest the network's own rail (VGND for an NMOS stack, VPWR for a PMOS stack), and the report prints the junction currents of the intermediate nodes beside it.
-     - In ``tests/unit/test_stack.cpp``: "the OFF device nearest the rail is picked in NMOS and PMOS stacks" (an ON device at the rail end, in the middle and at the far end of nand3_1's NMOS stack and nor4_1's PMOS stack), "a measured stack takes the picked device's current and each node's junctions" and "nor4_1's PMOS stack gains the well's current at every node". In the last, the extracted nor4_1 with every input high reads 0.898e-16 A next to VPWR and 4.42e-16 A next to Y, with 0.36e-16, 1.24e-16 and 1.94e-16 A from the well into the three nodes, and each node's currents balance within 1%.
-
-Third round
------------
-
-The plan was reviewed again before the timing work, by a reader who checked its figures with ngspice, OpenSTA and ``signoff run``.
-
-.. list-table:: Findings of the third round
-   :header-rows: 1
-   :widths: 5 30 8 32 25
-
-   * - Id
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run
+     - Built in the stack studies. The stack current is taken at the OFF device nearest the network's own rail, with the junction currents of the intermediate nodes beside it.
+     - "the OFF device nearest the rail is picked in NMOS and PMOS stacks" and "nor4_1's PMOS stack gains the well's current at every node"
    * - R20
-     - ``signoff run`` times a three-state table with the whole index outside Z, so its items fail on any table that OpenSTA reads correctly. On the kit's own einvp_1 tables it failed all 16 delay and slew items.
+     - ``signoff run`` puts a three-state table's whole index outside Z, so its items fail on any table that OpenSTA reads correctly.
      - serious
-     - Each failing item stands on ``signoff/pending`` as its own 'tool:' row with the table's figure, the command's ngspice figure and the checker's figure at the index less Z at the same point (23 rows at tt_025C_1v80). The checker simulates every entry of the three tables at the index less Z in CI, within 5% or 2 ps. ``ugli-check pending`` fails an arcs, reference, unseen-point or timed-path row without 'tool:' and a 'tool:' row without the command's figure or the checker's.
-     - ``make check`` at tt_025C_1v80 in CI, and the pending-rule tests of ``check/tests`` (an arcs row without 'tool:', a reference row without it, a 'tool:' row without a checker figure and one without a command figure each fail)
+     - Built. Each failing item is a 'tool:' row with the table's, the command's and the checker's figures (23 rows at tt_025C_1v80). The checker simulates every entry of these tables in CI within 5% or 2 ps, and ``ugli-check pending`` enforces the row rule.
+     - ``check/tests/test_pending.py::test_each_row_of_the_case``, ``check/tests/test_timing_simulation.py::test_tool_rows`` and ``make check CORNER=tt_025C_1v80``
    * - R21
-     - The ring's OpenSTA figure depends on the slew of EN, because OpenSTA takes the worst slew at Z over every arc into it.
+     - The ring's OpenSTA figure depends on EN's slew, because OpenSTA takes the worst slew at Z over every arc.
      - serious
-     - Not built yet. EN is to be held at 1 by ``set_case_analysis`` in the ring's Tcl.
+     - Not built yet (``brief:ring``). EN is to be held at 1 by set_case_analysis.
      - not built yet (``brief:ring``)
    * - R22
      - The CI timing budget counted the kit's grids only.
      - moderate
-     - CI prints each stage's time and their sum. The timing of the nine cells at tt_025C_1v80 is about 1,250 two-edge transients on the committed lists, each worker prints its timing transients and CPU seconds per transient, and the report gives them per cell.
-     - the CI log of ``.ci/run`` and the report's Timing section
+     - Built for the committed lists. CI prints each stage's time and their sum, and the tt_025C_1v80 sample ran 1,250 timing transients (``make sample``). The refined grids are not built yet (``brief:unseen-points``).
+     - the CI log of .ci/run and the Timing section of reports/tt_025C_1v80.md
+   * - R23
+     - A baseline holding values outside CI's scope (the full build's ff timing) makes CI's diff list them as removed.
+     - serious
+     - Not built yet (``brief:diff``). Each run is to declare its scope, and the diff to compare inside it only.
+     - not built yet (``brief:diff``)
+   * - R24
+     - A timing point's deck depends on the neighbour measured before it, so a refined grid changes its neighbours' values.
+     - serious
+     - Not built yet (``brief:diff``). Windows still follow the measured neighbour (R7). A deck is to depend on its own indexes alone.
+     - not built yet (``brief:diff``)
+   * - R25
+     - A ring standby check with a 10 pA floor passes a bench that drops one supply's current.
+     - serious
+     - Not built yet (``brief:ring``). Each supply is to be compared within 5% with no floor.
+     - not built yet (``brief:ring``)
+   * - R26
+     - A landing that changes a bench source but no value leaves the baseline's manifest behind, so a later shift cannot be attributed.
+     - serious
+     - Partly built. The manifest holds the digests of the model files, the netlists and the bench sources, named under ``$PDK_ROOT`` or the project. A diff that includes it is not built yet (``brief:diff``).
+     - "portable paths name the PDK root or the project" and "same inputs ignore the run and the cell netlists"
+   * - R27
+     - The disabled ring is itself a slow ring.
+     - moderate
+     - Not built yet (``brief:ring``). No node is to cross VDD/2 within 100 enabled periods after EN falls.
+     - not built yet (``brief:ring``)
+   * - R28
+     - Three-state points keyed by index value all move when Z moves.
+     - moderate
+     - Not built yet (``brief:diff``). Points are to be keyed by index position and external load.
+     - not built yet (``brief:diff``)
+   * - R29
+     - ss_100C_1v60 timing can miss the kit median.
+     - moderate
+     - Not built yet (``brief:corner-ss_100C_1v60``). A corner that misses is left out with its median, as ff_n40C_1v95 is.
+     - not built yet (``brief:corner-ss_100C_1v60``)
+   * - R30
+     - The kit's tables carry no manifest, so attribution has nothing to revert to.
+     - moderate
+     - Not built yet (``brief:attribution``). Named candidates are to be ranked by their median error against the kit's tables.
+     - not built yet (``brief:attribution``)
 
-R10 in this bench
------------------
+Cases of a second reading
+-------------------------
 
-The balance check of R10 did not hold as planned at gmin 1e-18. Its limit is the current that gmin carries to ground plus 0.1% of the largest source current, and it falls below the arithmetic floor of a source's branch current when that source sits at 1.8 V. That floor is about 4e-16 A and comes from the kit's 50 ohm body resistors. a2111oi_0 with all inputs low, for example, read an imbalance of 3.7e-16 A against a limit of 2.2e-16 A in a run of ``ugli characterise --corner tt_025C_1v80 --cell a2111oi_0`` on the bench as it stood before the second solve was added (a state that was not committed). The bench therefore solves each gmin step twice, once with the ground rail at the reference and once with the supply rail at the reference, and takes each source's current from the solve in which that source sits at 0 V.
+A second reading of the specification raised four more cases.
 
-The solve with the supply rail at the reference did not converge for ebufn_8 until ``itl1`` was raised from 100 to 1000. This is an iteration count and loosens no tolerance. It is now 2000 (R12).
-
-ngspice's transient operating point, which runs after gmin and source stepping have failed, reports success on a state that is not a DC solution. For ebufn_8 with A and TE_B high, its source currents were off by 1e-7 A in the failed decks that the same kind of run kept in its run folder. A success of that method is therefore not counted.
-
-The review states that a cold start of the disabled ebufn_8 point at gmin 1e-17 fails every method. On this machine it does not, in the ctest case of ``tests/unit/test_bench.cpp`` whose name begins with "miss cold start". In the plain view, before the extracted view was released, ngspice converged at once without a stepping message, and the source currents summed to -1.50e-15 A against a limit of 6.87e-15 A. In the extracted view the same case converges at once without a stepping message, with a sum of -5.46e-16 A against a limit of 6.85e-15 A and 8.259 pW delivered. The test case stays in and is listed as ``miss:r10-cold-start`` on ``signoff/pending``. In the plain view the continuation from gmin 1e-15 converged on the same point, with 8.680, 8.647, 8.644 and 8.643 pW over the four steps in the ctest case on the gmin continuation of the disabled ebufn_8.
-
-Second reading of the plan
---------------------------
-
-A second reading of the plan (issue 5), apart from the two rounds above, raised four cases.
-
-.. list-table:: Cases of the second reading of the plan
+.. list-table:: Cases of a second reading of the specification
    :header-rows: 1
-   :widths: 5 55 40
+   :widths: 5 35 33 27
 
-   * - Case
-     - Finding
-     - Status
+   * - Id
+     - Case
+     - Fix, or reason for none
+     - Test or run
    * - 1
-     - The disable time must end on the conduction current of the output transistors at Z, not on the current through the pin. The pin current includes Z's own capacitance charging through the pull resistor, which adds about 0.5 ns at the first einvp_1 load and less at larger loads.
-     - Not built yet. The rule is recorded and listed on ``signoff/pending`` under ``brief:three-state-arcs``.
+     - The disable time must end on the conduction current of Z's output transistors, not on the pin current.
+     - Not built yet (``brief:three-state-arcs``).
+     - not built yet (``brief:three-state-arcs``)
    * - 2
-     - The writer may leave out only what ``signoff/pending`` already names, and any other failed cell must fail the run.
-     - Fixed in the Liberty writer, which stops the write when a failed cell is not named on ``signoff/pending``. Tests are in ``tests/unit/test_liberty.cpp``.
+     - The writer may leave out only what ``signoff/pending`` names.
+     - Fixed. The writer stops on a failed cell that has no row.
+     - "liberty failed cells and the pending list"
    * - 3
-     - CI must simulate again the timing tables of every committed library, in every state that sensitises each arc.
-     - Partly built. The checker simulates every entry of the three-state data arcs' tables of the tt_025C_1v80 library in every sensitising state. The other tables are sampled by ``signoff run`` alone, and the rest of the rule is recorded under ``brief:unseen-points``.
+     - CI must simulate every committed library's timing tables again in every sensitising state.
+     - Partly built. The checker does so for the three-state data arcs at tt_025C_1v80. The rest is not built yet (``brief:unseen-points``).
+     - ``check/tests/test_timing.py::test_slowest_state_and_its_own_transition`` and ``make check CORNER=tt_025C_1v80``
    * - 4
-     - The manifest leaves out inputs that change results.
-     - Partly fixed. The manifest records the digest of the kit Liberty header, the digest of the committed index lists where the corner is timed, a digest of the bench's own sources, templates and catalogue, the netlist view, each cell's netlist file and digest, and a digest of the measurement sources. Each kind of point's cache key holds the digest of its own measurement sources. The merge refuses shards whose manifests differ in anything but the command line and the cell netlists, and a cell whose netlist has two digests. Tests are in ``tests/unit/test_manifest.cpp`` and in the section "the measurement sources changed and nothing else" of ``tests/unit/test_cache.cpp``. Attribution is not built (``brief:attribution``).
+     - The manifest left out inputs that change results.
+     - Partly fixed. The merge refuses shards whose manifests differ beyond the command line and the cell netlists. Attribution is not built yet (``brief:attribution``).
+     - "same inputs ignore the run and the cell netlists" and "merged netlists of shards"
