@@ -168,7 +168,7 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
 Cases of a second reading
 -------------------------
 
-A second reading of the specification raised four more cases.
+Four more cases come from a second reading of the specification.
 
 .. list-table:: Cases of a second reading of the specification
    :header-rows: 1

@@ -131,18 +131,18 @@ The operating points include the one in each worker that counts the circuit's no
 
 ## CI figures
 
-The last clean-clone `.ci/run` on two cores (`taskset -c 0,1`), at commit e36b3c8, took 1293 s in all.
+The last clean-clone `.ci/run` on two cores (`taskset -c 0,1`), at commit 894e30b, took 909 s in all.
 
 | stage | seconds |
 |---|---|
-| install | 22 |
-| build | 223 |
-| unit tests | 441 |
-| characterisation | 225 |
-| checker | 174 |
+| install | 16 |
+| build | 184 |
+| unit tests | 189 |
+| characterisation | 194 |
+| checker | 146 |
 | OpenSTA read | 0 |
 | Yosys map | 1 |
-| sign-off | 207 |
+| sign-off | 179 |
 | pending | 0 |
 
 It ended with `SIGNOFF OPEN`, with faults 3 of 3, rebuilt 2 of 2, and arcs 173 of 196, whose 23 failing items are the three-state `tool:` rows, and with 49 rows on `signoff/pending`.
