@@ -5,6 +5,7 @@
 #include "support.h"
 
 #include "kit/catalogue.h"
+#include "kit/index_lists.h"
 #include "kit/liberty_header.h"
 #include "measure/bench.h"
 #include "ngspice/session.h"
@@ -55,12 +56,7 @@ private:
     std::filesystem::path previous_;
 };
 
-inline std::string lower(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
+using test_support::lower;
 
 // Extracted netlists that the bench tests characterise
 inline std::filesystem::path extracted_fixtures()
@@ -104,6 +100,15 @@ struct BenchSetup {
 
     double vdd() const { return context.corner.vdd; }
 };
+
+// The first committed arc of a cell
+inline const ArcIndex& first_arc(const IndexLists& lists, const std::string& cell)
+{
+    for (const auto& arc : lists.arcs)
+        if (arc.cell == cell)
+            return arc;
+    throw std::runtime_error("no arc of " + cell);
+}
 
 // A standalone deck with its line `.lib <kit's combined library> SECTION` replaced by the reduced
 // section of the same name; a deck without that line throws

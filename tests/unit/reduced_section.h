@@ -4,7 +4,6 @@
 #include "support.h"
 
 #include <algorithm>
-#include <cctype>
 #include <filesystem>
 #include <map>
 #include <mutex>
@@ -17,13 +16,6 @@ namespace reduced_section {
 
 // The section's model files that a standard cell's devices reach, besides its parameter files
 inline const std::vector<std::string> kept_models = {"models_global.spice", "models_fet.spice"};
-
-inline std::string lowered(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 inline std::vector<std::string> words_of(const std::string& line)
 {
@@ -43,10 +35,10 @@ inline std::string without_subcircuits(const std::filesystem::path& file, const 
     std::map<std::string, bool> found;
     bool skipping = false;
     for (std::string line; std::getline(lines, line);) {
-        const auto words = words_of(lowered(line));
+        const auto words = words_of(test_support::lower(line));
         if (!skipping && words.size() >= 2 && words[0] == ".subckt")
             for (const auto& device : dropped)
-                if (words[1] == lowered(device)) {
+                if (words[1] == test_support::lower(device)) {
                     skipping = true;
                     found[device] = true;
                 }
@@ -75,8 +67,8 @@ inline std::filesystem::path render(const std::filesystem::path& library, const 
     std::vector<std::string> body;
     bool inside = false, closed = false;
     for (std::string line; std::getline(lines, line);) {
-        const auto words = words_of(lowered(line));
-        if (!inside && words.size() == 2 && words[0] == ".lib" && words[1] == lowered(section)) {
+        const auto words = words_of(test_support::lower(line));
+        if (!inside && words.size() == 2 && words[0] == ".lib" && words[1] == test_support::lower(section)) {
             inside = true;
             continue;
         }
@@ -100,11 +92,11 @@ inline std::filesystem::path render(const std::filesystem::path& library, const 
         const auto words = words_of(line);
         if (words.empty())
             continue;
-        if (lowered(words[0]) == ".param") {
+        if (test_support::lower(words[0]) == ".param") {
             text << line << "\n";
             continue;
         }
-        if (lowered(words[0]) != ".include" || words.size() != 2)
+        if (test_support::lower(words[0]) != ".include" || words.size() != 2)
             continue;
         const std::filesystem::path file = (library.parent_path() / words[1]).lexically_normal();
         const std::string name = file.filename().string();

@@ -6,6 +6,7 @@
 #include <stdlib.h>
 
 #include <algorithm>
+#include <cctype>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -56,6 +57,14 @@ inline std::string line_holding(const std::string& text, const std::string& need
     const auto start = text.rfind('\n', position);
     const auto begin = start == std::string::npos ? 0 : start + 1;
     return text.substr(begin, text.find('\n', position) - begin);
+}
+
+// Lower-case copy of a text
+inline std::string lower(std::string text)
+{
+    for (auto& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
 }
 
 inline std::string read_text(const std::filesystem::path& path)

@@ -59,14 +59,6 @@ bool defines(const std::string& text, const std::string& device)
     return false;
 }
 
-const ArcIndex& first_arc(const IndexLists& lists, const std::string& cell)
-{
-    for (const auto& arc : lists.arcs)
-        if (arc.cell == cell)
-            return arc;
-    throw std::runtime_error("no arc of " + cell);
-}
-
 // The leakage of the cell's first vector, and the delays and transitions of its first arc at
 // the table's first entry in the first sensitising state, each as the library writes it
 std::vector<std::pair<std::string, std::string>> point_figures(const std::string& cell_name, const std::string& corner,

@@ -37,14 +37,6 @@ std::string halved_options()
     return "gmin=1e-15 reltol=5e-5 abstol=5e-16 vntol=5e-8 chgtol=5e-19 itl1=100 sparse";
 }
 
-const ArcIndex& first_arc(const IndexLists& lists, const std::string& cell)
-{
-    for (const auto& arc : lists.arcs)
-        if (arc.cell == cell)
-            return arc;
-    throw std::runtime_error("no arc of " + cell);
-}
-
 }  // namespace
 
 TEST_CASE("the step-halving limit", "[timing]")
