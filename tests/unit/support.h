@@ -13,6 +13,8 @@
 #include <stdexcept>
 #include <string>
 
+#include "base/paths.h"
+
 namespace test_support {
 
 // A fresh temporary folder, removed afterwards
@@ -57,6 +59,13 @@ inline std::string line_holding(const std::string& text, const std::string& need
     const auto start = text.rfind('\n', position);
     const auto begin = start == std::string::npos ? 0 : start + 1;
     return text.substr(begin, text.find('\n', position) - begin);
+}
+
+// The kit's shipped tt Liberty
+inline std::filesystem::path kit_tt_liberty()
+{
+    return ugli::default_pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" /
+           "sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 
 // Lower-case copy of a text

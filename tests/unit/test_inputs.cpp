@@ -31,12 +31,6 @@ std::filesystem::path cases()
     return source_dir() / "tests" / "cases" / "inputs";
 }
 
-std::filesystem::path kit_liberty()
-{
-    return default_pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" /
-           "sky130_fd_sc_hd__tt_025C_1v80.lib";
-}
-
 Cell make_cell(const std::string& name, const std::vector<std::string>& inputs, const std::string& output)
 {
     Cell cell;
@@ -326,9 +320,9 @@ TEST_CASE("the group scan of the kit's tt Liberty", "[inputs]")
 {
     // Time the scan alone and the whole header read; the times are printed, never compared
     const auto start = std::chrono::steady_clock::now();
-    std::ifstream in(kit_liberty(), std::ios::binary);
+    std::ifstream in(kit_tt_liberty(), std::ios::binary);
     REQUIRE(in);
-    liberty::GroupBalance balance(kit_liberty());
+    liberty::GroupBalance balance(kit_tt_liberty());
     std::string piece(1 << 20, '\0');
     std::size_t bytes = 0;
     while (in) {
@@ -338,12 +332,12 @@ TEST_CASE("the group scan of the kit's tt Liberty", "[inputs]")
     }
     CHECK_NOTHROW(balance.finish());
     const auto scanned = std::chrono::steady_clock::now();
-    const KitHeader header = read_kit_header(kit_liberty());
+    const KitHeader header = read_kit_header(kit_tt_liberty());
     const auto read = std::chrono::steady_clock::now();
     const auto milliseconds = [](auto from, auto to) {
         return std::chrono::duration<double, std::milli>(to - from).count();
     };
-    std::cout << "inputs: group scan of " << bytes << " bytes of " << kit_liberty().filename().string() << " took "
+    std::cout << "inputs: group scan of " << bytes << " bytes of " << kit_tt_liberty().filename().string() << " took "
               << milliseconds(start, scanned) << " ms, read_kit_header took " << milliseconds(scanned, read) << " ms"
               << std::endl;
     CHECK(bytes > 12000000);

@@ -29,12 +29,6 @@ std::filesystem::path cases()
     return source_dir() / "tests" / "cases" / "liberty";
 }
 
-std::filesystem::path kit_liberty()
-{
-    return default_pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" /
-           "sky130_fd_sc_hd__tt_025C_1v80.lib";
-}
-
 // Write a variant of the small header and read it
 KitHeader read_variant(const std::string& from, const std::string& to)
 {
@@ -113,7 +107,7 @@ PinCapacitance capacitance(const std::string& pin, double rise_f, double fall_f)
 LibertyInput sample_input()
 {
     LibertyInput input;
-    input.header = read_kit_header(kit_liberty());
+    input.header = read_kit_header(kit_tt_liberty());
     input.kit.name = "sky130A";
     input.kit.library = "sky130_fd_sc_hd";
     input.kit.prefix = "sky130_fd_sc_hd__";
@@ -227,7 +221,7 @@ void require_write_fails(const LibertyInput& input, const std::filesystem::path&
 
 TEST_CASE("liberty header of the kit's tt library", "[liberty]")
 {
-    const KitHeader header = read_kit_header(kit_liberty());
+    const KitHeader header = read_kit_header(kit_tt_liberty());
 
     CHECK(header.time_unit == "1ns");
     CHECK(header.voltage_unit == "1V");
