@@ -475,8 +475,8 @@ int liberty(const std::string& kit_name, const std::string& corner_name, const s
 int report(const std::string& kit_name, const std::string& corner_name, const std::string& view,
            const std::vector<std::string>& cells, const std::string& subset, const std::string& library,
            const std::string& results_path, const std::string& compare_path, const std::string& devices_path,
-           const std::string& signoff_dir, const std::string& pending, const std::filesystem::path& out,
-           const std::string& run)
+           const std::string& signoff_dir, const std::string& checked_path, const std::string& paths_path,
+           const std::string& pending, const std::filesystem::path& out, const std::string& run)
 {
     auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
     const Corner& corner = catalogue.corner(corner_name);
@@ -501,10 +501,17 @@ int report(const std::string& kit_name, const std::string& corner_name, const st
     std::optional<KitComparison> kit;
     if (!signoff_dir.empty())
         kit = read_kit_comparison(signoff_dir, results.manifest.corner);
+    std::optional<CheckedTiming> checked;
+    if (!checked_path.empty())
+        checked = read_checked_timing(checked_path, results.manifest.corner);
+    std::optional<CheckedPaths> paths;
+    if (!paths_path.empty())
+        paths = read_checked_paths(paths_path, results.manifest.corner);
     const std::string described = "It describes the library `" + library + "`, written from the same results. " +
                                   scope_sentence(catalogue, scope);
     write_atomically(out, corner_report(results, run, other ? &*other : nullptr, study ? &*study : nullptr,
-                                       &references, kit ? &*kit : nullptr, described));
+                                       &references, kit ? &*kit : nullptr, described,
+                                       checked ? &*checked : nullptr, paths ? &*paths : nullptr));
     std::cout << "ugli: wrote " << out.string() << std::endl;
     return 0;
 }
@@ -611,7 +618,7 @@ int main(int argc, char** argv)
     const std::string run = command_line(argc, argv);
 
     std::string kit = "sky130A", corner, cell, cells_text, results_path, compare_path, devices_path, signoff_dir,
-                pending = "signoff/pending", subset, library;
+                checked_path, paths_path, pending = "signoff/pending", subset, library;
     std::string view = "extracted", extracted_dir = "build/extracted", inputs_view;
     std::string run_dir, cache_dir = "build/cache", out, build = "build", jobs_cache;
     std::vector<std::string> shards, points;
@@ -666,6 +673,9 @@ int main(int argc, char** argv)
     report_command->add_option("--devices", devices_path, "the stack devices' sweeps of `ugli devices`");
     report_command->add_option("--signoff", signoff_dir,
                                "the output folder of `signoff run`, for the median against the kit's tables");
+    report_command->add_option("--check", checked_path,
+                               "the JSON figures of `ugli-check corner`, for the errors against fresh runs");
+    report_command->add_option("--paths", paths_path, "the JSON figures of `ugli-check paths`, for the timed paths");
     report_command->add_option("--pending", pending);
     report_command->add_option("--out", out)->required();
 
@@ -707,7 +717,7 @@ int main(int argc, char** argv)
             return liberty(kit, corner, view, results_path, split_list(cells_text), subset, pending, out, run);
         if (*report_command)
             return report(kit, corner, view, split_list(cells_text), subset, library, results_path, compare_path,
-                          devices_path, signoff_dir, pending, out, run);
+                          devices_path, signoff_dir, checked_path, paths_path, pending, out, run);
         if (*jobs_command)
             return jobs(kit, corner, split_list(cells_text), view, build, jobs_cache, timed, index_lists_path);
         if (*inputs_command)

@@ -436,7 +436,7 @@ double median_error_pct(const std::vector<KitComparison::Entry>& entries)
 std::string corner_report(const CornerResults& results, const std::string& run_name,
                           const CornerResults* other_view, const DeviceStudy* devices,
                           const StackReferences* references, const KitComparison* kit,
-                          const std::string& described)
+                          const std::string& described, const CheckedTiming* checked, const CheckedPaths* paths)
 {
     const Manifest& manifest = results.manifest;
     std::ostringstream out;
@@ -737,6 +737,8 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
             }
             out << "\n";
         }
+
+        out << fresh_runs_section(checked, paths);
 
         // Timing cost and resets
         out << "A timing point sets its elements with `alter` alone. Only a point that changes a parameter (the "

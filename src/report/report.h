@@ -7,6 +7,7 @@
 
 #include "measure/devices.h"
 #include "measure/stack.h"
+#include "report/fresh_runs.h"
 #include "results/results.h"
 
 namespace ugli {
@@ -34,11 +35,12 @@ double median_error_pct(const std::vector<KitComparison::Entry>& entries);
 // The report names the run that made it, and described, when given, says which library it sits beside.
 // other_view, when given, holds the stack cells of the same corner in the other netlist view, printed
 // beside this view's in the leakage split and the stack studies. devices and references feed the stack
-// studies, which say what was not given.
+// studies, which say what was not given. checked and paths are the checker's figures of a timed corner.
 std::string corner_report(const CornerResults& results, const std::string& run_name,
                           const CornerResults* other_view = nullptr, const DeviceStudy* devices = nullptr,
                           const StackReferences* references = nullptr, const KitComparison* kit = nullptr,
-                          const std::string& described = "");
+                          const std::string& described = "", const CheckedTiming* checked = nullptr,
+                          const CheckedPaths* paths = nullptr);
 
 // The stack studies' section of the corner report
 std::string stack_studies(const CornerResults& results, const CornerResults* other_view, const DeviceStudy* devices,
