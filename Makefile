@@ -198,7 +198,8 @@ CHECKER = $(PYTHON) check/ugli-check corner --lib $(LIBRARY) --report $(REPORT) 
 
 check: | venv
 	mkdir -p $(dir $(CHECK_REPORT))
-	$(CHECKER) --only $(CHECKS) --out $(CHECK_REPORT) 2>&1 | tee $(CHECK_REPORT:.md=.log); exit $${PIPESTATUS[0]}
+	$(CHECKER) --only $(CHECKS) $(if $(TIMED),--unseen tests/cases/unseen/points.toml --json $(CHECK_REPORT:.md=.json)) \
+	  --out $(CHECK_REPORT) 2>&1 | tee $(CHECK_REPORT:.md=.log); exit $${PIPESTATUS[0]}
 
 # Check the leakage of the corner's report and library alone, of the cells in CHECK_CELLS where it is given
 check-leakage: | venv
@@ -240,3 +241,17 @@ test: bench venv
 
 clean:
 	rm -rf $(BUILD)/results $(BUILD)/lib $(BUILD)/reports $(BUILD)/run
+
+# Time the listed paths of the test design with OpenSTA and ngspice, on the corner's library and the gate
+# netlist that Yosys maps from it
+PATHS_NETLIST := $(BUILD)/paths/$(notdir $(LIBRARY:.lib=.v))
+PATHS_REPORT := $(BUILD)/check/paths_$(CORNER)
+
+.PHONY: paths
+paths: | venv
+	$(if $(TIMED),,$(error $(CORNER) is not timed, so its library has no tables to time the paths with))
+	synth/map.sh --netlist $(BUILD)/paths $(LIBRARY)
+	mkdir -p $(BUILD)/check
+	$(PYTHON) check/ugli-check paths --lib $(LIBRARY) --netlist $(PATHS_NETLIST) --extracted $(EXTRACTED) \
+	  --paths tests/cases/paths/paths.toml --out $(PATHS_REPORT).md --json $(PATHS_REPORT).json --jobs $(JOBS) \
+	  2>&1 | tee $(PATHS_REPORT).log; exit $${PIPESTATUS[0]}

@@ -6,7 +6,9 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 script="$root/synth/map.tcl"
 top=ugli_map
 designs=()
+netlists=
 work=
+declare -A written
 trap 'rm -rf "$work"' EXIT
 
 # ABC prints this line for every design without flip-flops, whatever the library holds. It is the only
@@ -14,7 +16,7 @@ trap 'rm -rf "$work"' EXIT
 combinational='ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
 
 usage() {
-  echo "usage: synth/map.sh [--design FILE]... [--top MODULE] LIBERTY..."
+  echo "usage: synth/map.sh [--design FILE]... [--top MODULE] [--netlist DIR] LIBERTY..."
 }
 
 # Read the options
@@ -28,6 +30,11 @@ while [ "$#" -gt 0 ]; do
     --top)
       [ "$#" -ge 2 ] || { usage; exit 2; }
       top=$2
+      shift 2
+      ;;
+    --netlist)
+      [ "$#" -ge 2 ] || { usage; exit 2; }
+      netlists=$2
       shift 2
       ;;
     --help | -h)
@@ -70,14 +77,28 @@ for design in "${designs[@]}"; do
     exit 1
   fi
 done
+if [ -n "$netlists" ] && ! mkdir -p "$netlists"; then
+  echo "map: netlist folder $netlists cannot be made"
+  exit 1
+fi
 echo "map: $(yosys -V)"
 echo "map: design ${designs[*]}, top $top"
 
 # Map the design with one library in a scratch folder of its own
 map_one() {
-  local liberty=$1 log console status=0 start counts names flagged allowed reasons=()
+  local liberty=$1 log console status=0 start counts names flagged allowed reasons=() netlist= options=()
   echo
   echo "== $liberty"
+
+  # Remove the library's old netlist first, so a failed run leaves none behind
+  if [ -n "$netlists" ]; then
+    netlist="$netlists/$(basename "$liberty" .lib).v"
+    if [ -n "${written[$netlist]:-}" ]; then
+      echo "FAIL $liberty: netlist $netlist was written for ${written[$netlist]} in this run"
+      return 1
+    fi
+    rm -f "$netlist"
+  fi
   if [ ! -f "$liberty" ]; then
     echo "FAIL $liberty: no such file"
     return 1
@@ -89,9 +110,12 @@ map_one() {
   work=$(mktemp -d /tmp/ugli-map.XXXXXX)
   log="$work/yosys.log"
   console="$work/console.log"
-  echo "run: TMPDIR=$work yosys -l $log -c $script -- $liberty $top ${designs[*]}"
+  if [ -n "$netlist" ]; then
+    options=(--netlist "$work/mapped.v")
+  fi
+  echo "run: TMPDIR=$work yosys -l $log -c $script -- ${options[*]}${options:+ }$liberty $top ${designs[*]}"
   start=$(date +%s.%N)
-  TMPDIR=$work yosys -l "$log" -c "$script" -- "$liberty" "$top" "${designs[@]}" \
+  TMPDIR=$work yosys -l "$log" -c "$script" -- "${options[@]}" "$liberty" "$top" "${designs[@]}" \
     >"$console" 2>&1 </dev/null || status=$?
   touch "$log"
   local seconds
@@ -132,6 +156,9 @@ map_one() {
   if ! grep -q -x 'map\.tcl: every check passed' "$log"; then
     reasons+=("map.tcl did not finish its checks")
   fi
+  if [ -n "$netlist" ] && [ "${#reasons[@]}" -eq 0 ] && [ ! -s "$work/mapped.v" ]; then
+    reasons+=("yosys wrote no netlist")
+  fi
   if [ "${#reasons[@]}" -gt 0 ]; then
     echo "last lines of the Yosys log:"
     grep -v '^$' "$log" | tail -n 15 | sed 's/^/  /'
@@ -139,6 +166,14 @@ map_one() {
     joined=$(printf '%s, ' "${reasons[@]}")
     echo "FAIL $liberty in $seconds s: ${joined%, }"
     return 1
+  fi
+  if [ -n "$netlist" ]; then
+    if ! mv "$work/mapped.v" "$netlist"; then
+      echo "FAIL $liberty in $seconds s: the netlist cannot be moved to $netlist"
+      return 1
+    fi
+    written[$netlist]=$liberty
+    echo "netlist: $netlist"
   fi
   echo "PASS $liberty in $seconds s"
 }

@@ -1,7 +1,12 @@
 # Yosys mapping of one Liberty file
 
+set netlist ""
+if {[lindex $argv 0] eq "--netlist"} {
+  set netlist [lindex $argv 1]
+  set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 3} {
-  error "usage: yosys -c synth/map.tcl -- LIBERTY TOP DESIGN..."
+  error "usage: yosys -c synth/map.tcl -- \[--netlist FILE\] LIBERTY TOP DESIGN..."
 }
 set liberty [lindex $argv 0]
 set top [lindex $argv 1]
@@ -20,6 +25,13 @@ set design_cells {
   sky130_fd_sc_hd__nand2_1
 }
 set buffer {sky130_fd_sc_hd__buf_1 A X}
+
+# Cells that abc cannot map, so the design instantiates them by name
+set instantiated {
+  sky130_fd_sc_hd__einvp_1
+  sky130_fd_sc_hd__ebufn_2
+  sky130_fd_sc_hd__ebufn_8
+}
 
 # Read every function of the library
 # abc never reads the three-state cells, so a full read is the only place where their function and
@@ -74,29 +86,48 @@ foreach cell $library_cells {
 }
 yosys select -assert-none {*}$outside
 
-# Count the cells of each type
-close [file tempfile stat_file]
-yosys tee -q -o $stat_file stat -json
-set channel [open $stat_file]
-set stat [read $channel]
-close $channel
-file delete $stat_file
+# Count the selected cells of each library cell type
+proc cell_counts {library_cells args} {
+  close [file tempfile stat_file]
+  yosys tee -q -o $stat_file stat -json {*}$args
+  set channel [open $stat_file]
+  set stat [read $channel]
+  close $channel
+  file delete $stat_file
+  foreach cell $library_cells {
+    set count($cell) 0
+    regexp "\"[regsub -all {\W} $cell {\\&}]\": +(\[0-9\]+)" $stat group count($cell)
+  }
+  return [array get count]
+}
+array set count [cell_counts $library_cells]
 foreach cell $library_cells {
-  set count($cell) 0
-  regexp "\"[regsub -all {\W} $cell {\\&}]\": +(\[0-9\]+)" $stat group count($cell)
   yosys log "map.tcl: mapped $cell $count($cell)"
 }
+
+# Count the cells that abc and insbuf placed, which carry Yosys' own names
+# The timed paths instantiate two-state cells by name too, and such an instance says nothing about
+# whether abc can read the cell's function.
+array set placed [cell_counts $library_cells {c:$*}]
 
 # Check that every design cell is used
 # abc skips a cell whose function it cannot read or does not need and maps the logic to other cells,
 # so a wrong function shows up here and not as a message.
 set unused {}
 foreach cell $design_cells {
-  if {$count($cell) == 0} {
+  set used [expr {$cell in $instantiated ? $count($cell) : $placed($cell)}]
+  yosys log "map.tcl: placed by abc or insbuf $cell $placed($cell)"
+  if {$used == 0} {
     lappend unused $cell
   }
 }
 if {[llength $unused]} {
   error "the mapped design does not use [join $unused {, }]"
+}
+
+# Write the gate netlist that OpenSTA and the checker's ngspice deck both read
+if {$netlist ne ""} {
+  yosys write_verilog -noattr $netlist
+  yosys log "map.tcl: wrote $netlist"
 }
 yosys log "map.tcl: every check passed"

@@ -212,24 +212,63 @@ def test_no_timing_group_fails(cases, tmp_path, capsys):
     end = text.index("\n            }\n", text.index('fall_transition ("del_1_2_2")')) + len("\n            }\n")
     lib = variant(cases, tmp_path, text[start:end], "")
     plans, failures = einvp_plan(lib)
-    assert plans == [] and failures == ["einvp_1 Z: the library writes no timing group on this three-state output, so no data arc can be checked"]
+    assert plans == [] and failures == ["einvp_1 Z: the library writes no timing group on this three-state output, so no arc can be checked"]
     argv = ["corner", "--lib", str(tmp_path / "variant.lib"), "--report", str(cases / "inv_1.md"),
             "--extracted", str(cases / "extracted"), "--kit-lib", str(cases / "kit.lib"),
-            "--pending", str(cases / "pending_empty"), "--out", str(tmp_path / "check.md"), "--only", "timing"]
+            "--pending", str(cases / "pending_empty"), "--out", str(tmp_path / "check.md"), "--only", "timing",
+            "--cells", "einvp_1", "--unseen", str(cases / "unseen_einvp_1.toml"), "--json", str(tmp_path / "check.json")]
     code = cli.main(argv)
     lines = capsys.readouterr().out.splitlines()
     assert code == 1
-    assert "FAIL timing: einvp_1 Z: the library writes no timing group on this three-state output, so no data arc can be checked" in lines
-    assert any(line.startswith("not checked: timing of inv_1 Y (related A)") for line in lines)
+    assert "FAIL timing: einvp_1 Z: the library writes no timing group on this three-state output, so no arc can be checked" in lines
+    assert "FAIL unseen: einvp_1 A-Z: the library has no combinational arc from A to Z, so its 2 unseen points have no arc" in lines
     assert not any(line.startswith("run ") for line in lines)
-    markdown = (tmp_path / "check.md").read_text()
-    assert "- timing of inv_1 Y (related A): not re-simulated by the checker yet" in markdown
+    summary = json.loads((tmp_path / "check.json").read_text())
+    assert summary["passed"] is False and summary["tables"] == []
 
 
-def test_static_cell_is_not_simulated(cases):
+def test_static_arc_takes_the_index_as_external_load(cases, tmp_path):
+    print("inv_1 Y writes no capacitance, and its arc is planned with the external load equal to the index")
     lib = library.load(cases / "three_state.lib")
+    assert "capacitance" not in lib.cells["inv_1"].pins["Y"].capacitance
     plans, failures, skipped = timing.plan(lib, lib.cells["inv_1"])
-    assert plans == [] and failures == [] and skipped == ["inv_1 Y (related A)"]
+    assert failures == [] and skipped == []
+    (plan,) = plans
+    assert plan.arc.name == "A-Y" and plan.arc.z_capacitance is None
+    assert [(point.slew, point.total, point.external) for point in plan.points] == [(pytest.approx(10 * PS), pytest.approx(3e-15), pytest.approx(3e-15))]
+
+    # a written Y capacitance is not taken off, because Y is no load on its own net
+    text = (cases / "three_state.lib").read_text()
+    anchor = '            function : "(!A)";\n            related_power_pin'
+    assert text.count(anchor) == 1
+    lib = variant(cases, tmp_path, anchor, anchor.replace("\n", "\n            capacitance : 0.002;\n", 1))
+    (plan,), failures, _ = timing.plan(lib, lib.cells["inv_1"])
+    assert failures == [] and plan.points[0].external == pytest.approx(3e-15)
+
+    # the three-state arc still takes Z's written 2.805 fF off its index
+    (plan,), _ = einvp_plan(lib)
+    assert sorted(round((point.total - point.external) * 1e15, 6) for point in plan.points) == [2.805311] * 4
+
+
+def test_group_on_a_pin_outside_the_function_fails(cases, tmp_path):
+    print("a combinational group related to TE, which Z's function (!A) does not read, fails, and so does A without a group")
+    text = (cases / "three_state.lib").read_text()
+    first = text.index('related_pin : "A";')
+    path = tmp_path / "variant.lib"
+    path.write_text(text[:first] + 'related_pin : "TE";' + text[first + len('related_pin : "A";'):])
+    plans, failures = einvp_plan(library.load(path))
+    assert plans == []
+    assert failures == ["einvp_1 Z: a combinational timing group has related_pin TE, which is not an input of Z's function (!A)",
+                        "einvp_1 Z: no combinational timing group with related_pin A"]
+
+
+def test_negative_static_index_fails(cases, tmp_path):
+    lib = variant(cases, tmp_path, 'index_2("0.0030000000");', 'index_2("-0.0030000000");', 4)
+    (plan,), failures, _ = timing.plan(lib, lib.cells["inv_1"])
+    assert failures == []
+    entries = entries_for(plan, {"no side input": lambda point: {edge: (50 * PS, 40 * PS) for edge in timing.EDGES}})
+    print(entries[0].note)
+    assert len(entries) == 4 and all(not entry.passed and entry.note == "fails: the load index -3 fF is negative" for entry in entries)
 
 
 def test_thresholds_from_the_header(cases, tmp_path):

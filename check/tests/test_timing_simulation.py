@@ -5,10 +5,14 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
+import json
+
 from ugli_check import corner as corners
+from ugli_check import interpolate
 from ugli_check import library
 from ugli_check import pending
 from ugli_check import timing
@@ -18,6 +22,9 @@ pytestmark = pytest.mark.ngspice
 PS = 1e-12
 HAND_SLEW = 0.0531329e-9
 HAND_LOAD = 0.012e-12
+PROJECT = Path(__file__).resolve().parents[2]
+COMMITTED = PROJECT / "lib" / "ugli_sky130_fd_sc_hd__tt_025C_1v80.lib"
+EXTRACTED = PROJECT / "build" / "extracted"
 
 
 def checker(cases, *arguments):
@@ -52,12 +59,16 @@ def runs(tmp_path_factory):
         pytest.fail("ngspice is not on PATH")
     folder = tmp_path_factory.mktemp("timing")
     (folder / "hand").mkdir()
-    print("start the corner check, the hand deck, the halved step, tool-rows and timing-point", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+    print("start the corner check, inv_1 of the committed library, the hand deck, the halved step, tool-rows and timing-point", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
         jobs = {
             "corner": pool.submit(checker, CASES, "corner", "--only", "timing", "--lib", CASES / "three_state.lib", "--report", CASES / "inv_1.md",
                                   "--extracted", CASES / "extracted", "--kit-lib", CASES / "kit.lib", "--pending", CASES / "pending_empty",
-                                  "--out", folder / "corner.md"),
+                                  "--out", folder / "corner.md", "--cells", "einvp_1", "--unseen", CASES / "unseen_einvp_1.toml",
+                                  "--json", folder / "corner.json"),
+            "inv_1": pool.submit(checker, CASES, "corner", "--only", "timing", "--lib", COMMITTED, "--report", CASES / "inv_1.md",
+                                 "--extracted", EXTRACTED, "--kit-lib", CASES / "kit.lib", "--pending", CASES / "pending_empty",
+                                 "--out", folder / "inv_1.md", "--cells", "inv_1", "--unseen", CASES / "unseen_inv_1.toml"),
             "hand": pool.submit(hand_deck, CASES, folder / "hand"),
             "halved": pool.submit(halved, CASES, folder / "halved"),
             "rows": pool.submit(checker, CASES, "tool-rows", "--signoff-report", CASES / "signoff_report.json", "--lib", CASES / "three_state.lib",
@@ -82,14 +93,45 @@ def corner_entries(runs):
 
 
 def test_corner_passes_on_its_own_figures(runs):
-    print("the einvp_1 test tables hold the checker's figures, so every entry passes")
+    print("the einvp_1 test tables hold the checker's figures, so every entry passes, and so do two unseen points between them")
     finished, entries = corner_entries(runs)
+    print("\n".join(line for line in finished.stdout.splitlines() if line.startswith("pass unseen")))
     print("\n".join(finished.stdout.splitlines()[-2:]))
     assert finished.returncode == 0, finished.stdout
     assert len(entries) == 16 and all(status == "pass" for status, _ in entries.values())
+    assert sum(1 for line in finished.stdout.splitlines() if line.startswith("pass unseen einvp_1 A-Z")) == 8
     text = (runs[1] / "corner.md").read_text()
     assert "| timing | einvp_1 A-Z cell_rise | 4 |" in text
-    assert "- timing of inv_1 Y (related A): not re-simulated by the checker yet" in text
+    assert "| unseen | einvp_1 A-Z cell_rise | 2 |" in text
+    assert "## Unseen points" in text
+    summary = json.loads((runs[1] / "corner.json").read_text())
+    assert summary["passed"] is True
+    assert sorted((row["kind"], row["count"]) for row in summary["tables"]) == [("entries", 4)] * 4 + [("unseen", 2)] * 4
+
+
+def test_unseen_points_of_inv_1(runs):
+    # Two points of inv_1 A to Y on the committed library, simulated with the netlists in build/extracted
+    print("inv_1 A-Y of the committed library: interpolated (written) and simulated (checker) figures at two unseen points")
+    results, _ = runs
+    finished = results["inv_1"]
+    lines = [line for line in finished.stdout.splitlines() if " unseen inv_1 " in line and line.startswith(("pass", "FAIL"))]
+    print("\n".join(lines))
+    print(finished.stdout.splitlines()[-1])
+    assert len(lines) == 8
+
+    # the written figure is OpenSTA's lookup at the external load, since Y is no load on its own net
+    lib = library.load(COMMITTED)
+    (plan,) = timing.plan(lib, lib.cells["inv_1"])[0]
+    for line in lines:
+        match = re.search(r"inv_1 A-Y (\w+) \[slew ([\d.]+) ps, load ([\d.]+) fF \(([\d.]+) fF external\).*\] written (\S+) ps checker (\S+) ps", line)
+        table, slew, load, external, written, simulated = match.groups()
+        assert load == external
+        points = {"1075": (1.0753715e-9, 0.12458615e-12), "37.1": (0.0371e-9, 0.00211e-12)}
+        x, y = points[slew]
+        expected = interpolate.bilinear(plan.tables[table].slews, plan.tables[table].loads, plan.tables[table].values, x, y)
+        assert float(written) == pytest.approx(expected / PS, rel=1e-4)
+        assert float(simulated) > 0
+    assert finished.returncode == 0, finished.stdout
 
 
 def test_entry_against_the_hand_deck(runs):

@@ -16,11 +16,13 @@ from . import logic
 from . import library as liberty
 from . import netlist as netlists
 from . import output
+from . import paths
 from . import pending
 from . import report as reports
 from . import spice
 from . import timing
 from . import tool_rows
+from . import unseen as unseen_points
 from .errors import InputError, SimulationError
 
 CHECKS = ("leakage", "capacitance", "shipped", "timing")
@@ -40,6 +42,8 @@ def arguments(argv):
     corner.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (default 1)")
     corner.add_argument("--only", default=",".join(CHECKS), help="comma list of checks to run: " + ", ".join(CHECKS))
     corner.add_argument("--cells", default=None, help="comma list of cells to simulate (default: every cell of the library)")
+    corner.add_argument("--unseen", default=None, help="unseen points of every arc (TOML), required by the timing check")
+    corner.add_argument("--json", default=None, help="JSON summary of the timing tables to write")
 
     point = commands.add_parser("timing-point", help="simulate one delay and transition point in every sensitising side state")
     point.add_argument("--lib", required=True, help="written Liberty (corner, thresholds and the output's capacitance)")
@@ -60,6 +64,16 @@ def arguments(argv):
 
     rule = commands.add_parser("pending", help="check the pending rows of accuracy items and their tool: reasons")
     rule.add_argument("--pending", required=True, help="signoff/pending")
+
+    timed = commands.add_parser("paths", help="time the listed paths of the mapped test design with OpenSTA and ngspice")
+    timed.add_argument("--lib", required=True, help="written Liberty of the timed corner")
+    timed.add_argument("--netlist", required=True, help="mapped gate netlist (synth/map.sh --netlist)")
+    timed.add_argument("--extracted", required=True, help="folder of the extracted cell netlists")
+    timed.add_argument("--paths", required=True, help="path list, for example tests/cases/paths/paths.toml")
+    timed.add_argument("--out", required=True, help="Markdown report to write")
+    timed.add_argument("--json", required=True, help="JSON summary to write")
+    timed.add_argument("--work", default=None, help="folder for the decks and logs (default: beside --out)")
+    timed.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (default 1)")
 
     args = parser.parse_args(argv)
     args.argv = list(argv)
@@ -87,7 +101,7 @@ def cell_job(cell, net, lib, models, gate_current, checks, work, plans=()):
     holdable = [pin.name for pin in cell.outputs if pin.three_state]
     leakage_points = leakage.points(cell) if "leakage" in checks else []
     states = capacitance.states(cell) if "capacitance" in checks else []
-    timing_solves, grouped = timing.prepare(cell, [(plan.arc, plan.points) for plan in plans], lib) if "timing" in checks else ([], [])
+    timing_solves, grouped = timing.prepare(cell, timing.jobs(plans), lib) if "timing" in checks else ([], [])
     solves = leakage.solves(cell, leakage_points, corner, "L") + capacitance.solves(cell, states, corner, lib.ramp, "C") + timing_solves
     deck = spice.render(cell.short, net, corner, models, cell.inputs, [pin.name for pin in cell.outputs], holdable, solves)
     print(f"run {cell.short}: {len(leakage_points)} leakage points ({sum(1 for solve in solves if solve.analysis == 'op')} operating points),"
@@ -238,6 +252,10 @@ def capacitance_entries(session, lib, report, cell, charges):
             session.entries.append(compare.capacitance_entry(cell.short, f"{pin_name} {edge}", states, written, checker, found[0].source if found else "report", entry_note))
 
 
+def timing_detail(kind, arc, table, point, state):
+    return {"kind": kind, "arc": arc.name, "table": table, "slew": point.slew, "total": point.total, "external": point.external, "state": state}
+
+
 def timing_entries(session, plan, outcomes):
     """Every entry of an arc's tables against the slowest side state at its point."""
     arc = plan.arc
@@ -249,20 +267,23 @@ def timing_entries(session, plan, outcomes):
             for column, load in enumerate(table.loads):
                 index = index_of[(slew, load)]
                 point = plan.points[index]
-                written = table.values[row][column]
-                label = point.label()
-                checker, note = None, ""
-                if point.external < 0:
-                    note = (f"fails: the index {load * 1e15:.4g} fF is less than {arc.output}'s written capacitance {arc.z_capacitance * 1e15:.4g} fF,"
-                            f" so the external load would be {point.external * 1e15:.4g} fF")
-                else:
-                    chosen, failure = timing.slowest(grouped.get(index, []), edge)
-                    if chosen is None:
-                        note = "fails: " + failure
-                    else:
-                        checker = getattr(chosen.edges[edge], quantity)
-                        label += f", from {chosen.trial.state.label}"
-                session.entries.append(compare.timing_entry(arc.cell, f"{arc.name} {name}", label, written, checker, "library", note))
+                checker, state, note = timing.figure(arc, point, grouped.get(index, []), edge, quantity)
+                label = point.label() + (f", from {state}" if state else "")
+                session.entries.append(compare.timing_entry(arc.cell, f"{arc.name} {name}", label, table.values[row][column], checker, "library", note,
+                                                            detail=timing_detail("entries", arc, name, point, state)))
+
+
+def unseen_entries(session, plan, outcomes):
+    """Each unseen point's interpolated tables against the slowest side state at that point."""
+    arc = plan.arc
+    grouped = timing.by_point(outcomes)
+    for index, unseen in enumerate(plan.unseen):
+        for name, written in unseen.expected.items():
+            edge, quantity = timing.TABLE_EDGES[name]
+            checker, state, note = timing.figure(arc, unseen.point, grouped.get(index, []), edge, quantity)
+            label = f"{unseen.point.label()}, {unseen.given.kind}" + (f", from {state}" if state else "")
+            session.entries.append(compare.timing_entry(arc.cell, f"{arc.name} {name}", label, written, checker, "interpolated", note,
+                                                        check="unseen", detail=timing_detail("unseen", arc, name, unseen.point, state)))
 
 
 def pending_rule(session, path):
@@ -336,6 +357,9 @@ def check_corner(args):
     if args.jobs < 1:
         session.fail("input", "--jobs must be at least 1")
         return finish(session, args, None, command, started, checks)
+    if "timing" in checks and not args.unseen:
+        session.fail("input", "the timing check needs --unseen, the file of unseen points that it judges besides the table entries")
+        return finish(session, args, None, command, started, checks)
 
     # library and corner
     print(f"read library {args.lib}", flush=True)
@@ -403,8 +427,23 @@ def check_corner(args):
                 session.fail("timing", failure)
             for what in skipped:
                 session.not_checked.append((f"timing of {what}", "not re-simulated by the checker yet; the command `signoff run` samples it"))
+
+        # unseen points, hung on their arcs' plans
+        print(f"read unseen points {args.unseen}", flush=True)
+        try:
+            points = unseen_points.load(args.unseen)
+            print(f"unseen points: seed {points.seed}, index lists SHA-256 {points.digest or 'none'}, {len(points.arcs)} arcs, {points.count} points", flush=True)
+            failures, skipped = unseen_points.attach(points, plans, lib, wanted, set(plans))
+            for failure in failures:
+                session.fail("unseen", failure)
+            for what in skipped:
+                session.not_checked.append((what, "the cell is not among --cells"))
+        except InputError as error:
+            session.fail("input", str(error))
+        for cell, _ in jobs:
+            found = plans[cell.short]
             if found:
-                print(f"timing {cell.short}: " + ", ".join(f"{plan.arc.name} {len(plan.points)} points in {len(plan.arc.states)} side states" for plan in found), flush=True)
+                print(f"timing {cell.short}: " + ", ".join(f"{plan.arc.name} {len(plan.points)} points and {len(plan.unseen)} unseen points in {len(plan.arc.states)} side states" for plan in found), flush=True)
 
     # simulate
     simulate = [check for check in checks if check in ("leakage", "capacitance", "timing")]
@@ -415,7 +454,7 @@ def check_corner(args):
     # start the costliest decks first, so the last process to finish is a short one
     def cost(job):
         cell, net = job
-        transients = sum(len(plan.points) * len(plan.arc.states) for plan in plans.get(cell.short, []))
+        transients = sum((len(plan.points) + len(plan.unseen)) * len(plan.arc.states) for plan in plans.get(cell.short, []))
         transients += len(capacitance.states(cell)) if "capacitance" in simulate else 0
         transients += len(leakage.points(cell)) if "leakage" in simulate else 0
         return len(net.transistors) * transients
@@ -447,8 +486,9 @@ def check_corner(args):
         if "capacitance" in checks:
             capacitance_entries(session, lib, report, cell, charges)
         if "timing" in checks:
-            for plan, arc_outcomes in zip(plans.get(cell.short, []), arcs):
-                timing_entries(session, plan, arc_outcomes)
+            for plan, grid, unseen in timing.split(plans.get(cell.short, []), arcs):
+                timing_entries(session, plan, grid)
+                unseen_entries(session, plan, unseen)
     if "shipped" in checks and kit_values is not None:
         shipped_entries(session, lib, report, kit_values, rows)
     return finish(session, args, lib, command, started, checks, gate_current)
@@ -610,4 +650,6 @@ def main(argv=None):
         return rows_from_report(args)
     if args.command == "pending":
         return pending_only(args)
+    if args.command == "paths":
+        return paths.check(args, cell_netlist)
     return 2

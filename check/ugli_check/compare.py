@@ -1,6 +1,7 @@
 # Bounds, worst entries and the shipped-leakage gate
 
 import dataclasses
+import math
 import re
 import statistics
 from pathlib import Path
@@ -29,6 +30,7 @@ class Entry:
     limit: float = None
     source: str = ""
     note: str = ""
+    detail: dict = None
 
     @property
     def error(self):
@@ -84,8 +86,8 @@ def timing_limit(checker):
     return max(TIMING_BOUND * abs(checker), TIMING_FLOOR)
 
 
-def timing_entry(cell, item, point, written, checker, source, note=""):
-    entry = Entry("timing", cell, item, point, written, checker, "ps", 1e-12, source=source, note=note)
+def timing_entry(cell, item, point, written, checker, source, note="", check="timing", detail=None):
+    entry = Entry(check, cell, item, point, written, checker, "ps", 1e-12, source=source, note=note, detail=detail)
     if checker is not None:
         entry.limit = timing_limit(checker)
     return entry
@@ -110,6 +112,18 @@ def worst_usage(entries):
 
 def worst_relative(entries):
     return worst(entries, lambda entry: None if entry.relative is None else abs(entry.relative))
+
+
+def worst_against_limit(entries):
+    """The entry with the largest error over its limit, the larger relative error breaking a tie.
+
+    An entry without a figure ranks above every other, because it fails and has no error to weigh.
+    """
+    def key(entry):
+        usage = math.inf if entry.usage is None else entry.usage
+        relative = math.inf if entry.relative is None else abs(entry.relative)
+        return usage, relative
+    return worst(entries, key)
 
 
 # Pending list

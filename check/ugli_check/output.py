@@ -1,5 +1,6 @@
 # Printed and Markdown results
 
+import json
 import os
 from pathlib import Path
 
@@ -66,7 +67,7 @@ def worst_table(entries, checks):
                 cells.append(entry.cell)
         for cell in cells + [None]:
             group = [entry for entry in chosen if cell is None or entry.cell == cell]
-            if check == "timing" and cell is not None:
+            if check in ("timing", "unseen") and cell is not None:
                 tables = []
                 for entry in group:
                     if entry.item not in tables:
@@ -90,7 +91,7 @@ def emit(session, args, lib, command, seconds, checks, gate_current):
     # worst entries
     print()
     print(f"worst entries at {corner}")
-    worst = worst_table(entries, [check for check in ("leakage", "capacitance", "timing") if check in checks])
+    worst = worst_table(entries, [check for check in ("leakage", "capacitance", "timing", "unseen") if check in checks or (check == "unseen" and "timing" in checks)])
     for check, cell, by_limit, by_relative, count in worst:
         print(f"  {check} {cell} ({count} entries): worst against its limit {describe(by_limit)}; worst relative error {describe(by_relative)}")
 
@@ -123,16 +124,64 @@ def emit(session, args, lib, command, seconds, checks, gate_current):
     leak_worst = compare.worst_relative([entry for entry in entries if entry.check == "leakage"])
     cap_worst = compare.worst_relative([entry for entry in entries if entry.check == "capacitance"])
     timing_worst = compare.worst_relative([entry for entry in entries if entry.check == "timing"])
+    unseen_worst = compare.worst_relative([entry for entry in entries if entry.check == "unseen"])
     summary = (f"ugli-check {corner}: {len(entries)} entries, {len(entries) - len(entry_failures)} passed, {len(entry_failures)} failed, {len(other)} other failures;"
                f" worst leakage relative error {percent(leak_worst.relative) if leak_worst else 'none'},"
                f" worst capacitance error {percent(cap_worst.relative) if cap_worst else 'none'},"
-               f" worst timing error {percent(timing_worst.relative) if timing_worst else 'none'};"
+               f" worst timing error {percent(timing_worst.relative) if timing_worst else 'none'},"
+               f" worst unseen-point error {percent(unseen_worst.relative) if unseen_worst else 'none'};"
                f" shipped medians {medians};"
                f" {len(session.runs)} ngspice processes, {total_seconds:.0f} s of ngspice, {seconds:.0f} s wall;"
                f" {'PASS' if failed == 0 else 'FAIL'}")
     markdown(session, args, lib, command, seconds, checks, worst, summary, gate_current)
+    if getattr(args, "json", None):
+        summary_json(session, args, lib, command, failed == 0)
     print(summary, flush=True)
     return 0 if failed == 0 else 1
+
+
+def entry_table(entries):
+    out = ["| result | check | cell | item | point | written | checker | error | relative | limit | unit | source |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for entry in entries:
+        note = f" {entry.note}" if entry.note else ""
+        out.append(f"| {status(entry)} | {entry.check} | {entry.cell} | {entry.item} | {entry.point} | {scaled(entry.written, entry.scale)} | {scaled(entry.checker, entry.scale)} | {signed(entry.error, entry.scale)} | {percent(entry.relative)} | {scaled(entry.limit, entry.scale, 3)} | {entry.unit} | {entry.source}{note} |")
+    return out
+
+
+def figure(value, scale):
+    return None if value is None else round(value / scale, 6)
+
+
+def summary_json(session, args, lib, command, passed):
+    """One row per kind and table of the timing entries, with its worst entry, for the bench's corner report."""
+    groups = {}
+    for entry in session.entries:
+        if entry.detail is None:
+            continue
+        key = (entry.detail["kind"], entry.cell, entry.detail["arc"], entry.detail["table"])
+        groups.setdefault(key, []).append(entry)
+    tables = []
+    for (kind, cell, arc, table), group in groups.items():
+        chosen = compare.worst_against_limit(group)
+        detail = chosen.detail
+        tables.append({
+            "kind": kind, "cell": cell, "arc": arc, "table": table, "count": len(group),
+            "failed": sum(1 for entry in group if not entry.passed),
+            "worst": {
+                "slew_ps": figure(detail["slew"], 1e-12), "load_ff": figure(detail["total"], 1e-15), "external_ff": figure(detail["external"], 1e-15),
+                "state": detail["state"],
+                "written_ps": figure(chosen.written, 1e-12), "checker_ps": figure(chosen.checker, 1e-12), "error_ps": figure(chosen.error, 1e-12),
+                "relative": None if chosen.relative is None else round(chosen.relative, 6), "limit_ps": figure(chosen.limit, 1e-12),
+                "passed": chosen.passed,
+            },
+        })
+    summary = {"command": portable(command), "corner": lib.corner.name if lib else None, "library": args.lib, "passed": passed, "tables": tables}
+    path = Path(args.json)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".tmp")
+    temporary.write_text(json.dumps(summary, indent=1) + "\n")
+    temporary.replace(path)
 
 
 def portable(text):
@@ -213,12 +262,17 @@ def markdown(session, args, lib, command, seconds, checks, worst, summary, gate_
 
     out.append("## Entries")
     out.append("")
-    out.append("| result | check | cell | item | point | written | checker | error | relative | limit | unit | source |")
-    out.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
-    for entry in session.entries:
-        note = f" {entry.note}" if entry.note else ""
-        out.append(f"| {status(entry)} | {entry.check} | {entry.cell} | {entry.item} | {entry.point} | {scaled(entry.written, entry.scale)} | {scaled(entry.checker, entry.scale)} | {signed(entry.error, entry.scale)} | {percent(entry.relative)} | {scaled(entry.limit, entry.scale, 3)} | {entry.unit} | {entry.source}{note} |")
+    out.extend(entry_table([entry for entry in session.entries if entry.check != "unseen"]))
     out.append("")
+
+    unseen = [entry for entry in session.entries if entry.check == "unseen"]
+    if unseen or "timing" in checks:
+        out.append("## Unseen points")
+        out.append("")
+        out.append(f"Each point of `{getattr(args, 'unseen', None)}` is looked up in the arc's four tables as OpenSTA interpolates them (written), and simulated in every side state (checker).")
+        out.append("")
+        out.extend(entry_table(unseen))
+        out.append("")
 
     path = Path(args.out)
     path.parent.mkdir(parents=True, exist_ok=True)

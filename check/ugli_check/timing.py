@@ -9,6 +9,8 @@ from . import spice
 EDGE_START = 0.1e-9
 SETTLE_BASE = 2e-9
 SETTLE_PER_FARAD = 1e5
+# Let the window grow faster with load than the step, because a weak output such as a2111oi_0's rising Y settles slowly
+WINDOW_PER_FARAD = 3e5
 STEPS_PER_EDGE = 25
 SETTLED = 0.01
 STARTED = 0.1
@@ -71,6 +73,7 @@ class Plan:
     arc: Arc
     tables: dict
     points: list
+    unseen: list = dataclasses.field(default_factory=list)
 
 
 @dataclasses.dataclass
@@ -127,22 +130,18 @@ def sense_of(state_list):
 def plan(lib, cell):
     """Arcs to simulate, failures found before any simulation, and timing groups left to other tools."""
     plans, failures, skipped = [], [], []
-    three_state = [pin for pin in cell.outputs if pin.three_state]
-    if not three_state:
-        for pin in cell.outputs:
-            related = sorted({timing.related or "none" for timing in pin.timing})
-            if related:
-                skipped.append(f"{cell.short} {pin.name} (related {', '.join(related)})")
-        return plans, failures, skipped
-
-    for pin in three_state:
+    for pin in cell.outputs:
+        kind = "three-state output" if pin.three_state else "output"
         data = [name for name in cell.inputs if name in logic.variables(logic.parse(pin.function))] if pin.function else []
         if not pin.timing:
-            failures.append(f"{cell.short} {pin.name}: the library writes no timing group on this three-state output, so no data arc can be checked")
+            failures.append(f"{cell.short} {pin.name}: the library writes no timing group on this {kind}, so no arc can be checked")
             continue
         for timing in pin.timing:
-            if timing.related not in data or timing.kind != "combinational":
+            if timing.kind != "combinational":
                 skipped.append(f"{cell.short} {pin.name} related {timing.related or 'none'}, {timing.kind}")
+            elif timing.related not in data:
+                failures.append(f"{cell.short} {pin.name}: a combinational timing group has related_pin {timing.related or 'none'},"
+                                f" which is not an input of {pin.name}'s function {pin.function or 'none'}")
         for related in data:
             groups = [timing for timing in pin.timing if timing.related == related and timing.kind == "combinational"]
             if not groups:
@@ -170,7 +169,7 @@ def arc_plan(lib, cell, pin, timing, failures):
             failures.append(f"{where} {name}: {table.problem}")
         else:
             tables[name] = table
-    if "capacitance" not in pin.capacitance:
+    if pin.three_state and "capacitance" not in pin.capacitance:
         failures.append(f"{where}: the library writes no capacitance on {pin.name}, so the external load of a total-capacitance index is unknown")
         return None
     state_list = states(cell, pin.name, timing.related)
@@ -184,23 +183,24 @@ def arc_plan(lib, cell, pin, timing, failures):
         return None
 
     # take one point per distinct slew and load of the four tables
-    z_capacitance = pin.capacitance["capacitance"] * lib.capacitance_unit
+    # A three-state output is a load on its own net, so its written capacitance is part of the index
+    z_capacitance = pin.capacitance["capacitance"] * lib.capacitance_unit if pin.three_state else None
     keys = []
     for table in tables.values():
         for slew in table.slews:
             for load in table.loads:
                 if (slew, load) not in keys:
                     keys.append((slew, load))
-    points = [Point(slew, load - z_capacitance, load) for slew, load in keys]
+    points = [Point(slew, load - (z_capacitance or 0.0), load) for slew, load in keys]
     arc = Arc(cell.short, pin.name, timing.related, state_list, timing, z_capacitance)
     return Plan(arc, tables, points)
 
 
 # Transients
 
-def settle_time(point, arc):
+def settle_time(point, arc, per_farad=None):
     load = point.external + (arc.z_capacitance or 0.0)
-    return SETTLE_BASE + SETTLE_PER_FARAD * load
+    return SETTLE_BASE + (WINDOW_PER_FARAD if per_farad is None else per_farad) * load
 
 
 def trials(arc, points, thresholds, prefix, step_factor=1.0):
@@ -213,7 +213,7 @@ def trials(arc, points, thresholds, prefix, step_factor=1.0):
         settle = settle_time(point, arc)
         fall_start = EDGE_START + ramps["rise"] + settle
         stop = fall_start + ramps["fall"] + settle
-        step = (max(ramps.values()) + settle) / STEPS_PER_EDGE * step_factor
+        step = (max(ramps.values()) + settle_time(point, arc, SETTLE_PER_FARAD)) / STEPS_PER_EDGE * step_factor
         for state in arc.states:
             identifier = f"{prefix}{len(out)}"
             out.append(Trial(identifier, arc, index, state, ramps, fall_start, stop, step))
@@ -445,6 +445,33 @@ def simulate(lib, cell, net, models, jobs, folder, step_factor=1.0):
     deck = spice.render(cell.short, net, lib.corner, models, cell.inputs, [pin.name for pin in cell.outputs], holdable, solve_list)
     run = spice.run(deck, folder, cell.short)
     return run, collect(grouped, run, folder, lib)
+
+
+def jobs(plans):
+    """Two jobs per arc, its grid points and then its unseen points."""
+    out = []
+    for plan in plans:
+        out.append((plan.arc, plan.points))
+        out.append((plan.arc, [unseen.point for unseen in plan.unseen]))
+    return out
+
+
+def split(plans, outcomes):
+    """(plan, grid outcomes, unseen outcomes) from the outcomes of jobs(plans)."""
+    return [(plan, outcomes[2 * index], outcomes[2 * index + 1]) for index, plan in enumerate(plans)]
+
+
+def figure(arc, point, outcomes, edge, quantity):
+    """The checker's value at one point, the side state that gives it, and why there is none."""
+    if point.external < 0:
+        if arc.z_capacitance is None:
+            return None, None, f"fails: the load index {point.total * 1e15:.4g} fF is negative"
+        return None, None, (f"fails: the index {point.total * 1e15:.4g} fF is less than {arc.output}'s written capacitance {arc.z_capacitance * 1e15:.4g} fF,"
+                            f" so the external load would be {point.external * 1e15:.4g} fF")
+    chosen, failure = slowest(outcomes, edge)
+    if chosen is None:
+        return None, None, "fails: " + failure
+    return getattr(chosen.edges[edge], quantity), chosen.trial.state.label, ""
 
 
 def by_point(outcomes):

@@ -96,8 +96,10 @@ def test_wrong_function_fails(tmp_path):
     assert text.count(right) == 1
     liberty = write_library(tmp_path, "a2111oi.lib", text.replace(right, 'function : "(!(((A1&A2)|B1)|C1))";'))
     result = run_map(liberty)
-    assert_fail(result, liberty, "the mapped design does not use ")
-    assert re.search(r"^  sky130_fd_sc_hd__a2111oi_0 0$", result.stdout, re.MULTILINE)
+
+    # The timed paths' two a2111oi_0 instances are placed by name, and abc places none
+    assert_fail(result, liberty, "the mapped design does not use sky130_fd_sc_hd__a2111oi_0")
+    assert re.search(r"^  sky130_fd_sc_hd__a2111oi_0 2$", result.stdout, re.MULTILINE)
 
 
 def test_three_state_function_with_unknown_pin_fails(tmp_path):
@@ -217,3 +219,56 @@ def test_stand_in_other_abc_warning_fails(tmp_path):
     env = stand_in(tmp_path, [COMBINATIONAL, other])
     assert_fail(run_map(COMMITTED, env=env), COMMITTED, "  " + other)
 
+
+
+# Gate netlist for the timed paths
+
+CHAINS = ["chain_a1", "chain_a4", "chain_b1", "chain_b5", "chain_c2", "chain_c4", "chain_d2", "chain_d4"]
+
+
+def test_netlist_is_written(tmp_path):
+    folder = tmp_path / "netlists"
+    result = run_map("--netlist", folder, COMMITTED)
+    assert_pass(result, COMMITTED)
+    netlist = folder / "ugli_sky130_fd_sc_hd__tt_025C_1v80.v"
+    assert f"netlist: {netlist}" in result.stdout
+    text = netlist.read_text()
+    print(f"read {netlist} ({len(text.splitlines())} lines)")
+    assert "module ugli_map(" in text
+    assert "(*" not in text, "write_verilog -noattr leaves no attribute"
+    assert "assign" not in text
+    for name in CHAINS:
+        assert re.search(rf"^  sky130_fd_sc_hd__\w+ {name} \($", text, re.MULTILINE), f"{name} is not in the netlist"
+
+
+def test_failed_library_leaves_no_netlist(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    stale = folder / "noinv.v"
+    stale.write_text("module stale;\nendmodule\n")
+    liberty = write_library(tmp_path, "noinv.lib", drop_cell(committed_text(), "sky130_fd_sc_hd__inv_1"))
+    assert_fail(run_map("--netlist", folder, liberty), liberty, "which the design needs")
+    assert not stale.exists()
+    assert not list(folder.iterdir())
+
+
+def test_netlist_name_written_twice_fails(tmp_path):
+    other = tmp_path / "other"
+    other.mkdir()
+    copy = write_library(other, COMMITTED.name, committed_text())
+    result = run_map("--netlist", tmp_path / "netlists", COMMITTED, copy)
+    assert f"PASS {COMMITTED}" in result.stdout
+    assert_fail(result, copy, f"was written for {COMMITTED} in this run")
+    assert "map: 1 passed, 1 failed" in result.stdout
+
+
+def test_netlist_option_without_folder_fails():
+    result = run_map("--netlist")
+    assert result.returncode == 2
+    assert "usage: synth/map.sh" in result.stdout
+
+
+def test_stand_in_without_netlist_fails(tmp_path):
+    env = stand_in(tmp_path, [COMBINATIONAL])
+    result = run_map("--netlist", tmp_path / "netlists", COMMITTED, env=env)
+    assert_fail(result, COMMITTED, "yosys wrote no netlist")

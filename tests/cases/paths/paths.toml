@@ -1,0 +1,39 @@
+# Timed paths of tests/cases/synth/map_design.v (top ugli_map)
+#
+# Each path is run with a rising and then a falling ramp on its start port, at the input slew in ns,
+# which must be an index slew of the library. Every other primary input is held at its level, in
+# OpenSTA by set_case_analysis and in ngspice by a DC source.
+
+[[path]]
+name = "chain_a"
+start = "start_a"
+end = "chain_a_y"
+instances = ["chain_a1", "chain_a2", "chain_a3", "chain_a4"]
+slew_ns = 0.0531329
+levels = { a = 0, b = 1, c = 0, d = 0, e = 0, enable = 1, enable_n = 0, start_b = 0, start_c = 0, start_d = 0 }
+
+[[path]]
+name = "chain_b"
+start = "start_b"
+end = "chain_b_y"
+instances = ["chain_b1", "chain_b2", "chain_b3", "chain_b4", "chain_b5"]
+slew_ns = 0.0531329
+levels = { a = 1, b = 1, c = 0, d = 0, e = 0, enable = 1, enable_n = 0, start_a = 0, start_c = 0, start_d = 0 }
+
+# einvp_1 and ebufn_2 on their data arcs, with TE held high and TE_B held low
+[[path]]
+name = "chain_c"
+start = "start_c"
+end = "chain_c_y"
+instances = ["chain_c1", "chain_c2", "chain_c3", "chain_c4", "chain_c5"]
+slew_ns = 0.0531329
+levels = { a = 1, b = 1, c = 0, d = 0, e = 0, enable = 1, enable_n = 0, start_a = 0, start_b = 0, start_d = 0 }
+
+# ebufn_8 on its data arc, with TE_B held low
+[[path]]
+name = "chain_d"
+start = "start_d"
+end = "chain_d_y"
+instances = ["chain_d1", "chain_d2", "chain_d3", "chain_d4"]
+slew_ns = 0.0531329
+levels = { a = 1, b = 1, c = 0, d = 0, e = 0, enable = 1, enable_n = 0, start_a = 0, start_b = 0, start_c = 0 }

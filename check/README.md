@@ -1,6 +1,6 @@
 # ugli-check
 
-ugli-check is the independent checker of UGLI. It reads only what the bench wrote for a corner (the Liberty library, the corner report and the extracted netlists) together with the kit's own Liberty and `signoff/pending`, and it compares every published leakage and pin capacitance figure, and every delay and transition entry of the three-state cells' data arcs, with its own ngspice runs. It shares no code with the bench. The library is parsed with the `liberty-parser` package, and every deck is rendered by the checker and run with `ngspice -b`, one process per cell and corner, which loops over all of that cell's points in its `.control` block.
+ugli-check is the independent checker of UGLI. It reads only what the bench wrote for a corner (the Liberty library, the corner report and the extracted netlists) together with the kit's own Liberty and `signoff/pending`, and it compares every published leakage and pin capacitance figure and every delay and transition entry of every cell's combinational timing tables with its own ngspice runs. It also simulates a fixed list of unseen points between the table entries and compares them with the tables as OpenSTA interpolates them. It shares no code with the bench. The library is parsed with the `liberty-parser` package, and every deck is rendered by the checker and run with `ngspice -b`, one process per cell and corner, which loops over all of that cell's points in its `.control` block.
 
 ## Running it
 
@@ -20,7 +20,8 @@ check/ugli-check corner \
   --extracted build/extracted \
   --kit-lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
   --pending signoff/pending \
-  --out build/check/tt_025C_1v80.md --jobs 3
+  --unseen tests/cases/unseen/points.toml \
+  --out build/check/tt_025C_1v80.md --json build/check/tt_025C_1v80.json --jobs 3
 ```
 
 | option | meaning |
@@ -35,8 +36,10 @@ check/ugli-check corner \
 | `--jobs` | ngspice processes at once (default 1) |
 | `--only` | comma list of `leakage`, `capacitance`, `shipped` and `timing` (default all four) |
 | `--cells` | comma list of cells to simulate (default every cell of the library) |
+| `--unseen` | the unseen points (TOML), required when `timing` is selected |
+| `--json` | a JSON summary of the timing tables, which the bench's corner report reads |
 
-A tt run of the nine cells takes about a minute with `--jobs 3`. Each process spends about 10 s loading the model library, which is why a cell's points share one process. The costliest decks are started first. The corner report is read only when `leakage`, `capacitance` or `shipped` is selected.
+Run on two cores under `taskset -c 0,1` with `--jobs 2`, on the committed `lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib` and `reports/tt_025C_1v80.md` and otherwise with the arguments above, this command took 168 s and passed all 4554 entries. Its longest process was a2111oi_0's, at 110 s. Each process spends about 10 s loading the model library, which is why a cell's points share one process. The costliest decks are started first. The corner report is read only when `leakage`, `capacitance` or `shipped` is selected.
 
 ## Corner and inputs
 
@@ -94,7 +97,7 @@ A class that misses must stand on `signoff/pending` as `leak:static/<corner>` or
 
 ## Timing
 
-The timing check re-simulates every entry of the four NLDM tables (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`) of each three-state cell's data arcs, which are A to Z of einvp_1, ebufn_2 and ebufn_8 with the enable asserted. A data arc is a `combinational` timing group on a three-state output whose related pin appears in the output's `function`. Each table is read with its own `index_1` and `index_2`, and its template must name `input_net_transition` and `total_output_net_capacitance` as its variables (in either order), so a table of any size is read.
+The timing check re-simulates every entry of the four NLDM tables (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`) of every `combinational` timing group of every cell. The group's related pin must be an input of its output's `function`, and the three-state outputs (Z of einvp_1, ebufn_2 and ebufn_8) are timed with the enable asserted. Each table is read with its own `index_1` and `index_2`, and its template must name `input_net_transition` and `total_output_net_capacitance` as its variables (in either order), so a table of any size is read.
 
 ### Measurement
 
@@ -102,9 +105,9 @@ Every input other than the related pin is held at a rail by an ideal source. The
 
 The delay runs from the input's crossing of `input_threshold_pct_rise` (or `_fall`) of VDD to the output's crossing of `output_threshold_pct_rise` (or `_fall`). The transition is the time between the output's crossings of the lower and upper slew thresholds divided by the derate, so that a table value times the derate is the time between the thresholds, as for the input ramp. `cell_rise` and `rise_transition` belong to the output's rising edge and `cell_fall` and `fall_transition` to its falling edge. Which input edge gives which output edge follows from the output's function in each side state, so for a negative_unate arc the rising input gives the falling output. A written `timing_sense` that disagrees with the function fails.
 
-The side states are every assignment of the other inputs in which the output follows the related pin and the driver is enabled (the `three_state` expression is false at both levels of the related pin). Every side state is simulated at every point. The checker's figure of an entry is that of the side state with the largest delay of that output edge, and the transition entry takes the transition of that same state, not the largest transition. A point at which any side state cannot be measured fails.
+The side states are every assignment of the other inputs in which the output follows the related pin and, on a three-state output, the driver is enabled (the `three_state` expression is false at both levels of the related pin). Every side state is simulated at every point. The checker's figure of an entry is that of the side state with the largest delay of that output edge, and the transition entry takes the transition of that same state, not the largest transition. A point at which any side state cannot be measured fails.
 
-`index_2` is the total net capacitance, which holds Z's own capacitance. The external load on Z is therefore the index less Z's written `capacitance` attribute. An external load that comes out negative fails the entry and is never clamped to zero. A cell whose Z has no written `capacitance` fails its arcs.
+`index_2` is the total net capacitance, which OpenSTA sums over the loads on the net. An ordinary output is no load on its own net, so its external load is the index itself, and its written `capacitance` is neither needed nor used. A three-state output is also a load, so the external load on Z is the index less Z's written `capacitance` attribute. An external load that comes out negative fails the entry and is never clamped to zero. A three-state output without a written `capacitance` fails its arcs.
 
 An entry passes when the written value lies within 5% of the checker's value or within 2 ps, whichever is larger. Every entry is printed with its check, cell, arc and table, point (index slew, total and external load, and the side state picked), written and checker values, error, relative error and limit. The worst entry of each table, each cell and the corner follows, and the Markdown report holds the same figures.
 
@@ -112,12 +115,12 @@ An entry passes when the written value lies within 5% of the checker's value or 
 
 Besides an entry outside its bound, a `FAIL timing` line is printed for:
 
-- a three-state output without any timing group, or a data input of its function without a `combinational` group;
+- an output without any timing group, a `combinational` group whose related pin is not an input of the output's function, or an input of the function without a `combinational` group;
 - a missing table, a table written twice, a garbled value, a values row whose length differs from `index_2`, a row count that differs from `index_1`, or a template that is undefined or has other variables;
 - no side state that enables the driver and makes the output follow the related pin;
 - an ngspice message, a missing waveform, an input edge of the wrong sense, an output that never crosses a threshold, or an output that has not settled.
 
-The timing groups of the static cells and the other groups of the three-state cells (the enable arcs) are not re-simulated by the checker yet, and each is listed under "Not checked" with that reason. The command `signoff run` samples them.
+Timing groups of other types, such as the three-state enable and disable arcs that the bench does not write yet, are not re-simulated by the checker, and each is listed under "Not checked" with that reason. The command `signoff run` samples them.
 
 ### Transient
 
@@ -125,9 +128,9 @@ Each point and side state is one transient, and all of a cell's transients share
 
 | setting | value |
 |---|---|
-| each edge's window | the ramp, then 2 ns plus 100 ps per fF of external load and Z capacitance |
+| each edge's window | the ramp, then 2 ns plus 300 ps per fF of external load and Z capacitance |
 | stop time | 0.1 ns, then the rising edge's window, then the falling edge's window |
-| largest step | the longer window over 25, about a fiftieth of the stop time |
+| largest step | the longer ramp plus 2 ns plus 100 ps per fF of the same load, over 25 |
 | reltol, abstol, vntol | 1e-6, 1e-12 A, 1e-6 V |
 | gmin, chgtol, itl4 | 1e-15, 1e-18, 50 |
 | linear solver | Sparse |
@@ -136,7 +139,36 @@ The output must stand within 10% of VDD of its starting rail when its edge begin
 
 These settings were chosen at tt_025C_1v80. On 7 by 7 grids of einvp_1, ebufn_2 and ebufn_8 (slews 10 ps to 1.5 ns, external loads 0.5 fF to 77, 125 and 380 fF), halving the largest step moved every delay and transition by at most 0.023% (0.16 ps). On 3 by 3 grids of einvp_1 and ebufn_8 over the same ranges, doubling both windows moved them by at most 0.018%, and reltol 1e-7 by at most 0.09% (0.007 ps of an 8 ps delay). With abstol 1e-14, reltol 1e-7 stopped on "timestep too small" on ebufn_8, which is why abstol stays at ngspice's default. A test repeats the halved step on the test library's four points.
 
-On two cores, `--only timing` on the three cells with 7 by 7 tables and `--jobs 2` takes about 55 s. The ebufn_8 process takes about 55 s, ebufn_2's 23 s and einvp_1's 14 s, of which about 10 s each is model loading.
+The window grows by 300 ps per fF, and the step by only 100 ps per fF, because a2111oi_0 drives its rising Y slowly (a rise transition of 1.55 ns at 21.07 fF). With 100 ps per fF its Y stood at 1.777 to 1.782 V when the window ended, and those entries failed. Between timing runs at 100 and 300 ps per fF on the committed tt library, every three-state figure moved by at most 0.04% and every figure of inv_1, buf_1, nand2_1 and nand3_1 by at most 0.08%.
+
+The falling input edge starts from the state that the rising edge left, and the internal nodes of a PMOS stack keep drifting long after the output has settled. The rising delays of nor4_1 and a2111oi_0 therefore depend on how long the first window lasts, and the longer window moved them by up to 0.41%. In runs of the checker's deck for nor4_1 A to Y at 10 ps and 0.5 fF with the window's 2 ns base raised to 5, 100 and 1000 ns, `cell_rise` grew from 187.9 ps to 191.3, 198.8 and 202.1 ps, and a plain deck whose falling edge starts from the operating point gave 208.6 ps. The rise transition stayed at 159.0 to 159.1 ps throughout.
+
+On two cores, the following command took 120 s (with its report and summary written to another folder) for its 3780 table entries and 456 unseen entries, with 232 s of ngspice. The a2111oi_0 process took 68 s, ebufn_8's 53 s, nor4_1's 31 s and the other six 8 to 21 s each, of which about 10 s each is model loading.
+
+```sh
+taskset -c 0,1 check/ugli-check corner --only timing --lib lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib \
+  --report reports/tt_025C_1v80.md --extracted build/extracted \
+  --kit-lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending \
+  --unseen tests/cases/unseen/points.toml --out build/check/tt_025C_1v80.md --json build/check/tt_025C_1v80.json --jobs 2
+```
+
+Every entry passed. The worst table entry was nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF, written 180.77 ps against the checker's 187.86 ps (-3.77%, 0.75 of its limit). The worst unseen entry was nand3_1 A to Y `cell_fall` at 954.9 ps and 34.35 fF, interpolated 564.6 ps against 591.93 ps simulated (-4.62%, 0.92 of its limit).
+
+### Unseen points
+
+The timing check also judges a fixed list of points between the table entries, read from the file given by `--unseen`. The project's list is `tests/cases/unseen/points.toml`, which `tools/unseen_points.py` draws with a fixed seed from the committed index lists. Each `[[arc]]` table names a `cell`, its related `pin` and its `output`, and each of its `points` gives the index slew in ns (`slew_ns`), the external load outside the cell in pF (`load_pf`) and the point's `kind` (such as `last-interval centre` or `drawn`).
+
+The load index of a point is `load_pf` plus the output's written `capacitance` on a three-state output, and `load_pf` itself on any other output. Each of the arc's four tables is looked up at the slew and that index as OpenSTA does it, bilinearly between the four surrounding entries, and the lookup is the point's written value. The point is simulated at the slew and the external load in every sensitising side state, with the same decks and in the same ngspice process as the cell's table entries. The checker's figure is the delay of the slowest side state and that state's own transition, and the written value passes within 5% of it or 2 ps, whichever is larger.
+
+Every unseen entry is printed as a `pass unseen` or `FAIL unseen` line, and the worst entry of each table, each cell and the corner follows. The Markdown report gives them under their own heading. A `FAIL unseen` line, or `FAIL input` for the file as a whole, is printed for:
+
+- a missing file, a file that does not parse as TOML or holds no `[[arc]]` table, and an arc or point that is garbled or lacks one of its keys;
+- a point outside a table of its arc, because the checker never extrapolates;
+- a point within 0.01% of an index value of either axis, which is not unseen;
+- an arc of a simulated cell that has no point in the file;
+- a point of an arc that the library lacks (an unknown cell, or no `combinational` group from that pin to that output).
+
+Points of a cell left out by `--cells` are listed under "Not checked". Selecting `timing` without `--unseen` is an input failure, so the gate cannot be skipped by leaving the file out.
 
 ## Single points
 
@@ -172,6 +204,118 @@ ugli:arcs:<item name>  tool: the command puts the whole index outside Z as exter
 
 `tool-rows` fails (exit status 1) when the report has no `arcs` check, an item's slew, load or figures cannot be parsed, an item's corner has no `--lib`, the index is below Z's capacitance, a simulation fails, or the table lies outside 5% or 2 ps of the checker too, because then the miss is not the command's alone.
 
+## Timed paths
+
+A timed path is a chain of at least four cells of the mapped test design, each stage loaded by its real fanout and the first one driven by the library's ramp. OpenSTA times the path with the written library, ngspice simulates the same gate netlist built from the extracted cell netlists, and the two delays, from the start port's 50% crossing to the end port's 50% crossing, must agree within 10% of the ngspice figure. The check runs at tt_025C_1v80, the corner whose timing tables are written.
+
+The design is the mapping check's `tests/cases/synth/map_design.v` (top `ugli_map`). Its chains `chain_a` to `chain_d` are instantiated by name, every side input of a chain cell is a primary input, and every net of a chain, the last one included, also drives logic that abc maps. The output ports carry no external load in either tool, but each last stage still sees the input of another cell. `chain_c` passes through the A to Z arcs of einvp_1 and ebufn_2, and `chain_d` through that of ebufn_8, with TE held high and TE_B held low. [synth/README.md](../synth/README.md#timed-paths) lists the cells of each chain. `synth/map.sh --netlist DIR` writes the mapped gate netlist, and OpenSTA and ngspice both read that file.
+
+### Running the paths
+
+`make paths` maps the design with the corner's library and then runs the check. `CORNER` defaults to tt_025C_1v80, and the target refuses a corner that is not timed. To time the committed library instead of `build/lib/`, give `LIBRARY=lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib`. The target runs these two commands:
+
+```sh
+synth/map.sh --netlist build/paths build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib
+check/ugli-check paths --lib build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib \
+  --netlist build/paths/ugli_sky130_fd_sc_hd__tt_025C_1v80.v --extracted build/extracted \
+  --paths tests/cases/paths/paths.toml \
+  --out build/check/paths_tt_025C_1v80.md --json build/check/paths_tt_025C_1v80.json --jobs 2
+```
+
+| option | meaning |
+|---|---|
+| `--lib` | the written library of the timed corner |
+| `--netlist` | the gate netlist that `synth/map.sh --netlist` wrote with the same library |
+| `--extracted` | folder of `sky130_fd_sc_hd__<cell>.spice`, whose digests must match the library's manifest |
+| `--paths` | the path list |
+| `--out`, `--json` | the Markdown report and the JSON summary to write |
+| `--work` | folder for the OpenSTA list and log, the decks and the ngspice logs (default: `--out` without its suffix, then `run/`) |
+| `--jobs` | ngspice processes at once (default 1) |
+
+### Path list
+
+`tests/cases/paths/paths.toml` holds one `[[path]]` table per path, with exactly these keys:
+
+| key | meaning |
+|---|---|
+| `name` | the path's name, a plain identifier |
+| `start` | the input port that the ramp drives |
+| `end` | the output port whose crossing is measured |
+| `instances` | the chain's instances in order, at least four |
+| `slew_ns` | the input slew in ns, which must be an index slew of the library's tables (0.0531329 ns in the committed list, a 0 to 100% ramp of 88.55 ps) |
+| `levels` | the level, 0 or 1, of every other input port |
+
+Both input edges of every path are run, so the list names no edge. The checker reads the chain from the netlist: each instance must have an input on the previous one's output net (the first on the start port), the last one must drive the end port, and every chain net must drive at least one cell besides the next chain cell. It also evaluates the cells' functions at the listed levels, with the start port at 0 and at 1. Every chain output must follow the start port and every three-state driver on the chain must be enabled, and this gives the output edge that each input edge must produce.
+
+### OpenSTA script
+
+`sta/paths.tcl` reads the library and the netlist, links the top module and sets the load of every output port to 0. For each path it holds every other input with `set_case_analysis` and sets the input transition of the start port to the listed slew. For each input edge it takes the path from that edge of the start port to the end port (`find_timing_paths -rise_from` or `-fall_from`, `-to`, `-unconstrained`), and prints a section:
+
+```
+ugli-paths begin chain_c rise
+stage chain_c2 sky130_fd_sc_hd__einvp_1 A fall Z rise slew 31.157070 ps load 7.821853 fF delay 130.301436 ps
+path chain_c rise start_c chain_c_y rise delay 471.798711 ps
+ugli-paths end chain_c rise
+```
+
+There is one `stage` line per cell (instance, cell, input pin and edge, output pin and edge, input slew, load and delay), and then the `path` line with the delay from the start port to the end port. The load is the `total_output_net_capacitance` of OpenSTA's own delay calculation for that arc, so it follows the output edge and holds a three-state output's own capacitance. The script begins with a `ugli-paths design` line and ends with `ugli-paths done`. OpenSTA passes no arguments to a script, so the checker gives the inputs in the environment variables `UGLI_PATHS_LIBERTY`, `UGLI_PATHS_NETLIST`, `UGLI_PATHS_TOP` and `UGLI_PATHS_LIST`, the last naming the list file `paths.txt` that it writes into the work folder.
+
+### Deck
+
+Each path gets one deck of the whole netlist, in which every instance calls the subcircuit of its extracted cell netlist. The deck loads the corner's section of `$PDK_ROOT/<kit>/libs.tech/combined/sky130.lib.spice`, puts VPWR and VPB at VDD and VGND and VNB at 0, holds every side input at its level with a DC source, and drives the start port with one rising and then one falling straight ramp, whose 0 to 100% time is the slew divided by 0.6. The output ports have no capacitor. Each deck runs in one `ngspice -b` process, and the `.spiceinit` of its folder sets `num_threads=1` and `rndseed=1`. The crossings are found in the `wrdata` waveforms of the start and end ports as in the timing check, and the end port must stand within 10% of VDD of its starting rail when its edge begins and within 1% of VDD of its final rail when the window ends.
+
+| setting | value |
+|---|---|
+| each edge's window | the ramp, then 2 ns plus 100 ps per fF of the written capacitance on the chain's nets (every input pin on them, and a three-state driver's own output) |
+| stop time | 0.1 ns, then the rising edge's window, then the falling edge's window |
+| largest step | the longer window over 25 |
+| reltol, abstol, vntol | 1e-6, 1e-12 A, 1e-6 V |
+| gmin, chgtol, itl4 | 1e-15, 1e-18, 50 |
+| linear solver | Sparse |
+
+These are the timing check's settings and step rule. On the committed library, halving the largest step moved every ngspice path delay by at most 0.0003 ps.
+
+### Bound and failures
+
+A path edge passes when OpenSTA's delay lies within 10% of ngspice's (|OpenSTA - ngspice| at most 0.1 times ngspice). Every path edge of the list is run, and each is printed with its figures on a line that begins with `pass path` or `FAIL path`. A path edge also fails, whatever its figures, when:
+
+- its entry in the list fails one of the rules above, for example fewer than four cells or a side input without a level;
+- OpenSTA printed no section for it, the section lacks its end or `path` line, holds a line that is not parsed or a Warning or Error line, or its stages are not the listed instances in order;
+- its stage delays do not sum to its path delay, or its output edge differs from the one that the cells' functions give;
+- ngspice failed, printed an error, did not finish the transient, or a crossing is missing or the output has not settled.
+
+A missing or garbled list, library or netlist, and a cell netlist whose digest differs from the manifest, give a `FAIL input` line. A Warning or Error line of OpenSTA outside a section, an unparsed line, a missing `ugli-paths design` or `ugli-paths done` line, or a non-zero exit status give a `FAIL sta` line. The command exits with status 1 on any failure.
+
+### Report and summary
+
+The Markdown report holds every path edge with its figures, the failures, OpenSTA's stages and the runs. The JSON summary has this shape, with one entry per path and input edge, and `relative` is (OpenSTA - ngspice) / ngspice:
+
+```json
+{"command": "check/ugli-check paths ...", "corner": "tt_025C_1v80", "library": "<--lib as given>", "netlist": "<--netlist as given>", "passed": true,
+ "paths": [{"name": "chain_a", "start": "start_a", "end": "chain_a_y", "input_edge": "rise", "output_edge": "rise",
+            "cells": ["inv_1", "nand2_1", "nor4_1", "a2111oi_0"], "slew_ps": 53.1329, "sta_ps": 461.0823, "ngspice_ps": 454.8872,
+            "relative": 0.013619, "passed": true}]}
+```
+
+These figures come from `make paths LIBRARY=lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib JOBS=2` on two cores, with the extracted netlists of `build/extracted`:
+
+| path | cells | input edge | output edge | OpenSTA (ps) | ngspice (ps) | relative |
+|---|---|---|---|---|---|---|
+| chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | rise | rise | 461.08 | 454.89 | +1.36% |
+| chain_a | | fall | fall | 487.94 | 472.99 | +3.16% |
+| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | rise | rise | 722.26 | 735.64 | -1.82% |
+| chain_b | | fall | fall | 418.10 | 416.69 | +0.34% |
+| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | rise | rise | 471.80 | 463.06 | +1.89% |
+| chain_c | | fall | fall | 412.05 | 397.65 | +3.62% |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | rise | rise | 829.05 | 823.22 | +0.71% |
+| chain_d | | fall | fall | 467.66 | 451.00 | +3.69% |
+
+That run took 71 s of wall time. The mapping took 0.3 s and OpenSTA 0.1 s, and the four ngspice processes took 22 to 35 s each, about 10 s of which is model loading.
+
+### Tests of the paths
+
+`check/tests/test_paths.py` reads the cases in `tests/cases/paths/`: the saved output of OpenSTA on the committed library (`sta_output.txt`) and copies of it with a path section left out, a stage left out, a line that does not parse and a Warning line, a garbled list, a path of three cells and a path with a side input left without a level. Its hand check maps the design with the committed library, runs `sta/paths.tcl` on `chain_c`, and adds up `cell_rise` or `cell_fall` of each stage's arc at the slew and load that OpenSTA printed, as OpenSTA interpolates them. The sum must lie within 0.01 ps of the path delay, and the sum with rise and fall swapped must lie more than 1 ps away. In the test's run the rising sum was 471.798721 ps against OpenSTA's 471.798711 ps, and the swapped sums lay 49.9 ps (rising) and 71.8 ps (falling) from the path delays. The same test sums each stage's load from the written pin capacitances of the output's edge. The test marked `ngspice` runs the command end to end on `small.v`, a gate netlist of four cells (inv_1, nor4_1, einvp_1, inv_1) whose extracted netlists are in `tests/cases/check/extracted`, in about 10 s.
+
 ## Pending-row rule
 
 `check/ugli-check pending --pending signoff/pending` holds every row of the pending list to this rule, and `corner` applies it as well. A row is a key and a reason, and comment lines (#) and blank lines are skipped.
@@ -185,6 +329,14 @@ ugli:arcs:<item name>  tool: the command puts the whole index outside Z as exter
 
 Each entry is printed with its check, cell, pin or `when`, point, written value, checker value, error, relative error, limit and source, beginning with `pass` or `FAIL`. The worst entry of each cell and of the corner (and for timing of each table) follows, both against its limit and by relative error, then every vector of the shipped gate and both medians, then what was not checked, and the run ends with one summary line. The Markdown report at `--out` holds the same figures and names the command that generated it, and the run folder keeps each cell's deck and ngspice log.
 
+With `--json`, the run also writes a summary that the bench's corner report reads. It gives the command, the corner, the library as given and whether the run passed, and one row per kind (`entries` or `unseen`), cell, arc and table with the entry count, the failed count and the worst entry. The worst entry is the one with the largest error against its limit, and the larger relative error breaks a tie. An entry without a checker value ranks above every other, and its figures are `null`. Times are in ps, loads in fF, `error_ps` is written less checker and `relative` is a fraction. The file is written also when entries fail. The row of nand3_1's unseen `cell_fall` entries in the timing run above reads as follows.
+
+```json
+{"kind": "unseen", "cell": "nand3_1", "arc": "A-Y", "table": "cell_fall", "count": 6, "failed": 0,
+ "worst": {"slew_ps": 954.922, "load_ff": 34.3517, "external_ff": 34.3517, "state": "B=1 C=1", "written_ps": 564.602638,
+           "checker_ps": 591.933818, "error_ps": -27.331181, "relative": -0.046173, "limit_ps": 29.596691, "passed": true}}
+```
+
 ## Not checked
 
 | figure | reason |
@@ -194,12 +346,12 @@ Each entry is printed with its check, cell, pin or `when`, point, written value,
 | the Stack studies' lecture model, device fits, nand3_1 ratios, node voltages, junction currents and subthreshold column | per-device quantities, not source totals |
 | the Leakage table's gmin change and reltol / abstol columns | the checker solves at gmin 1e-17 alone, on its own settings |
 | Failed points, Simulation cost, Points past the first rung, Manifest, and the capacitance spread | they describe the bench's own run |
-| timing groups of the static cells and the three-state cells' enable arcs | not re-simulated by the checker yet, and the command `signoff run` samples them |
+| timing groups other than `combinational` (the three-state enable and disable arcs) | not re-simulated by the checker yet, and the command `signoff run` samples them |
 | the ring | not written by the bench yet |
 
 ## Tests
 
-The tests use the inputs in `tests/cases/check/` (a one-cell inv_1 library and report cut down from the tt files, broken variants of them, a small kit library and pending lists). `three_state.lib` holds einvp_1 with a 2 by 2 A to Z timing group and inv_1 with a 1 by 1 group, whose values are the checker's own figures (the commands are in its header). `einvp_1_hand.sp` is a plain ngspice deck of one of its entries, and `signoff_report.json` is a small report of the signoff command. The tests in `test_simulation.py` and `test_timing_simulation.py` run ngspice and take about 35 s each, and the rest take a few seconds.
+The tests use the inputs in `tests/cases/check/` (a one-cell inv_1 library and report cut down from the tt files, broken variants of them, a small kit library and pending lists). `three_state.lib` holds einvp_1 with a 2 by 2 A to Z timing group and inv_1 with a 1 by 1 group, whose values are the checker's own figures (the commands are in its header). `einvp_1_hand.sp` is a plain ngspice deck of one of its entries, and `signoff_report.json` is a small report of the signoff command. `unseen_einvp_1.toml` holds two unseen points of that einvp_1 group, `unseen_inv_1.toml` two of inv_1 A to Y of the committed tt library, and the other `unseen_*.toml` files are broken variants. The simulated inv_1 case needs the netlists in `build/extracted`. The tests in `test_simulation.py` and `test_timing_simulation.py` run ngspice and take about 35 s each, and the rest take a few seconds.
 
 ```sh
 build/venv/bin/python -m pytest check/tests
@@ -214,6 +366,7 @@ build/venv/bin/python -m pytest check/tests
 | `test_rules.py` | the operating-point rules on fixed currents |
 | `test_logic.py` | `when` literal sets and the Liberty expression forms |
 | `test_simulation.py` | inv_1 A capacitance against gate area times oxide capacitance, inv_1 !A leakage against a one-transistor deck, messages kept with their solve, and a whole run on inv_1 |
-| `test_timing.py` | timing entries just past and inside 5% and 2 ps, the slower of two side states in both orders with its own transition, a negative external load, a missing Z capacitance, garbled and short values rows, a missing table, a flipped sense, no timing group, the header's thresholds, crossings on hand-made waveforms, and the signoff report's items |
+| `test_timing.py` | timing entries just past and inside 5% and 2 ps, the slower of two side states in both orders with its own transition, a negative external load, a missing Z capacitance, a static arc whose external load is its index (and a three-state arc that still takes Z off), a negative static index, garbled and short values rows, a missing table, a flipped sense, no timing group, the header's thresholds, crossings on hand-made waveforms, and the signoff report's items |
+| `test_unseen.py` | the index of three-state and static points and the lookup at an interval's centre, unseen entries just past and inside 5% and 2 ps, the worst pick with unequal errors and with tied limits in both orders, a missing or garbled file, a point without `slew_ns`, points outside the table and on an index value, an arc without points, points of arcs the library lacks, `timing` without `--unseen`, and the JSON summary |
 | `test_pending.py` | every kind of row of the pending-row rule, the figure pattern, and the `pending` command on the case and on `signoff/pending` |
-| `test_timing_simulation.py` | the test library's timing run, one entry against the hand deck within 1% (and far from a swapped edge or Z counted twice), the halved step, `tool-rows` on the small report, and `timing-point` against the table |
+| `test_timing_simulation.py` | the test library's timing run with two unseen points and its JSON summary, two unseen points of inv_1 on the committed library with their interpolated and simulated figures, one entry against the hand deck within 1% (and far from a swapped edge or Z counted twice), the halved step, `tool-rows` on the small report, and `timing-point` against the table |
