@@ -19,8 +19,10 @@ TIMED_CORNERS ?= tt_025C_1v80
 INDEX_LISTS := data/index_lists.toml
 TIMED := $(and $(filter extracted,$(VIEW)),$(filter $(CORNER),$(TIMED_CORNERS)))
 
-# Points added to the kit's index lists, each CELL:PIN:slew:VALUE or CELL:PIN:load:VALUE (a load on the kit's index)
-INDEX_POINTS := nor4_1:C:slew:1.0753715 einvp_1:A:slew:1.0753715
+# The grid refinement of the timed corners, whose points the index lists add to the kit's, and its workers' results
+REFINEMENT := data/refinement.toml
+REFINE_DIR := $(BUILD)/refine
+REFINED := $(foreach corner,$(TIMED_CORNERS),$(foreach cell,$(CATALOGUE),$(REFINE_DIR)/$(corner)/$(cell).json))
 
 # The bench reads data and deck templates of this copy of the project, also from a binary built elsewhere
 export UGLI_ROOT := $(CURDIR)
@@ -81,7 +83,7 @@ KIT_LIBERTY := $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 CHECK_REPORT := $(BUILD)/check/$(CORNER)$(SCOPE).md
 
 .PHONY: all configure bench tool venv test extract corner recharacterise liberty report kit-median check \
-  check-leakage map sample cache-benchmark index-lists jobs clean FORCE
+  check-leakage map sample cache-benchmark index-lists refine jobs clean FORCE
 .DELETE_ON_ERROR:
 
 all: corner
@@ -112,9 +114,24 @@ $(UGLI): configure FORCE
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target ugli
 endif
 
-# Write the index lists of the data arcs from the kit's tt Liberty
+# Write the index lists of the data arcs from the kit's tt Liberty, with the points of the refinement
 index-lists: tool
-	$(UGLI) index-lists --kit $(KIT) --out $(INDEX_LISTS) $(addprefix --add ,$(INDEX_POINTS))
+	$(UGLI) index-lists --kit $(KIT) --refinement $(REFINEMENT) --out $(INDEX_LISTS)
+
+# Refine the index lists of every cell at each timed corner, one worker per cell, then merge the workers'
+# results and write the index lists again. This is the full build's step, never CI's. A worker starts from
+# the kit's lists, so it runs at every call and takes the points already simulated from the cache.
+refine: tool
+	$(MAKE) -j$(JOBS) $(REFINED)
+	$(UGLI) refinement --out $(REFINEMENT) $(REFINED)
+	$(MAKE) index-lists
+
+define refine_worker
+$(REFINE_DIR)/$(1)/%.json: $(EXTRACTED)/$(PREFIX)%.spice FORCE
+	$(UGLI) refine --kit $(KIT) --corner $(1) --cell $$* --extracted $(EXTRACTED) --run-dir $(REFINE_DIR)/run/$(1)/$$* \
+	  --cache $(CACHE) --index-lists $(INDEX_LISTS) --out $$@
+endef
+$(foreach corner,$(TIMED_CORNERS),$(eval $(call refine_worker,$(corner))))
 
 # Extract each cell's layout in a run of its own with its own log folder, so that a bad cell fails alone
 extract: $(NETLISTS)

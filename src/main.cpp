@@ -18,6 +18,7 @@
 #include "kit/lef.h"
 #include "kit/liberty_header.h"
 #include "kit/netlist.h"
+#include "kit/refinement.h"
 #include "liberty/writer.h"
 #include "measure/bench.h"
 #include "measure/devices.h"
@@ -132,28 +133,11 @@ WorkerPaths enter_run_folder(const std::filesystem::path& run_dir, const std::fi
     return paths;
 }
 
-// Characterise one cell at one corner in this process's own session
-int characterise(const std::string& kit_name, const std::string& corner_name, const std::string& cell_name,
-                 const std::string& view, const std::filesystem::path& extracted_dir,
-                 const std::filesystem::path& run_dir, const std::filesystem::path& cache_dir,
-                 const std::filesystem::path& out, const std::filesystem::path& index_lists_path, bool timed,
-                 const std::string& run)
+// The context of a cell's benches: the kit, the corner, the header's thresholds and the measurement digests
+BenchContext bench_context(const Catalogue& catalogue, const Corner& corner, const KitHeader& header,
+                           const std::string& view, const std::filesystem::path& netlist,
+                           const std::filesystem::path& run_path)
 {
-    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
-    const Corner& corner = catalogue.corner(corner_name);
-    Cell cell = catalogue.cell(cell_name);
-    const auto netlist = std::filesystem::absolute(view_netlist(catalogue.kit, view, cell_name, extracted_dir));
-
-    const auto index_lists_file = std::filesystem::absolute(index_lists_path);
-
-    // Work inside the run folder, because ngspice writes its model notes to the current folder
-    const auto [out_path, cache_path, run_path] = enter_run_folder(run_dir, cache_dir, out);
-    resolve_ports(catalogue.kit, netlist, cell);
-    const KitHeader header = read_kit_header(catalogue.kit.liberty);
-    std::optional<IndexLists> index_lists;
-    if (timed)
-        index_lists = read_index_lists(index_lists_file);
-
     BenchContext context;
     context.kit = catalogue.kit;
     context.corner = corner;
@@ -176,6 +160,32 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     context.measurement_digest = measurement_digest("leakage");
     context.capacitance_digest = measurement_digest("capacitance");
     context.timing_digest = measurement_digest("timing");
+    return context;
+}
+
+// Characterise one cell at one corner in this process's own session
+int characterise(const std::string& kit_name, const std::string& corner_name, const std::string& cell_name,
+                 const std::string& view, const std::filesystem::path& extracted_dir,
+                 const std::filesystem::path& run_dir, const std::filesystem::path& cache_dir,
+                 const std::filesystem::path& out, const std::filesystem::path& index_lists_path, bool timed,
+                 const std::string& run)
+{
+    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    const Corner& corner = catalogue.corner(corner_name);
+    Cell cell = catalogue.cell(cell_name);
+    const auto netlist = std::filesystem::absolute(view_netlist(catalogue.kit, view, cell_name, extracted_dir));
+
+    const auto index_lists_file = std::filesystem::absolute(index_lists_path);
+
+    // Work inside the run folder, because ngspice writes its model notes to the current folder
+    const auto [out_path, cache_path, run_path] = enter_run_folder(run_dir, cache_dir, out);
+    resolve_ports(catalogue.kit, netlist, cell);
+    const KitHeader header = read_kit_header(catalogue.kit.liberty);
+    std::optional<IndexLists> index_lists;
+    if (timed)
+        index_lists = read_index_lists(index_lists_file);
+
+    BenchContext context = bench_context(catalogue, corner, header, view, netlist, run_path);
 
     // Take the digests before the session loads any file
     Fixture fixture(context, cell);
@@ -312,6 +322,154 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
               << " of them timing), " << result.cache_hits << " cache hits, " << result.cache_rejected
               << " cache entries refused, " << result.timing_resets << " resets before timing points, "
               << (result.ok ? "ok" : std::to_string(result.failures.size()) + " failures") << std::endl;
+    return 0;
+}
+
+// Output of a command; a command that fails or cannot start throws
+std::string command_output(const std::string& command)
+{
+    FILE* pipe = popen((command + " 2>/dev/null").c_str(), "r");
+    if (!pipe)
+        throw std::runtime_error("cannot run " + command);
+    std::string output;
+    char buffer[4096];
+    while (fgets(buffer, sizeof buffer, pipe))
+        output += buffer;
+    if (pclose(pipe) != 0)
+        throw std::runtime_error("the command " + command + " failed");
+    return output;
+}
+
+// The project's commit and whether its tree has local changes, untracked files included
+std::pair<std::string, bool> source_commit()
+{
+    const std::string git = "git -C '" + source_dir().string() + "' ";
+    std::string commit = command_output(git + "rev-parse --short HEAD");
+    while (!commit.empty() && std::isspace(static_cast<unsigned char>(commit.back())))
+        commit.pop_back();
+    if (commit.empty())
+        throw std::runtime_error("git names no commit of " + source_dir().string());
+    return {commit, !command_output(git + "status --porcelain").empty()};
+}
+
+// Refine the index lists of one cell's data arcs at one corner in this process's own session
+int refine(const std::string& kit_name, const std::string& corner_name, const std::string& cell_name,
+           const std::string& view, const std::filesystem::path& extracted_dir, const std::filesystem::path& run_dir,
+           const std::filesystem::path& cache_dir, const std::filesystem::path& out,
+           const std::filesystem::path& index_lists_path, const std::string& run)
+{
+    const auto started = std::chrono::steady_clock::now();
+    auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
+    const Corner& corner = catalogue.corner(corner_name);
+    Cell cell = catalogue.cell(cell_name);
+    const auto netlist = std::filesystem::absolute(view_netlist(catalogue.kit, view, cell_name, extracted_dir));
+    const auto lists = read_index_lists(std::filesystem::absolute(index_lists_path));
+    const auto [commit, local_changes] = source_commit();
+
+    // Work inside the run folder, because ngspice writes its model notes to the current folder
+    const auto [out_path, cache_path, run_path] = enter_run_folder(run_dir, cache_dir, out);
+    resolve_ports(catalogue.kit, netlist, cell);
+    const KitHeader header = read_kit_header(catalogue.kit.liberty);
+    BenchContext context = bench_context(catalogue, corner, header, view, netlist, run_path);
+
+    // Take the digests before the session loads any file
+    Fixture fixture(context, cell);
+    TimingBench timing(context, cell, fixture);
+    const DigestSet before = DigestSet::take(fixture.text(), catalogue.kit.root);
+    Store store(cache_path);
+    context.digests = &before;
+    context.store = &store;
+    Session session;
+    context.session = &session;
+    std::cout << "ugli: refining " << cell.name << " at " << corner.name << " in the " << view << " view with "
+              << session.version() << ", commit " << commit << (local_changes ? " with local changes" : "")
+              << std::endl;
+
+    RefinedCell refined;
+    refined.kit = catalogue.kit.name;
+    refined.corner = corner.name;
+    refined.view = view;
+    refined.cell = cell.name;
+    refined.commit = commit;
+    refined.local_changes = local_changes;
+    refined.run = run;
+    refined.ngspice = session.version();
+
+    // Refine each data arc from the kit's lists
+    for (const auto& pin : data_pins(cell)) {
+        const ArcIndex arc = without_added_points(lists.arc(cell.name, pin));
+        if (arc.output != cell.output)
+            throw InputError("index lists " + index_lists_path.string() + " give " + cell.name + " the output " +
+                             arc.output);
+        const auto simulate = [&](const std::vector<double>& slews_ns, const std::vector<double>& loads_pf) {
+            std::vector<double> slews_s, external_f;
+            for (double slew : slews_ns)
+                slews_s.push_back(slew * 1e-9);
+            for (double load : loads_pf) {
+                if (!(load - arc.kit_z_pf > 0))
+                    throw InputError("arc " + arc.name() + ": the load " + number_text(load) +
+                                     " pF less the kit's Z leaves no external load");
+                external_f.push_back((load - arc.kit_z_pf) * 1e-12);
+            }
+            const auto measured = timing.measure(pin, slews_s, external_f);
+            if (!measured.ok)
+                throw std::runtime_error("the timing of " + arc.name() + " failed: " + measured.failure);
+            return ArcTables{slews_ns, loads_pf,
+                             {measured.cell_rise_s, measured.cell_fall_s, measured.rise_transition_s,
+                              measured.fall_transition_s}};
+        };
+        const auto progress = [&](const RefinementPass& pass) {
+            std::cout << "ugli: " << arc.name() << " pass " << pass.number << " on " << pass.slews_ns.size()
+                      << " by " << pass.loads_pf.size() << " points, worst midpoints";
+            for (const auto& figure : pass.decision.worst)
+                std::cout << " " << figure.table << " " << format("%.2f", figure.error_pct()) << "%";
+            for (const auto& point : pass.decision.added)
+                std::cout << "; adds " << point.axis << " " << number_text(point.value) << " for "
+                          << point.figure.table << " at " << format("%.4g", point.figure.slew_ns) << " ns and "
+                          << format("%.4g", point.figure.load_pf) << " pF, "
+                          << format("%.2f", point.figure.interpolated_s * 1e12) << " ps interpolated, "
+                          << format("%.2f", point.figure.simulated_s * 1e12) << " ps simulated";
+            std::cout << std::endl;
+        };
+        auto result = refine_arc(arc, corner.name, simulate, progress);
+        std::cout << "ugli: " << result.name() << " "
+                  << (result.settled() ? "settled" : "still misses with full lists") << " after " << result.passes
+                  << " passes with " << result.points.size() << " added points" << std::endl;
+        refined.arcs.push_back(std::move(result));
+    }
+
+    // Store only when no model file changed under the session
+    const DigestSet after = DigestSet::take(fixture.text(), catalogue.kit.root);
+    store.commit(before, after);
+
+    refined.transients = timing.transients();
+    refined.cache_hits = timing.cache_hits();
+    refined.cpu_seconds = timing.cpu_seconds();
+    refined.wall_seconds =
+        std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    write_refined_cell(refined, out_path);
+    std::cout << "ugli: " << cell.name << " refined in " << format("%.1f", refined.wall_seconds) << " s, "
+              << refined.transients << " timing transients, " << refined.cache_hits << " cache hits, "
+              << timing.resets() << " resets, " << timing.doublings() << " window doublings" << std::endl;
+    return 0;
+}
+
+// Merge the workers' refinements into the committed file
+int refinement(const std::vector<std::string>& shards, const std::filesystem::path& out, const std::string& run)
+{
+    std::vector<RefinedCell> cells;
+    for (const auto& shard : shards)
+        cells.push_back(read_refined_cell(shard));
+    const auto merged = merge_refined_cells(cells);
+    write_refinement(merged, out, run);
+    int points = 0, missing = 0;
+    for (const auto& arc : merged.arcs) {
+        points += static_cast<int>(arc.points.size());
+        missing += arc.settled() ? 0 : 1;
+    }
+    std::cout << "ugli: wrote the refinement of " << merged.arcs.size() << " arcs at " << merged.run_text() << " with "
+              << points << " added points and " << missing << " arcs that still miss to " << out.string()
+              << std::endl;
     return 0;
 }
 
@@ -591,21 +749,27 @@ int inputs(const std::string& kit_name, const std::string& corner_name, const st
     return 0;
 }
 
-// Write the index lists of every data arc from the kit's Liberty, with the added points
-int index_lists(const std::string& kit_name, const std::vector<std::string>& points, const std::filesystem::path& out,
-                const std::string& run)
+// Write the index lists of every data arc from the kit's Liberty, with the refinement's points and those given
+int index_lists(const std::string& kit_name, const std::string& refinement_path, const std::vector<std::string>& points,
+                const std::filesystem::path& out, const std::string& run)
 {
     auto catalogue = load_catalogue(source_dir() / "data", kit_name, default_pdk_root());
     std::vector<Cell> cells;
     for (const auto& name : catalogue.cell_order)
         cells.push_back(catalogue.cell(name));
-    const auto lists =
-        add_points(read_kit_index_lists(catalogue.kit.liberty, catalogue.kit.prefix, cells), points);
+    auto lists = read_kit_index_lists(catalogue.kit.liberty, catalogue.kit.prefix, cells);
+    if (!refinement_path.empty())
+        lists = add_refinement(lists, read_refinement(refinement_path));
+    lists = add_points(lists, points);
 
     write_index_lists(lists, out, run);
+    std::size_t added = 0;
+    for (const auto& arc : lists.arcs)
+        added += arc.added_slews_ns.size() + arc.added_loads_pf.size();
     std::cout << "ugli: wrote the index lists of " << lists.arcs.size() << " arcs of " << cells.size()
-              << " cells from " << lists.kit_liberty << " with " << points.size() << " added points to "
-              << out.string() << std::endl;
+              << " cells from " << lists.kit_liberty << " with " << added << " added points"
+              << (refinement_path.empty() ? "" : " (refinement " + refinement_path + ")") << " to " << out.string()
+              << std::endl;
     return 0;
 }
 
@@ -622,7 +786,7 @@ int main(int argc, char** argv)
     std::string view = "extracted", extracted_dir = "build/extracted", inputs_view;
     std::string run_dir, cache_dir = "build/cache", out, build = "build", jobs_cache;
     std::vector<std::string> shards, points;
-    std::string index_lists_path = (source_dir() / "data" / "index_lists.toml").string();
+    std::string index_lists_path = (source_dir() / "data" / "index_lists.toml").string(), refinement_path;
     bool timed = false;
 
     auto* characterise_command = app.add_subcommand("characterise", "one cell at one corner, in one session");
@@ -700,8 +864,26 @@ int main(int argc, char** argv)
 
     auto* index_command = app.add_subcommand("index-lists", "write the index lists of the data arcs from the kit");
     index_command->add_option("--kit", kit);
+    index_command->add_option("--refinement", refinement_path, "the grid refinement whose points are added");
     index_command->add_option("--add", points, "a point to add, CELL:PIN:slew:VALUE or CELL:PIN:load:VALUE");
     index_command->add_option("--out", out)->required();
+
+    auto* refine_command =
+        app.add_subcommand("refine", "refine the index lists of one cell's data arcs at one corner, in one session");
+    refine_command->add_option("--kit", kit);
+    refine_command->add_option("--corner", corner)->required();
+    refine_command->add_option("--cell", cell)->required();
+    refine_command->add_option("--view", view, "extracted (released) or plain");
+    refine_command->add_option("--extracted", extracted_dir, "folder of signoff extract's CELL.spice");
+    refine_command->add_option("--run-dir", run_dir)->required();
+    refine_command->add_option("--cache", cache_dir);
+    refine_command->add_option("--index-lists", index_lists_path, "the committed index lists of the data arcs");
+    refine_command->add_option("--out", out)->required();
+
+    auto* refinement_command =
+        app.add_subcommand("refinement", "merge the cells' refinements into the committed refinement file");
+    refinement_command->add_option("--out", out)->required();
+    refinement_command->add_option("results", shards, "the JSON results of ugli refine")->required();
 
     CLI11_PARSE(app, argc, argv);
 
@@ -723,7 +905,11 @@ int main(int argc, char** argv)
         if (*inputs_command)
             return inputs(kit, corner, inputs_view, timed, index_lists_path, out);
         if (*index_command)
-            return index_lists(kit, points, out, run);
+            return index_lists(kit, refinement_path, points, out, run);
+        if (*refine_command)
+            return refine(kit, corner, cell, view, extracted_dir, run_dir, cache_dir, out, index_lists_path, run);
+        if (*refinement_command)
+            return refinement(shards, out, run);
     } catch (const InputError& error) {
         std::cerr << "ugli: " << error.what() << std::endl;
         return 2;

@@ -29,38 +29,6 @@ using liberty::unquote;
 
 const std::vector<std::string> table_names = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
-// Shortest fixed-point text that reads back to the same double
-std::string number_text(double value)
-{
-    char buffer[400];
-    const auto [end, error] = std::to_chars(buffer, buffer + sizeof buffer, value, std::chars_format::fixed);
-    if (error != std::errc())
-        throw std::runtime_error("cannot print the number " + std::to_string(value));
-    std::string text(buffer, end);
-    if (text.find('.') == std::string::npos)
-        text += ".0";
-    return text;
-}
-
-std::string list_text(const std::vector<double>& values)
-{
-    std::string text = "[";
-    for (std::size_t i = 0; i < values.size(); ++i)
-        text += (i ? ", " : "") + number_text(values[i]);
-    return text + "]";
-}
-
-std::string quoted_string(const std::string& text)
-{
-    std::string quoted = "\"";
-    for (const char c : text) {
-        if (c == '"' || c == '\\')
-            quoted += '\\';
-        quoted += c;
-    }
-    return quoted + "\"";
-}
-
 // Identifiers of a Liberty expression, for example TE_B in "(TE_B)"
 std::vector<std::string> expression_pins(const std::string& expression)
 {
@@ -278,6 +246,37 @@ void check_added(const toml::table& table, const std::string& key, const std::ve
 }
 
 }  // namespace
+
+std::string number_text(double value)
+{
+    char buffer[400];
+    const auto [end, error] = std::to_chars(buffer, buffer + sizeof buffer, value, std::chars_format::fixed);
+    if (error != std::errc())
+        throw std::runtime_error("cannot print the number " + std::to_string(value));
+    std::string text(buffer, end);
+    if (text.find('.') == std::string::npos)
+        text += ".0";
+    return text;
+}
+
+std::string list_text(const std::vector<double>& values)
+{
+    std::string text = "[";
+    for (std::size_t i = 0; i < values.size(); ++i)
+        text += (i ? ", " : "") + number_text(values[i]);
+    return text + "]";
+}
+
+std::string quoted_string(const std::string& text)
+{
+    std::string quoted = "\"";
+    for (const char c : text) {
+        if (c == '"' || c == '\\')
+            quoted += '\\';
+        quoted += c;
+    }
+    return quoted + "\"";
+}
 
 std::string ArcIndex::name() const
 {
@@ -511,8 +510,10 @@ void write_index_lists(const IndexLists& lists, const std::filesystem::path& out
 {
     std::ostringstream text;
     text << "# Generated file, written by " << command << "\n"
-         << "# from the kit's Liberty " << lists.kit_liberty << ".\n"
-         << "# Do not edit it. Run the command again to regenerate it.\n"
+         << "# from the kit's Liberty " << lists.kit_liberty << ".\n";
+    if (!lists.refinement.empty())
+        text << "# The added points are those of the grid refinement in " << lists.refinement << ".\n";
+    text << "# Do not edit it. Run the command again to regenerate it.\n"
          << "# Slews are in ns and loads in pF. The loads are the kit's total output net capacitance,\n"
          << "# which on a three-state arc includes the output's own kit_z_pf.\n"
          << "\n"

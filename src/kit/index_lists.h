@@ -36,6 +36,7 @@ struct ArcIndex {
 struct IndexLists {
     std::filesystem::path source;  // the file the lists were read from
     std::string kit_liberty;       // $PDK_ROOT/... or a path in the project
+    std::string refinement;        // the refinement whose points were added and its run, empty when none
     std::vector<ArcIndex> arcs;
 
     // Throws InputError naming the file and the missing arc
@@ -55,8 +56,14 @@ IndexLists read_kit_index_lists(const std::filesystem::path& kit_liberty, const 
 // Reads the committed lists; throws InputError naming the file and arc of a missing or garbled list
 IndexLists read_index_lists(const std::filesystem::path& committed);
 
-// Writes the committed lists with a comment that names the command line and the kit's Liberty
+// Writes the committed lists with a comment that names the command line, the kit's Liberty and the refinement
 void write_index_lists(const IndexLists& lists, const std::filesystem::path& out, const std::string& command);
+
+// Text of the committed files: the shortest fixed-point number that reads back to the same double, a list
+// of such numbers and a quoted string
+std::string number_text(double value);
+std::string list_text(const std::vector<double>& values);
+std::string quoted_string(const std::string& text);
 
 // Adds points such as "einvp_1:A:slew:1.07537" or "nand3_1:B:load:0.0123" (a load on the kit's index).
 // Throws InputError for an unknown arc or axis, a garbled value, a value outside the list's range

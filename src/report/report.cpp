@@ -2,6 +2,7 @@
 #include "report/report.h"
 
 #include "kit/catalogue.h"
+#include "kit/refinement.h"
 #include "report/text.h"
 
 #include <nlohmann/json.hpp>
@@ -628,6 +629,7 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
                "that state's own transition. A three-state output is loaded with the index less its written Z "
                "capacitance. The corners below are the first and last slew by the first and last load, in that "
                "order.\n\n";
+        std::optional<Refinement> refinement;
         out << "| cell | arc | sense | side states | index | added points | cell_rise at the corners (ps) | "
                "cell_fall at the corners (ps) | largest spread between states | status |\n";
         out << "|---|---|---|---|---|---|---|---|---|---|\n";
@@ -639,6 +641,18 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
                     added += (added.empty() ? "" : ", ") + std::string("slew ") + format("%.6g", slew * 1e9) + " ns";
                 for (double load : arc.added_loads_f)
                     added += (added.empty() ? "" : ", ") + std::string("load ") + format("%.6g", load * 1e12) + " pF";
+
+                // Take the added points from the committed refinement, which names the run that made them
+                if (!added.empty() && !refinement)
+                    refinement = read_refinement(source_dir() / "data" / "refinement.toml");
+                for (double slew : arc.added_slews_s)
+                    if (!refinement->holds(cell.cell, arc.pin, "slew", slew * 1e9))
+                        throw InputError(cell.cell + " " + name + " has the added slew " + format("%.9g", slew * 1e9) +
+                                         " ns, which " + shown_path(refinement->source) + " does not hold");
+                for (double load : arc.added_loads_f)
+                    if (!refinement->holds(cell.cell, arc.pin, "load", load * 1e12))
+                        throw InputError(cell.cell + " " + name + " has the added load " + format("%.9g", load * 1e12) +
+                                         " pF, which " + shown_path(refinement->source) + " does not hold");
                 out << "| " << cell.cell << " | " << name << " | " << arc.sense << " | " << arc.states.size()
                     << " | " << arc.slews_s.size() << " by " << arc.external_loads_f.size() << " | "
                     << (added.empty() ? "none" : added) << " | ";
@@ -661,6 +675,9 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
                 out << " | ok |\n";
             }
         out << "\n";
+        if (refinement)
+            out << "The added points are those of `data/refinement.toml`, which `make refine` made at "
+                << refinement->run_text() << ".\n\n";
 
         // Slowest states of the arcs with more than one
         bool several = false;

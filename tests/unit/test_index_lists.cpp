@@ -115,18 +115,6 @@ void require_point_refused(const IndexLists& lists, const std::string& point, co
     }
 }
 
-// The --add arguments of the command line in a generated file's first line
-std::vector<std::string> added_points(const std::string& first_line)
-{
-    std::vector<std::string> points;
-    std::istringstream words(first_line);
-    std::string word;
-    while (words >> word)
-        if (word == "--add" && words >> word)
-            points.push_back(word);
-    return points;
-}
-
 }  // namespace
 
 TEST_CASE("index lists of the two-cell case", "[index_lists]")
@@ -394,21 +382,6 @@ TEST_CASE("the committed data/index_lists.toml holds every data arc of the catal
         CHECK(expected == 19);
         CHECK(lists.arcs.size() == expected);
         CHECK(lists.arc("einvp_1", "A").kit_z_pf == 0.001926);
-    }
-    SECTION("regenerated from the kit with the same command")
-    {
-        const auto text = read_text(committed);
-        const auto first_line = text.substr(0, text.find('\n'));
-        const std::string written_by = "# Generated file, written by ";
-        REQUIRE(first_line.rfind(written_by + "ugli index-lists ", 0) == 0);
-        std::vector<Cell> cells;
-        for (const auto& name : catalogue.cell_order)
-            cells.push_back(catalogue.cell(name));
-        const auto regenerated = add_points(
-            read_kit_index_lists(catalogue.kit.liberty, catalogue.kit.prefix, cells), added_points(first_line));
-        const Scratch scratch("index_lists");
-        write_index_lists(regenerated, scratch / "index_lists.toml", first_line.substr(written_by.size()));
-        CHECK(read_text(scratch / "index_lists.toml") == text);
     }
 }
 

@@ -4,7 +4,7 @@
 # table's index is load_pf plus the written capacitance of the output.
 
 seed = 17
-index_lists_sha256 = "25615195924bc1481e3d70bb9c83389f8bfff4f58eff8dad510bcf82fd5944e8"
+index_lists_sha256 = "b5ed900370438d214c7ad707989dee8db0a65e22a2a0d3994ba248b7afe593f7"
 
 [[arc]]
 cell = "nand3_1"
@@ -63,7 +63,7 @@ cell = "nor4_1"
 pin = "B"
 output = "Y"
 points = [
-  { slew_ns = 1.07537, load_pf = 0.0272693, kind = "last-interval centre" },
+  { slew_ns = 1.28769, load_pf = 0.0272693, kind = "last-interval centre" },
   { slew_ns = 0.0347812, load_pf = 0.0152901, kind = "drawn" },
   { slew_ns = 0.0251346, load_pf = 0.0239413, kind = "drawn" },
   { slew_ns = 0.0150767, load_pf = 0.0066032, kind = "drawn" },
@@ -89,7 +89,7 @@ cell = "nor4_1"
 pin = "D"
 output = "Y"
 points = [
-  { slew_ns = 1.07537, load_pf = 0.0272693, kind = "last-interval centre" },
+  { slew_ns = 1.28769, load_pf = 0.0272693, kind = "last-interval centre" },
   { slew_ns = 0.133059, load_pf = 0.000589792, kind = "drawn" },
   { slew_ns = 0.018211, load_pf = 0.00577594, kind = "drawn" },
   { slew_ns = 0.350618, load_pf = 0.0099154, kind = "drawn" },
@@ -154,7 +154,7 @@ cell = "a2111oi_0"
 pin = "D1"
 output = "Y"
 points = [
-  { slew_ns = 1.07537, load_pf = 0.0161803, kind = "last-interval centre" },
+  { slew_ns = 1.28769, load_pf = 0.0161803, kind = "last-interval centre" },
   { slew_ns = 0.0134805, load_pf = 0.00162048, kind = "drawn" },
   { slew_ns = 0.0351584, load_pf = 0.000567569, kind = "drawn" },
   { slew_ns = 0.109589, load_pf = 0.00457285, kind = "drawn" },
@@ -206,7 +206,7 @@ cell = "inv_1"
 pin = "A"
 output = "Y"
 points = [
-  { slew_ns = 1.07537, load_pf = 0.124586, kind = "last-interval centre" },
+  { slew_ns = 1.28769, load_pf = 0.124586, kind = "last-interval centre" },
   { slew_ns = 0.0822527, load_pf = 0.00198845, kind = "drawn" },
   { slew_ns = 0.237056, load_pf = 0.0075685, kind = "drawn" },
   { slew_ns = 0.0606615, load_pf = 0.0201322, kind = "drawn" },
@@ -232,7 +232,7 @@ cell = "nand2_1"
 pin = "A"
 output = "Y"
 points = [
-  { slew_ns = 1.07537, load_pf = 0.114961, kind = "last-interval centre" },
+  { slew_ns = 1.28769, load_pf = 0.114961, kind = "last-interval centre" },
   { slew_ns = 0.130835, load_pf = 0.0278962, kind = "drawn" },
   { slew_ns = 0.0374559, load_pf = 0.00435632, kind = "drawn" },
   { slew_ns = 0.0306754, load_pf = 0.002671, kind = "drawn" },
@@ -245,7 +245,7 @@ cell = "nand2_1"
 pin = "B"
 output = "Y"
 points = [
-  { slew_ns = 1.07537, load_pf = 0.114961, kind = "last-interval centre" },
+  { slew_ns = 1.28769, load_pf = 0.114961, kind = "last-interval centre" },
   { slew_ns = 0.223936, load_pf = 0.0164973, kind = "drawn" },
   { slew_ns = 1.05256, load_pf = 0.0551983, kind = "drawn" },
   { slew_ns = 0.0246991, load_pf = 0.0420103, kind = "drawn" },

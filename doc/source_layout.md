@@ -14,14 +14,14 @@ The rows are the rooms from the bottom up. `tools/include_order.py` reads the or
 | `deck` | Deck templates, the decks folder and the number format of a deck |
 | `cache` | SHA-256, the digests of model files, cache keys and the result store |
 | `ngspice` | The session on libngspice |
-| `kit` | The catalogue of kits, corners and cells, and the readers of the kit's netlist, LEF, Liberty header and index lists |
+| `kit` | The catalogue of kits, corners and cells, the readers of the kit's netlist, LEF, Liberty header and index lists, and the grid refinement of the index lists with its table lookup and its files |
 | `results` | The results of a corner and its manifest, their JSON form, their value checks and the manifest's comparison with the corner asked for |
 | `measure` | The leakage, capacitance, timing and device benches, the leakage split, the stack studies and the making of a manifest |
 | `liberty` | The Liberty writer |
 | `report` | The corner and stack reports |
 | `main.cpp` | The command line |
 
-A new file goes into the lowest room from which it can include every header it needs. A new room is given a row of its own at its place in the table. The sources under `src/deck`, `src/ngspice`, `src/results` and `src/measure` make up the measurement digest that keys the cache, so a change to a file in one of those rooms misses the stored points.
+A new file goes into the lowest room from which it can include every header it needs. The grid refinement, for example, sits in `kit` and is handed the timing bench's simulation by the command line, so a change to it misses no stored point. A new room is given a row of its own at its place in the table. The sources under `src/deck`, `src/ngspice`, `src/results` and `src/measure` make up the measurement digest that keys the cache, so a change to a file in one of those rooms misses the stored points.
 
 ## Checking the order
 

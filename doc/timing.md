@@ -22,15 +22,50 @@ The corner report's Timing section gives, for every arc, its sense, side states,
 
 ## Index lists
 
-Every data arc is written on the kit's index lists, which `data/index_lists.toml` holds. Each arc's slews (index_1, in ns) and loads (index_2, total output net capacitance in pF) are those of its combinational timing group in the kit's tt Liberty (`liberty` in `data/kits.toml`), 7 of each. The file is generated, and you must not edit it by hand. `make index-lists` writes it again, and its first lines name the command line and the kit Liberty. The command reads the index lists of each arc's four tables and never their values. It stops with an error that names the file, the cell and the arc when an arc, a table or a list is missing, when a list is garbled or not ascending, and when the four tables of an arc disagree. The numbers are written with the fewest digits that read back to the kit's values bit for bit, so `0.0230506000` in the kit is `0.0230506` in the file.
+Every data arc is written on its committed index lists, which `data/index_lists.toml` holds. They are the kit's lists with the points of the grid refinement added. The kit's slews (index_1, in ns) and loads (index_2, total output net capacitance in pF) are those of the arc's combinational timing group in the kit's tt Liberty (`liberty` in `data/kits.toml`), 7 of each. The added points are those that `data/refinement.toml` records. Both files are generated, and you must not edit them by hand.
 
-To refine a list, add points to `INDEX_POINTS` in the Makefile and run `make index-lists`. Each point is written as `CELL:PIN:slew:VALUE` or `CELL:PIN:load:VALUE`, and a load is given on the kit's index, that is, as a total net capacitance. A point must lie strictly inside its list and must not be on an existing point. The command line in the file then lists every point, and each arc records its own points in `added_slews_ns` and `added_loads_pf`.
+`make index-lists` writes the index lists again from the kit's Liberty and `data/refinement.toml`. The first lines of the file name the command line, the kit Liberty and the refinement with the commit and corner of its run, and each arc records its own points in `added_slews_ns` and `added_loads_pf`. The command reads the index lists of each arc's four tables and never their values. It stops with an error that names the file, the cell and the arc when an arc, a table or a list is missing, when a list is garbled or not ascending, and when the four tables of an arc disagree. It also stops, naming the file, when the refinement file is missing or garbled, when it lacks an arc of the catalogue at one of its corners or holds one that the catalogue does not, and when a point lies outside its list or on an existing point. The numbers are written with the fewest digits that read back to the kit's values bit for bit, so `0.0230506000` in the kit is `0.0230506` in the file.
 
-```make
-INDEX_POINTS := nor4_1:C:slew:1.0753715 einvp_1:A:slew:1.0753715
+### Grid refinement
+
+The specification bounds the error between grid points at 5% or 2 ps. `make refine` checks every interval of every arc's lists against that bound and writes the points that close it. It runs at each corner of `TIMED_CORNERS`, one `ugli refine` worker per cell under `make -j`, then merges the workers' results into `data/refinement.toml` with `ugli refinement` and runs `make index-lists`. It belongs to the full build and never runs in CI, which simulates the committed lists.
+
+```sh
+make refine JOBS=3
 ```
 
-The two points in use today are the midpoint of the last slew interval of nor4_1 C to Y and of einvp_1 A to Z. On the library that `make corner` wrote at tt_025C_1v80 on the kit's lists alone, the arcs check of `signoff run` found nor4_1 C to Y cell_fall at 1075 ps and 1.557 fF 5.4% fast (93.75 ps in the table, 99.15 ps in ngspice). The checker's `timing-point` found einvp_1 A to Z cell_fall at 1075 ps and 0.4996 fF external 10.3% fast (29.64 ps interpolated, 33.05 ps simulated). The other three-state tables agreed within 3.1% at the same slew and their first load. With the points added, every arcs item of the static cells passes.
+A worker starts each data arc from the kit's lists, which are the committed lists without their added points, and refines it in passes. A pass simulates the grid, the slew midpoints at every load of the list and the load midpoints at every slew, through the same timing bench and cache as `make corner`, so points already measured are read from the cache. A midpoint is the arithmetic mean of two neighbouring index values. Each of the four tables is interpolated at each midpoint as OpenSTA does it, bilinearly in the index values, and a point outside the table is refused rather than extrapolated. An interval misses when any table at any of its midpoints differs from the simulation by more than 5% of the simulated value or 2 ps, whichever is larger. Every missing interval gains its midpoint, and the next pass starts on the longer lists. The passes stop when no interval misses or when the list that would gain a point already holds 13 points. When more intervals of a list miss than it has room for, the intervals whose error uses most of its bound take the room.
+
+Loads are refined on the kit's index. On a three-state arc a load midpoint is therefore the midpoint of two total net capacitances, and it is simulated with the index less `kit_z_pf` as its external load, as every other point of that arc is.
+
+Each worker writes `BUILD/refine/CORNER/CELL.json`. For every arc it holds each pass with its lists, the worst midpoint of each table, the points added with the figures that made them, and whether the arc settled or still misses with a full list. `data/refinement.toml` keeps what the index lists and the reader need:
+
+| field | content |
+|---|---|
+| `commit`, `local_changes`, `corners` | the run's `git rev-parse --short HEAD`, whether the tree had local changes, and the refined corners |
+| `[[arc]]` | `corner`, `cell`, `pin`, `output`, the number of `passes`, `settled`, and `added_slews_ns` and `added_loads_pf` (loads on the kit's index) |
+| `[[arc.point]]` | one added point: `axis`, `value`, the `pass` that added it, and the interval's worst midpoint (`table`, `slew_ns`, `load_pf`, `interpolated_ps`, `simulated_ps`, `error_pct`) |
+| `[arc.missing]` | for an arc that still misses with 13 points, its worst midpoint in the same fields |
+
+The corner report names the commit of `data/refinement.toml` below its timing table, and it stops when an arc carries an added point that the file does not hold.
+
+The committed refinement was made at tt_025C_1v80 with `taskset -c 2-4 make refine BUILD=build/refine-helper JOBS=3 EXTRACTED=build/extracted CACHE=build/cache`, at commit c58ef96 with local changes. Every arc settled within two passes, and nine points were added, each in the first pass:
+
+| arc | added point | table | at | interpolated (ps) | simulated (ps) | error |
+|---|---|---|---|---|---|---|
+| nor4_1 B to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 95.95 | 101.37 | 5.34% |
+| nor4_1 C to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 72.70 | 77.55 | 6.25% |
+| nor4_1 D to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 33.75 | 37.85 | 10.82% |
+| a2111oi_0 D1 to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 65.00 | 69.39 | 6.32% |
+| einvp_1 A to Z | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 2.4256 fF | 29.63 | 33.03 | 10.30% |
+| inv_1 A to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 1.33517 fF | 27.61 | 31.01 | 10.97% |
+| inv_1 A to Y | load 2.45025 fF | cell_fall | 1.5 ns, 2.45025 fF | 39.70 | 42.14 | 5.78% |
+| nand2_1 A to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 37.04 | 40.30 | 8.10% |
+| nand2_1 B to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 52.63 | 56.44 | 6.74% |
+
+Every added slew is the midpoint of the kit's last slew interval, 0.650743 to 1.5 ns, and every miss was in cell_fall. The einvp_1 figure is at its first index, 2.4256 fF of total net capacitance, which is 0.4996 fF outside Z.
+
+In the same run a pass on a 7 by 7 grid cost 133 transients per side state (49 grid points and 42 midpoints on each axis), and a second pass on 8 by 7 points 153. The nine workers ran 3,584 timing transients, took 1,337 points from the cache and spent 452 s of ngspice CPU. The run took 4 min 17 s on three cores, of which the a2111oi_0 worker alone took 256 s, because its B1, C1 and D1 arcs have three side states each. The inv_1 worker read all of its points from the cache, which a trial run of the same worker had filled minutes earlier (281 transients in 16 s).
 
 ## Three-state data arcs
 
