@@ -4,7 +4,7 @@
 # table's index is load_pf plus the written capacitance of the output.
 
 seed = 17
-index_lists_sha256 = "b5ed900370438d214c7ad707989dee8db0a65e22a2a0d3994ba248b7afe593f7"
+index_lists_sha256 = "9946e706e3d29b53d2a4cd5811d129ce3b3ccc00d6a0b9b6256f571526477e93"
 
 [[arc]]
 cell = "nand3_1"

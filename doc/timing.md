@@ -49,7 +49,7 @@ Each worker writes `BUILD/refine/CORNER/CELL.json`. For every arc it holds each 
 
 The corner report names the commit of `data/refinement.toml` below its timing table, and it stops when an arc carries an added point that the file does not hold.
 
-The committed refinement was made at tt_025C_1v80 with `taskset -c 2-4 make refine BUILD=build/refine-helper JOBS=3 EXTRACTED=build/extracted CACHE=build/cache`, at commit c58ef96 with local changes. Every arc settled within two passes, and nine points were added, each in the first pass:
+The committed refinement was made at tt_025C_1v80 with `make refine JOBS=6` on six cores, in a clean copy of commit aba1f15. Every arc settled within two passes, and nine points were added, each in the first pass:
 
 | arc | added point | table | at | interpolated (ps) | simulated (ps) | error |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The committed refinement was made at tt_025C_1v80 with `taskset -c 2-4 make refi
 
 Every added slew is the midpoint of the kit's last slew interval, 0.650743 to 1.5 ns, and every miss was in cell_fall. The einvp_1 figure is at its first index, 2.4256 fF of total net capacitance, which is 0.4996 fF outside Z.
 
-In the same run a pass on a 7 by 7 grid cost 133 transients per side state (49 grid points and 42 midpoints on each axis), and a second pass on 8 by 7 points 153. The nine workers ran 3,584 timing transients, took 1,337 points from the cache and spent 452 s of ngspice CPU. The run took 4 min 17 s on three cores, of which the a2111oi_0 worker alone took 256 s, because its B1, C1 and D1 arcs have three side states each. The inv_1 worker read all of its points from the cache, which a trial run of the same worker had filled minutes earlier (281 transients in 16 s).
+In the same run a pass on a 7 by 7 grid cost 133 transients per side state (49 grid points and 42 midpoints on each axis), and a second pass on 8 by 7 points 153. The nine workers ran 3,865 timing transients and took 1,056 points from the cache, and the run took about 5 minutes. The a2111oi_0 worker alone took 240 s, because its B1, C1 and D1 arcs have three side states each. A point is read from the cache only when its deck is the same, and a deck follows from the neighbour measured before it, so a midpoint measured in its own set is simulated again inside the grid (R24 of the design review).
 
 ## Three-state data arcs
 
