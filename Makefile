@@ -83,7 +83,7 @@ KIT_LIBERTY := $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 CHECK_REPORT := $(BUILD)/check/$(CORNER)$(SCOPE).md
 
 .PHONY: all configure bench tool venv test extract corner recharacterise liberty report kit-median check \
-  check-leakage map sample cache-benchmark index-lists refine jobs clean FORCE
+  check-leakage map sample checked-report cache-benchmark index-lists refine jobs clean FORCE
 .DELETE_ON_ERROR:
 
 all: corner
@@ -236,10 +236,20 @@ sample: corner
 	$(if $(SUBSET),$(error the committed samples hold the whole catalogue; run make sample without CELLS))
 	$(if $(TIMED),$(MAKE) kit-median)
 	$(MAKE) check
+	$(if $(TIMED),$(MAKE) paths)
+	$(if $(TIMED),$(MAKE) checked-report)
 	mkdir -p lib reports
 	cp $(LIBRARY) lib/
 	cp $(REPORT) reports/
 	cp $(CHECK_REPORT) reports/check_$(CORNER).md
+	$(if $(TIMED),cp $(PATHS_REPORT).md reports/paths_$(CORNER).md)
+
+# Write a timed corner's report again with the median against the kit's tables, the checker's errors against
+# fresh runs and the timed paths, from the outputs of make kit-median, check and paths
+checked-report:
+	$(UGLI) report $(SCOPE_OPTIONS) --library $(LIBRARY) --results $(RESULTS) --compare $(OTHER_RESULTS) \
+	  --devices $(DEVICES) --signoff $(SIGNOFF_DIR) --check $(CHECK_REPORT:.md=.json) --paths $(PATHS_REPORT).json \
+	  --pending signoff/pending --out $(REPORT)
 
 # Time cold and warm runs of the CI sample, each against a cache of the benchmark's own
 cache-benchmark:

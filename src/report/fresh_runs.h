@@ -1,6 +1,7 @@
 // Checker figures for the corner report
 #pragma once
 
+#include <cmath>
 #include <string>
 #include <vector>
 
@@ -17,8 +18,8 @@ struct CheckedTable {
     double written_ps = 0, checker_ps = 0, error_ps = 0, relative = 0, limit_ps = 0;
     bool passed = false;
 
-    // Error over its limit, the checker's order of the worst entry
-    double usage() const { return limit_ps > 0 ? error_ps / limit_ps : 0; }
+    // Size of the error over its limit, the checker's order of the worst entry; the error carries its sign
+    double usage() const { return limit_ps > 0 ? std::fabs(error_ps) / limit_ps : 0; }
 };
 
 struct CheckedTiming {

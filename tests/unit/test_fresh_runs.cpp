@@ -90,6 +90,11 @@ TEST_CASE("the worst table is the one with the largest error over its limit, in 
     CHECK(worst_table({&small, &large}) == &small);
     CHECK(worst_table({&large, &small}) == &small);
 
+    // A negative error counts by its size: -3 ps over 2 ps outranks +2.5 ps over 2 ps
+    const CheckedTable negative = row("buf_1", -3.0, 2.0, -0.4);
+    CHECK(worst_table({&small, &negative}) == &negative);
+    CHECK(worst_table({&negative, &small}) == &negative);
+
     // Equal shares of the limit go to the larger relative error, whatever its sign
     const CheckedTable first = row("inv_1", 1.0, 2.0, 0.01);
     const CheckedTable second = row("buf_1", 1.0, 2.0, -0.02);

@@ -368,5 +368,7 @@ build/venv/bin/python -m pytest check/tests
 | `test_simulation.py` | inv_1 A capacitance against gate area times oxide capacitance, inv_1 !A leakage against a one-transistor deck, messages kept with their solve, and a whole run on inv_1 |
 | `test_timing.py` | timing entries just past and inside 5% and 2 ps, the slower of two side states in both orders with its own transition, a negative external load, a missing Z capacitance, a static arc whose external load is its index (and a three-state arc that still takes Z off), a negative static index, garbled and short values rows, a missing table, a flipped sense, no timing group, the header's thresholds, crossings on hand-made waveforms, and the signoff report's items |
 | `test_unseen.py` | the index of three-state and static points and the lookup at an interval's centre, unseen entries just past and inside 5% and 2 ps, the worst pick with unequal errors and with tied limits in both orders, a missing or garbled file, a point without `slew_ns`, points outside the table and on an index value, an arc without points, points of arcs the library lacks, `timing` without `--unseen`, and the JSON summary |
+| `test_interpolate.py` | OpenSTA's table lookup on a table whose corners all differ, off the grid in both axes, in the last interval of each axis and on the grid against worked values, and a point outside the table or a garbled table refused |
+| `test_paths.py` | the path bound just past and inside 10% of both signs, the saved OpenSTA output and its broken copies (a missing path section or stage, an unparsed line, a warning), a path delay against the hand sum of its stages' table lookups and far from the sum with rise and fall swapped, a broken path list, and one path run end to end |
 | `test_pending.py` | every kind of row of the pending-row rule, the figure pattern, and the `pending` command on the case and on `signoff/pending` |
 | `test_timing_simulation.py` | the test library's timing run with two unseen points and its JSON summary, two unseen points of inv_1 on the committed library with their interpolated and simulated figures, one entry against the hand deck within 1% (and far from a swapped edge or Z counted twice), the halved step, `tool-rows` on the small report, and `timing-point` against the table |
