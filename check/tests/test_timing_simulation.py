@@ -104,6 +104,10 @@ def test_corner_passes_on_its_own_figures(runs):
     assert "| timing | einvp_1 A-Z cell_rise | 4 |" in text
     assert "| unseen | einvp_1 A-Z cell_rise | 2 |" in text
     assert "## Unseen points" in text
+    # the report leaves the passed timing entries to the log
+    assert "The 24 timing and unseen entries that passed are printed in the run's log" in text
+    assert "No unseen point failed." in text
+    assert "| pass | timing |" not in text and "| pass | unseen |" not in text
     summary = json.loads((runs[1] / "corner.json").read_text())
     assert summary["passed"] is True
     assert sorted((row["kind"], row["count"]) for row in summary["tables"]) == [("entries", 4)] * 4 + [("unseen", 2)] * 4
@@ -126,8 +130,9 @@ def test_unseen_points_of_inv_1(runs):
         match = re.search(r"inv_1 A-Y (\w+) \[slew ([\d.]+) ps, load ([\d.]+) fF \(([\d.]+) fF external\).*\] written (\S+) ps checker (\S+) ps", line)
         table, slew, load, external, written, simulated = match.groups()
         assert load == external
-        points = {"1075": (1.0753715e-9, 0.12458615e-12), "37.1": (0.0371e-9, 0.00211e-12)}
-        x, y = points[slew]
+        points = [(1.28768575e-9, 0.12458615e-12), (0.0371e-9, 0.00211e-12)]
+        x, y = min(points, key=lambda point: abs(point[0] - float(slew) * PS))
+        assert float(slew) * PS == pytest.approx(x, rel=1e-3)
         expected = interpolate.bilinear(plan.tables[table].slews, plan.tables[table].loads, plan.tables[table].values, x, y)
         assert float(written) == pytest.approx(expected / PS, rel=1e-4)
         assert float(simulated) > 0

@@ -260,18 +260,25 @@ def markdown(session, args, lib, command, seconds, checks, worst, summary, gate_
             out.append(f"- The {check} check was not run (--only).")
     out.append("")
 
+    # Timing entries run to thousands, so the report keeps the failed ones and the log keeps them all
+    timed = ("timing", "unseen")
+    passed_timing = sum(1 for entry in session.entries if entry.check in timed and entry.passed)
     out.append("## Entries")
     out.append("")
-    out.extend(entry_table([entry for entry in session.entries if entry.check != "unseen"]))
+    if passed_timing:
+        out.append(f"The {passed_timing} timing and unseen entries that passed are printed in the run's log, not here, and the worst of each table is given under Worst entries.")
+        out.append("")
+    out.extend(entry_table([entry for entry in session.entries
+                            if entry.check != "unseen" and (entry.check != "timing" or not entry.passed)]))
     out.append("")
 
-    unseen = [entry for entry in session.entries if entry.check == "unseen"]
-    if unseen or "timing" in checks:
+    unseen = [entry for entry in session.entries if entry.check == "unseen" and not entry.passed]
+    if "timing" in checks:
         out.append("## Unseen points")
         out.append("")
         out.append(f"Each point of `{getattr(args, 'unseen', None)}` is looked up in the arc's four tables as OpenSTA interpolates them (written), and simulated in every side state (checker).")
         out.append("")
-        out.extend(entry_table(unseen))
+        out.extend(entry_table(unseen) if unseen else ["No unseen point failed."])
         out.append("")
 
     path = Path(args.out)

@@ -8,6 +8,6 @@ pin = "A"
 output = "Y"
 # slew_ns is the index slew, load_pf the external load outside the cell
 points = [
-  { slew_ns = 1.0753715, load_pf = 0.12458615, kind = "last-interval centre" },
+  { slew_ns = 1.28768575, load_pf = 0.12458615, kind = "last-interval centre" },
   { slew_ns = 0.0371, load_pf = 0.00211, kind = "drawn" },
 ]

@@ -143,7 +143,7 @@ The window grows by 300 ps per fF, and the step by only 100 ps per fF, because a
 
 The falling input edge starts from the state that the rising edge left, and the internal nodes of a PMOS stack keep drifting long after the output has settled. The rising delays of nor4_1 and a2111oi_0 therefore depend on how long the first window lasts, and the longer window moved them by up to 0.41%. In runs of the checker's deck for nor4_1 A to Y at 10 ps and 0.5 fF with the window's 2 ns base raised to 5, 100 and 1000 ns, `cell_rise` grew from 187.9 ps to 191.3, 198.8 and 202.1 ps, and a plain deck whose falling edge starts from the operating point gave 208.6 ps. The rise transition stayed at 159.0 to 159.1 ps throughout.
 
-On two cores, the following command took 120 s (with its report and summary written to another folder) for its 3780 table entries and 456 unseen entries, with 232 s of ngspice. The a2111oi_0 process took 68 s, ebufn_8's 53 s, nor4_1's 31 s and the other six 8 to 21 s each, of which about 10 s each is model loading.
+On two cores, the following command took 120 s (with its report and summary written to another folder) for its 3780 table entries and 456 unseen entries, with 232 s of ngspice, on the library committed before the grid refinement (the kit's lists with two added slews). The a2111oi_0 process took 68 s, ebufn_8's 53 s, nor4_1's 31 s and the other six 8 to 21 s each, of which about 10 s each is model loading.
 
 ```sh
 taskset -c 0,1 check/ugli-check corner --only timing --lib lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib \
@@ -152,7 +152,7 @@ taskset -c 0,1 check/ugli-check corner --only timing --lib lib/ugli_sky130_fd_sc
   --unseen tests/cases/unseen/points.toml --out build/check/tt_025C_1v80.md --json build/check/tt_025C_1v80.json --jobs 2
 ```
 
-Every entry passed. The worst table entry was nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF, written 180.77 ps against the checker's 187.86 ps (-3.77%, 0.75 of its limit). The worst unseen entry was nand3_1 A to Y `cell_fall` at 954.9 ps and 34.35 fF, interpolated 564.6 ps against 591.93 ps simulated (-4.62%, 0.92 of its limit).
+On the committed tt library, whose lists carry the nine refined points, `make check` in the `make -j6 sample` run of commit 7baf0c6 judged 3,980 table entries and 456 unseen entries, and every one passed. The worst table entry was nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF, written 180.77 ps against the checker's 187.86 ps (-3.77%, 0.75 of its limit). The worst unseen entry was nand3_1 A to Y `cell_fall` at 954.9 ps and 34.35 fF, interpolated 564.6 ps against 591.93 ps simulated (-4.62%, 0.92 of its limit).
 
 ### Unseen points
 
