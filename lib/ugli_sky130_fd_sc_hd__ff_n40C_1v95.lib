@@ -144,7 +144,7 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources cba27b32eb162c7d7f863aed1d99b51dfe7cf46e69b431d7dc1266704fc64c81
+ *   bench sources 83370117c79413a1c601c60886d135ddd0c2839ca324c2fc84cd6db5b66f315b
  *   measurement sources c499b054c774d584f81d1b579ebcdf755e9e39566d8b9e765070a4cd34107804
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
