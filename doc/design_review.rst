@@ -188,8 +188,8 @@ Four more cases come from a second reading of the specification.
      - "liberty failed cells and the pending list"
    * - 3
      - CI must simulate every committed library's timing tables again in every sensitising state.
-     - Partly built. The checker does so for the three-state data arcs at tt_025C_1v80. The rest is not built yet (``brief:unseen-points``).
-     - ``check/tests/test_timing.py::test_slowest_state_and_its_own_transition`` and ``make check CORNER=tt_025C_1v80``
+     - Built. At tt_025C_1v80 the checker simulates every entry of all 19 data arcs of the library that CI builds in every sensitising state, and six unseen points per arc. The committed tt library carries the only committed timing tables, and ``[[rebuilt]]`` holds it within 1% or 0.5 ps of the one that CI builds and checks.
+     - ``check/tests/test_timing.py::test_slowest_state_and_its_own_transition``, ``check/tests/test_timing.py::test_static_arc_takes_the_index_as_external_load`` and ``make check CORNER=tt_025C_1v80``
    * - 4
      - The manifest left out inputs that change results.
      - Partly fixed. The merge refuses shards whose manifests differ beyond the command line and the cell netlists. Attribution is not built yet (``brief:attribution``).

@@ -43,7 +43,9 @@ make check CORNER=ff_n40C_1v95
 | `make check` | the independent checker on the corner's library and report |
 | `make kit-median` | the reference check of `signoff run` on a timed corner's tables, after which the report is written again with its median (the libraries of both CI corners must exist) |
 | `make map` | the Yosys mapping of the test design with every library in `build/lib/` and `lib/` |
-| `make sample` | `make corner`, `make kit-median` at a timed corner and `make check`, with the library, the report and the checker's report copied into `lib/` and `reports/` |
+| `make paths` | the timed paths of `tests/cases/paths/paths.toml` at a timed corner, OpenSTA against ngspice on the test design mapped with the corner's library |
+| `make sample` | `make corner`, `make kit-median` at a timed corner, `make check` and at a timed corner `make paths`, with the report written again with their figures and the library, the report, the checker's report and the paths report copied into `lib/` and `reports/` |
+| `make refine` | the grid refinement of the full build at each timed corner, which writes `data/refinement.toml` and the index lists again ([doc/timing.md](doc/timing.md)) |
 | `make recharacterise` | the released view of one corner characterised again, with the cache kept |
 | `make jobs` | the worker command lines of a corner, for a cluster |
 
@@ -56,8 +58,9 @@ Each worker loads one circuit, the cell's fixture (`decks/fixture.sp`), with the
 | output | path | contents |
 |---|---|---|
 | Liberty | `build/lib/ugli_sky130_fd_sc_hd__<corner>.lib` | the kit header's units, thresholds and driver waveform, the four `pg_pin` groups, each pin's direction, capacitance, `function` and `three_state`, the data arcs' tables at a timed corner, the leakage groups of every class that passes the shipped-leakage gate, and the manifest in the header comment |
-| corner report | `build/reports/<corner>.md` | failed points, simulation cost, the leakage of every vector, its split, the stack studies, the points past the first rung of the solver ladder, timing with the median against the kit's tables, pin capacitance and the manifest |
-| checker report and log | `build/check/<corner>.md`, `build/check/<corner>.log` | every checked entry with its error and limit, the worst entries, the shipped-leakage medians, what was not checked and a summary line (decks and ngspice logs in `run/`) |
+| corner report | `build/reports/<corner>.md` | failed points, simulation cost, the leakage of every vector, its split, the stack studies, the points past the first rung of the solver ladder, timing with the median against the kit's tables (and, after `make sample`, the checker's worst entries and unseen points per cell and the timed paths), pin capacitance and the manifest |
+| checker report and log | `build/check/<corner>.md`, `build/check/<corner>.log`, and at a timed corner `build/check/<corner>.json` | every checked entry and unseen point with its error and limit, the worst entries, the shipped-leakage medians, what was not checked and a summary line (decks and ngspice logs in `run/`), and the worst entry of each table as JSON |
+| timed paths | `build/check/paths_<corner>.md`, `.log` and `.json`, with the mapped netlist in `build/paths/` | each path's OpenSTA and ngspice delay for both edges, its error and its stages |
 | results | `build/results/<corner>.json`, merged from `build/results/<corner>/<cell>.json` | every measured point |
 | stack cells in the plain view | `build/results/plain/<corner>-stack.json` | inv_1, nand2_1, nand3_1 and nor4_1, for the split and the stack studies |
 | stack device sweeps | `build/results/devices/<corner>.json` | the device fits of the stack studies |
@@ -79,6 +82,10 @@ The released view is the extracted one. `signoff extract` extracts the kit's lay
 ### Reading and mapping
 
 CI reads every written and committed library with OpenSTA (`sta/read_liberties.sh`), each in a separate run. `make map` maps the test design `tests/cases/synth/map_design.v` with every library in `build/lib/` and `lib/`. Every mapped cell must come from the library, and every cell of the library must be used. Any Yosys warning or error fails the library, except the line that ABC prints for every combinational design ("The network is combinational"). [synth/README.md](synth/README.md) gives the details.
+
+### Accuracy against fresh runs
+
+At a timed corner the checker simulates every delay and transition entry of every data arc again, in every side state that sensitises the arc, and six unseen points of each arc, which it interpolates as OpenSTA does. Each must lie within 5% or 2 ps, whichever is larger. The unseen points (`tests/cases/unseen/points.toml`) are the centre of each arc's last interval in both axes and five points drawn with the seed 17 by `tools/unseen_points.py`. `make paths` times four paths of the test design, chains of four or five cells with their real fanout and one through the data arcs of einvp_1 and ebufn_2, with OpenSTA and with one ngspice transient of the same gate netlist, within 10% for both edges. These are accuracy gates. A miss fails CI and never stands on `signoff/pending`. The index lists carry the points that `make refine` added where a table missed a simulated midpoint, and [doc/timing.md](doc/timing.md) gives them with their run.
 
 ## Sign-off and the pending list
 
@@ -102,7 +109,7 @@ Today the command ends with `SIGNOFF OPEN`, because its arcs items on the three-
 
 | key | meaning | rows today |
 |---|---|---|
-| `brief:<item>` | a part of the specification that is not built yet, such as the enable and disable arcs, the ring, the other corners or the other kits | 15 |
+| `brief:<item>` | a part of the specification that is not built yet, such as the enable and disable arcs, the ring, the other corners or the other kits | 14 |
 | `leak:<class>/<corner>` | a leakage class (static or three-state) that misses the shipped-leakage gate, with its median. The writer leaves that class's groups out of the corner's library. | 4 |
 | `miss:<case>` | a unit test case whose expected outcome does not hold on this machine, with the figures that were measured instead | 4 |
 | `miss:split/<view>/<corner>/<cell>/<when>` | a vector whose split parts miss the 1% closure, with their sum | 2 |
@@ -114,17 +121,18 @@ An accuracy item (a key that starts with `ugli:arcs:`, `ugli:reference`, `unseen
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner, so a clean clone has a baseline. They come from `make -j6 sample CORNER=ff_n40C_1v95` and then `make -j6 sample CORNER=tt_025C_1v80`, run at commit 1658603 in the extracted view with an empty cache on six cores. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner, and the paths report of tt_025C_1v80, so a clean clone has a baseline. They come from `make -j6 sample CORNER=ff_n40C_1v95` and then `make -j6 sample CORNER=tt_025C_1v80`, run at commit 7baf0c6 in the extracted view with an empty cache on six cores. The tt checker report was written again by `make check` at commit 53f0ba7, whose report leaves the timing entries that pass to the log, with the same figures. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
 
 | figure | value | run |
 |---|---|---|
-| wall time of both sample runs, with the extraction, the checks and the kit median | 4 min 6 s | both `make -j6 sample` runs |
-| tt_025C_1v80 simulations | 666 operating points and 1,398 transients (1,250 of them timing, with 11 window doublings), 244 and 49 for the stack cells in the plain view, and 6 DC sweeps of the stack devices | `make -j6 sample CORNER=tt_025C_1v80` |
+| wall time of both sample runs, with the extraction, the checks, the kit median and the timed paths | 6 min 19 s | both `make -j6 sample` runs |
+| tt_025C_1v80 simulations | 666 operating points and 1,462 transients (1,314 of them timing, on the refined lists, with 11 window doublings), 244 and 49 for the stack cells in the plain view, and 6 DC sweeps of the stack devices | `make -j6 sample CORNER=tt_025C_1v80` |
 | ff_n40C_1v95 simulations | 879 operating points and 148 transients, 248 and 49 in the plain view, and 6 sweeps | `make -j6 sample CORNER=ff_n40C_1v95` |
 | circuit loads and resets | one circuit per worker, and no reset before a timing point | both runs |
-| median error against the kit's tables at tt_025C_1v80 | 7.800% over 3,692 entries (bound 10%), ebufn_8 A to Z furthest at 30.1% | `make kit-median` in the tt run |
+| median error against the kit's tables at tt_025C_1v80 | 7.803% over 3,892 entries (bound 10%), ebufn_8 A to Z furthest at 30.1% | `make kit-median` in the tt run |
 | shipped-leakage medians, static and three-state | 89.0% and 75.8% at tt_025C_1v80, 51.8% and 82.7% at ff_n40C_1v95 (bound 50%), so no leakage groups are written | `make check` in each run |
-| checker at tt_025C_1v80 | 934 of 934 entries passed, with worst errors of -0.07% (leakage), +0.05% (capacitance) and -0.55% (timing) | `make check` in the tt run |
+| checker at tt_025C_1v80 | 4,754 of 4,754 entries passed, with worst errors of -0.07% (leakage) and +0.05% (capacitance), -3.77% over 3,980 table entries (nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF) and -4.62% over 456 unseen points (nand3_1 A to Y `cell_fall` at 954.9 ps and 34.35 fF), each within 5% or 2 ps | `make check` in the tt run |
+| timed paths at tt_025C_1v80 | 8 of 8 path edges within 10%, the worst +3.74% (chain_c falling, 412.5 ps in OpenSTA against 397.6 ps in ngspice) | `make paths` in the tt run |
 | checker at ff_n40C_1v95 | 320 of 320 entries passed, with worst errors of +0.06% (capacitance) and -5.04% (leakage of nand3_1 with every input low, inside the 10 pA floor) | `make check` in the ff run |
 
 The operating points include the one in each worker that counts the circuit's nodes.
