@@ -133,6 +133,34 @@ WorkerPaths enter_run_folder(const std::filesystem::path& run_dir, const std::fi
     return paths;
 }
 
+// The cache and the session of one worker. The digests are taken before the session loads any file, and
+// the store keeps the worker's points only when no model file changed under the session.
+class WorkerSession {
+public:
+    // Context is BenchContext or DeviceContext
+    template <typename Context>
+    WorkerSession(Context& context, std::string deck, std::filesystem::path kit_root,
+                  const std::filesystem::path& cache)
+        : deck_(std::move(deck)), kit_root_(std::move(kit_root)), before_(DigestSet::take(deck_, kit_root_)),
+          store_(cache)
+    {
+        context.digests = &before_;
+        context.store = &store_;
+        context.session = &session_;
+    }
+
+    const DigestSet& digests() const { return before_; }
+    Session& session() { return session_; }
+    void commit() { store_.commit(before_, DigestSet::take(deck_, kit_root_)); }
+
+private:
+    std::string deck_;
+    std::filesystem::path kit_root_;
+    DigestSet before_;
+    Store store_;
+    Session session_;
+};
+
 // The context of a cell's benches: the kit, the corner, the header's thresholds and the measurement digests
 BenchContext bench_context(const Catalogue& catalogue, const Corner& corner, const KitHeader& header,
                            const std::string& view, const std::filesystem::path& netlist,
@@ -187,23 +215,18 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
 
     BenchContext context = bench_context(catalogue, corner, header, view, netlist, run_path);
 
-    // Take the digests before the session loads any file
+    // Benches, cache and session of the worker
     Fixture fixture(context, cell);
     LeakageBench leakage(context, cell, fixture);
     CapacitanceBench capacitance(context, cell, fixture);
     TimingBench timing(context, cell, fixture);
-    const DigestSet before = DigestSet::take(fixture.text(), catalogue.kit.root);
-    Store store(cache_path);
-    context.digests = &before;
-    context.store = &store;
-
-    Session session;
-    context.session = &session;
+    WorkerSession worker(context, fixture.text(), catalogue.kit.root, cache_path);
+    Session& session = worker.session();
     std::cout << "ugli: " << cell.name << " at " << corner.name << " in the " << view << " view with "
               << session.version() << std::endl;
 
     CornerResults results;
-    results.manifest = make_manifest(catalogue, corner, header, before, session.version(), context.options,
+    results.manifest = make_manifest(catalogue, corner, header, worker.digests(), session.version(), context.options,
                                      ManifestView{view, cell.name, netlist}, run);
     if (timed)
         results.manifest.index_lists_digest = sha256_file(index_lists_file);
@@ -303,10 +326,7 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
     result.timing_cpu_s = result.timing_transients ? timing.cpu_seconds() / result.timing_transients : 0;
     result.ok = result.failures.empty();
     results.cells.push_back(result);
-
-    // Store only when no model file changed under the session
-    const DigestSet after = DigestSet::take(fixture.text(), catalogue.kit.root);
-    store.commit(before, after);
+    worker.commit();
 
     // Write no results that hold a value which is not a number
     const auto not_finite = non_finite_values(results);
@@ -372,15 +392,11 @@ int refine(const std::string& kit_name, const std::string& corner_name, const st
     const KitHeader header = read_kit_header(catalogue.kit.liberty);
     BenchContext context = bench_context(catalogue, corner, header, view, netlist, run_path);
 
-    // Take the digests before the session loads any file
+    // Benches, cache and session of the worker
     Fixture fixture(context, cell);
     TimingBench timing(context, cell, fixture);
-    const DigestSet before = DigestSet::take(fixture.text(), catalogue.kit.root);
-    Store store(cache_path);
-    context.digests = &before;
-    context.store = &store;
-    Session session;
-    context.session = &session;
+    WorkerSession worker(context, fixture.text(), catalogue.kit.root, cache_path);
+    Session& session = worker.session();
     std::cout << "ugli: refining " << cell.name << " at " << corner.name << " in the " << view << " view with "
               << session.version() << ", commit " << commit << (local_changes ? " with local changes" : "")
               << std::endl;
@@ -437,10 +453,7 @@ int refine(const std::string& kit_name, const std::string& corner_name, const st
                   << " passes with " << result.points.size() << " added points" << std::endl;
         refined.arcs.push_back(std::move(result));
     }
-
-    // Store only when no model file changed under the session
-    const DigestSet after = DigestSet::take(fixture.text(), catalogue.kit.root);
-    store.commit(before, after);
+    worker.commit();
 
     refined.transients = timing.transients();
     refined.cache_hits = timing.cache_hits();
@@ -492,13 +505,8 @@ int devices(const std::string& kit_name, const std::string& corner_name, const s
     context.run_dir = run_path;
     DeviceBench bench(context, sizes);
 
-    // Take the digests before the session loads any file
-    const DigestSet before = DigestSet::take(bench.text(), catalogue.kit.root);
-    Store store(cache_path);
-    context.digests = &before;
-    context.store = &store;
-    Session session;
-    context.session = &session;
+    WorkerSession worker(context, bench.text(), catalogue.kit.root, cache_path);
+    Session& session = worker.session();
     std::cout << "ugli: stack devices at " << corner.name << " with " << session.version() << std::endl;
 
     DeviceStudy study;
@@ -510,7 +518,7 @@ int devices(const std::string& kit_name, const std::string& corner_name, const s
     study.ngspice_version = session.version();
     study.run = run;
     study.options = context.plan.options;
-    study.model_digests = model_digests(before, catalogue.kit.root.parent_path());
+    study.model_digests = model_digests(worker.digests(), catalogue.kit.root.parent_path());
 
     // Three sweeps of each device
     study.ok = true;
@@ -531,10 +539,7 @@ int devices(const std::string& kit_name, const std::string& corner_name, const s
     study.sweeps = bench.sweeps();
     study.cache_hits = bench.cache_hits();
     study.cache_rejected = static_cast<int>(context.rejected.size());
-
-    // Store only when no model file changed under the session
-    const DigestSet after = DigestSet::take(bench.text(), catalogue.kit.root);
-    store.commit(before, after);
+    worker.commit();
 
     write_device_study(study, out_path.string());
     for (const auto& entry : context.rejected)

@@ -12,8 +12,10 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "base/paths.h"
+#include "logic/cell.h"
 
 namespace test_support {
 
@@ -59,6 +61,18 @@ inline std::string line_holding(const std::string& text, const std::string& need
     const auto start = text.rfind('\n', position);
     const auto begin = start == std::string::npos ? 0 : start + 1;
     return text.substr(begin, text.find('\n', position) - begin);
+}
+
+// A cell of the catalogue's shape, with no function
+inline ugli::Cell make_cell(const std::string& name, const std::vector<std::string>& inputs, const std::string& output,
+                            const std::string& three_state = "")
+{
+    ugli::Cell cell;
+    cell.name = name;
+    cell.inputs = inputs;
+    cell.output = output;
+    cell.three_state = three_state;
+    return cell;
 }
 
 // The kit's shipped tt Liberty

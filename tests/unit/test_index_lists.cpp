@@ -32,17 +32,6 @@ std::filesystem::path cases()
     return source_dir() / "tests" / "cases" / "index_lists";
 }
 
-Cell make_cell(const std::string& name, const std::vector<std::string>& inputs, const std::string& output,
-               const std::string& three_state = "")
-{
-    Cell cell;
-    cell.name = name;
-    cell.inputs = inputs;
-    cell.output = output;
-    cell.three_state = three_state;
-    return cell;
-}
-
 const Cell nand2 = make_cell("nand2_1", {"A", "B"}, "Y");
 const Cell einvp = make_cell("einvp_1", {"A", "TE"}, "Z", "(!TE)");
 

@@ -31,15 +31,6 @@ std::filesystem::path cases()
     return source_dir() / "tests" / "cases" / "inputs";
 }
 
-Cell make_cell(const std::string& name, const std::vector<std::string>& inputs, const std::string& output)
-{
-    Cell cell;
-    cell.name = name;
-    cell.inputs = inputs;
-    cell.output = output;
-    return cell;
-}
-
 const std::vector<Cell> case_cells = {make_cell("inv_1", {"A"}, "Y"), make_cell("nand2_1", {"A", "B"}, "Y")};
 
 // Replace the first line that holds needle after the text after, and give its number
