@@ -146,12 +146,12 @@ def test_worst_entry_without_figure_ranks_first():
 # The file
 
 def test_missing_file(cases):
-    with pytest.raises(InputError, match="unseen points .*no_such.toml are missing"):
+    with pytest.raises(InputError, match="unseen points .*no_such.toml is missing"):
         unseen.load(cases / "no_such.toml")
 
 
 def test_garbled_toml(cases):
-    with pytest.raises(InputError, match="unseen_garbled.toml do not parse as TOML"):
+    with pytest.raises(InputError, match="unseen_garbled.toml does not parse as TOML"):
         unseen.load(cases / "unseen_garbled.toml")
 
 
@@ -225,7 +225,7 @@ def test_timing_without_unseen_fails(cases, tmp_path, capsys):
 def test_missing_file_on_the_command_line(cases, tmp_path, capsys):
     code, lines = corner(cases, tmp_path, capsys, "--cells", "nocell", "--unseen", cases / "no_such.toml")
     assert code == 1
-    assert f"FAIL input: unseen points {cases / 'no_such.toml'} are missing" in lines
+    assert f"FAIL input: unseen points {cases / 'no_such.toml'} is missing" in lines
     assert not any(line.startswith("run ") for line in lines)
 
 

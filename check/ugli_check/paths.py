@@ -8,10 +8,10 @@ import re
 import shlex
 import subprocess
 import time
-import tomllib
 from pathlib import Path
 
 from . import corner as corners
+from . import files
 from . import library as liberty
 from . import logic
 from . import output
@@ -139,12 +139,7 @@ def within(sta, ngspice):
 
 def read_list(path):
     path = Path(path)
-    if not path.is_file():
-        raise ListError(f"path list {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text(errors="replace"))
-    except tomllib.TOMLDecodeError as error:
-        raise ListError(f"path list {path} does not parse: {error}") from None
+    data = files.read_toml(path, "path list", ListError)
     unknown = sorted(set(data) - {"path"})
     if unknown:
         raise ListError(f"path list {path} has unknown tables or keys {', '.join(unknown)}")

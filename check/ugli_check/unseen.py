@@ -2,9 +2,9 @@
 
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
 
+from . import files
 from . import interpolate
 from . import timing
 from .errors import InputError
@@ -75,12 +75,7 @@ def read_point(item, arc_text, number):
 def load(path):
     """The unseen points by (cell, pin, output); a garbled arc or point is kept as a problem."""
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"unseen points {path} are missing")
-    try:
-        data = tomllib.loads(path.read_text(errors="replace"))
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"unseen points {path} do not parse as TOML: {error}") from None
+    data = files.read_toml(path, "unseen points")
     seed = data.get("seed")
     digest = data.get("index_lists_sha256")
     if seed is not None and (not isinstance(seed, int) or isinstance(seed, bool)):
