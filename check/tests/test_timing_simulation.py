@@ -24,7 +24,6 @@ HAND_SLEW = 0.0531329e-9
 HAND_LOAD = 0.012e-12
 PROJECT = Path(__file__).resolve().parents[2]
 COMMITTED = PROJECT / "lib" / "ugli_sky130_fd_sc_hd__tt_025C_1v80.lib"
-EXTRACTED = PROJECT / "build" / "extracted"
 
 
 def checker(cases, *arguments):
@@ -67,7 +66,7 @@ def runs(tmp_path_factory):
                                   "--out", folder / "corner.md", "--cells", "einvp_1", "--unseen", CASES / "unseen_einvp_1.toml",
                                   "--json", folder / "corner.json"),
             "inv_1": pool.submit(checker, CASES, "corner", "--only", "timing", "--lib", COMMITTED, "--report", CASES / "inv_1.md",
-                                 "--extracted", EXTRACTED, "--kit-lib", CASES / "kit.lib", "--pending", CASES / "pending_empty",
+                                 "--extracted", CASES / "extracted", "--kit-lib", CASES / "kit.lib", "--pending", CASES / "pending_empty",
                                  "--out", folder / "inv_1.md", "--cells", "inv_1", "--unseen", CASES / "unseen_inv_1.toml"),
             "hand": pool.submit(hand_deck, CASES, folder / "hand"),
             "halved": pool.submit(halved, CASES, folder / "halved"),
@@ -114,7 +113,7 @@ def test_corner_passes_on_its_own_figures(runs):
 
 
 def test_unseen_points_of_inv_1(runs):
-    # Two points of inv_1 A to Y on the committed library, simulated with the netlists in build/extracted
+    # Two points of inv_1 A to Y on the committed library, simulated with the case copy of its extracted netlist
     print("inv_1 A-Y of the committed library: interpolated (written) and simulated (checker) figures at two unseen points")
     results, _ = runs
     finished = results["inv_1"]

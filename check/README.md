@@ -351,7 +351,7 @@ With `--json`, the run also writes a summary that the bench's corner report read
 
 ## Tests
 
-The tests use the inputs in `tests/cases/check/` (a one-cell inv_1 library and report cut down from the tt files, broken variants of them, a small kit library and pending lists). `three_state.lib` holds einvp_1 with a 2 by 2 A to Z timing group and inv_1 with a 1 by 1 group, whose values are the checker's own figures (the commands are in its header). `einvp_1_hand.sp` is a plain ngspice deck of one of its entries, and `signoff_report.json` is a small report of the signoff command. `unseen_einvp_1.toml` holds two unseen points of that einvp_1 group, `unseen_inv_1.toml` two of inv_1 A to Y of the committed tt library, and the other `unseen_*.toml` files are broken variants. The simulated inv_1 case needs the netlists in `build/extracted`. The tests in `test_simulation.py` and `test_timing_simulation.py` run ngspice and take about 35 s each, and the rest take a few seconds.
+The tests use the inputs in `tests/cases/check/` (a one-cell inv_1 library and report cut down from the tt files, broken variants of them, a small kit library and pending lists). `three_state.lib` holds einvp_1 with a 2 by 2 A to Z timing group and inv_1 with a 1 by 1 group, whose values are the checker's own figures (the commands are in its header). `einvp_1_hand.sp` is a plain ngspice deck of one of its entries, and `signoff_report.json` is a small report of the signoff command. `unseen_einvp_1.toml` holds two unseen points of that einvp_1 group, `unseen_inv_1.toml` two of inv_1 A to Y of the committed tt library, and the other `unseen_*.toml` files are broken variants. The simulated inv_1 case runs on the copy of its extracted netlist in `tests/cases/check/extracted`, whose digest is the committed library's. The tests in `test_simulation.py` and `test_timing_simulation.py` run ngspice and take about 35 s each, and the rest take a few seconds.
 
 ```sh
 build/venv/bin/python -m pytest check/tests
