@@ -24,7 +24,7 @@ make test
 
 The first configures and builds the bench in `build/cmake`, extracts each cell's layout with `signoff extract`, characterises the default corner tt_025C_1v80 and writes its library and report. The second builds the bench and its tests, makes a Python virtual environment in `build/venv` with the packages pinned in `check/requirements.txt` (`liberty-parser` and `pytest`, from PyPI), and runs the tests. The bench is compiled through ccache, whose store is `build/ccache`, so a copy of the project, such as the one `signoff run` makes for a planted fault, recompiles only the files its patch touches.
 
-`bash .ci/run` is what CI runs. It installs the packages with apt-get, so it must run as root, and it runs the stages install, build, unit tests, characterisation, checker, OpenSTA read, Yosys map, sign-off and pending. The characterisation stage runs `make corner` at tt_025C_1v80 with its timing and at ff_n40C_1v95 without, each run followed by a second one from the kept cache. The second run of a corner fails unless every worker loads no circuit, runs no analysis and refuses no cache entry, and unless it writes the same library byte for byte. Either run fails when a worker reset its circuit before a timing point. CI prints the time of each stage and their sum, and it exits non-zero when any stage fails.
+`bash .ci/run` is what CI runs, as root, because it installs the packages with apt-get. Its stages are install, build, unit tests, characterisation, checker, OpenSTA read, Yosys map, sign-off and pending. Each corner is characterised twice, the second time from the kept cache, which must load no circuit, run no analysis and write the same library byte for byte. CI prints the time of each stage and their sum, and it exits non-zero when any stage fails.
 
 ## Running a corner
 
@@ -49,22 +49,22 @@ make check CORNER=ff_n40C_1v95
 | `make recharacterise` | the released view of one corner characterised again, with the cache kept |
 | `make jobs` | the worker command lines of a corner, for a cluster |
 
-A subset run never replaces the whole library. It writes `build/results/<corner>__subset_<cells>.json`, `build/lib/subset/ugli_sky130_fd_sc_hd__<corner>__subset_<cells>.lib` and `build/reports/<corner>__subset_<cells>.md`, with the cells in the catalogue's order joined by '-'. The plain view's files go to `plain/` folders of their own. Keep `BUILD` inside the project, because the manifest names each netlist relative to the project or to `$PDK_ROOT` and the bench refuses a netlist anywhere else. The bench reads its data and deck templates from the folder named by `UGLI_ROOT`, which the Makefile sets to the project it runs in.
+A subset run never replaces the whole library. It writes its results, library and report under names that end in `__subset_<cells>`, with the cells in the catalogue's order joined by '-' ([doc/cache.md](doc/cache.md)). The plain view's files go to `plain/` folders of their own. Keep `BUILD` inside the project, because the manifest names each netlist relative to the project or to `$PDK_ROOT` and the bench refuses a netlist anywhere else.
 
-Each worker loads one circuit, the cell's fixture (`decks/fixture.sp`), with the model library, and every point sets every element of that circuit, so nothing is left over from the point before. A leakage point sets its node sets with `alterparam` and rebuilds the circuit with `reset`. A capacitance or timing point sets its elements with `alter` alone, because a reset costs more than a short transient.
+Each worker loads one circuit, the cell's fixture (`decks/fixture.sp`), and every point sets every element of that circuit, so nothing is left over from the point before.
 
 ### Outputs
 
 | output | path | contents |
 |---|---|---|
-| Liberty | `build/lib/ugli_sky130_fd_sc_hd__<corner>.lib` | the kit header's units, thresholds and driver waveform, the four `pg_pin` groups, each pin's direction, capacitance, `function` and `three_state`, the data arcs' tables at a timed corner, the leakage groups of every class that passes the shipped-leakage gate, and the manifest in the header comment |
-| corner report | `build/reports/<corner>.md` | failed points, simulation cost, the leakage of every vector, its split, the stack studies, the points past the first rung of the solver ladder, timing with the median against the kit's tables (and, after `make sample`, the checker's worst entries and unseen points per cell and the timed paths), pin capacitance and the manifest |
-| checker report and log | `build/check/<corner>.md`, `build/check/<corner>.log`, and at a timed corner `build/check/<corner>.json` | every checked entry and unseen point with its error and limit, the worst entries, the shipped-leakage medians, what was not checked and a summary line (decks and ngspice logs in `run/`), and the worst entry of each table as JSON |
-| timed paths | `build/check/paths_<corner>.md`, `.log` and `.json`, with the mapped netlist in `build/paths/` | each path's OpenSTA and ngspice delay for both edges, its error and its stages |
+| Liberty | `build/lib/ugli_sky130_fd_sc_hd__<corner>.lib` | the kit header, the `pg_pin` groups, each pin's capacitance, `function` and `three_state`, the data arcs' tables at a timed corner, the leakage groups of every class that passes the shipped-leakage gate, and the manifest |
+| corner report | `build/reports/<corner>.md` | failed points, simulation cost, every vector's leakage and split, the stack studies, timing with the median against the kit's tables (after `make sample` also the checker's worst entries per cell and the timed paths), pin capacitance and the manifest |
+| checker report, log and figures | `build/check/<corner>.md`, `.log` and, at a timed corner, `.json` | every checked entry with its error and limit (the log alone lists the timing entries that passed), the worst entries, the shipped-leakage medians and what was not checked |
+| timed paths | `build/check/paths_<corner>.md`, `.log` and `.json` | each path's OpenSTA and ngspice delay on both edges and its error |
 | results | `build/results/<corner>.json`, merged from `build/results/<corner>/<cell>.json` | every measured point |
 | stack cells in the plain view | `build/results/plain/<corner>-stack.json` | inv_1, nand2_1, nand3_1 and nor4_1, for the split and the stack studies |
 | stack device sweeps | `build/results/devices/<corner>.json` | the device fits of the stack studies |
-| input records | `build/inputs/<corner>.txt`, `build/inputs/plain/<corner>.txt`, `build/inputs/devices/<corner>.txt` | the kit, corner entry, model files, kit Liberty header, view and index lists of each kind of worker |
+| input records | `build/inputs/` | the inputs of each kind of worker |
 | extracted netlists | `build/extracted/sky130_fd_sc_hd__<cell>.spice`, with the logs in `build/extract/<cell>/` | each cell's layout with diffusion geometry and wiring capacitance |
 | failed points | `build/run/<corner>/<cell>/failed/` | the rendered deck of every failed point |
 | cache | `build/cache/` | one file per cache key |
@@ -85,7 +85,7 @@ CI reads every written and committed library with OpenSTA (`sta/read_liberties.s
 
 ### Accuracy against fresh runs
 
-At a timed corner the checker simulates every delay and transition entry of every data arc again, in every side state that sensitises the arc, and six unseen points of each arc, which it interpolates as OpenSTA does. Each must lie within 5% or 2 ps, whichever is larger. The unseen points (`tests/cases/unseen/points.toml`) are the centre of each arc's last interval in both axes and five points drawn with the seed 17 by `tools/unseen_points.py`. `make paths` times four paths of the test design, chains of four or five cells with their real fanout and one through the data arcs of einvp_1 and ebufn_2, with OpenSTA and with one ngspice transient of the same gate netlist, within 10% for both edges. These are accuracy gates. A miss fails CI and never stands on `signoff/pending`. The index lists carry the points that `make refine` added where a table missed a simulated midpoint, and [doc/timing.md](doc/timing.md) gives them with their run.
+At a timed corner the checker simulates every table entry again in every sensitising side state, and six unseen points per arc (`tests/cases/unseen/points.toml`, seed 17), which it interpolates as OpenSTA does, each within 5% or 2 ps. `make paths` times four paths of the test design, one through einvp_1 and ebufn_2, with OpenSTA against ngspice within 10%. These are accuracy gates, which fail CI when missed and never stand on `signoff/pending`.
 
 ## Sign-off and the pending list
 
@@ -95,7 +95,7 @@ The project is judged by the machine's `signoff` command. Run it from the projec
 signoff run signoff/ugli.toml
 ```
 
-The configuration judges the tt_025C_1v80 and ff_n40C_1v95 libraries. The command runs its logic and Liberty checks, simulates a grid point and a point between grid points of every table again on the extracted netlists (`parasitics = "c"`), compares the tt tables with the kit's (reference, a median of at most 10%), compares each committed library in `lib/` with the one just built (`[[rebuilt]]`, 1% or 0.5 ps) and plants three faults, each in a copy of the project. Its `[spice]` table sets gmin to 1e-17, the gmin at which the leakage is written, because at ngspice's default the gmin current alone is several picowatts. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off.
+The configuration judges the tt_025C_1v80 and ff_n40C_1v95 libraries. The command runs its logic and Liberty checks, simulates a grid point and a point between grid points of every table again on the extracted netlists, compares the tt tables with the kit's (a median of at most 10%), compares each committed library in `lib/` with the one just built (1% or 0.5 ps) and plants three faults, each in a copy of the project. Its `[spice]` table sets gmin to 1e-17, the gmin at which the leakage is written. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off.
 
 | last line | meaning |
 |---|---|
@@ -110,56 +110,56 @@ Today the command ends with `SIGNOFF OPEN`, because its arcs items on the three-
 | key | meaning | rows today |
 |---|---|---|
 | `brief:<item>` | a part of the specification that is not built yet, such as the enable and disable arcs, the ring, the other corners or the other kits | 14 |
-| `leak:<class>/<corner>` | a leakage class (static or three-state) that misses the shipped-leakage gate, with its median. The writer leaves that class's groups out of the corner's library. | 4 |
-| `miss:<case>` | a unit test case whose expected outcome does not hold on this machine, with the figures that were measured instead | 4 |
+| `leak:<class>/<corner>` | a leakage class that misses the shipped-leakage gate, with its median, whose groups the writer leaves out | 4 |
+| `miss:<case>` | a test case whose expected outcome does not hold on this machine, with the measured figures | 4 |
 | `miss:split/<view>/<corner>/<cell>/<when>` | a vector whose split parts miss the 1% closure, with their sum | 2 |
 | `arc:timing/<corner>` | a corner whose timing tables are left out, with the median against the kit's tables | 1 |
 | `ugli:arcs:<item>` | an arcs item of `signoff run` that fails because of the command itself, with a reason that starts with `tool:` | 23 |
-| `ugli:liberty:<cell>/<corner>/present` | a cell whose results are missing or failed, which the writer then leaves out of that corner's library. Without the row the writer writes no library. | 0 |
+| `ugli:liberty:<cell>/<corner>/present` | a cell whose results are missing or failed, which the writer leaves out (without the row it writes no library) | 0 |
 
-An accuracy item (a key that starts with `ugli:arcs:`, `ugli:reference`, `unseen:` or `path:`) needs a reason that starts with `tool:` and gives the command's figure and the checker's, each a number with a unit. A row without a reason fails. `check/ugli-check pending --pending signoff/pending` and `make check` hold every row to this rule, which [check/README.md](check/README.md) gives in full.
+An accuracy item (a key that starts with `ugli:arcs:`, `ugli:reference`, `unseen:` or `path:`) needs a reason that starts with `tool:` and gives the command's figure and the checker's, each a number with a unit. `make check` holds every row to this rule, which [check/README.md](check/README.md) gives in full.
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner, and the paths report of tt_025C_1v80, so a clean clone has a baseline. They come from `make -j6 sample CORNER=ff_n40C_1v95` and then `make -j6 sample CORNER=tt_025C_1v80`, run at commit 7baf0c6 in the extracted view with an empty cache on six cores. The tt checker report was written again by `make check` at commit 53f0ba7, whose report leaves the timing entries that pass to the log, with the same figures. They are generated files, and you must not edit them by hand. To renew them for a corner, run `make -j$(nproc) sample CORNER=<corner>`. The sign-off compares each committed library with the one just built and fails when a figure differs by more than 1% or 0.5 ps.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner, and the paths report of tt_025C_1v80. They come from `make -j6 sample CORNER=ff_n40C_1v95` and then `make -j6 sample CORNER=tt_025C_1v80`, run at commit 7baf0c6 with an empty cache on six cores, and the tt checker report from `make check` again at commit 53f0ba7, with the same figures. They are generated files, which you renew with `make -j$(nproc) sample CORNER=<corner>` and must not edit by hand.
 
 | figure | value | run |
 |---|---|---|
-| wall time of both sample runs, with the extraction, the checks, the kit median and the timed paths | 6 min 19 s | both `make -j6 sample` runs |
-| tt_025C_1v80 simulations | 666 operating points and 1,462 transients (1,314 of them timing, on the refined lists, with 11 window doublings), 244 and 49 for the stack cells in the plain view, and 6 DC sweeps of the stack devices | `make -j6 sample CORNER=tt_025C_1v80` |
+| wall time of both sample runs | 6 min 19 s | both `make -j6 sample` runs |
+| tt_025C_1v80 simulations | 666 operating points and 1,462 transients (1,314 of them timing, with 11 window doublings), 244 and 49 in the plain view, and 6 DC sweeps | `make -j6 sample CORNER=tt_025C_1v80` |
 | ff_n40C_1v95 simulations | 879 operating points and 148 transients, 248 and 49 in the plain view, and 6 sweeps | `make -j6 sample CORNER=ff_n40C_1v95` |
 | circuit loads and resets | one circuit per worker, and no reset before a timing point | both runs |
 | median error against the kit's tables at tt_025C_1v80 | 7.803% over 3,892 entries (bound 10%), ebufn_8 A to Z furthest at 30.1% | `make kit-median` in the tt run |
 | shipped-leakage medians, static and three-state | 89.0% and 75.8% at tt_025C_1v80, 51.8% and 82.7% at ff_n40C_1v95 (bound 50%), so no leakage groups are written | `make check` in each run |
-| checker at tt_025C_1v80 | 4,754 of 4,754 entries passed, with worst errors of -0.07% (leakage) and +0.05% (capacitance), -3.77% over 3,980 table entries (nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF) and -4.62% over 456 unseen points (nand3_1 A to Y `cell_fall` at 954.9 ps and 34.35 fF), each within 5% or 2 ps | `make check` in the tt run |
-| timed paths at tt_025C_1v80 | 8 of 8 path edges within 10%, the worst +3.74% (chain_c falling, 412.5 ps in OpenSTA against 397.6 ps in ngspice) | `make paths` in the tt run |
+| checker at tt_025C_1v80 | 4,754 of 4,754 entries passed, with worst errors of -0.07% (leakage), +0.05% (capacitance), -3.77% (3,980 table entries, nor4_1 A to Y `cell_rise`) and -4.62% (456 unseen points, nand3_1 A to Y `cell_fall`) | `make check` in the tt run |
+| timed paths at tt_025C_1v80 | 8 of 8 path edges within 10%, the worst +3.74% (chain_c falling, 412.5 ps in OpenSTA, 397.6 ps in ngspice) | `make paths` in the tt run |
 | checker at ff_n40C_1v95 | 320 of 320 entries passed, with worst errors of +0.06% (capacitance) and -5.04% (leakage of nand3_1 with every input low, inside the 10 pA floor) | `make check` in the ff run |
 
 The operating points include the one in each worker that counts the circuit's nodes.
 
 ## CI figures
 
-The last clean-clone `.ci/run` on two cores (`taskset -c 0,1`), at commit 894e30b, took 909 s in all.
+The last clean-clone `.ci/run` on two cores (`taskset -c 0,1`), at commit b926192, took 1,118 s in all.
 
 | stage | seconds |
 |---|---|
-| install | 16 |
-| build | 184 |
-| unit tests | 189 |
-| characterisation | 194 |
-| checker | 146 |
-| OpenSTA read | 0 |
-| Yosys map | 1 |
-| sign-off | 179 |
+| install | 25 |
+| build | 260 |
+| unit tests | 241 |
+| characterisation | 205 |
+| checker, with the unseen points and the timed paths | 214 |
+| OpenSTA read | 1 |
+| Yosys map | 0 |
+| sign-off | 172 |
 | pending | 0 |
 
-It ended with `SIGNOFF OPEN`, with faults 3 of 3, rebuilt 2 of 2, and arcs 173 of 196, whose 23 failing items are the three-state `tool:` rows, and with 49 rows on `signoff/pending`.
+The checker passed 4,754 of 4,754 entries at tt_025C_1v80 and 320 of 320 at ff_n40C_1v95, and 8 of 8 path edges. The sign-off ended with `SIGNOFF OPEN`, with faults 3 of 3, rebuilt 2 of 2, and arcs 173 of 196, whose 23 failing items are the three-state `tool:` rows, and with 48 rows on `signoff/pending`.
 
 ## Tests
 
 `make test` runs the ctest cases and the pytest tests of `check/tests`, `tests/synth`, `tests/flow` and `tests/tools`.
 
-Unit tests whose subject is the session, the solver or a measurement load a reduced tt or ff section. It is rendered at test time from the kit's files under `$PDK_ROOT` (the section's parameter files, `models_global.spice` and `models_fet.spice`) and never copied into the project. The full section's legacy discrete models take most of a load, and no standard cell uses them. One ctest case shows, for one point of every cell, that the reduced and the full tt section give the same figure to the digits that the library writes, a second shows the same at ff_n40C_1v95 for the three cells that the tests load there, and a third shows that a reduced section without the cell's PMOS fails. The bench itself always loads `libs.tech/combined/sky130.lib.spice`.
+Unit tests whose subject is the session, the solver or a measurement load a reduced tt or ff section, rendered at test time from the kit's files under `$PDK_ROOT` without the legacy discrete models that take most of a load. A ctest case shows for one point of every cell that the reduced and the full section give the same figure to the digits that the library writes. The bench itself always loads `libs.tech/combined/sky130.lib.spice`.
 
 A test case that is a listed miss (a `miss:` row) passes CI and is named on `signoff/pending`.
 

@@ -16,6 +16,8 @@ A table point is one transient in the worker's circuit. The related pin is drive
 | three-state load | the external load is the index less the written Z capacitance |
 | resets | a timing point sets its sources, load and options with `alter` alone. The worker runs its capacitance and timing points before the leakage points, whose node sets need `alterparam` and `reset`, so the circuit is reset before a timing point only after a failed analysis. The report counts resets per worker and per kind of point, and CI fails when a timing point reset. |
 
+The rising output of nor4_1 and a2111oi_0 depends on how long the input was held before its falling edge, because the internal nodes of the PMOS stack keep drifting after the output has settled. The bench starts the falling edge one window after the rising edge, and the committed nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF is 180.77 ps. The checker, whose first window is about 2.15 ns there, gives 187.9 ps, and a deck whose falling edge starts from the operating point gives 208.6 ps ([check/README.md](../check/README.md), Transient, gives the runs). The bench's figure lies within 5% of the checker's, and the kit's own table gives 184.7 ps at that point.
+
 Halving the largest step and every transient tolerance must move no delay or transition by more than 0.5% or 0.05 ps, whichever is larger, at two points of each cell's first arc (the table's first corner and a point inside it). In the test "halving the step and the tolerances moves no sample point by 0.5%" the largest move in the CI run at commit e36b3c8 was 0.26% (inv_1's fall transition at 0.01 ns and 0.5 fF).
 
 The corner report's Timing section gives, for every arc, its sense, side states, index size and added points, the written delays at the table's four corners, the largest spread between side states and, for the arcs with several states, the slowest state at each corner. It also gives each three-state arc's written Z, first index and first external load, the timing transients, window doublings and resets of each worker, and the median error against the kit's tables.
