@@ -27,8 +27,6 @@ using liberty::Statement;
 using liberty::trim;
 using liberty::unquote;
 
-const std::vector<std::string> table_names = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-
 // Identifiers of a Liberty expression, for example TE_B in "(TE_B)"
 std::vector<std::string> expression_pins(const std::string& expression)
 {
@@ -408,7 +406,7 @@ IndexLists read_kit_index_lists(const std::filesystem::path& kit_liberty, const 
 
             // Read the lists of the four tables, which must agree
             std::string first;
-            for (const auto& name : table_names) {
+            for (const auto& name : nldm_tables) {
                 const Statement& table = reader.only(*timing, name, "the timing group");
                 reader.check_template(table);
                 const auto slews = reader.index(table, "index_1");

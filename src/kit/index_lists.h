@@ -1,6 +1,7 @@
 // Index lists of the data arcs
 #pragma once
 
+#include <array>
 #include <filesystem>
 #include <string>
 #include <vector>
@@ -8,6 +9,10 @@
 #include "kit/catalogue.h"
 
 namespace ugli {
+
+// The four NLDM tables of a data arc
+inline const std::array<std::string, 4> nldm_tables = {"cell_rise", "cell_fall", "rise_transition",
+                                                       "fall_transition"};
 
 // The slew and load lists of one data arc, shared by its four NLDM tables
 struct ArcIndex {

@@ -13,11 +13,8 @@
 
 namespace ugli {
 
-// The four NLDM tables of a data arc, in the order of ArcTables::values
-inline const std::array<std::string, 4> nldm_tables = {"cell_rise", "cell_fall", "rise_transition",
-                                                       "fall_transition"};
-
-// The four tables of an arc over a grid, each row-major by slew and then load, in seconds
+// The four tables of an arc over a grid in the order of nldm_tables, each row-major by slew and then load,
+// in seconds
 struct ArcTables {
     std::vector<double> slews_ns;
     std::vector<double> loads_pf;   // on the kit's index

@@ -743,7 +743,7 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
             for (const auto& [name, entries] : arcs) {
                 out << "| " << name.first << " | " << name.second << " | " << entries.size() << " | "
                     << format("%.1f", median_error_pct(entries)) << "%";
-                for (const std::string table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+                for (const auto& table : nldm_tables) {
                     std::vector<KitComparison::Entry> chosen;
                     for (const auto& entry : entries)
                         if (entry.table == table)
