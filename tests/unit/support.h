@@ -2,6 +2,7 @@
 #pragma once
 
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <stdlib.h>
 
@@ -9,11 +10,13 @@
 #include <cctype>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
+#include "base/error.h"
 #include "base/paths.h"
 #include "logic/cell.h"
 
@@ -73,6 +76,20 @@ inline ugli::Cell make_cell(const std::string& name, const std::vector<std::stri
     cell.output = output;
     cell.three_state = three_state;
     return cell;
+}
+
+// Runs read, which must throw InputError naming each of named, and prints the message after label
+template <typename Read>
+void require_input_error(const std::string& label, Read read, const std::vector<std::string>& named)
+{
+    try {
+        read();
+        FAIL(label << " read without error");
+    } catch (const ugli::InputError& error) {
+        std::cout << label << " refused: " << error.what() << std::endl;
+        for (const auto& name : named)
+            CHECK_THAT(error.what(), Catch::Matchers::ContainsSubstring(name));
+    }
 }
 
 // The kit's shipped tt Liberty

@@ -39,28 +39,16 @@ void require_kit_refused(const std::string& file, const std::vector<Cell>& cells
                          const std::vector<std::string>& named)
 {
     INFO("case " << file);
-    try {
-        read_kit_index_lists(cases() / file, prefix, cells);
-        FAIL("case " << file << " read without error");
-    } catch (const InputError& error) {
-        std::cout << "index lists: " << file << " refused: " << error.what() << std::endl;
-        CHECK_THAT(error.what(), ContainsSubstring(file));
-        for (const auto& name : named)
-            CHECK_THAT(error.what(), ContainsSubstring(name));
-    }
+    std::vector<std::string> expected = named;
+    expected.push_back(file);
+    require_input_error("index lists: " + file, [&] { read_kit_index_lists(cases() / file, prefix, cells); },
+                        expected);
 }
 
-void require_committed_refused(const std::filesystem::path& file, const std::vector<std::string>& named)
+void require_committed_refused(const std::filesystem::path& file, std::vector<std::string> named)
 {
-    try {
-        read_index_lists(file);
-        FAIL(file.string() << " read without error");
-    } catch (const InputError& error) {
-        std::cout << "index lists: " << file.filename().string() << " refused: " << error.what() << std::endl;
-        CHECK_THAT(error.what(), ContainsSubstring(file.filename().string()));
-        for (const auto& name : named)
-            CHECK_THAT(error.what(), ContainsSubstring(name));
-    }
+    named.push_back(file.filename().string());
+    require_input_error("index lists: " + file.filename().string(), [&] { read_index_lists(file); }, named);
 }
 
 // A variant of the committed case in a scratch folder

@@ -178,17 +178,10 @@ std::filesystem::path case_variant(const Scratch& scratch, const std::string& fr
     return path;
 }
 
-void require_refused(const std::filesystem::path& file, const std::vector<std::string>& named)
+void require_refused(const std::filesystem::path& file, std::vector<std::string> named)
 {
-    try {
-        read_refinement(file);
-        FAIL(file.string() << " read without error");
-    } catch (const InputError& error) {
-        std::cout << "refinement: " << file.filename().string() << " refused: " << error.what() << std::endl;
-        CHECK_THAT(error.what(), ContainsSubstring(file.filename().string()));
-        for (const auto& name : named)
-            CHECK_THAT(error.what(), ContainsSubstring(name));
-    }
+    named.push_back(file.filename().string());
+    require_input_error("refinement: " + file.filename().string(), [&] { read_refinement(file); }, named);
 }
 
 RefinedCell refined_cell(const std::string& name, const std::string& commit)
