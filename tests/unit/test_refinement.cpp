@@ -230,13 +230,7 @@ TEST_CASE("the table lookup interpolates as OpenSTA does and refuses points outs
         for (const auto& [slew, load] : std::vector<std::pair<double, double>>{
                  {0.099, 2.0}, {0.701, 2.0}, {0.3, 0.999}, {0.3, 5.001}, {std::nan(""), 2.0}}) {
             INFO("slew " << slew << ", load " << load);
-            try {
-                lookup(slew, load);
-                FAIL("the point was interpolated");
-            } catch (const InputError& error) {
-                std::cout << "refinement: lookup refused: " << error.what() << std::endl;
-                CHECK_THAT(error.what(), ContainsSubstring("never extrapolated"));
-            }
+            require_input_error("refinement: lookup", [&] { lookup(slew, load); }, {"never extrapolated"});
         }
     }
     SECTION("a table that does not match its indexes")
@@ -574,14 +568,7 @@ TEST_CASE("a refinement that does not fit the lists is refused by name", "[refin
     const Scratch scratch("refinement");
     const auto kit = read_kit_index_lists(index_cases() / "two_cells.lib", prefix, {nand2, einvp});
     const auto refused = [&](const Refinement& refinement, const std::string& named) {
-        try {
-            add_refinement(kit, refinement);
-            FAIL("the refinement was added");
-        } catch (const InputError& error) {
-            std::cout << "refinement: not added: " << error.what() << std::endl;
-            CHECK_THAT(error.what(), ContainsSubstring("two_cells.toml"));
-            CHECK_THAT(error.what(), ContainsSubstring(named));
-        }
+        require_input_error("refinement: adding", [&] { add_refinement(kit, refinement); }, {"two_cells.toml", named});
     };
     auto refinement = read_refinement(cases() / "two_cells.toml");
 
@@ -648,15 +635,8 @@ TEST_CASE("the workers' results round-trip and merge from one commit alone", "[r
         CHECK_THROWS_AS(merge_refined_cells({inv, refined_cell("inv_1", "f98c2f8")}), InputError);
         CHECK_THROWS_AS(merge_refined_cells({}), InputError);
         write_text(scratch / "garbled.json", replace_once(read_text(scratch / "inv_1.json"), "\"commit\"", "\"comit\""));
-        for (const auto& name : {"garbled.json", "absent.json"}) {
-            try {
-                read_refined_cell(scratch / name);
-                FAIL(name << " read without error");
-            } catch (const InputError& error) {
-                std::cout << "refinement: " << error.what() << std::endl;
-                CHECK_THAT(error.what(), ContainsSubstring(name));
-            }
-        }
+        for (const std::string name : {"garbled.json", "absent.json"})
+            require_input_error("refinement: " + name, [&] { read_refined_cell(scratch / name); }, {name});
     }
 }
 
@@ -756,14 +736,8 @@ TEST_CASE("the corner report names the refinement run of the added points", "[re
     SECTION("a point that the refinement lacks")
     {
         results.cells.front().timing.front().added_slews_s.push_back(0.3e-9);
-        try {
-            corner_report(results, "ugli report");
-            FAIL("the report was written");
-        } catch (const InputError& error) {
-            std::cout << "refinement: report refused: " << error.what() << std::endl;
-            CHECK_THAT(error.what(), ContainsSubstring("data/refinement.toml"));
-            CHECK_THAT(error.what(), ContainsSubstring("0.3 ns"));
-        }
+        require_input_error("refinement: report", [&] { corner_report(results, "ugli report"); },
+                            {"data/refinement.toml", "0.3 ns"});
     }
     SECTION("no added point")
     {
