@@ -313,6 +313,34 @@ def test_netlist_with_unconnected_input_fails(tmp_path):
         paths.read_verilog(netlist)
 
 
+# Deck
+
+def test_deck_runs_each_edge_from_the_operating_point(committed):
+    print("the small path's deck holds a rising solve from the start port at 0 V and a falling one from VDD, each with its own stop and waveform")
+    (item,) = paths.read_list(PATHS / "small.toml")
+    design = paths.read_verilog(PATHS / "small.v")
+    paths.drivers(committed, design)
+    paths.check_path(item, committed, design)
+    assert not item.problems
+    nets = {name: cli.cell_netlist(committed, name, CASES / "extracted") for name in ("inv_1", "nor4_1", "einvp_1")}
+    text, stops = paths.render(item, committed, design, nets, "models.lib")
+    source = f"v_in{design.inputs.index(item.start)}"
+    ramps, _, _ = paths.windows(item, committed.thresholds)
+    vdd = committed.corner.vdd
+    blocks = text.split("echo @@solve ")[1:]
+    assert [block.split()[0] for block in blocks] == ["P_rise", "P_fall"]
+    for block, edge, old, new in zip(blocks, paths.EDGES, (0.0, vdd), (vdd, 0.0)):
+        lines = block.splitlines()
+        print("\n".join(line for line in lines if line.startswith((f"alter {source}", f"alter @{source}", "tran", "wrdata"))))
+        assert f"alter {source} dc={old:.12g}" in lines
+        pulse = next(line for line in lines if line.startswith(f"alter @{source}[pulse]")).split("[ ")[1].split()
+        assert [float(value) for value in pulse[:2]] == [old, new]
+        assert float(pulse[3]) == pytest.approx(ramps[edge])
+        tran = next(line for line in lines if line.startswith("tran ")).split()
+        assert float(tran[2]) == pytest.approx(stops[edge])
+        assert f"wrdata small_{edge}.txt" in block
+
+
 # One path end to end
 
 @pytest.mark.ngspice

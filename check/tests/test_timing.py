@@ -7,6 +7,7 @@ import pytest
 from ugli_check import cli
 from ugli_check import compare
 from ugli_check import library
+from ugli_check import spice
 from ugli_check import timing
 from ugli_check import tool_rows
 from ugli_check.errors import InputError
@@ -149,6 +150,56 @@ def test_einvp_states_and_sense(cases):
     states = timing.states(lib.cells["einvp_1"], "Z", "A")
     assert [(state.assignment, state.follows) for state in states] == [({"TE": True}, False)]
     assert timing.sense_of(states) == "negative_unate"
+
+
+# Transients
+
+def test_each_input_edge_is_its_own_solve(cases):
+    print("each trial gives a rising solve from A at 0 V and a falling one from A at VDD, each with its own stop and waveform")
+    lib = library.load(cases / "three_state.lib")
+    (plan,), _ = einvp_plan(lib)
+
+    # unequal 10-90% and 20-80% spans give the two edges unequal ramps, so unequal stops
+    thresholds = library.Thresholds(THRESHOLDS.input, THRESHOLDS.output, {"rise": 0.2, "fall": 0.1}, {"rise": 0.8, "fall": 0.9}, 1.0)
+    trial_list = timing.trials(plan.arc, plan.points, thresholds, "T")
+    solve_list = timing.solves(lib.cells["einvp_1"], trial_list, plan.points, VDD)
+    assert len(solve_list) == 2 * len(trial_list) == 8
+    files = set()
+    for trial, rising, falling in zip(trial_list, solve_list[0::2], solve_list[1::2]):
+        stops = {}
+        for solve, edge, old, new in ((rising, "rise", 0.0, VDD), (falling, "fall", VDD, 0.0)):
+            source = solve.sources["v_a"]
+            print(f"{solve.identifier}: dc {source.dc:g} V, pulse {source.pulse}, {solve.analysis}")
+            assert solve.identifier == f"{trial.identifier}_{edge}"
+            assert source.dc == old and source.pulse[:3] == (old, new, timing.EDGE_START)
+            assert source.pulse[3] == pytest.approx(trial.ramps[edge])
+            stops[edge] = float(solve.analysis.split()[2])
+            assert stops[edge] == pytest.approx(timing.EDGE_START + trial.ramps[edge] + timing.settle_time(plan.points[trial.point], plan.arc))
+
+            # the ramp must not return to the old level inside the window
+            assert timing.EDGE_START + source.pulse[3] + source.pulse[5] > stops[edge]
+            files.add(solve.measures[-1].split()[1])
+        assert stops == pytest.approx(trial.stops)
+        assert stops["fall"] < stops["rise"]
+    assert len(files) == len(solve_list)
+
+
+def test_a_missing_solve_fails_its_own_edge(cases, tmp_path):
+    print("with only the rising solve's output and waveform present, the falling input's output edge fails and the other is measured")
+    lib = library.load(cases / "three_state.lib")
+    (plan,), _ = einvp_plan(lib)
+    trial = timing.trials(plan.arc, plan.points, lib.thresholds, "T")[0]
+    bends = [timing.EDGE_START, timing.EDGE_START + trial.ramps["rise"], timing.EDGE_START + 20 * PS, timing.EDGE_START + 120 * PS]
+    times = sorted(set(bends + [index * trial.stops["rise"] / 400 for index in range(401)]))
+    inputs = ramp(times, *bends[:2], 0.0, VDD)
+    outputs = ramp(times, *bends[2:], VDD, 0.0)
+    lines = [" time v(a) v(z)"] + [f" {time!r} {first!r} {second!r}" for time, first, second in zip(times, inputs, outputs)]
+    (tmp_path / f"{trial.solve_name('rise')}.txt").write_text("\n".join(lines) + "\n")
+    results = {trial.solve_name("rise"): spice.Result(trial.solve_name("rise"), [], {}, True)}
+    outcome = timing.evaluate(trial, results, tmp_path, VDD, lib.thresholds)
+    print(outcome.edges)
+    assert outcome.edges["fall"].failure is None and outcome.edges["fall"].delay > 0
+    assert outcome.edges["rise"].failure == "TE=1, falling input: no output for this transient"
 
 
 # Library arcs

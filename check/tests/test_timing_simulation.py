@@ -173,7 +173,7 @@ def test_halved_step(runs):
             for quantity in ("delay", "transition"):
                 before, after = getattr(first.edges[edge], quantity), getattr(second.edges[edge], quantity)
                 worst = max(worst, abs(after / before - 1))
-    print(f"largest change {worst:.4%} over {len(whole)} transients")
+    print(f"largest change {worst:.4%} over {len(whole)} points, two transients each")
     assert worst < 0.001
 
 

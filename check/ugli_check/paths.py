@@ -611,18 +611,21 @@ def node_names(design):
 def windows(spec, thresholds):
     ramps = {edge: thresholds.ramp(spec.slew, edge) for edge in EDGES}
     settle = timing.SETTLE_BASE + timing.SETTLE_PER_FARAD * spec.capacitance
-    fall_start = timing.EDGE_START + ramps["rise"] + settle
-    stop = fall_start + ramps["fall"] + settle
+    stops = {edge: timing.EDGE_START + ramps[edge] + settle for edge in EDGES}
     step = (max(ramps.values()) + settle) / timing.STEPS_PER_EDGE
-    return ramps, fall_start, stop, step
+    return ramps, stops, step
+
+
+def solve_name(edge):
+    return f"{STEP_NAME}_{edge}"
 
 
 def render(spec, lib, design, nets, models, step_factor=1.0):
-    """The deck of the whole design with the start port driven by one rising and one falling ramp."""
+    """The deck of the whole design with one transient per input edge of the start port, each from the operating point."""
     corner = lib.corner
     vdd = corner.vdd
     nodes = node_names(design)
-    ramps, fall_start, stop, step = windows(spec, lib.thresholds)
+    ramps, stops, step = windows(spec, lib.thresholds)
     step *= step_factor
     lines = [
         f"* ugli-check paths {spec.name} at {corner.name}",
@@ -636,13 +639,15 @@ def render(spec, lib, design, nets, models, step_factor=1.0):
     for rail in spice.RAILS:
         level = vdd if rail in spice.SUPPLIES else 0.0
         lines.append(f"{spice.source_name(rail)} {rail.lower()} 0 dc {spice.number(level)}")
+    start = None
     for index, port in enumerate(design.inputs):
         if port == spec.start:
-            width = fall_start - timing.EDGE_START - ramps["rise"]
-            pulse = (0.0, vdd, timing.EDGE_START, ramps["rise"], ramps["fall"], width, 2 * stop)
-            lines.append(f"v_in{index} {nodes[port]} 0 dc 0 {spice.pulse_card(pulse)}")
+            start = f"v_in{index}"
+            lines.append(f"{start} {nodes[port]} 0 dc 0 {spice.pulse_card(spice.constant_pulse(0.0))}")
         else:
             lines.append(f"v_in{index} {nodes[port]} 0 dc {spice.number(vdd if spec.levels[port] else 0.0)}")
+    if start is None:
+        raise InputError(f"start {spec.start} is not an input port of {design.top}")
 
     # call every cell of the design
     for index, instance in enumerate(design.instances.values()):
@@ -660,52 +665,49 @@ def render(spec, lib, design, nets, models, step_factor=1.0):
                 raise InputError(f"netlist {net.path}: port {port} of {net.subckt} has no connection in instance {instance.name}")
         lines.append(f"x{index} {' '.join(ports)} {net.subckt}")
 
-    solve = spice.Solve(
-        identifier=STEP_NAME + "0",
-        analysis=f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}",
-        options=dict(timing.OPTIONS), sources={}, holds={}, loads={}, vectors=[],
-        measures=["set wr_singlescale", "set wr_vecnames", f"wrdata {spec.name}.txt v({nodes[spec.start]}) v({nodes[spec.end]})"],
-    )
+    # run each input edge from the operating point with the start port at its old level
     lines.append(".control")
     lines.append(f"set numdgt={spice.PRINT_DIGITS}")
-    lines.extend(spice.control(solve))
+    for edge in EDGES:
+        name = solve_name(edge)
+        solve = spice.Solve(
+            identifier=name,
+            analysis=f"tran {spice.number(step)} {spice.number(stops[edge])} 0 {spice.number(step)}",
+            options=dict(timing.OPTIONS), sources={start: timing.edge_source(edge, vdd, ramps[edge], stops[edge])}, holds={}, loads={}, vectors=[],
+            measures=["set wr_singlescale", "set wr_vecnames", f"wrdata {spec.name}_{edge}.txt v({nodes[spec.start]}) v({nodes[spec.end]})"],
+        )
+        lines.extend(spice.control(solve))
     lines.append(".endc")
     lines.append(".end")
-    return "\n".join(lines) + "\n", fall_start, stop
+    return "\n".join(lines) + "\n", stops
 
 
 def simulate(spec, lib, design, nets, models, folder, step_factor=1.0):
     """ngspice's delay of each input edge of one path, or the reason it has none."""
-    text, fall_start, stop = render(spec, lib, design, nets, models, step_factor)
+    text, stops = render(spec, lib, design, nets, models, step_factor)
     run = spice.run(text, folder, spec.name)
     figures = {}
-    result = run.results.get(STEP_NAME + "0")
-    problem = None
-    if result is None:
-        problem = "ngspice gave no output for the transient"
-    else:
-        messages = [line for line in result.messages if line.lower().startswith("error") or "too small" in line.lower() or "aborted" in line.lower()]
-        if messages:
-            problem = messages[0]
-        elif not result.complete:
-            problem = "the transient did not finish"
-    if problem and run.failure:
-        problem += f" ({run.failure})"
-    elif run.failure:
-        problem = run.failure
-    waveform = None
-    if problem is None:
-        try:
-            waveform = timing.read_waveform(Path(folder) / f"{spec.name}.txt")
-        except timing.MeasureError as error:
-            problem = str(error)
-    spans = {"rise": (timing.EDGE_START, fall_start), "fall": (fall_start, stop)}
     for edge in EDGES:
+        result = run.results.get(solve_name(edge))
+        problem = None
+        if result is None:
+            problem = f"ngspice gave no output for the {edge} transient"
+        else:
+            messages = [line for line in result.messages if line.lower().startswith("error") or "too small" in line.lower() or "aborted" in line.lower()]
+            if messages:
+                problem = messages[0]
+            elif not result.complete:
+                problem = f"the {edge} transient did not finish"
+        if problem and run.failure:
+            problem += f" ({run.failure})"
+        elif run.failure:
+            problem = run.failure
         if problem:
             figures[edge] = (None, problem)
             continue
         try:
-            delay, _ = timing.edge_figures(*waveform, lib.corner.vdd, lib.thresholds, *spans[edge], edge, spec.output_edges[edge])
+            waveform = timing.read_waveform(Path(folder) / f"{spec.name}_{edge}.txt")
+            delay, _ = timing.edge_figures(*waveform, lib.corner.vdd, lib.thresholds, timing.EDGE_START, stops[edge], edge, spec.output_edges[edge])
             figures[edge] = (delay, None)
         except timing.MeasureError as error:
             figures[edge] = (None, str(error))

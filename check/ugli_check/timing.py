@@ -83,9 +83,11 @@ class Trial:
     point: int
     state: State
     ramps: dict
-    fall_start: float
-    stop: float
+    stops: dict
     step: float
+
+    def solve_name(self, edge):
+        return f"{self.identifier}_{edge}"
 
 
 @dataclasses.dataclass
@@ -204,56 +206,63 @@ def settle_time(point, arc, per_farad=None):
 
 
 def trials(arc, points, thresholds, prefix, step_factor=1.0):
-    """One transient per point and side state; points with a negative external load get none."""
+    """One trial per point and side state, each with a transient per input edge; points with a negative external load get none."""
     out = []
     for index, point in enumerate(points):
         if point.external < 0:
             continue
         ramps = {edge: thresholds.ramp(point.slew, edge) for edge in EDGES}
         settle = settle_time(point, arc)
-        fall_start = EDGE_START + ramps["rise"] + settle
-        stop = fall_start + ramps["fall"] + settle
+        stops = {edge: EDGE_START + ramps[edge] + settle for edge in EDGES}
         step = (max(ramps.values()) + settle_time(point, arc, SETTLE_PER_FARAD)) / STEPS_PER_EDGE * step_factor
         for state in arc.states:
             identifier = f"{prefix}{len(out)}"
-            out.append(Trial(identifier, arc, index, state, ramps, fall_start, stop, step))
+            out.append(Trial(identifier, arc, index, state, ramps, stops, step))
     return out
+
+
+def edge_source(edge, vdd, ramp, stop):
+    """A source at the old level, both in DC and at time zero, with one ramp to the new level that never returns before stop."""
+    old, new = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    return spice.Source(old, (old, new, EDGE_START, ramp, ramp, 2 * stop, 4 * stop))
 
 
 def solves(cell, trial_list, points, vdd):
     out = []
     holdable = [pin.name for pin in cell.outputs if pin.three_state]
     for trial in trial_list:
-        sources = {}
-        for rail in spice.RAILS:
-            sources[spice.source_name(rail)] = spice.Source(vdd if rail in spice.SUPPLIES else 0.0)
-        for pin in cell.inputs:
-            if pin == trial.arc.related:
-                width = trial.fall_start - EDGE_START - trial.ramps["rise"]
-                edge = (0.0, vdd, EDGE_START, trial.ramps["rise"], trial.ramps["fall"], width, 2 * trial.stop)
-                sources[spice.source_name(pin)] = spice.Source(0.0, edge)
-            else:
-                sources[spice.source_name(pin)] = spice.Source(vdd if trial.state.assignment[pin] else 0.0)
-        holds = {}
-        for pin in holdable:
-            resistor, source = spice.hold_names(pin)
-            sources[source] = spice.Source(0.0)
-            holds[resistor] = spice.OPEN_OHMS
-        loads = {}
-        for output in cell.outputs:
-            loads[spice.load_name(output.name)] = points[trial.point].external if output.name == trial.arc.output else OTHER_LOAD
-        out.append(spice.Solve(
-            identifier=trial.identifier,
-            analysis=f"tran {spice.number(trial.step)} {spice.number(trial.stop)} 0 {spice.number(trial.step)}",
-            options=dict(OPTIONS),
-            sources=sources, holds=holds, loads=loads,
-            vectors=[],
-            measures=[
-                "set wr_singlescale",
-                "set wr_vecnames",
-                f"wrdata {trial.identifier}.txt v({trial.arc.related.lower()}) v({trial.arc.output.lower()})",
-            ],
-        ))
+        for edge in EDGES:
+            # Start every edge from the operating point with the related input at its old level, because
+            # the internal nodes of a series stack drift for microseconds after an earlier edge
+            sources = {}
+            for rail in spice.RAILS:
+                sources[spice.source_name(rail)] = spice.Source(vdd if rail in spice.SUPPLIES else 0.0)
+            for pin in cell.inputs:
+                if pin == trial.arc.related:
+                    sources[spice.source_name(pin)] = edge_source(edge, vdd, trial.ramps[edge], trial.stops[edge])
+                else:
+                    sources[spice.source_name(pin)] = spice.Source(vdd if trial.state.assignment[pin] else 0.0)
+            holds = {}
+            for pin in holdable:
+                resistor, source = spice.hold_names(pin)
+                sources[source] = spice.Source(0.0)
+                holds[resistor] = spice.OPEN_OHMS
+            loads = {}
+            for output in cell.outputs:
+                loads[spice.load_name(output.name)] = points[trial.point].external if output.name == trial.arc.output else OTHER_LOAD
+            name = trial.solve_name(edge)
+            out.append(spice.Solve(
+                identifier=name,
+                analysis=f"tran {spice.number(trial.step)} {spice.number(trial.stops[edge])} 0 {spice.number(trial.step)}",
+                options=dict(OPTIONS),
+                sources=sources, holds=holds, loads=loads,
+                vectors=[],
+                measures=[
+                    "set wr_singlescale",
+                    "set wr_vecnames",
+                    f"wrdata {name}.txt v({trial.arc.related.lower()}) v({trial.arc.output.lower()})",
+                ],
+            ))
     return out
 
 
@@ -355,10 +364,8 @@ def edge_figures(times, inputs, outputs, vdd, thresholds, start, stop, input_edg
     return output_time - input_time, (second_time - first_time) / thresholds.derate
 
 
-def evaluate(trial, result, folder, vdd, thresholds, failure=None):
-    """Both output edges of one transient."""
-    outcome = Outcome(trial, {})
-    edges = {True: ("rise", "fall"), False: ("fall", "rise")}[trial.state.follows]
+def solve_problem(result, failure=None):
+    """Why one transient's output cannot be measured, or None."""
     problem = None
     if result is None:
         problem = "no output for this transient"
@@ -370,23 +377,26 @@ def evaluate(trial, result, folder, vdd, thresholds, failure=None):
             problem = "the transient did not finish"
     if problem and failure:
         problem += f" ({failure})"
-    waveform = None
-    if problem is None:
-        try:
-            waveform = read_waveform(Path(folder) / f"{trial.identifier}.txt")
-        except MeasureError as error:
-            problem = str(error)
-    windows = {"rise": (EDGE_START, trial.fall_start), "fall": (trial.fall_start, trial.stop)}
+    return problem
+
+
+def evaluate(trial, results, folder, vdd, thresholds, failure=None):
+    """Both output edges of one trial, each from the transient of its own input edge."""
+    outcome = Outcome(trial, {})
+    edges = {True: ("rise", "fall"), False: ("fall", "rise")}[trial.state.follows]
     for input_edge, output_edge in zip(EDGES, edges):
+        name = trial.solve_name(input_edge)
+        where = f"{trial.state.label}, {sense_word(input_edge == 'rise')} input"
+        problem = solve_problem(results.get(name), failure)
         if problem:
-            outcome.edges[output_edge] = Edge(failure=f"{trial.state.label}: {problem}")
+            outcome.edges[output_edge] = Edge(failure=f"{where}: {problem}")
             continue
-        start, stop = windows[input_edge]
         try:
-            delay, transition = edge_figures(*waveform, vdd, thresholds, start, stop, input_edge, output_edge)
+            waveform = read_waveform(Path(folder) / f"{name}.txt")
+            delay, transition = edge_figures(*waveform, vdd, thresholds, EDGE_START, trial.stops[input_edge], input_edge, output_edge)
             outcome.edges[output_edge] = Edge(delay, transition)
         except MeasureError as error:
-            outcome.edges[output_edge] = Edge(failure=f"{trial.state.label}: {error}")
+            outcome.edges[output_edge] = Edge(failure=f"{where}: {error}")
     return outcome
 
 
@@ -435,7 +445,7 @@ def prepare(cell, jobs, lib, step_factor=1.0):
 
 
 def collect(grouped, run, folder, lib):
-    return [[evaluate(trial, run.results.get(trial.identifier), folder, lib.corner.vdd, lib.thresholds, run.failure) for trial in trial_list] for trial_list in grouped]
+    return [[evaluate(trial, run.results, folder, lib.corner.vdd, lib.thresholds, run.failure) for trial in trial_list] for trial_list in grouped]
 
 
 def simulate(lib, cell, net, models, jobs, folder, step_factor=1.0):

@@ -101,7 +101,7 @@ The timing check re-simulates every entry of the four NLDM tables (`cell_rise`, 
 
 ### Measurement
 
-Every input other than the related pin is held at a rail by an ideal source. The related pin is driven by one rising and then one falling straight ramp. The ramp's 0 to 100% time is the index slew times `slew_derate_from_library`, divided by the span between `slew_lower_threshold_pct_*` and `slew_upper_threshold_pct_*` (slew / 0.6 for 20% and 80%). All thresholds and the derate are read from the library's header, and the timing check fails when the header's `normalized_driver_waveform` does not follow that ramp at each of its slews within 0.1%.
+Every input other than the related pin is held at a rail by an ideal source. The related pin is driven by a straight ramp from its old level to its new one. The ramp's 0 to 100% time is the index slew times `slew_derate_from_library`, divided by the span between `slew_lower_threshold_pct_*` and `slew_upper_threshold_pct_*` (slew / 0.6 for 20% and 80%). All thresholds and the derate are read from the library's header, and the timing check fails when the header's `normalized_driver_waveform` does not follow that ramp at each of its slews within 0.1%.
 
 The delay runs from the input's crossing of `input_threshold_pct_rise` (or `_fall`) of VDD to the output's crossing of `output_threshold_pct_rise` (or `_fall`). The transition is the time between the output's crossings of the lower and upper slew thresholds divided by the derate, so that a table value times the derate is the time between the thresholds, as for the input ramp. `cell_rise` and `rise_transition` belong to the output's rising edge and `cell_fall` and `fall_transition` to its falling edge. Which input edge gives which output edge follows from the output's function in each side state, so for a negative_unate arc the rising input gives the falling output. A written `timing_sense` that disagrees with the function fails.
 
@@ -124,12 +124,12 @@ Timing groups of other types, such as the three-state enable and disable arcs th
 
 ### Transient
 
-Each point and side state is one transient, and all of a cell's transients share the cell's ngspice process. ngspice writes the input and output waveforms with `wrdata` into the run folder (`T<arc>_<transient>.txt`, about 100 kB each), and the crossings are found by linear interpolation between time points.
+Each input edge of each point and side state is its own transient, which starts from the DC operating point with the related pin at its old level (0 V before a rising edge, VDD before a falling one). All of a cell's transients share the cell's ngspice process. ngspice writes the input and output waveforms with `wrdata` into the run folder (`T<job>_<trial>_rise.txt` and `T<job>_<trial>_fall.txt`, about 30 kB each), and the crossings are found by linear interpolation between time points.
 
 | setting | value |
 |---|---|
 | each edge's window | the ramp, then 2 ns plus 300 ps per fF of external load and Z capacitance |
-| stop time | 0.1 ns, then the rising edge's window, then the falling edge's window |
+| stop time | 0.1 ns, then the edge's window |
 | largest step | the longer ramp plus 2 ns plus 100 ps per fF of the same load, over 25 |
 | reltol, abstol, vntol | 1e-6, 1e-12 A, 1e-6 V |
 | gmin, chgtol, itl4 | 1e-15, 1e-18, 50 |
@@ -141,7 +141,7 @@ These settings were chosen at tt_025C_1v80. On 7 by 7 grids of einvp_1, ebufn_2 
 
 The window grows by 300 ps per fF, and the step by only 100 ps per fF, because a2111oi_0 drives its rising Y slowly (a rise transition of 1.55 ns at 21.07 fF). With 100 ps per fF its Y stood at 1.777 to 1.782 V when the window ended, and those entries failed. Between timing runs at 100 and 300 ps per fF on the committed tt library, every three-state figure moved by at most 0.04% and every figure of inv_1, buf_1, nand2_1 and nand3_1 by at most 0.08%.
 
-The falling input edge starts from the state that the rising edge left, and the internal nodes of a PMOS stack keep drifting long after the output has settled. The rising delays of nor4_1 and a2111oi_0 therefore depend on how long the first window lasts, and the longer window moved them by up to 0.41%. In runs of the checker's deck for nor4_1 A to Y at 10 ps and 0.5 fF with the window's 2 ns base raised to 5, 100 and 1000 ns, `cell_rise` grew from 187.9 ps to 191.3, 198.8 and 202.1 ps, and a plain deck whose falling edge starts from the operating point gave 208.6 ps. The rise transition stayed at 159.0 to 159.1 ps throughout.
+Each edge starts from the operating point because the internal nodes of a series PMOS stack (nor4_1, a2111oi_0) keep drifting for microseconds after the output has settled. An edge that followed another one in the same transient would therefore depend on how long the earlier window lasted.
 
 On two cores, the following command took 120 s (with its report and summary written to another folder) for its 3780 table entries and 456 unseen entries, with 232 s of ngspice, on the library committed before the grid refinement (the kit's lists with two added slews). The a2111oi_0 process took 68 s, ebufn_8's 53 s, nor4_1's 31 s and the other six 8 to 21 s each, of which about 10 s each is model loading.
 
@@ -262,12 +262,12 @@ There is one `stage` line per cell (instance, cell, input pin and edge, output p
 
 ### Deck
 
-Each path gets one deck of the whole netlist, in which every instance calls the subcircuit of its extracted cell netlist. The deck loads the corner's section of `$PDK_ROOT/<kit>/libs.tech/combined/sky130.lib.spice`, puts VPWR and VPB at VDD and VGND and VNB at 0, holds every side input at its level with a DC source, and drives the start port with one rising and then one falling straight ramp, whose 0 to 100% time is the slew divided by 0.6. The output ports have no capacitor. Each deck runs in one `ngspice -b` process, and the `.spiceinit` of its folder sets `num_threads=1` and `rndseed=1`. The crossings are found in the `wrdata` waveforms of the start and end ports as in the timing check, and the end port must stand within 10% of VDD of its starting rail when its edge begins and within 1% of VDD of its final rail when the window ends.
+Each path gets one deck of the whole netlist, in which every instance calls the subcircuit of its extracted cell netlist. The deck loads the corner's section of `$PDK_ROOT/<kit>/libs.tech/combined/sky130.lib.spice`, puts VPWR and VPB at VDD and VGND and VNB at 0, holds every side input at its level with a DC source, and runs one transient per input edge of the start port. Each transient starts from the operating point with the start port at its old level and drives it with one straight ramp, whose 0 to 100% time is the slew divided by 0.6. The output ports have no capacitor. Each deck runs in one `ngspice -b` process, and the `.spiceinit` of its folder sets `num_threads=1` and `rndseed=1`. The crossings are found in the `wrdata` waveforms of the start and end ports as in the timing check, and the end port must stand within 10% of VDD of its starting rail when its edge begins and within 1% of VDD of its final rail when the window ends.
 
 | setting | value |
 |---|---|
 | each edge's window | the ramp, then 2 ns plus 100 ps per fF of the written capacitance on the chain's nets (every input pin on them, and a three-state driver's own output) |
-| stop time | 0.1 ns, then the rising edge's window, then the falling edge's window |
+| stop time | 0.1 ns, then the edge's window |
 | largest step | the longer window over 25 |
 | reltol, abstol, vntol | 1e-6, 1e-12 A, 1e-6 V |
 | gmin, chgtol, itl4 | 1e-15, 1e-18, 50 |
@@ -366,9 +366,9 @@ build/venv/bin/python -m pytest check/tests
 | `test_rules.py` | the operating-point rules on fixed currents |
 | `test_logic.py` | `when` literal sets and the Liberty expression forms |
 | `test_simulation.py` | inv_1 A capacitance against gate area times oxide capacitance, inv_1 !A leakage against a one-transistor deck, messages kept with their solve, and a whole run on inv_1 |
-| `test_timing.py` | timing entries just past and inside 5% and 2 ps, the slower of two side states in both orders with its own transition, a negative external load, a missing Z capacitance, a static arc whose external load is its index (and a three-state arc that still takes Z off), a negative static index, garbled and short values rows, a missing table, a flipped sense, no timing group, the header's thresholds, crossings on hand-made waveforms, and the signoff report's items |
+| `test_timing.py` | timing entries just past and inside 5% and 2 ps, the slower of two side states in both orders with its own transition, a negative external load, a missing Z capacitance, a static arc whose external load is its index (and a three-state arc that still takes Z off), a negative static index, garbled and short values rows, a missing table, a flipped sense, no timing group, the header's thresholds, the rising and falling solves of a trial (each from the related pin's old level, with its own stop and waveform) and a missing solve that fails only its own edge, crossings on hand-made waveforms, and the signoff report's items |
 | `test_unseen.py` | the index of three-state and static points and the lookup at an interval's centre, unseen entries just past and inside 5% and 2 ps, the worst pick with unequal errors and with tied limits in both orders, a missing or garbled file, a point without `slew_ns`, points outside the table and on an index value, an arc without points, points of arcs the library lacks, `timing` without `--unseen`, and the JSON summary |
 | `test_interpolate.py` | OpenSTA's table lookup on a table whose corners all differ, off the grid in both axes, in the last interval of each axis and on the grid against worked values, and a point outside the table or a garbled table refused |
-| `test_paths.py` | the path bound just past and inside 10% of both signs, the saved OpenSTA output and its broken copies (a missing path section or stage, an unparsed line, a warning), a path delay against the hand sum of its stages' table lookups and far from the sum with rise and fall swapped, a broken path list, and one path run end to end |
+| `test_paths.py` | the path bound just past and inside 10% of both signs, the saved OpenSTA output and its broken copies (a missing path section or stage, an unparsed line, a warning), a path delay against the hand sum of its stages' table lookups and far from the sum with rise and fall swapped, a broken path list, the deck's rising and falling transients (each from the start port's old level, with its own stop and waveform), and one path run end to end |
 | `test_pending.py` | every kind of row of the pending-row rule, the figure pattern, and the `pending` command on the case and on `signoff/pending` |
 | `test_timing_simulation.py` | the test library's timing run with two unseen points and its JSON summary, two unseen points of inv_1 on the committed library with their interpolated and simulated figures, one entry against the hand deck within 1% (and far from a swapped edge or Z counted twice), the halved step, `tool-rows` on the small report, and `timing-point` against the table |
