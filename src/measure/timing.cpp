@@ -166,7 +166,7 @@ double TimingBench::lead_s() const
 
 double TimingBench::stop_s(const TimingSpec& spec) const
 {
-    return lead_s() + 2 * spec.segment_s;
+    return lead_s() + spec.segment_s;
 }
 
 TimingSpec TimingBench::plan(const std::string& pin, const std::map<std::string, bool>& side, double slew_s,
@@ -192,71 +192,141 @@ TimingSpec TimingBench::plan(const std::string& pin, const std::map<std::string,
     return spec;
 }
 
-FixtureState TimingBench::state(const TimingSpec& spec) const
+FixtureState TimingBench::state(const TimingSpec& spec, bool input_rising) const
 {
     const double vdd = context_.corner.vdd;
     const double ramp = ramp_s(spec.slew_s);
-    const double width = spec.segment_s - ramp;
     const double period = 2 * stop_s(spec);
-    if (!(width > 0))
+    if (!(spec.segment_s > ramp))
         throw std::logic_error("a timing window shorter than its ramp");
 
+    // Hold the related pin at its old level for the operating point, and keep its pulse from returning
     FixtureState state = fixture_.rest();
     for (const auto& input : cell_.inputs) {
-        double low = 0, high = vdd;
+        double from = input_rising ? 0.0 : vdd;
+        double to = input_rising ? vdd : 0.0;
         if (input != spec.pin) {
             const auto found = spec.side.find(input);
             if (found == spec.side.end())
                 throw std::logic_error("no side level of " + input);
-            low = high = found->second ? vdd : 0.0;
+            from = to = found->second ? vdd : 0.0;
         }
-        state.inputs[input] = SourceState{low, {low, high, lead_s(), ramp, ramp, width, period}};
+        state.inputs[input] = SourceState{from, {from, to, lead_s(), ramp, ramp, spec.segment_s, period}};
     }
     state.cload = spec.load_f;
     if (cell_.is_three_state()) {
         state.rz = 1e20;
-        state.z = SourceState{0.0, {0.0, 0.0, lead_s(), ramp, ramp, width, period}};
+        state.z = SourceState{0.0, {0.0, 0.0, lead_s(), ramp, ramp, spec.segment_s, period}};
     }
     state.options = context_.options.tran_options;
     return state;
 }
 
-std::string TimingBench::control(const TimingSpec& spec) const
+std::string TimingBench::measures(const TimingSpec& spec, bool input_rising) const
 {
     const double vdd = context_.corner.vdd;
     const auto& levels = context_.thresholds;
-    const bool follows = output_follows(cell_, spec.pin, spec.side);
+    const bool output_rising = output_follows(cell_, spec.pin, spec.side) == input_rising;
     const std::string input = "v(" + lowercase(spec.pin) + ")";
     const std::string output = "v(" + lowercase(cell_.output) + ")";
     auto level = [&](double share) { return spice_number(share * vdd); };
+    const std::string edge = edge_name(output_rising);
+    const std::string first = level(output_rising ? levels.slew_lower : levels.slew_upper);
+    const std::string second = level(output_rising ? levels.slew_upper : levels.slew_lower);
+    return "meas tran cell_" + edge + " trig " + input + " val=" + level(levels.input) + " " +
+           edge_name(input_rising) + "=1 targ " + output + " val=" + level(levels.output) + " " + edge + "=1\n" +
+           "meas tran " + edge + "_transition trig " + output + " val=" + first + " " + edge + "=1 targ " + output +
+           " val=" + second + " " + edge + "=1\n" + "print cell_" + edge + " " + edge + "_transition\n";
+}
 
-    // The first output edge follows the rising input, the second the falling one
-    const std::string rise_trigger = follows ? "rise=1" : "fall=1";
-    const std::string fall_trigger = follows ? "fall=1" : "rise=1";
+std::string TimingBench::control(const TimingSpec& spec) const
+{
+    const std::string source = Fixture::input_source(spec.pin);
+    const auto falling = state(spec, false).inputs.at(spec.pin);
+    std::string pulse;
+    for (double value : falling.pulse)
+        pulse += " " + spice_number(value);
+    const std::string tran = "tran " + spice_number(spec.step_s) + " " + spice_number(stop_s(spec)) + " 0 " +
+                             spice_number(spec.step_s) + "\n";
+
+    // Run the falling edge from its own operating point after the rising one
     return ".control\noption " + context_.options.tran_options + " temp=" +
-           spice_number(context_.corner.temperature) + "\ntran " + spice_number(spec.step_s) + " " +
-           spice_number(stop_s(spec)) + " 0 " + spice_number(spec.step_s) + "\n" +
-           "meas tran cell_rise trig " + input + " val=" + level(levels.input) + " " + rise_trigger + " targ " +
-           output + " val=" + level(levels.output) + " rise=1\n" +
-           "meas tran cell_fall trig " + input + " val=" + level(levels.input) + " " + fall_trigger + " targ " +
-           output + " val=" + level(levels.output) + " fall=1\n" +
-           "meas tran rise_transition trig " + output + " val=" + level(levels.slew_lower) + " rise=1 targ " +
-           output + " val=" + level(levels.slew_upper) + " rise=1\n" +
-           "meas tran fall_transition trig " + output + " val=" + level(levels.slew_upper) + " fall=1 targ " +
-           output + " val=" + level(levels.slew_lower) + " fall=1\n" +
-           "print cell_rise cell_fall rise_transition fall_transition\n.endc\n";
+           spice_number(context_.corner.temperature) + "\n" + tran + measures(spec, true) + "alter " + source +
+           " dc = " + spice_number(falling.dc) + "\nalter @" + source + "[pulse] = [" + pulse + " ]\n" + tran +
+           measures(spec, false) + ".endc\n";
 }
 
 std::string TimingBench::render(const TimingSpec& spec) const
 {
-    return fixture_.render(state(spec), control(spec));
+    return fixture_.render(state(spec, true), control(spec));
+}
+
+bool TimingBench::run_edge(const TimingSpec& spec, bool input_rising, TimingOutcome& outcome)
+{
+    Session& session = *context_.session;
+    const double vdd = context_.corner.vdd;
+    const std::string input = lowercase(spec.pin);
+    const std::string output = lowercase(cell_.output);
+    const bool output_rising = output_follows(cell_, spec.pin, spec.side) == input_rising;
+
+    // Set every element with alter; the circuit is reset only after a failed analysis
+    try {
+        if (fixture_.apply(session, state(spec, input_rising), false))
+            ++resets_;
+        session.command("delete all");
+        session.command("save " + input + " " + output);
+    } catch (const std::exception& error) {
+        outcome.failure = error.what();
+        fixture_.mark_failed();
+        return true;
+    }
+
+    auto run = session.run("tran " + spice_number(spec.step_s) + " " + spice_number(stop_s(spec)) + " 0 " +
+                           spice_number(spec.step_s));
+    ++transients_;
+    outcome.cpu_seconds += run.cpu_seconds;
+    cpu_seconds_ += run.cpu_seconds;
+    bool settled = true;
+    if (!run.ok) {
+        outcome.failure = run.failure;
+        fixture_.mark_failed();
+    } else {
+        auto times = session.vector("time");
+        auto input_wave = session.vector(input);
+        auto output_wave = session.vector(output);
+        if (!times || !input_wave || !output_wave) {
+            outcome.failure = "missing vector " + input + " or " + output;
+        } else {
+            try {
+                // Start at the rail the edge leaves, and settle at the other before the end
+                const double stop = stop_s(spec);
+                const double start_level = value_at(*times, *output_wave, lead_s());
+                if (!near_rail(start_level, output_rising ? 0.0 : vdd, vdd))
+                    throw std::runtime_error("the output starts at " + spice_number(start_level) + " V, not at its rail");
+                const double end_level = value_at(*times, *output_wave, stop);
+                if (!near_rail(end_level, output_rising ? vdd : 0.0, vdd)) {
+                    settled = false;
+                    outcome.finished = false;
+                    outcome.failure = "the output has not settled within " + spice_number(100 * settle_share) +
+                                      "% of VDD in a window of " + spice_number(spec.segment_s) + " s per edge";
+                } else {
+                    const Edge edge = measure_edge(*times, *input_wave, *output_wave, vdd, input_rising,
+                                                   output_rising, lead_s(), stop, context_.thresholds);
+                    (output_rising ? outcome.rise : outcome.fall) = edge;
+                }
+            } catch (const std::exception& error) {
+                outcome.failure = error.what();
+            }
+        }
+    }
+    session.destroy_plots();
+    return settled;
 }
 
 TimingOutcome TimingBench::solve(const TimingSpec& spec)
 {
     TimingOutcome outcome;
     outcome.segment_s = spec.segment_s;
-    const double vdd = context_.corner.vdd;
     const std::string deck = render(spec);
     const std::string label = point_label(spec);
 
@@ -299,71 +369,12 @@ TimingOutcome TimingBench::solve(const TimingSpec& spec)
     }
 
     // Load the circuit at the first miss; a circuit that does not load fails the worker
-    Session& session = *context_.session;
     if (!fixture_.loaded())
-        fixture_.load(session);
+        fixture_.load(*context_.session);
 
-    // Set every element with alter; the circuit is reset only after a failed analysis
-    const std::string input = lowercase(spec.pin);
-    const std::string output = lowercase(cell_.output);
-    try {
-        if (fixture_.apply(session, state(spec), false))
-            ++resets_;
-        session.command("delete all");
-        session.command("save " + input + " " + output);
-    } catch (const std::exception& error) {
-        outcome.failure = error.what();
-        fixture_.mark_failed();
-        keep_failed_deck(context_, label, deck);
-        return outcome;
-    }
-
-    auto run = session.run("tran " + spice_number(spec.step_s) + " " + spice_number(stop_s(spec)) + " 0 " +
-                           spice_number(spec.step_s));
-    ++transients_;
-    outcome.cpu_seconds = run.cpu_seconds;
-    cpu_seconds_ += run.cpu_seconds;
-    if (!run.ok) {
-        outcome.failure = run.failure;
-        fixture_.mark_failed();
-    } else {
-        auto times = session.vector("time");
-        auto input_wave = session.vector(input);
-        auto output_wave = session.vector(output);
-        if (!times || !input_wave || !output_wave) {
-            outcome.failure = "missing vector " + input + " or " + output;
-        } else {
-            try {
-                const bool follows = output_follows(cell_, spec.pin, spec.side);
-                const double second = lead_s() + spec.segment_s;
-                const double stop = stop_s(spec);
-
-                // Start at the rail the first edge leaves
-                const double start_level = value_at(*times, *output_wave, lead_s());
-                if (!near_rail(start_level, follows ? 0.0 : vdd, vdd))
-                    throw std::runtime_error("the output starts at " + spice_number(start_level) + " V, not at its rail");
-
-                // Settle at each rail before the next input edge and at the end
-                const double first_end = value_at(*times, *output_wave, second);
-                const double last_end = value_at(*times, *output_wave, stop);
-                if (!near_rail(first_end, follows ? vdd : 0.0, vdd) || !near_rail(last_end, follows ? 0.0 : vdd, vdd)) {
-                    outcome.finished = false;
-                    outcome.failure = "the output has not settled within " + spice_number(100 * settle_share) +
-                                      "% of VDD in a window of " + spice_number(spec.segment_s) + " s per edge";
-                } else {
-                    const Edge first = measure_edge(*times, *input_wave, *output_wave, vdd, true, follows,
-                                                    lead_s(), second, context_.thresholds);
-                    const Edge last = measure_edge(*times, *input_wave, *output_wave, vdd, false, !follows, second,
-                                                   stop, context_.thresholds);
-                    outcome.rise = follows ? first : last;
-                    outcome.fall = follows ? last : first;
-                }
-            } catch (const std::exception& error) {
-                outcome.failure = error.what();
-            }
-        }
-    }
-    session.destroy_plots();
+    // Run the falling edge only after a rising edge that settled
+    if (run_edge(spec, true, outcome) && outcome.failure.empty())
+        run_edge(spec, false, outcome);
 
     // Store failed and unfinished transients too, so that a rerun repeats none
     outcome.ok = outcome.failure.empty();

@@ -39,13 +39,14 @@ constexpr int window_doublings = 3;
 // Largest step as a share of the shorter of the input ramp and the expected output edge
 constexpr double step_share = 0.1;
 
-// One transient: the related pin rises and then falls, every other input sits at its level
+// One point: the related pin rises in one transient and falls in another, each from the operating point at
+// its old level, while every other input sits at its level
 struct TimingSpec {
     std::string pin;
     std::map<std::string, bool> side;
     double slew_s = 0;       // index slew, 20% to 80%
     double load_f = 0;       // external load on the output
-    double segment_s = 0;    // from the start of one input edge to the start of the next
+    double segment_s = 0;    // from the start of the input edge to the end of its transient
     double step_s = 0;       // largest step
 };
 
@@ -88,9 +89,10 @@ public:
     TimingSpec plan(const std::string& pin, const std::map<std::string, bool>& side, double slew_s, double load_f,
                     const std::optional<TimingWindowEstimate>& neighbour) const;
 
-    FixtureState state(const TimingSpec& spec) const;
+    FixtureState state(const TimingSpec& spec, bool input_rising) const;
+    // The point's deck, which runs the rising and then the falling input edge
     std::string render(const TimingSpec& spec) const;
-    // One transient
+    // Both transients of one point
     TimingOutcome solve(const TimingSpec& spec);
     // One table point, its window doubled while the output has not finished
     TimingOutcome measure_point(TimingSpec spec);
@@ -106,6 +108,9 @@ public:
 
 private:
     std::string control(const TimingSpec& spec) const;
+    std::string measures(const TimingSpec& spec, bool input_rising) const;
+    // One input edge from the operating point; false when the output had not settled
+    bool run_edge(const TimingSpec& spec, bool input_rising, TimingOutcome& outcome);
     // Name of a point's deck in the run folder
     std::string point_label(const TimingSpec& spec) const;
 

@@ -1,4 +1,4 @@
-// ebufn_8 A to Z against a hand deck at the index less Z
+// Timing points against hand decks
 #include "bench_support.h"
 #include "support.h"
 
@@ -197,4 +197,56 @@ TEST_CASE("ebufn_8 A to Z at the first index entry equals a hand deck at the ind
     // Require Z counted twice to move both delays by more than 5%
     CHECK(relative(twice.rise.delay_s, by_hand.rise.delay_s) > 0.05);
     CHECK(relative(twice.fall.delay_s, by_hand.fall.delay_s) > 0.05);
+}
+
+TEST_CASE("nor4_1 A to Y rising starts from the operating point like its hand deck", "[timing][ngspice]")
+{
+    const Scratch scratch("timing_hand_nor4");
+    const WorkingFolder working(scratch.root());
+    BenchSetup setup("nor4_1", scratch / "run");
+    Fixture fixture(setup.context, setup.cell);
+    TimingBench timing(setup.context, setup.cell, fixture);
+    const double vdd = setup.vdd();
+
+    // The bench's point at the first entry of the kit's grid
+    Session session;
+    setup.context.session = &session;
+    fixture.load(session);
+    const auto point = timing.measure_point(
+        timing.plan("A", {{"B", false}, {"C", false}, {"D", false}}, 10e-12, 0.5e-15, std::nullopt));
+    INFO(point.failure);
+    REQUIRE(point.ok);
+    print_figures("nor4_1 bench", {point.rise, point.fall});
+
+    // Run both hand decks on the reduced section
+    std::vector<std::string> decks;
+    for (const std::string name : {"nor4_1_hand.sp", "nor4_1_hold.sp"}) {
+        const std::string deck = read_text(source_dir() / "tests" / "cases" / "timing" / name);
+        decks.push_back(on_reduced_section(
+            replace_once(deck, "'../../fixtures/extracted/", "'" + extracted_fixtures().string() + "/"),
+            setup.catalogue.kit));
+    }
+    const auto outputs = run_standalone(decks, scratch / "hand");
+    const auto steady = printed_values(outputs[0]);
+    const auto held = printed_values(outputs[1]);
+    REQUIRE(std::fabs(printed(steady, "y_start")) < 0.01 * vdd);
+    REQUIRE(std::fabs(printed(steady, "y_end") - vdd) < 0.01 * vdd);
+    REQUIRE(std::fabs(printed(held, "y_start") - vdd) < 0.01 * vdd);
+    REQUIRE(std::fabs(printed(held, "y_low")) < 0.01 * vdd);
+    REQUIRE(std::fabs(printed(held, "y_end") - vdd) < 0.01 * vdd);
+    const double steady_rise = printed(steady, "rise_delay");
+    const double held_rise = printed(held, "rise_delay");
+    std::cout << "timing hand: nor4_1 rise delay from the operating point " << steady_rise * 1e12
+              << " ps, after a 1 ns hold " << held_rise * 1e12 << " ps; rise transition "
+              << printed(steady, "rise_transition") * 1e12 << " ps and " << printed(held, "rise_transition") * 1e12
+              << " ps; fall delay " << printed(held, "fall_delay") * 1e12 << " ps" << std::endl;
+
+    // Hold the rising edge to the run from the operating point, and the falling one to the first edge
+    CHECK(relative(point.rise.delay_s, steady_rise) < 0.01);
+    CHECK(relative(point.rise.transition_s, printed(steady, "rise_transition")) < 0.01);
+    CHECK(relative(point.fall.delay_s, printed(held, "fall_delay")) < 0.01);
+    CHECK(relative(point.fall.transition_s, printed(held, "fall_transition")) < 0.01);
+
+    // Require the short hold to move the rising delay by more than 5%, so that this case tells them apart
+    CHECK(relative(held_rise, steady_rise) > 0.05);
 }

@@ -51,21 +51,27 @@ TimedRun run_timed_worker(const Scratch& scratch, const std::string& cell, const
     return run;
 }
 
-// Cache entries whose stored point is an unfinished window
-int unfinished_entries(const std::filesystem::path& cache)
+// Cache entries, and those whose stored point is an unfinished window
+struct StoredEntries {
+    int all = 0;
+    int unfinished = 0;
+};
+
+StoredEntries stored_entries(const std::filesystem::path& cache)
 {
-    int count = 0;
+    StoredEntries count;
     const Store store(cache);
     for (const auto& item : std::filesystem::directory_iterator(cache)) {
         if (!item.is_regular_file() || item.path().filename().string().front() == '.')
             continue;
         const Lookup lookup = store.find(item.path().filename().string());
         REQUIRE(lookup.hit());
+        ++count.all;
         const auto entry = nlohmann::json::parse(lookup.value);
         if (entry.contains("unfinished")) {
             std::cout << "timing warm: unfinished entry " << item.path().filename().string() << ": "
                       << entry.at("unfinished").get<std::string>() << std::endl;
-            ++count;
+            ++count.unfinished;
         }
     }
     return count;
@@ -91,14 +97,18 @@ TEST_CASE("a warm timed worker repeats its window doublings from the cache and s
     CHECK(cold.cell.timing_resets == 0);
     CHECK_THAT(cold.outcome.output, ContainsSubstring(" 0 resets before timing points"));
     REQUIRE(cold.cell.window_doublings > 0);
-    CHECK(unfinished_entries(cache) == cold.cell.window_doublings);
+    const auto stored = stored_entries(cache);
+    CHECK(stored.unfinished == cold.cell.window_doublings);
+
+    // A timing point holds two transients in one entry, and an unfinished one at least its rising edge
+    CHECK(stored.all < cold.analyses());
 
     // Warm: every point read back, the doublings too
     const auto warm = run_timed_worker(scratch, "inv_1", "warm", cache, lists);
     CHECK(warm.cell.circuit_loads == 0);
     CHECK(warm.analyses() == 0);
     CHECK(warm.cell.timing_transients == 0);
-    CHECK(warm.cell.cache_hits == cold.analyses());
+    CHECK(warm.cell.cache_hits == stored.all);
     CHECK(warm.cell.cache_rejected == 0);
     CHECK(warm.cell.timing_resets == 0);
     CHECK_THAT(warm.outcome.output, ContainsSubstring(" 0 resets before timing points"));
