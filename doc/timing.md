@@ -4,19 +4,19 @@ At a timed corner the timing bench writes `cell_rise`, `cell_fall`, `rise_transi
 
 ## Measurement
 
-A table point is one transient in the worker's circuit. The related pin is driven by the library's ramp, whose 0 to 100% time is the index slew divided by 0.6 (the header's 20% and 80% slew thresholds and a derate of 1), first rising and then falling, so one transient gives both output edges. Delays run from the input's 50% point to the output's, and transitions from 20% to 80% of VDD, as the header states. Every other input sits at a rail.
+A table point is two transients in the worker's circuit, one for each edge of the related pin. Each transient starts from the DC operating point with the pin at its old level and drives it once to the other rail by the library's ramp, whose 0 to 100% time is the index slew divided by 0.6 (the header's 20% and 80% slew thresholds and a derate of 1). The rising input gives one output edge and the falling input the other. Delays run from the input's 50% point to the output's, and transitions from 20% to 80% of VDD, as the header states. Every other input sits at a rail.
 
 | rule | what the bench does |
 |---|---|
 | side states | every state of the other inputs in which the output follows the pin, with a three-state driver enabled (a2111oi_0's B1, C1 and D1 have three A1 and A2 states each, and every other arc has one) |
 | written entry | for each output edge, the delay of the slowest state, with that state's own transition |
-| window | each output edge gets a window from the start of its input edge. The first point of a state is given 1.25 times the longer of its ramp and 0.5 ns, plus 20 ps. Every later point takes the settling time of the neighbour already measured (its delay, half its ramp and three transitions, scaled by the load ratio) in place of the 0.5 ns. |
-| window doubling | the window is doubled, at most three times, while the output has not settled within 1% of VDD before the next input edge or at the end. A point that never settles fails, with no value. |
+| window | each transient lasts one window from the start of its input edge. The first point of a state is given 1.25 times the longer of its ramp and 0.5 ns, plus 20 ps. Every later point takes the settling time of the neighbour already measured (its delay, half its ramp and three transitions, scaled by the load ratio) in place of the 0.5 ns. |
+| window doubling | the window is doubled, at most three times, while the output has not settled within 1% of VDD at the end of either transient. A point that never settles fails, with no value. |
 | largest step | a tenth of the shorter of the input ramp and the neighbour's output transition |
 | three-state load | the external load is the index less the written Z capacitance |
 | resets | a timing point sets its sources, load and options with `alter` alone. The worker runs its capacitance and timing points before the leakage points, whose node sets need `alterparam` and `reset`, so the circuit is reset before a timing point only after a failed analysis. The report counts resets per worker and per kind of point, and CI fails when a timing point reset. |
 
-The rising output of nor4_1 and a2111oi_0 depends on how long the input was held before its falling edge, because the internal nodes of the PMOS stack keep drifting after the output has settled. The bench starts the falling edge one window after the rising edge, and the committed nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF is 180.77 ps. The checker, whose first window is about 2.15 ns there, gives 187.9 ps, and a deck whose falling edge starts from the operating point gives 208.6 ps ([check/README.md](../check/README.md), Transient, gives the runs). The bench's figure lies within 5% of the checker's, and the kit's own table gives 184.7 ps at that point.
+Each edge starts from the operating point because the internal nodes of a series stack keep drifting for microseconds after the output has settled, so an edge that follows an earlier one within a window is measured from a state that no held input has. The rising output of nor4_1 and a2111oi_0 shows it most. In the test "nor4_1 A to Y rising starts from the operating point like its hand deck", nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF is 208.63 ps on the bench and 208.62 ps in a hand deck whose A falls once from the operating point, while the same deck with A held high for only 1 ns gives 183.77 ps.
 
 Halving the largest step and every transient tolerance must move no delay or transition by more than 0.5% or 0.05 ps, whichever is larger, at two points of each cell's first arc (the table's first corner and a point inside it). In the test "halving the step and the tolerances moves no sample point by 0.5%" the largest move in the CI run at commit e36b3c8 was 0.26% (inv_1's fall transition at 0.01 ns and 0.5 fF).
 
@@ -51,7 +51,7 @@ Each worker writes `BUILD/refine/CORNER/CELL.json`. For every arc it holds each 
 
 The corner report names the commit of `data/refinement.toml` below its timing table, and it stops when an arc carries an added point that the file does not hold.
 
-The committed refinement was made at tt_025C_1v80 with `make refine JOBS=6` on six cores, in a clean copy of commit aba1f15. Every arc settled within two passes, and nine points were added, each in the first pass:
+The committed refinement was made at tt_025C_1v80 with `make refine JOBS=6` on six cores, in a clean copy of commit 5d63c0b. Every arc settled within two passes, and nine points were added, each in the first pass:
 
 | arc | added point | table | at | interpolated (ps) | simulated (ps) | error |
 |---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The committed refinement was made at tt_025C_1v80 with `make refine JOBS=6` on s
 
 Every added slew is the midpoint of the kit's last slew interval, 0.650743 to 1.5 ns, and every miss was in cell_fall. The einvp_1 figure is at its first index, 2.4256 fF of total net capacitance, which is 0.4996 fF outside Z.
 
-In the same run a pass on a 7 by 7 grid cost 133 transients per side state (49 grid points and 42 midpoints on each axis), and a second pass on 8 by 7 points 153. The nine workers ran 3,865 timing transients and took 1,056 points from the cache, and the run took about 5 minutes. The a2111oi_0 worker alone took 240 s, because its B1, C1 and D1 arcs have three side states each. A point is read from the cache only when its deck is the same, and a deck follows from the neighbour measured before it, so a midpoint measured in its own set is simulated again inside the grid (R24 of the design review).
+In the same run a pass on a 7 by 7 grid cost 133 points per side state (49 grid points and 42 midpoints on each axis), each of two transients, and a second pass on 8 by 7 points 153. The nine workers ran 7,722 timing transients and took 1,072 points from the cache, and the workers ran for 5 min 37 s. The a2111oi_0 worker alone took 337 s, because its B1, C1 and D1 arcs have three side states each. A point is read from the cache only when its deck is the same, and a deck follows from the neighbour measured before it, so a midpoint measured in its own set is simulated again inside the grid (R24 of the design review).
 
 ## Three-state data arcs
 
