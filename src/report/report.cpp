@@ -624,11 +624,11 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
         out << "Each data arc is simulated on its committed index lists (index lists "
             << manifest.index_lists_digest.substr(0, 16) << "), in every side state in which the output follows "
                "the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is "
-               "the index slew over 0.6, rising and then falling in one transient. Delays run from the input's 50% "
-               "point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with "
-               "that state's own transition. A three-state output is loaded with the index less its written Z "
-               "capacitance. The corners below are the first and last slew by the first and last load, in that "
-               "order.\n\n";
+               "the index slew over 0.6, and each edge of the pin is a transient of its own from the operating "
+               "point. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each "
+               "entry is the slowest state's delay with that state's own transition. A three-state output is loaded "
+               "with the index less its written Z capacitance. The corners below are the first and last slew by the "
+               "first and last load, in that order.\n\n";
         std::optional<Refinement> refinement;
         out << "| cell | arc | sense | side states | index | added points | cell_rise at the corners (ps) | "
                "cell_fall at the corners (ps) | largest spread between states | status |\n";
