@@ -87,4 +87,4 @@ The figures are those of the committed tt_025C_1v80 library. The kit's Z capacit
 
 The reference check of `signoff run` compares every written entry with the kit's table of the same arc and bounds the median error at 10% on extracted netlists. It is an accuracy gate and fails CI when missed. `make kit-median` runs the check on the corner's tables and writes the report again with the command's median and each arc's median. In the committed tt_025C_1v80 report ebufn_8 A to Z is furthest from the kit (the README gives the medians), and every other arc lies within 12.8%.
 
-ff_n40C_1v95 is not timed. Its tables, built with `make liberty CORNER=ff_n40C_1v95 TIMED_CORNERS=ff_n40C_1v95 BUILD=build/fftiming` and compared by `signoff run --only reference,arcs`, gave a median of 19.64% over 3,780 entries, with inv_1 furthest at 24.6%. The row `arc:timing/ff_n40C_1v95` on `signoff/pending` records that figure.
+ff_n40C_1v95 is not timed. Its tables, built with `make liberty CORNER=ff_n40C_1v95 TIMED_CORNERS=ff_n40C_1v95 BUILD=build/fftiming` at commit 5d63c0b and compared by `signoff run --only reference`, gave a median of 20.49% over 3,980 entries, with nand3_1 furthest at 23.9%. The row `arc:timing/ff_n40C_1v95` on `signoff/pending` records that figure.
