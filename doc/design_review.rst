@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-UGLI characterises nine sky130_fd_sc_hd cells with ngspice and writes a Liberty library and a report per corner. The table gives you each finding of the design review (R1 to R30) with the case that fails without its fix, its severity, the fix and the test or run that shows it.
+UGLI characterises nine sky130_fd_sc_hd cells with ngspice and writes a Liberty library and a report per corner. The table gives you each finding of the design review (R1 to R31) with the case that fails without its fix, its severity, the fix and the test or run that shows it.
 
 Figures come from the committed samples in ``reports/`` (``make sample``) unless a row names another run. A part that is not built yet stands on ``signoff/pending`` under the row named beside it. ctest cases are quoted, pytest tests are given as ``file::test``, and ``tools/design_review_names.py`` checks that each is a test.
 
@@ -77,7 +77,7 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
    * - R13
      - Each netlist view misses the kit-median timing gate (10% on extracted netlists) at one corner.
      - serious
-     - Built at tt_025C_1v80, whose tables meet the gate at 7.80% over 3,692 entries (``make kit-median``). ff_n40C_1v95 timing is left out at 19.64% (``arc:timing/ff_n40C_1v95``, which names its run). ss_100C_1v60 is not built yet (``brief:corner-ss_100C_1v60``).
+     - Built at tt_025C_1v80, whose tables meet the gate at 8.71% over 3,892 entries (``make kit-median``). ff_n40C_1v95 timing is left out at 20.49% (``arc:timing/ff_n40C_1v95``, which names its run). ss_100C_1v60 is not built yet (``brief:corner-ss_100C_1v60``).
      - the reference check of ``signoff run signoff/ugli.toml`` in CI
    * - R14
      - Each worker parsed the model library twice, and one circuit for a whole corner is slower still.
@@ -164,6 +164,11 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
      - moderate
      - Not built yet (``brief:attribution``). Named candidates are to be ranked by their median error against the kit's tables.
      - not built yet (``brief:attribution``)
+   * - R31
+     - Edges one window apart timed the rising outputs of nor4_1 and a2111oi_0 up to 13.4% fast.
+     - serious
+     - Fixed. Every input edge is its own transient from the operating point.
+     - "nor4_1 A to Y rising starts from the operating point like its hand deck"
 
 Cases of a second reading
 -------------------------
