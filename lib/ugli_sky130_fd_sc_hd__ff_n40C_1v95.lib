@@ -144,8 +144,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 83370117c79413a1c601c60886d135ddd0c2839ca324c2fc84cd6db5b66f315b
- *   measurement sources c499b054c774d584f81d1b579ebcdf755e9e39566d8b9e765070a4cd34107804
+ *   bench sources 05f2368a2f5485c0a72c8389c259578b7cbb4a082efcc970a5d6f68dd5b93bcf
+ *   measurement sources c71492133527c0edf0b027a71047fffd538b52452dbced17277094da4773e8d4
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
     technology ("cmos");

@@ -121,18 +121,18 @@ An accuracy item (a key that starts with `ugli:arcs:`, `ugli:reference`, `unseen
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner, and the paths report of tt_025C_1v80. They come from `make -j6 sample CORNER=ff_n40C_1v95` and then `make -j6 sample CORNER=tt_025C_1v80`, run at commit 7baf0c6 with an empty cache on six cores, and the tt checker report from `make check` again at commit 53f0ba7, with the same figures. They are generated files, which you renew with `make -j$(nproc) sample CORNER=<corner>` and must not edit by hand.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner, and the paths report of tt_025C_1v80. They come from `make -j6 sample CORNER=ff_n40C_1v95` and then `make -j6 sample CORNER=tt_025C_1v80`, run at commit 550a86d with an empty cache on six cores. They are generated files, which you renew with `make -j$(nproc) sample CORNER=<corner>` and must not edit by hand.
 
 | figure | value | run |
 |---|---|---|
-| wall time of both sample runs | 6 min 19 s | both `make -j6 sample` runs |
-| tt_025C_1v80 simulations | 666 operating points and 1,462 transients (1,314 of them timing, with 11 window doublings), 244 and 49 in the plain view, and 6 DC sweeps | `make -j6 sample CORNER=tt_025C_1v80` |
+| wall time of both sample runs | 11 min 8 s, with the other two cores busy for part of that time | both `make -j6 sample` runs |
+| tt_025C_1v80 simulations | 666 operating points and 2,780 transients (2,632 of them timing, two per table point, with 13 window doublings), 244 and 49 in the plain view, and 6 DC sweeps | `make -j6 sample CORNER=tt_025C_1v80` |
 | ff_n40C_1v95 simulations | 879 operating points and 148 transients, 248 and 49 in the plain view, and 6 sweeps | `make -j6 sample CORNER=ff_n40C_1v95` |
 | circuit loads and resets | one circuit per worker, and no reset before a timing point | both runs |
-| median error against the kit's tables at tt_025C_1v80 | 7.803% over 3,892 entries (bound 10%), ebufn_8 A to Z furthest at 30.1% | `make kit-median` in the tt run |
+| median error against the kit's tables at tt_025C_1v80 | 8.709% over 3,892 entries (bound 10%), ebufn_8 A to Z furthest at 30.1% | `make kit-median` in the tt run |
 | shipped-leakage medians, static and three-state | 89.0% and 75.8% at tt_025C_1v80, 51.8% and 82.7% at ff_n40C_1v95 (bound 50%), so no leakage groups are written | `make check` in each run |
-| checker at tt_025C_1v80 | 4,754 of 4,754 entries passed, with worst errors of -0.07% (leakage), +0.05% (capacitance), -3.77% (3,980 table entries, nor4_1 A to Y `cell_rise`) and -4.62% (456 unseen points, nand3_1 A to Y `cell_fall`) | `make check` in the tt run |
-| timed paths at tt_025C_1v80 | 8 of 8 path edges within 10%, the worst +3.74% (chain_c falling, 412.5 ps in OpenSTA, 397.6 ps in ngspice) | `make paths` in the tt run |
+| checker at tt_025C_1v80 | 4,754 of 4,754 entries passed, with worst errors of -0.07% (leakage), +0.05% (capacitance), -0.55% (3,980 table entries, einvp_1 A to Z `cell_fall`) and -4.62% (456 unseen points, nand3_1 A to Y `cell_fall`) | `make check` in the tt run |
+| timed paths at tt_025C_1v80 | 8 of 8 path edges within 10%, the worst +3.90% (chain_c falling, 412.5 ps in OpenSTA, 397.1 ps in ngspice) | `make paths` in the tt run |
 | checker at ff_n40C_1v95 | 320 of 320 entries passed, with worst errors of +0.06% (capacitance) and -5.04% (leakage of nand3_1 with every input low, inside the 10 pA floor) | `make check` in the ff run |
 
 The operating points include the one in each worker that counts the circuit's nodes.

@@ -143,7 +143,7 @@ The window grows by 300 ps per fF, and the step by only 100 ps per fF, because a
 
 Each edge starts from the operating point because the internal nodes of a series PMOS stack (nor4_1, a2111oi_0) keep drifting for microseconds after the output has settled. An edge that followed another one in the same transient would therefore depend on how long the earlier window lasted.
 
-On two cores, the following command took 120 s (with its report and summary written to another folder) for its 3780 table entries and 456 unseen entries, with 232 s of ngspice, on the library committed before the grid refinement (the kit's lists with two added slews). The a2111oi_0 process took 68 s, ebufn_8's 53 s, nor4_1's 31 s and the other six 8 to 21 s each, of which about 10 s each is model loading.
+On two cores, the following command took 137 s (with its report, summary and run folder written to another folder) for its 3,980 table entries and 456 unseen entries, with 266 s of ngspice, on the tt library of the `make -j6 sample` run of commit ad3e9ae, whose tables are the committed ones. The a2111oi_0 process took 90 s, ebufn_8's 55 s, nor4_1's 33 s and the other six 10 to 22 s each, of which about 10 s each is model loading.
 
 ```sh
 taskset -c 0,1 check/ugli-check corner --only timing --lib lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib \
@@ -152,7 +152,7 @@ taskset -c 0,1 check/ugli-check corner --only timing --lib lib/ugli_sky130_fd_sc
   --unseen tests/cases/unseen/points.toml --out build/check/tt_025C_1v80.md --json build/check/tt_025C_1v80.json --jobs 2
 ```
 
-On the committed tt library, whose lists carry the nine refined points, `make check` in the `make -j6 sample` run of commit 7baf0c6 judged 3,980 table entries and 456 unseen entries, and every one passed. The worst table entry was nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF, written 180.77 ps against the checker's 187.86 ps (-3.77%, 0.75 of its limit). The worst unseen entry was nand3_1 A to Y `cell_fall` at 954.9 ps and 34.35 fF, interpolated 564.6 ps against 591.93 ps simulated (-4.62%, 0.92 of its limit).
+On the committed tt library, whose lists carry the nine refined points, `make check` in the `make -j6 sample` run of commit 550a86d judged 3,980 table entries and 456 unseen entries, and every one passed. The largest relative error of a table entry was einvp_1 A to Z `cell_fall` at 1.5 ns and 3.305 fF, written 8.2269 ps against the checker's 8.2724 ps (-0.55%, 0.02 of its limit), and the entry that used most of its limit was ebufn_8 A to Z `rise_transition` at 1.5 ns and 19.59 fF (+0.51%, 0.10 of its limit). The worst unseen entry was nand3_1 A to Y `cell_fall` at 954.9 ps and 34.35 fF, interpolated 564.61 ps against 591.93 ps simulated (-4.62%, 0.92 of its limit).
 
 ### Unseen points
 
@@ -297,20 +297,20 @@ The Markdown report holds every path edge with its figures, the failures, OpenST
             "relative": 0.013619, "passed": true}]}
 ```
 
-These figures come from `make paths LIBRARY=lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib JOBS=2` on two cores, with the extracted netlists of `build/extracted`:
+These figures come from `make paths LIBRARY=lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib JOBS=2` on two cores, with the extracted netlists of `build/extracted`, on the tt library of the `make -j6 sample` run of commit ad3e9ae, whose tables are the committed ones:
 
 | path | cells | input edge | output edge | OpenSTA (ps) | ngspice (ps) | relative |
 |---|---|---|---|---|---|---|
 | chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | rise | rise | 461.08 | 454.89 | +1.36% |
-| chain_a | | fall | fall | 487.94 | 472.99 | +3.16% |
-| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | rise | rise | 722.26 | 735.64 | -1.82% |
-| chain_b | | fall | fall | 418.10 | 416.69 | +0.34% |
-| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | rise | rise | 471.80 | 463.06 | +1.89% |
-| chain_c | | fall | fall | 412.05 | 397.65 | +3.62% |
-| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | rise | rise | 829.05 | 823.22 | +0.71% |
-| chain_d | | fall | fall | 467.66 | 451.00 | +3.69% |
+| chain_a | | fall | fall | 487.94 | 473.13 | +3.13% |
+| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | rise | rise | 742.71 | 735.64 | +0.96% |
+| chain_b | | fall | fall | 418.10 | 418.10 | +0.00% |
+| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | rise | rise | 471.82 | 463.06 | +1.89% |
+| chain_c | | fall | fall | 412.53 | 397.07 | +3.90% |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | rise | rise | 853.30 | 823.22 | +3.65% |
+| chain_d | | fall | fall | 467.67 | 450.92 | +3.72% |
 
-That run took 71 s of wall time. The mapping took 0.3 s and OpenSTA 0.1 s, and the four ngspice processes took 22 to 35 s each, about 10 s of which is model loading.
+That run took 92 s of wall time. OpenSTA took 0.1 s, and the four ngspice processes took 37 to 54 s each, about 10 s of which is model loading.
 
 ### Tests of the paths
 

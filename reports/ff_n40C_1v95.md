@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 80 | 68 | 0.0195 | 12 | 0.0359 | 0 | 0 |
-| nor4_1 | 1 | 228 | 196 | 0.0496 | 32 | 0.0489 | 0 | 0 |
-| a2111oi_0 | 1 | 436 | 356 | 0.0510 | 80 | 0.0776 | 0 | 0 |
-| einvp_1 | 1 | 67 | 61 | 0.0129 | 6 | 0.0331 | 0 | 0 |
-| ebufn_2 | 1 | 63 | 57 | 0.0433 | 6 | 0.0794 | 0 | 0 |
-| ebufn_8 | 1 | 80 | 74 | 0.1680 | 6 | 0.2569 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0021 | 1 | 0.0176 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0059 | 1 | 0.0409 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0054 | 4 | 0.0298 | 0 | 0 |
+| nand3_1 | 1 | 80 | 68 | 0.0245 | 12 | 0.0529 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0703 | 32 | 0.0723 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0624 | 80 | 0.0979 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0170 | 6 | 0.0513 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0544 | 6 | 0.1131 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.2079 | 6 | 0.2839 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0029 | 1 | 0.0319 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0068 | 1 | 0.0575 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0073 | 4 | 0.0408 | 0 | 0 |
 | all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
@@ -687,10 +687,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 83370117c79413a1 |
+| bench sources | 05f2368a2f5485c0 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | c499b054c774d584 |
+| measurement sources | c71492133527c0ed |

@@ -12,16 +12,16 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 224 | 65 | 0.0035 | 159 | 0.0471 | 0 | 0 |
-| nor4_1 | 1 | 379 | 130 | 0.0067 | 249 | 0.0888 | 0 | 0 |
-| a2111oi_0 | 1 | 908 | 257 | 0.0041 | 651 | 0.1173 | 0 | 0 |
-| einvp_1 | 1 | 111 | 49 | 0.0016 | 62 | 0.0453 | 0 | 0 |
-| ebufn_2 | 1 | 104 | 49 | 0.0021 | 55 | 0.1035 | 0 | 0 |
-| ebufn_8 | 1 | 104 | 49 | 0.0038 | 55 | 0.3348 | 0 | 0 |
-| inv_1 | 1 | 82 | 17 | 0.0004 | 65 | 0.0183 | 0 | 0 |
-| buf_1 | 1 | 67 | 17 | 0.0013 | 50 | 0.0412 | 0 | 0 |
-| nand2_1 | 1 | 149 | 33 | 0.0013 | 116 | 0.0382 | 0 | 0 |
-| all cells | 9 | 2128 | | | | | 0 | 0 |
+| nand3_1 | 1 | 371 | 65 | 0.0051 | 306 | 0.0378 | 0 | 0 |
+| nor4_1 | 1 | 598 | 130 | 0.0098 | 468 | 0.0755 | 0 | 0 |
+| a2111oi_0 | 1 | 1481 | 257 | 0.0054 | 1224 | 0.0961 | 0 | 0 |
+| einvp_1 | 1 | 167 | 49 | 0.0024 | 118 | 0.0408 | 0 | 0 |
+| ebufn_2 | 1 | 153 | 49 | 0.0035 | 104 | 0.0858 | 0 | 0 |
+| ebufn_8 | 1 | 153 | 49 | 0.0051 | 104 | 0.2574 | 0 | 0 |
+| inv_1 | 1 | 146 | 17 | 0.0005 | 129 | 0.0156 | 0 | 0 |
+| buf_1 | 1 | 116 | 17 | 0.0019 | 99 | 0.0350 | 0 | 0 |
+| nand2_1 | 1 | 261 | 33 | 0.0017 | 228 | 0.0272 | 0 | 0 |
+| all cells | 9 | 3446 | | | | | 0 | 0 |
 
 ## Leakage
 
@@ -465,31 +465,31 @@ Every point was solved on the first rung.
 
 ## Timing
 
-Each data arc is simulated on its committed index lists (index lists 9946e706e3d29b53), in every side state in which the output follows the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is the index slew over 0.6, rising and then falling in one transient. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with that state's own transition. A three-state output is loaded with the index less its written Z capacitance. The corners below are the first and last slew by the first and last load, in that order.
+Each data arc is simulated on its committed index lists (index lists e350e4f36e6e5598), in every side state in which the output follows the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is the index slew over 0.6, and each edge of the pin is a transient of its own from the operating point. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with that state's own transition. A three-state output is loaded with the index less its written Z capacitance. The corners below are the first and last slew by the first and last load, in that order.
 
 | cell | arc | sense | side states | index | added points | cell_rise at the corners (ps) | cell_fall at the corners (ps) | largest spread between states | status |
 |---|---|---|---|---|---|---|---|---|---|
-| nand3_1 | A to Y | negative_unate | 1 | 7 by 7 | none | 36.00, 1112.54, 343.34, 1809.30 | 35.96, 1143.61, 81.96, 1644.66 | one state | ok |
-| nand3_1 | B to Y | negative_unate | 1 | 7 by 7 | none | 46.85, 1123.13, 397.98, 1820.08 | 45.59, 1153.10, 103.84, 1603.13 | one state | ok |
-| nand3_1 | C to Y | negative_unate | 1 | 7 by 7 | none | 52.53, 1131.15, 437.63, 1828.81 | 48.60, 1156.00, 100.42, 1501.34 | one state | ok |
-| nor4_1 | A to Y | negative_unate | 1 | 7 by 7 | none | 180.77, 1326.34, 524.26, 1755.72 | 19.96, 145.87, 111.21, 517.67 | one state | ok |
-| nor4_1 | B to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 176.82, 1318.36, 534.46, 1797.28 | 21.09, 144.05, 92.14, 509.50 | one state | ok |
-| nor4_1 | C to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 156.44, 1294.21, 534.40, 1831.75 | 22.08, 140.29, 61.57, 498.98 | one state | ok |
-| nor4_1 | D to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 108.26, 1243.89, 506.73, 1803.24 | 18.27, 134.81, 12.74, 485.46 | one state | ok |
-| a2111oi_0 | A1 to Y | negative_unate | 1 | 7 by 7 | none | 227.46, 1247.86, 566.81, 1665.43 | 42.34, 237.79, 207.80, 651.96 | one state | ok |
-| a2111oi_0 | A2 to Y | negative_unate | 1 | 7 by 7 | none | 262.77, 1280.64, 625.87, 1707.25 | 46.08, 241.09, 205.60, 594.90 | one state | ok |
-| a2111oi_0 | B1 to Y | negative_unate | 3 | 7 by 7 | none | 254.46, 1270.88, 624.67, 1724.78 | 25.69, 137.26, 123.08, 493.48 | 208.67 ps (16.4%), rise at 0.01 ns and 0.02107 pF | ok |
-| a2111oi_0 | C1 to Y | negative_unate | 3 | 7 by 7 | none | 238.97, 1253.79, 647.25, 1766.80 | 26.92, 134.37, 96.58, 483.56 | 200.91 ps (16.0%), rise at 0.01 ns and 0.02107 pF | ok |
-| a2111oi_0 | D1 to Y | negative_unate | 3 | 8 by 7 | slew 1.07537 ns | 187.33, 1200.49, 635.49, 1751.92 | 22.40, 128.49, 52.85, 468.99 | 190.15 ps (15.8%), rise at 0.01 ns and 0.02107 pF | ok |
-| einvp_1 | A to Z | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 51.35, 1214.22, 353.93, 1843.43 | 22.41, 432.57, 8.23, 932.98 | one state | ok |
-| ebufn_2 | A to Z | positive_unate | 1 | 7 by 7 | none | 84.00, 1075.03, 257.01, 1254.11 | 115.89, 474.16, 567.80, 967.65 | one state | ok |
-| ebufn_8 | A to Z | positive_unate | 1 | 7 by 7 | none | 80.32, 838.79, 253.89, 1019.86 | 118.03, 399.12, 592.07, 915.35 | one state | ok |
-| inv_1 | A to Y | negative_unate | 1 | 8 by 8 | slew 1.07537 ns, load 0.00245025 pF | 24.91, 1358.00, 293.56, 2054.50 | 13.71, 594.96, -22.43, 1165.87 | one state | ok |
-| buf_1 | A to X | positive_unate | 1 | 7 by 7 | none | 53.67, 1256.70, 133.63, 1349.63 | 68.36, 614.40, 419.22, 1003.50 | one state | ok |
-| nand2_1 | A to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 28.79, 1254.28, 307.88, 1950.37 | 22.36, 912.18, 18.71, 1444.77 | one state | ok |
-| nand2_1 | B to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 37.75, 1262.33, 366.64, 1959.81 | 26.50, 916.00, 36.80, 1365.42 | one state | ok |
+| nand3_1 | A to Y | negative_unate | 1 | 7 by 7 | none | 36.00, 1112.61, 343.35, 1809.17 | 35.96, 1143.61, 81.96, 1644.66 | one state | ok |
+| nand3_1 | B to Y | negative_unate | 1 | 7 by 7 | none | 46.85, 1123.19, 398.03, 1819.96 | 45.59, 1153.10, 103.84, 1603.13 | one state | ok |
+| nand3_1 | C to Y | negative_unate | 1 | 7 by 7 | none | 52.53, 1131.20, 437.66, 1828.75 | 48.60, 1156.00, 100.42, 1501.34 | one state | ok |
+| nor4_1 | A to Y | negative_unate | 1 | 7 by 7 | none | 208.63, 1341.97, 569.61, 1779.39 | 19.96, 145.87, 111.21, 517.67 | one state | ok |
+| nor4_1 | B to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 196.33, 1329.96, 563.34, 1811.10 | 21.09, 144.05, 92.14, 509.50 | one state | ok |
+| nor4_1 | C to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 165.04, 1299.72, 540.07, 1836.03 | 22.08, 140.29, 61.57, 498.98 | one state | ok |
+| nor4_1 | D to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 108.25, 1243.90, 506.73, 1803.22 | 18.27, 134.81, 12.74, 485.46 | one state | ok |
+| a2111oi_0 | A1 to Y | negative_unate | 1 | 7 by 7 | none | 256.11, 1267.05, 625.88, 1698.53 | 42.34, 237.79, 207.80, 651.96 | one state | ok |
+| a2111oi_0 | A2 to Y | negative_unate | 1 | 7 by 7 | none | 291.53, 1299.71, 681.56, 1740.44 | 46.08, 241.09, 205.60, 594.90 | one state | ok |
+| a2111oi_0 | B1 to Y | negative_unate | 3 | 7 by 7 | none | 270.44, 1281.68, 647.39, 1737.88 | 25.69, 137.26, 123.08, 493.48 | 210.72 ps (16.4%), rise at 0.01 ns and 0.02107 pF | ok |
+| a2111oi_0 | C1 to Y | negative_unate | 3 | 7 by 7 | none | 246.47, 1259.14, 652.61, 1771.12 | 26.92, 134.37, 96.58, 483.56 | 201.74 ps (16.0%), rise at 0.01 ns and 0.02107 pF | ok |
+| a2111oi_0 | D1 to Y | negative_unate | 3 | 8 by 7 | slew 1.07537 ns | 187.34, 1200.49, 635.54, 1751.92 | 22.40, 128.49, 52.85, 468.99 | 190.15 ps (15.8%), rise at 0.01 ns and 0.02107 pF | ok |
+| einvp_1 | A to Z | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 51.36, 1214.22, 353.94, 1843.41 | 22.41, 432.57, 8.23, 932.98 | one state | ok |
+| ebufn_2 | A to Z | positive_unate | 1 | 7 by 7 | none | 84.00, 1075.03, 257.00, 1254.11 | 115.89, 474.18, 567.80, 967.67 | one state | ok |
+| ebufn_8 | A to Z | positive_unate | 1 | 7 by 7 | none | 80.32, 838.79, 253.89, 1019.85 | 118.03, 399.12, 592.06, 915.35 | one state | ok |
+| inv_1 | A to Y | negative_unate | 1 | 8 by 8 | slew 1.07537 ns, load 0.00245025 pF | 24.90, 1358.00, 293.58, 2054.49 | 13.71, 594.96, -22.43, 1165.87 | one state | ok |
+| buf_1 | A to X | positive_unate | 1 | 7 by 7 | none | 53.67, 1256.70, 133.63, 1349.63 | 68.36, 614.45, 419.23, 1003.46 | one state | ok |
+| nand2_1 | A to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 28.79, 1254.28, 307.84, 1950.33 | 22.36, 912.18, 18.71, 1444.77 | one state | ok |
+| nand2_1 | B to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 37.76, 1262.33, 366.50, 1959.80 | 26.50, 916.00, 36.80, 1365.42 | one state | ok |
 
-The added points are those of `data/refinement.toml`, which `make refine` made at commit aba1f15, at tt_025C_1v80.
+The added points are those of `data/refinement.toml`, which `make refine` made at commit 5d63c0b, at tt_025C_1v80.
 
 The slowest side state at each corner of the arcs with more than one state:
 
@@ -518,28 +518,28 @@ A three-state output's index is the kit's grid less the kit's Z capacitance plus
 
 ### Against the kit's tables
 
-`signoff run` compares the delay and transition entries with the kit's tables of the same arcs, and its reference check bounds the median error at 10% on extracted netlists. Its report in `build/signoff/ugli` gives 7.803% over 3892 entries (pass: 7.8033 % (at most 10), the median of 3892 entries; sky130_fd_sc_hd__ebufn_8 is furthest, at 30.1%). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, and over all entries they give 7.803%.
+`signoff run` compares the delay and transition entries with the kit's tables of the same arcs, and its reference check bounds the median error at 10% on extracted netlists. Its report in `build/signoff/ugli` gives 8.709% over 3892 entries (pass: 8.7087 % (at most 10), the median of 3892 entries; sky130_fd_sc_hd__ebufn_8 is furthest, at 30.1%). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, and over all entries they give 8.709%.
 
 | cell | arc | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2111oi_0 | A1-Y | 196 | 2.7% | 3.3% | 1.0% | 12.3% | 2.6% |
-| sky130_fd_sc_hd__a2111oi_0 | A2-Y | 196 | 3.0% | 3.1% | 2.0% | 11.3% | 2.5% |
-| sky130_fd_sc_hd__a2111oi_0 | B1-Y | 196 | 2.0% | 4.3% | 0.7% | 11.1% | 0.6% |
-| sky130_fd_sc_hd__a2111oi_0 | C1-Y | 196 | 3.0% | 7.6% | 0.9% | 10.7% | 0.7% |
+| sky130_fd_sc_hd__a2111oi_0 | A1-Y | 196 | 3.1% | 8.6% | 1.0% | 11.7% | 2.6% |
+| sky130_fd_sc_hd__a2111oi_0 | A2-Y | 196 | 6.9% | 9.1% | 2.0% | 10.9% | 2.5% |
+| sky130_fd_sc_hd__a2111oi_0 | B1-Y | 196 | 2.9% | 8.5% | 0.7% | 10.7% | 0.6% |
+| sky130_fd_sc_hd__a2111oi_0 | C1-Y | 196 | 3.5% | 9.3% | 0.9% | 10.7% | 0.7% |
 | sky130_fd_sc_hd__a2111oi_0 | D1-Y | 224 | 6.9% | 10.6% | 2.9% | 10.7% | 1.3% |
 | sky130_fd_sc_hd__buf_1 | A-X | 196 | 10.1% | 11.7% | 9.6% | 15.9% | 1.6% |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | 168 | 12.8% | 15.1% | 3.4% | 24.1% | 12.7% |
-| sky130_fd_sc_hd__ebufn_8 | A-Z | 168 | 30.1% | 24.6% | 10.1% | 44.7% | 34.7% |
-| sky130_fd_sc_hd__einvp_1 | A-Z | 192 | 6.2% | 6.2% | 6.9% | 6.7% | 4.7% |
+| sky130_fd_sc_hd__ebufn_8 | A-Z | 168 | 30.1% | 24.6% | 10.1% | 44.6% | 34.7% |
+| sky130_fd_sc_hd__einvp_1 | A-Z | 192 | 6.2% | 6.2% | 6.9% | 6.8% | 4.7% |
 | sky130_fd_sc_hd__inv_1 | A-Y | 256 | 9.3% | 26.0% | 4.1% | 25.2% | 3.2% |
 | sky130_fd_sc_hd__nand2_1 | A-Y | 224 | 9.0% | 18.0% | 5.8% | 18.7% | 7.0% |
 | sky130_fd_sc_hd__nand2_1 | B-Y | 224 | 8.3% | 17.7% | 3.9% | 20.2% | 6.3% |
 | sky130_fd_sc_hd__nand3_1 | A-Y | 196 | 10.2% | 11.6% | 8.9% | 11.9% | 10.3% |
 | sky130_fd_sc_hd__nand3_1 | B-Y | 196 | 7.3% | 5.4% | 9.7% | 6.4% | 10.6% |
 | sky130_fd_sc_hd__nand3_1 | C-Y | 196 | 10.4% | 14.2% | 7.0% | 17.2% | 10.4% |
-| sky130_fd_sc_hd__nor4_1 | A-Y | 196 | 4.5% | 7.0% | 3.0% | 15.0% | 2.7% |
-| sky130_fd_sc_hd__nor4_1 | B-Y | 224 | 4.2% | 6.1% | 2.5% | 14.7% | 0.9% |
-| sky130_fd_sc_hd__nor4_1 | C-Y | 224 | 7.3% | 9.4% | 2.4% | 14.7% | 0.6% |
+| sky130_fd_sc_hd__nor4_1 | A-Y | 196 | 6.6% | 12.6% | 3.0% | 15.0% | 2.7% |
+| sky130_fd_sc_hd__nor4_1 | B-Y | 224 | 7.5% | 11.5% | 2.5% | 14.7% | 0.9% |
+| sky130_fd_sc_hd__nor4_1 | C-Y | 224 | 8.0% | 12.1% | 2.4% | 14.6% | 0.6% |
 | sky130_fd_sc_hd__nor4_1 | D-Y | 224 | 8.2% | 15.0% | 1.4% | 14.7% | 1.5% |
 
 ### Against fresh runs
@@ -548,17 +548,17 @@ The checker re-simulated every delay and transition entry of every table in ever
 
 | cell | entries | failed | worst entry | unseen entries | failed | worst unseen entry |
 |---|---|---|---|---|---|---|
-| a2111oi_0 | 1008 | 0 | cell_rise A1-Y at 122.5 ps and 0.5 fF: 260.2 ps written, 265.9 ps simulated (-2.14%, 0.43 of the limit) | 120 | 0 | cell_fall B1-Y at 1097 ps and 1.911 fF: 155.2 ps written, 161.6 ps simulated (-3.94%, 0.79 of the limit) |
+| a2111oi_0 | 1008 | 0 | fall_transition A2-Y at 650.7 ps and 0.9327 fF: 124.3 ps written, 123.8 ps simulated (+0.42%, 0.08 of the limit) | 120 | 0 | cell_fall B1-Y at 1097 ps and 1.911 fF: 155.2 ps written, 161.6 ps simulated (-3.94%, 0.79 of the limit) |
 | buf_1 | 196 | 0 | rise_transition A-X at 1500 ps and 1.263 fF: 57.75 ps written, 57.58 ps simulated (+0.28%, 0.06 of the limit) | 24 | 0 | cell_rise A-X at 862.5 ps and 0.5443 fF: 134 ps written, 138.3 ps simulated (-3.15%, 0.63 of the limit) |
-| ebufn_2 | 196 | 0 | fall_transition A-Z at 282.3 ps and 8.204 fF: 37.88 ps written, 37.78 ps simulated (+0.28%, 0.05 of the limit) | 24 | 0 | fall_transition A-Z at 252.2 ps and 7.446 fF: 34.89 ps written, 34.3 ps simulated (+1.72%, 0.30 of the limit) |
-| ebufn_8 | 196 | 0 | rise_transition A-Z at 1500 ps and 19.59 fF: 65.1 ps written, 64.8 ps simulated (+0.46%, 0.09 of the limit) | 24 | 0 | cell_rise A-Z at 1184 ps and 28.6 fF: 267.7 ps written, 275.1 ps simulated (-2.71%, 0.54 of the limit) |
+| ebufn_2 | 196 | 0 | rise_transition A-Z at 1500 ps and 6.306 fF: 71.82 ps written, 71.54 ps simulated (+0.39%, 0.08 of the limit) | 24 | 0 | fall_transition A-Z at 252.2 ps and 7.446 fF: 34.89 ps written, 34.3 ps simulated (+1.70%, 0.29 of the limit) |
+| ebufn_8 | 196 | 0 | rise_transition A-Z at 1500 ps and 19.59 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit) | 24 | 0 | cell_rise A-Z at 1184 ps and 28.6 fF: 267.7 ps written, 275.1 ps simulated (-2.71%, 0.54 of the limit) |
 | einvp_1 | 224 | 0 | fall_transition A-Z at 122.5 ps and 3.962 fF: 37.47 ps written, 37.36 ps simulated (+0.30%, 0.06 of the limit) | 24 | 0 | cell_fall A-Z at 412.8 ps and 3.691 fF: 61.34 ps written, 64 ps simulated (-4.16%, 0.83 of the limit) |
 | inv_1 | 256 | 0 | fall_transition A-Y at 122.5 ps and 3.565 fF: 40.65 ps written, 40.54 ps simulated (+0.29%, 0.06 of the limit) | 24 | 0 | cell_fall A-Y at 237.1 ps and 7.569 fF: 96.01 ps written, 99.58 ps simulated (-3.58%, 0.72 of the limit) |
 | nand2_1 | 448 | 0 | fall_transition A-Y at 122.5 ps and 3.467 fF: 53.91 ps written, 53.78 ps simulated (+0.24%, 0.05 of the limit) | 48 | 0 | fall_transition A-Y at 1288 ps and 115 fF: 940.9 ps written, 918.6 ps simulated (+2.43%, 0.49 of the limit) |
 | nand3_1 | 588 | 0 | fall_transition B-Y at 282.3 ps and 1.289 fF: 74.03 ps written, 73.77 ps simulated (+0.35%, 0.07 of the limit) | 72 | 0 | cell_fall A-Y at 954.9 ps and 34.35 fF: 564.6 ps written, 591.9 ps simulated (-4.62%, 0.92 of the limit) |
-| nor4_1 | 868 | 0 | cell_rise A-Y at 10 ps and 0.5 fF: 180.8 ps written, 187.9 ps simulated (-3.77%, 0.75 of the limit) | 96 | 0 | cell_fall A-Y at 1075 ps and 27.27 fF: 376.6 ps written, 392.9 ps simulated (-4.15%, 0.83 of the limit) |
+| nor4_1 | 868 | 0 | fall_transition B-Y at 122.5 ps and 1.023 fF: 39.14 ps written, 38.98 ps simulated (+0.42%, 0.08 of the limit) | 96 | 0 | cell_fall A-Y at 1075 ps and 27.27 fF: 376.6 ps written, 392.9 ps simulated (-4.15%, 0.83 of the limit) |
 
-The worst grid entry of tt_025C_1v80 is nor4_1 cell_rise A-Y at 10 ps and 0.5 fF: 180.8 ps written, 187.9 ps simulated (-3.77%, 0.75 of the limit).
+The worst grid entry of tt_025C_1v80 is ebufn_8 rise_transition A-Z at 1500 ps and 19.59 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit).
 
 The worst unseen point of tt_025C_1v80 is nand3_1 cell_fall A-Y at 954.9 ps and 34.35 fF: 564.6 ps written, 591.9 ps simulated (-4.62%, 0.92 of the limit).
 
@@ -567,27 +567,27 @@ Each timed path of `tests/cases/paths/paths.toml` runs through the mapped test d
 | path | cells | input | output | input slew (ps) | OpenSTA (ps) | ngspice (ps) | error | status |
 |---|---|---|---|---|---|---|---|---|
 | chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | start_a rise | chain_a_y rise | 53.13 | 461.1 | 454.9 | +1.36% | pass |
-| chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | start_a fall | chain_a_y fall | 53.13 | 487.9 | 473 | +3.16% | pass |
-| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b rise | chain_b_y rise | 53.13 | 722.3 | 735.6 | -1.82% | pass |
-| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b fall | chain_b_y fall | 53.13 | 418.1 | 416.7 | +0.34% | pass |
+| chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | start_a fall | chain_a_y fall | 53.13 | 487.9 | 473.1 | +3.13% | pass |
+| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b rise | chain_b_y rise | 53.13 | 742.7 | 735.6 | +0.96% | pass |
+| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b fall | chain_b_y fall | 53.13 | 418.1 | 418.1 | +0.00% | pass |
 | chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c rise | chain_c_y rise | 53.13 | 471.8 | 463.1 | +1.89% | pass |
-| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c fall | chain_c_y fall | 53.13 | 412.5 | 397.6 | +3.74% | pass |
-| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d rise | chain_d_y rise | 53.13 | 829.1 | 823.2 | +0.71% | pass |
-| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d fall | chain_d_y fall | 53.13 | 467.7 | 451 | +3.69% | pass |
+| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c fall | chain_c_y fall | 53.13 | 412.5 | 397.1 | +3.90% | pass |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d rise | chain_d_y rise | 53.13 | 853.3 | 823.2 | +3.65% | pass |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d fall | chain_d_y fall | 53.13 | 467.7 | 450.9 | +3.72% | pass |
 
 A timing point sets its elements with `alter` alone. Only a point that changes a parameter (the leakage node sets) or follows a failed analysis resets the circuit. A window doubling is a transient run again with twice the window, because the output had not settled within 1% of VDD.
 
 | cell | timing transients | s per timing transient | window doublings | resets before timing points | before capacitance points | before leakage points |
 |---|---|---|---|---|---|---|
-| nand3_1 | 147 | 0.0475 | 0 | 0 | 0 | 65 |
-| nor4_1 | 217 | 0.0946 | 0 | 0 | 0 | 130 |
-| a2111oi_0 | 571 | 0.1255 | 11 | 0 | 0 | 257 |
-| einvp_1 | 56 | 0.0468 | 0 | 0 | 0 | 49 |
-| ebufn_2 | 49 | 0.1088 | 0 | 0 | 0 | 49 |
-| ebufn_8 | 49 | 0.3540 | 0 | 0 | 0 | 49 |
-| inv_1 | 64 | 0.0184 | 0 | 0 | 0 | 17 |
-| buf_1 | 49 | 0.0416 | 0 | 0 | 0 | 17 |
-| nand2_1 | 112 | 0.0386 | 0 | 0 | 0 | 33 |
+| nand3_1 | 294 | 0.0375 | 0 | 0 | 0 | 65 |
+| nor4_1 | 436 | 0.0756 | 1 | 0 | 0 | 130 |
+| a2111oi_0 | 1144 | 0.0965 | 12 | 0 | 0 | 257 |
+| einvp_1 | 112 | 0.0401 | 0 | 0 | 0 | 49 |
+| ebufn_2 | 98 | 0.0860 | 0 | 0 | 0 | 49 |
+| ebufn_8 | 98 | 0.2549 | 0 | 0 | 0 | 49 |
+| inv_1 | 128 | 0.0156 | 0 | 0 | 0 | 17 |
+| buf_1 | 98 | 0.0350 | 0 | 0 | 0 | 17 |
+| nand2_1 | 224 | 0.0270 | 0 | 0 | 0 | 33 |
 
 ## Pin capacitance
 
@@ -759,11 +759,11 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| index lists | 9946e706e3d29b53 |
-| bench sources | 83370117c79413a1 |
+| index lists | e350e4f36e6e5598 |
+| bench sources | 05f2368a2f5485c0 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | c499b054c774d584 |
+| measurement sources | c71492133527c0ed |
