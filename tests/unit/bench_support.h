@@ -8,6 +8,7 @@
 #include "kit/index_lists.h"
 #include "kit/liberty_header.h"
 #include "measure/bench.h"
+#include "measure/timing.h"
 #include "ngspice/session.h"
 
 #include <fcntl.h>
@@ -152,6 +153,24 @@ struct LoadedCell {
         setup.context.session = &session;
         fixture.load(session);
         leakage.prepare();
+    }
+};
+
+// A cell's fixture and its timing bench in a session of its own
+struct TimedCell {
+    test_support::Scratch scratch;
+    WorkingFolder working;
+    BenchSetup setup;
+    Fixture fixture;
+    TimingBench timing;
+    Session session;
+
+    TimedCell(const std::string& name, const std::string& cell_name)
+        : scratch(name), working(scratch.root()), setup(cell_name, scratch / "run"),
+          fixture(setup.context, setup.cell), timing(setup.context, setup.cell, fixture)
+    {
+        setup.context.session = &session;
+        fixture.load(session);
     }
 };
 

@@ -201,19 +201,12 @@ TEST_CASE("ebufn_8 A to Z at the first index entry equals a hand deck at the ind
 
 TEST_CASE("nor4_1 A to Y rising starts from the operating point like its hand deck", "[timing][ngspice]")
 {
-    const Scratch scratch("timing_hand_nor4");
-    const WorkingFolder working(scratch.root());
-    BenchSetup setup("nor4_1", scratch / "run");
-    Fixture fixture(setup.context, setup.cell);
-    TimingBench timing(setup.context, setup.cell, fixture);
-    const double vdd = setup.vdd();
+    TimedCell cell("timing_hand_nor4", "nor4_1");
+    const double vdd = cell.setup.vdd();
 
     // The bench's point at the first entry of the kit's grid
-    Session session;
-    setup.context.session = &session;
-    fixture.load(session);
-    const auto point = timing.measure_point(
-        timing.plan("A", {{"B", false}, {"C", false}, {"D", false}}, 10e-12, 0.5e-15, std::nullopt));
+    const auto point = cell.timing.measure_point(
+        cell.timing.plan("A", {{"B", false}, {"C", false}, {"D", false}}, 10e-12, 0.5e-15, std::nullopt));
     INFO(point.failure);
     REQUIRE(point.ok);
     print_figures("nor4_1 bench", {point.rise, point.fall});
@@ -224,9 +217,9 @@ TEST_CASE("nor4_1 A to Y rising starts from the operating point like its hand de
         const std::string deck = read_text(source_dir() / "tests" / "cases" / "timing" / name);
         decks.push_back(on_reduced_section(
             replace_once(deck, "'../../fixtures/extracted/", "'" + extracted_fixtures().string() + "/"),
-            setup.catalogue.kit));
+            cell.setup.catalogue.kit));
     }
-    const auto outputs = run_standalone(decks, scratch / "hand");
+    const auto outputs = run_standalone(decks, cell.scratch / "hand");
     const auto steady = printed_values(outputs[0]);
     const auto held = printed_values(outputs[1]);
     REQUIRE(std::fabs(printed(steady, "y_start")) < 0.01 * vdd);

@@ -13,24 +13,6 @@ using namespace bench_support;
 
 namespace {
 
-// A cell's fixture and its timing bench in a session of its own
-struct TimedCell {
-    test_support::Scratch scratch;
-    WorkingFolder working;
-    BenchSetup setup;
-    Fixture fixture;
-    TimingBench timing;
-    Session session;
-
-    TimedCell(const std::string& name, const std::string& cell_name)
-        : scratch(name), working(scratch.root()), setup(cell_name, scratch / "run"),
-          fixture(setup.context, setup.cell), timing(setup.context, setup.cell, fixture)
-    {
-        setup.context.session = &session;
-        fixture.load(session);
-    }
-};
-
 // The same options with every tolerance halved
 std::string halved_options()
 {
