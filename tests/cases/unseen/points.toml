@@ -4,7 +4,7 @@
 # table's index is load_pf plus the written capacitance of the output.
 
 seed = 17
-index_lists_sha256 = "9946e706e3d29b53d2a4cd5811d129ce3b3ccc00d6a0b9b6256f571526477e93"
+index_lists_sha256 = "e350e4f36e6e55984dde9db24c052326c35b9fa524156a84fc5cd20bae0853d1"
 
 [[arc]]
 cell = "nand3_1"
