@@ -165,7 +165,7 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
      - Not built yet (``brief:attribution``). Named candidates are to be ranked by their median error against the kit's tables.
      - not built yet (``brief:attribution``)
    * - R31
-     - Edges one window apart timed the rising outputs of nor4_1 and a2111oi_0 up to 13.4% fast.
+     - Edges one window apart timed nor4_1 and a2111oi_0 rising outputs up to 13.4% fast.
      - serious
      - Fixed. Every input edge is its own transient from the operating point.
      - "nor4_1 A to Y rising starts from the operating point like its hand deck"
