@@ -52,8 +52,8 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
    * - R8
      - Grid refinement, the checker and the faults together would take CI past its time on 2 cores.
      - serious
-     - Built. Grids are refined only in the full build. ``make refine`` at tt_025C_1v80 added nine points in 5 min 37 s on six cores (7,722 timing transients, in a clean copy of commit 5d63c0b), and CI simulates the committed lists. The checker runs one ngspice process per cell and corner for every table entry and unseen point, and the timed paths one run per path. CI runs a fixed sample, prints each stage's time and the simulations run, and characterises each corner again from the kept cache, where no worker may load a circuit. A warm run took 1.10% of a cold one (``make cache-benchmark`` at commit 15752b8). The clean-clone CI run at commit b926192 took 1118 s on two cores, with 205 s of characterisation and 214 s of checker.
-     - the CI log of .ci/run at commit b926192, the refinement run in doc/timing.md, "a warm worker loads no circuit, and one missing point costs one load" and ``tests/tools/test_count_simulations.py::test_warm_worker_with_one_load_fails``
+     - Built. Grids are refined only in the full build. ``make refine`` at tt_025C_1v80 added nine points in 5 min 37 s on six cores (7,722 timing transients, in a clean copy of commit 5d63c0b), and CI simulates the committed lists. The checker runs one ngspice process per cell and corner for every table entry and unseen point, and the timed paths one run per path. CI runs a fixed sample, prints each stage's time and the simulations run, and characterises each corner again from the kept cache, where no worker may load a circuit. A warm run took 1.10% of a cold one (``make cache-benchmark`` at commit 15752b8). The clean-clone CI run at commit 2728cba took 1923 s on two cores, with 342 s of characterisation and 396 s of checker.
+     - the CI log of .ci/run at commit 2728cba, the refinement run in doc/timing.md, "a warm worker loads no circuit, and one missing point costs one load" and ``tests/tools/test_count_simulations.py::test_warm_worker_with_one_load_fails``
    * - R9
      - Vectors kept after each analysis grow a session's memory with every point.
      - moderate
@@ -122,8 +122,8 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
    * - R22
      - The CI timing budget counted the kit's grids only.
      - moderate
-     - Built. CI prints each stage's time and their sum. On the refined lists the tt_025C_1v80 sample ran 2,632 timing transients, two per table point, and its checker judged 3,980 table entries and 456 unseen points and timed four paths on both edges (``make -j6 sample`` at commit 550a86d). The refinement itself, 7,722 transients, runs in the full build and never in CI. The clean-clone CI run at commit b926192 took 1118 s on two cores, inside the 60 minutes.
-     - the CI log of .ci/run at commit b926192 and the Timing section of reports/tt_025C_1v80.md
+     - Built. CI prints each stage's time and their sum. On the refined lists the tt_025C_1v80 sample ran 2,632 timing transients, two per table point, and its checker judged 3,980 table entries and 456 unseen points and timed four paths on both edges (``make -j6 sample`` at commit 550a86d). The refinement itself, 7,722 transients, runs in the full build and never in CI. The clean-clone CI run at commit 2728cba took 1923 s on two cores, inside the 60 minutes.
+     - the CI log of .ci/run at commit 2728cba and the Timing section of reports/tt_025C_1v80.md
    * - R23
      - A baseline holding values outside CI's scope (the full build's ff timing) makes CI's diff list them as removed.
      - serious

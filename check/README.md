@@ -314,7 +314,7 @@ That run took 92 s of wall time. OpenSTA took 0.1 s, and the four ngspice proces
 
 ### Tests of the paths
 
-`check/tests/test_paths.py` reads the cases in `tests/cases/paths/`: the saved output of OpenSTA on the committed library (`sta_output.txt`) and copies of it with a path section left out, a stage left out, a line that does not parse and a Warning line, a garbled list, a path of three cells and a path with a side input left without a level. Its hand check maps the design with the committed library, runs `sta/paths.tcl` on `chain_c`, and adds up `cell_rise` or `cell_fall` of each stage's arc at the slew and load that OpenSTA printed, as OpenSTA interpolates them. The sum must lie within 0.01 ps of the path delay, and the sum with rise and fall swapped must lie more than 1 ps away. In the test's run the rising sum was 471.798721 ps against OpenSTA's 471.798711 ps, and the swapped sums lay 49.9 ps (rising) and 71.8 ps (falling) from the path delays. The same test sums each stage's load from the written pin capacitances of the output's edge. The test marked `ngspice` runs the command end to end on `small.v`, a gate netlist of four cells (inv_1, nor4_1, einvp_1, inv_1) whose extracted netlists are in `tests/cases/check/extracted`, in about 10 s.
+`check/tests/test_paths.py` reads the cases in `tests/cases/paths/`: the saved output of OpenSTA on the committed library (`sta_output.txt`) and copies of it with a path section left out, a stage left out, a line that does not parse and a Warning line, a garbled list, a path of three cells and a path with a side input left without a level. Its hand check maps the design with the committed library, runs `sta/paths.tcl` on `chain_c`, and adds up `cell_rise` or `cell_fall` of each stage's arc at the slew and load that OpenSTA printed, as OpenSTA interpolates them. The sum must lie within 0.01 ps of the path delay, and the sum with rise and fall swapped must lie more than 1 ps away. In the CI run at commit 2728cba the test's rising sum was 471.823458 ps against OpenSTA's 471.823469 ps, and the swapped sums lay 49.7 ps (rising) and 71.7 ps (falling) from the path delays. The same test sums each stage's load from the written pin capacitances of the output's edge. The test marked `ngspice` runs the command end to end on `small.v`, a gate netlist of four cells (inv_1, nor4_1, einvp_1, inv_1) whose extracted netlists are in `tests/cases/check/extracted`, in about 10 s.
 
 ## Pending-row rule
 

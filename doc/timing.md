@@ -18,7 +18,7 @@ A table point is two transients in the worker's circuit, one for each edge of th
 
 Each edge starts from the operating point because the internal nodes of a series stack keep drifting for microseconds after the output has settled, so an edge that follows an earlier one within a window is measured from a state that no held input has. The rising output of nor4_1 and a2111oi_0 shows it most. In the test "nor4_1 A to Y rising starts from the operating point like its hand deck", nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF is 208.63 ps on the bench and 208.62 ps in a hand deck whose A falls once from the operating point, while the same deck with A held high for only 1 ns gives 183.77 ps.
 
-Halving the largest step and every transient tolerance must move no delay or transition by more than 0.5% or 0.05 ps, whichever is larger, at two points of each cell's first arc (the table's first corner and a point inside it). In the test "halving the step and the tolerances moves no sample point by 0.5%" the largest move in the CI run at commit e36b3c8 was 0.26% (inv_1's fall transition at 0.01 ns and 0.5 fF).
+Halving the largest step and every transient tolerance must move no delay or transition by more than 0.5% or 0.05 ps, whichever is larger, at two points of each cell's first arc (the table's first corner and a point inside it). In the test "halving the step and the tolerances moves no sample point by 0.5%" the largest move in a run of the test at commit 2728cba was 0.26% (inv_1's fall transition at 0.01 ns and 0.5 fF, 8.1195 ps against 8.0982 ps).
 
 The corner report's Timing section gives, for every arc, its sense, side states, index size and added points, the written delays at the table's four corners, the largest spread between side states and, for the arcs with several states, the slowest state at each corner. It also gives each three-state arc's written Z, first index and first external load, the timing transients, window doublings and resets of each worker, and the median error against the kit's tables.
 
