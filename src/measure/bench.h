@@ -120,6 +120,8 @@ public:
     // Vector name of a free node, as saved and printed
     std::string node_vector(const std::string& node) const;
     static std::string input_source(const std::string& pin);
+    // The alter commands that give a source its DC level and its pulse
+    static std::vector<std::string> source_alters(const std::string& name, const SourceState& source);
     // Source that drives a pin: an input's own, or the holder of a three-state output
     std::string pin_source(const std::string& pin) const;
     // Every DC source of the testbench, in a fixed order

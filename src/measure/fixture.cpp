@@ -98,6 +98,13 @@ std::string Fixture::input_source(const std::string& pin)
     return "vin_" + lowercase(pin);
 }
 
+std::vector<std::string> Fixture::source_alters(const std::string& name, const SourceState& source)
+{
+    require_pulse(name, source);
+    return {"alter " + name + " dc = " + spice_number(source.dc),
+            "alter @" + name + "[pulse] = [ " + pulse_text(source.pulse) + " ]"};
+}
+
 std::string Fixture::pin_source(const std::string& pin) const
 {
     return pin == cell_.output ? "vz" : input_source(pin);
@@ -218,9 +225,8 @@ bool Fixture::apply(Session& session, const FixtureState& state, bool always_res
 
     // Every element, whatever the last point set
     auto set_source = [&](const std::string& name, const SourceState& source) {
-        require_pulse(name, source);
-        session.command("alter " + name + " dc = " + spice_number(source.dc));
-        session.command("alter @" + name + "[pulse] = [ " + pulse_text(source.pulse) + " ]");
+        for (const auto& command : source_alters(name, source))
+            session.command(command);
     };
     session.command("alter vvpwr dc = " + spice_number(state.vdd));
     session.command("alter vvpb dc = " + spice_number(state.vdd));

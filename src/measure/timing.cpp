@@ -241,18 +241,16 @@ std::string TimingBench::measures(const TimingSpec& spec, bool input_rising) con
 
 std::string TimingBench::control(const TimingSpec& spec) const
 {
-    const std::string source = Fixture::input_source(spec.pin);
-    const auto falling = state(spec, false).inputs.at(spec.pin);
-    std::string pulse;
-    for (double value : falling.pulse)
-        pulse += " " + spice_number(value);
+    std::string falling;
+    for (const auto& command : Fixture::source_alters(Fixture::input_source(spec.pin),
+                                                      state(spec, false).inputs.at(spec.pin)))
+        falling += command + "\n";
     const std::string tran = "tran " + spice_number(spec.step_s) + " " + spice_number(stop_s(spec)) + " 0 " +
                              spice_number(spec.step_s) + "\n";
 
     // Run the falling edge from its own operating point after the rising one
     return ".control\noption " + context_.options.tran_options + " temp=" +
-           spice_number(context_.corner.temperature) + "\n" + tran + measures(spec, true) + "alter " + source +
-           " dc = " + spice_number(falling.dc) + "\nalter @" + source + "[pulse] = [" + pulse + " ]\n" + tran +
+           spice_number(context_.corner.temperature) + "\n" + tran + measures(spec, true) + falling + tran +
            measures(spec, false) + ".endc\n";
 }
 
@@ -261,7 +259,7 @@ std::string TimingBench::render(const TimingSpec& spec) const
     return fixture_.render(state(spec, true), control(spec));
 }
 
-bool TimingBench::run_edge(const TimingSpec& spec, bool input_rising, TimingOutcome& outcome)
+void TimingBench::run_edge(const TimingSpec& spec, bool input_rising, TimingOutcome& outcome)
 {
     Session& session = *context_.session;
     const double vdd = context_.corner.vdd;
@@ -278,7 +276,7 @@ bool TimingBench::run_edge(const TimingSpec& spec, bool input_rising, TimingOutc
     } catch (const std::exception& error) {
         outcome.failure = error.what();
         fixture_.mark_failed();
-        return true;
+        return;
     }
 
     auto run = session.run("tran " + spice_number(spec.step_s) + " " + spice_number(stop_s(spec)) + " 0 " +
@@ -286,7 +284,6 @@ bool TimingBench::run_edge(const TimingSpec& spec, bool input_rising, TimingOutc
     ++transients_;
     outcome.cpu_seconds += run.cpu_seconds;
     cpu_seconds_ += run.cpu_seconds;
-    bool settled = true;
     if (!run.ok) {
         outcome.failure = run.failure;
         fixture_.mark_failed();
@@ -305,7 +302,6 @@ bool TimingBench::run_edge(const TimingSpec& spec, bool input_rising, TimingOutc
                     throw std::runtime_error("the output starts at " + spice_number(start_level) + " V, not at its rail");
                 const double end_level = value_at(*times, *output_wave, stop);
                 if (!near_rail(end_level, output_rising ? vdd : 0.0, vdd)) {
-                    settled = false;
                     outcome.finished = false;
                     outcome.failure = "the output has not settled within " + spice_number(100 * settle_share) +
                                       "% of VDD in a window of " + spice_number(spec.segment_s) + " s per edge";
@@ -320,7 +316,6 @@ bool TimingBench::run_edge(const TimingSpec& spec, bool input_rising, TimingOutc
         }
     }
     session.destroy_plots();
-    return settled;
 }
 
 TimingOutcome TimingBench::solve(const TimingSpec& spec)
@@ -372,8 +367,9 @@ TimingOutcome TimingBench::solve(const TimingSpec& spec)
     if (!fixture_.loaded())
         fixture_.load(*context_.session);
 
-    // Run the falling edge only after a rising edge that settled
-    if (run_edge(spec, true, outcome) && outcome.failure.empty())
+    // Run the falling edge only after a rising edge that gave its figures
+    run_edge(spec, true, outcome);
+    if (outcome.failure.empty())
         run_edge(spec, false, outcome);
 
     // Store failed and unfinished transients too, so that a rerun repeats none

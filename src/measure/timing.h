@@ -109,8 +109,8 @@ public:
 private:
     std::string control(const TimingSpec& spec) const;
     std::string measures(const TimingSpec& spec, bool input_rising) const;
-    // One input edge from the operating point; false when the output had not settled
-    bool run_edge(const TimingSpec& spec, bool input_rising, TimingOutcome& outcome);
+    // One input edge from the operating point, its figures or its failure written into the outcome
+    void run_edge(const TimingSpec& spec, bool input_rising, TimingOutcome& outcome);
     // Name of a point's deck in the run folder
     std::string point_label(const TimingSpec& spec) const;
 
