@@ -231,31 +231,33 @@ def solves(cell, trial_list, points, vdd):
     out = []
     holdable = [pin.name for pin in cell.outputs if pin.three_state]
     for trial in trial_list:
+        # rails, side inputs, holders and loads, the same for both edges
+        common = {}
+        for rail in spice.RAILS:
+            common[spice.source_name(rail)] = spice.Source(vdd if rail in spice.SUPPLIES else 0.0)
+        for pin in cell.inputs:
+            if pin != trial.arc.related:
+                common[spice.source_name(pin)] = spice.Source(vdd if trial.state.assignment[pin] else 0.0)
+        holds = {}
+        for pin in holdable:
+            resistor, source = spice.hold_names(pin)
+            common[source] = spice.Source(0.0)
+            holds[resistor] = spice.OPEN_OHMS
+        loads = {}
+        for output in cell.outputs:
+            loads[spice.load_name(output.name)] = points[trial.point].external if output.name == trial.arc.output else OTHER_LOAD
+
         for edge in EDGES:
             # Start every edge from the operating point with the related input at its old level, because
             # the internal nodes of a series stack drift for microseconds after an earlier edge
-            sources = {}
-            for rail in spice.RAILS:
-                sources[spice.source_name(rail)] = spice.Source(vdd if rail in spice.SUPPLIES else 0.0)
-            for pin in cell.inputs:
-                if pin == trial.arc.related:
-                    sources[spice.source_name(pin)] = edge_source(edge, vdd, trial.ramps[edge], trial.stops[edge])
-                else:
-                    sources[spice.source_name(pin)] = spice.Source(vdd if trial.state.assignment[pin] else 0.0)
-            holds = {}
-            for pin in holdable:
-                resistor, source = spice.hold_names(pin)
-                sources[source] = spice.Source(0.0)
-                holds[resistor] = spice.OPEN_OHMS
-            loads = {}
-            for output in cell.outputs:
-                loads[spice.load_name(output.name)] = points[trial.point].external if output.name == trial.arc.output else OTHER_LOAD
+            sources = dict(common)
+            sources[spice.source_name(trial.arc.related)] = edge_source(edge, vdd, trial.ramps[edge], trial.stops[edge])
             name = trial.solve_name(edge)
             out.append(spice.Solve(
                 identifier=name,
                 analysis=f"tran {spice.number(trial.step)} {spice.number(trial.stops[edge])} 0 {spice.number(trial.step)}",
                 options=dict(OPTIONS),
-                sources=sources, holds=holds, loads=loads,
+                sources=sources, holds=dict(holds), loads=dict(loads),
                 vectors=[],
                 measures=[
                     "set wr_singlescale",
