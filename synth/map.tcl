@@ -125,6 +125,50 @@ if {[llength $unused]} {
   error "the mapped design does not use [join $unused {, }]"
 }
 
+# List the selected objects as module/name lines
+proc selected {args} {
+  close [file tempfile list_file]
+  yosys tee -q -o $list_file select -list {*}$args
+  set channel [open $list_file]
+  set names [split [string trim [read $channel]] "\n"]
+  close $channel
+  file delete $list_file
+  return $names
+}
+
+# Join the disabled three-state drivers to their buses
+# Yosys' check refuses a net with several drivers, so the design gives each further driver of a bus a
+# wire of its own that names the bus in its ugli_bus attribute. Only a three-state cell's Z may be joined,
+# and only to a bus that a three-state cell drives.
+set three_state_selection {}
+foreach cell $instantiated {
+  lappend three_state_selection t:$cell %d
+}
+set joins {}
+foreach object [selected a:ugli_bus] {
+  lassign [split $object /] module wire
+  set bus [rtlil::get_attr -string $module $wire ugli_bus]
+
+  # Name the bus in the wire's own instance after flattening
+  if {[set dot [string last . $wire]] >= 0} {
+    set bus [string range $wire 0 $dot]$bus
+  }
+  yosys select -assert-count 1 w:$bus
+  foreach net [list $wire $bus] {
+    yosys select -assert-count 1 w:$net %ci1:+\[Z\] w:$net %d
+    yosys select -assert-none w:$net %ci1 w:$net %d {*}$three_state_selection
+  }
+  yosys select -assert-none w:$wire %co1 w:$wire %d
+  set driver [lindex [split [lindex [selected w:$wire %ci1:+\[Z\] w:$wire %d] 0] /] 1]
+  lappend joins $wire $driver $bus
+}
+foreach {wire driver bus} $joins {
+  yosys connect -port $driver Z $bus
+  yosys setattr -unset keep w:$wire
+  yosys log "map.tcl: joined Z of $driver to the bus $bus"
+}
+yosys opt_clean -purge
+
 # Write the gate netlist that OpenSTA and the checker's ngspice deck both read
 if {$netlist ne ""} {
   yosys write_verilog -noattr $netlist

@@ -298,6 +298,35 @@ def test_unsensitised_path_fails(committed, mapped):
     assert item.problems == ["the output chain_a2_y of chain_a2 stays at 1, so the levels do not sensitise the path"]
 
 
+def test_bus_with_a_two_state_driver_fails(committed, mapped, tmp_path):
+    netlist = tmp_path / "two_state.v"
+    text = mapped.read_text()
+    start = text.index("sky130_fd_sc_hd__inv_1 bus_1 (")
+    block = text[start:text.index(");", start)]
+    netlist.write_text(text.replace(block, block.replace(".Y(bus_1_y)", ".Y(bus_z)")))
+    with pytest.raises(paths.InputError, match=r"net bus_z has more than one driver \(.*bus_1/Y.*\), and not all of them are three-state"):
+        paths.drivers(committed, paths.read_verilog(netlist))
+
+
+@pytest.mark.parametrize("quiet", [False, True])
+@pytest.mark.parametrize("start", [False, True])
+def test_bus_takes_the_level_of_its_enabled_driver(committed, mapped, quiet, start):
+    design = paths.read_verilog(mapped)
+    levels = dict(spec("bus_high").levels, quiet=quiet, start_e=start)
+    values = paths.simulate_logic(committed, design, levels)
+    print(f"quiet {int(quiet)}, start_e {int(start)}: bus_z {values.get('bus_z')}")
+    assert values.get("bus_z") is start
+
+
+def test_bus_with_two_enabled_drivers_is_not_driven(committed, mapped):
+    item = spec("bus_high")
+    design = paths.read_verilog(mapped)
+    design.instances["bus_off2"].pins["TE_B"] = "enable_n"
+    paths.check_path(item, committed, design)
+    print(item.problems)
+    assert item.problems == ["the output bus_z of bus_3 is not driven at these levels"]
+
+
 def test_netlist_with_assign_fails(tmp_path):
     text = (PATHS / "small.v").read_text().replace("endmodule", "  assign tap_y = small_y;\nendmodule")
     netlist = tmp_path / "assign.v"

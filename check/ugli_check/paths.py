@@ -311,7 +311,7 @@ def library_cell(lib, design, instance):
 
 
 def drivers(lib, design):
-    """The driving instance and pin of each net; a net with two drivers is refused."""
+    """The driving instances and pins of each net; several drivers are allowed only on a bus of three-state outputs."""
     found = {}
     for instance in design.instances.values():
         cell = library_cell(lib, design, instance)
@@ -319,9 +319,13 @@ def drivers(lib, design):
             net = instance.pins.get(pin.name)
             if net is None:
                 continue
-            if net in found or net in design.inputs:
+            if net in design.inputs:
                 raise InputError(f"netlist {design.path}: net {net} has more than one driver")
-            found[net] = (instance, pin)
+            found.setdefault(net, []).append((instance, pin))
+    for net, driving in found.items():
+        if len(driving) > 1 and not all(pin.three_state for _, pin in driving):
+            names = ", ".join(f"{instance.name}/{pin.name}" for instance, pin in driving)
+            raise InputError(f"netlist {design.path}: net {net} has more than one driver ({names}), and not all of them are three-state")
     return found
 
 
@@ -337,8 +341,10 @@ def loads(lib, design, net):
 
 
 def simulate_logic(lib, design, levels):
-    """Every net's level for the given primary inputs; None where a net is undriven or disabled."""
+    """Every net's level for the given primary inputs; None where a net is undriven, disabled or driven by two enabled drivers."""
     values = {port: level for port, level in levels.items()}
+    remaining = {net: len(driving) for net, driving in drivers(lib, design).items()}
+    enabled = {net: [] for net in remaining}
     pending = list(design.instances.values())
     while pending:
         progressed = False
@@ -351,10 +357,14 @@ def simulate_logic(lib, design, levels):
                 continue
             for pin in cell.outputs:
                 net = instance.pins.get(pin.name)
-                if net is None or not pin.function:
+                if net is None:
                     continue
+                remaining[net] -= 1
                 disabled = pin.three_state and logic.evaluate(logic.parse(pin.three_state), assignment)
-                values[net] = None if disabled else logic.evaluate(logic.parse(pin.function), assignment)
+                if pin.function and not disabled:
+                    enabled[net].append(logic.evaluate(logic.parse(pin.function), assignment))
+                if remaining[net] == 0 and len(enabled[net]) == 1:
+                    values[net] = enabled[net][0]
             progressed = True
         if not progressed:
             break
@@ -423,9 +433,9 @@ def check_path(spec, lib, design):
         capacitance = 0.0
         for instance, pin in loads(lib, design, net):
             capacitance += library_cell(lib, design, instance).pins[pin].capacitance.get("capacitance", 0.0)
-        _, output_pin = driven[net]
-        if output_pin.three_state:
-            capacitance += output_pin.capacitance.get("capacitance", 0.0)
+        for _, output_pin in driven[net]:
+            if output_pin.three_state:
+                capacitance += output_pin.capacitance.get("capacitance", 0.0)
         spec.capacitance += capacitance * lib.capacitance_unit
 
     # evaluate the functions at both levels of the start port

@@ -223,7 +223,7 @@ def test_stand_in_other_abc_warning_fails(tmp_path):
 
 # Gate netlist for the timed paths
 
-CHAINS = ["chain_a1", "chain_a4", "chain_b1", "chain_b5", "chain_c2", "chain_c4", "chain_d2", "chain_d4"]
+CHAINS = ["chain_a1", "chain_a4", "chain_b1", "chain_b5", "chain_c2", "chain_c4", "chain_d2", "chain_d4", "bus_1", "bus_4"]
 
 
 def test_netlist_is_written(tmp_path):
@@ -239,6 +239,25 @@ def test_netlist_is_written(tmp_path):
     assert "assign" not in text
     for name in CHAINS:
         assert re.search(rf"^  sky130_fd_sc_hd__\w+ {name} \($", text, re.MULTILINE), f"{name} is not in the netlist"
+
+
+def test_disabled_drivers_are_joined_to_their_bus(tmp_path):
+    folder = tmp_path / "netlists"
+    result = run_map("--netlist", folder, COMMITTED)
+    assert_pass(result, COMMITTED)
+    text = (folder / "ugli_sky130_fd_sc_hd__tt_025C_1v80.v").read_text()
+    for name in ("bus_3", "bus_off2", "bus_off8"):
+        block = re.search(rf"^  sky130_fd_sc_hd__\w+ {name} \((.*?)\);$", text, re.MULTILINE | re.DOTALL)
+        assert block, f"{name} is not in the netlist"
+        assert ".Z(bus_z)" in block.group(1), f"Z of {name} is not on bus_z"
+    assert "bus_off2_z" not in text and "bus_off8_z" not in text
+
+
+def test_two_state_driver_on_a_bus_fails(tmp_path):
+    designs = ["--design", CASES / "map_design.v", "--design", CASES / "bus_two_state.v", "--top", "bus_top"]
+    result = run_map(*designs, "--netlist", tmp_path / "netlists", COMMITTED)
+    assert_fail(result, COMMITTED, "ERROR: Assertion failed: selection contains 0 elements instead of the asserted 1: w:inverted %ci1:+[Z] w:inverted %d")
+    assert not (tmp_path / "netlists" / "ugli_sky130_fd_sc_hd__tt_025C_1v80.v").exists()
 
 
 def test_failed_library_leaves_no_netlist(tmp_path):

@@ -12,6 +12,8 @@ module ugli_map (
   input  start_b,
   input  start_c,
   input  start_d,
+  input  start_e,
+  input  quiet,
   output nand3_y,
   output nor4_y,
   output a2111oi_y,
@@ -25,16 +27,21 @@ module ugli_map (
   output chain_b_y,
   output chain_c_y,
   output chain_d_y,
+  output bus_y,
   output tap_a,
   output tap_b,
   output tap_c,
-  output tap_d
+  output tap_d,
+  output tap_e
 );
 
   wire chain_a1_y, chain_a2_y, chain_a3_y;
   wire chain_b1_y, chain_b2_y, chain_b3_y, chain_b4_y;
   wire chain_c1_y, chain_c2_z, chain_c3_y, chain_c4_z;
   wire chain_d1_x, chain_d2_z, chain_d3_y;
+  wire bus_1_y, bus_2_x, bus_z;
+  (* keep, ugli_bus = "bus_z" *) wire bus_off2_z;
+  (* keep, ugli_bus = "bus_z" *) wire bus_off8_z;
 
   // Logic for abc
   assign nand3_y = ~(a & b & c);
@@ -81,11 +88,23 @@ module ugli_map (
   sky130_fd_sc_hd__nand3_1 chain_d3 (.A(a), .B(chain_d2_z), .C(b), .Y(chain_d3_y));
   sky130_fd_sc_hd__a2111oi_0 chain_d4 (.A1(chain_d3_y), .A2(b), .B1(c), .C1(d), .D1(e), .Y(chain_d_y));
 
+  // A bus driven by einvp_1, on which ebufn_2 and ebufn_8 sit disabled (TE_B is the enable, held high) with
+  // their data inputs on the port quiet. Yosys refuses a net with several drivers, so each disabled driver
+  // drives a wire of its own that names the bus in ugli_bus, and the mapping script joins it to the bus
+  // after its checks.
+  sky130_fd_sc_hd__inv_1 bus_1 (.A(start_e), .Y(bus_1_y));
+  sky130_fd_sc_hd__buf_1 bus_2 (.A(bus_1_y), .X(bus_2_x));
+  sky130_fd_sc_hd__einvp_1 bus_3 (.A(bus_2_x), .TE(enable), .Z(bus_z));
+  sky130_fd_sc_hd__ebufn_2 bus_off2 (.A(quiet), .TE_B(enable), .Z(bus_off2_z));
+  sky130_fd_sc_hd__ebufn_8 bus_off8 (.A(quiet), .TE_B(enable), .Z(bus_off8_z));
+  sky130_fd_sc_hd__inv_1 bus_4 (.A(bus_z), .Y(bus_y));
+
   // Fanout of the chains
   // Every chain net, the last included, also drives logic that abc maps, so each stage sees a real load.
   assign tap_a = ~((chain_a1_y & chain_a2_y) | (chain_a3_y & chain_a_y));
   assign tap_b = ~((chain_b1_y | chain_b2_y) & (chain_b3_y | chain_b4_y) & chain_b_y);
   assign tap_c = ~((chain_c1_y & chain_c2_z) | (chain_c3_y & chain_c4_z & chain_c_y));
   assign tap_d = ~(chain_d1_x & chain_d2_z & chain_d3_y) ^ chain_d_y;
+  assign tap_e = ~((bus_1_y & bus_2_x) | (bus_z & bus_y));
 
 endmodule

@@ -50,7 +50,7 @@ abc maps two-state logic only and skips three-state cells when it reads a librar
 
 ## Timed paths
 
-The chains `chain_a` to `chain_d` of the design are the paths that `check/ugli-check paths` times with OpenSTA and ngspice ([check/README.md](../check/README.md#timed-paths)). Their cells are instantiated by name, so the instance names in `tests/cases/paths/paths.toml` stay fixed whatever abc does with the rest. Each chain starts at an input port of its own (`start_a` to `start_d`) and ends at an output port (`chain_a_y` to `chain_d_y`), and every side input of a chain cell is a primary input. Every net of a chain, the last included, also drives logic that abc maps (the outputs `tap_a` to `tap_d`), so each stage sees a real load.
+The chains `chain_a` to `chain_d` and the bus chain `bus_1` to `bus_4` of the design are the paths that `check/ugli-check paths` times with OpenSTA and ngspice ([check/README.md](../check/README.md#timed-paths)). Their cells are instantiated by name, so the instance names in `tests/cases/paths/paths.toml` stay fixed whatever abc does with the rest. Each chain starts at an input port of its own (`start_a` to `start_e`) and ends at an output port (`chain_a_y` to `chain_d_y`, `bus_y`), and every side input of a chain cell is a primary input. Every net of a chain, the last included, also drives logic that abc maps (the outputs `tap_a` to `tap_e`), so each stage sees a real load.
 
 | chain | cells | three-state data arc |
 | --- | --- | --- |
@@ -58,6 +58,11 @@ The chains `chain_a` to `chain_d` of the design are the paths that `check/ugli-c
 | chain_b | nand3_1 (C), buf_1, nor4_1 (A), inv_1, nand2_1 (B) | none |
 | chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | einvp_1 and ebufn_2, A to Z |
 | chain_d | buf_1, ebufn_8, nand3_1 (B), a2111oi_0 (A1) | ebufn_8, A to Z |
+| bus | inv_1, buf_1, einvp_1, inv_1, with ebufn_2 and ebufn_8 disabled on the bus | einvp_1, A to Z |
+
+### Three-state bus
+
+On the bus net `bus_z`, einvp_1 drives and ebufn_2 and ebufn_8 sit with TE_B on `enable`, which every path holds high, and with A on the port `quiet`. Yosys' `check` refuses a net with more than one driver, so in the design each disabled driver's Z drives a wire of its own whose `ugli_bus` attribute names the bus (`bus_off2_z` and `bus_off8_z`, marked `keep`). After all checks, and before the netlist is written, `map.tcl` connects the Z of each such driver to the named bus. It first requires that the wire has exactly one driver, a Z pin, that the named bus has exactly one driver, also a Z pin, that every driver is a three-state cell of the design, and that nothing reads the wire. A wire that breaks one of these rules fails the run (`tests/cases/synth/bus_two_state.v` names a bus on the output of an inv_1).
 
 ## Scratch folder
 
@@ -65,7 +70,7 @@ Each run gets its own short folder under `/tmp` as `TMPDIR`, which is removed af
 
 ## Tests
 
-The tests run the script on the committed library, on copies of it with faults, and on a stand-in for Yosys. For `--netlist` they check that the committed library's netlist holds the chains and no attribute, that a failing library leaves no netlist behind (an old one included), that a second library of the same file name fails, and that a Yosys run that writes no netlist fails.
+The tests run the script on the committed library, on copies of it with faults, and on a stand-in for Yosys. For `--netlist` they check that the committed library's netlist holds the chains and no attribute, that both disabled drivers sit on `bus_z`, that a failing library leaves no netlist behind (an old one included), that a second library of the same file name fails, and that a Yosys run that writes no netlist fails.
 
 ```
 build/venv/bin/python -m pytest -v tests/synth
