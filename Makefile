@@ -280,5 +280,5 @@ paths: | venv
 	synth/map.sh --netlist $(BUILD)/paths $(LIBRARY)
 	mkdir -p $(BUILD)/check
 	$(PYTHON) check/ugli-check paths --lib $(LIBRARY) --netlist $(PATHS_NETLIST) --extracted $(EXTRACTED) \
-	  --paths tests/cases/paths/paths.toml --out $(PATHS_REPORT).md --json $(PATHS_REPORT).json --jobs $(JOBS) \
-	  2>&1 | tee $(PATHS_REPORT).log; exit $${PIPESTATUS[0]}
+	  --paths tests/cases/paths/paths.toml --pending signoff/pending --out $(PATHS_REPORT).md --json $(PATHS_REPORT).json \
+	  --jobs $(JOBS) 2>&1 | tee $(PATHS_REPORT).log; exit $${PIPESTATUS[0]}

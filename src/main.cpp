@@ -173,6 +173,7 @@ BenchContext bench_context(const Catalogue& catalogue, const Corner& corner, con
     context.netlist = netlist;
     context.run_dir = run_path;
     context.input_slew_ns = header.smallest_slew_ns();
+    context.bus_slew_ns = header.largest_slew_ns();
     context.ramp_ratio = header.ramp_full_scale_ratio();
     context.thresholds.input = 0.5 * (header.input_threshold_pct_rise + header.input_threshold_pct_fall) / 100;
     context.thresholds.output = 0.5 * (header.output_threshold_pct_rise + header.output_threshold_pct_fall) / 100;

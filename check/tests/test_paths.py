@@ -25,7 +25,7 @@ PREFIX = "sky130_fd_sc_hd__"
 # must meet OpenSTA's path delay far closer than this
 HAND_TOLERANCE = 0.01 * PS
 TOP_KEYS = ["command", "corner", "library", "netlist", "passed", "paths"]
-RECORD_KEYS = ["name", "start", "end", "input_edge", "output_edge", "cells", "slew_ps", "sta_ps", "ngspice_ps", "relative", "passed"]
+RECORD_KEYS = ["name", "start", "end", "input_edge", "output_edge", "cells", "slew_ps", "sta_ps", "ngspice_ps", "relative", "passed", "listed_miss"]
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
@@ -221,6 +221,51 @@ def test_path_delay_is_the_sum_of_table_lookups(committed, mapped, tmp_path):
         print(f"chain_c {edge}: OpenSTA {section.delay / PS:.6f} ps, hand sum {hand / PS:.6f} ps, with rise and fall swapped {swapped / PS:.6f} ps")
         assert abs(hand - section.delay) <= HAND_TOLERANCE
         assert abs(swapped - section.delay) > 100 * HAND_TOLERANCE
+
+
+# Listed misses
+
+def figured(name, edge, sta_ps, ngspice_ps, problems=()):
+    return paths.Record(spec(name), edge, sta=sta_ps * PS, ngspice=ngspice_ps * PS, problems=list(problems))
+
+
+def test_listed_edge_outside_the_bound_is_a_miss():
+    records = [figured("bus_high", "rise", 635.3, 498.75), figured("bus_high", "fall", 499.0, 515.25), figured("bus_low", "rise", 635.3, 741.29)]
+    problems = paths.judge_listing(records, {"miss:path/bus_high/rise", "miss:path/bus_low/rise"})
+    for record in records:
+        print(paths.record_line(record))
+    assert problems == []
+    assert [record.missed for record in records] == [True, False, True]
+    assert paths.record_line(records[0]).startswith("miss path bus_high rise")
+    assert paths.record_line(records[1]).startswith("pass path bus_high fall")
+
+
+def test_listed_edge_that_passes_fails():
+    records = [figured("bus_high", "fall", 499.0, 515.25)]
+    problems = paths.judge_listing(records, {"miss:path/bus_high/fall"})
+    print(problems)
+    assert problems == ["miss:path/bus_high/fall passes (-3.15%), so its pending row must be dropped"]
+
+
+def test_listed_row_of_no_path_edge_fails():
+    problems = paths.judge_listing([figured("bus_high", "rise", 635.3, 498.75)], {"miss:path/bus_middle/rise"})
+    assert problems == ["the pending row miss:path/bus_middle/rise names no path edge of the list"]
+
+
+def test_listed_edge_whose_run_failed_is_not_a_miss():
+    record = paths.Record(spec("bus_high"), "rise", sta=635.3 * PS, problems=["ngspice: the rise transient did not finish"])
+    assert paths.judge_listing([record], {"miss:path/bus_high/rise"}) == []
+    print(paths.record_line(record))
+    assert not record.missed
+    assert paths.record_line(record).startswith("FAIL path bus_high rise")
+
+
+def test_listing_reads_only_path_misses(tmp_path):
+    listing = tmp_path / "pending"
+    listing.write_text("brief:ring  not built\nmiss:path/bus_high/rise  a figure\nmiss:r10-cold-start  another\n")
+    assert paths.listed_misses(listing) == {"miss:path/bus_high/rise"}
+    with pytest.raises(paths.InputError, match="is missing"):
+        paths.listed_misses(tmp_path / "nokit")
 
 
 # Path list

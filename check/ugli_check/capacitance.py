@@ -4,6 +4,7 @@ import dataclasses
 
 from . import logic
 from . import spice
+from .errors import InputError
 
 LOAD = 0.5e-15
 EDGE_START = 0.1e-9
@@ -18,6 +19,7 @@ class State:
     cell: str
     pin: str
     assignment: dict
+    bus: bool = False
 
     @property
     def label(self):
@@ -45,7 +47,7 @@ def states(cell):
         condition = logic.parse(output.three_state)
         for assignment in logic.assignments(inputs):
             if logic.evaluate(condition, assignment):
-                found.append(State(cell.short, output.name, assignment))
+                found.append(State(cell.short, output.name, assignment, bus=True))
     return found
 
 
@@ -57,13 +59,34 @@ def timing(ramp):
     return width, fall_start, stop, step
 
 
-def solves(cell, state_list, corner, ramp, prefix):
+def swings(state, thresholds):
+    """The share of VDD that each edge's charge is divided by: the whole swing for an input, and up to
+    the output threshold for a three-state output with its driver off."""
+    if not state.bus:
+        return 1.0, 1.0
+    if thresholds is None:
+        raise InputError(f"{state.cell} {state.pin}: the library's thresholds cannot be used, so the charge of a three-state output has no end")
+    return thresholds.output["rise"], 1 - thresholds.output["fall"]
+
+
+def windows(state, ramp, bus_ramp, thresholds):
+    """The ramp, the charge windows (rise from, to, fall from, to), the stop and the step of one state."""
+    ramp = bus_ramp if state.bus else ramp
+    width, fall_start, stop, step = timing(ramp)
+    rise_swing, fall_swing = swings(state, thresholds)
+    if state.bus:
+        return ramp, (0.0, EDGE_START + rise_swing * ramp, fall_start, fall_start + fall_swing * ramp), stop, step
+    return ramp, (0.0, fall_start, fall_start, stop), stop, step
+
+
+def solves(cell, state_list, corner, ramp, prefix, bus_ramp, thresholds):
     out = []
     vdd = corner.vdd
-    width, fall_start, stop, step = timing(ramp)
-    edge = (0.0, vdd, EDGE_START, ramp, ramp, width - ramp, 4 * width)
     holdable = [pin.name for pin in cell.outputs if pin.three_state]
     for index, state in enumerate(state_list):
+        state_ramp, (rise_from, rise_to, fall_from, fall_to), stop, step = windows(state, ramp, bus_ramp, thresholds)
+        width = state_ramp + SETTLE
+        edge = (0.0, vdd, EDGE_START, state_ramp, state_ramp, width - state_ramp, 4 * width)
         sources = {}
         for rail in spice.RAILS:
             sources[spice.source_name(rail)] = spice.Source(vdd if rail in spice.SUPPLIES else 0.0)
@@ -96,14 +119,14 @@ def solves(cell, state_list, corner, ramp, prefix):
             sources=sources, holds=holds, loads=loads,
             vectors=["q_rise", "q_fall"],
             measures=[
-                f"meas tran q_rise integ i({driven}) from=0 to={spice.number(fall_start)}",
-                f"meas tran q_fall integ i({driven}) from={spice.number(fall_start)} to={spice.number(stop)}",
+                f"meas tran q_rise integ i({driven}) from={spice.number(rise_from)} to={spice.number(rise_to)}",
+                f"meas tran q_fall integ i({driven}) from={spice.number(fall_from)} to={spice.number(fall_to)}",
             ],
         ))
     return out
 
 
-def evaluate(state, result, vdd):
+def evaluate(state, result, vdd, thresholds):
     charge = Charge(state)
     if result is None:
         charge.failure = "no output for this transient"
@@ -117,8 +140,9 @@ def evaluate(state, result, vdd):
         return charge
 
     # the source delivers the rising edge's charge, so its branch current is negative there
-    charge.rise = -result.data["q_rise"] / vdd
-    charge.fall = result.data["q_fall"] / vdd
+    rise_swing, fall_swing = swings(state, thresholds)
+    charge.rise = -result.data["q_rise"] / (rise_swing * vdd)
+    charge.fall = result.data["q_fall"] / (fall_swing * vdd)
     if charge.rise <= 0 or charge.fall <= 0:
         charge.failure = f"charge of the wrong sign ({charge.rise:.3e} F rise, {charge.fall:.3e} F fall)"
     return charge

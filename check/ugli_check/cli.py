@@ -74,6 +74,7 @@ def arguments(argv):
     timed.add_argument("--json", required=True, help="JSON summary to write")
     timed.add_argument("--work", default=None, help="folder for the decks and logs (default: beside --out)")
     timed.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (default 1)")
+    timed.add_argument("--pending", default=None, help="pending list whose miss:path/<name>/<edge> rows name path edges that are listed misses")
 
     args = parser.parse_args(argv)
     args.argv = list(argv)
@@ -102,7 +103,7 @@ def cell_job(cell, net, lib, models, gate_current, checks, work, plans=()):
     leakage_points = leakage.points(cell) if "leakage" in checks else []
     states = capacitance.states(cell) if "capacitance" in checks else []
     timing_solves, grouped = timing.prepare(cell, timing.jobs(plans), lib) if "timing" in checks else ([], [])
-    solves = leakage.solves(cell, leakage_points, corner, "L") + capacitance.solves(cell, states, corner, lib.ramp, "C") + timing_solves
+    solves = leakage.solves(cell, leakage_points, corner, "L") + capacitance.solves(cell, states, corner, lib.ramp, "C", lib.bus_ramp, lib.thresholds) + timing_solves
     deck = spice.render(cell.short, net, corner, models, cell.inputs, [pin.name for pin in cell.outputs], holdable, solves)
     print(f"run {cell.short}: {len(leakage_points)} leakage points ({sum(1 for solve in solves if solve.analysis == 'op')} operating points),"
           f" {len(states)} capacitance transients, {len(timing_solves)} timing transients", flush=True)
@@ -118,7 +119,7 @@ def cell_job(cell, net, lib, models, gate_current, checks, work, plans=()):
         outcomes.append(outcome)
     charges = []
     for index, state in enumerate(states):
-        charge = capacitance.evaluate(state, run.results.get(f"C{index}"), corner.vdd)
+        charge = capacitance.evaluate(state, run.results.get(f"C{index}"), corner.vdd, lib.thresholds)
         if run.failure and charge.failure:
             charge.failure += f" ({run.failure})"
         charges.append(charge)
@@ -226,6 +227,12 @@ def capacitance_entries(session, lib, report, cell, charges):
         if failed:
             rise = fall = mean = None
             note = "fails: " + "; ".join(f"{charge.state.label}: {charge.failure}" for charge in failed)
+        elif group[0].state.bus:
+            # a three-state output with its driver off is written at the mean over its states
+            rise = sum(charge.rise for charge in group) / len(group)
+            fall = sum(charge.fall for charge in group) / len(group)
+            mean = (rise + fall) / 2
+            note = ""
         else:
             rise = max(charge.rise for charge in group)
             fall = max(charge.fall for charge in group)

@@ -113,6 +113,7 @@ class Library:
     time_unit: float = 1e-9
     thresholds: Thresholds = None
     threshold_problem: str = None
+    bus_ramp: float = None
 
 
 def text(value):
@@ -323,6 +324,14 @@ def ramp_time(library_group, path):
     return smallest, row[-1] - row[0]
 
 
+def largest_ramp(library_group):
+    """0 to 100% time of the driver waveform at its largest slew, which drives a three-state output's charge."""
+    waveform = library_group.get_groups("normalized_driver_waveform")[0]
+    slews = numbers(single(waveform, "index_1", "driver waveform"), "driver waveform index_1")
+    row = numbers(single(waveform, "values", "driver waveform")[slews.index(max(slews))], "driver waveform values")
+    return row[-1] - row[0]
+
+
 def read_thresholds(group):
     """The header's thresholds as fractions, or None and the reason when one is missing."""
     try:
@@ -429,7 +438,8 @@ def load(path):
         cells[cell.short] = cell
     if not cells:
         raise InputError(f"{path}: no cells")
-    return Library(path, name, corner, power_unit, capacitance_unit, ramp, smallest_slew, cells, manifest, netlists, time_unit, thresholds, threshold_problem)
+    return Library(path, name, corner, power_unit, capacitance_unit, ramp, smallest_slew, cells, manifest, netlists, time_unit, thresholds, threshold_problem,
+                   largest_ramp(group) * time_unit)
 
 
 def kit_leakage(path, cell_names, prefix):

@@ -15,6 +15,7 @@ from . import files
 from . import library as liberty
 from . import logic
 from . import output
+from . import pending as pending_list
 from . import spice
 from . import timing
 from .errors import InputError, SimulationError
@@ -29,6 +30,7 @@ SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "paths.tcl"
 # The sum of a path's stage delays may differ from its arrival by the rounding of the printed figures
 ROUNDING = 1e-5
 STEP_NAME = "P"
+MISS_PREFIX = "miss:path/"
 
 
 class ListError(InputError):
@@ -107,6 +109,11 @@ class Record:
     sta: float = None
     ngspice: float = None
     problems: list = dataclasses.field(default_factory=list)
+    listed: bool = False
+
+    @property
+    def key(self):
+        return f"{MISS_PREFIX}{self.spec.name}/{self.edge}"
 
     @property
     def relative(self):
@@ -118,6 +125,11 @@ class Record:
     def passed(self):
         return not self.problems and within(self.sta, self.ngspice)
 
+    @property
+    def missed(self):
+        """A listed edge whose figures both stand and lie outside the bound; a run that failed is never a miss."""
+        return self.listed and not self.problems and self.sta is not None and self.ngspice is not None and not self.passed
+
 
 def worst(records):
     """The record with the largest relative error, the first of equals."""
@@ -126,6 +138,26 @@ def worst(records):
         if record.relative is not None and (chosen is None or abs(record.relative) > abs(chosen.relative)):
             chosen = record
     return chosen
+
+
+def listed_misses(path):
+    """The path edges that the pending list names as misses, as miss:path/<name>/<edge> keys."""
+    return {row.key for row in pending_list.read(path) if row.key.startswith(MISS_PREFIX)}
+
+
+def judge_listing(records, keys):
+    """Mark the listed records, and the problems of the listing: a listed edge that passes or that the list does not hold."""
+    problems = []
+    known = {record.key: record for record in records}
+    for key in sorted(keys):
+        record = known.get(key)
+        if record is None:
+            problems.append(f"the pending row {key} names no path edge of the list")
+            continue
+        record.listed = True
+        if record.passed:
+            problems.append(f"{key} passes ({record.relative:+.2%}), so its pending row must be dropped")
+    return problems
 
 
 def within(sta, ngspice):
@@ -734,7 +766,8 @@ def record_line(record):
     spec = record.spec
     relative = record.relative
     error = None if record.sta is None or record.ngspice is None else record.sta - record.ngspice
-    text = (f"{'pass' if record.passed else 'FAIL'} path {spec.name} {record.edge} to {record.output_edge or 'unknown'}"
+    verdict = "pass" if record.passed else "miss" if record.missed else "FAIL"
+    text = (f"{verdict} path {spec.name} {record.edge} to {record.output_edge or 'unknown'}"
             f" [{spec.start} to {spec.end}, {' '.join(spec.cells or spec.instances)}, slew {spec.slew * 1e12:.2f} ps]"
             f" OpenSTA {ps(record.sta)} ps ngspice {ps(record.ngspice)} ps"
             f" error {'none' if error is None else f'{error * 1e12:+.2f}'} ps"
@@ -743,6 +776,8 @@ def record_line(record):
         text += ": " + "; ".join(record.problems)
     elif record.sta is not None and record.ngspice is not None and not record.passed:
         text += ": outside the bound"
+    if record.missed:
+        text += f" (listed as {record.key})"
     return text
 
 
@@ -754,7 +789,7 @@ def record_json(record):
         "cells": list(spec.cells), "slew_ps": round(spec.slew * 1e12, 4),
         "sta_ps": None if record.sta is None else round(record.sta * 1e12, 4),
         "ngspice_ps": None if record.ngspice is None else round(record.ngspice * 1e12, 4),
-        "relative": None if relative is None else round(relative, 6), "passed": record.passed,
+        "relative": None if relative is None else round(relative, 6), "passed": record.passed, "listed_miss": record.missed,
     }
 
 
@@ -778,10 +813,14 @@ def markdown(args, command, corner, records, failures, sta, runs, seconds, summa
         spec = record.spec
         relative = record.relative
         out.append(f"| {spec.name} | {record.edge} | {record.output_edge or 'unknown'} | {spec.start} | {spec.end} | {' '.join(spec.cells or spec.instances)}"
-                   f" | {spec.slew * 1e12:.2f} | {ps(record.sta)} | {ps(record.ngspice)} | {'none' if relative is None else f'{relative:+.2%}'} | {'pass' if record.passed else 'FAIL'} |")
+                   f" | {spec.slew * 1e12:.2f} | {ps(record.sta)} | {ps(record.ngspice)} | {'none' if relative is None else f'{relative:+.2%}'}"
+                   f" | {'pass' if record.passed else 'listed miss' if record.missed else 'FAIL'} |")
     out += ["", "## Failures", ""]
-    lines = failures + [record_line(record) for record in records if not record.passed]
+    lines = failures + [record_line(record) for record in records if not record.passed and not record.missed]
     out += [f"- {line}" for line in lines] if lines else ["No path failed."]
+    out += ["", "## Listed misses", ""]
+    listed = [record_line(record) for record in records if record.missed]
+    out += [f"- {line}" for line in listed] if listed else ["No path edge is listed as a miss."]
     out += ["", "## OpenSTA stages", ""]
     out.append("| path | input edge | instance | cell | pin | edge | input slew (ps) | load (fF) | delay (ps) |")
     out.append("|---|---|---|---|---|---|---|---|---|")
@@ -822,11 +861,12 @@ def check(args, cell_netlist):
             print(record_line(record), flush=True)
         for line in failures:
             print(line, flush=True)
-        passed = not failures and bool(records) and all(record.passed for record in records)
+        passed = not failures and bool(records) and all(record.passed or record.missed for record in records)
         largest = worst(records)
         seconds = time.monotonic() - started
         summary = (f"paths at {corner}: {len(records)} path edges, {sum(1 for record in records if record.passed)} passed,"
-                   f" {sum(1 for record in records if not record.passed)} failed, {len(failures)} other failures;"
+                   f" {sum(1 for record in records if not record.passed and not record.missed)} failed,"
+                   f" {sum(1 for record in records if record.missed)} listed misses, {len(failures)} other failures;"
                    f" worst relative error {'none' if largest is None else f'{largest.relative:+.2%} ({largest.spec.name} {largest.edge})'};"
                    f" {len(runs)} ngspice runs, {sum(run.seconds for _, run in runs):.0f} s of ngspice, {seconds:.0f} s wall; {'PASS' if passed else 'FAIL'}")
         markdown(args, command, corner, records, failures, sta, runs, seconds, summary)
@@ -925,4 +965,15 @@ def check(args, cell_netlist):
         if problem:
             record.problems.append(f"ngspice: {problem}")
         record.ngspice = value
+
+    # take the listed misses
+    if args.pending:
+        try:
+            keys = listed_misses(args.pending)
+        except InputError as error:
+            fail("input", str(error))
+            return finish()
+        print(f"pending list {args.pending}: {len(keys)} path edges listed as misses", flush=True)
+        for problem in judge_listing(records, keys):
+            fail("pending", problem)
     return finish()

@@ -268,6 +268,13 @@ double KitHeader::smallest_slew_ns() const
     return *std::min_element(waveform_slews_ns.begin(), waveform_slews_ns.end());
 }
 
+double KitHeader::largest_slew_ns() const
+{
+    if (waveform_slews_ns.empty())
+        throw InputError("kit Liberty " + source.string() + " has no driver waveform slews");
+    return *std::max_element(waveform_slews_ns.begin(), waveform_slews_ns.end());
+}
+
 double KitHeader::ramp_full_scale_ratio() const
 {
     if (waveform_slews_ns.empty() || waveform_times_ns.size() != waveform_slews_ns.size())

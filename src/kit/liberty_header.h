@@ -52,6 +52,7 @@ struct KitHeader {
     double capacitance_unit_farads() const;
     double time_unit_seconds() const;
     double smallest_slew_ns() const;
+    double largest_slew_ns() const;
 
     // 0 to 100% time of the ramp over its index slew, 1/0.6 for sky130
     double ramp_full_scale_ratio() const;

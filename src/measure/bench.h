@@ -74,6 +74,7 @@ struct BenchContext {
     std::string timing_digest;         // the same for timing
     std::filesystem::path run_dir;     // failed decks land in run_dir/failed
     double input_slew_ns = 0.01;       // smallest index slew of the library
+    double bus_slew_ns = 1.5;          // largest index slew, which drives a three-state output's charge
     double ramp_ratio = 1.0 / 0.6;     // 0-100% ramp time over the index slew
     double load_f = 0.5e-15;           // output load while a pin's charge is measured
     EdgeThresholds thresholds;
@@ -341,12 +342,15 @@ public:
     int cache_hits() const { return cache_hits_; }
     double cpu_seconds() const { return cpu_seconds_; }
 
+    // The pulse, and the charge windows with the share of VDD that each charge is divided by
     struct Timing {
         double delay_s, ramp_s, width_s, stop_s, step_s;
+        double rise_end_s, fall_end_s;
+        double rise_swing, fall_swing;
 
         double fall_start_s() const { return delay_s + ramp_s + width_s; }
     };
-    Timing timing() const;
+    Timing timing(const std::string& pin) const;
 
 private:
     // PULSE of one source: the driven pin swings, every other pin stays at its side level
@@ -362,8 +366,10 @@ private:
     double cpu_seconds_ = 0;
 };
 
-// Largest and least charge over side states; a failed side state fails the pin
-void pick_capacitance(PinCapacitance& pin);
+// The written value over side states: the largest for an input, the mean for a three-state output with
+// its driver off; the least is kept for the spread, and a failed side state fails the pin
+enum class SideStateRule { largest, mean };
+void pick_capacitance(PinCapacitance& pin, SideStateRule rule = SideStateRule::largest);
 
 // Trapezoidal integral of y over x between from and to
 double integrate(const std::vector<double>& x, const std::vector<double>& y, double from, double to);

@@ -48,7 +48,7 @@ double integrate(const std::vector<double>& x, const std::vector<double>& y, dou
     return sum;
 }
 
-void pick_capacitance(PinCapacitance& pin)
+void pick_capacitance(PinCapacitance& pin, SideStateRule rule)
 {
     pin.ok = !pin.states.empty();
     bool first = true;
@@ -65,13 +65,17 @@ void pick_capacitance(PinCapacitance& pin)
             first = false;
             continue;
         }
-        pin.rise_f = std::max(pin.rise_f, state.rise_f);
-        pin.fall_f = std::max(pin.fall_f, state.fall_f);
+        pin.rise_f = rule == SideStateRule::mean ? pin.rise_f + state.rise_f : std::max(pin.rise_f, state.rise_f);
+        pin.fall_f = rule == SideStateRule::mean ? pin.fall_f + state.fall_f : std::max(pin.fall_f, state.fall_f);
         pin.rise_min_f = std::min(pin.rise_min_f, state.rise_f);
         pin.fall_min_f = std::min(pin.fall_min_f, state.fall_f);
     }
     if (pin.states.empty())
         pin.failure = "no side state";
+    if (pin.ok && rule == SideStateRule::mean) {
+        pin.rise_f /= static_cast<double>(pin.states.size());
+        pin.fall_f /= static_cast<double>(pin.states.size());
+    }
     if (!pin.ok)
         pin.rise_f = pin.fall_f = pin.rise_min_f = pin.fall_min_f = 0;
 }
@@ -81,14 +85,23 @@ CapacitanceBench::CapacitanceBench(BenchContext& context, const Cell& cell, cons
 {
 }
 
-CapacitanceBench::Timing CapacitanceBench::timing() const
+CapacitanceBench::Timing CapacitanceBench::timing(const std::string& pin) const
 {
     Timing timing{};
-    timing.ramp_s = context_.input_slew_ns * 1e-9 * context_.ramp_ratio;
+    const bool bus = pin == cell_.output && cell_.is_three_state();
+    timing.ramp_s = (bus ? context_.bus_slew_ns : context_.input_slew_ns) * 1e-9 * context_.ramp_ratio;
     timing.delay_s = 0.1e-9;
     timing.width_s = 1.0e-9;
     timing.stop_s = timing.delay_s + 2 * timing.ramp_s + 2 * timing.width_s;
     timing.step_s = timing.ramp_s / 5;
+
+    // An input's charge runs over the whole swing. A three-state output's runs until the ramp
+    // crosses the output threshold, because the node behind the data transistor that stays on
+    // joins Z over part of the swing only, and a driver's delay sees the charge before the threshold.
+    timing.rise_end_s = bus ? timing.delay_s + context_.thresholds.output * timing.ramp_s : timing.fall_start_s();
+    timing.fall_end_s = bus ? timing.fall_start_s() + (1 - context_.thresholds.output) * timing.ramp_s : timing.stop_s;
+    timing.rise_swing = bus ? context_.thresholds.output : 1.0;
+    timing.fall_swing = bus ? 1 - context_.thresholds.output : 1.0;
     return timing;
 }
 
@@ -104,7 +117,7 @@ std::vector<std::map<std::string, bool>> CapacitanceBench::side_states(const std
 SourceState CapacitanceBench::pulse(const CapacitanceSpec& spec, const std::string& pin) const
 {
     const double vdd = context_.corner.vdd;
-    const Timing time = timing();
+    const Timing time = timing(spec.pin);
     double low = 0, high = 0;
     if (spec.pin == pin) {
         high = vdd;
@@ -137,17 +150,17 @@ FixtureState CapacitanceBench::state(const CapacitanceSpec& spec) const
 std::string CapacitanceBench::control(const CapacitanceSpec& spec) const
 {
     const double vdd = context_.corner.vdd;
-    const Timing time = timing();
+    const Timing time = timing(spec.pin);
     const std::string source = fixture_.pin_source(spec.pin);
     const double fall_start = time.fall_start_s();
     return ".control\noption " + context_.options.tran_options + " temp=" +
            spice_number(context_.corner.temperature) + "\ntran " + spice_number(time.step_s) + " " +
            spice_number(time.stop_s) + " 0 " + spice_number(time.step_s) + "\n" +
-           "meas tran rise_charge integ " + source + "#branch from=0 to=" + spice_number(fall_start) + "\n" +
+           "meas tran rise_charge integ " + source + "#branch from=0 to=" + spice_number(time.rise_end_s) + "\n" +
            "meas tran fall_charge integ " + source + "#branch from=" + spice_number(fall_start) +
-           " to=" + spice_number(time.stop_s) + "\n" +
-           "let rise_capacitance = -rise_charge/" + spice_number(vdd) + "\n" +
-           "let fall_capacitance = fall_charge/" + spice_number(vdd) + "\n" +
+           " to=" + spice_number(time.fall_end_s) + "\n" +
+           "let rise_capacitance = -rise_charge/" + spice_number(time.rise_swing * vdd) + "\n" +
+           "let fall_capacitance = fall_charge/" + spice_number(time.fall_swing * vdd) + "\n" +
            "print rise_capacitance fall_capacitance\n.endc\n";
 }
 
@@ -160,7 +173,7 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
 {
     CapacitanceOutcome outcome;
     const double vdd = context_.corner.vdd;
-    const Timing time = timing();
+    const Timing time = timing(spec.pin);
     const std::string deck = render(spec);
     const std::string source = fixture_.pin_source(spec.pin);
     const std::string label = cell_.name + "_" + spec.pin + "_" + side_label(spec.side);
@@ -225,8 +238,8 @@ CapacitanceOutcome CapacitanceBench::solve(const CapacitanceSpec& spec)
         } else {
             try {
                 const double fall_start = time.fall_start_s();
-                outcome.rise_f = -integrate(*times, *current, 0.0, fall_start) / vdd;
-                outcome.fall_f = integrate(*times, *current, fall_start, time.stop_s) / vdd;
+                outcome.rise_f = -integrate(*times, *current, 0.0, time.rise_end_s) / (time.rise_swing * vdd);
+                outcome.fall_f = integrate(*times, *current, fall_start, time.fall_end_s) / (time.fall_swing * vdd);
                 if (!std::isfinite(outcome.rise_f) || !std::isfinite(outcome.fall_f) || outcome.rise_f <= 0 ||
                     outcome.fall_f <= 0)
                     outcome.failure = "charge over swing is not positive";
@@ -265,7 +278,7 @@ PinCapacitance CapacitanceBench::measure(const std::string& pin)
         state.fall_f = outcome.fall_f;
         result.states.push_back(state);
     }
-    pick_capacitance(result);
+    pick_capacitance(result, pin == cell_.output && cell_.is_three_state() ? SideStateRule::mean : SideStateRule::largest);
     return result;
 }
 

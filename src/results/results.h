@@ -61,7 +61,7 @@ struct SideStateCapacitance {
 struct PinCapacitance {
     std::string pin;
     std::vector<SideStateCapacitance> states;
-    double rise_f = 0;   // largest over side states
+    double rise_f = 0;   // written value over side states
     double fall_f = 0;
     double rise_min_f = 0;
     double fall_min_f = 0;

@@ -93,6 +93,7 @@ struct BenchSetup {
             context.kit.models = reduced_section::shared(catalogue.kit.models, context.corner.section);
         context.run_dir = run_dir;
         context.input_slew_ns = header.smallest_slew_ns();
+        context.bus_slew_ns = header.largest_slew_ns();
         context.ramp_ratio = header.ramp_full_scale_ratio();
     }
 

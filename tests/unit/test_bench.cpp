@@ -518,6 +518,80 @@ TEST_CASE("pin capacitance is the largest over side states", "[bench][r3]")
     }
 }
 
+TEST_CASE("a three-state output is written at the mean over its disabled states", "[bench]")
+{
+    const auto low = side_state(false, 21.0e-15, 9.0e-15);
+    const auto high = side_state(true, 9.0e-15, 25.0e-15);
+
+    SECTION("unequal side states in both orders")
+    {
+        for (const auto& states : {std::vector<SideStateCapacitance>{low, high}, std::vector<SideStateCapacitance>{high, low}}) {
+            PinCapacitance pin;
+            pin.pin = "Z";
+            pin.states = states;
+            pick_capacitance(pin, SideStateRule::mean);
+            CHECK(pin.ok);
+            CHECK(pin.rise_f == Approx(15.0e-15).epsilon(1e-12));
+            CHECK(pin.fall_f == Approx(17.0e-15).epsilon(1e-12));
+            CHECK(pin.rise_min_f == 9.0e-15);
+            CHECK(pin.fall_min_f == 9.0e-15);
+        }
+    }
+
+    SECTION("a failed side state fails the pin, in either place")
+    {
+        for (const auto& states : {std::vector<SideStateCapacitance>{low, failed_state(true)},
+                                   std::vector<SideStateCapacitance>{failed_state(true), low}}) {
+            PinCapacitance pin;
+            pin.pin = "Z";
+            pin.states = states;
+            pick_capacitance(pin, SideStateRule::mean);
+            CHECK_FALSE(pin.ok);
+            CHECK(pin.rise_f == 0);
+            CHECK(pin.fall_f == 0);
+        }
+    }
+}
+
+TEST_CASE("ebufn_2 Z is the charge before the output threshold on the largest slew's ramp", "[bench][ngspice]")
+{
+    LoadedCell loaded("bench_ebufn_z", "ebufn_2");
+    const auto& context = loaded.setup.context;
+
+    // Windows: an input over the whole swing at the smallest slew, Z up to the threshold at the largest
+    const auto input = loaded.capacitance.timing("A");
+    const auto z = loaded.capacitance.timing("Z");
+    CHECK(input.ramp_s == Approx(context.input_slew_ns * 1e-9 * context.ramp_ratio).epsilon(1e-12));
+    CHECK(input.rise_end_s == input.fall_start_s());
+    CHECK(input.fall_end_s == input.stop_s);
+    CHECK(z.ramp_s == Approx(1.5e-9 / 0.6).epsilon(1e-6));
+    CHECK(z.rise_end_s == Approx(z.delay_s + 0.5 * z.ramp_s).epsilon(1e-12));
+    CHECK(z.fall_end_s == Approx(z.fall_start_s() + 0.5 * z.ramp_s).epsilon(1e-12));
+    CHECK(z.rise_swing == 0.5);
+    CHECK(z.fall_swing == 0.5);
+
+    const auto pin = loaded.capacitance.measure("Z");
+    REQUIRE(pin.ok);
+    REQUIRE(pin.states.size() == 2);
+    double rise_sum = 0, fall_sum = 0;
+    for (const auto& state : pin.states) {
+        std::cout << "bench: ebufn_2 Z with A " << state.side.at("A") << " rise " << state.rise_f << " F fall "
+                  << state.fall_f << " F" << std::endl;
+        rise_sum += state.rise_f;
+        fall_sum += state.fall_f;
+    }
+    std::cout << "bench: ebufn_2 Z written rise " << pin.rise_f << " F fall " << pin.fall_f << " F" << std::endl;
+    CHECK(pin.rise_f == Approx(rise_sum / 2).epsilon(1e-12));
+    CHECK(pin.fall_f == Approx(fall_sum / 2).epsilon(1e-12));
+
+    // The node behind the data transistor that stays on joins Z early on one edge and late on the
+    // other, so the quiet input moves each edge's charge by more than a factor of 2, in opposite senses
+    const auto& a_low = pin.states[0].side.at("A") ? pin.states[1] : pin.states[0];
+    const auto& a_high = pin.states[0].side.at("A") ? pin.states[0] : pin.states[1];
+    CHECK(a_low.rise_f > 2 * a_high.rise_f);
+    CHECK(a_high.fall_f > 2 * a_low.fall_f);
+}
+
 TEST_CASE("einvp_1 pin A is written at its enabled side state", "[bench][ngspice][r3]")
 {
     LoadedCell loaded("bench_einvp", "einvp_1");

@@ -85,15 +85,14 @@ std::pair<std::vector<double>, std::vector<double>> read_waveform(const std::fil
     return {times, values};
 }
 
-Comparison compare_capacitance(const BenchSetup& setup, const CapacitanceBench& bench,
+Comparison compare_capacitance(const BenchSetup& setup, const CapacitanceBench& bench, const CapacitanceSpec& spec,
                                const CapacitanceOutcome& session, const std::filesystem::path& waveform)
 {
     const auto options = setup.context.options.tran_options;
-    const auto time = bench.timing();
-    const double fall_start = time.fall_start_s();
+    const auto time = bench.timing(spec.pin);
     const auto [times, current] = read_waveform(waveform);
-    const double rise = -integrate(times, current, 0.0, fall_start) / setup.vdd();
-    const double fall = integrate(times, current, fall_start, time.stop_s) / setup.vdd();
+    const double rise = -integrate(times, current, 0.0, time.rise_end_s) / (time.rise_swing * setup.vdd());
+    const double fall = integrate(times, current, time.fall_start_s(), time.fall_end_s) / (time.fall_swing * setup.vdd());
 
     // Each charge is good to the transient's reltol and chgtol
     const double relative = option_value(options, "reltol");
@@ -202,7 +201,7 @@ void check_equivalence(const std::string& cell_name)
     INFO(label);
     REQUIRE(capacitance_outcome.ok);
     const auto waveform = scratch / "standalone" / ("point_" + std::to_string(sample.leakage.size())) / "waveform.txt";
-    const auto comparison = compare_capacitance(setup, capacitance, capacitance_outcome, waveform);
+    const auto comparison = compare_capacitance(setup, capacitance, sample.capacitance, capacitance_outcome, waveform);
     const auto printed_by_meas = printed_values(outputs.back());
     std::cout << "session: " << label << ": rise " << capacitance_outcome.rise_f << " F fall "
               << capacitance_outcome.fall_f << " F, largest relative difference " << comparison.largest_relative()
@@ -362,7 +361,7 @@ TEST_CASE("memory stays flat over 100 capacitance transients", "[session][ngspic
 
     // Bound the growth at half of the smallest leak: a plot kept per point that holds only
     // the two saved vectors, time and the source current, over at least stop / step points
-    const auto timing = capacitance.timing();
+    const auto timing = capacitance.timing(loaded.setup.cell.inputs.front());
     const double kept_plot_bytes = 2 * sizeof(double) * timing.stop_s / timing.step_s;
     const double bound = 0.5 * 100 * kept_plot_bytes;
     std::cout << "session: a2111oi_0 resident memory " << warm / 1e6 << " MB after 10 transients, " << after / 1e6
