@@ -137,6 +137,7 @@ CheckedPaths read_checked_paths(const std::string& path, const std::string& corn
             timed.ngspice_ps = finite(item, "ngspice_ps");
             timed.relative = finite(item, "relative");
             timed.passed = item.at("passed").get<bool>();
+            timed.listed_miss = item.at("listed_miss").get<bool>();
             figures.paths.push_back(timed);
         }
     } catch (const json::exception& error) {
@@ -215,7 +216,8 @@ std::string fresh_runs_section(const CheckedTiming* timing, const CheckedPaths* 
         out << "Each timed path of `tests/cases/paths/paths.toml` runs through the mapped test design `"
             << paths->netlist << "`. OpenSTA times it with the written Liberty, and one ngspice transient of "
                "the same gate netlist built from the extracted cell netlists gives input 50% to output 50%. "
-               "Each must agree within 10%. The run was `"
+               "Each must agree within 10%, and an edge that misses while a miss:path row of signoff/pending names it "
+               "is a listed miss. The run was `"
             << paths->command << "`, and it " << (paths->passed ? "passed" : "failed") << ".\n\n";
         out << "| path | cells | input | output | input slew (ps) | OpenSTA (ps) | ngspice (ps) | error | status |\n";
         out << "|---|---|---|---|---|---|---|---|---|\n";
@@ -224,7 +226,7 @@ std::string fresh_runs_section(const CheckedTiming* timing, const CheckedPaths* 
                 << path.input_edge << " | " << path.end << " " << path.output_edge << " | "
                 << picoseconds(path.slew_ps) << " | " << picoseconds(path.sta_ps) << " | "
                 << picoseconds(path.ngspice_ps) << " | " << percent(path.relative) << " | "
-                << (path.passed ? "pass" : "FAIL") << " |\n";
+                << (path.passed ? "pass" : path.listed_miss ? "listed miss" : "FAIL") << " |\n";
         out << "\n";
     }
     return out.str();

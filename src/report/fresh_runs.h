@@ -33,6 +33,7 @@ struct TimedPath {
     std::vector<std::string> cells;
     double slew_ps = 0, sta_ps = 0, ngspice_ps = 0, relative = 0;
     bool passed = false;
+    bool listed_miss = false;    // a miss that stands on signoff/pending as a miss:path row
 };
 
 struct CheckedPaths {

@@ -553,7 +553,7 @@ TEST_CASE("a three-state output is written at the mean over its disabled states"
     }
 }
 
-TEST_CASE("ebufn_2 Z is the charge before the output threshold on the largest slew's ramp", "[bench][ngspice]")
+TEST_CASE("ebufn_2 Z is its charge before the output threshold", "[bench][ngspice]")
 {
     LoadedCell loaded("bench_ebufn_z", "ebufn_2");
     const auto& context = loaded.setup.context;

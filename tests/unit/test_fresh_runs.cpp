@@ -51,8 +51,10 @@ TEST_CASE("the checker's figures are read with every table and path")
     CHECK(timing.tables[3].external_ff == 2.679);
 
     const auto paths = read_checked_paths((cases / "paths.json").string(), "tt_025C_1v80");
-    REQUIRE(paths.paths.size() == 1);
+    REQUIRE(paths.paths.size() == 2);
     CHECK(paths.paths[0].cells.size() == 4);
+    CHECK_FALSE(paths.paths[0].listed_miss);
+    CHECK(paths.paths[1].listed_miss);
     CHECK(paths.paths[0].ngspice_ps == 248.0);
 }
 
@@ -79,6 +81,8 @@ TEST_CASE("the checker's figures of another corner, a missing file or a garbled 
                                           "tt_025C_1v80"),
                       ContainsSubstring("kind other"));
     CHECK_THROWS_WITH(read_checked_paths(variant(scratch, "paths.json", "\"sta_ps\": 251.2,", ""), "tt_025C_1v80"),
+                      ContainsSubstring("lacks a figure"));
+    CHECK_THROWS_WITH(read_checked_paths(variant(scratch, "paths.json", ", \"listed_miss\": true", ""), "tt_025C_1v80"),
                       ContainsSubstring("lacks a figure"));
 }
 
@@ -120,6 +124,8 @@ TEST_CASE("the report's section gives each cell's worst entries and every timed 
     CHECK_THAT(text, ContainsSubstring("and it failed."));
     CHECK_THAT(text, ContainsSubstring("| chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | a rise | chain_a_y fall | "
                                        "53.13 | 251.2 | 248 | +1.29% | pass |"));
+    CHECK_THAT(text, ContainsSubstring("| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | "
+                                       "53.13 | 635.3 | 498.8 | +27.38% | listed miss |"));
 
     const std::string bare = fresh_runs_section(nullptr, nullptr);
     CHECK_THAT(bare, ContainsSubstring("without the checker's figures"));
