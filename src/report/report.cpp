@@ -434,6 +434,21 @@ double median_error_pct(const std::vector<KitComparison::Entry>& entries)
     return 100 * median;
 }
 
+double side_state_spread(const PinCapacitance& pin, bool rising)
+{
+    bool first = true;
+    double largest = 0, least = 0;
+    for (const auto& state : pin.states) {
+        if (!state.ok)
+            continue;
+        const double value = rising ? state.rise_f : state.fall_f;
+        largest = first ? value : std::max(largest, value);
+        least = first ? value : std::min(least, value);
+        first = false;
+    }
+    return largest - least;
+}
+
 std::string corner_report(const CornerResults& results, const std::string& run_name,
                           const CornerResults* other_view, const DeviceStudy* devices,
                           const StackReferences* references, const KitComparison* kit,
@@ -783,8 +798,8 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
     for (const auto& cell : results.cells)
         for (const auto& pin : cell.pins)
             out << "| " << cell.cell << " | " << pin.pin << " | " << pin.states.size() << " | "
-                << femto(pin.rise_f) << " | " << femto(pin.fall_f) << " | " << femto(pin.rise_f - pin.rise_min_f)
-                << " | " << femto(pin.fall_f - pin.fall_min_f) << " | " << (pin.ok ? "ok" : pin.failure) << " |\n";
+                << femto(pin.rise_f) << " | " << femto(pin.fall_f) << " | " << femto(side_state_spread(pin, true))
+                << " | " << femto(side_state_spread(pin, false)) << " | " << (pin.ok ? "ok" : pin.failure) << " |\n";
     out << "\n";
 
     // Manifest

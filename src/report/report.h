@@ -32,6 +32,9 @@ KitComparison read_kit_comparison(const std::string& signoff_dir, const std::str
 // Median of |own - kit| / kit over entries, in percent
 double median_error_pct(const std::vector<KitComparison::Entry>& entries);
 
+// Largest less least measured side state of one edge of a pin
+double side_state_spread(const PinCapacitance& pin, bool rising);
+
 // The report names the run that made it, and described, when given, says which library it sits beside.
 // other_view, when given, holds the stack cells of the same corner in the other netlist view, printed
 // beside this view's in the leakage split and the stack studies. devices and references feed the stack

@@ -4,6 +4,7 @@
 
 #include "kit/netlist.h"
 #include "measure/bench.h"
+#include "report/report.h"
 #include "ngspice/session.h"
 
 #include <catch2/catch_approx.hpp>
@@ -535,6 +536,8 @@ TEST_CASE("a three-state output is written at the mean over its disabled states"
             CHECK(pin.fall_f == Approx(17.0e-15).epsilon(1e-12));
             CHECK(pin.rise_min_f == 9.0e-15);
             CHECK(pin.fall_min_f == 9.0e-15);
+            CHECK(side_state_spread(pin, true) == Approx(12.0e-15).epsilon(1e-12));
+            CHECK(side_state_spread(pin, false) == Approx(16.0e-15).epsilon(1e-12));
         }
     }
 
