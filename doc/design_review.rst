@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-UGLI characterises nine sky130_fd_sc_hd cells with ngspice and writes a Liberty library and a report per corner. The table gives you each finding of the design review (R1 to R31) with the case that fails without its fix, its severity, the fix and the test or run that shows it.
+UGLI characterises nine sky130_fd_sc_hd cells with ngspice and writes a Liberty library and a report per corner. The table gives you each finding of the design review (R1 to R32) with the case that fails without its fix, its severity, the fix and the test or run that shows it.
 
 Figures come from the committed samples in ``reports/`` (``make sample``) unless a row names another run. A part that is not built yet stands on ``signoff/pending`` under the row named beside it. ctest cases are quoted, pytest tests are given as ``file::test``, and ``tools/design_review_names.py`` checks that each is a test.
 
@@ -27,7 +27,7 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
    * - R3
      - A mean over side states understates einvp_1's A capacitance, so a ring of einvp_1 times fast in OpenSTA.
      - serious
-     - Fixed. Pin capacitance is the largest over the side states, and the report gives the spread (einvp_1 A 2.649 fF, spread 1.271 fF). The ring hand check is not built yet (``brief:ring``).
+     - Fixed. An input's capacitance is the largest over its side states, and the report gives the spread (einvp_1 A 2.649 fF, spread 1.271 fF). The ring hand check is not built yet (``brief:ring``).
      - "pin capacitance is the largest over side states" and "einvp_1 pin A is written at its enabled side state"
    * - R4
      - The kit's three-state load index holds Z's own capacitance, so simulating the index as external load counts Z twice.
@@ -169,6 +169,11 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
      - serious
      - Fixed. Every input edge is its own transient from the operating point.
      - "nor4_1 A to Y rising starts from the operating point like its hand deck"
+   * - R32
+     - Z as its largest whole-swing charge timed a disabled-ebufn bus 44.2% slow.
+     - serious
+     - Z is the mean charge before 50% over disabled states. No one value fits both quiet inputs.
+     - "ebufn_2 Z is its charge before the output threshold"
 
 Cases of a second reading
 -------------------------

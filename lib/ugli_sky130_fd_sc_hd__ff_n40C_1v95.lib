@@ -144,8 +144,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 05f2368a2f5485c0a72c8389c259578b7cbb4a082efcc970a5d6f68dd5b93bcf
- *   measurement sources c71492133527c0edf0b027a71047fffd538b52452dbced17277094da4773e8d4
+ *   bench sources c338d48208c17617ad2c05d97af226ddc815dbf87956121261c6032c69092050
+ *   measurement sources 4fb9ff5fc288a240030d15fd4c3dd649a86cbe61331ec09c343001bbef4f2322
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
     technology ("cmos");
@@ -448,9 +448,9 @@ library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
             direction : "output";
             function : "(!A)";
             three_state : "(!TE)";
-            capacitance : 0.0026597678;
-            rise_capacitance : 0.002728048919;
-            fall_capacitance : 0.002591486681;
+            capacitance : 0.002523615744;
+            rise_capacitance : 0.002364224669;
+            fall_capacitance : 0.002683006818;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -497,9 +497,9 @@ library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
             direction : "output";
             function : "(A)";
             three_state : "(TE_B)";
-            capacitance : 0.004794951223;
-            rise_capacitance : 0.005020657936;
-            fall_capacitance : 0.00456924451;
+            capacitance : 0.004287072577;
+            rise_capacitance : 0.0038396118;
+            fall_capacitance : 0.004734533354;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -546,9 +546,9 @@ library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
             direction : "output";
             function : "(A)";
             three_state : "(TE_B)";
-            capacitance : 0.01722953015;
-            rise_capacitance : 0.0179012619;
-            fall_capacitance : 0.01655779841;
+            capacitance : 0.01569323427;
+            rise_capacitance : 0.01419398186;
+            fall_capacitance : 0.01719248668;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }

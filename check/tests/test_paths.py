@@ -217,7 +217,12 @@ def test_path_delay_is_the_sum_of_table_lookups(committed, mapped, tmp_path):
             load = sum(committed.cells[instance.cell.removeprefix(PREFIX)].pins[name].capacitance[attribute] for instance, name in paths.loads(committed, design, net))
             if pin.three_state:
                 load += pin.capacitance[attribute]
-            assert stage.load == pytest.approx(load * committed.capacitance_unit, abs=1e-6 * FF)
+            # OpenSTA keeps each capacitance as a single-precision float and prints the sum to 1e-9 pF, so a
+            # correct load lies within half that step plus one float rounding per term, far inside the gap
+            # between rise and fall capacitance of the pins where the two differ
+            terms = len(paths.loads(committed, design, net)) + (1 if pin.three_state else 0)
+            rounding = 0.5e-9 * 1e-12 + terms * 2.0 ** -24 * load * committed.capacitance_unit
+            assert stage.load == pytest.approx(load * committed.capacitance_unit, abs=rounding)
         print(f"chain_c {edge}: OpenSTA {section.delay / PS:.6f} ps, hand sum {hand / PS:.6f} ps, with rise and fall swapped {swapped / PS:.6f} ps")
         assert abs(hand - section.delay) <= HAND_TOLERANCE
         assert abs(swapped - section.delay) > 100 * HAND_TOLERANCE

@@ -85,9 +85,11 @@ An entry passes when the written figure lies within 5% of the checker's value or
 
 ## Pin capacitance
 
-Pin capacitance is charge over swing. The pin is driven by a ramp from 0 to VDD and back, each edge lasting the 0 to 100% time of the library's driver waveform at its smallest index slew (16.7 ps for the kit's 0.01 ns). The source current is integrated over the rising edge and the 1 ns that follows it, and again over the falling edge and its 1 ns, and each charge is divided by VDD. Every output is loaded with 0.5 fF. The pin is measured in every combination of the other inputs, `rise_capacitance` and `fall_capacitance` are the largest values over those side states, and `capacitance` is their mean. Z of a three-state cell is measured in every input state in which its `three_state` function is true, driven by a source on Z with no external load. An entry passes within 5%. The report's Pin capacitance table is compared in the same way (rise and fall).
+An input's capacitance is charge over swing. The pin is driven by a ramp from 0 to VDD and back, each edge lasting the 0 to 100% time of the library's driver waveform at its smallest index slew (16.7 ps for the kit's 0.01 ns). The source current is integrated over the rising edge and the 1 ns that follows it, and again over the falling edge and its 1 ns, and each charge is divided by VDD. Every output is loaded with 0.5 fF. The pin is measured in every combination of the other inputs, `rise_capacitance` and `fall_capacitance` are the largest values over those side states, and `capacitance` is their mean.
 
-The transient runs at reltol 1e-4, abstol 1e-14, gmin 1e-15 and a largest step of an eighth of the ramp. On ebufn_8 at tt, halving the step moved every value by less than 0.07%, and a 2 ns window instead of 1 ns raised Z fall with A high by 1.1% (an internal node settles slowly there) and the other values by less than 0.3%.
+Z of a three-state cell is measured in every input state in which its `three_state` function is true, driven by a source on Z with no external load. Its ramp is the driver waveform at the largest index slew (2.5 ns for the kit's 1.5 ns), and each edge's charge is integrated from the start of the edge until the ramp crosses the header's output threshold, then divided by that share of VDD (half of it at the kit's 50%). `rise_capacitance` and `fall_capacitance` of Z are the means over the disabled states. An entry passes within 5%. The report's Pin capacitance table is compared in the same way (rise and fall).
+
+The transient runs at reltol 1e-4, abstol 1e-14, gmin 1e-15 and a largest step of an eighth of the ramp. On ebufn_8 at tt, with every charge over the whole swing at the smallest index slew, halving the step moved every value by less than 0.07%, and a 2 ns window instead of 1 ns raised Z fall with A high by 1.1% (an internal node settles slowly there) and the other values by less than 0.3%. These studies were not run again for Z's charge before the threshold on the 2.5 ns ramp.
 
 ## Shipped leakage
 
@@ -218,7 +220,7 @@ The design is the mapping check's `tests/cases/synth/map_design.v` (top `ugli_ma
 synth/map.sh --netlist build/paths build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib
 check/ugli-check paths --lib build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib \
   --netlist build/paths/ugli_sky130_fd_sc_hd__tt_025C_1v80.v --extracted build/extracted \
-  --paths tests/cases/paths/paths.toml \
+  --paths tests/cases/paths/paths.toml --pending signoff/pending \
   --out build/check/paths_tt_025C_1v80.md --json build/check/paths_tt_025C_1v80.json --jobs 2
 ```
 
@@ -228,6 +230,7 @@ check/ugli-check paths --lib build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib \
 | `--netlist` | the gate netlist that `synth/map.sh --netlist` wrote with the same library |
 | `--extracted` | folder of `sky130_fd_sc_hd__<cell>.spice`, whose digests must match the library's manifest |
 | `--paths` | the path list |
+| `--pending` | the pending list, whose `miss:path/<name>/<edge>` rows name listed misses |
 | `--out`, `--json` | the Markdown report and the JSON summary to write |
 | `--work` | folder for the OpenSTA list and log, the decks and the ngspice logs (default: `--out` without its suffix, then `run/`) |
 | `--jobs` | ngspice processes at once (default 1) |
@@ -277,7 +280,7 @@ These are the timing check's settings and step rule. On the committed library, h
 
 ### Bound and failures
 
-A path edge passes when OpenSTA's delay lies within 10% of ngspice's (|OpenSTA - ngspice| at most 0.1 times ngspice). Every path edge of the list is run, and each is printed with its figures on a line that begins with `pass path` or `FAIL path`. A path edge also fails, whatever its figures, when:
+A path edge passes when OpenSTA's delay lies within 10% of ngspice's (|OpenSTA - ngspice| at most 0.1 times ngspice). With `--pending`, a path edge that a `miss:path/<name>/<edge>` row of the pending list names (the input edge, for example `miss:path/bus_high/rise`) and whose two figures stand but lie outside the bound is printed as `miss path` and kept in the report's Listed misses section, and it does not fail the command. A listed edge that passes, a row that names no path edge of the list, and a listed edge whose run failed each fail it, so the list holds only misses that are still measured. `make paths` gives `--pending signoff/pending`. Every path edge of the list is run, and each is printed with its figures on a line that begins with `pass path` or `FAIL path`. A path edge also fails, whatever its figures, when:
 
 - its entry in the list fails one of the rules above, for example fewer than four cells or a side input without a level;
 - OpenSTA printed no section for it, the section lacks its end or `path` line, holds a line that is not parsed or a Warning or Error line, or its stages are not the listed instances in order;
@@ -294,27 +297,31 @@ The Markdown report holds every path edge with its figures, the failures, OpenST
 {"command": "check/ugli-check paths ...", "corner": "tt_025C_1v80", "library": "<--lib as given>", "netlist": "<--netlist as given>", "passed": true,
  "paths": [{"name": "chain_a", "start": "start_a", "end": "chain_a_y", "input_edge": "rise", "output_edge": "rise",
             "cells": ["inv_1", "nand2_1", "nor4_1", "a2111oi_0"], "slew_ps": 53.1329, "sta_ps": 461.0823, "ngspice_ps": 454.8872,
-            "relative": 0.013619, "passed": true}]}
+            "relative": 0.013619, "passed": true, "listed_miss": false}]}
 ```
 
-These figures come from `make paths LIBRARY=lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib JOBS=2` on two cores, with the extracted netlists of `build/extracted`, on the tt library of the `make -j6 sample` run of commit ad3e9ae, whose tables are the committed ones:
+These figures come from `make paths LIBRARY=lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib JOBS=2` on two cores, with the extracted netlists of `build/extracted`, on the tt library of the `make -j6 sample` run of commit a89b0b5, whose tables are the committed ones:
 
-| path | cells | input edge | output edge | OpenSTA (ps) | ngspice (ps) | relative |
-|---|---|---|---|---|---|---|
-| chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | rise | rise | 461.08 | 454.89 | +1.36% |
-| chain_a | | fall | fall | 487.94 | 473.13 | +3.13% |
-| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | rise | rise | 742.71 | 735.64 | +0.96% |
-| chain_b | | fall | fall | 418.10 | 418.10 | +0.00% |
-| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | rise | rise | 471.82 | 463.06 | +1.89% |
-| chain_c | | fall | fall | 412.53 | 397.07 | +3.90% |
-| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | rise | rise | 853.30 | 823.22 | +3.65% |
-| chain_d | | fall | fall | 467.67 | 450.92 | +3.72% |
+| path | cells | input edge | output edge | OpenSTA (ps) | ngspice (ps) | relative | result |
+|---|---|---|---|---|---|---|---|
+| chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | rise | rise | 461.08 | 454.40 | +1.47% | pass |
+| chain_a | | fall | fall | 487.94 | 473.12 | +3.13% | pass |
+| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | rise | rise | 742.71 | 730.66 | +1.65% | pass |
+| chain_b | | fall | fall | 418.10 | 418.09 | +0.00% | pass |
+| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | rise | rise | 471.42 | 462.89 | +1.84% | pass |
+| chain_c | | fall | fall | 407.31 | 396.91 | +2.62% | pass |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | rise | rise | 847.23 | 818.46 | +3.52% | pass |
+| chain_d | | fall | fall | 471.38 | 450.92 | +4.54% | pass |
+| bus_low | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 632.32 | 741.29 | -14.70% | listed miss |
+| bus_low | | fall | rise | 500.45 | 468.25 | +6.88% | pass |
+| bus_high | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 632.32 | 498.75 | +26.78% | listed miss |
+| bus_high | | fall | rise | 500.45 | 515.25 | -2.87% | pass |
 
-That run took 92 s of wall time. OpenSTA took 0.1 s, and the four ngspice processes took 37 to 54 s each, about 10 s of which is model loading.
+That run took 195 s of wall time, with 379 s of ngspice over the six processes. OpenSTA took 0.1 s. [doc/pin_capacitance.md](../doc/pin_capacitance.md#timed-paths-onto-a-bus) explains the two listed misses.
 
 ### Tests of the paths
 
-`check/tests/test_paths.py` reads the cases in `tests/cases/paths/`: the saved output of OpenSTA on the committed library (`sta_output.txt`) and copies of it with a path section left out, a stage left out, a line that does not parse and a Warning line, a garbled list, a path of three cells and a path with a side input left without a level. Its hand check maps the design with the committed library, runs `sta/paths.tcl` on `chain_c`, and adds up `cell_rise` or `cell_fall` of each stage's arc at the slew and load that OpenSTA printed, as OpenSTA interpolates them. The sum must lie within 0.01 ps of the path delay, and the sum with rise and fall swapped must lie more than 1 ps away. In the CI run at commit 2728cba the test's rising sum was 471.823458 ps against OpenSTA's 471.823469 ps, and the swapped sums lay 49.7 ps (rising) and 71.7 ps (falling) from the path delays. The same test sums each stage's load from the written pin capacitances of the output's edge. The test marked `ngspice` runs the command end to end on `small.v`, a gate netlist of four cells (inv_1, nor4_1, einvp_1, inv_1) whose extracted netlists are in `tests/cases/check/extracted`, in about 10 s.
+`check/tests/test_paths.py` reads the cases in `tests/cases/paths/`: the saved output of OpenSTA on an earlier committed library (`sta_output.txt`, whose two bus paths were added from the library of commit c74f347) and copies of it with a path section left out, a stage left out, a line that does not parse and a Warning line, a garbled list, a path of three cells and a path with a side input left without a level. Its hand check maps the design with the committed library, runs `sta/paths.tcl` on `chain_c`, and adds up `cell_rise` or `cell_fall` of each stage's arc at the slew and load that OpenSTA printed, as OpenSTA interpolates them. The sum must lie within 0.01 ps of the path delay, and the sum with rise and fall swapped must lie more than 1 ps away. In the CI run at commit 2728cba the test's rising sum was 471.823458 ps against OpenSTA's 471.823469 ps, and the swapped sums lay 49.7 ps (rising) and 71.7 ps (falling) from the path delays. The same test sums each stage's load from the written pin capacitances of the output's edge. The test marked `ngspice` runs the command end to end on `small.v`, a gate netlist of four cells (inv_1, nor4_1, einvp_1, inv_1) whose extracted netlists are in `tests/cases/check/extracted`, in about 10 s.
 
 ## Pending-row rule
 
@@ -369,6 +376,7 @@ build/venv/bin/python -m pytest check/tests
 | `test_timing.py` | timing entries just past and inside 5% and 2 ps, the slower of two side states in both orders with its own transition, a negative external load, a missing Z capacitance, a static arc whose external load is its index (and a three-state arc that still takes Z off), a negative static index, garbled and short values rows, a missing table, a flipped sense, no timing group, the header's thresholds, the rising and falling solves of a trial (each from the related pin's old level, with its own stop and waveform) and a missing solve that fails only its own edge, crossings on hand-made waveforms, and the signoff report's items |
 | `test_unseen.py` | the index of three-state and static points and the lookup at an interval's centre, unseen entries just past and inside 5% and 2 ps, the worst pick with unequal errors and with tied limits in both orders, a missing or garbled file, a point without `slew_ns`, points outside the table and on an index value, an arc without points, points of arcs the library lacks, `timing` without `--unseen`, and the JSON summary |
 | `test_interpolate.py` | OpenSTA's table lookup on a table whose corners all differ, off the grid in both axes, in the last interval of each axis and on the grid against worked values, and a point outside the table or a garbled table refused |
-| `test_paths.py` | the path bound just past and inside 10% of both signs, the saved OpenSTA output and its broken copies (a missing path section or stage, an unparsed line, a warning), a path delay against the hand sum of its stages' table lookups and far from the sum with rise and fall swapped, a broken path list, the deck's rising and falling transients (each from the start port's old level, with its own stop and waveform), and one path run end to end |
+| `test_paths.py` | the path bound just past and inside 10% of both signs, the saved OpenSTA output and its broken copies (a missing path section or stage, an unparsed line, a warning), a path delay against the hand sum of its stages' table lookups and far from the sum with rise and fall swapped, a broken path list, a bus with a two-state driver, the level of a bus from its one enabled driver and a bus with two enabled drivers, listed misses (a listed edge outside the bound, one that passes, a row of no edge, a listed edge whose run failed, a missing list), the deck's rising and falling transients (each from the start port's old level, with its own stop and waveform), and one path run end to end |
+| `test_capacitance.py` | the charge windows of an input and of Z at three pairs of output thresholds, the charge divided by its share of the swing against hand figures, a Z state without thresholds, and Z checked at the mean over its disabled states and an input at the largest, with unequal states in both orders |
 | `test_pending.py` | every kind of row of the pending-row rule, the figure pattern, and the `pending` command on the case and on `signoff/pending` |
 | `test_timing_simulation.py` | the test library's timing run with two unseen points and its JSON summary, two unseen points of inv_1 on the committed library with their interpolated and simulated figures, one entry against the hand deck within 1% (and far from a swapped edge or Z counted twice), the halved step, `tool-rows` on the small report, and `timing-point` against the table |

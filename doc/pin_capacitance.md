@@ -1,39 +1,64 @@
 # Pin capacitance
 
-The capacitance bench measures every input pin of every cell and the Z pin of each three-state cell as charge over swing, and writes `capacitance`, `rise_capacitance` and `fall_capacitance` for each. It runs at every corner, timed or not, in the worker's one circuit.
+The capacitance bench measures every input pin of every cell and the Z pin of each three-state cell, and writes `capacitance`, `rise_capacitance` and `fall_capacitance` for each. It runs at every corner, timed or not, in the worker's one circuit. `capacitance` is the mean of the written rise and fall values.
 
-## Measurement
+## Inputs
 
-The pin is driven by a ramp from 0 to VDD and back. Each edge lasts the 0 to 100% time of the library's driver waveform at its smallest index slew (0.01 ns in the kit's header, so 16.7 ps). The rising edge starts at 0.1 ns, and the pin stays high for 1 ns before it falls and stays low for 1 ns. The charge delivered by the pin's source up to the start of the falling edge, divided by VDD, is the rise capacitance, and the charge from there to the end of the transient, divided by VDD, is the fall capacitance. Every other input sits at a rail, and the output is loaded with 0.5 fF.
+An input is driven by a ramp from 0 to VDD and back. Each edge lasts the 0 to 100% time of the library's driver waveform at its smallest index slew (0.01 ns in the kit's header, so 16.7 ps). The rising edge starts at 0.1 ns, and the pin stays high for 1 ns before it falls and stays low for 1 ns. The charge delivered by the pin's source up to the start of the falling edge, divided by VDD, is the rise capacitance, and the charge from there to the end of the transient, divided by VDD, is the fall capacitance. Every other input sits at a rail, and the output is loaded with 0.5 fF.
 
-Z of a three-state cell is measured in every input state in which its `three_state` function is true, that is with the driver off. It is driven by the holding source through 1 ohm, with no external load.
+An input is measured in every combination of the other inputs, and the largest value over those side states is written. A mean would under-load STA where the cell sits in its heaviest state, for example einvp_1's A in a ring whose every TE is high (R3 of the design review).
 
-| setting | value |
-|---|---|
-| side states | every combination of the other inputs, and for Z every state with the driver off |
-| largest step | a fifth of the ramp |
-| transient options | gmin 1e-15, reltol 1e-4, abstol 1e-15, vntol 1e-7, chgtol 1e-18, itl1 100, Sparse |
-| written rise and fall | the largest value over the side states |
-| written `capacitance` | the mean of the written rise and fall |
+## Three-state outputs
 
-The largest value is taken because a mean over side states would under-load STA (R3 of the design review). A side state that fails, or a charge that is not positive, fails the pin with no value, and the writer then refuses the cell unless it stands on `signoff/pending` as a `ugli:liberty:` row. Each point sets its elements with `alter` and is cached like every other point. You find each pin's side-state count, its rise and fall values and the spread between the largest and the least state in the report's Pin capacitance section.
+Z is measured with the driver off, in every input state in which its `three_state` function is true. It is driven by the holding source through 1 ohm, with no external load.
+
+In a disabled ebufn the data transistor whose gate the quiet A input holds on joins Z to the node behind it, but only over part of the swing. With A low the node behind the NMOS follows Z while Z is low, so it loads a rising bus early and a falling bus late. With A high the node behind the PMOS does the opposite. The charge that the enabled driver must move before the bus crosses its delay threshold therefore depends on the edge and on the quiet input. The bench integrates each edge's charge from the start of the ramp until the ramp crosses the header's output threshold, and divides it by that share of VDD (half of it at the kit's 50%). The ramp is the driver waveform at the largest index slew (1.5 ns, so 2.5 ns from 0 to 100%), because a bus that carries disabled drivers is heavily loaded and slow, and on the smallest slew's ramp the node behind the data transistor lags Z.
+
+Liberty has one capacitance per pin and edge, and STA does not know the quiet input of a disabled driver. On edited copies of the library (the study in the message of commit 30fc20e), OpenSTA 3.1 ignored pin-level `receiver_capacitance` groups, with or without `when`, and `rise_capacitance_range` only separated its min from its max analysis. The written Z is therefore the mean over the disabled states. It is neither the largest nor the least value, so on a bus it can over-load or under-load STA, as the next section shows.
+
+| setting | input | Z |
+|---|---|---|
+| ramp (0 to 100%) | the driver waveform at the smallest index slew | the driver waveform at the largest index slew |
+| charge window | the whole swing of each edge | each edge until the output threshold |
+| divided by | VDD | the threshold's share of VDD |
+| side states | every combination of the other inputs | every state with the driver off |
+| written rise and fall | the largest over the side states | the mean over the disabled states |
+| largest step | a fifth of the ramp | a fifth of the ramp |
+| transient options | gmin 1e-15, reltol 1e-4, abstol 1e-15, vntol 1e-7, chgtol 1e-18, itl1 100, Sparse | the same |
+
+A side state that fails, or a charge that is not positive, fails the pin with no value, and the writer then refuses the cell unless it stands on `signoff/pending` as a `ugli:liberty:` row. Each point sets its elements with `alter` and is cached like every other point. You find each pin's side-state count, its rise and fall values and the spread between the largest and the least state in the report's Pin capacitance section.
+
+The written Z capacitance, the mean of Z's rise and fall, sets the external load of every three-state timing entry (see [the timing bench](timing.md#three-state-data-arcs)). The driver's own Z then cancels out of its own tables, so the Z value matters for the other, disabled drivers on a bus.
+
+## Timed paths onto a bus
+
+Timed paths onto a bus with disabled three-state drivers miss the 10% bound on the rising bus. The paths `bus_low` and `bus_high` of `tests/cases/paths/paths.toml` run inv_1, buf_1 and einvp_1 onto a bus on which ebufn_2 and ebufn_8 sit disabled, then an inv_1. Their A inputs are low in `bus_low` and high in `bus_high`. The figures below come from `make paths` in the `make -j6 sample CORNER=tt_025C_1v80` run of commit a89b0b5, at 53.13 ps input slew. An input edge of `start_e` gives the same edge on the bus.
+
+| path | A of the disabled drivers | bus edge | OpenSTA (ps) | ngspice (ps) | error | result |
+|---|---|---|---|---|---|---|
+| bus_low | low | rising | 632.32 | 741.29 | -14.70% | listed miss |
+| bus_low | low | falling | 500.45 | 468.25 | +6.88% | pass |
+| bus_high | high | rising | 632.32 | 498.75 | +26.78% | listed miss |
+| bus_high | high | falling | 500.45 | 515.25 | -2.87% | pass |
+
+The rising bus misses in both quiet states, by +26.78% at worst, and both rows stand on `signoff/pending` as `miss:path/bus_low/rise` and `miss:path/bus_high/rise`. ngspice gives the rising path 741.29 ps with A low and 498.75 ps with A high, so no single value per edge can bring both within 10%. A sweep of the summed Z in a copy of the library put the best single value at about 19.5% on each side (commit 30fc20e). With the largest whole-swing charge written before, `bus_high` rising was +44.18% (commit c74f347).
 
 ## Figures of the committed sample
 
-The figures below are from the committed tt_025C_1v80 sample (`make -j6 sample CORNER=tt_025C_1v80` at commit 1658603).
+The figures below are from the committed tt_025C_1v80 sample (`make -j6 sample CORNER=tt_025C_1v80` at commit a89b0b5). For Z the two disabled states lie half the spread above and below the written mean.
 
-| cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) |
-|---|---|---|---|---|---|
-| inv_1 | A | 1 | 2.423 | 2.423 | 0 |
-| nand3_1 | B | 4 | 2.59 | 2.556 | 0.7324 |
-| einvp_1 | A | 2 | 2.649 | 2.649 | 1.271 |
-| einvp_1 | Z | 2 | 2.903 | 2.707 | 0.221 |
-| ebufn_2 | Z | 2 | 5.37 | 4.73 | 0.9953 |
-| ebufn_8 | TE_B | 2 | 11.65 | 11.65 | 0.1296 |
-| ebufn_8 | Z | 2 | 19.03 | 17.14 | 2.793 |
+| cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) |
+|---|---|---|---|---|---|---|
+| inv_1 | A | 1 | 2.423 | 2.423 | 0 | 0 |
+| nand3_1 | B | 4 | 2.59 | 2.556 | 0.7324 | 0.6826 |
+| einvp_1 | A | 2 | 2.649 | 2.649 | 1.271 | 1.292 |
+| einvp_1 | Z | 2 | 2.527 | 2.712 | 1.778 | 1.808 |
+| ebufn_2 | Z | 2 | 4.05 | 4.719 | 3.508 | 4.36 |
+| ebufn_8 | TE_B | 2 | 11.65 | 11.65 | 0.1296 | 0.1299 |
+| ebufn_8 | Z | 2 | 14.96 | 17.15 | 12.83 | 15.3 |
 
-The written Z capacitance, the mean of Z's rise and fall, sets the external load of every three-state timing entry (see [the timing bench](timing.md#three-state-data-arcs)).
+The checker's own run of ebufn_2 Z rising, 0.12% from the written value, is the largest capacitance difference of the tt check.
 
 ## Checks
 
-The checker simulates every written pin capacitance and the report's Pin capacitance table again with decks of its own and passes an entry within 5%. `signoff run` compares each committed library with the one just built within 1%, and its ff_for_tt fault, which gives ff_n40C_1v95 the tt section, is caught there on the pin capacitances. [check/README.md](../check/README.md) gives the checker's definition.
+The checker simulates every written pin capacitance and the report's Pin capacitance table again with decks of its own, Z with the same ramp and window, and passes an entry within 5%. `signoff run` compares each committed library with the one just built within 1%, and its ff_for_tt fault, which gives ff_n40C_1v95 the tt section, is caught there on the pin capacitances. [check/README.md](../check/README.md) gives the checker's definition.

@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 80 | 68 | 0.0245 | 12 | 0.0529 | 0 | 0 |
-| nor4_1 | 1 | 228 | 196 | 0.0703 | 32 | 0.0723 | 0 | 0 |
-| a2111oi_0 | 1 | 436 | 356 | 0.0624 | 80 | 0.0979 | 0 | 0 |
-| einvp_1 | 1 | 67 | 61 | 0.0170 | 6 | 0.0513 | 0 | 0 |
-| ebufn_2 | 1 | 63 | 57 | 0.0544 | 6 | 0.1131 | 0 | 0 |
-| ebufn_8 | 1 | 80 | 74 | 0.2079 | 6 | 0.2839 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0029 | 1 | 0.0319 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0068 | 1 | 0.0575 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0073 | 4 | 0.0408 | 0 | 0 |
+| nand3_1 | 1 | 80 | 68 | 0.0283 | 12 | 0.0656 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0781 | 32 | 0.0860 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0697 | 80 | 0.1076 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0179 | 6 | 0.0501 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0615 | 6 | 0.0868 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.2450 | 6 | 0.2817 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0024 | 1 | 0.0225 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0091 | 1 | 0.0733 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0080 | 4 | 0.0449 | 0 | 0 |
 | all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
@@ -519,7 +519,7 @@ No data arc was timed at this corner.
 
 ## Pin capacitance
 
-Charge over swing, driven by the library's ramp at the smallest index slew, in every side state. The written rise and fall values are the largest over side states, and the spread is the largest less the least.
+An input's value is its charge over the whole swing on the library's ramp at the smallest index slew, and the largest over its side states is written. A three-state output's value is its charge with the driver off until the ramp at the largest index slew crosses the output threshold, over that share of the swing, and the mean over its disabled states is written. The spread is the largest state less the least.
 
 | cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) | status |
 |---|---|---|---|---|---|---|---|
@@ -537,13 +537,13 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | a2111oi_0 | D1 | 16 | 2.07 | 2.07 | 0.6529 | 0.6529 | ok |
 | einvp_1 | A | 2 | 2.687 | 2.687 | 1.169 | 1.257 | ok |
 | einvp_1 | TE | 2 | 2.914 | 2.838 | 0.06762 | 0.01767 | ok |
-| einvp_1 | Z | 2 | 2.728 | 2.591 | 0.1887 | 0.05221 | ok |
+| einvp_1 | Z | 2 | 2.364 | 2.683 | 1.653 | 1.6 | ok |
 | ebufn_2 | A | 2 | 2.039 | 2.039 | 1.868e-05 | 1.566e-05 | ok |
 | ebufn_2 | TE_B | 2 | 4.221 | 4.221 | 0.01762 | 0.01755 | ok |
-| ebufn_2 | Z | 2 | 5.021 | 4.569 | 0.7768 | 0.3254 | ok |
+| ebufn_2 | Z | 2 | 3.84 | 4.735 | 3.346 | 3.891 | ok |
 | ebufn_8 | A | 2 | 4.897 | 4.897 | 2.376e-06 | 8.481e-05 | ok |
 | ebufn_8 | TE_B | 2 | 11.73 | 11.73 | 0.1045 | 0.105 | ok |
-| ebufn_8 | Z | 2 | 17.9 | 16.56 | 2.044 | 0.7005 | ok |
+| ebufn_8 | Z | 2 | 14.19 | 17.19 | 12.31 | 13.78 | ok |
 | inv_1 | A | 1 | 2.461 | 2.461 | 0 | 0 | ok |
 | buf_1 | A | 1 | 2.27 | 2.27 | 0 | 0 | ok |
 | nand2_1 | A | 2 | 2.521 | 2.521 | 0.7503 | 0.6911 | ok |
@@ -687,10 +687,10 @@ Charge over swing, driven by the library's ramp at the smallest index slew, in e
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 05f2368a2f5485c0 |
+| bench sources | c338d48208c17617 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | c71492133527c0ed |
+| measurement sources | 4fb9ff5fc288a240 |
