@@ -254,9 +254,14 @@ def test_disabled_drivers_are_joined_to_their_bus(tmp_path):
 
 
 def test_two_state_driver_on_a_bus_fails(tmp_path):
-    designs = ["--design", CASES / "map_design.v", "--design", CASES / "bus_two_state.v", "--top", "bus_top"]
-    result = run_map(*designs, "--netlist", tmp_path / "netlists", COMMITTED)
-    assert_fail(result, COMMITTED, "ERROR: Assertion failed: selection contains 0 elements instead of the asserted 1: w:inverted %ci1:+[Z] w:inverted %d")
+    disabled = "sky130_fd_sc_hd__ebufn_2 bus_off2 (.A(quiet), .TE_B(enable), .Z(bus_off2_z));"
+    text = (CASES / "map_design.v").read_text()
+    assert disabled in text
+    design = tmp_path / "two_state_bus.v"
+    design.write_text(text.replace(disabled, "sky130_fd_sc_hd__inv_1 bus_off2 (.A(quiet), .Y(bus_off2_z));"))
+    print(f"wrote {design}, with an inv_1 on the wire that names bus_z")
+    result = run_map("--design", design, "--netlist", tmp_path / "netlists", COMMITTED)
+    assert_fail(result, COMMITTED, "ERROR: Assertion failed: selection contains 0 elements instead of the asserted 1: w:bus_off2_z %ci1:+[Z] w:bus_off2_z %d")
     assert not (tmp_path / "netlists" / "ugli_sky130_fd_sc_hd__tt_025C_1v80.v").exists()
 
 

@@ -62,7 +62,7 @@ The chains `chain_a` to `chain_d` and the bus chain `bus_1` to `bus_4` of the de
 
 ### Three-state bus
 
-On the bus net `bus_z`, einvp_1 drives and ebufn_2 and ebufn_8 sit with TE_B on `enable`, which every path holds high, and with A on the port `quiet`. Yosys' `check` refuses a net with more than one driver, so in the design each disabled driver's Z drives a wire of its own whose `ugli_bus` attribute names the bus (`bus_off2_z` and `bus_off8_z`, marked `keep`). After all checks, and before the netlist is written, `map.tcl` connects the Z of each such driver to the named bus. It first requires that the wire has exactly one driver, a Z pin, that the named bus has exactly one driver, also a Z pin, that every driver is a three-state cell of the design, and that nothing reads the wire. A wire that breaks one of these rules fails the run (`tests/cases/synth/bus_two_state.v` names a bus on the output of an inv_1).
+On the bus net `bus_z`, einvp_1 drives and ebufn_2 and ebufn_8 sit with TE_B on `enable`, which every path holds high, and with A on the port `quiet`. Yosys' `check` refuses a net with more than one driver, so in the design each disabled driver's Z drives a wire of its own whose `ugli_bus` attribute names the bus (`bus_off2_z` and `bus_off8_z`, marked `keep`). After all checks, and before the netlist is written, `map.tcl` connects the Z of each such driver to the named bus. It first requires that the wire has exactly one driver, a Z pin, that the named bus has exactly one driver, also a Z pin, that every driver is a three-state cell of the design, and that nothing reads the wire. A wire that breaks one of these rules fails the run, which a test shows with an inv_1 in place of the disabled ebufn_2.
 
 ## Scratch folder
 
