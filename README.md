@@ -140,21 +140,21 @@ The operating points include the one in each worker that counts the circuit's no
 
 ## CI figures
 
-The last clean-clone `.ci/run` on two cores (`taskset -c 0,1`), at commit 2728cba, took 1,923 s in all.
+The last clean-clone `.ci/run` on two cores (`taskset -c 0,1`), at commit 7c47661, took 2,135 s in all.
 
 | stage | seconds |
 |---|---|
-| install | 35 |
-| build | 432 |
-| unit tests | 359 |
-| characterisation | 342 |
-| checker, with the unseen points and the timed paths | 396 |
+| install | 33 |
+| build | 390 |
+| unit tests | 371 |
+| characterisation | 410 |
+| checker, with the unseen points and the timed paths | 561 |
 | OpenSTA read | 0 |
-| Yosys map | 2 |
-| sign-off | 357 |
+| Yosys map | 3 |
+| sign-off | 367 |
 | pending | 0 |
 
-The characterisation took 212.5 s cold at tt_025C_1v80 and 124.5 s at ff_n40C_1v95, and about 2 s warm at each. The checker passed 4,754 of 4,754 entries at tt_025C_1v80 and 320 of 320 at ff_n40C_1v95, and 8 of 8 path edges. The sign-off ended with `SIGNOFF OPEN`, with faults 3 of 3, rebuilt 2 of 2, and arcs 173 of 196, whose 23 failing items are the three-state `tool:` rows, and with 48 rows on `signoff/pending`.
+The characterisation took 227.6 s cold at tt_025C_1v80 and 175.9 s at ff_n40C_1v95, and about 3 s warm at each. The checker passed 4,754 of 4,754 entries at tt_025C_1v80 and 320 of 320 at ff_n40C_1v95. `make paths` passed 10 of 12 path edges, with the two rising bus edges as listed misses, in 188 s. The sign-off ended with `SIGNOFF OPEN`, with faults 3 of 3, rebuilt 2 of 2, and arcs 173 of 196, whose 23 failing items are the three-state `tool:` rows, and with 50 rows on `signoff/pending`.
 
 ## Tests
 
