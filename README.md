@@ -85,7 +85,7 @@ CI reads every written and committed library with OpenSTA (`sta/read_liberties.s
 
 ### Accuracy against fresh runs
 
-At a timed corner the checker simulates every table entry again in every sensitising side state, and six unseen points per arc (`tests/cases/unseen/points.toml`, seed 17), which it interpolates as OpenSTA does, each within 5% or 2 ps. `make paths` times six paths of the test design with OpenSTA against ngspice within 10%, on both input edges. Two of them run einvp_1 onto a bus on which ebufn_2 and ebufn_8 sit disabled, with their data inputs low (`bus_low`) and high (`bus_high`). These are accuracy gates, which fail CI when missed and never stand on `signoff/pending`, with one exception. Timed paths onto a bus with disabled three-state drivers miss the 10% bound on the rising bus, by +26.78% with the data inputs high and -14.70% with them low, because Liberty gives each disabled driver's Z one capacitance per edge and the load that the bus really sees depends on the quiet data input. Those two path edges stand on `signoff/pending` as `miss:path/bus_high/rise` and `miss:path/bus_low/rise`, and [the pin-capacitance page](doc/pin_capacitance.md#timed-paths-onto-a-bus) gives their figures.
+At a timed corner the checker simulates every table entry again in every sensitising side state, and six unseen points per arc (`tests/cases/unseen/points.toml`, seed 17), which it interpolates as OpenSTA does, each within 5% or 2 ps. `make paths` times six paths of the test design on both input edges, OpenSTA against ngspice within 10%. These are accuracy gates, which fail CI when missed and never stand on `signoff/pending`, with one exception. Timed paths onto a bus with disabled three-state drivers miss the 10% bound on the rising bus, by +26.78% with the drivers' data inputs high and -14.70% with them low, because Liberty gives a disabled driver's Z one capacitance per edge whatever its quiet input. Those two path edges stand on the list as `miss:path/` rows, and [the pin-capacitance page](doc/pin_capacitance.md#timed-paths-onto-a-bus) gives their figures.
 
 ## Sign-off and the pending list
 
@@ -112,7 +112,7 @@ Today the command ends with `SIGNOFF OPEN`, because its arcs items on the three-
 | `brief:<item>` | a part of the specification that is not built yet, such as the enable and disable arcs, the ring, the other corners or the other kits | 14 |
 | `leak:<class>/<corner>` | a leakage class that misses the shipped-leakage gate, with its median, whose groups the writer leaves out | 4 |
 | `miss:<case>` | a test case whose expected outcome does not hold on this machine, with the measured figures | 4 |
-| `miss:path/<path>/<edge>` | a timed path edge that misses 10%, with its figures, which `make paths` reports as a listed miss | 2 |
+| `miss:path/<path>/<edge>` | a timed path edge that misses 10%, with its figures | 2 |
 | `miss:split/<view>/<corner>/<cell>/<when>` | a vector whose split parts miss the 1% closure, with their sum | 2 |
 | `arc:timing/<corner>` | a corner whose timing tables are left out, with the median against the kit's tables | 1 |
 | `ugli:arcs:<item>` | an arcs item of `signoff run` that fails because of the command itself, with a reason that starts with `tool:` | 23 |
@@ -172,7 +172,7 @@ Each bench has a page.
 |---|---|
 | [Leakage and its split](doc/leakage.md) | the gmin continuation, the solver ladder, the split by mechanism and the shipped-leakage gate |
 | [Stack studies](doc/stack_studies.md) | the reference documents' stack analyses repeated on the cells |
-| [Pin capacitance](doc/pin_capacitance.md) | an input's charge over swing in every side state, and Z's charge before the output threshold with the driver off, and the timed paths onto a bus |
+| [Pin capacitance](doc/pin_capacitance.md) | the charge of inputs and of a disabled Z, and the timed paths onto a bus |
 | [Timing](doc/timing.md) | the NLDM tables, the index lists and the three-state data arcs |
 | [Cache and reruns](doc/cache.md) | the cache, what make runs again, and how bad input is refused |
 | [Independent checker](doc/checker.md) | what the checker simulates again and what it does not |
