@@ -85,7 +85,7 @@ def solves(cell, state_list, corner, ramp, prefix, bus_ramp, thresholds):
     holdable = [pin.name for pin in cell.outputs if pin.three_state]
     for index, state in enumerate(state_list):
         state_ramp, (rise_from, rise_to, fall_from, fall_to), stop, step = windows(state, ramp, bus_ramp, thresholds)
-        width = state_ramp + SETTLE
+        width = timing(state_ramp)[0]
         edge = (0.0, vdd, EDGE_START, state_ramp, state_ramp, width - state_ramp, 4 * width)
         sources = {}
         for rail in spice.RAILS:

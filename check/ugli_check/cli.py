@@ -227,15 +227,11 @@ def capacitance_entries(session, lib, report, cell, charges):
         if failed:
             rise = fall = mean = None
             note = "fails: " + "; ".join(f"{charge.state.label}: {charge.failure}" for charge in failed)
-        elif group[0].state.bus:
-            # a three-state output with its driver off is written at the mean over its states
-            rise = sum(charge.rise for charge in group) / len(group)
-            fall = sum(charge.fall for charge in group) / len(group)
-            mean = (rise + fall) / 2
-            note = ""
         else:
-            rise = max(charge.rise for charge in group)
-            fall = max(charge.fall for charge in group)
+            # a three-state output with its driver off is written at the mean over its states, an input at the largest
+            pick = (lambda values: sum(values) / len(values)) if group[0].state.bus else max
+            rise = pick([charge.rise for charge in group])
+            fall = pick([charge.fall for charge in group])
             mean = (rise + fall) / 2
             note = ""
         states = f"{len(group)} side states"

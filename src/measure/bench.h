@@ -353,6 +353,9 @@ public:
     Timing timing(const std::string& pin) const;
 
 private:
+    // True for a three-state output, which is measured with its driver off
+    bool disabled_output(const std::string& pin) const;
+
     // PULSE of one source: the driven pin swings, every other pin stays at its side level
     SourceState pulse(const CapacitanceSpec& spec, const std::string& pin) const;
     std::string control(const CapacitanceSpec& spec) const;

@@ -88,7 +88,7 @@ CapacitanceBench::CapacitanceBench(BenchContext& context, const Cell& cell, cons
 CapacitanceBench::Timing CapacitanceBench::timing(const std::string& pin) const
 {
     Timing timing{};
-    const bool bus = pin == cell_.output && cell_.is_three_state();
+    const bool bus = disabled_output(pin);
     timing.ramp_s = (bus ? context_.bus_slew_ns : context_.input_slew_ns) * 1e-9 * context_.ramp_ratio;
     timing.delay_s = 0.1e-9;
     timing.width_s = 1.0e-9;
@@ -103,6 +103,11 @@ CapacitanceBench::Timing CapacitanceBench::timing(const std::string& pin) const
     timing.rise_swing = bus ? context_.thresholds.output : 1.0;
     timing.fall_swing = bus ? 1 - context_.thresholds.output : 1.0;
     return timing;
+}
+
+bool CapacitanceBench::disabled_output(const std::string& pin) const
+{
+    return pin == cell_.output && cell_.is_three_state();
 }
 
 std::vector<std::map<std::string, bool>> CapacitanceBench::side_states(const std::string& pin) const
@@ -278,7 +283,7 @@ PinCapacitance CapacitanceBench::measure(const std::string& pin)
         state.fall_f = outcome.fall_f;
         result.states.push_back(state);
     }
-    pick_capacitance(result, pin == cell_.output && cell_.is_three_state() ? SideStateRule::mean : SideStateRule::largest);
+    pick_capacitance(result, disabled_output(pin) ? SideStateRule::mean : SideStateRule::largest);
     return result;
 }
 
