@@ -86,14 +86,20 @@ foreach cell $library_cells {
 }
 yosys select -assert-none {*}$outside
 
+# Run a Yosys command and return what it printed, leaving it out of the log
+proc quiet_output {args} {
+  close [file tempfile output_file]
+  yosys tee -q -o $output_file {*}$args
+  set channel [open $output_file]
+  set text [read $channel]
+  close $channel
+  file delete $output_file
+  return $text
+}
+
 # Count the selected cells of each library cell type
 proc cell_counts {library_cells args} {
-  close [file tempfile stat_file]
-  yosys tee -q -o $stat_file stat -json {*}$args
-  set channel [open $stat_file]
-  set stat [read $channel]
-  close $channel
-  file delete $stat_file
+  set stat [quiet_output stat -json {*}$args]
   foreach cell $library_cells {
     set count($cell) 0
     regexp "\"[regsub -all {\W} $cell {\\&}]\": +(\[0-9\]+)" $stat group count($cell)
@@ -127,13 +133,7 @@ if {[llength $unused]} {
 
 # List the selected objects as module/name lines
 proc selected {args} {
-  close [file tempfile list_file]
-  yosys tee -q -o $list_file select -list {*}$args
-  set channel [open $list_file]
-  set names [split [string trim [read $channel]] "\n"]
-  close $channel
-  file delete $list_file
-  return $names
+  return [split [string trim [quiet_output select -list {*}$args]] "\n"]
 }
 
 # Join the disabled three-state drivers to their buses

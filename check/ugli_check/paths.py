@@ -372,10 +372,11 @@ def loads(lib, design, net):
     return out
 
 
-def simulate_logic(lib, design, levels):
-    """Every net's level for the given primary inputs; None where a net is undriven, disabled or driven by two enabled drivers."""
+def simulate_logic(lib, design, levels, driven=None):
+    """Every net's level for the given primary inputs; None where a net is undriven, disabled or driven by two enabled drivers.
+    driven is what drivers() gives for the design, found here when not given."""
     values = {port: level for port, level in levels.items()}
-    remaining = {net: len(driving) for net, driving in drivers(lib, design).items()}
+    remaining = {net: len(driving) for net, driving in (driven or drivers(lib, design)).items()}
     enabled = {net: [] for net in remaining}
     pending = list(design.instances.values())
     while pending:
@@ -471,8 +472,8 @@ def check_path(spec, lib, design):
         spec.capacitance += capacitance * lib.capacitance_unit
 
     # evaluate the functions at both levels of the start port
-    low = simulate_logic(lib, design, dict(spec.levels, **{spec.start: False}))
-    high = simulate_logic(lib, design, dict(spec.levels, **{spec.start: True}))
+    low = simulate_logic(lib, design, dict(spec.levels, **{spec.start: False}), driven)
+    high = simulate_logic(lib, design, dict(spec.levels, **{spec.start: True}), driven)
     for name, net in zip(spec.instances, outputs):
         if low.get(net) is None or high.get(net) is None:
             problems.append(f"the output {net} of {name} is not driven at these levels")
