@@ -215,7 +215,7 @@ CHECKER = $(PYTHON) check/ugli-check corner --lib $(LIBRARY) --report $(REPORT) 
 
 check: | venv
 	mkdir -p $(dir $(CHECK_REPORT))
-	$(CHECKER) --only $(CHECKS) $(if $(TIMED),--unseen tests/cases/unseen/points.toml --json $(CHECK_REPORT:.md=.json)) \
+	$(CHECKER) --only $(CHECKS) $(if $(TIMED),--unseen tests/cases/unseen/points.toml tests/cases/unseen/between.toml --json $(CHECK_REPORT:.md=.json)) \
 	  --out $(CHECK_REPORT) 2>&1 | tee $(CHECK_REPORT:.md=.log); exit $${PIPESTATUS[0]}
 
 # Check the leakage of the corner's report and library alone, of the cells in CHECK_CELLS where it is given

@@ -199,6 +199,31 @@ def test_points_of_arcs_the_library_lacks(cases):
     ]
 
 
+def test_points_of_two_files_join_on_their_arc(cases):
+    print("the second file's point follows the first file's two on einvp_1 A to Z; the seed is the first file's")
+    lib = library.load(cases / "three_state.lib")
+    plans = {"einvp_1": timing.plan(lib, lib.cells["einvp_1"])[0]}
+    points = unseen.merge([unseen.load(cases / "unseen_einvp_1.toml"), unseen.load(cases / "unseen_second.toml")])
+    assert points.seed == 1 and points.count == 3
+    failures, _ = unseen.attach(points, plans, lib, ["einvp_1"], {"einvp_1"})
+    assert failures == []
+    (plan,) = plans["einvp_1"]
+    assert [item.given.kind for item in plan.unseen] == ["last-interval centre", "drawn", "between both lists"]
+    assert plan.unseen[2].point.total == pytest.approx(6e-15 + 2.805311353e-15)
+
+
+def test_merge_keeps_each_files_problems(cases):
+    files = [unseen.load(cases / "unseen_no_slew.toml"), unseen.load(cases / "unseen_second.toml")]
+    points = unseen.merge(files)
+    assert points.problems == ["unseen_no_slew.toml arc 1 (einvp_1 A-Z) point 2 has no slew_ns"]
+    assert points.count == 2
+
+
+def test_merge_of_no_file_fails():
+    with pytest.raises(InputError, match="no file of unseen points"):
+        unseen.merge([])
+
+
 def test_points_of_a_cell_left_out_by_cells(cases):
     _, failures, skipped = attached(cases, "unseen_einvp_1.toml", cells=())
     assert failures == [] and skipped == ["2 unseen points of einvp_1 A-Z"]
@@ -219,7 +244,20 @@ def test_timing_without_unseen_fails(cases, tmp_path, capsys):
     code, lines = corner(cases, tmp_path, capsys)
     print("\n".join(lines[:3]))
     assert code == 1
-    assert "FAIL input: the timing check needs --unseen, the file of unseen points that it judges besides the table entries" in lines
+    assert "FAIL input: the timing check needs --unseen, the files of unseen points that it judges besides the table entries" in lines
+
+
+def test_missing_second_file_on_the_command_line(cases, tmp_path, capsys):
+    code, lines = corner(cases, tmp_path, capsys, "--cells", "nocell", "--unseen", cases / "unseen_einvp_1.toml", cases / "no_such.toml")
+    assert code == 1
+    assert f"FAIL input: unseen points {cases / 'no_such.toml'} is missing" in lines
+    assert not any(line.startswith("run ") for line in lines)
+
+
+def test_garbled_second_file_on_the_command_line(cases, tmp_path, capsys):
+    code, lines = corner(cases, tmp_path, capsys, "--cells", "nocell", "--unseen", cases / "unseen_einvp_1.toml", cases / "unseen_garbled.toml")
+    assert code == 1
+    assert any(line.startswith("FAIL input: ") and "unseen_garbled.toml does not parse as TOML" in line for line in lines)
 
 
 def test_missing_file_on_the_command_line(cases, tmp_path, capsys):

@@ -42,7 +42,8 @@ def arguments(argv):
     corner.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (default 1)")
     corner.add_argument("--only", default=",".join(CHECKS), help="comma list of checks to run: " + ", ".join(CHECKS))
     corner.add_argument("--cells", default=None, help="comma list of cells to simulate (default: every cell of the library)")
-    corner.add_argument("--unseen", default=None, help="unseen points of every arc (TOML), required by the timing check")
+    corner.add_argument("--unseen", nargs="+", default=None,
+                        help="files of unseen points (TOML) that together give every arc its points, required by the timing check")
     corner.add_argument("--json", default=None, help="JSON summary of the timing tables to write")
 
     point = commands.add_parser("timing-point", help="simulate one delay and transition point in every sensitising side state")
@@ -361,7 +362,7 @@ def check_corner(args):
         session.fail("input", "--jobs must be at least 1")
         return finish(session, args, None, command, started, checks)
     if "timing" in checks and not args.unseen:
-        session.fail("input", "the timing check needs --unseen, the file of unseen points that it judges besides the table entries")
+        session.fail("input", "the timing check needs --unseen, the files of unseen points that it judges besides the table entries")
         return finish(session, args, None, command, started, checks)
 
     # library and corner
@@ -432,10 +433,14 @@ def check_corner(args):
                 session.not_checked.append((f"timing of {what}", "not re-simulated by the checker yet; the command `signoff run` samples it"))
 
         # unseen points, hung on their arcs' plans
-        print(f"read unseen points {args.unseen}", flush=True)
         try:
-            points = unseen_points.load(args.unseen)
-            print(f"unseen points: seed {points.seed}, index lists SHA-256 {points.digest or 'none'}, {len(points.arcs)} arcs, {points.count} points", flush=True)
+            files = []
+            for path in args.unseen:
+                print(f"read unseen points {path}", flush=True)
+                files.append(unseen_points.load(path))
+                print(f"unseen points {path}: seed {files[-1].seed}, index lists SHA-256 {files[-1].digest or 'none'},"
+                      f" {len(files[-1].arcs)} arcs, {files[-1].count} points", flush=True)
+            points = unseen_points.merge(files)
             failures, skipped = unseen_points.attach(points, plans, lib, wanted, set(plans))
             for failure in failures:
                 session.fail("unseen", failure)

@@ -276,7 +276,7 @@ def markdown(session, args, lib, command, seconds, checks, worst, summary, gate_
     if "timing" in checks:
         out.append("## Unseen points")
         out.append("")
-        out.append(f"Each point of `{getattr(args, 'unseen', None)}` is looked up in the arc's four tables as OpenSTA interpolates them (written), and simulated in every side state (checker).")
+        out.append(f"Each point of {' and '.join(f'`{path}`' for path in getattr(args, 'unseen', None) or [])} is looked up in the arc's four tables as OpenSTA interpolates them (written), and simulated in every side state (checker).")
         out.append("")
         out.extend(entry_table(unseen) if unseen else ["No unseen point failed."])
         out.append("")

@@ -112,6 +112,19 @@ def load(path):
     return PointFile(path, seed, digest, found, problems)
 
 
+def merge(files):
+    """One PointFile of several, each arc holding the points of every file in their order."""
+    if not files:
+        raise InputError("no file of unseen points is given")
+    arcs, problems = {}, []
+    for found in files:
+        problems.extend(found.problems)
+        for key, given in found.arcs.items():
+            arcs.setdefault(key, []).extend(given)
+    first = files[0]
+    return PointFile(Path(" and ".join(str(found.path) for found in files)), first.seed, first.digest, arcs, problems)
+
+
 def on_index(value, axis):
     return any(abs(value - item) <= ON_INDEX * abs(item) for item in axis)
 

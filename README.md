@@ -85,7 +85,7 @@ CI reads every written and committed library with OpenSTA (`sta/read_liberties.s
 
 ### Accuracy against fresh runs
 
-At a timed corner the checker simulates every table entry again in every sensitising side state, and six unseen points per arc (`tests/cases/unseen/points.toml`, seed 17), which it interpolates as OpenSTA does, each within 5% or 2 ps. `make paths` times six paths of the test design on both input edges, OpenSTA against ngspice within 10%. These are accuracy gates, which fail CI when missed and never stand on `signoff/pending`, with one exception. Timed paths onto a bus with disabled three-state drivers miss the 10% bound on the rising bus, by +26.78% with the drivers' data inputs high and -14.70% with them low, because Liberty gives a disabled driver's Z one capacitance per edge whatever its quiet input. Those two path edges stand on the list as `miss:path/` rows, and [the pin-capacitance page](doc/pin_capacitance.md#timed-paths-onto-a-bus) gives their figures.
+At a timed corner the checker simulates every table entry again in every sensitising side state, six unseen points per arc (`tests/cases/unseen/points.toml`, seed 17) and four points of nand3_1 A to Y off both of its lists (`tests/cases/unseen/between.toml`), which it interpolates as OpenSTA does, each within 5% or 2 ps. `make paths` times six paths of the test design on both input edges, OpenSTA against ngspice within 10%. These are accuracy gates, which fail CI when missed and never stand on `signoff/pending`, with one exception. Timed paths onto a bus with disabled three-state drivers miss the 10% bound on the rising bus, by +26.78% with the drivers' data inputs high and -14.70% with them low, because Liberty gives a disabled driver's Z one capacitance per edge whatever its quiet input. Those two path edges stand on the list as `miss:path/` rows, and [the pin-capacitance page](doc/pin_capacitance.md#timed-paths-onto-a-bus) gives their figures.
 
 ## Sign-off and the pending list
 

@@ -20,7 +20,7 @@ check/ugli-check corner \
   --extracted build/extracted \
   --kit-lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
   --pending signoff/pending \
-  --unseen tests/cases/unseen/points.toml \
+  --unseen tests/cases/unseen/points.toml tests/cases/unseen/between.toml \
   --out build/check/tt_025C_1v80.md --json build/check/tt_025C_1v80.json --jobs 3
 ```
 
@@ -36,7 +36,7 @@ check/ugli-check corner \
 | `--jobs` | ngspice processes at once (default 1) |
 | `--only` | comma list of `leakage`, `capacitance`, `shipped` and `timing` (default all four) |
 | `--cells` | comma list of cells to simulate (default every cell of the library) |
-| `--unseen` | the unseen points (TOML), required when `timing` is selected |
+| `--unseen` | one or more files of unseen points (TOML), required when `timing` is selected |
 | `--json` | a JSON summary of the timing tables, which the bench's corner report reads |
 
 Run on two cores under `taskset -c 0,1` with `--jobs 2`, on the committed `lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib` and `reports/tt_025C_1v80.md` and otherwise with the arguments above, this command took 168 s and passed all 4554 entries. Its longest process was a2111oi_0's, at 110 s. Each process spends about 10 s loading the model library, which is why a cell's points share one process. The costliest decks are started first. The corner report is read only when `leakage`, `capacitance` or `shipped` is selected.
@@ -158,19 +158,19 @@ On the committed tt library, whose lists carry the nine refined points, `make ch
 
 ### Unseen points
 
-The timing check also judges a fixed list of points between the table entries, read from the file given by `--unseen`. The project's list is `tests/cases/unseen/points.toml`, which `tools/unseen_points.py` draws with a fixed seed from the committed index lists. Each `[[arc]]` table names a `cell`, its related `pin` and its `output`, and each of its `points` gives the index slew in ns (`slew_ns`), the external load outside the cell in pF (`load_pf`) and the point's `kind` (such as `last-interval centre` or `drawn`).
+The timing check also judges a fixed list of points between the table entries, read from the files given by `--unseen`. An arc's points are those of every file, in the order of the files. `make check` gives two files. `tests/cases/unseen/points.toml` is drawn by `tools/unseen_points.py` with a fixed seed from the committed index lists. `tests/cases/unseen/between.toml` is written by hand and holds four points of nand3_1 A to Y off both of its lists in the kit's last slew interval, where the falling delay bends. Each `[[arc]]` table names a `cell`, its related `pin` and its `output`, and each of its `points` gives the index slew in ns (`slew_ns`), the external load outside the cell in pF (`load_pf`) and the point's `kind` (such as `last-interval centre` or `drawn`).
 
 The load index of a point is `load_pf` plus the output's written `capacitance` on a three-state output, and `load_pf` itself on any other output. Each of the arc's four tables is looked up at the slew and that index as OpenSTA does it, bilinearly between the four surrounding entries, and the lookup is the point's written value. The point is simulated at the slew and the external load in every sensitising side state, with the same decks and in the same ngspice process as the cell's table entries. The checker's figure is the delay of the slowest side state and that state's own transition, and the written value passes within 5% of it or 2 ps, whichever is larger.
 
 Every unseen entry is printed as a `pass unseen` or `FAIL unseen` line, and the worst entry of each table, each cell and the corner follows. The Markdown report gives them under their own heading. A `FAIL unseen` line, or `FAIL input` for the file as a whole, is printed for:
 
-- a missing file, a file that does not parse as TOML or holds no `[[arc]]` table, and an arc or point that is garbled or lacks one of its keys;
+- a missing file, a file that does not parse as TOML or holds no `[[arc]]` table, and an arc or point that is garbled or lacks one of its keys, in any of the files;
 - a point outside a table of its arc, because the checker never extrapolates;
 - a point within 0.01% of an index value of either axis, which is not unseen;
-- an arc of a simulated cell that has no point in the file;
+- an arc of a simulated cell that has no point in any of the files;
 - a point of an arc that the library lacks (an unknown cell, or no `combinational` group from that pin to that output).
 
-Points of a cell left out by `--cells` are listed under "Not checked". Selecting `timing` without `--unseen` is an input failure, so the gate cannot be skipped by leaving the file out.
+Points of a cell left out by `--cells` are listed under "Not checked". Selecting `timing` without `--unseen` is an input failure, so the gate cannot be skipped by leaving the files out.
 
 ## Single points
 
@@ -374,7 +374,7 @@ build/venv/bin/python -m pytest check/tests
 | `test_logic.py` | `when` literal sets and the Liberty expression forms |
 | `test_simulation.py` | inv_1 A capacitance against gate area times oxide capacitance, inv_1 !A leakage against a one-transistor deck, messages kept with their solve, and a whole run on inv_1 |
 | `test_timing.py` | timing entries just past and inside 5% and 2 ps, the slower of two side states in both orders with its own transition, a negative external load, a missing Z capacitance, a static arc whose external load is its index (and a three-state arc that still takes Z off), a negative static index, garbled and short values rows, a missing table, a flipped sense, no timing group, the header's thresholds, the rising and falling solves of a trial (each from the related pin's old level, with its own stop and waveform) and a missing solve that fails only its own edge, crossings on hand-made waveforms, and the signoff report's items |
-| `test_unseen.py` | the index of three-state and static points and the lookup at an interval's centre, unseen entries just past and inside 5% and 2 ps, the worst pick with unequal errors and with tied limits in both orders, a missing or garbled file, a point without `slew_ns`, points outside the table and on an index value, an arc without points, points of arcs the library lacks, `timing` without `--unseen`, and the JSON summary |
+| `test_unseen.py` | the index of three-state and static points and the lookup at an interval's centre, unseen entries just past and inside 5% and 2 ps, the worst pick with unequal errors and with tied limits in both orders, a missing or garbled file (also as the second of two), two files whose points join on one arc, a point without `slew_ns`, points outside the table and on an index value, an arc without points, points of arcs the library lacks, `timing` without `--unseen`, and the JSON summary |
 | `test_interpolate.py` | OpenSTA's table lookup on a table whose corners all differ, off the grid in both axes, in the last interval of each axis and on the grid against worked values, and a point outside the table or a garbled table refused |
 | `test_paths.py` | the path bound just past and inside 10% of both signs, the saved OpenSTA output and its broken copies (a missing path section or stage, an unparsed line, a warning), a path delay against the hand sum of its stages' table lookups and far from the sum with rise and fall swapped, a broken path list, a bus with a two-state driver, the level of a bus from its one enabled driver and a bus with two enabled drivers, listed misses (a listed edge outside the bound, one that passes, a row of no edge, a listed edge whose run failed, a missing list), the deck's rising and falling transients (each from the start port's old level, with its own stop and waveform), and one path run end to end |
 | `test_capacitance.py` | the charge windows of an input and of Z at three pairs of output thresholds, the charge divided by its share of the swing against hand figures, a Z state without thresholds, and Z checked at the mean over its disabled states and an input at the largest, with unequal states in both orders |
