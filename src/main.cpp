@@ -437,7 +437,7 @@ int refine(const std::string& kit_name, const std::string& corner_name, const st
         };
         const auto progress = [&](const RefinementPass& pass) {
             std::cout << "ugli: " << arc.name() << " pass " << pass.number << " on " << pass.slews_ns.size()
-                      << " by " << pass.loads_pf.size() << " points, worst midpoints";
+                      << " by " << pass.loads_pf.size() << " points, worst midpoints and centres";
             for (const auto& figure : pass.decision.worst)
                 std::cout << " " << figure.table << " " << format("%.2f", figure.error_pct()) << "%";
             for (const auto& point : pass.decision.added)

@@ -288,7 +288,7 @@ std::vector<double> midpoints(const std::vector<double>& values)
 }
 
 RefinementDecision decide_refinement(const ArcTables& grid, const ArcTables& slew_midpoints,
-                                     const ArcTables& load_midpoints, std::size_t limit)
+                                     const ArcTables& load_midpoints, const ArcTables& centres, std::size_t limit)
 {
     const auto& slews = grid.slews_ns;
     const auto& loads = grid.loads_pf;
@@ -297,12 +297,15 @@ RefinementDecision decide_refinement(const ArcTables& grid, const ArcTables& sle
     check_tables(grid, "the grid's");
     check_tables(slew_midpoints, "the slew midpoints'");
     check_tables(load_midpoints, "the load midpoints'");
+    check_tables(centres, "the centres'");
     if (slew_midpoints.slews_ns != slew_centres || slew_midpoints.loads_pf != loads)
         throw std::logic_error("the slew midpoints' tables are not at the grid's slew midpoints and loads");
     if (load_midpoints.slews_ns != slews || load_midpoints.loads_pf != load_centres)
         throw std::logic_error("the load midpoints' tables are not at the grid's slews and load midpoints");
+    if (centres.slews_ns != slew_centres || centres.loads_pf != load_centres)
+        throw std::logic_error("the centres' tables are not at the grid's slew and load midpoints");
 
-    // Compare every midpoint of every table with the grid's interpolation
+    // Compare every midpoint and centre of every table with the grid's interpolation
     std::vector<std::vector<MidpointFigure>> slew_intervals(slew_centres.size()), load_intervals(load_centres.size());
     RefinementDecision decision;
     for (std::size_t table = 0; table < nldm_tables.size(); ++table) {
@@ -312,15 +315,35 @@ RefinementDecision decide_refinement(const ArcTables& grid, const ArcTables& sle
                                              table_lookup(slews, loads, grid.values[table], slew, load), simulated});
             return figures.back();
         };
+        std::vector<MidpointFigure> at_slew_midpoints, at_load_midpoints;
         for (std::size_t row = 0; row < slew_centres.size(); ++row)
-            for (std::size_t column = 0; column < loads.size(); ++column)
-                slew_intervals[row].push_back(compare(slew_centres[row], loads[column],
-                                                      slew_midpoints.values[table][row * loads.size() + column]));
+            for (std::size_t column = 0; column < loads.size(); ++column) {
+                at_slew_midpoints.push_back(compare(slew_centres[row], loads[column],
+                                                    slew_midpoints.values[table][row * loads.size() + column]));
+                slew_intervals[row].push_back(at_slew_midpoints.back());
+            }
         for (std::size_t row = 0; row < slews.size(); ++row)
-            for (std::size_t column = 0; column < load_centres.size(); ++column)
-                load_intervals[column].push_back(
-                    compare(slews[row], load_centres[column],
-                            load_midpoints.values[table][row * load_centres.size() + column]));
+            for (std::size_t column = 0; column < load_centres.size(); ++column) {
+                at_load_midpoints.push_back(compare(slews[row], load_centres[column],
+                                                    load_midpoints.values[table][row * load_centres.size() + column]));
+                load_intervals[column].push_back(at_load_midpoints.back());
+            }
+
+        // A centre lies off both lists. It counts against the axis whose own midpoints on the sides of its cell
+        // use more of their bound, because the bend of that axis is what the centre's error holds most of,
+        // and against the slew on equal shares.
+        for (std::size_t row = 0; row < slew_centres.size(); ++row)
+            for (std::size_t column = 0; column < load_centres.size(); ++column) {
+                const auto centre = compare(slew_centres[row], load_centres[column],
+                                            centres.values[table][row * load_centres.size() + column]);
+                const double slew_share =
+                    std::max(at_slew_midpoints[row * loads.size() + column].bound_share(),
+                             at_slew_midpoints[row * loads.size() + column + 1].bound_share());
+                const double load_share =
+                    std::max(at_load_midpoints[row * load_centres.size() + column].bound_share(),
+                             at_load_midpoints[(row + 1) * load_centres.size() + column].bound_share());
+                (slew_share >= load_share ? slew_intervals[row] : load_intervals[column]).push_back(centre);
+            }
         decision.worst.push_back(worst_figure(figures));
     }
 
@@ -358,7 +381,7 @@ RefinedArc refine_arc(const ArcIndex& kit_arc, const std::string& corner, const 
         throw InputError("arc " + arc.name() + " needs two or more slews and loads to be refined");
 
     for (int number = 1;; ++number) {
-        // Simulate the grid and both sets of midpoints
+        // Simulate the grid, both sets of midpoints and the centres
         RefinementPass pass;
         pass.number = number;
         pass.slews_ns = slews;
@@ -366,7 +389,8 @@ RefinedArc refine_arc(const ArcIndex& kit_arc, const std::string& corner, const 
         const auto grid = simulate(slews, loads);
         const auto at_slew_midpoints = simulate(midpoints(slews), loads);
         const auto at_load_midpoints = simulate(slews, midpoints(loads));
-        pass.decision = decide_refinement(grid, at_slew_midpoints, at_load_midpoints, limit);
+        const auto at_centres = simulate(midpoints(slews), midpoints(loads));
+        pass.decision = decide_refinement(grid, at_slew_midpoints, at_load_midpoints, at_centres, limit);
 
         // Add the midpoints of the missing intervals
         for (auto& point : pass.decision.added) {

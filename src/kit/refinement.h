@@ -26,7 +26,7 @@ struct ArcTables {
 double table_lookup(const std::vector<double>& index_1, const std::vector<double>& index_2,
                     const std::vector<double>& values, double at_1, double at_2);
 
-// A midpoint misses when it differs from the table by more than this share of its simulated value or
+// A midpoint or centre misses when it differs from the table by more than this share of its simulated value or
 // this difference, whichever is larger
 constexpr double midpoint_share = 0.05;
 constexpr double midpoint_floor_s = 2e-12;
@@ -34,7 +34,7 @@ constexpr double midpoint_floor_s = 2e-12;
 // Most points that a refined list may hold
 constexpr std::size_t refined_list_limit = 13;
 
-// A midpoint's simulated value against the table interpolated there
+// A midpoint's or centre's simulated value against the table interpolated there
 struct MidpointFigure {
     std::string table;
     double slew_ns = 0;
@@ -60,7 +60,7 @@ struct RefinedPoint {
 };
 
 struct RefinementDecision {
-    std::vector<MidpointFigure> worst;   // of every midpoint, one per table
+    std::vector<MidpointFigure> worst;   // of every midpoint and centre, one per table
     std::vector<RefinedPoint> added;     // slews and then loads, each ascending
     std::vector<MidpointFigure> left;    // worst figure of each missing interval whose list had no room
 };
@@ -68,12 +68,16 @@ struct RefinementDecision {
 // Arithmetic midpoints of neighbouring values
 std::vector<double> midpoints(const std::vector<double>& values);
 
-// Compares every midpoint with the grid's interpolation. slew_midpoints holds the tables at the grid's
-// slew midpoints and loads, load_midpoints those at its slews and load midpoints. An interval misses when
-// any table at any of its midpoints misses, and it gains its midpoint while its list holds fewer than
-// limit points. When more intervals miss than the list has room for, the worst take the room.
+// Compares every midpoint and centre with the grid's interpolation. slew_midpoints holds the tables at the
+// grid's slew midpoints and loads, load_midpoints those at its slews and load midpoints, and centres those at
+// its slew and load midpoints, the centres of its cells. An interval misses when any table at any of its
+// midpoints misses, or at the centre of a cell that counts against it. A centre counts against the slew
+// interval or the load interval of its cell, whichever has the midpoint on the cell's sides that uses more
+// of its bound, and against the slew on equal shares. A missing interval gains its midpoint while its list
+// holds fewer than limit points. When more intervals miss than the list has room for, the worst take the room.
 RefinementDecision decide_refinement(const ArcTables& grid, const ArcTables& slew_midpoints,
-                                     const ArcTables& load_midpoints, std::size_t limit = refined_list_limit);
+                                     const ArcTables& load_midpoints, const ArcTables& centres,
+                                     std::size_t limit = refined_list_limit);
 
 struct RefinementPass {
     int number = 0;
@@ -99,8 +103,9 @@ struct RefinedArc {
 using ArcSimulation =
     std::function<ArcTables(const std::vector<double>& slews_ns, const std::vector<double>& loads_pf)>;
 
-// Refines an arc from its kit lists. Each pass simulates the grid and both sets of midpoints and adds the
-// midpoints of the missing intervals, until every midpoint agrees or no missing interval's list has room.
+// Refines an arc from its kit lists. Each pass simulates the grid, both sets of midpoints and the centres and
+// adds the midpoints of the missing intervals, until every midpoint and centre agrees or no missing
+// interval's list has room.
 RefinedArc refine_arc(const ArcIndex& kit_arc, const std::string& corner, const ArcSimulation& simulate,
                       const std::function<void(const RefinementPass&)>& progress = {},
                       std::size_t limit = refined_list_limit);

@@ -79,13 +79,14 @@ ArcTables linear_tables(const std::vector<double>& slews, const std::vector<doub
     return tables;
 }
 
-// The grid and its two midpoint sets, every midpoint on the linear tables
+// The grid, its two midpoint sets and its centres, every one on the linear tables
 struct Synthetic {
-    ArcTables grid, at_slew_midpoints, at_load_midpoints;
+    ArcTables grid, at_slew_midpoints, at_load_midpoints, at_centres;
 
     Synthetic(const std::vector<double>& slews = grid_slews, const std::vector<double>& loads = grid_loads)
         : grid(linear_tables(slews, loads)), at_slew_midpoints(linear_tables(midpoints(slews), loads)),
-          at_load_midpoints(linear_tables(slews, midpoints(loads)))
+          at_load_midpoints(linear_tables(slews, midpoints(loads))),
+          at_centres(linear_tables(midpoints(slews), midpoints(loads)))
     {
     }
 
@@ -105,9 +106,16 @@ struct Synthetic {
             simulated_ps(interpolated) * 1e-12;
     }
 
+    // Set the simulated centre of the cell between slews slew and slew + 1 and loads load and load + 1
+    void centre(std::size_t table, std::size_t slew, std::size_t load, const std::function<double(double)>& simulated_ps)
+    {
+        const double interpolated = linear_ps(table, at_centres.slews_ns[slew], at_centres.loads_pf[load]);
+        at_centres.values[table][slew * (grid.loads_pf.size() - 1) + load] = simulated_ps(interpolated) * 1e-12;
+    }
+
     RefinementDecision decide(std::size_t limit = refined_list_limit) const
     {
-        return decide_refinement(grid, at_slew_midpoints, at_load_midpoints, limit);
+        return decide_refinement(grid, at_slew_midpoints, at_load_midpoints, at_centres, limit);
     }
 };
 
@@ -315,6 +323,67 @@ TEST_CASE("a midpoint just past 5% or 2 ps gains its point, one just inside does
     }
 }
 
+TEST_CASE("a missing centre gains the midpoint of the axis whose sides use more of their bound", "[refinement]")
+{
+    // cell_fall at the centre of slews 0.1 to 1 ns and loads 0.01 to 0.1 pF: 104 ps interpolated
+    const double slew_centre = (0.1 + 1.0) / 2, load_centre = (0.01 + 0.1) / 2;
+    SECTION("sides that agree, which count against the slew")
+    {
+        Synthetic synthetic;
+        synthetic.centre(1, 1, 1, [](double v) { return 1.1 * v; });
+        const auto decision = synthetic.decide();
+        print_added("centre 10% slow, sides exact", decision);
+        REQUIRE(decision.added.size() == 1);
+        const auto& point = decision.added.front();
+        CHECK(point.axis == "slew");
+        CHECK(point.value == slew_centre);
+        CHECK(point.figure.table == "cell_fall");
+        CHECK(point.figure.slew_ns == slew_centre);
+        CHECK(point.figure.load_pf == load_centre);
+        CHECK(point.figure.interpolated_s == Approx(104e-12).epsilon(1e-12));
+        CHECK(point.figure.simulated_s == Approx(114.4e-12).epsilon(1e-12));
+        CHECK(decision.worst[1].load_pf == load_centre);
+    }
+    SECTION("unequal sides in both orders, each inside its bound")
+    {
+        for (const bool slew_worse : {true, false}) {
+            Synthetic synthetic;
+            synthetic.centre(1, 1, 1, [](double v) { return 1.06 * v; });
+            // a slew midpoint on the cell's upper load side and a load midpoint on its lower slew side
+            synthetic.slew_midpoint(1, 1, 2, [&](double v) { return (slew_worse ? 1.04 : 1.02) * v; });
+            synthetic.load_midpoint(1, 1, 1, [&](double v) { return (slew_worse ? 1.02 : 1.04) * v; });
+            const auto decision = synthetic.decide();
+            print_added(slew_worse ? "centre 6% slow, slew side 4%, load side 2%"
+                                   : "centre 6% slow, slew side 2%, load side 4%",
+                        decision);
+            REQUIRE(decision.added.size() == 1);
+            CHECK(decision.added.front().axis == (slew_worse ? "slew" : "load"));
+            CHECK(decision.added.front().value == (slew_worse ? slew_centre : load_centre));
+            CHECK(decision.added.front().figure.slew_ns == slew_centre);
+            CHECK(decision.added.front().figure.load_pf == load_centre);
+        }
+    }
+    SECTION("just past and just inside 5%")
+    {
+        for (const double share : {0.0505, 0.0495}) {
+            Synthetic synthetic;
+            synthetic.centre(1, 0, 1, [&](double v) { return v / (1 - share); });
+            const auto decision = synthetic.decide();
+            print_added(share > 0.05 ? "centre 5.05% fast" : "centre 4.95% fast", decision);
+            CHECK(decision.added.size() == (share > 0.05 ? 1U : 0U));
+        }
+    }
+    SECTION("centres at other points are refused")
+    {
+        Synthetic synthetic;
+        synthetic.at_centres = linear_tables(midpoints(grid_slews), grid_loads);
+        CHECK_THROWS_AS(synthetic.decide(), std::logic_error);
+        synthetic.at_centres = linear_tables(midpoints(grid_slews), midpoints(grid_loads));
+        synthetic.at_centres.values[2].pop_back();
+        CHECK_THROWS_AS(synthetic.decide(), std::logic_error);
+    }
+}
+
 TEST_CASE("the worst midpoint is the one that uses the most of its bound", "[refinement]")
 {
     // 4% of 100 ps uses 0.8 of its 5 ps bound; 1.5 ps of 10 ps is 15% but uses 0.75 of its 2 ps bound
@@ -395,7 +464,7 @@ TEST_CASE("an arc with a step refines its slews to 13 points and still misses", 
                   << pass.decision.added.size() << " added, " << pass.decision.left.size() << " left" << std::endl;
     });
     CHECK(arc.passes == 7);
-    CHECK(calls == 21);
+    CHECK(calls == 28);
     REQUIRE(arc.points.size() == 6);
     for (std::size_t index = 0; index < arc.points.size(); ++index) {
         CHECK(arc.points[index].axis == "slew");

@@ -36,9 +36,9 @@ The specification bounds the error between grid points at 5% or 2 ps. `make refi
 make refine JOBS=3
 ```
 
-A worker starts each data arc from the kit's lists, which are the committed lists without their added points, and refines it in passes. A pass simulates the grid, the slew midpoints at every load of the list and the load midpoints at every slew, through the same timing bench and cache as `make corner`, so points already measured are read from the cache. A midpoint is the arithmetic mean of two neighbouring index values. Each of the four tables is interpolated at each midpoint as OpenSTA does it, bilinearly in the index values, and a point outside the table is refused rather than extrapolated. An interval misses when any table at any of its midpoints differs from the simulation by more than 5% of the simulated value or 2 ps, whichever is larger. Every missing interval gains its midpoint, and the next pass starts on the longer lists. The passes stop when no interval misses or when the list that would gain a point already holds 13 points. When more intervals of a list miss than it has room for, the intervals whose error uses most of its bound take the room.
+A worker starts each data arc from the kit's lists, which are the committed lists without their added points, and refines it in passes. A pass simulates the grid, the slew midpoints at every load of the list, the load midpoints at every slew, and the centre of every cell of the grid (a slew midpoint with a load midpoint), through the same timing bench and cache as `make corner`, so points already measured are read from the cache. A midpoint is the arithmetic mean of two neighbouring index values. Each of the four tables is interpolated at each midpoint and centre as OpenSTA does it, bilinearly in the index values, and a point outside the table is refused rather than extrapolated. A midpoint or centre misses when it differs from the simulation by more than 5% of the simulated value or 2 ps, whichever is larger. An interval misses when any table misses at any of its midpoints, or at a centre that counts against it. A centre lies off both lists, so it counts against the slew interval or the load interval of its cell: the one whose midpoint on the cell's sides uses more of its bound, and the slew interval when the two are equal. On a table that bends as a square in each axis, the bilinear error at a centre is the mean error of its two slew sides plus that of its two load sides, so a centre can miss while every side passes. Every missing interval gains its midpoint, and the next pass starts on the longer lists. The passes stop when no interval misses or when the list that would gain a point already holds 13 points. When more intervals of a list miss than it has room for, the intervals whose error uses most of its bound take the room.
 
-Loads are refined on the kit's index. On a three-state arc a load midpoint is therefore the midpoint of two total net capacitances, and it is simulated with the index less `kit_z_pf` as its external load, as every other point of that arc is.
+Loads are refined on the kit's index. On a three-state arc a load midpoint is therefore the midpoint of two total net capacitances, and it is simulated, at the sides and at the centres, with the index less `kit_z_pf` as its external load, as every other point of that arc is.
 
 Each worker writes `BUILD/refine/CORNER/CELL.json`. For every arc it holds each pass with its lists, the worst midpoint of each table, the points added with the figures that made them, and whether the arc settled or still misses with a full list. `data/refinement.toml` keeps what the index lists and the reader need:
 
