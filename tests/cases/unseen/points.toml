@@ -4,14 +4,14 @@
 # table's index is load_pf plus the written capacitance of the output.
 
 seed = 17
-index_lists_sha256 = "e350e4f36e6e55984dde9db24c052326c35b9fa524156a84fc5cd20bae0853d1"
+index_lists_sha256 = "777df97a2198cf675c404e94f054c1ce3be415d2b401303ca74233de4af1336f"
 
 [[arc]]
 cell = "nand3_1"
 pin = "A"
 output = "Y"
 points = [
-  { slew_ns = 1.07537, load_pf = 0.101669, kind = "last-interval centre" },
+  { slew_ns = 1.28769, load_pf = 0.101669, kind = "last-interval centre" },
   { slew_ns = 0.0331049, load_pf = 0.000555047, kind = "drawn" },
   { slew_ns = 0.0189252, load_pf = 0.00239727, kind = "drawn" },
   { slew_ns = 0.43845, load_pf = 0.0160379, kind = "drawn" },
