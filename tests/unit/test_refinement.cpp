@@ -773,9 +773,10 @@ TEST_CASE("the committed index lists are the kit's with the points of data/refin
 TEST_CASE("the corner report names the refinement run of the added points", "[refinement][report]")
 {
     const auto refinement = read_refinement(source_dir() / "data" / "refinement.toml");
+    // The first refined arc of a cell other than nand3_1, whose stack section needs its transistor nets
     const RefinedArc* refined = nullptr;
     for (const auto& arc : refinement.arcs)
-        if (!refined && !arc.points.empty())
+        if (!refined && !arc.points.empty() && arc.cell != "nand3_1")
             refined = &arc;
     REQUIRE(refined);
     const auto& point = refined->points.front();
