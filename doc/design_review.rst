@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-UGLI characterises nine sky130_fd_sc_hd cells with ngspice and writes a Liberty library and a report per corner. The table gives you each finding of the design review (R1 to R32) with the case that fails without its fix, its severity, the fix and the test or run that shows it.
+UGLI characterises nine sky130_fd_sc_hd cells with ngspice and writes a Liberty library and a report per corner. The table gives you each finding of the design review (R1 to R33) with the case that fails without its fix, its severity, the fix and the test or run that shows it.
 
 Figures come from the committed samples in ``reports/`` (``make sample``) unless a row names another run. A part that is not built yet stands on ``signoff/pending`` under the row named beside it. ctest cases are quoted, pytest tests are given as ``file::test``, and ``tools/design_review_names.py`` checks that each is a test.
 
@@ -174,6 +174,11 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
      - serious
      - Z is the mean charge before 50% over disabled states. No one value fits both quiet inputs.
      - "ebufn_2 Z is its charge before the output threshold"
+   * - R33
+     - The refinement judged no point off both lists, and nand3_1 A fell 5.26% fast there.
+     - moderate
+     - Fixed. Each pass also judges every cell's centre.
+     - "a missing centre gains the midpoint of the axis whose sides use more of their bound"
 
 Cases of a second reading
 -------------------------

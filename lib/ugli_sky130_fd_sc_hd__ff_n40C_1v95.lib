@@ -144,8 +144,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources c338d48208c17617ad2c05d97af226ddc815dbf87956121261c6032c69092050
- *   measurement sources 4fb9ff5fc288a240030d15fd4c3dd649a86cbe61331ec09c343001bbef4f2322
+ *   bench sources 8fc52ad9238f26a5c4571b8064a574a8d42c0fb618ab302a454d150a5619a42b
+ *   measurement sources 660755845a6d838d2bbc892b63cfde812d14e317e8392bcaab7e4010f28e1fd0
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
     technology ("cmos");

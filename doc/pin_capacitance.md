@@ -32,20 +32,20 @@ The written Z capacitance, the mean of Z's rise and fall, sets the external load
 
 ## Timed paths onto a bus
 
-Timed paths onto a bus with disabled three-state drivers miss the 10% bound on the rising bus. The paths `bus_low` and `bus_high` of `tests/cases/paths/paths.toml` run inv_1, buf_1 and einvp_1 onto a bus on which ebufn_2 and ebufn_8 sit disabled, then an inv_1. Their A inputs are low in `bus_low` and high in `bus_high`. The figures below come from `make paths` in the `make -j6 sample CORNER=tt_025C_1v80` run of commit a89b0b5, at 53.13 ps input slew. An input edge of `start_e` gives the same edge on the bus.
+Timed paths onto a bus with disabled three-state drivers miss the 10% bound on the rising bus. The paths `bus_low` and `bus_high` of `tests/cases/paths/paths.toml` run inv_1, buf_1 and einvp_1 onto a bus on which ebufn_2 and ebufn_8 sit disabled, then an inv_1. Their A inputs are low in `bus_low` and high in `bus_high`. The figures below come from `make paths` in the `make -j6 sample CORNER=tt_025C_1v80` run of commit 19d04f8, at 53.13 ps input slew. An input edge of `start_e` gives the same edge on the bus.
 
 | path | A of the disabled drivers | bus edge | OpenSTA (ps) | ngspice (ps) | error | result |
 |---|---|---|---|---|---|---|
-| bus_low | low | rising | 632.32 | 741.29 | -14.70% | listed miss |
+| bus_low | low | rising | 633.98 | 741.29 | -14.48% | listed miss |
 | bus_low | low | falling | 500.45 | 468.25 | +6.88% | pass |
-| bus_high | high | rising | 632.32 | 498.75 | +26.78% | listed miss |
+| bus_high | high | rising | 633.98 | 498.75 | +27.11% | listed miss |
 | bus_high | high | falling | 500.45 | 515.25 | -2.87% | pass |
 
-The rising bus misses in both quiet states, by +26.78% at worst, and both rows stand on `signoff/pending` as `miss:path/bus_low/rise` and `miss:path/bus_high/rise`. ngspice gives the rising path 741.29 ps with A low and 498.75 ps with A high, so no single value per edge can bring both within 10%. A sweep of the summed Z in a copy of the library put the best single value at about 19.5% on each side (commit 30fc20e). With the largest whole-swing charge written before, `bus_high` rising was +44.18% (commit c74f347).
+The rising bus misses in both quiet states, by +27.11% at worst, and both rows stand on `signoff/pending` as `miss:path/bus_low/rise` and `miss:path/bus_high/rise`. ngspice gives the rising path 741.29 ps with A low and 498.75 ps with A high, so no single value per edge can bring both within 10%. A sweep of the summed Z in a copy of the library put the best single value at about 19.5% on each side (commit 30fc20e). With the largest whole-swing charge written before, `bus_high` rising was +44.18% (commit c74f347).
 
 ## Figures of the committed sample
 
-The figures below are from the committed tt_025C_1v80 sample (`make -j6 sample CORNER=tt_025C_1v80` at commit a89b0b5). For Z the two disabled states lie half the spread above and below the written mean.
+The figures below are from the committed tt_025C_1v80 sample (`make -j6 sample CORNER=tt_025C_1v80` at commit 19d04f8). For Z the two disabled states lie half the spread above and below the written mean.
 
 | cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) |
 |---|---|---|---|---|---|---|

@@ -51,23 +51,29 @@ Each worker writes `BUILD/refine/CORNER/CELL.json`. For every arc it holds each 
 
 The corner report names the commit of `data/refinement.toml` below its timing table, and it stops when an arc carries an added point that the file does not hold.
 
-The committed refinement was made at tt_025C_1v80 with `make refine JOBS=6` on six cores, in a clean copy of commit 5d63c0b. Every arc settled within two passes, and nine points were added, each in the first pass:
+The committed refinement was made at tt_025C_1v80 with `make refine JOBS=6` on six cores (taskset -c 0-5), in a clean copy of commit d8b6310. Every arc settled within two passes, and fifteen points were added, each in the first pass:
 
 | arc | added point | table | at | interpolated (ps) | simulated (ps) | error |
 |---|---|---|---|---|---|---|
-| nor4_1 B to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 95.95 | 101.37 | 5.34% |
-| nor4_1 C to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 72.70 | 77.55 | 6.25% |
-| nor4_1 D to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 33.75 | 37.85 | 10.82% |
-| a2111oi_0 D1 to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 65.00 | 69.39 | 6.32% |
-| einvp_1 A to Z | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 2.4256 fF | 29.63 | 33.03 | 10.30% |
-| inv_1 A to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 1.33517 fF | 27.61 | 31.01 | 10.97% |
+| nand3_1 A to Y | slew 1.075371 ns | cell_fall | 1.075371 ns, 15.30748 fF | 374.46 | 394.60 | 5.10% |
+| nor4_1 B to Y | slew 1.075371 ns | cell_fall | 1.075371 ns, 0.5 fF | 95.95 | 101.37 | 5.34% |
+| nor4_1 C to Y | slew 1.075371 ns | cell_fall | 1.075371 ns, 0.5 fF | 72.70 | 77.55 | 6.25% |
+| nor4_1 D to Y | slew 1.075371 ns | cell_fall | 1.075371 ns, 0.5 fF | 33.75 | 37.85 | 10.82% |
+| a2111oi_0 D1 to Y | slew 1.075371 ns | cell_fall | 1.075371 ns, 0.5 fF | 65.00 | 69.39 | 6.32% |
+| einvp_1 A to Z | slew 1.075371 ns | cell_fall | 1.075371 ns, 2.75429 fF | 41.01 | 45.08 | 9.04% |
+| inv_1 A to Y | slew 0.466527 ns | cell_fall | 0.466527 ns, 0.917585 fF | 39.95 | 42.44 | 5.86% |
+| inv_1 A to Y | slew 1.075371 ns | cell_fall | 1.075371 ns, 2.45025 fF | 53.35 | 59.43 | 10.23% |
 | inv_1 A to Y | load 2.45025 fF | cell_fall | 1.5 ns, 2.45025 fF | 39.70 | 42.14 | 5.78% |
-| nand2_1 A to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 37.04 | 40.30 | 8.10% |
-| nand2_1 B to Y | slew 1.0753715 ns | cell_fall | 1.0753715 ns, 0.5 fF | 52.63 | 56.44 | 6.74% |
+| inv_1 A to Y | load 17.47191 fF | cell_fall | 1.075371 ns, 17.47191 fF | 250.24 | 267.98 | 6.62% |
+| inv_1 A to Y | load 46.65575 fF | cell_fall | 1.075371 ns, 46.65575 fF | 452.64 | 480.65 | 5.83% |
+| nand2_1 A to Y | slew 1.075371 ns | cell_fall | 1.075371 ns, 0.5 fF | 37.04 | 40.30 | 8.10% |
+| nand2_1 A to Y | load 16.58118 fF | cell_fall | 1.075371 ns, 16.58118 fF | 316.85 | 336.64 | 5.88% |
+| nand2_1 A to Y | load 43.65985 fF | cell_fall | 1.075371 ns, 43.65985 fF | 559.74 | 591.11 | 5.31% |
+| nand2_1 B to Y | slew 1.075371 ns | cell_fall | 1.075371 ns, 0.5 fF | 52.63 | 56.44 | 6.74% |
 
-Every added slew is the midpoint of the kit's last slew interval, 0.650743 to 1.5 ns, and every miss was in cell_fall. The einvp_1 figure is at its first index, 2.4256 fF of total net capacitance, which is 0.4996 fF outside Z.
+Every miss was in cell_fall, and every point lies in the kit's last slew interval, 0.650743 to 1.5 ns, or splits it, except inv_1's slew 0.466527 ns. A figure whose slew and load both lie off the lists is a centre: nand3_1 A gained its slew for the centre at 15.31 fF, and inv_1's loads 17.47 and 46.66 fF and nand2_1's loads 16.58 and 43.66 fF came from centres whose load sides used more of their bound than their slew sides.
 
-In the same run a pass on a 7 by 7 grid cost 133 points per side state (49 grid points and 42 midpoints on each axis), each of two transients, and a second pass on 8 by 7 points 153. The nine workers ran 7,722 timing transients and took 1,072 points from the cache, and the workers ran for 5 min 37 s. The a2111oi_0 worker alone took 337 s, because its B1, C1 and D1 arcs have three side states each. A point is read from the cache only when its deck is the same, and a deck follows from the neighbour measured before it, so a midpoint measured in its own set is simulated again inside the grid (R24 of the design review).
+In the same run a pass on a 7 by 7 grid cost 169 points per side state (49 grid points, 42 midpoints on each axis and 36 centres), each of two transients. The nine workers ran 10,416 timing transients and took 1,421 points from the cache, and the a2111oi_0 worker, the longest, ran for 372 s. A point is read from the cache only when its deck is the same, and a deck follows from the neighbour measured before it, so a midpoint measured in its own set is simulated again inside the grid (R24 of the design review).
 
 ## Three-state data arcs
 

@@ -12,16 +12,16 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 371 | 65 | 0.0054 | 306 | 0.0397 | 0 | 0 |
-| nor4_1 | 1 | 598 | 130 | 0.0112 | 468 | 0.0847 | 0 | 0 |
-| a2111oi_0 | 1 | 1481 | 257 | 0.0056 | 1224 | 0.1017 | 0 | 0 |
-| einvp_1 | 1 | 167 | 49 | 0.0024 | 118 | 0.0462 | 0 | 0 |
-| ebufn_2 | 1 | 153 | 49 | 0.0039 | 104 | 0.0970 | 0 | 0 |
-| ebufn_8 | 1 | 153 | 49 | 0.0057 | 104 | 0.2923 | 0 | 0 |
-| inv_1 | 1 | 146 | 17 | 0.0005 | 129 | 0.0202 | 0 | 0 |
-| buf_1 | 1 | 116 | 17 | 0.0023 | 99 | 0.0421 | 0 | 0 |
-| nand2_1 | 1 | 261 | 33 | 0.0021 | 228 | 0.0299 | 0 | 0 |
-| all cells | 9 | 3446 | | | | | 0 | 0 |
+| nand3_1 | 1 | 385 | 65 | 0.0059 | 320 | 0.0471 | 0 | 0 |
+| nor4_1 | 1 | 598 | 130 | 0.0118 | 468 | 0.0775 | 0 | 0 |
+| a2111oi_0 | 1 | 1481 | 257 | 0.0057 | 1224 | 0.1018 | 0 | 0 |
+| einvp_1 | 1 | 167 | 49 | 0.0034 | 118 | 0.0505 | 0 | 0 |
+| ebufn_2 | 1 | 153 | 49 | 0.0038 | 104 | 0.0997 | 0 | 0 |
+| ebufn_8 | 1 | 153 | 49 | 0.0058 | 104 | 0.2428 | 0 | 0 |
+| inv_1 | 1 | 198 | 17 | 0.0005 | 181 | 0.0136 | 0 | 0 |
+| buf_1 | 1 | 116 | 17 | 0.0020 | 99 | 0.0306 | 0 | 0 |
+| nand2_1 | 1 | 293 | 33 | 0.0016 | 260 | 0.0228 | 0 | 0 |
+| all cells | 9 | 3544 | | | | | 0 | 0 |
 
 ## Leakage
 
@@ -465,11 +465,11 @@ Every point was solved on the first rung.
 
 ## Timing
 
-Each data arc is simulated on its committed index lists (index lists e350e4f36e6e5598), in every side state in which the output follows the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is the index slew over 0.6, and each edge of the pin is a transient of its own from the operating point. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with that state's own transition. A three-state output is loaded with the index less its written Z capacitance. The corners below are the first and last slew by the first and last load, in that order.
+Each data arc is simulated on its committed index lists (index lists 777df97a2198cf67), in every side state in which the output follows the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is the index slew over 0.6, and each edge of the pin is a transient of its own from the operating point. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with that state's own transition. A three-state output is loaded with the index less its written Z capacitance. The corners below are the first and last slew by the first and last load, in that order.
 
 | cell | arc | sense | side states | index | added points | cell_rise at the corners (ps) | cell_fall at the corners (ps) | largest spread between states | status |
 |---|---|---|---|---|---|---|---|---|---|
-| nand3_1 | A to Y | negative_unate | 1 | 7 by 7 | none | 36.00, 1112.61, 343.35, 1809.17 | 35.96, 1143.61, 81.96, 1644.66 | one state | ok |
+| nand3_1 | A to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 36.00, 1112.61, 343.31, 1809.17 | 35.96, 1143.61, 81.96, 1644.66 | one state | ok |
 | nand3_1 | B to Y | negative_unate | 1 | 7 by 7 | none | 46.85, 1123.19, 398.03, 1819.96 | 45.59, 1153.10, 103.84, 1603.13 | one state | ok |
 | nand3_1 | C to Y | negative_unate | 1 | 7 by 7 | none | 52.53, 1131.20, 437.66, 1828.75 | 48.60, 1156.00, 100.42, 1501.34 | one state | ok |
 | nor4_1 | A to Y | negative_unate | 1 | 7 by 7 | none | 208.63, 1341.97, 569.61, 1779.39 | 19.96, 145.87, 111.21, 517.67 | one state | ok |
@@ -484,12 +484,12 @@ Each data arc is simulated on its committed index lists (index lists e350e4f36e6
 | einvp_1 | A to Z | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 51.36, 1214.22, 353.94, 1843.41 | 22.41, 432.57, 8.23, 932.98 | one state | ok |
 | ebufn_2 | A to Z | positive_unate | 1 | 7 by 7 | none | 84.00, 1075.03, 257.00, 1254.11 | 115.89, 474.18, 567.80, 967.67 | one state | ok |
 | ebufn_8 | A to Z | positive_unate | 1 | 7 by 7 | none | 80.32, 838.79, 253.89, 1019.85 | 118.03, 399.12, 592.06, 915.35 | one state | ok |
-| inv_1 | A to Y | negative_unate | 1 | 8 by 8 | slew 1.07537 ns, load 0.00245025 pF | 24.90, 1358.00, 293.58, 2054.49 | 13.71, 594.96, -22.43, 1165.87 | one state | ok |
+| inv_1 | A to Y | negative_unate | 1 | 9 by 10 | slew 0.466527 ns, slew 1.07537 ns, load 0.00245025 pF, load 0.0174719 pF, load 0.0466557 pF | 24.90, 1358.00, 293.58, 2054.49 | 13.71, 594.96, -22.43, 1165.87 | one state | ok |
 | buf_1 | A to X | positive_unate | 1 | 7 by 7 | none | 53.67, 1256.70, 133.63, 1349.63 | 68.36, 614.45, 419.23, 1003.46 | one state | ok |
-| nand2_1 | A to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 28.79, 1254.28, 307.84, 1950.33 | 22.36, 912.18, 18.71, 1444.77 | one state | ok |
+| nand2_1 | A to Y | negative_unate | 1 | 8 by 9 | slew 1.07537 ns, load 0.0165812 pF, load 0.0436599 pF | 28.79, 1254.28, 307.84, 1950.35 | 22.36, 912.18, 18.71, 1444.75 | one state | ok |
 | nand2_1 | B to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 37.76, 1262.33, 366.50, 1959.80 | 26.50, 916.00, 36.80, 1365.42 | one state | ok |
 
-The added points are those of `data/refinement.toml`, which `make refine` made at commit 5d63c0b, at tt_025C_1v80.
+The added points are those of `data/refinement.toml`, which `make refine` made at commit d8b6310, at tt_025C_1v80.
 
 The slowest side state at each corner of the arcs with more than one state:
 
@@ -518,7 +518,7 @@ A three-state output's index is the kit's grid less the kit's Z capacitance plus
 
 ### Against the kit's tables
 
-`signoff run` compares the delay and transition entries with the kit's tables of the same arcs, and its reference check bounds the median error at 10% on extracted netlists. Its report in `build/signoff/ugli` gives 8.524% over 3924 entries (pass: 8.5242 % (at most 10), the median of 3924 entries; sky130_fd_sc_hd__ebufn_8 is furthest, at 27.9%). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, and over all entries they give 8.524%.
+`signoff run` compares the delay and transition entries with the kit's tables of the same arcs, and its reference check bounds the median error at 10% on extracted netlists. Its report in `build/signoff/ugli` gives 8.524% over 4120 entries (pass: 8.5242 % (at most 10), the median of 4120 entries; sky130_fd_sc_hd__ebufn_8 is furthest, at 27.9%). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, and over all entries they give 8.524%.
 
 | cell | arc | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|
@@ -531,10 +531,10 @@ A three-state output's index is the kit's grid less the kit's Z capacitance plus
 | sky130_fd_sc_hd__ebufn_2 | A-Z | 168 | 10.8% | 12.7% | 4.6% | 20.1% | 8.9% |
 | sky130_fd_sc_hd__ebufn_8 | A-Z | 168 | 27.9% | 23.0% | 8.6% | 39.3% | 30.7% |
 | sky130_fd_sc_hd__einvp_1 | A-Z | 224 | 5.1% | 7.1% | 3.8% | 7.2% | 3.3% |
-| sky130_fd_sc_hd__inv_1 | A-Y | 256 | 9.3% | 26.0% | 4.1% | 25.2% | 3.2% |
-| sky130_fd_sc_hd__nand2_1 | A-Y | 224 | 9.0% | 18.0% | 5.8% | 18.7% | 7.0% |
+| sky130_fd_sc_hd__inv_1 | A-Y | 360 | 9.1% | 26.3% | 3.7% | 21.1% | 3.5% |
+| sky130_fd_sc_hd__nand2_1 | A-Y | 288 | 8.6% | 18.0% | 5.9% | 19.0% | 6.9% |
 | sky130_fd_sc_hd__nand2_1 | B-Y | 224 | 8.3% | 17.7% | 3.9% | 20.2% | 6.3% |
-| sky130_fd_sc_hd__nand3_1 | A-Y | 196 | 10.2% | 11.6% | 8.9% | 11.9% | 10.3% |
+| sky130_fd_sc_hd__nand3_1 | A-Y | 224 | 10.1% | 11.6% | 9.0% | 11.5% | 10.3% |
 | sky130_fd_sc_hd__nand3_1 | B-Y | 196 | 7.3% | 5.4% | 9.7% | 6.4% | 10.6% |
 | sky130_fd_sc_hd__nand3_1 | C-Y | 196 | 10.4% | 14.2% | 7.0% | 17.2% | 10.4% |
 | sky130_fd_sc_hd__nor4_1 | A-Y | 196 | 6.6% | 12.6% | 3.0% | 15.0% | 2.7% |
@@ -544,7 +544,7 @@ A three-state output's index is the kit's grid less the kit's Z capacitance plus
 
 ### Against fresh runs
 
-The checker re-simulated every delay and transition entry of every table in every side state that sensitises the arc, and the unseen points of `tests/cases/unseen/points.toml`, interpolated as OpenSTA does. Each must lie within 5% or 2 ps, whichever is larger. The worst entry of a cell is the one with the largest error over its limit. The run was `check/ugli-check corner --lib build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib --report build/reports/tt_025C_1v80.md --extracted build/extracted --kit-lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --jobs 6 --only leakage,capacitance,shipped,timing --unseen tests/cases/unseen/points.toml --json build/check/tt_025C_1v80.json --out build/check/tt_025C_1v80.md`, and it passed.
+The checker re-simulated every delay and transition entry of every table in every side state that sensitises the arc, and the unseen points of `tests/cases/unseen/points.toml`, interpolated as OpenSTA does. Each must lie within 5% or 2 ps, whichever is larger. The worst entry of a cell is the one with the largest error over its limit. The run was `check/ugli-check corner --lib build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib --report build/reports/tt_025C_1v80.md --extracted build/extracted --kit-lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pending signoff/pending --jobs 6 --only leakage,capacitance,shipped,timing --unseen tests/cases/unseen/points.toml tests/cases/unseen/between.toml --json build/check/tt_025C_1v80.json --out build/check/tt_025C_1v80.md`, and it passed.
 
 | cell | entries | failed | worst entry | unseen entries | failed | worst unseen entry |
 |---|---|---|---|---|---|---|
@@ -553,14 +553,14 @@ The checker re-simulated every delay and transition entry of every table in ever
 | ebufn_2 | 196 | 0 | rise_transition A-Z at 1500 ps and 5.64 fF: 71.82 ps written, 71.54 ps simulated (+0.39%, 0.08 of the limit) | 24 | 0 | fall_transition A-Z at 252.2 ps and 6.78 fF: 34.89 ps written, 34.3 ps simulated (+1.70%, 0.29 of the limit) |
 | ebufn_8 | 196 | 0 | rise_transition A-Z at 1500 ps and 17.56 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit) | 24 | 0 | cell_rise A-Z at 1184 ps and 26.57 fF: 267.7 ps written, 275.1 ps simulated (-2.71%, 0.54 of the limit) |
 | einvp_1 | 224 | 0 | fall_transition A-Z at 122.5 ps and 3.776 fF: 37.47 ps written, 37.36 ps simulated (+0.30%, 0.06 of the limit) | 24 | 0 | cell_fall A-Z at 412.8 ps and 3.505 fF: 61.34 ps written, 64 ps simulated (-4.16%, 0.83 of the limit) |
-| inv_1 | 256 | 0 | fall_transition A-Y at 122.5 ps and 3.565 fF: 40.65 ps written, 40.54 ps simulated (+0.29%, 0.06 of the limit) | 24 | 0 | cell_fall A-Y at 237.1 ps and 7.569 fF: 96.01 ps written, 99.58 ps simulated (-3.58%, 0.72 of the limit) |
-| nand2_1 | 448 | 0 | fall_transition A-Y at 122.5 ps and 3.467 fF: 53.91 ps written, 53.78 ps simulated (+0.24%, 0.05 of the limit) | 48 | 0 | fall_transition A-Y at 1288 ps and 115 fF: 940.9 ps written, 918.6 ps simulated (+2.43%, 0.49 of the limit) |
-| nand3_1 | 588 | 0 | fall_transition B-Y at 282.3 ps and 1.289 fF: 74.03 ps written, 73.77 ps simulated (+0.35%, 0.07 of the limit) | 72 | 0 | cell_fall A-Y at 954.9 ps and 34.35 fF: 564.6 ps written, 591.9 ps simulated (-4.62%, 0.92 of the limit) |
+| inv_1 | 360 | 0 | fall_transition A-Y at 466.5 ps and 25.42 fF: 189.5 ps written, 188.9 ps simulated (+0.31%, 0.06 of the limit) | 24 | 0 | cell_fall A-Y at 237.1 ps and 7.569 fF: 96.01 ps written, 99.58 ps simulated (-3.58%, 0.72 of the limit) |
+| nand2_1 | 512 | 0 | fall_transition A-Y at 1500 ps and 63.29 fF: 688.4 ps written, 686.2 ps simulated (+0.33%, 0.07 of the limit) | 48 | 0 | fall_transition A-Y at 1288 ps and 115 fF: 941.5 ps written, 918.6 ps simulated (+2.49%, 0.50 of the limit) |
+| nand3_1 | 616 | 0 | fall_transition B-Y at 282.3 ps and 1.289 fF: 74.03 ps written, 73.77 ps simulated (+0.35%, 0.07 of the limit) | 88 | 0 | cell_fall B-Y at 907 ps and 4.825 fF: 203.8 ps written, 213.6 ps simulated (-4.60%, 0.92 of the limit) |
 | nor4_1 | 868 | 0 | fall_transition B-Y at 122.5 ps and 1.023 fF: 39.14 ps written, 38.98 ps simulated (+0.42%, 0.08 of the limit) | 96 | 0 | cell_fall A-Y at 1075 ps and 27.27 fF: 376.6 ps written, 392.9 ps simulated (-4.15%, 0.83 of the limit) |
 
 The worst grid entry of tt_025C_1v80 is ebufn_8 rise_transition A-Z at 1500 ps and 17.56 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit).
 
-The worst unseen point of tt_025C_1v80 is nand3_1 cell_fall A-Y at 954.9 ps and 34.35 fF: 564.6 ps written, 591.9 ps simulated (-4.62%, 0.92 of the limit).
+The worst unseen point of tt_025C_1v80 is nand3_1 cell_fall B-Y at 907 ps and 4.825 fF: 203.8 ps written, 213.6 ps simulated (-4.60%, 0.92 of the limit).
 
 Each timed path of `tests/cases/paths/paths.toml` runs through the mapped test design `build/paths/ugli_sky130_fd_sc_hd__tt_025C_1v80.v`. OpenSTA times it with the written Liberty, and one ngspice transient of the same gate netlist built from the extracted cell netlists gives input 50% to output 50%. Each must agree within 10%, and an edge that misses while a miss:path row of signoff/pending names it is a listed miss. The run was `check/ugli-check paths --lib build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib --netlist build/paths/ugli_sky130_fd_sc_hd__tt_025C_1v80.v --extracted build/extracted --paths tests/cases/paths/paths.toml --pending signoff/pending --out build/check/paths_tt_025C_1v80.md --json build/check/paths_tt_025C_1v80.json --jobs 6`, and it passed.
 
@@ -568,30 +568,30 @@ Each timed path of `tests/cases/paths/paths.toml` runs through the mapped test d
 |---|---|---|---|---|---|---|---|---|
 | chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | start_a rise | chain_a_y rise | 53.13 | 461.1 | 454.4 | +1.47% | pass |
 | chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | start_a fall | chain_a_y fall | 53.13 | 487.9 | 473.1 | +3.13% | pass |
-| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b rise | chain_b_y rise | 53.13 | 742.7 | 730.7 | +1.65% | pass |
+| chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b rise | chain_b_y rise | 53.13 | 744 | 730.7 | +1.82% | pass |
 | chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b fall | chain_b_y fall | 53.13 | 418.1 | 418.1 | +0.00% | pass |
 | chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c rise | chain_c_y rise | 53.13 | 471.4 | 462.9 | +1.84% | pass |
 | chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c fall | chain_c_y fall | 53.13 | 407.3 | 396.9 | +2.62% | pass |
 | chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d rise | chain_d_y rise | 53.13 | 847.2 | 818.5 | +3.52% | pass |
 | chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d fall | chain_d_y fall | 53.13 | 471.4 | 450.9 | +4.54% | pass |
-| bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 632.3 | 741.3 | -14.70% | listed miss |
+| bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 634 | 741.3 | -14.48% | listed miss |
 | bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e fall | bus_y rise | 53.13 | 500.5 | 468.3 | +6.88% | pass |
-| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 632.3 | 498.8 | +26.78% | listed miss |
+| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 634 | 498.8 | +27.11% | listed miss |
 | bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e fall | bus_y rise | 53.13 | 500.5 | 515.2 | -2.87% | pass |
 
 A timing point sets its elements with `alter` alone. Only a point that changes a parameter (the leakage node sets) or follows a failed analysis resets the circuit. A window doubling is a transient run again with twice the window, because the output had not settled within 1% of VDD.
 
 | cell | timing transients | s per timing transient | window doublings | resets before timing points | before capacitance points | before leakage points |
 |---|---|---|---|---|---|---|
-| nand3_1 | 294 | 0.0385 | 0 | 0 | 0 | 65 |
-| nor4_1 | 436 | 0.0849 | 1 | 0 | 0 | 130 |
-| a2111oi_0 | 1144 | 0.1024 | 12 | 0 | 0 | 257 |
-| einvp_1 | 112 | 0.0465 | 0 | 0 | 0 | 49 |
-| ebufn_2 | 98 | 0.0973 | 0 | 0 | 0 | 49 |
-| ebufn_8 | 98 | 0.2908 | 0 | 0 | 0 | 49 |
-| inv_1 | 128 | 0.0201 | 0 | 0 | 0 | 17 |
-| buf_1 | 98 | 0.0421 | 0 | 0 | 0 | 17 |
-| nand2_1 | 224 | 0.0295 | 0 | 0 | 0 | 33 |
+| nand3_1 | 308 | 0.0456 | 0 | 0 | 0 | 65 |
+| nor4_1 | 436 | 0.0772 | 1 | 0 | 0 | 130 |
+| a2111oi_0 | 1144 | 0.1015 | 12 | 0 | 0 | 257 |
+| einvp_1 | 112 | 0.0506 | 0 | 0 | 0 | 49 |
+| ebufn_2 | 98 | 0.1003 | 0 | 0 | 0 | 49 |
+| ebufn_8 | 98 | 0.2400 | 0 | 0 | 0 | 49 |
+| inv_1 | 180 | 0.0135 | 0 | 0 | 0 | 17 |
+| buf_1 | 98 | 0.0305 | 0 | 0 | 0 | 17 |
+| nand2_1 | 256 | 0.0225 | 0 | 0 | 0 | 33 |
 
 ## Pin capacitance
 
@@ -763,11 +763,11 @@ An input's value is its charge over the whole swing on the library's ramp at the
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| index lists | e350e4f36e6e5598 |
-| bench sources | c338d48208c17617 |
+| index lists | 777df97a2198cf67 |
+| bench sources | 8fc52ad9238f26a5 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 4fb9ff5fc288a240 |
+| measurement sources | 660755845a6d838d |
