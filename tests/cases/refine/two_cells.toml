@@ -3,7 +3,8 @@
 # Do not edit it. Run make refine to regenerate it and the index lists.
 # Slews are in ns and loads in pF on the kit's index, the total output net capacitance. Each point
 # is the midpoint of an interval in which the table missed a simulation by more than 5% or 2 ps,
-# whichever is larger, and its figures are the interval's worst midpoint in the pass that added it.
+# whichever is larger, and its figures are those of the worst midpoint or cell centre that counted
+# against the interval in the pass that added it.
 
 commit = "f98c2f8"
 local_changes = true

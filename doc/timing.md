@@ -46,8 +46,8 @@ Each worker writes `BUILD/refine/CORNER/CELL.json`. For every arc it holds each 
 |---|---|
 | `commit`, `local_changes`, `corners` | the run's `git rev-parse --short HEAD`, whether the tree had local changes, and the refined corners |
 | `[[arc]]` | `corner`, `cell`, `pin`, `output`, the number of `passes`, `settled`, and `added_slews_ns` and `added_loads_pf` (loads on the kit's index) |
-| `[[arc.point]]` | one added point: `axis`, `value`, the `pass` that added it, and the interval's worst midpoint (`table`, `slew_ns`, `load_pf`, `interpolated_ps`, `simulated_ps`, `error_pct`) |
-| `[arc.missing]` | for an arc that still misses with 13 points, its worst midpoint in the same fields |
+| `[[arc.point]]` | one added point: `axis`, `value`, the `pass` that added it, and the worst midpoint or cell centre that counted against the interval (`table`, `slew_ns`, `load_pf`, `interpolated_ps`, `simulated_ps`, `error_pct`) |
+| `[arc.missing]` | for an arc that still misses with 13 points, its worst midpoint or centre in the same fields |
 
 The corner report names the commit of `data/refinement.toml` below its timing table, and it stops when an arc carries an added point that the file does not hold.
 
