@@ -4,7 +4,7 @@
 # table's index is load_pf plus the written capacitance of the output.
 
 seed = 17
-index_lists_sha256 = "777df97a2198cf675c404e94f054c1ce3be415d2b401303ca74233de4af1336f"
+index_lists_sha256 = "04aaffc20afc204d9e61976873c8ca332e35f92fef62c24decedee36e16200bf"
 
 [[arc]]
 cell = "nand3_1"

@@ -158,7 +158,7 @@ On the committed tt library, whose lists carry the fifteen refined points, `make
 
 ### Unseen points
 
-The timing check also judges a fixed list of points between the table entries, read from the files given by `--unseen`. An arc's points are those of every file, in the order of the files. `make check` gives two files. `tests/cases/unseen/points.toml` is drawn by `tools/unseen_points.py` with a fixed seed from the committed index lists. `tests/cases/unseen/between.toml` is written by hand and holds four points of nand3_1 A to Y off both of its lists in the kit's last slew interval, where the falling delay bends. Each `[[arc]]` table names a `cell`, its related `pin` and its `output`, and each of its `points` gives the index slew in ns (`slew_ns`), the external load outside the cell in pF (`load_pf`) and the point's `kind` (such as `last-interval centre` or `drawn`).
+The timing check also judges a fixed list of points between the table entries, read from the files given by `--unseen`. An arc's points are those of every file, in the order of the files. `make check` gives two files. `tests/cases/unseen/points.toml` is drawn by `tools/unseen_points.py` with a fixed seed from the committed index lists. `tests/cases/unseen/between.toml` is a fixed list, not drawn, and holds four points of nand3_1 A to Y off both of its lists in the kit's last slew interval, where the falling delay bends. Each `[[arc]]` table names a `cell`, its related `pin` and its `output`, and each of its `points` gives the index slew in ns (`slew_ns`), the external load outside the cell in pF (`load_pf`) and the point's `kind` (such as `last-interval centre` or `drawn`).
 
 The load index of a point is `load_pf` plus the output's written `capacitance` on a three-state output, and `load_pf` itself on any other output. Each of the arc's four tables is looked up at the slew and that index as OpenSTA does it, bilinearly between the four surrounding entries, and the lookup is the point's written value. The point is simulated at the slew and the external load in every sensitising side state, with the same decks and in the same ngspice process as the cell's table entries. The checker's figure is the delay of the slowest side state and that state's own transition, and the written value passes within 5% of it or 2 ps, whichever is larger.
 

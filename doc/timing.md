@@ -51,7 +51,7 @@ Each worker writes `BUILD/refine/CORNER/CELL.json`. For every arc it holds each 
 
 The corner report names the commit of `data/refinement.toml` below its timing table, and it stops when an arc carries an added point that the file does not hold.
 
-The committed refinement was made at tt_025C_1v80 with `make refine JOBS=6` on six cores (taskset -c 0-5), in a clean copy of commit d8b6310. Every arc settled within two passes, and fifteen points were added, each in the first pass:
+The committed refinement was made at tt_025C_1v80 with `make refine JOBS=6` on six cores (`taskset -c 2-7`), in a clean copy of commit 6b95b8a. Every arc settled within two passes, and fifteen points were added, each in the first pass:
 
 | arc | added point | table | at | interpolated (ps) | simulated (ps) | error |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The committed refinement was made at tt_025C_1v80 with `make refine JOBS=6` on s
 
 Every miss was in cell_fall, and every point lies in the kit's last slew interval, 0.650743 to 1.5 ns, or splits it, except inv_1's slew 0.466527 ns. A figure whose slew and load both lie off the lists is a centre: nand3_1 A gained its slew for the centre at 15.31 fF, and inv_1's loads 17.47 and 46.66 fF and nand2_1's loads 16.58 and 43.66 fF came from centres whose load sides used more of their bound than their slew sides.
 
-In the same run a pass on a 7 by 7 grid cost 169 points per side state (49 grid points, 42 midpoints on each axis and 36 centres), each of two transients. The nine workers ran 10,416 timing transients and took 1,421 points from the cache, and the a2111oi_0 worker, the longest, ran for 372 s. A point is read from the cache only when its deck is the same, and a deck follows from the neighbour measured before it, so a midpoint measured in its own set is simulated again inside the grid (R24 of the design review).
+In the same run a pass on a 7 by 7 grid cost 169 points per side state (49 grid points, 42 midpoints on each axis and 36 centres), each of two transients. The nine workers ran 10,416 timing transients and took 1,421 points from the cache, and the a2111oi_0 worker, the longest, ran for 345 s. A point is read from the cache only when its deck is the same, and a deck follows from the neighbour measured before it, so a midpoint measured in its own set is simulated again inside the grid (R24 of the design review).
 
 ## Three-state data arcs
 
