@@ -144,7 +144,7 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 8fc52ad9238f26a5c4571b8064a574a8d42c0fb618ab302a454d150a5619a42b
+ *   bench sources cf128e40236293eefc921a5b8a50ca28cd41fc7b452846111b35cb87a42244e4
  *   measurement sources 660755845a6d838d2bbc892b63cfde812d14e317e8392bcaab7e4010f28e1fd0
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {

@@ -122,11 +122,11 @@ An accuracy item (a key that starts with `ugli:arcs:`, `ugli:reference`, `unseen
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner, and the paths report of tt_025C_1v80. They come from `make -j6 sample CORNER=ff_n40C_1v95` and then `make -j6 sample CORNER=tt_025C_1v80`, run at commit 19d04f8 with an empty cache on six cores. They are generated files, which you renew with `make -j$(nproc) sample CORNER=<corner>` and must not edit by hand.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner, and the paths report of tt_025C_1v80. They come from `make -j6 sample CORNER=ff_n40C_1v95` and then `make -j6 sample CORNER=tt_025C_1v80`, run at commit 7f19586 with an empty cache on six cores. They are generated files, which you renew with `make -j$(nproc) sample CORNER=<corner>` and must not edit by hand.
 
 | figure | value | run |
 |---|---|---|
-| wall time of both sample runs | 13 min 0 s (5 min 46 s at ff_n40C_1v95, 7 min 14 s at tt_025C_1v80), with the other two cores idle | both `make -j6 sample` runs |
+| wall time of both sample runs | 12 min 59 s (4 min 19 s at ff_n40C_1v95, 8 min 40 s at tt_025C_1v80), with the other two cores idle and the bench compiled through a copied ccache store | both `make -j6 sample` runs |
 | tt_025C_1v80 simulations | 666 operating points and 2,878 transients (2,730 of them timing, two per table point, with 13 window doublings), 244 and 49 in the plain view, and 6 DC sweeps | `make -j6 sample CORNER=tt_025C_1v80` |
 | ff_n40C_1v95 simulations | 879 operating points and 148 transients, 248 and 49 in the plain view, and 6 sweeps | `make -j6 sample CORNER=ff_n40C_1v95` |
 | circuit loads and resets | one circuit per worker, and no reset before a timing point | both runs |

@@ -154,7 +154,7 @@ taskset -c 0,1 check/ugli-check corner --only timing --lib lib/ugli_sky130_fd_sc
   --unseen tests/cases/unseen/points.toml --out build/check/tt_025C_1v80.md --json build/check/tt_025C_1v80.json --jobs 2
 ```
 
-On the committed tt library, whose lists carry the fifteen refined points, `make check` in the `make -j6 sample` run of commit 19d04f8 judged 4,176 table entries and 472 unseen entries, 16 of them the four points of `tests/cases/unseen/between.toml` in four tables, and every one passed. The largest relative error of a table entry was einvp_1 A to Z `cell_fall` at 1.5 ns and 3.119 fF, 0.0455 ps under the checker (-0.55%, 0.02 of its limit), and the entry that used most of its limit was ebufn_8 A to Z `rise_transition` at 1.5 ns and 17.56 fF (+0.51%, 0.10 of its limit). The worst unseen entry was nand3_1 B to Y `cell_fall` at 907 ps and 4.825 fF, interpolated 9.82 ps under the checker's simulation (-4.60%, 0.92 of its limit). In `cell_fall` the four points between both lists of nand3_1 A to Y came to -3.00%, -2.48%, -2.47% and -1.86%.
+On the committed tt library, whose lists carry the fifteen refined points, `make check` in the `make -j6 sample` run of commit 7f19586 judged 4,176 table entries and 472 unseen entries, 16 of them the four points of `tests/cases/unseen/between.toml` in four tables, and every one passed. The largest relative error of a table entry was einvp_1 A to Z `cell_fall` at 1.5 ns and 3.119 fF, 0.0455 ps under the checker (-0.55%, 0.02 of its limit), and the entry that used most of its limit was ebufn_8 A to Z `rise_transition` at 1.5 ns and 17.56 fF (+0.51%, 0.10 of its limit). The worst unseen entry was nand3_1 B to Y `cell_fall` at 907 ps and 4.825 fF, interpolated 9.82 ps under the checker's simulation (-4.60%, 0.92 of its limit). In `cell_fall` the four points between both lists of nand3_1 A to Y came to -3.00%, -2.48%, -2.47% and -1.86%.
 
 ### Unseen points
 
@@ -300,7 +300,7 @@ The Markdown report holds every path edge with its figures, the failures, OpenST
             "relative": 0.013619, "passed": true, "listed_miss": false}]}
 ```
 
-These figures come from the `make paths` step (`--jobs 6`) of the `make -j6 sample CORNER=tt_025C_1v80` run of commit 19d04f8 on six cores, with the extracted netlists of `build/extracted`, on that run's tt library, whose tables are the committed ones:
+These figures come from the `make paths` step (`--jobs 6`) of the `make -j6 sample CORNER=tt_025C_1v80` run of commit 7f19586 on six cores, with the extracted netlists of `build/extracted`, on that run's tt library, whose tables are the committed ones:
 
 | path | cells | input edge | output edge | OpenSTA (ps) | ngspice (ps) | relative | result |
 |---|---|---|---|---|---|---|---|
@@ -317,7 +317,7 @@ These figures come from the `make paths` step (`--jobs 6`) of the `make -j6 samp
 | bus_high | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 633.98 | 498.75 | +27.11% | listed miss |
 | bus_high | | fall | rise | 500.45 | 515.25 | -2.87% | pass |
 
-That run took 107 s of wall time, with 534 s of ngspice over the six processes. [doc/pin_capacitance.md](../doc/pin_capacitance.md#timed-paths-onto-a-bus) explains the two listed misses.
+That run took 125 s of wall time, with 638 s of ngspice over the six processes. [doc/pin_capacitance.md](../doc/pin_capacitance.md#timed-paths-onto-a-bus) explains the two listed misses.
 
 ### Tests of the paths
 

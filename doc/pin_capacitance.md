@@ -32,7 +32,7 @@ The written Z capacitance, the mean of Z's rise and fall, sets the external load
 
 ## Timed paths onto a bus
 
-Timed paths onto a bus with disabled three-state drivers miss the 10% bound on the rising bus. The paths `bus_low` and `bus_high` of `tests/cases/paths/paths.toml` run inv_1, buf_1 and einvp_1 onto a bus on which ebufn_2 and ebufn_8 sit disabled, then an inv_1. Their A inputs are low in `bus_low` and high in `bus_high`. The figures below come from `make paths` in the `make -j6 sample CORNER=tt_025C_1v80` run of commit 19d04f8, at 53.13 ps input slew. An input edge of `start_e` gives the same edge on the bus.
+Timed paths onto a bus with disabled three-state drivers miss the 10% bound on the rising bus. The paths `bus_low` and `bus_high` of `tests/cases/paths/paths.toml` run inv_1, buf_1 and einvp_1 onto a bus on which ebufn_2 and ebufn_8 sit disabled, then an inv_1. Their A inputs are low in `bus_low` and high in `bus_high`. The figures below come from `make paths` in the `make -j6 sample CORNER=tt_025C_1v80` run of commit 7f19586, at 53.13 ps input slew. An input edge of `start_e` gives the same edge on the bus.
 
 | path | A of the disabled drivers | bus edge | OpenSTA (ps) | ngspice (ps) | error | result |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The rising bus misses in both quiet states, by +27.11% at worst, and both rows s
 
 ## Figures of the committed sample
 
-The figures below are from the committed tt_025C_1v80 sample (`make -j6 sample CORNER=tt_025C_1v80` at commit 19d04f8). For Z the two disabled states lie half the spread above and below the written mean.
+The figures below are from the committed tt_025C_1v80 sample (`make -j6 sample CORNER=tt_025C_1v80` at commit 7f19586). For Z the two disabled states lie half the spread above and below the written mean.
 
 | cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) |
 |---|---|---|---|---|---|---|

@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 80 | 68 | 0.0274 | 12 | 0.0661 | 0 | 0 |
-| nor4_1 | 1 | 228 | 196 | 0.0812 | 32 | 0.1049 | 0 | 0 |
-| a2111oi_0 | 1 | 436 | 356 | 0.0701 | 80 | 0.1241 | 0 | 0 |
-| einvp_1 | 1 | 67 | 61 | 0.0215 | 6 | 0.0365 | 0 | 0 |
-| ebufn_2 | 1 | 63 | 57 | 0.0668 | 6 | 0.1035 | 0 | 0 |
-| ebufn_8 | 1 | 80 | 74 | 0.2282 | 6 | 0.2880 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0027 | 1 | 0.0312 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0069 | 1 | 0.0410 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0092 | 4 | 0.0471 | 0 | 0 |
+| nand3_1 | 1 | 80 | 68 | 0.0272 | 12 | 0.0501 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0810 | 32 | 0.0759 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0775 | 80 | 0.1052 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0195 | 6 | 0.0540 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0532 | 6 | 0.0913 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.2948 | 6 | 0.3061 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0029 | 1 | 0.0337 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0084 | 1 | 0.0584 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0105 | 4 | 0.0594 | 0 | 0 |
 | all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
@@ -687,7 +687,7 @@ An input's value is its charge over the whole swing on the library's ramp at the
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 8fc52ad9238f26a5 |
+| bench sources | cf128e40236293ee |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |

@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 385 | 65 | 0.0059 | 320 | 0.0471 | 0 | 0 |
-| nor4_1 | 1 | 598 | 130 | 0.0118 | 468 | 0.0775 | 0 | 0 |
-| a2111oi_0 | 1 | 1481 | 257 | 0.0057 | 1224 | 0.1018 | 0 | 0 |
-| einvp_1 | 1 | 167 | 49 | 0.0034 | 118 | 0.0505 | 0 | 0 |
-| ebufn_2 | 1 | 153 | 49 | 0.0038 | 104 | 0.0997 | 0 | 0 |
-| ebufn_8 | 1 | 153 | 49 | 0.0058 | 104 | 0.2428 | 0 | 0 |
-| inv_1 | 1 | 198 | 17 | 0.0005 | 181 | 0.0136 | 0 | 0 |
-| buf_1 | 1 | 116 | 17 | 0.0020 | 99 | 0.0306 | 0 | 0 |
-| nand2_1 | 1 | 293 | 33 | 0.0016 | 260 | 0.0228 | 0 | 0 |
+| nand3_1 | 1 | 385 | 65 | 0.0050 | 320 | 0.0449 | 0 | 0 |
+| nor4_1 | 1 | 598 | 130 | 0.0102 | 468 | 0.0834 | 0 | 0 |
+| a2111oi_0 | 1 | 1481 | 257 | 0.0067 | 1224 | 0.1065 | 0 | 0 |
+| einvp_1 | 1 | 167 | 49 | 0.0033 | 118 | 0.0409 | 0 | 0 |
+| ebufn_2 | 1 | 153 | 49 | 0.0031 | 104 | 0.0982 | 0 | 0 |
+| ebufn_8 | 1 | 153 | 49 | 0.0054 | 104 | 0.2591 | 0 | 0 |
+| inv_1 | 1 | 198 | 17 | 0.0005 | 181 | 0.0125 | 0 | 0 |
+| buf_1 | 1 | 116 | 17 | 0.0020 | 99 | 0.0323 | 0 | 0 |
+| nand2_1 | 1 | 293 | 33 | 0.0017 | 260 | 0.0257 | 0 | 0 |
 | all cells | 9 | 3544 | | | | | 0 | 0 |
 
 ## Leakage
@@ -465,7 +465,7 @@ Every point was solved on the first rung.
 
 ## Timing
 
-Each data arc is simulated on its committed index lists (index lists 777df97a2198cf67), in every side state in which the output follows the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is the index slew over 0.6, and each edge of the pin is a transient of its own from the operating point. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with that state's own transition. A three-state output is loaded with the index less its written Z capacitance. The corners below are the first and last slew by the first and last load, in that order.
+Each data arc is simulated on its committed index lists (index lists 04aaffc20afc204d), in every side state in which the output follows the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is the index slew over 0.6, and each edge of the pin is a transient of its own from the operating point. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with that state's own transition. A three-state output is loaded with the index less its written Z capacitance. The corners below are the first and last slew by the first and last load, in that order.
 
 | cell | arc | sense | side states | index | added points | cell_rise at the corners (ps) | cell_fall at the corners (ps) | largest spread between states | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -489,7 +489,7 @@ Each data arc is simulated on its committed index lists (index lists 777df97a219
 | nand2_1 | A to Y | negative_unate | 1 | 8 by 9 | slew 1.07537 ns, load 0.0165812 pF, load 0.0436599 pF | 28.79, 1254.28, 307.84, 1950.35 | 22.36, 912.18, 18.71, 1444.75 | one state | ok |
 | nand2_1 | B to Y | negative_unate | 1 | 8 by 7 | slew 1.07537 ns | 37.76, 1262.33, 366.50, 1959.80 | 26.50, 916.00, 36.80, 1365.42 | one state | ok |
 
-The added points are those of `data/refinement.toml`, which `make refine` made at commit d8b6310, at tt_025C_1v80.
+The added points are those of `data/refinement.toml`, which `make refine` made at commit 6b95b8a, at tt_025C_1v80.
 
 The slowest side state at each corner of the arcs with more than one state:
 
@@ -583,15 +583,15 @@ A timing point sets its elements with `alter` alone. Only a point that changes a
 
 | cell | timing transients | s per timing transient | window doublings | resets before timing points | before capacitance points | before leakage points |
 |---|---|---|---|---|---|---|
-| nand3_1 | 308 | 0.0456 | 0 | 0 | 0 | 65 |
-| nor4_1 | 436 | 0.0772 | 1 | 0 | 0 | 130 |
-| a2111oi_0 | 1144 | 0.1015 | 12 | 0 | 0 | 257 |
-| einvp_1 | 112 | 0.0506 | 0 | 0 | 0 | 49 |
-| ebufn_2 | 98 | 0.1003 | 0 | 0 | 0 | 49 |
-| ebufn_8 | 98 | 0.2400 | 0 | 0 | 0 | 49 |
-| inv_1 | 180 | 0.0135 | 0 | 0 | 0 | 17 |
-| buf_1 | 98 | 0.0305 | 0 | 0 | 0 | 17 |
-| nand2_1 | 256 | 0.0225 | 0 | 0 | 0 | 33 |
+| nand3_1 | 308 | 0.0443 | 0 | 0 | 0 | 65 |
+| nor4_1 | 436 | 0.0818 | 1 | 0 | 0 | 130 |
+| a2111oi_0 | 1144 | 0.1064 | 12 | 0 | 0 | 257 |
+| einvp_1 | 112 | 0.0411 | 0 | 0 | 0 | 49 |
+| ebufn_2 | 98 | 0.0990 | 0 | 0 | 0 | 49 |
+| ebufn_8 | 98 | 0.2629 | 0 | 0 | 0 | 49 |
+| inv_1 | 180 | 0.0124 | 0 | 0 | 0 | 17 |
+| buf_1 | 98 | 0.0322 | 0 | 0 | 0 | 17 |
+| nand2_1 | 256 | 0.0256 | 0 | 0 | 0 | 33 |
 
 ## Pin capacitance
 
@@ -763,8 +763,8 @@ An input's value is its charge over the whole swing on the library's ramp at the
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| index lists | 777df97a2198cf67 |
-| bench sources | 8fc52ad9238f26a5 |
+| index lists | 04aaffc20afc204d |
+| bench sources | cf128e40236293ee |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
