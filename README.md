@@ -140,21 +140,21 @@ The operating points include the one in each worker that counts the circuit's no
 
 ## CI figures
 
-The last clean-clone `.ci/run` on two cores (`taskset -c 0,1`), at commit 7c47661, took 2,135 s in all.
+The last clean-clone `.ci/run` on two cores (`taskset -c 0,1`), at commit 510fd29, took 1,863 s in all.
 
 | stage | seconds |
 |---|---|
-| install | 33 |
-| build | 390 |
-| unit tests | 371 |
-| characterisation | 410 |
-| checker, with the unseen points and the timed paths | 561 |
+| install | 50 |
+| build | 331 |
+| unit tests | 340 |
+| characterisation | 313 |
+| checker, with the unseen points and the timed paths | 502 |
 | OpenSTA read | 0 |
-| Yosys map | 3 |
-| sign-off | 367 |
+| Yosys map | 1 |
+| sign-off | 326 |
 | pending | 0 |
 
-The characterisation took 227.6 s cold at tt_025C_1v80 and 175.9 s at ff_n40C_1v95, and about 3 s warm at each. The checker passed 4,754 of 4,754 entries at tt_025C_1v80 and 320 of 320 at ff_n40C_1v95. `make paths` passed 10 of 12 path edges, with the two rising bus edges as listed misses, in 188 s. The sign-off ended with `SIGNOFF OPEN`, with faults 3 of 3, rebuilt 2 of 2, and arcs 173 of 196, whose 23 failing items are the three-state `tool:` rows, and with 50 rows on `signoff/pending`.
+The characterisation took 181.7 s cold at tt_025C_1v80 and 127.0 s at ff_n40C_1v95, and 1.8 s warm at each. The checker passed 4,966 of 4,966 entries at tt_025C_1v80 and 320 of 320 at ff_n40C_1v95. `make paths` passed 10 of 12 path edges, with the two rising bus edges as listed misses, in 171 s. The sign-off ended with `SIGNOFF OPEN`, with faults 3 of 3, rebuilt 2 of 2, and arcs 173 of 196, whose 23 failing items are the three-state `tool:` rows, and with 50 rows on `signoff/pending`.
 
 ## Tests
 
