@@ -67,20 +67,21 @@ def test_bus_state_without_thresholds_fails():
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_three_state_output_is_checked_at_the_mean_and_an_input_at_the_largest(order):
+def test_three_state_output_is_checked_at_its_largest_rise_and_mean_fall_and_an_input_at_the_largest(order):
     lib = library.load(CASES / "three_state.lib")
     cell = lib.cells["einvp_1"]
     z_states = [state for state in capacitance.states(cell) if state.pin == "Z"]
     a_states = [state for state in capacitance.states(cell) if state.pin == "A"]
     assert [state.bus for state in z_states] == [True, True] and not any(state.bus for state in a_states)
-    values = [(1.0 * FF, 4.0 * FF), (3.0 * FF, 2.0 * FF)]
+    values = [(1.0 * FF, 6.0 * FF), (3.0 * FF, 2.0 * FF)]
     charges = [capacitance.Charge(z_states[index], rise=values[index][0], fall=values[index][1]) for index in order]
     charges += [capacitance.Charge(a_states[index], rise=values[index][0], fall=values[index][1]) for index in order]
     session = cli.Session()
     cli.capacitance_entries(session, lib, None, cell, charges)
     checker = {entry.item: entry.checker for entry in session.entries}
     print({item: value / FF for item, value in checker.items()})
-    assert checker["Z rise_capacitance"] == pytest.approx(2.0 * FF)
-    assert checker["Z fall_capacitance"] == pytest.approx(3.0 * FF)
+    assert checker["Z rise_capacitance"] == pytest.approx(3.0 * FF)
+    assert checker["Z fall_capacitance"] == pytest.approx(4.0 * FF)
+    assert checker["Z capacitance"] == pytest.approx(3.5 * FF)
     assert checker["A rise_capacitance"] == pytest.approx(3.0 * FF)
-    assert checker["A fall_capacitance"] == pytest.approx(4.0 * FF)
+    assert checker["A fall_capacitance"] == pytest.approx(6.0 * FF)

@@ -229,10 +229,11 @@ def capacitance_entries(session, lib, report, cell, charges):
             rise = fall = mean = None
             note = "fails: " + "; ".join(f"{charge.state.label}: {charge.failure}" for charge in failed)
         else:
-            # a three-state output with its driver off is written at the mean over its states, an input at the largest
-            pick = (lambda values: sum(values) / len(values)) if group[0].state.bus else max
-            rise = pick([charge.rise for charge in group])
-            fall = pick([charge.fall for charge in group])
+            # an input is written at its largest state, a three-state output with its driver off at its largest rise and mean fall
+            rises = [charge.rise for charge in group]
+            falls = [charge.fall for charge in group]
+            rise = max(rises)
+            fall = sum(falls) / len(falls) if group[0].state.bus else max(falls)
             mean = (rise + fall) / 2
             note = ""
         states = f"{len(group)} side states"

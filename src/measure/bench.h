@@ -369,10 +369,12 @@ private:
     double cpu_seconds_ = 0;
 };
 
-// The written value over side states: the largest for an input, the mean for a three-state output with
-// its driver off; the least is kept for the spread, and a failed side state fails the pin
+// The written value of each edge over side states: the largest for an input, and for a three-state output
+// with its driver off the largest rising and the mean falling charge; the least is kept for the spread, and
+// a failed side state fails the pin
 enum class SideStateRule { largest, mean };
-void pick_capacitance(PinCapacitance& pin, SideStateRule rule = SideStateRule::largest);
+void pick_capacitance(PinCapacitance& pin, SideStateRule rise_rule = SideStateRule::largest,
+                      SideStateRule fall_rule = SideStateRule::largest);
 
 // Trapezoidal integral of y over x between from and to
 double integrate(const std::vector<double>& x, const std::vector<double>& y, double from, double to);

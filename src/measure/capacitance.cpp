@@ -48,7 +48,7 @@ double integrate(const std::vector<double>& x, const std::vector<double>& y, dou
     return sum;
 }
 
-void pick_capacitance(PinCapacitance& pin, SideStateRule rule)
+void pick_capacitance(PinCapacitance& pin, SideStateRule rise_rule, SideStateRule fall_rule)
 {
     pin.ok = !pin.states.empty();
     bool first = true;
@@ -65,17 +65,17 @@ void pick_capacitance(PinCapacitance& pin, SideStateRule rule)
             first = false;
             continue;
         }
-        pin.rise_f = rule == SideStateRule::mean ? pin.rise_f + state.rise_f : std::max(pin.rise_f, state.rise_f);
-        pin.fall_f = rule == SideStateRule::mean ? pin.fall_f + state.fall_f : std::max(pin.fall_f, state.fall_f);
+        pin.rise_f = rise_rule == SideStateRule::mean ? pin.rise_f + state.rise_f : std::max(pin.rise_f, state.rise_f);
+        pin.fall_f = fall_rule == SideStateRule::mean ? pin.fall_f + state.fall_f : std::max(pin.fall_f, state.fall_f);
         pin.rise_min_f = std::min(pin.rise_min_f, state.rise_f);
         pin.fall_min_f = std::min(pin.fall_min_f, state.fall_f);
     }
     if (pin.states.empty())
         pin.failure = "no side state";
-    if (pin.ok && rule == SideStateRule::mean) {
+    if (pin.ok && rise_rule == SideStateRule::mean)
         pin.rise_f /= static_cast<double>(pin.states.size());
+    if (pin.ok && fall_rule == SideStateRule::mean)
         pin.fall_f /= static_cast<double>(pin.states.size());
-    }
     if (!pin.ok)
         pin.rise_f = pin.fall_f = pin.rise_min_f = pin.fall_min_f = 0;
 }
@@ -283,7 +283,12 @@ PinCapacitance CapacitanceBench::measure(const std::string& pin)
         state.fall_f = outcome.fall_f;
         result.states.push_back(state);
     }
-    pick_capacitance(result, disabled_output(pin) ? SideStateRule::mean : SideStateRule::largest);
+    // Z rises with its heaviest quiet state, as an input does. Its fall takes the mean, because a falling
+    // bus is faster than the ramp and the largest falling charge over-loads it.
+    if (disabled_output(pin))
+        pick_capacitance(result, SideStateRule::largest, SideStateRule::mean);
+    else
+        pick_capacitance(result);
     return result;
 }
 

@@ -791,8 +791,9 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
     out << "## Pin capacitance\n\n";
     out << "An input's value is its charge over the whole swing on the library's ramp at the smallest index slew, and the "
            "largest over its side states is written. A three-state output's value is its charge with the driver off until "
-           "the ramp at the largest index slew crosses the output threshold, over that share of the swing, and the mean "
-           "over its disabled states is written. The spread is the largest state less the least.\n\n";
+           "the ramp at the largest index slew crosses the output threshold, over that share of the swing, and the largest "
+           "rising and the mean falling value over its disabled states are written. The spread is the largest state less "
+           "the least.\n\n";
     out << "| cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) | status |\n";
     out << "|---|---|---|---|---|---|---|---|\n";
     for (const auto& cell : results.cells)

@@ -519,7 +519,7 @@ TEST_CASE("pin capacitance is the largest over side states", "[bench][r3]")
     }
 }
 
-TEST_CASE("a three-state output is written at the mean over its disabled states", "[bench]")
+TEST_CASE("a three-state output is written at its largest rise and mean fall over its disabled states", "[bench]")
 {
     const auto low = side_state(false, 21.0e-15, 9.0e-15);
     const auto high = side_state(true, 9.0e-15, 25.0e-15);
@@ -530,14 +530,26 @@ TEST_CASE("a three-state output is written at the mean over its disabled states"
             PinCapacitance pin;
             pin.pin = "Z";
             pin.states = states;
-            pick_capacitance(pin, SideStateRule::mean);
+            pick_capacitance(pin, SideStateRule::largest, SideStateRule::mean);
             CHECK(pin.ok);
-            CHECK(pin.rise_f == Approx(15.0e-15).epsilon(1e-12));
+            CHECK(pin.rise_f == 21.0e-15);
             CHECK(pin.fall_f == Approx(17.0e-15).epsilon(1e-12));
             CHECK(pin.rise_min_f == 9.0e-15);
             CHECK(pin.fall_min_f == 9.0e-15);
             CHECK(side_state_spread(pin, true) == Approx(12.0e-15).epsilon(1e-12));
             CHECK(side_state_spread(pin, false) == Approx(16.0e-15).epsilon(1e-12));
+        }
+    }
+
+    SECTION("the mean rise and largest fall, the other way round")
+    {
+        for (const auto& states : {std::vector<SideStateCapacitance>{low, high}, std::vector<SideStateCapacitance>{high, low}}) {
+            PinCapacitance pin;
+            pin.pin = "Z";
+            pin.states = states;
+            pick_capacitance(pin, SideStateRule::mean, SideStateRule::largest);
+            CHECK(pin.rise_f == Approx(15.0e-15).epsilon(1e-12));
+            CHECK(pin.fall_f == 25.0e-15);
         }
     }
 
@@ -548,7 +560,7 @@ TEST_CASE("a three-state output is written at the mean over its disabled states"
             PinCapacitance pin;
             pin.pin = "Z";
             pin.states = states;
-            pick_capacitance(pin, SideStateRule::mean);
+            pick_capacitance(pin, SideStateRule::largest, SideStateRule::mean);
             CHECK_FALSE(pin.ok);
             CHECK(pin.rise_f == 0);
             CHECK(pin.fall_f == 0);
@@ -576,16 +588,13 @@ TEST_CASE("ebufn_2 Z is its charge before the output threshold", "[bench][ngspic
     const auto pin = loaded.capacitance.measure("Z");
     REQUIRE(pin.ok);
     REQUIRE(pin.states.size() == 2);
-    double rise_sum = 0, fall_sum = 0;
+    double fall_sum = 0;
     for (const auto& state : pin.states) {
         std::cout << "bench: ebufn_2 Z with A " << state.side.at("A") << " rise " << state.rise_f << " F fall "
                   << state.fall_f << " F" << std::endl;
-        rise_sum += state.rise_f;
         fall_sum += state.fall_f;
     }
     std::cout << "bench: ebufn_2 Z written rise " << pin.rise_f << " F fall " << pin.fall_f << " F" << std::endl;
-    CHECK(pin.rise_f == Approx(rise_sum / 2).epsilon(1e-12));
-    CHECK(pin.fall_f == Approx(fall_sum / 2).epsilon(1e-12));
 
     // The node behind the data transistor that stays on joins Z early on one edge and late on the
     // other, so the quiet input moves each edge's charge by more than a factor of 2, in opposite senses
@@ -593,6 +602,10 @@ TEST_CASE("ebufn_2 Z is its charge before the output threshold", "[bench][ngspic
     const auto& a_high = pin.states[0].side.at("A") ? pin.states[0] : pin.states[1];
     CHECK(a_low.rise_f > 2 * a_high.rise_f);
     CHECK(a_high.fall_f > 2 * a_low.fall_f);
+
+    // The rise is written at the heavier state, A low, and the fall at the mean
+    CHECK(pin.rise_f == a_low.rise_f);
+    CHECK(pin.fall_f == Approx(fall_sum / 2).epsilon(1e-12));
 }
 
 TEST_CASE("einvp_1 pin A is written at its enabled side state", "[bench][ngspice][r3]")
