@@ -92,7 +92,7 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
    * - R16
      - The extracted Z exceeds the kit's smallest three-state indexes, so the index less Z goes negative.
      - serious
-     - Fixed. Each three-state index is the kit's grid less the kit's Z plus the written Z, so every external load is the kit's (0.4996 fF first for einvp_1, whose written Z is 2.805 fF). The checker fails a negative external load rather than clamping it.
+     - Fixed. Each three-state index is the kit's grid less the kit's Z plus the written Z, so every external load is the kit's (0.4996 fF first for einvp_1, whose written Z is 3.064 fF). The checker fails a negative external load rather than clamping it.
      - "a written Z above the kit's first index keeps the kit's external load" and ``check/tests/test_timing.py::test_negative_external_load_fails``
    * - R17
      - No CI library keeps leakage groups, so a leakage unit fault in the writer changes nothing that a check reads.
@@ -170,9 +170,9 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
      - Fixed. Every input edge is its own transient from the operating point.
      - "nor4_1 A to Y rising starts from the operating point like its hand deck"
    * - R32
-     - Z as its largest whole-swing charge timed a disabled-ebufn bus 44.2% slow.
+     - Mean Z timed a rising bus with quiet inputs low 14.5% fast.
      - serious
-     - Z is the mean charge before 50% over disabled states. No one value fits both quiet inputs.
+     - Fixed. Z rise is the largest charge before 50% over disabled states, fall the mean.
      - "ebufn_2 Z is its charge before the output threshold"
    * - R33
      - The refinement judged no point off both lists, and nand3_1 A fell 5.26% fast there.

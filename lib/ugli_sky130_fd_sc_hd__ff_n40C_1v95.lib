@@ -144,8 +144,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources cf128e40236293eefc921a5b8a50ca28cd41fc7b452846111b35cb87a42244e4
- *   measurement sources 660755845a6d838d2bbc892b63cfde812d14e317e8392bcaab7e4010f28e1fd0
+ *   bench sources 105943745955d3778a1a84cda91762a6f9ef047be4026f57b5c862edc0e2c1a6
+ *   measurement sources 258cb69e08d0b61a176ed7ca1a6e6434e71ddf116a0b9c64b8cd88edf519b65b
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
     technology ("cmos");
@@ -448,8 +448,8 @@ library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
             direction : "output";
             function : "(!A)";
             three_state : "(!TE)";
-            capacitance : 0.002523615744;
-            rise_capacitance : 0.002364224669;
+            capacitance : 0.002936746357;
+            rise_capacitance : 0.003190485896;
             fall_capacitance : 0.002683006818;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -497,8 +497,8 @@ library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
             direction : "output";
             function : "(A)";
             three_state : "(TE_B)";
-            capacitance : 0.004287072577;
-            rise_capacitance : 0.0038396118;
+            capacitance : 0.005123616211;
+            rise_capacitance : 0.005512699067;
             fall_capacitance : 0.004734533354;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -546,8 +546,8 @@ library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
             direction : "output";
             function : "(A)";
             three_state : "(TE_B)";
-            capacitance : 0.01569323427;
-            rise_capacitance : 0.01419398186;
+            capacitance : 0.01877035922;
+            rise_capacitance : 0.02034823176;
             fall_capacitance : 0.01719248668;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

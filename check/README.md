@@ -87,7 +87,7 @@ An entry passes when the written figure lies within 5% of the checker's value or
 
 An input's capacitance is charge over swing. The pin is driven by a ramp from 0 to VDD and back, each edge lasting the 0 to 100% time of the library's driver waveform at its smallest index slew (16.7 ps for the kit's 0.01 ns). The source current is integrated over the rising edge and the 1 ns that follows it, and again over the falling edge and its 1 ns, and each charge is divided by VDD. Every output is loaded with 0.5 fF. The pin is measured in every combination of the other inputs, `rise_capacitance` and `fall_capacitance` are the largest values over those side states, and `capacitance` is their mean.
 
-Z of a three-state cell is measured in every input state in which its `three_state` function is true, driven by a source on Z with no external load. Its ramp is the driver waveform at the largest index slew (2.5 ns for the kit's 1.5 ns), and each edge's charge is integrated from the start of the edge until the ramp crosses the header's output threshold, then divided by that share of VDD (half of it at the kit's 50%). `rise_capacitance` and `fall_capacitance` of Z are the means over the disabled states. An entry passes within 5%. The report's Pin capacitance table is compared in the same way (rise and fall).
+Z of a three-state cell is measured in every input state in which its `three_state` function is true, driven by a source on Z with no external load. Its ramp is the driver waveform at the largest index slew (2.5 ns for the kit's 1.5 ns), and each edge's charge is integrated from the start of the edge until the ramp crosses the header's output threshold, then divided by that share of VDD (half of it at the kit's 50%). Z's `rise_capacitance` is the largest value over the disabled states and its `fall_capacitance` the mean over them. An entry passes within 5%. The report's Pin capacitance table is compared in the same way (rise and fall).
 
 The transient runs at reltol 1e-4, abstol 1e-14, gmin 1e-15 and a largest step of an eighth of the ramp. On ebufn_8 at tt, with every charge over the whole swing at the smallest index slew, halving the step moved every value by less than 0.07%, and a 2 ns window instead of 1 ns raised Z fall with A high by 1.1% (an internal node settles slowly there) and the other values by less than 0.3%. These studies were not run again for Z's charge before the threshold on the 2.5 ns ramp.
 
@@ -154,7 +154,7 @@ taskset -c 0,1 check/ugli-check corner --only timing --lib lib/ugli_sky130_fd_sc
   --unseen tests/cases/unseen/points.toml --out build/check/tt_025C_1v80.md --json build/check/tt_025C_1v80.json --jobs 2
 ```
 
-On the committed tt library, whose lists carry the fifteen refined points, `make check` in the `make -j6 sample` run of commit 7f19586 judged 4,176 table entries and 472 unseen entries, 16 of them the four points of `tests/cases/unseen/between.toml` in four tables, and every one passed. The largest relative error of a table entry was einvp_1 A to Z `cell_fall` at 1.5 ns and 3.119 fF, 0.0455 ps under the checker (-0.55%, 0.02 of its limit), and the entry that used most of its limit was ebufn_8 A to Z `rise_transition` at 1.5 ns and 17.56 fF (+0.51%, 0.10 of its limit). The worst unseen entry was nand3_1 B to Y `cell_fall` at 907 ps and 4.825 fF, interpolated 9.82 ps under the checker's simulation (-4.60%, 0.92 of its limit). In `cell_fall` the four points between both lists of nand3_1 A to Y came to -3.00%, -2.48%, -2.47% and -1.86%.
+On the committed tt library, whose lists carry the fifteen refined points, `make check` in the `make -j6 sample` run of commit 7d9e9ee judged 4,176 table entries and 472 unseen entries, 16 of them the four points of `tests/cases/unseen/between.toml` in four tables, and every one passed. The largest relative error of a table entry was einvp_1 A to Z `cell_fall` at 1.5 ns and 3.563 fF, 0.0455 ps under the checker (-0.55%, 0.02 of its limit), and the entry that used most of its limit was ebufn_8 A to Z `rise_transition` at 1.5 ns and 20.77 fF (+0.51%, 0.10 of its limit). The worst unseen entry was nand3_1 B to Y `cell_fall` at 907 ps and 4.825 fF, interpolated 9.82 ps under the checker's simulation (-4.60%, 0.92 of its limit). In `cell_fall` the four points between both lists of nand3_1 A to Y came to -3.00%, -2.48%, -2.47% and -1.86%.
 
 ### Unseen points
 
@@ -300,7 +300,7 @@ The Markdown report holds every path edge with its figures, the failures, OpenST
             "relative": 0.013619, "passed": true, "listed_miss": false}]}
 ```
 
-These figures come from the `make paths` step (`--jobs 6`) of the `make -j6 sample CORNER=tt_025C_1v80` run of commit 7f19586 on six cores, with the extracted netlists of `build/extracted`, on that run's tt library, whose tables are the committed ones:
+These figures come from the `make paths` step (`--jobs 6`) of the `make -j6 sample CORNER=tt_025C_1v80` run of commit 7d9e9ee on six cores, with the extracted netlists of `build/extracted`, on that run's tt library, whose tables are the committed ones:
 
 | path | cells | input edge | output edge | OpenSTA (ps) | ngspice (ps) | relative | result |
 |---|---|---|---|---|---|---|---|
@@ -308,16 +308,16 @@ These figures come from the `make paths` step (`--jobs 6`) of the `make -j6 samp
 | chain_a | | fall | fall | 487.94 | 473.12 | +3.13% | pass |
 | chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | rise | rise | 743.98 | 730.66 | +1.82% | pass |
 | chain_b | | fall | fall | 418.10 | 418.09 | +0.00% | pass |
-| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | rise | rise | 471.42 | 462.89 | +1.84% | pass |
-| chain_c | | fall | fall | 407.31 | 396.91 | +2.62% | pass |
-| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | rise | rise | 847.23 | 818.46 | +3.52% | pass |
-| chain_d | | fall | fall | 471.38 | 450.92 | +4.54% | pass |
-| bus_low | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 633.98 | 741.29 | -14.48% | listed miss |
-| bus_low | | fall | rise | 500.45 | 468.25 | +6.88% | pass |
-| bus_high | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 633.98 | 498.75 | +27.11% | listed miss |
-| bus_high | | fall | rise | 500.45 | 515.25 | -2.87% | pass |
+| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | rise | rise | 476.01 | 462.89 | +2.83% | pass |
+| chain_c | | fall | fall | 412.68 | 396.91 | +3.97% | pass |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | rise | rise | 856.74 | 818.46 | +4.68% | pass |
+| chain_d | | fall | fall | 465.23 | 450.92 | +3.17% | pass |
+| bus_low | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 763.82 | 741.29 | +3.04% | pass |
+| bus_low | | fall | rise | 497.03 | 468.25 | +6.15% | pass |
+| bus_high | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 763.82 | 498.75 | +53.15% | listed miss |
+| bus_high | | fall | rise | 497.03 | 515.25 | -3.54% | pass |
 
-That run took 125 s of wall time, with 638 s of ngspice over the six processes. [doc/pin_capacitance.md](../doc/pin_capacitance.md#timed-paths-onto-a-bus) explains the two listed misses.
+That run took 41 s of wall time, with 200 s of ngspice over the six processes. [doc/pin_capacitance.md](../doc/pin_capacitance.md#timed-paths-onto-a-bus) explains the listed miss.
 
 ### Tests of the paths
 
@@ -377,6 +377,6 @@ build/venv/bin/python -m pytest check/tests
 | `test_unseen.py` | the index of three-state and static points and the lookup at an interval's centre, unseen entries just past and inside 5% and 2 ps, the worst pick with unequal errors and with tied limits in both orders, a missing or garbled file (also as the second of two), two files whose points join on one arc, a point without `slew_ns`, points outside the table and on an index value, an arc without points, points of arcs the library lacks, `timing` without `--unseen`, and the JSON summary |
 | `test_interpolate.py` | OpenSTA's table lookup on a table whose corners all differ, off the grid in both axes, in the last interval of each axis and on the grid against worked values, and a point outside the table or a garbled table refused |
 | `test_paths.py` | the path bound just past and inside 10% of both signs, the saved OpenSTA output and its broken copies (a missing path section or stage, an unparsed line, a warning), a path delay against the hand sum of its stages' table lookups and far from the sum with rise and fall swapped, a broken path list, a bus with a two-state driver, the level of a bus from its one enabled driver and a bus with two enabled drivers, listed misses (a listed edge outside the bound, one that passes, a row of no edge, a listed edge whose run failed, a missing list), the deck's rising and falling transients (each from the start port's old level, with its own stop and waveform), and one path run end to end |
-| `test_capacitance.py` | the charge windows of an input and of Z at three pairs of output thresholds, the charge divided by its share of the swing against hand figures, a Z state without thresholds, and Z checked at the mean over its disabled states and an input at the largest, with unequal states in both orders |
+| `test_capacitance.py` | the charge windows of an input and of Z at three pairs of output thresholds, the charge divided by its share of the swing against hand figures, a Z state without thresholds, and Z checked at its largest rise and mean fall over its disabled states and an input at the largest, with unequal states in both orders |
 | `test_pending.py` | every kind of row of the pending-row rule, the figure pattern, and the `pending` command on the case and on `signoff/pending` |
 | `test_timing_simulation.py` | the test library's timing run with two unseen points and its JSON summary, two unseen points of inv_1 on the committed library with their interpolated and simulated figures, one entry against the hand deck within 1% (and far from a swapped edge or Z counted twice), the halved step, `tool-rows` on the small report, and `timing-point` against the table |

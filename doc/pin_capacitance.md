@@ -14,7 +14,9 @@ Z is measured with the driver off, in every input state in which its `three_stat
 
 In a disabled ebufn the data transistor whose gate the quiet A input holds on joins Z to the node behind it, but only over part of the swing. With A low the node behind the NMOS follows Z while Z is low, so it loads a rising bus early and a falling bus late. With A high the node behind the PMOS does the opposite. The charge that the enabled driver must move before the bus crosses its delay threshold therefore depends on the edge and on the quiet input. The bench integrates each edge's charge from the start of the ramp until the ramp crosses the header's output threshold, and divides it by that share of VDD (half of it at the kit's 50%). The ramp is the driver waveform at the largest index slew (1.5 ns, so 2.5 ns from 0 to 100%), because a bus that carries disabled drivers is heavily loaded and slow, and on the smallest slew's ramp the node behind the data transistor lags Z.
 
-Liberty has one capacitance per pin and edge, and STA does not know the quiet input of a disabled driver. On edited copies of the library (the study in the message of commit 30fc20e), OpenSTA 3.1 ignored pin-level `receiver_capacitance` groups, with or without `when`, and `rise_capacitance_range` only separated its min from its max analysis. The written Z is therefore the mean over the disabled states. It is neither the largest nor the least value, so on a bus it can over-load or under-load STA, as the next section shows.
+Liberty has one capacitance per pin and edge, and STA does not know the quiet input of a disabled driver. On edited copies of the library (the study in the message of commit 30fc20e), OpenSTA 3.1 ignored pin-level `receiver_capacitance` groups, with or without `when`, and `rise_capacitance_range` only separated its min from its max analysis. One value per edge must therefore serve every quiet input.
+
+The written `rise_capacitance` of Z is the largest over the disabled states, as for an input, because the mean under-loads STA on a rising bus whose disabled drivers sit in their heaviest state (A low on an ebufn). The written `fall_capacitance` is the mean over the disabled states, because the largest falling charge over-loads every falling bus, even that of `bus_high`, whose quiet state gives it. The falling bus is faster than the 2.5 ns ramp, which is the likely reason, but no run has measured the node behind the PMOS on the bus. In a copy of the tt_025C_1v80 library with the largest falling Z of ebufn_2 and ebufn_8 (the trial in the message of commit 7d9e9ee), `bus_low` falling missed by +23.06% and `bus_high` falling by +11.84%.
 
 | setting | input | Z |
 |---|---|---|
@@ -22,42 +24,43 @@ Liberty has one capacitance per pin and edge, and STA does not know the quiet in
 | charge window | the whole swing of each edge | each edge until the output threshold |
 | divided by | VDD | the threshold's share of VDD |
 | side states | every combination of the other inputs | every state with the driver off |
-| written rise and fall | the largest over the side states | the mean over the disabled states |
+| written rise | the largest over the side states | the largest over the disabled states |
+| written fall | the largest over the side states | the mean over the disabled states |
 | largest step | a fifth of the ramp | a fifth of the ramp |
 | transient options | gmin 1e-15, reltol 1e-4, abstol 1e-15, vntol 1e-7, chgtol 1e-18, itl1 100, Sparse | the same |
 
 A side state that fails, or a charge that is not positive, fails the pin with no value, and the writer then refuses the cell unless it stands on `signoff/pending` as a `ugli:liberty:` row. Each point sets its elements with `alter` and is cached like every other point. You find each pin's side-state count, its rise and fall values and the spread between the largest and the least state in the report's Pin capacitance section.
 
-The written Z capacitance, the mean of Z's rise and fall, sets the external load of every three-state timing entry (see [the timing bench](timing.md#three-state-data-arcs)). The driver's own Z then cancels out of its own tables, so the Z value matters for the other, disabled drivers on a bus.
+The written Z capacitance, the mean of Z's rise and fall, sets the external load of every three-state timing entry (see [the timing bench](timing.md#three-state-data-arcs)). OpenSTA loads each edge of a bus with that edge's Z, so the driver's own Z cancels out of its own tables to within half the difference between its rise and fall values (2.11 fF on ebufn_8 at tt_025C_1v80, heavier on the rising edge). The Z value matters most for the other, disabled drivers on a bus.
 
 ## Timed paths onto a bus
 
-Timed paths onto a bus with disabled three-state drivers miss the 10% bound on the rising bus. The paths `bus_low` and `bus_high` of `tests/cases/paths/paths.toml` run inv_1, buf_1 and einvp_1 onto a bus on which ebufn_2 and ebufn_8 sit disabled, then an inv_1. Their A inputs are low in `bus_low` and high in `bus_high`. The figures below come from `make paths` in the `make -j6 sample CORNER=tt_025C_1v80` run of commit 7f19586, at 53.13 ps input slew. An input edge of `start_e` gives the same edge on the bus.
+The paths `bus_low` and `bus_high` of `tests/cases/paths/paths.toml` run inv_1, buf_1 and einvp_1 onto a bus on which ebufn_2 and ebufn_8 sit disabled, then an inv_1. Their A inputs are low in `bus_low` and high in `bus_high`. The figures below come from `make paths` in the `make -j6 sample CORNER=tt_025C_1v80` run of commit 7d9e9ee, at 53.13 ps input slew. An input edge of `start_e` gives the same edge on the bus.
 
 | path | A of the disabled drivers | bus edge | OpenSTA (ps) | ngspice (ps) | error | result |
 |---|---|---|---|---|---|---|
-| bus_low | low | rising | 633.98 | 741.29 | -14.48% | listed miss |
-| bus_low | low | falling | 500.45 | 468.25 | +6.88% | pass |
-| bus_high | high | rising | 633.98 | 498.75 | +27.11% | listed miss |
-| bus_high | high | falling | 500.45 | 515.25 | -2.87% | pass |
+| bus_low | low | rising | 763.82 | 741.29 | +3.04% | pass |
+| bus_low | low | falling | 497.03 | 468.25 | +6.15% | pass |
+| bus_high | high | rising | 763.82 | 498.75 | +53.15% | listed miss |
+| bus_high | high | falling | 497.03 | 515.25 | -3.54% | pass |
 
-The rising bus misses in both quiet states, by +27.11% at worst, and both rows stand on `signoff/pending` as `miss:path/bus_low/rise` and `miss:path/bus_high/rise`. ngspice gives the rising path 741.29 ps with A low and 498.75 ps with A high, so no single value per edge can bring both within 10%. A sweep of the summed Z in a copy of the library put the best single value at about 19.5% on each side (commit 30fc20e). With the largest whole-swing charge written before, `bus_high` rising was +44.18% (commit c74f347).
+The rising bus with A high misses the 10% bound, slow in STA by +53.15%, and stands on `signoff/pending` as `miss:path/bus_high/rise`. STA loads it with the rising Z of A low, the heavier state. ngspice gives the rising path 741.29 ps with A low and 498.75 ps with A high, so no single value per edge brings both within 10%. A sweep of the summed Z in a copy of the library put the best single value at about 19.5% on each side (commit 30fc20e). The written rise keeps STA from timing a rising bus fast, which would let a setup check pass on a circuit that is slower.
 
 ## Figures of the committed sample
 
-The figures below are from the committed tt_025C_1v80 sample (`make -j6 sample CORNER=tt_025C_1v80` at commit 7f19586). For Z the two disabled states lie half the spread above and below the written mean.
+The figures below are from the committed tt_025C_1v80 sample (`make -j6 sample CORNER=tt_025C_1v80` at commit 7d9e9ee). Z's two disabled states lie at the written rise and a rise spread below it, and half the fall spread above and below the written fall.
 
 | cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) |
 |---|---|---|---|---|---|---|
 | inv_1 | A | 1 | 2.423 | 2.423 | 0 | 0 |
 | nand3_1 | B | 4 | 2.59 | 2.556 | 0.7324 | 0.6826 |
 | einvp_1 | A | 2 | 2.649 | 2.649 | 1.271 | 1.292 |
-| einvp_1 | Z | 2 | 2.527 | 2.712 | 1.778 | 1.808 |
-| ebufn_2 | Z | 2 | 4.05 | 4.719 | 3.508 | 4.36 |
+| einvp_1 | Z | 2 | 3.416 | 2.712 | 1.778 | 1.808 |
+| ebufn_2 | Z | 2 | 5.804 | 4.719 | 3.508 | 4.36 |
 | ebufn_8 | TE_B | 2 | 11.65 | 11.65 | 0.1296 | 0.1299 |
-| ebufn_8 | Z | 2 | 14.96 | 17.15 | 12.83 | 15.3 |
+| ebufn_8 | Z | 2 | 21.37 | 17.15 | 12.83 | 15.3 |
 
-The checker's own run of ebufn_2 Z rising, 0.12% from the written value, is the largest capacitance difference of the tt check.
+In the checker's run of the same sample every capacitance entry lies within 0.03% of the written value.
 
 ## Checks
 

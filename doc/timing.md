@@ -81,9 +81,9 @@ einvp_1, ebufn_2 and ebufn_8 A to Z are timed with the enable asserted. OpenSTA 
 
 | cell | written Z (fF) | first index (fF) | first external load (fF) |
 |---|---|---|---|
-| einvp_1 | 2.805 | 3.305 | 0.4996 |
-| ebufn_2 | 5.050 | 5.55 | 0.4997 |
-| ebufn_8 | 18.08 | 18.58 | 0.4996 |
+| einvp_1 | 3.064 | 3.563 | 0.4996 |
+| ebufn_2 | 5.262 | 5.761 | 0.4997 |
+| ebufn_8 | 19.26 | 19.76 | 0.4996 |
 
 The figures are those of the committed tt_025C_1v80 library. The kit's Z capacitance differs slightly from the one built into its index (0.001926 pF against 0.0019256 pF for einvp_1), so the smallest external load is 0.4996 or 0.4997 fF, where the static cells have 0.5 fF.
 
@@ -91,6 +91,6 @@ The figures are those of the committed tt_025C_1v80 library. The kit's Z capacit
 
 ## Against the kit's tables
 
-The reference check of `signoff run` compares every written entry with the kit's table of the same arc and bounds the median error at 10% on extracted netlists. It is an accuracy gate and fails CI when missed. `make kit-median` runs the check on the corner's tables and writes the report again with the command's median and each arc's median. In the committed tt_025C_1v80 report ebufn_8 A to Z is furthest from the kit (the README gives the medians), and every other arc lies within 12.8%.
+The reference check of `signoff run` compares every written entry with the kit's table of the same arc and bounds the median error at 10% on extracted netlists. It is an accuracy gate and fails CI when missed. `make kit-median` runs the check on the corner's tables and writes the report again with the command's median and each arc's median. In the committed tt_025C_1v80 report ebufn_8 A to Z is furthest from the kit (the README gives the medians), and every other arc lies within 13.8% (ebufn_2 A to Z).
 
 ff_n40C_1v95 is not timed. Its tables, built with `make liberty CORNER=ff_n40C_1v95 TIMED_CORNERS=ff_n40C_1v95 BUILD=build/fftiming` at commit 5d63c0b and compared by `signoff run --only reference`, gave a median of 20.49% over 3,980 entries, with nand3_1 furthest at 23.9%. The row `arc:timing/ff_n40C_1v95` on `signoff/pending` records that figure.

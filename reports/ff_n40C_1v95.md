@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 80 | 68 | 0.0272 | 12 | 0.0501 | 0 | 0 |
-| nor4_1 | 1 | 228 | 196 | 0.0810 | 32 | 0.0759 | 0 | 0 |
-| a2111oi_0 | 1 | 436 | 356 | 0.0775 | 80 | 0.1052 | 0 | 0 |
-| einvp_1 | 1 | 67 | 61 | 0.0195 | 6 | 0.0540 | 0 | 0 |
-| ebufn_2 | 1 | 63 | 57 | 0.0532 | 6 | 0.0913 | 0 | 0 |
-| ebufn_8 | 1 | 80 | 74 | 0.2948 | 6 | 0.3061 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0029 | 1 | 0.0337 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0084 | 1 | 0.0584 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0105 | 4 | 0.0594 | 0 | 0 |
+| nand3_1 | 1 | 80 | 68 | 0.0173 | 12 | 0.0474 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0466 | 32 | 0.0618 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0432 | 80 | 0.0643 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0116 | 6 | 0.0260 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0436 | 6 | 0.0498 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.1495 | 6 | 0.1569 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0021 | 1 | 0.0163 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0040 | 1 | 0.0264 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0048 | 4 | 0.0291 | 0 | 0 |
 | all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
@@ -519,7 +519,7 @@ No data arc was timed at this corner.
 
 ## Pin capacitance
 
-An input's value is its charge over the whole swing on the library's ramp at the smallest index slew, and the largest over its side states is written. A three-state output's value is its charge with the driver off until the ramp at the largest index slew crosses the output threshold, over that share of the swing, and the mean over its disabled states is written. The spread is the largest state less the least.
+An input's value is its charge over the whole swing on the library's ramp at the smallest index slew, and the largest over its side states is written. A three-state output's value is its charge with the driver off until the ramp at the largest index slew crosses the output threshold, over that share of the swing, and the largest rising and the mean falling value over its disabled states are written. The spread is the largest state less the least.
 
 | cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) | status |
 |---|---|---|---|---|---|---|---|
@@ -537,13 +537,13 @@ An input's value is its charge over the whole swing on the library's ramp at the
 | a2111oi_0 | D1 | 16 | 2.07 | 2.07 | 0.6529 | 0.6529 | ok |
 | einvp_1 | A | 2 | 2.687 | 2.687 | 1.169 | 1.257 | ok |
 | einvp_1 | TE | 2 | 2.914 | 2.838 | 0.06762 | 0.01767 | ok |
-| einvp_1 | Z | 2 | 2.364 | 2.683 | 1.653 | 1.6 | ok |
+| einvp_1 | Z | 2 | 3.19 | 2.683 | 1.653 | 1.6 | ok |
 | ebufn_2 | A | 2 | 2.039 | 2.039 | 1.868e-05 | 1.566e-05 | ok |
 | ebufn_2 | TE_B | 2 | 4.221 | 4.221 | 0.01762 | 0.01755 | ok |
-| ebufn_2 | Z | 2 | 3.84 | 4.735 | 3.346 | 3.891 | ok |
+| ebufn_2 | Z | 2 | 5.513 | 4.735 | 3.346 | 3.891 | ok |
 | ebufn_8 | A | 2 | 4.897 | 4.897 | 2.376e-06 | 8.481e-05 | ok |
 | ebufn_8 | TE_B | 2 | 11.73 | 11.73 | 0.1045 | 0.105 | ok |
-| ebufn_8 | Z | 2 | 14.19 | 17.19 | 12.31 | 13.78 | ok |
+| ebufn_8 | Z | 2 | 20.35 | 17.19 | 12.31 | 13.78 | ok |
 | inv_1 | A | 1 | 2.461 | 2.461 | 0 | 0 | ok |
 | buf_1 | A | 1 | 2.27 | 2.27 | 0 | 0 | ok |
 | nand2_1 | A | 2 | 2.521 | 2.521 | 0.7503 | 0.6911 | ok |
@@ -687,10 +687,10 @@ An input's value is its charge over the whole swing on the library's ramp at the
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | cf128e40236293ee |
+| bench sources | 105943745955d377 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 660755845a6d838d |
+| measurement sources | 258cb69e08d0b61a |

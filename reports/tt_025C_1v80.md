@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 385 | 65 | 0.0050 | 320 | 0.0449 | 0 | 0 |
-| nor4_1 | 1 | 598 | 130 | 0.0102 | 468 | 0.0834 | 0 | 0 |
-| a2111oi_0 | 1 | 1481 | 257 | 0.0067 | 1224 | 0.1065 | 0 | 0 |
-| einvp_1 | 1 | 167 | 49 | 0.0033 | 118 | 0.0409 | 0 | 0 |
-| ebufn_2 | 1 | 153 | 49 | 0.0031 | 104 | 0.0982 | 0 | 0 |
-| ebufn_8 | 1 | 153 | 49 | 0.0054 | 104 | 0.2591 | 0 | 0 |
-| inv_1 | 1 | 198 | 17 | 0.0005 | 181 | 0.0125 | 0 | 0 |
-| buf_1 | 1 | 116 | 17 | 0.0020 | 99 | 0.0323 | 0 | 0 |
-| nand2_1 | 1 | 293 | 33 | 0.0017 | 260 | 0.0257 | 0 | 0 |
+| nand3_1 | 1 | 385 | 65 | 0.0026 | 320 | 0.0201 | 0 | 0 |
+| nor4_1 | 1 | 598 | 130 | 0.0072 | 468 | 0.0463 | 0 | 0 |
+| a2111oi_0 | 1 | 1481 | 257 | 0.0042 | 1224 | 0.0707 | 0 | 0 |
+| einvp_1 | 1 | 167 | 49 | 0.0015 | 118 | 0.0221 | 0 | 0 |
+| ebufn_2 | 1 | 153 | 49 | 0.0018 | 104 | 0.0454 | 0 | 0 |
+| ebufn_8 | 1 | 153 | 49 | 0.0039 | 104 | 0.1618 | 0 | 0 |
+| inv_1 | 1 | 198 | 17 | 0.0004 | 181 | 0.0081 | 0 | 0 |
+| buf_1 | 1 | 116 | 17 | 0.0014 | 99 | 0.0240 | 0 | 0 |
+| nand2_1 | 1 | 293 | 33 | 0.0013 | 260 | 0.0180 | 0 | 0 |
 | all cells | 9 | 3544 | | | | | 0 | 0 |
 
 ## Leakage
@@ -512,13 +512,13 @@ A three-state output's index is the kit's grid less the kit's Z capacitance plus
 
 | cell | arc | written Z (fF) | first index (fF) | first external load (fF) |
 |---|---|---|---|---|
-| einvp_1 | A to Z | 2.619 | 3.119 | 0.4996 |
-| ebufn_2 | A to Z | 4.385 | 4.884 | 0.4997 |
-| ebufn_8 | A to Z | 16.05 | 16.55 | 0.4996 |
+| einvp_1 | A to Z | 3.064 | 3.563 | 0.4996 |
+| ebufn_2 | A to Z | 5.262 | 5.761 | 0.4997 |
+| ebufn_8 | A to Z | 19.26 | 19.76 | 0.4996 |
 
 ### Against the kit's tables
 
-`signoff run` compares the delay and transition entries with the kit's tables of the same arcs, and its reference check bounds the median error at 10% on extracted netlists. Its report in `build/signoff/ugli` gives 8.524% over 4120 entries (pass: 8.5242 % (at most 10), the median of 4120 entries; sky130_fd_sc_hd__ebufn_8 is furthest, at 27.9%). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, and over all entries they give 8.524%.
+`signoff run` compares the delay and transition entries with the kit's tables of the same arcs, and its reference check bounds the median error at 10% on extracted netlists. Its report in `build/signoff/ugli` gives 8.751% over 4088 entries (pass: 8.7511 % (at most 10), the median of 4088 entries; sky130_fd_sc_hd__ebufn_8 is furthest, at 30.8%). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, and over all entries they give 8.751%.
 
 | cell | arc | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|
@@ -528,9 +528,9 @@ A three-state output's index is the kit's grid less the kit's Z capacitance plus
 | sky130_fd_sc_hd__a2111oi_0 | C1-Y | 196 | 3.5% | 9.3% | 0.9% | 10.7% | 0.7% |
 | sky130_fd_sc_hd__a2111oi_0 | D1-Y | 224 | 6.9% | 10.6% | 2.9% | 10.7% | 1.3% |
 | sky130_fd_sc_hd__buf_1 | A-X | 196 | 10.1% | 11.7% | 9.6% | 15.9% | 1.6% |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 168 | 10.8% | 12.7% | 4.6% | 20.1% | 8.9% |
-| sky130_fd_sc_hd__ebufn_8 | A-Z | 168 | 27.9% | 23.0% | 8.6% | 39.3% | 30.7% |
-| sky130_fd_sc_hd__einvp_1 | A-Z | 224 | 5.1% | 7.1% | 3.8% | 7.2% | 3.3% |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 168 | 13.8% | 15.7% | 3.0% | 25.3% | 13.8% |
+| sky130_fd_sc_hd__ebufn_8 | A-Z | 168 | 30.8% | 25.5% | 10.8% | 47.3% | 36.7% |
+| sky130_fd_sc_hd__einvp_1 | A-Z | 192 | 7.4% | 6.1% | 9.2% | 8.1% | 7.0% |
 | sky130_fd_sc_hd__inv_1 | A-Y | 360 | 9.1% | 26.3% | 3.7% | 21.1% | 3.5% |
 | sky130_fd_sc_hd__nand2_1 | A-Y | 288 | 8.6% | 18.0% | 5.9% | 19.0% | 6.9% |
 | sky130_fd_sc_hd__nand2_1 | B-Y | 224 | 8.3% | 17.7% | 3.9% | 20.2% | 6.3% |
@@ -550,15 +550,15 @@ The checker re-simulated every delay and transition entry of every table in ever
 |---|---|---|---|---|---|---|
 | a2111oi_0 | 1008 | 0 | fall_transition A2-Y at 650.7 ps and 0.9327 fF: 124.3 ps written, 123.8 ps simulated (+0.42%, 0.08 of the limit) | 120 | 0 | cell_fall B1-Y at 1097 ps and 1.911 fF: 155.2 ps written, 161.6 ps simulated (-3.94%, 0.79 of the limit) |
 | buf_1 | 196 | 0 | rise_transition A-X at 1500 ps and 1.263 fF: 57.75 ps written, 57.58 ps simulated (+0.28%, 0.06 of the limit) | 24 | 0 | cell_rise A-X at 862.5 ps and 0.5443 fF: 134 ps written, 138.3 ps simulated (-3.15%, 0.63 of the limit) |
-| ebufn_2 | 196 | 0 | rise_transition A-Z at 1500 ps and 5.64 fF: 71.82 ps written, 71.54 ps simulated (+0.39%, 0.08 of the limit) | 24 | 0 | fall_transition A-Z at 252.2 ps and 6.78 fF: 34.89 ps written, 34.3 ps simulated (+1.70%, 0.29 of the limit) |
-| ebufn_8 | 196 | 0 | rise_transition A-Z at 1500 ps and 17.56 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit) | 24 | 0 | cell_rise A-Z at 1184 ps and 26.57 fF: 267.7 ps written, 275.1 ps simulated (-2.71%, 0.54 of the limit) |
-| einvp_1 | 224 | 0 | fall_transition A-Z at 122.5 ps and 3.776 fF: 37.47 ps written, 37.36 ps simulated (+0.30%, 0.06 of the limit) | 24 | 0 | cell_fall A-Z at 412.8 ps and 3.505 fF: 61.34 ps written, 64 ps simulated (-4.16%, 0.83 of the limit) |
+| ebufn_2 | 196 | 0 | rise_transition A-Z at 1500 ps and 6.517 fF: 71.82 ps written, 71.54 ps simulated (+0.39%, 0.08 of the limit) | 24 | 0 | fall_transition A-Z at 252.2 ps and 7.657 fF: 34.89 ps written, 34.3 ps simulated (+1.70%, 0.29 of the limit) |
+| ebufn_8 | 196 | 0 | rise_transition A-Z at 1500 ps and 20.77 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit) | 24 | 0 | cell_rise A-Z at 1184 ps and 29.78 fF: 267.7 ps written, 275.1 ps simulated (-2.71%, 0.54 of the limit) |
+| einvp_1 | 224 | 0 | fall_transition A-Z at 122.5 ps and 4.221 fF: 37.47 ps written, 37.36 ps simulated (+0.30%, 0.06 of the limit) | 24 | 0 | cell_fall A-Z at 412.8 ps and 3.95 fF: 61.34 ps written, 64 ps simulated (-4.16%, 0.83 of the limit) |
 | inv_1 | 360 | 0 | fall_transition A-Y at 466.5 ps and 25.42 fF: 189.5 ps written, 188.9 ps simulated (+0.31%, 0.06 of the limit) | 24 | 0 | cell_fall A-Y at 237.1 ps and 7.569 fF: 96.01 ps written, 99.58 ps simulated (-3.58%, 0.72 of the limit) |
 | nand2_1 | 512 | 0 | fall_transition A-Y at 1500 ps and 63.29 fF: 688.4 ps written, 686.2 ps simulated (+0.33%, 0.07 of the limit) | 48 | 0 | fall_transition A-Y at 1288 ps and 115 fF: 941.5 ps written, 918.6 ps simulated (+2.49%, 0.50 of the limit) |
 | nand3_1 | 616 | 0 | fall_transition B-Y at 282.3 ps and 1.289 fF: 74.03 ps written, 73.77 ps simulated (+0.35%, 0.07 of the limit) | 88 | 0 | cell_fall B-Y at 907 ps and 4.825 fF: 203.8 ps written, 213.6 ps simulated (-4.60%, 0.92 of the limit) |
 | nor4_1 | 868 | 0 | fall_transition B-Y at 122.5 ps and 1.023 fF: 39.14 ps written, 38.98 ps simulated (+0.42%, 0.08 of the limit) | 96 | 0 | cell_fall A-Y at 1075 ps and 27.27 fF: 376.6 ps written, 392.9 ps simulated (-4.15%, 0.83 of the limit) |
 
-The worst grid entry of tt_025C_1v80 is ebufn_8 rise_transition A-Z at 1500 ps and 17.56 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit).
+The worst grid entry of tt_025C_1v80 is ebufn_8 rise_transition A-Z at 1500 ps and 20.77 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit).
 
 The worst unseen point of tt_025C_1v80 is nand3_1 cell_fall B-Y at 907 ps and 4.825 fF: 203.8 ps written, 213.6 ps simulated (-4.60%, 0.92 of the limit).
 
@@ -570,32 +570,32 @@ Each timed path of `tests/cases/paths/paths.toml` runs through the mapped test d
 | chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | start_a fall | chain_a_y fall | 53.13 | 487.9 | 473.1 | +3.13% | pass |
 | chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b rise | chain_b_y rise | 53.13 | 744 | 730.7 | +1.82% | pass |
 | chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b fall | chain_b_y fall | 53.13 | 418.1 | 418.1 | +0.00% | pass |
-| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c rise | chain_c_y rise | 53.13 | 471.4 | 462.9 | +1.84% | pass |
-| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c fall | chain_c_y fall | 53.13 | 407.3 | 396.9 | +2.62% | pass |
-| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d rise | chain_d_y rise | 53.13 | 847.2 | 818.5 | +3.52% | pass |
-| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d fall | chain_d_y fall | 53.13 | 471.4 | 450.9 | +4.54% | pass |
-| bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 634 | 741.3 | -14.48% | listed miss |
-| bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e fall | bus_y rise | 53.13 | 500.5 | 468.3 | +6.88% | pass |
-| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 634 | 498.8 | +27.11% | listed miss |
-| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e fall | bus_y rise | 53.13 | 500.5 | 515.2 | -2.87% | pass |
+| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c rise | chain_c_y rise | 53.13 | 476 | 462.9 | +2.83% | pass |
+| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c fall | chain_c_y fall | 53.13 | 412.7 | 396.9 | +3.97% | pass |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d rise | chain_d_y rise | 53.13 | 856.7 | 818.5 | +4.68% | pass |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d fall | chain_d_y fall | 53.13 | 465.2 | 450.9 | +3.17% | pass |
+| bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 763.8 | 741.3 | +3.04% | pass |
+| bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e fall | bus_y rise | 53.13 | 497 | 468.3 | +6.15% | pass |
+| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 763.8 | 498.8 | +53.15% | listed miss |
+| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e fall | bus_y rise | 53.13 | 497 | 515.2 | -3.54% | pass |
 
 A timing point sets its elements with `alter` alone. Only a point that changes a parameter (the leakage node sets) or follows a failed analysis resets the circuit. A window doubling is a transient run again with twice the window, because the output had not settled within 1% of VDD.
 
 | cell | timing transients | s per timing transient | window doublings | resets before timing points | before capacitance points | before leakage points |
 |---|---|---|---|---|---|---|
-| nand3_1 | 308 | 0.0443 | 0 | 0 | 0 | 65 |
-| nor4_1 | 436 | 0.0818 | 1 | 0 | 0 | 130 |
-| a2111oi_0 | 1144 | 0.1064 | 12 | 0 | 0 | 257 |
-| einvp_1 | 112 | 0.0411 | 0 | 0 | 0 | 49 |
-| ebufn_2 | 98 | 0.0990 | 0 | 0 | 0 | 49 |
-| ebufn_8 | 98 | 0.2629 | 0 | 0 | 0 | 49 |
-| inv_1 | 180 | 0.0124 | 0 | 0 | 0 | 17 |
-| buf_1 | 98 | 0.0322 | 0 | 0 | 0 | 17 |
-| nand2_1 | 256 | 0.0256 | 0 | 0 | 0 | 33 |
+| nand3_1 | 308 | 0.0194 | 0 | 0 | 0 | 65 |
+| nor4_1 | 436 | 0.0469 | 1 | 0 | 0 | 130 |
+| a2111oi_0 | 1144 | 0.0719 | 12 | 0 | 0 | 257 |
+| einvp_1 | 112 | 0.0218 | 0 | 0 | 0 | 49 |
+| ebufn_2 | 98 | 0.0453 | 0 | 0 | 0 | 49 |
+| ebufn_8 | 98 | 0.1646 | 0 | 0 | 0 | 49 |
+| inv_1 | 180 | 0.0081 | 0 | 0 | 0 | 17 |
+| buf_1 | 98 | 0.0239 | 0 | 0 | 0 | 17 |
+| nand2_1 | 256 | 0.0179 | 0 | 0 | 0 | 33 |
 
 ## Pin capacitance
 
-An input's value is its charge over the whole swing on the library's ramp at the smallest index slew, and the largest over its side states is written. A three-state output's value is its charge with the driver off until the ramp at the largest index slew crosses the output threshold, over that share of the swing, and the mean over its disabled states is written. The spread is the largest state less the least.
+An input's value is its charge over the whole swing on the library's ramp at the smallest index slew, and the largest over its side states is written. A three-state output's value is its charge with the driver off until the ramp at the largest index slew crosses the output threshold, over that share of the swing, and the largest rising and the mean falling value over its disabled states are written. The spread is the largest state less the least.
 
 | cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) | status |
 |---|---|---|---|---|---|---|---|
@@ -613,13 +613,13 @@ An input's value is its charge over the whole swing on the library's ramp at the
 | a2111oi_0 | D1 | 16 | 2.036 | 2.036 | 0.6349 | 0.635 | ok |
 | einvp_1 | A | 2 | 2.649 | 2.649 | 1.271 | 1.292 | ok |
 | einvp_1 | TE | 2 | 2.822 | 2.774 | 0.04086 | 0.0183 | ok |
-| einvp_1 | Z | 2 | 2.527 | 2.712 | 1.778 | 1.808 | ok |
+| einvp_1 | Z | 2 | 3.416 | 2.712 | 1.778 | 1.808 | ok |
 | ebufn_2 | A | 2 | 2.005 | 2.005 | 3.372e-06 | 9.91e-06 | ok |
 | ebufn_2 | TE_B | 2 | 4.175 | 4.175 | 0.01999 | 0.02001 | ok |
-| ebufn_2 | Z | 2 | 4.05 | 4.719 | 3.508 | 4.36 | ok |
+| ebufn_2 | Z | 2 | 5.804 | 4.719 | 3.508 | 4.36 | ok |
 | ebufn_8 | A | 2 | 4.821 | 4.822 | 2.834e-05 | 9.44e-06 | ok |
 | ebufn_8 | TE_B | 2 | 11.65 | 11.65 | 0.1296 | 0.1299 | ok |
-| ebufn_8 | Z | 2 | 14.96 | 17.15 | 12.83 | 15.3 | ok |
+| ebufn_8 | Z | 2 | 21.37 | 17.15 | 12.83 | 15.3 | ok |
 | inv_1 | A | 1 | 2.423 | 2.423 | 0 | 0 | ok |
 | buf_1 | A | 1 | 2.235 | 2.235 | 0 | 0 | ok |
 | nand2_1 | A | 2 | 2.484 | 2.484 | 0.719 | 0.6625 | ok |
@@ -764,10 +764,10 @@ An input's value is its charge over the whole swing on the library's ramp at the
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
 | index lists | 04aaffc20afc204d |
-| bench sources | cf128e40236293ee |
+| bench sources | 105943745955d377 |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 660755845a6d838d |
+| measurement sources | 258cb69e08d0b61a |
