@@ -80,12 +80,13 @@ SideStateCapacitance failed_state(bool enable)
     return state;
 }
 
-PinCapacitance pin_of(const std::vector<SideStateCapacitance>& states)
+PinCapacitance pin_of(const std::vector<SideStateCapacitance>& states, SideStateRule rise_rule = SideStateRule::largest,
+                      SideStateRule fall_rule = SideStateRule::largest)
 {
     PinCapacitance pin;
     pin.pin = "A";
     pin.states = states;
-    pick_capacitance(pin);
+    pick_capacitance(pin, rise_rule, fall_rule);
     return pin;
 }
 
@@ -523,14 +524,12 @@ TEST_CASE("a three-state output is written at its largest rise and mean fall ove
 {
     const auto low = side_state(false, 21.0e-15, 9.0e-15);
     const auto high = side_state(true, 9.0e-15, 25.0e-15);
+    const auto largest = SideStateRule::largest;
+    const auto mean = SideStateRule::mean;
 
     SECTION("unequal side states in both orders")
     {
-        for (const auto& states : {std::vector<SideStateCapacitance>{low, high}, std::vector<SideStateCapacitance>{high, low}}) {
-            PinCapacitance pin;
-            pin.pin = "Z";
-            pin.states = states;
-            pick_capacitance(pin, SideStateRule::largest, SideStateRule::mean);
+        for (const auto& pin : {pin_of({low, high}, largest, mean), pin_of({high, low}, largest, mean)}) {
             CHECK(pin.ok);
             CHECK(pin.rise_f == 21.0e-15);
             CHECK(pin.fall_f == Approx(17.0e-15).epsilon(1e-12));
@@ -543,11 +542,7 @@ TEST_CASE("a three-state output is written at its largest rise and mean fall ove
 
     SECTION("the mean rise and largest fall, the other way round")
     {
-        for (const auto& states : {std::vector<SideStateCapacitance>{low, high}, std::vector<SideStateCapacitance>{high, low}}) {
-            PinCapacitance pin;
-            pin.pin = "Z";
-            pin.states = states;
-            pick_capacitance(pin, SideStateRule::mean, SideStateRule::largest);
+        for (const auto& pin : {pin_of({low, high}, mean, largest), pin_of({high, low}, mean, largest)}) {
             CHECK(pin.rise_f == Approx(15.0e-15).epsilon(1e-12));
             CHECK(pin.fall_f == 25.0e-15);
         }
@@ -555,12 +550,7 @@ TEST_CASE("a three-state output is written at its largest rise and mean fall ove
 
     SECTION("a failed side state fails the pin, in either place")
     {
-        for (const auto& states : {std::vector<SideStateCapacitance>{low, failed_state(true)},
-                                   std::vector<SideStateCapacitance>{failed_state(true), low}}) {
-            PinCapacitance pin;
-            pin.pin = "Z";
-            pin.states = states;
-            pick_capacitance(pin, SideStateRule::largest, SideStateRule::mean);
+        for (const auto& pin : {pin_of({low, failed_state(true)}, largest, mean), pin_of({failed_state(true), low}, largest, mean)}) {
             CHECK_FALSE(pin.ok);
             CHECK(pin.rise_f == 0);
             CHECK(pin.fall_f == 0);
