@@ -283,8 +283,8 @@ PinCapacitance CapacitanceBench::measure(const std::string& pin)
         state.fall_f = outcome.fall_f;
         result.states.push_back(state);
     }
-    // Z rises with its heaviest quiet state, as an input does. Its fall takes the mean, because a falling
-    // bus is faster than the ramp and the largest falling charge over-loads it.
+    // Z rises with its heaviest quiet state, as an input does. Its fall takes the mean, because the largest
+    // falling charge over-loads a falling bus, even one whose quiet state gives that charge.
     if (disabled_output(pin))
         pick_capacitance(result, SideStateRule::largest, SideStateRule::mean);
     else
