@@ -79,13 +79,7 @@ In the same run a pass on a 7 by 7 grid cost 169 points per side state (49 grid 
 
 einvp_1, ebufn_2 and ebufn_8 A to Z are timed with the enable asserted. OpenSTA adds the capacitance of a three-state pin to the net it drives, so the load index of these tables is the total net capacitance. The index file keeps the kit's Z capacitance (`kit_z_pf`) beside each three-state arc. Such an arc is simulated with the index less `kit_z_pf` as its external load, and written with the index less `kit_z_pf` plus the written Z capacitance (R16 of the design review). The external load of every entry is then the kit's, even where the written Z exceeds the kit's first index.
 
-| cell | written Z (fF) | first index (fF) | first external load (fF) |
-|---|---|---|---|
-| einvp_1 | 3.064 | 3.563 | 0.4996 |
-| ebufn_2 | 5.262 | 5.761 | 0.4997 |
-| ebufn_8 | 19.26 | 19.76 | 0.4996 |
-
-The figures are those of the committed tt_025C_1v80 library. The kit's Z capacitance differs slightly from the one built into its index (0.001926 pF against 0.0019256 pF for einvp_1), so the smallest external load is 0.4996 or 0.4997 fF, where the static cells have 0.5 fF.
+The kit's Z capacitance differs slightly from the one built into its index (0.001926 pF against 0.0019256 pF for einvp_1), so the smallest external load is 0.4996 or 0.4997 fF, where the static cells have 0.5 fF.
 
 `signoff run` puts the whole index outside Z as external load, which times Z's capacitance twice, and its arcs items on these tables fail by that load's delay (R20 of the design review). Each such item stands on `signoff/pending` as a row of its own whose reason starts with `tool:` and gives the command's figures and the checker's figure at the same point. The checker stands in for those items. It simulates every entry of these tables at the index less Z, within 5% or 2 ps, and CI fails on a miss. [The sign-off page](signoff.md) tells how the rows are written.
 
