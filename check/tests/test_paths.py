@@ -119,7 +119,7 @@ def test_saved_output_parses():
     sta, records = judged("sta_output.txt")
     assert not sta.problems
     assert_others_clean(records, None)
-    assert records[("chain_a", "rise")].sta == pytest.approx(461.082256 * PS)
+    assert records[("chain_a", "rise")].sta == pytest.approx(461.078453 * PS)
     assert len(sta.sections[("chain_c", "fall")].stages) == 5
 
 
@@ -171,8 +171,8 @@ def test_warning_fails_the_command(tmp_path, capsys, monkeypatch):
 def test_stage_sum_against_path_delay(offset_ps, passed):
     # chain_a rise has four stages, so the sum may differ from the path delay by 4e-5 ps of rounding
     text = (PATHS / "sta_output.txt").read_text()
-    total = 44.284600 + 71.975238 + 55.664171 + 289.158253
-    line = "path chain_a rise start_a chain_a_y rise delay 461.082256 ps"
+    total = 44.282994 + 71.972164 + 55.665538 + 289.157753
+    line = "path chain_a rise start_a chain_a_y rise delay 461.078453 ps"
     assert line in text
     sta = paths.parse_sta(text.replace(line, f"path chain_a rise start_a chain_a_y rise delay {total + offset_ps:.6f} ps"))
     record = paths.Record(spec(), "rise")
@@ -283,8 +283,12 @@ def test_committed_list_is_clean(committed, mapped):
         paths.check_path(item, committed, design)
         print(f"{item.name}: {item.cells} {item.output_edges} {item.problems}")
         assert not item.problems
-        assert len(item.cells) >= paths.MINIMUM_CELLS
+        if item.kind == "chain":
+            assert len(item.cells) >= paths.MINIMUM_CELLS
+        else:
+            assert item.cells == ["einvp_1"]
     assert any(cell in ("einvp_1", "ebufn_2", "ebufn_8") for item in specs for cell in item.cells)
+    assert sorted(round(item.slew * 1e12, 3) for item in specs if item.kind == "port") == [10.0, 282.311]
 
 
 @pytest.mark.parametrize("factor, passed", [(1 + 0.9e-6, True), (1 + 1.1e-6, False)])
@@ -319,6 +323,41 @@ def test_three_cells_fail(committed, mapped):
     paths.check_path(item, committed, paths.read_verilog(mapped))
     print(item.problems)
     assert "it lists 3 cells, fewer than 4" in item.problems
+
+
+def test_port_path_of_two_cells_fails(committed, mapped):
+    (item,) = paths.read_list(PATHS / "port_two_cells.toml")
+    paths.check_path(item, committed, paths.read_verilog(mapped))
+    print(item.problems)
+    assert "it is a port path of 2 cells, not one" in item.problems
+
+
+def test_loaded_port_path_fails(committed, mapped):
+    (item,) = paths.read_list(PATHS / "port_loaded.toml")
+    paths.check_path(item, committed, paths.read_verilog(mapped))
+    print(item.problems)
+    assert len(item.problems) == 1
+    assert item.problems[0].startswith("net chain_a_y of the port path drives ") and item.problems[0].endswith("so its end is not unloaded")
+
+
+def test_loaded_port_path_passes_as_a_chain_of_one_but_for_its_length(committed, mapped):
+    (item,) = paths.read_list(PATHS / "port_loaded.toml")
+    item.kind = "chain"
+    paths.check_path(item, committed, paths.read_verilog(mapped))
+    print(item.problems)
+    assert item.problems == []
+
+
+def test_unknown_path_kind_fails():
+    with pytest.raises(paths.ListError, match="kind 'wire' is not one of chain, port"):
+        paths.read_list(PATHS / "port_kind_garbled.toml")
+
+
+def test_path_kind_of_the_wrong_type_fails(tmp_path):
+    listing = tmp_path / "kind.toml"
+    listing.write_text((PATHS / "port_kind_garbled.toml").read_text().replace('kind = "wire"', "kind = 1"))
+    with pytest.raises(paths.ListError, match="kind has the wrong type"):
+        paths.read_list(listing)
 
 
 def test_side_input_without_level_fails(committed, mapped):

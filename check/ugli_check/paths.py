@@ -24,6 +24,9 @@ BOUND = 0.10
 MINIMUM_CELLS = 4
 EDGES = ("rise", "fall")
 KEYS = {"name": str, "start": str, "end": str, "instances": list, "slew_ns": (int, float), "levels": dict}
+OPTIONAL_KEYS = {"kind": str}
+# A port path is one cell from an input port to an output port that no cell loads
+KINDS = ("chain", "port")
 SLEW_MATCH = 1e-6
 STA_SECONDS = 600
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "paths.tcl"
@@ -45,6 +48,7 @@ class PathSpec:
     instances: list
     slew: float
     levels: dict
+    kind: str = "chain"
     problems: list = dataclasses.field(default_factory=list)
     cells: list = dataclasses.field(default_factory=list)
     output_edges: dict = dataclasses.field(default_factory=dict)
@@ -186,12 +190,15 @@ def read_list(path):
         missing = [key for key in KEYS if key not in entry]
         if missing:
             raise ListError(f"{what} lacks {', '.join(missing)}")
-        extra = sorted(set(entry) - set(KEYS))
+        extra = sorted(set(entry) - set(KEYS) - set(OPTIONAL_KEYS))
         if extra:
             raise ListError(f"{what} has unknown keys {', '.join(extra)}")
-        for key, kind in KEYS.items():
-            if isinstance(entry[key], bool) or not isinstance(entry[key], kind):
+        for key, kind in (KEYS | OPTIONAL_KEYS).items():
+            if key in entry and (isinstance(entry[key], bool) or not isinstance(entry[key], kind)):
                 raise ListError(f"{what}: {key} has the wrong type")
+        path_kind = entry.get("kind", KINDS[0])
+        if path_kind not in KINDS:
+            raise ListError(f"{what}: kind {path_kind!r} is not one of {', '.join(KINDS)}")
         name = entry["name"]
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
             raise ListError(f"{what}: name {name!r} is not a plain identifier")
@@ -210,9 +217,11 @@ def read_list(path):
         slew = float(entry["slew_ns"]) * 1e-9
         if slew <= 0:
             raise ListError(f"{what}: slew_ns is not positive")
-        spec = PathSpec(name, entry["start"], entry["end"], list(instances), slew, levels)
-        if len(instances) < MINIMUM_CELLS:
+        spec = PathSpec(name, entry["start"], entry["end"], list(instances), slew, levels, path_kind)
+        if path_kind == "chain" and len(instances) < MINIMUM_CELLS:
             spec.problems.append(f"it lists {len(instances)} cells, fewer than {MINIMUM_CELLS}")
+        if path_kind == "port" and len(instances) != 1:
+            spec.problems.append(f"it is a port path of {len(instances)} cells, not one")
         specs.append(spec)
     return specs
 
@@ -457,12 +466,14 @@ def check_path(spec, lib, design):
     if net != spec.end:
         problems.append(f"the last instance {spec.instances[-1]} drives {net}, not the end port {spec.end}")
 
-    # require a real fanout on every chain net
+    # require a real fanout on every chain net, and none on a port path's end
     for index, net in enumerate(outputs):
         following = spec.instances[index + 1] if index + 1 < len(outputs) else None
         others = [instance.name for instance, _ in loads(lib, design, net) if instance.name != following]
-        if not others:
+        if spec.kind == "chain" and not others:
             problems.append(f"net {net} of {spec.instances[index]} drives no cell besides the chain")
+        if spec.kind == "port" and others:
+            problems.append(f"net {net} of the port path drives {', '.join(sorted(others))}, so its end is not unloaded")
         capacitance = 0.0
         for instance, pin in loads(lib, design, net):
             capacitance += library_cell(lib, design, instance).pins[pin].capacitance.get("capacitance", 0.0)

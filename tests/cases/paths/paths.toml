@@ -2,7 +2,9 @@
 #
 # Each path is run with a rising and then a falling ramp on its start port, at the input slew in ns,
 # which must be an index slew of the library. Every other primary input is held at its level, in
-# OpenSTA by set_case_analysis and in ngspice by a DC source.
+# OpenSTA by set_case_analysis and in ngspice by a DC source. A chain holds at least four cells, and
+# every net of it drives a cell besides the chain. A port path (kind = "port") is one cell from an
+# input port to an output port that no cell loads.
 
 [[path]]
 name = "chain_a"
@@ -54,3 +56,23 @@ end = "bus_y"
 instances = ["bus_1", "bus_2", "bus_3", "bus_4"]
 slew_ns = 0.0531329
 levels = { a = 1, b = 1, c = 0, d = 0, e = 0, enable = 1, enable_n = 0, start_a = 0, start_b = 0, start_c = 0, start_d = 0, quiet = 1 }
+
+# einvp_1 with TE held high, from a port straight to an unloaded port, so that OpenSTA reads its tables
+# at the lightest load with Z's own capacitance of each edge
+[[path]]
+name = "port_fast"
+kind = "port"
+start = "a"
+end = "einvp_z"
+instances = ["einvp"]
+slew_ns = 0.01
+levels = { b = 1, c = 0, d = 0, e = 0, enable = 1, enable_n = 0, start_a = 0, start_b = 0, start_c = 0, start_d = 0, start_e = 0, quiet = 0 }
+
+[[path]]
+name = "port_slow"
+kind = "port"
+start = "a"
+end = "einvp_z"
+instances = ["einvp"]
+slew_ns = 0.282311
+levels = { b = 1, c = 0, d = 0, e = 0, enable = 1, enable_n = 0, start_a = 0, start_b = 0, start_c = 0, start_d = 0, start_e = 0, quiet = 0 }

@@ -208,9 +208,9 @@ ugli:arcs:<item name>  tool: the command puts the whole index outside Z as exter
 
 ## Timed paths
 
-A timed path is a chain of at least four cells of the mapped test design, each stage loaded by its real fanout and the first one driven by the library's ramp. OpenSTA times the path with the written library, ngspice simulates the same gate netlist built from the extracted cell netlists, and the two delays, from the start port's 50% crossing to the end port's 50% crossing, must agree within 10% of the ngspice figure. The check runs at tt_025C_1v80, the corner whose timing tables are written.
+A timed path is a chain of at least four cells of the mapped test design, each stage loaded by its real fanout and the first one driven by the library's ramp. A port path is one cell from an input port straight to an output port that no cell loads, so that its tables are timed at the lightest load the design gives. OpenSTA times the path with the written library, ngspice simulates the same gate netlist built from the extracted cell netlists, and the two delays, from the start port's 50% crossing to the end port's 50% crossing, must agree within 10% of the ngspice figure. The check runs at tt_025C_1v80, the corner whose timing tables are written.
 
-The design is the mapping check's `tests/cases/synth/map_design.v` (top `ugli_map`). Its chains `chain_a` to `chain_d` are instantiated by name, every side input of a chain cell is a primary input, and every net of a chain, the last one included, also drives logic that abc maps. The output ports carry no external load in either tool, but each last stage still sees the input of another cell. `chain_c` passes through the A to Z arcs of einvp_1 and ebufn_2, and `chain_d` through that of ebufn_8, with TE held high and TE_B held low. The two paths `bus_low` and `bus_high` run through einvp_1 onto the bus `bus_z`, on which ebufn_2 and ebufn_8 sit disabled with their A inputs on the port `quiet`, low in `bus_low` and high in `bus_high`. OpenSTA adds each disabled driver's written Z capacitance to the bus, and ngspice simulates the drivers themselves. [synth/README.md](../synth/README.md#timed-paths) lists the cells of each chain. `synth/map.sh --netlist DIR` writes the mapped gate netlist, and OpenSTA and ngspice both read that file.
+The design is the mapping check's `tests/cases/synth/map_design.v` (top `ugli_map`). Its chains `chain_a` to `chain_d` are instantiated by name, every side input of a chain cell is a primary input, and every net of a chain, the last one included, also drives logic that abc maps. The output ports carry no external load in either tool, but each last stage still sees the input of another cell. `chain_c` passes through the A to Z arcs of einvp_1 and ebufn_2, and `chain_d` through that of ebufn_8, with TE held high and TE_B held low. The port paths `port_fast` and `port_slow` run from the port `a` through the instance `einvp` (einvp_1, TE held high) to the unloaded port `einvp_z`, at 10 ps and 282.3 ps input slew. The two paths `bus_low` and `bus_high` run through einvp_1 onto the bus `bus_z`, on which ebufn_2 and ebufn_8 sit disabled with their A inputs on the port `quiet`, low in `bus_low` and high in `bus_high`. OpenSTA adds each disabled driver's written Z capacitance to the bus, and ngspice simulates the drivers themselves. [synth/README.md](../synth/README.md#timed-paths) lists the cells of each chain. `synth/map.sh --netlist DIR` writes the mapped gate netlist, and OpenSTA and ngspice both read that file.
 
 ### Running the paths
 
@@ -237,18 +237,19 @@ check/ugli-check paths --lib build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib \
 
 ### Path list
 
-`tests/cases/paths/paths.toml` holds one `[[path]]` table per path, with exactly these keys:
+`tests/cases/paths/paths.toml` holds one `[[path]]` table per path, with these keys, of which only `kind` may be left out:
 
 | key | meaning |
 |---|---|
 | `name` | the path's name, a plain identifier |
 | `start` | the input port that the ramp drives |
 | `end` | the output port whose crossing is measured |
-| `instances` | the chain's instances in order, at least four |
+| `kind` | `chain` (the default) or `port` |
+| `instances` | the chain's instances in order, at least four, or the one instance of a port path |
 | `slew_ns` | the input slew in ns, which must be an index slew of the library's tables (0.0531329 ns in the committed list, a 0 to 100% ramp of 88.55 ps) |
 | `levels` | the level, 0 or 1, of every other input port |
 
-Both input edges of every path are run, so the list names no edge. The checker reads the chain from the netlist: each instance must have an input on the previous one's output net (the first on the start port), the last one must drive the end port, and every chain net must drive at least one cell besides the next chain cell. It also evaluates the cells' functions at the listed levels, with the start port at 0 and at 1. Every chain output must follow the start port and every three-state driver on the chain must be enabled, and this gives the output edge that each input edge must produce. A net may have more than one driver only when every driver is a three-state output, and it takes the level of its one enabled driver. A net with no enabled driver or with two is not driven, which fails the path.
+Both input edges of every path are run, so the list names no edge. The checker reads the chain from the netlist: each instance must have an input on the previous one's output net (the first on the start port), the last one must drive the end port, and every chain net must drive at least one cell besides the next chain cell. The net of a port path must drive no cell. It also evaluates the cells' functions at the listed levels, with the start port at 0 and at 1. Every chain output must follow the start port and every three-state driver on the chain must be enabled, and this gives the output edge that each input edge must produce. A net may have more than one driver only when every driver is a three-state output, and it takes the level of its one enabled driver. A net with no enabled driver or with two is not driven, which fails the path.
 
 ### OpenSTA script
 

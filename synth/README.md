@@ -50,7 +50,7 @@ abc maps two-state logic only and skips three-state cells when it reads a librar
 
 ## Timed paths
 
-The chains `chain_a` to `chain_d` and the bus chain `bus_1` to `bus_4` of the design are the paths that `check/ugli-check paths` times with OpenSTA and ngspice ([check/README.md](../check/README.md#timed-paths)). Their cells are instantiated by name, so the instance names in `tests/cases/paths/paths.toml` stay fixed whatever abc does with the rest. Each chain starts at an input port of its own (`start_a` to `start_e`) and ends at an output port (`chain_a_y` to `chain_d_y`, `bus_y`), and every side input of a chain cell is a primary input. Every net of a chain, the last included, also drives logic that abc maps (the outputs `tap_a` to `tap_e`), so each stage sees a real load.
+The chains `chain_a` to `chain_d` and the bus chain `bus_1` to `bus_4` of the design are the paths that `check/ugli-check paths` times with OpenSTA and ngspice ([check/README.md](../check/README.md#timed-paths)). Their cells are instantiated by name, so the instance names in `tests/cases/paths/paths.toml` stay fixed whatever abc does with the rest. Each chain starts at an input port of its own (`start_a` to `start_e`) and ends at an output port (`chain_a_y` to `chain_d_y`, `bus_y`), and every side input of a chain cell is a primary input. Every net of a chain, the last included, also drives logic that abc maps (the outputs `tap_a` to `tap_e`), so each stage sees a real load. The port paths `port_fast` and `port_slow` time the instance `einvp` alone, from the port `a` to the port `einvp_z`, which no cell loads.
 
 | chain | cells | three-state data arc |
 | --- | --- | --- |
