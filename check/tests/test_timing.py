@@ -1,12 +1,14 @@
 # Timing bounds, side states, library arcs and crossings
 
 import json
+from pathlib import Path
 
 import pytest
 
 from ugli_check import cli
 from ugli_check import compare
 from ugli_check import library
+from ugli_check import pending
 from ugli_check import spice
 from ugli_check import timing
 from ugli_check import tool_rows
@@ -14,18 +16,38 @@ from ugli_check.errors import InputError
 
 VDD = 1.8
 PS = 1e-12
+FF = 1e-15
 THRESHOLDS = library.Thresholds({"rise": 0.5, "fall": 0.5}, {"rise": 0.5, "fall": 0.5}, {"rise": 0.2, "fall": 0.2}, {"rise": 0.8, "fall": 0.8}, 1.0)
+
+# Z of the test library and the index_2 of its einvp_1 tables, each edge at the same two external loads
+Z_RISE = "            rise_capacitance : 0.002903159064;\n"
+Z_FALL = "            fall_capacitance : 0.002707463642;\n"
+RISE_INDEX = 'index_2("0.003597847711, 0.01209784771");'
+FALL_INDEX = 'index_2("0.003402152289, 0.01190215229");'
+EXTERNAL = (0.694688647 * FF, 9.194688647 * FF)
+
+
+def edited(cases, tmp_path, *pairs):
+    """The three_state test library with each (old, new, count) applied in turn, written beside the test."""
+    text = (cases / "three_state.lib").read_text()
+    for old, new, count in pairs:
+        assert old in text, old
+        if count is not None:
+            assert text.count(old) == count, (old, text.count(old))
+        text = text.replace(old, new)
+    path = tmp_path / "variant.lib"
+    path.write_text(text)
+    return library.load(path)
 
 
 def variant(cases, tmp_path, old, new, count=None):
-    """The three_state test library with one text replaced, written beside the test."""
-    text = (cases / "three_state.lib").read_text()
-    assert old in text, old
-    if count is not None:
-        assert text.count(old) == count, (old, text.count(old))
-    path = tmp_path / "variant.lib"
-    path.write_text(text.replace(old, new))
-    return library.load(path)
+    return edited(cases, tmp_path, (old, new, count))
+
+
+def swapped(cases, tmp_path):
+    """The test library with Z's rise and fall values swapped, so rise_capacitance is the smaller, and each edge's index to match."""
+    z = "            rise_capacitance : 0.002707463642;\n            fall_capacitance : 0.002903159064;\n"
+    return edited(cases, tmp_path, (Z_RISE + Z_FALL, z, 1), (RISE_INDEX, "SWAPPED", 2), (FALL_INDEX, RISE_INDEX, 2), ("SWAPPED", FALL_INDEX, 2))
 
 
 def einvp_plan(lib):
@@ -84,8 +106,8 @@ def test_bounds_through_the_library_entries(cases):
         def figures(point):
             out = {}
             for edge in timing.EDGES:
-                delay = written[(f"cell_{edge}", point.slew, point.total)]
-                transition = written[(f"{edge}_transition", point.slew, point.total)]
+                delay = written[(f"cell_{edge}", point.slew, point.total(edge))]
+                transition = written[(f"{edge}_transition", point.slew, point.total(edge))]
                 out[edge] = ((delay - shift) / factor, (transition - shift) / factor)
             return out
         return {"TE=1": figures}
@@ -205,17 +227,21 @@ def test_a_missing_solve_fails_its_own_edge(cases, tmp_path):
 # Library arcs
 
 def test_negative_external_load_fails(cases, tmp_path):
-    print("an index below Z's written 2.805 fF fails its entries instead of being clamped")
-    lib = variant(cases, tmp_path, 'index_2("0.0035000000, 0.0120000000")', 'index_2("0.0020000000, 0.0120000000")', 4)
+    print("indexes below Z's rise_capacitance of 2.903 fF and fall_capacitance of 2.707 fF fail their entries instead of being clamped")
+    lib = edited(cases, tmp_path, (RISE_INDEX, 'index_2("0.002, 0.01209784771");', 2), (FALL_INDEX, 'index_2("0.001804304578, 0.01190215229");', 2))
     (plan,), failures = einvp_plan(lib)
     assert failures == []
     negative = [point for point in plan.points if point.external < 0]
-    assert len(negative) == 2
+    assert len(negative) == 2 and all(point.external == pytest.approx(-0.903159064 * FF) for point in negative)
     assert all(trial.point not in [plan.points.index(point) for point in negative] for trial in timing.trials(plan.arc, plan.points, lib.thresholds, "T"))
     entries = entries_for(plan, {"TE=1": lambda point: {edge: (50 * PS, 40 * PS) for edge in timing.EDGES}})
-    failed = [entry for entry in entries if not entry.passed and "less than Z's written capacitance 2.805 fF" in entry.note]
-    assert len(failed) == 8
-    print(failed[0].note)
+    rise = [entry for entry in entries if not entry.passed and entry.note.startswith("fails: the index 2 fF is less than Z's written rise_capacitance 2.903 fF")]
+    fall = [entry for entry in entries if not entry.passed and entry.note.startswith("fails: the index 1.804 fF is less than Z's written fall_capacitance 2.707 fF")]
+    assert len(rise) == 4 and len(fall) == 4
+    assert {entry.item.split()[1] for entry in rise} == {"cell_rise", "rise_transition"}
+    assert {entry.item.split()[1] for entry in fall} == {"cell_fall", "fall_transition"}
+    print(rise[0].note)
+    print(fall[0].note)
 
 
 def test_missing_z_capacitance_fails(cases, tmp_path):
@@ -224,6 +250,20 @@ def test_missing_z_capacitance_fails(cases, tmp_path):
     print(failures)
     assert plans == []
     assert any("writes no capacitance on Z" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("edge", timing.EDGES)
+def test_missing_edge_capacitance_fails(cases, tmp_path, edge):
+    print(f"Z without {edge}_capacitance fails its arc, and so does a garbled value")
+    line = {"rise": Z_RISE, "fall": Z_FALL}[edge]
+    lib = variant(cases, tmp_path, line, "", 1)
+    plans, failures = einvp_plan(lib)
+    print(failures)
+    assert plans == []
+    assert failures == [f"einvp_1 A-Z: the library writes no {edge}_capacitance on Z,"
+                        f" so the external load of the cell_{edge} and {edge}_transition entries is unknown"]
+    with pytest.raises(InputError, match=f"pin Z {edge}_capacitance is not a number"):
+        variant(cases, tmp_path, line, line.replace("0.002", "0.0x2"), 1)
 
 
 def test_garbled_values_row_fails(cases, tmp_path):
@@ -285,8 +325,8 @@ def test_static_arc_takes_the_index_as_external_load(cases, tmp_path):
     plans, failures, skipped = timing.plan(lib, lib.cells["inv_1"])
     assert failures == [] and skipped == []
     (plan,) = plans
-    assert plan.arc.name == "A-Y" and plan.arc.z_capacitance is None
-    assert [(point.slew, point.total, point.external) for point in plan.points] == [(pytest.approx(10 * PS), pytest.approx(3e-15), pytest.approx(3e-15))]
+    assert plan.arc.name == "A-Y" and plan.arc.z_capacitance is None and plan.arc.z_edges is None
+    assert [(point.slew, point.totals, point.external) for point in plan.points] == [(pytest.approx(10 * PS), pytest.approx({"rise": 3e-15, "fall": 3e-15}), pytest.approx(3e-15))]
 
     # a written Y capacitance is not taken off, because Y is no load on its own net
     text = (cases / "three_state.lib").read_text()
@@ -296,9 +336,58 @@ def test_static_arc_takes_the_index_as_external_load(cases, tmp_path):
     (plan,), failures, _ = timing.plan(lib, lib.cells["inv_1"])
     assert failures == [] and plan.points[0].external == pytest.approx(3e-15)
 
-    # the three-state arc still takes Z's written 2.805 fF off its index
+    # the three-state arc still takes Z's rise_capacitance and fall_capacitance off their own indexes
     (plan,), _ = einvp_plan(lib)
-    assert sorted(round((point.total - point.external) * 1e15, 6) for point in plan.points) == [2.805311] * 4
+    assert sorted(round((point.total("rise") - point.external) * 1e15, 6) for point in plan.points) == [2.903159] * 4
+    assert sorted(round((point.total("fall") - point.external) * 1e15, 6) for point in plan.points) == [2.707464] * 4
+
+
+@pytest.mark.parametrize("order", ["rise larger", "fall larger"])
+def test_rise_and_fall_entries_share_their_external_load(cases, tmp_path, order):
+    print(f"Z's {order}: the entries of one column of all four tables share one point at 0.6947 or 9.195 fF external")
+    lib = library.load(cases / "three_state.lib") if order == "rise larger" else swapped(cases, tmp_path)
+    z = lib.cells["einvp_1"].pins["Z"].capacitance
+    assert (z["rise_capacitance"] > z["fall_capacitance"]) == (order == "rise larger")
+    (plan,), failures = einvp_plan(lib)
+    assert failures == []
+    rise, fall = plan.tables["cell_rise"], plan.tables["cell_fall"]
+    assert rise.loads != fall.loads
+
+    # compare each column's point with the external load of the old shared index (3.5 and 12 fF less 2.805311353 fF)
+    for slew in rise.slews:
+        for column, external in enumerate(EXTERNAL):
+            number = plan.point_of("cell_rise", slew, rise.loads[column])
+            point = plan.points[number]
+            print(f"point {number}: {point.label('rise')} and {point.label('fall')}")
+            assert plan.point_of("rise_transition", slew, rise.loads[column]) == number
+            assert plan.point_of("cell_fall", slew, fall.loads[column]) == number
+            assert plan.point_of("fall_transition", slew, fall.loads[column]) == number
+            assert point.external == pytest.approx(external, rel=1e-9)
+            assert point.totals == {"rise": rise.loads[column], "fall": fall.loads[column]}
+
+            # keep the window on Z's mean capacitance
+            assert timing.settle_time(point, plan.arc) == pytest.approx(timing.SETTLE_BASE + timing.WINDOW_PER_FARAD * (external + 2.805311353 * FF))
+
+    # one trial per slew and external load, not one per table index
+    assert len(plan.points) == len(rise.slews) * len(EXTERNAL) == 4
+    assert len(timing.trials(plan.arc, plan.points, lib.thresholds, "T")) == 4
+
+
+@pytest.mark.parametrize("share, count", [(0.99, 4), (1.01, 6)])
+def test_external_loads_merge_within_the_tolerance(cases, tmp_path, share, count):
+    print(f"the fall tables' last index moved by {share} of the merge tolerance gives {count} points")
+    moved = 0.01190215229 * (1 + share * timing.SAME_LOAD)
+    lib = variant(cases, tmp_path, FALL_INDEX, f'index_2("0.003402152289, {moved:.10g}");', 2)
+    (plan,), failures = einvp_plan(lib)
+    assert failures == []
+    assert len(plan.points) == count
+    rise, fall = plan.tables["cell_rise"], plan.tables["cell_fall"]
+    for slew in rise.slews:
+        first = plan.points[plan.point_of("cell_rise", slew, rise.loads[1])]
+        second = plan.points[plan.point_of("cell_fall", slew, fall.loads[1])]
+        print(f"{first.label('rise')}; {second.label('fall')}")
+        assert (first is second) == (share < 1)
+        assert second.total("fall") == fall.loads[1] and first.total("rise") == rise.loads[1]
 
 
 def test_group_on_a_pin_outside_the_function_fails(cases, tmp_path):
@@ -400,7 +489,7 @@ def test_items_of_the_report(cases):
     assert skipped == ["skip sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/fall: not a data arc of a three-state cell"]
     (item,) = chosen
     assert (item.cell, item.related, item.output, item.edge, item.quantity) == ("einvp_1", "A", "Z", "fall", "delay")
-    assert item.slew == pytest.approx(23.05 * PS) and item.load == pytest.approx(4.605e-15)
+    assert item.slew == pytest.approx(23.05 * PS) and item.load == pytest.approx(4.507e-15)
     assert item.table == pytest.approx(34.1 * PS) and item.command == pytest.approx(49.74 * PS)
 
 
@@ -426,3 +515,110 @@ def test_report_without_arcs_fails(cases, tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert code == 1
     assert any(line.startswith("FAIL tool-rows") and "has no arcs check" in line for line in lines)
+
+
+def fake_simulation(monkeypatch, figures):
+    """Stand-ins for the kit and ngspice that keep every job and give each side state the same (delay, transition)."""
+    jobs = []
+
+    def simulate(lib, cell, net, models, job_list, folder, step_factor=1.0):
+        jobs.extend(job_list)
+        found = []
+        for arc, points in job_list:
+            trial_list = timing.trials(arc, points, lib.thresholds, "T")
+            found.append([timing.Outcome(trial, {edge: timing.Edge(*figures) for edge in timing.EDGES}) for trial in trial_list])
+        return spice.Run(Path(folder) / "deck.sp", Path(folder) / "deck.log", {}, 0.0), found
+
+    monkeypatch.setattr(cli.corners, "model_library", lambda kit: Path("sky130.lib.spice"))
+    monkeypatch.setattr(cli.corners, "check_section", lambda models, section: None)
+    monkeypatch.setattr(cli.spice, "tool", lambda: ("stdbuf", "ngspice"))
+    monkeypatch.setattr(cli.timing, "simulate", simulate)
+    return jobs
+
+
+def item_report(cases, tmp_path, edge, load):
+    """The small signoff report with its failing einvp_1 item moved to one edge and one load index."""
+    report = json.loads((cases / "signoff_report.json").read_text())
+    item = report["checks"]["arcs"]["items"][1]
+    item["name"] = item["name"].replace("/fall", f"/{edge}")
+    item["text"] = item["text"].replace("load 4.507 fF", f"load {load} fF")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    return path
+
+
+# index 4.507 fF less Z's rise_capacitance 2.903159064 fF or fall_capacitance 2.707463642 fF
+ROW_EXTERNAL = {"rise": 1.603840936, "fall": 1.799536358}
+
+
+@pytest.mark.parametrize("edge", timing.EDGES)
+def test_tool_rows_take_the_items_edge_off(cases, tmp_path, monkeypatch, capsys, edge):
+    print(f"a {edge} item at index 4.507 fF is simulated at the index less Z's {edge}_capacitance, which its row names")
+    jobs = fake_simulation(monkeypatch, (34.1 * PS, 30 * PS))
+    path = item_report(cases, tmp_path, edge, 4.507)
+    code = cli.main(["tool-rows", "--signoff-report", str(path), "--lib", str(cases / "three_state.lib"), "--extracted", str(cases / "extracted"),
+                     "--work", str(tmp_path / "rows")])
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert code == 0
+    ((arc, (point,)),) = jobs
+    other = "rise" if edge == "fall" else "fall"
+    assert point.external == pytest.approx(ROW_EXTERNAL[edge] * FF, rel=1e-9)
+    assert abs(point.external - ROW_EXTERNAL[other] * FF) > 0.1 * FF
+    (row,) = [line for line in lines if line.startswith("ugli:arcs:")]
+    assert row.startswith(f"ugli:arcs:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/A-Z/{edge}  tool: ")
+    assert f"the checker at the index less Z's {edge}_capacitance ({ROW_EXTERNAL[edge]:.4g} fF external) gives 34.1 ps" in row
+    assert pending.judge(pending.Row(1, *row.split("  ", 1))) is None
+
+
+@pytest.mark.parametrize("edge", timing.EDGES)
+def test_tool_rows_index_between_the_two_z_values(cases, tmp_path, monkeypatch, capsys, edge):
+    print(f"an index of 2.8 fF lies below Z's rise_capacitance and above its fall_capacitance, so only the rise item fails on it ({edge} item)")
+    fake_simulation(monkeypatch, (34.1 * PS, 30 * PS))
+    path = item_report(cases, tmp_path, edge, 2.8)
+    code = cli.main(["tool-rows", "--signoff-report", str(path), "--lib", str(cases / "three_state.lib"), "--extracted", str(cases / "extracted"),
+                     "--work", str(tmp_path / "rows")])
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    failure = (f"FAIL tool-rows: item sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/A-Z/rise: the index 2.8 fF is less than"
+               " Z's written rise_capacitance 2.903 fF")
+    assert (failure in lines) == (edge == "rise")
+    assert code == (1 if edge == "rise" else 0)
+    if edge == "fall":
+        assert any("the checker at the index less Z's fall_capacitance (0.09254 fF external)" in line for line in lines)
+
+
+# index 3.5 fF less Z's rise_capacitance or fall_capacitance
+POINT_EXTERNAL = {"rise": 0.596840936, "fall": 0.792536358}
+
+
+@pytest.mark.parametrize("edge", timing.EDGES)
+def test_timing_point_takes_the_edges_z_off_a_total_index(cases, tmp_path, monkeypatch, capsys, edge):
+    print(f"timing-point --edge {edge} --index-is-total at 3.5 fF simulates the index less Z's {edge}_capacitance")
+    jobs = fake_simulation(monkeypatch, (40 * PS, 30 * PS))
+    code = cli.main(["timing-point", "--lib", str(cases / "three_state.lib"), "--extracted", str(cases / "extracted"), "--cell", "einvp_1",
+                     "--pin", "A", "--edge", edge, "--slew-ps", "10", "--load-ff", "3.5", "--index-is-total", "--work", str(tmp_path / "point")])
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert code == 0
+    ((arc, (point,)),) = jobs
+    other = "rise" if edge == "fall" else "fall"
+    assert point.external == pytest.approx(POINT_EXTERNAL[edge] * FF, rel=1e-9)
+    assert abs(point.external - POINT_EXTERNAL[other] * FF) > 0.1 * FF
+    assert f"einvp_1 A-Z {edge} at slew 10 ps, load 3.5 fF ({POINT_EXTERNAL[edge]:.4g} fF external): delay 40.0000 ps" in lines[-1]
+
+
+def test_timing_point_without_the_edges_z_fails(cases, tmp_path, monkeypatch, capsys):
+    print("without Z's fall_capacitance, --edge fall --index-is-total fails and --edge rise still runs")
+    jobs = fake_simulation(monkeypatch, (40 * PS, 30 * PS))
+    variant(cases, tmp_path, Z_FALL, "", 1)
+    argv = ["timing-point", "--lib", str(tmp_path / "variant.lib"), "--extracted", str(cases / "extracted"), "--cell", "einvp_1",
+            "--pin", "A", "--slew-ps", "10", "--load-ff", "3.5", "--index-is-total", "--work", str(tmp_path / "point")]
+    assert cli.main(argv + ["--edge", "fall"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert [line for line in lines if line.startswith("FAIL")] == [
+        "FAIL timing-point: the library writes no fall_capacitance on Z, so the index cannot be taken as the total net capacitance"]
+    assert jobs == []
+    assert cli.main(argv + ["--edge", "rise"]) == 0
+    assert len(jobs) == 1

@@ -21,7 +21,7 @@ from ugli_check.cli import cell_netlist
 pytestmark = pytest.mark.ngspice
 PS = 1e-12
 HAND_SLEW = 0.0531329e-9
-HAND_LOAD = 0.012e-12
+HAND_EXTERNAL = 9.194688647e-15
 PROJECT = Path(__file__).resolve().parents[2]
 COMMITTED = PROJECT / "lib" / "ugli_sky130_fd_sc_hd__tt_025C_1v80.lib"
 
@@ -73,7 +73,7 @@ def runs(tmp_path_factory):
             "rows": pool.submit(checker, CASES, "tool-rows", "--signoff-report", CASES / "signoff_report.json", "--lib", CASES / "three_state.lib",
                                 "--extracted", CASES / "extracted", "--work", folder / "rows"),
             "point": pool.submit(checker, CASES, "timing-point", "--lib", CASES / "three_state.lib", "--extracted", CASES / "extracted",
-                                 "--cell", "einvp_1", "--pin", "A", "--edge", "fall", "--slew-ps", "10", "--load-ff", "3.5", "--index-is-total",
+                                 "--cell", "einvp_1", "--pin", "A", "--edge", "fall", "--slew-ps", "10", "--load-ff", "3.402152289", "--index-is-total",
                                  "--work", folder / "point"),
         }
         return {name: job.result() for name, job in jobs.items()}, folder
@@ -84,10 +84,10 @@ def corner_entries(runs):
     finished = results["corner"]
     entries = {}
     for line in finished.stdout.splitlines():
-        match = re.match(r"^(pass|FAIL) timing einvp_1 A-Z (\w+) \[slew ([\d.]+) ps, load ([\d.]+) fF .*\] written \S+ ps checker (\S+) ps", line)
+        match = re.match(r"^(pass|FAIL) timing einvp_1 A-Z (\w+) \[slew ([\d.]+) ps, load [\d.]+ fF \(([\d.]+) fF external\).*\] written \S+ ps checker (\S+) ps", line)
         if match:
-            status, table, slew, load, value = match.groups()
-            entries[(table, float(slew), float(load))] = (status, float(value) * PS)
+            status, table, slew, external, value = match.groups()
+            entries[(table, float(slew), float(external))] = (status, float(value) * PS)
     return finished, entries
 
 
@@ -139,14 +139,14 @@ def test_unseen_points_of_inv_1(runs):
 
 
 def test_entry_against_the_hand_deck(runs):
-    # The hand deck drives A with its own PWL ramp, loads Z with 12 fF less Z's written 2.805 fF, and measures
-    # with ngspice's own meas at a 0.5 ps largest step and reltol 1e-5.
+    # The hand deck drives A with its own PWL ramp, loads Z with the tables' last external load of 9.195 fF, and
+    # measures with ngspice's own meas at a 0.5 ps largest step and reltol 1e-5.
     results, _ = runs
     finished, hand = results["hand"]
     assert finished.returncode == 0, finished.stdout + finished.stderr
     assert hand["z_mid"] > 0.99 * 1.8 or hand["z_mid"] < 0.01 * 1.8
     _, entries = corner_entries(runs)
-    key = (round(HAND_SLEW / PS, 2), round(HAND_LOAD * 1e15, 4))
+    key = (float(f"{HAND_SLEW / PS:.4g}"), float(f"{HAND_EXTERNAL * 1e15:.4g}"))
     pairs = {"cell_rise": "rise_delay", "cell_fall": "fall_delay", "rise_transition": "rise_transition", "fall_transition": "fall_transition"}
     for table, name in pairs.items():
         value = entries[(table, key[0], key[1])][1]
@@ -188,8 +188,8 @@ def test_tool_rows(runs):
     key, reason = rows[0].split("  ", 1)
     assert key == "ugli:arcs:sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/A-Z/fall"
     assert pending.judge(pending.Row(1, key, reason)) is None
-    assert "at slew 23.05 ps and index 4.605 fF the table gives 34.1 ps and the command's ngspice 49.74 ps;" in reason
-    assert "the checker at the index less Z (1.8 fF external) gives 34.1" in reason
+    assert "at slew 23.05 ps and index 4.507 fF the table gives 34.1 ps and the command's ngspice 49.74 ps;" in reason
+    assert "the checker at the index less Z's fall_capacitance (1.8 fF external) gives 34.1" in reason
 
 
 def test_timing_point(runs):
@@ -198,7 +198,7 @@ def test_timing_point(runs):
     finished = results["point"]
     print(finished.stdout)
     assert finished.returncode == 0, finished.stdout
-    match = re.search(r"einvp_1 A-Z fall at slew 10 ps, load 3.5 fF \(0.6947 fF external\): delay (\S+) ps, transition (\S+) ps, from TE=1", finished.stdout)
+    match = re.search(r"einvp_1 A-Z fall at slew 10 ps, load 3.402 fF \(0.6947 fF external\): delay (\S+) ps, transition (\S+) ps, from TE=1", finished.stdout)
     assert match
     assert float(match.group(1)) == pytest.approx(23.576, abs=0.001)
     assert float(match.group(2)) == pytest.approx(17.729, abs=0.001)

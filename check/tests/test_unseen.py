@@ -1,5 +1,6 @@
 # Unseen points: the file, the index, the bounds, the worst pick and the JSON summary
 
+import dataclasses
 import json
 
 import pytest
@@ -41,13 +42,15 @@ def entries_for(plan, figures):
 # The index and the lookup
 
 def test_points_of_the_three_state_arc(cases):
-    print("Z's written 2.805311353 fF is added to the external load, and each table is looked up at that index")
+    print("Z's rise_capacitance (2.903159064 fF) or fall_capacitance (2.707463642 fF) is added to the external load, and each table is looked up at its own index")
     plans, failures, _ = attached(cases, "unseen_einvp_1.toml", cells=("einvp_1",))
     assert failures == []
     (plan,) = plans["einvp_1"]
     centre, drawn = plan.unseen
-    assert centre.point.total == pytest.approx(7.75e-15) and centre.point.external == pytest.approx(4.944688647e-15)
-    assert drawn.point.total == pytest.approx(4.805311353e-15) and drawn.point.external == pytest.approx(2e-15)
+    assert centre.point.external == pytest.approx(4.944688647e-15)
+    assert centre.point.totals == pytest.approx({"rise": 7.847847711e-15, "fall": 7.652152289e-15})
+    assert drawn.point.external == pytest.approx(2e-15)
+    assert drawn.point.totals == pytest.approx({"rise": 4.903159064e-15, "fall": 4.707463642e-15})
 
     # the centre of the one interval is the mean of the four entries
     for name, table in plan.tables.items():
@@ -63,6 +66,67 @@ def test_static_point_takes_the_load_as_index(cases):
     found, problem = unseen.prepare(plan, unseen.Given("inv_1", "A", "Y", 20 * PS, 3e-15, "drawn"))
     print(problem)
     assert found is None and problem.endswith("the load index 0.003 pF lies on an index_2 value of cell_rise, so the point is not unseen")
+
+
+def edge_plan(z_rise, z_fall):
+    """An einvp_1 arc with a 3 by 3 cell_rise and cell_fall, each indexed at external loads of 1, 4 and 10 fF plus its own edge's Z."""
+    slews = [0.01e-9, 0.05e-9, 0.2e-9]
+    externals = [1e-15, 4e-15, 10e-15]
+    rise = [[10, 20, 40], [15, 28, 55], [30, 50, 90]]
+    fall = [[8, 16, 33], [12, 22, 47], [25, 41, 76]]
+    tables = {
+        "cell_rise": library.Table("cell_rise", "del_1_3_3", slews, [load + z_rise for load in externals], [[value * PS for value in row] for row in rise]),
+        "cell_fall": library.Table("cell_fall", "del_1_3_3", slews, [load + z_fall for load in externals], [[value * PS for value in row] for row in fall]),
+    }
+    arc = timing.Arc("einvp_1", "Z", "A", [timing.State({"TE": True}, False)], None, (z_rise + z_fall) / 2, {"rise": z_rise, "fall": z_fall})
+    return timing.Plan(arc, tables, [])
+
+
+@pytest.mark.parametrize("order", ["rise larger", "fall larger"])
+def test_rise_and_fall_tables_at_their_own_index(order):
+    print(f"Z's {order}: slew 80 ps and 8.2 fF external lie in the last interval of both axes, and each table is read at 8.2 fF plus its own Z")
+    z_rise, z_fall = (3e-15, 2e-15) if order == "rise larger" else (2e-15, 3e-15)
+    plan = edge_plan(z_rise, z_fall)
+    found, problem = unseen.prepare(plan, unseen.Given("einvp_1", "A", "Z", 0.08e-9, 8.2e-15, "drawn"))
+    assert problem is None
+    assert found.point.external == pytest.approx(8.2e-15)
+    assert found.point.totals == pytest.approx({"rise": 8.2e-15 + z_rise, "fall": 8.2e-15 + z_fall})
+
+    # the slew is 0.2 and each index 0.7 of the way across the last interval, whose four corners all differ
+    rise = 0.8 * 0.3 * 28 + 0.2 * 0.3 * 50 + 0.8 * 0.7 * 55 + 0.2 * 0.7 * 90
+    fall = 0.8 * 0.3 * 22 + 0.2 * 0.3 * 41 + 0.8 * 0.7 * 47 + 0.2 * 0.7 * 76
+    print(f"cell_rise {found.expected['cell_rise'] / PS:.4f} ps (expected {rise:.4f}), cell_fall {found.expected['cell_fall'] / PS:.4f} ps (expected {fall:.4f})")
+    assert (rise, fall) == pytest.approx((53.12, 44.70))
+    assert found.expected["cell_rise"] == pytest.approx(rise * PS, rel=1e-9)
+    assert found.expected["cell_fall"] == pytest.approx(fall * PS, rel=1e-9)
+
+    # the other edge's Z would move each lookup by a sixth of the interval
+    swapped = timing.Plan(dataclasses.replace(plan.arc, z_edges={"rise": z_fall, "fall": z_rise}), plan.tables, [])
+    other, _ = unseen.prepare(swapped, unseen.Given("einvp_1", "A", "Z", 0.08e-9, 8.2e-15, "drawn"))
+    assert abs(other.expected["cell_rise"] - found.expected["cell_rise"]) > 1 * PS
+    assert abs(other.expected["cell_fall"] - found.expected["cell_fall"]) > 1 * PS
+
+
+@pytest.mark.parametrize("order", ["rise larger", "fall larger"])
+def test_refusals_at_each_tables_own_index(order):
+    print(f"Z's {order}: a point on an external load of the index lists is refused, and so is one past the last")
+    z_rise, z_fall = (3e-15, 2e-15) if order == "rise larger" else (2e-15, 3e-15)
+    plan = edge_plan(z_rise, z_fall)
+    _, problem = unseen.prepare(plan, unseen.Given("einvp_1", "A", "Z", 0.08e-9, 4e-15, "drawn"))
+    print(problem)
+    assert problem.endswith(f"the load index {(4e-15 + z_rise) / unseen.LOAD_UNIT:.9g} pF lies on an index_2 value of cell_rise, so the point is not unseen")
+    _, problem = unseen.prepare(plan, unseen.Given("einvp_1", "A", "Z", 0.08e-9, 10.01e-15, "drawn"))
+    print(problem)
+    assert f"the load index {(10.01e-15 + z_rise) / unseen.LOAD_UNIT:.9g} pF lies outside cell_rise's index_2" in problem
+
+    # with cell_rise gone, the same points are refused on cell_fall at its own index
+    del plan.tables["cell_rise"]
+    _, problem = unseen.prepare(plan, unseen.Given("einvp_1", "A", "Z", 0.08e-9, 4e-15, "drawn"))
+    assert problem.endswith(f"the load index {(4e-15 + z_fall) / unseen.LOAD_UNIT:.9g} pF lies on an index_2 value of cell_fall, so the point is not unseen")
+    _, problem = unseen.prepare(plan, unseen.Given("einvp_1", "A", "Z", 0.08e-9, 10.01e-15, "drawn"))
+    assert f"the load index {(10.01e-15 + z_fall) / unseen.LOAD_UNIT:.9g} pF lies outside cell_fall's index_2" in problem
+    found, problem = unseen.prepare(plan, unseen.Given("einvp_1", "A", "Z", 0.08e-9, 9.99e-15, "drawn"))
+    assert problem is None and list(found.expected) == ["cell_fall"]
 
 
 # Bounds
@@ -172,7 +236,8 @@ def test_point_outside_the_table(cases):
     plans, failures, _ = attached(cases, "unseen_outside.toml", cells=("einvp_1",))
     assert failures == [
         "einvp_1 A-Z point slew 0.06 ns, load 0.002 pF (drawn): the slew lies outside cell_rise's index_1 (0.01 to 0.0531329 ns), and the checker never extrapolates",
-        "einvp_1 A-Z point slew 0.02 ns, load 0.0005 pF (drawn): the load index 0.00330531135 pF lies outside cell_rise's index_2 (0.0035 to 0.012 pF), and the checker never extrapolates",
+        "einvp_1 A-Z point slew 0.02 ns, load 0.0005 pF (drawn): the load index 0.00340315906 pF lies outside cell_rise's index_2 (0.00359785 to 0.0120978 pF),"
+        " and the checker never extrapolates",
     ]
     assert plans["einvp_1"][0].unseen == []
 
@@ -181,7 +246,7 @@ def test_point_on_an_index_value(cases):
     plans, failures, _ = attached(cases, "unseen_on_index.toml", cells=("einvp_1",))
     assert failures == [
         "einvp_1 A-Z point slew 0.0531329 ns, load 0.002 pF (drawn): the slew lies on an index_1 value of cell_rise, so the point is not unseen",
-        "einvp_1 A-Z point slew 0.02 ns, load 0.00919469 pF (drawn): the load index 0.012 pF lies on an index_2 value of cell_rise, so the point is not unseen",
+        "einvp_1 A-Z point slew 0.02 ns, load 0.00919469 pF (drawn): the load index 0.0120978477 pF lies on an index_2 value of cell_rise, so the point is not unseen",
     ]
     assert plans["einvp_1"][0].unseen == []
 
@@ -209,7 +274,7 @@ def test_points_of_two_files_join_on_their_arc(cases):
     assert failures == []
     (plan,) = plans["einvp_1"]
     assert [item.given.kind for item in plan.unseen] == ["last-interval centre", "drawn", "between both lists"]
-    assert plan.unseen[2].point.total == pytest.approx(6e-15 + 2.805311353e-15)
+    assert plan.unseen[2].point.totals == pytest.approx({"rise": 6e-15 + 2.903159064e-15, "fall": 6e-15 + 2.707463642e-15})
 
 
 def test_merge_keeps_each_files_problems(cases):
@@ -291,5 +356,5 @@ def test_json_summary(cases, tmp_path):
     assert list(row["worst"]) == ["slew_ps", "load_ff", "external_ff", "state", "written_ps", "checker_ps", "error_ps", "relative", "limit_ps", "passed"]
     worst = row["worst"]
     assert row["failed"] == 1 and worst["passed"] is False
-    assert worst["error_ps"] == pytest.approx(3.0) and worst["slew_ps"] == pytest.approx(31.56645) and worst["load_ff"] == pytest.approx(7.75)
+    assert worst["error_ps"] == pytest.approx(3.0) and worst["slew_ps"] == pytest.approx(31.56645) and worst["load_ff"] == pytest.approx(7.652152)
     assert worst["external_ff"] == pytest.approx(4.944689) and worst["state"] == "TE=1"

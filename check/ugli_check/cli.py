@@ -54,7 +54,7 @@ def arguments(argv):
     point.add_argument("--edge", required=True, choices=("rise", "fall"), help="the output's edge (rise for cell_rise and rise_transition)")
     point.add_argument("--slew-ps", required=True, type=float, help="index slew in ps (input_net_transition)")
     point.add_argument("--load-ff", required=True, type=float, help="load in fF: the external load, or with --index-is-total the total net capacitance")
-    point.add_argument("--index-is-total", action="store_true", help="the load is the total net capacitance, so the output's written capacitance is taken off")
+    point.add_argument("--index-is-total", action="store_true", help="the load is the total net capacitance, so the output's written capacitance of --edge is taken off")
     point.add_argument("--work", default=None, help="folder for the deck and log (default: a new temporary folder)")
 
     rows = commands.add_parser("tool-rows", help="pending rows for the signoff command's failing three-state data arc items")
@@ -258,22 +258,22 @@ def capacitance_entries(session, lib, report, cell, charges):
 
 
 def timing_detail(kind, arc, table, point, state):
-    return {"kind": kind, "arc": arc.name, "table": table, "slew": point.slew, "total": point.total, "external": point.external, "state": state}
+    edge = timing.TABLE_EDGES[table][0]
+    return {"kind": kind, "arc": arc.name, "table": table, "slew": point.slew, "total": point.total(edge), "external": point.external, "state": state}
 
 
 def timing_entries(session, plan, outcomes):
     """Every entry of an arc's tables against the slowest side state at its point."""
     arc = plan.arc
-    index_of = {(point.slew, point.total): index for index, point in enumerate(plan.points)}
     grouped = timing.by_point(outcomes)
     for name, table in plan.tables.items():
         edge, quantity = timing.TABLE_EDGES[name]
         for row, slew in enumerate(table.slews):
             for column, load in enumerate(table.loads):
-                index = index_of[(slew, load)]
+                index = plan.point_of(name, slew, load)
                 point = plan.points[index]
                 checker, state, note = timing.figure(arc, point, grouped.get(index, []), edge, quantity)
-                label = point.label() + (f", from {state}" if state else "")
+                label = point.label(edge) + (f", from {state}" if state else "")
                 session.entries.append(compare.timing_entry(arc.cell, f"{arc.name} {name}", label, table.values[row][column], checker, "library", note,
                                                             detail=timing_detail("entries", arc, name, point, state)))
 
@@ -286,7 +286,7 @@ def unseen_entries(session, plan, outcomes):
         for name, written in unseen.expected.items():
             edge, quantity = timing.TABLE_EDGES[name]
             checker, state, note = timing.figure(arc, unseen.point, grouped.get(index, []), edge, quantity)
-            label = f"{unseen.point.label()}, {unseen.given.kind}" + (f", from {state}" if state else "")
+            label = f"{unseen.point.label(edge)}, {unseen.given.kind}" + (f", from {state}" if state else "")
             session.entries.append(compare.timing_entry(arc.cell, f"{arc.name} {name}", label, written, checker, "interpolated", note,
                                                         check="unseen", detail=timing_detail("unseen", arc, name, unseen.point, state)))
 
@@ -543,12 +543,13 @@ def timing_point(args):
     load = args.load_ff * 1e-15
     point = timing.Point(args.slew_ps * 1e-12, load)
     if args.index_is_total:
-        if arc.z_capacitance is None:
-            return fail(f"the library writes no capacitance on {arc.output}, so the index cannot be taken as the total net capacitance")
-        point = timing.Point(args.slew_ps * 1e-12, load - arc.z_capacitance, load)
+        z = edge_z(arc, args.edge)
+        if z is None:
+            return fail(f"the library writes no {args.edge}_capacitance on {arc.output}, so the index cannot be taken as the total net capacitance")
+        point = timing.Point(args.slew_ps * 1e-12, load - z, {args.edge: load})
         if point.external < 0:
-            return fail(f"the index {args.load_ff:g} fF is less than {arc.output}'s written capacitance {arc.z_capacitance * 1e15:.4g} fF")
-    print(f"simulate {cell.short} {arc.name} {args.edge} at {point.label()} in {len(arc.states)} side states", flush=True)
+            return fail(f"the index {args.load_ff:g} fF is less than {arc.output}'s written {args.edge}_capacitance {z * 1e15:.4g} fF")
+    print(f"simulate {cell.short} {arc.name} {args.edge} at {point.label(args.edge)} in {len(arc.states)} side states", flush=True)
     run, found = timing.simulate(lib, cell, net, models, [(arc, [point])], work_folder(args, cell.short))
     outcomes = found[0]
     for outcome in outcomes:
@@ -561,9 +562,14 @@ def timing_point(args):
     if chosen is None:
         return fail(failure)
     edge = chosen.edges[args.edge]
-    print(f"{cell.short} {arc.name} {args.edge} at {point.label()}: delay {edge.delay * 1e12:.4f} ps, transition {edge.transition * 1e12:.4f} ps,"
+    print(f"{cell.short} {arc.name} {args.edge} at {point.label(args.edge)}: delay {edge.delay * 1e12:.4f} ps, transition {edge.transition * 1e12:.4f} ps,"
           f" from {chosen.trial.state.label} (the slowest of {len(outcomes)} side states); ngspice {run.seconds:.1f} s, log {run.log}", flush=True)
     return 0
+
+
+def edge_z(arc, edge):
+    """The output's written capacitance of one edge, or None."""
+    return (arc.z_edges or {}).get(edge)
 
 
 def rows_from_report(args):
@@ -611,9 +617,10 @@ def rows_from_report(args):
             jobs = []
             for item in group:
                 arc = timing.point_arc(lib, cell, item.related, item.output)
-                if arc.z_capacitance is None:
-                    raise InputError(f"{cell_name}: the library writes no capacitance on {item.output}")
-                jobs.append((arc, [timing.Point(item.slew, item.load - arc.z_capacitance, item.load)]))
+                z = edge_z(arc, item.edge)
+                if z is None:
+                    raise InputError(f"{cell_name}: the library writes no {item.edge}_capacitance on {item.output}, which item {item.name} needs")
+                jobs.append((arc, [timing.Point(item.slew, item.load - z, {item.edge: item.load})]))
         except (InputError, SimulationError, timing.MeasureError) as error:
             fail(str(error))
             continue
@@ -622,7 +629,7 @@ def rows_from_report(args):
         for item, (arc, points), outcomes in zip(group, jobs, found):
             point = points[0]
             if point.external < 0:
-                fail(f"item {item.name}: the index {item.load * 1e15:.4g} fF is less than {item.output}'s written capacitance {arc.z_capacitance * 1e15:.4g} fF")
+                fail(f"item {item.name}: the index {item.load * 1e15:.4g} fF is less than {item.output}'s written {item.edge}_capacitance {edge_z(arc, item.edge) * 1e15:.4g} fF")
                 continue
             chosen_state, failure = timing.slowest(outcomes, item.edge)
             if chosen_state is None:

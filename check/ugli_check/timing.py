@@ -25,6 +25,14 @@ TABLE_EDGES = {
     "fall_transition": ("fall", "transition"),
 }
 SENSES = {(True,): "positive_unate", (False,): "negative_unate", (False, True): "non_unate"}
+Z_ATTRIBUTES = {
+    "rise_capacitance": "so the external load of the cell_rise and rise_transition entries is unknown",
+    "fall_capacitance": "so the external load of the cell_fall and fall_transition entries is unknown",
+    "capacitance": "so the transient windows, which grow with it, are unknown",
+}
+# Take two external loads within this share of the index as one point, because each edge's index is written
+# to ten digits and the same external load comes back from the two a few parts in 1e10 apart
+SAME_LOAD = 1e-6
 
 
 class MeasureError(Exception):
@@ -49,23 +57,30 @@ class Arc:
     states: list
     timing: object = None
     z_capacitance: float = None
+    z_edges: dict = None
 
     @property
     def name(self):
         return f"{self.related}-{self.output}"
+
+    def z_of(self, edge):
+        return 0.0 if self.z_edges is None else self.z_edges[edge]
 
 
 @dataclasses.dataclass
 class Point:
     slew: float
     external: float
-    total: float = None
+    totals: dict = None
 
-    def label(self):
+    def total(self, edge):
+        return None if self.totals is None else self.totals[edge]
+
+    def label(self, edge):
         text = f"slew {self.slew * 1e12:.4g} ps, "
-        if self.total is None:
+        if self.totals is None:
             return text + f"external load {self.external * 1e15:.4g} fF"
-        return text + f"load {self.total * 1e15:.4g} fF ({self.external * 1e15:.4g} fF external)"
+        return text + f"load {self.totals[edge] * 1e15:.4g} fF ({self.external * 1e15:.4g} fF external)"
 
 
 @dataclasses.dataclass
@@ -74,6 +89,10 @@ class Plan:
     tables: dict
     points: list
     unseen: list = dataclasses.field(default_factory=list)
+    entries: dict = dataclasses.field(default_factory=dict)
+
+    def point_of(self, name, slew, load):
+        return self.entries[(name, slew, load)]
 
 
 @dataclasses.dataclass
@@ -171,9 +190,12 @@ def arc_plan(lib, cell, pin, timing, failures):
             failures.append(f"{where} {name}: {table.problem}")
         else:
             tables[name] = table
-    if pin.three_state and "capacitance" not in pin.capacitance:
-        failures.append(f"{where}: the library writes no capacitance on {pin.name}, so the external load of a total-capacitance index is unknown")
-        return None
+    if pin.three_state:
+        lacking = [attribute for attribute in Z_ATTRIBUTES if attribute not in pin.capacitance]
+        for attribute in lacking:
+            failures.append(f"{where}: the library writes no {attribute} on {pin.name}, {Z_ATTRIBUTES[attribute]}")
+        if lacking:
+            return None
     state_list = states(cell, pin.name, timing.related)
     if not state_list:
         failures.append(f"{where}: no side state drives {pin.name} and makes it follow {timing.related}")
@@ -184,18 +206,31 @@ def arc_plan(lib, cell, pin, timing, failures):
     if not tables:
         return None
 
-    # take one point per distinct slew and load of the four tables
-    # A three-state output is a load on its own net, so its written capacitance is part of the index
-    z_capacitance = pin.capacitance["capacitance"] * lib.capacitance_unit if pin.three_state else None
-    keys = []
-    for table in tables.values():
+    # A three-state output is a load on its own net, and OpenSTA adds it edge by edge, so each edge's index holds Z's own
+    # value for that edge. The mean stays on the arc, because the transient window grows with it.
+    arc = Arc(cell.short, pin.name, timing.related, state_list, timing)
+    if pin.three_state:
+        arc.z_capacitance = pin.capacitance["capacitance"] * lib.capacitance_unit
+        arc.z_edges = {edge: pin.capacitance[f"{edge}_capacitance"] * lib.capacitance_unit for edge in EDGES}
+
+    # take one point per distinct slew and external load of the four tables
+    found = Plan(arc, tables, [])
+    indexed = set()
+    for name, table in tables.items():
+        edge = TABLE_EDGES[name][0]
         for slew in table.slews:
             for load in table.loads:
-                if (slew, load) not in keys:
-                    keys.append((slew, load))
-    points = [Point(slew, load - (z_capacitance or 0.0), load) for slew, load in keys]
-    arc = Arc(cell.short, pin.name, timing.related, state_list, timing, z_capacitance)
-    return Plan(arc, tables, points)
+                external = load - arc.z_of(edge)
+                number = next((number for number, point in enumerate(found.points)
+                               if point.slew == slew and abs(point.external - external) <= SAME_LOAD * abs(load)), None)
+                if number is None:
+                    found.points.append(Point(slew, external, {other: external + arc.z_of(other) for other in EDGES}))
+                    number = len(found.points) - 1
+                if (number, edge) not in indexed:
+                    found.points[number].totals[edge] = load
+                    indexed.add((number, edge))
+                found.entries[(name, slew, load)] = number
+    return found
 
 
 # Transients
@@ -432,7 +467,8 @@ def point_arc(lib, cell, related, output=None):
     if not state_list:
         raise MeasureError(f"{cell.short}: no side state drives {pin.name} and makes it follow {related}")
     written = pin.capacitance.get("capacitance")
-    return Arc(cell.short, pin.name, related, state_list, None, None if written is None else written * lib.capacitance_unit)
+    edges = {edge: pin.capacitance[f"{edge}_capacitance"] * lib.capacitance_unit for edge in EDGES if f"{edge}_capacitance" in pin.capacitance}
+    return Arc(cell.short, pin.name, related, state_list, None, None if written is None else written * lib.capacitance_unit, edges or None)
 
 
 def prepare(cell, jobs, lib, step_factor=1.0):
@@ -476,9 +512,10 @@ def split(plans, outcomes):
 def figure(arc, point, outcomes, edge, quantity):
     """The checker's value at one point, the side state that gives it, and why there is none."""
     if point.external < 0:
-        if arc.z_capacitance is None:
-            return None, None, f"fails: the load index {point.total * 1e15:.4g} fF is negative"
-        return None, None, (f"fails: the index {point.total * 1e15:.4g} fF is less than {arc.output}'s written capacitance {arc.z_capacitance * 1e15:.4g} fF,"
+        total = point.total(edge)
+        if arc.z_edges is None:
+            return None, None, f"fails: the load index {total * 1e15:.4g} fF is negative"
+        return None, None, (f"fails: the index {total * 1e15:.4g} fF is less than {arc.output}'s written {edge}_capacitance {arc.z_of(edge) * 1e15:.4g} fF,"
                             f" so the external load would be {point.external * 1e15:.4g} fF")
     chosen, failure = slowest(outcomes, edge)
     if chosen is None:

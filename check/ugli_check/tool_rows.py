@@ -128,5 +128,5 @@ def row(item, external, checker):
     relative = (item.table - checker) / checker
     return (f"ugli:arcs:{item.name}  tool: {REASON}; at slew {item.slew * 1e12:.4g} ps and index {item.load * 1e15:.4g} fF"
             f" the table gives {item.table * 1e12:.4g} ps and the command's ngspice {item.command * 1e12:.4g} ps;"
-            f" the checker at the index less Z ({external * 1e15:.4g} fF external) gives {checker * 1e12:.4g} ps"
+            f" the checker at the index less Z's {item.edge}_capacitance ({external * 1e15:.4g} fF external) gives {checker * 1e12:.4g} ps"
             f" ({relative:+.1%} from the table)")

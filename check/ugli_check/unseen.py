@@ -132,10 +132,11 @@ def on_index(value, axis):
 def prepare(plan, given):
     """The point to simulate and each table's interpolated value, or the reason the point is refused."""
     arc = plan.arc
-    total = given.load + (arc.z_capacitance or 0.0)
+    totals = {edge: given.load + arc.z_of(edge) for edge in timing.EDGES}
     expected = {}
-    index = f"load index {total / LOAD_UNIT:.9g} pF"
     for name, table in plan.tables.items():
+        total = totals[timing.TABLE_EDGES[name][0]]
+        index = f"load index {total / LOAD_UNIT:.9g} pF"
         if on_index(given.slew, table.slews):
             return None, f"{given.where}: the slew lies on an index_1 value of {name}, so the point is not unseen"
         if on_index(total, table.loads):
@@ -150,7 +151,7 @@ def prepare(plan, given):
             expected[name] = interpolate.bilinear(table.slews, table.loads, table.values, given.slew, total)
         except InputError as error:
             return None, f"{given.where}, {index}, {name}: {error}"
-    return Unseen(given, timing.Point(given.slew, given.load, total), expected), None
+    return Unseen(given, timing.Point(given.slew, given.load, totals), expected), None
 
 
 def attach(points, plans, lib, simulated, planned):

@@ -1,7 +1,8 @@
-* einvp_1 A to Z by hand: TE high, one A ramp up and down, index slew 53.1329 ps, total net capacitance 12 fF
+* einvp_1 A to Z hand deck: TE high, one A ramp up and down, index slew 53.1329 ps, external load 9.194688647 fF
 * The ramp's 0 to 100% time is the slew over the 20 to 80% span, 53.1329 ps / 0.6 = 88.5548 ps.
-* Z's written capacitance is 2.805311353 fF, so the external load is 12 - 2.805311353 = 9.194688647 fF.
-* A second run loads Z with the whole 12 fF, which counts Z's own capacitance twice.
+* The load is the last external load of the einvp_1 tables in three_state.lib. Their cell_rise index there is 12.09784771 fF
+* with Z's rise_capacitance of 2.903159064 fF, and their cell_fall index is 11.90215229 fF with its fall_capacitance of 2.707463642 fF.
+* A second run loads Z with 12 fF, close to either index, which counts Z's own capacitance twice.
 .lib '$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice' tt
 .include 'extracted/sky130_fd_sc_hd__einvp_1.spice'
 .temp 25

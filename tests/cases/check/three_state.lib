@@ -6,6 +6,8 @@
  *   check/ugli-check corner --only timing --lib tests/cases/check/three_state.lib --report tests/cases/check/inv_1.md \
  *     --extracted tests/cases/check/extracted --kit-lib tests/cases/check/kit.lib --pending tests/cases/check/pending_empty \
  *     --out build/check/three_state.md
+ * The einvp_1 group's external loads are 0.694688647 and 9.194688647 fF. The index_2 of cell_rise and rise_transition adds
+ * Z's rise_capacitance to them, and that of cell_fall and fall_transition adds Z's fall_capacitance.
  * The inv_1 values are printed by
  *   check/ugli-check timing-point --lib tests/cases/check/inv_1.lib --extracted tests/cases/check/extracted --cell inv_1 \
  *     --pin A --edge rise --slew-ps 10 --load-ff 3
@@ -125,25 +127,25 @@ library ("ugli_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("del_1_2_2") {
                     index_1("0.0100000000, 0.0531329000");
-                    index_2("0.0035000000, 0.0120000000");
+                    index_2("0.003597847711, 0.01209784771");
                     values("0.054807, 0.18871", \
                         "0.068004, 0.20300");
                 }
                 cell_fall ("del_1_2_2") {
                     index_1("0.0100000000, 0.0531329000");
-                    index_2("0.0035000000, 0.0120000000");
+                    index_2("0.003402152289, 0.01190215229");
                     values("0.023576, 0.070068", \
                         "0.036770, 0.085045");
                 }
                 rise_transition ("del_1_2_2") {
                     index_1("0.0100000000, 0.0531329000");
-                    index_2("0.0035000000, 0.0120000000");
+                    index_2("0.003597847711, 0.01209784771");
                     values("0.053646, 0.23058", \
                         "0.053159, 0.23056");
                 }
                 fall_transition ("del_1_2_2") {
                     index_1("0.0100000000, 0.0531329000");
-                    index_2("0.0035000000, 0.0120000000");
+                    index_2("0.003402152289, 0.01190215229");
                     values("0.017729, 0.078628", \
                         "0.022071, 0.078615");
                 }

@@ -1,6 +1,6 @@
 # Unseen points of the einvp_1 A to Z tables of three_state.lib, in the format of tests/cases/unseen/points.toml.
-# The first is the centre of the tables' one interval (index 7.75 fF less Z's written 2.805311353 fF),
-# and the second lies off both index lists.
+# The first is the centre of the tables' one interval (external load 4.944688647 fF, midway between 0.694688647
+# and 9.194688647 fF), and the second lies off both index lists.
 seed = 1
 
 [[arc]]

@@ -1,5 +1,5 @@
 # Unseen points of einvp_1 A to Z that lie on an index value: the slew 0.0531329 ns of index_1, and an
-# external load of 0.009194688647 pF, whose index with Z's 2.805311353 fF is index_2's 12 fF
+# external load of 0.009194688647 pF, whose index with Z's rise_capacitance is cell_rise's last index_2 value of 12.09784771 fF
 [[arc]]
 cell = "einvp_1"
 pin = "A"
