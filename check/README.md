@@ -109,7 +109,7 @@ The delay runs from the input's crossing of `input_threshold_pct_rise` (or `_fal
 
 The side states are every assignment of the other inputs in which the output follows the related pin and, on a three-state output, the driver is enabled (the `three_state` expression is false at both levels of the related pin). Every side state is simulated at every point. The checker's figure of an entry is that of the side state with the largest delay of that output edge, and the transition entry takes the transition of that same state, not the largest transition. A point at which any side state cannot be measured fails.
 
-`index_2` is the total net capacitance, which OpenSTA sums over the loads on the net. An ordinary output is no load on its own net, so its external load is the index itself, and its written `capacitance` is neither needed nor used. A three-state output is also a load, so the external load on Z is the index less Z's written `capacitance` attribute. An external load that comes out negative fails the entry and is never clamped to zero. A three-state output without a written `capacitance` fails its arcs.
+`index_2` is the total net capacitance, which OpenSTA sums over the loads on the net. An ordinary output is no load on its own net, so its external load is the index itself, and its written `capacitance` is neither needed nor used. A three-state output is also a load, and OpenSTA adds Z's own capacitance edge by edge. The external load on Z is therefore the index of `cell_rise` and `rise_transition` less Z's written `rise_capacitance`, and the index of `cell_fall` and `fall_transition` less its `fall_capacitance`. Entries of both edges at one slew and external load share one simulated point, and two external loads within 1e-6 of the index count as one, because each index is written to ten digits. An external load that comes out negative fails the entry and is never clamped to zero. A three-state output without a written `rise_capacitance`, `fall_capacitance` or `capacitance` fails its arcs.
 
 An entry passes when the written value lies within 5% of the checker's value or within 2 ps, whichever is larger. Every entry is printed with its check, cell, arc and table, point (index slew, total and external load, and the side state picked), written and checker values, error, relative error and limit. The worst entry of each table, each cell and the corner follows, and the Markdown report holds the same figures.
 
@@ -130,7 +130,7 @@ Each input edge of each point and side state is its own transient, which starts 
 
 | setting | value |
 |---|---|
-| each edge's window | the ramp, then 2 ns plus 300 ps per fF of external load and Z capacitance |
+| each edge's window | the ramp, then 2 ns plus 300 ps per fF of external load and Z's written `capacitance` |
 | stop time | 0.1 ns, then the edge's window |
 | largest step | the longer ramp plus 2 ns plus 100 ps per fF of the same load, over 25 |
 | reltol, abstol, vntol | 1e-6, 1e-12 A, 1e-6 V |
@@ -160,7 +160,7 @@ On the committed tt library, whose lists carry the fifteen refined points, `make
 
 The timing check also judges a fixed list of points between the table entries, read from the files given by `--unseen`. An arc's points are those of every file, in the order of the files. `make check` gives two files. `tests/cases/unseen/points.toml` is drawn by `tools/unseen_points.py` with a fixed seed from the committed index lists. `tests/cases/unseen/between.toml` is a fixed list, not drawn, and holds four points of nand3_1 A to Y off both of its lists in the kit's last slew interval, where the falling delay bends. Each `[[arc]]` table names a `cell`, its related `pin` and its `output`, and each of its `points` gives the index slew in ns (`slew_ns`), the external load outside the cell in pF (`load_pf`) and the point's `kind` (such as `last-interval centre` or `drawn`).
 
-The load index of a point is `load_pf` plus the output's written `capacitance` on a three-state output, and `load_pf` itself on any other output. Each of the arc's four tables is looked up at the slew and that index as OpenSTA does it, bilinearly between the four surrounding entries, and the lookup is the point's written value. The point is simulated at the slew and the external load in every sensitising side state, with the same decks and in the same ngspice process as the cell's table entries. The checker's figure is the delay of the slowest side state and that state's own transition, and the written value passes within 5% of it or 2 ps, whichever is larger.
+On a three-state output the load index of a point is `load_pf` plus Z's written `rise_capacitance` for `cell_rise` and `rise_transition`, and plus its `fall_capacitance` for `cell_fall` and `fall_transition`. On any other output it is `load_pf` itself. Each of the arc's four tables is looked up at the slew and its own index as OpenSTA does it, bilinearly between the four surrounding entries, and the lookup is the point's written value. The point is simulated at the slew and the external load in every sensitising side state, with the same decks and in the same ngspice process as the cell's table entries. The checker's figure is the delay of the slowest side state and that state's own transition, and the written value passes within 5% of it or 2 ps, whichever is larger.
 
 Every unseen entry is printed as a `pass unseen` or `FAIL unseen` line, and the worst entry of each table, each cell and the corner follows. The Markdown report gives them under their own heading. A `FAIL unseen` line, or `FAIL input` for the file as a whole, is printed for:
 
@@ -188,23 +188,23 @@ check/ugli-check timing-point --lib build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80
 | `--cell`, `--pin` | the cell without the kit prefix, and the related input |
 | `--edge` | the output's edge, `rise` (cell_rise, rise_transition) or `fall` |
 | `--slew-ps` | the index slew in ps |
-| `--load-ff` | the external load in fF, or with `--index-is-total` the total net capacitance, of which the output's written `capacitance` is taken off |
+| `--load-ff` | the external load in fF, or with `--index-is-total` the total net capacitance, of which the output's written `rise_capacitance` or `fall_capacitance` (by `--edge`) is taken off |
 | `--work` | folder for the deck and log (default: a new temporary folder) |
 
-`tool-rows` reads the JSON report of the signoff command and writes a pending row for every failing item of its `arcs` check on a three-state cell's data arc (for example `sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/A-Z/fall` or `.../slew/A-Z/rise/between`). The slew and load are parsed from the item's text, the table's figure from `table_ps` (or the text) and the command's ngspice figure from the text (or the end of `ngspice_ps` furthest from the table). The checker then simulates the same slew with the load taken as the total net capacitance, so the external load is the load less Z's written capacitance. Items that pass, and items of static cells or other arcs, give no row.
+`tool-rows` reads the JSON report of the signoff command and writes a pending row for every failing item of its `arcs` check on a three-state cell's data arc (for example `sky130_fd_sc_hd__einvp_1/tt_025C_1v80/delay/A-Z/fall` or `.../slew/A-Z/rise/between`). The slew and load are parsed from the item's text, the table's figure from `table_ps` (or the text) and the command's ngspice figure from the text (or the end of `ngspice_ps` furthest from the table). The checker then simulates the same slew with the load taken as the total net capacitance, so the external load is the load less Z's written capacitance of the item's edge (`fall_capacitance` for `delay/A-Z/fall`). Items that pass, and items of static cells or other arcs, give no row.
 
 ```sh
 check/ugli-check tool-rows --signoff-report build/signoff/ugli/report.json \
   --lib build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib --extracted build/extracted
 ```
 
-Give `--lib` once per corner that the failing items name. Each row reads as follows, with the table's relative error against the checker at the end.
+Give `--lib` once per corner that the failing items name. Each row reads as follows, with the table's relative error against the checker at the end. A rise item names `rise_capacitance` instead.
 
 ```
-ugli:arcs:<item name>  tool: the command puts the whole index outside Z as external load, so it times Z's own capacitance twice (R20); at slew S ps and index L fF the table gives T ps and the command's ngspice N ps; the checker at the index less Z (E fF external) gives K ps (+x.x% from the table)
+ugli:arcs:<item name>  tool: the command puts the whole index outside Z as external load, so it times Z's own capacitance twice (R20); at slew S ps and index L fF the table gives T ps and the command's ngspice N ps; the checker at the index less Z's fall_capacitance (E fF external) gives K ps (+x.x% from the table)
 ```
 
-`tool-rows` fails (exit status 1) when the report has no `arcs` check, an item's slew, load or figures cannot be parsed, an item's corner has no `--lib`, the index is below Z's capacitance, a simulation fails, or the table lies outside 5% or 2 ps of the checker too, because then the miss is not the command's alone.
+`tool-rows` fails (exit status 1) when the report has no `arcs` check, an item's slew, load or figures cannot be parsed, an item's corner has no `--lib`, the index is below Z's capacitance of the item's edge, a simulation fails, or the table lies outside 5% or 2 ps of the checker too, because then the miss is not the command's alone.
 
 ## Timed paths
 
@@ -374,8 +374,8 @@ build/venv/bin/python -m pytest check/tests
 | `test_rules.py` | the operating-point rules on fixed currents |
 | `test_logic.py` | `when` literal sets and the Liberty expression forms |
 | `test_simulation.py` | inv_1 A capacitance against gate area times oxide capacitance, inv_1 !A leakage against a one-transistor deck, messages kept with their solve, and a whole run on inv_1 |
-| `test_timing.py` | timing entries just past and inside 5% and 2 ps, the slower of two side states in both orders with its own transition, a negative external load, a missing Z capacitance, a static arc whose external load is its index (and a three-state arc that still takes Z off), a negative static index, garbled and short values rows, a missing table, a flipped sense, no timing group, the header's thresholds, the rising and falling solves of a trial (each from the related pin's old level, with its own stop and waveform) and a missing solve that fails only its own edge, crossings on hand-made waveforms, and the signoff report's items |
-| `test_unseen.py` | the index of three-state and static points and the lookup at an interval's centre, unseen entries just past and inside 5% and 2 ps, the worst pick with unequal errors and with tied limits in both orders, a missing or garbled file (also as the second of two), two files whose points join on one arc, a point without `slew_ns`, points outside the table and on an index value, an arc without points, points of arcs the library lacks, `timing` without `--unseen`, and the JSON summary |
+| `test_timing.py` | timing entries just past and inside 5% and 2 ps, the slower of two side states in both orders with its own transition, a negative external load on each edge, a missing or garbled Z capacitance of either edge, rise and fall entries that share one point and one external load with Z's rise larger and with its fall larger, two external loads just inside and just past the merge tolerance, a static arc whose external load is its index (and a three-state arc that still takes each edge's Z off), a negative static index, garbled and short values rows, a missing table, a flipped sense, no timing group, the header's thresholds, the rising and falling solves of a trial (each from the related pin's old level, with its own stop and waveform) and a missing solve that fails only its own edge, crossings on hand-made waveforms, the signoff report's items, and `tool-rows` and `timing-point` taking off the Z of the item's own edge in both edges (with a stand-in for ngspice) |
+| `test_unseen.py` | the index of three-state and static points and the lookup at an interval's centre, a rise and a fall table each looked up at its own index in the last interval of both axes with Z's rise larger and with its fall larger, the refusals at each table's own index, unseen entries just past and inside 5% and 2 ps, the worst pick with unequal errors and with tied limits in both orders, a missing or garbled file (also as the second of two), two files whose points join on one arc, a point without `slew_ns`, points outside the table and on an index value, an arc without points, points of arcs the library lacks, `timing` without `--unseen`, and the JSON summary |
 | `test_interpolate.py` | OpenSTA's table lookup on a table whose corners all differ, off the grid in both axes, in the last interval of each axis and on the grid against worked values, and a point outside the table or a garbled table refused |
 | `test_paths.py` | the path bound just past and inside 10% of both signs, the saved OpenSTA output and its broken copies (a missing path section or stage, an unparsed line, a warning), a path delay against the hand sum of its stages' table lookups and far from the sum with rise and fall swapped, a broken path list, a bus with a two-state driver, the level of a bus from its one enabled driver and a bus with two enabled drivers, listed misses (a listed edge outside the bound, one that passes, a row of no edge, a listed edge whose run failed, a missing list), the deck's rising and falling transients (each from the start port's old level, with its own stop and waveform), and one path run end to end |
 | `test_capacitance.py` | the charge windows of an input and of Z at three pairs of output thresholds, the charge divided by its share of the swing against hand figures, a Z state without thresholds, and Z checked at its largest rise and mean fall over its disabled states and an input at the largest, with unequal states in both orders |

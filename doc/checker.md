@@ -21,7 +21,7 @@ make paths CORNER=tt_025C_1v80
 | every written `leakage_power` and `cell_leakage_power` | leakage by the checker's definition | 5% or 10 pA times VDD, whichever is larger |
 | every leakage value of the report (each point, the current into a held output, each cell's mean and the extracted-view totals of the split and the stack studies) | the same | the same |
 | every pin capacitance, rise and fall, Z with its driver off included | an input's charge over swing, largest over side states, and Z's charge before the output threshold on the largest slew's ramp, the largest rise and the mean fall over disabled states | 5% |
-| every entry of every data arc's `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` table, at a timed corner | the slowest sensitising state's delay and its own transition, at the index as external load (less the written Z on a three-state output) | 5% or 2 ps, whichever is larger |
+| every entry of every data arc's `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` table, at a timed corner | the slowest sensitising state's delay and its own transition, at the index as external load (less Z's written capacitance of the table's edge on a three-state output) | 5% or 2 ps, whichever is larger |
 | the unseen points of `tests/cases/unseen/points.toml`, six per data arc, and the four of nand3_1 A to Y in `tests/cases/unseen/between.toml`, at a timed corner | the same, against the tables interpolated as OpenSTA does | 5% or 2 ps, whichever is larger |
 | the timed paths of `tests/cases/paths/paths.toml` through the mapped test design, at tt_025C_1v80 (`make paths`) | OpenSTA's path delay with the written Liberty against one ngspice transient of the same gate netlist | 10%, except the path edges that stand on `signoff/pending` as `miss:path/` rows |
 
