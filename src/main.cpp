@@ -260,7 +260,7 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
 
     // Timing of every data arc on its committed index lists
     if (index_lists) {
-        double written_z_pf = 0;
+        double rise_z_pf = 0, fall_z_pf = 0;
         if (cell.is_three_state()) {
             const PinCapacitance* z = nullptr;
             for (const auto& pin : result.pins)
@@ -268,27 +268,34 @@ int characterise(const std::string& kit_name, const std::string& corner_name, co
                     z = &pin;
             if (!z || !z->ok)
                 throw std::runtime_error("the timing of " + cell.name + " needs the capacitance of " + cell.output);
-            written_z_pf = z->capacitance_f() * 1e12;
+            rise_z_pf = z->rise_f * 1e12;
+            fall_z_pf = z->fall_f * 1e12;
         }
         for (const auto& pin : data_pins(cell)) {
             const ArcIndex& arc = index_lists->arc(cell.name, pin);
             if (arc.output != cell.output)
                 throw InputError("index lists " + index_lists_file.string() + " give " + cell.name + " the output " +
                                  arc.output);
-            std::vector<double> slews_s, external_f, loads_f, added_slews_s, added_loads_f;
+            std::vector<double> slews_s, external_f, rise_loads_f, fall_loads_f, added_slews_s, added_loads_f;
             for (double slew : arc.slews_ns)
                 slews_s.push_back(slew * 1e-9);
             for (double load : arc.external_loads_pf())
                 external_f.push_back(load * 1e-12);
-            for (double load : arc.three_state() ? arc.written_loads_pf(written_z_pf) : arc.loads_pf)
-                loads_f.push_back(load * 1e-12);
             for (double slew : arc.added_slews_ns)
                 added_slews_s.push_back(slew * 1e-9);
             for (double load : arc.added_loads_pf)
                 added_loads_f.push_back(load * 1e-12);
 
+            // Index each edge's tables at the external load plus Z's own value for that edge, because OpenSTA
+            // adds rise_capacitance to the net for a rising output and fall_capacitance for a falling one
+            for (double load : arc.three_state() ? arc.written_loads_pf(rise_z_pf) : arc.loads_pf)
+                rise_loads_f.push_back(load * 1e-12);
+            for (double load : arc.three_state() ? arc.written_loads_pf(fall_z_pf) : arc.loads_pf)
+                fall_loads_f.push_back(load * 1e-12);
+
             auto measured = timing.measure(arc.pin, slews_s, external_f);
-            measured.loads_f = loads_f;
+            measured.rise_loads_f = rise_loads_f;
+            measured.fall_loads_f = fall_loads_f;
             measured.added_slews_s = added_slews_s;
             measured.added_loads_f = added_loads_f;
             std::cout << "ugli: " << cell.name << " timing " << arc.pin << " to " << cell.output << ", "

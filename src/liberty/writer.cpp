@@ -100,15 +100,16 @@ std::string index_text(const std::vector<double>& values, double scale)
 }
 
 void write_table(std::ostream& out, const std::string& name, const TimingArcResult& arc,
-                 const std::vector<double>& values, double time_scale, double capacitance_scale)
+                 const std::vector<double>& loads, const std::vector<double>& values, double time_scale,
+                 double capacitance_scale)
 {
     const std::size_t rows = arc.slews_s.size();
-    const std::size_t columns = arc.loads_f.size();
+    const std::size_t columns = loads.size();
     if (values.size() != rows * columns)
         throw std::runtime_error("table " + name + " of arc " + arc.pin + " does not fill its index");
     out << "                " << name << " (" << quoted(delay_template(rows, columns)) << ") {\n"
         << "                    index_1(" << quoted(index_text(arc.slews_s, time_scale)) << ");\n"
-        << "                    index_2(" << quoted(index_text(arc.loads_f, capacitance_scale)) << ");\n"
+        << "                    index_2(" << quoted(index_text(loads, capacitance_scale)) << ");\n"
         << "                    values(";
     for (std::size_t row = 0; row < rows; ++row) {
         const std::vector<double> line(values.begin() + static_cast<std::ptrdiff_t>(row * columns),
@@ -125,10 +126,10 @@ void write_timing(std::ostream& out, const TimingArcResult& arc, double time_sca
         << "                related_pin : " << quoted(arc.pin) << ";\n"
         << "                timing_sense : " << quoted(arc.sense) << ";\n"
         << "                timing_type : \"combinational\";\n";
-    write_table(out, "cell_rise", arc, arc.cell_rise_s, time_scale, capacitance_scale);
-    write_table(out, "cell_fall", arc, arc.cell_fall_s, time_scale, capacitance_scale);
-    write_table(out, "rise_transition", arc, arc.rise_transition_s, time_scale, capacitance_scale);
-    write_table(out, "fall_transition", arc, arc.fall_transition_s, time_scale, capacitance_scale);
+    write_table(out, "cell_rise", arc, arc.rise_loads_f, arc.cell_rise_s, time_scale, capacitance_scale);
+    write_table(out, "cell_fall", arc, arc.fall_loads_f, arc.cell_fall_s, time_scale, capacitance_scale);
+    write_table(out, "rise_transition", arc, arc.rise_loads_f, arc.rise_transition_s, time_scale, capacitance_scale);
+    write_table(out, "fall_transition", arc, arc.fall_loads_f, arc.fall_transition_s, time_scale, capacitance_scale);
     out << "            }\n";
 }
 
@@ -304,24 +305,25 @@ WriteOutcome write_liberty(const LibertyInput& input, const std::filesystem::pat
         if (group.kind == "lu_table_template")
             templates.insert(group.name);
     }
+    auto placeholders = [](std::size_t count) {
+        std::string list;
+        for (std::size_t index = 1; index <= count; ++index)
+            list += (list.empty() ? "" : ", ") + std::to_string(index);
+        return list;
+    };
     for (const auto& result : input.results.cells)
-        for (const auto& arc : result.timing) {
-            const std::string name = delay_template(arc.slews_s.size(), arc.loads_f.size());
-            if (!arc.ok || !templates.insert(name).second)
-                continue;
-            auto placeholders = [](std::size_t count) {
-                std::string list;
-                for (std::size_t index = 1; index <= count; ++index)
-                    list += (list.empty() ? "" : ", ") + std::to_string(index);
-                return list;
-            };
-            text << "    lu_table_template (" << quoted(name) << ") {\n"
-                 << "        variable_1 : \"input_net_transition\";\n"
-                 << "        variable_2 : \"total_output_net_capacitance\";\n"
-                 << "        index_1(" << quoted(placeholders(arc.slews_s.size())) << ");\n"
-                 << "        index_2(" << quoted(placeholders(arc.loads_f.size())) << ");\n"
-                 << "    }\n";
-        }
+        for (const auto& arc : result.timing)
+            for (const std::size_t columns : {arc.rise_loads_f.size(), arc.fall_loads_f.size()}) {
+                const std::string name = delay_template(arc.slews_s.size(), columns);
+                if (!arc.ok || !templates.insert(name).second)
+                    continue;
+                text << "    lu_table_template (" << quoted(name) << ") {\n"
+                     << "        variable_1 : \"input_net_transition\";\n"
+                     << "        variable_2 : \"total_output_net_capacitance\";\n"
+                     << "        index_1(" << quoted(placeholders(arc.slews_s.size())) << ");\n"
+                     << "        index_2(" << quoted(placeholders(columns)) << ");\n"
+                     << "    }\n";
+            }
 
     WriteOutcome outcome;
     for (const auto& cell : input.cells) {

@@ -40,6 +40,15 @@ std::vector<std::size_t> table_corners(const TimingArcResult& arc)
     return {0, columns - 1, last_row * columns, last_row * columns + columns - 1};
 }
 
+// Whether an arc's index carries a three-state output's own Z beside the external load
+bool carries_z(const TimingArcResult& arc)
+{
+    if (!arc.ok || arc.external_loads_f.empty() || arc.rise_loads_f.empty() || arc.fall_loads_f.empty())
+        return false;
+    const double external = arc.external_loads_f.front();
+    return arc.rise_loads_f.front() != external || arc.fall_loads_f.front() != external;
+}
+
 std::string corner_values(const std::vector<double>& values, const std::vector<std::size_t>& corners)
 {
     std::string text;
@@ -642,8 +651,9 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
                "the index slew over 0.6, and each edge of the pin is a transient of its own from the operating "
                "point. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each "
                "entry is the slowest state's delay with that state's own transition. A three-state output is loaded "
-               "with the index less its written Z capacitance. The corners below are the first and last slew by the "
-               "first and last load, in that order.\n\n";
+               "with the kit's index less the kit's Z capacitance, and the tables of each output edge are indexed at "
+               "that load plus Z's written capacitance for the same edge. The corners below are the first and last "
+               "slew by the first and last load, in that order.\n\n";
         std::optional<Refinement> refinement;
         out << "| cell | arc | sense | side states | index | added points | cell_rise at the corners (ps) | "
                "cell_fall at the corners (ps) | largest spread between states | status |\n";
@@ -683,9 +693,10 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
                 } else {
                     const Spread spread = largest_spread(arc);
                     const std::size_t columns = arc.external_loads_f.size();
+                    const auto& loads = spread.edge == "rise" ? arc.rise_loads_f : arc.fall_loads_f;
                     out << picoseconds(spread.seconds) << " ps (" << format("%.1f", 100 * spread.share) << "%), "
                         << spread.edge << " at " << format("%.4g", arc.slews_s[spread.entry / columns] * 1e9)
-                        << " ns and " << format("%.4g", arc.loads_f[spread.entry % columns] * 1e12) << " pF";
+                        << " ns and " << format("%.4g", loads[spread.entry % columns] * 1e12) << " pF";
                 }
                 out << " | ok |\n";
             }
@@ -701,7 +712,8 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
                 several = several || (arc.ok && arc.states.size() > 1);
         if (several) {
             out << "The slowest side state at each corner of the arcs with more than one state:\n\n";
-            out << "| cell | arc | slew (ns) | load (pF) | slowest for the output's rise | slowest for its fall |\n";
+            out << "| cell | arc | slew (ns) | external load (pF) | slowest for the output's rise | slowest for its "
+                   "fall |\n";
             out << "|---|---|---|---|---|---|\n";
             for (const auto& cell : results.cells)
                 for (const auto& arc : cell.timing) {
@@ -711,7 +723,7 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
                     for (std::size_t entry : table_corners(arc))
                         out << "| " << cell.cell << " | " << arc.pin << " to " << cell.output << " | "
                             << format("%.4g", arc.slews_s[entry / columns] * 1e9) << " | "
-                            << format("%.4g", arc.loads_f[entry % columns] * 1e12) << " | "
+                            << format("%.4g", arc.external_loads_f[entry % columns] * 1e12) << " | "
                             << state_label(arc.states[arc.rise_state[entry]].side) << " | "
                             << state_label(arc.states[arc.fall_state[entry]].side) << " |\n";
                 }
@@ -722,19 +734,25 @@ std::string corner_report(const CornerResults& results, const std::string& run_n
         bool three_state = false;
         for (const auto& cell : results.cells)
             for (const auto& arc : cell.timing)
-                if (arc.ok && !arc.loads_f.empty() && arc.loads_f.front() != arc.external_loads_f.front())
-                    three_state = true;
+                three_state = three_state || carries_z(arc);
         if (three_state) {
-            out << "A three-state output's index is the kit's grid less the kit's Z capacitance plus the written "
-                   "Z capacitance, so that the external load is the kit's:\n\n";
-            out << "| cell | arc | written Z (fF) | first index (fF) | first external load (fF) |\n";
-            out << "|---|---|---|---|---|\n";
+            out << "Each edge's tables of a three-state output carry the kit's grid less the kit's Z capacitance "
+                   "plus Z's own capacitance for that edge (rise_capacitance for cell_rise and rise_transition, "
+                   "fall_capacitance for the fall tables), so the external load is the kit's and OpenSTA, which adds "
+                   "the driver's own Z edge by edge, reads each table at the load the circuit has:\n\n";
+            out << "| cell | arc | Z rise (fF) | Z fall (fF) | first rise index (fF) | first fall index (fF) | "
+                   "first external load (fF) |\n";
+            out << "|---|---|---|---|---|---|---|\n";
             for (const auto& cell : results.cells)
-                for (const auto& arc : cell.timing)
-                    if (arc.ok && !arc.loads_f.empty() && arc.loads_f.front() != arc.external_loads_f.front())
-                        out << "| " << cell.cell << " | " << arc.pin << " to " << cell.output << " | "
-                            << femto(arc.loads_f.front() - arc.external_loads_f.front()) << " | "
-                            << femto(arc.loads_f.front()) << " | " << femto(arc.external_loads_f.front()) << " |\n";
+                for (const auto& arc : cell.timing) {
+                    if (!carries_z(arc))
+                        continue;
+                    const double external = arc.external_loads_f.front();
+                    out << "| " << cell.cell << " | " << arc.pin << " to " << cell.output << " | "
+                        << femto(arc.rise_loads_f.front() - external) << " | "
+                        << femto(arc.fall_loads_f.front() - external) << " | " << femto(arc.rise_loads_f.front())
+                        << " | " << femto(arc.fall_loads_f.front()) << " | " << femto(external) << " |\n";
+                }
             out << "\n";
         }
 

@@ -7,7 +7,7 @@
 #include <filesystem>
 #include <fstream>
 #include <optional>
-#include <set>
+#include <map>
 
 #include "base/error.h"
 #include "io/output.h"
@@ -62,8 +62,10 @@ std::string entry_label(const std::string& table, const std::vector<double>& sle
            number_text(loads[index % loads.size()] * 1e12) + " pF";
 }
 
-const std::set<std::string> table_keys{"cell_rise_s",       "cell_fall_s",  "rise_transition_s",
-                                       "fall_transition_s", "rise_delay_s", "fall_delay_s"};
+// The index_2 field of each table, by the output edge the table belongs to
+const std::map<std::string, std::string> table_loads{
+    {"cell_rise_s", "rise_loads_f"}, {"rise_transition_s", "rise_loads_f"}, {"rise_delay_s", "rise_loads_f"},
+    {"cell_fall_s", "fall_loads_f"}, {"fall_transition_s", "fall_loads_f"}, {"fall_delay_s", "fall_loads_f"}};
 
 // Where the walk through a results document stands
 struct Place {
@@ -126,9 +128,10 @@ std::string element_label(const std::string& key, const nlohmann::json& element,
         }
         return "side state " + side_label(side);
     }
-    if (table_keys.count(key) && place.arc) {
+    const auto table = table_loads.find(key);
+    if (table != table_loads.end() && place.arc) {
         const auto slews = number_field(*place.arc, "slews_s");
-        const auto loads = number_field(*place.arc, "loads_f");
+        const auto loads = number_field(*place.arc, table->second.c_str());
         if (slews && loads)
             return entry_label(key, *slews, *loads, index, size);
     }
@@ -175,6 +178,37 @@ void list_values(const nlohmann::json& value, const Place& place, std::vector<st
         }
 }
 
+// List every arc that lacks a load list, or whose written lists do not hold one load per external load
+std::vector<std::string> load_list_problems(const nlohmann::json& document)
+{
+    std::vector<std::string> found;
+    if (!document.is_object() || !document.contains("cells") || !document.at("cells").is_array())
+        return found;
+    for (const auto& cell : document.at("cells")) {
+        if (!cell.is_object() || !cell.contains("timing") || !cell.at("timing").is_array())
+            continue;
+        const auto& timing = cell.at("timing");
+        for (std::size_t index = 0; index < timing.size(); ++index) {
+            const auto& arc = timing[index];
+            const std::string place =
+                joined(text_field(cell, "cell"), named("arc", text_field(arc, "pin"), "timing", index));
+            for (const char* field : {"external_loads_f", "rise_loads_f", "fall_loads_f"})
+                if (!arc.is_object() || !arc.contains(field))
+                    found.push_back(place + " has no " + field);
+
+            // Leave a list that is not numbers to the conversion, which calls the file garbled
+            const auto external = number_field(arc, "external_loads_f");
+            for (const char* field : {"rise_loads_f", "fall_loads_f"}) {
+                const auto loads = number_field(arc, field);
+                if (external && loads && loads->size() != external->size())
+                    found.push_back(place + " " + field + " length " + std::to_string(loads->size()) +
+                                    ", external_loads_f length " + std::to_string(external->size()));
+            }
+        }
+    }
+    return found;
+}
+
 void require_finite(std::vector<std::string>& found, const std::string& place, double value)
 {
     if (!std::isfinite(value))
@@ -190,8 +224,9 @@ void require_not_negative(std::vector<std::string>& found, const std::string& pl
 void check_table(std::vector<std::string>& found, const std::string& place, const std::string& table,
                  const TimingArcResult& arc, const std::vector<double>& values, bool delay)
 {
+    const auto& loads = table_loads.at(table) == "rise_loads_f" ? arc.rise_loads_f : arc.fall_loads_f;
     for (std::size_t index = 0; index < values.size(); ++index) {
-        const std::string entry = place + " " + entry_label(table, arc.slews_s, arc.loads_f, index, values.size());
+        const std::string entry = place + " " + entry_label(table, arc.slews_s, loads, index, values.size());
         // A negative delay is physical and is written: a slow input ramp into a fast, lightly loaded cell
         // takes the output through its 50% point before the input reaches its own
         if (delay)
@@ -229,10 +264,10 @@ NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(PinCapacitance, pin, states, ris
                                                 ok, failure)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(TimingStateResult, side, output_follows, rise_delay_s,
                                                 rise_transition_s, fall_delay_s, fall_transition_s, ok, failure)
-NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(TimingArcResult, pin, sense, slews_s, loads_f, external_loads_f,
-                                                added_slews_s, added_loads_f, states, cell_rise_s, cell_fall_s,
-                                                rise_transition_s, fall_transition_s, rise_state, fall_state, ok,
-                                                failure)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(TimingArcResult, pin, sense, slews_s, rise_loads_f, fall_loads_f,
+                                                external_loads_f, added_slews_s, added_loads_f, states, cell_rise_s,
+                                                cell_fall_s, rise_transition_s, fall_transition_s, rise_state,
+                                                fall_state, ok, failure)
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE_WITH_DEFAULT(CellResult, cell, output, leakage, pins, timing, op_cpu_s,
                                                 tran_cpu_s, op_count, tran_count, cache_hits, cache_rejected,
                                                 circuit_loads, timing_transients, timing_resets,
@@ -263,6 +298,13 @@ CornerResults read_results(const std::string& path)
     if (!nulls.empty())
         throw InputError("results file " + path + " holds null, which is how NaN is written to JSON, at:" +
                          listing_text(nulls));
+
+    // Refuse an arc whose load lists are missing or of another length than its external loads, because a
+    // missing list would read back as empty
+    const auto lists = load_list_problems(document);
+    if (!lists.empty())
+        throw InputError("results file " + path + " has arcs whose load lists are missing or do not match their "
+                         "external loads, at:" + listing_text(lists));
 
     try {
         return document.get<CornerResults>();

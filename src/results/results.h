@@ -88,7 +88,8 @@ struct TimingArcResult {
     std::string pin;                           // related pin
     std::string sense;                         // positive_unate, negative_unate or non_unate
     std::vector<double> slews_s;               // index_1
-    std::vector<double> loads_f;               // index_2, the total net capacitance as written
+    std::vector<double> rise_loads_f;          // index_2 of cell_rise and rise_transition
+    std::vector<double> fall_loads_f;          // index_2 of cell_fall and fall_transition
     std::vector<double> external_loads_f;      // simulated load outside the output pin
     std::vector<double> added_slews_s;         // points added to the kit's lists
     std::vector<double> added_loads_f;

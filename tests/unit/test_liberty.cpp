@@ -14,6 +14,7 @@
 #include <cstdlib>
 #include <iostream>
 #include <limits>
+#include <sstream>
 #include <stdexcept>
 #include <vector>
 
@@ -82,6 +83,31 @@ std::size_t count(const std::string& text, const std::string& word)
     for (auto position = text.find(word); position != std::string::npos; position = text.find(word, position + 1))
         ++found;
     return found;
+}
+
+// The loads of a table's index_2 in pF
+std::vector<double> index_2_of(const std::string& timing, const std::string& table)
+{
+    const auto start = timing.find(table + " (\"");
+    REQUIRE(start != std::string::npos);
+    const std::string opening = "index_2(\"";
+    const auto begin = timing.find(opening, start);
+    REQUIRE(begin != std::string::npos);
+    const auto end = timing.find('"', begin + opening.size());
+    REQUIRE(end != std::string::npos);
+    std::istringstream list(timing.substr(begin + opening.size(), end - begin - opening.size()));
+    std::vector<double> loads;
+    std::string item;
+    while (std::getline(list, item, ','))
+        loads.push_back(std::stod(item));
+    return loads;
+}
+
+void require_loads(const std::vector<double>& written, const std::vector<double>& expected)
+{
+    REQUIRE(written.size() == expected.size());
+    for (std::size_t index = 0; index < written.size(); ++index)
+        CHECK(written[index] == Approx(expected[index]).epsilon(1e-9));
 }
 
 LeakageVector vector(const std::string& when, double power_w)
@@ -455,6 +481,85 @@ TEST_CASE("liberty values keep ten significant digits", "[liberty]")
 
     const std::string nand = group_text(read_text(out), "cell (\"sky130_fd_sc_hd__nand2_1\")", "    ");
     CHECK_THAT(nand, ContainsSubstring("value : 1.234567891e-05;"));
+}
+
+TEST_CASE("liberty three-state tables are indexed at the Z of their own edge", "[liberty]")
+{
+    struct Order {
+        std::string name;
+        double rise_z_f;
+        double fall_z_f;
+        std::vector<double> rise_index_pf;
+        std::vector<double> fall_index_pf;
+    };
+
+    // Each index is the external load of 0.4996 or 1.15698 fF plus 3.416 or 2.712 fF, summed by hand
+    const std::vector<Order> orders{
+        {"rise above fall", 3.416e-15, 2.712e-15, {0.0039156, 0.00457298}, {0.0032116, 0.00386898}},
+        {"fall above rise", 2.712e-15, 3.416e-15, {0.0032116, 0.00386898}, {0.0039156, 0.00457298}},
+    };
+    for (const auto& order : orders) {
+        std::cout << "liberty: einvp_1 with Z " << order.name << std::endl;
+        INFO(order.name);
+        auto input = sample_input();
+        auto& einvp = input.results.cells[1];
+        einvp.pins[2] = capacitance("Z", order.rise_z_f, order.fall_z_f);
+        einvp.timing = {results_support::three_state_timing_arc(order.rise_z_f, order.fall_z_f)};
+        const Scratch scratch("liberty");
+        const auto out = scratch / "three_state.lib";
+        write_liberty(input, out);
+
+        // Check each table's index_2 against its own edge
+        const std::string text = read_text(out);
+        const std::string cell = group_text(text, "cell (\"sky130_fd_sc_hd__einvp_1\")", "    ");
+        const std::string timing = group_text(cell, "timing () {", "            ");
+        require_loads(index_2_of(timing, "cell_rise"), order.rise_index_pf);
+        require_loads(index_2_of(timing, "rise_transition"), order.rise_index_pf);
+        require_loads(index_2_of(timing, "cell_fall"), order.fall_index_pf);
+        require_loads(index_2_of(timing, "fall_transition"), order.fall_index_pf);
+        CHECK(count(text, "lu_table_template (\"del_1_2_2\")") == 1);
+
+        // Check that Z keeps its three capacitances
+        const std::string pin_z = group_text(cell, "pin (\"Z\")", "        ");
+        CHECK(number_after(pin_z, "rise_capacitance : ") == Approx(order.rise_z_f / 1e-12).epsilon(1e-9));
+        CHECK(number_after(pin_z, "fall_capacitance : ") == Approx(order.fall_z_f / 1e-12).epsilon(1e-9));
+        CHECK(number_after(pin_z, "\n            capacitance : ") == Approx(0.003064).epsilon(1e-9));
+        require_read_by_sta(scratch, out);
+    }
+}
+
+TEST_CASE("liberty static tables share the kit index", "[liberty]")
+{
+    const Scratch scratch("liberty");
+    const auto out = scratch / "static.lib";
+    write_liberty(timed_input(), out);
+    const std::string cell = group_text(read_text(out), "cell (\"sky130_fd_sc_hd__nand2_1\")", "    ");
+    const std::string timing = group_text(cell, "timing () {", "            ");
+    for (const std::string table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+        INFO(table);
+        require_loads(index_2_of(timing, table), {0.0005, 0.01});
+    }
+}
+
+TEST_CASE("liberty refuses a table that does not fill its own index", "[liberty]")
+{
+    const Scratch scratch("liberty");
+    const auto out = scratch / "short.lib";
+    write_liberty(timed_input(), out);
+    REQUIRE(std::filesystem::exists(out));
+
+    SECTION("a rise index one load long")
+    {
+        auto input = timed_input();
+        input.results.cells[0].timing[0].rise_loads_f.pop_back();
+        require_write_refused(input, out, {"table cell_rise of arc A does not fill its index"});
+    }
+    SECTION("a fall index three loads long")
+    {
+        auto input = timed_input();
+        input.results.cells[0].timing[0].fall_loads_f.push_back(2e-14);
+        require_write_refused(input, out, {"table cell_fall of arc A does not fill its index"});
+    }
 }
 
 TEST_CASE("liberty failed cells and the pending list", "[liberty]")

@@ -1,5 +1,6 @@
 // Manifest, view and report tests
 #include "bench_support.h"
+#include "results_support.h"
 #include "support.h"
 
 #include "cache/digest.h"
@@ -8,6 +9,7 @@
 #include "kit/liberty_header.h"
 #include "measure/bench.h"
 #include "measure/manifest.h"
+#include "measure/timing.h"
 #include "results/results.h"
 #include "report/report.h"
 
@@ -139,6 +141,37 @@ CornerResults hand_results(const std::string& view)
     einvp.circuit_loads = 2;
     einvp.ok = true;
     results.cells.push_back(einvp);
+    return results;
+}
+
+// A side state of an arc that is slower than the arc's own tables at the first entry by the given leads
+TimingStateResult slower_state(const std::map<std::string, bool>& side, const TimingArcResult& arc,
+                               double rise_lead_s, double fall_lead_s)
+{
+    TimingStateResult state;
+    state.side = side;
+    state.rise_delay_s = arc.cell_rise_s;
+    state.rise_delay_s[0] += rise_lead_s;
+    state.fall_delay_s = arc.cell_fall_s;
+    state.fall_delay_s[0] += fall_lead_s;
+    state.rise_transition_s = arc.rise_transition_s;
+    state.fall_transition_s = arc.fall_transition_s;
+    state.ok = true;
+    return state;
+}
+
+// The hand results with a static arc on nand2_1 and a three-state arc of two side states on einvp_1
+CornerResults timed_results(double rise_z_f, double fall_z_f, double rise_lead_s = 5e-12, double fall_lead_s = 2e-12)
+{
+    auto results = hand_results("extracted");
+    results.cells[0].timing = {results_support::hand_timing_arc()};
+
+    // Give einvp_1 two side states, which no three-state cell of the kit has, so every timing table has a row
+    auto arc = results_support::three_state_timing_arc(rise_z_f, fall_z_f);
+    arc.states = {slower_state({{"S", false}}, arc, 0, 0), slower_state({{"S", true}}, arc, rise_lead_s, fall_lead_s)};
+    pick_slowest(arc);
+    REQUIRE(arc.ok);
+    results.cells[1].timing = {arc};
     return results;
 }
 
@@ -495,4 +528,55 @@ TEST_CASE("corner report with every point on the first rung and a failed point",
     CHECK_THAT(einvp, ContainsSubstring("No mean leakage is given, because 1 of "));
     CHECK_THAT(einvp, !ContainsSubstring("Mean leakage "));
     CHECK_THAT(leakage_of(clean, "einvp_1"), ContainsSubstring("Mean leakage "));
+}
+
+TEST_CASE("corner report gives each edge of a three-state output its own index", "[manifest]")
+{
+    const std::string lead = "Each edge's tables of a three-state output carry";
+
+    SECTION("Z rise and fall in the three-state table")
+    {
+        const auto timing = section_of(corner_report(timed_results(3.416e-15, 2.712e-15), "ugli report"), "Timing");
+        std::cout << "report: " << line_holding(timing, "| einvp_1 | A to Z | 3.416 |") << std::endl;
+        CHECK_THAT(timing, ContainsSubstring("| cell | arc | Z rise (fF) | Z fall (fF) | first rise index (fF) | "
+                                             "first fall index (fF) | first external load (fF) |"));
+        CHECK_THAT(timing, ContainsSubstring("| einvp_1 | A to Z | 3.416 | 2.712 | 3.916 | 3.212 | 0.4996 |"));
+        const auto start = timing.find(lead);
+        REQUIRE(start != std::string::npos);
+        const auto three_state = timing.substr(start, timing.find("\n### ", start) - start);
+        CHECK_THAT(three_state, ContainsSubstring("| einvp_1 |"));
+        CHECK_THAT(three_state, !ContainsSubstring("| nand2_1 |"));
+    }
+
+    SECTION("a Z of zero on either edge")
+    {
+        const auto rise_zero = section_of(corner_report(timed_results(0, 2.712e-15), "ugli report"), "Timing");
+        CHECK_THAT(rise_zero, ContainsSubstring("| einvp_1 | A to Z | 0 | 2.712 | 0.4996 | 3.212 | 0.4996 |"));
+        const auto fall_zero = section_of(corner_report(timed_results(3.416e-15, 0), "ugli report"), "Timing");
+        CHECK_THAT(fall_zero, ContainsSubstring("| einvp_1 | A to Z | 3.416 | 0 | 3.916 | 0.4996 | 0.4996 |"));
+    }
+
+    SECTION("no three-state arc")
+    {
+        auto results = timed_results(3.416e-15, 2.712e-15);
+        results.cells[1].timing.clear();
+        CHECK_THAT(section_of(corner_report(results, "ugli report"), "Timing"), !ContainsSubstring(lead));
+    }
+
+    SECTION("the slowest state is given at the external load")
+    {
+        const auto timing = section_of(corner_report(timed_results(3.416e-15, 2.712e-15), "ugli report"), "Timing");
+        CHECK_THAT(timing, ContainsSubstring("| cell | arc | slew (ns) | external load (pF) |"));
+        CHECK_THAT(timing, ContainsSubstring("| einvp_1 | A to Z | 0.01 | 0.0004996 | S=1 | S=1 |"));
+    }
+
+    SECTION("the spread names the index of its own edge")
+    {
+        const auto rising = section_of(
+            corner_report(timed_results(3.416e-15, 2.712e-15, 5e-12, 2e-12), "ugli report"), "Timing");
+        CHECK_THAT(rising, ContainsSubstring("5.00 ps (20.0%), rise at 0.01 ns and 0.003916 pF"));
+        const auto falling = section_of(
+            corner_report(timed_results(3.416e-15, 2.712e-15, 2e-12, 5e-12), "ugli report"), "Timing");
+        CHECK_THAT(falling, ContainsSubstring("5.00 ps (33.3%), fall at 0.01 ns and 0.003212 pF"));
+    }
 }

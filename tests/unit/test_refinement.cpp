@@ -790,7 +790,6 @@ TEST_CASE("the corner report names the refinement run of the added points", "[re
     cell.ok = true;
     auto arc = results_support::hand_timing_arc();
     arc.pin = refined->pin;
-    arc.external_loads_f = arc.loads_f;
     (point.axis == "slew" ? arc.added_slews_s : arc.added_loads_f).push_back(point.value *
                                                                              (point.axis == "slew" ? 1e-9 : 1e-12));
     cell.timing.push_back(arc);

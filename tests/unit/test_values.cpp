@@ -10,6 +10,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
+#include <functional>
 #include <iostream>
 #include <limits>
 #include <string>
@@ -115,6 +116,28 @@ void require_only(const std::vector<std::string>& found, const std::string& entr
     CHECK(found == std::vector<std::string>{entry});
 }
 
+// The sample with the index of einvp_1's three-state output, Z at 3.416 fF rising and 2.712 fF falling
+CornerResults three_state_results(double rise_z_f = 3.416e-15, double fall_z_f = 2.712e-15)
+{
+    auto results = sample_results();
+    auto& arc = results.cells[0].timing[0];
+    const auto three_state = results_support::three_state_timing_arc(rise_z_f, fall_z_f);
+    arc.external_loads_f = three_state.external_loads_f;
+    arc.rise_loads_f = three_state.rise_loads_f;
+    arc.fall_loads_f = three_state.fall_loads_f;
+    return results;
+}
+
+// Write the three-state sample as JSON after a change to its arc
+std::filesystem::path changed_arc_file(const Scratch& scratch, const std::function<void(nlohmann::json&)>& change)
+{
+    auto document = nlohmann::json(three_state_results());
+    change(document["cells"][0]["timing"][0]);
+    const auto path = scratch / "einvp_1.json";
+    write_text(path, document.dump(1));
+    return path;
+}
+
 }  // namespace
 
 TEST_CASE("values finite results list nothing", "[values]")
@@ -196,6 +219,97 @@ TEST_CASE("values garbled or missing results file", "[values]")
         const auto path = scratch / "short.json";
         write_text(path, read_text(cases() / "null_values.json").substr(0, 200));
         require_read_fails(path, {"garbled results file"});
+    }
+}
+
+TEST_CASE("values load lists of both edges round trip through a results file", "[values]")
+{
+    const auto results = three_state_results();
+    const Scratch scratch("values");
+    const auto path = scratch / "einvp_1.json";
+    write_results(results, path.string());
+
+    const auto read = read_results(path.string());
+    const auto& written = results.cells[0].timing[0];
+    const auto& arc = read.cells.at(0).timing.at(0);
+    std::cout << "values: rise index " << arc.rise_loads_f.at(0) << " F, fall index " << arc.fall_loads_f.at(0)
+              << " F, external " << arc.external_loads_f.at(0) << " F" << std::endl;
+    CHECK(arc.rise_loads_f == written.rise_loads_f);
+    CHECK(arc.fall_loads_f == written.fall_loads_f);
+    CHECK(arc.external_loads_f == written.external_loads_f);
+    CHECK(arc.rise_loads_f != arc.fall_loads_f);
+}
+
+TEST_CASE("values results file without a load list or with one of the wrong length", "[values]")
+{
+    const Scratch scratch("values");
+    SECTION("no rise list")
+    {
+        const auto path = changed_arc_file(scratch, [](nlohmann::json& arc) { arc.erase("rise_loads_f"); });
+        require_read_fails(path, {"load lists", "einvp_1 arc A has no rise_loads_f"});
+    }
+    SECTION("no fall list")
+    {
+        const auto path = changed_arc_file(scratch, [](nlohmann::json& arc) { arc.erase("fall_loads_f"); });
+        require_read_fails(path, {"load lists", "einvp_1 arc A has no fall_loads_f"});
+    }
+    SECTION("no external list")
+    {
+        const auto path = changed_arc_file(scratch, [](nlohmann::json& arc) { arc.erase("external_loads_f"); });
+        require_read_fails(path, {"load lists", "einvp_1 arc A has no external_loads_f"});
+    }
+    SECTION("a rise list one load short")
+    {
+        const auto path = changed_arc_file(scratch, [](nlohmann::json& arc) { arc["rise_loads_f"].erase(1); });
+        require_read_fails(path, {"einvp_1 arc A rise_loads_f length 1, external_loads_f length 2"});
+    }
+    SECTION("a fall list one load long")
+    {
+        const auto path = changed_arc_file(scratch, [](nlohmann::json& arc) { arc["fall_loads_f"].push_back(2e-14); });
+        require_read_fails(path, {"einvp_1 arc A fall_loads_f length 3, external_loads_f length 2"});
+    }
+    SECTION("a fall list of text")
+    {
+        const auto path = changed_arc_file(scratch, [](nlohmann::json& arc) { arc["fall_loads_f"][0] = "3.2 fF"; });
+        require_read_fails(path, {"garbled results file"});
+    }
+}
+
+TEST_CASE("values table entries are named by the loads of their own edge", "[values]")
+{
+    struct Order {
+        std::string name;
+        double rise_z_f;
+        double fall_z_f;
+        std::string rise_load;
+        std::string fall_load;
+    };
+    const std::vector<Order> orders{
+        {"rise above fall", 3.416e-15, 2.712e-15, "load 0.00457298 pF", "load 0.00386898 pF"},
+        {"fall above rise", 2.712e-15, 3.416e-15, "load 0.00386898 pF", "load 0.00457298 pF"},
+    };
+    for (const auto& order : orders) {
+        INFO(order.name);
+        auto results = three_state_results(order.rise_z_f, order.fall_z_f);
+        auto& arc = results.cells[0].timing[0];
+        arc.cell_rise_s[1] = not_a_number;
+        arc.fall_transition_s[1] = -1e-12;
+        arc.states[0].rise_transition_s[3] = -2e-12;
+        arc.states[0].fall_delay_s[3] = not_a_number;
+
+        const auto found = impossible_values(results);
+        std::cout << "values with Z " << order.name << ":" << listing_text(found) << std::endl;
+        CHECK(sorted(found) == sorted({
+                                   "einvp_1 arc A cell_rise_s slew 0.01 ns " + order.rise_load + ": nan",
+                                   "einvp_1 arc A fall_transition_s slew 0.01 ns " + order.fall_load + ": -1e-12",
+                                   "einvp_1 arc A side state TE1 rise_transition_s slew 0.5 ns " + order.rise_load +
+                                       ": -2e-12",
+                                   "einvp_1 arc A side state TE1 fall_delay_s slew 0.5 ns " + order.fall_load +
+                                       ": nan",
+                               }));
+        CHECK(sorted(non_finite_values(results)) ==
+              sorted({"einvp_1 arc A cell_rise_s slew 0.01 ns " + order.rise_load + ": nan",
+                      "einvp_1 arc A side state TE1 fall_delay_s slew 0.5 ns " + order.fall_load + ": nan"}));
     }
 }
 
