@@ -157,26 +157,34 @@ TEST_CASE("ebufn_8 A to Z at the first index entry equals a hand deck at the ind
     const auto z = capacitance.measure("Z");
     INFO(z.failure);
     REQUIRE(z.ok);
-    const double written_z_pf = z.capacitance_f() * 1e12;
-    const double written_index_f = arc.written_loads_pf(written_z_pf).front() * 1e-12;
+    const double rise_z_pf = z.rise_f * 1e12;
+    const double fall_z_pf = z.fall_f * 1e12;
+    const double rise_index_f = arc.written_loads_pf(rise_z_pf).front() * 1e-12;
+    const double fall_index_f = arc.written_loads_pf(fall_z_pf).front() * 1e-12;
     const auto point = timing.measure_point(timing.plan("A", {{"TE_B", false}}, slew_s, external_f, std::nullopt));
     INFO(point.failure);
     REQUIRE(point.ok);
-    std::cout << "timing hand: written Z " << written_z_pf * 1e3 << " fF, so the written index is "
-              << external_f * 1e15 << " + " << written_z_pf * 1e3 << " = " << arc.loads_pf.front() * 1e3 << " + ("
-              << written_z_pf * 1e3 << " - " << arc.kit_z_pf * 1e3 << ") = " << written_index_f * 1e15 << " fF, "
-              << timing.transients() << " timing transients, " << timing.resets() << " resets" << std::endl;
-    CHECK(written_index_f == Approx(external_f + written_z_pf * 1e-12).epsilon(1e-12));
+    std::cout << "timing hand: written Z " << rise_z_pf * 1e3 << " fF rise and " << fall_z_pf * 1e3
+              << " fF fall, so the written first index is " << external_f * 1e15 << " + Z = "
+              << rise_index_f * 1e15 << " fF on the rise tables and " << fall_index_f * 1e15
+              << " fF on the fall tables, " << timing.transients() << " timing transients, " << timing.resets()
+              << " resets" << std::endl;
+    CHECK(rise_index_f == Approx(external_f + rise_z_pf * 1e-12).epsilon(1e-12));
+    CHECK(fall_index_f == Approx(external_f + fall_z_pf * 1e-12).epsilon(1e-12));
     const Figures bench{point.rise, point.fall};
     print_figures("bench at " + spice_number(external_f) + " F outside the cell", bench);
 
-    // Run the hand deck and a copy that loads Z with the whole written index
+    // Run the hand deck and copies that load Z with the whole written index of each edge
     const std::string runnable = runnable_copy(hand, setup.catalogue.kit);
-    const auto outputs = run_standalone({runnable, with_load(runnable, written_index_f)}, scratch / "hand");
+    const auto outputs = run_standalone(
+        {runnable, with_load(runnable, rise_index_f), with_load(runnable, fall_index_f)}, scratch / "hand");
     const Figures by_hand = hand_figures(outputs[0], setup.vdd());
-    const Figures twice = hand_figures(outputs[1], setup.vdd());
+    const Figures twice_rise = hand_figures(outputs[1], setup.vdd());
+    const Figures twice_fall = hand_figures(outputs[2], setup.vdd());
     print_figures("hand deck at 0.4996 fF", by_hand);
-    print_figures("hand deck at the whole index of " + spice_number(written_index_f) + " F", twice);
+    print_figures("hand deck at the whole rise index of " + spice_number(rise_index_f) + " F", twice_rise);
+    print_figures("hand deck at the whole fall index of " + spice_number(fall_index_f) + " F", twice_fall);
+    const Figures twice{twice_rise.rise, twice_fall.fall};
 
     // Compare each figure with the hand deck
     const std::vector<std::tuple<std::string, double, double, double>> figures = {
