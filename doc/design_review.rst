@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-UGLI characterises nine sky130_fd_sc_hd cells with ngspice and writes a Liberty library and a report per corner. The table gives you each finding of the design review (R1 to R33) with the case that fails without its fix, its severity, the fix and the test or run that shows it.
+UGLI characterises nine sky130_fd_sc_hd cells with ngspice and writes a Liberty library and a report per corner. The table gives you each finding of the design review (R1 to R34) with the case that fails without its fix, its severity, the fix and the test or run that shows it.
 
 Figures come from the committed samples in ``reports/`` (``make sample``) unless a row names another run. A part that is not built yet stands on ``signoff/pending`` under the row named beside it. ctest cases are quoted, pytest tests are given as ``file::test``, and ``tools/design_review_names.py`` checks that each is a test.
 
@@ -32,7 +32,7 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
    * - R4
      - The kit's three-state load index holds Z's own capacitance, so simulating the index as external load counts Z twice.
      - serious
-     - Fixed. A three-state output is simulated with the index less the written Z (0.4996 fF first external load on einvp_1). ``signoff run`` puts the whole index outside Z, so its items are 'tool:' rows (R20). The ring run is not built yet (``brief:ring``).
+     - Fixed. A three-state output is simulated with the index less the written Z of the table's edge (0.4996 fF first external load on einvp_1). ``signoff run`` puts the whole index outside Z, so its items are 'tool:' rows (R20). The ring run is not built yet (``brief:ring``).
      - "ebufn_8 A to Z at the first index entry equals a hand deck at the index less Z", ``check/tests/test_timing_simulation.py::test_entry_against_the_hand_deck``, and ``make check CORNER=tt_025C_1v80`` on all 616 three-state entries (worst -0.55%)
    * - R5
      - A leakage unit 1000 times low stays under the checker's 10 pA floor, and tt cards at ff move delays too little for the 5% bound.
@@ -92,7 +92,7 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
    * - R16
      - The extracted Z exceeds the kit's smallest three-state indexes, so the index less Z goes negative.
      - serious
-     - Fixed. Each three-state index is the kit's grid less the kit's Z plus the written Z, so every external load is the kit's (0.4996 fF first for einvp_1). The checker fails a negative external load rather than clamping it.
+     - Fixed. Each three-state index is the kit's grid less the kit's Z plus the written Z of the table's edge, so every external load is the kit's (0.4996 fF first for einvp_1). The checker fails a negative external load rather than clamping it.
      - "a written Z above the kit's first index keeps the kit's external load" and ``check/tests/test_timing.py::test_negative_external_load_fails``
    * - R17
      - No CI library keeps leakage groups, so a leakage unit fault in the writer changes nothing that a check reads.
@@ -179,6 +179,11 @@ Figures come from the committed samples in ``reports/`` (``make sample``) unless
      - moderate
      - Fixed. Each pass also judges every cell's centre.
      - "a missing centre gains the midpoint of the axis whose sides use more of their bound"
+   * - R34
+     - Three-state indexes held the mean Z while OpenSTA adds Z edge by edge, so einvp_1 into an unloaded port timed up to 15.6% off.
+     - serious
+     - Fixed. Each edge's index holds that edge's Z.
+     - ``make paths`` on ``port_fast`` and ``port_slow``
 
 Cases of a second reading
 -------------------------

@@ -144,8 +144,8 @@
  *   deck templates (SHA-256)
  *     8ef6f3d0a8698956333ff58539154dafbca82e6ddd86815eee4114c8aef4b71b fixture.sp
  *   kit Liberty header e6dae2330073550c49c3d6753b5e76f670aa18a74682fbb9e3ff950b59983968
- *   bench sources 105943745955d3778a1a84cda91762a6f9ef047be4026f57b5c862edc0e2c1a6
- *   measurement sources 258cb69e08d0b61a176ed7ca1a6e6434e71ddf116a0b9c64b8cd88edf519b65b
+ *   bench sources e52abda34167baef35c1531100520abca87804a65ec450d140d1ae9d15a55e79
+ *   measurement sources 62e9d2ff29effbb47ed9798f53bd575b58aee58e56bb9a3f864fc6021756545f
  */
 library ("ugli_sky130_fd_sc_hd__ff_n40C_1v95") {
     technology ("cmos");

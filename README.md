@@ -85,7 +85,7 @@ CI reads every written and committed library with OpenSTA (`sta/read_liberties.s
 
 ### Accuracy against fresh runs
 
-At a timed corner the checker simulates every table entry again in every sensitising side state, six unseen points per arc (`tests/cases/unseen/points.toml`, seed 17) and four points of nand3_1 A to Y off both of its lists (`tests/cases/unseen/between.toml`), which it interpolates as OpenSTA does, each within 5% or 2 ps. `make paths` times six paths of the test design on both input edges, OpenSTA against ngspice within 10%. These are accuracy gates, which fail CI when missed and never stand on `signoff/pending`, with one exception. Liberty gives a disabled three-state driver's Z one capacitance per edge whatever its quiet input, and the written rise is that of the heaviest state. A rising bus whose disabled drivers hold their data inputs high is therefore timed slow, by +53.15% on the path `bus_high`, and that path edge stands on the list as a `miss:path/` row. [The pin-capacitance page](doc/pin_capacitance.md#timed-paths-onto-a-bus) gives the figures of both bus paths.
+At a timed corner the checker simulates every table entry again in every sensitising side state, six unseen points per arc (`tests/cases/unseen/points.toml`, seed 17) and four points of nand3_1 A to Y off both of its lists (`tests/cases/unseen/between.toml`), which it interpolates as OpenSTA does, each within 5% or 2 ps. `make paths` times eight paths of the test design on both input edges, OpenSTA against ngspice within 10%. Six are chains of four or five cells, and two time einvp_1 alone from a port to an unloaded port, at 10 ps and 282.3 ps input slew. These are accuracy gates, which fail CI when missed and never stand on `signoff/pending`, with one exception. Liberty gives a disabled three-state driver's Z one capacitance per edge whatever its quiet input, and the written rise is that of the heaviest state. A rising bus whose disabled drivers hold their data inputs high is therefore timed slow, by +52.11% on the path `bus_high`, and that path edge stands on the list as a `miss:path/` row. [The pin-capacitance page](doc/pin_capacitance.md#timed-paths-onto-a-bus) gives the figures of both bus paths.
 
 ## Sign-off and the pending list
 
@@ -122,18 +122,18 @@ An accuracy item (a key that starts with `ugli:arcs:`, `ugli:reference`, `unseen
 
 ## Committed samples
 
-`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner, and the paths report of tt_025C_1v80. They come from `make -j6 sample CORNER=ff_n40C_1v95` and then `make -j6 sample CORNER=tt_025C_1v80`, run at commit 7d9e9ee with an empty cache on six cores. They are generated files, which you renew with `make -j$(nproc) sample CORNER=<corner>` and must not edit by hand.
+`lib/` and `reports/` hold the Liberty, the report and the checker's report of each CI corner, and the paths report of tt_025C_1v80. They come from `make -j6 sample CORNER=ff_n40C_1v95` and then `make -j6 sample CORNER=tt_025C_1v80`, run on the sources of commit 8bc190f with an empty cache on six cores. They are generated files, which you renew with `make -j$(nproc) sample CORNER=<corner>` and must not edit by hand.
 
 | figure | value | run |
 |---|---|---|
-| wall time of both sample runs | 6 min 17 s (2 min 2 s at ff_n40C_1v95, 4 min 15 s at tt_025C_1v80) on cores 0 to 5 of eight (`taskset -c 0-5`), with the bench compiled through a copied ccache store | both `make -j6 sample` runs |
+| wall time of both sample runs | 8 min 48 s (2 min 43 s at ff_n40C_1v95, 6 min 5 s at tt_025C_1v80) on cores 0 to 5 of eight (`taskset -c 0-5`), with the bench built beforehand | both `make -j6 sample` runs |
 | tt_025C_1v80 simulations | 666 operating points and 2,878 transients (2,730 of them timing, two per table point, with 13 window doublings), 244 and 49 in the plain view, and 6 DC sweeps | `make -j6 sample CORNER=tt_025C_1v80` |
 | ff_n40C_1v95 simulations | 879 operating points and 148 transients, 248 and 49 in the plain view, and 6 sweeps | `make -j6 sample CORNER=ff_n40C_1v95` |
 | circuit loads and resets | one circuit per worker, and no reset before a timing point | both runs |
-| median error against the kit's tables at tt_025C_1v80 | 8.751% over 4,088 entries (bound 10%), ebufn_8 furthest at 30.8% | `make kit-median` in the tt run |
+| median error against the kit's tables at tt_025C_1v80 | 8.625% over 4,104 entries (bound 10%), ebufn_8 furthest at 32.1% | `make kit-median` in the tt run |
 | shipped-leakage medians, static and three-state | 89.0% and 75.8% at tt_025C_1v80, 51.8% and 82.7% at ff_n40C_1v95 (bound 50%), so no leakage groups are written | `make check` in each run |
 | checker at tt_025C_1v80 | 4,966 of 4,966 entries passed, with worst errors of -0.07% (leakage), +0.03% (capacitance, nand2_1 A rising), -0.55% (4,176 table entries) and -4.60% (472 unseen points, nand3_1 B to Y `cell_fall`) | `make check` in the tt run |
-| timed paths at tt_025C_1v80 | 11 of 12 path edges within 10%, the worst of them +6.15% (bus_low falling, 497.0 ps in OpenSTA, 468.3 ps in ngspice), and the rising bus edge of `bus_high` (+53.15%) as a listed miss | `make paths` in the tt run |
+| timed paths at tt_025C_1v80 | 15 of 16 path edges within 10%, the worst of them +6.72% (bus_low falling, 499.7 ps in OpenSTA, 468.3 ps in ngspice) and the port paths within +2.98%, and the rising bus edge of `bus_high` (+52.11%) as a listed miss | `make paths` in the tt run |
 | checker at ff_n40C_1v95 | 320 of 320 entries passed, with worst errors of +0.06% (capacitance) and -5.04% (leakage of nand3_1 with every input low, inside the 10 pA floor) | `make check` in the ff run |
 
 The operating points include the one in each worker that counts the circuit's nodes.

@@ -154,7 +154,7 @@ taskset -c 0,1 check/ugli-check corner --only timing --lib lib/ugli_sky130_fd_sc
   --unseen tests/cases/unseen/points.toml --out build/check/tt_025C_1v80.md --json build/check/tt_025C_1v80.json --jobs 2
 ```
 
-On the committed tt library, whose lists carry the fifteen refined points, `make check` in the `make -j6 sample` run of commit 7d9e9ee judged 4,176 table entries and 472 unseen entries, 16 of them the four points of `tests/cases/unseen/between.toml` in four tables, and every one passed. The largest relative error of a table entry was einvp_1 A to Z `cell_fall` at 1.5 ns and 3.563 fF, 0.0455 ps under the checker (-0.55%, 0.02 of its limit), and the entry that used most of its limit was ebufn_8 A to Z `rise_transition` at 1.5 ns and 20.77 fF (+0.51%, 0.10 of its limit). The worst unseen entry was nand3_1 B to Y `cell_fall` at 907 ps and 4.825 fF, interpolated 9.82 ps under the checker's simulation (-4.60%, 0.92 of its limit). In `cell_fall` the four points between both lists of nand3_1 A to Y came to -3.00%, -2.48%, -2.47% and -1.86%.
+On the committed tt library, whose lists carry the fifteen refined points, `make check` in the `make -j6 sample` run on the sources of commit 8bc190f judged 4,176 table entries and 472 unseen entries, 16 of them the four points of `tests/cases/unseen/between.toml` in four tables, and every one passed. The largest relative error of a table entry was einvp_1 A to Z `cell_fall` at 1.5 ns and 3.212 fF, 0.0455 ps under the checker (-0.55%, 0.02 of its limit), and the entry that used most of its limit was ebufn_8 A to Z `rise_transition` at 1.5 ns and 22.88 fF (+0.51%, 0.10 of its limit). The worst unseen entry was nand3_1 B to Y `cell_fall` at 907 ps and 4.825 fF, interpolated 9.82 ps under the checker's simulation (-4.60%, 0.92 of its limit). In `cell_fall` the four points between both lists of nand3_1 A to Y came to -3.00%, -2.48%, -2.47% and -1.86%.
 
 ### Unseen points
 
@@ -210,7 +210,7 @@ ugli:arcs:<item name>  tool: the command puts the whole index outside Z as exter
 
 A timed path is a chain of at least four cells of the mapped test design, each stage loaded by its real fanout and the first one driven by the library's ramp. A port path is one cell from an input port straight to an output port that no cell loads, so that its tables are timed at the lightest load the design gives. OpenSTA times the path with the written library, ngspice simulates the same gate netlist built from the extracted cell netlists, and the two delays, from the start port's 50% crossing to the end port's 50% crossing, must agree within 10% of the ngspice figure. The check runs at tt_025C_1v80, the corner whose timing tables are written.
 
-The design is the mapping check's `tests/cases/synth/map_design.v` (top `ugli_map`). Its chains `chain_a` to `chain_d` are instantiated by name, every side input of a chain cell is a primary input, and every net of a chain, the last one included, also drives logic that abc maps. The output ports carry no external load in either tool, but each last stage still sees the input of another cell. `chain_c` passes through the A to Z arcs of einvp_1 and ebufn_2, and `chain_d` through that of ebufn_8, with TE held high and TE_B held low. The port paths `port_fast` and `port_slow` run from the port `a` through the instance `einvp` (einvp_1, TE held high) to the unloaded port `einvp_z`, at 10 ps and 282.3 ps input slew. The two paths `bus_low` and `bus_high` run through einvp_1 onto the bus `bus_z`, on which ebufn_2 and ebufn_8 sit disabled with their A inputs on the port `quiet`, low in `bus_low` and high in `bus_high`. OpenSTA adds each disabled driver's written Z capacitance to the bus, and ngspice simulates the drivers themselves. [synth/README.md](../synth/README.md#timed-paths) lists the cells of each chain. `synth/map.sh --netlist DIR` writes the mapped gate netlist, and OpenSTA and ngspice both read that file.
+The design is the mapping check's `tests/cases/synth/map_design.v` (top `ugli_map`). Its chains `chain_a` to `chain_d` are instantiated by name, every side input of a chain cell is a primary input, and every net of a chain, the last one included, also drives logic that abc maps. The output ports carry no external load in either tool, but the last stage of each chain still sees the input of another cell. `chain_c` passes through the A to Z arcs of einvp_1 and ebufn_2, and `chain_d` through that of ebufn_8, with TE held high and TE_B held low. The port paths `port_fast` and `port_slow` run from the port `a` through the instance `einvp` (einvp_1, TE held high) to the unloaded port `einvp_z`, at 10 ps and 282.3 ps input slew. The two paths `bus_low` and `bus_high` run through einvp_1 onto the bus `bus_z`, on which ebufn_2 and ebufn_8 sit disabled with their A inputs on the port `quiet`, low in `bus_low` and high in `bus_high`. OpenSTA adds each disabled driver's written Z capacitance to the bus, and ngspice simulates the drivers themselves. [synth/README.md](../synth/README.md#timed-paths) lists the cells of each chain. `synth/map.sh --netlist DIR` writes the mapped gate netlist, and OpenSTA and ngspice both read that file.
 
 ### Running the paths
 
@@ -301,7 +301,7 @@ The Markdown report holds every path edge with its figures, the failures, OpenST
             "relative": 0.013619, "passed": true, "listed_miss": false}]}
 ```
 
-These figures come from the `make paths` step (`--jobs 6`) of the `make -j6 sample CORNER=tt_025C_1v80` run of commit 7d9e9ee on six cores, with the extracted netlists of `build/extracted`, on that run's tt library, whose tables are the committed ones:
+These figures come from the `make paths` step (`--jobs 6`) of the `make -j6 sample CORNER=tt_025C_1v80` run on the sources of commit 8bc190f on six cores, with the extracted netlists of `build/extracted`, on that run's tt library, whose tables are the committed ones:
 
 | path | cells | input edge | output edge | OpenSTA (ps) | ngspice (ps) | relative | result |
 |---|---|---|---|---|---|---|---|
@@ -309,20 +309,24 @@ These figures come from the `make paths` step (`--jobs 6`) of the `make -j6 samp
 | chain_a | | fall | fall | 487.94 | 473.12 | +3.13% | pass |
 | chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | rise | rise | 743.98 | 730.66 | +1.82% | pass |
 | chain_b | | fall | fall | 418.10 | 418.09 | +0.00% | pass |
-| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | rise | rise | 476.01 | 462.89 | +2.83% | pass |
-| chain_c | | fall | fall | 412.68 | 396.91 | +3.97% | pass |
-| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | rise | rise | 856.74 | 818.46 | +4.68% | pass |
-| chain_d | | fall | fall | 465.23 | 450.92 | +3.17% | pass |
-| bus_low | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 763.82 | 741.29 | +3.04% | pass |
-| bus_low | | fall | rise | 497.03 | 468.25 | +6.15% | pass |
-| bus_high | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 763.82 | 498.75 | +53.15% | listed miss |
-| bus_high | | fall | rise | 497.03 | 515.25 | -3.54% | pass |
+| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | rise | rise | 471.52 | 462.89 | +1.87% | pass |
+| chain_c | | fall | fall | 410.02 | 396.91 | +3.30% | pass |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | rise | rise | 850.52 | 818.46 | +3.92% | pass |
+| chain_d | | fall | fall | 469.49 | 450.92 | +4.12% | pass |
+| bus_low | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 758.63 | 741.29 | +2.34% | pass |
+| bus_low | | fall | rise | 499.74 | 468.25 | +6.72% | pass |
+| bus_high | inv_1, buf_1, einvp_1, inv_1 | rise | fall | 758.63 | 498.75 | +52.11% | listed miss |
+| bus_high | | fall | rise | 499.74 | 515.25 | -3.01% | pass |
+| port_fast | einvp_1 | rise | fall | 19.50 | 19.36 | +0.70% | pass |
+| port_fast | | fall | rise | 42.69 | 42.20 | +1.14% | pass |
+| port_slow | einvp_1 | rise | fall | 45.65 | 44.33 | +2.98% | pass |
+| port_slow | | fall | rise | 127.64 | 125.69 | +1.55% | pass |
 
-That run took 41 s of wall time, with 200 s of ngspice over the six processes. [doc/pin_capacitance.md](../doc/pin_capacitance.md#timed-paths-onto-a-bus) explains the listed miss.
+That run took 98 s of wall time, with 518 s of ngspice over its eight processes, six at a time. [doc/pin_capacitance.md](../doc/pin_capacitance.md#timed-paths-onto-a-bus) explains the listed miss.
 
 ### Tests of the paths
 
-`check/tests/test_paths.py` reads the cases in `tests/cases/paths/`: the saved output of OpenSTA on an earlier committed library (`sta_output.txt`, whose two bus paths were added from the library of commit c74f347) and copies of it with a path section left out, a stage left out, a line that does not parse and a Warning line, a garbled list, a path of three cells and a path with a side input left without a level. Its hand check maps the design with the committed library, runs `sta/paths.tcl` on `chain_c`, and adds up `cell_rise` or `cell_fall` of each stage's arc at the slew and load that OpenSTA printed, as OpenSTA interpolates them. The sum must lie within 0.01 ps of the path delay, and the sum with rise and fall swapped must lie more than 1 ps away. In the CI run at commit 2728cba the test's rising sum was 471.823458 ps against OpenSTA's 471.823469 ps, and the swapped sums lay 49.7 ps (rising) and 71.7 ps (falling) from the path delays. The same test sums each stage's load from the written pin capacitances of the output's edge. The test marked `ngspice` runs the command end to end on `small.v`, a gate netlist of four cells (inv_1, nor4_1, einvp_1, inv_1) whose extracted netlists are in `tests/cases/check/extracted`, in about 10 s.
+`check/tests/test_paths.py` reads the cases in `tests/cases/paths/`: the saved output of OpenSTA on the committed library of commit 01cd4ec (`sta_output.txt`) and copies of it with a path section left out, a stage left out, a line that does not parse and a Warning line, a garbled list, a path of three cells, a path with a side input left without a level, a port path of two cells, a port path whose end port drives cells and a path of an unknown kind. Its hand check maps the design with the committed library, runs `sta/paths.tcl` on `chain_c`, and adds up `cell_rise` or `cell_fall` of each stage's arc at the slew and load that OpenSTA printed, as OpenSTA interpolates them. The sum must lie within 0.01 ps of the path delay, and the sum with rise and fall swapped must lie more than 1 ps away. In the CI run at commit 2728cba the test's rising sum was 471.823458 ps against OpenSTA's 471.823469 ps, and the swapped sums lay 49.7 ps (rising) and 71.7 ps (falling) from the path delays. The same test sums each stage's load from the written pin capacitances of the output's edge. The test marked `ngspice` runs the command end to end on `small.v`, a gate netlist of four cells (inv_1, nor4_1, einvp_1, inv_1) whose extracted netlists are in `tests/cases/check/extracted`, in about 10 s.
 
 ## Pending-row rule
 

@@ -31,24 +31,24 @@ The written `rise_capacitance` of Z is the largest over the disabled states, as 
 
 A side state that fails, or a charge that is not positive, fails the pin with no value, and the writer then refuses the cell unless it stands on `signoff/pending` as a `ugli:liberty:` row. Each point sets its elements with `alter` and is cached like every other point. You find each pin's side-state count, its rise and fall values and the spread between the largest and the least state in the report's Pin capacitance section.
 
-The written Z capacitance, the mean of Z's rise and fall, sets the external load of every three-state timing entry (see [the timing bench](timing.md#three-state-data-arcs)). OpenSTA loads each edge of a bus with that edge's Z, so the driver's own Z cancels out of its own tables to within half the difference between its rise and fall values (2.11 fF on ebufn_8 at tt_025C_1v80, heavier on the rising edge). The Z value matters most for the other, disabled drivers on a bus.
+Z's written rise value is also part of the index of the driver's own `cell_rise` and `rise_transition` tables, and its fall value part of the index of its fall tables (see [the timing bench](timing.md#three-state-data-arcs)). OpenSTA loads each edge of a net with that edge's Z, so the driver's own Z cancels out of its own tables on both edges, and the Z value matters only for the other, disabled drivers on a bus.
 
 ## Timed paths onto a bus
 
-The paths `bus_low` and `bus_high` of `tests/cases/paths/paths.toml` run inv_1, buf_1 and einvp_1 onto a bus on which ebufn_2 and ebufn_8 sit disabled, then an inv_1. Their A inputs are low in `bus_low` and high in `bus_high`. The figures below come from `make paths` in the `make -j6 sample CORNER=tt_025C_1v80` run of commit 7d9e9ee, at 53.13 ps input slew. An input edge of `start_e` gives the same edge on the bus.
+The paths `bus_low` and `bus_high` of `tests/cases/paths/paths.toml` run inv_1, buf_1 and einvp_1 onto a bus on which ebufn_2 and ebufn_8 sit disabled, then an inv_1. Their A inputs are low in `bus_low` and high in `bus_high`. The figures below come from `make paths` in the `make -j6 sample CORNER=tt_025C_1v80` run on the sources of commit 8bc190f, at 53.13 ps input slew. An input edge of `start_e` gives the same edge on the bus.
 
 | path | A of the disabled drivers | bus edge | OpenSTA (ps) | ngspice (ps) | error | result |
 |---|---|---|---|---|---|---|
-| bus_low | low | rising | 763.82 | 741.29 | +3.04% | pass |
-| bus_low | low | falling | 497.03 | 468.25 | +6.15% | pass |
-| bus_high | high | rising | 763.82 | 498.75 | +53.15% | listed miss |
-| bus_high | high | falling | 497.03 | 515.25 | -3.54% | pass |
+| bus_low | low | rising | 758.63 | 741.29 | +2.34% | pass |
+| bus_low | low | falling | 499.74 | 468.25 | +6.72% | pass |
+| bus_high | high | rising | 758.63 | 498.75 | +52.11% | listed miss |
+| bus_high | high | falling | 499.74 | 515.25 | -3.01% | pass |
 
-The rising bus with A high misses the 10% bound, slow in STA by +53.15%, and stands on `signoff/pending` as `miss:path/bus_high/rise`. STA loads it with the rising Z of A low, the heavier state. ngspice gives the rising path 741.29 ps with A low and 498.75 ps with A high, so no single value per edge brings both within 10%. A sweep of the summed Z in a copy of the library put the best single value at about 19.5% on each side (commit 30fc20e). The written rise keeps STA from timing a rising bus fast, which would let a setup check pass on a circuit that is slower.
+The rising bus with A high misses the 10% bound, slow in STA by +52.11%, and stands on `signoff/pending` as `miss:path/bus_high/rise`. STA loads it with the rising Z of A low, the heavier state. ngspice gives the rising path 741.29 ps with A low and 498.75 ps with A high, so no single value per edge brings both within 10%. A sweep of the summed Z in a copy of the library put the best single value at about 19.5% on each side (commit 30fc20e). The written rise keeps STA from timing a rising bus fast, which would let a setup check pass on a circuit that is slower.
 
 ## Figures of the committed sample
 
-The figures below are from the committed tt_025C_1v80 sample (`make -j6 sample CORNER=tt_025C_1v80` at commit 7d9e9ee). Z's two disabled states lie at the written rise and a rise spread below it, and half the fall spread above and below the written fall.
+The figures below are from the committed tt_025C_1v80 sample (`make -j6 sample CORNER=tt_025C_1v80` on the sources of commit 8bc190f). Z's two disabled states lie at the written rise and a rise spread below it, and half the fall spread above and below the written fall.
 
 | cell | pin | side states | rise (fF) | fall (fF) | rise spread (fF) | fall spread (fF) |
 |---|---|---|---|---|---|---|

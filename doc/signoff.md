@@ -30,4 +30,4 @@ check/ugli-check tool-rows --signoff-report build/signoff/ugli/report.json \
   --lib build/lib/ugli_sky130_fd_sc_hd__tt_025C_1v80.lib --extracted build/extracted
 ```
 
-It fails when the table lies outside 5% or 2 ps of the checker as well, because then the miss is not the command's alone. In the 24 rows on `signoff/pending` today, the table lies within 3.2% of the checker at every point.
+It fails when the table lies outside 5% or 2 ps of the checker as well, because then the miss is not the command's alone. In the 23 rows on `signoff/pending` today, which `tool-rows` wrote after the sample run on the sources of commit 8bc190f, the table lies within 3.1% of the checker at every point.

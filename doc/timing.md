@@ -13,14 +13,14 @@ A table point is two transients in the worker's circuit, one for each edge of th
 | window | each transient lasts one window from the start of its input edge. The first point of a state is given 1.25 times the longer of its ramp and 0.5 ns, plus 20 ps. Every later point takes the settling time of the neighbour already measured (its delay, half its ramp and three transitions, scaled by the load ratio) in place of the 0.5 ns. |
 | window doubling | the window is doubled, at most three times, while the output has not settled within 1% of VDD at the end of either transient. A point that never settles fails, with no value. |
 | largest step | a tenth of the shorter of the input ramp and the neighbour's output transition |
-| three-state load | the external load is the index less the written Z capacitance |
+| three-state load | the external load is the index less Z's written value for the table's edge |
 | resets | a timing point sets its sources, load and options with `alter` alone. The worker runs its capacitance and timing points before the leakage points, whose node sets need `alterparam` and `reset`, so the circuit is reset before a timing point only after a failed analysis. The report counts resets per worker and per kind of point, and CI fails when a timing point reset. |
 
 Each edge starts from the operating point because the internal nodes of a series stack keep drifting for microseconds after the output has settled, so an edge that follows an earlier one within a window is measured from a state that no held input has. The rising output of nor4_1 and a2111oi_0 shows it most. In the test "nor4_1 A to Y rising starts from the operating point like its hand deck", nor4_1 A to Y `cell_rise` at 10 ps and 0.5 fF is 208.63 ps on the bench and 208.62 ps in a hand deck whose A falls once from the operating point, while the same deck with A held high for only 1 ns gives 183.77 ps.
 
 Halving the largest step and every transient tolerance must move no delay or transition by more than 0.5% or 0.05 ps, whichever is larger, at two points of each cell's first arc (the table's first corner and a point inside it). In the test "halving the step and the tolerances moves no sample point by 0.5%" the largest move in a run of the test at commit 2728cba was 0.26% (inv_1's fall transition at 0.01 ns and 0.5 fF, 8.1195 ps against 8.0982 ps).
 
-The corner report's Timing section gives, for every arc, its sense, side states, index size and added points, the written delays at the table's four corners, the largest spread between side states and, for the arcs with several states, the slowest state at each corner. It also gives each three-state arc's written Z, first index and first external load, the timing transients, window doublings and resets of each worker, and the median error against the kit's tables.
+The corner report's Timing section gives, for every arc, its sense, side states, index size and added points, the written delays at the table's four corners, the largest spread between side states and, for the arcs with several states, the slowest state at each corner. It also gives each three-state arc's written Z and first index on each edge and its first external load, the timing transients, window doublings and resets of each worker, and the median error against the kit's tables.
 
 ## Index lists
 
@@ -77,11 +77,11 @@ In the same run a pass on a 7 by 7 grid cost 169 points per side state (49 grid 
 
 ## Three-state data arcs
 
-einvp_1, ebufn_2 and ebufn_8 A to Z are timed with the enable asserted. OpenSTA adds the capacitance of a three-state pin to the net it drives, so the load index of these tables is the total net capacitance. The index file keeps the kit's Z capacitance (`kit_z_pf`) beside each three-state arc. Such an arc is simulated with the index less `kit_z_pf` as its external load, and written with the index less `kit_z_pf` plus the written Z capacitance (R16 of the design review). The external load of every entry is then the kit's, even where the written Z exceeds the kit's first index.
+einvp_1, ebufn_2 and ebufn_8 A to Z are timed with the enable asserted. OpenSTA adds the capacitance of a three-state pin to the net it drives, so the load index of these tables is the total net capacitance. The index file keeps the kit's Z capacitance (`kit_z_pf`) beside each three-state arc. Such an arc is simulated with the index less `kit_z_pf` as its external load. Each edge's tables are written with the index less `kit_z_pf` plus Z's written value for that edge, `rise_capacitance` on `cell_rise` and `rise_transition` and `fall_capacitance` on `cell_fall` and `fall_transition` (R16 and R34 of the design review). OpenSTA adds the driver's own Z to the net with the same value per edge, so it reads each table at the external load that the circuit has. The external load of every entry is the kit's, even where the written Z exceeds the kit's first index.
 
 The kit's Z capacitance differs slightly from the one built into its index (0.001926 pF against 0.0019256 pF for einvp_1), so the smallest external load is 0.4996 or 0.4997 fF, where the static cells have 0.5 fF.
 
-`signoff run` puts the whole index outside Z as external load, which times Z's capacitance twice, and its arcs items on these tables fail by that load's delay (R20 of the design review). Each such item stands on `signoff/pending` as a row of its own whose reason starts with `tool:` and gives the command's figures and the checker's figure at the same point. The checker stands in for those items. It simulates every entry of these tables at the index less Z, within 5% or 2 ps, and CI fails on a miss. [The sign-off page](signoff.md) tells how the rows are written.
+`signoff run` puts the whole index outside Z as external load, which times Z's capacitance twice, and its arcs items on these tables fail by that load's delay (R20 of the design review). Each such item stands on `signoff/pending` as a row of its own whose reason starts with `tool:` and gives the command's figures and the checker's figure at the same point. The checker stands in for those items. It simulates every entry of these tables at the index less Z's value for the table's edge, within 5% or 2 ps, and CI fails on a miss. [The sign-off page](signoff.md) tells how the rows are written.
 
 ## Against the kit's tables
 

@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 80 | 68 | 0.0173 | 12 | 0.0474 | 0 | 0 |
-| nor4_1 | 1 | 228 | 196 | 0.0466 | 32 | 0.0618 | 0 | 0 |
-| a2111oi_0 | 1 | 436 | 356 | 0.0432 | 80 | 0.0643 | 0 | 0 |
-| einvp_1 | 1 | 67 | 61 | 0.0116 | 6 | 0.0260 | 0 | 0 |
-| ebufn_2 | 1 | 63 | 57 | 0.0436 | 6 | 0.0498 | 0 | 0 |
-| ebufn_8 | 1 | 80 | 74 | 0.1495 | 6 | 0.1569 | 0 | 0 |
-| inv_1 | 1 | 18 | 17 | 0.0021 | 1 | 0.0163 | 0 | 0 |
-| buf_1 | 1 | 18 | 17 | 0.0040 | 1 | 0.0264 | 0 | 0 |
-| nand2_1 | 1 | 37 | 33 | 0.0048 | 4 | 0.0291 | 0 | 0 |
+| nand3_1 | 1 | 80 | 68 | 0.0295 | 12 | 0.0553 | 0 | 0 |
+| nor4_1 | 1 | 228 | 196 | 0.0775 | 32 | 0.0838 | 0 | 0 |
+| a2111oi_0 | 1 | 436 | 356 | 0.0629 | 80 | 0.1024 | 0 | 0 |
+| einvp_1 | 1 | 67 | 61 | 0.0191 | 6 | 0.0502 | 0 | 0 |
+| ebufn_2 | 1 | 63 | 57 | 0.0701 | 6 | 0.0940 | 0 | 0 |
+| ebufn_8 | 1 | 80 | 74 | 0.2494 | 6 | 0.2957 | 0 | 0 |
+| inv_1 | 1 | 18 | 17 | 0.0026 | 1 | 0.0315 | 0 | 0 |
+| buf_1 | 1 | 18 | 17 | 0.0068 | 1 | 0.0552 | 0 | 0 |
+| nand2_1 | 1 | 37 | 33 | 0.0080 | 4 | 0.0450 | 0 | 0 |
 | all cells | 9 | 1027 | | | | | 0 | 0 |
 
 ## Leakage
@@ -687,10 +687,10 @@ An input's value is its charge over the whole swing on the library's ramp at the
 | build/extracted/sky130_fd_sc_hd__nand3_1.spice | 3c17359db8a5b7ca |
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
-| bench sources | 105943745955d377 |
+| bench sources | e52abda34167baef |
 | plain view of the stack cells | `ugli merge --out build/results/plain/ff_n40C_1v95-stack.json build/results/plain/ff_n40C_1v95/inv_1.json build/results/plain/ff_n40C_1v95/nand2_1.json build/results/plain/ff_n40C_1v95/nand3_1.json build/results/plain/ff_n40C_1v95/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 258cb69e08d0b61a |
+| measurement sources | 62e9d2ff29effbb4 |

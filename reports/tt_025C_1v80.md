@@ -12,15 +12,15 @@ Each worker looks every point up in the cache before it simulates, and loads its
 
 | cell | circuit loads | analyses run | operating points | s per operating point | transients | s per transient | cache hits | entries refused |
 |---|---|---|---|---|---|---|---|---|
-| nand3_1 | 1 | 385 | 65 | 0.0026 | 320 | 0.0201 | 0 | 0 |
-| nor4_1 | 1 | 598 | 130 | 0.0072 | 468 | 0.0463 | 0 | 0 |
-| a2111oi_0 | 1 | 1481 | 257 | 0.0042 | 1224 | 0.0707 | 0 | 0 |
-| einvp_1 | 1 | 167 | 49 | 0.0015 | 118 | 0.0221 | 0 | 0 |
-| ebufn_2 | 1 | 153 | 49 | 0.0018 | 104 | 0.0454 | 0 | 0 |
-| ebufn_8 | 1 | 153 | 49 | 0.0039 | 104 | 0.1618 | 0 | 0 |
-| inv_1 | 1 | 198 | 17 | 0.0004 | 181 | 0.0081 | 0 | 0 |
-| buf_1 | 1 | 116 | 17 | 0.0014 | 99 | 0.0240 | 0 | 0 |
-| nand2_1 | 1 | 293 | 33 | 0.0013 | 260 | 0.0180 | 0 | 0 |
+| nand3_1 | 1 | 385 | 65 | 0.0050 | 320 | 0.0318 | 0 | 0 |
+| nor4_1 | 1 | 598 | 130 | 0.0100 | 468 | 0.0647 | 0 | 0 |
+| a2111oi_0 | 1 | 1481 | 257 | 0.0049 | 1224 | 0.0744 | 0 | 0 |
+| einvp_1 | 1 | 167 | 49 | 0.0021 | 118 | 0.0349 | 0 | 0 |
+| ebufn_2 | 1 | 153 | 49 | 0.0035 | 104 | 0.0779 | 0 | 0 |
+| ebufn_8 | 1 | 153 | 49 | 0.0046 | 104 | 0.2352 | 0 | 0 |
+| inv_1 | 1 | 198 | 17 | 0.0005 | 181 | 0.0120 | 0 | 0 |
+| buf_1 | 1 | 116 | 17 | 0.0020 | 99 | 0.0349 | 0 | 0 |
+| nand2_1 | 1 | 293 | 33 | 0.0014 | 260 | 0.0225 | 0 | 0 |
 | all cells | 9 | 3544 | | | | | 0 | 0 |
 
 ## Leakage
@@ -465,7 +465,7 @@ Every point was solved on the first rung.
 
 ## Timing
 
-Each data arc is simulated on its committed index lists (index lists 04aaffc20afc204d), in every side state in which the output follows the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is the index slew over 0.6, and each edge of the pin is a transient of its own from the operating point. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with that state's own transition. A three-state output is loaded with the index less its written Z capacitance. The corners below are the first and last slew by the first and last load, in that order.
+Each data arc is simulated on its committed index lists (index lists 04aaffc20afc204d), in every side state in which the output follows the pin with the driver enabled. The pin is driven by the library's ramp, whose 0 to 100% time is the index slew over 0.6, and each edge of the pin is a transient of its own from the operating point. Delays run from the input's 50% point to the output's, and transitions from 20% to 80%. Each entry is the slowest state's delay with that state's own transition. A three-state output is loaded with the kit's index less the kit's Z capacitance, and the tables of each output edge are indexed at that load plus Z's written capacitance for the same edge. The corners below are the first and last slew by the first and last load, in that order.
 
 | cell | arc | sense | side states | index | added points | cell_rise at the corners (ps) | cell_fall at the corners (ps) | largest spread between states | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -493,7 +493,7 @@ The added points are those of `data/refinement.toml`, which `make refine` made a
 
 The slowest side state at each corner of the arcs with more than one state:
 
-| cell | arc | slew (ns) | load (pF) | slowest for the output's rise | slowest for its fall |
+| cell | arc | slew (ns) | external load (pF) | slowest for the output's rise | slowest for its fall |
 |---|---|---|---|---|---|
 | a2111oi_0 | B1 to Y | 0.01 | 0.0005 | A1=1 A2=0 C1=0 D1=0 | A1=1 A2=0 C1=0 D1=0 |
 | a2111oi_0 | B1 to Y | 0.01 | 0.02107 | A1=1 A2=0 C1=0 D1=0 | A1=1 A2=0 C1=0 D1=0 |
@@ -508,17 +508,17 @@ The slowest side state at each corner of the arcs with more than one state:
 | a2111oi_0 | D1 to Y | 1.5 | 0.0005 | A1=1 A2=0 B1=0 C1=0 | A1=1 A2=0 B1=0 C1=0 |
 | a2111oi_0 | D1 to Y | 1.5 | 0.02107 | A1=1 A2=0 B1=0 C1=0 | A1=1 A2=0 B1=0 C1=0 |
 
-A three-state output's index is the kit's grid less the kit's Z capacitance plus the written Z capacitance, so that the external load is the kit's:
+Each edge's tables of a three-state output carry the kit's grid less the kit's Z capacitance plus Z's own capacitance for that edge (rise_capacitance for cell_rise and rise_transition, fall_capacitance for the fall tables), so the external load is the kit's and OpenSTA, which adds the driver's own Z edge by edge, reads each table at the load the circuit has:
 
-| cell | arc | written Z (fF) | first index (fF) | first external load (fF) |
-|---|---|---|---|---|
-| einvp_1 | A to Z | 3.064 | 3.563 | 0.4996 |
-| ebufn_2 | A to Z | 5.262 | 5.761 | 0.4997 |
-| ebufn_8 | A to Z | 19.26 | 19.76 | 0.4996 |
+| cell | arc | Z rise (fF) | Z fall (fF) | first rise index (fF) | first fall index (fF) | first external load (fF) |
+|---|---|---|---|---|---|---|
+| einvp_1 | A to Z | 3.416 | 2.712 | 3.915 | 3.212 | 0.4996 |
+| ebufn_2 | A to Z | 5.804 | 4.719 | 6.304 | 5.219 | 0.4997 |
+| ebufn_8 | A to Z | 21.37 | 17.15 | 21.87 | 17.65 | 0.4996 |
 
 ### Against the kit's tables
 
-`signoff run` compares the delay and transition entries with the kit's tables of the same arcs, and its reference check bounds the median error at 10% on extracted netlists. Its report in `build/signoff/ugli` gives 8.751% over 4088 entries (pass: 8.7511 % (at most 10), the median of 4088 entries; sky130_fd_sc_hd__ebufn_8 is furthest, at 30.8%). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, and over all entries they give 8.751%.
+`signoff run` compares the delay and transition entries with the kit's tables of the same arcs, and its reference check bounds the median error at 10% on extracted netlists. Its report in `build/signoff/ugli` gives 8.625% over 4104 entries (pass: 8.6252 % (at most 10), the median of 4104 entries; sky130_fd_sc_hd__ebufn_8 is furthest, at 32.1%). The medians per arc below are the bench's, taken from the same entries as |own - kit| / kit, and over all entries they give 8.625%.
 
 | cell | arc | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|
@@ -528,9 +528,9 @@ A three-state output's index is the kit's grid less the kit's Z capacitance plus
 | sky130_fd_sc_hd__a2111oi_0 | C1-Y | 196 | 3.5% | 9.3% | 0.9% | 10.7% | 0.7% |
 | sky130_fd_sc_hd__a2111oi_0 | D1-Y | 224 | 6.9% | 10.6% | 2.9% | 10.7% | 1.3% |
 | sky130_fd_sc_hd__buf_1 | A-X | 196 | 10.1% | 11.7% | 9.6% | 15.9% | 1.6% |
-| sky130_fd_sc_hd__ebufn_2 | A-Z | 168 | 13.8% | 15.7% | 3.0% | 25.3% | 13.8% |
-| sky130_fd_sc_hd__ebufn_8 | A-Z | 168 | 30.8% | 25.5% | 10.8% | 47.3% | 36.7% |
-| sky130_fd_sc_hd__einvp_1 | A-Z | 192 | 7.4% | 6.1% | 9.2% | 8.1% | 7.0% |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | 168 | 13.1% | 17.3% | 4.0% | 28.3% | 10.8% |
+| sky130_fd_sc_hd__ebufn_8 | A-Z | 168 | 32.1% | 27.9% | 9.4% | 51.1% | 33.1% |
+| sky130_fd_sc_hd__einvp_1 | A-Z | 208 | 5.7% | 6.9% | 4.2% | 7.6% | 3.5% |
 | sky130_fd_sc_hd__inv_1 | A-Y | 360 | 9.1% | 26.3% | 3.7% | 21.1% | 3.5% |
 | sky130_fd_sc_hd__nand2_1 | A-Y | 288 | 8.6% | 18.0% | 5.9% | 19.0% | 6.9% |
 | sky130_fd_sc_hd__nand2_1 | B-Y | 224 | 8.3% | 17.7% | 3.9% | 20.2% | 6.3% |
@@ -550,15 +550,15 @@ The checker re-simulated every delay and transition entry of every table in ever
 |---|---|---|---|---|---|---|
 | a2111oi_0 | 1008 | 0 | fall_transition A2-Y at 650.7 ps and 0.9327 fF: 124.3 ps written, 123.8 ps simulated (+0.42%, 0.08 of the limit) | 120 | 0 | cell_fall B1-Y at 1097 ps and 1.911 fF: 155.2 ps written, 161.6 ps simulated (-3.94%, 0.79 of the limit) |
 | buf_1 | 196 | 0 | rise_transition A-X at 1500 ps and 1.263 fF: 57.75 ps written, 57.58 ps simulated (+0.28%, 0.06 of the limit) | 24 | 0 | cell_rise A-X at 862.5 ps and 0.5443 fF: 134 ps written, 138.3 ps simulated (-3.15%, 0.63 of the limit) |
-| ebufn_2 | 196 | 0 | rise_transition A-Z at 1500 ps and 6.517 fF: 71.82 ps written, 71.54 ps simulated (+0.39%, 0.08 of the limit) | 24 | 0 | fall_transition A-Z at 252.2 ps and 7.657 fF: 34.89 ps written, 34.3 ps simulated (+1.70%, 0.29 of the limit) |
-| ebufn_8 | 196 | 0 | rise_transition A-Z at 1500 ps and 20.77 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit) | 24 | 0 | cell_rise A-Z at 1184 ps and 29.78 fF: 267.7 ps written, 275.1 ps simulated (-2.71%, 0.54 of the limit) |
-| einvp_1 | 224 | 0 | fall_transition A-Z at 122.5 ps and 4.221 fF: 37.47 ps written, 37.36 ps simulated (+0.30%, 0.06 of the limit) | 24 | 0 | cell_fall A-Z at 412.8 ps and 3.95 fF: 61.34 ps written, 64 ps simulated (-4.16%, 0.83 of the limit) |
+| ebufn_2 | 196 | 0 | rise_transition A-Z at 1500 ps and 7.06 fF: 71.82 ps written, 71.54 ps simulated (+0.39%, 0.08 of the limit) | 24 | 0 | fall_transition A-Z at 252.2 ps and 7.115 fF: 34.89 ps written, 34.3 ps simulated (+1.70%, 0.29 of the limit) |
+| ebufn_8 | 196 | 0 | rise_transition A-Z at 1500 ps and 22.88 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit) | 24 | 0 | cell_rise A-Z at 1184 ps and 31.89 fF: 267.7 ps written, 275.1 ps simulated (-2.71%, 0.54 of the limit) |
+| einvp_1 | 224 | 0 | fall_transition A-Z at 122.5 ps and 3.869 fF: 37.47 ps written, 37.36 ps simulated (+0.30%, 0.06 of the limit) | 24 | 0 | cell_fall A-Z at 412.8 ps and 3.598 fF: 61.34 ps written, 64 ps simulated (-4.16%, 0.83 of the limit) |
 | inv_1 | 360 | 0 | fall_transition A-Y at 466.5 ps and 25.42 fF: 189.5 ps written, 188.9 ps simulated (+0.31%, 0.06 of the limit) | 24 | 0 | cell_fall A-Y at 237.1 ps and 7.569 fF: 96.01 ps written, 99.58 ps simulated (-3.58%, 0.72 of the limit) |
 | nand2_1 | 512 | 0 | fall_transition A-Y at 1500 ps and 63.29 fF: 688.4 ps written, 686.2 ps simulated (+0.33%, 0.07 of the limit) | 48 | 0 | fall_transition A-Y at 1288 ps and 115 fF: 941.5 ps written, 918.6 ps simulated (+2.49%, 0.50 of the limit) |
 | nand3_1 | 616 | 0 | fall_transition B-Y at 282.3 ps and 1.289 fF: 74.03 ps written, 73.77 ps simulated (+0.35%, 0.07 of the limit) | 88 | 0 | cell_fall B-Y at 907 ps and 4.825 fF: 203.8 ps written, 213.6 ps simulated (-4.60%, 0.92 of the limit) |
 | nor4_1 | 868 | 0 | fall_transition B-Y at 122.5 ps and 1.023 fF: 39.14 ps written, 38.98 ps simulated (+0.42%, 0.08 of the limit) | 96 | 0 | cell_fall A-Y at 1075 ps and 27.27 fF: 376.6 ps written, 392.9 ps simulated (-4.15%, 0.83 of the limit) |
 
-The worst grid entry of tt_025C_1v80 is ebufn_8 rise_transition A-Z at 1500 ps and 20.77 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit).
+The worst grid entry of tt_025C_1v80 is ebufn_8 rise_transition A-Z at 1500 ps and 22.88 fF: 65.13 ps written, 64.8 ps simulated (+0.51%, 0.10 of the limit).
 
 The worst unseen point of tt_025C_1v80 is nand3_1 cell_fall B-Y at 907 ps and 4.825 fF: 203.8 ps written, 213.6 ps simulated (-4.60%, 0.92 of the limit).
 
@@ -570,28 +570,32 @@ Each timed path of `tests/cases/paths/paths.toml` runs through the mapped test d
 | chain_a | inv_1, nand2_1, nor4_1, a2111oi_0 | start_a fall | chain_a_y fall | 53.13 | 487.9 | 473.1 | +3.13% | pass |
 | chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b rise | chain_b_y rise | 53.13 | 744 | 730.7 | +1.82% | pass |
 | chain_b | nand3_1, buf_1, nor4_1, inv_1, nand2_1 | start_b fall | chain_b_y fall | 53.13 | 418.1 | 418.1 | +0.00% | pass |
-| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c rise | chain_c_y rise | 53.13 | 476 | 462.9 | +2.83% | pass |
-| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c fall | chain_c_y fall | 53.13 | 412.7 | 396.9 | +3.97% | pass |
-| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d rise | chain_d_y rise | 53.13 | 856.7 | 818.5 | +4.68% | pass |
-| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d fall | chain_d_y fall | 53.13 | 465.2 | 450.9 | +3.17% | pass |
-| bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 763.8 | 741.3 | +3.04% | pass |
-| bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e fall | bus_y rise | 53.13 | 497 | 468.3 | +6.15% | pass |
-| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 763.8 | 498.8 | +53.15% | listed miss |
-| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e fall | bus_y rise | 53.13 | 497 | 515.2 | -3.54% | pass |
+| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c rise | chain_c_y rise | 53.13 | 471.5 | 462.9 | +1.87% | pass |
+| chain_c | inv_1, einvp_1, nand2_1, ebufn_2, inv_1 | start_c fall | chain_c_y fall | 53.13 | 410 | 396.9 | +3.30% | pass |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d rise | chain_d_y rise | 53.13 | 850.5 | 818.5 | +3.92% | pass |
+| chain_d | buf_1, ebufn_8, nand3_1, a2111oi_0 | start_d fall | chain_d_y fall | 53.13 | 469.5 | 450.9 | +4.12% | pass |
+| bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 758.6 | 741.3 | +2.34% | pass |
+| bus_low | inv_1, buf_1, einvp_1, inv_1 | start_e fall | bus_y rise | 53.13 | 499.7 | 468.3 | +6.72% | pass |
+| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e rise | bus_y fall | 53.13 | 758.6 | 498.8 | +52.11% | listed miss |
+| bus_high | inv_1, buf_1, einvp_1, inv_1 | start_e fall | bus_y rise | 53.13 | 499.7 | 515.2 | -3.01% | pass |
+| port_fast | einvp_1 | a rise | einvp_z fall | 10 | 19.5 | 19.36 | +0.70% | pass |
+| port_fast | einvp_1 | a fall | einvp_z rise | 10 | 42.69 | 42.2 | +1.14% | pass |
+| port_slow | einvp_1 | a rise | einvp_z fall | 282.3 | 45.65 | 44.33 | +2.98% | pass |
+| port_slow | einvp_1 | a fall | einvp_z rise | 282.3 | 127.6 | 125.7 | +1.55% | pass |
 
 A timing point sets its elements with `alter` alone. Only a point that changes a parameter (the leakage node sets) or follows a failed analysis resets the circuit. A window doubling is a transient run again with twice the window, because the output had not settled within 1% of VDD.
 
 | cell | timing transients | s per timing transient | window doublings | resets before timing points | before capacitance points | before leakage points |
 |---|---|---|---|---|---|---|
-| nand3_1 | 308 | 0.0194 | 0 | 0 | 0 | 65 |
-| nor4_1 | 436 | 0.0469 | 1 | 0 | 0 | 130 |
-| a2111oi_0 | 1144 | 0.0719 | 12 | 0 | 0 | 257 |
-| einvp_1 | 112 | 0.0218 | 0 | 0 | 0 | 49 |
-| ebufn_2 | 98 | 0.0453 | 0 | 0 | 0 | 49 |
-| ebufn_8 | 98 | 0.1646 | 0 | 0 | 0 | 49 |
-| inv_1 | 180 | 0.0081 | 0 | 0 | 0 | 17 |
-| buf_1 | 98 | 0.0239 | 0 | 0 | 0 | 17 |
-| nand2_1 | 256 | 0.0179 | 0 | 0 | 0 | 33 |
+| nand3_1 | 308 | 0.0310 | 0 | 0 | 0 | 65 |
+| nor4_1 | 436 | 0.0648 | 1 | 0 | 0 | 130 |
+| a2111oi_0 | 1144 | 0.0733 | 12 | 0 | 0 | 257 |
+| einvp_1 | 112 | 0.0349 | 0 | 0 | 0 | 49 |
+| ebufn_2 | 98 | 0.0769 | 0 | 0 | 0 | 49 |
+| ebufn_8 | 98 | 0.2341 | 0 | 0 | 0 | 49 |
+| inv_1 | 180 | 0.0119 | 0 | 0 | 0 | 17 |
+| buf_1 | 98 | 0.0348 | 0 | 0 | 0 | 17 |
+| nand2_1 | 256 | 0.0223 | 0 | 0 | 0 | 33 |
 
 ## Pin capacitance
 
@@ -764,10 +768,10 @@ An input's value is its charge over the whole swing on the library's ramp at the
 | build/extracted/sky130_fd_sc_hd__nor4_1.spice | 9dee9f845c053df2 |
 | kit Liberty header | e6dae2330073550c |
 | index lists | 04aaffc20afc204d |
-| bench sources | 105943745955d377 |
+| bench sources | e52abda34167baef |
 | plain view of the stack cells | `ugli merge --out build/results/plain/tt_025C_1v80-stack.json build/results/plain/tt_025C_1v80/inv_1.json build/results/plain/tt_025C_1v80/nand2_1.json build/results/plain/tt_025C_1v80/nand3_1.json build/results/plain/tt_025C_1v80/nor4_1.json` |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (plain) | 304da97254920891 |
-| measurement sources | 258cb69e08d0b61a |
+| measurement sources | 62e9d2ff29effbb4 |
