@@ -140,21 +140,21 @@ The operating points include the one in each worker that counts the circuit's no
 
 ## CI figures
 
-The last clean-clone `.ci/run` on two cores (`taskset -c 0,1`), at commit 3fa7b9e, took 1,324 s in all.
+The last clean-clone `.ci/run` on two cores (`taskset -c 0,1`), at commit ff244e6, took 2,004 s in all.
 
 | stage | seconds |
 |---|---|
-| install | 20 |
-| build | 233 |
-| unit tests | 251 |
-| characterisation | 237 |
-| checker, with the unseen points and the timed paths | 349 |
+| install | 37 |
+| build | 342 |
+| unit tests | 339 |
+| characterisation | 340 |
+| checker, with the unseen points and the timed paths | 594 |
 | OpenSTA read | 0 |
-| Yosys map | 2 |
-| sign-off | 232 |
+| Yosys map | 1 |
+| sign-off | 351 |
 | pending | 0 |
 
-The characterisation took 131.6 s cold at tt_025C_1v80 and 101.4 s at ff_n40C_1v95, and 1.6 s and 1.7 s warm. The checker passed 4,966 of 4,966 entries at tt_025C_1v80 and 320 of 320 at ff_n40C_1v95. `make paths` passed 11 of 12 path edges, with the rising bus edge of `bus_high` as a listed miss, in 116 s. The sign-off ended with `SIGNOFF OPEN`, with faults 3 of 3, rebuilt 2 of 2, and arcs 172 of 196, whose 24 failing items are the three-state `tool:` rows, and with 50 rows on `signoff/pending`.
+The characterisation took 205.9 s cold at tt_025C_1v80 and 129.6 s at ff_n40C_1v95, and 1.8 s and 1.6 s warm. The checker passed 4,966 of 4,966 entries at tt_025C_1v80 and 320 of 320 at ff_n40C_1v95. `make paths` passed 15 of 16 path edges, with the rising bus edge of `bus_high` as a listed miss, in 253 s. The sign-off ended with `SIGNOFF OPEN`, with faults 3 of 3, rebuilt 2 of 2, and arcs 173 of 196, whose 23 failing items are the three-state `tool:` rows, and with 49 rows on `signoff/pending`.
 
 ## Tests
 
